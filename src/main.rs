@@ -1,0 +1,5 @@
+// guts command line
+
+fn main() {
+    println!("guts");
+}
