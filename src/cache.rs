@@ -1,1 +1,159 @@
-// cache
+// Result cache
+
+use crate::deck::Attempt;
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Entry {
+    pub key: String,
+    pub values: Vec<f64>,
+    pub attempts_used: usize,
+}
+
+/// Results stored under the SHA-256 of everything that can change them
+pub struct Cache {
+    folder: PathBuf,
+    /// Model library hash, ngspice version and measurement version
+    context: String,
+}
+
+fn hex(bytes: &[u8]) -> String {
+    bytes.iter().map(|byte| format!("{byte:02x}")).collect()
+}
+
+/// Content hash of every file under the model library's folder
+pub fn model_library_hash(library: &Path) -> Result<String> {
+    let folder = library.parent().context("model library has no folder")?;
+    let mut files = Vec::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(current) = pending.pop() {
+        for entry in std::fs::read_dir(&current).with_context(|| format!("reading {}", current.display()))? {
+            let path = entry?.path();
+            if path.is_dir() {
+                pending.push(path);
+            } else {
+                files.push(path);
+            }
+        }
+    }
+    ensure!(files.iter().any(|file| file == library), "model library {} is missing", library.display());
+    files.sort();
+    let mut hasher = Sha256::new();
+    for file in files {
+        let relative = file.strip_prefix(folder).unwrap_or(&file);
+        hasher.update(relative.to_string_lossy().as_bytes());
+        hasher.update([0]);
+        hasher.update(std::fs::read(&file).with_context(|| format!("reading {}", file.display()))?);
+        hasher.update([0]);
+    }
+    Ok(hex(&hasher.finalize()))
+}
+
+impl Cache {
+    pub fn new(folder: &Path, library_hash: &str, ngspice_version: &str) -> Result<Cache> {
+        std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
+        let context = format!(
+            "models {library_hash}\nngspice {ngspice_version}\nmeasure {}\n",
+            crate::measure::MEASURE_VERSION
+        );
+        Ok(Cache { folder: folder.to_path_buf(), context })
+    }
+
+    pub fn key(&self, deck: &str, attempts: &[Attempt]) -> Result<String> {
+        let mut hasher = Sha256::new();
+        hasher.update(self.context.as_bytes());
+        hasher.update(b"deck\n");
+        hasher.update(deck.as_bytes());
+        hasher.update(b"\nattempts\n");
+        hasher.update(serde_json::to_string(attempts)?.as_bytes());
+        Ok(hex(&hasher.finalize()))
+    }
+
+    fn path(&self, key: &str) -> PathBuf {
+        self.folder.join(&key[..2]).join(format!("{key}.json"))
+    }
+
+    /// A stored result; an entry that does not parse is an error, not a miss
+    pub fn get(&self, key: &str) -> Result<Option<Entry>> {
+        let path = self.path(key);
+        let text = match std::fs::read_to_string(&path) {
+            Ok(text) => text,
+            Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(None),
+            Err(error) => return Err(error).with_context(|| format!("reading cache entry {}", path.display())),
+        };
+        let entry: Entry = serde_json::from_str(&text)
+            .with_context(|| format!("cache entry {} does not parse; delete it to simulate again", path.display()))?;
+        if entry.key != key {
+            bail!("cache entry {} holds key {}", path.display(), entry.key);
+        }
+        if entry.values.iter().any(|value| !value.is_finite()) {
+            bail!("cache entry {} holds a value that is not finite", path.display());
+        }
+        Ok(Some(entry))
+    }
+
+    /// Store a result by writing a temporary file and renaming it, so two
+    /// workers never leave a torn entry
+    pub fn put(&self, entry: &Entry) -> Result<()> {
+        let path = self.path(&entry.key);
+        let folder = path.parent().unwrap();
+        std::fs::create_dir_all(folder)?;
+        let temporary = folder.join(format!(".{}.{}.tmp", entry.key, std::process::id()));
+        std::fs::write(&temporary, serde_json::to_string(entry)?)
+            .with_context(|| format!("writing {}", temporary.display()))?;
+        std::fs::rename(&temporary, &path).with_context(|| format!("renaming into {}", path.display()))?;
+        Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("guts-cache-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        folder
+    }
+
+    #[test]
+    fn round_trip_and_key_changes() {
+        println!("cache round trip");
+        let folder = scratch("trip");
+        let cache = Cache::new(&folder, "abc", "ngspice-45").unwrap();
+        let key = cache.key("* deck\n.end", &[]).unwrap();
+        assert!(cache.get(&key).unwrap().is_none());
+        let entry = Entry { key: key.clone(), values: vec![0.1, 0.2], attempts_used: 1 };
+        cache.put(&entry).unwrap();
+        assert_eq!(cache.get(&key).unwrap(), Some(entry));
+
+        // every part of the key moves it
+        assert_ne!(key, cache.key("* deck 2\n.end", &[]).unwrap());
+        let other = Cache::new(&folder, "abd", "ngspice-45").unwrap();
+        assert_ne!(key, other.key("* deck\n.end", &[]).unwrap());
+        let other = Cache::new(&folder, "abc", "ngspice-44").unwrap();
+        assert_ne!(key, other.key("* deck\n.end", &[]).unwrap());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn garbled_entry_is_an_error() {
+        println!("garbled cache entry");
+        let folder = scratch("garbled");
+        let cache = Cache::new(&folder, "abc", "ngspice-45").unwrap();
+        let key = cache.key("* deck\n.end", &[]).unwrap();
+        let path = cache.path(&key);
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "{\"key\": \"").unwrap();
+        let error = cache.get(&key).unwrap_err();
+        assert!(format!("{error:#}").contains("does not parse"), "{error:#}");
+
+        // an entry filed under another key
+        std::fs::write(&path, "{\"key\": \"other\", \"values\": [1.0], \"attempts_used\": 1}").unwrap();
+        assert!(cache.get(&key).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}

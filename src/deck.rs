@@ -1,1 +1,558 @@
-// deck
+// Testbench rendering and run commands
+
+use crate::kit::{check_name, Subcircuit};
+use crate::liberty::DriverWaveform;
+use crate::measure::{EdgeWindow, Levels, Measure};
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+const ARC_TEMPLATE: &str = include_str!("../decks/arc.sp");
+const ENABLE_TEMPLATE: &str = include_str!("../decks/enable.sp");
+const CAPACITANCE_TEMPLATE: &str = include_str!("../decks/capacitance.sp");
+const AC_TEMPLATE: &str = include_str!("../decks/ac_capacitance.sp");
+
+/// Ramp time of the hold switches' controls and of the data inputs that
+/// change while the driver is off
+const SWITCH_RAMP: f64 = 10e-12;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+pub enum BenchKind {
+    Arc,
+    Enable,
+    Capacitance,
+    AcCapacitance,
+}
+
+impl BenchKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            BenchKind::Arc => "arc",
+            BenchKind::Enable => "enable",
+            BenchKind::Capacitance => "capacitance",
+            BenchKind::AcCapacitance => "ac_capacitance",
+        }
+    }
+}
+
+/// One analysis of a run, with its commands and measurement
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Attempt {
+    pub commands: Vec<String>,
+    pub analysis: String,
+    pub measure: Measure,
+}
+
+/// How the cell's ports meet the testbench
+#[derive(Debug, Clone)]
+pub struct Wiring {
+    pub inputs: Vec<String>,
+    /// Pin driven by a waveform source; the other inputs get DC sources
+    pub driven: Option<String>,
+    /// Source line of the driven pin: "pwl" or "ac"
+    pub driven_as: &'static str,
+    /// Output node that carries the load, if any
+    pub output: Option<String>,
+}
+
+pub fn node(pin: &str) -> String {
+    pin.to_lowercase()
+}
+
+pub fn source(pin: &str) -> String {
+    format!("v_{}", pin.to_lowercase())
+}
+
+/// Name of the source current vector of a pin's source
+pub fn source_current(pin: &str) -> String {
+    format!("{}#branch", source(pin))
+}
+
+fn connection(port: &str) -> String {
+    match port.to_uppercase().as_str() {
+        "VPWR" | "VPB" | "KAPWR" => "vpwr".to_string(),
+        "VGND" | "VNB" => "0".to_string(),
+        _ => node(port),
+    }
+}
+
+/// Render a testbench template for a cell
+pub fn render(
+    kind: BenchKind,
+    model_library: &Path,
+    subcircuit: &Subcircuit,
+    wiring: &Wiring,
+    title: &[&str],
+    supply: f64,
+) -> Result<String> {
+    check_name(&subcircuit.name)?;
+    for port in &subcircuit.ports {
+        check_name(port)?;
+    }
+    for pin in &wiring.inputs {
+        check_name(pin)?;
+        ensure!(
+            subcircuit.ports.iter().any(|port| port == pin),
+            "pin {pin} is not a port of subcircuit {}",
+            subcircuit.name
+        );
+    }
+    for word in title {
+        check_name(word)?;
+    }
+    let library = model_library.to_str().context("model library path is not UTF-8")?;
+    ensure!(!library.contains(char::is_whitespace), "model library path {library} holds a space");
+
+    // sources
+    let mut sources = Vec::new();
+    for pin in &wiring.inputs {
+        if wiring.driven.as_deref() == Some(pin.as_str()) {
+            continue;
+        }
+        sources.push(format!("{} {} 0 0", source(pin), node(pin)));
+    }
+    if let Some(pin) = &wiring.driven {
+        check_name(pin)?;
+        let line = match wiring.driven_as {
+            "pwl" => format!("{} {} 0 pwl(0 0 1e-9 0)", source(pin), node(pin)),
+            "ac" => format!("{} {} 0 dc 0 ac 1", source(pin), node(pin)),
+            other => bail!("unknown source form {other}"),
+        };
+        sources.push(line);
+    }
+
+    let connections: Vec<String> = subcircuit.ports.iter().map(|port| connection(port)).collect();
+    let template = match kind {
+        BenchKind::Arc => ARC_TEMPLATE,
+        BenchKind::Enable => ENABLE_TEMPLATE,
+        BenchKind::Capacitance => CAPACITANCE_TEMPLATE,
+        BenchKind::AcCapacitance => AC_TEMPLATE,
+    };
+    let mut text = template.to_string();
+    let fields: Vec<(&str, String)> = vec![
+        ("{{cell}}", subcircuit.name.clone()),
+        ("{{related}}", title.get(1).copied().unwrap_or("").to_string()),
+        ("{{output}}", title.get(2).copied().unwrap_or("").to_string()),
+        ("{{pin}}", title.get(1).copied().unwrap_or("").to_string()),
+        ("{{model_library}}", library.to_string()),
+        ("{{subcircuit}}", subcircuit.text.trim_end().to_string()),
+        ("{{supply}}", number(supply)),
+        ("{{sources}}", sources.join("\n")),
+        ("{{connections}}", connections.join(" ")),
+        ("{{output_node}}", wiring.output.as_deref().map(node).unwrap_or_default()),
+    ];
+    for (field, value) in fields {
+        text = text.replace(field, &value);
+    }
+    ensure!(!text.contains("{{"), "template {} has a field that guts does not fill", kind.name());
+    Ok(text)
+}
+
+/// Numbers that reach ngspice, formatted one way so cache keys are stable
+pub fn number(value: f64) -> String {
+    format!("{value:.9e}")
+}
+
+/// Load in farad from a value in the library's capacitive_load_unit
+pub fn farad(load: f64, cap_unit_pf: f64) -> f64 {
+    load * cap_unit_pf * 1e-12
+}
+
+/// Input edge shape from the header's normalized_driver_waveform
+#[derive(Debug, Clone, PartialEq)]
+pub struct Waveform {
+    slews: Vec<f64>,
+    voltages: Vec<f64>,
+    times: Vec<Vec<f64>>,
+    time_unit_s: f64,
+}
+
+impl Waveform {
+    pub fn from_header(waveform: &DriverWaveform, time_unit_ns: f64) -> Result<Waveform> {
+        ensure!(waveform.slews.len() >= 2, "the driver waveform has fewer than two slews");
+        ensure!(
+            waveform.voltages.first() == Some(&0.0) && waveform.voltages.last() == Some(&1.0),
+            "the driver waveform must run from normalised voltage 0 to 1"
+        );
+        ensure!(waveform.times.len() == waveform.slews.len(), "driver waveform rows do not match its slews");
+        for row in &waveform.times {
+            ensure!(row.len() == waveform.voltages.len(), "a driver waveform row does not match its voltages");
+            ensure!(row.windows(2).all(|pair| pair[1] > pair[0]), "driver waveform times must increase");
+        }
+        Ok(Waveform {
+            slews: waveform.slews.clone(),
+            voltages: waveform.voltages.clone(),
+            times: waveform.times.clone(),
+            time_unit_s: time_unit_ns * 1e-9,
+        })
+    }
+
+    /// Times (s, from the edge start) and normalised voltages of one edge
+    pub fn edge(&self, slew: f64) -> Result<Vec<(f64, f64)>> {
+        let first = self.slews[0];
+        let last = *self.slews.last().unwrap();
+        ensure!(
+            slew >= first * (1.0 - 1e-9) && slew <= last * (1.0 + 1e-9),
+            "slew {slew} lies outside the driver waveform's range {first} to {last}"
+        );
+        let upper = self.slews.partition_point(|&s| s < slew).clamp(1, self.slews.len() - 1);
+        let (s0, s1) = (self.slews[upper - 1], self.slews[upper]);
+        let weight = (slew - s0) / (s1 - s0);
+        let start = self.times[upper - 1][0] * (1.0 - weight) + self.times[upper][0] * weight;
+        Ok(self
+            .voltages
+            .iter()
+            .enumerate()
+            .map(|(k, &voltage)| {
+                let time = self.times[upper - 1][k] * (1.0 - weight) + self.times[upper][k] * weight;
+                ((time - start) * self.time_unit_s, voltage)
+            })
+            .collect())
+    }
+
+    /// Time from the edge start to its end, in s
+    pub fn ramp(&self, slew: f64) -> Result<f64> {
+        Ok(self.edge(slew)?.last().unwrap().0)
+    }
+}
+
+/// Piecewise-linear source values
+#[derive(Debug, Clone, Default)]
+pub struct Pwl {
+    points: Vec<(f64, f64)>,
+}
+
+impl Pwl {
+    pub fn start(value: f64) -> Pwl {
+        Pwl { points: vec![(0.0, value)] }
+    }
+
+    fn last(&self) -> (f64, f64) {
+        *self.points.last().unwrap()
+    }
+
+    /// Hold the present value until a time, then follow an edge to a new value
+    pub fn edge(&mut self, at: f64, shape: &[(f64, f64)], to: f64) -> Result<()> {
+        let (time, from) = self.last();
+        ensure!(at > time, "edge at {at} s does not follow the previous point at {time} s");
+        self.points.push((at, from));
+        for &(offset, fraction) in &shape[1..] {
+            self.points.push((at + offset, from + (to - from) * fraction));
+        }
+        Ok(())
+    }
+
+    pub fn step(&mut self, at: f64, to: f64) -> Result<()> {
+        self.edge(at, &[(0.0, 0.0), (SWITCH_RAMP, 1.0)], to)
+    }
+
+    pub fn end(&self) -> f64 {
+        self.last().0
+    }
+
+    pub fn alter(&self, source: &str) -> String {
+        let values: Vec<String> =
+            self.points.iter().flat_map(|&(time, value)| [number(time), number(value)]).collect();
+        format!("alter @{source}[pwl] = [ {} ]", values.join(" "))
+    }
+}
+
+/// Largest internal time step of a transient, from the estimated time of
+/// the output edge. A slow input ramp into a small load still gives a fast
+/// output edge, so the input ramp does not set the step. The delays and
+/// slews agree within 0.2 % with a 1 ps step on the same run (tests/step.rs).
+pub fn max_step(output_time: f64) -> f64 {
+    (output_time / 40.0).clamp(1e-12, 10e-12)
+}
+
+/// Condition of one run
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Condition {
+    pub supply: f64,
+    pub temperature: f64,
+    /// Input slew in library time units
+    pub slew: f64,
+    /// External load in library capacitance units
+    pub load: f64,
+}
+
+/// Levels of the inputs that the run holds still
+pub type SideState = Vec<(String, bool)>;
+
+fn common_commands(condition: &Condition, side: &SideState) -> Result<Vec<String>> {
+    let mut commands = vec![format!("alter vsupply dc = {}", number(condition.supply))];
+    for (pin, level) in side {
+        check_name(pin)?;
+        let value = if *level { condition.supply } else { 0.0 };
+        commands.push(format!("alter {} dc = {}", source(pin), number(value)));
+    }
+    Ok(commands)
+}
+
+fn temperature_command(temperature: f64) -> String {
+    format!("option temp = {}", number(temperature))
+}
+
+/// First estimate of the settling time after an edge; the retries double it
+fn settle_time(estimate: (f64, f64), load_pf: f64, ramp: f64) -> f64 {
+    estimate.0 + estimate.1 * load_pf + ramp
+}
+
+fn transient(output_time: f64, stop: f64) -> String {
+    let step = max_step(output_time);
+    format!("tran {} {} 0 {}", number(step), number(stop), number(step))
+}
+
+/// Timing of a data arc run: the input rises, then falls once the output has settled
+pub struct ArcRun<'a> {
+    pub waveform: &'a Waveform,
+    pub levels: Levels,
+    pub cap_unit_pf: f64,
+    pub related: &'a str,
+    pub output: &'a str,
+    /// Output rises on the rising input (positive unate)
+    pub output_follows: bool,
+    /// Estimate of the time for the output to settle after an edge: a
+    /// fixed part (s) and a part for each pF of load (s/pF)
+    pub settle: (f64, f64),
+}
+
+impl ArcRun<'_> {
+    pub fn attempt(&self, condition: &Condition, side: &SideState, scale: f64) -> Result<Attempt> {
+        let shape = self.waveform.edge(condition.slew)?;
+        let ramp = shape.last().unwrap().0;
+        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf, ramp) * scale;
+        let first = 50e-12;
+        let second = first + ramp + settle;
+        let stop = second + ramp + settle;
+
+        let mut input = Pwl::start(0.0);
+        input.edge(first, &shape, condition.supply)?;
+        input.edge(second, &shape, 0.0)?;
+
+        let mut commands = common_commands(condition, side)?;
+        commands.push(input.alter(&source(self.related)));
+        commands.push(format!("alter cload {}", number(farad(condition.load, self.cap_unit_pf))));
+        commands.push(temperature_command(condition.temperature));
+        let edges = vec![
+            EdgeWindow { input_start: first, input_rises: true, output_rises: self.output_follows, end: second },
+            EdgeWindow { input_start: second, input_rises: false, output_rises: !self.output_follows, end: stop },
+        ];
+        Ok(Attempt {
+            commands,
+            analysis: transient(self.settle.1 * condition.load * self.cap_unit_pf, stop),
+            measure: Measure::Edges {
+                input: node(self.related),
+                output: node(self.output),
+                supply: condition.supply,
+                levels: self.levels,
+                edges,
+            },
+        })
+    }
+}
+
+/// Timing of an enable run: the output is held low, enabled to rise, disabled,
+/// held high while the data input changes, then enabled to fall
+pub struct EnableRun<'a> {
+    pub waveform: &'a Waveform,
+    pub levels: Levels,
+    pub cap_unit_pf: f64,
+    pub enable: &'a str,
+    pub output: &'a str,
+    /// Level of the enable pin that turns the driver on
+    pub enabled_level: bool,
+    pub settle: (f64, f64),
+    /// Time for the driver to turn off after the disabling edge, in s
+    pub turn_off: f64,
+}
+
+impl EnableRun<'_> {
+    /// `rise_state` and `fall_state` hold the data inputs that make the
+    /// output rise and fall once enabled
+    pub fn attempt(
+        &self,
+        condition: &Condition,
+        rise_state: &SideState,
+        fall_state: &SideState,
+        scale: f64,
+    ) -> Result<Attempt> {
+        ensure!(
+            rise_state.iter().map(|(pin, _)| pin).eq(fall_state.iter().map(|(pin, _)| pin)),
+            "rise and fall states name different pins"
+        );
+        let shape = self.waveform.edge(condition.slew)?;
+        let ramp = shape.last().unwrap().0;
+        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf, ramp) * scale;
+        let turn_off = self.turn_off * scale;
+        let supply = condition.supply;
+        let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
+
+        // event times
+        let open_low = 20e-12;
+        let enable_rise = 50e-12;
+        let disable = enable_rise + ramp + settle;
+        let hold_high = disable + ramp + turn_off;
+        let data_change = hold_high + 3.0 * SWITCH_RAMP;
+        let open_high = data_change + 20.0 * SWITCH_RAMP;
+        let enable_fall = open_high + 3.0 * SWITCH_RAMP;
+        let stop = enable_fall + ramp + settle;
+
+        // enable pin
+        let mut enable = Pwl::start(off);
+        enable.edge(enable_rise, &shape, on)?;
+        enable.edge(disable, &shape, off)?;
+        enable.edge(enable_fall, &shape, on)?;
+
+        // hold switches
+        let mut low = Pwl::start(1.0);
+        low.step(open_low, 0.0)?;
+        let mut high = Pwl::start(0.0);
+        high.step(hold_high, 1.0)?;
+        high.step(open_high, 0.0)?;
+
+        let mut commands = common_commands(condition, &Vec::new())?;
+        for ((pin, rise_level), (_, fall_level)) in rise_state.iter().zip(fall_state) {
+            check_name(pin)?;
+            let level = |high: bool| if high { supply } else { 0.0 };
+            let mut data = Pwl::start(level(*rise_level));
+            if rise_level != fall_level {
+                data.step(data_change, level(*fall_level))?;
+            }
+            commands.push(data.alter(&source(pin)));
+        }
+        commands.push(enable.alter(&source(self.enable)));
+        commands.push(low.alter("vhold_low"));
+        commands.push(high.alter("vhold_high"));
+        commands.push(format!("alter cload {}", number(farad(condition.load, self.cap_unit_pf))));
+        commands.push(temperature_command(condition.temperature));
+        let input_rises = self.enabled_level;
+        let edges = vec![
+            EdgeWindow { input_start: enable_rise, input_rises, output_rises: true, end: disable },
+            EdgeWindow { input_start: enable_fall, input_rises, output_rises: false, end: stop },
+        ];
+        Ok(Attempt {
+            commands,
+            analysis: transient(self.settle.1 * condition.load * self.cap_unit_pf, stop),
+            measure: Measure::Edges {
+                input: node(self.enable),
+                output: node(self.output),
+                supply,
+                levels: self.levels,
+                edges,
+            },
+        })
+    }
+}
+
+/// Timing of a capacitance run: the pin's source ramps up, waits, ramps down
+pub struct ChargeRun<'a> {
+    pub waveform: &'a Waveform,
+    pub pin: &'a str,
+    /// Slew of the ramps, in library time units
+    pub slew: f64,
+    pub settle: f64,
+}
+
+impl ChargeRun<'_> {
+    pub fn attempt(&self, supply: f64, temperature: f64, side: &SideState) -> Result<Attempt> {
+        let shape = self.waveform.edge(self.slew)?;
+        let ramp = shape.last().unwrap().0;
+        let first = 50e-12;
+        let second = first + ramp + self.settle;
+        let stop = second + ramp + self.settle;
+        let mut drive = Pwl::start(0.0);
+        drive.edge(first, &shape, supply)?;
+        drive.edge(second, &shape, 0.0)?;
+        let condition = Condition { supply, temperature, slew: self.slew, load: 0.0 };
+        let mut commands = common_commands(&condition, side)?;
+        commands.push(drive.alter(&source(self.pin)));
+        commands.push(temperature_command(temperature));
+        Ok(Attempt {
+            commands,
+            analysis: transient(ramp, stop),
+            measure: Measure::Charge {
+                current: source_current(self.pin),
+                supply,
+                windows: vec![(first / 2.0, second), (second, stop)],
+            },
+        })
+    }
+}
+
+/// AC capacitance of a pin at one bias
+pub fn ac_attempt(pin: &str, supply: f64, temperature: f64, bias: f64, side: &SideState) -> Result<Attempt> {
+    check_name(pin)?;
+    let condition = Condition { supply, temperature, slew: 0.0, load: 0.0 };
+    let mut commands = common_commands(&condition, side)?;
+    commands.push(format!("alter {} dc = {}", source(pin), number(bias)));
+    commands.push(temperature_command(temperature));
+    Ok(Attempt {
+        commands,
+        analysis: "ac lin 1 1e6 1e6".to_string(),
+        measure: Measure::Admittance { current: source_current(pin), frequency: 1e6 },
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn waveform() -> Waveform {
+        // a straight ramp that spans 0 to 100 % in slew / 0.6
+        let slews = vec![0.01, 0.1, 1.5];
+        let times = slews.iter().map(|s| vec![0.0, 0.5 * s / 0.6, s / 0.6]).collect();
+        Waveform::from_header(
+            &DriverWaveform { name: None, slews, voltages: vec![0.0, 0.5, 1.0], times },
+            1.0,
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn ramp_follows_the_driver_waveform() {
+        println!("driver waveform between its slews");
+        let edge = waveform().edge(0.05).unwrap();
+        assert!((edge[2].0 - 0.05 / 0.6 * 1e-9).abs() < 1e-18);
+        assert!((edge[1].0 - 0.5 * 0.05 / 0.6 * 1e-9).abs() < 1e-18);
+        assert!(waveform().edge(0.009).is_err());
+        assert!(waveform().edge(1.6).is_err());
+    }
+
+    #[test]
+    fn load_is_rendered_in_farad() {
+        println!("load unit: 0.0123 pF is 1.23e-14 F");
+        assert!((farad(0.0123, 1.0) - 1.23e-14).abs() < 1e-26);
+        assert!((farad(12.3, 0.001) - 1.23e-14).abs() < 1e-26);
+    }
+
+    #[test]
+    fn pwl_refuses_edges_out_of_order() {
+        println!("PWL edges in time order");
+        let mut pwl = Pwl::start(0.0);
+        pwl.step(1e-9, 1.0).unwrap();
+        assert!(pwl.step(0.5e-9, 0.0).is_err());
+        assert!(pwl.alter("v_a").starts_with("alter @v_a[pwl] = [ "));
+    }
+
+    #[test]
+    fn names_outside_the_rule_are_refused() {
+        println!("names that reach a deck");
+        let subcircuit = Subcircuit {
+            name: "cell_1".into(),
+            ports: vec!["A".into(), "VGND".into(), "VPWR".into(), "Z".into()],
+            text: ".subckt cell_1 A VGND VPWR Z\n.ends".into(),
+        };
+        let wiring = Wiring {
+            inputs: vec!["A".into()],
+            driven: Some("A".into()),
+            driven_as: "pwl",
+            output: Some("Z".into()),
+        };
+        let library = Path::new("/models/lib.spice");
+        assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A", "Z"], 1.8).is_ok());
+        assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A;shell", "Z"], 1.8).is_err());
+        let bad = Subcircuit { name: "cell 1".into(), ..subcircuit };
+        assert!(render(BenchKind::Arc, library, &bad, &wiring, &["cell_1", "A", "Z"], 1.8).is_err());
+    }
+}

@@ -1,1 +1,438 @@
-// measure
+// Waveform measurement
+
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+
+/// Version of the measurement code; it is part of every cache key, so a
+/// change here that can move a result must raise it.
+pub const MEASURE_VERSION: u32 = 1;
+
+/// Share of the supply within which an output counts as settled at a rail
+pub const SETTLED_FRACTION: f64 = 0.01;
+
+/// Threshold percentages of the library, as fractions of the supply
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Levels {
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Levels {
+    pub fn from_header(header: &crate::liberty::Header) -> Levels {
+        let thresholds = header.thresholds;
+        Levels {
+            input_rise: thresholds.input_rise / 100.0,
+            input_fall: thresholds.input_fall / 100.0,
+            output_rise: thresholds.output_rise / 100.0,
+            output_fall: thresholds.output_fall / 100.0,
+            slew_lower_rise: thresholds.slew_lower_rise / 100.0,
+            slew_upper_rise: thresholds.slew_upper_rise / 100.0,
+            slew_lower_fall: thresholds.slew_lower_fall / 100.0,
+            slew_upper_fall: thresholds.slew_upper_fall / 100.0,
+            slew_derate: header.slew_derate,
+        }
+    }
+}
+
+/// One input edge and the output edge that it causes. Times in seconds.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct EdgeWindow {
+    pub input_start: f64,
+    pub input_rises: bool,
+    pub output_rises: bool,
+    /// The output must cross its last slew threshold before this time
+    pub end: f64,
+}
+
+/// What a run measures from its vectors
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub enum Measure {
+    /// Delay and slew of each edge: two values an edge, in ns
+    Edges {
+        input: String,
+        output: String,
+        supply: f64,
+        levels: Levels,
+        edges: Vec<EdgeWindow>,
+    },
+    /// Charge drawn from the source on a pin over each window, over the
+    /// swing: one capacitance a window, in pF
+    Charge {
+        current: String,
+        supply: f64,
+        windows: Vec<(f64, f64)>,
+    },
+    /// Capacitance from the imaginary part of the source current of a unit
+    /// AC excitation: one value, in pF
+    Admittance { current: String, frequency: f64 },
+}
+
+impl Measure {
+    /// Vectors that the run must collect, the scale first
+    pub fn vectors(&self) -> Vec<String> {
+        match self {
+            Measure::Edges { input, output, .. } => vec!["time".into(), input.clone(), output.clone()],
+            Measure::Charge { current, .. } => vec!["time".into(), current.clone()],
+            Measure::Admittance { current, .. } => vec!["frequency".into(), current.clone()],
+        }
+    }
+}
+
+/// A measurement that could not be taken. `retry` marks the ones that a
+/// longer transient can mend (an unsettled output or a missing crossing).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Miss {
+    pub retry: bool,
+    pub reason: String,
+}
+
+impl std::fmt::Display for Miss {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        formatter.write_str(&self.reason)
+    }
+}
+
+fn miss(retry: bool, reason: String) -> Miss {
+    Miss { retry, reason }
+}
+
+/// Time at which a sampled signal first crosses a level in one direction
+/// after a given time, by linear interpolation between points
+pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f64) -> Option<f64> {
+    let start = time.partition_point(|&t| t < after).max(1);
+    for index in start..time.len() {
+        let (v0, v1) = (value[index - 1], value[index]);
+        let crossed = if rising { v0 < level && v1 >= level } else { v0 > level && v1 <= level };
+        if crossed {
+            let (t0, t1) = (time[index - 1], time[index]);
+            return Some(t0 + (level - v0) * (t1 - t0) / (v1 - v0));
+        }
+    }
+    None
+}
+
+/// Value of a sampled signal at a time, by linear interpolation
+pub fn value_at(time: &[f64], value: &[f64], at: f64) -> Option<f64> {
+    if time.is_empty() || at < time[0] || at > time[time.len() - 1] {
+        return None;
+    }
+    let index = time.partition_point(|&t| t < at);
+    if index == 0 {
+        return Some(value[0]);
+    }
+    let (t0, t1) = (time[index - 1], time[index]);
+    if t1 == t0 {
+        return Some(value[index]);
+    }
+    Some(value[index - 1] + (at - t0) * (value[index] - value[index - 1]) / (t1 - t0))
+}
+
+/// Trapezoidal integral of a sampled signal between two times
+pub fn integral(time: &[f64], value: &[f64], from: f64, to: f64) -> Option<f64> {
+    let start = value_at(time, value, from)?;
+    let end = value_at(time, value, to)?;
+    let mut total = 0.0;
+    let mut previous = (from, start);
+    for index in 0..time.len() {
+        if time[index] <= from {
+            continue;
+        }
+        if time[index] >= to {
+            break;
+        }
+        total += 0.5 * (value[index] + previous.1) * (time[index] - previous.0);
+        previous = (time[index], value[index]);
+    }
+    total += 0.5 * (end + previous.1) * (to - previous.0);
+    Some(total)
+}
+
+fn check_samples(time: &[f64], values: &[&[f64]]) -> Result<(), Miss> {
+    if time.len() < 2 {
+        return Err(miss(false, format!("the analysis gave {} points", time.len())));
+    }
+    for vector in values {
+        if vector.len() != time.len() {
+            return Err(miss(false, "vectors differ in length".into()));
+        }
+        if vector.iter().any(|v| !v.is_finite()) {
+            return Err(miss(false, "a vector holds a value that is not finite".into()));
+        }
+    }
+    if time.windows(2).any(|pair| pair[1] < pair[0]) {
+        return Err(miss(false, "time does not increase".into()));
+    }
+    Ok(())
+}
+
+/// Delay and slew of each edge, in ns
+pub fn edges(
+    time: &[f64],
+    input: &[f64],
+    output: &[f64],
+    supply: f64,
+    levels: &Levels,
+    windows: &[EdgeWindow],
+) -> Result<Vec<f64>, Miss> {
+    check_samples(time, &[input, output])?;
+    let mut values = Vec::new();
+    for (number, window) in windows.iter().enumerate() {
+        let edge = number + 1;
+
+        // settled start
+        let start_rail = if window.output_rises { 0.0 } else { supply };
+        let at_start = value_at(time, output, window.input_start)
+            .ok_or_else(|| miss(false, format!("edge {edge} starts outside the analysis")))?;
+        if (at_start - start_rail).abs() > SETTLED_FRACTION * supply {
+            return Err(miss(
+                true,
+                format!(
+                    "edge {edge}: output at {:.4} V when the input edge starts, not within 1 % of {:.3} V",
+                    at_start, start_rail
+                ),
+            ));
+        }
+
+        // input threshold
+        let input_level = if window.input_rises { levels.input_rise } else { levels.input_fall } * supply;
+        let input_time = crossing(time, input, input_level, window.input_rises, window.input_start)
+            .ok_or_else(|| miss(false, format!("edge {edge}: the input never crosses {input_level:.4} V")))?;
+
+        // output thresholds
+        let (output_level, first_level, last_level) = if window.output_rises {
+            (levels.output_rise, levels.slew_lower_rise, levels.slew_upper_rise)
+        } else {
+            (levels.output_fall, levels.slew_upper_fall, levels.slew_lower_fall)
+        };
+        let find = |fraction: f64| {
+            crossing(time, output, fraction * supply, window.output_rises, window.input_start)
+                .filter(|&t| t <= window.end)
+        };
+        let output_time = find(output_level);
+        let first_time = find(first_level);
+        let last_time = find(last_level);
+        let (Some(output_time), Some(first_time), Some(last_time)) = (output_time, first_time, last_time) else {
+            return Err(miss(
+                true,
+                format!("edge {edge}: the output does not cross its thresholds before {:.4e} s", window.end),
+            ));
+        };
+        values.push((output_time - input_time) * 1e9);
+        values.push((last_time - first_time) * levels.slew_derate * 1e9);
+    }
+    Ok(values)
+}
+
+/// Capacitance from the charge drawn over each window, in pF
+pub fn charge(time: &[f64], current: &[f64], supply: f64, windows: &[(f64, f64)]) -> Result<Vec<f64>, Miss> {
+    check_samples(time, &[current])?;
+    let mut values = Vec::new();
+    for (number, &(from, to)) in windows.iter().enumerate() {
+        let charge = integral(time, current, from, to)
+            .ok_or_else(|| miss(false, format!("window {} lies outside the analysis", number + 1)))?;
+        values.push(charge.abs() / supply * 1e12);
+    }
+    Ok(values)
+}
+
+/// Capacitance from one AC point, in pF
+pub fn admittance(frequency: &[f64], imaginary: &[f64], at: f64) -> Result<Vec<f64>, Miss> {
+    let index = frequency
+        .iter()
+        .position(|f| ((f - at) / at).abs() < 1e-9)
+        .ok_or_else(|| miss(false, format!("the AC analysis has no point at {at} Hz")))?;
+    let capacitance = imaginary[index].abs() / (2.0 * std::f64::consts::PI * at);
+    Ok(vec![capacitance * 1e12])
+}
+
+/// Apply a measurement to the vectors of a run
+pub fn apply(measure: &Measure, waves: &crate::ngspice::Waves) -> Result<Result<Vec<f64>, Miss>> {
+    Ok(match measure {
+        Measure::Edges { input, output, supply, levels, edges: windows } => edges(
+            waves.real("time")?,
+            waves.real(&input.to_lowercase())?,
+            waves.real(&output.to_lowercase())?,
+            *supply,
+            levels,
+            windows,
+        ),
+        Measure::Charge { current, supply, windows } => {
+            charge(waves.real("time")?, waves.real(&current.to_lowercase())?, *supply, windows)
+        }
+        Measure::Admittance { current, frequency } => admittance(
+            waves.real("frequency")?,
+            waves.imaginary(&current.to_lowercase())?,
+            *frequency,
+        ),
+    })
+}
+
+/// Read a finite number, naming what it is on failure
+pub fn finite(value: f64, what: &str) -> Result<f64> {
+    ensure!(value.is_finite(), "{what} is not a finite number");
+    Ok(value)
+}
+
+/// Read one required value out of a result row
+pub fn pick(values: &[f64], index: usize, what: &str) -> Result<f64> {
+    let value = *values.get(index).with_context(|| format!("{what} is missing from the result"))?;
+    if !value.is_finite() {
+        bail!("{what} is not a finite number");
+    }
+    Ok(value)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn levels() -> Levels {
+        Levels {
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    /// Piecewise-linear waveform sampled every step
+    fn ramp(points: &[(f64, f64)], step: f64, stop: f64) -> (Vec<f64>, Vec<f64>) {
+        let count = (stop / step).round() as usize;
+        let time: Vec<f64> = (0..=count).map(|k| k as f64 * step).collect();
+        let knots_time: Vec<f64> = points.iter().map(|p| p.0).collect();
+        let knots_value: Vec<f64> = points.iter().map(|p| p.1).collect();
+        let value = time
+            .iter()
+            .map(|&t| {
+                if t <= knots_time[0] {
+                    knots_value[0]
+                } else if t >= *knots_time.last().unwrap() {
+                    *knots_value.last().unwrap()
+                } else {
+                    value_at(&knots_time, &knots_value, t).unwrap()
+                }
+            })
+            .collect();
+        (time, value)
+    }
+
+    #[test]
+    fn crossing_interpolates_between_points() {
+        println!("crossing by interpolation");
+        let time = [0.0, 1.0, 2.0, 3.0];
+        let value = [0.0, 0.2, 1.0, 1.0];
+        let t = crossing(&time, &value, 0.6, true, 0.0).unwrap();
+        assert!((t - 1.5).abs() < 1e-12);
+        assert!(crossing(&time, &value, 0.6, false, 0.0).is_none());
+        assert!(crossing(&time, &value, 0.6, true, 2.5).is_none());
+    }
+
+    #[test]
+    fn delay_and_slew_of_two_edges() {
+        println!("delay and slew against a hand calculation");
+        // input: rise 1.0 to 1.1 ns, fall 5.0 to 5.1 ns; output: rise 1.2 to 1.6 ns, fall 5.3 to 5.5 ns
+        let supply = 1.8;
+        let (time, input) =
+            ramp(&[(0.0, 0.0), (1e-9, 0.0), (1.1e-9, supply), (5e-9, supply), (5.1e-9, 0.0)], 1e-12, 8e-9);
+        let (_, output) =
+            ramp(&[(0.0, 0.0), (1.2e-9, 0.0), (1.6e-9, supply), (5.3e-9, supply), (5.5e-9, 0.0)], 1e-12, 8e-9);
+        let windows = [
+            EdgeWindow { input_start: 1e-9, input_rises: true, output_rises: true, end: 5e-9 },
+            EdgeWindow { input_start: 5e-9, input_rises: false, output_rises: false, end: 8e-9 },
+        ];
+        let values = edges(&time, &input, &output, supply, &levels(), &windows).unwrap();
+
+        // rise: input 50 % at 1.05 ns, output 50 % at 1.4 ns, 20-80 % over 0.24 ns
+        assert!((values[0] - 0.35).abs() < 1e-6, "rise delay {}", values[0]);
+        assert!((values[1] - 0.24).abs() < 1e-6, "rise slew {}", values[1]);
+
+        // fall: input 50 % at 5.05 ns, output 50 % at 5.4 ns, 80-20 % over 0.12 ns
+        assert!((values[2] - 0.35).abs() < 1e-6, "fall delay {}", values[2]);
+        assert!((values[3] - 0.12).abs() < 1e-6, "fall slew {}", values[3]);
+
+        // swapped output sense finds no rising output on the first edge
+        let swapped = [EdgeWindow { output_rises: false, ..windows[0].clone() }];
+        assert!(edges(&time, &input, &output, supply, &levels(), &swapped).is_err());
+    }
+
+    #[test]
+    fn unsettled_output_asks_for_a_retry() {
+        println!("settling limit of 1 % of the supply");
+        let supply = 1.0;
+        let windows = |start: f64| {
+            [EdgeWindow { input_start: start, input_rises: false, output_rises: false, end: 9e-9 }]
+        };
+
+        // output held at 0.989 V: just past the 1 % limit
+        for (level, settled) in [(0.989, false), (0.991, true)] {
+            let (time, input) = ramp(&[(0.0, 1.0), (2e-9, 1.0), (2.1e-9, 0.0)], 1e-12, 9e-9);
+            let (_, output) = ramp(&[(0.0, level), (2.2e-9, level), (2.6e-9, 0.0)], 1e-12, 9e-9);
+            let result = edges(&time, &input, &output, supply, &levels(), &windows(2e-9));
+            match (settled, result) {
+                (true, Ok(_)) => {}
+                (false, Err(miss)) => assert!(miss.retry, "{miss}"),
+                (expected, other) => panic!("level {level}: expected settled {expected}, got {other:?}"),
+            }
+        }
+    }
+
+    #[test]
+    fn late_crossing_asks_for_a_retry() {
+        println!("output that crosses after the window ends");
+        let (time, input) = ramp(&[(0.0, 0.0), (1e-9, 0.0), (1.1e-9, 1.0)], 1e-12, 4e-9);
+        let (_, output) = ramp(&[(0.0, 0.0), (1.2e-9, 0.0), (3.5e-9, 1.0)], 1e-12, 4e-9);
+        let window = EdgeWindow { input_start: 1e-9, input_rises: true, output_rises: true, end: 3e-9 };
+        let miss = edges(&time, &input, &output, 1.0, &levels(), &[window]).unwrap_err();
+        assert!(miss.retry);
+    }
+
+    #[test]
+    fn garbled_vectors_fail() {
+        println!("garbled vectors");
+        let time = [0.0, 1.0, 2.0];
+        let window = EdgeWindow { input_start: 0.5, input_rises: true, output_rises: true, end: 2.0 };
+        assert!(edges(&time, &[0.0, 1.0], &[0.0, 1.0, 1.0], 1.0, &levels(), &[window.clone()]).is_err());
+        assert!(edges(&time, &[0.0, f64::NAN, 1.0], &[0.0, 1.0, 1.0], 1.0, &levels(), &[window.clone()]).is_err());
+        assert!(edges(&[0.0], &[0.0], &[0.0], 1.0, &levels(), &[window]).is_err());
+    }
+
+    #[test]
+    fn charge_of_a_ramp_into_a_capacitor() {
+        println!("charge against C dV");
+        // 2 fF charged over 1.8 V in 100 ps: i = C dV/dt = 36 uA
+        let capacitance = 2e-15;
+        let supply = 1.8;
+        let slope = supply / 100e-12;
+        let (time, voltage) = ramp(&[(0.0, 0.0), (1e-10, 0.0), (2e-10, supply)], 1e-13, 5e-10);
+        let current: Vec<f64> = time
+            .iter()
+            .zip(&voltage)
+            .map(|(&t, _)| if t > 1e-10 && t < 2e-10 { -capacitance * slope } else { 0.0 })
+            .collect();
+        let values = charge(&time, &current, supply, &[(0.5e-10, 4e-10)]).unwrap();
+        assert!((values[0] - 0.002).abs() < 0.002 * 0.002, "{}", values[0]);
+        assert!(charge(&time, &current, supply, &[(0.5e-10, 9e-10)]).is_err());
+    }
+
+    #[test]
+    fn admittance_at_one_megahertz() {
+        println!("AC capacitance against 1/(2 pi f) Im(I)");
+        let frequency = [1e6];
+        let imaginary = [2.0 * std::f64::consts::PI * 1e6 * 1.5e-15];
+        let values = admittance(&frequency, &imaginary, 1e6).unwrap();
+        assert!((values[0] - 0.0015).abs() < 1e-12);
+        assert!(admittance(&frequency, &imaginary, 2e6).is_err());
+    }
+}
