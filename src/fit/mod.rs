@@ -1,1 +1,414 @@
 // model fitting
+
+mod basis;
+mod figures;
+mod model;
+#[cfg(test)]
+mod tests;
+
+use std::fmt;
+
+use anyhow::{bail, Context, Result};
+use nalgebra::{DMatrix, DVector};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+
+use crate::rng::Rng;
+use basis::Layout;
+
+pub use basis::{Basis, Transform};
+pub use figures::{error_ratio, Figures, HISTOGRAM_EDGES};
+pub use model::{Bounds, Model, Range, KIND, RANGE_TOLERANCE};
+
+pub const FOLDS: usize = 10;
+
+/// Fewest observations a fit takes, so that every fold holds two rows
+pub const MIN_OBSERVATIONS: usize = 4 * FOLDS;
+
+/// Smallest ratio of least to greatest singular value of a design that is
+/// still solved. Exact dependencies between terms, such as the fifth power of
+/// a supply sampled at five values, come out below 1e-15, while a degree 4
+/// polynomial on the same sample is near 1e-4.
+pub const RANK_TOLERANCE: f64 = 1e-10;
+
+/// Condition and load of one run: V, C, ns and pF
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Point {
+    pub vdd: f64,
+    pub temp: f64,
+    pub slew: f64,
+    pub load: f64,
+}
+
+/// Measured value (ns) at a point
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Observation {
+    pub point: Point,
+    pub value: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Candidate {
+    pub basis: Basis,
+    pub transform: Transform,
+}
+
+/// Seeds and the error bound that judges the candidates
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Options {
+    pub split_seed: u64,
+    pub fold_seed: u64,
+    pub bound_relative: f64,
+    /// ns
+    pub bound_absolute: f64,
+}
+
+/// Text fields of the model file, given by the caller
+#[derive(Debug, Clone, PartialEq)]
+pub struct Identity {
+    /// One line saying that the file is generated
+    pub generated: String,
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+    pub quantity: String,
+}
+
+/// Cross-validation result of one candidate, or the reason it was refused
+#[derive(Debug, Clone, PartialEq, Serialize)]
+pub struct Trial {
+    pub candidate: Candidate,
+    pub terms: usize,
+    pub result: Result<Figures, String>,
+}
+
+/// Row indices of each set, each in rising order
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Split {
+    pub training: Vec<usize>,
+    pub validation: Vec<usize>,
+    pub test: Vec<usize>,
+}
+
+/// Split `rows` rows 50/25/25 by shuffled index. The validation and test sets
+/// get a quarter each, rounded down, and the training set gets the remainder.
+pub fn split(rows: usize, seed: u64) -> Split {
+    let mut order: Vec<usize> = (0..rows).collect();
+    Rng::new(seed).shuffle(&mut order);
+
+    let quarter = rows / 4;
+    let sorted = |slice: &[usize]| {
+        let mut set = slice.to_vec();
+        set.sort_unstable();
+        set
+    };
+    Split {
+        test: sorted(&order[..quarter]),
+        validation: sorted(&order[quarter..2 * quarter]),
+        training: sorted(&order[2 * quarter..]),
+    }
+}
+
+/// Fit every candidate by 10-fold cross-validation over the training and
+/// validation sets, refit the one with the least worst ratio on both, and
+/// judge it on the test set.
+pub fn fit(
+    identity: &Identity,
+    observations: &[Observation],
+    candidates: &[Candidate],
+    options: &Options,
+) -> Result<(Model, Vec<Trial>)> {
+    check_inputs(identity, observations, candidates, options)?;
+
+    // Take the bounds from every observation, test set included, so that each
+    // test point lies inside the fitted range and can be judged. The scaling
+    // comes before the split as in "Fast and Low-Error Prediction of Logic
+    // Gate Cell Characterization", section II.
+    let points: Vec<Point> = observations
+        .iter()
+        .map(|observation| observation.point)
+        .collect();
+    let bounds = Bounds::from_points(&points)?;
+    let features = points
+        .iter()
+        .map(|point| bounds.normalise(point))
+        .collect::<Result<Vec<_>>>()?;
+
+    // Split the rows and deal the fitting rows into folds
+    let sets = split(observations.len(), options.split_seed);
+    let fitting: Vec<usize> = sets
+        .training
+        .iter()
+        .chain(&sets.validation)
+        .copied()
+        .collect();
+    let fold_of = assign_folds(fitting.len(), options.fold_seed);
+    let smallest_training = fitting.len() - fitting.len().div_ceil(FOLDS);
+    let rows = Rows {
+        points: fitting.iter().map(|&row| points[row]).collect(),
+        features: fitting.iter().map(|&row| features[row]).collect(),
+        values: fitting.iter().map(|&row| observations[row].value).collect(),
+    };
+
+    // Cross-validate every candidate
+    let trials: Vec<Trial> = candidates
+        .par_iter()
+        .map(|candidate| Trial {
+            candidate: candidate.clone(),
+            terms: candidate.basis.terms(),
+            result: cross_validate(
+                candidate,
+                &bounds,
+                &rows,
+                &fold_of,
+                smallest_training,
+                options,
+            )
+            .map_err(|error| format!("{error:#}")),
+        })
+        .collect();
+
+    // Choose the least worst ratio, then the fewest terms, then the first listed
+    let Some(chosen) = trials
+        .iter()
+        .filter_map(|trial| trial.result.as_ref().ok().map(|figures| (trial, figures)))
+        .min_by(|left, right| {
+            left.1
+                .worst_ratio
+                .total_cmp(&right.1.worst_ratio)
+                .then(left.0.terms.cmp(&right.0.terms))
+        })
+    else {
+        let reasons: Vec<String> = trials
+            .iter()
+            .map(|trial| {
+                format!(
+                    "{}: {}",
+                    trial.candidate,
+                    trial.result.as_ref().err().map_or("", |reason| reason)
+                )
+            })
+            .collect();
+        bail!("every candidate was refused: {}", reasons.join("; "));
+    };
+    let candidate = chosen.0.candidate.clone();
+    let out_of_fold = chosen.1.clone();
+
+    // Refit on training and validation together
+    let layout = candidate.basis.layout(&bounds)?;
+    let design = design_matrix(&layout, &rows.features);
+    let targets = transform_values(&candidate.transform, &rows)?;
+    let coefficients = solve(&design, &targets).with_context(|| format!("refit of {candidate}"))?;
+
+    // Judge on the test set
+    let test_points: Vec<Point> = sets.test.iter().map(|&row| points[row]).collect();
+    let test_values: Vec<f64> = sets
+        .test
+        .iter()
+        .map(|&row| observations[row].value)
+        .collect();
+    let test_predictions: Vec<f64> = sets
+        .test
+        .iter()
+        .map(|&row| {
+            candidate.transform.inverse(
+                layout.evaluate(&features[row], coefficients.as_slice()),
+                &points[row],
+            )
+        })
+        .collect();
+    let test = Figures::new(
+        &test_points,
+        &test_values,
+        &test_predictions,
+        options.bound_relative,
+        options.bound_absolute,
+    )
+    .context("test set figures")?;
+
+    let model = Model {
+        generated: identity.generated.clone(),
+        cell: identity.cell.clone(),
+        arc: identity.arc.clone(),
+        edge: identity.edge.clone(),
+        quantity: identity.quantity.clone(),
+        kind: KIND.to_string(),
+        basis: candidate.basis,
+        transform: candidate.transform,
+        bounds,
+        coefficients: coefficients.as_slice().to_vec(),
+        split_seed: options.split_seed,
+        fold_seed: options.fold_seed,
+        folds: FOLDS,
+        training_rows: sets.training.len(),
+        validation_rows: sets.validation.len(),
+        test_rows: sets.test.len(),
+        bound_relative: options.bound_relative,
+        bound_absolute: options.bound_absolute,
+        out_of_fold,
+        test,
+    };
+    Ok((model, trials))
+}
+
+impl fmt::Display for Point {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(
+            f,
+            "(vdd {} V, temp {} C, slew {} ns, load {} pF)",
+            self.vdd, self.temp, self.slew, self.load
+        )
+    }
+}
+
+impl fmt::Display for Candidate {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{} on {}", self.basis, self.transform)
+    }
+}
+
+/// Training and validation rows together
+struct Rows {
+    points: Vec<Point>,
+    features: Vec<[f64; 4]>,
+    values: Vec<f64>,
+}
+
+fn check_inputs(
+    identity: &Identity,
+    observations: &[Observation],
+    candidates: &[Candidate],
+    options: &Options,
+) -> Result<()> {
+    if identity.generated.trim().is_empty() || identity.generated.contains('\n') {
+        bail!(
+            "the generated notice must be one line of text, got {:?}",
+            identity.generated
+        );
+    }
+    if candidates.is_empty() {
+        bail!("no candidate to fit");
+    }
+    if observations.len() < MIN_OBSERVATIONS {
+        bail!(
+            "a fit needs at least {MIN_OBSERVATIONS} observations for {FOLDS} folds, got {}",
+            observations.len()
+        );
+    }
+    if let Some(observation) = observations
+        .iter()
+        .find(|observation| !observation.value.is_finite())
+    {
+        bail!("value at {} is not finite", observation.point);
+    }
+    if !(options.bound_relative.is_finite()
+        && options.bound_relative >= 0.0
+        && options.bound_absolute.is_finite()
+        && options.bound_absolute > 0.0)
+    {
+        bail!(
+            "error bound needs relative >= 0 and absolute > 0, got {} and {} ns",
+            options.bound_relative,
+            options.bound_absolute
+        );
+    }
+    Ok(())
+}
+
+/// Fold of each of `rows` rows, dealt in turn from a shuffled order
+fn assign_folds(rows: usize, seed: u64) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..rows).collect();
+    Rng::new(seed).shuffle(&mut order);
+    let mut fold_of = vec![0; rows];
+    for (position, &row) in order.iter().enumerate() {
+        fold_of[row] = position % FOLDS;
+    }
+    fold_of
+}
+
+/// Out-of-fold figures of one candidate
+fn cross_validate(
+    candidate: &Candidate,
+    bounds: &Bounds,
+    rows: &Rows,
+    fold_of: &[usize],
+    smallest_training: usize,
+    options: &Options,
+) -> Result<Figures> {
+    let terms = candidate.basis.terms();
+    if 2 * terms > smallest_training {
+        bail!("{terms} terms are more than half of the {smallest_training} rows in the smallest fold training part");
+    }
+    let layout = candidate.basis.layout(bounds)?;
+    let design = design_matrix(&layout, &rows.features);
+    let targets = transform_values(&candidate.transform, rows)?;
+
+    // Fit each fold without its own rows and predict them
+    let mut predictions = vec![0.0; rows.values.len()];
+    for fold in 0..FOLDS {
+        let kept: Vec<usize> = (0..fold_of.len())
+            .filter(|&row| fold_of[row] != fold)
+            .collect();
+        let coefficients = solve(&design.select_rows(&kept), &targets.select_rows(&kept))
+            .with_context(|| format!("fold {fold}"))?;
+        for row in (0..fold_of.len()).filter(|&row| fold_of[row] == fold) {
+            let target = design.row(row).transpose().dot(&coefficients);
+            predictions[row] = candidate.transform.inverse(target, &rows.points[row]);
+        }
+    }
+
+    Figures::new(
+        &rows.points,
+        &rows.values,
+        &predictions,
+        options.bound_relative,
+        options.bound_absolute,
+    )
+}
+
+fn transform_values(transform: &Transform, rows: &Rows) -> Result<DVector<f64>> {
+    let targets = rows
+        .values
+        .iter()
+        .zip(&rows.points)
+        .map(|(value, point)| transform.forward(*value, point))
+        .collect::<Result<Vec<f64>>>()?;
+    Ok(DVector::from_vec(targets))
+}
+
+fn design_matrix(layout: &Layout, features: &[[f64; 4]]) -> DMatrix<f64> {
+    let terms = layout.terms();
+    let mut design = DMatrix::zeros(features.len(), terms);
+    let mut row = vec![0.0; terms];
+    for (index, x) in features.iter().enumerate() {
+        layout.row(x, &mut row);
+        for (column, term) in row.iter().enumerate() {
+            design[(index, column)] = *term;
+        }
+    }
+    design
+}
+
+/// Least squares by Householder QR. The singular values of R, which are
+/// those of the design, decide the rank, and a rank-deficient design is
+/// refused rather than regularised.
+fn solve(design: &DMatrix<f64>, targets: &DVector<f64>) -> Result<DVector<f64>> {
+    let terms = design.ncols();
+    if design.nrows() < terms {
+        bail!("{} rows cannot determine {terms} terms", design.nrows());
+    }
+
+    let qr = design.clone().qr();
+    let upper = qr.r();
+    let singular = upper.singular_values();
+    let ratio = singular.min() / singular.max();
+    if ratio.is_nan() || ratio <= RANK_TOLERANCE {
+        bail!("design is rank deficient (least to greatest singular value {ratio:.1e}, limit {RANK_TOLERANCE:.0e})");
+    }
+
+    let mut rotated = targets.clone();
+    qr.q_tr_mul(&mut rotated);
+    upper
+        .solve_upper_triangular(&rotated.rows(0, terms).into_owned())
+        .context("upper triangular solve failed")
+}

@@ -1,0 +1,305 @@
+// regression bases and target transforms
+
+use std::fmt;
+
+use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
+
+use super::{Bounds, Point};
+
+const VDD: usize = 0;
+const TEMP: usize = 1;
+const SLEW: usize = 2;
+const LOAD: usize = 3;
+
+/// Terms of the regression, all on the normalised features
+/// [vdd, temp, ln slew, ln load]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "name", rename_all = "snake_case")]
+pub enum Basis {
+    /// Every monomial of total degree up to `degree` in the four features
+    Polynomial { degree: u32 },
+    /// Monomials in (ln slew, ln load) times monomials in (vdd, temp)
+    Separable {
+        plane_degree: u32,
+        condition_degree: u32,
+    },
+    /// Bilinear hats on raw slew (ns) and load (pF) knots, placed in
+    /// ln slew and ln load, times monomials in (vdd, temp)
+    Hat {
+        slew_knots: Vec<f64>,
+        load_knots: Vec<f64>,
+        condition_degree: u32,
+    },
+}
+
+/// Transform of the target before the fit
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+#[serde(tag = "name", rename_all = "snake_case")]
+pub enum Transform {
+    /// y = ln v
+    Log,
+    /// y = ln(v + offset_per_slew * slew), for delays that turn negative
+    LogShift { offset_per_slew: f64 },
+}
+
+/// Basis made concrete for one set of bounds
+#[derive(Debug, Clone)]
+pub(crate) struct Layout {
+    monomials: Vec<[u32; 4]>,
+    max_degree: u32,
+    /// Hat knots in normalised ln slew and ln load
+    knots: Option<(Vec<f64>, Vec<f64>)>,
+}
+
+impl Basis {
+    pub fn terms(&self) -> usize {
+        match self {
+            Basis::Polynomial { degree } => monomial_count(4, *degree),
+            Basis::Separable {
+                plane_degree,
+                condition_degree,
+            } => monomial_count(2, *plane_degree) * monomial_count(2, *condition_degree),
+            Basis::Hat {
+                slew_knots,
+                load_knots,
+                condition_degree,
+            } => slew_knots.len() * load_knots.len() * monomial_count(2, *condition_degree),
+        }
+    }
+
+    pub(crate) fn layout(&self, bounds: &Bounds) -> Result<Layout> {
+        let layout = match self {
+            Basis::Polynomial { degree } => Layout {
+                monomials: monomials(&[VDD, TEMP, SLEW, LOAD], *degree),
+                max_degree: *degree,
+                knots: None,
+            },
+            Basis::Separable {
+                plane_degree,
+                condition_degree,
+            } => {
+                // Multiply every plane monomial by every condition monomial
+                let plane = monomials(&[SLEW, LOAD], *plane_degree);
+                let condition = monomials(&[VDD, TEMP], *condition_degree);
+                let mut products = Vec::with_capacity(plane.len() * condition.len());
+                for left in &plane {
+                    for right in &condition {
+                        products.push([
+                            left[0] + right[0],
+                            left[1] + right[1],
+                            left[2] + right[2],
+                            left[3] + right[3],
+                        ]);
+                    }
+                }
+                Layout {
+                    monomials: products,
+                    max_degree: (*plane_degree).max(*condition_degree),
+                    knots: None,
+                }
+            }
+            Basis::Hat {
+                slew_knots,
+                load_knots,
+                condition_degree,
+            } => {
+                let slew =
+                    normalised_knots("slew", slew_knots, bounds.ln_slew.min, bounds.ln_slew.max)?;
+                let load =
+                    normalised_knots("load", load_knots, bounds.ln_load.min, bounds.ln_load.max)?;
+                Layout {
+                    monomials: monomials(&[VDD, TEMP], *condition_degree),
+                    max_degree: *condition_degree,
+                    knots: Some((slew, load)),
+                }
+            }
+        };
+        Ok(layout)
+    }
+}
+
+impl Layout {
+    pub(crate) fn terms(&self) -> usize {
+        match &self.knots {
+            Some((slew, load)) => slew.len() * load.len() * self.monomials.len(),
+            None => self.monomials.len(),
+        }
+    }
+
+    /// Fill `row` with every term at normalised features `x`
+    pub(crate) fn row(&self, x: &[f64; 4], row: &mut [f64]) {
+        // Tabulate powers of each feature
+        let width = self.max_degree as usize + 1;
+        let mut powers = vec![1.0; 4 * width];
+        for feature in 0..4 {
+            for power in 1..width {
+                powers[feature * width + power] = powers[feature * width + power - 1] * x[feature];
+            }
+        }
+        let monomial = |exponents: &[u32; 4]| -> f64 {
+            (0..4)
+                .map(|feature| powers[feature * width + exponents[feature] as usize])
+                .product()
+        };
+
+        match &self.knots {
+            None => {
+                for (slot, exponents) in row.iter_mut().zip(&self.monomials) {
+                    *slot = monomial(exponents);
+                }
+            }
+            Some((slew_knots, load_knots)) => {
+                let slew = hat_weights(slew_knots, x[SLEW]);
+                let load = hat_weights(load_knots, x[LOAD]);
+                let mut slot = 0;
+                for slew_weight in &slew {
+                    for load_weight in &load {
+                        for exponents in &self.monomials {
+                            row[slot] = slew_weight * load_weight * monomial(exponents);
+                            slot += 1;
+                        }
+                    }
+                }
+            }
+        }
+    }
+
+    /// Value of the fitted target (before the inverse transform)
+    pub(crate) fn evaluate(&self, x: &[f64; 4], coefficients: &[f64]) -> f64 {
+        let mut row = vec![0.0; self.terms()];
+        self.row(x, &mut row);
+        row.iter()
+            .zip(coefficients)
+            .map(|(term, coefficient)| term * coefficient)
+            .sum()
+    }
+}
+
+impl Transform {
+    /// Fitted target of value `value` (ns) at `point`
+    pub fn forward(&self, value: f64, point: &Point) -> Result<f64> {
+        match *self {
+            Transform::Log => {
+                if value.is_nan() || value <= 0.0 {
+                    bail!("value {value} ns at {point} is not positive, so the log transform cannot take it");
+                }
+                Ok(value.ln())
+            }
+            Transform::LogShift { offset_per_slew } => {
+                if !(offset_per_slew.is_finite() && offset_per_slew > 0.0) {
+                    bail!("log shift needs a positive offset per slew, got {offset_per_slew}");
+                }
+                let shifted = value + offset_per_slew * point.slew;
+                if shifted.is_nan() || shifted <= 0.0 {
+                    bail!(
+                        "value {value} ns at {point} is at or below -{offset_per_slew} x slew, so the log shift cannot take it"
+                    );
+                }
+                Ok(shifted.ln())
+            }
+        }
+    }
+
+    /// Value (ns) of fitted target `target` at `point`
+    pub fn inverse(&self, target: f64, point: &Point) -> f64 {
+        match *self {
+            Transform::Log => target.exp(),
+            Transform::LogShift { offset_per_slew } => target.exp() - offset_per_slew * point.slew,
+        }
+    }
+}
+
+impl fmt::Display for Basis {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Basis::Polynomial { degree } => write!(f, "polynomial degree {degree}"),
+            Basis::Separable {
+                plane_degree,
+                condition_degree,
+            } => write!(
+                f,
+                "separable plane degree {plane_degree} condition degree {condition_degree}"
+            ),
+            Basis::Hat {
+                slew_knots,
+                load_knots,
+                condition_degree,
+            } => write!(
+                f,
+                "hat {} x {} knots condition degree {condition_degree}",
+                slew_knots.len(),
+                load_knots.len()
+            ),
+        }
+    }
+}
+
+impl fmt::Display for Transform {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        match self {
+            Transform::Log => write!(f, "log"),
+            Transform::LogShift { offset_per_slew } => {
+                write!(f, "log shift {offset_per_slew} x slew")
+            }
+        }
+    }
+}
+
+/// Number of monomials of total degree up to `degree` in `vars` variables
+fn monomial_count(vars: u32, degree: u32) -> usize {
+    (1..=vars as usize).fold(1, |count, k| count * (degree as usize + k) / k)
+}
+
+/// Exponent vectors over `features` of total degree up to `degree`, lowest degree first
+fn monomials(features: &[usize], degree: u32) -> Vec<[u32; 4]> {
+    let mut list = vec![[0u32; 4]];
+    for &feature in features {
+        let mut grown = Vec::new();
+        for exponents in &list {
+            let used: u32 = exponents.iter().sum();
+            for power in 0..=degree - used {
+                let mut next = *exponents;
+                next[feature] = power;
+                grown.push(next);
+            }
+        }
+        list = grown;
+    }
+    list.sort_by_key(|exponents| (exponents.iter().sum::<u32>(), std::cmp::Reverse(*exponents)));
+    list
+}
+
+/// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]
+fn normalised_knots(axis: &str, knots: &[f64], min: f64, max: f64) -> Result<Vec<f64>> {
+    if knots.len() < 2 {
+        bail!(
+            "hat basis needs at least two {axis} knots, got {}",
+            knots.len()
+        );
+    }
+    if knots.iter().any(|knot| !(knot.is_finite() && *knot > 0.0)) {
+        bail!("hat {axis} knots must be positive, got {knots:?}");
+    }
+    if knots.windows(2).any(|pair| pair[1] <= pair[0]) {
+        bail!("hat {axis} knots must rise strictly, got {knots:?}");
+    }
+    Ok(knots
+        .iter()
+        .map(|knot| (knot.ln() - min) / (max - min))
+        .collect())
+}
+
+/// Weights of the hats at `t`. The end intervals are extended, so a point
+/// beyond the outer knots extrapolates linearly instead of dropping to zero.
+fn hat_weights(knots: &[f64], t: f64) -> Vec<f64> {
+    let interval = knots[1..knots.len() - 1]
+        .iter()
+        .take_while(|knot| **knot <= t)
+        .count();
+    let fraction = (t - knots[interval]) / (knots[interval + 1] - knots[interval]);
+    let mut weights = vec![0.0; knots.len()];
+    weights[interval] = 1.0 - fraction;
+    weights[interval + 1] = fraction;
+    weights
+}

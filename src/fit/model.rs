@@ -1,0 +1,236 @@
+// model file
+
+use std::path::Path;
+
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use super::{Basis, Figures, Point, Transform};
+
+pub const KIND: &str = "mlr";
+
+/// Relative tolerance, as a fraction of a feature's range, within which a
+/// query just outside the fitted range is still answered
+pub const RANGE_TOLERANCE: f64 = 1e-9;
+
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Range {
+    pub min: f64,
+    pub max: f64,
+}
+
+/// Normalisation bounds of the features, ln slew in ln ns and ln load in ln pF
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Bounds {
+    pub vdd: Range,
+    pub temp: Range,
+    pub ln_slew: Range,
+    pub ln_load: Range,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Model {
+    pub generated: String,
+    pub cell: String,
+    pub arc: String,
+    pub edge: String,
+    pub quantity: String,
+    pub kind: String,
+    pub basis: Basis,
+    pub transform: Transform,
+    pub bounds: Bounds,
+    pub coefficients: Vec<f64>,
+    pub split_seed: u64,
+    pub fold_seed: u64,
+    pub folds: usize,
+    pub training_rows: usize,
+    pub validation_rows: usize,
+    pub test_rows: usize,
+    pub bound_relative: f64,
+    pub bound_absolute: f64,
+    pub out_of_fold: Figures,
+    pub test: Figures,
+}
+
+impl Bounds {
+    /// Minimum and maximum of each feature over `points`
+    pub fn from_points(points: &[Point]) -> Result<Bounds> {
+        if points.is_empty() {
+            bail!("bounds need at least one point");
+        }
+
+        // Gather the extremes
+        let mut ranges = [Range {
+            min: f64::INFINITY,
+            max: f64::NEG_INFINITY,
+        }; 4];
+        for point in points {
+            let features = raw_features(point)?;
+            for (range, value) in ranges.iter_mut().zip(features) {
+                range.min = range.min.min(value);
+                range.max = range.max.max(value);
+            }
+        }
+
+        let bounds = Bounds {
+            vdd: ranges[0],
+            temp: ranges[1],
+            ln_slew: ranges[2],
+            ln_load: ranges[3],
+        };
+        bounds.check()?;
+        Ok(bounds)
+    }
+
+    /// Features of `point` scaled to [0, 1], refused outside the range
+    pub fn normalise(&self, point: &Point) -> Result<[f64; 4]> {
+        let raw = raw_features(point)?;
+        let ranges = self.ranges();
+        let mut x = [0.0; 4];
+        for feature in 0..4 {
+            let range = ranges[feature];
+            x[feature] = (raw[feature] - range.min) / (range.max - range.min);
+
+            // Check in normalised units, so the tolerance is a fraction of the range
+            if !(x[feature] >= -RANGE_TOLERANCE && x[feature] <= 1.0 + RANGE_TOLERANCE) {
+                let (name, unit, logarithmic) = FEATURES[feature];
+                let shown = |value: f64| if logarithmic { value.exp() } else { value };
+                bail!(
+                    "{name} {} {unit} at {point} is outside the fitted range {} {unit} to {} {unit}",
+                    round(shown(raw[feature])),
+                    round(shown(range.min)),
+                    round(shown(range.max))
+                );
+            }
+        }
+        Ok(x)
+    }
+
+    fn ranges(&self) -> [Range; 4] {
+        [self.vdd, self.temp, self.ln_slew, self.ln_load]
+    }
+
+    fn check(&self) -> Result<()> {
+        for (range, (name, unit, logarithmic)) in self.ranges().iter().zip(FEATURES) {
+            if !(range.min.is_finite() && range.max.is_finite() && range.max > range.min) {
+                let shown = |value: f64| if logarithmic { value.exp() } else { value };
+                bail!(
+                    "{name} has an empty range ({} {unit} to {} {unit}), so it cannot be normalised",
+                    round(shown(range.min)),
+                    round(shown(range.max))
+                );
+            }
+        }
+        Ok(())
+    }
+}
+
+impl Model {
+    /// Predicted value (ns) at `point`, refused outside the fitted range
+    pub fn predict(&self, point: &Point) -> Result<f64> {
+        let x = self.bounds.normalise(point)?;
+        let layout = self.basis.layout(&self.bounds)?;
+        if layout.terms() != self.coefficients.len() {
+            bail!(
+                "{} has {} terms but the model holds {} coefficients",
+                self.basis,
+                layout.terms(),
+                self.coefficients.len()
+            );
+        }
+        let value = self
+            .transform
+            .inverse(layout.evaluate(&x, &self.coefficients), point);
+        if !value.is_finite() {
+            bail!("prediction at {point} is not finite");
+        }
+        Ok(value)
+    }
+
+    /// JSON text whose first line starts with the generated notice
+    pub fn to_json(&self) -> Result<String> {
+        let pretty = serde_json::to_string_pretty(self).context("cannot serialise the model")?;
+
+        // Pull the first field onto the opening line
+        let Some(rest) = pretty.strip_prefix("{\n  \"generated\": ") else {
+            bail!("serialised model does not start with its generated field");
+        };
+        Ok(format!("{{\"generated\": {rest}\n"))
+    }
+
+    pub fn write(&self, path: impl AsRef<Path>) -> Result<()> {
+        let path = path.as_ref();
+        let text = self.to_json()?;
+        std::fs::write(path, text)
+            .with_context(|| format!("cannot write model file {}", path.display()))
+    }
+
+    pub fn read(path: impl AsRef<Path>) -> Result<Model> {
+        let path = path.as_ref();
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("cannot read model file {}", path.display()))?;
+
+        // Check the kind before the fields, so another kind of model gets a clear message
+        let value: serde_json::Value = serde_json::from_str(&text)
+            .with_context(|| format!("model file {} does not parse as JSON", path.display()))?;
+        match value.get("kind").and_then(|kind| kind.as_str()) {
+            Some(KIND) => {}
+            Some(other) => bail!(
+                "model file {} holds a {other} model, not {KIND}",
+                path.display()
+            ),
+            None => bail!("model file {} has no kind field", path.display()),
+        }
+        let model: Model = serde_json::from_value(value).with_context(|| {
+            format!("model file {} is not a valid {KIND} model", path.display())
+        })?;
+
+        // Check the parts against each other
+        model
+            .bounds
+            .check()
+            .with_context(|| format!("model file {}", path.display()))?;
+        if let Transform::LogShift { offset_per_slew } = model.transform {
+            if !(offset_per_slew.is_finite() && offset_per_slew > 0.0) {
+                bail!(
+                    "model file {} has a log shift offset of {offset_per_slew}, not above zero",
+                    path.display()
+                );
+            }
+        }
+        let terms = model.basis.terms();
+        if terms != model.coefficients.len() {
+            bail!(
+                "model file {} holds {} coefficients but its basis ({}) has {terms} terms",
+                path.display(),
+                model.coefficients.len(),
+                model.basis
+            );
+        }
+        Ok(model)
+    }
+}
+
+/// Name, unit and whether the feature is the logarithm of the named input
+const FEATURES: [(&str, &str, bool); 4] = [
+    ("vdd", "V", false),
+    ("temp", "C", false),
+    ("slew", "ns", true),
+    ("load", "pF", true),
+];
+
+/// Raw features [vdd, temp, ln slew, ln load] of `point`
+pub(crate) fn raw_features(point: &Point) -> Result<[f64; 4]> {
+    if !(point.vdd.is_finite() && point.temp.is_finite()) {
+        bail!("point {point} has a supply or temperature that is not finite");
+    }
+    if !(point.slew.is_finite() && point.slew > 0.0 && point.load.is_finite() && point.load > 0.0) {
+        bail!("point {point} needs a slew and a load above zero");
+    }
+    Ok([point.vdd, point.temp, point.slew.ln(), point.load.ln()])
+}
+
+/// `value` rounded to six significant digits for messages
+fn round(value: f64) -> f64 {
+    format!("{value:.5e}").parse().unwrap_or(value)
+}
