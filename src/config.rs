@@ -59,7 +59,6 @@ pub struct Unseen {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Fit {
-    pub folds: usize,
     pub split_seed: u64,
     pub fold_seed: u64,
     pub use_relative: f64,
@@ -135,7 +134,6 @@ impl Config {
         if self.unseen.selection_seed == self.unseen.acceptance_seed {
             bail!("the selection and acceptance seeds of the unseen points must differ");
         }
-        ensure!(self.fit.folds >= 2, "cross-validation needs at least two folds");
         ensure!(self.capacitance.ac_biases >= 2, "the AC capacitance needs at least two biases");
         Ok(())
     }

@@ -11,6 +11,7 @@ pub mod liberty;
 pub mod measure;
 pub mod ngspice;
 pub mod plan;
+pub mod report;
 pub mod rng;
 pub mod run;
 pub mod table;

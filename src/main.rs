@@ -1,6 +1,8 @@
 // guts command line
 
+use anyhow::Result;
 use clap::{Parser, Subcommand};
+use std::path::PathBuf;
 
 #[derive(Parser)]
 #[command(name = "guts", version, about = "Delay calculator for the sky130_fd_sc_hd tri-state drivers")]
@@ -11,14 +13,91 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Action {
+    /// Simulate, fit and write Liberty (the embedded default with no options)
+    Run {
+        /// Characterise only these cells; the others' models are read from build/models or models/
+        #[arg(long = "cells", value_delimiter = ',')]
+        cells: Vec<String>,
+        #[command(flatten)]
+        common: Common,
+    },
+    /// The project's own checks
+    Check {
+        #[command(subcommand)]
+        check: Check,
+    },
     /// Serve one job of runs on stdin (started by guts itself)
+    #[command(hide = true)]
     Worker,
+    /// Print the ngspice version (started by guts itself)
+    #[command(hide = true, name = "version-of-ngspice")]
+    VersionOfNgspice,
+}
+
+#[derive(clap::Args)]
+struct Common {
+    /// Configuration file instead of the embedded default
+    #[arg(long)]
+    config: Option<PathBuf>,
+    /// Worker processes, one ngspice run each
+    #[arg(long, default_value_t = default_jobs())]
+    jobs: usize,
+    /// Build folder
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+}
+
+#[derive(Subcommand)]
+enum Check {
+    /// Direct runs against the written tri-state output tables
+    Tables {
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Direct runs at the acceptance points against every shipped model
+    Unseen {
+        #[command(flatten)]
+        common: Common,
+    },
+    /// Written Z capacitance against the AC capacitance with the driver off
+    ZCapacitance {
+        #[command(flatten)]
+        common: Common,
+    },
+}
+
+fn default_jobs() -> usize {
+    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
+}
+
+fn config(common: &Common) -> Result<guts::config::Config> {
+    match &common.config {
+        Some(path) => guts::config::Config::read(path),
+        None => guts::config::Config::embedded(),
+    }
 }
 
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
+        Action::Run { cells, common } => {
+            config(&common).and_then(|config| guts::run::run(config, &cells, common.jobs, &common.build))
+        }
+        Action::Check { check } => match check {
+            Check::Tables { common } => {
+                config(&common).and_then(|config| guts::check::tables(config, common.jobs, &common.build))
+            }
+            Check::Unseen { common } => {
+                config(&common).and_then(|config| guts::check::unseen(config, common.jobs, &common.build))
+            }
+            Check::ZCapacitance { common } => {
+                config(&common).and_then(|config| guts::check::z_capacitance(config, common.jobs, &common.build))
+            }
+        },
         Action::Worker => guts::worker::serve(),
+        Action::VersionOfNgspice => guts::ngspice::Session::start(false)
+            .and_then(|session| session.version())
+            .map(|version| println!("{version}")),
     };
     if let Err(error) = result {
         eprintln!("guts: error: {error:#}");
