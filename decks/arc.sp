@@ -2,6 +2,9 @@
 * Each run alters the supply, the side inputs, the input edge, the load and
 * the temperature, so the model library is read once a session.
 .lib {{model_library}} tt
+* The step control follows the charge on femtofarad nodes only with chgtol
+* far below its default, so the step need not be capped at 1 ps.
+.options trtol=1 reltol=1e-5 chgtol=1e-16
 {{subcircuit}}
 vsupply vpwr 0 {{supply}}
 {{sources}}

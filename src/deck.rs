@@ -257,13 +257,11 @@ impl Pwl {
     }
 }
 
-/// Largest internal time step of a transient, from the estimated time of
-/// the output edge. A slow input ramp into a small load still gives a fast
-/// output edge, so the input ramp does not set the step. The delays and
-/// slews agree within 0.2 % with a 1 ps step on the same run (tests/step.rs).
-pub fn max_step(output_time: f64) -> f64 {
-    (output_time / 40.0).clamp(1e-12, 10e-12)
-}
+/// Largest internal time step of a transient. The testbenches tighten the
+/// step control, so the step is set by the circuit rather than by this cap,
+/// and delays and slews agree within 0.2 % with a 1 ps step on the same run
+/// (tests/step.rs).
+pub const MAX_STEP: f64 = 20e-12;
 
 /// Condition of one run
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -294,13 +292,12 @@ fn temperature_command(temperature: f64) -> String {
 }
 
 /// First estimate of the settling time after an edge; the retries double it
-fn settle_time(estimate: (f64, f64), load_pf: f64, ramp: f64) -> f64 {
-    estimate.0 + estimate.1 * load_pf + ramp
+fn settle_time(estimate: (f64, f64), load_pf: f64) -> f64 {
+    estimate.0 + estimate.1 * load_pf
 }
 
-fn transient(output_time: f64, stop: f64) -> String {
-    let step = max_step(output_time);
-    format!("tran {} {} 0 {}", number(step), number(stop), number(step))
+fn transient(stop: f64) -> String {
+    format!("tran {} {} 0 {}", number(MAX_STEP), number(stop), number(MAX_STEP))
 }
 
 /// Timing of a data arc run: the input rises, then falls once the output has settled
@@ -321,7 +318,7 @@ impl ArcRun<'_> {
     pub fn attempt(&self, condition: &Condition, side: &SideState, scale: f64) -> Result<Attempt> {
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
-        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf, ramp) * scale;
+        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf) * scale;
         let first = 50e-12;
         let second = first + ramp + settle;
         let stop = second + ramp + settle;
@@ -340,7 +337,7 @@ impl ArcRun<'_> {
         ];
         Ok(Attempt {
             commands,
-            analysis: transient(self.settle.1 * condition.load * self.cap_unit_pf, stop),
+            analysis: transient(stop),
             measure: Measure::Edges {
                 input: node(self.related),
                 output: node(self.output),
@@ -383,7 +380,7 @@ impl EnableRun<'_> {
         );
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
-        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf, ramp) * scale;
+        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf) * scale;
         let turn_off = self.turn_off * scale;
         let supply = condition.supply;
         let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
@@ -433,7 +430,7 @@ impl EnableRun<'_> {
         ];
         Ok(Attempt {
             commands,
-            analysis: transient(self.settle.1 * condition.load * self.cap_unit_pf, stop),
+            analysis: transient(stop),
             measure: Measure::Edges {
                 input: node(self.enable),
                 output: node(self.output),
@@ -470,7 +467,7 @@ impl ChargeRun<'_> {
         commands.push(temperature_command(temperature));
         Ok(Attempt {
             commands,
-            analysis: transient(ramp, stop),
+            analysis: transient(stop),
             measure: Measure::Charge {
                 current: source_current(self.pin),
                 supply,

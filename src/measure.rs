@@ -5,7 +5,7 @@ use serde::{Deserialize, Serialize};
 
 /// Version of the measurement code; it is part of every cache key, so a
 /// change here that can move a result must raise it.
-pub const MEASURE_VERSION: u32 = 1;
+pub const MEASURE_VERSION: u32 = 2;
 
 /// Share of the supply within which an output counts as settled at a rail
 pub const SETTLED_FRACTION: f64 = 0.01;
@@ -111,11 +111,54 @@ pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f6
         let (v0, v1) = (value[index - 1], value[index]);
         let crossed = if rising { v0 < level && v1 >= level } else { v0 > level && v1 <= level };
         if crossed {
-            let (t0, t1) = (time[index - 1], time[index]);
-            return Some(t0 + (level - v0) * (t1 - t0) / (v1 - v0));
+            return Some(refine_crossing(time, value, index, level));
         }
     }
     None
+}
+
+/// Crossing time inside the interval that ends at `index`: the root of the
+/// cubic through the four nearest points, found by bisection, so a coarse
+/// time step keeps its accuracy on a curved edge. With fewer than four
+/// points, or where the cubic leaves the interval's value range, the
+/// straight line between the two points is used.
+fn refine_crossing(time: &[f64], value: &[f64], index: usize, level: f64) -> f64 {
+    let (t0, t1) = (time[index - 1], time[index]);
+    let (v0, v1) = (value[index - 1], value[index]);
+    let linear = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
+    if index < 2 || index + 1 >= time.len() {
+        return linear;
+    }
+    let knots = [index - 2, index - 1, index, index + 1];
+    let cubic = |t: f64| -> f64 {
+        let mut total = 0.0;
+        for &k in &knots {
+            let mut term = value[k];
+            for &m in &knots {
+                if m != k {
+                    term *= (t - time[m]) / (time[k] - time[m]);
+                }
+            }
+            total += term;
+        }
+        total
+    };
+    let (mut low, mut high) = (t0, t1);
+    let (mut f_low, f_high) = (cubic(low) - level, cubic(high) - level);
+    if f_low.signum() == f_high.signum() && f_low != 0.0 {
+        return linear;
+    }
+    for _ in 0..60 {
+        let middle = 0.5 * (low + high);
+        let f_middle = cubic(middle) - level;
+        if (f_middle < 0.0) == (f_low < 0.0) {
+            low = middle;
+            f_low = f_middle;
+        } else {
+            high = middle;
+        }
+    }
+    0.5 * (low + high)
 }
 
 /// Value of a sampled signal at a time, by linear interpolation

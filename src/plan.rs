@@ -350,6 +350,13 @@ fn log_uniform(rng: &mut Rng, low: f64, high: f64) -> f64 {
     (low.ln() + rng.uniform() * (high.ln() - low.ln())).exp()
 }
 
+/// Draw in log space with the arcsine density, which places more points near
+/// the ends of the range, where a polynomial fit is least certain
+fn log_arcsine(rng: &mut Rng, low: f64, high: f64) -> f64 {
+    let fraction = 0.5 * (1.0 - (std::f64::consts::PI * rng.uniform()).cos());
+    (low.ln() + fraction * (high.ln() - low.ln())).exp()
+}
+
 fn span(values: &[f64]) -> Result<(f64, f64)> {
     let low = values.iter().cloned().fold(f64::INFINITY, f64::min);
     let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
@@ -379,15 +386,25 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
         }
     }
 
+    // the same slew and load pairs at every sample condition: the four
+    // corners of the plane, then pairs drawn in log space with the arcsine
+    // density, so each point has neighbours at the same slew and load
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
+    let mut pairs = vec![(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
     let mut rng = Rng::new(config.sample.seed ^ seed_offset);
+    while pairs.len() < config.sample.drawn_per_condition {
+        pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
+    }
+    pairs.truncate(config.sample.drawn_per_condition);
     for &supply in &config.sample.supplies {
         for &temperature in &config.sample.temperatures {
-            for _ in 0..config.sample.drawn_per_condition {
-                let slew = log_uniform(&mut rng, slew_low, slew_high);
-                let load = log_uniform(&mut rng, load_low, load_high);
-                conditions.push((Set::Drawn, Condition { supply, temperature, slew, load }));
+            for &(slew, load) in &pairs {
+                let condition = Condition { supply, temperature, slew, load };
+                let known = conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition);
+                if !known {
+                    conditions.push((Set::Drawn, condition));
+                }
             }
         }
     }

@@ -155,14 +155,18 @@ impl Context {
         }
         if !jobs.is_empty() {
             eprintln!("guts: {label}: {} runs to simulate on {} workers", keys.len(), self.pool.workers);
-            for outcome in self.pool.run(jobs, label)? {
-                let (bench_index, run_index, key) = &keys[outcome.id];
+            let keep = |outcome: &crate::worker::Outcome| -> Result<()> {
+                if let Some(values) = &outcome.values {
+                    let key = keys[outcome.id].2.clone();
+                    self.cache.put(&Entry { key, values: values.clone(), attempts_used: outcome.attempts_used })?;
+                }
+                Ok(())
+            };
+            for outcome in self.pool.run(jobs, label, &keep)? {
+                let (bench_index, run_index, _) = &keys[outcome.id];
                 tally.simulated += outcome.attempts_used.max(1);
                 let answer = match outcome.values {
-                    Some(values) => {
-                        self.cache.put(&Entry { key: key.clone(), values: values.clone(), attempts_used: outcome.attempts_used })?;
-                        Ok(values)
-                    }
+                    Some(values) => Ok(values),
                     None => {
                         tally.failed += 1;
                         Err(outcome.error.unwrap_or_else(|| "no reason given".into()))
@@ -253,26 +257,24 @@ impl Context {
     }
 }
 
-/// Slowest side state of each edge; a failed state fails the condition,
-/// because the slowest one is then unknown
+/// Slowest side state of each delay and each slew. The slew is the largest
+/// of the states rather than that of the slowest delay, because the state
+/// that is slowest changes across the range and its slew would step there.
+/// A failed state fails the condition, because the slowest is then unknown.
 pub fn slowest(arc: &Arc, answers: &[Result<Vec<f64>, String>]) -> Result<BTreeMap<(Edge, Quantity), f64>, String> {
-    let mut best: BTreeMap<Edge, (f64, f64)> = BTreeMap::new();
+    let mut best: BTreeMap<(Edge, Quantity), f64> = BTreeMap::new();
     for answer in answers {
         let values = answer.as_ref().map_err(|error| error.clone())?;
         let split = arc.split(values).map_err(|error| format!("{error:#}"))?;
-        for edge in [Edge::Rise, Edge::Fall] {
-            let delay = split[&(edge, Quantity::Delay)];
-            let slew = split[&(edge, Quantity::Slew)];
-            let entry = best.entry(edge).or_insert((delay, slew));
-            if delay > entry.0 {
-                *entry = (delay, slew);
-            }
+        for (target, value) in split {
+            let entry = best.entry(target).or_insert(value);
+            *entry = entry.max(value);
         }
     }
-    Ok(best
-        .into_iter()
-        .flat_map(|(edge, (delay, slew))| [((edge, Quantity::Delay), delay), ((edge, Quantity::Slew), slew)])
-        .collect())
+    if best.len() != TARGETS.len() {
+        return Err("no side state was simulated".to_string());
+    }
+    Ok(best)
 }
 
 /// Capacitances of a cell's pins at one condition, in library units
@@ -444,43 +446,40 @@ fn write_data(path: &Path, rows: &[Row]) -> Result<()> {
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
 }
 
-/// Candidate bases of the cross-validation
-pub fn candidates(arc: &Arc, header: &Header, transform: Transform) -> Vec<Candidate> {
-    let mut bases = Vec::new();
-    for degree in 1..=4 {
-        bases.push(Basis::Polynomial { degree });
-    }
-    for plane_degree in 3..=6 {
-        for condition_degree in 1..=2 {
-            bases.push(Basis::Separable { plane_degree, condition_degree });
-        }
-    }
-    let slew_knots: Vec<f64> = arc.slews.iter().map(|s| s * header.time_unit_ns).collect();
-    let load_knots: Vec<f64> = arc.loads.iter().map(|l| l * header.cap_unit_pf).collect();
-    for condition_degree in 0..=1 {
-        bases.push(Basis::Hat { slew_knots: slew_knots.clone(), load_knots: load_knots.clone(), condition_degree });
-    }
-    bases.into_iter().map(|basis| Candidate { basis, transform: transform.clone() }).collect()
+/// Written index of an output's tables: each external load plus the
+/// output's own Z capacitance (zero for a combinational output), because
+/// OpenSTA looks tables up with the total net capacitance
+pub fn written_index(loads: &[f64], z: f64) -> Vec<f64> {
+    loads.iter().map(|load| load + z).collect()
 }
 
-/// Target transform: the logarithm, or the logarithm of the delay plus
-/// half the input ramp where some delay is not positive
-pub fn transform_for(values: &[Observation], waveform: &Waveform, header: &Header, slews: &[f64]) -> Result<Transform> {
-    if values.iter().all(|observation| observation.value > 0.0) {
-        return Ok(Transform::Log);
-    }
+/// External load that a testbench places for a written index value
+pub fn external_load(index: f64, z: f64) -> Result<f64> {
+    let external = index - z;
+    ensure!(external > 0.0, "index {index} is not above the Z capacitance {z}, so no load is left outside the cell");
+    Ok(external)
+}
 
-    // half the full ramp per unit slew, which a straight ramp keeps constant
-    let mut ratios = Vec::new();
-    for &slew in slews {
-        ratios.push(waveform.ramp(slew)? * 1e9 / (slew * header.time_unit_ns));
+/// Candidate bases of the cross-validation: polynomials in the logarithms
+/// of the target, and mixed bases on the value weighted by its bound
+pub fn candidates(config: &Config, log: Option<Transform>) -> Vec<Candidate> {
+    let caps = [
+        config.sample.supplies.len().saturating_sub(1) as u32,
+        config.sample.temperatures.len().saturating_sub(1) as u32,
+    ];
+    let mut list = Vec::new();
+    if let Some(transform) = log {
+        for degree in 1..=4 {
+            list.push(Candidate { basis: Basis::Polynomial { degree }, transform });
+        }
     }
-    let first = ratios[0];
-    ensure!(
-        ratios.iter().all(|ratio| (ratio / first - 1.0).abs() < 1e-6),
-        "the driver waveform is not a straight ramp, so half the ramp is not proportional to the slew"
-    );
-    Ok(Transform::LogShift { offset_per_slew: 0.5 * first })
+    for (degree, load_degree, slew_degree) in [(3, 2, 2), (4, 2, 2), (4, 3, 3), (5, 3, 3), (4, 4, 4)] {
+        list.push(Candidate {
+            basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: caps },
+            transform: Transform::Weighted,
+        });
+    }
+    list
 }
 
 /// Result of fitting one target
@@ -566,7 +565,8 @@ impl Context {
                     }
                 }
                 let name = arc.key.target_name(edge, quantity);
-                let transform = transform_for(&data.sample, &self.waveform, &self.header, &arc.slews)?;
+                let positive = data.sample.iter().all(|observation| observation.value > 0.0);
+                let log = positive.then_some(Transform::Log);
                 let identity = fit::Identity {
                     generated: GENERATED.to_string(),
                     cell: cell.to_string(),
@@ -574,7 +574,7 @@ impl Context {
                     edge: edge.name().to_string(),
                     quantity: quantity.name().to_string(),
                 };
-                let (model, _trials) = fit::fit(&identity, &data.sample, &candidates(arc, &self.header, transform), &options)
+                let (model, _trials) = fit::fit(&identity, &data.sample, &candidates(&self.config, log), &options)
                     .with_context(|| format!("fitting {cell} {name}"))?;
                 let selection = judge(&model, &data.selection, options.bound_relative, options.bound_absolute)?;
                 let worst_ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
@@ -626,24 +626,11 @@ pub fn judge(model: &Model, observations: &[Observation], relative: f64, absolut
 }
 
 pub fn basis_name(basis: &Basis) -> String {
-    match basis {
-        Basis::Polynomial { degree } => format!("polynomial degree {degree}"),
-        Basis::Separable { plane_degree, condition_degree } => {
-            format!("separable degree {plane_degree} (slew, load) by {condition_degree} (supply, temperature)")
-        }
-        Basis::Hat { slew_knots, load_knots, condition_degree } => format!(
-            "hat {}x{} by degree {condition_degree} (supply, temperature)",
-            slew_knots.len(),
-            load_knots.len()
-        ),
-    }
+    basis.to_string()
 }
 
 pub fn transform_name(transform: &Transform) -> String {
-    match transform {
-        Transform::Log => "ln(value)".to_string(),
-        Transform::LogShift { offset_per_slew } => format!("ln(value + {offset_per_slew:.6} slew)"),
-    }
+    transform.to_string()
 }
 
 /// JSON whose first line says that guts generated it
@@ -722,12 +709,11 @@ impl Context {
                         continue;
                     }
                     let mut tables = BTreeMap::new();
-                    let index_2: Vec<f64> = arc.loads.iter().map(|load| load + z).collect();
+                    let index_2 = written_index(&arc.loads, z);
                     for (edge, quantity) in TARGETS {
                         let model = Model::read(&model_path(models, name, &arc.key, edge, quantity))?;
                         let evaluate = |slew: f64, index: f64| -> Result<f64> {
-                            let external = index - z;
-                            ensure!(external > 0.0, "load {index} is below the Z capacitance {z}");
+                            let external = external_load(index, z)?;
                             let condition = Condition { supply: corner.voltage, temperature: corner.temperature, slew, load: external };
                             Ok(model.predict(&point(&condition, &self.header))? / self.header.time_unit_ns)
                         };

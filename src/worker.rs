@@ -13,6 +13,9 @@ use std::sync::{Arc, Mutex};
 
 const RESULT_PREFIX: &str = "GUTS-RESULT ";
 
+/// Line a worker prints when it stops on its own between runs
+const ENDING: &str = "GUTS-ENDING";
+
 /// A testbench and the runs made on it in one session
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Job {
@@ -63,6 +66,8 @@ pub fn serve() -> Result<()> {
         // ngspice cannot go on after it asked to exit
         if let Some(error) = &outcome.error {
             if error.contains("asked to exit") {
+                writeln!(lock, "{ENDING}")?;
+                lock.flush()?;
                 bail!("ngspice asked to exit: {error}");
             }
         }
@@ -135,8 +140,10 @@ impl Pool {
         Pool { workers: workers.max(1), folder: folder.to_path_buf(), program: program.to_path_buf() }
     }
 
-    /// Outcomes of every run of every job, in run order a job
-    pub fn run(&self, jobs: Vec<Job>, label: &str) -> Result<Vec<Outcome>> {
+    /// Outcomes of every run of every job, in run order a job. Each outcome
+    /// is also handed to `keep` as it arrives, so an interrupted call keeps
+    /// what it had simulated.
+    pub fn run(&self, jobs: Vec<Job>, label: &str, keep: &(dyn Fn(&Outcome) -> Result<()> + Sync)) -> Result<Vec<Outcome>> {
         let total: usize = jobs.iter().map(|job| job.runs.len()).sum();
         let jobs = balance(jobs, self.workers, 24);
         let queue = Arc::new(Mutex::new(VecDeque::from(jobs)));
@@ -144,6 +151,7 @@ impl Pool {
         let done = Arc::new(Mutex::new(0usize));
         std::fs::create_dir_all(&self.folder)?;
 
+        std::thread::scope(|scope| -> Result<()> {
         let mut handles = Vec::new();
         for slot in 0..self.workers {
             let queue = Arc::clone(&queue);
@@ -152,16 +160,18 @@ impl Pool {
             let folder = self.folder.join(format!("worker-{slot}"));
             let program = self.program.clone();
             let label = label.to_string();
-            handles.push(std::thread::spawn(move || -> Result<()> {
+            handles.push(scope.spawn(move || -> Result<()> {
                 std::fs::create_dir_all(&folder)?;
                 loop {
                     let Some(job) = queue.lock().unwrap().pop_front() else { return Ok(()) };
-                    let outcomes = run_job(&program, &folder, job, &|count| {
+                    let outcomes = run_job(&program, &folder, job, &|outcome: &Outcome| {
+                        keep(outcome)?;
                         let mut done = done.lock().unwrap();
-                        *done += count;
-                        if *done % 100 < count || *done == total {
+                        *done += 1;
+                        if *done % 100 == 0 || *done == total {
                             eprintln!("  {label}: {} of {total} runs", *done);
                         }
+                        Ok(())
                     })?;
                     results.lock().unwrap().extend(outcomes);
                 }
@@ -170,6 +180,8 @@ impl Pool {
         for handle in handles {
             handle.join().map_err(|_| anyhow::anyhow!("a worker thread panicked"))??;
         }
+        Ok(())
+        })?;
         let mut outcomes = Arc::try_unwrap(results).unwrap().into_inner().unwrap();
         outcomes.sort_by_key(|outcome| outcome.id);
         Ok(outcomes)
@@ -178,7 +190,7 @@ impl Pool {
 
 /// Run one job, replacing the worker whenever it ends early. The run that
 /// was under way when a worker ended is recorded as failed.
-fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(usize)) -> Result<Vec<Outcome>> {
+fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(&Outcome) -> Result<()>) -> Result<Vec<Outcome>> {
     let mut outcomes = Vec::new();
     let mut remaining = job.runs.clone();
     while !remaining.is_empty() {
@@ -203,28 +215,31 @@ fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(usize)) ->
         }
         let stdout = child.stdout.take().context("worker has no stdout")?;
         let mut answered = 0;
+        let mut ending = false;
         for line in BufReader::new(stdout).lines() {
             let line = line.context("reading a worker's answer")?;
+            ending |= line == ENDING;
             let Some(body) = line.strip_prefix(RESULT_PREFIX) else { continue };
             let outcome: Outcome = serde_json::from_str(body).context("a worker's answer does not parse")?;
             let expected = remaining[answered].id;
             if outcome.id != expected {
                 bail!("a worker answered run {} where run {expected} was due", outcome.id);
             }
+            progress(&outcome)?;
             outcomes.push(outcome);
             answered += 1;
-            progress(1);
         }
         let status = child.wait().context("waiting for a worker")?;
         remaining.drain(..answered);
-        if remaining.is_empty() {
-            break;
+        if remaining.is_empty() || ending {
+            continue;
         }
 
         // record the run under way as failed and replace the worker
         let lost = remaining.remove(0);
-        outcomes.push(Outcome::failed(lost.id, 0, format!("the worker ended ({status}) during this run")));
-        progress(1);
+        let outcome = Outcome::failed(lost.id, 0, format!("the worker ended ({status}) during this run"));
+        progress(&outcome)?;
+        outcomes.push(outcome);
     }
     Ok(outcomes)
 }

@@ -31,6 +31,19 @@ pub enum Basis {
         load_knots: Vec<f64>,
         condition_degree: u32,
     },
+    /// Chebyshev polynomials of total degree up to `degree` in the four
+    /// features, plus the raw load and the raw slew (each over its largest
+    /// value) times polynomials of degree up to `load_degree` and
+    /// `slew_degree`. Delays and slews grow nearly linearly in load and, at
+    /// slow inputs, in slew, which polynomials in the logarithms cannot
+    /// follow. Supply and temperature powers stop at `condition_caps`,
+    /// because the sample holds that many distinct levels less one.
+    Mixed {
+        degree: u32,
+        load_degree: u32,
+        slew_degree: u32,
+        condition_caps: [u32; 2],
+    },
 }
 
 /// Transform of the target before the fit
@@ -41,6 +54,9 @@ pub enum Transform {
     Log,
     /// y = ln(v + offset_per_slew * slew), for delays that turn negative
     LogShift { offset_per_slew: f64 },
+    /// y = v, each row weighted by the inverse of its error bound
+    /// max(relative |v|, absolute), so the least squares follow the bound
+    Weighted,
 }
 
 /// Basis made concrete for one set of bounds
@@ -50,6 +66,20 @@ pub(crate) struct Layout {
     max_degree: u32,
     /// Hat knots in normalised ln slew and ln load
     knots: Option<(Vec<f64>, Vec<f64>)>,
+    /// Mixed basis: Chebyshev terms alone, times load, times slew, and the
+    /// largest raw load and slew
+    mixed: Option<Mixed>,
+}
+
+#[derive(Debug, Clone)]
+struct Mixed {
+    plain: Vec<[u32; 4]>,
+    load: Vec<[u32; 4]>,
+    slew: Vec<[u32; 4]>,
+    ln_load_max: f64,
+    ln_slew_max: f64,
+    ln_load_min: f64,
+    ln_slew_min: f64,
 }
 
 impl Basis {
@@ -65,6 +95,16 @@ impl Basis {
                 load_knots,
                 condition_degree,
             } => slew_knots.len() * load_knots.len() * monomial_count(2, *condition_degree),
+            Basis::Mixed {
+                degree,
+                load_degree,
+                slew_degree,
+                condition_caps,
+            } => {
+                capped(*degree, condition_caps).len()
+                    + capped(*load_degree, condition_caps).len()
+                    + capped(*slew_degree, condition_caps).len()
+            }
         }
     }
 
@@ -74,6 +114,26 @@ impl Basis {
                 monomials: monomials(&[VDD, TEMP, SLEW, LOAD], *degree),
                 max_degree: *degree,
                 knots: None,
+                mixed: None,
+            },
+            Basis::Mixed {
+                degree,
+                load_degree,
+                slew_degree,
+                condition_caps,
+            } => Layout {
+                monomials: Vec::new(),
+                max_degree: (*degree).max(*load_degree).max(*slew_degree),
+                knots: None,
+                mixed: Some(Mixed {
+                    plain: capped(*degree, condition_caps),
+                    load: capped(*load_degree, condition_caps),
+                    slew: capped(*slew_degree, condition_caps),
+                    ln_load_max: bounds.ln_load.max,
+                    ln_slew_max: bounds.ln_slew.max,
+                    ln_load_min: bounds.ln_load.min,
+                    ln_slew_min: bounds.ln_slew.min,
+                }),
             },
             Basis::Separable {
                 plane_degree,
@@ -97,6 +157,7 @@ impl Basis {
                     monomials: products,
                     max_degree: (*plane_degree).max(*condition_degree),
                     knots: None,
+                    mixed: None,
                 }
             }
             Basis::Hat {
@@ -112,6 +173,7 @@ impl Basis {
                     monomials: monomials(&[VDD, TEMP], *condition_degree),
                     max_degree: *condition_degree,
                     knots: Some((slew, load)),
+                    mixed: None,
                 }
             }
         };
@@ -121,6 +183,9 @@ impl Basis {
 
 impl Layout {
     pub(crate) fn terms(&self) -> usize {
+        if let Some(mixed) = &self.mixed {
+            return mixed.plain.len() + mixed.load.len() + mixed.slew.len();
+        }
         match &self.knots {
             Some((slew, load)) => slew.len() * load.len() * self.monomials.len(),
             None => self.monomials.len(),
@@ -129,6 +194,10 @@ impl Layout {
 
     /// Fill `row` with every term at normalised features `x`
     pub(crate) fn row(&self, x: &[f64; 4], row: &mut [f64]) {
+        if let Some(mixed) = &self.mixed {
+            mixed.row(x, self.max_degree as usize, row);
+            return;
+        }
         // Tabulate powers of each feature
         let width = self.max_degree as usize + 1;
         let mut powers = vec![1.0; 4 * width];
@@ -176,6 +245,40 @@ impl Layout {
     }
 }
 
+impl Mixed {
+    fn row(&self, x: &[f64; 4], max_degree: usize, row: &mut [f64]) {
+        // Chebyshev values of each feature on [-1, 1]
+        let width = max_degree + 1;
+        let mut chebyshev = vec![1.0; 4 * width];
+        for feature in 0..4 {
+            let z = 2.0 * x[feature] - 1.0;
+            for power in 1..width {
+                chebyshev[feature * width + power] = if power == 1 {
+                    z
+                } else {
+                    2.0 * z * chebyshev[feature * width + power - 1] - chebyshev[feature * width + power - 2]
+                };
+            }
+        }
+        let term = |exponents: &[u32; 4]| -> f64 {
+            (0..4)
+                .map(|feature| chebyshev[feature * width + exponents[feature] as usize])
+                .product()
+        };
+
+        // raw load and slew over their largest values
+        let load = (self.ln_load_min + x[LOAD] * (self.ln_load_max - self.ln_load_min) - self.ln_load_max).exp();
+        let slew = (self.ln_slew_min + x[SLEW] * (self.ln_slew_max - self.ln_slew_min) - self.ln_slew_max).exp();
+        let mut slot = 0;
+        for (factor, list) in [(1.0, &self.plain), (load, &self.load), (slew, &self.slew)] {
+            for exponents in list {
+                row[slot] = factor * term(exponents);
+                slot += 1;
+            }
+        }
+    }
+}
+
 impl Transform {
     /// Fitted target of value `value` (ns) at `point`
     pub fn forward(&self, value: f64, point: &Point) -> Result<f64> {
@@ -198,6 +301,20 @@ impl Transform {
                 }
                 Ok(shifted.ln())
             }
+            Transform::Weighted => {
+                if !value.is_finite() {
+                    bail!("value {value} ns at {point} is not finite");
+                }
+                Ok(value)
+            }
+        }
+    }
+
+    /// Weight of a row in the least squares
+    pub fn weight(&self, value: f64, relative: f64, absolute: f64) -> f64 {
+        match self {
+            Transform::Weighted => 1.0 / (relative * value.abs()).max(absolute),
+            _ => 1.0,
         }
     }
 
@@ -206,6 +323,7 @@ impl Transform {
         match *self {
             Transform::Log => target.exp(),
             Transform::LogShift { offset_per_slew } => target.exp() - offset_per_slew * point.slew,
+            Transform::Weighted => target,
         }
     }
 }
@@ -231,6 +349,15 @@ impl fmt::Display for Basis {
                 slew_knots.len(),
                 load_knots.len()
             ),
+            Basis::Mixed {
+                degree,
+                load_degree,
+                slew_degree,
+                ..
+            } => write!(
+                f,
+                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}"
+            ),
         }
     }
 }
@@ -242,6 +369,7 @@ impl fmt::Display for Transform {
             Transform::LogShift { offset_per_slew } => {
                 write!(f, "log shift {offset_per_slew} x slew")
             }
+            Transform::Weighted => write!(f, "value weighted by its bound"),
         }
     }
 }
@@ -268,6 +396,15 @@ fn monomials(features: &[usize], degree: u32) -> Vec<[u32; 4]> {
     }
     list.sort_by_key(|exponents| (exponents.iter().sum::<u32>(), std::cmp::Reverse(*exponents)));
     list
+}
+
+/// Exponent vectors of total degree up to `degree` in all four features,
+/// with the supply and temperature powers capped
+fn capped(degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
+    monomials(&[VDD, TEMP, SLEW, LOAD], degree)
+        .into_iter()
+        .filter(|exponents| exponents[VDD] <= caps[0] && exponents[TEMP] <= caps[1])
+        .collect()
 }
 
 /// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]

@@ -196,8 +196,7 @@ pub fn fit(
 
     // Refit on training and validation together
     let layout = candidate.basis.layout(&bounds)?;
-    let design = design_matrix(&layout, &rows.features);
-    let targets = transform_values(&candidate.transform, &rows)?;
+    let (design, targets) = weighted(&layout, &candidate, &rows, options)?;
     let coefficients = solve(&design, &targets).with_context(|| format!("refit of {candidate}"))?;
 
     // Judge on the test set
@@ -340,8 +339,7 @@ fn cross_validate(
         bail!("{terms} terms are more than half of the {smallest_training} rows in the smallest fold training part");
     }
     let layout = candidate.basis.layout(bounds)?;
-    let design = design_matrix(&layout, &rows.features);
-    let targets = transform_values(&candidate.transform, rows)?;
+    let (design, targets) = weighted(&layout, candidate, rows, options)?;
 
     // Fit each fold without its own rows and predict them
     let mut predictions = vec![0.0; rows.values.len()];
@@ -352,7 +350,7 @@ fn cross_validate(
         let coefficients = solve(&design.select_rows(&kept), &targets.select_rows(&kept))
             .with_context(|| format!("fold {fold}"))?;
         for row in (0..fold_of.len()).filter(|&row| fold_of[row] == fold) {
-            let target = design.row(row).transpose().dot(&coefficients);
+            let target = layout.evaluate(&rows.features[row], coefficients.as_slice());
             predictions[row] = candidate.transform.inverse(target, &rows.points[row]);
         }
     }
@@ -364,6 +362,18 @@ fn cross_validate(
         options.bound_relative,
         options.bound_absolute,
     )
+}
+
+/// Design and targets with each row scaled by its weight
+fn weighted(layout: &Layout, candidate: &Candidate, rows: &Rows, options: &Options) -> Result<(DMatrix<f64>, DVector<f64>)> {
+    let mut design = design_matrix(layout, &rows.features);
+    let mut targets = transform_values(&candidate.transform, rows)?;
+    for (index, value) in rows.values.iter().enumerate() {
+        let weight = candidate.transform.weight(*value, options.bound_relative, options.bound_absolute);
+        design.row_mut(index).scale_mut(weight);
+        targets[index] *= weight;
+    }
+    Ok((design, targets))
 }
 
 fn transform_values(transform: &Transform, rows: &Rows) -> Result<DVector<f64>> {

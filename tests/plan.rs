@@ -1,0 +1,86 @@
+// Arc plan and load convention on the shipped cells
+
+use guts::kit::Kit;
+use guts::liberty::{read, TimingSense, TimingType};
+use guts::plan::{plan_cell, TARGETS};
+use guts::run::{external_load, model_path, written_index};
+use std::collections::BTreeSet;
+use std::path::Path;
+
+fn shipped(cell: &str) -> guts::plan::CellPlan {
+    let kit = Kit::from_env().expect("the kit must be installed");
+    let (_, cells) = read::read_file(&kit.liberty("tt_025C_1v80"), &[cell]).expect("shipped Liberty");
+    plan_cell(&cells[0]).expect("arc plan")
+}
+
+#[test]
+fn mux2_4_has_two_s_arcs_with_their_own_models() {
+    println!("mux2_4: two S to X arcs, opposite senses, distinct model files");
+    let plan = shipped("sky130_fd_sc_hd__mux2_4");
+    let s_arcs: Vec<_> = plan.arcs.iter().filter(|arc| arc.key.related == "S").collect();
+    assert_eq!(s_arcs.len(), 2);
+    let senses: BTreeSet<TimingSense> = s_arcs.iter().map(|arc| arc.key.sense).collect();
+    assert_eq!(senses, BTreeSet::from([TimingSense::PositiveUnate, TimingSense::NegativeUnate]));
+
+    // every target of every arc has its own model file
+    let mut files = BTreeSet::new();
+    for arc in &plan.arcs {
+        for (edge, quantity) in TARGETS {
+            assert!(files.insert(model_path(Path::new("build/models"), "mux2_4", &arc.key, edge, quantity)));
+        }
+    }
+    assert_eq!(files.len(), plan.arcs.len() * 4);
+
+    // the positive S arc needs A1 high and A0 low, the negative one the reverse
+    for arc in s_arcs {
+        let guts::plan::States::Data(state) = &arc.states[0] else { panic!("data arc") };
+        let level = |pin: &str| state.iter().find(|(name, _)| name == pin).unwrap().1;
+        let positive = arc.key.sense == TimingSense::PositiveUnate;
+        assert_eq!(arc.states.len(), 1, "one side state for {}", arc.key.name());
+        assert_eq!((level("A0"), level("A1")), (!positive, positive));
+    }
+}
+
+#[test]
+fn ebufn_1_arcs_and_external_loads() {
+    println!("ebufn_1: data and enable arcs, disable left out, kit external loads");
+    let plan = shipped("sky130_fd_sc_hd__ebufn_1");
+    let names: Vec<String> = plan.arcs.iter().map(|arc| arc.key.name()).collect();
+    assert_eq!(names, ["A_Z_combinational_positive_unate", "TE_B_Z_three_state_enable_negative_unate"]);
+    assert_eq!(plan.left_out.len(), 1);
+    assert_eq!(plan.left_out[0].0.timing_type, TimingType::ThreeStateDisable);
+    let enable = &plan.arcs[1];
+    assert_eq!(enable.enabled_level, Some(false));
+
+    // external loads are the power-table index_2, from 0.5 fF
+    for arc in &plan.arcs {
+        assert_eq!(arc.loads.first(), Some(&0.0005));
+        assert!((arc.loads.last().unwrap() - 0.07599874).abs() < 1e-9);
+    }
+}
+
+#[test]
+fn testbench_load_is_the_index_less_the_z_capacitance() {
+    println!("load convention: tri-state index less Z capacitance, combinational index as it is");
+    let ebufn = shipped("sky130_fd_sc_hd__ebufn_1");
+    let z = 0.00155;
+    let loads = &ebufn.arcs[0].loads;
+    let index = written_index(loads, z);
+    for (load, written) in loads.iter().zip(&index) {
+        let external = external_load(*written, z).unwrap();
+        assert!((external - load).abs() < 1e-15, "{external} against {load}");
+        assert!(external > 0.0);
+    }
+
+    // a written index at or below the Z capacitance leaves no load outside
+    assert!(external_load(z, z).is_err());
+    assert!(external_load(z * 0.9, z).is_err());
+
+    // mux2_4's whole index lies outside it
+    let mux = shipped("sky130_fd_sc_hd__mux2_4");
+    let loads = &mux.arcs[0].loads;
+    assert!((loads.last().unwrap() - 0.5365088).abs() < 1e-6);
+    for (load, written) in loads.iter().zip(written_index(loads, 0.0)) {
+        assert_eq!(external_load(written, 0.0).unwrap(), *load);
+    }
+}
