@@ -64,6 +64,13 @@ enum Check {
         #[command(flatten)]
         common: Common,
     },
+    /// The open list against the arcs that the last run left out
+    Pending {
+        #[arg(long, default_value = "signoff/pending")]
+        list: PathBuf,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
 }
 
 fn default_jobs() -> usize {
@@ -93,6 +100,7 @@ fn main() {
             Check::ZCapacitance { common } => {
                 config(&common).and_then(|config| guts::check::z_capacitance(config, common.jobs, &common.build))
             }
+            Check::Pending { list, build } => guts::check::pending::check(&list, &build.join("report").join("misses.txt")),
         },
         Action::Worker => guts::worker::serve(),
         Action::VersionOfNgspice => guts::ngspice::Session::start(false)

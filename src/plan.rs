@@ -386,23 +386,24 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
         }
     }
 
-    // the same slew and load pairs at every sample condition: the four
-    // corners of the plane, then pairs drawn in log space with the arcsine
-    // density, so each point has neighbours at the same slew and load
+    // the four corners of the slew and load plane at every sample
+    // condition, where a fit would otherwise extrapolate, then points drawn
+    // afresh at each condition in log space with the arcsine density
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
-    let mut pairs = vec![(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
-    let mut rng = Rng::new(config.sample.seed ^ seed_offset);
-    while pairs.len() < config.sample.drawn_per_condition {
-        pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
-    }
-    pairs.truncate(config.sample.drawn_per_condition);
+    let corners = [(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
+    let mut stream = 0u64;
     for &supply in &config.sample.supplies {
         for &temperature in &config.sample.temperatures {
-            for &(slew, load) in &pairs {
+            stream += 1;
+            let mut rng = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x9e37_79b9_7f4a_7c15));
+            let mut pairs = corners.to_vec();
+            while pairs.len() < config.sample.drawn_per_condition {
+                pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
+            }
+            for (slew, load) in pairs.into_iter().take(config.sample.drawn_per_condition) {
                 let condition = Condition { supply, temperature, slew, load };
-                let known = conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition);
-                if !known {
+                if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {
                     conditions.push((Set::Drawn, condition));
                 }
             }

@@ -574,9 +574,9 @@ impl Context {
                     edge: edge.name().to_string(),
                     quantity: quantity.name().to_string(),
                 };
-                let (model, _trials) = fit::fit(&identity, &data.sample, &candidates(&self.config, log), &options)
+                let (model, _trials) = fit::fit_selecting(&identity, &data.sample, &data.selection, &candidates(&self.config, log), &options)
                     .with_context(|| format!("fitting {cell} {name}"))?;
-                let selection = judge(&model, &data.selection, options.bound_relative, options.bound_absolute)?;
+                let selection = model.selection.clone().context("the fit gave no selection figures")?;
                 let worst_ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
                 let path = model_path(&models, cell, &arc.key, edge, quantity);
                 std::fs::create_dir_all(path.parent().unwrap())?;

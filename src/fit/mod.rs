@@ -74,12 +74,23 @@ pub struct Identity {
     pub quantity: String,
 }
 
-/// Cross-validation result of one candidate, or the reason it was refused
+/// Cross-validation result of one candidate, or the reason it was refused,
+/// and its figures on the selection points when the caller gives them
 #[derive(Debug, Clone, PartialEq, Serialize)]
 pub struct Trial {
     pub candidate: Candidate,
     pub terms: usize,
     pub result: Result<Figures, String>,
+    pub selection: Option<Figures>,
+}
+
+impl Trial {
+    /// Worst ratio that ranks the candidate: out-of-fold, or the selection
+    /// points where they are worse
+    pub fn score(&self) -> Option<f64> {
+        let out_of_fold = self.result.as_ref().ok()?.worst_ratio;
+        Some(self.selection.as_ref().map_or(out_of_fold, |figures| out_of_fold.max(figures.worst_ratio)))
+    }
 }
 
 /// Row indices of each set, each in rising order
@@ -118,6 +129,19 @@ pub fn fit(
     candidates: &[Candidate],
     options: &Options,
 ) -> Result<(Model, Vec<Trial>)> {
+    fit_selecting(identity, observations, &[], candidates, options)
+}
+
+/// As `fit`, and each candidate refitted on the training and validation
+/// sets is also judged on the selection points, the worse of its two ratios
+/// ranking it. The selection points never enter a fit.
+pub fn fit_selecting(
+    identity: &Identity,
+    observations: &[Observation],
+    selection: &[Observation],
+    candidates: &[Candidate],
+    options: &Options,
+) -> Result<(Model, Vec<Trial>)> {
     check_inputs(identity, observations, candidates, options)?;
 
     // Take the bounds from every observation, test set included, so that each
@@ -153,31 +177,31 @@ pub fn fit(
     // Cross-validate every candidate
     let trials: Vec<Trial> = candidates
         .par_iter()
-        .map(|candidate| Trial {
-            candidate: candidate.clone(),
-            terms: candidate.basis.terms(),
-            result: cross_validate(
-                candidate,
-                &bounds,
-                &rows,
-                &fold_of,
-                smallest_training,
-                options,
-            )
-            .map_err(|error| format!("{error:#}")),
+        .map(|candidate| {
+            let result = cross_validate(candidate, &bounds, &rows, &fold_of, smallest_training, options)
+                .map_err(|error| format!("{error:#}"));
+            let judged = match &result {
+                Ok(_) if !selection.is_empty() => judge_selection(candidate, &bounds, &rows, selection, options),
+                _ => Ok(None),
+            };
+            match judged {
+                Ok(figures) => Trial { candidate: candidate.clone(), terms: candidate.basis.terms(), result, selection: figures },
+                Err(error) => Trial {
+                    candidate: candidate.clone(),
+                    terms: candidate.basis.terms(),
+                    result: Err(format!("selection points: {error:#}")),
+                    selection: None,
+                },
+            }
         })
         .collect();
 
     // Choose the least worst ratio, then the fewest terms, then the first listed
     let Some(chosen) = trials
         .iter()
-        .filter_map(|trial| trial.result.as_ref().ok().map(|figures| (trial, figures)))
-        .min_by(|left, right| {
-            left.1
-                .worst_ratio
-                .total_cmp(&right.1.worst_ratio)
-                .then(left.0.terms.cmp(&right.0.terms))
-        })
+        .filter_map(|trial| Some((trial, trial.result.as_ref().ok()?, trial.score()?)))
+        .min_by(|left, right| left.2.total_cmp(&right.2).then(left.0.terms.cmp(&right.0.terms)))
+        .map(|(trial, figures, _)| (trial, figures))
     else {
         let reasons: Vec<String> = trials
             .iter()
@@ -193,6 +217,7 @@ pub fn fit(
     };
     let candidate = chosen.0.candidate.clone();
     let out_of_fold = chosen.1.clone();
+    let selection_figures = chosen.0.selection.clone();
 
     // Refit on training and validation together
     let layout = candidate.basis.layout(&bounds)?;
@@ -246,6 +271,7 @@ pub fn fit(
         bound_absolute: options.bound_absolute,
         out_of_fold,
         test,
+        selection: selection_figures,
     };
     Ok((model, trials))
 }
@@ -362,6 +388,27 @@ fn cross_validate(
         options.bound_relative,
         options.bound_absolute,
     )
+}
+
+/// Figures on the selection points of a candidate fitted on every fitting row
+fn judge_selection(
+    candidate: &Candidate,
+    bounds: &Bounds,
+    rows: &Rows,
+    selection: &[Observation],
+    options: &Options,
+) -> Result<Option<Figures>> {
+    let layout = candidate.basis.layout(bounds)?;
+    let (design, targets) = weighted(&layout, candidate, rows, options)?;
+    let coefficients = solve(&design, &targets)?;
+    let mut predictions = Vec::with_capacity(selection.len());
+    for observation in selection {
+        let x = bounds.normalise(&observation.point)?;
+        predictions.push(candidate.transform.inverse(layout.evaluate(&x, coefficients.as_slice()), &observation.point));
+    }
+    let points: Vec<Point> = selection.iter().map(|observation| observation.point).collect();
+    let values: Vec<f64> = selection.iter().map(|observation| observation.value).collect();
+    Figures::new(&points, &values, &predictions, options.bound_relative, options.bound_absolute).map(Some)
 }
 
 /// Design and targets with each row scaled by its weight

@@ -50,6 +50,8 @@ pub struct Model {
     pub bound_absolute: f64,
     pub out_of_fold: Figures,
     pub test: Figures,
+    /// Figures on the selection points, where the caller gave them
+    pub selection: Option<Figures>,
 }
 
 impl Bounds {
