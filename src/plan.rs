@@ -387,8 +387,9 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
     }
 
     // the four corners of the slew and load plane at every sample
-    // condition, where a fit would otherwise extrapolate, then points drawn
-    // afresh at each condition in log space with the arcsine density
+    // condition, where a fit would otherwise extrapolate, points drawn afresh
+    // at each condition in log space with the arcsine density, and one point
+    // on each edge of the plane
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
     let corners = [(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
@@ -398,9 +399,17 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
             stream += 1;
             let mut rng = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x9e37_79b9_7f4a_7c15));
             let mut pairs = corners.to_vec();
-            while pairs.len() < config.sample.drawn_per_condition {
+            let interior = config.sample.drawn_per_condition.saturating_sub(8);
+            for _ in 0..interior {
                 pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
             }
+
+            // one point on each edge of the plane, the other input drawn
+            let mut edges = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0xd1b5_4a32_d192_ed03));
+            pairs.push((slew_low, log_arcsine(&mut edges, load_low, load_high)));
+            pairs.push((slew_high, log_arcsine(&mut edges, load_low, load_high)));
+            pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_low));
+            pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_high));
             for (slew, load) in pairs.into_iter().take(config.sample.drawn_per_condition) {
                 let condition = Condition { supply, temperature, slew, load };
                 if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {

@@ -1,0 +1,254 @@
+Design review findings
+======================
+
+A design review of the plan checked the architecture before any of guts was
+built. It worked each fault on small cases with the kit, OpenSTA and ngspice,
+and the architecture was changed for every finding. A second design review of
+the plan added three cases. The tables below keep every finding with its
+failing case, its severity, the fix and what covers the fix.
+
+A test is named by its file and function, and you can run it alone with
+``cargo test --release NAME``. A run is named by its command. Where a part is
+not built yet, the fix is kept as the reason of its row in the open list
+``signoff/pending``, and the row key is given instead of a test.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OpenSTA adds every pin on a net to its load, the driver's own Z pin
+       too. ebufn_8 driving one buf_1 sees 0.01194 pF, of which 0.00975 pF is
+       its Z pin. A testbench that placed the whole index outside the cell
+       looked ebufn_8 up at 20.6 fF while 10.9 fF was outside it, which made
+       the stage 14 % to 23 % slow.
+     - serious
+     - Built. The written index of a tri-state output is the total net
+       capacitance, which is the kit's power-table index_2 (the external
+       load) plus the Z capacitance that guts writes. The testbench places
+       the index less that Z capacitance outside the cell. signoff places the
+       whole index outside the cell, so its delay and slew items for the Z
+       tables of ebufn_1 stand as 'tool:' rows in the open list and
+       ``guts check tables`` stands in for them. The timed-path check
+       ``guts check paths`` is not built.
+     - * ``tests/plan.rs::testbench_load_is_the_index_less_the_z_capacitance``
+       * ``guts check tables``
+       * part:sdf-bus
+   * - 2
+     - OpenSTA gives every load on the four-driver bus the worst slew of the
+       four drivers, enabled or not. With only ebufn_8 enabled, the a2bb2o_1
+       input gets the 0.397 ns rise slew of ebufn_1 instead of 0.0856 ns, and
+       the path arrives at 0.4115 ns instead of 0.3422 ns (+20 %).
+     - serious
+     - Not built yet. Each enabled driver will be timed in its own OpenSTA
+       session on the four-driver netlist, and ``set_assigned_transition``
+       gives the bus loads that driver's slew. One SDF is written for each
+       enabled driver.
+     - part:sdf-bus
+   * - 3
+     - Once the enabled driver is disabled the bus floats and holds its
+       level. The output never crosses 50 %, the run fails after its
+       retries, and a path check that includes disable paths can never pass.
+     - serious
+     - Not built yet. The path check will time data and enable paths only,
+       and disable arcs will be held to their bounds at cell level. The arc
+       plan leaves the three_state_disable group out until then.
+     - * ``tests/plan.rs::ebufn_1_arcs_and_external_loads``
+       * part:disable-arcs
+       * part:sdf-bus
+   * - 4
+     - A model with a worst error of 4.6 % meets the 5 % bound, but the
+       table interpolation at a cell centre adds 1 % to 2 % and the
+       simulator settings add 0.04 % to 0.4 %. The written table can then
+       miss 5 %, and a missed delay may not stand on the open list.
+     - serious
+     - Built. An arc is written only if every target stays within 3 % or
+       1.2 ps on the out-of-fold, test and selection points
+       (``Context::characterise`` in ``src/run.rs``). Index points are added
+       to each written table until every cell centre lies within 1 % or
+       0.4 ps of the model (``src/table.rs::refine``). The checks hold the
+       result to 5 % or 2 ps.
+     - * ``src/fit/tests.rs::error_ratio_marks_misses_just_past_the_bound``
+       * ``src/table.rs::tests::refinement_gathers_points_at_a_bend`` and the
+         other refinement tests in that module
+       * ``guts check tables`` (grid point, middle and last cell centres,
+         sharpest bend)
+       * ``guts check unseen``
+   * - 5
+     - With six inputs, polynomials of degree 4 and 5 had more terms than a
+       fold had rows. A proxy fit to the kit's 72 tables left 26 of them over
+       5 % or 2 ps, and every A to Z table of einvp_2 and einvn_4 was 2 to 6.6
+       times over (the A fall delay of einvn_4 runs from -48.8 ps to 856 ps).
+       Trees and forests were 3 to 17 times over.
+     - serious
+     - Built differently from the architecture. The inputs are supply,
+       temperature and the logarithms of the raw slew and load. The
+       candidates are polynomials in the logarithm of the target and mixed
+       bases fitted to the value weighted by its bound (Chebyshev terms plus
+       terms proportional to the load and to the slew). The sample holds the
+       grid at the written corner and at the four corners of the supply and
+       temperature range. At each of the 30 sample conditions it also holds
+       the four corners of the slew and load plane and points drawn with the
+       arcsine density. The temperatures are those of section II of "Fast and
+       Low-Error Prediction of Logic Gate Cell Characterization". Trees and
+       forests, the best models of section III of that paper, are not built,
+       because they are not expected to reach the bound on smooth surfaces.
+     - * ``src/fit/tests.rs::candidate_with_too_many_terms_is_refused``
+       * ``guts run`` (its fitting report ``build/report/fit.md``)
+       * ``guts check unseen``
+   * - 6
+     - Side states raised the sample to about 8,700 transients, 33 minutes
+       on 2 cores. The load-unit fault changed every cache key, so its build
+       simulated the whole sample again, and CI took over 60 minutes.
+     - serious
+     - Built. CI simulates ebufn_1 and mux2_4 afresh.
+       ``guts run --cells NAME`` rebuilds one cell and reads the models of
+       the others. The cache skips runs whose deck, commands, model library
+       and ngspice version are unchanged. The testbench decks set trtol=1,
+       reltol=1e-5 and chgtol=1e-16, and the transient step is capped at
+       20 ps.
+     - * ``tests/ngspice.rs::step_agrees_with_one_picosecond``
+       * ``src/cache.rs::tests::round_trip_and_key_changes``
+       * ``.ci/run``
+   * - 7
+     - mux2_4 has two S to X groups, one positive and one negative unate.
+       Keyed by pin, output, timing type and edge they collide, and the
+       merged maximum makes the positive cell_rise 36 % slow and the negative
+       cell_fall 105 % slow.
+     - serious
+     - Built. The arc key also holds the timing sense (``ArcKey`` in
+       ``src/plan.rs``), so S to X is two arcs, each with its own side state
+       and models.
+     - ``tests/plan.rs::mux2_4_has_two_s_arcs_with_their_own_models``
+   * - 8
+     - OpenSTA ignores a two-value SDF IOPATH on TE_B to Z without a
+       message. ``read_sdf`` prints nothing, ``report_annotated_delay``
+       shows 0 of 20 arcs annotated, and the timing that follows uses the
+       Liberty numbers.
+     - serious
+     - Not built yet. Enable pins will get six-value IOPATHs (01 10 0Z Z1 1Z
+       Z0), and the SDF check must fail unless ``report_annotated_delay``
+       shows every arc of the bus annotated.
+     - part:sdf-bus
+   * - 9
+     - Yosys ``abc -liberty`` stops on a library that has only two cell
+       classes once the tri-state cells are dropped.
+     - minor
+     - Not built yet. ``$_TBUF_`` will be mapped onto the drivers and muxes
+       onto mux2_4 by techmap rules, and abc runs only where the library has
+       enough classes.
+     - part:yosys-mapping
+   * - 10
+     - The logarithm of a normalised value is log 0 at the training minimum.
+     - minor
+     - Built. The logarithm of the raw slew and load is taken first and then
+       normalised with the bounds kept in the model (``Bounds`` in
+       ``src/fit/model.rs``).
+     - ``src/fit/tests.rs::bounds_come_from_the_data_and_guard_the_query``
+   * - 11
+     - The extra corners would carry the 1.8 V and 25 C of the typical
+       header.
+     - minor
+     - Built in the writer. Each corner writes its own nom_voltage,
+       nom_temperature, voltage_map and operating_conditions
+       (``src/liberty/write.rs``). The extra corners are not built yet.
+     - * ``tests/liberty_write.rs::library_text_is_well_formed`` (a 1.95 V,
+         100 C corner)
+       * corner:tt_100C_1v80
+       * corner:tt_n25C_1v60
+       * corner:tt_100C_1v95
+   * - 12
+     - The AC capacitance at one bias differs from the ramp charge by up to
+       48 %. For ebufn_1 the ramp gives 1.60 fF and AC gives 1.71 fF to
+       2.37 fF over the bias.
+     - minor
+     - Built. ``guts check z-capacitance`` averages the AC capacitance at
+       1 MHz over seven biases from 0 V to the supply with the driver off
+       (``src/check/mod.rs::ac_capacitance``) and holds the written Z
+       capacitance to 10 % of it.
+     - * ``guts check z-capacitance``
+       * ``src/measure.rs::tests::admittance_at_one_megahertz`` (one bias
+         only)
+   * - 13
+     - A worker that took every testbench would read the model library about
+       25 times.
+     - minor
+     - Built. Work is handed out in whole testbench batches, and a batch is
+       split in halves of at least 24 runs only while there are more workers
+       than batches (``src/worker.rs::balance``).
+     - No test of its own. The tests run the pool with one worker, which
+       never splits a batch.
+   * - 14
+     - With 16 random unseen points a testbench, a model that misses on 8 %
+       of the domain is caught only three times in four.
+     - minor
+     - Built. Each arc has 48 unseen points in a set, 16 of them on the
+       faces of the fitted range, drawn from a fixed seed
+       (``src/plan.rs::unseen``). There are two sets, selection and
+       acceptance, each with its own seed.
+     - ``guts check unseen``
+   * - 15
+     - The budget had no line for building guts or for rebuilding it in
+       fault copies.
+     - minor
+     - Built. ``.ci/run`` prints the elapsed time at every step, the build
+       included.
+     - ``.ci/run``
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - signoff does not simulate three_state_disable tables, and no own
+       check read them. A disable table written more than 5 % or 2 ps off
+       would pass every check.
+     - serious
+     - Not built yet. When the disable arcs are built, ``guts check tables``
+       must compare their written tables on both edges at a grid point, a
+       cell centre and the last slew interval.
+     - part:disable-arcs
+   * - 2
+     - The tri-state load meant the external load in the models and the
+       total net capacitance in the Liberty index. A query that took the
+       total net capacitance from OpenSTA as external load would count the Z
+       capacitance twice (0.00975 pF of the 0.01194 pF for ebufn_8 on one
+       buf_1).
+     - serious
+     - Built on the Liberty side. The models take the external load, and the
+       written index is the total net capacitance. ``guts delay`` and the
+       SDF writer are not built yet. They must take the total net
+       capacitance as OpenSTA reports it and subtract the driver's written Z
+       capacitance before the model is queried.
+     - * ``tests/plan.rs::testbench_load_is_the_index_less_the_z_capacitance``
+       * part:guts-delay
+       * part:sdf-bus
+   * - 3
+     - The same unseen points chose the basis and then judged the shipped
+       model, so the acceptance result was not independent of the choice.
+     - serious
+     - Built. The selection points (``selection_seed`` in ``[unseen]``)
+       rank the candidates together with cross-validation and enter the
+       Liberty write rule. The acceptance points (``acceptance_seed``) are
+       read only by ``guts check unseen``. The configuration refuses equal
+       seeds, and ``guts check unseen`` refuses acceptance points that
+       coincide with a sample or selection point
+       (``src/plan.rs::check_apart``).
+     - * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``guts check unseen``

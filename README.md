@@ -1,0 +1,70 @@
+# guts
+
+guts is a delay calculator for the tri-state drivers of sky130_fd_sc_hd and the cells around a bus. It simulates each cell in ngspice through libngspice, fits regression models to the measured delays and slews, and writes Liberty that OpenSTA and Yosys read. Every number it writes comes from its own ngspice runs of the kit's transistor netlists with the kit's typical device models.
+
+This release builds two cells at the typical corner (tt_025C_1v80): sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__mux2_4. The other cells, corners, arcs and outputs of the plan are listed in `signoff/pending`, each with its reason.
+
+## Quick start
+
+On a fresh machine with the tools below, this runs the main job on the embedded default (both cells, simulated, fitted and written to `build/liberty/guts__tt_025C_1v80.lib`):
+
+```
+cargo run --release -- run
+```
+
+and this passes the tests:
+
+```
+cargo test --release
+```
+
+CI runs `.ci/run`, which builds guts, runs the tests, runs the main job afresh, runs the own checks and then `signoff run signoff/guts.toml`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open list `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Rust (cargo 1.95) | building guts; crates nalgebra, rayon, clap, serde, serde_json, toml, sha2 and anyhow, all served by crates.io |
+| ngspice 45 with libngspice.so and sharedspice.h in /usr/local | every simulation, through the shared library API |
+| the sky130A PDK at `$PDK_ROOT` (default /opt/pdk) | the shipped typical Liberty (header, cell groups, index grids), the cells' SPICE netlists, the LEF areas and `libs.tech/combined/sky130.lib.spice` |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
+| `signoff` | the project's sign-off; it reads and simulates the written Liberty again |
+
+guts reads Liberty with its own small reader in `src/liberty/read.rs` rather than with the liberty-parser or liberty-io crates. Both crates parse the whole typical library, but neither keeps line numbers for error messages, and liberty-io is licensed AGPL-3.0. The own reader reads the header and the six target cells of the typical library in about 0.1 s, against 0.6 s for liberty-parser and 0.3 s for liberty-io.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `guts run` | simulates, fits and writes Liberty for every configured cell |
+| `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the committed `models/` |
+| `guts check tables` | direct libngspice runs against the written tri-state output tables, with the index less the written Z capacitance outside the cell |
+| `guts check unseen` | direct runs at the acceptance points against every shipped model |
+| `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
+| `guts check pending` | the open list against the arcs that the last run left out |
+
+Every command takes `--jobs N` (worker processes, one ngspice run each, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
+
+## How a run works
+
+`guts run` reads the shipped typical Liberty for the header (units, thresholds, slew derate, driver waveform) and for each cell's pins, functions, three_state expressions, timing groups and index grids. An arc is keyed by its related pin, output, timing type and timing sense, so mux2_4's two S to X groups are two arcs. Each side state that sensitises an arc is simulated, and the largest delay and the largest slew of the states are kept.
+
+Runs go to worker processes (`guts worker`), each with its own run folder under `build/runs/`. A worker loads one testbench from `decks/` with ngSpice_Circ, reads the model library once, and runs each condition with `alter` and `option temp` followed by `tran`. The waveforms stay in memory, and only the measured values leave the worker. Each result is cached under `build/cache/` by the SHA-256 of the rendered deck, the run's commands, the model library's content, the ngspice version and the measurement code's version.
+
+The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). An arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. The fitting method and its figures are in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
+
+A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself.
+
+## Files
+
+| path | contents |
+|---|---|
+| `src/` | the guts crate |
+| `decks/` | SPICE testbench templates |
+| `config/default.toml` | the embedded default: cells, conditions, sample sizes and seeds |
+| `models/` | committed model files, generated by `guts run` |
+| `liberty/` | committed Liberty sample, generated by `guts run` |
+| `sta/` | Tcl for OpenSTA |
+| `signoff/` | the sign-off configuration, its locked limits and the open list |
+| `tests/` | tests, with inputs the project writes in `tests/cases/`, and fault patches in `tests/faults/` |
+| `doc/` | the fitting study and the table of the plan's review findings |
