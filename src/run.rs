@@ -505,7 +505,6 @@ pub struct CellSummary {
     /// Pin capacitances at each written corner
     pub capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
     pub arcs: Vec<ArcSummary>,
-    pub transients: usize,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -607,7 +606,6 @@ impl Context {
             cell: cell.to_string(),
             capacitance,
             arcs,
-            transients: tally.simulated,
         };
         let path = models.join(cell).join("cell.json");
         std::fs::create_dir_all(path.parent().unwrap())?;
