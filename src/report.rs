@@ -56,6 +56,24 @@ pub fn cell_section(summary: &CellSummary) -> String {
             ));
         }
     }
+    text.push_str("\nBasis study: the best score of each family, the worse of its out-of-fold and selection ratios to the write bound (refused: every candidate of the family was refused):\n\n");
+    text.push_str("| target |");
+    for name in crate::run::FAMILIES {
+        text.push_str(&format!(" {name} |"));
+    }
+    text.push_str("\n|---|---|---|---|---|\n");
+    for arc in &summary.arcs {
+        for target in &arc.targets {
+            text.push_str(&format!("| {} |", target.target));
+            for (_, best) in &target.families {
+                match best {
+                    Some(score) => text.push_str(&format!(" {score:.2} |")),
+                    None => text.push_str(" refused |"),
+                }
+            }
+            text.push('\n');
+        }
+    }
     text.push('\n');
     text
 }

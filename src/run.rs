@@ -460,19 +460,30 @@ pub fn external_load(index: f64, z: f64) -> Result<f64> {
     Ok(external)
 }
 
-/// Candidate bases of the cross-validation: polynomials in the logarithms
-/// of the target, and mixed bases on the value weighted by its bound
-pub fn candidates(config: &Config, log: Option<Transform>) -> Vec<Candidate> {
+/// Candidate bases of the cross-validation: the families of the basis
+/// study on the logarithm of the target (or of the delay plus half the input
+/// ramp where delays turn negative), and mixed bases on the value weighted
+/// by its bound
+pub fn candidates(config: &Config, arc: &Arc, header: &Header, log: Transform) -> Vec<Candidate> {
     let caps = [
         config.sample.supplies.len().saturating_sub(1) as u32,
         config.sample.temperatures.len().saturating_sub(1) as u32,
     ];
-    let mut list = Vec::new();
-    if let Some(transform) = log {
-        for degree in 1..=4 {
-            list.push(Candidate { basis: Basis::Polynomial { degree }, transform });
+    let mut bases = Vec::new();
+    for degree in 1..=4 {
+        bases.push(Basis::Polynomial { degree });
+    }
+    for plane_degree in 3..=6 {
+        for condition_degree in 1..=2 {
+            bases.push(Basis::Separable { plane_degree, condition_degree });
         }
     }
+    let slew_knots: Vec<f64> = arc.slews.iter().map(|slew| slew * header.time_unit_ns).collect();
+    let load_knots: Vec<f64> = arc.loads.iter().map(|load| load * header.cap_unit_pf).collect();
+    for condition_degree in 0..=1 {
+        bases.push(Basis::Hat { slew_knots: slew_knots.clone(), load_knots: load_knots.clone(), condition_degree });
+    }
+    let mut list: Vec<Candidate> = bases.into_iter().map(|basis| Candidate { basis, transform: log }).collect();
     for (degree, load_degree, slew_degree) in [(3, 2, 2), (4, 2, 2), (4, 3, 3), (5, 3, 3), (4, 4, 4)] {
         list.push(Candidate {
             basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: caps },
@@ -480,6 +491,39 @@ pub fn candidates(config: &Config, log: Option<Transform>) -> Vec<Candidate> {
         });
     }
     list
+}
+
+/// Family of a basis, for the study in the report
+pub fn family(candidate: &Candidate) -> &'static str {
+    match candidate.basis {
+        Basis::Polynomial { .. } => "polynomial",
+        Basis::Separable { .. } => "separable",
+        Basis::Hat { .. } => "hat",
+        Basis::Mixed { .. } => "mixed",
+    }
+}
+
+pub const FAMILIES: [&str; 4] = ["polynomial", "separable", "hat", "mixed"];
+
+/// Logarithm of the target, or of the delay plus half the input ramp where
+/// some delay is not positive, which is positive because the output cannot
+/// move before the input does
+pub fn log_transform(values: &[Observation], waveform: &Waveform, header: &Header, slews: &[f64]) -> Result<Transform> {
+    if values.iter().all(|observation| observation.value > 0.0) {
+        return Ok(Transform::Log);
+    }
+
+    // half the full ramp per unit slew, which a straight ramp keeps constant
+    let mut ratios = Vec::new();
+    for &slew in slews {
+        ratios.push(waveform.ramp(slew)? * 1e9 / (slew * header.time_unit_ns));
+    }
+    let first = ratios[0];
+    ensure!(
+        ratios.iter().all(|ratio| (ratio / first - 1.0).abs() < 1e-6),
+        "the driver waveform is not a straight ramp, so half the ramp is not proportional to the slew"
+    );
+    Ok(Transform::LogShift { offset_per_slew: 0.5 * first })
 }
 
 /// Result of fitting one target
@@ -495,6 +539,9 @@ pub struct TargetReport {
     /// Worst of the three ratios against the write rule
     pub worst_ratio: f64,
     pub admitted: bool,
+    /// Best score of each basis family: the worse of its out-of-fold and
+    /// selection ratios, none where every candidate was refused
+    pub families: Vec<(String, Option<f64>)>,
 }
 
 /// What `guts run` keeps of a cell besides its models
@@ -564,8 +611,7 @@ impl Context {
                     }
                 }
                 let name = arc.key.target_name(edge, quantity);
-                let positive = data.sample.iter().all(|observation| observation.value > 0.0);
-                let log = positive.then_some(Transform::Log);
+                let log = log_transform(&data.sample, &self.waveform, &self.header, &arc.slews)?;
                 let identity = fit::Identity {
                     generated: GENERATED.to_string(),
                     cell: cell.to_string(),
@@ -573,8 +619,25 @@ impl Context {
                     edge: edge.name().to_string(),
                     quantity: quantity.name().to_string(),
                 };
-                let (model, _trials) = fit::fit_selecting(&identity, &data.sample, &data.selection, &candidates(&self.config, log), &options)
-                    .with_context(|| format!("fitting {cell} {name}"))?;
+                let (model, trials) = fit::fit_selecting(
+                    &identity,
+                    &data.sample,
+                    &data.selection,
+                    &candidates(&self.config, arc, &self.header, log),
+                    &options,
+                )
+                .with_context(|| format!("fitting {cell} {name}"))?;
+                let families = FAMILIES
+                    .iter()
+                    .map(|name| {
+                        let best = trials
+                            .iter()
+                            .filter(|trial| family(&trial.candidate) == *name)
+                            .filter_map(|trial| trial.score())
+                            .reduce(f64::min);
+                        (name.to_string(), best)
+                    })
+                    .collect();
                 let selection = model.selection.clone().context("the fit gave no selection figures")?;
                 let worst_ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
                 let path = model_path(&models, cell, &arc.key, edge, quantity);
@@ -590,6 +653,7 @@ impl Context {
                     selection,
                     worst_ratio,
                     admitted: worst_ratio <= 1.0,
+                    families,
                 });
             }
             let admitted = targets.iter().all(|target| target.admitted);
