@@ -90,18 +90,24 @@ First review
        Trees and forests were 3 to 17 times over.
      - serious
      - Built differently from the architecture. The inputs are supply,
-       temperature and the logarithms of the raw slew and load. The
-       candidates are polynomials in the logarithm of the target and mixed
-       bases fitted to the value weighted by its bound (Chebyshev terms plus
-       terms proportional to the load and to the slew). The sample holds the
-       grid at the written corner and at the four corners of the supply and
-       temperature range. At each of the 30 sample conditions it also holds
-       the four corners of the slew and load plane and points drawn with the
-       arcsine density. The temperatures are those of section II of "Fast and
-       Low-Error Prediction of Logic Gate Cell Characterization". Trees and
-       forests, the best models of section III of that paper, are not built,
-       because they are not expected to reach the bound on smooth surfaces.
+       temperature and the logarithms of the raw slew and load. Besides the
+       polynomial, separable and hat families on the logarithm of the
+       target, the candidates include mixed bases fitted to the value
+       weighted by its bound (Chebyshev terms plus terms proportional to the
+       load and to the slew), which win every target. Candidates are ranked
+       by the worse of their out-of-fold and selection ratios. The sample
+       holds the grid at the written corner and at the four corners of the
+       supply and temperature range. At each of the 30 sample conditions it
+       also holds the four corners of the slew and load plane, one point on
+       each edge of the plane, and points drawn with the arcsine density.
+       The temperatures are those of section II of "Fast and Low-Error
+       Prediction of Logic Gate Cell Characterization". Trees and forests,
+       the best models of section III of that paper, are not built. Three
+       arcs still miss the write rule and stand in the open list with their
+       errors.
      - * ``src/fit/tests.rs::candidate_with_too_many_terms_is_refused``
+       * ``src/fit/tests.rs::selection_points_rank_in_either_order``
+       * ``src/plan.rs::tests::sample_holds_grids_plane_corners_and_edges``
        * ``guts run`` (its fitting report ``build/report/fit.md``)
        * ``guts check unseen``
    * - 6
@@ -184,8 +190,7 @@ First review
      - Built. Work is handed out in whole testbench batches, and a batch is
        split in halves of at least 24 runs only while there are more workers
        than batches (``src/worker.rs::balance``).
-     - No test of its own. The tests run the pool with one worker, which
-       never splits a batch.
+     - ``src/worker.rs::tests::batches_split_only_for_idle_workers``
    * - 14
      - With 16 random unseen points a testbench, a model that misses on 8 %
        of the domain is caught only three times in four.
@@ -194,7 +199,8 @@ First review
        faces of the fitted range, drawn from a fixed seed
        (``src/plan.rs::unseen``). There are two sets, selection and
        acceptance, each with its own seed.
-     - ``guts check unseen``
+     - * ``src/plan.rs::tests::unseen_sets_have_faces_and_their_own_seeds``
+       * ``guts check unseen``
    * - 15
      - The budget had no line for building guts or for rebuilding it in
        fault copies.
@@ -251,4 +257,5 @@ Second review
        coincide with a sample or selection point
        (``src/plan.rs::check_apart``).
      - * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``src/plan.rs::tests::unseen_point_in_the_sample_is_refused``
        * ``guts check unseen``

@@ -18,6 +18,9 @@ enum Action {
         /// Characterise only these cells; the others' models are read from build/models or models/
         #[arg(long = "cells", value_delimiter = ',')]
         cells: Vec<String>,
+        /// With one cell: characterise only these arcs (such as A_Z_combinational_positive_unate); the others keep their models
+        #[arg(long = "arcs", value_delimiter = ',')]
+        arcs: Vec<String>,
         #[command(flatten)]
         common: Common,
     },
@@ -87,8 +90,8 @@ fn config(common: &Common) -> Result<guts::config::Config> {
 fn main() {
     let cli = Cli::parse();
     let result = match cli.command {
-        Action::Run { cells, common } => {
-            config(&common).and_then(|config| guts::run::run(config, &cells, common.jobs, &common.build))
+        Action::Run { cells, arcs, common } => {
+            config(&common).and_then(|config| guts::run::run(config, &cells, &arcs, common.jobs, &common.build))
         }
         Action::Check { check } => match check {
             Check::Tables { common } => {

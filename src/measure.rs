@@ -373,13 +373,23 @@ mod tests {
 
     #[test]
     fn crossing_interpolates_between_points() {
-        println!("crossing by interpolation");
+        println!("crossing on a straight line, and on a parabola sampled coarsely");
         let time = [0.0, 1.0, 2.0, 3.0];
-        let value = [0.0, 0.2, 1.0, 1.0];
+        let value = [0.0, 0.4, 0.8, 1.2];
         let t = crossing(&time, &value, 0.6, true, 0.0).unwrap();
         assert!((t - 1.5).abs() < 1e-12);
         assert!(crossing(&time, &value, 0.6, false, 0.0).is_none());
         assert!(crossing(&time, &value, 0.6, true, 2.5).is_none());
+
+        // v = t^2: the exact crossing of 2.25 is 1.5, a straight line gives 1.4167
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0];
+        let value: Vec<f64> = time.iter().map(|t| t * t).collect();
+        let t = crossing(&time, &value, 2.25, true, 0.0).unwrap();
+        assert!((t - 1.5).abs() < 1e-9, "{t}");
+
+        // the last interval has no fourth point, so the line is used there
+        let t = crossing(&time, &value, 12.25, true, 0.0).unwrap();
+        assert!((t - (3.0 + 3.25 / 7.0)).abs() < 1e-12, "{t}");
     }
 
     #[test]

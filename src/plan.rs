@@ -471,3 +471,89 @@ pub fn check_apart(sample: &[(Set, Condition)], unseen: &[(Set, Condition)]) -> 
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn arc() -> Arc {
+        Arc {
+            key: ArcKey {
+                related: "A".into(),
+                output: "Z".into(),
+                timing_type: TimingType::Combinational,
+                sense: TimingSense::PositiveUnate,
+            },
+            bench: BenchKind::Arc,
+            when: None,
+            states: vec![States::Data(Vec::new())],
+            output_follows: true,
+            enabled_level: None,
+            slews: vec![0.01, 0.1, 1.5],
+            loads: vec![0.0005, 0.005, 0.07],
+        }
+    }
+
+    #[test]
+    fn sample_holds_grids_plane_corners_and_edges() {
+        println!("sample: grids, plane corners and edges at every condition");
+        let config = Config::embedded().unwrap();
+        let points = sample(&config, &arc(), 7).unwrap();
+        let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
+        assert_eq!(grid, 9 * 5, "a 3 x 3 grid at the written corner and the four range corners");
+        for &supply in &config.sample.supplies {
+            for &temperature in &config.sample.temperatures {
+                let here: Vec<&Condition> = points
+                    .iter()
+                    .map(|(_, condition)| condition)
+                    .filter(|condition| condition.supply == supply && condition.temperature == temperature)
+                    .collect();
+                for (slew, load) in [(0.01, 0.0005), (0.01, 0.07), (1.5, 0.0005), (1.5, 0.07)] {
+                    assert!(here.iter().any(|c| c.slew == slew && c.load == load), "corner at {supply} V {temperature} C");
+                }
+                let on_edge = |c: &&&Condition| (c.slew == 0.01 || c.slew == 1.5) != (c.load == 0.0005 || c.load == 0.07);
+                assert!(here.iter().filter(on_edge).count() >= 4, "edge points at {supply} V {temperature} C");
+                assert!(here.len() >= config.sample.drawn_per_condition);
+            }
+        }
+
+        // a fixed seed gives the same sample
+        assert_eq!(points, sample(&config, &arc(), 7).unwrap());
+    }
+
+    #[test]
+    fn unseen_sets_have_faces_and_their_own_seeds() {
+        println!("unseen points: 48, 16 on faces, two seeds");
+        let config = Config::embedded().unwrap();
+        let selection = unseen(&config, &arc(), Set::Selection, 3).unwrap();
+        let acceptance = unseen(&config, &arc(), Set::Acceptance, 3).unwrap();
+        assert_eq!(selection.len(), config.unseen.points);
+        assert_ne!(selection, acceptance);
+        let [low, high] = config.range.supply;
+        let [cold, hot] = config.range.temperature;
+        let faces = |points: &[(Set, Condition)]| {
+            points
+                .iter()
+                .filter(|(_, c)| {
+                    c.supply == low || c.supply == high || c.temperature == cold || c.temperature == hot
+                        || c.slew == 0.01 || c.slew == 1.5 || c.load == 0.0005 || c.load == 0.07
+                })
+                .count()
+        };
+        assert_eq!(faces(&selection), config.unseen.face_points);
+        assert_eq!(faces(&acceptance), config.unseen.face_points);
+        assert!(unseen(&config, &arc(), Set::Grid, 3).is_err());
+    }
+
+    #[test]
+    fn unseen_point_in_the_sample_is_refused() {
+        println!("unseen points apart from the sample");
+        let config = Config::embedded().unwrap();
+        let known = sample(&config, &arc(), 7).unwrap();
+        let fresh = unseen(&config, &arc(), Set::Acceptance, 7).unwrap();
+        assert!(check_apart(&known, &fresh).is_ok());
+        let mut copied = fresh.clone();
+        copied.push((Set::Acceptance, known[100].1.clone()));
+        assert!(check_apart(&known, &copied).is_err());
+    }
+}

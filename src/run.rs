@@ -567,9 +567,24 @@ pub fn model_path(folder: &Path, cell: &str, arc: &ArcKey, edge: Edge, quantity:
 
 impl Context {
     /// Simulate, fit and judge every arc of one cell
-    pub fn characterise(&self, cell: &str, tally: &mut Tally) -> Result<CellSummary> {
+    /// Simulate, fit and judge the arcs of one cell; with a list of arcs,
+    /// only those, the others keeping their models from the last run
+    pub fn characterise(&self, cell: &str, only: &[String], tally: &mut Tally) -> Result<CellSummary> {
         let plan = self.plan(cell)?;
         let models = self.build.join("models");
+        for name in only {
+            ensure!(
+                plan.arcs.iter().any(|arc| &arc.key.name() == name),
+                "{cell} has no arc {name}; its arcs are {}",
+                plan.arcs.iter().map(|arc| arc.key.name()).collect::<Vec<_>>().join(", ")
+            );
+        }
+        let earlier = if only.is_empty() {
+            None
+        } else {
+            let folder = model_folder(&self.build, cell)?;
+            Some((read_summary(&folder.join(cell).join("cell.json"))?, folder))
+        };
         let mut arcs = Vec::new();
         let options = fit::Options {
             split_seed: self.config.fit.split_seed,
@@ -578,6 +593,26 @@ impl Context {
             bound_absolute: self.config.fit.write_absolute_ns,
         };
         for arc in &plan.arcs {
+            // keep an arc that is not asked for, with its model files
+            if let Some((summary, folder)) = &earlier {
+                if !only.contains(&arc.key.name()) {
+                    let kept = summary
+                        .arcs
+                        .iter()
+                        .find(|known| known.arc == arc.key.name())
+                        .with_context(|| format!("the last run of {cell} has no arc {}", arc.key.name()))?;
+                    for (edge, quantity) in TARGETS {
+                        let (from, to) = (model_path(folder, cell, &arc.key, edge, quantity), model_path(&models, cell, &arc.key, edge, quantity));
+                        if from != to {
+                            std::fs::create_dir_all(to.parent().unwrap())?;
+                            std::fs::copy(&from, &to).with_context(|| format!("copying {}", from.display()))?;
+                        }
+                    }
+                    arcs.push(kept.clone());
+                    continue;
+                }
+            }
+
             let seed = arc_seed(cell, &arc.key);
             let mut conditions = plan::sample(&self.config, arc, seed)?;
             let selection = plan::unseen(&self.config, arc, Set::Selection, seed)?;
@@ -833,14 +868,15 @@ pub fn model_folder(build: &Path, cell: &str) -> Result<PathBuf> {
 }
 
 /// Body of `guts run`
-pub fn run(config: Config, cells: &[String], jobs: usize, build: &Path) -> Result<()> {
+pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build: &Path) -> Result<()> {
     let selected = config.select(cells)?;
+    ensure!(arcs.is_empty() || selected.len() == 1, "--arcs needs exactly one cell in --cells");
     let context = Context::load(config, build, jobs)?;
     let mut tally = Tally::default();
     let mut report = String::new();
     for cell in &selected {
         eprintln!("guts: characterising {cell}");
-        let summary = context.characterise(cell, &mut tally)?;
+        let summary = context.characterise(cell, arcs, &mut tally)?;
         report.push_str(&crate::report::cell_section(&summary));
     }
 
@@ -896,3 +932,48 @@ pub fn run(config: Config, cells: &[String], jobs: usize, build: &Path) -> Resul
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{TimingSense, TimingType};
+
+    fn mux_arc() -> Arc {
+        Arc {
+            key: ArcKey {
+                related: "A0".into(),
+                output: "X".into(),
+                timing_type: TimingType::Combinational,
+                sense: TimingSense::PositiveUnate,
+            },
+            bench: BenchKind::Arc,
+            when: None,
+            states: vec![States::Data(Vec::new()), States::Data(Vec::new())],
+            output_follows: true,
+            enabled_level: None,
+            slews: vec![0.01, 1.5],
+            loads: vec![0.0005, 0.5],
+        }
+    }
+
+    #[test]
+    fn slowest_state_in_either_order() {
+        println!("slowest side state: largest delay and largest slew, in either order");
+        // rise delay, rise slew, fall delay, fall slew of two states
+        let first = Ok(vec![0.20, 0.05, 0.30, 0.04]);
+        let second = Ok(vec![0.25, 0.04, 0.28, 0.06]);
+        for answers in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let kept = slowest(&mux_arc(), &answers).unwrap();
+            assert_eq!(kept[&(Edge::Rise, Quantity::Delay)], 0.25);
+            assert_eq!(kept[&(Edge::Rise, Quantity::Slew)], 0.05);
+            assert_eq!(kept[&(Edge::Fall, Quantity::Delay)], 0.30);
+            assert_eq!(kept[&(Edge::Fall, Quantity::Slew)], 0.06);
+        }
+
+        // a failed state leaves the slowest unknown, and a short row is refused
+        assert!(slowest(&mux_arc(), &[first.clone(), Err("no crossing".into())]).is_err());
+        assert!(slowest(&mux_arc(), &[Ok(vec![0.1, 0.2])]).is_err());
+        assert!(slowest(&mux_arc(), &[]).is_err());
+    }
+}
+

@@ -243,3 +243,40 @@ fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(&Outcome) 
     }
     Ok(outcomes)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn job(name: &str, runs: usize) -> Job {
+        Job {
+            name: name.into(),
+            deck: String::new(),
+            runs: (0..runs).map(|id| RunRequest { id, attempts: Vec::new() }).collect(),
+        }
+    }
+
+    #[test]
+    fn batches_split_only_for_idle_workers() {
+        println!("batches split while workers would idle, never below the least size");
+        let split = balance(vec![job("a", 100), job("b", 30)], 4, 24);
+        assert_eq!(split.len(), 4, "a splits into 50 and 50, then one 50 into 25 and 25");
+        assert!(split.iter().any(|job| job.name == "b" && job.runs.len() == 30), "b is under twice the least size");
+
+        // halves that would fall under the least size stay whole
+        let split = balance(vec![job("a", 100), job("b", 30)], 4, 26);
+        assert_eq!(split.len(), 3);
+        assert_eq!(split.iter().map(|job| job.runs.len()).sum::<usize>(), 130);
+
+        // as many batches as workers: nothing splits
+        let kept = balance(vec![job("a", 100), job("b", 100)], 2, 24);
+        assert_eq!(kept.len(), 2);
+
+        // the largest batch splits first, in either order
+        for jobs in [vec![job("small", 50), job("large", 200)], vec![job("large", 200), job("small", 50)]] {
+            let split = balance(jobs, 3, 24);
+            assert!(split.iter().any(|job| job.name == "small" && job.runs.len() == 50));
+            assert_eq!(split.iter().filter(|job| job.name.starts_with("large")).count(), 2);
+        }
+    }
+}

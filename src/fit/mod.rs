@@ -101,6 +101,15 @@ pub struct Split {
     pub test: Vec<usize>,
 }
 
+/// The trial with the least score, then the fewest terms, then the first listed
+pub fn choose(trials: &[Trial]) -> Option<&Trial> {
+    trials
+        .iter()
+        .filter_map(|trial| Some((trial, trial.score()?)))
+        .min_by(|left, right| left.1.total_cmp(&right.1).then(left.0.terms.cmp(&right.0.terms)))
+        .map(|(trial, _)| trial)
+}
+
 /// Split `rows` rows 50/25/25 by shuffled index. The validation and test sets
 /// get a quarter each, rounded down, and the training set gets the remainder.
 pub fn split(rows: usize, seed: u64) -> Split {
@@ -196,13 +205,7 @@ pub fn fit_selecting(
         })
         .collect();
 
-    // Choose the least worst ratio, then the fewest terms, then the first listed
-    let Some(chosen) = trials
-        .iter()
-        .filter_map(|trial| Some((trial, trial.result.as_ref().ok()?, trial.score()?)))
-        .min_by(|left, right| left.2.total_cmp(&right.2).then(left.0.terms.cmp(&right.0.terms)))
-        .map(|(trial, figures, _)| (trial, figures))
-    else {
+    let Some(chosen) = choose(&trials).and_then(|trial| Some((trial, trial.result.as_ref().ok()?))) else {
         let reasons: Vec<String> = trials
             .iter()
             .map(|trial| {

@@ -336,6 +336,42 @@ fn lower_worst_ratio_wins_in_either_order() {
 }
 
 #[test]
+fn selection_points_rank_in_either_order() {
+    println!("choose: the worse of out-of-fold and selection ratios ranks, in either order");
+    let data = sample(60, 8, linear);
+    let figures = |ratio: f64| {
+        let points: Vec<Point> = data.iter().map(|observation| observation.point).collect();
+        let values: Vec<f64> = data.iter().map(|observation| observation.value).collect();
+        let predicted: Vec<f64> = values.iter().map(|value| value * (1.0 + 0.03 * ratio)).collect();
+        Figures::new(&points, &values, &predicted, 0.03, 1e-12).unwrap()
+    };
+    let trial = |degree: u32, out_of_fold: f64, selection: Option<f64>| Trial {
+        candidate: polynomial(degree, Transform::Log),
+        terms: polynomial(degree, Transform::Log).basis.terms(),
+        result: Ok(figures(out_of_fold)),
+        selection: selection.map(figures),
+    };
+
+    // good out of fold but poor on the selection points, against fair on both
+    let poor = trial(1, 0.5, Some(2.0));
+    let fair = trial(2, 0.9, Some(0.8));
+    for trials in [vec![poor.clone(), fair.clone()], vec![fair.clone(), poor.clone()]] {
+        assert_eq!(choose(&trials).unwrap().candidate, fair.candidate);
+    }
+
+    // without selection points the out-of-fold ratio ranks alone
+    let alone = trial(1, 0.5, None);
+    for trials in [vec![alone.clone(), fair.clone()], vec![fair.clone(), alone.clone()]] {
+        assert_eq!(choose(&trials).unwrap().candidate, alone.candidate);
+    }
+
+    // a refused candidate never wins
+    let refused = Trial { result: Err("refused".into()), ..trial(3, 0.1, None) };
+    assert_eq!(choose(&[refused.clone(), fair.clone()]).unwrap().candidate, fair.candidate);
+    assert!(choose(&[refused]).is_none());
+}
+
+#[test]
 fn candidate_with_too_many_terms_is_refused() {
     // Use 45 rows (34 fitting rows, 30 in the smallest fold training part), then 44 (33 and 29)
     let candidates = [polynomial(1, Transform::Log), polynomial(2, Transform::Log)];

@@ -38,6 +38,7 @@ guts reads Liberty with its own small reader in `src/liberty/read.rs` rather tha
 |---|---|
 | `guts run` | simulates, fits and writes Liberty for every configured cell |
 | `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the committed `models/` |
+| `guts run --cells NAME --arcs ARC` | characterises only those arcs of NAME (such as `A_Z_combinational_positive_unate`); its other arcs keep their models |
 | `guts check tables` | direct libngspice runs against the written tri-state output tables, with the index less the written Z capacitance outside the cell |
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
