@@ -243,3 +243,32 @@ fn ended_and_crashed_workers_are_replaced() {
     assert!(outcomes[2].values.is_none() && outcomes[2].error.as_deref().unwrap().contains("signal: 9"));
     assert_eq!(outcomes[3].values.as_deref().map(|v| v.len()), Some(4));
 }
+
+#[test]
+fn unsettled_runs_are_repeated_with_doubled_times_at_most_three_times() {
+    println!("retries: a short first attempt settles on a later one, a dead output fails after four");
+    let bench = bench();
+    let deck = arc_deck(&bench);
+    let point = Condition { supply: 1.8, temperature: 25.0, slew: 0.05, load: 0.005 };
+    let short = ArcRun { settle: (0.05e-9, 0.0), ..arc_run(&bench) };
+    let long = ArcRun { settle: (3e-9, 0.0), ..arc_run(&bench) };
+    let attempts = |run: &ArcRun, side: &Vec<(String, bool)>| -> Vec<Attempt> {
+        (0..4).map(|retry| run.attempt(&point, side, f64::from(1u32 << retry)).unwrap()).collect()
+    };
+    let off = vec![("TE_B".to_string(), true)];
+    let runs = vec![
+        RunRequest { id: 0, attempts: attempts(&short, &side()) },
+        RunRequest { id: 1, attempts: attempts(&long, &side()) },
+        RunRequest { id: 2, attempts: attempts(&long, &off) },
+    ];
+    let outcomes = pool("retry").run(vec![Job { name: "retry".into(), deck, runs }], "retry", &|_| Ok(())).unwrap();
+    for outcome in &outcomes {
+        println!("run {}: attempts {} values {:?} error {:?}", outcome.id, outcome.attempts_used, outcome.values, outcome.error);
+    }
+    assert!(outcomes[0].attempts_used > 1, "the first attempt of 0.05 ns must be too short");
+    for (left, right) in values(&outcomes[0]).iter().zip(values(&outcomes[1])) {
+        assert!(close(*left, *right, 0.005), "{left} against {right}");
+    }
+    assert!(outcomes[2].values.is_none());
+    assert_eq!(outcomes[2].attempts_used, 4);
+}
