@@ -115,12 +115,15 @@ First review
        on 2 cores. The load-unit fault changed every cache key, so its build
        simulated the whole sample again, and CI took over 60 minutes.
      - serious
-     - Built. CI simulates ebufn_1 and mux2_4 afresh.
-       ``guts run --cells NAME`` rebuilds one cell and reads the models of
-       the others. The cache skips runs whose deck, commands, model library
-       and ngspice version are unchanged. The testbench decks set trtol=1,
-       reltol=1e-5 and chgtol=1e-16, and the transient step is capped at
-       20 ps.
+     - Built. CI simulates ebufn_1 and mux2_4 afresh (7,962 runs).
+       ``guts run --cells NAME --arcs ARC`` rebuilds one arc of one cell and
+       keeps the other models, so the load-unit and pull-down faults each
+       simulate one arc (993 runs) again. The cache skips runs whose deck,
+       commands, model library and ngspice version are unchanged. The
+       testbench decks set trtol=1, reltol=1e-5 and chgtol=1e-16, and the
+       transient step is capped at 20 ps. The whole of ``.ci/run`` on a clean
+       clone, held to two cores, took 1,448 s, of which 747 s were the
+       sample and 408 s the fault runs.
      - * ``tests/ngspice.rs::step_agrees_with_one_picosecond``
        * ``src/cache.rs::tests::round_trip_and_key_changes``
        * ``.ci/run``

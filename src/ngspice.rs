@@ -158,22 +158,19 @@ pub struct Waves {
 }
 
 impl Waves {
-    pub fn real(&self, name: &str) -> Result<&[f64]> {
-        let index = self
-            .names
+    fn index(&self, name: &str) -> Result<usize> {
+        self.names
             .iter()
             .position(|known| known == name)
-            .with_context(|| format!("vector {name} was not collected"))?;
-        Ok(&self.real[index])
+            .with_context(|| format!("vector {name} was not collected"))
+    }
+
+    pub fn real(&self, name: &str) -> Result<&[f64]> {
+        Ok(&self.real[self.index(name)?])
     }
 
     pub fn imaginary(&self, name: &str) -> Result<&[f64]> {
-        let index = self
-            .names
-            .iter()
-            .position(|known| known == name)
-            .with_context(|| format!("vector {name} was not collected"))?;
-        Ok(&self.imaginary[index])
+        Ok(&self.imaginary[self.index(name)?])
     }
 }
 

@@ -30,7 +30,7 @@ CI runs `.ci/run`, which builds guts, runs the tests, runs the main job afresh, 
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | `signoff` | the project's sign-off; it reads and simulates the written Liberty again |
 
-guts reads Liberty with its own small reader in `src/liberty/read.rs` rather than with the liberty-parser or liberty-io crates. Both crates parse the whole typical library, but neither keeps line numbers for error messages, and liberty-io is licensed AGPL-3.0. The own reader reads the header and the six target cells of the typical library in about 0.1 s, against 0.6 s for liberty-parser and 0.3 s for liberty-io.
+guts reads Liberty with its own small reader in `src/liberty/read.rs` rather than with the liberty-parser or liberty-io crates. Both crates parse the whole typical library, but neither keeps line numbers for error messages, and liberty-io is licensed AGPL-3.0. Read three times each from a release build on the development machine, the own reader took about 0.1 s for the header and the six target cells of the typical library, liberty-parser 0.6 s and liberty-io 0.3 s.
 
 ## Commands
 
