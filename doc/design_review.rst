@@ -122,8 +122,8 @@ First review
        commands, model library and ngspice version are unchanged. The
        testbench decks set trtol=1, reltol=1e-5 and chgtol=1e-16, and the
        transient step is capped at 20 ps. The whole of ``.ci/run`` on a clean
-       clone, held to two cores, took 1,448 s, of which 747 s were the
-       sample and 408 s the fault runs.
+       clone of commit 3171076, held to two cores, took 1,448 s, of which
+       747 s were the sample and 408 s the fault runs.
      - * ``tests/ngspice.rs::step_agrees_with_one_picosecond``
        * ``src/cache.rs::tests::round_trip_and_key_changes``
        * ``.ci/run``
