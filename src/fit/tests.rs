@@ -906,3 +906,63 @@ fn five_supplies_refuse_degree_five() {
     println!("rank: degree 4 least to greatest singular value {ratio:.1e}");
     assert!(ratio > 1e3 * RANK_TOLERANCE);
 }
+
+/// A delay that grows linearly in load and slew and turns negative at slow
+/// slews, inside the span of the mixed basis of degree 1
+fn ramp_dominated(point: &Point) -> f64 {
+    let (v, t, s, _) = inputs(point);
+    0.03 + 0.004 * s - 0.01 * v + (2.0 + 0.5 * v) * point.load + (-0.12 + 0.05 * t) * point.slew
+}
+
+fn mixed(degree: u32, load_degree: u32, slew_degree: u32) -> Candidate {
+    Candidate {
+        basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: [4, 5] },
+        transform: Transform::Weighted,
+    }
+}
+
+#[test]
+fn mixed_basis_on_the_weighted_value_takes_negative_delays() {
+    println!("mixed basis, weighted value: a delay linear in load and slew, negative at slow slews");
+    let data = sample(200, 11, ramp_dominated);
+    assert!(data.iter().any(|observation| observation.value < 0.0), "the surface must cross zero");
+    let candidates = [polynomial(2, Transform::Log), mixed(1, 1, 1)];
+    let (model, trials) = fit(&identity(), &data, &candidates, &options()).unwrap();
+    show(&trials);
+    assert!(trials[0].result.is_err(), "the logarithm cannot take a negative delay");
+    assert_eq!(model.basis, mixed(1, 1, 1).basis);
+    assert!(model.out_of_fold.worst_absolute < 1e-9 && model.test.worst_absolute < 1e-9);
+
+    // fresh points, a negative one among them
+    let mut rng = Rng::new(12);
+    for _ in 0..100 {
+        let point = point_at(&model.bounds, [rng.uniform(), rng.uniform(), rng.uniform(), rng.uniform()]);
+        let error = (model.predict(&point).unwrap() - ramp_dominated(&point)).abs();
+        assert!(error < 1e-9, "{error} ns at {point}");
+    }
+}
+
+#[test]
+fn weight_is_the_inverse_bound_on_both_sides_of_its_knee() {
+    println!("weights: 1 / max(3 %, 1.2 ps), each side of 40 ps");
+    let weight = |value: f64| Transform::Weighted.weight(value, 0.03, 0.0012);
+    assert!((weight(1.0) - 1.0 / 0.03).abs() < 1e-9);
+    assert!((weight(0.0401) - 1.0 / (0.03 * 0.0401)).abs() < 1e-6);
+    assert!((weight(0.0399) - 1.0 / 0.0012).abs() < 1e-6);
+    assert!((weight(-0.0401) - weight(0.0401)).abs() < 1e-9);
+    assert_eq!(Transform::Log.weight(0.0399, 0.03, 0.0012), 1.0);
+    assert!(Transform::Weighted.forward(f64::NAN, &random_point(&mut Rng::new(1))).is_err());
+}
+
+#[test]
+fn mixed_term_count_follows_the_caps() {
+    println!("mixed basis: terms with supply and temperature powers capped");
+    let bounds = Bounds::from_points(&sample(50, 13, linear).iter().map(|o| o.point).collect::<Vec<_>>()).unwrap();
+
+    // degree 2 in four inputs is 15 monomials, less supply² and temperature² under caps of 1
+    let capped = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [1, 1] };
+    assert_eq!(capped.terms(), 13 + 5 + 5);
+    assert_eq!(capped.layout(&bounds).unwrap().terms(), capped.terms());
+    let open = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [4, 5] };
+    assert_eq!(open.terms(), 15 + 5 + 5);
+}
