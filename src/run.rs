@@ -909,8 +909,24 @@ pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build
     // reports
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
+    let timing = context.pool.timing();
+    let figures = if timing.slots == 0 {
+        "Every run came from the cache, so no worker time was spent.".to_string()
+    } else {
+        format!(
+            "Workers: {} of {} busy at most; wall time of the simulation {:.1} s; worker time {:.1} s, of which library and testbench loads {:.1} s and runs {:.1} s. Run share of worker time {:.1} %; parallel efficiency (run time over wall time times workers) {:.1} %.",
+            timing.slots,
+            context.pool.workers,
+            timing.wall,
+            timing.workers,
+            timing.loads,
+            timing.runs,
+            100.0 * timing.run_share(),
+            100.0 * timing.efficiency()
+        )
+    };
     let head = format!(
-        "# Fitting report\n\n{GENERATED}\n\nThis run simulated {} transients for {} runs ({} from the cache, {} failed).\n\n",
+        "# Fitting report\n\n{GENERATED}\n\nThis run simulated {} transients for {} runs ({} from the cache, {} failed).\n\n{figures}\n\n",
         tally.simulated, tally.runs, tally.cached, tally.failed
     );
     std::fs::write(folder.join("fit.md"), head + &report)?;
@@ -930,6 +946,7 @@ pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build
     for miss in &misses {
         eprintln!("guts: left out: {miss}");
     }
+    eprintln!("guts: {figures}");
     Ok(())
 }
 

@@ -16,6 +16,9 @@ const RESULT_PREFIX: &str = "GUTS-RESULT ";
 /// Line a worker prints when it stops on its own between runs
 const ENDING: &str = "GUTS-ENDING";
 
+/// Line a worker prints once its testbench is loaded, with the seconds taken
+const LOADED_PREFIX: &str = "GUTS-LOADED ";
+
 /// A testbench and the runs made on it in one session
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Job {
@@ -37,11 +40,41 @@ pub struct Outcome {
     pub values: Option<Vec<f64>>,
     pub attempts_used: usize,
     pub error: Option<String>,
+    /// Worker seconds from the run's first command to its values
+    #[serde(default)]
+    pub seconds: f64,
 }
 
 impl Outcome {
     fn failed(id: usize, attempts_used: usize, error: String) -> Outcome {
-        Outcome { id, values: None, attempts_used, error: Some(error) }
+        Outcome { id, values: None, attempts_used, error: Some(error), seconds: 0.0 }
+    }
+}
+
+/// Seconds spent by the pool's workers, summed over its calls
+#[derive(Debug, Clone, Copy, Default, PartialEq)]
+pub struct Timing {
+    /// Wall time of the calls
+    pub wall: f64,
+    /// Lifetime of every worker process
+    pub workers: f64,
+    /// Testbench loads, the model library's read included
+    pub loads: f64,
+    /// Runs, from the first alter to the measured values
+    pub runs: f64,
+    /// Worker processes that the calls kept busy at most
+    pub slots: usize,
+}
+
+impl Timing {
+    /// Share of worker time spent in runs
+    pub fn run_share(&self) -> f64 {
+        self.runs / self.workers
+    }
+
+    /// Run time over wall time times workers
+    pub fn efficiency(&self) -> f64 {
+        self.runs / (self.wall * self.slots as f64)
     }
 }
 
@@ -52,13 +85,17 @@ pub fn serve() -> Result<()> {
     let job: Job = serde_json::from_str(&text).context("the job does not parse")?;
     let session = Session::start(false)?;
     let lines: Vec<String> = job.deck.lines().map(str::to_string).collect();
+    let started = std::time::Instant::now();
     let loaded = session.circuit(&lines);
     let stdout = std::io::stdout();
+    writeln!(stdout.lock(), "{LOADED_PREFIX}{}", started.elapsed().as_secs_f64())?;
     for run in &job.runs {
-        let outcome = match &loaded {
+        let started = std::time::Instant::now();
+        let mut outcome = match &loaded {
             Ok(()) => run_one(&session, run),
             Err(error) => Outcome::failed(run.id, 0, format!("the testbench did not load: {error:#}")),
         };
+        outcome.seconds = started.elapsed().as_secs_f64();
         let mut lock = stdout.lock();
         writeln!(lock, "{RESULT_PREFIX}{}", serde_json::to_string(&outcome)?)?;
         lock.flush()?;
@@ -80,7 +117,7 @@ fn run_one(session: &Session, run: &RunRequest) -> Outcome {
     for (number, attempt) in run.attempts.iter().enumerate() {
         match try_attempt(session, attempt) {
             Ok(Ok(values)) => {
-                return Outcome { id: run.id, values: Some(values), attempts_used: number + 1, error: None }
+                return Outcome { id: run.id, values: Some(values), attempts_used: number + 1, error: None, seconds: 0.0 }
             }
             Ok(Err(miss)) => {
                 last_error = miss.reason.clone();
@@ -127,6 +164,7 @@ pub struct Pool {
     pub workers: usize,
     pub folder: PathBuf,
     pub program: PathBuf,
+    timing: Mutex<Timing>,
 }
 
 impl Pool {
@@ -137,7 +175,17 @@ impl Pool {
 
     /// A pool whose workers are another guts executable (tests)
     pub fn with_program(workers: usize, folder: &Path, program: &Path) -> Pool {
-        Pool { workers: workers.max(1), folder: folder.to_path_buf(), program: program.to_path_buf() }
+        Pool {
+            workers: workers.max(1),
+            folder: folder.to_path_buf(),
+            program: program.to_path_buf(),
+            timing: Mutex::new(Timing::default()),
+        }
+    }
+
+    /// Seconds spent by the workers of every call so far
+    pub fn timing(&self) -> Timing {
+        *self.timing.lock().unwrap()
     }
 
     /// Outcomes of every run of every job, in run order a job. Each outcome
@@ -146,6 +194,9 @@ impl Pool {
     pub fn run(&self, jobs: Vec<Job>, label: &str, keep: &(dyn Fn(&Outcome) -> Result<()> + Sync)) -> Result<Vec<Outcome>> {
         let total: usize = jobs.iter().map(|job| job.runs.len()).sum();
         let jobs = balance(jobs, self.workers, 24);
+        let started = std::time::Instant::now();
+        let slots = self.workers.min(jobs.len());
+        let spent = Arc::new(Mutex::new(Timing::default()));
         let queue = Arc::new(Mutex::new(VecDeque::from(jobs)));
         let results = Arc::new(Mutex::new(Vec::new()));
         let done = Arc::new(Mutex::new(0usize));
@@ -157,6 +208,7 @@ impl Pool {
             let queue = Arc::clone(&queue);
             let results = Arc::clone(&results);
             let done = Arc::clone(&done);
+            let spent = Arc::clone(&spent);
             let folder = self.folder.join(format!("worker-{slot}"));
             let program = self.program.clone();
             let label = label.to_string();
@@ -164,7 +216,7 @@ impl Pool {
                 std::fs::create_dir_all(&folder)?;
                 loop {
                     let Some(job) = queue.lock().unwrap().pop_front() else { return Ok(()) };
-                    let outcomes = run_job(&program, &folder, job, &|outcome: &Outcome| {
+                    let outcomes = run_job(&program, &folder, job, &spent, &|outcome: &Outcome| {
                         keep(outcome)?;
                         let mut done = done.lock().unwrap();
                         *done += 1;
@@ -184,13 +236,28 @@ impl Pool {
         })?;
         let mut outcomes = Arc::try_unwrap(results).unwrap().into_inner().unwrap();
         outcomes.sort_by_key(|outcome| outcome.id);
+
+        // add this call's seconds to the pool's
+        let spent = *spent.lock().unwrap();
+        let mut timing = self.timing.lock().unwrap();
+        timing.wall += started.elapsed().as_secs_f64();
+        timing.workers += spent.workers;
+        timing.loads += spent.loads;
+        timing.runs += spent.runs;
+        timing.slots = timing.slots.max(slots);
         Ok(outcomes)
     }
 }
 
 /// Run one job, replacing the worker whenever it ends early. The run that
 /// was under way when a worker ended is recorded as failed.
-fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(&Outcome) -> Result<()>) -> Result<Vec<Outcome>> {
+fn run_job(
+    program: &Path,
+    folder: &Path,
+    job: Job,
+    spent: &Mutex<Timing>,
+    progress: &dyn Fn(&Outcome) -> Result<()>,
+) -> Result<Vec<Outcome>> {
     let mut outcomes = Vec::new();
     let mut remaining = job.runs.clone();
     while !remaining.is_empty() {
@@ -200,6 +267,7 @@ fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(&Outcome) 
             .append(true)
             .open(folder.join("worker.log"))
             .context("opening the worker log")?;
+        let started = std::time::Instant::now();
         let mut child = Command::new(program)
             .arg("worker")
             .current_dir(folder)
@@ -219,17 +287,24 @@ fn run_job(program: &Path, folder: &Path, job: Job, progress: &dyn Fn(&Outcome) 
         for line in BufReader::new(stdout).lines() {
             let line = line.context("reading a worker's answer")?;
             ending |= line == ENDING;
+            if let Some(seconds) = line.strip_prefix(LOADED_PREFIX) {
+                let seconds: f64 = seconds.trim().parse().context("a worker's load time does not parse")?;
+                spent.lock().unwrap().loads += seconds;
+                continue;
+            }
             let Some(body) = line.strip_prefix(RESULT_PREFIX) else { continue };
             let outcome: Outcome = serde_json::from_str(body).context("a worker's answer does not parse")?;
             let expected = remaining[answered].id;
             if outcome.id != expected {
                 bail!("a worker answered run {} where run {expected} was due", outcome.id);
             }
+            spent.lock().unwrap().runs += outcome.seconds;
             progress(&outcome)?;
             outcomes.push(outcome);
             answered += 1;
         }
         let status = child.wait().context("waiting for a worker")?;
+        spent.lock().unwrap().workers += started.elapsed().as_secs_f64();
         remaining.drain(..answered);
         if remaining.is_empty() || ending {
             continue;
