@@ -16,6 +16,7 @@ commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD || commit="$commit+changes"
 
 # one run a worker count
+mkdir -p build/bench
 results=()
 for jobs in "${counts[@]}"; do
     folder=build/bench/jobs-$jobs

@@ -95,18 +95,18 @@ fn main() {
         }
         Action::Check { check } => match check {
             Check::Tables { common } => {
-                config(&common).and_then(|config| guts::check::tables(config, common.jobs, &common.build))
+                config(&common).and_then(|config| guts::check::tables::run(config, common.jobs, &common.build))
             }
             Check::Unseen { common } => {
-                config(&common).and_then(|config| guts::check::unseen(config, common.jobs, &common.build))
+                config(&common).and_then(|config| guts::check::unseen::run(config, common.jobs, &common.build))
             }
             Check::ZCapacitance { common } => {
-                config(&common).and_then(|config| guts::check::z_capacitance(config, common.jobs, &common.build))
+                config(&common).and_then(|config| guts::check::z_capacitance::run(config, common.jobs, &common.build))
             }
             Check::Pending { list, build } => guts::check::pending::check(&list, &build.join("report").join("misses.txt")),
         },
-        Action::Worker => guts::worker::serve(),
-        Action::VersionOfNgspice => guts::ngspice::Session::start(false)
+        Action::Worker => guts::simulate::worker::serve(),
+        Action::VersionOfNgspice => guts::simulate::session::Session::start(false)
             .and_then(|session| session.version())
             .map(|version| println!("{version}")),
     };

@@ -1,7 +1,12 @@
 // Waveform measurement
 
-use anyhow::{bail, ensure, Context, Result};
+use crate::condition::Condition;
+use crate::plan::arcs::{Arc, Edge, Quantity, TARGETS};
+use crate::plan::sample::Set;
+use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::Path;
 
 /// Version of the measurement code; it is part of every cache key, so a
 /// change here that can move a result must raise it.
@@ -49,6 +54,31 @@ pub struct EdgeWindow {
     pub output_rises: bool,
     /// The output must cross its last slew threshold before this time
     pub end: f64,
+}
+
+/// Vectors of one analysis, in the order asked for
+#[derive(Debug, Clone, Default)]
+pub struct Waves {
+    pub names: Vec<String>,
+    pub real: Vec<Vec<f64>>,
+    pub imaginary: Vec<Vec<f64>>,
+}
+
+impl Waves {
+    fn index(&self, name: &str) -> Result<usize> {
+        self.names
+            .iter()
+            .position(|known| known == name)
+            .with_context(|| format!("vector {name} was not collected"))
+    }
+
+    pub fn real(&self, name: &str) -> Result<&[f64]> {
+        Ok(&self.real[self.index(name)?])
+    }
+
+    pub fn imaginary(&self, name: &str) -> Result<&[f64]> {
+        Ok(&self.imaginary[self.index(name)?])
+    }
 }
 
 /// What a run measures from its vectors
@@ -296,7 +326,7 @@ pub fn admittance(frequency: &[f64], imaginary: &[f64], at: f64) -> Result<Vec<f
 }
 
 /// Apply a measurement to the vectors of a run
-pub fn apply(measure: &Measure, waves: &crate::ngspice::Waves) -> Result<Result<Vec<f64>, Miss>> {
+pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec<f64>, Miss>> {
     Ok(match measure {
         Measure::Edges { input, output, supply, levels, edges: windows } => edges(
             waves.real("time")?,
@@ -317,19 +347,136 @@ pub fn apply(measure: &Measure, waves: &crate::ngspice::Waves) -> Result<Result<
     })
 }
 
-/// Read a finite number, naming what it is on failure
-pub fn finite(value: f64, what: &str) -> Result<f64> {
-    ensure!(value.is_finite(), "{what} is not a finite number");
-    Ok(value)
+/// Answer of one run: its values, or why it failed
+pub type Answer = std::result::Result<Vec<f64>, String>;
+
+/// Values of an arc at one condition by target
+pub type ArcValues = BTreeMap<(Edge, Quantity), f64>;
+
+/// Slowest side state of each delay and each slew. The slew is the largest
+/// of the states rather than that of the slowest delay, because the state
+/// that is slowest changes across the range and its slew would step there.
+/// A failed state fails the condition, because the slowest is then unknown.
+pub fn slowest(arc: &Arc, answers: &[Answer]) -> std::result::Result<ArcValues, String> {
+    let mut best: ArcValues = BTreeMap::new();
+    for answer in answers {
+        let values = answer.as_ref().map_err(|error| error.clone())?;
+        let split = arc.split(values).map_err(|error| format!("{error:#}"))?;
+        for (target, value) in split {
+            let entry = best.entry(target).or_insert(value);
+            *entry = entry.max(value);
+        }
+    }
+    if best.len() != TARGETS.len() {
+        return Err("no side state was simulated".to_string());
+    }
+    Ok(best)
 }
 
-/// Read one required value out of a result row
-pub fn pick(values: &[f64], index: usize, what: &str) -> Result<f64> {
-    let value = *values.get(index).with_context(|| format!("{what} is missing from the result"))?;
-    if !value.is_finite() {
-        bail!("{what} is not a finite number");
+/// Values of an arc at each condition, from runs ordered condition by
+/// condition with every side state of the arc at each
+pub fn arc_values(arc: &Arc, answers: &[Answer]) -> Result<Vec<std::result::Result<ArcValues, String>>> {
+    let states = arc.states.len();
+    ensure!(states > 0 && answers.len() % states == 0, "{} answers do not fill {states} side states a condition", answers.len());
+    Ok(answers.chunks(states).map(|chunk| slowest(arc, chunk)).collect())
+}
+
+/// One condition of an arc's data set: its set, and the values measured
+/// there or why they could not be
+#[derive(Debug, Clone)]
+pub struct Row {
+    pub set: Set,
+    pub condition: Condition,
+    pub values: std::result::Result<ArcValues, String>,
+}
+
+/// Rows of an arc from its answers, in the order of its conditions
+pub fn rows(arc: &Arc, sets: &[Set], conditions: &[Condition], answers: &[Answer]) -> Result<Vec<Row>> {
+    ensure!(sets.len() == conditions.len(), "{} sets for {} conditions", sets.len(), conditions.len());
+    let values = arc_values(arc, answers)?;
+    ensure!(values.len() == conditions.len(), "{} measured conditions for {} planned", values.len(), conditions.len());
+    Ok(sets
+        .iter()
+        .zip(conditions)
+        .zip(values)
+        .map(|((set, condition), values)| Row { set: *set, condition: *condition, values })
+        .collect())
+}
+
+/// Write an arc's data set as CSV, a failed condition with its reason
+pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
+    let mut text = format!("# {generated}\nset,supply,temperature,slew,load");
+    for (edge, quantity) in TARGETS {
+        text.push_str(&format!(",{}_{}", edge.name(), quantity.name()));
     }
-    Ok(value)
+    text.push_str(",status\n");
+    for row in rows {
+        let c = &row.condition;
+        text.push_str(&format!("{},{},{},{:.9e},{:.9e}", row.set.name(), c.supply, c.temperature, c.slew, c.load));
+        match &row.values {
+            Ok(values) => {
+                for target in TARGETS {
+                    text.push_str(&format!(",{:.9e}", values[&target]));
+                }
+                text.push_str(",ok\n");
+            }
+            Err(error) => {
+                text.push_str(&",".repeat(TARGETS.len()));
+                text.push_str(&format!(",failed: {}\n", error.replace([',', '\n'], ";")));
+            }
+        }
+    }
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder)?;
+    }
+    std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+/// Capacitance of a pin in pF from its charge runs
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct PinCapacitance {
+    pub rise: f64,
+    pub fall: f64,
+    /// Mean of rise and fall, the Liberty capacitance
+    pub mean: f64,
+}
+
+/// Largest capacitance of a pin over its states, each run giving the
+/// charge capacitance of the rising and of the falling ramp
+pub fn pin_capacitance(what: &str, answers: &[Answer]) -> Result<PinCapacitance> {
+    let mut best: Option<PinCapacitance> = None;
+    for answer in answers {
+        let values = answer.as_ref().map_err(|error| anyhow::anyhow!("{what} capacitance run failed: {error}"))?;
+        ensure!(values.len() == 2, "{what} capacitance run gave {} values", values.len());
+        let (rise, fall) = (values[0], values[1]);
+        let candidate = PinCapacitance { rise, fall, mean: 0.5 * (rise + fall) };
+        best = Some(match best {
+            None => candidate,
+            Some(known) => PinCapacitance {
+                rise: known.rise.max(candidate.rise),
+                fall: known.fall.max(candidate.fall),
+                mean: known.mean.max(candidate.mean),
+            },
+        });
+    }
+    best.with_context(|| format!("{what} has no capacitance run"))
+}
+
+/// AC capacitance in pF averaged over the biases of each state, the largest
+/// state kept; the answers hold `biases` runs a state
+pub fn ac_capacitance(what: &str, answers: &[Answer], biases: usize) -> Result<f64> {
+    ensure!(biases > 0 && answers.len() % biases == 0, "{what}: {} AC answers do not fill {biases} biases a state", answers.len());
+    let mut largest: Option<f64> = None;
+    for chunk in answers.chunks(biases) {
+        let mut total = 0.0;
+        for answer in chunk {
+            let values = answer.as_ref().map_err(|error| anyhow::anyhow!("{what} AC run failed: {error}"))?;
+            total += values.first().context("an AC run gave no value")?;
+        }
+        let mean = total / biases as f64;
+        largest = Some(largest.map_or(mean, |known: f64| known.max(mean)));
+    }
+    largest.with_context(|| format!("{what}: no AC state was simulated"))
 }
 
 #[cfg(test)]
@@ -477,6 +624,73 @@ mod tests {
         let values = charge(&time, &current, supply, &[(0.5e-10, 4e-10)]).unwrap();
         assert!((values[0] - 0.002).abs() < 0.002 * 0.002, "{}", values[0]);
         assert!(charge(&time, &current, supply, &[(0.5e-10, 9e-10)]).is_err());
+    }
+
+    fn mux_arc() -> Arc {
+        use crate::liberty::{TimingSense, TimingType};
+        use crate::plan::arcs::{ArcKey, BenchKind, States};
+        Arc {
+            key: ArcKey {
+                related: "A0".into(),
+                output: "X".into(),
+                timing_type: TimingType::Combinational,
+                sense: TimingSense::PositiveUnate,
+            },
+            bench: BenchKind::Arc,
+            when: None,
+            states: vec![States::Data(Vec::new()), States::Data(Vec::new())],
+            output_follows: true,
+            enabled_level: None,
+            slews: vec![0.01, 1.5],
+            loads: vec![0.0005, 0.5],
+        }
+    }
+
+    #[test]
+    fn slowest_state_in_either_order() {
+        println!("slowest side state: largest delay and largest slew, in either order");
+        // rise delay, rise slew, fall delay, fall slew of two states
+        let first: Answer = Ok(vec![0.20, 0.05, 0.30, 0.04]);
+        let second: Answer = Ok(vec![0.25, 0.04, 0.28, 0.06]);
+        for answers in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let kept = slowest(&mux_arc(), &answers).unwrap();
+            assert_eq!(kept[&(Edge::Rise, Quantity::Delay)], 0.25);
+            assert_eq!(kept[&(Edge::Rise, Quantity::Slew)], 0.05);
+            assert_eq!(kept[&(Edge::Fall, Quantity::Delay)], 0.30);
+            assert_eq!(kept[&(Edge::Fall, Quantity::Slew)], 0.06);
+        }
+
+        // a failed state leaves the slowest unknown, and a short row is refused
+        assert!(slowest(&mux_arc(), &[first.clone(), Err("no crossing".into())]).is_err());
+        assert!(slowest(&mux_arc(), &[Ok(vec![0.1, 0.2])]).is_err());
+        assert!(slowest(&mux_arc(), &[]).is_err());
+
+        // answers that do not fill the side states of every condition
+        assert!(arc_values(&mux_arc(), &[first.clone(), second.clone(), first.clone()]).is_err());
+        assert_eq!(arc_values(&mux_arc(), &[first.clone(), second.clone(), second, first]).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn capacitance_keeps_the_largest_state_in_either_order() {
+        println!("pin capacitance: largest state; AC capacitance: mean over biases, largest state");
+        let small: Answer = Ok(vec![0.0010, 0.0012]);
+        let large: Answer = Ok(vec![0.0015, 0.0011]);
+        for answers in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+            let kept = pin_capacitance("A", &answers).unwrap();
+            assert_eq!((kept.rise, kept.fall), (0.0015, 0.0012));
+            assert!((kept.mean - 0.0013).abs() < 1e-15);
+        }
+        assert!(pin_capacitance("A", &[small.clone(), Err("failed".into())]).is_err());
+        assert!(pin_capacitance("A", &[Ok(vec![0.001])]).is_err());
+        assert!(pin_capacitance("A", &[]).is_err());
+
+        // two states of two biases each: means 0.0015 and 0.0025
+        let ac = |value: f64| -> Answer { Ok(vec![value]) };
+        for answers in [vec![ac(0.001), ac(0.002), ac(0.002), ac(0.003)], vec![ac(0.002), ac(0.003), ac(0.001), ac(0.002)]] {
+            assert!((ac_capacitance("Z", &answers, 2).unwrap() - 0.0025).abs() < 1e-15);
+        }
+        assert!(ac_capacitance("Z", &[ac(0.001), ac(0.002), ac(0.003)], 2).is_err());
+        assert!(ac_capacitance("Z", &[ac(0.001), Err("failed".into())], 2).is_err());
     }
 
     #[test]

@@ -1,7 +1,12 @@
 // Fitting report
 
+use crate::fit::candidates::FAMILIES;
 use crate::fit::{Figures, HISTOGRAM_EDGES};
-use crate::run::CellSummary;
+use crate::models::CellSummary;
+use crate::simulate::pool::Timing;
+use crate::simulate::Tally;
+use anyhow::Result;
+use std::path::Path;
 
 fn percent(value: f64) -> String {
     format!("{:.2}", 100.0 * value)
@@ -58,7 +63,7 @@ pub fn cell_section(summary: &CellSummary) -> String {
     }
     text.push_str("\nBasis study: the best score of each family, the worse of its out-of-fold and selection ratios to the write bound (refused: every candidate of the family was refused):\n\n");
     text.push_str("| target |");
-    for name in crate::run::FAMILIES {
+    for name in FAMILIES {
         text.push_str(&format!(" {name} |"));
     }
     text.push_str("\n|---|---|---|---|---|\n");
@@ -76,4 +81,45 @@ pub fn cell_section(summary: &CellSummary) -> String {
     }
     text.push('\n');
     text
+}
+
+/// Sentence on the workers' time: where it went and how well the workers
+/// were kept busy
+pub fn figures(timing: &Timing, workers: usize) -> String {
+    if timing.slots == 0 {
+        return "Every run came from the cache, so no worker time was spent.".to_string();
+    }
+    format!(
+        "Workers: {} of {} busy at most; wall time of the simulation {:.1} s; worker time {:.1} s, of which {} library and testbench loads {:.1} s and runs {:.1} s. Run share of worker time {:.1} %; parallel efficiency (run time over wall time times workers) {:.1} %.",
+        timing.slots,
+        workers,
+        timing.wall,
+        timing.workers,
+        timing.load_count,
+        timing.loads,
+        timing.runs,
+        100.0 * timing.run_share(),
+        100.0 * timing.efficiency()
+    )
+}
+
+/// Write build/report/fit.md and build/report/misses.txt
+pub fn write(build: &Path, generated: &str, summaries: &[CellSummary], tally: &Tally, figures: &str, misses: &[String]) -> Result<()> {
+    let folder = build.join("report");
+    std::fs::create_dir_all(&folder)?;
+    let mut text = format!(
+        "# Fitting report\n\n{generated}\n\nThis run simulated {} transients for {} runs ({} from the cache, {} failed).\n\n{figures}\n\n",
+        tally.simulated, tally.runs, tally.cached, tally.failed
+    );
+    for summary in summaries {
+        text.push_str(&cell_section(summary));
+    }
+    std::fs::write(folder.join("fit.md"), text)?;
+    let mut listed = String::new();
+    for miss in misses {
+        listed.push_str(miss);
+        listed.push('\n');
+    }
+    std::fs::write(folder.join("misses.txt"), &listed)?;
+    Ok(())
 }

@@ -5,7 +5,8 @@ use guts::liberty::{
     Cell, Direction, DriverWaveform, Header, PgPin, Pin, Table, Thresholds, TimingGroup,
     TimingSense, TimingType,
 };
-use guts::table::{refine, Tolerance};
+use guts::bound::Bound;
+use guts::liberty::tables::refine;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -172,7 +173,7 @@ fn tristate_cell() -> Cell {
     let bent = |slew: f64, load: f64| -> anyhow::Result<f64> {
         Ok(0.05 + 0.3 * slew + 0.02 * (load / 0.009).ln().abs())
     };
-    let tolerance = Tolerance {
+    let tolerance = Bound {
         relative: 0.01,
         absolute: 0.0005,
     };

@@ -1,10 +1,14 @@
 // Simulation engine against fresh decks, ngspice's own measure and a 1 ps step
 
-use guts::deck::{self, ArcRun, Attempt, BenchKind, Condition, Waveform, Wiring};
+use guts::condition::Condition;
 use guts::kit::{self, Kit};
 use guts::liberty::read;
 use guts::measure::{Levels, Measure};
-use guts::worker::{Job, Outcome, Pool, RunRequest};
+use guts::plan::arcs::BenchKind;
+use guts::plan::waveform::Waveform;
+use guts::simulate::deck::{self, ArcRun, Attempt, Wiring};
+use guts::simulate::pool::Pool;
+use guts::simulate::worker::{Job, Outcome, RunRequest};
 use std::path::{Path, PathBuf};
 
 const CELL: &str = "sky130_fd_sc_hd__ebufn_1";
@@ -48,7 +52,6 @@ fn arc_run(bench: &Bench) -> ArcRun<'_> {
     ArcRun {
         waveform: &bench.waveform,
         levels: bench.levels,
-        cap_unit_pf: 1.0,
         related: "A",
         output: "Z",
         output_follows: true,

@@ -2,15 +2,16 @@
 
 use guts::kit::Kit;
 use guts::liberty::{read, TimingSense, TimingType};
-use guts::plan::{plan_cell, TARGETS};
-use guts::run::{external_load, model_path, written_index};
+use guts::models::model_path;
+use guts::plan::arcs::{plan_cell, CellPlan, States, TARGETS};
+use guts::plan::load::{external_load, written_index};
 use std::collections::BTreeSet;
 use std::path::Path;
 
-fn shipped(cell: &str) -> guts::plan::CellPlan {
+fn shipped(cell: &str) -> CellPlan {
     let kit = Kit::from_env().expect("the kit must be installed");
-    let (_, cells) = read::read_file(&kit.liberty("tt_025C_1v80"), &[cell]).expect("shipped Liberty");
-    plan_cell(&cells[0]).expect("arc plan")
+    let (header, cells) = read::read_file(&kit.liberty("tt_025C_1v80"), &[cell]).expect("shipped Liberty");
+    plan_cell(&cells[0], &header).expect("arc plan")
 }
 
 #[test]
@@ -33,7 +34,7 @@ fn mux2_4_has_two_s_arcs_with_their_own_models() {
 
     // the positive S arc needs A1 high and A0 low, the negative one the reverse
     for arc in s_arcs {
-        let guts::plan::States::Data(state) = &arc.states[0] else { panic!("data arc") };
+        let States::Data(state) = &arc.states[0] else { panic!("data arc") };
         let level = |pin: &str| state.iter().find(|(name, _)| name == pin).unwrap().1;
         let positive = arc.key.sense == TimingSense::PositiveUnate;
         assert_eq!(arc.states.len(), 1, "one side state for {}", arc.key.name());

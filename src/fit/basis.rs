@@ -5,7 +5,9 @@ use std::fmt;
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
-use super::{Bounds, Point};
+use super::Bounds;
+use crate::bound::Bound;
+use crate::condition::Condition;
 
 const VDD: usize = 0;
 const TEMP: usize = 1;
@@ -281,7 +283,7 @@ impl Mixed {
 
 impl Transform {
     /// Fitted target of value `value` (ns) at `point`
-    pub fn forward(&self, value: f64, point: &Point) -> Result<f64> {
+    pub fn forward(&self, value: f64, point: &Condition) -> Result<f64> {
         match *self {
             Transform::Log => {
                 if value.is_nan() || value <= 0.0 {
@@ -311,15 +313,15 @@ impl Transform {
     }
 
     /// Weight of a row in the least squares
-    pub fn weight(&self, value: f64, relative: f64, absolute: f64) -> f64 {
+    pub fn weight(&self, value: f64, bound: Bound) -> f64 {
         match self {
-            Transform::Weighted => 1.0 / (relative * value.abs()).max(absolute),
+            Transform::Weighted => 1.0 / bound.allowed(value),
             _ => 1.0,
         }
     }
 
     /// Value (ns) of fitted target `target` at `point`
-    pub fn inverse(&self, target: f64, point: &Point) -> f64 {
+    pub fn inverse(&self, target: f64, point: &Condition) -> f64 {
         match *self {
             Transform::Log => target.exp(),
             Transform::LogShift { offset_per_slew } => target.exp() - offset_per_slew * point.slew,

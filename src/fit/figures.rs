@@ -3,7 +3,8 @@
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
 
-use super::Point;
+use crate::bound::Bound;
+use crate::condition::Condition;
 
 /// Bin edges of the error histogram, signed relative error in percent
 pub const HISTOGRAM_EDGES: [f64; 11] = [-5.0, -3.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 3.0, 5.0];
@@ -14,7 +15,7 @@ pub struct Figures {
     pub rows: usize,
     /// Greatest |predicted - value| / max(relative x |value|, absolute)
     pub worst_ratio: f64,
-    pub worst_point: Point,
+    pub worst_point: Condition,
     pub rmse: f64,
     pub r_squared: f64,
     /// Greatest |predicted - value| / |value| over rows whose value is not zero
@@ -24,18 +25,12 @@ pub struct Figures {
     pub histogram: Vec<usize>,
 }
 
-/// Error against the bound max(relative x |value|, absolute), so above 1 is a miss
-pub fn error_ratio(predicted: f64, value: f64, relative: f64, absolute: f64) -> f64 {
-    (predicted - value).abs() / (relative * value.abs()).max(absolute)
-}
-
 impl Figures {
     pub fn new(
-        points: &[Point],
+        points: &[Condition],
         values: &[f64],
         predictions: &[f64],
-        relative: f64,
-        absolute: f64,
+        bound: Bound,
     ) -> Result<Figures> {
         if points.is_empty() || points.len() != values.len() || points.len() != predictions.len() {
             bail!(
@@ -45,10 +40,8 @@ impl Figures {
                 predictions.len()
             );
         }
-        if !(relative.is_finite() && relative >= 0.0 && absolute.is_finite() && absolute > 0.0) {
-            bail!(
-                "error bound needs relative >= 0 and absolute > 0, got {relative} and {absolute}"
-            );
+        if !(bound.check().is_ok() && bound.absolute > 0.0) {
+            bail!("error bound needs relative >= 0 and absolute > 0, got {bound:?}");
         }
         for ((point, value), predicted) in points.iter().zip(values).zip(predictions) {
             if !value.is_finite() || !predicted.is_finite() {
@@ -63,7 +56,7 @@ impl Figures {
         let mut worst_absolute: f64 = 0.0;
         let mut histogram = vec![0; HISTOGRAM_EDGES.len() + 1];
         for ((point, &value), &predicted) in points.iter().zip(values).zip(predictions) {
-            let ratio = error_ratio(predicted, value, relative, absolute);
+            let ratio = bound.ratio(predicted, value);
             if ratio > worst_ratio {
                 worst_ratio = ratio;
                 worst_point = *point;

@@ -1,6 +1,8 @@
-// model fitting
+// Fit stage
 
+pub mod arc;
 mod basis;
+pub mod candidates;
 mod figures;
 mod model;
 #[cfg(test)]
@@ -13,11 +15,13 @@ use nalgebra::{DMatrix, DVector};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
 
+use crate::bound::Bound;
+use crate::condition::Condition;
 use crate::rng::Rng;
 use basis::Layout;
 
 pub use basis::{Basis, Transform};
-pub use figures::{error_ratio, Figures, HISTOGRAM_EDGES};
+pub use figures::{Figures, HISTOGRAM_EDGES};
 pub use model::{Bounds, Model, Range, KIND, RANGE_TOLERANCE};
 
 pub const FOLDS: usize = 10;
@@ -31,19 +35,10 @@ pub const MIN_OBSERVATIONS: usize = 4 * FOLDS;
 /// polynomial on the same sample is near 1e-4.
 pub const RANK_TOLERANCE: f64 = 1e-10;
 
-/// Condition and load of one run: V, C, ns and pF
-#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
-pub struct Point {
-    pub vdd: f64,
-    pub temp: f64,
-    pub slew: f64,
-    pub load: f64,
-}
-
 /// Measured value (ns) at a point
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Observation {
-    pub point: Point,
+    pub point: Condition,
     pub value: f64,
 }
 
@@ -58,9 +53,8 @@ pub struct Candidate {
 pub struct Options {
     pub split_seed: u64,
     pub fold_seed: u64,
-    pub bound_relative: f64,
-    /// ns
-    pub bound_absolute: f64,
+    /// In ns
+    pub bound: Bound,
 }
 
 /// Text fields of the model file, given by the caller
@@ -157,7 +151,7 @@ pub fn fit_selecting(
     // test point lies inside the fitted range and can be judged. The scaling
     // comes before the split as in "Fast and Low-Error Prediction of Logic
     // Gate Cell Characterization", section II.
-    let points: Vec<Point> = observations
+    let points: Vec<Condition> = observations
         .iter()
         .map(|observation| observation.point)
         .collect();
@@ -228,7 +222,7 @@ pub fn fit_selecting(
     let coefficients = solve(&design, &targets).with_context(|| format!("refit of {candidate}"))?;
 
     // Judge on the test set
-    let test_points: Vec<Point> = sets.test.iter().map(|&row| points[row]).collect();
+    let test_points: Vec<Condition> = sets.test.iter().map(|&row| points[row]).collect();
     let test_values: Vec<f64> = sets
         .test
         .iter()
@@ -248,8 +242,7 @@ pub fn fit_selecting(
         &test_points,
         &test_values,
         &test_predictions,
-        options.bound_relative,
-        options.bound_absolute,
+        options.bound,
     )
     .context("test set figures")?;
 
@@ -270,23 +263,13 @@ pub fn fit_selecting(
         training_rows: sets.training.len(),
         validation_rows: sets.validation.len(),
         test_rows: sets.test.len(),
-        bound_relative: options.bound_relative,
-        bound_absolute: options.bound_absolute,
+        bound_relative: options.bound.relative,
+        bound_absolute: options.bound.absolute,
         out_of_fold,
         test,
         selection: selection_figures,
     };
     Ok((model, trials))
-}
-
-impl fmt::Display for Point {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(
-            f,
-            "(vdd {} V, temp {} C, slew {} ns, load {} pF)",
-            self.vdd, self.temp, self.slew, self.load
-        )
-    }
 }
 
 impl fmt::Display for Candidate {
@@ -297,7 +280,7 @@ impl fmt::Display for Candidate {
 
 /// Training and validation rows together
 struct Rows {
-    points: Vec<Point>,
+    points: Vec<Condition>,
     features: Vec<[f64; 4]>,
     values: Vec<f64>,
 }
@@ -329,16 +312,8 @@ fn check_inputs(
     {
         bail!("value at {} is not finite", observation.point);
     }
-    if !(options.bound_relative.is_finite()
-        && options.bound_relative >= 0.0
-        && options.bound_absolute.is_finite()
-        && options.bound_absolute > 0.0)
-    {
-        bail!(
-            "error bound needs relative >= 0 and absolute > 0, got {} and {} ns",
-            options.bound_relative,
-            options.bound_absolute
-        );
+    if !(options.bound.check().is_ok() && options.bound.absolute > 0.0) {
+        bail!("error bound needs relative >= 0 and absolute > 0, got {:?}", options.bound);
     }
     Ok(())
 }
@@ -388,8 +363,7 @@ fn cross_validate(
         &rows.points,
         &rows.values,
         &predictions,
-        options.bound_relative,
-        options.bound_absolute,
+        options.bound,
     )
 }
 
@@ -409,9 +383,9 @@ fn judge_selection(
         let x = bounds.normalise(&observation.point)?;
         predictions.push(candidate.transform.inverse(layout.evaluate(&x, coefficients.as_slice()), &observation.point));
     }
-    let points: Vec<Point> = selection.iter().map(|observation| observation.point).collect();
+    let points: Vec<Condition> = selection.iter().map(|observation| observation.point).collect();
     let values: Vec<f64> = selection.iter().map(|observation| observation.value).collect();
-    Figures::new(&points, &values, &predictions, options.bound_relative, options.bound_absolute).map(Some)
+    Figures::new(&points, &values, &predictions, options.bound).map(Some)
 }
 
 /// Design and targets with each row scaled by its weight
@@ -419,7 +393,7 @@ fn weighted(layout: &Layout, candidate: &Candidate, rows: &Rows, options: &Optio
     let mut design = design_matrix(layout, &rows.features);
     let mut targets = transform_values(&candidate.transform, rows)?;
     for (index, value) in rows.values.iter().enumerate() {
-        let weight = candidate.transform.weight(*value, options.bound_relative, options.bound_absolute);
+        let weight = candidate.transform.weight(*value, options.bound);
         design.row_mut(index).scale_mut(weight);
         targets[index] *= weight;
     }

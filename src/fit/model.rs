@@ -5,7 +5,8 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
-use super::{Basis, Figures, Point, Transform};
+use super::{Basis, Figures, Transform};
+use crate::condition::Condition;
 
 pub const KIND: &str = "mlr";
 
@@ -56,7 +57,7 @@ pub struct Model {
 
 impl Bounds {
     /// Minimum and maximum of each feature over `points`
-    pub fn from_points(points: &[Point]) -> Result<Bounds> {
+    pub fn from_points(points: &[Condition]) -> Result<Bounds> {
         if points.is_empty() {
             bail!("bounds need at least one point");
         }
@@ -85,7 +86,7 @@ impl Bounds {
     }
 
     /// Features of `point` scaled to [0, 1], refused outside the range
-    pub fn normalise(&self, point: &Point) -> Result<[f64; 4]> {
+    pub fn normalise(&self, point: &Condition) -> Result<[f64; 4]> {
         let raw = raw_features(point)?;
         let ranges = self.ranges();
         let mut x = [0.0; 4];
@@ -129,7 +130,7 @@ impl Bounds {
 
 impl Model {
     /// Predicted value (ns) at `point`, refused outside the fitted range
-    pub fn predict(&self, point: &Point) -> Result<f64> {
+    pub fn predict(&self, point: &Condition) -> Result<f64> {
         let x = self.bounds.normalise(point)?;
         let layout = self.basis.layout(&self.bounds)?;
         if layout.terms() != self.coefficients.len() {
@@ -222,14 +223,14 @@ const FEATURES: [(&str, &str, bool); 4] = [
 ];
 
 /// Raw features [vdd, temp, ln slew, ln load] of `point`
-pub(crate) fn raw_features(point: &Point) -> Result<[f64; 4]> {
-    if !(point.vdd.is_finite() && point.temp.is_finite()) {
+pub(crate) fn raw_features(point: &Condition) -> Result<[f64; 4]> {
+    if !(point.supply.is_finite() && point.temperature.is_finite()) {
         bail!("point {point} has a supply or temperature that is not finite");
     }
     if !(point.slew.is_finite() && point.slew > 0.0 && point.load.is_finite() && point.load > 0.0) {
         bail!("point {point} needs a slew and a load above zero");
     }
-    Ok([point.vdd, point.temp, point.slew.ln(), point.load.ln()])
+    Ok([point.supply, point.temperature, point.slew.ln(), point.load.ln()])
 }
 
 /// `value` rounded to six significant digits for messages

@@ -1,6 +1,9 @@
 // Liberty data model
 
+pub mod build;
+pub mod parse;
 pub mod read;
+pub mod tables;
 pub mod write;
 
 use std::collections::BTreeMap;

@@ -1,7 +1,7 @@
 // Liberty writer
 
 use super::{Cell, DriverWaveform, Header, PgPin, Pin, Table, TimingGroup};
-use crate::table::check_table;
+use super::tables::check_table;
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeSet;
 

@@ -1,27 +1,12 @@
 // Table lookup and refinement
 
-use crate::liberty::Table;
+use super::Table;
+use crate::bound::Bound;
 use anyhow::{bail, ensure, Context, Result};
 
 /// Relative slack at the ends of an index. A query computed from the end
 /// values (a unit conversion, say) can land a rounding step outside them.
 const RANGE_SLACK: f64 = 1e-9;
-
-/// Bound on a difference between a value and its reference
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Tolerance {
-    pub relative: f64,
-    pub absolute: f64,
-}
-
-impl Tolerance {
-    /// True when |value - reference| <= max(relative * |reference|, absolute).
-    /// A value or reference that is not finite never passes.
-    pub fn passes(&self, value: f64, reference: f64) -> bool {
-        let bound = (self.relative * reference.abs()).max(self.absolute);
-        value.is_finite() && reference.is_finite() && (value - reference).abs() <= bound
-    }
-}
 
 /// Refuses a table whose indices are empty, not finite or not strictly
 /// increasing, or whose values do not match its indices.
@@ -193,7 +178,7 @@ pub fn refine(
     index_1: Vec<f64>,
     index_2: Vec<f64>,
     model: &dyn Fn(f64, f64) -> Result<f64>,
-    tolerance: Tolerance,
+    tolerance: Bound,
     max_points: usize,
     template: &str,
 ) -> Result<Table> {
@@ -477,22 +462,6 @@ mod tests {
     }
 
     #[test]
-    fn tolerance_limits() {
-        println!("tolerance limits");
-        let tolerance = Tolerance {
-            relative: 0.01,
-            absolute: 0.002,
-        };
-        assert!(tolerance.passes(1.0099, 1.0));
-        assert!(!tolerance.passes(1.0101, 1.0));
-        assert!(tolerance.passes(0.0119, 0.01));
-        assert!(!tolerance.passes(0.0121, 0.01));
-        assert!(!tolerance.passes(f64::NAN, 1.0));
-        assert!(!tolerance.passes(1.0, f64::INFINITY));
-        assert!(!tolerance.passes(f64::INFINITY, f64::INFINITY));
-    }
-
-    #[test]
     fn centre_is_geometric_mean() {
         println!("cell centre");
         let (c1, c2) = cell_centre(&sample(), 1, 0);
@@ -503,7 +472,7 @@ mod tests {
     fn all_centres_pass(
         table: &Table,
         model: &dyn Fn(f64, f64) -> Result<f64>,
-        tolerance: Tolerance,
+        tolerance: Bound,
     ) -> bool {
         (0..table.index_1.len() - 1).all(|i| {
             (0..table.index_2.len() - 1).all(|j| {
@@ -533,7 +502,7 @@ mod tests {
         let model = move |x1: f64, x2: f64| -> Result<f64> { Ok(x1 + (x2.ln() - bend.ln()).abs()) };
         let index_1 = vec![0.01, 0.1, 1.0];
         let index_2 = vec![0.001, 0.004, 0.016, 0.064];
-        let tolerance = Tolerance {
+        let tolerance = Bound {
             relative: 0.01,
             absolute: 0.0,
         };
@@ -567,7 +536,7 @@ mod tests {
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(1.0 + x1 + 20.0 * (x2 - 0.013).abs()) };
         let index_1 = vec![0.01, 0.1, 1.0];
         let index_2 = vec![0.001, 0.004, 0.016, 0.064];
-        let tolerance = Tolerance {
+        let tolerance = Bound {
             relative: 0.001,
             absolute: 0.0,
         };
@@ -598,7 +567,7 @@ mod tests {
         let model = move |x1: f64, x2: f64| -> Result<f64> { Ok(x2 + (x1.ln() - bend.ln()).abs()) };
         let index_1 = vec![0.01, 0.05, 0.5, 1.5];
         let index_2 = vec![0.002, 0.02, 0.2];
-        let tolerance = Tolerance {
+        let tolerance = Bound {
             relative: 0.01,
             absolute: 0.0,
         };
@@ -629,7 +598,7 @@ mod tests {
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(0.02 + 3.0 * x1 - 7.0 * x2) };
         let index_1 = vec![0.01, 0.1, 1.0];
         let index_2 = vec![0.002, 0.01, 0.05];
-        let tolerance = Tolerance {
+        let tolerance = Bound {
             relative: 1e-9,
             absolute: 1e-12,
         };
@@ -658,7 +627,7 @@ mod tests {
             vec![0.01, 0.1, 1.0],
             vec![0.002, 0.01],
             &model,
-            Tolerance {
+            Bound {
                 relative: 0.01,
                 absolute: 0.0,
             },
@@ -678,7 +647,7 @@ mod tests {
             vec![0.01, 0.1],
             vec![0.002, 0.01],
             &model,
-            Tolerance {
+            Bound {
                 relative: 0.01,
                 absolute: 0.0
             },
@@ -692,7 +661,7 @@ mod tests {
     fn refinement_stops_at_max_points() {
         println!("refinement past max_points");
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(x1 + (x2.ln() - 0.013_f64.ln()).abs()) };
-        let tolerance = Tolerance {
+        let tolerance = Bound {
             relative: 0.01,
             absolute: 0.0,
         };
@@ -748,11 +717,11 @@ mod tests {
     fn refinement_refuses_bad_grids() {
         println!("refinement of bad grids and tolerances");
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(x1 + x2) };
-        let tolerance = Tolerance {
+        let tolerance = Bound {
             relative: 0.01,
             absolute: 0.0,
         };
-        let refuse = |index_1: Vec<f64>, tolerance: Tolerance, expected: &str| {
+        let refuse = |index_1: Vec<f64>, tolerance: Bound, expected: &str| {
             let error = refine(index_1, vec![0.002, 0.01], &model, tolerance, 10, "guts")
                 .unwrap_err()
                 .to_string();
@@ -761,7 +730,7 @@ mod tests {
         refuse(vec![0.0, 1.0], tolerance, "must be positive");
         refuse(vec![0.1], tolerance, "at least two points");
         refuse(vec![0.1, 0.01], tolerance, "not strictly increasing");
-        let negative = Tolerance {
+        let negative = Bound {
             relative: -0.01,
             absolute: 0.0,
         };

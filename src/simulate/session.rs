@@ -1,5 +1,6 @@
 // libngspice session
 
+use crate::measure::Waves;
 use anyhow::{bail, Context, Result};
 use std::ffi::{c_char, c_int, c_void, CStr, CString};
 use std::sync::Mutex;
@@ -147,31 +148,6 @@ extern "C" fn bg_thread_running(_running: bool, _id: c_int, _user: *mut c_void) 
 fn is_error_line(text: &str) -> bool {
     let lower = text.to_lowercase();
     lower.contains("error") || lower.contains("aborted") || lower.contains("timestep too small")
-}
-
-/// Vectors of one analysis, in the order asked for
-#[derive(Debug, Clone, Default)]
-pub struct Waves {
-    pub names: Vec<String>,
-    pub real: Vec<Vec<f64>>,
-    pub imaginary: Vec<Vec<f64>>,
-}
-
-impl Waves {
-    fn index(&self, name: &str) -> Result<usize> {
-        self.names
-            .iter()
-            .position(|known| known == name)
-            .with_context(|| format!("vector {name} was not collected"))
-    }
-
-    pub fn real(&self, name: &str) -> Result<&[f64]> {
-        Ok(&self.real[self.index(name)?])
-    }
-
-    pub fn imaginary(&self, name: &str) -> Result<&[f64]> {
-        Ok(&self.imaginary[self.index(name)?])
-    }
 }
 
 /// One libngspice instance in this process. libngspice keeps global

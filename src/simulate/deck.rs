@@ -1,39 +1,22 @@
 // Testbench rendering and run commands
 
+use crate::condition::Condition;
 use crate::kit::{check_name, Subcircuit};
-use crate::liberty::DriverWaveform;
 use crate::measure::{EdgeWindow, Levels, Measure};
+use crate::plan::arcs::{BenchKind, SideState};
+use crate::plan::waveform::Waveform;
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::path::Path;
 
-const ARC_TEMPLATE: &str = include_str!("../decks/arc.sp");
-const ENABLE_TEMPLATE: &str = include_str!("../decks/enable.sp");
-const CAPACITANCE_TEMPLATE: &str = include_str!("../decks/capacitance.sp");
-const AC_TEMPLATE: &str = include_str!("../decks/ac_capacitance.sp");
+const ARC_TEMPLATE: &str = include_str!("../../decks/arc.sp");
+const ENABLE_TEMPLATE: &str = include_str!("../../decks/enable.sp");
+const CAPACITANCE_TEMPLATE: &str = include_str!("../../decks/capacitance.sp");
+const AC_TEMPLATE: &str = include_str!("../../decks/ac_capacitance.sp");
 
 /// Ramp time of the hold switches' controls and of the data inputs that
 /// change while the driver is off
 const SWITCH_RAMP: f64 = 10e-12;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
-pub enum BenchKind {
-    Arc,
-    Enable,
-    Capacitance,
-    AcCapacitance,
-}
-
-impl BenchKind {
-    pub fn name(self) -> &'static str {
-        match self {
-            BenchKind::Arc => "arc",
-            BenchKind::Enable => "enable",
-            BenchKind::Capacitance => "capacitance",
-            BenchKind::AcCapacitance => "ac_capacitance",
-        }
-    }
-}
 
 /// One analysis of a run, with its commands and measurement
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -153,67 +136,9 @@ pub fn number(value: f64) -> String {
     format!("{value:.9e}")
 }
 
-/// Load in farad from a value in the library's capacitive_load_unit
-pub fn farad(load: f64, cap_unit_pf: f64) -> f64 {
-    load * cap_unit_pf * 1e-12
-}
-
-/// Input edge shape from the header's normalized_driver_waveform
-#[derive(Debug, Clone, PartialEq)]
-pub struct Waveform {
-    slews: Vec<f64>,
-    voltages: Vec<f64>,
-    times: Vec<Vec<f64>>,
-    time_unit_s: f64,
-}
-
-impl Waveform {
-    pub fn from_header(waveform: &DriverWaveform, time_unit_ns: f64) -> Result<Waveform> {
-        ensure!(waveform.slews.len() >= 2, "the driver waveform has fewer than two slews");
-        ensure!(
-            waveform.voltages.first() == Some(&0.0) && waveform.voltages.last() == Some(&1.0),
-            "the driver waveform must run from normalised voltage 0 to 1"
-        );
-        ensure!(waveform.times.len() == waveform.slews.len(), "driver waveform rows do not match its slews");
-        for row in &waveform.times {
-            ensure!(row.len() == waveform.voltages.len(), "a driver waveform row does not match its voltages");
-            ensure!(row.windows(2).all(|pair| pair[1] > pair[0]), "driver waveform times must increase");
-        }
-        Ok(Waveform {
-            slews: waveform.slews.clone(),
-            voltages: waveform.voltages.clone(),
-            times: waveform.times.clone(),
-            time_unit_s: time_unit_ns * 1e-9,
-        })
-    }
-
-    /// Times (s, from the edge start) and normalised voltages of one edge
-    pub fn edge(&self, slew: f64) -> Result<Vec<(f64, f64)>> {
-        let first = self.slews[0];
-        let last = *self.slews.last().unwrap();
-        ensure!(
-            slew >= first * (1.0 - 1e-9) && slew <= last * (1.0 + 1e-9),
-            "slew {slew} lies outside the driver waveform's range {first} to {last}"
-        );
-        let upper = self.slews.partition_point(|&s| s < slew).clamp(1, self.slews.len() - 1);
-        let (s0, s1) = (self.slews[upper - 1], self.slews[upper]);
-        let weight = (slew - s0) / (s1 - s0);
-        let start = self.times[upper - 1][0] * (1.0 - weight) + self.times[upper][0] * weight;
-        Ok(self
-            .voltages
-            .iter()
-            .enumerate()
-            .map(|(k, &voltage)| {
-                let time = self.times[upper - 1][k] * (1.0 - weight) + self.times[upper][k] * weight;
-                ((time - start) * self.time_unit_s, voltage)
-            })
-            .collect())
-    }
-
-    /// Time from the edge start to its end, in s
-    pub fn ramp(&self, slew: f64) -> Result<f64> {
-        Ok(self.edge(slew)?.last().unwrap().0)
-    }
+/// Load in farad from a value in pF
+pub fn farad(load: f64) -> f64 {
+    load * 1e-12
 }
 
 /// Piecewise-linear source values
@@ -263,20 +188,6 @@ impl Pwl {
 /// (tests/step.rs).
 pub const MAX_STEP: f64 = 20e-12;
 
-/// Condition of one run
-#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
-pub struct Condition {
-    pub supply: f64,
-    pub temperature: f64,
-    /// Input slew in library time units
-    pub slew: f64,
-    /// External load in library capacitance units
-    pub load: f64,
-}
-
-/// Levels of the inputs that the run holds still
-pub type SideState = Vec<(String, bool)>;
-
 fn common_commands(condition: &Condition, side: &SideState) -> Result<Vec<String>> {
     let mut commands = vec![format!("alter vsupply dc = {}", number(condition.supply))];
     for (pin, level) in side {
@@ -304,7 +215,6 @@ fn transient(stop: f64) -> String {
 pub struct ArcRun<'a> {
     pub waveform: &'a Waveform,
     pub levels: Levels,
-    pub cap_unit_pf: f64,
     pub related: &'a str,
     pub output: &'a str,
     /// Output rises on the rising input (positive unate)
@@ -318,7 +228,7 @@ impl ArcRun<'_> {
     pub fn attempt(&self, condition: &Condition, side: &SideState, scale: f64) -> Result<Attempt> {
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
-        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf) * scale;
+        let settle = settle_time(self.settle, condition.load) * scale;
         let first = 50e-12;
         let second = first + ramp + settle;
         let stop = second + ramp + settle;
@@ -329,7 +239,7 @@ impl ArcRun<'_> {
 
         let mut commands = common_commands(condition, side)?;
         commands.push(input.alter(&source(self.related)));
-        commands.push(format!("alter cload {}", number(farad(condition.load, self.cap_unit_pf))));
+        commands.push(format!("alter cload {}", number(farad(condition.load))));
         commands.push(temperature_command(condition.temperature));
         let edges = vec![
             EdgeWindow { input_start: first, input_rises: true, output_rises: self.output_follows, end: second },
@@ -354,7 +264,6 @@ impl ArcRun<'_> {
 pub struct EnableRun<'a> {
     pub waveform: &'a Waveform,
     pub levels: Levels,
-    pub cap_unit_pf: f64,
     pub enable: &'a str,
     pub output: &'a str,
     /// Level of the enable pin that turns the driver on
@@ -380,7 +289,7 @@ impl EnableRun<'_> {
         );
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
-        let settle = settle_time(self.settle, condition.load * self.cap_unit_pf) * scale;
+        let settle = settle_time(self.settle, condition.load) * scale;
         let turn_off = self.turn_off * scale;
         let supply = condition.supply;
         let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
@@ -421,7 +330,7 @@ impl EnableRun<'_> {
         commands.push(enable.alter(&source(self.enable)));
         commands.push(low.alter("vhold_low"));
         commands.push(high.alter("vhold_high"));
-        commands.push(format!("alter cload {}", number(farad(condition.load, self.cap_unit_pf))));
+        commands.push(format!("alter cload {}", number(farad(condition.load))));
         commands.push(temperature_command(condition.temperature));
         let input_rises = self.enabled_level;
         let edges = vec![
@@ -446,7 +355,7 @@ impl EnableRun<'_> {
 pub struct ChargeRun<'a> {
     pub waveform: &'a Waveform,
     pub pin: &'a str,
-    /// Slew of the ramps, in library time units
+    /// Slew of the ramps, in ns
     pub slew: f64,
     pub settle: f64,
 }
@@ -495,32 +404,10 @@ pub fn ac_attempt(pin: &str, supply: f64, temperature: f64, bias: f64, side: &Si
 mod tests {
     use super::*;
 
-    fn waveform() -> Waveform {
-        // a straight ramp that spans 0 to 100 % in slew / 0.6
-        let slews = vec![0.01, 0.1, 1.5];
-        let times = slews.iter().map(|s| vec![0.0, 0.5 * s / 0.6, s / 0.6]).collect();
-        Waveform::from_header(
-            &DriverWaveform { name: None, slews, voltages: vec![0.0, 0.5, 1.0], times },
-            1.0,
-        )
-        .unwrap()
-    }
-
-    #[test]
-    fn ramp_follows_the_driver_waveform() {
-        println!("driver waveform between its slews");
-        let edge = waveform().edge(0.05).unwrap();
-        assert!((edge[2].0 - 0.05 / 0.6 * 1e-9).abs() < 1e-18);
-        assert!((edge[1].0 - 0.5 * 0.05 / 0.6 * 1e-9).abs() < 1e-18);
-        assert!(waveform().edge(0.009).is_err());
-        assert!(waveform().edge(1.6).is_err());
-    }
-
     #[test]
     fn load_is_rendered_in_farad() {
         println!("load unit: 0.0123 pF is 1.23e-14 F");
-        assert!((farad(0.0123, 1.0) - 1.23e-14).abs() < 1e-26);
-        assert!((farad(12.3, 0.001) - 1.23e-14).abs() < 1e-26);
+        assert!((farad(0.0123) - 1.23e-14).abs() < 1e-26);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 // Result cache
 
-use crate::deck::Attempt;
+use super::deck::Attempt;
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};

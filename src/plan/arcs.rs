@@ -1,12 +1,33 @@
-// Arcs, side states and sample points
+// Arcs and side states
 
-use crate::config::Config;
-use crate::deck::{BenchKind, Condition, SideState};
 use crate::function::Expr;
-use crate::liberty::{Cell, Direction, TimingSense, TimingType};
-use crate::rng::Rng;
-use anyhow::{bail, ensure, Context, Result};
+use crate::liberty::{Cell, Direction, Header, TimingSense, TimingType};
+use anyhow::{ensure, Context, Result};
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
+
+/// Testbench template of a run
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash, Serialize, Deserialize)]
+pub enum BenchKind {
+    Arc,
+    Enable,
+    Capacitance,
+    AcCapacitance,
+}
+
+impl BenchKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            BenchKind::Arc => "arc",
+            BenchKind::Enable => "enable",
+            BenchKind::Capacitance => "capacitance",
+            BenchKind::AcCapacitance => "ac_capacitance",
+        }
+    }
+}
+
+/// Levels of the inputs that a run holds still
+pub type SideState = Vec<(String, bool)>;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub enum Edge {
@@ -99,9 +120,9 @@ pub struct Arc {
     pub output_follows: bool,
     /// Level of the enable pin that turns the driver on (enable arcs)
     pub enabled_level: Option<bool>,
-    /// Shipped index_1 (slews)
+    /// Shipped index_1, in ns
     pub slews: Vec<f64>,
-    /// External loads of the sample grid: the shipped index_2 of a
+    /// External loads of the sample grid in pF: the shipped index_2 of a
     /// combinational output, the shipped power-table index_2 of a tri-state one
     pub loads: Vec<f64>,
 }
@@ -142,7 +163,8 @@ impl CellPlan {
     }
 }
 
-fn assignments(pins: &[String]) -> Vec<SideState> {
+/// Every combination of levels of some pins
+pub fn assignments(pins: &[String]) -> Vec<SideState> {
     (0..1usize << pins.len())
         .map(|bits| pins.iter().enumerate().map(|(k, pin)| (pin.clone(), bits >> k & 1 == 1)).collect())
         .collect()
@@ -159,7 +181,7 @@ fn evaluate(expression: &Expr, state: &SideState, extra: &[(&str, bool)]) -> Res
 }
 
 /// Arcs of a shipped cell, with the side states that sensitise each
-pub fn plan_cell(cell: &Cell) -> Result<CellPlan> {
+pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
     let inputs: Vec<String> =
         cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect();
     let mut outputs = Vec::new();
@@ -190,7 +212,7 @@ pub fn plan_cell(cell: &Cell) -> Result<CellPlan> {
                 .tables
                 .get("cell_rise")
                 .with_context(|| format!("{} arc {} has no cell_rise table", cell.name, key.name()))?;
-            let slews = table.index_1.clone();
+            let slews: Vec<f64> = table.index_1.iter().map(|slew| slew * header.time_unit_ns).collect();
             let loads = if three_state.is_some() {
                 pin.power_index_2.clone().with_context(|| {
                     format!("{} pin {} has no power table to give its external loads", cell.name, pin.name)
@@ -198,6 +220,7 @@ pub fn plan_cell(cell: &Cell) -> Result<CellPlan> {
             } else {
                 table.index_2.clone()
             };
+            let loads: Vec<f64> = loads.iter().map(|load| load * header.cap_unit_pf).collect();
             ensure!(slews.len() >= 2 && loads.len() >= 2, "{} arc {} has a grid under 2 x 2", cell.name, key.name());
             let when = group.when.as_deref().map(Expr::parse).transpose()?;
             let others: Vec<String> = inputs.iter().filter(|pin| **pin != key.related).cloned().collect();
@@ -322,238 +345,27 @@ pub fn plan_cell(cell: &Cell) -> Result<CellPlan> {
     Ok(CellPlan { cell: cell.clone(), inputs, outputs, arcs, left_out })
 }
 
-/// Which set a condition belongs to
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Set {
-    Grid,
-    Drawn,
-    Selection,
-    Acceptance,
+/// States of the inputs with the output's driver off, every data level
+pub fn z_states(plan: &CellPlan, output: &str) -> Result<Vec<SideState>> {
+    let arc = plan
+        .arcs
+        .iter()
+        .find(|arc| arc.key.output == output && arc.bench == BenchKind::Enable)
+        .with_context(|| format!("{} pin {output} has no enable arc to give its off level", plan.cell.name))?;
+    let enable = &arc.key.related;
+    let off = !arc.enabled_level.context("enable arc without its level")?;
+    let others: Vec<String> = plan.inputs.iter().filter(|name| *name != enable).cloned().collect();
+    Ok(assignments(&others)
+        .into_iter()
+        .map(|mut state| {
+            state.push((enable.clone(), off));
+            state
+        })
+        .collect())
 }
 
-impl Set {
-    pub fn name(self) -> &'static str {
-        match self {
-            Set::Grid => "grid",
-            Set::Drawn => "drawn",
-            Set::Selection => "selection",
-            Set::Acceptance => "acceptance",
-        }
-    }
-
-    pub fn is_sample(self) -> bool {
-        matches!(self, Set::Grid | Set::Drawn)
-    }
-}
-
-fn log_uniform(rng: &mut Rng, low: f64, high: f64) -> f64 {
-    (low.ln() + rng.uniform() * (high.ln() - low.ln())).exp()
-}
-
-/// Draw in log space with the arcsine density, which places more points near
-/// the ends of the range, where a polynomial fit is least certain
-fn log_arcsine(rng: &mut Rng, low: f64, high: f64) -> f64 {
-    let fraction = 0.5 * (1.0 - (std::f64::consts::PI * rng.uniform()).cos());
-    (low.ln() + fraction * (high.ln() - low.ln())).exp()
-}
-
-fn span(values: &[f64]) -> Result<(f64, f64)> {
-    let low = values.iter().cloned().fold(f64::INFINITY, f64::min);
-    let high = values.iter().cloned().fold(f64::NEG_INFINITY, f64::max);
-    ensure!(low > 0.0 && high > low, "grid {values:?} is not a positive range");
-    Ok((low, high))
-}
-
-/// Sample of one arc: the shipped grid at every written corner and at the
-/// four corners of the supply and temperature range, and drawn points at
-/// each sample condition
-pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
-    let mut conditions = Vec::new();
-    let mut corners: Vec<(f64, f64)> =
-        config.corner.iter().map(|corner| (corner.voltage, corner.temperature)).collect();
-    for supply in config.range.supply {
-        for temperature in config.range.temperature {
-            if !corners.contains(&(supply, temperature)) {
-                corners.push((supply, temperature));
-            }
-        }
-    }
-    for &(supply, temperature) in &corners {
-        for &slew in &arc.slews {
-            for &load in &arc.loads {
-                conditions.push((Set::Grid, Condition { supply, temperature, slew, load }));
-            }
-        }
-    }
-
-    // the four corners of the slew and load plane at every sample
-    // condition, where a fit would otherwise extrapolate, points drawn afresh
-    // at each condition in log space with the arcsine density, and one point
-    // on each edge of the plane
-    let (slew_low, slew_high) = span(&arc.slews)?;
-    let (load_low, load_high) = span(&arc.loads)?;
-    let corners = [(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
-    let mut stream = 0u64;
-    for &supply in &config.sample.supplies {
-        for &temperature in &config.sample.temperatures {
-            stream += 1;
-            let mut rng = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x9e37_79b9_7f4a_7c15));
-            let mut pairs = corners.to_vec();
-            let interior = config.sample.drawn_per_condition.saturating_sub(8);
-            for _ in 0..interior {
-                pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
-            }
-
-            // one point on each edge of the plane, the other input drawn
-            let mut edges = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0xd1b5_4a32_d192_ed03));
-            pairs.push((slew_low, log_arcsine(&mut edges, load_low, load_high)));
-            pairs.push((slew_high, log_arcsine(&mut edges, load_low, load_high)));
-            pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_low));
-            pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_high));
-            for (slew, load) in pairs.into_iter().take(config.sample.drawn_per_condition) {
-                let condition = Condition { supply, temperature, slew, load };
-                if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {
-                    conditions.push((Set::Drawn, condition));
-                }
-            }
-        }
-    }
-    Ok(conditions)
-}
-
-/// Points drawn over the fitted range by a seed, the first `faces` of them
-/// with one input at an end of its range
-pub fn unseen(config: &Config, arc: &Arc, set: Set, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
-    let seed = match set {
-        Set::Selection => config.unseen.selection_seed,
-        Set::Acceptance => config.unseen.acceptance_seed,
-        other => bail!("{} is not a set of unseen points", other.name()),
-    };
-    let (slew_low, slew_high) = span(&arc.slews)?;
-    let (load_low, load_high) = span(&arc.loads)?;
-    let [supply_low, supply_high] = config.range.supply;
-    let [temperature_low, temperature_high] = config.range.temperature;
-    let mut rng = Rng::new(seed ^ seed_offset);
-    let mut points = Vec::new();
-    for index in 0..config.unseen.points {
-        let mut condition = Condition {
-            supply: supply_low + rng.uniform() * (supply_high - supply_low),
-            temperature: temperature_low + rng.uniform() * (temperature_high - temperature_low),
-            slew: log_uniform(&mut rng, slew_low, slew_high),
-            load: log_uniform(&mut rng, load_low, load_high),
-        };
-
-        // put one input at an end of its range
-        if index < config.unseen.face_points {
-            let high = index % 2 == 1;
-            match (index / 2) % 4 {
-                0 => condition.supply = if high { supply_high } else { supply_low },
-                1 => condition.temperature = if high { temperature_high } else { temperature_low },
-                2 => condition.slew = if high { slew_high } else { slew_low },
-                _ => condition.load = if high { load_high } else { load_low },
-            }
-        }
-        points.push((set, condition));
-    }
-    Ok(points)
-}
-
-/// Refuse unseen points that coincide with a sample point
-pub fn check_apart(sample: &[(Set, Condition)], unseen: &[(Set, Condition)]) -> Result<()> {
-    for (_, point) in unseen {
-        for (_, known) in sample {
-            let close = (point.supply - known.supply).abs() < 1e-9
-                && (point.temperature - known.temperature).abs() < 1e-9
-                && (point.slew / known.slew - 1.0).abs() < 1e-9
-                && (point.load / known.load - 1.0).abs() < 1e-9;
-            ensure!(!close, "unseen point {point:?} lies in the sample");
-        }
-    }
-    Ok(())
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    fn arc() -> Arc {
-        Arc {
-            key: ArcKey {
-                related: "A".into(),
-                output: "Z".into(),
-                timing_type: TimingType::Combinational,
-                sense: TimingSense::PositiveUnate,
-            },
-            bench: BenchKind::Arc,
-            when: None,
-            states: vec![States::Data(Vec::new())],
-            output_follows: true,
-            enabled_level: None,
-            slews: vec![0.01, 0.1, 1.5],
-            loads: vec![0.0005, 0.005, 0.07],
-        }
-    }
-
-    #[test]
-    fn sample_holds_grids_plane_corners_and_edges() {
-        println!("sample: grids, plane corners and edges at every condition");
-        let config = Config::embedded().unwrap();
-        let points = sample(&config, &arc(), 7).unwrap();
-        let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
-        assert_eq!(grid, 9 * 5, "a 3 x 3 grid at the written corner and the four range corners");
-        for &supply in &config.sample.supplies {
-            for &temperature in &config.sample.temperatures {
-                let here: Vec<&Condition> = points
-                    .iter()
-                    .map(|(_, condition)| condition)
-                    .filter(|condition| condition.supply == supply && condition.temperature == temperature)
-                    .collect();
-                for (slew, load) in [(0.01, 0.0005), (0.01, 0.07), (1.5, 0.0005), (1.5, 0.07)] {
-                    assert!(here.iter().any(|c| c.slew == slew && c.load == load), "corner at {supply} V {temperature} C");
-                }
-                let on_edge = |c: &&&Condition| (c.slew == 0.01 || c.slew == 1.5) != (c.load == 0.0005 || c.load == 0.07);
-                assert!(here.iter().filter(on_edge).count() >= 4, "edge points at {supply} V {temperature} C");
-                assert!(here.len() >= config.sample.drawn_per_condition);
-            }
-        }
-
-        // a fixed seed gives the same sample
-        assert_eq!(points, sample(&config, &arc(), 7).unwrap());
-    }
-
-    #[test]
-    fn unseen_sets_have_faces_and_their_own_seeds() {
-        println!("unseen points: 48, 16 on faces, two seeds");
-        let config = Config::embedded().unwrap();
-        let selection = unseen(&config, &arc(), Set::Selection, 3).unwrap();
-        let acceptance = unseen(&config, &arc(), Set::Acceptance, 3).unwrap();
-        assert_eq!(selection.len(), config.unseen.points);
-        assert_ne!(selection, acceptance);
-        let [low, high] = config.range.supply;
-        let [cold, hot] = config.range.temperature;
-        let faces = |points: &[(Set, Condition)]| {
-            points
-                .iter()
-                .filter(|(_, c)| {
-                    c.supply == low || c.supply == high || c.temperature == cold || c.temperature == hot
-                        || c.slew == 0.01 || c.slew == 1.5 || c.load == 0.0005 || c.load == 0.07
-                })
-                .count()
-        };
-        assert_eq!(faces(&selection), config.unseen.face_points);
-        assert_eq!(faces(&acceptance), config.unseen.face_points);
-        assert!(unseen(&config, &arc(), Set::Grid, 3).is_err());
-    }
-
-    #[test]
-    fn unseen_point_in_the_sample_is_refused() {
-        println!("unseen points apart from the sample");
-        let config = Config::embedded().unwrap();
-        let known = sample(&config, &arc(), 7).unwrap();
-        let fresh = unseen(&config, &arc(), Set::Acceptance, 7).unwrap();
-        assert!(check_apart(&known, &fresh).is_ok());
-        let mut copied = fresh.clone();
-        copied.push((Set::Acceptance, known[100].1.clone()));
-        assert!(check_apart(&known, &copied).is_err());
-    }
+/// States of every input other than one pin
+pub fn other_states(plan: &CellPlan, pin: &str) -> Vec<SideState> {
+    let others: Vec<String> = plan.inputs.iter().filter(|name| *name != pin).cloned().collect();
+    assignments(&others)
 }

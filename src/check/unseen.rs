@@ -1,0 +1,81 @@
+// Shipped models against direct runs at the acceptance points
+
+use super::compare::{verdict, write_report, Comparison};
+use super::use_bound;
+use crate::condition::Condition;
+use crate::config::Config;
+use crate::fit::Model;
+use crate::measure;
+use crate::models::CellModels;
+use crate::plan::arcs::{Arc, TARGETS};
+use crate::plan::sample::{self, Set};
+use crate::plan::{Netlist, Shipped, Testbench};
+use crate::simulate::Simulator;
+use anyhow::{ensure, Context, Result};
+use std::path::Path;
+
+/// `guts check unseen`: every shipped model against direct runs at the
+/// acceptance points, which no basis study, choice or write rule reads
+pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    let bound = use_bound(&config)?;
+    let shipped = Shipped::read(&config)?;
+    let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+    let mut checked: Vec<(String, Arc, Vec<Condition>, Vec<Model>)> = Vec::new();
+    let mut testbenches = Vec::new();
+    for cell in &config.cells {
+        let plan = shipped.plan(cell)?;
+        let models = CellModels::open(build, cell)?;
+        let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
+        for arc in &plan.arcs {
+            if !models.summary.arc(&arc.key.name())?.admitted {
+                continue;
+            }
+            let seed = sample::arc_seed(cell, &arc.key);
+            let points = sample::unseen(&config, arc, Set::Acceptance, seed)?;
+            let mut known = sample::sample(&config, arc, seed)?;
+            known.extend(sample::unseen(&config, arc, Set::Selection, seed)?);
+            sample::check_apart(&known, &points)?;
+            let conditions: Vec<Condition> = points.iter().map(|(_, condition)| *condition).collect();
+            testbenches.push(Testbench::Arc {
+                cell: cell.clone(),
+                inputs: plan.inputs.clone(),
+                arc: arc.clone(),
+                netlist: Netlist::Kit,
+                conditions: conditions.clone(),
+                settle: settle.clone(),
+            });
+            checked.push((cell.clone(), arc.clone(), conditions, models.arc_models(&arc.key)?));
+        }
+    }
+    ensure!(!checked.is_empty(), "guts check unseen: no shipped model to check");
+
+    // simulate every arc at once and compare
+    let answers = simulator.run(&testbenches, "check unseen")?;
+    let mut comparisons = Vec::new();
+    let mut failures = Vec::new();
+    for ((cell, arc, conditions, models), answers) in checked.iter().zip(answers) {
+        for (condition, values) in conditions.iter().zip(measure::arc_values(arc, &answers)?) {
+            let at = format!(
+                "{:.3} V {:.1} C slew {:.4} load {:.5}",
+                condition.supply, condition.temperature, condition.slew, condition.load
+            );
+            let values = match values {
+                Ok(values) => values,
+                Err(error) => {
+                    failures.push(format!("{cell} {} at {at}: {error}", arc.key.name()));
+                    continue;
+                }
+            };
+            for ((edge, quantity), model) in TARGETS.iter().zip(models) {
+                comparisons.push(Comparison::new(
+                    format!("{cell} {} at {at}", arc.key.target_name(*edge, *quantity)),
+                    model.predict(condition)?,
+                    values[&(*edge, *quantity)],
+                    bound,
+                ));
+            }
+        }
+    }
+    write_report(build, "check_unseen", "Shipped models against direct runs at the acceptance points", &comparisons, &failures)?;
+    verdict("guts check unseen", &comparisons, &failures)
+}

@@ -1,0 +1,67 @@
+// Z capacitance against the AC capacitance
+
+use super::compare::{verdict, write_report, Comparison};
+use super::{off_state, written};
+use crate::bound::Bound;
+use crate::config::Config;
+use crate::measure;
+use crate::plan::arcs::{assignments, SideState};
+use crate::plan::{Shipped, Testbench};
+use crate::simulate::Simulator;
+use anyhow::{bail, Context, Result};
+use std::path::Path;
+
+/// `guts check z-capacitance`: the written Z capacitance against the AC
+/// capacitance at 1 MHz with the driver off, averaged over biases across
+/// the swing, the largest data state kept
+pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    let bound = Bound::new(0.10, 0.0)?;
+    let shipped = Shipped::read(&config)?;
+    let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+    let biases = config.capacitance.ac_biases;
+    let mut pins = Vec::new();
+    let mut testbenches = Vec::new();
+    for corner in &config.corner {
+        let (header, cells) = written(build, &corner.name)?;
+        for cell in &cells {
+            let Ok(plan) = shipped.plan(&cell.name) else { bail!("{} in the written Liberty is not in the configuration", cell.name) };
+            for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
+                let capacitance = pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
+                let (enable, off) = off_state(cell, &pin.name)?;
+
+                // every data level with the driver off
+                let data: Vec<String> = plan.inputs.iter().filter(|name| **name != enable).cloned().collect();
+                let states: Vec<SideState> = assignments(&data)
+                    .into_iter()
+                    .map(|mut state| {
+                        state.push((enable.clone(), off));
+                        state
+                    })
+                    .collect();
+                let mut inputs = plan.inputs.clone();
+                inputs.push(pin.name.clone());
+                testbenches.push(Testbench::Ac {
+                    cell: cell.name.clone(),
+                    inputs,
+                    pin: pin.name.clone(),
+                    states,
+                    supply: header.nom_voltage,
+                    temperature: header.nom_temperature,
+                    biases,
+                });
+                let what = format!("{} {} at {} in pF (driver off: {enable} = {})", cell.name, pin.name, corner.name, u8::from(off));
+                pins.push((what, capacitance * header.cap_unit_pf));
+            }
+        }
+    }
+
+    // simulate every pin at once and compare
+    let answers = simulator.run(&testbenches, "check z-capacitance")?;
+    let mut comparisons = Vec::new();
+    for ((what, capacitance), answers) in pins.into_iter().zip(answers) {
+        let measured = measure::ac_capacitance(&what, &answers, biases)?;
+        comparisons.push(Comparison::new(what, capacitance, measured, bound));
+    }
+    write_report(build, "check_z_capacitance", "Written Z capacitance against the AC capacitance at 1 MHz", &comparisons, &[])?;
+    verdict("guts check z-capacitance", &comparisons, &[])
+}

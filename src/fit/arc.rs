@@ -1,0 +1,114 @@
+// Fit of one arc
+
+use super::candidates::{candidates, family, log_transform, FAMILIES};
+use super::{fit_selecting, Figures, Identity, Model, Observation, Options};
+use crate::bound::Bound;
+use crate::config::Config;
+use crate::measure::Row;
+use crate::plan::arcs::{Arc, TARGETS};
+use crate::plan::waveform::Waveform;
+use anyhow::{Context, Result};
+use serde::{Deserialize, Serialize};
+
+/// Result of fitting one target
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct TargetReport {
+    pub target: String,
+    pub basis: String,
+    pub terms: usize,
+    pub transform: String,
+    pub out_of_fold: Figures,
+    pub test: Figures,
+    pub selection: Figures,
+    /// Worst of the three ratios against the write rule
+    pub worst_ratio: f64,
+    pub admitted: bool,
+    /// Best score of each basis family: the worse of its out-of-fold and
+    /// selection ratios, none where every candidate was refused
+    pub families: Vec<(String, Option<f64>)>,
+}
+
+/// The four models of an arc, in the order of TARGETS, with their reports
+pub struct ArcFit {
+    pub cell: String,
+    pub arc: Arc,
+    pub models: Vec<Model>,
+    pub reports: Vec<TargetReport>,
+}
+
+impl ArcFit {
+    /// Every model of the arc meets the write rule
+    pub fn admitted(&self) -> bool {
+        self.reports.iter().all(|report| report.admitted)
+    }
+}
+
+/// Fit each target of an arc on its sample rows, rank the candidates on its
+/// selection rows, and judge the chosen model against the write rule
+pub fn fit_arc(config: &Config, waveform: &Waveform, generated: &str, cell: &str, arc: &Arc, rows: &[Row]) -> Result<ArcFit> {
+    let options = Options {
+        split_seed: config.fit.split_seed,
+        fold_seed: config.fit.fold_seed,
+        bound: Bound::new(config.fit.write_relative, config.fit.write_absolute_ns)?,
+    };
+    let mut models = Vec::new();
+    let mut reports = Vec::new();
+    for (edge, quantity) in TARGETS {
+        // sample and selection points of this target
+        let mut sample = Vec::new();
+        let mut selection = Vec::new();
+        for row in rows {
+            let Ok(values) = &row.values else { continue };
+            let observation = Observation { point: row.condition, value: values[&(edge, quantity)] };
+            if row.set.is_sample() {
+                sample.push(observation);
+            } else {
+                selection.push(observation);
+            }
+        }
+
+        // fit and choose
+        let name = arc.key.target_name(edge, quantity);
+        let log = log_transform(&sample, waveform, &arc.slews)?;
+        let identity = Identity {
+            generated: generated.to_string(),
+            cell: cell.to_string(),
+            arc: arc.key.name(),
+            edge: edge.name().to_string(),
+            quantity: quantity.name().to_string(),
+        };
+        let (model, trials) = fit_selecting(&identity, &sample, &selection, &candidates(config, arc, log), &options)
+            .with_context(|| format!("fitting {cell} {name}"))?;
+
+        // best score of each family
+        let families = FAMILIES
+            .iter()
+            .map(|name| {
+                let best = trials
+                    .iter()
+                    .filter(|trial| family(&trial.candidate) == *name)
+                    .filter_map(|trial| trial.score())
+                    .reduce(f64::min);
+                (name.to_string(), best)
+            })
+            .collect();
+
+        // judge against the write rule
+        let selection = model.selection.clone().context("the fit gave no selection figures")?;
+        let worst_ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
+        reports.push(TargetReport {
+            target: name,
+            basis: model.basis.to_string(),
+            terms: model.basis.terms(),
+            transform: model.transform.to_string(),
+            out_of_fold: model.out_of_fold.clone(),
+            test: model.test.clone(),
+            selection,
+            worst_ratio,
+            admitted: worst_ratio <= 1.0,
+            families,
+        });
+        models.push(model);
+    }
+    Ok(ArcFit { cell: cell.to_string(), arc: arc.clone(), models, reports })
+}

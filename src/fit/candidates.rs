@@ -1,0 +1,71 @@
+// Candidate bases and transforms
+
+use super::{Basis, Candidate, Observation, Transform};
+use crate::config::Config;
+use crate::plan::arcs::Arc;
+use crate::plan::waveform::Waveform;
+use anyhow::{ensure, Result};
+
+/// Candidate bases of the cross-validation: the families of the basis
+/// study on the logarithm of the target (or of the delay plus half the input
+/// ramp where delays turn negative), and mixed bases on the value weighted
+/// by its bound
+pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> {
+    let caps = [
+        config.sample.supplies.len().saturating_sub(1) as u32,
+        config.sample.temperatures.len().saturating_sub(1) as u32,
+    ];
+    let mut bases = Vec::new();
+    for degree in 1..=4 {
+        bases.push(Basis::Polynomial { degree });
+    }
+    for plane_degree in 3..=6 {
+        for condition_degree in 1..=2 {
+            bases.push(Basis::Separable { plane_degree, condition_degree });
+        }
+    }
+    for condition_degree in 0..=1 {
+        bases.push(Basis::Hat { slew_knots: arc.slews.clone(), load_knots: arc.loads.clone(), condition_degree });
+    }
+    let mut list: Vec<Candidate> = bases.into_iter().map(|basis| Candidate { basis, transform: log }).collect();
+    for (degree, load_degree, slew_degree) in [(3, 2, 2), (4, 2, 2), (4, 3, 3), (5, 3, 3), (4, 4, 4)] {
+        list.push(Candidate {
+            basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: caps },
+            transform: Transform::Weighted,
+        });
+    }
+    list
+}
+
+/// Family of a basis, for the study in the report
+pub fn family(candidate: &Candidate) -> &'static str {
+    match candidate.basis {
+        Basis::Polynomial { .. } => "polynomial",
+        Basis::Separable { .. } => "separable",
+        Basis::Hat { .. } => "hat",
+        Basis::Mixed { .. } => "mixed",
+    }
+}
+
+pub const FAMILIES: [&str; 4] = ["polynomial", "separable", "hat", "mixed"];
+
+/// Logarithm of the target, or of the delay plus half the input ramp where
+/// some delay is not positive, which is positive because the output cannot
+/// move before the input does
+pub fn log_transform(values: &[Observation], waveform: &Waveform, slews: &[f64]) -> Result<Transform> {
+    if values.iter().all(|observation| observation.value > 0.0) {
+        return Ok(Transform::Log);
+    }
+
+    // half the full ramp per unit slew, which a straight ramp keeps constant
+    let mut ratios = Vec::new();
+    for &slew in slews {
+        ratios.push(waveform.ramp(slew)? * 1e9 / slew);
+    }
+    let first = ratios[0];
+    ensure!(
+        ratios.iter().all(|ratio| (ratio / first - 1.0).abs() < 1e-6),
+        "the driver waveform is not a straight ramp, so half the ramp is not proportional to the slew"
+    );
+    Ok(Transform::LogShift { offset_per_slew: 0.5 * first })
+}

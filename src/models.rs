@@ -1,0 +1,145 @@
+// Model files and cell summaries
+
+use crate::fit::arc::{ArcFit, TargetReport};
+use crate::fit::Model;
+use crate::measure::PinCapacitance;
+use crate::plan::arcs::{ArcKey, CellPlan, Edge, Quantity, TARGETS};
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// What `guts run` keeps of a cell besides its models
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct CellSummary {
+    pub generated: String,
+    pub cell: String,
+    /// Pin capacitances in pF at each written corner
+    pub capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
+    pub arcs: Vec<ArcSummary>,
+}
+
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct ArcSummary {
+    pub arc: String,
+    pub admitted: bool,
+    pub targets: Vec<TargetReport>,
+}
+
+impl CellSummary {
+    pub fn arc(&self, name: &str) -> Result<&ArcSummary> {
+        self.arcs.iter().find(|known| known.arc == name).with_context(|| format!("{} has no summary of arc {name}", self.cell))
+    }
+}
+
+pub fn model_path(folder: &Path, cell: &str, arc: &ArcKey, edge: Edge, quantity: Quantity) -> PathBuf {
+    folder.join(cell).join(format!("{}.json", arc.target_name(edge, quantity)))
+}
+
+fn summary_path(folder: &Path, cell: &str) -> PathBuf {
+    folder.join(cell).join("cell.json")
+}
+
+/// JSON whose first line says that guts generated it
+pub fn first_line_json<T: Serialize>(value: &T) -> Result<String> {
+    let text = serde_json::to_string_pretty(value)?;
+    let body = text.strip_prefix("{\n").context("a summary must be a JSON object")?;
+    let body = body.trim_start();
+    ensure!(body.starts_with("\"generated\""), "the first field of a summary must be `generated`");
+    Ok(format!("{{{body}\n"))
+}
+
+pub fn read_summary(path: &Path) -> Result<CellSummary> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{} does not parse", path.display()))
+}
+
+/// Folder holding a cell's models: build/models after a run of that cell,
+/// else the committed models/
+pub fn model_folder(build: &Path, cell: &str) -> Result<PathBuf> {
+    for folder in [build.join("models"), PathBuf::from("models")] {
+        if summary_path(&folder, cell).is_file() {
+            return Ok(folder);
+        }
+    }
+    bail!("no models of {cell} in {} or models/; run `guts run --cells {cell}`", build.join("models").display())
+}
+
+/// Models and summary of one cell, from wherever `model_folder` finds them
+pub struct CellModels {
+    pub folder: PathBuf,
+    pub summary: CellSummary,
+}
+
+impl CellModels {
+    pub fn open(build: &Path, cell: &str) -> Result<CellModels> {
+        let folder = model_folder(build, cell)?;
+        let summary = read_summary(&summary_path(&folder, cell))?;
+        ensure!(summary.cell == cell, "{} holds the summary of {}", summary_path(&folder, cell).display(), summary.cell);
+        Ok(CellModels { folder, summary })
+    }
+
+    pub fn model(&self, arc: &ArcKey, edge: Edge, quantity: Quantity) -> Result<Model> {
+        Model::read(model_path(&self.folder, &self.summary.cell, arc, edge, quantity))
+    }
+
+    /// The four models of an arc, in the order of TARGETS
+    pub fn arc_models(&self, arc: &ArcKey) -> Result<Vec<Model>> {
+        TARGETS.iter().map(|&(edge, quantity)| self.model(arc, edge, quantity)).collect()
+    }
+
+    /// Capacitances of the pins at a written corner
+    pub fn capacitance(&self, corner: &str) -> Result<&BTreeMap<String, PinCapacitance>> {
+        self.summary.capacitance.get(corner).with_context(|| format!("{} has no capacitances at {corner}", self.summary.cell))
+    }
+}
+
+/// Write the model files and the summary of a cell into build/models. With
+/// `only` naming some arcs, the cell's other arcs keep the models and
+/// figures of its last run.
+pub fn store(
+    build: &Path,
+    generated: &str,
+    plan: &CellPlan,
+    fits: &[ArcFit],
+    capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
+    only: &[String],
+) -> Result<CellSummary> {
+    let cell = &plan.cell.name;
+    let models = build.join("models");
+    let earlier = if only.is_empty() { None } else { Some(CellModels::open(build, cell)?) };
+    let mut arcs = Vec::new();
+    for arc in &plan.arcs {
+        // keep an arc that is not asked for, with its model files
+        if let Some(earlier) = &earlier {
+            if !only.contains(&arc.key.name()) {
+                arcs.push(earlier.summary.arc(&arc.key.name()).context("the last run's summary")?.clone());
+                for (edge, quantity) in TARGETS {
+                    let (from, to) = (model_path(&earlier.folder, cell, &arc.key, edge, quantity), model_path(&models, cell, &arc.key, edge, quantity));
+                    if from != to {
+                        std::fs::create_dir_all(to.parent().unwrap())?;
+                        std::fs::copy(&from, &to).with_context(|| format!("copying {}", from.display()))?;
+                    }
+                }
+                continue;
+            }
+        }
+
+        // write a fitted arc
+        let fit = fits
+            .iter()
+            .find(|fit| fit.cell == *cell && fit.arc.key == arc.key)
+            .with_context(|| format!("{cell} arc {} was not fitted", arc.key.name()))?;
+        for ((edge, quantity), model) in TARGETS.iter().zip(&fit.models) {
+            let path = model_path(&models, cell, &arc.key, *edge, *quantity);
+            std::fs::create_dir_all(path.parent().unwrap())?;
+            model.write(&path)?;
+        }
+        arcs.push(ArcSummary { arc: arc.key.name(), admitted: fit.admitted(), targets: fit.reports.clone() });
+    }
+    let summary = CellSummary { generated: generated.to_string(), cell: cell.clone(), capacitance, arcs };
+    let path = summary_path(&models, cell);
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, first_line_json(&summary)?)?;
+    Ok(summary)
+}

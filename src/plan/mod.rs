@@ -1,0 +1,190 @@
+// Plan stage
+
+pub mod arcs;
+pub mod load;
+pub mod sample;
+pub mod waveform;
+
+use crate::condition::Condition;
+use crate::config::{Config, Settle};
+use crate::kit::Kit;
+use crate::liberty::{self, Direction, Header};
+use anyhow::{ensure, Context, Result};
+use arcs::{Arc, CellPlan, SideState};
+use sample::Set;
+use std::collections::BTreeMap;
+
+/// Which netlist a testbench inlines. Characterisation uses the working
+/// copy under the build folder; the checks read the kit's netlist again, so
+/// a fault in the working copy shows as a disagreement.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Netlist {
+    Working,
+    Kit,
+}
+
+/// One testbench and its runs, before any deck is rendered
+#[derive(Debug, Clone)]
+pub enum Testbench {
+    /// Each condition with every side state of the arc
+    Arc { cell: String, inputs: Vec<String>, arc: Arc, netlist: Netlist, conditions: Vec<Condition>, settle: Settle },
+    /// One charge run of a pin for each state of the other inputs
+    Charge {
+        cell: String,
+        inputs: Vec<String>,
+        pin: String,
+        states: Vec<SideState>,
+        supply: f64,
+        temperature: f64,
+        /// ns
+        slew: f64,
+        /// ns
+        settle: f64,
+    },
+    /// AC runs of a pin with its driver off, every bias of every state
+    Ac { cell: String, inputs: Vec<String>, pin: String, states: Vec<SideState>, supply: f64, temperature: f64, biases: usize },
+}
+
+impl Testbench {
+    pub fn name(&self) -> String {
+        match self {
+            Testbench::Arc { cell, arc, .. } => format!("{cell}.{}", arc.key.name()),
+            Testbench::Charge { cell, pin, .. } => format!("{cell}.{pin}.capacitance"),
+            Testbench::Ac { cell, pin, .. } => format!("{cell}.{pin}.ac"),
+        }
+    }
+}
+
+/// What the kit ships for the configured cells
+pub struct Shipped {
+    pub kit: Kit,
+    pub header: Header,
+    pub cells: BTreeMap<String, CellPlan>,
+}
+
+impl Shipped {
+    /// Read the shipped typical Liberty and plan the arcs of every configured cell
+    pub fn read(config: &Config) -> Result<Shipped> {
+        let kit = Kit::from_env()?;
+        let path = kit.liberty(&config.reference_corner);
+        eprintln!("guts: reading {}", path.display());
+        let names: Vec<&str> = config.cells.iter().map(String::as_str).collect();
+        let (header, cells) = liberty::read::read_file(&path, &names)?;
+        let mut plans = BTreeMap::new();
+        for cell in &cells {
+            plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header)?);
+        }
+        Ok(Shipped { kit, header, cells: plans })
+    }
+
+    pub fn plan(&self, cell: &str) -> Result<&CellPlan> {
+        self.cells.get(cell).with_context(|| format!("cell {cell} was not read"))
+    }
+}
+
+/// The sample and selection points of one arc
+#[derive(Debug, Clone)]
+pub struct ArcWork {
+    pub cell: String,
+    pub arc: Arc,
+    pub sets: Vec<Set>,
+    pub conditions: Vec<Condition>,
+}
+
+/// The charge testbench of one pin at one written corner
+#[derive(Debug, Clone)]
+pub struct CapacitanceWork {
+    pub cell: String,
+    pub corner: String,
+    pub pin: String,
+    pub testbench: Testbench,
+}
+
+/// Every testbench of `guts run`
+#[derive(Debug, Clone)]
+pub struct Characterisation {
+    /// Cells characterised, in the order of the configuration
+    pub cells: Vec<String>,
+    /// Arcs asked for by name; empty for all
+    pub only: Vec<String>,
+    pub arcs: Vec<ArcWork>,
+    pub capacitances: Vec<CapacitanceWork>,
+    /// Testbenches of the arcs, then those of the capacitances
+    pub testbenches: Vec<Testbench>,
+}
+
+/// Plan `guts run` on some cells, and on some arcs of one cell
+pub fn characterisation(config: &Config, shipped: &Shipped, cells: &[String], only: &[String]) -> Result<Characterisation> {
+    let selected = config.select(cells)?;
+    ensure!(only.is_empty() || selected.len() == 1, "--arcs needs exactly one cell in --cells");
+    let mut work = Characterisation { cells: selected.clone(), only: only.to_vec(), arcs: Vec::new(), capacitances: Vec::new(), testbenches: Vec::new() };
+    for cell in &selected {
+        let plan = shipped.plan(cell)?;
+        for name in only {
+            ensure!(
+                plan.arcs.iter().any(|arc| &arc.key.name() == name),
+                "{cell} has no arc {name}; its arcs are {}",
+                plan.arcs.iter().map(|arc| arc.key.name()).collect::<Vec<_>>().join(", ")
+            );
+        }
+        let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
+
+        // sample and selection points of each arc
+        for arc in plan.arcs.iter().filter(|arc| only.is_empty() || only.contains(&arc.key.name())) {
+            let seed = sample::arc_seed(cell, &arc.key);
+            let mut points = sample::sample(config, arc, seed)?;
+            let selection = sample::unseen(config, arc, Set::Selection, seed)?;
+            sample::check_apart(&points, &selection)?;
+            points.extend(selection);
+            let (sets, conditions): (Vec<Set>, Vec<Condition>) = points.into_iter().unzip();
+            work.testbenches.push(Testbench::Arc {
+                cell: cell.clone(),
+                inputs: plan.inputs.clone(),
+                arc: arc.clone(),
+                netlist: Netlist::Working,
+                conditions: conditions.clone(),
+                settle: settle.clone(),
+            });
+            work.arcs.push(ArcWork { cell: cell.clone(), arc: arc.clone(), sets, conditions });
+        }
+
+        // pin capacitances at each written corner
+        for corner in &config.corner {
+            for testbench in capacitance_testbenches(config, plan, corner.voltage, corner.temperature)? {
+                let Testbench::Charge { pin, .. } = &testbench else { unreachable!("charge testbenches only") };
+                work.capacitances.push(CapacitanceWork { cell: cell.clone(), corner: corner.name.clone(), pin: pin.clone(), testbench: testbench.clone() });
+            }
+        }
+    }
+    work.testbenches.extend(work.capacitances.iter().map(|item| item.testbench.clone()));
+    Ok(work)
+}
+
+/// Charge testbenches of a cell: every input over every state of the other
+/// inputs, and each tri-state output with its driver off over every state
+/// of the data inputs
+pub fn capacitance_testbenches(config: &Config, plan: &CellPlan, supply: f64, temperature: f64) -> Result<Vec<Testbench>> {
+    let mut testbenches = Vec::new();
+    for pin in &plan.cell.pins {
+        let states = match pin.direction {
+            Direction::Input => arcs::other_states(plan, &pin.name),
+            Direction::Output | Direction::Inout if plan.is_tristate(&pin.name) => arcs::z_states(plan, &pin.name)?,
+            _ => continue,
+        };
+        let mut inputs = plan.inputs.clone();
+        if !inputs.contains(&pin.name) {
+            inputs.push(pin.name.clone());
+        }
+        testbenches.push(Testbench::Charge {
+            cell: plan.cell.name.clone(),
+            inputs,
+            pin: pin.name.clone(),
+            states,
+            supply,
+            temperature,
+            slew: config.capacitance.slew,
+            settle: config.capacitance.settle_ns,
+        });
+    }
+    Ok(testbenches)
+}

@@ -1,0 +1,267 @@
+// Simulate stage
+
+pub mod cache;
+pub mod deck;
+pub mod pool;
+pub mod schedule;
+pub mod session;
+pub mod worker;
+
+use crate::kit::{self, Kit, Subcircuit};
+use crate::liberty::Header;
+use crate::measure::{Answer, Levels};
+use crate::plan::arcs::{BenchKind, States};
+use crate::plan::waveform::Waveform;
+use crate::plan::{Netlist, Testbench};
+use anyhow::{bail, ensure, Context, Result};
+use cache::{model_library_hash, Cache, Entry};
+use deck::{Attempt, ChargeRun, Wiring};
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+use pool::{Pool, Timing};
+use worker::{Job, Outcome, RunRequest};
+
+/// Retries of a run that has not settled, each with its times doubled
+pub const RETRIES: usize = 3;
+
+/// A rendered testbench and its runs, each a list of attempts
+pub struct Bench {
+    pub name: String,
+    pub deck: String,
+    pub runs: Vec<Vec<Attempt>>,
+}
+
+/// Runs that a simulator answered, for the reports
+#[derive(Debug, Default, Clone, Copy)]
+pub struct Tally {
+    pub runs: usize,
+    pub cached: usize,
+    /// Transients, retries included
+    pub simulated: usize,
+    pub failed: usize,
+}
+
+/// What a stage needs to simulate: the kit, the shipped header with its
+/// driver waveform and thresholds, the cache and the workers
+pub struct Simulator {
+    pub kit: Kit,
+    pub header: Header,
+    pub waveform: Waveform,
+    pub levels: Levels,
+    build: PathBuf,
+    cache: Cache,
+    pool: Pool,
+    tally: Mutex<Tally>,
+}
+
+impl Simulator {
+    pub fn open(kit: &Kit, header: &Header, build: &Path, jobs: usize) -> Result<Simulator> {
+        let waveform = Waveform::from_header(
+            header.driver_waveform.as_ref().context("the shipped header has no normalized_driver_waveform")?,
+            header.time_unit_ns,
+        )?;
+        let levels = Levels::from_header(header);
+
+        // cache context: model library content and ngspice version
+        let library_hash = model_library_hash(&kit.model_library())?;
+        let version = ngspice_version(build)?;
+        let cache = Cache::new(&build.join("cache"), &library_hash, &version)?;
+        let pool = Pool::new(jobs, &build.join("runs"))?;
+        Ok(Simulator {
+            kit: kit.clone(),
+            header: header.clone(),
+            waveform,
+            levels,
+            build: build.to_path_buf(),
+            cache,
+            pool,
+            tally: Mutex::new(Tally::default()),
+        })
+    }
+
+    pub fn workers(&self) -> usize {
+        self.pool.workers
+    }
+
+    pub fn tally(&self) -> Tally {
+        *self.tally.lock().unwrap()
+    }
+
+    pub fn timing(&self) -> Timing {
+        self.pool.timing()
+    }
+
+    /// Subcircuit for a testbench: the working copy, or the kit's own
+    pub fn netlist(&self, cell: &str, netlist: Netlist) -> Result<Subcircuit> {
+        match netlist {
+            Netlist::Kit => kit::subcircuit(&self.kit.spice(), cell),
+            Netlist::Working => working_copy(&self.kit, &self.build, cell),
+        }
+    }
+
+    /// Render a testbench with the attempts of each run
+    pub fn bench(&self, testbench: &Testbench) -> Result<Bench> {
+        let library = self.kit.model_library();
+        match testbench {
+            Testbench::Arc { cell, inputs, arc, netlist, conditions, settle } => {
+                let subcircuit = self.netlist(cell, *netlist)?;
+                let wiring =
+                    Wiring { inputs: inputs.clone(), driven: Some(arc.key.related.clone()), driven_as: "pwl", output: Some(arc.key.output.clone()) };
+                let title = [cell.as_str(), arc.key.related.as_str(), arc.key.output.as_str()];
+                let deck = deck::render(arc.bench, &library, &subcircuit, &wiring, &title, self.header.nom_voltage)?;
+                let estimate = (settle.fixed_ns * 1e-9, settle.per_pf_ns * 1e-9);
+                let mut runs = Vec::new();
+                for condition in conditions {
+                    for states in &arc.states {
+                        let attempts = (0..=RETRIES)
+                            .map(|retry| {
+                                let scale = f64::from(1u32 << retry);
+                                match (arc.bench, states) {
+                                    (BenchKind::Arc, States::Data(side)) => deck::ArcRun {
+                                        waveform: &self.waveform,
+                                        levels: self.levels,
+                                        related: &arc.key.related,
+                                        output: &arc.key.output,
+                                        output_follows: arc.output_follows,
+                                        settle: estimate,
+                                    }
+                                    .attempt(condition, side, scale),
+                                    (BenchKind::Enable, States::Enable { rise, fall }) => deck::EnableRun {
+                                        waveform: &self.waveform,
+                                        levels: self.levels,
+                                        enable: &arc.key.related,
+                                        output: &arc.key.output,
+                                        enabled_level: arc.enabled_level.context("enable arc without its level")?,
+                                        settle: estimate,
+                                        turn_off: settle.turn_off_ns * 1e-9,
+                                    }
+                                    .attempt(condition, rise, fall, scale),
+                                    _ => bail!("arc {} has states of another testbench", arc.key.name()),
+                                }
+                            })
+                            .collect::<Result<Vec<_>>>()?;
+                        runs.push(attempts);
+                    }
+                }
+                Ok(Bench { name: testbench.name(), deck, runs })
+            }
+            Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, settle } => {
+                let subcircuit = self.netlist(cell, Netlist::Working)?;
+                let wiring = Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "pwl", output: None };
+                let deck = deck::render(BenchKind::Capacitance, &library, &subcircuit, &wiring, &[cell, pin.as_str()], *supply)?;
+                let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, settle: settle * 1e-9 };
+                let runs = states
+                    .iter()
+                    .map(|state| Ok(vec![charge.attempt(*supply, *temperature, state)?]))
+                    .collect::<Result<Vec<_>>>()?;
+                Ok(Bench { name: testbench.name(), deck, runs })
+            }
+            Testbench::Ac { cell, inputs, pin, states, supply, temperature, biases } => {
+                ensure!(*biases >= 2, "the AC capacitance needs at least two biases");
+                let subcircuit = self.netlist(cell, Netlist::Kit)?;
+                let wiring = Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "ac", output: None };
+                let deck = deck::render(BenchKind::AcCapacitance, &library, &subcircuit, &wiring, &[cell, pin.as_str()], *supply)?;
+                let mut runs = Vec::new();
+                for state in states {
+                    for k in 0..*biases {
+                        let bias = supply * k as f64 / (*biases - 1) as f64;
+                        runs.push(vec![deck::ac_attempt(pin, *supply, *temperature, bias, state)?]);
+                    }
+                }
+                Ok(Bench { name: testbench.name(), deck, runs })
+            }
+        }
+    }
+
+    /// Answers of every run of every testbench, handed to the workers at
+    /// once: from the cache, or simulated and then cached. A failed run
+    /// keeps its reason and never gets a value.
+    pub fn run(&self, testbenches: &[Testbench], label: &str) -> Result<Vec<Vec<Answer>>> {
+        let benches = testbenches.iter().map(|testbench| self.bench(testbench)).collect::<Result<Vec<_>>>()?;
+        self.simulate(&benches, label)
+    }
+
+    /// Answers of rendered benches
+    pub fn simulate(&self, benches: &[Bench], label: &str) -> Result<Vec<Vec<Answer>>> {
+        let mut tally = Tally::default();
+        let mut answers: Vec<Vec<Option<Answer>>> = benches.iter().map(|bench| vec![None; bench.runs.len()]).collect();
+        let mut jobs = Vec::new();
+        let mut keys = Vec::new();
+        for (bench_index, bench) in benches.iter().enumerate() {
+            let mut requests = Vec::new();
+            for (run_index, attempts) in bench.runs.iter().enumerate() {
+                let key = self.cache.key(&bench.deck, attempts)?;
+                tally.runs += 1;
+                if let Some(entry) = self.cache.get(&key)? {
+                    answers[bench_index][run_index] = Some(Ok(entry.values));
+                    tally.cached += 1;
+                    continue;
+                }
+                requests.push(RunRequest { id: keys.len(), attempts: attempts.clone() });
+                keys.push((bench_index, run_index, key));
+            }
+            if !requests.is_empty() {
+                jobs.push(Job { name: bench.name.clone(), deck: bench.deck.clone(), runs: requests });
+            }
+        }
+        if !jobs.is_empty() {
+            eprintln!("guts: {label}: {} runs of {} testbenches to simulate on {} workers", keys.len(), jobs.len(), self.pool.workers);
+            let keep = |outcome: &Outcome| -> Result<()> {
+                if let Some(values) = &outcome.values {
+                    let key = keys[outcome.id].2.clone();
+                    self.cache.put(&Entry { key, values: values.clone(), attempts_used: outcome.attempts_used })?;
+                }
+                Ok(())
+            };
+            for outcome in self.pool.run(jobs, label, &keep)? {
+                let (bench_index, run_index, _) = &keys[outcome.id];
+                tally.simulated += outcome.attempts_used.max(1);
+                let answer = match outcome.values {
+                    Some(values) => Ok(values),
+                    None => {
+                        tally.failed += 1;
+                        Err(outcome.error.unwrap_or_else(|| "no reason given".into()))
+                    }
+                };
+                answers[*bench_index][*run_index] = Some(answer);
+            }
+        }
+        let mut total = self.tally.lock().unwrap();
+        total.runs += tally.runs;
+        total.cached += tally.cached;
+        total.simulated += tally.simulated;
+        total.failed += tally.failed;
+        answers
+            .into_iter()
+            .map(|runs| runs.into_iter().map(|answer| answer.context("a run has no answer")).collect())
+            .collect()
+    }
+}
+
+/// ngspice version, asked of a worker so the parent never loads libngspice
+fn ngspice_version(build: &Path) -> Result<String> {
+    let folder = build.join("runs");
+    std::fs::create_dir_all(&folder)?;
+    let program = std::env::current_exe()?;
+    let output = std::process::Command::new(program)
+        .arg("version-of-ngspice")
+        .current_dir(&folder)
+        .output()
+        .context("asking a worker for the ngspice version")?;
+    ensure!(output.status.success(), "the worker could not start libngspice: {}", String::from_utf8_lossy(&output.stderr));
+    let version = String::from_utf8(output.stdout)?.trim().to_string();
+    ensure!(version.contains("ngspice"), "the ngspice version reads {version:?}");
+    Ok(version)
+}
+
+/// Copy the cell's subcircuit from the kit into build/netlists, and read
+/// the copy back for the testbench to inline
+pub fn working_copy(kit: &Kit, build: &Path, cell: &str) -> Result<Subcircuit> {
+    let subcircuit = kit::subcircuit(&kit.spice(), cell)?;
+    let folder = build.join("netlists");
+    std::fs::create_dir_all(&folder)?;
+    let path = folder.join(format!("{cell}.spice"));
+    let text = format!("* working copy of {cell} from {}\n{}\n", kit.spice().display(), subcircuit.text.trim_end());
+    std::fs::write(&path, &text).with_context(|| format!("writing {}", path.display()))?;
+    kit::subcircuit(&path, cell)
+}
