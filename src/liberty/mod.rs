@@ -1,5 +1,6 @@
 // Liberty data model
 
+pub mod parse;
 pub mod read;
 pub mod write;
 
