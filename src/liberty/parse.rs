@@ -215,9 +215,13 @@ pub(crate) struct Group<'a> {
     pub(crate) groups: Vec<Group<'a>>,
 }
 
-/// Parses the single library group. Cell groups not asked for are checked
-/// for syntax and then dropped, which keeps the tree small.
-pub(crate) fn parse_library<'a>(text: &'a str, cells: &[&str]) -> Result<Group<'a>> {
+/// Parses the single library group. Cell groups that `keep_cell` turns
+/// down by name are checked for syntax and then dropped, which keeps the
+/// tree small.
+pub(crate) fn parse_library<'a>(
+    text: &'a str,
+    keep_cell: &dyn Fn(&str) -> bool,
+) -> Result<Group<'a>> {
     let mut lexer = Lexer::new(text);
     let Some(first) = lexer.next()? else {
         bail!("no library group found");
@@ -240,10 +244,7 @@ pub(crate) fn parse_library<'a>(text: &'a str, cells: &[&str]) -> Result<Group<'
         groups: Vec::new(),
     };
     body(&mut lexer, &mut library, true, &|kind, arguments| {
-        kind != "cell"
-            || arguments
-                .first()
-                .is_some_and(|name| cells.contains(&name.text.as_ref()))
+        kind != "cell" || arguments.first().is_some_and(|name| keep_cell(&name.text))
     })?;
     if let Some(token) = lexer.next()? {
         bail!(

@@ -6,7 +6,7 @@ use super::{
     TimingGroup, TimingSense, TimingType,
 };
 use anyhow::{anyhow, bail, Result};
-use std::collections::{BTreeMap, HashMap};
+use std::collections::{BTreeMap, HashMap, HashSet};
 use std::path::Path;
 
 const DELAY_TABLES: [&str; 4] = [
@@ -21,13 +21,11 @@ const LOAD_VARIABLE: &str = "total_output_net_capacitance";
 /// Reads the header and the named cells of a Liberty file. Cells come back
 /// in the order asked for.
 pub fn read_file(path: &Path, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
-    let text = std::fs::read_to_string(path)
-        .map_err(|error| anyhow!("cannot read Liberty file {}: {error}", path.display()))?;
-    read_str(&text, cells).map_err(|error| anyhow!("{}: {error:#}", path.display()))
+    from_file(path, |text| read_str(text, cells))
 }
 
 pub fn read_str(text: &str, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
-    let library = parse_library(text, cells)?;
+    let library = parse_library(text, &|name| cells.contains(&name))?;
     let templates = templates(&library)?;
     let header = header(&library)?;
 
@@ -48,6 +46,41 @@ pub fn read_str(text: &str, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
         result.push(cell(group, &templates)?);
     }
     Ok((header, result))
+}
+
+/// Reads the header and every cell of a Liberty file in file order, such as
+/// the libraries that guts writes. A cell the reader does not support fails
+/// the whole file.
+pub fn read_library(path: &Path) -> Result<(Header, Vec<Cell>)> {
+    from_file(path, read_library_str)
+}
+
+pub fn read_library_str(text: &str) -> Result<(Header, Vec<Cell>)> {
+    let library = parse_library(text, &|_| true)?;
+    let templates = templates(&library)?;
+    let header = header(&library)?;
+
+    // Refuse a cell defined twice before reading any
+    let mut names = HashSet::new();
+    for group in library.groups("cell") {
+        let name = group.name()?;
+        if !names.insert(name) {
+            bail!("line {}: cell {name} is defined twice", group.line);
+        }
+    }
+
+    let cells = library
+        .groups("cell")
+        .map(|group| cell(group, &templates))
+        .collect::<Result<Vec<_>>>()?;
+    Ok((header, cells))
+}
+
+/// Runs `read` on the text of `path` and puts the path in front of its errors
+fn from_file<T>(path: &Path, read: impl FnOnce(&str) -> Result<T>) -> Result<T> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| anyhow!("cannot read Liberty file {}: {error}", path.display()))?;
+    read(&text).map_err(|error| anyhow!("{}: {error:#}", path.display()))
 }
 
 // Header
