@@ -128,7 +128,10 @@ impl Config {
             ensure!(within(supply, self.range.supply), "sample supply {supply} V lies outside the range");
         }
         for &temperature in &self.sample.temperatures {
-            ensure!(within(temperature, self.range.temperature), "sample temperature {temperature} C lies outside the range");
+            ensure!(
+                within(temperature, self.range.temperature),
+                "sample temperature {temperature} C lies outside the range"
+            );
         }
         ensure!(self.unseen.face_points <= self.unseen.points, "more face points than unseen points");
         if self.unseen.selection_seed == self.unseen.acceptance_seed {

@@ -40,19 +40,12 @@ enum Token {
 impl Expr {
     pub fn parse(text: &str) -> Result<Expr> {
         let tokens = tokenize(text).map_err(|error| anyhow!("function \"{text}\": {error}"))?;
-        let mut parser = Parser {
-            tokens: &tokens,
-            position: 0,
-        };
+        let mut parser = Parser { tokens: &tokens, position: 0 };
         let node = parser
             .or()
             .and_then(|node| match parser.tokens.get(parser.position) {
                 None => Ok(node),
-                Some(token) => bail!(
-                    "unexpected {} at token {}",
-                    describe(token),
-                    parser.position + 1
-                ),
+                Some(token) => bail!("unexpected {} at token {}", describe(token), parser.position + 1),
             })
             .map_err(|error| anyhow!("function \"{text}\": {error}"))?;
         Ok(Expr { node })
@@ -75,9 +68,7 @@ impl Node {
     fn eval(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<bool> {
         Ok(match self {
             Node::Constant(constant) => *constant,
-            Node::Variable(name) => {
-                value(name).ok_or_else(|| anyhow!("function variable {name} has no value"))?
-            }
+            Node::Variable(name) => value(name).ok_or_else(|| anyhow!("function variable {name} has no value"))?,
             Node::Not(operand) => !operand.eval(value)?,
             Node::And(left, right) => left.eval(value)? & right.eval(value)?,
             Node::Or(left, right) => left.eval(value)? | right.eval(value)?,
@@ -247,10 +238,7 @@ impl Parser<'_> {
                 self.position += 1;
                 Ok(node)
             }
-            other => bail!(
-                "expected an operand at token {position}, found {}",
-                describe(&other)
-            ),
+            other => bail!("expected an operand at token {position}, found {}", describe(&other)),
         }
     }
 }
@@ -261,12 +249,7 @@ mod tests {
 
     fn evaluate(text: &str, names: &[&str], bits: u32) -> bool {
         let expr = Expr::parse(text).unwrap();
-        let lookup = |name: &str| {
-            names
-                .iter()
-                .position(|n| *n == name)
-                .map(|i| bits >> i & 1 == 1)
-        };
+        let lookup = |name: &str| names.iter().position(|n| *n == name).map(|i| bits >> i & 1 == 1);
         expr.eval(&lookup).unwrap()
     }
 
@@ -274,18 +257,11 @@ mod tests {
     fn mux2_function_over_every_input() {
         let names = ["A0", "A1", "S"];
         let expr = Expr::parse("(A0&!S) | (A1&S)").unwrap();
-        assert_eq!(
-            expr.variables().into_iter().collect::<Vec<_>>(),
-            ["A0", "A1", "S"]
-        );
+        assert_eq!(expr.variables().into_iter().collect::<Vec<_>>(), ["A0", "A1", "S"]);
         for bits in 0..8 {
             let (a0, a1, s) = (bits & 1 == 1, bits & 2 == 2, bits & 4 == 4);
             let expected = if s { a1 } else { a0 };
-            assert_eq!(
-                evaluate("(A0&!S) | (A1&S)", &names, bits),
-                expected,
-                "A0={a0} A1={a1} S={s}"
-            );
+            assert_eq!(evaluate("(A0&!S) | (A1&S)", &names, bits), expected, "A0={a0} A1={a1} S={s}");
         }
         println!("mux2_4 function agrees on 8 input vectors");
     }
@@ -294,18 +270,11 @@ mod tests {
     fn a2bb2o_function_over_every_input() {
         let names = ["A1_N", "A2_N", "B1", "B2"];
         let expr = Expr::parse("(B1&B2) | (!A1_N&!A2_N)").unwrap();
-        assert_eq!(
-            expr.variables().into_iter().collect::<Vec<_>>(),
-            ["A1_N", "A2_N", "B1", "B2"]
-        );
+        assert_eq!(expr.variables().into_iter().collect::<Vec<_>>(), ["A1_N", "A2_N", "B1", "B2"]);
         for bits in 0..16 {
             let [a1_n, a2_n, b1, b2] = [0, 1, 2, 3].map(|i| bits >> i & 1 == 1);
             let expected = (b1 && b2) || (!a1_n && !a2_n);
-            assert_eq!(
-                evaluate("(B1&B2) | (!A1_N&!A2_N)", &names, bits),
-                expected,
-                "bits {bits:04b}"
-            );
+            assert_eq!(evaluate("(B1&B2) | (!A1_N&!A2_N)", &names, bits), expected, "bits {bits:04b}");
         }
         println!("a2bb2o_1 function agrees on 16 input vectors");
     }
@@ -350,25 +319,17 @@ mod tests {
 
     #[test]
     fn garbled_expressions_fail() {
-        for text in [
-            "", "A &", "(A | B", "A | B)", "A $ B", "2", "A | | B", "!", "A ^", "12A",
-        ] {
+        for text in ["", "A &", "(A | B", "A | B)", "A $ B", "2", "A | | B", "!", "A ^", "12A"] {
             let error = Expr::parse(text).unwrap_err().to_string();
             println!("{text:?}: {error}");
-            assert!(
-                error.starts_with(&format!("function \"{text}\"")),
-                "{error}"
-            );
+            assert!(error.starts_with(&format!("function \"{text}\"")), "{error}");
         }
     }
 
     #[test]
     fn unknown_variable_fails() {
         let expr = Expr::parse("A & B").unwrap();
-        let error = expr
-            .eval(&|name| (name == "A").then_some(false))
-            .unwrap_err()
-            .to_string();
+        let error = expr.eval(&|name| (name == "A").then_some(false)).unwrap_err().to_string();
         assert!(error.contains("variable B"), "{error}");
     }
 }

@@ -14,32 +14,20 @@ pub struct Kit {
 impl Kit {
     /// Locates the kit from PDK_ROOT (default /opt/pdk) and PDK (default sky130A)
     pub fn from_env() -> Result<Kit> {
-        let pdk_root =
-            std::env::var_os("PDK_ROOT").map_or_else(|| PathBuf::from("/opt/pdk"), PathBuf::from);
+        let pdk_root = std::env::var_os("PDK_ROOT").map_or_else(|| PathBuf::from("/opt/pdk"), PathBuf::from);
         let pdk = std::env::var("PDK").unwrap_or_else(|_| "sky130A".to_string());
         Kit::new(pdk_root, &pdk)
     }
 
     pub fn new(pdk_root: impl Into<PathBuf>, pdk: &str) -> Result<Kit> {
-        let kit = Kit {
-            pdk_root: pdk_root.into(),
-            pdk: pdk.to_string(),
-        };
+        let kit = Kit { pdk_root: pdk_root.into(), pdk: pdk.to_string() };
         let folder = kit.pdk_root.join(&kit.pdk);
         if !folder.is_dir() {
-            bail!(
-                "PDK {} not found: {} is not a folder (set PDK_ROOT and PDK)",
-                kit.pdk,
-                folder.display()
-            );
+            bail!("PDK {} not found: {} is not a folder (set PDK_ROOT and PDK)", kit.pdk, folder.display());
         }
         let library = kit.library_folder();
         if !library.is_dir() {
-            bail!(
-                "PDK {} has no {LIBRARY} library: {} is not a folder",
-                kit.pdk,
-                library.display()
-            );
+            bail!("PDK {} has no {LIBRARY} library: {} is not a folder", kit.pdk, library.display());
         }
         Ok(kit)
     }
@@ -50,29 +38,19 @@ impl Kit {
 
     /// Liberty file of a corner such as tt_025C_1v80
     pub fn liberty(&self, corner: &str) -> PathBuf {
-        self.library_folder()
-            .join("lib")
-            .join(format!("{LIBRARY}__{corner}.lib"))
+        self.library_folder().join("lib").join(format!("{LIBRARY}__{corner}.lib"))
     }
 
     pub fn spice(&self) -> PathBuf {
-        self.library_folder()
-            .join("spice")
-            .join(format!("{LIBRARY}.spice"))
+        self.library_folder().join("spice").join(format!("{LIBRARY}.spice"))
     }
 
     pub fn lef(&self) -> PathBuf {
-        self.library_folder()
-            .join("lef")
-            .join(format!("{LIBRARY}.lef"))
+        self.library_folder().join("lef").join(format!("{LIBRARY}.lef"))
     }
 
     pub fn model_library(&self) -> PathBuf {
-        self.pdk_root
-            .join(&self.pdk)
-            .join("libs.tech")
-            .join("combined")
-            .join("sky130.lib.spice")
+        self.pdk_root.join(&self.pdk).join("libs.tech").join("combined").join("sky130.lib.spice")
     }
 }
 
@@ -89,10 +67,7 @@ pub fn check_name(name: &str) -> Result<()> {
     if name.is_empty() {
         bail!("an empty name is refused for a deck or an ngspice command");
     }
-    if !name
-        .bytes()
-        .all(|byte| byte.is_ascii_alphanumeric() || byte == b'_')
-    {
+    if !name.bytes().all(|byte| byte.is_ascii_alphanumeric() || byte == b'_') {
         bail!("name \"{name}\" is refused: a deck or an ngspice command takes only letters, digits and '_'");
     }
     Ok(())
@@ -118,15 +93,11 @@ pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
 
     // Find the block
     let is_keyword = |line: &str, keyword: &str| {
-        line.split_whitespace()
-            .next()
-            .is_some_and(|word| word.eq_ignore_ascii_case(keyword))
+        line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(keyword))
     };
     let start = lines
         .iter()
-        .position(|(_, line)| {
-            is_keyword(line, ".subckt") && line.split_whitespace().nth(1) == Some(cell)
-        })
+        .position(|(_, line)| is_keyword(line, ".subckt") && line.split_whitespace().nth(1) == Some(cell))
         .ok_or_else(|| anyhow!("{}: no .subckt {cell}", spice.display()))?;
     let mut block = vec![lines[start].1.as_str()];
     for (_, line) in &lines[start + 1..] {
@@ -144,24 +115,16 @@ pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
                 .collect();
             let mut text = block.join("\n");
             text.push('\n');
-            return Ok(Subcircuit {
-                name: cell.to_string(),
-                ports,
-                text,
-            });
+            return Ok(Subcircuit { name: cell.to_string(), ports, text });
         }
     }
-    bail!(
-        "{}: line {}: .subckt {cell} has no .ends",
-        spice.display(),
-        lines[start].0
-    )
+    bail!("{}: line {}: .subckt {cell} has no .ends", spice.display(), lines[start].0)
 }
 
 /// Cell area in um² from the SIZE of its LEF macro
 pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
-    let text = std::fs::read_to_string(lef)
-        .map_err(|error| anyhow!("cannot read LEF file {}: {error}", lef.display()))?;
+    let text =
+        std::fs::read_to_string(lef).map_err(|error| anyhow!("cannot read LEF file {}: {error}", lef.display()))?;
     let mut inside = false;
     for (index, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -169,24 +132,12 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
             ["MACRO", name] if *name == cell => inside = true,
             ["MACRO", _] if inside => bail!("{}: MACRO {cell} is never closed", lef.display()),
             ["END", name] if inside && *name == cell => {
-                bail!(
-                    "{}: line {}: MACRO {cell} has no SIZE",
-                    lef.display(),
-                    index + 1
-                )
+                bail!("{}: line {}: MACRO {cell} has no SIZE", lef.display(), index + 1)
             }
             ["SIZE", width, "BY", height, ";"] if inside => {
-                let parse = |text: &str| {
-                    text.parse::<f64>()
-                        .ok()
-                        .filter(|value| value.is_finite() && *value > 0.0)
-                };
+                let parse = |text: &str| text.parse::<f64>().ok().filter(|value| value.is_finite() && *value > 0.0);
                 let (Some(width), Some(height)) = (parse(width), parse(height)) else {
-                    bail!(
-                        "{}: line {}: SIZE of {cell} is not two positive numbers",
-                        lef.display(),
-                        index + 1
-                    );
+                    bail!("{}: line {}: SIZE of {cell} is not two positive numbers", lef.display(), index + 1);
                 };
                 return Ok(width * height);
             }
@@ -214,12 +165,7 @@ mod tests {
     #[test]
     fn kit_paths_exist() {
         let kit = kit();
-        for path in [
-            kit.liberty("tt_025C_1v80"),
-            kit.spice(),
-            kit.lef(),
-            kit.model_library(),
-        ] {
+        for path in [kit.liberty("tt_025C_1v80"), kit.spice(), kit.lef(), kit.model_library()] {
             println!("kit file {}", path.display());
             assert!(path.is_file(), "{} is missing", path.display());
         }
@@ -259,26 +205,15 @@ mod tests {
     fn kit_subcircuit_of_ebufn_1() {
         let cell = subcircuit(&kit().spice(), "sky130_fd_sc_hd__ebufn_1").unwrap();
         assert_eq!(cell.ports, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]);
-        assert!(cell
-            .text
-            .starts_with(".subckt sky130_fd_sc_hd__ebufn_1 A TE_B VGND VNB VPB VPWR Z\n"));
+        assert!(cell.text.starts_with(".subckt sky130_fd_sc_hd__ebufn_1 A TE_B VGND VNB VPB VPWR Z\n"));
         assert!(cell.text.ends_with(".ends\n"));
-        assert_eq!(
-            cell.text
-                .lines()
-                .filter(|line| line.starts_with('X'))
-                .count(),
-            8
-        );
+        assert_eq!(cell.text.lines().filter(|line| line.starts_with('X')).count(), 8);
     }
 
     #[test]
     fn kit_subcircuit_of_mux2_4() {
         let cell = subcircuit(&kit().spice(), "sky130_fd_sc_hd__mux2_4").unwrap();
-        assert_eq!(
-            cell.ports,
-            ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"]
-        );
+        assert_eq!(cell.ports, ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"]);
     }
 
     #[test]
@@ -300,9 +235,7 @@ mod tests {
         assert!(error.contains("open_block has no .ends"), "{error}");
         let error = subcircuit(&spice, "last_open").unwrap_err().to_string();
         assert!(error.contains("last_open has no .ends"), "{error}");
-        let error = subcircuit(&cases().join("missing.spice"), "long_ports")
-            .unwrap_err()
-            .to_string();
+        let error = subcircuit(&cases().join("missing.spice"), "long_ports").unwrap_err().to_string();
         assert!(error.contains("cannot read SPICE file"), "{error}");
         let error = subcircuit(&spice, "a.b").unwrap_err().to_string();
         assert!(error.contains("refused"), "{error}");

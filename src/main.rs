@@ -103,7 +103,9 @@ fn main() {
             Check::ZCapacitance { common } => {
                 config(&common).and_then(|config| guts::check::z_capacitance::run(config, common.jobs, &common.build))
             }
-            Check::Pending { list, build } => guts::check::pending::check(&list, &build.join("report").join("misses.txt")),
+            Check::Pending { list, build } => {
+                guts::check::pending::check(&list, &build.join("report").join("misses.txt"))
+            }
         },
         Action::Worker => guts::simulate::worker::serve(),
         Action::VersionOfNgspice => guts::simulate::session::Session::start(false)

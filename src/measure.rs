@@ -66,10 +66,7 @@ pub struct Waves {
 
 impl Waves {
     fn index(&self, name: &str) -> Result<usize> {
-        self.names
-            .iter()
-            .position(|known| known == name)
-            .with_context(|| format!("vector {name} was not collected"))
+        self.names.iter().position(|known| known == name).with_context(|| format!("vector {name} was not collected"))
     }
 
     pub fn real(&self, name: &str) -> Result<&[f64]> {
@@ -85,20 +82,10 @@ impl Waves {
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub enum Measure {
     /// Delay and slew of each edge: two values an edge, in ns
-    Edges {
-        input: String,
-        output: String,
-        supply: f64,
-        levels: Levels,
-        edges: Vec<EdgeWindow>,
-    },
+    Edges { input: String, output: String, supply: f64, levels: Levels, edges: Vec<EdgeWindow> },
     /// Charge drawn from the source on a pin over each window, over the
     /// swing: one capacitance a window, in pF
-    Charge {
-        current: String,
-        supply: f64,
-        windows: Vec<(f64, f64)>,
-    },
+    Charge { current: String, supply: f64, windows: Vec<(f64, f64)> },
     /// Capacitance from the imaginary part of the source current of a unit
     /// AC excitation: one value, in pF
     Admittance { current: String, frequency: f64 },
@@ -339,11 +326,9 @@ pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec
         Measure::Charge { current, supply, windows } => {
             charge(waves.real("time")?, waves.real(&current.to_lowercase())?, *supply, windows)
         }
-        Measure::Admittance { current, frequency } => admittance(
-            waves.real("frequency")?,
-            waves.imaginary(&current.to_lowercase())?,
-            *frequency,
-        ),
+        Measure::Admittance { current, frequency } => {
+            admittance(waves.real("frequency")?, waves.imaginary(&current.to_lowercase())?, *frequency)
+        }
     })
 }
 
@@ -377,7 +362,11 @@ pub fn slowest(arc: &Arc, answers: &[Answer]) -> std::result::Result<ArcValues, 
 /// condition with every side state of the arc at each
 pub fn arc_values(arc: &Arc, answers: &[Answer]) -> Result<Vec<std::result::Result<ArcValues, String>>> {
     let states = arc.states.len();
-    ensure!(states > 0 && answers.len() % states == 0, "{} answers do not fill {states} side states a condition", answers.len());
+    ensure!(
+        states > 0 && answers.len() % states == 0,
+        "{} answers do not fill {states} side states a condition",
+        answers.len()
+    );
     Ok(answers.chunks(states).map(|chunk| slowest(arc, chunk)).collect())
 }
 
@@ -465,7 +454,11 @@ pub fn pin_capacitance(what: &str, answers: &[Answer]) -> Result<PinCapacitance>
 /// AC capacitance in pF averaged over the biases of each state, the largest
 /// state kept; the answers hold `biases` runs a state
 pub fn ac_capacitance(what: &str, answers: &[Answer], biases: usize) -> Result<f64> {
-    ensure!(biases > 0 && answers.len() % biases == 0, "{what}: {} AC answers do not fill {biases} biases a state", answers.len());
+    ensure!(
+        biases > 0 && answers.len() % biases == 0,
+        "{what}: {} AC answers do not fill {biases} biases a state",
+        answers.len()
+    );
     let mut largest: Option<f64> = None;
     for chunk in answers.chunks(biases) {
         let mut total = 0.0;
@@ -571,9 +564,8 @@ mod tests {
     fn unsettled_output_asks_for_a_retry() {
         println!("settling limit of 1 % of the supply");
         let supply = 1.0;
-        let windows = |start: f64| {
-            [EdgeWindow { input_start: start, input_rises: false, output_rises: false, end: 9e-9 }]
-        };
+        let windows =
+            |start: f64| [EdgeWindow { input_start: start, input_rises: false, output_rises: false, end: 9e-9 }];
 
         // output held at 0.989 V: just past the 1 % limit
         for (level, settled) in [(0.989, false), (0.991, true)] {
@@ -686,7 +678,9 @@ mod tests {
 
         // two states of two biases each: means 0.0015 and 0.0025
         let ac = |value: f64| -> Answer { Ok(vec![value]) };
-        for answers in [vec![ac(0.001), ac(0.002), ac(0.002), ac(0.003)], vec![ac(0.002), ac(0.003), ac(0.001), ac(0.002)]] {
+        for answers in
+            [vec![ac(0.001), ac(0.002), ac(0.002), ac(0.003)], vec![ac(0.002), ac(0.003), ac(0.001), ac(0.002)]]
+        {
             assert!((ac_capacitance("Z", &answers, 2).unwrap() - 0.0025).abs() < 1e-15);
         }
         assert!(ac_capacitance("Z", &[ac(0.001), ac(0.002), ac(0.003)], 2).is_err());

@@ -28,7 +28,10 @@ pub struct ArcSummary {
 
 impl CellSummary {
     pub fn arc(&self, name: &str) -> Result<&ArcSummary> {
-        self.arcs.iter().find(|known| known.arc == name).with_context(|| format!("{} has no summary of arc {name}", self.cell))
+        self.arcs
+            .iter()
+            .find(|known| known.arc == name)
+            .with_context(|| format!("{} has no summary of arc {name}", self.cell))
     }
 }
 
@@ -75,7 +78,12 @@ impl CellModels {
     pub fn open(build: &Path, cell: &str) -> Result<CellModels> {
         let folder = model_folder(build, cell)?;
         let summary = read_summary(&summary_path(&folder, cell))?;
-        ensure!(summary.cell == cell, "{} holds the summary of {}", summary_path(&folder, cell).display(), summary.cell);
+        ensure!(
+            summary.cell == cell,
+            "{} holds the summary of {}",
+            summary_path(&folder, cell).display(),
+            summary.cell
+        );
         Ok(CellModels { folder, summary })
     }
 
@@ -90,7 +98,10 @@ impl CellModels {
 
     /// Capacitances of the pins at a written corner
     pub fn capacitance(&self, corner: &str) -> Result<&BTreeMap<String, PinCapacitance>> {
-        self.summary.capacitance.get(corner).with_context(|| format!("{} has no capacitances at {corner}", self.summary.cell))
+        self.summary
+            .capacitance
+            .get(corner)
+            .with_context(|| format!("{} has no capacitances at {corner}", self.summary.cell))
     }
 }
 
@@ -115,7 +126,10 @@ pub fn store(
             if !only.contains(&arc.key.name()) {
                 arcs.push(earlier.summary.arc(&arc.key.name()).context("the last run's summary")?.clone());
                 for (edge, quantity) in TARGETS {
-                    let (from, to) = (model_path(&earlier.folder, cell, &arc.key, edge, quantity), model_path(&models, cell, &arc.key, edge, quantity));
+                    let (from, to) = (
+                        model_path(&earlier.folder, cell, &arc.key, edge, quantity),
+                        model_path(&models, cell, &arc.key, edge, quantity),
+                    );
                     if from != to {
                         std::fs::create_dir_all(to.parent().unwrap())?;
                         std::fs::copy(&from, &to).with_context(|| format!("copying {}", from.display()))?;

@@ -104,7 +104,14 @@ pub fn figures(timing: &Timing, workers: usize) -> String {
 }
 
 /// Write build/report/fit.md and build/report/misses.txt
-pub fn write(build: &Path, generated: &str, summaries: &[CellSummary], tally: &Tally, figures: &str, misses: &[String]) -> Result<()> {
+pub fn write(
+    build: &Path,
+    generated: &str,
+    summaries: &[CellSummary],
+    tally: &Tally,
+    figures: &str,
+    misses: &[String],
+) -> Result<()> {
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
     let mut text = format!(

@@ -32,14 +32,25 @@ pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build
         measure::write_data(&path, GENERATED, &measured)?;
         let failed = measured.iter().filter(|row| row.values.is_err()).count();
         if failed > 0 {
-            eprintln!("guts: {} {}: {failed} of {} conditions failed and are left out of the fit", item.cell, item.arc.key.name(), measured.len());
+            eprintln!(
+                "guts: {} {}: {failed} of {} conditions failed and are left out of the fit",
+                item.cell,
+                item.arc.key.name(),
+                measured.len()
+            );
         }
         rows.push(measured);
     }
-    let mut capacitances: BTreeMap<String, BTreeMap<String, BTreeMap<String, measure::PinCapacitance>>> = BTreeMap::new();
+    let mut capacitances: BTreeMap<String, BTreeMap<String, BTreeMap<String, measure::PinCapacitance>>> =
+        BTreeMap::new();
     for (item, answers) in work.capacitances.iter().zip(capacitance_answers) {
         let value = pin_capacitance(&format!("{} pin {}", item.cell, item.pin), answers)?;
-        capacitances.entry(item.cell.clone()).or_default().entry(item.corner.clone()).or_default().insert(item.pin.clone(), value);
+        capacitances
+            .entry(item.cell.clone())
+            .or_default()
+            .entry(item.corner.clone())
+            .or_default()
+            .insert(item.pin.clone(), value);
     }
 
     // fit

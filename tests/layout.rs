@@ -113,7 +113,10 @@ fn imports() -> BTreeMap<String, BTreeSet<String>> {
         // a folder module's own children, named without a prefix
         if path.ends_with("mod.rs") {
             let depth = name.matches("::").count() + 1;
-            for child in known.keys().filter(|child| child.starts_with(&format!("{name}::")) && child.matches("::").count() == depth) {
+            for child in known
+                .keys()
+                .filter(|child| child.starts_with(&format!("{name}::")) && child.matches("::").count() == depth)
+            {
                 let last = child.rsplit("::").next().unwrap();
                 if !paths_after(code, &format!("{last}::")).is_empty() {
                     targets.insert(child.clone());
@@ -196,7 +199,8 @@ fn planted_cycles_are_found() {
 }
 
 #[test]
-fn import_reader_sees_crate_super_and_groups() {    println!("the import reader sees crate, super and grouped paths");
+fn import_reader_sees_crate_super_and_groups() {
+    println!("the import reader sees crate, super and grouped paths");
     let text = "use crate::plan::{self, arcs::{Arc, CellPlan}};\nuse super::compare::verdict;\nlet x = crate::measure::apply(a);\n";
     let crate_paths = paths_after(text, "crate::");
     assert!(crate_paths.contains(&vec!["plan".to_string(), "self".to_string()]));

@@ -3,9 +3,7 @@
 use anyhow::Result;
 use guts::kit::Kit;
 use guts::liberty::read::{read_file, read_library, read_library_str, read_str};
-use guts::liberty::{
-    Cell, Direction, DriverWaveform, Header, OperatingConditions, Table, TimingSense, TimingType,
-};
+use guts::liberty::{Cell, Direction, DriverWaveform, Header, OperatingConditions, Table, TimingSense, TimingType};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -29,10 +27,8 @@ type Changes = &'static [(&'static str, &'static str)];
 type Check = fn(&Header, &[Cell]);
 
 // Turn the rising_edge arc of flop_demo into one the reader supports
-const FLOP_COMBINATIONAL: (&str, &str) = (
-    "timing_type : \"rising_edge\";",
-    "timing_type : \"combinational\";\n timing_sense : \"non_unate\";",
-);
+const FLOP_COMBINATIONAL: (&str, &str) =
+    ("timing_type : \"rising_edge\";", "timing_type : \"combinational\";\n timing_sense : \"non_unate\";");
 
 const LOWER_FALL: &str = "slew_lower_threshold_pct_fall : 15.0;";
 const UPPER_RISE: &str = "slew_upper_threshold_pct_rise : 90.0;";
@@ -45,14 +41,9 @@ fn small_path() -> PathBuf {
 /// small.lib with each change made once, and each `from` found exactly once
 fn changed(changes: &[(&str, &str)]) -> String {
     let path = small_path();
-    let mut text = std::fs::read_to_string(&path)
-        .unwrap_or_else(|error| panic!("{}: {error}", path.display()));
+    let mut text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("{}: {error}", path.display()));
     for (from, to) in changes {
-        assert_eq!(
-            text.matches(from).count(),
-            1,
-            "{from:?} must occur once in small.lib"
-        );
+        assert_eq!(text.matches(from).count(), 1, "{from:?} must occur once in small.lib");
         text = text.replacen(from, to, 1);
     }
     text
@@ -545,46 +536,24 @@ fn accepted_variants_read_their_values() {
     let cases: [(&str, Changes, &[&str], Check); 12] = [
         ("shipped header", SHIPPED, NONE, small_header),
         ("shipped tbuf_demo", SHIPPED, TBUF, small_cell),
-        (
-            "cells in the order asked",
-            &[FLOP_COMBINATIONAL],
-            &["flop_demo", "tbuf_demo"],
-            |_, cells| {
-                assert_eq!(names(cells), ["flop_demo", "tbuf_demo"]);
-                assert_eq!(
-                    cells[0].pin("Q").unwrap().timing[0].timing_sense,
-                    TimingSense::NonUnate
-                );
-            },
-        ),
+        ("cells in the order asked", &[FLOP_COMBINATIONAL], &["flop_demo", "tbuf_demo"], |_, cells| {
+            assert_eq!(names(cells), ["flop_demo", "tbuf_demo"]);
+            assert_eq!(cells[0].pin("Q").unwrap().timing[0].timing_sense, TimingSense::NonUnate);
+        }),
         // Units
-        (
-            "time unit 100ps",
-            &[("time_unit : \"1ns\"", "time_unit : \"100ps\"")],
-            NONE,
-            |header, _| assert!((header.time_unit_ns - 0.1).abs() < 1e-15),
-        ),
-        (
-            "time unit 1ps",
-            &[("time_unit : \"1ns\"", "time_unit : \"1ps\"")],
-            NONE,
-            |header, _| assert!((header.time_unit_ns - 0.001).abs() < 1e-15),
-        ),
-        (
-            "load unit 1 ff",
-            &[("(1.0, \"pf\")", "(1, \"ff\")")],
-            NONE,
-            |header, _| {
-                assert_eq!(header.cap_unit_pf, 0.001);
-                assert_eq!(header.capacitive_load_unit, (1.0, "ff".to_string()));
-            },
-        ),
-        (
-            "load unit 10 ff as a bare word",
-            &[("(1.0, \"pf\")", "(10, ff)")],
-            NONE,
-            |header, _| assert!((header.cap_unit_pf - 0.01).abs() < 1e-15),
-        ),
+        ("time unit 100ps", &[("time_unit : \"1ns\"", "time_unit : \"100ps\"")], NONE, |header, _| {
+            assert!((header.time_unit_ns - 0.1).abs() < 1e-15)
+        }),
+        ("time unit 1ps", &[("time_unit : \"1ns\"", "time_unit : \"1ps\"")], NONE, |header, _| {
+            assert!((header.time_unit_ns - 0.001).abs() < 1e-15)
+        }),
+        ("load unit 1 ff", &[("(1.0, \"pf\")", "(1, \"ff\")")], NONE, |header, _| {
+            assert_eq!(header.cap_unit_pf, 0.001);
+            assert_eq!(header.capacitive_load_unit, (1.0, "ff".to_string()));
+        }),
+        ("load unit 10 ff as a bare word", &[("(1.0, \"pf\")", "(10, ff)")], NONE, |header, _| {
+            assert!((header.cap_unit_pf - 0.01).abs() < 1e-15)
+        }),
         // Threshold limits
         (
             "slew_lower_threshold_pct_fall just above 0",
@@ -604,33 +573,21 @@ fn accepted_variants_read_their_values() {
             NONE,
             |header, _| assert_eq!(header.thresholds.slew_lower_fall, 84.9),
         ),
-        (
-            "slew derate at 1",
-            &[(DERATE, "slew_derate_from_library : 1.0;")],
-            NONE,
-            |header, _| assert_eq!(header.slew_derate, 1.0),
-        ),
+        ("slew derate at 1", &[(DERATE, "slew_derate_from_library : 1.0;")], NONE, |header, _| {
+            assert_eq!(header.slew_derate, 1.0)
+        }),
         // Strings
         (
             "string continued on the next line",
-            &[(
-                "function : \"(A)\";",
-                "function : \"(A \\\n              & 1)\";",
-            )],
+            &[("function : \"(A)\";", "function : \"(A \\\n              & 1)\";")],
             TBUF,
-            |_, cells| {
-                assert_eq!(
-                    cells[0].pin("Y").unwrap().function.as_deref(),
-                    Some("(A & 1)")
-                )
-            },
+            |_, cells| assert_eq!(cells[0].pin("Y").unwrap().function.as_deref(), Some("(A & 1)")),
         ),
     ];
 
     for (name, changes, cells, check) in cases {
         println!("accept {name}");
-        let (header, read) =
-            read_str(&changed(changes), cells).unwrap_or_else(|error| panic!("{name}: {error:#}"));
+        let (header, read) = read_str(&changed(changes), cells).unwrap_or_else(|error| panic!("{name}: {error:#}"));
         check(&header, &read);
     }
 }
@@ -653,14 +610,7 @@ fn small_header(header: &Header, cells: &[Cell]) {
         [45.0, 55.0, 48.0, 52.0, 10.0, 90.0, 15.0, 85.0]
     );
     assert_eq!(header.slew_derate, 0.6);
-    assert_eq!(
-        (
-            header.nom_process,
-            header.nom_voltage,
-            header.nom_temperature
-        ),
-        (1.05, 1.7, 30.0)
-    );
+    assert_eq!((header.nom_process, header.nom_voltage, header.nom_temperature), (1.05, 1.7, 30.0));
     assert_eq!(
         header.driver_waveform,
         Some(DriverWaveform {
@@ -683,11 +633,7 @@ fn small_header(header: &Header, cells: &[Cell]) {
     );
     assert_eq!(header.operating_conditions[0].temperature, -10.0);
     assert_eq!(header.operating_conditions[0].tree_type, None);
-    let map: Vec<_> = header
-        .voltage_map
-        .iter()
-        .map(|(name, volts)| (name.as_str(), *volts))
-        .collect();
+    let map: Vec<_> = header.voltage_map.iter().map(|(name, volts)| (name.as_str(), *volts)).collect();
     assert_eq!(map, [("VPWR", 1.7), ("VGND", 0.0), ("VPB", 1.75)]);
     assert_eq!(header.default_max_transition, Some(2.0));
 }
@@ -699,32 +645,17 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     // Check power pins keep their other attributes in file order
     let vpwr = &cell.pg_pins[1];
     assert_eq!(
-        (
-            vpwr.name.as_str(),
-            vpwr.pg_type.as_str(),
-            vpwr.voltage_name.as_str()
-        ),
+        (vpwr.name.as_str(), vpwr.pg_type.as_str(), vpwr.voltage_name.as_str()),
         ("VPWR", "primary_power", "VPWR")
     );
-    let attributes: Vec<_> = vpwr
-        .attributes
-        .iter()
-        .map(|(name, _)| name.as_str())
-        .collect();
+    let attributes: Vec<_> = vpwr.attributes.iter().map(|(name, _)| name.as_str()).collect();
     assert_eq!(attributes, ["physical_connection", "related_bias_pin"]);
 
     // Check pin attributes
     let a = cell.pin("A").unwrap();
+    assert_eq!((a.capacitance, a.rise_capacitance, a.fall_capacitance), (Some(0.0021), Some(0.0022), Some(0.002)));
     assert_eq!(
-        (a.capacitance, a.rise_capacitance, a.fall_capacitance),
-        (Some(0.0021), Some(0.0022), Some(0.002))
-    );
-    assert_eq!(
-        (
-            a.max_transition,
-            a.related_power_pin.as_deref(),
-            a.related_ground_pin.as_deref()
-        ),
+        (a.max_transition, a.related_power_pin.as_deref(), a.related_ground_pin.as_deref()),
         (Some(1.4), Some("VPWR"), Some("VGND"))
     );
     let y = cell.pin("Y").unwrap();
@@ -736,11 +667,7 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     assert_eq!(rise.index_1, [0.01, 0.9]);
     assert_eq!(rise.index_2, [0.002, 0.02, 0.09]);
     assert_eq!(rise.values, [[0.11, 0.13, 0.19], [0.31, 0.37, 0.43]]);
-    assert_eq!(
-        table(cell, "Y", 0, "cell_fall").index_2,
-        [1.0, 2.0, 3.0],
-        "index_2 from the template"
-    );
+    assert_eq!(table(cell, "Y", 0, "cell_fall").index_2, [1.0, 2.0, 3.0], "index_2 from the template");
     assert_eq!(y.timing[0].tables.len(), 3);
 
     // Check a one-dimensional table indexed by its template
@@ -763,30 +690,16 @@ fn small_cell(_: &Header, cells: &[Cell]) {
 fn read_library_reads_every_cell_in_file_order() {
     println!("read_library: every cell of small.lib in file order, as read_str reads them by name");
     let cases: [(&str, Changes, Result<&[&str], &str>); 4] = [
-        (
-            "flop_demo made combinational",
-            &[FLOP_COMBINATIONAL],
-            Ok(&["tbuf_demo", "flop_demo"]),
-        ),
+        ("flop_demo made combinational", &[FLOP_COMBINATIONAL], Ok(&["tbuf_demo", "flop_demo"])),
         (
             "flop_demo renamed ahead of tbuf_demo",
-            &[
-                FLOP_COMBINATIONAL,
-                ("cell (\"flop_demo\")", "cell (\"aaa_demo\")"),
-            ],
+            &[FLOP_COMBINATIONAL, ("cell (\"flop_demo\")", "cell (\"aaa_demo\")")],
             Ok(&["tbuf_demo", "aaa_demo"]),
         ),
-        (
-            "shipped small.lib with its rising_edge arc",
-            SHIPPED,
-            Err("unsupported timing_type rising_edge"),
-        ),
+        ("shipped small.lib with its rising_edge arc", SHIPPED, Err("unsupported timing_type rising_edge")),
         (
             "cell defined twice",
-            &[
-                FLOP_COMBINATIONAL,
-                ("cell (\"flop_demo\")", "cell (\"tbuf_demo\")"),
-            ],
+            &[FLOP_COMBINATIONAL, ("cell (\"flop_demo\")", "cell (\"tbuf_demo\")")],
             Err("line 149: cell tbuf_demo is defined twice"),
         ),
     ];
@@ -807,15 +720,9 @@ fn read_library_reads_every_cell_in_file_order() {
             }
             Err(expected) => {
                 let error = error_of(from_file);
-                assert!(
-                    error.starts_with(&format!("{}: ", path.display())),
-                    "{name}: {error}"
-                );
+                assert!(error.starts_with(&format!("{}: ", path.display())), "{name}: {error}");
                 assert!(error.contains(expected), "{name}: {error}");
-                assert!(
-                    error_of(read_library_str(&text)).contains(expected),
-                    "{name}"
-                );
+                assert!(error_of(read_library_str(&text)).contains(expected), "{name}");
             }
         }
     }
@@ -825,10 +732,7 @@ fn read_library_reads_every_cell_in_file_order() {
 fn file_faults_name_the_file() {
     println!("read_file and read_library name the file when it is missing or garbled");
     let missing = Path::new("/nonexistent/demo.lib");
-    let garbled = temporary(
-        "garbled",
-        &changed(&[("\"0.31, 0.37, 0.43\"", "\"0.31, 0.37\"")]),
-    );
+    let garbled = temporary("garbled", &changed(&[("\"0.31, 0.37, 0.43\"", "\"0.31, 0.37\"")]));
     let typical = typical_path();
     let cases = [
         (
@@ -878,12 +782,7 @@ fn kit_cells() {
     let path = typical_path();
     let start = Instant::now();
     let (header, cells) = read_file(&path, &TARGETS).unwrap_or_else(|error| panic!("{error:#}"));
-    println!(
-        "read {} cells of {} in {:.0?}",
-        TARGETS.len(),
-        path.display(),
-        start.elapsed()
-    );
+    println!("read {} cells of {} in {:.0?}", TARGETS.len(), path.display(), start.elapsed());
 
     let cases: [(&str, Check); 4] = [
         ("typical header", kit_header),
@@ -908,32 +807,16 @@ fn kit_header(header: &Header, _: &[Cell]) {
     assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
     let thresholds = header.thresholds;
     assert_eq!([thresholds.input_rise, thresholds.input_fall], [50.0, 50.0]);
-    assert_eq!(
-        [thresholds.output_rise, thresholds.output_fall],
-        [50.0, 50.0]
-    );
-    assert_eq!(
-        [thresholds.slew_lower_rise, thresholds.slew_lower_fall],
-        [20.0, 20.0]
-    );
-    assert_eq!(
-        [thresholds.slew_upper_rise, thresholds.slew_upper_fall],
-        [80.0, 80.0]
-    );
+    assert_eq!([thresholds.output_rise, thresholds.output_fall], [50.0, 50.0]);
+    assert_eq!([thresholds.slew_lower_rise, thresholds.slew_lower_fall], [20.0, 20.0]);
+    assert_eq!([thresholds.slew_upper_rise, thresholds.slew_upper_fall], [80.0, 80.0]);
     assert_eq!(header.slew_derate, 1.0);
     let waveform = header.driver_waveform.as_ref().unwrap();
     assert_eq!((waveform.slews.len(), waveform.voltages.len()), (8, 3));
     assert_eq!(waveform.times.len(), 8);
     assert!(waveform.times.iter().all(|row| row.len() == 3));
     assert_eq!(waveform.name.as_deref(), Some("ramp"));
-    assert_eq!(
-        (
-            header.nom_process,
-            header.nom_voltage,
-            header.nom_temperature
-        ),
-        (1.0, 1.8, 25.0)
-    );
+    assert_eq!((header.nom_process, header.nom_voltage, header.nom_temperature), (1.0, 1.8, 25.0));
     assert_eq!(header.default_operating_conditions, "tt_025C_1v80");
     assert_eq!(header.operating_conditions.len(), 1);
     assert_eq!(header.voltage_map.len(), 8);
@@ -946,48 +829,22 @@ fn kit_ebufn_1(_: &Header, cells: &[Cell]) {
     assert_eq!(cell.area, 10.0096);
     assert_eq!(cell.pg_pins.len(), 4);
     let vnb = cell.pg_pins.iter().find(|pg| pg.name == "VNB").unwrap();
-    assert_eq!(
-        (vnb.pg_type.as_str(), vnb.voltage_name.as_str()),
-        ("pwell", "VNB")
-    );
-    assert_eq!(
-        vnb.attributes,
-        [(
-            "physical_connection".to_string(),
-            "device_layer".to_string()
-        )]
-    );
+    assert_eq!((vnb.pg_type.as_str(), vnb.voltage_name.as_str()), ("pwell", "VNB"));
+    assert_eq!(vnb.attributes, [("physical_connection".to_string(), "device_layer".to_string())]);
 
     // Check the output arcs
     let z = cell.pin("Z").unwrap();
     assert_eq!(z.direction, Direction::Output);
     assert_eq!(z.function.as_deref(), Some("(A)"));
     assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
-    let arcs: Vec<_> = z
-        .timing
-        .iter()
-        .map(|group| {
-            (
-                group.related_pin.as_str(),
-                group.timing_type,
-                group.timing_sense,
-            )
-        })
-        .collect();
+    let arcs: Vec<_> =
+        z.timing.iter().map(|group| (group.related_pin.as_str(), group.timing_type, group.timing_sense)).collect();
     assert_eq!(
         arcs,
         [
             ("A", TimingType::Combinational, TimingSense::PositiveUnate),
-            (
-                "TE_B",
-                TimingType::ThreeStateEnable,
-                TimingSense::NegativeUnate
-            ),
-            (
-                "TE_B",
-                TimingType::ThreeStateDisable,
-                TimingSense::PositiveUnate
-            ),
+            ("TE_B", TimingType::ThreeStateEnable, TimingSense::NegativeUnate),
+            ("TE_B", TimingType::ThreeStateDisable, TimingSense::PositiveUnate),
         ]
     );
 
@@ -997,10 +854,7 @@ fn kit_ebufn_1(_: &Header, cells: &[Cell]) {
     let rise = table(cell, "Z", 0, "cell_rise");
     assert_eq!(rise.template, "del_1_7_7");
     assert_eq!(rise.index_2[0], 0.0027599);
-    assert_eq!(
-        (rise.index_1.len(), rise.index_2.len(), rise.values.len()),
-        (7, 7, 7)
-    );
+    assert_eq!((rise.index_1.len(), rise.index_2.len(), rise.values.len()), (7, 7, 7));
     assert_eq!(table(cell, "Z", 2, "rise_transition").values, [[0.0]]);
     assert!(table(cell, "Z", 2, "rise_transition").index_1.is_empty());
     assert_eq!(z.timing[2].tables.len(), 4);
@@ -1020,32 +874,16 @@ fn kit_mux2_4(_: &Header, cells: &[Cell]) {
     let x = cell.pin("X").unwrap();
     assert_eq!(x.function.as_deref(), Some("(A0&!S) | (A1&S)"));
     assert_eq!(x.three_state, None);
-    let senses: Vec<_> = x
-        .timing
-        .iter()
-        .filter(|group| group.related_pin == "S")
-        .map(|group| group.timing_sense)
-        .collect();
-    assert_eq!(
-        senses,
-        [TimingSense::PositiveUnate, TimingSense::NegativeUnate]
-    );
+    let senses: Vec<_> =
+        x.timing.iter().filter(|group| group.related_pin == "S").map(|group| group.timing_sense).collect();
+    assert_eq!(senses, [TimingSense::PositiveUnate, TimingSense::NegativeUnate]);
 }
 
 fn kit_every_target(_: &Header, cells: &[Cell]) {
     assert_eq!(names(cells), TARGETS);
     for cell in cells {
-        let output = cell
-            .pins
-            .iter()
-            .find(|pin| pin.direction == Direction::Output)
-            .unwrap();
-        println!(
-            "{}: output {} with {} timing groups",
-            cell.name,
-            output.name,
-            output.timing.len()
-        );
+        let output = cell.pins.iter().find(|pin| pin.direction == Direction::Output).unwrap();
+        println!("{}: output {} with {} timing groups", cell.name, output.name, output.timing.len());
         assert!(!output.timing.is_empty());
     }
 }

@@ -115,7 +115,11 @@ fn alter_in_a_running_session_equals_a_fresh_deck() {
         deck: fresh_deck(&deck, &attempt, &point),
         runs: vec![RunRequest {
             id: 2,
-            attempts: vec![Attempt { commands: Vec::new(), analysis: attempt.analysis.clone(), measure: attempt.measure.clone() }],
+            attempts: vec![Attempt {
+                commands: Vec::new(),
+                analysis: attempt.analysis.clone(),
+                measure: attempt.measure.clone(),
+            }],
         }],
     };
     let outcomes = pool("alter").run(vec![altered, fresh], "alter", &|_| Ok(())).unwrap();
@@ -135,7 +139,11 @@ fn delay_agrees_with_ngspice_measure_statements() {
     let attempt = arc_run(&bench).attempt(&point, &side(), 1.0).unwrap();
     let outcomes = pool("measure")
         .run(
-            vec![Job { name: "measure".into(), deck: deck.clone(), runs: vec![RunRequest { id: 0, attempts: vec![attempt.clone()] }] }],
+            vec![Job {
+                name: "measure".into(),
+                deck: deck.clone(),
+                runs: vec![RunRequest { id: 0, attempts: vec![attempt.clone()] }],
+            }],
             "measure",
             &|_| Ok(()),
         )
@@ -156,10 +164,18 @@ fn delay_agrees_with_ngspice_measure_statements() {
     let dir = folder("meas");
     let path = dir.join("meas.sp");
     std::fs::write(&path, text).unwrap();
-    let output = std::process::Command::new("ngspice").arg("-b").arg(&path).current_dir(&dir).output().expect("ngspice must be on PATH");
+    let output = std::process::Command::new("ngspice")
+        .arg("-b")
+        .arg(&path)
+        .current_dir(&dir)
+        .output()
+        .expect("ngspice must be on PATH");
     let printed = String::from_utf8_lossy(&output.stdout);
     let read = |name: &str| -> f64 {
-        let line = printed.lines().find(|line| line.trim_start().starts_with(name)).unwrap_or_else(|| panic!("ngspice printed no {name}:\n{printed}"));
+        let line = printed
+            .lines()
+            .find(|line| line.trim_start().starts_with(name))
+            .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{printed}"));
         line.split('=').nth(1).unwrap().split_whitespace().next().unwrap().parse::<f64>().unwrap() * 1e9
     };
     let theirs = [read("rise_delay"), read("rise_slew"), read("fall_delay"), read("fall_slew")];
@@ -196,7 +212,10 @@ fn step_agrees_with_one_picosecond() {
     }
     let outcomes = pool("step")
         .run(
-            vec![Job { name: "coarse".into(), deck: deck.clone(), runs: coarse }, Job { name: "fine".into(), deck, runs: fine }],
+            vec![
+                Job { name: "coarse".into(), deck: deck.clone(), runs: coarse },
+                Job { name: "fine".into(), deck, runs: fine },
+            ],
             "step",
             &|_| Ok(()),
         )
@@ -266,7 +285,10 @@ fn unsettled_runs_are_repeated_with_doubled_times_at_most_three_times() {
     ];
     let outcomes = pool("retry").run(vec![Job { name: "retry".into(), deck, runs }], "retry", &|_| Ok(())).unwrap();
     for outcome in &outcomes {
-        println!("run {}: attempts {} values {:?} error {:?}", outcome.id, outcome.attempts_used, outcome.values, outcome.error);
+        println!(
+            "run {}: attempts {} values {:?} error {:?}",
+            outcome.id, outcome.attempts_used, outcome.values, outcome.error
+        );
     }
     assert!(outcomes[0].attempts_used > 1, "the first attempt of 0.05 ns must be too short");
     for (left, right) in values(&outcomes[0]).iter().zip(values(&outcomes[1])) {

@@ -50,7 +50,12 @@ pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> R
         bail!("{name}: nothing was compared");
     }
     let worst = worst(comparisons).unwrap();
-    eprintln!("{name}: {} values compared, worst {} at {:.2} times the bound", comparisons.len(), worst.what, worst.ratio);
+    eprintln!(
+        "{name}: {} values compared, worst {} at {:.2} times the bound",
+        comparisons.len(),
+        worst.what,
+        worst.ratio
+    );
     if !misses.is_empty() || !failures.is_empty() {
         bail!("{name}: {} values over the bound and {} failed runs", misses.len(), failures.len());
     }
@@ -59,8 +64,17 @@ pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> R
 }
 
 /// Write a check's comparisons to build/report/NAME.md
-pub fn write_report(build: &Path, name: &str, title: &str, comparisons: &[Comparison], failures: &[String]) -> Result<()> {
-    let mut text = format!("# {title}\n\n{}\n\n| value | expected | measured | error / bound |\n|---|---|---|---|\n", crate::GENERATED);
+pub fn write_report(
+    build: &Path,
+    name: &str,
+    title: &str,
+    comparisons: &[Comparison],
+    failures: &[String],
+) -> Result<()> {
+    let mut text = format!(
+        "# {title}\n\n{}\n\n| value | expected | measured | error / bound |\n|---|---|---|---|\n",
+        crate::GENERATED
+    );
     for item in comparisons {
         writeln!(text, "| {} | {:.6} | {:.6} | {:.3} |", item.what, item.expected, item.measured, item.ratio)?;
     }

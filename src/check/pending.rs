@@ -55,7 +55,8 @@ pub fn problems(rows: &[Row], misses: &str) -> Result<Vec<String>> {
             }
         }
     }
-    let missed: BTreeSet<String> = misses.lines().filter(|line| !line.trim().is_empty()).map(miss_key).collect::<Result<_>>()?;
+    let missed: BTreeSet<String> =
+        misses.lines().filter(|line| !line.trim().is_empty()).map(miss_key).collect::<Result<_>>()?;
     for key in &missed {
         if !keys.contains(key) {
             found.push(format!("{key} was left out of the Liberty but is not listed"));
@@ -100,7 +101,8 @@ mod tests {
         assert_eq!(problems(&rows, "c A_Z x\nc B_Z y\n").unwrap().len(), 1);
 
         // a signoff arcs row that is not the tool's fault
-        let rows = parse("guts:arcs:c/x tool: the deck places the whole index outside\nguts:arcs:c/y too slow\n").unwrap();
+        let rows =
+            parse("guts:arcs:c/x tool: the deck places the whole index outside\nguts:arcs:c/y too slow\n").unwrap();
         assert_eq!(problems(&rows, "").unwrap().len(), 1);
 
         // accuracy gates

@@ -52,10 +52,14 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     for corner in &config.corner {
         let (header, cells) = written(build, &corner.name)?;
         for cell in &cells {
-            let Ok(plan) = shipped.plan(&cell.name) else { bail!("{} in the written Liberty is not in the configuration", cell.name) };
-            let settle = config.settle.get(&cell.name).with_context(|| format!("no settle estimate for {}", cell.name))?;
+            let Ok(plan) = shipped.plan(&cell.name) else {
+                bail!("{} in the written Liberty is not in the configuration", cell.name)
+            };
+            let settle =
+                config.settle.get(&cell.name).with_context(|| format!("no settle estimate for {}", cell.name))?;
             for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
-                let z = pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
+                let z =
+                    pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
                 for group in &pin.timing {
                     let arc = plan
                         .arcs
@@ -72,7 +76,10 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                     let mut points = Vec::new();
                     for (edge, quantity) in TARGETS {
                         let name = quantity.table(edge);
-                        let table = group.tables.get(name).with_context(|| format!("{} {} has no {name}", cell.name, arc.key.name()))?;
+                        let table = group
+                            .tables
+                            .get(name)
+                            .with_context(|| format!("{} {} has no {name}", cell.name, arc.key.name()))?;
                         for (what, slew, index) in table_points(table)? {
                             points.push((format!("{name} {what}"), slew, index));
                         }
@@ -96,7 +103,13 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                         conditions,
                         settle: settle.clone(),
                     });
-                    groups.push(Group { cell: cell.name.clone(), arc: arc.clone(), tables: group.tables.clone(), points, time_unit: header.time_unit_ns });
+                    groups.push(Group {
+                        cell: cell.name.clone(),
+                        arc: arc.clone(),
+                        tables: group.tables.clone(),
+                        points,
+                        time_unit: header.time_unit_ns,
+                    });
                 }
             }
         }
@@ -120,7 +133,11 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                 let name = quantity.table(edge);
                 let value = interpolate(&group.tables[name], *slew, *index)? * group.time_unit;
                 comparisons.push(Comparison::new(
-                    format!("{} {} {name} at {what} of a table (slew {slew:.5}, load {index:.6})", group.cell, group.arc.key.name()),
+                    format!(
+                        "{} {} {name} at {what} of a table (slew {slew:.5}, load {index:.6})",
+                        group.cell,
+                        group.arc.key.name()
+                    ),
                     value,
                     values[&(edge, quantity)],
                     bound,

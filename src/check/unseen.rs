@@ -76,6 +76,12 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             }
         }
     }
-    write_report(build, "check_unseen", "Shipped models against direct runs at the acceptance points", &comparisons, &failures)?;
+    write_report(
+        build,
+        "check_unseen",
+        "Shipped models against direct runs at the acceptance points",
+        &comparisons,
+        &failures,
+    )?;
     verdict("guts check unseen", &comparisons, &failures)
 }

@@ -24,9 +24,12 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     for corner in &config.corner {
         let (header, cells) = written(build, &corner.name)?;
         for cell in &cells {
-            let Ok(plan) = shipped.plan(&cell.name) else { bail!("{} in the written Liberty is not in the configuration", cell.name) };
+            let Ok(plan) = shipped.plan(&cell.name) else {
+                bail!("{} in the written Liberty is not in the configuration", cell.name)
+            };
             for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
-                let capacitance = pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
+                let capacitance =
+                    pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
                 let (enable, off) = off_state(cell, &pin.name)?;
 
                 // every data level with the driver off
@@ -49,7 +52,13 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                     temperature: header.nom_temperature,
                     biases,
                 });
-                let what = format!("{} {} at {} in pF (driver off: {enable} = {})", cell.name, pin.name, corner.name, u8::from(off));
+                let what = format!(
+                    "{} {} at {} in pF (driver off: {enable} = {})",
+                    cell.name,
+                    pin.name,
+                    corner.name,
+                    u8::from(off)
+                );
                 pins.push((what, capacitance * header.cap_unit_pf));
             }
         }
@@ -62,6 +71,12 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         let measured = measure::ac_capacitance(&what, &answers, biases)?;
         comparisons.push(Comparison::new(what, capacitance, measured, bound));
     }
-    write_report(build, "check_z_capacitance", "Written Z capacitance against the AC capacitance at 1 MHz", &comparisons, &[])?;
+    write_report(
+        build,
+        "check_z_capacitance",
+        "Written Z capacitance against the AC capacitance at 1 MHz",
+        &comparisons,
+        &[],
+    )?;
     verdict("guts check z-capacitance", &comparisons, &[])
 }

@@ -45,7 +45,14 @@ impl ArcFit {
 
 /// Fit each target of an arc on its sample rows, rank the candidates on its
 /// selection rows, and judge the chosen model against the write rule
-pub fn fit_arc(config: &Config, waveform: &Waveform, generated: &str, cell: &str, arc: &Arc, rows: &[Row]) -> Result<ArcFit> {
+pub fn fit_arc(
+    config: &Config,
+    waveform: &Waveform,
+    generated: &str,
+    cell: &str,
+    arc: &Arc,
+    rows: &[Row],
+) -> Result<ArcFit> {
     let options = Options {
         split_seed: config.fit.split_seed,
         fold_seed: config.fit.fold_seed,

@@ -22,17 +22,10 @@ pub enum Basis {
     /// Every monomial of total degree up to `degree` in the four features
     Polynomial { degree: u32 },
     /// Monomials in (ln slew, ln load) times monomials in (vdd, temp)
-    Separable {
-        plane_degree: u32,
-        condition_degree: u32,
-    },
+    Separable { plane_degree: u32, condition_degree: u32 },
     /// Bilinear hats on raw slew (ns) and load (pF) knots, placed in
     /// ln slew and ln load, times monomials in (vdd, temp)
-    Hat {
-        slew_knots: Vec<f64>,
-        load_knots: Vec<f64>,
-        condition_degree: u32,
-    },
+    Hat { slew_knots: Vec<f64>, load_knots: Vec<f64>, condition_degree: u32 },
     /// Chebyshev polynomials of total degree up to `degree` in the four
     /// features, plus the raw load and the raw slew (each over its largest
     /// value) times polynomials of degree up to `load_degree` and
@@ -40,12 +33,7 @@ pub enum Basis {
     /// slow inputs, in slew, which polynomials in the logarithms cannot
     /// follow. Supply and temperature powers stop at `condition_caps`,
     /// because the sample holds that many distinct levels less one.
-    Mixed {
-        degree: u32,
-        load_degree: u32,
-        slew_degree: u32,
-        condition_caps: [u32; 2],
-    },
+    Mixed { degree: u32, load_degree: u32, slew_degree: u32, condition_caps: [u32; 2] },
 }
 
 /// Transform of the target before the fit
@@ -88,21 +76,13 @@ impl Basis {
     pub fn terms(&self) -> usize {
         match self {
             Basis::Polynomial { degree } => monomial_count(4, *degree),
-            Basis::Separable {
-                plane_degree,
-                condition_degree,
-            } => monomial_count(2, *plane_degree) * monomial_count(2, *condition_degree),
-            Basis::Hat {
-                slew_knots,
-                load_knots,
-                condition_degree,
-            } => slew_knots.len() * load_knots.len() * monomial_count(2, *condition_degree),
-            Basis::Mixed {
-                degree,
-                load_degree,
-                slew_degree,
-                condition_caps,
-            } => {
+            Basis::Separable { plane_degree, condition_degree } => {
+                monomial_count(2, *plane_degree) * monomial_count(2, *condition_degree)
+            }
+            Basis::Hat { slew_knots, load_knots, condition_degree } => {
+                slew_knots.len() * load_knots.len() * monomial_count(2, *condition_degree)
+            }
+            Basis::Mixed { degree, load_degree, slew_degree, condition_caps } => {
                 capped(*degree, condition_caps).len()
                     + capped(*load_degree, condition_caps).len()
                     + capped(*slew_degree, condition_caps).len()
@@ -118,12 +98,7 @@ impl Basis {
                 knots: None,
                 mixed: None,
             },
-            Basis::Mixed {
-                degree,
-                load_degree,
-                slew_degree,
-                condition_caps,
-            } => Layout {
+            Basis::Mixed { degree, load_degree, slew_degree, condition_caps } => Layout {
                 monomials: Vec::new(),
                 max_degree: (*degree).max(*load_degree).max(*slew_degree),
                 knots: None,
@@ -137,22 +112,14 @@ impl Basis {
                     ln_slew_min: bounds.ln_slew.min,
                 }),
             },
-            Basis::Separable {
-                plane_degree,
-                condition_degree,
-            } => {
+            Basis::Separable { plane_degree, condition_degree } => {
                 // Multiply every plane monomial by every condition monomial
                 let plane = monomials(&[SLEW, LOAD], *plane_degree);
                 let condition = monomials(&[VDD, TEMP], *condition_degree);
                 let mut products = Vec::with_capacity(plane.len() * condition.len());
                 for left in &plane {
                     for right in &condition {
-                        products.push([
-                            left[0] + right[0],
-                            left[1] + right[1],
-                            left[2] + right[2],
-                            left[3] + right[3],
-                        ]);
+                        products.push([left[0] + right[0], left[1] + right[1], left[2] + right[2], left[3] + right[3]]);
                     }
                 }
                 Layout {
@@ -162,15 +129,9 @@ impl Basis {
                     mixed: None,
                 }
             }
-            Basis::Hat {
-                slew_knots,
-                load_knots,
-                condition_degree,
-            } => {
-                let slew =
-                    normalised_knots("slew", slew_knots, bounds.ln_slew.min, bounds.ln_slew.max)?;
-                let load =
-                    normalised_knots("load", load_knots, bounds.ln_load.min, bounds.ln_load.max)?;
+            Basis::Hat { slew_knots, load_knots, condition_degree } => {
+                let slew = normalised_knots("slew", slew_knots, bounds.ln_slew.min, bounds.ln_slew.max)?;
+                let load = normalised_knots("load", load_knots, bounds.ln_load.min, bounds.ln_load.max)?;
                 Layout {
                     monomials: monomials(&[VDD, TEMP], *condition_degree),
                     max_degree: *condition_degree,
@@ -209,9 +170,7 @@ impl Layout {
             }
         }
         let monomial = |exponents: &[u32; 4]| -> f64 {
-            (0..4)
-                .map(|feature| powers[feature * width + exponents[feature] as usize])
-                .product()
+            (0..4).map(|feature| powers[feature * width + exponents[feature] as usize]).product()
         };
 
         match &self.knots {
@@ -240,10 +199,7 @@ impl Layout {
     pub(crate) fn evaluate(&self, x: &[f64; 4], coefficients: &[f64]) -> f64 {
         let mut row = vec![0.0; self.terms()];
         self.row(x, &mut row);
-        row.iter()
-            .zip(coefficients)
-            .map(|(term, coefficient)| term * coefficient)
-            .sum()
+        row.iter().zip(coefficients).map(|(term, coefficient)| term * coefficient).sum()
     }
 }
 
@@ -263,9 +219,7 @@ impl Mixed {
             }
         }
         let term = |exponents: &[u32; 4]| -> f64 {
-            (0..4)
-                .map(|feature| chebyshev[feature * width + exponents[feature] as usize])
-                .product()
+            (0..4).map(|feature| chebyshev[feature * width + exponents[feature] as usize]).product()
         };
 
         // raw load and slew over their largest values
@@ -334,32 +288,15 @@ impl fmt::Display for Basis {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         match self {
             Basis::Polynomial { degree } => write!(f, "polynomial degree {degree}"),
-            Basis::Separable {
-                plane_degree,
-                condition_degree,
-            } => write!(
-                f,
-                "separable plane degree {plane_degree} condition degree {condition_degree}"
-            ),
-            Basis::Hat {
-                slew_knots,
-                load_knots,
-                condition_degree,
-            } => write!(
-                f,
-                "hat {} x {} knots condition degree {condition_degree}",
-                slew_knots.len(),
-                load_knots.len()
-            ),
-            Basis::Mixed {
-                degree,
-                load_degree,
-                slew_degree,
-                ..
-            } => write!(
-                f,
-                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}"
-            ),
+            Basis::Separable { plane_degree, condition_degree } => {
+                write!(f, "separable plane degree {plane_degree} condition degree {condition_degree}")
+            }
+            Basis::Hat { slew_knots, load_knots, condition_degree } => {
+                write!(f, "hat {} x {} knots condition degree {condition_degree}", slew_knots.len(), load_knots.len())
+            }
+            Basis::Mixed { degree, load_degree, slew_degree, .. } => {
+                write!(f, "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}")
+            }
         }
     }
 }
@@ -412,10 +349,7 @@ fn capped(degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
 /// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]
 fn normalised_knots(axis: &str, knots: &[f64], min: f64, max: f64) -> Result<Vec<f64>> {
     if knots.len() < 2 {
-        bail!(
-            "hat basis needs at least two {axis} knots, got {}",
-            knots.len()
-        );
+        bail!("hat basis needs at least two {axis} knots, got {}", knots.len());
     }
     if knots.iter().any(|knot| !(knot.is_finite() && *knot > 0.0)) {
         bail!("hat {axis} knots must be positive, got {knots:?}");
@@ -423,19 +357,13 @@ fn normalised_knots(axis: &str, knots: &[f64], min: f64, max: f64) -> Result<Vec
     if knots.windows(2).any(|pair| pair[1] <= pair[0]) {
         bail!("hat {axis} knots must rise strictly, got {knots:?}");
     }
-    Ok(knots
-        .iter()
-        .map(|knot| (knot.ln() - min) / (max - min))
-        .collect())
+    Ok(knots.iter().map(|knot| (knot.ln() - min) / (max - min)).collect())
 }
 
 /// Weights of the hats at `t`. The end intervals are extended, so a point
 /// beyond the outer knots extrapolates linearly instead of dropping to zero.
 fn hat_weights(knots: &[f64], t: f64) -> Vec<f64> {
-    let interval = knots[1..knots.len() - 1]
-        .iter()
-        .take_while(|knot| **knot <= t)
-        .count();
+    let interval = knots[1..knots.len() - 1].iter().take_while(|knot| **knot <= t).count();
     let fraction = (t - knots[interval]) / (knots[interval + 1] - knots[interval]);
     let mut weights = vec![0.0; knots.len()];
     weights[interval] = 1.0 - fraction;

@@ -26,12 +26,7 @@ pub struct Figures {
 }
 
 impl Figures {
-    pub fn new(
-        points: &[Condition],
-        values: &[f64],
-        predictions: &[f64],
-        bound: Bound,
-    ) -> Result<Figures> {
+    pub fn new(points: &[Condition], values: &[f64], predictions: &[f64], bound: Bound) -> Result<Figures> {
         if points.is_empty() || points.len() != values.len() || points.len() != predictions.len() {
             bail!(
                 "figures need one point, value and prediction a row, got {}, {} and {}",
@@ -68,32 +63,18 @@ impl Figures {
             }
 
             // Bin the signed relative error
-            let percent = if error == 0.0 {
-                0.0
-            } else {
-                100.0 * error / value.abs()
-            };
-            let bin = HISTOGRAM_EDGES
-                .iter()
-                .filter(|edge| percent >= **edge)
-                .count();
+            let percent = if error == 0.0 { 0.0 } else { 100.0 * error / value.abs() };
+            let bin = HISTOGRAM_EDGES.iter().filter(|edge| percent >= **edge).count();
             histogram[bin] += 1;
         }
 
         // Sum the squares
         let rows = values.len() as f64;
         let mean = values.iter().sum::<f64>() / rows;
-        let residual: f64 = values
-            .iter()
-            .zip(predictions)
-            .map(|(value, predicted)| (predicted - value).powi(2))
-            .sum();
+        let residual: f64 = values.iter().zip(predictions).map(|(value, predicted)| (predicted - value).powi(2)).sum();
         let total: f64 = values.iter().map(|value| (value - mean).powi(2)).sum();
         if total <= 0.0 {
-            bail!(
-                "R² is undefined because all {} values equal {mean} ns",
-                values.len()
-            );
+            bail!("R² is undefined because all {} values equal {mean} ns", values.len());
         }
 
         Ok(Figures {

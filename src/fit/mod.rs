@@ -151,24 +151,13 @@ pub fn fit_selecting(
     // test point lies inside the fitted range and can be judged. The scaling
     // comes before the split as in "Fast and Low-Error Prediction of Logic
     // Gate Cell Characterization", section II.
-    let points: Vec<Condition> = observations
-        .iter()
-        .map(|observation| observation.point)
-        .collect();
+    let points: Vec<Condition> = observations.iter().map(|observation| observation.point).collect();
     let bounds = Bounds::from_points(&points)?;
-    let features = points
-        .iter()
-        .map(|point| bounds.normalise(point))
-        .collect::<Result<Vec<_>>>()?;
+    let features = points.iter().map(|point| bounds.normalise(point)).collect::<Result<Vec<_>>>()?;
 
     // Split the rows and deal the fitting rows into folds
     let sets = split(observations.len(), options.split_seed);
-    let fitting: Vec<usize> = sets
-        .training
-        .iter()
-        .chain(&sets.validation)
-        .copied()
-        .collect();
+    let fitting: Vec<usize> = sets.training.iter().chain(&sets.validation).copied().collect();
     let fold_of = assign_folds(fitting.len(), options.fold_seed);
     let smallest_training = fitting.len() - fitting.len().div_ceil(FOLDS);
     let rows = Rows {
@@ -188,7 +177,9 @@ pub fn fit_selecting(
                 _ => Ok(None),
             };
             match judged {
-                Ok(figures) => Trial { candidate: candidate.clone(), terms: candidate.basis.terms(), result, selection: figures },
+                Ok(figures) => {
+                    Trial { candidate: candidate.clone(), terms: candidate.basis.terms(), result, selection: figures }
+                }
                 Err(error) => Trial {
                     candidate: candidate.clone(),
                     terms: candidate.basis.terms(),
@@ -202,13 +193,7 @@ pub fn fit_selecting(
     let Some(chosen) = choose(&trials).and_then(|trial| Some((trial, trial.result.as_ref().ok()?))) else {
         let reasons: Vec<String> = trials
             .iter()
-            .map(|trial| {
-                format!(
-                    "{}: {}",
-                    trial.candidate,
-                    trial.result.as_ref().err().map_or("", |reason| reason)
-                )
-            })
+            .map(|trial| format!("{}: {}", trial.candidate, trial.result.as_ref().err().map_or("", |reason| reason)))
             .collect();
         bail!("every candidate was refused: {}", reasons.join("; "));
     };
@@ -223,28 +208,14 @@ pub fn fit_selecting(
 
     // Judge on the test set
     let test_points: Vec<Condition> = sets.test.iter().map(|&row| points[row]).collect();
-    let test_values: Vec<f64> = sets
-        .test
-        .iter()
-        .map(|&row| observations[row].value)
-        .collect();
+    let test_values: Vec<f64> = sets.test.iter().map(|&row| observations[row].value).collect();
     let test_predictions: Vec<f64> = sets
         .test
         .iter()
-        .map(|&row| {
-            candidate.transform.inverse(
-                layout.evaluate(&features[row], coefficients.as_slice()),
-                &points[row],
-            )
-        })
+        .map(|&row| candidate.transform.inverse(layout.evaluate(&features[row], coefficients.as_slice()), &points[row]))
         .collect();
-    let test = Figures::new(
-        &test_points,
-        &test_values,
-        &test_predictions,
-        options.bound,
-    )
-    .context("test set figures")?;
+    let test =
+        Figures::new(&test_points, &test_values, &test_predictions, options.bound).context("test set figures")?;
 
     let model = Model {
         generated: identity.generated.clone(),
@@ -292,24 +263,15 @@ fn check_inputs(
     options: &Options,
 ) -> Result<()> {
     if identity.generated.trim().is_empty() || identity.generated.contains('\n') {
-        bail!(
-            "the generated notice must be one line of text, got {:?}",
-            identity.generated
-        );
+        bail!("the generated notice must be one line of text, got {:?}", identity.generated);
     }
     if candidates.is_empty() {
         bail!("no candidate to fit");
     }
     if observations.len() < MIN_OBSERVATIONS {
-        bail!(
-            "a fit needs at least {MIN_OBSERVATIONS} observations for {FOLDS} folds, got {}",
-            observations.len()
-        );
+        bail!("a fit needs at least {MIN_OBSERVATIONS} observations for {FOLDS} folds, got {}", observations.len());
     }
-    if let Some(observation) = observations
-        .iter()
-        .find(|observation| !observation.value.is_finite())
-    {
+    if let Some(observation) = observations.iter().find(|observation| !observation.value.is_finite()) {
         bail!("value at {} is not finite", observation.point);
     }
     if !(options.bound.check().is_ok() && options.bound.absolute > 0.0) {
@@ -348,23 +310,16 @@ fn cross_validate(
     // Fit each fold without its own rows and predict them
     let mut predictions = vec![0.0; rows.values.len()];
     for fold in 0..FOLDS {
-        let kept: Vec<usize> = (0..fold_of.len())
-            .filter(|&row| fold_of[row] != fold)
-            .collect();
-        let coefficients = solve(&design.select_rows(&kept), &targets.select_rows(&kept))
-            .with_context(|| format!("fold {fold}"))?;
+        let kept: Vec<usize> = (0..fold_of.len()).filter(|&row| fold_of[row] != fold).collect();
+        let coefficients =
+            solve(&design.select_rows(&kept), &targets.select_rows(&kept)).with_context(|| format!("fold {fold}"))?;
         for row in (0..fold_of.len()).filter(|&row| fold_of[row] == fold) {
             let target = layout.evaluate(&rows.features[row], coefficients.as_slice());
             predictions[row] = candidate.transform.inverse(target, &rows.points[row]);
         }
     }
 
-    Figures::new(
-        &rows.points,
-        &rows.values,
-        &predictions,
-        options.bound,
-    )
+    Figures::new(&rows.points, &rows.values, &predictions, options.bound)
 }
 
 /// Figures on the selection points of a candidate fitted on every fitting row
@@ -389,7 +344,12 @@ fn judge_selection(
 }
 
 /// Design and targets with each row scaled by its weight
-fn weighted(layout: &Layout, candidate: &Candidate, rows: &Rows, options: &Options) -> Result<(DMatrix<f64>, DVector<f64>)> {
+fn weighted(
+    layout: &Layout,
+    candidate: &Candidate,
+    rows: &Rows,
+    options: &Options,
+) -> Result<(DMatrix<f64>, DVector<f64>)> {
     let mut design = design_matrix(layout, &rows.features);
     let mut targets = transform_values(&candidate.transform, rows)?;
     for (index, value) in rows.values.iter().enumerate() {
@@ -442,7 +402,5 @@ fn solve(design: &DMatrix<f64>, targets: &DVector<f64>) -> Result<DVector<f64>> 
 
     let mut rotated = targets.clone();
     qr.q_tr_mul(&mut rotated);
-    upper
-        .solve_upper_triangular(&rotated.rows(0, terms).into_owned())
-        .context("upper triangular solve failed")
+    upper.solve_upper_triangular(&rotated.rows(0, terms).into_owned()).context("upper triangular solve failed")
 }

@@ -63,10 +63,7 @@ impl Bounds {
         }
 
         // Gather the extremes
-        let mut ranges = [Range {
-            min: f64::INFINITY,
-            max: f64::NEG_INFINITY,
-        }; 4];
+        let mut ranges = [Range { min: f64::INFINITY, max: f64::NEG_INFINITY }; 4];
         for point in points {
             let features = raw_features(point)?;
             for (range, value) in ranges.iter_mut().zip(features) {
@@ -75,12 +72,7 @@ impl Bounds {
             }
         }
 
-        let bounds = Bounds {
-            vdd: ranges[0],
-            temp: ranges[1],
-            ln_slew: ranges[2],
-            ln_load: ranges[3],
-        };
+        let bounds = Bounds { vdd: ranges[0], temp: ranges[1], ln_slew: ranges[2], ln_load: ranges[3] };
         bounds.check()?;
         Ok(bounds)
     }
@@ -141,9 +133,7 @@ impl Model {
                 self.coefficients.len()
             );
         }
-        let value = self
-            .transform
-            .inverse(layout.evaluate(&x, &self.coefficients), point);
+        let value = self.transform.inverse(layout.evaluate(&x, &self.coefficients), point);
         if !value.is_finite() {
             bail!("prediction at {point} is not finite");
         }
@@ -164,41 +154,30 @@ impl Model {
     pub fn write(&self, path: impl AsRef<Path>) -> Result<()> {
         let path = path.as_ref();
         let text = self.to_json()?;
-        std::fs::write(path, text)
-            .with_context(|| format!("cannot write model file {}", path.display()))
+        std::fs::write(path, text).with_context(|| format!("cannot write model file {}", path.display()))
     }
 
     pub fn read(path: impl AsRef<Path>) -> Result<Model> {
         let path = path.as_ref();
-        let text = std::fs::read_to_string(path)
-            .with_context(|| format!("cannot read model file {}", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("cannot read model file {}", path.display()))?;
 
         // Check the kind before the fields, so another kind of model gets a clear message
         let value: serde_json::Value = serde_json::from_str(&text)
             .with_context(|| format!("model file {} does not parse as JSON", path.display()))?;
         match value.get("kind").and_then(|kind| kind.as_str()) {
             Some(KIND) => {}
-            Some(other) => bail!(
-                "model file {} holds a {other} model, not {KIND}",
-                path.display()
-            ),
+            Some(other) => bail!("model file {} holds a {other} model, not {KIND}", path.display()),
             None => bail!("model file {} has no kind field", path.display()),
         }
-        let model: Model = serde_json::from_value(value).with_context(|| {
-            format!("model file {} is not a valid {KIND} model", path.display())
-        })?;
+        let model: Model = serde_json::from_value(value)
+            .with_context(|| format!("model file {} is not a valid {KIND} model", path.display()))?;
 
         // Check the parts against each other
-        model
-            .bounds
-            .check()
-            .with_context(|| format!("model file {}", path.display()))?;
+        model.bounds.check().with_context(|| format!("model file {}", path.display()))?;
         if let Transform::LogShift { offset_per_slew } = model.transform {
             if !(offset_per_slew.is_finite() && offset_per_slew > 0.0) {
-                bail!(
-                    "model file {} has a log shift offset of {offset_per_slew}, not above zero",
-                    path.display()
-                );
+                bail!("model file {} has a log shift offset of {offset_per_slew}, not above zero", path.display());
             }
         }
         let terms = model.basis.terms();
@@ -215,12 +194,8 @@ impl Model {
 }
 
 /// Name, unit and whether the feature is the logarithm of the named input
-const FEATURES: [(&str, &str, bool); 4] = [
-    ("vdd", "V", false),
-    ("temp", "C", false),
-    ("slew", "ns", true),
-    ("load", "pF", true),
-];
+const FEATURES: [(&str, &str, bool); 4] =
+    [("vdd", "V", false), ("temp", "C", false), ("slew", "ns", true), ("load", "pF", true)];
 
 /// Raw features [vdd, temp, ln slew, ln load] of `point`
 pub(crate) fn raw_features(point: &Condition) -> Result<[f64; 4]> {

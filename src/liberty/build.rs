@@ -68,7 +68,10 @@ pub fn cell(
 
         // timing groups of this output
         let z = if plan.is_tristate(&shipped.name) {
-            capacitance.get(&shipped.name).with_context(|| format!("{name} pin {} has no Z capacitance", shipped.name))?.mean
+            capacitance
+                .get(&shipped.name)
+                .with_context(|| format!("{name} pin {} has no Z capacitance", shipped.name))?
+                .mean
         } else {
             0.0
         };
@@ -85,15 +88,22 @@ pub fn cell(
             for ((edge, quantity), model) in TARGETS.iter().zip(models.arc_models(&arc.key)?) {
                 let evaluate = |slew: f64, index: f64| -> Result<f64> {
                     let load = external_load(index * cap_unit, z)?;
-                    let condition = Condition { supply: corner.voltage, temperature: corner.temperature, slew: slew * time_unit, load };
+                    let condition = Condition {
+                        supply: corner.voltage,
+                        temperature: corner.temperature,
+                        slew: slew * time_unit,
+                        load,
+                    };
                     Ok(model.predict(&condition)? / time_unit)
                 };
-                let centre = Bound { relative: refinement.centre.relative, absolute: refinement.centre.absolute / time_unit };
+                let centre =
+                    Bound { relative: refinement.centre.relative, absolute: refinement.centre.absolute / time_unit };
                 let refined = refine(index_1.clone(), index_2.clone(), &evaluate, centre, refinement.max_points, "del")
                     .with_context(|| format!("{name} {}", arc.key.target_name(*edge, *quantity)))?;
                 group.insert(quantity.table(*edge).to_string(), refined);
             }
-            pin.max_capacitance = Some(group.values().map(|table: &Table| *table.index_2.last().unwrap()).fold(f64::INFINITY, f64::min));
+            pin.max_capacitance =
+                Some(group.values().map(|table: &Table| *table.index_2.last().unwrap()).fold(f64::INFINITY, f64::min));
             pin.timing.push(TimingGroup {
                 related_pin: arc.key.related.clone(),
                 timing_type: arc.key.timing_type,

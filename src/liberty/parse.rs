@@ -42,12 +42,7 @@ fn is_punct(byte: u8) -> bool {
 
 impl<'a> Lexer<'a> {
     fn new(text: &'a str) -> Self {
-        Lexer {
-            text,
-            position: 0,
-            line: 1,
-            peeked: None,
-        }
+        Lexer { text, position: 0, line: 1, peeked: None }
     }
 
     fn peek(&mut self) -> Result<Option<&Token<'a>>> {
@@ -67,19 +62,13 @@ impl<'a> Lexer<'a> {
     /// Takes the next token, which must exist; `within` names the construct
     /// for the end-of-file message.
     fn expect_any(&mut self, within: &str) -> Result<Token<'a>> {
-        self.next()?
-            .ok_or_else(|| anyhow!("line {}: file ends inside {within}", self.line))
+        self.next()?.ok_or_else(|| anyhow!("line {}: file ends inside {within}", self.line))
     }
 
     fn expect_punct(&mut self, byte: u8, within: &str) -> Result<Token<'a>> {
         let token = self.expect_any(within)?;
         if token.kind != Kind::Punct(byte) {
-            bail!(
-                "line {}: expected '{}' in {within}, found {}",
-                token.line,
-                byte as char,
-                token.describe()
-            );
+            bail!("line {}: expected '{}' in {within}, found {}", token.line, byte as char, token.describe());
         }
         Ok(token)
     }
@@ -107,10 +96,7 @@ impl<'a> Lexer<'a> {
                 b' ' | b'\t' | b'\r' => self.position += 1,
                 b'\\' => {
                     let rest = &bytes[self.position + 1..];
-                    let blanks = rest
-                        .iter()
-                        .take_while(|b| matches!(b, b' ' | b'\t' | b'\r'))
-                        .count();
+                    let blanks = rest.iter().take_while(|b| matches!(b, b' ' | b'\t' | b'\r')).count();
                     if rest.get(blanks) != Some(&b'\n') {
                         bail!("line {}: stray backslash", self.line);
                     }
@@ -137,11 +123,7 @@ impl<'a> Lexer<'a> {
         // Read punctuation
         if is_punct(byte) {
             self.position += 1;
-            return Ok(Some(Token {
-                kind: Kind::Punct(byte),
-                text: Cow::Borrowed(""),
-                line,
-            }));
+            return Ok(Some(Token { kind: Kind::Punct(byte), text: Cow::Borrowed(""), line }));
         }
 
         // Read a quoted string, dropping backslash-newline continuations
@@ -152,16 +134,8 @@ impl<'a> Lexer<'a> {
             let body = &self.text[start + 1..start + 1 + length];
             self.position = start + length + 2;
             self.line += body.bytes().filter(|&b| b == b'\n').count();
-            let text = if body.contains('\\') {
-                Cow::Owned(join_continuations(body))
-            } else {
-                Cow::Borrowed(body)
-            };
-            return Ok(Some(Token {
-                kind: Kind::Quoted,
-                text,
-                line,
-            }));
+            let text = if body.contains('\\') { Cow::Owned(join_continuations(body)) } else { Cow::Borrowed(body) };
+            return Ok(Some(Token { kind: Kind::Quoted, text, line }));
         }
 
         // Read a bare word
@@ -170,11 +144,7 @@ impl<'a> Lexer<'a> {
             .take_while(|&&b| !(b.is_ascii_whitespace() || is_punct(b) || b == b'"' || b == b'\\'))
             .count();
         self.position += length;
-        Ok(Some(Token {
-            kind: Kind::Word,
-            text: Cow::Borrowed(&self.text[start..start + length]),
-            line,
-        }))
+        Ok(Some(Token { kind: Kind::Word, text: Cow::Borrowed(&self.text[start..start + length]), line }))
     }
 }
 
@@ -218,20 +188,13 @@ pub(crate) struct Group<'a> {
 /// Parses the single library group. Cell groups that `keep_cell` turns
 /// down by name are checked for syntax and then dropped, which keeps the
 /// tree small.
-pub(crate) fn parse_library<'a>(
-    text: &'a str,
-    keep_cell: &dyn Fn(&str) -> bool,
-) -> Result<Group<'a>> {
+pub(crate) fn parse_library<'a>(text: &'a str, keep_cell: &dyn Fn(&str) -> bool) -> Result<Group<'a>> {
     let mut lexer = Lexer::new(text);
     let Some(first) = lexer.next()? else {
         bail!("no library group found");
     };
     if first.kind != Kind::Word || first.text != "library" {
-        bail!(
-            "line {}: expected 'library', found {}",
-            first.line,
-            first.describe()
-        );
+        bail!("line {}: expected 'library', found {}", first.line, first.describe());
     }
     let arguments = arguments(&mut lexer, "library")?;
     lexer.expect_punct(b'{', "library")?;
@@ -247,11 +210,7 @@ pub(crate) fn parse_library<'a>(
         kind != "cell" || arguments.first().is_some_and(|name| keep_cell(&name.text))
     })?;
     if let Some(token) = lexer.next()? {
-        bail!(
-            "line {}: text after the end of the library: {}",
-            token.line,
-            token.describe()
-        );
+        bail!("line {}: text after the end of the library: {}", token.line, token.describe());
     }
     Ok(library)
 }
@@ -265,21 +224,13 @@ fn arguments<'a>(lexer: &mut Lexer<'a>, within: &str) -> Result<Vec<Token<'a>>> 
         match token.kind {
             Kind::Punct(b')') if values.is_empty() => return Ok(values),
             Kind::Word | Kind::Quoted => values.push(token),
-            _ => bail!(
-                "line {}: unexpected {} in {within}",
-                token.line,
-                token.describe()
-            ),
+            _ => bail!("line {}: unexpected {} in {within}", token.line, token.describe()),
         }
         let separator = lexer.expect_any(within)?;
         match separator.kind {
             Kind::Punct(b')') => return Ok(values),
             Kind::Punct(b',') => {}
-            _ => bail!(
-                "line {}: expected ',' or ')' in {within}, found {}",
-                separator.line,
-                separator.describe()
-            ),
+            _ => bail!("line {}: expected ',' or ')' in {within}, found {}", separator.line, separator.describe()),
         }
     }
 }
@@ -300,11 +251,7 @@ fn body<'a>(
         match name.kind {
             Kind::Punct(b'}') => return Ok(()),
             Kind::Word => {}
-            _ => bail!(
-                "line {}: expected an attribute or group name, found {}",
-                name.line,
-                name.describe()
-            ),
+            _ => bail!("line {}: expected an attribute or group name, found {}", name.line, name.describe()),
         }
 
         let after = lexer.expect_any(&within)?;
@@ -317,11 +264,7 @@ fn body<'a>(
                 }
                 lexer.skip_punct(b';')?;
                 if keep {
-                    group.simple.push(Attribute {
-                        name: name.text,
-                        values: vec![value],
-                        line: name.line,
-                    });
+                    group.simple.push(Attribute { name: name.text, values: vec![value], line: name.line });
                 }
             }
 
@@ -347,21 +290,14 @@ fn body<'a>(
                 } else {
                     lexer.skip_punct(b';')?;
                     if keep {
-                        group.complex.push(Attribute {
-                            name: name.text,
-                            values,
-                            line: name.line,
-                        });
+                        group.complex.push(Attribute { name: name.text, values, line: name.line });
                     }
                 }
             }
 
-            _ => bail!(
-                "line {}: expected ':' or '(' after {}, found {}",
-                after.line,
-                name.describe(),
-                after.describe()
-            ),
+            _ => {
+                bail!("line {}: expected ':' or '(' after {}, found {}", after.line, name.describe(), after.describe())
+            }
         }
     }
 }
@@ -383,42 +319,24 @@ impl<'a> Group<'a> {
     pub(crate) fn name(&self) -> Result<&str> {
         match self.arguments.as_slice() {
             [name] => Ok(&name.text),
-            _ => bail!(
-                "line {}: {} group must have exactly one name",
-                self.line,
-                self.kind
-            ),
+            _ => bail!("line {}: {} group must have exactly one name", self.line, self.kind),
         }
     }
 
     pub(crate) fn simple(&self, name: &str) -> Result<Option<&Token<'a>>> {
-        let mut found = self
-            .simple
-            .iter()
-            .filter(|attribute| attribute.name == name);
+        let mut found = self.simple.iter().filter(|attribute| attribute.name == name);
         let first = found.next();
         if let Some(second) = found.next() {
-            bail!(
-                "line {}: {name} is given twice in {}",
-                second.line,
-                self.describe()
-            );
+            bail!("line {}: {name} is given twice in {}", second.line, self.describe());
         }
         Ok(first.map(|attribute| &attribute.values[0]))
     }
 
     pub(crate) fn complex(&self, name: &str) -> Result<Option<&Attribute<'a>>> {
-        let mut found = self
-            .complex
-            .iter()
-            .filter(|attribute| attribute.name == name);
+        let mut found = self.complex.iter().filter(|attribute| attribute.name == name);
         let first = found.next();
         if let Some(second) = found.next() {
-            bail!(
-                "line {}: {name} is given twice in {}",
-                second.line,
-                self.describe()
-            );
+            bail!("line {}: {name} is given twice in {}", second.line, self.describe());
         }
         Ok(first)
     }
@@ -428,30 +346,21 @@ impl<'a> Group<'a> {
     }
 
     pub(crate) fn required_string(&self, name: &str) -> Result<String> {
-        self.string(name)?
-            .ok_or_else(|| anyhow!("{} has no {name}", self.describe()))
+        self.string(name)?.ok_or_else(|| anyhow!("{} has no {name}", self.describe()))
     }
 
     pub(crate) fn number(&self, name: &str) -> Result<Option<f64>> {
-        self.simple(name)?
-            .map(|token| number(token, name))
-            .transpose()
+        self.simple(name)?.map(|token| number(token, name)).transpose()
     }
 
     pub(crate) fn required_number(&self, name: &str) -> Result<f64> {
-        self.number(name)?
-            .ok_or_else(|| anyhow!("{} has no {name}", self.describe()))
+        self.number(name)?.ok_or_else(|| anyhow!("{} has no {name}", self.describe()))
     }
 }
 
 pub(crate) fn number(token: &Token, attribute: &str) -> Result<f64> {
-    parse_number(token.text.trim()).ok_or_else(|| {
-        anyhow!(
-            "line {}: {attribute} value {} is not a number",
-            token.line,
-            token.describe()
-        )
-    })
+    parse_number(token.text.trim())
+        .ok_or_else(|| anyhow!("line {}: {attribute} value {} is not a number", token.line, token.describe()))
 }
 
 pub(crate) fn parse_number(text: &str) -> Option<f64> {
@@ -464,13 +373,8 @@ pub(crate) fn number_list(token: &Token, attribute: &str) -> Result<Vec<f64>> {
         .text
         .split(',')
         .map(|item| {
-            parse_number(item.trim()).ok_or_else(|| {
-                anyhow!(
-                    "line {}: {attribute} entry '{}' is not a number",
-                    token.line,
-                    item.trim()
-                )
-            })
+            parse_number(item.trim())
+                .ok_or_else(|| anyhow!("line {}: {attribute} entry '{}' is not a number", token.line, item.trim()))
         })
         .collect()
 }

@@ -2,19 +2,14 @@
 
 use super::parse::{number, number_list, parse_library, parse_number, Attribute, Group};
 use super::{
-    Cell, Direction, DriverWaveform, Header, OperatingConditions, PgPin, Pin, Table, Thresholds,
-    TimingGroup, TimingSense, TimingType,
+    Cell, Direction, DriverWaveform, Header, OperatingConditions, PgPin, Pin, Table, Thresholds, TimingGroup,
+    TimingSense, TimingType,
 };
 use anyhow::{anyhow, bail, Result};
 use std::collections::{BTreeMap, HashMap, HashSet};
 use std::path::Path;
 
-const DELAY_TABLES: [&str; 4] = [
-    "cell_rise",
-    "cell_fall",
-    "rise_transition",
-    "fall_transition",
-];
+const DELAY_TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 const SLEW_VARIABLE: &str = "input_net_transition";
 const LOAD_VARIABLE: &str = "total_output_net_capacitance";
 
@@ -40,9 +35,7 @@ pub fn read_str(text: &str, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
 
     let mut result = Vec::with_capacity(cells.len());
     for name in cells {
-        let group = found
-            .get(name)
-            .ok_or_else(|| anyhow!("cell {name} is not in library {}", header.library_name))?;
+        let group = found.get(name).ok_or_else(|| anyhow!("cell {name} is not in library {}", header.library_name))?;
         result.push(cell(group, &templates)?);
     }
     Ok((header, result))
@@ -69,10 +62,7 @@ pub fn read_library_str(text: &str) -> Result<(Header, Vec<Cell>)> {
         }
     }
 
-    let cells = library
-        .groups("cell")
-        .map(|group| cell(group, &templates))
-        .collect::<Result<Vec<_>>>()?;
+    let cells = library.groups("cell").map(|group| cell(group, &templates)).collect::<Result<Vec<_>>>()?;
     Ok((header, cells))
 }
 
@@ -91,24 +81,16 @@ fn header(library: &Group) -> Result<Header> {
         .ok_or_else(|| anyhow!("time_unit \"{time_unit}\" is not one of 1ps, 10ps, 100ps, 1ns"))?;
 
     // Read the capacitive load unit
-    let load = library
-        .complex("capacitive_load_unit")?
-        .ok_or_else(|| anyhow!("library has no capacitive_load_unit"))?;
+    let load =
+        library.complex("capacitive_load_unit")?.ok_or_else(|| anyhow!("library has no capacitive_load_unit"))?;
     let [multiplier, unit] = load.values.as_slice() else {
-        bail!(
-            "line {}: capacitive_load_unit needs a multiplier and a unit",
-            load.line
-        );
+        bail!("line {}: capacitive_load_unit needs a multiplier and a unit", load.line);
     };
     let multiplier = number(multiplier, "capacitive_load_unit")?;
     let unit_pf = match unit.text.to_ascii_lowercase().as_str() {
         "pf" => 1.0,
         "ff" => 1e-3,
-        _ => bail!(
-            "line {}: capacitive_load_unit unit {} is neither pf nor ff",
-            load.line,
-            unit.describe()
-        ),
+        _ => bail!("line {}: capacitive_load_unit unit {} is neither pf nor ff", load.line, unit.describe()),
     };
 
     let thresholds = Thresholds {
@@ -139,25 +121,15 @@ fn header(library: &Group) -> Result<Header> {
         });
     }
     let default_operating_conditions = library.required_string("default_operating_conditions")?;
-    if !operating_conditions
-        .iter()
-        .any(|conditions| conditions.name == default_operating_conditions)
-    {
+    if !operating_conditions.iter().any(|conditions| conditions.name == default_operating_conditions) {
         bail!("default_operating_conditions {default_operating_conditions} names no operating_conditions group");
     }
 
     // Read the voltage map
     let mut voltage_map = Vec::new();
-    for attribute in library
-        .complex
-        .iter()
-        .filter(|attribute| attribute.name == "voltage_map")
-    {
+    for attribute in library.complex.iter().filter(|attribute| attribute.name == "voltage_map") {
         let [name, voltage] = attribute.values.as_slice() else {
-            bail!(
-                "line {}: voltage_map needs a name and a voltage",
-                attribute.line
-            );
+            bail!("line {}: voltage_map needs a name and a voltage", attribute.line);
         };
         voltage_map.push((name.text.to_string(), number(voltage, "voltage_map")?));
     }
@@ -203,16 +175,8 @@ fn check_thresholds(thresholds: &Thresholds) -> Result<()> {
         }
     }
     for (edge, lower, upper) in [
-        (
-            "rise",
-            thresholds.slew_lower_rise,
-            thresholds.slew_upper_rise,
-        ),
-        (
-            "fall",
-            thresholds.slew_lower_fall,
-            thresholds.slew_upper_fall,
-        ),
+        ("rise", thresholds.slew_lower_rise, thresholds.slew_upper_rise),
+        ("fall", thresholds.slew_lower_fall, thresholds.slew_upper_fall),
     ] {
         if lower >= upper {
             bail!("slew_lower_threshold_pct_{edge} {lower} is not below slew_upper_threshold_pct_{edge} {upper}");
@@ -241,9 +205,7 @@ fn driver_waveform(library: &Group) -> Result<Option<DriverWaveform>> {
     };
     let within = group.describe();
     let index = |name: &str| -> Result<Vec<f64>> {
-        let attribute = group
-            .complex(name)?
-            .ok_or_else(|| anyhow!("{within} has no {name}"))?;
+        let attribute = group.complex(name)?.ok_or_else(|| anyhow!("{within} has no {name}"))?;
         let [list] = attribute.values.as_slice() else {
             bail!("line {}: {name} must be one quoted list", attribute.line);
         };
@@ -253,35 +215,15 @@ fn driver_waveform(library: &Group) -> Result<Option<DriverWaveform>> {
     };
     let slews = index("index_1")?;
     let voltages = index("index_2")?;
-    let rows = group
-        .complex("values")?
-        .ok_or_else(|| anyhow!("{within} has no values"))?;
-    let times = rows
-        .values
-        .iter()
-        .map(|row| number_list(row, "values"))
-        .collect::<Result<Vec<_>>>()?;
+    let rows = group.complex("values")?.ok_or_else(|| anyhow!("{within} has no values"))?;
+    let times = rows.values.iter().map(|row| number_list(row, "values")).collect::<Result<Vec<_>>>()?;
     check_shape(&times, rows, slews.len(), voltages.len())?;
-    Ok(Some(DriverWaveform {
-        name: group.string("driver_waveform_name")?,
-        slews,
-        voltages,
-        times,
-    }))
+    Ok(Some(DriverWaveform { name: group.string("driver_waveform_name")?, slews, voltages, times }))
 }
 
-fn check_shape(
-    values: &[Vec<f64>],
-    attribute: &Attribute,
-    rows: usize,
-    columns: usize,
-) -> Result<()> {
+fn check_shape(values: &[Vec<f64>], attribute: &Attribute, rows: usize, columns: usize) -> Result<()> {
     if values.len() != rows {
-        bail!(
-            "line {}: values has {} rows, index_1 has {rows} entries",
-            attribute.line,
-            values.len()
-        );
+        bail!("line {}: values has {} rows, index_1 has {rows} entries", attribute.line, values.len());
     }
     if let Some(index) = values.iter().position(|row| row.len() != columns) {
         bail!(
@@ -310,9 +252,7 @@ struct Template {
 
 fn templates(library: &Group) -> Result<HashMap<String, Template>> {
     let mut templates = HashMap::new();
-    let groups = library
-        .groups("lu_table_template")
-        .chain(library.groups("power_lut_template"));
+    let groups = library.groups("lu_table_template").chain(library.groups("power_lut_template"));
     for group in groups {
         let mut variables = Vec::new();
         for name in ["variable_1", "variable_2", "variable_3"] {
@@ -329,11 +269,7 @@ fn templates(library: &Group) -> Result<HashMap<String, Template>> {
             };
             Ok(Some(number_list(list, name)?))
         };
-        let template = Template {
-            variables,
-            index_1: index("index_1")?,
-            index_2: index("index_2")?,
-        };
+        let template = Template { variables, index_1: index("index_1")?, index_2: index("index_2")? };
         templates.insert(group.name()?.to_string(), template);
     }
     Ok(templates)
@@ -343,36 +279,16 @@ fn templates(library: &Group) -> Result<HashMap<String, Template>> {
 
 fn cell(group: &Group, templates: &HashMap<String, Template>) -> Result<Cell> {
     let name = group.name()?.to_string();
-    if let Some(unsupported) = group
-        .groups
-        .iter()
-        .find(|child| matches!(&*child.kind, "bus" | "bundle"))
-    {
-        bail!(
-            "line {}: cell {name} has a {} group, which is not supported",
-            unsupported.line,
-            unsupported.kind
-        );
+    if let Some(unsupported) = group.groups.iter().find(|child| matches!(&*child.kind, "bus" | "bundle")) {
+        bail!("line {}: cell {name} has a {} group, which is not supported", unsupported.line, unsupported.kind);
     }
 
     let in_cell = |error: anyhow::Error| anyhow!("{error:#} (cell {name})");
-    let pg_pins = group
-        .groups("pg_pin")
-        .map(pg_pin)
-        .collect::<Result<Vec<_>>>()
-        .map_err(in_cell)?;
-    let pins = group
-        .groups("pin")
-        .map(|pin_group| pin(pin_group, templates))
-        .collect::<Result<Vec<_>>>()
-        .map_err(in_cell)?;
+    let pg_pins = group.groups("pg_pin").map(pg_pin).collect::<Result<Vec<_>>>().map_err(in_cell)?;
+    let pins =
+        group.groups("pin").map(|pin_group| pin(pin_group, templates)).collect::<Result<Vec<_>>>().map_err(in_cell)?;
 
-    Ok(Cell {
-        area: group.required_number("area")?,
-        name,
-        pg_pins,
-        pins,
-    })
+    Ok(Cell { area: group.required_number("area")?, name, pg_pins, pins })
 }
 
 /// Keeps the attributes other than pg_type and voltage_name in file order
@@ -381,12 +297,7 @@ fn pg_pin(group: &Group) -> Result<PgPin> {
         .simple
         .iter()
         .filter(|attribute| attribute.name != "pg_type" && attribute.name != "voltage_name")
-        .map(|attribute| {
-            (
-                attribute.name.to_string(),
-                attribute.values[0].text.to_string(),
-            )
-        })
+        .map(|attribute| (attribute.name.to_string(), attribute.values[0].text.to_string()))
         .collect();
     Ok(PgPin {
         name: group.name()?.to_string(),
@@ -403,23 +314,16 @@ fn pin(group: &Group, templates: &HashMap<String, Template>) -> Result<Pin> {
         "output" => Direction::Output,
         "inout" => Direction::Inout,
         "internal" => Direction::Internal,
-        _ => bail!(
-            "{} has unknown direction {direction_text}",
-            group.describe()
-        ),
+        _ => bail!("{} has unknown direction {direction_text}", group.describe()),
     };
 
-    let timing = group
-        .groups("timing")
-        .map(|timing_group| timing(timing_group, templates))
-        .collect::<Result<Vec<_>>>()?;
+    let timing =
+        group.groups("timing").map(|timing_group| timing(timing_group, templates)).collect::<Result<Vec<_>>>()?;
 
     // Take the external loads from the first two-dimensional power table
     let mut power_index_2 = None;
     if direction == Direction::Output {
-        let tables = group
-            .groups("internal_power")
-            .flat_map(|power| power.groups.iter());
+        let tables = group.groups("internal_power").flat_map(|power| power.groups.iter());
         for power_table in tables {
             let table = table(power_table, templates)?;
             if !table.index_2.is_empty() {
@@ -449,35 +353,18 @@ fn pin(group: &Group, templates: &HashMap<String, Template>) -> Result<Pin> {
 
 fn timing(group: &Group, templates: &HashMap<String, Template>) -> Result<TimingGroup> {
     let type_text = group.required_string("timing_type")?;
-    let timing_type = TimingType::from_liberty(&type_text).ok_or_else(|| {
-        anyhow!(
-            "{} has unsupported timing_type {type_text}",
-            group.describe()
-        )
-    })?;
+    let timing_type = TimingType::from_liberty(&type_text)
+        .ok_or_else(|| anyhow!("{} has unsupported timing_type {type_text}", group.describe()))?;
     let sense_text = group.required_string("timing_sense")?;
-    let timing_sense = TimingSense::from_liberty(&sense_text).ok_or_else(|| {
-        anyhow!(
-            "{} has unsupported timing_sense {sense_text}",
-            group.describe()
-        )
-    })?;
+    let timing_sense = TimingSense::from_liberty(&sense_text)
+        .ok_or_else(|| anyhow!("{} has unsupported timing_sense {sense_text}", group.describe()))?;
 
     let mut tables = BTreeMap::new();
-    for table_group in group
-        .groups
-        .iter()
-        .filter(|child| DELAY_TABLES.contains(&&*child.kind))
-    {
+    for table_group in group.groups.iter().filter(|child| DELAY_TABLES.contains(&&*child.kind)) {
         let table = table(table_group, templates)?;
         check_delay_axes(table_group, &table, templates)?;
         if tables.insert(table_group.kind.to_string(), table).is_some() {
-            bail!(
-                "line {}: {} is given twice in {}",
-                table_group.line,
-                table_group.kind,
-                group.describe()
-            );
+            bail!("line {}: {} is given twice in {}", table_group.line, table_group.kind, group.describe());
         }
     }
 
@@ -496,11 +383,7 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
     let template_name = group.name()?;
     let template = templates.get(template_name);
     if template.is_none() && template_name != "scalar" {
-        bail!(
-            "line {}: {} uses undeclared template {template_name}",
-            group.line,
-            group.kind
-        );
+        bail!("line {}: {} uses undeclared template {template_name}", group.line, group.kind);
     }
 
     let index = |name: &str| -> Result<Vec<f64>> {
@@ -512,11 +395,7 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
             return Ok(from_template.unwrap_or_default());
         };
         let [list] = attribute.values.as_slice() else {
-            bail!(
-                "line {}: {name} of {} must be one quoted list",
-                attribute.line,
-                group.kind
-            );
+            bail!("line {}: {name} of {} must be one quoted list", attribute.line, group.kind);
         };
         let values = number_list(list, name)?;
         increasing(&values, name, attribute.line)?;
@@ -525,11 +404,7 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
     let index_1 = index("index_1")?;
     let index_2 = index("index_2")?;
     if index_1.is_empty() && !index_2.is_empty() {
-        bail!(
-            "line {}: {} has index_2 without index_1",
-            group.line,
-            group.kind
-        );
+        bail!("line {}: {} has index_2 without index_1", group.line, group.kind);
     }
 
     // Shape the values by the indices
@@ -537,25 +412,12 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
         if !index_1.is_empty() || !group.simple.is_empty() || !group.complex.is_empty() {
             bail!("line {}: {} has no values", group.line, group.kind);
         }
-        return Ok(Table {
-            template: template_name.to_string(),
-            index_1,
-            index_2,
-            values: Vec::new(),
-        });
+        return Ok(Table { template: template_name.to_string(), index_1, index_2, values: Vec::new() });
     };
-    let rows_read = rows
-        .values
-        .iter()
-        .map(|row| number_list(row, "values"))
-        .collect::<Result<Vec<_>>>()?;
+    let rows_read = rows.values.iter().map(|row| number_list(row, "values")).collect::<Result<Vec<_>>>()?;
     let values = if index_2.is_empty() {
         let [row] = rows_read.as_slice() else {
-            bail!(
-                "line {}: values of one-dimensional {} must be one quoted list",
-                rows.line,
-                group.kind
-            );
+            bail!("line {}: values of one-dimensional {} must be one quoted list", rows.line, group.kind);
         };
         let expected = index_1.len().max(1);
         if row.len() != expected {
@@ -574,21 +436,12 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
         rows_read
     };
 
-    Ok(Table {
-        template: template_name.to_string(),
-        index_1,
-        index_2,
-        values,
-    })
+    Ok(Table { template: template_name.to_string(), index_1, index_2, values })
 }
 
 /// Delay and transition tables must run over input slew first and load
 /// second, because every later step takes index_1 as slew.
-fn check_delay_axes(
-    group: &Group,
-    table: &Table,
-    templates: &HashMap<String, Template>,
-) -> Result<()> {
+fn check_delay_axes(group: &Group, table: &Table, templates: &HashMap<String, Template>) -> Result<()> {
     let Some(template) = templates.get(&table.template) else {
         return Ok(());
     };
@@ -597,13 +450,7 @@ fn check_delay_axes(
         true => &[SLEW_VARIABLE],
         false => &[SLEW_VARIABLE, LOAD_VARIABLE],
     };
-    if template
-        .variables
-        .iter()
-        .map(String::as_str)
-        .take(expected.len())
-        .ne(expected.iter().copied())
-    {
+    if template.variables.iter().map(String::as_str).take(expected.len()).ne(expected.iter().copied()) {
         bail!(
             "line {}: {} template {} has variables {:?}, expected {expected:?}",
             group.line,
@@ -617,15 +464,9 @@ fn check_delay_axes(
 
 fn check_load_axis(group: &Group, templates: &HashMap<String, Template>) -> Result<()> {
     let name = group.name()?;
-    let variable = templates
-        .get(name)
-        .and_then(|template| template.variables.get(1));
+    let variable = templates.get(name).and_then(|template| template.variables.get(1));
     if variable.map(String::as_str) != Some(LOAD_VARIABLE) {
-        bail!(
-            "line {}: {} template {name} has no {LOAD_VARIABLE} as variable_2",
-            group.line,
-            group.kind
-        );
+        bail!("line {}: {} template {name} has no {LOAD_VARIABLE} as variable_2", group.line, group.kind);
     }
     Ok(())
 }

@@ -40,11 +40,7 @@ fn check_index(name: &str, index: &[f64]) -> Result<()> {
         bail!("table {name} point {position} is not a finite number");
     }
     if let Some(position) = index.windows(2).position(|pair| pair[1] <= pair[0]) {
-        bail!(
-            "table {name} is not strictly increasing ({} then {})",
-            index[position],
-            index[position + 1]
-        );
+        bail!("table {name} is not strictly increasing ({} then {})", index[position], index[position + 1]);
     }
     Ok(())
 }
@@ -64,10 +60,7 @@ fn locate(name: &str, index: &[f64], x: f64) -> Result<(usize, f64)> {
     }
 
     let x = x.clamp(first, last);
-    let lower = index
-        .partition_point(|&point| point <= x)
-        .saturating_sub(1)
-        .min(index.len() - 2);
+    let lower = index.partition_point(|&point| point <= x).saturating_sub(1).min(index.len() - 2);
     let fraction = (x - index[lower]) / (index[lower + 1] - index[lower]);
     Ok((lower, fraction))
 }
@@ -100,17 +93,11 @@ pub fn cell_centre(table: &Table, i: usize, j: usize) -> (f64, f64) {
         table.index_1.len(),
         table.index_2.len()
     );
-    (
-        geometric_mean(table.index_1[i], table.index_1[i + 1]),
-        geometric_mean(table.index_2[j], table.index_2[j + 1]),
-    )
+    (geometric_mean(table.index_1[i], table.index_1[i + 1]), geometric_mean(table.index_2[j], table.index_2[j + 1]))
 }
 
 fn geometric_mean(low: f64, high: f64) -> f64 {
-    assert!(
-        low > 0.0 && high > 0.0,
-        "geometric mean of {low} and {high} needs positive values"
-    );
+    assert!(low > 0.0 && high > 0.0, "geometric mean of {low} and {high} needs positive values");
     (low * high).sqrt()
 }
 
@@ -210,30 +197,18 @@ pub fn refine(
     );
 
     let evaluate = |x1: f64, x2: f64| -> Result<f64> {
-        let value =
-            model(x1, x2).with_context(|| format!("model failed at index_1 {x1}, index_2 {x2}"))?;
-        ensure!(
-            value.is_finite(),
-            "model gave {value} at index_1 {x1}, index_2 {x2}"
-        );
+        let value = model(x1, x2).with_context(|| format!("model failed at index_1 {x1}, index_2 {x2}"))?;
+        ensure!(value.is_finite(), "model gave {value} at index_1 {x1}, index_2 {x2}");
         Ok(value)
     };
 
     // Fill the starting grid
     let mut values = Vec::with_capacity(index_1.len());
     for &x1 in &index_1 {
-        let row = index_2
-            .iter()
-            .map(|&x2| evaluate(x1, x2))
-            .collect::<Result<Vec<_>>>()?;
+        let row = index_2.iter().map(|&x2| evaluate(x1, x2)).collect::<Result<Vec<_>>>()?;
         values.push(row);
     }
-    let mut table = Table {
-        template: template.to_string(),
-        index_1,
-        index_2,
-        values,
-    };
+    let mut table = Table { template: template.to_string(), index_1, index_2, values };
 
     loop {
         // Find the failing cells
@@ -253,13 +228,11 @@ pub fn refine(
                 let x2 = &table.index_2;
                 let mut miss_1 = 0.0_f64;
                 for &edge in &[x2[j], x2[j + 1]] {
-                    miss_1 =
-                        miss_1.max((interpolate(&table, c1, edge)? - evaluate(c1, edge)?).abs());
+                    miss_1 = miss_1.max((interpolate(&table, c1, edge)? - evaluate(c1, edge)?).abs());
                 }
                 let mut miss_2 = 0.0_f64;
                 for &edge in &[x1[i], x1[i + 1]] {
-                    miss_2 =
-                        miss_2.max((interpolate(&table, edge, c2)? - evaluate(edge, c2)?).abs());
+                    miss_2 = miss_2.max((interpolate(&table, edge, c2)? - evaluate(edge, c2)?).abs());
                 }
                 if miss_1 >= miss_2 {
                     split_1[i] = true;
@@ -276,10 +249,9 @@ pub fn refine(
         // Insert the midpoints
         let added_1 = split_1.iter().filter(|&&split| split).count();
         let added_2 = split_2.iter().filter(|&&split| split).count();
-        for (name, length, added) in [
-            ("index_1", table.index_1.len(), added_1),
-            ("index_2", table.index_2.len(), added_2),
-        ] {
+        for (name, length, added) in
+            [("index_1", table.index_1.len(), added_1), ("index_2", table.index_2.len(), added_2)]
+        {
             ensure!(
                 length + added <= max_points,
                 "{failing} cells still miss the model, and splitting them would give {name} {} points, above the limit of {max_points}",
@@ -332,12 +304,7 @@ mod tests {
     use super::*;
 
     fn table(index_1: Vec<f64>, index_2: Vec<f64>, values: Vec<Vec<f64>>) -> Table {
-        Table {
-            template: "test".to_string(),
-            index_1,
-            index_2,
-            values,
-        }
+        Table { template: "test".to_string(), index_1, index_2, values }
     }
 
     // Corners all differ and the surface is not a plane
@@ -345,19 +312,12 @@ mod tests {
         table(
             vec![0.01, 0.1, 1.0],
             vec![0.002, 0.01, 0.05],
-            vec![
-                vec![1.0, 2.0, 7.0],
-                vec![3.0, 5.0, 11.0],
-                vec![4.0, 9.0, 20.0],
-            ],
+            vec![vec![1.0, 2.0, 7.0], vec![3.0, 5.0, 11.0], vec![4.0, 9.0, 20.0]],
         )
     }
 
     fn assert_close(value: f64, expected: f64) {
-        assert!(
-            (value - expected).abs() <= 1e-12 * expected.abs().max(1.0),
-            "got {value}, expected {expected}"
-        );
+        assert!((value - expected).abs() <= 1e-12 * expected.abs().max(1.0), "got {value}, expected {expected}");
     }
 
     #[test]
@@ -406,30 +366,15 @@ mod tests {
     fn refuses_points_outside_range() {
         println!("interpolation outside the range");
         let sample = sample();
-        let cases = [
-            (0.0099, 0.01),
-            (1.01, 0.01),
-            (0.1, 0.0019),
-            (0.1, 0.051),
-            (f64::NAN, 0.01),
-        ];
+        let cases = [(0.0099, 0.01), (1.01, 0.01), (0.1, 0.0019), (0.1, 0.051), (f64::NAN, 0.01)];
         for (x1, x2) in cases {
             let error = interpolate(&sample, x1, x2).unwrap_err().to_string();
-            assert!(
-                error.contains("outside the table range"),
-                "{x1}, {x2}: {error}"
-            );
+            assert!(error.contains("outside the table range"), "{x1}, {x2}: {error}");
         }
 
         // Just inside the slack at each end
-        assert_close(
-            interpolate(&sample, 1.0 * (1.0 + 1e-10), 0.05).unwrap(),
-            20.0,
-        );
-        assert_close(
-            interpolate(&sample, 0.01 * (1.0 - 1e-10), 0.002).unwrap(),
-            1.0,
-        );
+        assert_close(interpolate(&sample, 1.0 * (1.0 + 1e-10), 0.05).unwrap(), 20.0);
+        assert_close(interpolate(&sample, 0.01 * (1.0 - 1e-10), 0.002).unwrap(), 1.0);
     }
 
     #[test]
@@ -469,11 +414,7 @@ mod tests {
         assert_close(c2, (0.002_f64 * 0.01).sqrt());
     }
 
-    fn all_centres_pass(
-        table: &Table,
-        model: &dyn Fn(f64, f64) -> Result<f64>,
-        tolerance: Bound,
-    ) -> bool {
+    fn all_centres_pass(table: &Table, model: &dyn Fn(f64, f64) -> Result<f64>, tolerance: Bound) -> bool {
         (0..table.index_1.len() - 1).all(|i| {
             (0..table.index_2.len() - 1).all(|j| {
                 let (c1, c2) = cell_centre(table, i, j);
@@ -484,15 +425,7 @@ mod tests {
 
     // Points added inside each interval of the starting index
     fn added_per_interval(start: &[f64], refined: &[f64]) -> Vec<usize> {
-        start
-            .windows(2)
-            .map(|pair| {
-                refined
-                    .iter()
-                    .filter(|&&x| x > pair[0] && x < pair[1])
-                    .count()
-            })
-            .collect()
+        start.windows(2).map(|pair| refined.iter().filter(|&&x| x > pair[0] && x < pair[1]).count()).collect()
     }
 
     #[test]
@@ -502,19 +435,8 @@ mod tests {
         let model = move |x1: f64, x2: f64| -> Result<f64> { Ok(x1 + (x2.ln() - bend.ln()).abs()) };
         let index_1 = vec![0.01, 0.1, 1.0];
         let index_2 = vec![0.001, 0.004, 0.016, 0.064];
-        let tolerance = Bound {
-            relative: 0.01,
-            absolute: 0.0,
-        };
-        let refined = refine(
-            index_1.clone(),
-            index_2.clone(),
-            &model,
-            tolerance,
-            100,
-            "guts",
-        )
-        .unwrap();
+        let tolerance = Bound { relative: 0.01, absolute: 0.0 };
+        let refined = refine(index_1.clone(), index_2.clone(), &model, tolerance, 100, "guts").unwrap();
         let added = added_per_interval(&index_2, &refined.index_2);
         println!(
             "  index_2 grew from {} to {} points, added per interval {:?}",
@@ -536,19 +458,8 @@ mod tests {
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(1.0 + x1 + 20.0 * (x2 - 0.013).abs()) };
         let index_1 = vec![0.01, 0.1, 1.0];
         let index_2 = vec![0.001, 0.004, 0.016, 0.064];
-        let tolerance = Bound {
-            relative: 0.001,
-            absolute: 0.0,
-        };
-        let refined = refine(
-            index_1.clone(),
-            index_2.clone(),
-            &model,
-            tolerance,
-            100,
-            "guts",
-        )
-        .unwrap();
+        let tolerance = Bound { relative: 0.001, absolute: 0.0 };
+        let refined = refine(index_1.clone(), index_2.clone(), &model, tolerance, 100, "guts").unwrap();
         let added = added_per_interval(&index_2, &refined.index_2);
         println!("  added per interval {added:?}");
 
@@ -567,25 +478,10 @@ mod tests {
         let model = move |x1: f64, x2: f64| -> Result<f64> { Ok(x2 + (x1.ln() - bend.ln()).abs()) };
         let index_1 = vec![0.01, 0.05, 0.5, 1.5];
         let index_2 = vec![0.002, 0.02, 0.2];
-        let tolerance = Bound {
-            relative: 0.01,
-            absolute: 0.0,
-        };
-        let refined = refine(
-            index_1.clone(),
-            index_2.clone(),
-            &model,
-            tolerance,
-            100,
-            "guts",
-        )
-        .unwrap();
+        let tolerance = Bound { relative: 0.01, absolute: 0.0 };
+        let refined = refine(index_1.clone(), index_2.clone(), &model, tolerance, 100, "guts").unwrap();
         let added = added_per_interval(&index_1, &refined.index_1);
-        println!(
-            "  index_1 grew to {} points, added per interval {:?}",
-            refined.index_1.len(),
-            added
-        );
+        println!("  index_1 grew to {} points, added per interval {:?}", refined.index_1.len(), added);
 
         assert_eq!(refined.index_2, index_2);
         assert!(added[1] > added[0] && added[1] > added[2], "{added:?}");
@@ -598,19 +494,8 @@ mod tests {
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(0.02 + 3.0 * x1 - 7.0 * x2) };
         let index_1 = vec![0.01, 0.1, 1.0];
         let index_2 = vec![0.002, 0.01, 0.05];
-        let tolerance = Bound {
-            relative: 1e-9,
-            absolute: 1e-12,
-        };
-        let refined = refine(
-            index_1.clone(),
-            index_2.clone(),
-            &model,
-            tolerance,
-            3,
-            "guts",
-        )
-        .unwrap();
+        let tolerance = Bound { relative: 1e-9, absolute: 1e-12 };
+        let refined = refine(index_1.clone(), index_2.clone(), &model, tolerance, 3, "guts").unwrap();
         assert_eq!(refined.index_1, index_1);
         assert_eq!(refined.index_2, index_2);
         assert_close(refined.values[2][1], 0.02 + 3.0 - 0.07);
@@ -627,19 +512,13 @@ mod tests {
             vec![0.01, 0.1, 1.0],
             vec![0.002, 0.01],
             &model,
-            Bound {
-                relative: 0.01,
-                absolute: 0.0,
-            },
+            Bound { relative: 0.01, absolute: 0.0 },
             10,
             "guts",
         )
         .unwrap_err();
         let message = format!("{error:#}");
-        assert!(
-            message.contains("model failed at index_1 1") && message.contains("model refuses slew"),
-            "{message}"
-        );
+        assert!(message.contains("model failed at index_1 1") && message.contains("model refuses slew"), "{message}");
 
         // A value that is not a number also fails
         let model = |_: f64, x2: f64| -> Result<f64> { Ok(if x2 > 0.005 { f64::NAN } else { x2 }) };
@@ -647,10 +526,7 @@ mod tests {
             vec![0.01, 0.1],
             vec![0.002, 0.01],
             &model,
-            Bound {
-                relative: 0.01,
-                absolute: 0.0
-            },
+            Bound { relative: 0.01, absolute: 0.0 },
             10,
             "guts"
         )
@@ -661,79 +537,33 @@ mod tests {
     fn refinement_stops_at_max_points() {
         println!("refinement past max_points");
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(x1 + (x2.ln() - 0.013_f64.ln()).abs()) };
-        let tolerance = Bound {
-            relative: 0.01,
-            absolute: 0.0,
-        };
+        let tolerance = Bound { relative: 0.01, absolute: 0.0 };
         let index_2 = vec![0.001, 0.004, 0.016, 0.064];
 
         // Find the size the refinement needs, then allow one point fewer
-        let needed = refine(
-            vec![0.01, 1.0],
-            index_2.clone(),
-            &model,
-            tolerance,
-            100,
-            "guts",
-        )
-        .unwrap()
-        .index_2
-        .len();
+        let needed = refine(vec![0.01, 1.0], index_2.clone(), &model, tolerance, 100, "guts").unwrap().index_2.len();
         assert!(needed > 4);
-        assert!(refine(
-            vec![0.01, 1.0],
-            index_2.clone(),
-            &model,
-            tolerance,
-            needed,
-            "guts"
-        )
-        .is_ok());
-        let error = refine(
-            vec![0.01, 1.0],
-            index_2,
-            &model,
-            tolerance,
-            needed - 1,
-            "guts",
-        )
-        .unwrap_err()
-        .to_string();
+        assert!(refine(vec![0.01, 1.0], index_2.clone(), &model, tolerance, needed, "guts").is_ok());
+        let error = refine(vec![0.01, 1.0], index_2, &model, tolerance, needed - 1, "guts").unwrap_err().to_string();
         assert!(error.contains("above the limit"), "{error}");
 
         // A starting grid above the limit fails at once
-        assert!(refine(
-            vec![0.01, 0.1, 1.0],
-            vec![0.002, 0.01],
-            &model,
-            tolerance,
-            2,
-            "guts"
-        )
-        .is_err());
+        assert!(refine(vec![0.01, 0.1, 1.0], vec![0.002, 0.01], &model, tolerance, 2, "guts").is_err());
     }
 
     #[test]
     fn refinement_refuses_bad_grids() {
         println!("refinement of bad grids and tolerances");
         let model = |x1: f64, x2: f64| -> Result<f64> { Ok(x1 + x2) };
-        let tolerance = Bound {
-            relative: 0.01,
-            absolute: 0.0,
-        };
+        let tolerance = Bound { relative: 0.01, absolute: 0.0 };
         let refuse = |index_1: Vec<f64>, tolerance: Bound, expected: &str| {
-            let error = refine(index_1, vec![0.002, 0.01], &model, tolerance, 10, "guts")
-                .unwrap_err()
-                .to_string();
+            let error = refine(index_1, vec![0.002, 0.01], &model, tolerance, 10, "guts").unwrap_err().to_string();
             assert!(error.contains(expected), "{error}");
         };
         refuse(vec![0.0, 1.0], tolerance, "must be positive");
         refuse(vec![0.1], tolerance, "at least two points");
         refuse(vec![0.1, 0.01], tolerance, "not strictly increasing");
-        let negative = Bound {
-            relative: -0.01,
-            absolute: 0.0,
-        };
+        let negative = Bound { relative: -0.01, absolute: 0.0 };
         refuse(vec![0.01, 0.1], negative, "not negative");
     }
 
@@ -743,10 +573,8 @@ mod tests {
         // Linear in x1 up to row 2, flat after it, plus a plane in x2
         let index_1 = vec![0.1, 0.2, 0.4, 0.8, 1.6];
         let index_2 = vec![0.01, 0.02, 0.03];
-        let values = index_1
-            .iter()
-            .map(|&x1: &f64| index_2.iter().map(|&x2| x1.min(0.4) + 5.0 * x2).collect())
-            .collect();
+        let values =
+            index_1.iter().map(|&x1: &f64| index_2.iter().map(|&x2| x1.min(0.4) + 5.0 * x2).collect()).collect();
         // Every column bends alike, so only the row is fixed
         let (row, _) = sharpest_bend(&table(index_1, index_2, values)).unwrap();
         assert_eq!(row, 2);
@@ -757,15 +585,8 @@ mod tests {
         println!("sharpest bend along index_2");
         let index_1 = vec![0.1, 0.2, 0.4];
         let index_2 = vec![0.01, 0.02, 0.04, 0.08, 0.16];
-        let values = index_1
-            .iter()
-            .map(|&x1| {
-                index_2
-                    .iter()
-                    .map(|&x2: &f64| x1 + (x2 - 0.08).abs())
-                    .collect()
-            })
-            .collect();
+        let values =
+            index_1.iter().map(|&x1| index_2.iter().map(|&x2: &f64| x1 + (x2 - 0.08).abs()).collect()).collect();
         // Every row bends alike, so only the column is fixed
         let (_, column) = sharpest_bend(&table(index_1, index_2, values)).unwrap();
         assert_eq!(column, 3);
@@ -778,49 +599,25 @@ mod tests {
         let index_2 = vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0];
         // Slopes 1, 1, 0.5, 0.5, 0 give a bend of 0.5 at column 2 and 1 at column 4
         let mild_first = vec![vec![0.0, 1.0, 2.0, 2.5, 3.0, 3.0]; 2];
-        assert_eq!(
-            sharpest_bend(&table(index_1.clone(), index_2.clone(), mild_first)),
-            Some((0, 4))
-        );
+        assert_eq!(sharpest_bend(&table(index_1.clone(), index_2.clone(), mild_first)), Some((0, 4)));
         // Slopes 0, 1, 1, 0.5, 0.5 give a bend of 1 at column 1 and 0.5 at column 3
         let sharp_first = vec![vec![0.0, 0.0, 1.0, 2.0, 2.5, 3.0]; 2];
-        assert_eq!(
-            sharpest_bend(&table(index_1, index_2, sharp_first)),
-            Some((0, 1))
-        );
+        assert_eq!(sharpest_bend(&table(index_1, index_2, sharp_first)), Some((0, 1)));
 
         // Unequal bends on different axes, along index_1 sharper
         let index_1 = vec![1.0, 2.0, 3.0];
         let index_2 = vec![1.0, 2.0, 3.0];
-        let values = vec![
-            vec![0.0, 1.0, 1.5],
-            vec![1.0, 2.0, 2.5],
-            vec![1.0, 2.0, 2.5],
-        ];
-        assert_eq!(
-            sharpest_bend(&table(index_1.clone(), index_2.clone(), values)),
-            Some((1, 0))
-        );
+        let values = vec![vec![0.0, 1.0, 1.5], vec![1.0, 2.0, 2.5], vec![1.0, 2.0, 2.5]];
+        assert_eq!(sharpest_bend(&table(index_1.clone(), index_2.clone(), values)), Some((1, 0)));
         // and along index_2 sharper
-        let values = vec![
-            vec![0.0, 1.0, 1.0],
-            vec![0.5, 1.5, 1.5],
-            vec![0.75, 1.75, 1.75],
-        ];
-        assert_eq!(
-            sharpest_bend(&table(index_1, index_2, values)),
-            Some((0, 1))
-        );
+        let values = vec![vec![0.0, 1.0, 1.0], vec![0.5, 1.5, 1.5], vec![0.75, 1.75, 1.75]];
+        assert_eq!(sharpest_bend(&table(index_1, index_2, values)), Some((0, 1)));
     }
 
     #[test]
     fn no_bend_without_interior_points() {
         println!("sharpest bend of a 2 by 2 table");
-        let corners = table(
-            vec![0.1, 0.2],
-            vec![0.01, 0.02],
-            vec![vec![1.0, 2.0], vec![3.0, 5.0]],
-        );
+        let corners = table(vec![0.1, 0.2], vec![0.01, 0.02], vec![vec![1.0, 2.0], vec![3.0, 5.0]]);
         assert_eq!(sharpest_bend(&corners), None);
     }
 

@@ -1,7 +1,7 @@
 // Liberty writer
 
-use super::{Cell, DriverWaveform, Header, PgPin, Pin, Table, TimingGroup};
 use super::tables::check_table;
+use super::{Cell, DriverWaveform, Header, PgPin, Pin, Table, TimingGroup};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeSet;
 
@@ -18,12 +18,7 @@ pub struct Corner {
 }
 
 /// Timing tables in the order they are written
-const TABLE_NAMES: [&str; 4] = [
-    "cell_rise",
-    "cell_fall",
-    "rise_transition",
-    "fall_transition",
-];
+const TABLE_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
 const WAVEFORM_TEMPLATE: &str = "driver_waveform_template";
 
@@ -77,10 +72,7 @@ fn number(value: f64) -> Result<String> {
 }
 
 fn number_list(values: &[f64]) -> Result<String> {
-    let formatted = values
-        .iter()
-        .map(|&value| number(value))
-        .collect::<Result<Vec<_>>>()?;
+    let formatted = values.iter().map(|&value| number(value)).collect::<Result<Vec<_>>>()?;
     Ok(formatted.join(", "))
 }
 
@@ -95,8 +87,7 @@ fn check_name(kind: &str, name: &str) -> Result<()> {
 /// Refuses text that would break out of a quoted Liberty string
 fn check_text(kind: &str, text: &str) -> Result<()> {
     ensure!(
-        text.chars()
-            .all(|c| !c.is_control() && c != '"' && c != '\\'),
+        text.chars().all(|c| !c.is_control() && c != '"' && c != '\\'),
         "{kind} text {text:?} holds a quote, backslash or control character"
     );
     Ok(())
@@ -105,10 +96,7 @@ fn check_text(kind: &str, text: &str) -> Result<()> {
 /// Refuses a Boolean expression with characters outside names and operators
 fn check_expression(kind: &str, text: &str) -> Result<()> {
     ensure!(
-        !text.trim().is_empty()
-            && text
-                .chars()
-                .all(|c| c.is_ascii_alphanumeric() || "_ !'&*|+^()".contains(c)),
+        !text.trim().is_empty() && text.chars().all(|c| c.is_ascii_alphanumeric() || "_ !'&*|+^()".contains(c)),
         "{kind} expression {text:?} may hold only names, spaces and the operators ! ' & * | + ^ ( )"
     );
     Ok(())
@@ -126,24 +114,14 @@ fn is_scalar(table: &Table) -> bool {
 /// cells. The first line is the comment `/* generated */`. Every grid table
 /// is written against a template named after its shape (guts_7x9), whatever
 /// its own template field holds, and scalar tables against "scalar".
-pub fn write_library(
-    header: &Header,
-    corner: &Corner,
-    cells: &[Cell],
-    generated: &str,
-) -> Result<String> {
+pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated: &str) -> Result<String> {
     check_name("corner", &corner.name)?;
     check_name("process", &corner.process_name)?;
     ensure!(
-        !generated.contains("*/")
-            && !generated.contains('\n')
-            && check_text("comment", generated).is_ok(),
+        !generated.contains("*/") && !generated.contains('\n') && check_text("comment", generated).is_ok(),
         "generated comment {generated:?} must be one line without */, quotes or backslashes"
     );
-    let mut output = Output {
-        text: String::new(),
-        depth: 0,
-    };
+    let mut output = Output { text: String::new(), depth: 0 };
 
     // Comment block
     output.line(&format!("/* {generated} */"));
@@ -181,24 +159,12 @@ pub fn write_library(
     }
 
     // Cells
-    let waveform = header
-        .driver_waveform
-        .as_ref()
-        .and_then(|waveform| waveform.name.as_deref());
-    let supplies: BTreeSet<&str> = header
-        .voltage_map
-        .iter()
-        .map(|(name, _)| name.as_str())
-        .collect();
+    let waveform = header.driver_waveform.as_ref().and_then(|waveform| waveform.name.as_deref());
+    let supplies: BTreeSet<&str> = header.voltage_map.iter().map(|(name, _)| name.as_str()).collect();
     let mut written = BTreeSet::new();
     for cell in cells {
-        ensure!(
-            written.insert(cell.name.as_str()),
-            "cell {} appears twice",
-            cell.name
-        );
-        write_cell(&mut output, cell, waveform, &supplies)
-            .with_context(|| format!("cell {}", cell.name))?;
+        ensure!(written.insert(cell.name.as_str()), "cell {} appears twice", cell.name);
+        write_cell(&mut output, cell, waveform, &supplies).with_context(|| format!("cell {}", cell.name))?;
     }
 
     output.close();
@@ -206,10 +172,7 @@ pub fn write_library(
 }
 
 fn placeholders(count: usize) -> String {
-    (1..=count)
-        .map(|k| k.to_string())
-        .collect::<Vec<_>>()
-        .join(", ")
+    (1..=count).map(|k| k.to_string()).collect::<Vec<_>>().join(", ")
 }
 
 fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result<()> {
@@ -222,10 +185,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
     output.string("leakage_power_unit", &header.leakage_power_unit)?;
     let (multiplier, unit) = &header.capacitive_load_unit;
     check_text("capacitive_load_unit", unit)?;
-    output.line(&format!(
-        "capacitive_load_unit ({}, \"{unit}\");",
-        number(*multiplier)?
-    ));
+    output.line(&format!("capacitive_load_unit ({}, \"{unit}\");", number(*multiplier)?));
 
     // Thresholds
     let thresholds = &header.thresholds;
@@ -256,11 +216,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
     let slack = VOLTAGE_MATCH * header.nom_voltage.abs();
     for (name, voltage) in &header.voltage_map {
         check_name("voltage_map", name)?;
-        let value = if (voltage - header.nom_voltage).abs() <= slack {
-            corner.voltage
-        } else {
-            *voltage
-        };
+        let value = if (voltage - header.nom_voltage).abs() <= slack { corner.voltage } else { *voltage };
         output.line(&format!("voltage_map (\"{name}\", {});", number(value)?));
     }
 
@@ -279,10 +235,7 @@ fn write_waveform(output: &mut Output, waveform: &DriverWaveform) -> Result<()> 
     );
     ensure!(
         waveform.times.len() == waveform.slews.len()
-            && waveform
-                .times
-                .iter()
-                .all(|row| row.len() == waveform.voltages.len()),
+            && waveform.times.iter().all(|row| row.len() == waveform.voltages.len()),
         "driver waveform times do not match its {} slews by {} voltages",
         waveform.slews.len(),
         waveform.voltages.len()
@@ -291,28 +244,17 @@ fn write_waveform(output: &mut Output, waveform: &DriverWaveform) -> Result<()> 
     output.open(&format!("lu_table_template (\"{WAVEFORM_TEMPLATE}\")"));
     output.line("variable_1 : input_net_transition;");
     output.line("variable_2 : normalized_voltage;");
-    output.line(&format!(
-        "index_1 (\"{}\");",
-        placeholders(waveform.slews.len())
-    ));
-    output.line(&format!(
-        "index_2 (\"{}\");",
-        placeholders(waveform.voltages.len())
-    ));
+    output.line(&format!("index_1 (\"{}\");", placeholders(waveform.slews.len())));
+    output.line(&format!("index_2 (\"{}\");", placeholders(waveform.voltages.len())));
     output.close();
 
-    output.open(&format!(
-        "normalized_driver_waveform (\"{WAVEFORM_TEMPLATE}\")"
-    ));
+    output.open(&format!("normalized_driver_waveform (\"{WAVEFORM_TEMPLATE}\")"));
     if let Some(name) = &waveform.name {
         check_name("driver_waveform_name", name)?;
         output.string("driver_waveform_name", name)?;
     }
     output.line(&format!("index_1 (\"{}\");", number_list(&waveform.slews)?));
-    output.line(&format!(
-        "index_2 (\"{}\");",
-        number_list(&waveform.voltages)?
-    ));
+    output.line(&format!("index_2 (\"{}\");", number_list(&waveform.voltages)?));
     write_values(output, &waveform.times)?;
     output.close();
     Ok(())
@@ -320,10 +262,7 @@ fn write_waveform(output: &mut Output, waveform: &DriverWaveform) -> Result<()> 
 
 /// Writes values ("..", \ "..") with one quoted row a line
 fn write_values(output: &mut Output, rows: &[Vec<f64>]) -> Result<()> {
-    let rows = rows
-        .iter()
-        .map(|row| number_list(row).map(|list| format!("\"{list}\"")))
-        .collect::<Result<Vec<_>>>()?;
+    let rows = rows.iter().map(|row| number_list(row).map(|list| format!("\"{list}\""))).collect::<Result<Vec<_>>>()?;
     let last = rows.len() - 1;
     for (k, row) in rows.iter().enumerate() {
         let lead = if k == 0 { "values (" } else { "    " };
@@ -333,22 +272,13 @@ fn write_values(output: &mut Output, rows: &[Vec<f64>]) -> Result<()> {
     Ok(())
 }
 
-fn write_cell(
-    output: &mut Output,
-    cell: &Cell,
-    waveform: Option<&str>,
-    supplies: &BTreeSet<&str>,
-) -> Result<()> {
+fn write_cell(output: &mut Output, cell: &Cell, waveform: Option<&str>, supplies: &BTreeSet<&str>) -> Result<()> {
     check_name("cell", &cell.name)?;
     ensure!(!cell.pins.is_empty(), "cell has no pins");
     let mut seen = BTreeSet::new();
     for pin in &cell.pins {
         check_name("pin", &pin.name)?;
-        ensure!(
-            seen.insert(pin.name.as_str()),
-            "pin {} appears twice",
-            pin.name
-        );
+        ensure!(seen.insert(pin.name.as_str()), "pin {} appears twice", pin.name);
     }
 
     output.open(&format!("cell (\"{}\")", cell.name));
@@ -410,19 +340,15 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
         check_expression("three_state", three_state)?;
         output.string("three_state", three_state)?;
     }
-    let limits = [
-        ("max_transition", pin.max_transition),
-        ("max_capacitance", pin.max_capacitance),
-    ];
+    let limits = [("max_transition", pin.max_transition), ("max_capacitance", pin.max_capacitance)];
     for (attribute, value) in limits {
         if let Some(value) = value {
             output.number(attribute, value)?;
         }
     }
-    for (attribute, value) in [
-        ("related_power_pin", &pin.related_power_pin),
-        ("related_ground_pin", &pin.related_ground_pin),
-    ] {
+    for (attribute, value) in
+        [("related_power_pin", &pin.related_power_pin), ("related_ground_pin", &pin.related_ground_pin)]
+    {
         if let Some(name) = value {
             check_name(attribute, name)?;
             output.string(attribute, name)?;
@@ -430,13 +356,8 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
     }
 
     for group in &pin.timing {
-        write_timing(output, cell, group).with_context(|| {
-            format!(
-                "timing from {} ({})",
-                group.related_pin,
-                group.timing_type.liberty_name()
-            )
-        })?;
+        write_timing(output, cell, group)
+            .with_context(|| format!("timing from {} ({})", group.related_pin, group.timing_type.liberty_name()))?;
     }
     output.close();
     Ok(())
@@ -444,20 +365,9 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
 
 fn write_timing(output: &mut Output, cell: &Cell, group: &TimingGroup) -> Result<()> {
     check_name("related pin", &group.related_pin)?;
-    ensure!(
-        cell.pin(&group.related_pin).is_some(),
-        "related pin {} is not a pin of the cell",
-        group.related_pin
-    );
-    if let Some(name) = group
-        .tables
-        .keys()
-        .find(|name| !TABLE_NAMES.contains(&name.as_str()))
-    {
-        bail!(
-            "timing table {name} is not one of {}",
-            TABLE_NAMES.join(", ")
-        );
+    ensure!(cell.pin(&group.related_pin).is_some(), "related pin {} is not a pin of the cell", group.related_pin);
+    if let Some(name) = group.tables.keys().find(|name| !TABLE_NAMES.contains(&name.as_str())) {
+        bail!("timing table {name} is not one of {}", TABLE_NAMES.join(", "));
     }
 
     output.open("timing ()");
@@ -480,14 +390,8 @@ fn write_timing(output: &mut Output, cell: &Cell, group: &TimingGroup) -> Result
 fn write_table(output: &mut Output, name: &str, table: &Table) -> Result<()> {
     // Scalar table
     if is_scalar(table) {
-        ensure!(
-            table.values.len() == 1 && table.values[0].len() == 1,
-            "scalar table must hold exactly one value"
-        );
-        output.line(&format!(
-            "{name} (\"scalar\") {{ values (\"{}\"); }}",
-            number(table.values[0][0])?
-        ));
+        ensure!(table.values.len() == 1 && table.values[0].len() == 1, "scalar table must hold exactly one value");
+        output.line(&format!("{name} (\"scalar\") {{ values (\"{}\"); }}", number(table.values[0][0])?));
         return Ok(());
     }
 
@@ -509,15 +413,8 @@ fn write_table(output: &mut Output, name: &str, table: &Table) -> Result<()> {
 /// a refined grid can hold points closer than the written resolution
 fn check_written_index(name: &str, list: &str) -> Result<()> {
     let points: Vec<&str> = list.split(", ").collect();
-    if let Some(pair) = points
-        .windows(2)
-        .find(|pair| pair[1].parse::<f64>().ok() <= pair[0].parse::<f64>().ok())
-    {
-        bail!(
-            "{name} points {} and {} are not increasing once written",
-            pair[0],
-            pair[1]
-        );
+    if let Some(pair) = points.windows(2).find(|pair| pair[1].parse::<f64>().ok() <= pair[0].parse::<f64>().ok()) {
+        bail!("{name} points {} and {} are not increasing once written", pair[0], pair[1]);
     }
     Ok(())
 }

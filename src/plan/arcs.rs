@@ -88,13 +88,7 @@ pub struct ArcKey {
 
 impl ArcKey {
     pub fn name(&self) -> String {
-        format!(
-            "{}_{}_{}_{}",
-            self.related,
-            self.output,
-            self.timing_type.liberty_name(),
-            self.sense.liberty_name()
-        )
+        format!("{}_{}_{}_{}", self.related, self.output, self.timing_type.liberty_name(), self.sense.liberty_name())
     }
 
     pub fn target_name(&self, edge: Edge, quantity: Quantity) -> String {
@@ -189,9 +183,9 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
     let mut left_out = Vec::new();
     for pin in cell.pins.iter().filter(|pin| matches!(pin.direction, Direction::Output | Direction::Inout)) {
         outputs.push((pin.name.clone(), pin.three_state.clone()));
-        let function = Expr::parse(pin.function.as_deref().with_context(|| {
-            format!("{} pin {} has no function", cell.name, pin.name)
-        })?)
+        let function = Expr::parse(
+            pin.function.as_deref().with_context(|| format!("{} pin {} has no function", cell.name, pin.name))?,
+        )
         .with_context(|| format!("function of {} pin {}", cell.name, pin.name))?;
         let three_state = pin.three_state.as_deref().map(Expr::parse).transpose()?;
 

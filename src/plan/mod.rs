@@ -42,7 +42,15 @@ pub enum Testbench {
         settle: f64,
     },
     /// AC runs of a pin with its driver off, every bias of every state
-    Ac { cell: String, inputs: Vec<String>, pin: String, states: Vec<SideState>, supply: f64, temperature: f64, biases: usize },
+    Ac {
+        cell: String,
+        inputs: Vec<String>,
+        pin: String,
+        states: Vec<SideState>,
+        supply: f64,
+        temperature: f64,
+        biases: usize,
+    },
 }
 
 impl Testbench {
@@ -114,10 +122,21 @@ pub struct Characterisation {
 }
 
 /// Plan `guts run` on some cells, and on some arcs of one cell
-pub fn characterisation(config: &Config, shipped: &Shipped, cells: &[String], only: &[String]) -> Result<Characterisation> {
+pub fn characterisation(
+    config: &Config,
+    shipped: &Shipped,
+    cells: &[String],
+    only: &[String],
+) -> Result<Characterisation> {
     let selected = config.select(cells)?;
     ensure!(only.is_empty() || selected.len() == 1, "--arcs needs exactly one cell in --cells");
-    let mut work = Characterisation { cells: selected.clone(), only: only.to_vec(), arcs: Vec::new(), capacitances: Vec::new(), testbenches: Vec::new() };
+    let mut work = Characterisation {
+        cells: selected.clone(),
+        only: only.to_vec(),
+        arcs: Vec::new(),
+        capacitances: Vec::new(),
+        testbenches: Vec::new(),
+    };
     for cell in &selected {
         let plan = shipped.plan(cell)?;
         for name in only {
@@ -152,7 +171,12 @@ pub fn characterisation(config: &Config, shipped: &Shipped, cells: &[String], on
         for corner in &config.corner {
             for testbench in capacitance_testbenches(config, plan, corner.voltage, corner.temperature)? {
                 let Testbench::Charge { pin, .. } = &testbench else { unreachable!("charge testbenches only") };
-                work.capacitances.push(CapacitanceWork { cell: cell.clone(), corner: corner.name.clone(), pin: pin.clone(), testbench: testbench.clone() });
+                work.capacitances.push(CapacitanceWork {
+                    cell: cell.clone(),
+                    corner: corner.name.clone(),
+                    pin: pin.clone(),
+                    testbench: testbench.clone(),
+                });
             }
         }
     }
@@ -163,7 +187,12 @@ pub fn characterisation(config: &Config, shipped: &Shipped, cells: &[String], on
 /// Charge testbenches of a cell: every input over every state of the other
 /// inputs, and each tri-state output with its driver off over every state
 /// of the data inputs
-pub fn capacitance_testbenches(config: &Config, plan: &CellPlan, supply: f64, temperature: f64) -> Result<Vec<Testbench>> {
+pub fn capacitance_testbenches(
+    config: &Config,
+    plan: &CellPlan,
+    supply: f64,
+    temperature: f64,
+) -> Result<Vec<Testbench>> {
     let mut testbenches = Vec::new();
     for pin in &plan.cell.pins {
         let states = match pin.direction {

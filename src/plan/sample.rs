@@ -205,9 +205,13 @@ mod tests {
                     .filter(|condition| condition.supply == supply && condition.temperature == temperature)
                     .collect();
                 for (slew, load) in [(0.01, 0.0005), (0.01, 0.07), (1.5, 0.0005), (1.5, 0.07)] {
-                    assert!(here.iter().any(|c| c.slew == slew && c.load == load), "corner at {supply} V {temperature} C");
+                    assert!(
+                        here.iter().any(|c| c.slew == slew && c.load == load),
+                        "corner at {supply} V {temperature} C"
+                    );
                 }
-                let on_edge = |c: &&&Condition| (c.slew == 0.01 || c.slew == 1.5) != (c.load == 0.0005 || c.load == 0.07);
+                let on_edge =
+                    |c: &&&Condition| (c.slew == 0.01 || c.slew == 1.5) != (c.load == 0.0005 || c.load == 0.07);
                 assert!(here.iter().filter(on_edge).count() >= 4, "edge points at {supply} V {temperature} C");
                 assert!(here.len() >= config.sample.drawn_per_condition);
             }
@@ -231,8 +235,14 @@ mod tests {
             points
                 .iter()
                 .filter(|(_, c)| {
-                    c.supply == low || c.supply == high || c.temperature == cold || c.temperature == hot
-                        || c.slew == 0.01 || c.slew == 1.5 || c.load == 0.0005 || c.load == 0.07
+                    c.supply == low
+                        || c.supply == high
+                        || c.temperature == cold
+                        || c.temperature == hot
+                        || c.slew == 0.01
+                        || c.slew == 1.5
+                        || c.load == 0.0005
+                        || c.load == 0.07
                 })
                 .count()
         };

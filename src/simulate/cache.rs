@@ -55,10 +55,8 @@ pub fn model_library_hash(library: &Path) -> Result<String> {
 impl Cache {
     pub fn new(folder: &Path, library_hash: &str, ngspice_version: &str) -> Result<Cache> {
         std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
-        let context = format!(
-            "models {library_hash}\nngspice {ngspice_version}\nmeasure {}\n",
-            crate::measure::MEASURE_VERSION
-        );
+        let context =
+            format!("models {library_hash}\nngspice {ngspice_version}\nmeasure {}\n", crate::measure::MEASURE_VERSION);
         Ok(Cache { folder: folder.to_path_buf(), context })
     }
 

@@ -176,8 +176,7 @@ impl Pwl {
     }
 
     pub fn alter(&self, source: &str) -> String {
-        let values: Vec<String> =
-            self.points.iter().flat_map(|&(time, value)| [number(time), number(value)]).collect();
+        let values: Vec<String> = self.points.iter().flat_map(|&(time, value)| [number(time), number(value)]).collect();
         format!("alter @{source}[pwl] = [ {} ]", values.join(" "))
     }
 }
@@ -427,12 +426,8 @@ mod tests {
             ports: vec!["A".into(), "VGND".into(), "VPWR".into(), "Z".into()],
             text: ".subckt cell_1 A VGND VPWR Z\n.ends".into(),
         };
-        let wiring = Wiring {
-            inputs: vec!["A".into()],
-            driven: Some("A".into()),
-            driven_as: "pwl",
-            output: Some("Z".into()),
-        };
+        let wiring =
+            Wiring { inputs: vec!["A".into()], driven: Some("A".into()), driven_as: "pwl", output: Some("Z".into()) };
         let library = Path::new("/models/lib.spice");
         assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A", "Z"], 1.8).is_ok());
         assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A;shell", "Z"], 1.8).is_err());

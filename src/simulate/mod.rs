@@ -16,9 +16,9 @@ use crate::plan::{Netlist, Testbench};
 use anyhow::{bail, ensure, Context, Result};
 use cache::{model_library_hash, Cache, Entry};
 use deck::{Attempt, ChargeRun, Wiring};
+use pool::{Pool, Timing};
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
-use pool::{Pool, Timing};
 use worker::{Job, Outcome, RunRequest};
 
 /// Retries of a run that has not settled, each with its times doubled
@@ -105,8 +105,12 @@ impl Simulator {
         match testbench {
             Testbench::Arc { cell, inputs, arc, netlist, conditions, settle } => {
                 let subcircuit = self.netlist(cell, *netlist)?;
-                let wiring =
-                    Wiring { inputs: inputs.clone(), driven: Some(arc.key.related.clone()), driven_as: "pwl", output: Some(arc.key.output.clone()) };
+                let wiring = Wiring {
+                    inputs: inputs.clone(),
+                    driven: Some(arc.key.related.clone()),
+                    driven_as: "pwl",
+                    output: Some(arc.key.output.clone()),
+                };
                 let title = [cell.as_str(), arc.key.related.as_str(), arc.key.output.as_str()];
                 let deck = deck::render(arc.bench, &library, &subcircuit, &wiring, &title, self.header.nom_voltage)?;
                 let estimate = (settle.fixed_ns * 1e-9, settle.per_pf_ns * 1e-9);
@@ -147,8 +151,16 @@ impl Simulator {
             }
             Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, settle } => {
                 let subcircuit = self.netlist(cell, Netlist::Working)?;
-                let wiring = Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "pwl", output: None };
-                let deck = deck::render(BenchKind::Capacitance, &library, &subcircuit, &wiring, &[cell, pin.as_str()], *supply)?;
+                let wiring =
+                    Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "pwl", output: None };
+                let deck = deck::render(
+                    BenchKind::Capacitance,
+                    &library,
+                    &subcircuit,
+                    &wiring,
+                    &[cell, pin.as_str()],
+                    *supply,
+                )?;
                 let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, settle: settle * 1e-9 };
                 let runs = states
                     .iter()
@@ -159,8 +171,16 @@ impl Simulator {
             Testbench::Ac { cell, inputs, pin, states, supply, temperature, biases } => {
                 ensure!(*biases >= 2, "the AC capacitance needs at least two biases");
                 let subcircuit = self.netlist(cell, Netlist::Kit)?;
-                let wiring = Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "ac", output: None };
-                let deck = deck::render(BenchKind::AcCapacitance, &library, &subcircuit, &wiring, &[cell, pin.as_str()], *supply)?;
+                let wiring =
+                    Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "ac", output: None };
+                let deck = deck::render(
+                    BenchKind::AcCapacitance,
+                    &library,
+                    &subcircuit,
+                    &wiring,
+                    &[cell, pin.as_str()],
+                    *supply,
+                )?;
                 let mut runs = Vec::new();
                 for state in states {
                     for k in 0..*biases {
@@ -205,7 +225,12 @@ impl Simulator {
             }
         }
         if !jobs.is_empty() {
-            eprintln!("guts: {label}: {} runs of {} testbenches to simulate on {} workers", keys.len(), jobs.len(), self.pool.workers);
+            eprintln!(
+                "guts: {label}: {} runs of {} testbenches to simulate on {} workers",
+                keys.len(),
+                jobs.len(),
+                self.pool.workers
+            );
             let keep = |outcome: &Outcome| -> Result<()> {
                 if let Some(values) = &outcome.values {
                     let key = keys[outcome.id].2.clone();
@@ -248,7 +273,11 @@ fn ngspice_version(build: &Path) -> Result<String> {
         .current_dir(&folder)
         .output()
         .context("asking a worker for the ngspice version")?;
-    ensure!(output.status.success(), "the worker could not start libngspice: {}", String::from_utf8_lossy(&output.stderr));
+    ensure!(
+        output.status.success(),
+        "the worker could not start libngspice: {}",
+        String::from_utf8_lossy(&output.stderr)
+    );
     let version = String::from_utf8(output.stdout)?.trim().to_string();
     ensure!(version.contains("ngspice"), "the ngspice version reads {version:?}");
     Ok(version)

@@ -64,7 +64,13 @@ enum Answer {
 impl Process {
     /// Start a worker on a testbench and wait until it is loaded, or say how
     /// it ended before that
-    fn start(program: &Path, folder: &Path, name: &str, deck: &str, timing: &mut Timing) -> Result<Result<Process, String>> {
+    fn start(
+        program: &Path,
+        folder: &Path,
+        name: &str,
+        deck: &str,
+        timing: &mut Timing,
+    ) -> Result<Result<Process, String>> {
         let log = std::fs::OpenOptions::new()
             .create(true)
             .append(true)
@@ -126,7 +132,8 @@ impl Process {
     fn finish(self, timing: &mut Timing) -> String {
         let Process { mut child, input, started, .. } = self;
         drop(input);
-        let status = child.wait().map_or_else(|error| format!("could not be waited for: {error}"), |status| status.to_string());
+        let status =
+            child.wait().map_or_else(|error| format!("could not be waited for: {error}"), |status| status.to_string());
         timing.workers += started.elapsed().as_secs_f64();
         status
     }
@@ -164,7 +171,12 @@ impl Pool {
     /// Outcomes of every run of every job, in run id order. Each outcome is
     /// also handed to `keep` as it arrives, so an interrupted call keeps
     /// what it had simulated.
-    pub fn run(&self, jobs: Vec<Job>, label: &str, keep: &(dyn Fn(&Outcome) -> Result<()> + Sync)) -> Result<Vec<Outcome>> {
+    pub fn run(
+        &self,
+        jobs: Vec<Job>,
+        label: &str,
+        keep: &(dyn Fn(&Outcome) -> Result<()> + Sync),
+    ) -> Result<Vec<Outcome>> {
         let total: usize = jobs.iter().map(|job| job.runs.len()).sum();
         let schedule = Mutex::new(Schedule::new(jobs, LEAST_SHARE));
         let slots = self.workers.min(total.max(1));
@@ -243,7 +255,11 @@ impl Pool {
                 match Process::start(&self.program, folder, &name, &deck, timing)? {
                     Ok(started) => process = Some(started),
                     Err(status) => {
-                        deliver(Outcome::failed(request.id, 0, format!("the worker ended ({status}) before its testbench loaded")))?;
+                        deliver(Outcome::failed(
+                            request.id,
+                            0,
+                            format!("the worker ended ({status}) before its testbench loaded"),
+                        ))?;
                         continue;
                     }
                 }

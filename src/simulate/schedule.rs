@@ -90,7 +90,11 @@ mod tests {
     use super::*;
 
     fn job(name: &str, runs: usize) -> Job {
-        Job { name: name.into(), deck: String::new(), runs: (0..runs).map(|id| RunRequest { id, attempts: Vec::new() }).collect() }
+        Job {
+            name: name.into(),
+            deck: String::new(),
+            runs: (0..runs).map(|id| RunRequest { id, attempts: Vec::new() }).collect(),
+        }
     }
 
     /// Busy time of each worker and the wall time when every run costs one
@@ -102,7 +106,9 @@ mod tests {
         let mut held: Vec<Option<usize>> = vec![None; workers];
         let mut done = vec![false; workers];
         let mut loads = 0;
-        while let Some(slot) = (0..workers).filter(|&slot| !done[slot]).min_by(|&a, &b| free_at[a].total_cmp(&free_at[b]).then(a.cmp(&b))) {
+        while let Some(slot) =
+            (0..workers).filter(|&slot| !done[slot]).min_by(|&a, &b| free_at[a].total_cmp(&free_at[b]).then(a.cmp(&b)))
+        {
             match schedule.next(held[slot]) {
                 Some((index, _)) => {
                     if held[slot] != Some(index) {

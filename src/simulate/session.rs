@@ -87,13 +87,7 @@ extern "C" fn send_stat(_text: *const c_char, _id: c_int, _user: *mut c_void) ->
     0
 }
 
-extern "C" fn controlled_exit(
-    status: c_int,
-    _unload: bool,
-    _quit: bool,
-    _id: c_int,
-    _user: *mut c_void,
-) -> c_int {
+extern "C" fn controlled_exit(status: c_int, _unload: bool, _quit: bool, _id: c_int, _user: *mut c_void) -> c_int {
     with_shared(|shared| shared.exited = Some(status));
     0
 }
@@ -103,9 +97,8 @@ extern "C" fn send_data(values: *const VecValuesAll, _count: c_int, _id: c_int, 
         return 0;
     }
     let all = unsafe { &*values };
-    let vectors: Vec<&VecValues> = (0..all.veccount.max(0) as usize)
-        .map(|index| unsafe { &**all.vecsa.add(index) })
-        .collect();
+    let vectors: Vec<&VecValues> =
+        (0..all.veccount.max(0) as usize).map(|index| unsafe { &**all.vecsa.add(index) }).collect();
     with_shared(|shared| {
         if shared.wanted.is_empty() {
             return;
@@ -117,11 +110,7 @@ extern "C" fn send_data(values: *const VecValuesAll, _count: c_int, _id: c_int, 
                 .iter()
                 .map(|vector| unsafe { CStr::from_ptr(vector.name) }.to_string_lossy().to_lowercase())
                 .collect();
-            let columns = shared
-                .wanted
-                .iter()
-                .map(|wanted| names.iter().position(|name| name == wanted))
-                .collect();
+            let columns = shared.wanted.iter().map(|wanted| names.iter().position(|name| name == wanted)).collect();
             shared.columns = Some(columns);
         }
         let columns = shared.columns.clone().unwrap_or_default();
@@ -248,11 +237,7 @@ impl Session {
         let result = self.command(command);
         let (columns, real, imaginary) = with_shared(|shared| {
             shared.wanted.clear();
-            (
-                shared.columns.take(),
-                std::mem::take(&mut shared.real),
-                std::mem::take(&mut shared.imaginary),
-            )
+            (shared.columns.take(), std::mem::take(&mut shared.real), std::mem::take(&mut shared.imaginary))
         });
         result?;
         let columns = columns.context("the analysis sent no data")?;

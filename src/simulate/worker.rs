@@ -99,7 +99,13 @@ fn run_one(session: &Session, run: &RunRequest) -> Outcome {
     for (number, attempt) in run.attempts.iter().enumerate() {
         match try_attempt(session, attempt) {
             Ok(Ok(values)) => {
-                return Outcome { id: run.id, values: Some(values), attempts_used: number + 1, error: None, seconds: 0.0 }
+                return Outcome {
+                    id: run.id,
+                    values: Some(values),
+                    attempts_used: number + 1,
+                    error: None,
+                    seconds: 0.0,
+                }
             }
             Ok(Err(miss)) => {
                 last_error = miss.reason.clone();
@@ -121,4 +127,3 @@ fn try_attempt(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, 
     session.command("destroy all")?;
     measure::apply(&attempt.measure, &waves?)
 }
-
