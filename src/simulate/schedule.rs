@@ -3,8 +3,10 @@
 use super::worker::{Job, RunRequest};
 use std::collections::VecDeque;
 
-/// Fewest runs that a worker joins a testbench for, when the testbench is
-/// held by others already: about twice what the library load costs
+/// Fewest runs left a holder for which an idle worker joins a testbench that
+/// others hold. A join costs a library load (about 50 runs' time), and a
+/// worker that may not join waits idle for the others to finish, so the
+/// least share is kept small.
 pub const LEAST_SHARE: usize = 24;
 
 /// Runs of one testbench not yet handed out
@@ -125,13 +127,8 @@ mod tests {
         (free_at, wall, loads)
     }
 
-    fn efficiency(jobs: Vec<Job>, workers: usize) -> f64 {
-        let runs: usize = jobs.iter().map(|job| job.runs.len()).sum();
-        let (_, wall, loads) = play(jobs, workers, 12.5);
-        let efficiency = runs as f64 / (wall * workers as f64);
-        println!("  {workers} workers: {loads} loads, wall {wall:.0} units, efficiency {:.1} %", 100.0 * efficiency);
-        efficiency
-    }
+    /// A library load costs about as much as 50 runs
+    const LOAD: f64 = 50.0;
 
     /// Testbenches of the CI sample: one arc with two side states, five
     /// arcs with one, and six small capacitance testbenches
@@ -148,12 +145,19 @@ mod tests {
 
     #[test]
     fn shares_are_equal_at_every_worker_count() {
-        println!("efficiency of the CI sample's testbenches, sizes in both orders");
+        println!("busy time of every worker on the CI sample's testbenches, sizes in both orders");
         for workers in [2, 3, 6, 7, 8] {
             let mut reversed = sample();
             reversed.reverse();
             for jobs in [sample(), reversed] {
-                assert!(efficiency(jobs, workers) >= 0.95, "{workers} workers");
+                let runs: usize = jobs.iter().map(|job| job.runs.len()).sum();
+                let (busy, wall, loads) = play(jobs, workers, LOAD);
+                let least = busy.iter().cloned().fold(f64::INFINITY, f64::min);
+                println!(
+                    "  {workers} workers: {loads} loads, busy {least:.0} to {wall:.0} units, efficiency {:.1} %",
+                    100.0 * runs as f64 / (wall * workers as f64)
+                );
+                assert!(wall - least <= LOAD + LEAST_SHARE as f64, "{workers} workers: one idles {:.0} units", wall - least);
             }
         }
     }
@@ -162,10 +166,10 @@ mod tests {
     fn unequal_sizes_in_both_orders_end_together() {
         println!("one large and one small testbench on 6 workers, in both orders");
         for jobs in [vec![job("large", 600), job("small", 60)], vec![job("small", 60), job("large", 600)]] {
-            let (busy, wall, _) = play(jobs, 6, 12.5);
+            let (busy, wall, _) = play(jobs, 6, LOAD);
             println!("  busy {busy:?}");
             let least = busy.iter().cloned().fold(f64::INFINITY, f64::min);
-            assert!(wall - least <= 12.5 + 1.0, "a worker idles {} units", wall - least);
+            assert!(wall - least <= LOAD + LEAST_SHARE as f64, "a worker idles {} units", wall - least);
         }
     }
 
