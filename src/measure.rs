@@ -3,6 +3,7 @@
 use crate::condition::Condition;
 use crate::plan::arcs::{Arc, Edge, Quantity, TARGETS};
 use crate::plan::sample::Set;
+use crate::plan::Characterisation;
 use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -419,6 +420,55 @@ pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
         std::fs::create_dir_all(folder)?;
     }
     std::fs::write(path, text).with_context(|| format!("writing {}", path.display()))
+}
+
+/// Pin capacitances of each cell at each corner, by pin
+pub type Capacitances = BTreeMap<String, BTreeMap<String, BTreeMap<String, PinCapacitance>>>;
+
+/// Everything measured for `guts run`: the rows of each planned arc, in
+/// the plan's order, and the pin capacitances
+pub struct Measured {
+    pub rows: Vec<Vec<Row>>,
+    pub capacitances: Capacitances,
+}
+
+/// Measure the answers of a characterisation, writing each arc's data set
+/// under build/data
+pub fn characterisation(
+    work: &Characterisation,
+    answers: &[Vec<Answer>],
+    build: &Path,
+    generated: &str,
+) -> Result<Measured> {
+    ensure!(
+        answers.len() == work.testbenches.len(),
+        "{} answers for {} testbenches",
+        answers.len(),
+        work.testbenches.len()
+    );
+    let (arc_answers, capacitance_answers) = answers.split_at(work.arcs.len());
+    let mut measured = Measured { rows: Vec::new(), capacitances: BTreeMap::new() };
+    for (item, answers) in work.arcs.iter().zip(arc_answers) {
+        let rows = rows(&item.arc, &item.sets, &item.conditions, answers)?;
+        let path = build.join("data").join(&item.cell).join(format!("{}.csv", item.arc.key.name()));
+        write_data(&path, generated, &rows)?;
+        let failed = rows.iter().filter(|row| row.values.is_err()).count();
+        if failed > 0 {
+            eprintln!(
+                "guts: {} {}: {failed} of {} conditions failed and are left out of the fit",
+                item.cell,
+                item.arc.key.name(),
+                rows.len()
+            );
+        }
+        measured.rows.push(rows);
+    }
+    for (item, answers) in work.capacitances.iter().zip(capacitance_answers) {
+        let value = pin_capacitance(&format!("{} pin {}", item.cell, item.pin), answers)?;
+        let cell = measured.capacitances.entry(item.cell.clone()).or_default();
+        cell.entry(item.corner.clone()).or_default().insert(item.pin.clone(), value);
+    }
+    Ok(measured)
 }
 
 /// Capacitance of a pin in pF from its charge runs

@@ -2,8 +2,9 @@
 
 use crate::fit::arc::{ArcFit, TargetReport};
 use crate::fit::Model;
-use crate::measure::PinCapacitance;
+use crate::measure::{Capacitances, PinCapacitance};
 use crate::plan::arcs::{ArcKey, CellPlan, Edge, Quantity, TARGETS};
+use crate::plan::{Characterisation, Shipped};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -156,4 +157,21 @@ pub fn store(
     std::fs::create_dir_all(path.parent().unwrap())?;
     std::fs::write(&path, first_line_json(&summary)?)?;
     Ok(summary)
+}
+
+/// Store the models of every characterised cell
+pub fn store_all(
+    build: &Path,
+    generated: &str,
+    shipped: &Shipped,
+    work: &Characterisation,
+    fits: &[ArcFit],
+    mut capacitances: Capacitances,
+) -> Result<Vec<CellSummary>> {
+    let mut summaries = Vec::new();
+    for cell in &work.cells {
+        let capacitance = capacitances.remove(cell).unwrap_or_default();
+        summaries.push(store(build, generated, shipped.plan(cell)?, fits, capacitance, &work.only)?);
+    }
+    Ok(summaries)
 }

@@ -4,7 +4,7 @@ use crate::fit::candidates::FAMILIES;
 use crate::fit::{Figures, HISTOGRAM_EDGES};
 use crate::models::CellSummary;
 use crate::simulate::pool::Timing;
-use crate::simulate::Tally;
+use crate::simulate::Simulator;
 use anyhow::Result;
 use std::path::Path;
 
@@ -103,15 +103,17 @@ pub fn figures(timing: &Timing, workers: usize) -> String {
     )
 }
 
-/// Write build/report/fit.md and build/report/misses.txt
+/// Write build/report/fit.md and build/report/misses.txt, and print the
+/// run's figures
 pub fn write(
     build: &Path,
     generated: &str,
     summaries: &[CellSummary],
-    tally: &Tally,
-    figures: &str,
+    simulator: &Simulator,
     misses: &[String],
 ) -> Result<()> {
+    let figures = figures(&simulator.timing(), simulator.workers());
+    let tally = simulator.tally();
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
     let mut text = format!(
@@ -128,5 +130,16 @@ pub fn write(
         listed.push('\n');
     }
     std::fs::write(folder.join("misses.txt"), &listed)?;
+    eprintln!(
+        "guts: {} transients simulated, {} runs from the cache, {} failed; {} arcs left out",
+        tally.simulated,
+        tally.cached,
+        tally.failed,
+        misses.len()
+    );
+    for miss in misses {
+        eprintln!("guts: left out: {miss}");
+    }
+    eprintln!("guts: {figures}");
     Ok(())
 }

@@ -4,9 +4,10 @@ use super::candidates::{candidates, family, log_transform, FAMILIES};
 use super::{fit_selecting, Figures, Identity, Model, Observation, Options};
 use crate::bound::Bound;
 use crate::config::Config;
-use crate::measure::Row;
+use crate::measure::{Measured, Row};
 use crate::plan::arcs::{Arc, TARGETS};
 use crate::plan::waveform::Waveform;
+use crate::plan::Characterisation;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
@@ -118,4 +119,20 @@ pub fn fit_arc(
         models.push(model);
     }
     Ok(ArcFit { cell: cell.to_string(), arc: arc.clone(), models, reports })
+}
+
+/// Fit every planned arc on its measured rows
+pub fn characterisation(
+    config: &Config,
+    waveform: &Waveform,
+    generated: &str,
+    work: &Characterisation,
+    measured: &Measured,
+) -> Result<Vec<ArcFit>> {
+    let mut fits = Vec::new();
+    for (item, rows) in work.arcs.iter().zip(&measured.rows) {
+        eprintln!("guts: fitting {} {}", item.cell, item.arc.key.name());
+        fits.push(fit_arc(config, waveform, generated, &item.cell, &item.arc, rows)?);
+    }
+    Ok(fits)
 }

@@ -157,7 +157,11 @@ mod tests {
                     "  {workers} workers: {loads} loads, busy {least:.0} to {wall:.0} units, efficiency {:.1} %",
                     100.0 * runs as f64 / (wall * workers as f64)
                 );
-                assert!(wall - least <= LOAD + LEAST_SHARE as f64, "{workers} workers: one idles {:.0} units", wall - least);
+                assert!(
+                    wall - least <= LOAD + LEAST_SHARE as f64,
+                    "{workers} workers: one idles {:.0} units",
+                    wall - least
+                );
             }
         }
     }
