@@ -9,8 +9,8 @@ use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Version of the measurement code; it is part of every cache key, so a
-/// change here that can move a result must raise it.
+/// Version of the measurement code. It is part of every cache key, and a change here that can
+/// move a result must raise it.
 pub const MEASURE_VERSION: u32 = 2;
 
 /// Share of the supply within which an output counts as settled at a rail
@@ -79,16 +79,15 @@ impl Waves {
     }
 }
 
-/// What a run measures from its vectors
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub enum Measure {
-    /// Delay and slew of each edge: two values an edge, in ns
+    /// Delay and slew of each edge, two values an edge in ns
     Edges { input: String, output: String, supply: f64, levels: Levels, edges: Vec<EdgeWindow> },
-    /// Charge drawn from the source on a pin over each window, over the
-    /// swing: one capacitance a window, in pF
+    /// Charge drawn from the source on a pin over each window, divided by the swing. It gives one
+    /// capacitance a window in pF.
     Charge { current: String, supply: f64, windows: Vec<(f64, f64)> },
-    /// Capacitance from the imaginary part of the source current of a unit
-    /// AC excitation: one value, in pF
+    /// Capacitance from the imaginary part of the source current of a unit AC excitation, one value
+    /// in pF
     Admittance { current: String, frequency: f64 },
 }
 
@@ -124,6 +123,7 @@ fn miss(retry: bool, reason: String) -> Miss {
 /// Time at which a sampled signal first crosses a level in one direction
 /// after a given time, by linear interpolation between points
 pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f64) -> Option<f64> {
+    // find the first crossing interval
     let start = time.partition_point(|&t| t < after).max(1);
     for index in start..time.len() {
         let (v0, v1) = (value[index - 1], value[index]);
@@ -135,18 +135,20 @@ pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f6
     None
 }
 
-/// Crossing time inside the interval that ends at `index`: the root of the
-/// cubic through the four nearest points, found by bisection, so a coarse
-/// time step keeps its accuracy on a curved edge. With fewer than four
-/// points, or where the cubic leaves the interval's value range, the
+/// Crossing time inside the interval that ends at `index`. It is the root of the cubic through the
+/// four nearest points, found by bisection, which keeps a coarse time step accurate on a curved
+/// edge. With fewer than four points, or where the cubic leaves the interval's value range, the
 /// straight line between the two points is used.
 fn refine_crossing(time: &[f64], value: &[f64], index: usize, level: f64) -> f64 {
+    // take the straight line first
     let (t0, t1) = (time[index - 1], time[index]);
     let (v0, v1) = (value[index - 1], value[index]);
     let linear = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
     if index < 2 || index + 1 >= time.len() {
         return linear;
     }
+
+    // build the four-point cubic
     let knots = [index - 2, index - 1, index, index + 1];
     let cubic = |t: f64| -> f64 {
         let mut total = 0.0;
@@ -161,6 +163,8 @@ fn refine_crossing(time: &[f64], value: &[f64], index: usize, level: f64) -> f64
         }
         total
     };
+
+    // bisect for its root
     let (mut low, mut high) = (t0, t1);
     let (mut f_low, f_high) = (cubic(low) - level, cubic(high) - level);
     if f_low.signum() == f_high.signum() && f_low != 0.0 {
@@ -181,9 +185,12 @@ fn refine_crossing(time: &[f64], value: &[f64], index: usize, level: f64) -> f64
 
 /// Value of a sampled signal at a time, by linear interpolation
 pub fn value_at(time: &[f64], value: &[f64], at: f64) -> Option<f64> {
+    // refuse a time outside
     if time.is_empty() || at < time[0] || at > time[time.len() - 1] {
         return None;
     }
+
+    // interpolate in its interval
     let index = time.partition_point(|&t| t < at);
     if index == 0 {
         return Some(value[0]);
@@ -197,8 +204,11 @@ pub fn value_at(time: &[f64], value: &[f64], at: f64) -> Option<f64> {
 
 /// Trapezoidal integral of a sampled signal between two times
 pub fn integral(time: &[f64], value: &[f64], from: f64, to: f64) -> Option<f64> {
+    // interpolate the ends
     let start = value_at(time, value, from)?;
     let end = value_at(time, value, to)?;
+
+    // sum the inner trapezoids
     let mut total = 0.0;
     let mut previous = (from, start);
     for index in 0..time.len() {
@@ -211,11 +221,14 @@ pub fn integral(time: &[f64], value: &[f64], from: f64, to: f64) -> Option<f64> 
         total += 0.5 * (value[index] + previous.1) * (time[index] - previous.0);
         previous = (time[index], value[index]);
     }
+
+    // add the last part
     total += 0.5 * (end + previous.1) * (to - previous.0);
     Some(total)
 }
 
 fn check_samples(time: &[f64], values: &[&[f64]]) -> Result<(), Miss> {
+    // check the lengths and values
     if time.len() < 2 {
         return Err(miss(false, format!("the analysis gave {} points", time.len())));
     }
@@ -227,6 +240,8 @@ fn check_samples(time: &[f64], values: &[&[f64]]) -> Result<(), Miss> {
             return Err(miss(false, "a vector holds a value that is not finite".into()));
         }
     }
+
+    // check the time order
     if time.windows(2).any(|pair| pair[1] < pair[0]) {
         return Err(miss(false, "time does not increase".into()));
     }
@@ -242,12 +257,13 @@ pub fn edges(
     levels: &Levels,
     windows: &[EdgeWindow],
 ) -> Result<Vec<f64>, Miss> {
+    // check the samples
     check_samples(time, &[input, output])?;
     let mut values = Vec::new();
     for (number, window) in windows.iter().enumerate() {
         let edge = number + 1;
 
-        // settled start
+        // require a settled start
         let start_rail = if window.output_rises { 0.0 } else { supply };
         let at_start = value_at(time, output, window.input_start)
             .ok_or_else(|| miss(false, format!("edge {edge} starts outside the analysis")))?;
@@ -261,12 +277,12 @@ pub fn edges(
             ));
         }
 
-        // input threshold
+        // find the input crossing
         let input_level = if window.input_rises { levels.input_rise } else { levels.input_fall } * supply;
         let input_time = crossing(time, input, input_level, window.input_rises, window.input_start)
             .ok_or_else(|| miss(false, format!("edge {edge}: the input never crosses {input_level:.4} V")))?;
 
-        // output thresholds
+        // find the output crossings
         let (output_level, first_level, last_level) = if window.output_rises {
             (levels.output_rise, levels.slew_lower_rise, levels.slew_upper_rise)
         } else {
@@ -285,6 +301,8 @@ pub fn edges(
                 format!("edge {edge}: the output does not cross its thresholds before {:.4e} s", window.end),
             ));
         };
+
+        // take delay and slew
         values.push((output_time - input_time) * 1e9);
         values.push((last_time - first_time) * levels.slew_derate * 1e9);
     }
@@ -313,7 +331,6 @@ pub fn admittance(frequency: &[f64], imaginary: &[f64], at: f64) -> Result<Vec<f
     Ok(vec![capacitance * 1e12])
 }
 
-/// Apply a measurement to the vectors of a run
 pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec<f64>, Miss>> {
     Ok(match measure {
         Measure::Edges { input, output, supply, levels, edges: windows } => edges(
@@ -333,7 +350,7 @@ pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec
     })
 }
 
-/// Answer of one run: its values, or why it failed
+/// Answer of one run, its values or why it failed
 pub type Answer = std::result::Result<Vec<f64>, String>;
 
 /// Values of an arc at one condition by target
@@ -344,6 +361,7 @@ pub type ArcValues = BTreeMap<(Edge, Quantity), f64>;
 /// that is slowest changes across the range and its slew would step there.
 /// A failed state fails the condition, because the slowest is then unknown.
 pub fn slowest(arc: &Arc, answers: &[Answer]) -> std::result::Result<ArcValues, String> {
+    // keep each target's largest
     let mut best: ArcValues = BTreeMap::new();
     for answer in answers {
         let values = answer.as_ref().map_err(|error| error.clone())?;
@@ -353,6 +371,8 @@ pub fn slowest(arc: &Arc, answers: &[Answer]) -> std::result::Result<ArcValues, 
             *entry = entry.max(value);
         }
     }
+
+    // refuse when nothing was simulated
     if best.len() != TARGETS.len() {
         return Err("no side state was simulated".to_string());
     }
@@ -371,8 +391,8 @@ pub fn arc_values(arc: &Arc, answers: &[Answer]) -> Result<Vec<std::result::Resu
     Ok(answers.chunks(states).map(|chunk| slowest(arc, chunk)).collect())
 }
 
-/// One condition of an arc's data set: its set, and the values measured
-/// there or why they could not be
+/// One condition of an arc's data set, with its set and the values measured there or why they
+/// could not be
 #[derive(Debug, Clone)]
 pub struct Row {
     pub set: Set,
@@ -382,9 +402,12 @@ pub struct Row {
 
 /// Rows of an arc from its answers, in the order of its conditions
 pub fn rows(arc: &Arc, sets: &[Set], conditions: &[Condition], answers: &[Answer]) -> Result<Vec<Row>> {
+    // check the counts
     ensure!(sets.len() == conditions.len(), "{} sets for {} conditions", sets.len(), conditions.len());
     let values = arc_values(arc, answers)?;
     ensure!(values.len() == conditions.len(), "{} measured conditions for {} planned", values.len(), conditions.len());
+
+    // pair sets, conditions and values
     Ok(sets
         .iter()
         .zip(conditions)
@@ -395,11 +418,14 @@ pub fn rows(arc: &Arc, sets: &[Set], conditions: &[Condition], answers: &[Answer
 
 /// Write an arc's data set as CSV, a failed condition with its reason
 pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
+    // write the header
     let mut text = format!("# {generated}\nset,supply,temperature,slew,load");
     for (edge, quantity) in TARGETS {
         text.push_str(&format!(",{}_{}", edge.name(), quantity.name()));
     }
     text.push_str(",status\n");
+
+    // write a line a condition
     for row in rows {
         let c = &row.condition;
         text.push_str(&format!("{},{},{},{:.9e},{:.9e}", row.set.name(), c.supply, c.temperature, c.slew, c.load));
@@ -416,6 +442,8 @@ pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
             }
         }
     }
+
+    // write the file
     if let Some(folder) = path.parent() {
         std::fs::create_dir_all(folder)?;
     }
@@ -425,8 +453,8 @@ pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
 /// Pin capacitances of each cell at each corner, by pin
 pub type Capacitances = BTreeMap<String, BTreeMap<String, BTreeMap<String, PinCapacitance>>>;
 
-/// Everything measured for `guts run`: the rows of each planned arc, in
-/// the plan's order, and the pin capacitances
+/// Everything measured for `guts run`, with the rows of each planned arc in the plan's order and
+/// the pin capacitances
 pub struct Measured {
     pub rows: Vec<Vec<Row>>,
     pub capacitances: Capacitances,
@@ -440,6 +468,7 @@ pub fn characterisation(
     build: &Path,
     generated: &str,
 ) -> Result<Measured> {
+    // split arc and capacitance answers
     ensure!(
         answers.len() == work.testbenches.len(),
         "{} answers for {} testbenches",
@@ -448,10 +477,14 @@ pub fn characterisation(
     );
     let (arc_answers, capacitance_answers) = answers.split_at(work.arcs.len());
     let mut measured = Measured { rows: Vec::new(), capacitances: BTreeMap::new() };
+
+    // measure and store each arc
     for (item, answers) in work.arcs.iter().zip(arc_answers) {
         let rows = rows(&item.arc, &item.sets, &item.conditions, answers)?;
         let path = build.join("data").join(&item.cell).join(format!("{}.csv", item.arc.key.name()));
         write_data(&path, generated, &rows)?;
+
+        // report failed conditions
         let failed = rows.iter().filter(|row| row.values.is_err()).count();
         if failed > 0 {
             eprintln!(
@@ -463,6 +496,8 @@ pub fn characterisation(
         }
         measured.rows.push(rows);
     }
+
+    // measure the pin capacitances
     for (item, answers) in work.capacitances.iter().zip(capacitance_answers) {
         let value = pin_capacitance(&format!("{} pin {}", item.cell, item.pin), answers)?;
         let cell = measured.capacitances.entry(item.cell.clone()).or_default();
@@ -483,6 +518,7 @@ pub struct PinCapacitance {
 /// Largest capacitance of a pin over its states, each run giving the
 /// charge capacitance of the rising and of the falling ramp
 pub fn pin_capacitance(what: &str, answers: &[Answer]) -> Result<PinCapacitance> {
+    // keep the largest of each
     let mut best: Option<PinCapacitance> = None;
     for answer in answers {
         let values = answer.as_ref().map_err(|error| anyhow::anyhow!("{what} capacitance run failed: {error}"))?;
@@ -501,14 +537,16 @@ pub fn pin_capacitance(what: &str, answers: &[Answer]) -> Result<PinCapacitance>
     best.with_context(|| format!("{what} has no capacitance run"))
 }
 
-/// AC capacitance in pF averaged over the biases of each state, the largest
-/// state kept; the answers hold `biases` runs a state
+/// AC capacitance in pF averaged over the biases of each state, the largest state kept. The
+/// answers hold `biases` runs a state.
 pub fn ac_capacitance(what: &str, answers: &[Answer], biases: usize) -> Result<f64> {
     ensure!(
         biases > 0 && answers.len() % biases == 0,
         "{what}: {} AC answers do not fill {biases} biases a state",
         answers.len()
     );
+
+    // keep the largest state mean
     let mut largest: Option<f64> = None;
     for chunk in answers.chunks(biases) {
         let mut total = 0.0;
@@ -542,10 +580,13 @@ mod tests {
 
     /// Piecewise-linear waveform sampled every step
     fn ramp(points: &[(f64, f64)], step: f64, stop: f64) -> (Vec<f64>, Vec<f64>) {
+        // sample on a fixed step
         let count = (stop / step).round() as usize;
         let time: Vec<f64> = (0..=count).map(|k| k as f64 * step).collect();
         let knots_time: Vec<f64> = points.iter().map(|p| p.0).collect();
         let knots_value: Vec<f64> = points.iter().map(|p| p.1).collect();
+
+        // follow the knots
         let value = time
             .iter()
             .map(|&t| {
@@ -564,6 +605,7 @@ mod tests {
     #[test]
     fn crossing_interpolates_between_points() {
         println!("crossing on a straight line, and on a parabola sampled coarsely");
+        // cross a straight line
         let time = [0.0, 1.0, 2.0, 3.0];
         let value = [0.0, 0.4, 0.8, 1.2];
         let t = crossing(&time, &value, 0.6, true, 0.0).unwrap();
@@ -571,13 +613,13 @@ mod tests {
         assert!(crossing(&time, &value, 0.6, false, 0.0).is_none());
         assert!(crossing(&time, &value, 0.6, true, 2.5).is_none());
 
-        // v = t^2: the exact crossing of 2.25 is 1.5, a straight line gives 1.4167
+        // For v = t^2 the exact crossing of 2.25 is 1.5, and a straight line gives 1.4167.
         let time = [0.0, 1.0, 2.0, 3.0, 4.0];
         let value: Vec<f64> = time.iter().map(|t| t * t).collect();
         let t = crossing(&time, &value, 2.25, true, 0.0).unwrap();
         assert!((t - 1.5).abs() < 1e-9, "{t}");
 
-        // the last interval has no fourth point, so the line is used there
+        // The last interval has no fourth point and takes the straight line.
         let t = crossing(&time, &value, 12.25, true, 0.0).unwrap();
         assert!((t - (3.0 + 3.25 / 7.0)).abs() < 1e-12, "{t}");
     }
@@ -585,7 +627,8 @@ mod tests {
     #[test]
     fn delay_and_slew_of_two_edges() {
         println!("delay and slew against a hand calculation");
-        // input: rise 1.0 to 1.1 ns, fall 5.0 to 5.1 ns; output: rise 1.2 to 1.6 ns, fall 5.3 to 5.5 ns
+        // The input rises 1.0 to 1.1 ns and falls 5.0 to 5.1 ns. The output rises 1.2 to 1.6 ns
+        // and falls 5.3 to 5.5 ns.
         let supply = 1.8;
         let (time, input) =
             ramp(&[(0.0, 0.0), (1e-9, 0.0), (1.1e-9, supply), (5e-9, supply), (5.1e-9, 0.0)], 1e-12, 8e-9);
@@ -597,15 +640,15 @@ mod tests {
         ];
         let values = edges(&time, &input, &output, supply, &levels(), &windows).unwrap();
 
-        // rise: input 50 % at 1.05 ns, output 50 % at 1.4 ns, 20-80 % over 0.24 ns
+        // On the rise the input is at 50 % at 1.05 ns, the output at 1.4 ns, and 20-80 % takes 0.24 ns.
         assert!((values[0] - 0.35).abs() < 1e-6, "rise delay {}", values[0]);
         assert!((values[1] - 0.24).abs() < 1e-6, "rise slew {}", values[1]);
 
-        // fall: input 50 % at 5.05 ns, output 50 % at 5.4 ns, 80-20 % over 0.12 ns
+        // On the fall the input is at 50 % at 5.05 ns, the output at 5.4 ns, and 80-20 % takes 0.12 ns.
         assert!((values[2] - 0.35).abs() < 1e-6, "fall delay {}", values[2]);
         assert!((values[3] - 0.12).abs() < 1e-6, "fall slew {}", values[3]);
 
-        // swapped output sense finds no rising output on the first edge
+        // refuse a swapped output sense
         let swapped = [EdgeWindow { output_rises: false, ..windows[0].clone() }];
         assert!(edges(&time, &input, &output, supply, &levels(), &swapped).is_err());
     }
@@ -617,7 +660,7 @@ mod tests {
         let windows =
             |start: f64| [EdgeWindow { input_start: start, input_rises: false, output_rises: false, end: 9e-9 }];
 
-        // output held at 0.989 V: just past the 1 % limit
+        // Hold the output at 0.989 V, just past the 1 % limit.
         for (level, settled) in [(0.989, false), (0.991, true)] {
             let (time, input) = ramp(&[(0.0, 1.0), (2e-9, 1.0), (2.1e-9, 0.0)], 1e-12, 9e-9);
             let (_, output) = ramp(&[(0.0, level), (2.2e-9, level), (2.6e-9, 0.0)], 1e-12, 9e-9);
@@ -653,7 +696,7 @@ mod tests {
     #[test]
     fn charge_of_a_ramp_into_a_capacitor() {
         println!("charge against C dV");
-        // 2 fF charged over 1.8 V in 100 ps: i = C dV/dt = 36 uA
+        // Charge 2 fF over 1.8 V in 100 ps, which draws i = C dV/dt = 36 uA.
         let capacitance = 2e-15;
         let supply = 1.8;
         let slope = supply / 100e-12;
@@ -691,7 +734,7 @@ mod tests {
     #[test]
     fn slowest_state_in_either_order() {
         println!("slowest side state: largest delay and largest slew, in either order");
-        // rise delay, rise slew, fall delay, fall slew of two states
+        // Rise delay, rise slew, fall delay and fall slew of two states.
         let first: Answer = Ok(vec![0.20, 0.05, 0.30, 0.04]);
         let second: Answer = Ok(vec![0.25, 0.04, 0.28, 0.06]);
         for answers in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
@@ -702,12 +745,12 @@ mod tests {
             assert_eq!(kept[&(Edge::Fall, Quantity::Slew)], 0.06);
         }
 
-        // a failed state leaves the slowest unknown, and a short row is refused
+        // refuse failures and short rows
         assert!(slowest(&mux_arc(), &[first.clone(), Err("no crossing".into())]).is_err());
         assert!(slowest(&mux_arc(), &[Ok(vec![0.1, 0.2])]).is_err());
         assert!(slowest(&mux_arc(), &[]).is_err());
 
-        // answers that do not fill the side states of every condition
+        // refuse a partial condition
         assert!(arc_values(&mux_arc(), &[first.clone(), second.clone(), first.clone()]).is_err());
         assert_eq!(arc_values(&mux_arc(), &[first.clone(), second.clone(), second, first]).unwrap().len(), 2);
     }
@@ -726,7 +769,7 @@ mod tests {
         assert!(pin_capacitance("A", &[Ok(vec![0.001])]).is_err());
         assert!(pin_capacitance("A", &[]).is_err());
 
-        // two states of two biases each: means 0.0015 and 0.0025
+        // Two states of two biases each have means 0.0015 and 0.0025.
         let ac = |value: f64| -> Answer { Ok(vec![value]) };
         for answers in
             [vec![ac(0.001), ac(0.002), ac(0.002), ac(0.003)], vec![ac(0.002), ac(0.003), ac(0.001), ac(0.002)]]

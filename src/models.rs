@@ -58,8 +58,8 @@ pub fn read_summary(path: &Path) -> Result<CellSummary> {
     serde_json::from_str(&text).with_context(|| format!("{} does not parse", path.display()))
 }
 
-/// Folder holding a cell's models: build/models after a run of that cell,
-/// else the committed models/
+/// Folder holding a cell's models. It is build/models after a run of that cell, and the
+/// committed models/ otherwise.
 pub fn model_folder(build: &Path, cell: &str) -> Result<PathBuf> {
     for folder in [build.join("models"), PathBuf::from("models")] {
         if summary_path(&folder, cell).is_file() {
@@ -77,8 +77,11 @@ pub struct CellModels {
 
 impl CellModels {
     pub fn open(build: &Path, cell: &str) -> Result<CellModels> {
+        // read the summary found
         let folder = model_folder(build, cell)?;
         let summary = read_summary(&summary_path(&folder, cell))?;
+
+        // check it names the cell
         ensure!(
             summary.cell == cell,
             "{} holds the summary of {}",
@@ -117,15 +120,20 @@ pub fn store(
     capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
     only: &[String],
 ) -> Result<CellSummary> {
+    // open any earlier models
     let cell = &plan.cell.name;
     let models = build.join("models");
     let earlier = if only.is_empty() { None } else { Some(CellModels::open(build, cell)?) };
+
+    // summarise each arc
     let mut arcs = Vec::new();
     for arc in &plan.arcs {
-        // keep an arc that is not asked for, with its model files
+        // keep arcs not asked for
         if let Some(earlier) = &earlier {
             if !only.contains(&arc.key.name()) {
                 arcs.push(earlier.summary.arc(&arc.key.name()).context("the last run's summary")?.clone());
+
+                // copy their model files
                 for (edge, quantity) in TARGETS {
                     let (from, to) = (
                         model_path(&earlier.folder, cell, &arc.key, edge, quantity),
@@ -150,8 +158,12 @@ pub fn store(
             std::fs::create_dir_all(path.parent().unwrap())?;
             model.write(&path)?;
         }
+
+        // record the arc's summary
         arcs.push(ArcSummary { arc: arc.key.name(), admitted: fit.admitted(), targets: fit.reports.clone() });
     }
+
+    // write the cell summary
     let summary = CellSummary { generated: generated.to_string(), cell: cell.clone(), capacitance, arcs };
     let path = summary_path(&models, cell);
     std::fs::create_dir_all(path.parent().unwrap())?;
@@ -159,7 +171,6 @@ pub fn store(
     Ok(summary)
 }
 
-/// Store the models of every characterised cell
 pub fn store_all(
     build: &Path,
     generated: &str,

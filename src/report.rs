@@ -16,8 +16,9 @@ fn histogram(figures: &Figures) -> String {
     figures.histogram.iter().map(|count| count.to_string()).collect::<Vec<_>>().join(" ")
 }
 
-/// Markdown section of one cell: the chosen basis and figures of every target
+/// Markdown section of one cell with the chosen basis and figures of every target
 pub fn cell_section(summary: &CellSummary) -> String {
+    // tabulate the chosen models
     let mut text = format!("## {}\n\n", summary.cell);
     text.push_str(
         "| target | basis | terms | transform | out-of-fold worst % | test worst % | selection worst % | \
@@ -42,6 +43,8 @@ pub fn cell_section(summary: &CellSummary) -> String {
             ));
         }
     }
+
+    // tabulate the error histograms
     let edges: Vec<String> = HISTOGRAM_EDGES.iter().map(|edge| format!("{edge}")).collect();
     text.push_str(&format!(
         "\nError histograms of the test set, counts of relative error (%) below {}, between the edges {}, and above {}:\n\n",
@@ -61,6 +64,8 @@ pub fn cell_section(summary: &CellSummary) -> String {
             ));
         }
     }
+
+    // tabulate the basis study
     text.push_str("\nBasis study: the best score of each family, the worse of its out-of-fold and selection ratios to the write bound (refused: every candidate of the family was refused):\n\n");
     text.push_str("| target |");
     for name in FAMILIES {
@@ -83,12 +88,14 @@ pub fn cell_section(summary: &CellSummary) -> String {
     text
 }
 
-/// Sentence on the workers' time: where it went and how well the workers
-/// were kept busy
+/// Sentence on where the workers' time went and how well they were kept busy
 pub fn figures(timing: &Timing, workers: usize) -> String {
+    // say when nothing was simulated
     if timing.slots == 0 {
         return "Every run came from the cache, so no worker time was spent.".to_string();
     }
+
+    // sum up the worker time
     format!(
         "Workers: {} of {} busy at most; wall time of the simulation {:.1} s; worker time {:.1} s, of which {} library and testbench loads {:.1} s and runs {:.1} s. Run share of worker time {:.1} %; parallel efficiency (run time over wall time times workers) {:.1} %.",
         timing.slots,
@@ -112,8 +119,11 @@ pub fn write(
     simulator: &Simulator,
     misses: &[String],
 ) -> Result<()> {
+    // gather the run's figures
     let figures = figures(&simulator.timing(), simulator.workers());
     let tally = simulator.tally();
+
+    // write the fitting report
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
     let mut text = format!(
@@ -124,12 +134,16 @@ pub fn write(
         text.push_str(&cell_section(summary));
     }
     std::fs::write(folder.join("fit.md"), text)?;
+
+    // list the left-out arcs
     let mut listed = String::new();
     for miss in misses {
         listed.push_str(miss);
         listed.push('\n');
     }
     std::fs::write(folder.join("misses.txt"), &listed)?;
+
+    // print the summary
     eprintln!(
         "guts: {} transients simulated, {} runs from the cache, {} failed; {} arcs left out",
         tally.simulated,

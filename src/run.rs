@@ -6,7 +6,7 @@ use crate::{fit, liberty, measure, models, plan, report, GENERATED};
 use anyhow::Result;
 use std::path::Path;
 
-/// Body of `guts run`: the stages in order
+/// The stages of `guts run` in order
 pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build: &Path) -> Result<()> {
     let shipped = plan::Shipped::read(&config)?;
     let work = plan::characterisation(&config, &shipped, cells, arcs)?;

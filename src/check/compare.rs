@@ -5,7 +5,6 @@ use anyhow::{bail, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
-/// One compared value
 #[derive(Debug, Clone, PartialEq)]
 pub struct Comparison {
     pub what: String,
@@ -33,9 +32,10 @@ pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
     })
 }
 
-/// Verdict of a check from its comparisons and failed runs; a check with
-/// nothing compared fails, because it proved nothing
+/// Verdict of a check from its comparisons and failed runs. A check with nothing compared
+/// fails, because it proved nothing.
 pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> Result<()> {
+    // report every failure and miss
     let misses: Vec<&Comparison> = comparisons.iter().filter(|item| !item.passes()).collect();
     for failure in failures {
         eprintln!("{name}: FAIL run: {failure}");
@@ -46,9 +46,13 @@ pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> R
             miss.what, miss.expected, miss.measured, miss.ratio
         );
     }
+
+    // refuse an empty check
     if comparisons.is_empty() {
         bail!("{name}: nothing was compared");
     }
+
+    // report the worst value
     let worst = worst(comparisons).unwrap();
     eprintln!(
         "{name}: {} values compared, worst {} at {:.2} times the bound",
@@ -56,6 +60,8 @@ pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> R
         worst.what,
         worst.ratio
     );
+
+    // fail on any miss
     if !misses.is_empty() || !failures.is_empty() {
         bail!("{name}: {} values over the bound and {} failed runs", misses.len(), failures.len());
     }
@@ -71,6 +77,7 @@ pub fn write_report(
     comparisons: &[Comparison],
     failures: &[String],
 ) -> Result<()> {
+    // tabulate the comparisons
     let mut text = format!(
         "# {title}\n\n{}\n\n| value | expected | measured | error / bound |\n|---|---|---|---|\n",
         crate::GENERATED
@@ -78,9 +85,13 @@ pub fn write_report(
     for item in comparisons {
         writeln!(text, "| {} | {:.6} | {:.6} | {:.3} |", item.what, item.expected, item.measured, item.ratio)?;
     }
+
+    // list the failed runs
     for failure in failures {
         writeln!(text, "\nFailed run: {failure}")?;
     }
+
+    // write the report file
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join(format!("{name}.md")), text)?;

@@ -14,7 +14,7 @@ use crate::liberty::{self, Cell, Header};
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 
-/// Use case 1 bound, which the own checks hold the models and tables to
+/// Use case 1 bound, to which the checks hold the models and tables
 pub fn use_bound(config: &Config) -> Result<Bound> {
     Bound::new(config.fit.use_relative, config.fit.use_absolute_ns)
 }
@@ -27,11 +27,14 @@ pub fn written(build: &Path, corner: &str) -> Result<(Header, Vec<Cell>)> {
 /// Level of the enable pin that turns a tri-state output off, read from the
 /// written three_state function
 pub fn off_state(cell: &Cell, output: &str) -> Result<(String, bool)> {
+    // read the three_state function
     let pin = cell.pin(output).with_context(|| format!("{} has no pin {output}", cell.name))?;
     let text = pin.three_state.as_deref().with_context(|| format!("{} pin {output} is not tri-state", cell.name))?;
     let expression = Expr::parse(text)?;
     let variables = expression.variables();
     ensure!(variables.len() == 1, "{} pin {output}: three_state {text} must name one pin", cell.name);
+
+    // find the off level
     let enable = variables.into_iter().next().unwrap();
     for level in [false, true] {
         if expression.eval(&|name: &str| (name == enable).then_some(level))? {

@@ -7,7 +7,7 @@ use std::path::Path;
 /// Keys of accuracy gates, which never stand on the open list
 const GATES: [&str; 2] = ["guts:reference", "check:"];
 
-/// One row of signoff/pending: a key and its reason
+/// One row of the open list (a key and its reason)
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
     pub key: String,
@@ -17,10 +17,13 @@ pub struct Row {
 pub fn parse(text: &str) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
     for (number, line) in text.lines().enumerate() {
+        // skip blanks and remarks
         let line = line.trim();
         if line.is_empty() || line.starts_with('#') {
             continue;
         }
+
+        // split off the reason
         let (key, reason) = line
             .split_once(char::is_whitespace)
             .with_context(|| format!("pending line {} has a key but no reason", number + 1))?;
@@ -40,6 +43,7 @@ fn miss_key(line: &str) -> Result<String> {
 
 /// Problems of the open list against the misses of the run
 pub fn problems(rows: &[Row], misses: &str) -> Result<Vec<String>> {
+    // check each row
     let mut found = Vec::new();
     let mut keys = BTreeSet::new();
     for row in rows {
@@ -55,13 +59,19 @@ pub fn problems(rows: &[Row], misses: &str) -> Result<Vec<String>> {
             }
         }
     }
+
+    // list the missed arcs
     let missed: BTreeSet<String> =
         misses.lines().filter(|line| !line.trim().is_empty()).map(miss_key).collect::<Result<_>>()?;
+
+    // find unlisted misses
     for key in &missed {
         if !keys.contains(key) {
             found.push(format!("{key} was left out of the Liberty but is not listed"));
         }
     }
+
+    // find stale arc rows
     for key in keys.iter().filter(|key| key.starts_with("arc:")) {
         if !missed.contains(key) {
             found.push(format!("{key} is listed but the run wrote it"));
@@ -72,10 +82,13 @@ pub fn problems(rows: &[Row], misses: &str) -> Result<Vec<String>> {
 
 /// `guts check pending`
 pub fn check(pending: &Path, misses: &Path) -> Result<()> {
+    // read both lists
     let text = std::fs::read_to_string(pending).with_context(|| format!("reading {}", pending.display()))?;
     let misses = std::fs::read_to_string(misses).with_context(|| format!("reading {}", misses.display()))?;
     let rows = parse(&text)?;
     let found = problems(&rows, &misses)?;
+
+    // report the problems
     for problem in &found {
         eprintln!("guts check pending: FAIL {problem}");
     }
@@ -96,16 +109,16 @@ mod tests {
         let rows = parse("# open items\ncell:x not built yet\narc:c/A_Z worst 1.5 times\n").unwrap();
         assert!(problems(&rows, "c A_Z worst error 1.5 times the write bound\n").unwrap().is_empty());
 
-        // a miss that is not listed, and a listed arc that the run wrote
+        // find unlisted and stale rows
         assert_eq!(problems(&rows, "").unwrap().len(), 1);
         assert_eq!(problems(&rows, "c A_Z x\nc B_Z y\n").unwrap().len(), 1);
 
-        // a signoff arcs row that is not the tool's fault
+        // refuse a non-tool arcs row
         let rows =
             parse("guts:arcs:c/x tool: the deck places the whole index outside\nguts:arcs:c/y too slow\n").unwrap();
         assert_eq!(problems(&rows, "").unwrap().len(), 1);
 
-        // accuracy gates
+        // refuse the accuracy gates
         for key in ["guts:reference", "guts:reference:tt_025C_1v80", "check:unseen", "check:paths"] {
             let rows = parse(&format!("{key} some reason\n")).unwrap();
             assert_eq!(problems(&rows, "").unwrap().len(), 1, "{key}");
@@ -117,8 +130,12 @@ mod tests {
         println!("garbled open list");
         assert!(parse("keyonly\n").is_err());
         assert!(parse("key   \n").is_err());
+
+        // refuse a repeated key
         let rows = parse("a:b one\na:b two\n").unwrap();
         assert_eq!(problems(&rows, "").unwrap().len(), 1);
+
+        // refuse a bare cell miss
         assert!(problems(&[], "cellonly\n").is_err());
     }
 }

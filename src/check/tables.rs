@@ -17,14 +17,19 @@ use std::path::Path;
 /// Points of a table that the check simulates: the middle grid point, the
 /// centres of the middle and the last cell, and the sharpest bend
 pub fn table_points(table: &Table) -> Result<Vec<(String, f64, f64)>> {
+    // refuse a table without cells
     check_table(table)?;
     let (rows, columns) = (table.index_1.len(), table.index_2.len());
     ensure!(rows >= 2 && columns >= 2, "a table under 2 x 2 has no cell to check");
+
+    // take a grid point and centres
     let mut points = vec![("grid point".to_string(), table.index_1[rows / 2], table.index_2[columns / 2])];
     let (slew, load) = cell_centre(table, (rows - 1) / 2, (columns - 1) / 2);
     points.push(("middle cell centre".to_string(), slew, load));
     let (slew, load) = cell_centre(table, rows - 2, columns - 2);
     points.push(("last cell centre".to_string(), slew, load));
+
+    // add the sharpest bend
     if let Some((i, j)) = sharpest_bend(table) {
         points.push(("sharpest bend".to_string(), table.index_1[i], table.index_2[j]));
     }
@@ -40,13 +45,15 @@ struct Group {
     time_unit: f64,
 }
 
-/// `guts check tables`: direct runs against the written tables of every
-/// tri-state output, with the index less the written Z capacitance placed
-/// outside the cell
+/// `guts check tables`. The written tables of every tri-state output are compared with direct
+/// runs, with the index less the written Z capacitance placed outside the cell.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    // open the kit and simulator
     let bound = use_bound(&config)?;
     let shipped = Shipped::read(&config)?;
     let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+
+    // plan each tri-state timing group
     let mut groups = Vec::new();
     let mut testbenches = Vec::new();
     for corner in &config.corner {
@@ -61,6 +68,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                 let z =
                     pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
                 for group in &pin.timing {
+                    // find the shipped arc
                     let arc = plan
                         .arcs
                         .iter()
@@ -72,7 +80,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                         })
                         .with_context(|| format!("{} has a timing group that the shipped cell lacks", cell.name))?;
 
-                    // points of all four tables, each compared on every table
+                    // Gather the points of all four tables. Every point is compared on every table.
                     let mut points = Vec::new();
                     for (edge, quantity) in TARGETS {
                         let name = quantity.table(edge);
@@ -84,6 +92,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                             points.push((format!("{name} {what}"), slew, index));
                         }
                     }
+
+                    // place the external load
                     let mut conditions = Vec::new();
                     for (what, slew, index) in &points {
                         let load = external_load(index * header.cap_unit_pf, z * header.cap_unit_pf)
@@ -95,6 +105,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                             load,
                         });
                     }
+
+                    // add the group's testbench
                     testbenches.push(Testbench::Arc {
                         cell: cell.name.clone(),
                         inputs: plan.inputs.clone(),
@@ -115,13 +127,14 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         }
     }
 
-    // simulate every group at once and compare
+    // simulate and compare
     let answers = simulator.run(&testbenches, "check tables")?;
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();
     for (group, answers) in groups.iter().zip(answers) {
         let measured = measure::arc_values(&group.arc, &answers)?;
         for ((what, slew, index), values) in group.points.iter().zip(measured) {
+            // set failed points aside
             let values = match values {
                 Ok(values) => values,
                 Err(error) => {
@@ -129,6 +142,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                     continue;
                 }
             };
+
+            // compare each table
             for (edge, quantity) in TARGETS {
                 let name = quantity.table(edge);
                 let value = interpolate(&group.tables[name], *slew, *index)? * group.time_unit;
@@ -145,6 +160,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             }
         }
     }
+
+    // write the report and verdict
     write_report(build, "check_tables", "Tri-state output tables against direct runs", &comparisons, &failures)?;
     verdict("guts check tables", &comparisons, &failures)
 }
@@ -162,11 +179,17 @@ mod tests {
             index_2: vec![0.001, 0.01, 0.1],
             values: vec![vec![1.0, 2.0, 3.0], vec![1.5, 2.5, 9.0], vec![2.0, 4.0, 10.0]],
         };
+
+        // check the point names
         let points = table_points(&table).unwrap();
         let names: Vec<&str> = points.iter().map(|point| point.0.as_str()).collect();
         assert_eq!(names, ["grid point", "middle cell centre", "last cell centre", "sharpest bend"]);
+
+        // check the last cell centre
         let last = &points[2];
         assert!((last.1 - (0.1f64 * 1.0).sqrt()).abs() < 1e-12 && (last.2 - (0.01f64 * 0.1).sqrt()).abs() < 1e-12);
+
+        // refuse a table without cells
         let garbled = Table { values: vec![vec![1.0]], ..table };
         assert!(table_points(&garbled).is_err());
     }

@@ -14,12 +14,15 @@ use crate::simulate::Simulator;
 use anyhow::{ensure, Context, Result};
 use std::path::Path;
 
-/// `guts check unseen`: every shipped model against direct runs at the
-/// acceptance points, which no basis study, choice or write rule reads
+/// `guts check unseen`. Every shipped model is compared with direct runs at the acceptance
+/// points, which no basis study, choice or write rule reads.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    // open the kit and simulator
     let bound = use_bound(&config)?;
     let shipped = Shipped::read(&config)?;
     let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+
+    // plan each admitted arc
     let mut checked: Vec<(String, Arc, Vec<Condition>, Vec<Model>)> = Vec::new();
     let mut testbenches = Vec::new();
     for cell in &config.cells {
@@ -30,11 +33,17 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             if !models.summary.arc(&arc.key.name())?.admitted {
                 continue;
             }
+
+            // draw the acceptance points
             let seed = sample::arc_seed(cell, &arc.key);
             let points = sample::unseen(&config, arc, Set::Acceptance, seed)?;
+
+            // keep them apart
             let mut known = sample::sample(&config, arc, seed)?;
             known.extend(sample::unseen(&config, arc, Set::Selection, seed)?);
             sample::check_apart(&known, &points)?;
+
+            // add the arc's testbench
             let conditions: Vec<Condition> = points.iter().map(|(_, condition)| *condition).collect();
             testbenches.push(Testbench::Arc {
                 cell: cell.clone(),
@@ -49,7 +58,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     }
     ensure!(!checked.is_empty(), "guts check unseen: no shipped model to check");
 
-    // simulate every arc at once and compare
+    // simulate and compare
     let answers = simulator.run(&testbenches, "check unseen")?;
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();
@@ -59,6 +68,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                 "{:.3} V {:.1} C slew {:.4} load {:.5}",
                 condition.supply, condition.temperature, condition.slew, condition.load
             );
+
+            // set failed conditions aside
             let values = match values {
                 Ok(values) => values,
                 Err(error) => {
@@ -66,6 +77,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                     continue;
                 }
             };
+
+            // compare each target
             for ((edge, quantity), model) in TARGETS.iter().zip(models) {
                 comparisons.push(Comparison::new(
                     format!("{cell} {} at {at}", arc.key.target_name(*edge, *quantity)),
@@ -76,6 +89,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             }
         }
     }
+
+    // write the report and verdict
     write_report(
         build,
         "check_unseen",

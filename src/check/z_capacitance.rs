@@ -11,14 +11,16 @@ use crate::simulate::Simulator;
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 
-/// `guts check z-capacitance`: the written Z capacitance against the AC
-/// capacitance at 1 MHz with the driver off, averaged over biases across
-/// the swing, the largest data state kept
+/// `guts check z-capacitance`. The written Z capacitance is compared with the AC capacitance at
+/// 1 MHz with the driver off, averaged over biases across the swing, and the largest data state is kept.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    // open the kit and simulator
     let bound = Bound::new(0.10, 0.0)?;
     let shipped = Shipped::read(&config)?;
     let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
     let biases = config.capacitance.ac_biases;
+
+    // plan each tri-state pin
     let mut pins = Vec::new();
     let mut testbenches = Vec::new();
     for corner in &config.corner {
@@ -32,7 +34,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                     pin.capacitance.with_context(|| format!("{} pin {} has no capacitance", cell.name, pin.name))?;
                 let (enable, off) = off_state(cell, &pin.name)?;
 
-                // every data level with the driver off
+                // list the driver-off states
                 let data: Vec<String> = plan.inputs.iter().filter(|name| **name != enable).cloned().collect();
                 let states: Vec<SideState> = assignments(&data)
                     .into_iter()
@@ -41,6 +43,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                         state
                     })
                     .collect();
+
+                // add the pin's AC testbench
                 let mut inputs = plan.inputs.clone();
                 inputs.push(pin.name.clone());
                 testbenches.push(Testbench::Ac {
@@ -52,6 +56,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                     temperature: header.nom_temperature,
                     biases,
                 });
+
+                // name the pin
                 let what = format!(
                     "{} {} at {} in pF (driver off: {enable} = {})",
                     cell.name,
@@ -64,13 +70,15 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         }
     }
 
-    // simulate every pin at once and compare
+    // simulate and compare
     let answers = simulator.run(&testbenches, "check z-capacitance")?;
     let mut comparisons = Vec::new();
     for ((what, capacitance), answers) in pins.into_iter().zip(answers) {
         let measured = measure::ac_capacitance(&what, &answers, biases)?;
         comparisons.push(Comparison::new(what, capacitance, measured, bound));
     }
+
+    // write the report and verdict
     write_report(
         build,
         "check_z_capacitance",

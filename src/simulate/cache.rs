@@ -27,6 +27,7 @@ fn hex(bytes: &[u8]) -> String {
 /// Content hash of every file under the model library's folder
 pub fn model_library_hash(library: &Path) -> Result<String> {
     let folder = library.parent().context("model library has no folder")?;
+    // list every file below it
     let mut files = Vec::new();
     let mut pending = vec![folder.to_path_buf()];
     while let Some(current) = pending.pop() {
@@ -39,7 +40,11 @@ pub fn model_library_hash(library: &Path) -> Result<String> {
             }
         }
     }
+
+    // check the library is there
     ensure!(files.iter().any(|file| file == library), "model library {} is missing", library.display());
+
+    // hash names and contents
     files.sort();
     let mut hasher = Sha256::new();
     for file in files {
@@ -74,14 +79,17 @@ impl Cache {
         self.folder.join(&key[..2]).join(format!("{key}.json"))
     }
 
-    /// A stored result; an entry that does not parse is an error, not a miss
+    /// A stored result. An entry that does not parse is an error, not a miss.
     pub fn get(&self, key: &str) -> Result<Option<Entry>> {
+        // read the entry file
         let path = self.path(key);
         let text = match std::fs::read_to_string(&path) {
             Ok(text) => text,
             Err(error) if error.kind() == std::io::ErrorKind::NotFound => return Ok(None),
             Err(error) => return Err(error).with_context(|| format!("reading cache entry {}", path.display())),
         };
+
+        // refuse a garbled entry
         let entry: Entry = serde_json::from_str(&text)
             .with_context(|| format!("cache entry {} does not parse; delete it to simulate again", path.display()))?;
         if entry.key != key {
@@ -93,15 +101,18 @@ impl Cache {
         Ok(Some(entry))
     }
 
-    /// Store a result by writing a temporary file and renaming it, so two
-    /// workers never leave a torn entry
+    /// Store a result by writing a temporary file and renaming it. The rename keeps two workers
+    /// from leaving a torn entry.
     pub fn put(&self, entry: &Entry) -> Result<()> {
+        // write a temporary file
         let path = self.path(&entry.key);
         let folder = path.parent().unwrap();
         std::fs::create_dir_all(folder)?;
         let temporary = folder.join(format!(".{}.{}.tmp", entry.key, std::process::id()));
         std::fs::write(&temporary, serde_json::to_string(entry)?)
             .with_context(|| format!("writing {}", temporary.display()))?;
+
+        // rename it into place
         std::fs::rename(&temporary, &path).with_context(|| format!("renaming into {}", path.display()))?;
         Ok(())
     }
@@ -122,13 +133,14 @@ mod tests {
         println!("cache round trip");
         let folder = scratch("trip");
         let cache = Cache::new(&folder, "abc", "ngspice-45").unwrap();
+        // miss, store and read back
         let key = cache.key("* deck\n.end", &[]).unwrap();
         assert!(cache.get(&key).unwrap().is_none());
         let entry = Entry { key: key.clone(), values: vec![0.1, 0.2], attempts_used: 1 };
         cache.put(&entry).unwrap();
         assert_eq!(cache.get(&key).unwrap(), Some(entry));
 
-        // every part of the key moves it
+        // vary each key part
         assert_ne!(key, cache.key("* deck 2\n.end", &[]).unwrap());
         let other = Cache::new(&folder, "abd", "ngspice-45").unwrap();
         assert_ne!(key, other.key("* deck\n.end", &[]).unwrap());
@@ -149,7 +161,7 @@ mod tests {
         let error = cache.get(&key).unwrap_err();
         assert!(format!("{error:#}").contains("does not parse"), "{error:#}");
 
-        // an entry filed under another key
+        // refuse another key's entry
         std::fs::write(&path, "{\"key\": \"other\", \"values\": [1.0], \"attempts_used\": 1}").unwrap();
         assert!(cache.get(&key).is_err());
         std::fs::remove_dir_all(&folder).unwrap();

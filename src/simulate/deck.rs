@@ -30,9 +30,9 @@ pub struct Attempt {
 #[derive(Debug, Clone)]
 pub struct Wiring {
     pub inputs: Vec<String>,
-    /// Pin driven by a waveform source; the other inputs get DC sources
+    /// Pin driven by a waveform source. The other inputs get DC sources.
     pub driven: Option<String>,
-    /// Source line of the driven pin: "pwl" or "ac"
+    /// Source line of the driven pin ("pwl" or "ac")
     pub driven_as: &'static str,
     /// Output node that carries the load, if any
     pub output: Option<String>,
@@ -59,7 +59,6 @@ fn connection(port: &str) -> String {
     }
 }
 
-/// Render a testbench template for a cell
 pub fn render(
     kind: BenchKind,
     model_library: &Path,
@@ -68,6 +67,7 @@ pub fn render(
     title: &[&str],
     supply: f64,
 ) -> Result<String> {
+    // check every name
     check_name(&subcircuit.name)?;
     for port in &subcircuit.ports {
         check_name(port)?;
@@ -83,10 +83,12 @@ pub fn render(
     for word in title {
         check_name(word)?;
     }
+
+    // check the model library path
     let library = model_library.to_str().context("model library path is not UTF-8")?;
     ensure!(!library.contains(char::is_whitespace), "model library path {library} holds a space");
 
-    // sources
+    // write the input sources
     let mut sources = Vec::new();
     for pin in &wiring.inputs {
         if wiring.driven.as_deref() == Some(pin.as_str()) {
@@ -104,7 +106,10 @@ pub fn render(
         sources.push(line);
     }
 
+    // connect the ports
     let connections: Vec<String> = subcircuit.ports.iter().map(|port| connection(port)).collect();
+
+    // fill the template fields
     let template = match kind {
         BenchKind::Arc => ARC_TEMPLATE,
         BenchKind::Enable => ENABLE_TEMPLATE,
@@ -131,7 +136,7 @@ pub fn render(
     Ok(text)
 }
 
-/// Numbers that reach ngspice, formatted one way so cache keys are stable
+/// Format numbers that reach ngspice one way, to keep the cache keys stable
 pub fn number(value: f64) -> String {
     format!("{value:.9e}")
 }
@@ -181,13 +186,13 @@ impl Pwl {
     }
 }
 
-/// Largest internal time step of a transient. The testbenches tighten the
-/// step control, so the step is set by the circuit rather than by this cap,
-/// and delays and slews agree within 0.2 % with a 1 ps step on the same run
-/// (tests/step.rs).
+/// Largest internal time step of a transient. The step is set by the circuit rather than by this
+/// cap, because the testbenches tighten the step control. Delays and slews agree within 0.2 %
+/// with a 1 ps step on the same run.
 pub const MAX_STEP: f64 = 20e-12;
 
 fn common_commands(condition: &Condition, side: &SideState) -> Result<Vec<String>> {
+    // set supply and side levels
     let mut commands = vec![format!("alter vsupply dc = {}", number(condition.supply))];
     for (pin, level) in side {
         check_name(pin)?;
@@ -201,7 +206,7 @@ fn temperature_command(temperature: f64) -> String {
     format!("option temp = {}", number(temperature))
 }
 
-/// First estimate of the settling time after an edge; the retries double it
+/// First estimate of the settling time after an edge. The retries double it.
 fn settle_time(estimate: (f64, f64), load_pf: f64) -> f64 {
     estimate.0 + estimate.1 * load_pf
 }
@@ -210,7 +215,7 @@ fn transient(stop: f64) -> String {
     format!("tran {} {} 0 {}", number(MAX_STEP), number(stop), number(MAX_STEP))
 }
 
-/// Timing of a data arc run: the input rises, then falls once the output has settled
+/// Timing of a data arc run. The input rises, then falls once the output has settled.
 pub struct ArcRun<'a> {
     pub waveform: &'a Waveform,
     pub levels: Levels,
@@ -218,13 +223,14 @@ pub struct ArcRun<'a> {
     pub output: &'a str,
     /// Output rises on the rising input (positive unate)
     pub output_follows: bool,
-    /// Estimate of the time for the output to settle after an edge: a
-    /// fixed part (s) and a part for each pF of load (s/pF)
+    /// Estimate of the time for the output to settle after an edge, as a fixed part (s) and a part
+    /// for each pF of load (s/pF)
     pub settle: (f64, f64),
 }
 
 impl ArcRun<'_> {
     pub fn attempt(&self, condition: &Condition, side: &SideState, scale: f64) -> Result<Attempt> {
+        // place the two edges
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
         let settle = settle_time(self.settle, condition.load) * scale;
@@ -232,14 +238,18 @@ impl ArcRun<'_> {
         let second = first + ramp + settle;
         let stop = second + ramp + settle;
 
+        // drive the related pin
         let mut input = Pwl::start(0.0);
         input.edge(first, &shape, condition.supply)?;
         input.edge(second, &shape, 0.0)?;
 
+        // set up the run
         let mut commands = common_commands(condition, side)?;
         commands.push(input.alter(&source(self.related)));
         commands.push(format!("alter cload {}", number(farad(condition.load))));
         commands.push(temperature_command(condition.temperature));
+
+        // measure both edges
         let edges = vec![
             EdgeWindow { input_start: first, input_rises: true, output_rises: self.output_follows, end: second },
             EdgeWindow { input_start: second, input_rises: false, output_rises: !self.output_follows, end: stop },
@@ -258,8 +268,8 @@ impl ArcRun<'_> {
     }
 }
 
-/// Timing of an enable run: the output is held low, enabled to rise, disabled,
-/// held high while the data input changes, then enabled to fall
+/// Timing of an enable run. The output is held low, enabled to rise, disabled, held high while the
+/// data input changes, then enabled to fall.
 pub struct EnableRun<'a> {
     pub waveform: &'a Waveform,
     pub levels: Levels,
@@ -282,10 +292,13 @@ impl EnableRun<'_> {
         fall_state: &SideState,
         scale: f64,
     ) -> Result<Attempt> {
+        // check the states match
         ensure!(
             rise_state.iter().map(|(pin, _)| pin).eq(fall_state.iter().map(|(pin, _)| pin)),
             "rise and fall states name different pins"
         );
+
+        // take the edge and times
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
         let settle = settle_time(self.settle, condition.load) * scale;
@@ -293,7 +306,7 @@ impl EnableRun<'_> {
         let supply = condition.supply;
         let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
 
-        // event times
+        // place the events
         let open_low = 20e-12;
         let enable_rise = 50e-12;
         let disable = enable_rise + ramp + settle;
@@ -303,19 +316,20 @@ impl EnableRun<'_> {
         let enable_fall = open_high + 3.0 * SWITCH_RAMP;
         let stop = enable_fall + ramp + settle;
 
-        // enable pin
+        // drive the enable pin
         let mut enable = Pwl::start(off);
         enable.edge(enable_rise, &shape, on)?;
         enable.edge(disable, &shape, off)?;
         enable.edge(enable_fall, &shape, on)?;
 
-        // hold switches
+        // drive the hold switches
         let mut low = Pwl::start(1.0);
         low.step(open_low, 0.0)?;
         let mut high = Pwl::start(0.0);
         high.step(hold_high, 1.0)?;
         high.step(open_high, 0.0)?;
 
+        // drive the data inputs
         let mut commands = common_commands(condition, &Vec::new())?;
         for ((pin, rise_level), (_, fall_level)) in rise_state.iter().zip(fall_state) {
             check_name(pin)?;
@@ -326,11 +340,15 @@ impl EnableRun<'_> {
             }
             commands.push(data.alter(&source(pin)));
         }
+
+        // set up the run
         commands.push(enable.alter(&source(self.enable)));
         commands.push(low.alter("vhold_low"));
         commands.push(high.alter("vhold_high"));
         commands.push(format!("alter cload {}", number(farad(condition.load))));
         commands.push(temperature_command(condition.temperature));
+
+        // measure both enabling edges
         let input_rises = self.enabled_level;
         let edges = vec![
             EdgeWindow { input_start: enable_rise, input_rises, output_rises: true, end: disable },
@@ -350,7 +368,7 @@ impl EnableRun<'_> {
     }
 }
 
-/// Timing of a capacitance run: the pin's source ramps up, waits, ramps down
+/// Timing of a capacitance run. The pin's source ramps up, waits and ramps down.
 pub struct ChargeRun<'a> {
     pub waveform: &'a Waveform,
     pub pin: &'a str,
@@ -361,18 +379,25 @@ pub struct ChargeRun<'a> {
 
 impl ChargeRun<'_> {
     pub fn attempt(&self, supply: f64, temperature: f64, side: &SideState) -> Result<Attempt> {
+        // place the two ramps
         let shape = self.waveform.edge(self.slew)?;
         let ramp = shape.last().unwrap().0;
         let first = 50e-12;
         let second = first + ramp + self.settle;
         let stop = second + ramp + self.settle;
+
+        // drive the pin
         let mut drive = Pwl::start(0.0);
         drive.edge(first, &shape, supply)?;
         drive.edge(second, &shape, 0.0)?;
+
+        // set up the run
         let condition = Condition { supply, temperature, slew: self.slew, load: 0.0 };
         let mut commands = common_commands(&condition, side)?;
         commands.push(drive.alter(&source(self.pin)));
         commands.push(temperature_command(temperature));
+
+        // measure each ramp's charge
         Ok(Attempt {
             commands,
             analysis: transient(stop),
@@ -429,8 +454,14 @@ mod tests {
         let wiring =
             Wiring { inputs: vec!["A".into()], driven: Some("A".into()), driven_as: "pwl", output: Some("Z".into()) };
         let library = Path::new("/models/lib.spice");
+
+        // accept good names
         assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A", "Z"], 1.8).is_ok());
+
+        // refuse a bad title word
         assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A;shell", "Z"], 1.8).is_err());
+
+        // refuse a bad cell name
         let bad = Subcircuit { name: "cell 1".into(), ..subcircuit };
         assert!(render(BenchKind::Arc, library, &bad, &wiring, &["cell_1", "A", "Z"], 1.8).is_err());
     }

@@ -56,13 +56,14 @@ pub struct Simulator {
 
 impl Simulator {
     pub fn open(kit: &Kit, header: &Header, build: &Path, jobs: usize) -> Result<Simulator> {
+        // read the edge and thresholds
         let waveform = Waveform::from_header(
             header.driver_waveform.as_ref().context("the shipped header has no normalized_driver_waveform")?,
             header.time_unit_ns,
         )?;
         let levels = Levels::from_header(header);
 
-        // cache context: model library content and ngspice version
+        // open the cache and pool
         let library_hash = model_library_hash(&kit.model_library())?;
         let version = ngspice_version(build)?;
         let cache = Cache::new(&build.join("cache"), &library_hash, &version)?;
@@ -91,7 +92,7 @@ impl Simulator {
         self.pool.timing()
     }
 
-    /// Subcircuit for a testbench: the working copy, or the kit's own
+    /// Subcircuit for a testbench, either the working copy or the kit's own
     pub fn netlist(&self, cell: &str, netlist: Netlist) -> Result<Subcircuit> {
         match netlist {
             Netlist::Kit => kit::subcircuit(&self.kit.spice(), cell),
@@ -104,6 +105,7 @@ impl Simulator {
         let library = self.kit.model_library();
         match testbench {
             Testbench::Arc { cell, inputs, arc, netlist, conditions, settle } => {
+                // render the deck
                 let subcircuit = self.netlist(cell, *netlist)?;
                 let wiring = Wiring {
                     inputs: inputs.clone(),
@@ -113,12 +115,15 @@ impl Simulator {
                 };
                 let title = [cell.as_str(), arc.key.related.as_str(), arc.key.output.as_str()];
                 let deck = deck::render(arc.bench, &library, &subcircuit, &wiring, &title, self.header.nom_voltage)?;
+
+                // list each run's attempts
                 let estimate = (settle.fixed_ns * 1e-9, settle.per_pf_ns * 1e-9);
                 let mut runs = Vec::new();
                 for condition in conditions {
                     for states in &arc.states {
                         let attempts = (0..=RETRIES)
                             .map(|retry| {
+                                // double times on each retry
                                 let scale = f64::from(1u32 << retry);
                                 match (arc.bench, states) {
                                     (BenchKind::Arc, States::Data(side)) => deck::ArcRun {
@@ -150,6 +155,7 @@ impl Simulator {
                 Ok(Bench { name: testbench.name(), deck, runs })
             }
             Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, settle } => {
+                // render the deck
                 let subcircuit = self.netlist(cell, Netlist::Working)?;
                 let wiring =
                     Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "pwl", output: None };
@@ -161,6 +167,8 @@ impl Simulator {
                     &[cell, pin.as_str()],
                     *supply,
                 )?;
+
+                // make one attempt a state
                 let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, settle: settle * 1e-9 };
                 let runs = states
                     .iter()
@@ -169,6 +177,7 @@ impl Simulator {
                 Ok(Bench { name: testbench.name(), deck, runs })
             }
             Testbench::Ac { cell, inputs, pin, states, supply, temperature, biases } => {
+                // render the deck
                 ensure!(*biases >= 2, "the AC capacitance needs at least two biases");
                 let subcircuit = self.netlist(cell, Netlist::Kit)?;
                 let wiring =
@@ -181,6 +190,8 @@ impl Simulator {
                     &[cell, pin.as_str()],
                     *supply,
                 )?;
+
+                // spread biases over the swing
                 let mut runs = Vec::new();
                 for state in states {
                     for k in 0..*biases {
@@ -193,16 +204,15 @@ impl Simulator {
         }
     }
 
-    /// Answers of every run of every testbench, handed to the workers at
-    /// once: from the cache, or simulated and then cached. A failed run
-    /// keeps its reason and never gets a value.
+    /// Answers of every run of every testbench, handed to the workers at once. Each comes from the
+    /// cache, or is simulated and then cached. A failed run keeps its reason and never gets a value.
     pub fn run(&self, testbenches: &[Testbench], label: &str) -> Result<Vec<Vec<Answer>>> {
         let benches = testbenches.iter().map(|testbench| self.bench(testbench)).collect::<Result<Vec<_>>>()?;
         self.simulate(&benches, label)
     }
 
-    /// Answers of rendered benches
     pub fn simulate(&self, benches: &[Bench], label: &str) -> Result<Vec<Vec<Answer>>> {
+        // answer cached runs first
         let mut tally = Tally::default();
         let mut answers: Vec<Vec<Option<Answer>>> = benches.iter().map(|bench| vec![None; bench.runs.len()]).collect();
         let mut jobs = Vec::new();
@@ -217,6 +227,8 @@ impl Simulator {
                     tally.cached += 1;
                     continue;
                 }
+
+                // queue the rest
                 requests.push(RunRequest { id: keys.len(), attempts: attempts.clone() });
                 keys.push((bench_index, run_index, key));
             }
@@ -224,6 +236,8 @@ impl Simulator {
                 jobs.push(Job { name: bench.name.clone(), deck: bench.deck.clone(), runs: requests });
             }
         }
+
+        // simulate the missing runs
         if !jobs.is_empty() {
             eprintln!(
                 "guts: {label}: {} runs of {} testbenches to simulate on {} workers",
@@ -231,6 +245,8 @@ impl Simulator {
                 jobs.len(),
                 self.pool.workers
             );
+
+            // cache values as they arrive
             let keep = |outcome: &Outcome| -> Result<()> {
                 if let Some(values) = &outcome.values {
                     let key = keys[outcome.id].2.clone();
@@ -238,6 +254,8 @@ impl Simulator {
                 }
                 Ok(())
             };
+
+            // fill in the answers
             for outcome in self.pool.run(jobs, label, &keep)? {
                 let (bench_index, run_index, _) = &keys[outcome.id];
                 tally.simulated += outcome.attempts_used.max(1);
@@ -251,6 +269,8 @@ impl Simulator {
                 answers[*bench_index][*run_index] = Some(answer);
             }
         }
+
+        // add to the simulator's tally
         let mut total = self.tally.lock().unwrap();
         total.runs += tally.runs;
         total.cached += tally.cached;
@@ -265,6 +285,7 @@ impl Simulator {
 
 /// ngspice version, asked of a worker so the parent never loads libngspice
 fn ngspice_version(build: &Path) -> Result<String> {
+    // ask a worker process
     let folder = build.join("runs");
     std::fs::create_dir_all(&folder)?;
     let program = std::env::current_exe()?;
@@ -278,6 +299,8 @@ fn ngspice_version(build: &Path) -> Result<String> {
         "the worker could not start libngspice: {}",
         String::from_utf8_lossy(&output.stderr)
     );
+
+    // check the version line
     let version = String::from_utf8(output.stdout)?.trim().to_string();
     ensure!(version.contains("ngspice"), "the ngspice version reads {version:?}");
     Ok(version)

@@ -12,7 +12,6 @@ use std::time::Instant;
 /// Seconds spent by the pool's workers, summed over its calls
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Timing {
-    /// Wall time of the calls
     pub wall: f64,
     /// Lifetime of every worker process
     pub workers: f64,
@@ -22,7 +21,6 @@ pub struct Timing {
     pub runs: f64,
     /// Worker processes that the calls kept busy at most
     pub slots: usize,
-    /// Testbench loads
     pub load_count: usize,
 }
 
@@ -71,11 +69,14 @@ impl Process {
         deck: &str,
         timing: &mut Timing,
     ) -> Result<Result<Process, String>> {
+        // append to the worker log
         let log = std::fs::OpenOptions::new()
             .create(true)
             .append(true)
             .open(folder.join("worker.log"))
             .context("opening the worker log")?;
+
+        // start the worker process
         let started = Instant::now();
         let mut child = Command::new(program)
             .arg("worker")
@@ -86,6 +87,8 @@ impl Process {
             .stderr(Stdio::from(log))
             .spawn()
             .with_context(|| format!("starting a worker from {}", program.display()))?;
+
+        // send the testbench
         let mut input = child.stdin.take().context("worker has no stdin")?;
         let output = BufReader::new(child.stdout.take().context("worker has no stdout")?).lines();
         let load = Load { name: name.to_string(), deck: deck.to_string() };
@@ -94,6 +97,8 @@ impl Process {
         if written.is_err() {
             return Ok(Err(process.finish(timing)));
         }
+
+        // wait until it is loaded
         timing.load_count += 1;
         loop {
             match process.output.next() {
@@ -111,9 +116,12 @@ impl Process {
 
     /// Send one run and read its answer
     fn run(&mut self, request: &RunRequest) -> Result<Answer> {
+        // send the request
         if writeln!(self.input, "{}", serde_json::to_string(request)?).and_then(|()| self.input.flush()).is_err() {
             return Ok(Answer::Ended("the worker had ended".into()));
         }
+
+        // read up to its result
         let mut ending = false;
         for line in self.output.by_ref() {
             let line = line.context("reading a worker's answer")?;
@@ -177,6 +185,7 @@ impl Pool {
         label: &str,
         keep: &(dyn Fn(&Outcome) -> Result<()> + Sync),
     ) -> Result<Vec<Outcome>> {
+        // share jobs among slots
         let total: usize = jobs.iter().map(|job| job.runs.len()).sum();
         let schedule = Mutex::new(Schedule::new(jobs, LEAST_SHARE));
         let slots = self.workers.min(total.max(1));
@@ -186,6 +195,7 @@ impl Pool {
         let started = Instant::now();
         std::fs::create_dir_all(&self.folder)?;
 
+        // give each slot a thread
         std::thread::scope(|scope| -> Result<()> {
             let mut handles = Vec::new();
             for slot in 0..slots {
@@ -194,6 +204,7 @@ impl Pool {
                 handles.push(scope.spawn(move || -> Result<()> {
                     std::fs::create_dir_all(&folder)?;
                     let mut timing = Timing::default();
+                    // deliver outcomes as they arrive
                     let result = self.serve_slot(&folder, schedule, &mut timing, &mut |outcome: Outcome| {
                         keep(&outcome)?;
                         let mut done = done.lock().unwrap();
@@ -213,10 +224,12 @@ impl Pool {
             }
             Ok(())
         })?;
+
+        // sort outcomes by run id
         let mut outcomes = results.into_inner().unwrap();
         outcomes.sort_by_key(|outcome| outcome.id);
 
-        // add this call's seconds to the pool's
+        // add up this call's seconds
         let mut spent = spent.into_inner().unwrap();
         spent.wall = started.elapsed().as_secs_f64();
         spent.slots = slots;
@@ -236,8 +249,11 @@ impl Pool {
         let mut held: Option<usize> = None;
         let mut process: Option<Process> = None;
         loop {
+            // take the next run
             let next = schedule.lock().unwrap().next(held);
             let Some((index, request)) = next else { break };
+
+            // finish another testbench's worker
             if held != Some(index) {
                 if let Some(old) = process.take() {
                     old.finish(timing);
@@ -245,7 +261,7 @@ impl Pool {
                 held = Some(index);
             }
 
-            // start a worker on this testbench
+            // start a worker
             if process.is_none() {
                 let (name, deck) = {
                     let schedule = schedule.lock().unwrap();
@@ -265,7 +281,7 @@ impl Pool {
                 }
             }
 
-            // run, replacing a worker that ends
+            // run, replacing ended workers
             let running = process.as_mut().expect("a worker is running");
             match running.run(&request)? {
                 Answer::Outcome { outcome, ending } => {
@@ -281,6 +297,8 @@ impl Pool {
                 }
             }
         }
+
+        // finish the last worker
         if let Some(old) = process.take() {
             old.finish(timing);
         }

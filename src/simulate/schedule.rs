@@ -3,10 +3,9 @@
 use super::worker::{Job, RunRequest};
 use std::collections::VecDeque;
 
-/// Fewest runs left a holder for which an idle worker joins a testbench that
-/// others hold. A join costs a library load (about 50 runs' time), and a
-/// worker that may not join waits idle for the others to finish, so the
-/// least share is kept small.
+/// Fewest runs left a holder for which an idle worker joins a testbench that others hold. A join
+/// costs a library load (about 50 runs' time). The least share is kept small anyway, because a
+/// worker that may not join waits idle for the others to finish.
 pub const LEAST_SHARE: usize = 24;
 
 /// Runs of one testbench not yet handed out
@@ -25,10 +24,9 @@ impl Queue {
     }
 }
 
-/// Every testbench of a call, handed out whole to the workers, largest
-/// first. Once no testbench is left that nobody holds, an idle worker joins
-/// the testbench with the most runs left for each of its holders, and the
-/// holders then share its runs, so every worker ends with an equal share.
+/// Every testbench of a call, handed out whole to the workers, largest first. Once no testbench is
+/// left that nobody holds, an idle worker joins the testbench with the most runs left for each of
+/// its holders, and the holders then share its runs. Every worker then ends with an equal share.
 #[derive(Debug)]
 pub struct Schedule {
     queues: Vec<Queue>,
@@ -37,7 +35,10 @@ pub struct Schedule {
 
 impl Schedule {
     pub fn new(mut jobs: Vec<Job>, least_share: usize) -> Schedule {
+        // order the largest first
         jobs.sort_by(|left, right| right.runs.len().cmp(&left.runs.len()).then_with(|| left.name.cmp(&right.name)));
+
+        // queue every job with runs
         let queues = jobs
             .into_iter()
             .filter(|job| !job.runs.is_empty())
@@ -54,10 +55,10 @@ impl Schedule {
         self.queues.len()
     }
 
-    /// Next run for a worker that holds testbench `held`: a run of that
-    /// testbench while it has one, else the first run of another
+    /// Next run for a worker that holds testbench `held`. It is a run of that testbench while one is
+    /// left, and otherwise the first run of another.
     pub fn next(&mut self, held: Option<usize>) -> Option<(usize, RunRequest)> {
-        // keep the held testbench while it has runs
+        // keep the held testbench
         if let Some(index) = held {
             if let Some(run) = self.queues[index].runs.pop_front() {
                 return Some((index, run));
@@ -65,10 +66,10 @@ impl Schedule {
             self.queues[index].holders -= 1;
         }
 
-        // take the largest testbench that nobody holds
+        // take the largest free testbench
         let free = self.queues.iter().position(|queue| queue.holders == 0 && !queue.runs.is_empty());
 
-        // else join the one with the most runs left a holder
+        // else join the busiest testbench
         let chosen = free.or_else(|| {
             self.queues
                 .iter()
@@ -80,6 +81,8 @@ impl Schedule {
                 })
                 .map(|(index, _)| index)
         })?;
+
+        // hand out its first run
         let queue = &mut self.queues[chosen];
         queue.holders += 1;
         let run = queue.runs.pop_front().expect("a chosen testbench has runs");
@@ -108,6 +111,8 @@ mod tests {
         let mut held: Vec<Option<usize>> = vec![None; workers];
         let mut done = vec![false; workers];
         let mut loads = 0;
+
+        // serve the first free worker
         while let Some(slot) =
             (0..workers).filter(|&slot| !done[slot]).min_by(|&a, &b| free_at[a].total_cmp(&free_at[b]).then(a.cmp(&b)))
         {
@@ -123,6 +128,8 @@ mod tests {
                 None => done[slot] = true,
             }
         }
+
+        // take the wall time
         let wall = free_at.iter().cloned().fold(0.0, f64::max);
         (free_at, wall, loads)
     }
@@ -146,6 +153,7 @@ mod tests {
     #[test]
     fn shares_are_equal_at_every_worker_count() {
         println!("busy time of every worker on the CI sample's testbenches, sizes in both orders");
+        // play both orders
         for workers in [2, 3, 6, 7, 8] {
             let mut reversed = sample();
             reversed.reverse();
@@ -157,6 +165,8 @@ mod tests {
                     "  {workers} workers: {loads} loads, busy {least:.0} to {wall:.0} units, efficiency {:.1} %",
                     100.0 * runs as f64 / (wall * workers as f64)
                 );
+
+                // check the idle time
                 assert!(
                     wall - least <= LOAD + LEAST_SHARE as f64,
                     "{workers} workers: one idles {:.0} units",
@@ -186,11 +196,11 @@ mod tests {
         let (second, _) = schedule.next(None).unwrap();
         assert_eq!(schedule.queue(second).name, "small");
 
-        // a third worker joins the large one, whose 198 runs are worth sharing
+        // A third worker joins the large one, whose 198 runs are worth sharing.
         let (third, _) = schedule.next(None).unwrap();
         assert_eq!(third, first);
 
-        // the small one, 29 runs on one holder, is not worth a second load
+        // The small one, 29 runs on one holder, is not worth a second load.
         let mut small = Schedule::new(vec![job("small", 30)], LEAST_SHARE);
         assert!(small.next(None).is_some());
         assert!(small.next(None).is_none());
@@ -205,6 +215,8 @@ mod tests {
             let mut seen = std::collections::BTreeSet::new();
             let mut active = workers;
             let mut slot = 0;
+
+            // ask in turn until done
             while active > 0 {
                 if let Some(current) = held[slot] {
                     if current == usize::MAX {

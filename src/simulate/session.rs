@@ -73,6 +73,8 @@ extern "C" fn send_char(text: *const c_char, _id: c_int, _user: *mut c_void) -> 
         if shared.echo {
             eprintln!("ngspice: {line}");
         }
+
+        // collect the error lines
         if let Some(rest) = line.strip_prefix("stderr ") {
             if is_error_line(rest) {
                 shared.errors.push(rest.to_string());
@@ -96,6 +98,7 @@ extern "C" fn send_data(values: *const VecValuesAll, _count: c_int, _id: c_int, 
     if values.is_null() {
         return 0;
     }
+    // list this point's vectors
     let all = unsafe { &*values };
     let vectors: Vec<&VecValues> =
         (0..all.veccount.max(0) as usize).map(|index| unsafe { &**all.vecsa.add(index) }).collect();
@@ -113,6 +116,8 @@ extern "C" fn send_data(values: *const VecValuesAll, _count: c_int, _id: c_int, 
             let columns = shared.wanted.iter().map(|wanted| names.iter().position(|name| name == wanted)).collect();
             shared.columns = Some(columns);
         }
+
+        // append the wanted values
         let columns = shared.columns.clone().unwrap_or_default();
         for (slot, column) in columns.iter().enumerate() {
             if let Some(column) = column {
@@ -139,8 +144,8 @@ fn is_error_line(text: &str) -> bool {
     lower.contains("error") || lower.contains("aborted") || lower.contains("timestep too small")
 }
 
-/// One libngspice instance in this process. libngspice keeps global
-/// state, so a process holds at most one session.
+/// One libngspice instance in this process. A process holds at most one session, because
+/// libngspice keeps global state.
 pub struct Session {
     _private: (),
 }
@@ -149,10 +154,13 @@ static STARTED: Mutex<bool> = Mutex::new(false);
 
 impl Session {
     pub fn start(echo: bool) -> Result<Session> {
+        // refuse a second session
         let mut started = STARTED.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
         if *started {
             bail!("libngspice is already started in this process");
         }
+
+        // start libngspice with the callbacks
         with_shared(|shared| shared.echo = echo);
         let status = unsafe {
             ngSpice_Init(
@@ -171,7 +179,7 @@ impl Session {
         *started = true;
         let session = Session { _private: () };
 
-        // keep ngspice on one thread because the library is built with OpenMP
+        // Keep ngspice on one thread, because the library is built with OpenMP.
         session.command("set num_threads=1")?;
         Ok(session)
     }
@@ -180,16 +188,23 @@ impl Session {
         with_shared(|shared| (std::mem::take(&mut shared.errors), shared.exited))
     }
 
-    /// Send one command; an error line or a controlled exit fails it
+    /// Send one command. An error line or a controlled exit fails it.
     pub fn command(&self, text: &str) -> Result<Vec<String>> {
+        // clear the last output
         with_shared(|shared| {
             shared.output.clear();
             shared.errors.clear();
         });
+
+        // send the command
         let command = CString::new(text).context("command holds a NUL byte")?;
         let status = unsafe { ngSpice_Command(command.as_ptr()) };
+
+        // collect what it printed
         let (errors, exited) = Self::take_errors();
         let output = with_shared(|shared| std::mem::take(&mut shared.output));
+
+        // fail on exit or error
         if let Some(code) = exited {
             bail!("ngspice asked to exit (status {code}) on `{text}`");
         }
@@ -204,10 +219,13 @@ impl Session {
 
     /// Load a circuit from its lines
     pub fn circuit(&self, lines: &[String]) -> Result<()> {
+        // clear the last output
         with_shared(|shared| {
             shared.output.clear();
             shared.errors.clear();
         });
+
+        // send the lines, null ended
         let owned: Vec<CString> = lines
             .iter()
             .map(|line| CString::new(line.as_str()).context("deck line holds a NUL byte"))
@@ -215,6 +233,8 @@ impl Session {
         let mut pointers: Vec<*const c_char> = owned.iter().map(|line| line.as_ptr()).collect();
         pointers.push(std::ptr::null());
         let status = unsafe { ngSpice_Circ(pointers.as_ptr()) };
+
+        // fail on exit or error
         let (errors, exited) = Self::take_errors();
         if let Some(code) = exited {
             bail!("ngspice asked to exit (status {code}) while loading the circuit");
@@ -227,6 +247,7 @@ impl Session {
 
     /// Run one analysis command and return the asked vectors
     pub fn analyse(&self, command: &str, vectors: &[String]) -> Result<Waves> {
+        // ask for the vectors
         let wanted: Vec<String> = vectors.iter().map(|name| name.to_lowercase()).collect();
         with_shared(|shared| {
             shared.wanted = wanted.clone();
@@ -234,11 +255,15 @@ impl Session {
             shared.real = vec![Vec::new(); wanted.len()];
             shared.imaginary = vec![Vec::new(); wanted.len()];
         });
+
+        // run and take the data
         let result = self.command(command);
         let (columns, real, imaginary) = with_shared(|shared| {
             shared.wanted.clear();
             (shared.columns.take(), std::mem::take(&mut shared.real), std::mem::take(&mut shared.imaginary))
         });
+
+        // check every vector came
         result?;
         let columns = columns.context("the analysis sent no data")?;
         for (name, column) in wanted.iter().zip(&columns) {

@@ -13,8 +13,8 @@ pub(crate) const RESULT_PREFIX: &str = "GUTS-RESULT ";
 /// Line a worker prints once its testbench is loaded, with the seconds taken
 pub(crate) const LOADED_PREFIX: &str = "GUTS-LOADED ";
 
-/// Line a worker prints before the answer of a run after which ngspice
-/// cannot go on, so the worker ends
+/// Line a worker prints before the answer of a run after which ngspice cannot go on. The
+/// worker ends after it.
 pub(crate) const ENDING: &str = "GUTS-ENDING";
 
 /// A testbench and the runs made on it
@@ -25,7 +25,7 @@ pub struct Job {
     pub runs: Vec<RunRequest>,
 }
 
-/// First line a worker reads: the testbench it loads
+/// First line a worker reads, naming the testbench it loads
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub(crate) struct Load {
     pub(crate) name: String,
@@ -35,7 +35,7 @@ pub(crate) struct Load {
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct RunRequest {
     pub id: usize,
-    /// Tried in order until one measures; each later one is longer
+    /// Tried in order until one measures. Each later one is longer.
     pub attempts: Vec<Attempt>,
 }
 
@@ -56,22 +56,31 @@ impl Outcome {
     }
 }
 
-/// Body of `guts worker`: load the testbench named on the first line of
-/// stdin, then answer each run line until stdin closes
+/// Body of `guts worker`. It loads the testbench given on the first line of stdin and answers
+/// each run line until stdin closes.
 pub fn serve() -> Result<()> {
+    // read the testbench line
     let stdin = std::io::stdin();
     let mut lines = stdin.lock().lines();
     let first = lines.next().context("the worker got no testbench")??;
     let load: Load = serde_json::from_str(&first).context("the testbench line does not parse")?;
+
+    // load it into a session
     let session = Session::start(false)?;
     let deck: Vec<String> = load.deck.lines().map(str::to_string).collect();
     let started = Instant::now();
     let loaded = session.circuit(&deck);
+
+    // report the load time
     let stdout = std::io::stdout();
     writeln!(stdout.lock(), "{LOADED_PREFIX}{}", started.elapsed().as_secs_f64())?;
+
+    // answer each run
     for line in lines {
         let line = line.context("reading a run")?;
         let run: RunRequest = serde_json::from_str(&line).context("a run line does not parse")?;
+
+        // time the run
         let started = Instant::now();
         let mut outcome = match &loaded {
             Ok(()) => run_one(&session, &run),
@@ -79,7 +88,7 @@ pub fn serve() -> Result<()> {
         };
         outcome.seconds = started.elapsed().as_secs_f64();
 
-        // ngspice cannot go on after it asked to exit
+        // Stop after ngspice asked to exit, because it cannot go on.
         let ends = outcome.error.as_deref().is_some_and(|error| error.contains("asked to exit"));
         let mut lock = stdout.lock();
         if ends {
@@ -95,6 +104,7 @@ pub fn serve() -> Result<()> {
 }
 
 fn run_one(session: &Session, run: &RunRequest) -> Outcome {
+    // try each attempt in turn
     let mut last_error = "the run has no attempt".to_string();
     for (number, attempt) in run.attempts.iter().enumerate() {
         match try_attempt(session, attempt) {
@@ -120,9 +130,12 @@ fn run_one(session: &Session, run: &RunRequest) -> Outcome {
 }
 
 fn try_attempt(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, measure::Miss>> {
+    // send the commands
     for command in &attempt.commands {
         session.command(command)?;
     }
+
+    // analyse, then free the plots
     let waves = session.analyse(&attempt.analysis, &attempt.measure.vectors());
     session.command("destroy all")?;
     measure::apply(&attempt.measure, &waves?)
