@@ -2,7 +2,7 @@
 
 use anyhow::{ensure, Result};
 
-/// Bound on a difference: max(relative x |reference|, absolute)
+/// Bound on a difference, max(relative x |reference|, absolute)
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Bound {
     pub relative: f64,
@@ -33,8 +33,8 @@ impl Bound {
         (self.relative * reference.abs()).max(self.absolute)
     }
 
-    /// |value - reference| over the allowed difference, so above 1 is a
-    /// miss. A value or reference that is not finite gives infinity.
+    /// |value - reference| over the allowed difference, where above 1 is a miss. A value or
+    /// reference that is not finite gives infinity.
     pub fn ratio(&self, value: f64, reference: f64) -> f64 {
         if !(value.is_finite() && reference.is_finite()) {
             return f64::INFINITY;
@@ -70,18 +70,18 @@ mod tests {
         println!("bound of 5 % or 2 ps, each part just past its limit");
         let bound = Bound::new(0.05, 0.002).unwrap();
 
-        // relative part governs above 40 ps
+        // The relative part governs above 40 ps.
         assert!(bound.passes(1.0499, 1.0));
         assert!(!bound.passes(1.0501, 1.0));
         assert!(bound.passes(0.9501, 1.0));
         assert!(!bound.passes(0.9499, 1.0));
 
-        // absolute part governs below 40 ps
+        // The absolute part governs below 40 ps.
         assert!(bound.passes(0.0119, 0.010));
         assert!(!bound.passes(0.0121, 0.010));
         assert!(!bound.passes(-0.0021, 0.0));
 
-        // ratio against a hand calculation: 3 ps off 100 ps is 0.6 of 5 ps
+        // Check the ratio by hand, where 3 ps off 100 ps is 0.6 of 5 ps.
         assert!((bound.ratio(0.103, 0.100) - 0.6).abs() < 1e-12);
     }
 

@@ -108,11 +108,14 @@ impl Config {
     }
 
     fn validate(&self) -> Result<()> {
+        // check the cells
         ensure!(!self.cells.is_empty(), "no cell is listed");
         for cell in &self.cells {
             crate::kit::check_name(cell)?;
             ensure!(self.settle.contains_key(cell), "cell {cell} has no [settle.{cell}] estimate");
         }
+
+        // check the corners
         for corner in &self.corner {
             crate::kit::check_name(&corner.name)?;
             ensure!(
@@ -121,6 +124,8 @@ impl Config {
                 corner.name
             );
         }
+
+        // check the ranges and sample
         for (what, range) in [("supply", self.range.supply), ("temperature", self.range.temperature)] {
             ensure!(range[0] < range[1], "the {what} range is empty");
         }
@@ -133,10 +138,14 @@ impl Config {
                 "sample temperature {temperature} C lies outside the range"
             );
         }
+
+        // check the unseen points
         ensure!(self.unseen.face_points <= self.unseen.points, "more face points than unseen points");
         if self.unseen.selection_seed == self.unseen.acceptance_seed {
             bail!("the selection and acceptance seeds of the unseen points must differ");
         }
+
+        // check the AC biases
         ensure!(self.capacitance.ac_biases >= 2, "the AC capacitance needs at least two biases");
         Ok(())
     }

@@ -39,7 +39,10 @@ enum Token {
 
 impl Expr {
     pub fn parse(text: &str) -> Result<Expr> {
+        // split into tokens
         let tokens = tokenize(text).map_err(|error| anyhow!("function \"{text}\": {error}"))?;
+
+        // parse the whole list
         let mut parser = Parser { tokens: &tokens, position: 0 };
         let node = parser
             .or()
@@ -51,8 +54,8 @@ impl Expr {
         Ok(Expr { node })
     }
 
-    /// Evaluates every operand, so an unknown variable is reported even
-    /// where the other operand already decides the result.
+    /// Evaluate every operand, to report an unknown variable even where the other operand already
+    /// decides the result.
     pub fn eval(&self, value: &dyn Fn(&str) -> Option<bool>) -> Result<bool> {
         self.node.eval(value)
     }
@@ -97,8 +100,7 @@ impl fmt::Display for Expr {
     }
 }
 
-/// Writes the tree fully parenthesised, so the grouping chosen by the
-/// parser is visible.
+/// Write the tree fully parenthesised, to show the grouping that the parser chose.
 impl fmt::Display for Node {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
         match self {
@@ -139,6 +141,7 @@ fn tokenize(text: &str) -> Result<Vec<Token>> {
             '^' => Token::Xor,
             '(' => Token::Open,
             ')' => Token::Close,
+            // read a name or constant
             'A'..='Z' | 'a'..='z' | '_' | '0'..='9' => {
                 let mut end = start + character.len_utf8();
                 while let Some(&(at, next)) = characters.peek() {
@@ -209,10 +212,13 @@ impl Parser<'_> {
     }
 
     fn not(&mut self) -> Result<Node> {
+        // take a prefix not
         if self.peek() == Some(&Token::Not) {
             self.position += 1;
             return Ok(Node::Not(Box::new(self.not()?)));
         }
+
+        // take postfix quotes
         let mut node = self.primary()?;
         while self.peek() == Some(&Token::Quote) {
             self.position += 1;
@@ -222,11 +228,14 @@ impl Parser<'_> {
     }
 
     fn primary(&mut self) -> Result<Node> {
+        // take the next token
         let position = self.position + 1;
         let Some(token) = self.peek().cloned() else {
             bail!("expression ends where an operand is expected");
         };
         self.position += 1;
+
+        // read an operand
         match token {
             Token::Name(name) => Ok(Node::Variable(name)),
             Token::Constant(constant) => Ok(Node::Constant(constant)),
@@ -255,9 +264,12 @@ mod tests {
 
     #[test]
     fn mux2_function_over_every_input() {
+        // check the variables
         let names = ["A0", "A1", "S"];
         let expr = Expr::parse("(A0&!S) | (A1&S)").unwrap();
         assert_eq!(expr.variables().into_iter().collect::<Vec<_>>(), ["A0", "A1", "S"]);
+
+        // check every input vector
         for bits in 0..8 {
             let (a0, a1, s) = (bits & 1 == 1, bits & 2 == 2, bits & 4 == 4);
             let expected = if s { a1 } else { a0 };
@@ -268,9 +280,12 @@ mod tests {
 
     #[test]
     fn a2bb2o_function_over_every_input() {
+        // check the variables
         let names = ["A1_N", "A2_N", "B1", "B2"];
         let expr = Expr::parse("(B1&B2) | (!A1_N&!A2_N)").unwrap();
         assert_eq!(expr.variables().into_iter().collect::<Vec<_>>(), ["A1_N", "A2_N", "B1", "B2"]);
+
+        // check every input vector
         for bits in 0..16 {
             let [a1_n, a2_n, b1, b2] = [0, 1, 2, 3].map(|i| bits >> i & 1 == 1);
             let expected = (b1 && b2) || (!a1_n && !a2_n);
@@ -307,7 +322,7 @@ mod tests {
 
     #[test]
     fn precedence_changes_the_value() {
-        // Bit 0 is A, bit 1 is B, bit 2 is C
+        // Bit 0 is A, bit 1 is B and bit 2 is C.
         let names = ["A", "B", "C"];
         assert!(!evaluate("A & B ^ C", &names, 0b100));
         assert!(evaluate("(A & B) ^ C", &names, 0b100));

@@ -21,10 +21,13 @@ impl Kit {
 
     pub fn new(pdk_root: impl Into<PathBuf>, pdk: &str) -> Result<Kit> {
         let kit = Kit { pdk_root: pdk_root.into(), pdk: pdk.to_string() };
+        // check the PDK folder
         let folder = kit.pdk_root.join(&kit.pdk);
         if !folder.is_dir() {
             bail!("PDK {} not found: {} is not a folder (set PDK_ROOT and PDK)", kit.pdk, folder.display());
         }
+
+        // check the library folder
         let library = kit.library_folder();
         if !library.is_dir() {
             bail!("PDK {} has no {LIBRARY} library: {} is not a folder", kit.pdk, library.display());
@@ -76,10 +79,11 @@ pub fn check_name(name: &str) -> Result<()> {
 /// Reads the .subckt block of one cell from a SPICE file
 pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
     check_name(cell)?;
+    // read the SPICE file
     let text = std::fs::read_to_string(spice)
         .map_err(|error| anyhow!("cannot read SPICE file {}: {error}", spice.display()))?;
 
-    // Join continuation lines, keeping the first line number of each
+    // join the continuation lines
     let mut lines: Vec<(usize, String)> = Vec::new();
     for (index, line) in text.lines().enumerate() {
         match (line.strip_prefix('+'), lines.last_mut()) {
@@ -91,7 +95,7 @@ pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
         }
     }
 
-    // Find the block
+    // find the block
     let is_keyword = |line: &str, keyword: &str| {
         line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(keyword))
     };
@@ -99,6 +103,8 @@ pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
         .iter()
         .position(|(_, line)| is_keyword(line, ".subckt") && line.split_whitespace().nth(1) == Some(cell))
         .ok_or_else(|| anyhow!("{}: no .subckt {cell}", spice.display()))?;
+
+    // gather it up to .ends
     let mut block = vec![lines[start].1.as_str()];
     for (_, line) in &lines[start + 1..] {
         if is_keyword(line, ".subckt") {
@@ -106,6 +112,7 @@ pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
         }
         block.push(line);
         if is_keyword(line, ".ends") {
+            // take the ports, not parameters
             let ports = lines[start]
                 .1
                 .split_whitespace()
@@ -125,6 +132,7 @@ pub fn subcircuit(spice: &Path, cell: &str) -> Result<Subcircuit> {
 pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
     let text =
         std::fs::read_to_string(lef).map_err(|error| anyhow!("cannot read LEF file {}: {error}", lef.display()))?;
+    // find the macro's SIZE
     let mut inside = false;
     for (index, line) in text.lines().enumerate() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -144,6 +152,8 @@ pub fn lef_area(lef: &Path, cell: &str) -> Result<f64> {
             _ => {}
         }
     }
+
+    // refuse missing or open macros
     if inside {
         bail!("{}: MACRO {cell} is never closed", lef.display());
     }
@@ -189,7 +199,10 @@ mod tests {
 
     #[test]
     fn names_for_decks() {
+        // accept a kit name
         check_name("sky130_fd_sc_hd__ebufn_1").unwrap();
+
+        // refuse the others
         for name in ["x; shell rm", "", "a.b"] {
             let error = check_name(name).unwrap_err().to_string();
             println!("{name:?}: {error}");
@@ -229,22 +242,32 @@ mod tests {
     #[test]
     fn subcircuit_faults() {
         let spice = cases().join("cells.spice");
+
+        // refuse a missing cell
         let error = subcircuit(&spice, "absent").unwrap_err().to_string();
         assert!(error.contains("no .subckt absent"), "{error}");
+
+        // refuse an open block
         let error = subcircuit(&spice, "open_block").unwrap_err().to_string();
         assert!(error.contains("open_block has no .ends"), "{error}");
+
+        // refuse an open last block
         let error = subcircuit(&spice, "last_open").unwrap_err().to_string();
         assert!(error.contains("last_open has no .ends"), "{error}");
+
+        // refuse a missing file
         let error = subcircuit(&cases().join("missing.spice"), "long_ports").unwrap_err().to_string();
         assert!(error.contains("cannot read SPICE file"), "{error}");
+
+        // refuse a bad cell name
         let error = subcircuit(&spice, "a.b").unwrap_err().to_string();
         assert!(error.contains("refused"), "{error}");
     }
 
     #[test]
     fn kit_lef_areas() {
-        // Expected areas are the area attributes in the shipped tt_025C_1v80 Liberty,
-        // which match SIZE 3.680 BY 2.720 and 5.520 BY 2.720 in the kit LEF
+        // The expected areas are the area attributes in the shipped tt_025C_1v80 Liberty. They match
+        // SIZE 3.680 BY 2.720 and 5.520 BY 2.720 in the kit LEF.
         let lef = kit().lef();
         let ebufn = lef_area(&lef, "sky130_fd_sc_hd__ebufn_1").unwrap();
         assert!((ebufn - 10.0096).abs() < 1e-9, "{ebufn}");
@@ -256,13 +279,22 @@ mod tests {
     #[test]
     fn lef_faults() {
         let lef = cases().join("cells.lef");
+        // read a good macro
         assert!((lef_area(&lef, "small_cell").unwrap() - 0.46 * 2.72).abs() < 1e-12);
+
+        // refuse a macro without SIZE
         let error = lef_area(&lef, "no_size").unwrap_err().to_string();
         assert!(error.contains("no_size has no SIZE"), "{error}");
+
+        // refuse a bad SIZE
         let error = lef_area(&lef, "bad_size").unwrap_err().to_string();
         assert!(error.contains("not two positive numbers"), "{error}");
+
+        // refuse a missing macro
         let error = lef_area(&lef, "absent").unwrap_err().to_string();
         assert!(error.contains("no MACRO absent"), "{error}");
+
+        // refuse an open macro
         let error = lef_area(&lef, "open_macro").unwrap_err().to_string();
         assert!(error.contains("never closed"), "{error}");
     }

@@ -1,4 +1,4 @@
-// rng
+// Random numbers
 
 /// SplitMix64 (Steele, Lea and Flood), chosen because it is a few lines, has
 /// a 64-bit state that any seed fills, and gives the same stream on every host.
@@ -29,7 +29,7 @@ impl Rng {
     pub fn below(&mut self, n: u64) -> u64 {
         assert!(n > 0, "Rng::below needs n > 0");
 
-        // Reject the low zone so that every residue is equally likely
+        // Reject the low zone so that every residue is equally likely.
         let threshold = n.wrapping_neg() % n;
         loop {
             let draw = self.next_u64();
@@ -54,7 +54,7 @@ mod tests {
 
     #[test]
     fn fixed_seed_gives_fixed_sequence() {
-        // SplitMix64 outputs for seed 1234567 as listed by Rosetta Code
+        // SplitMix64 outputs for seed 1234567 as listed by Rosetta Code.
         let expected = [
             6457827717110365317u64,
             3203168211198807973,
@@ -67,6 +67,7 @@ mod tests {
         println!("rng: seed 1234567 gives {drawn:?}");
         assert_eq!(drawn, expected);
 
+        // check a fresh generator
         let mut again = Rng::new(1234567);
         assert_eq!(again.next_u64(), expected[0]);
     }
@@ -110,10 +111,12 @@ mod tests {
         assert_eq!(first, second);
         assert_ne!(first, (0..20).collect::<Vec<_>>());
 
+        // check it is a permutation
         let mut sorted = first.clone();
         sorted.sort();
         assert_eq!(sorted, (0..20).collect::<Vec<_>>());
 
+        // check another seed differs
         let mut other: Vec<usize> = (0..20).collect();
         Rng::new(43).shuffle(&mut other);
         assert_ne!(first, other);

@@ -11,7 +11,6 @@ use crate::plan::Characterisation;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
-/// Result of fitting one target
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct TargetReport {
     pub target: String,
@@ -24,8 +23,8 @@ pub struct TargetReport {
     /// Worst of the three ratios against the write rule
     pub worst_ratio: f64,
     pub admitted: bool,
-    /// Best score of each basis family: the worse of its out-of-fold and
-    /// selection ratios, none where every candidate was refused
+    /// Best score of each basis family, the worse of its out-of-fold and selection ratios. It is
+    /// None where every candidate was refused.
     pub families: Vec<(String, Option<f64>)>,
 }
 
@@ -54,15 +53,18 @@ pub fn fit_arc(
     arc: &Arc,
     rows: &[Row],
 ) -> Result<ArcFit> {
+    // take seeds and write bound
     let options = Options {
         split_seed: config.fit.split_seed,
         fold_seed: config.fit.fold_seed,
         bound: Bound::new(config.fit.write_relative, config.fit.write_absolute_ns)?,
     };
+
+    // fit each target
     let mut models = Vec::new();
     let mut reports = Vec::new();
     for (edge, quantity) in TARGETS {
-        // sample and selection points of this target
+        // gather the target's points
         let mut sample = Vec::new();
         let mut selection = Vec::new();
         for row in rows {
@@ -88,7 +90,7 @@ pub fn fit_arc(
         let (model, trials) = fit_selecting(&identity, &sample, &selection, &candidates(config, arc, log), &options)
             .with_context(|| format!("fitting {cell} {name}"))?;
 
-        // best score of each family
+        // score each family
         let families = FAMILIES
             .iter()
             .map(|name| {

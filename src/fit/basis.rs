@@ -1,4 +1,4 @@
-// regression bases and target transforms
+// Regression bases and target transforms
 
 use std::fmt;
 
@@ -36,7 +36,6 @@ pub enum Basis {
     Mixed { degree: u32, load_degree: u32, slew_degree: u32, condition_caps: [u32; 2] },
 }
 
-/// Transform of the target before the fit
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 #[serde(tag = "name", rename_all = "snake_case")]
 pub enum Transform {
@@ -44,8 +43,8 @@ pub enum Transform {
     Log,
     /// y = ln(v + offset_per_slew * slew), for delays that turn negative
     LogShift { offset_per_slew: f64 },
-    /// y = v, each row weighted by the inverse of its error bound
-    /// max(relative |v|, absolute), so the least squares follow the bound
+    /// y = v, each row weighted by the inverse of its error bound max(relative |v|, absolute) to make
+    /// the least squares follow the bound
     Weighted,
 }
 
@@ -56,8 +55,8 @@ pub(crate) struct Layout {
     max_degree: u32,
     /// Hat knots in normalised ln slew and ln load
     knots: Option<(Vec<f64>, Vec<f64>)>,
-    /// Mixed basis: Chebyshev terms alone, times load, times slew, and the
-    /// largest raw load and slew
+    /// Mixed basis, with the Chebyshev terms alone, times load and times slew, and the bounds of the
+    /// raw load and slew
     mixed: Option<Mixed>,
 }
 
@@ -113,7 +112,7 @@ impl Basis {
                 }),
             },
             Basis::Separable { plane_degree, condition_degree } => {
-                // Multiply every plane monomial by every condition monomial
+                // multiply plane and condition monomials
                 let plane = monomials(&[SLEW, LOAD], *plane_degree);
                 let condition = monomials(&[VDD, TEMP], *condition_degree);
                 let mut products = Vec::with_capacity(plane.len() * condition.len());
@@ -130,6 +129,7 @@ impl Basis {
                 }
             }
             Basis::Hat { slew_knots, load_knots, condition_degree } => {
+                // place the knots
                 let slew = normalised_knots("slew", slew_knots, bounds.ln_slew.min, bounds.ln_slew.max)?;
                 let load = normalised_knots("load", load_knots, bounds.ln_load.min, bounds.ln_load.max)?;
                 Layout {
@@ -157,11 +157,13 @@ impl Layout {
 
     /// Fill `row` with every term at normalised features `x`
     pub(crate) fn row(&self, x: &[f64; 4], row: &mut [f64]) {
+        // hand a mixed basis over
         if let Some(mixed) = &self.mixed {
             mixed.row(x, self.max_degree as usize, row);
             return;
         }
-        // Tabulate powers of each feature
+
+        // tabulate the feature powers
         let width = self.max_degree as usize + 1;
         let mut powers = vec![1.0; 4 * width];
         for feature in 0..4 {
@@ -173,6 +175,7 @@ impl Layout {
             (0..4).map(|feature| powers[feature * width + exponents[feature] as usize]).product()
         };
 
+        // fill monomial or hat terms
         match &self.knots {
             None => {
                 for (slot, exponents) in row.iter_mut().zip(&self.monomials) {
@@ -205,7 +208,7 @@ impl Layout {
 
 impl Mixed {
     fn row(&self, x: &[f64; 4], max_degree: usize, row: &mut [f64]) {
-        // Chebyshev values of each feature on [-1, 1]
+        // tabulate the Chebyshev values
         let width = max_degree + 1;
         let mut chebyshev = vec![1.0; 4 * width];
         for feature in 0..4 {
@@ -222,9 +225,11 @@ impl Mixed {
             (0..4).map(|feature| chebyshev[feature * width + exponents[feature] as usize]).product()
         };
 
-        // raw load and slew over their largest values
+        // recover load and slew ratios
         let load = (self.ln_load_min + x[LOAD] * (self.ln_load_max - self.ln_load_min) - self.ln_load_max).exp();
         let slew = (self.ln_slew_min + x[SLEW] * (self.ln_slew_max - self.ln_slew_min) - self.ln_slew_max).exp();
+
+        // fill the three groups
         let mut slot = 0;
         for (factor, list) in [(1.0, &self.plain), (load, &self.load), (slew, &self.slew)] {
             for exponents in list {
@@ -320,6 +325,7 @@ fn monomial_count(vars: u32, degree: u32) -> usize {
 
 /// Exponent vectors over `features` of total degree up to `degree`, lowest degree first
 fn monomials(features: &[usize], degree: u32) -> Vec<[u32; 4]> {
+    // grow one feature at a time
     let mut list = vec![[0u32; 4]];
     for &feature in features {
         let mut grown = Vec::new();
@@ -333,6 +339,8 @@ fn monomials(features: &[usize], degree: u32) -> Vec<[u32; 4]> {
         }
         list = grown;
     }
+
+    // order by total degree
     list.sort_by_key(|exponents| (exponents.iter().sum::<u32>(), std::cmp::Reverse(*exponents)));
     list
 }
@@ -348,6 +356,7 @@ fn capped(degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
 
 /// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]
 fn normalised_knots(axis: &str, knots: &[f64], min: f64, max: f64) -> Result<Vec<f64>> {
+    // refuse bad knots
     if knots.len() < 2 {
         bail!("hat basis needs at least two {axis} knots, got {}", knots.len());
     }
@@ -357,14 +366,19 @@ fn normalised_knots(axis: &str, knots: &[f64], min: f64, max: f64) -> Result<Vec
     if knots.windows(2).any(|pair| pair[1] <= pair[0]) {
         bail!("hat {axis} knots must rise strictly, got {knots:?}");
     }
+
+    // place them on the axis
     Ok(knots.iter().map(|knot| (knot.ln() - min) / (max - min)).collect())
 }
 
-/// Weights of the hats at `t`. The end intervals are extended, so a point
-/// beyond the outer knots extrapolates linearly instead of dropping to zero.
+/// Weights of the hats at `t`. The end intervals are extended to make a point beyond the outer
+/// knots extrapolate linearly instead of dropping to zero.
 fn hat_weights(knots: &[f64], t: f64) -> Vec<f64> {
+    // find the knot interval
     let interval = knots[1..knots.len() - 1].iter().take_while(|knot| **knot <= t).count();
     let fraction = (t - knots[interval]) / (knots[interval + 1] - knots[interval]);
+
+    // split between its two knots
     let mut weights = vec![0.0; knots.len()];
     weights[interval] = 1.0 - fraction;
     weights[interval + 1] = fraction;

@@ -6,15 +6,17 @@ use crate::plan::arcs::Arc;
 use crate::plan::waveform::Waveform;
 use anyhow::{ensure, Result};
 
-/// Candidate bases of the cross-validation: the families of the basis
-/// study on the logarithm of the target (or of the delay plus half the input
-/// ramp where delays turn negative), and mixed bases on the value weighted
-/// by its bound
+/// Candidates of the cross-validation. The families of the basis study are fitted to the logarithm
+/// of the target (or of the delay plus half the input ramp where delays turn negative), and the mixed
+/// bases to the value weighted by its bound.
 pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> {
+    // cap the condition degrees
     let caps = [
         config.sample.supplies.len().saturating_sub(1) as u32,
         config.sample.temperatures.len().saturating_sub(1) as u32,
     ];
+
+    // list the study families
     let mut bases = Vec::new();
     for degree in 1..=4 {
         bases.push(Basis::Polynomial { degree });
@@ -27,7 +29,11 @@ pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> 
     for condition_degree in 0..=1 {
         bases.push(Basis::Hat { slew_knots: arc.slews.clone(), load_knots: arc.loads.clone(), condition_degree });
     }
+
+    // fit them on the logarithm
     let mut list: Vec<Candidate> = bases.into_iter().map(|basis| Candidate { basis, transform: log }).collect();
+
+    // add the weighted mixed bases
     for (degree, load_degree, slew_degree) in [(3, 2, 2), (4, 2, 2), (4, 3, 3), (5, 3, 3), (4, 4, 4)] {
         list.push(Candidate {
             basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: caps },
@@ -49,19 +55,21 @@ pub fn family(candidate: &Candidate) -> &'static str {
 
 pub const FAMILIES: [&str; 4] = ["polynomial", "separable", "hat", "mixed"];
 
-/// Logarithm of the target, or of the delay plus half the input ramp where
-/// some delay is not positive, which is positive because the output cannot
-/// move before the input does
+/// Logarithm of the target, or of the delay plus half the input ramp where some delay is not
+/// positive. The shifted delay is positive because the output cannot move before the input does.
 pub fn log_transform(values: &[Observation], waveform: &Waveform, slews: &[f64]) -> Result<Transform> {
+    // try the plain logarithm
     if values.iter().all(|observation| observation.value > 0.0) {
         return Ok(Transform::Log);
     }
 
-    // half the full ramp per unit slew, which a straight ramp keeps constant
+    // measure the ramp per slew
     let mut ratios = Vec::new();
     for &slew in slews {
         ratios.push(waveform.ramp(slew)? * 1e9 / slew);
     }
+
+    // refuse a curved ramp
     let first = ratios[0];
     ensure!(
         ratios.iter().all(|ratio| (ratio / first - 1.0).abs() < 1e-6),

@@ -1,4 +1,4 @@
-// error figures
+// Error figures
 
 use anyhow::{bail, Result};
 use serde::{Deserialize, Serialize};
@@ -27,6 +27,7 @@ pub struct Figures {
 
 impl Figures {
     pub fn new(points: &[Condition], values: &[f64], predictions: &[f64], bound: Bound) -> Result<Figures> {
+        // check the inputs
         if points.is_empty() || points.len() != values.len() || points.len() != predictions.len() {
             bail!(
                 "figures need one point, value and prediction a row, got {}, {} and {}",
@@ -44,7 +45,7 @@ impl Figures {
             }
         }
 
-        // Find the worst rows
+        // find the worst rows
         let mut worst_ratio = -1.0;
         let mut worst_point = points[0];
         let mut worst_relative: f64 = 0.0;
@@ -62,13 +63,13 @@ impl Figures {
                 worst_relative = worst_relative.max(error.abs() / value.abs());
             }
 
-            // Bin the signed relative error
+            // bin the signed relative error
             let percent = if error == 0.0 { 0.0 } else { 100.0 * error / value.abs() };
             let bin = HISTOGRAM_EDGES.iter().filter(|edge| percent >= **edge).count();
             histogram[bin] += 1;
         }
 
-        // Sum the squares
+        // sum the squares
         let rows = values.len() as f64;
         let mean = values.iter().sum::<f64>() / rows;
         let residual: f64 = values.iter().zip(predictions).map(|(value, predicted)| (predicted - value).powi(2)).sum();

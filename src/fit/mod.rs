@@ -79,8 +79,8 @@ pub struct Trial {
 }
 
 impl Trial {
-    /// Worst ratio that ranks the candidate: out-of-fold, or the selection
-    /// points where they are worse
+    /// Worst ratio that ranks the candidate, out-of-fold or on the selection points where they
+    /// are worse
     pub fn score(&self) -> Option<f64> {
         let out_of_fold = self.result.as_ref().ok()?.worst_ratio;
         Some(self.selection.as_ref().map_or(out_of_fold, |figures| out_of_fold.max(figures.worst_ratio)))
@@ -107,9 +107,11 @@ pub fn choose(trials: &[Trial]) -> Option<&Trial> {
 /// Split `rows` rows 50/25/25 by shuffled index. The validation and test sets
 /// get a quarter each, rounded down, and the training set gets the remainder.
 pub fn split(rows: usize, seed: u64) -> Split {
+    // shuffle the row indices
     let mut order: Vec<usize> = (0..rows).collect();
     Rng::new(seed).shuffle(&mut order);
 
+    // deal out the quarters
     let quarter = rows / 4;
     let sorted = |slice: &[usize]| {
         let mut set = slice.to_vec();
@@ -155,7 +157,7 @@ pub fn fit_selecting(
     let bounds = Bounds::from_points(&points)?;
     let features = points.iter().map(|point| bounds.normalise(point)).collect::<Result<Vec<_>>>()?;
 
-    // Split the rows and deal the fitting rows into folds
+    // split the rows into folds
     let sets = split(observations.len(), options.split_seed);
     let fitting: Vec<usize> = sets.training.iter().chain(&sets.validation).copied().collect();
     let fold_of = assign_folds(fitting.len(), options.fold_seed);
@@ -166,7 +168,7 @@ pub fn fit_selecting(
         values: fitting.iter().map(|&row| observations[row].value).collect(),
     };
 
-    // Cross-validate every candidate
+    // cross-validate every candidate
     let trials: Vec<Trial> = candidates
         .par_iter()
         .map(|candidate| {
@@ -190,6 +192,7 @@ pub fn fit_selecting(
         })
         .collect();
 
+    // choose the best candidate
     let Some(chosen) = choose(&trials).and_then(|trial| Some((trial, trial.result.as_ref().ok()?))) else {
         let reasons: Vec<String> = trials
             .iter()
@@ -201,12 +204,12 @@ pub fn fit_selecting(
     let out_of_fold = chosen.1.clone();
     let selection_figures = chosen.0.selection.clone();
 
-    // Refit on training and validation together
+    // refit on training and validation
     let layout = candidate.basis.layout(&bounds)?;
     let (design, targets) = weighted(&layout, &candidate, &rows, options)?;
     let coefficients = solve(&design, &targets).with_context(|| format!("refit of {candidate}"))?;
 
-    // Judge on the test set
+    // judge on the test set
     let test_points: Vec<Condition> = sets.test.iter().map(|&row| points[row]).collect();
     let test_values: Vec<f64> = sets.test.iter().map(|&row| observations[row].value).collect();
     let test_predictions: Vec<f64> = sets
@@ -217,6 +220,7 @@ pub fn fit_selecting(
     let test =
         Figures::new(&test_points, &test_values, &test_predictions, options.bound).context("test set figures")?;
 
+    // assemble the model
     let model = Model {
         generated: identity.generated.clone(),
         cell: identity.cell.clone(),
@@ -262,15 +266,20 @@ fn check_inputs(
     candidates: &[Candidate],
     options: &Options,
 ) -> Result<()> {
+    // check the notice
     if identity.generated.trim().is_empty() || identity.generated.contains('\n') {
         bail!("the generated notice must be one line of text, got {:?}", identity.generated);
     }
+
+    // check candidates and rows
     if candidates.is_empty() {
         bail!("no candidate to fit");
     }
     if observations.len() < MIN_OBSERVATIONS {
         bail!("a fit needs at least {MIN_OBSERVATIONS} observations for {FOLDS} folds, got {}", observations.len());
     }
+
+    // check the values and bound
     if let Some(observation) = observations.iter().find(|observation| !observation.value.is_finite()) {
         bail!("value at {} is not finite", observation.point);
     }
@@ -300,14 +309,17 @@ fn cross_validate(
     smallest_training: usize,
     options: &Options,
 ) -> Result<Figures> {
+    // refuse too many terms
     let terms = candidate.basis.terms();
     if 2 * terms > smallest_training {
         bail!("{terms} terms are more than half of the {smallest_training} rows in the smallest fold training part");
     }
+
+    // build the weighted design
     let layout = candidate.basis.layout(bounds)?;
     let (design, targets) = weighted(&layout, candidate, rows, options)?;
 
-    // Fit each fold without its own rows and predict them
+    // fit each fold on the others
     let mut predictions = vec![0.0; rows.values.len()];
     for fold in 0..FOLDS {
         let kept: Vec<usize> = (0..fold_of.len()).filter(|&row| fold_of[row] != fold).collect();
@@ -330,9 +342,12 @@ fn judge_selection(
     selection: &[Observation],
     options: &Options,
 ) -> Result<Option<Figures>> {
+    // fit on every fitting row
     let layout = candidate.basis.layout(bounds)?;
     let (design, targets) = weighted(&layout, candidate, rows, options)?;
     let coefficients = solve(&design, &targets)?;
+
+    // predict the selection points
     let mut predictions = Vec::with_capacity(selection.len());
     for observation in selection {
         let x = bounds.normalise(&observation.point)?;
@@ -352,6 +367,8 @@ fn weighted(
 ) -> Result<(DMatrix<f64>, DVector<f64>)> {
     let mut design = design_matrix(layout, &rows.features);
     let mut targets = transform_values(&candidate.transform, rows)?;
+
+    // weight each row
     for (index, value) in rows.values.iter().enumerate() {
         let weight = candidate.transform.weight(*value, options.bound);
         design.row_mut(index).scale_mut(weight);
@@ -388,10 +405,12 @@ fn design_matrix(layout: &Layout, features: &[[f64; 4]]) -> DMatrix<f64> {
 /// refused rather than regularised.
 fn solve(design: &DMatrix<f64>, targets: &DVector<f64>) -> Result<DVector<f64>> {
     let terms = design.ncols();
+    // refuse too few rows
     if design.nrows() < terms {
         bail!("{} rows cannot determine {terms} terms", design.nrows());
     }
 
+    // refuse a rank-deficient design
     let qr = design.clone().qr();
     let upper = qr.r();
     let singular = upper.singular_values();
@@ -400,6 +419,7 @@ fn solve(design: &DMatrix<f64>, targets: &DVector<f64>) -> Result<DVector<f64>> 
         bail!("design is rank deficient (least to greatest singular value {ratio:.1e}, limit {RANK_TOLERANCE:.0e})");
     }
 
+    // solve R x = Q^T b
     let mut rotated = targets.clone();
     qr.q_tr_mul(&mut rotated);
     upper.solve_upper_triangular(&rotated.rows(0, terms).into_owned()).context("upper triangular solve failed")

@@ -1,4 +1,4 @@
-// model file
+// Model file
 
 use std::path::Path;
 
@@ -62,7 +62,7 @@ impl Bounds {
             bail!("bounds need at least one point");
         }
 
-        // Gather the extremes
+        // gather the extremes
         let mut ranges = [Range { min: f64::INFINITY, max: f64::NEG_INFINITY }; 4];
         for point in points {
             let features = raw_features(point)?;
@@ -72,6 +72,7 @@ impl Bounds {
             }
         }
 
+        // refuse empty ranges
         let bounds = Bounds { vdd: ranges[0], temp: ranges[1], ln_slew: ranges[2], ln_load: ranges[3] };
         bounds.check()?;
         Ok(bounds)
@@ -79,6 +80,7 @@ impl Bounds {
 
     /// Features of `point` scaled to [0, 1], refused outside the range
     pub fn normalise(&self, point: &Condition) -> Result<[f64; 4]> {
+        // scale each feature
         let raw = raw_features(point)?;
         let ranges = self.ranges();
         let mut x = [0.0; 4];
@@ -86,7 +88,7 @@ impl Bounds {
             let range = ranges[feature];
             x[feature] = (raw[feature] - range.min) / (range.max - range.min);
 
-            // Check in normalised units, so the tolerance is a fraction of the range
+            // Check in normalised units, because the tolerance is a fraction of the range.
             if !(x[feature] >= -RANGE_TOLERANCE && x[feature] <= 1.0 + RANGE_TOLERANCE) {
                 let (name, unit, logarithmic) = FEATURES[feature];
                 let shown = |value: f64| if logarithmic { value.exp() } else { value };
@@ -133,6 +135,8 @@ impl Model {
                 self.coefficients.len()
             );
         }
+
+        // evaluate and check the value
         let value = self.transform.inverse(layout.evaluate(&x, &self.coefficients), point);
         if !value.is_finite() {
             bail!("prediction at {point} is not finite");
@@ -144,7 +148,7 @@ impl Model {
     pub fn to_json(&self) -> Result<String> {
         let pretty = serde_json::to_string_pretty(self).context("cannot serialise the model")?;
 
-        // Pull the first field onto the opening line
+        // pull the first field up
         let Some(rest) = pretty.strip_prefix("{\n  \"generated\": ") else {
             bail!("serialised model does not start with its generated field");
         };
@@ -159,10 +163,11 @@ impl Model {
 
     pub fn read(path: impl AsRef<Path>) -> Result<Model> {
         let path = path.as_ref();
+        // read the file
         let text =
             std::fs::read_to_string(path).with_context(|| format!("cannot read model file {}", path.display()))?;
 
-        // Check the kind before the fields, so another kind of model gets a clear message
+        // Check the kind before the fields. Another kind of model then gets a clear message.
         let value: serde_json::Value = serde_json::from_str(&text)
             .with_context(|| format!("model file {} does not parse as JSON", path.display()))?;
         match value.get("kind").and_then(|kind| kind.as_str()) {
@@ -170,10 +175,12 @@ impl Model {
             Some(other) => bail!("model file {} holds a {other} model, not {KIND}", path.display()),
             None => bail!("model file {} has no kind field", path.display()),
         }
+
+        // parse the fields
         let model: Model = serde_json::from_value(value)
             .with_context(|| format!("model file {} is not a valid {KIND} model", path.display()))?;
 
-        // Check the parts against each other
+        // check the parts agree
         model.bounds.check().with_context(|| format!("model file {}", path.display()))?;
         if let Transform::LogShift { offset_per_slew } = model.transform {
             if !(offset_per_slew.is_finite() && offset_per_slew > 0.0) {

@@ -1,4 +1,4 @@
-// fit tests
+// Fit tests
 
 use std::path::PathBuf;
 
@@ -102,6 +102,7 @@ fn temporary(name: &str) -> PathBuf {
 
 #[test]
 fn degree_two_recovers_exponential_of_quadratic() {
+    // fit degrees one and two
     let data = sample(200, 1, quadratic);
     let candidates = [polynomial(1, Transform::Log), polynomial(2, Transform::Log)];
     let (model, trials) = fit(&identity(), &data, &candidates, &options()).unwrap();
@@ -111,7 +112,7 @@ fn degree_two_recovers_exponential_of_quadratic() {
     assert!(model.out_of_fold.worst_relative < 1e-9);
     assert!(model.test.worst_relative < 1e-9);
 
-    // Check fresh points inside the bounds
+    // check fresh points inside
     let mut rng = Rng::new(99);
     let mut worst: f64 = 0.0;
     for _ in 0..200 {
@@ -126,10 +127,11 @@ fn degree_two_recovers_exponential_of_quadratic() {
 
 #[test]
 fn bounds_come_from_the_data_and_guard_the_query() {
+    // fit a plane
     let data = sample(120, 2, linear);
     let (model, _) = fit(&identity(), &data, &[polynomial(1, Transform::Log)], &options()).unwrap();
 
-    // Compare with the extremes of the data
+    // compare with the data's extremes
     let extreme = |feature: fn(&Condition) -> f64| Range {
         min: data.iter().map(|observation| feature(&observation.point)).fold(f64::INFINITY, f64::min),
         max: data.iter().map(|observation| feature(&observation.point)).fold(f64::NEG_INFINITY, f64::max),
@@ -143,7 +145,7 @@ fn bounds_come_from_the_data_and_guard_the_query() {
     println!("normalise: bounds {:?}", model.bounds);
     assert_eq!(model.bounds, expected);
 
-    // Predict at the lowest and highest corner
+    // predict at the far corners
     for corner in [0.0, 1.0] {
         let point = point_at(&model.bounds, [corner; 4]);
         let predicted = model.predict(&point).unwrap();
@@ -151,7 +153,7 @@ fn bounds_come_from_the_data_and_guard_the_query() {
         assert!((predicted - linear(&point)).abs() < 1e-9 * linear(&point));
     }
 
-    // Step just inside and just past each end of each feature
+    // step inside and past each end
     for (feature, name) in FEATURE_NAMES.iter().enumerate() {
         for (end, direction) in [(0.0, -1.0), (1.0, 1.0)] {
             let mut x = [0.5; 4];
@@ -168,6 +170,7 @@ fn bounds_come_from_the_data_and_guard_the_query() {
 
 #[test]
 fn empty_feature_range_is_refused() {
+    // hold the temperature at 25 C
     let data: Vec<Observation> = sample(60, 13, linear)
         .into_iter()
         .map(|observation| {
@@ -176,6 +179,8 @@ fn empty_feature_range_is_refused() {
             Observation { point, value: linear(&point) }
         })
         .collect();
+
+    // refuse the fit
     let error = fit(&identity(), &data, &[polynomial(1, Transform::Log)], &options()).unwrap_err();
     println!("normalise: one temperature refused: {error}");
     assert!(error.to_string().contains("temp has an empty range"));
@@ -183,11 +188,13 @@ fn empty_feature_range_is_refused() {
 
 #[test]
 fn swapped_bounds_change_predictions() {
+    // fit and predict once
     let data = sample(120, 3, linear);
     let (model, _) = fit(&identity(), &data, &[polynomial(1, Transform::Log)], &options()).unwrap();
     let point = point_at(&model.bounds, [0.3; 4]);
     let original = model.predict(&point).unwrap();
 
+    // swap each feature's bounds
     for (feature, name) in FEATURE_NAMES.iter().enumerate() {
         let mut swapped = model.clone();
         let range = match feature {
@@ -214,20 +221,23 @@ fn split_is_fifty_twenty_five_twenty_five() {
     );
     assert_eq!((sets.training.len(), sets.validation.len(), sets.test.len()), (51, 25, 25));
 
+    // deal every row once
     let mut every: Vec<usize> = sets.training.iter().chain(&sets.validation).chain(&sets.test).copied().collect();
     every.sort_unstable();
     assert_eq!(every, (0..101).collect::<Vec<_>>());
 
+    // check the seed decides it
     assert_eq!(split(101, 5), sets);
     assert_ne!(split(101, 6), sets);
 
+    // split an even count
     let even = split(100, 5);
     assert_eq!((even.training.len(), even.validation.len(), even.test.len()), (50, 25, 25));
 }
 
 #[test]
 fn lower_worst_ratio_wins_in_either_order() {
-    // Check a winner with more terms
+    // let more terms win
     let data = sample(200, 4, quadratic);
     let fewer = polynomial(1, Transform::Log);
     let more = polynomial(2, Transform::Log);
@@ -239,7 +249,7 @@ fn lower_worst_ratio_wins_in_either_order() {
         assert_eq!(model.basis, more.basis);
     }
 
-    // Check a winner with fewer terms
+    // let fewer terms win
     let offset = 0.6;
     let data = sample(200, 5, |point| {
         let (v, t, s, l) = inputs(point);
@@ -261,6 +271,7 @@ fn lower_worst_ratio_wins_in_either_order() {
 fn selection_points_rank_in_either_order() {
     println!("choose: the worse of out-of-fold and selection ratios ranks, in either order");
     let data = sample(60, 8, linear);
+    // build trials from set ratios
     let figures = |ratio: f64| {
         let points: Vec<Condition> = data.iter().map(|observation| observation.point).collect();
         let values: Vec<f64> = data.iter().map(|observation| observation.value).collect();
@@ -274,20 +285,20 @@ fn selection_points_rank_in_either_order() {
         selection: selection.map(figures),
     };
 
-    // good out of fold but poor on the selection points, against fair on both
+    // rank poor selection below fair
     let poor = trial(1, 0.5, Some(2.0));
     let fair = trial(2, 0.9, Some(0.8));
     for trials in [vec![poor.clone(), fair.clone()], vec![fair.clone(), poor.clone()]] {
         assert_eq!(choose(&trials).unwrap().candidate, fair.candidate);
     }
 
-    // without selection points the out-of-fold ratio ranks alone
+    // rank without selection points
     let alone = trial(1, 0.5, None);
     for trials in [vec![alone.clone(), fair.clone()], vec![fair.clone(), alone.clone()]] {
         assert_eq!(choose(&trials).unwrap().candidate, alone.candidate);
     }
 
-    // a refused candidate never wins
+    // never choose a refused candidate
     let refused = Trial { result: Err("refused".into()), ..trial(3, 0.1, None) };
     assert_eq!(choose(&[refused.clone(), fair.clone()]).unwrap().candidate, fair.candidate);
     assert!(choose(&[refused]).is_none());
@@ -295,13 +306,14 @@ fn selection_points_rank_in_either_order() {
 
 #[test]
 fn candidate_with_too_many_terms_is_refused() {
-    // Use 45 rows (34 fitting rows, 30 in the smallest fold training part), then 44 (33 and 29)
+    // Use 45 rows (34 fitting rows, 30 in the smallest fold training part), then 44 (33 and 29).
     let candidates = [polynomial(1, Transform::Log), polynomial(2, Transform::Log)];
     let (_, trials) = fit(&identity(), &sample(45, 6, quadratic), &candidates, &options()).unwrap();
     println!("terms: 45 rows");
     show(&trials);
     assert!(trials[1].result.is_ok());
 
+    // drop to 44 rows
     let (model, trials) = fit(&identity(), &sample(44, 6, quadratic), &candidates, &options()).unwrap();
     println!("terms: 44 rows");
     show(&trials);
@@ -309,6 +321,7 @@ fn candidate_with_too_many_terms_is_refused() {
     assert!(reason.contains("15 terms are more than half of the 29 rows"), "{reason}");
     assert_eq!(model.basis, Basis::Polynomial { degree: 1 });
 
+    // refuse 39 rows outright
     let error = fit(&identity(), &sample(39, 6, quadratic), &candidates, &options()).unwrap_err();
     println!("terms: 39 rows refused: {error}");
     assert!(error.to_string().contains("at least 40 observations"));
@@ -316,8 +329,8 @@ fn candidate_with_too_many_terms_is_refused() {
 
 #[test]
 fn rank_deficient_candidate_is_refused() {
-    // Hold every training and validation row at 25 C and the test rows at 100 C, so
-    // the bounds still span a range but the fitting rows see one temperature
+    // Hold every training and validation row at 25 C and the test rows at 100 C. The bounds then still
+    // span a range, but the fitting rows see one temperature.
     let count = 80;
     let sets = split(count, options().split_seed);
     let data: Vec<Observation> = sample(count, 7, linear)
@@ -330,6 +343,7 @@ fn rank_deficient_candidate_is_refused() {
         })
         .collect();
 
+    // fit with and without temperature
     let without_temperature =
         Candidate { basis: Basis::Separable { plane_degree: 1, condition_degree: 0 }, transform: Transform::Log };
     let candidates = [polynomial(1, Transform::Log), without_temperature.clone()];
@@ -344,6 +358,7 @@ fn rank_deficient_candidate_is_refused() {
 
 #[test]
 fn log_shift_fits_negative_delays() {
+    // build a negative-going delay
     let offset = 0.8;
     let delay = |point: &Condition| {
         let (v, t, s, l) = inputs(point);
@@ -354,17 +369,19 @@ fn log_shift_fits_negative_delays() {
     println!("log shift: {negative} of 150 delays are negative");
     assert!(negative > 0 && negative < 150);
 
+    // fit the shifted log
     let shifted = polynomial(1, Transform::LogShift { offset_per_slew: offset });
     let (model, trials) = fit(&identity(), &data, &[shifted], &options()).unwrap();
     show(&trials);
 
-    // Predict at the slowest, lightest corner, where the delay is negative
+    // Predict at the slowest, lightest corner, where the delay is negative.
     let point = point_at(&model.bounds, [0.5, 0.5, 1.0, 0.0]);
     let predicted = model.predict(&point).unwrap();
     println!("log shift: {point} predicts {predicted:.6} ns against {:.6} ns", delay(&point));
     assert!(delay(&point) < 0.0);
     assert!((predicted - delay(&point)).abs() < 1e-9);
 
+    // refuse the plain log
     let error = fit(&identity(), &data, &[polynomial(1, Transform::Log)], &options()).unwrap_err();
     println!("log shift: log alone is refused: {error}");
     assert!(error.to_string().contains("not positive"));
@@ -374,14 +391,18 @@ fn log_shift_fits_negative_delays() {
 fn log_shift_refuses_values_at_or_below_minus_offset() {
     let point = Condition { supply: 1.8, temperature: 25.0, slew: 0.5, load: 0.01 };
     let transform = Transform::LogShift { offset_per_slew: 0.8 };
+    // step across minus the offset
     for (value, accepted) in [(-0.4 + 1e-6, true), (-0.4, false), (-0.4 - 1e-6, false)] {
         let result = transform.forward(value, &point).map_err(|error| error.to_string());
         println!("log shift: value {value} ns gives {result:?}");
         assert_eq!(result.is_ok(), accepted);
     }
+
+    // invert a shifted value
     let target = transform.forward(-0.3, &point).unwrap();
     assert!((transform.inverse(target, &point) + 0.3).abs() < 1e-15);
 
+    // refuse zero under log
     assert!(Transform::Log.forward(0.0, &point).is_err());
     assert!(Transform::Log.forward(1e-6, &point).is_ok());
 }
@@ -390,7 +411,7 @@ fn log_shift_refuses_values_at_or_below_minus_offset() {
 fn error_ratio_marks_misses_just_past_the_bound() {
     let bound = Bound::new(0.03, 0.0012).unwrap();
 
-    // Large value, where 3 % is far above 1.2 ps
+    // Take a large value, where 3 % is far above 1.2 ps.
     let large = 10.0;
     for (predicted, miss) in
         [(large * 1.0301, true), (large * 1.0299, false), (large * 0.9699, true), (large * 0.9701, false)]
@@ -400,7 +421,7 @@ fn error_ratio_marks_misses_just_past_the_bound() {
         assert_eq!(ratio > 1.0, miss);
     }
 
-    // Small value, where 3 % is below 1.2 ps
+    // Take a small value, where 3 % is below 1.2 ps.
     let small = 0.01;
     for (predicted, miss) in
         [(small + 0.00121, true), (small + 0.00119, false), (small - 0.00121, true), (small - 0.00119, false)]
@@ -416,13 +437,14 @@ fn figures_pick_the_worst_row_in_either_order() {
     let point = |slew: f64| Condition { supply: 1.8, temperature: 25.0, slew, load: 0.01 };
     let rows = [(point(0.1), 1.0, 1.01), (point(0.2), 2.0, 2.1), (point(0.3), 0.05, 0.0504)];
     for order in [[0, 1, 2], [2, 1, 0]] {
+        // order the rows
         let points: Vec<Condition> = order.iter().map(|&row| rows[row].0).collect();
         let values: Vec<f64> = order.iter().map(|&row| rows[row].1).collect();
         let predictions: Vec<f64> = order.iter().map(|&row| rows[row].2).collect();
         let figures = Figures::new(&points, &values, &predictions, Bound::new(0.03, 0.0012).unwrap()).unwrap();
         println!("figures: order {order:?} gives {figures:?}");
 
-        // Hand figures: ratio 0.1 / 0.06, RMSE sqrt(0.01010016 / 3), R² 1 - 0.01010016 / 1.9016667
+        // Hand figures are ratio 0.1 / 0.06, RMSE sqrt(0.01010016 / 3) and R² 1 - 0.01010016 / 1.9016667.
         assert!((figures.worst_ratio - 0.1 / 0.06).abs() < 1e-9);
         assert_eq!(figures.worst_point, point(0.2));
         assert!((figures.worst_absolute - 0.1).abs() < 1e-12);
@@ -432,6 +454,7 @@ fn figures_pick_the_worst_row_in_either_order() {
         assert_eq!(figures.histogram, vec![0, 0, 0, 0, 0, 0, 0, 1, 1, 0, 0, 1]);
     }
 
+    // refuse equal values
     let error = Figures::new(&[point(0.1), point(0.2)], &[0.5, 0.5], &[0.5, 0.6], Bound::new(0.03, 0.0012).unwrap())
         .unwrap_err();
     println!("figures: equal values refused: {error}");
@@ -449,6 +472,7 @@ fn term_counts_match_rows() {
     let knots = |count: usize, low: f64, high: f64| -> Vec<f64> {
         (0..count).map(|k| low * (high / low).powf(k as f64 / (count - 1) as f64)).collect()
     };
+    // count each basis's terms
     let cases = [
         (Basis::Polynomial { degree: 1 }, 5),
         (Basis::Polynomial { degree: 2 }, 15),
@@ -466,6 +490,7 @@ fn term_counts_match_rows() {
         assert_eq!(layout.terms(), count);
     }
 
+    // refuse unsorted knots
     let unsorted = Basis::Hat { slew_knots: vec![0.1, 0.01], load_knots: vec![0.001, 0.01], condition_degree: 0 };
     assert!(unsorted.layout(&bounds).unwrap_err().to_string().contains("rise strictly"));
 }
@@ -482,10 +507,10 @@ fn hat_basis_interpolates_bilinearly_off_the_grid() {
         Basis::Hat { slew_knots: vec![0.01, 0.1, 1.0], load_knots: vec![0.001, 0.01, 0.1], condition_degree: 0 };
     let layout = basis.layout(&bounds).unwrap();
 
-    // Table by slew row and load column, every cell with four different corners
+    // Tabulate by slew row and load column, every cell with four different corners.
     let table = [1.0, 2.0, 4.0, 3.0, 7.0, 5.0, 6.0, 8.0, 11.0];
 
-    // Hand values: fractions ln(3)/ln(10) = 0.4771213, ln(2)/ln(10) = 0.3010300, ln(5)/ln(10) = 0.6989700
+    // The hand values take fractions ln(3)/ln(10) = 0.4771213, ln(2)/ln(10) = 0.3010300 and ln(5)/ln(10) = 0.6989700.
     let cases = [(0.3, 0.003, 5.884559399627108), (0.02, 0.05, 4.061446237493845), (0.3, 0.05, 7.746648473448671)];
     for (slew, load, expected) in cases {
         let point = Condition { supply: 1.8, temperature: 25.0, slew, load };
@@ -501,6 +526,7 @@ fn hat_basis_recovers_a_bilinear_log_surface() {
         let (v, t, s, l) = inputs(point);
         (-1.0 + 0.3 * s + 0.4 * l + 0.02 * s * l - 0.6 * v + 0.1 * t).exp()
     };
+    // fit hat and plane
     let data = sample(200, 9, surface);
     let hat = Candidate {
         basis: Basis::Hat {
@@ -521,14 +547,17 @@ fn hat_basis_recovers_a_bilinear_log_surface() {
 fn model_file_round_trips() {
     let data = sample(200, 10, quadratic);
     let (model, _) = fit(&identity(), &data, &[polynomial(2, Transform::Log)], &options()).unwrap();
+    // write a fitted model
     let path = temporary("round-trip.json");
     model.write(&path).unwrap();
 
+    // check the first line
     let text = std::fs::read_to_string(&path).unwrap();
     let first = text.lines().next().unwrap();
     println!("model: first line {first}");
     assert_eq!(first, format!("{{\"generated\": \"{NOTICE}\","));
 
+    // read it back
     let back = Model::read(&path).unwrap();
     std::fs::remove_file(&path).unwrap();
     assert_eq!(
@@ -541,6 +570,7 @@ fn model_file_round_trips() {
     assert_eq!(back.coefficients.len(), model.coefficients.len());
     assert_eq!(back.test.histogram, model.test.histogram);
 
+    // compare predictions
     let mut rng = Rng::new(3);
     for _ in 0..20 {
         let point = point_at(&model.bounds, [rng.uniform(), rng.uniform(), rng.uniform(), rng.uniform()]);
@@ -556,11 +586,13 @@ fn model_read_refuses_missing_garbled_and_mismatched_files() {
     let (model, _) = fit(&identity(), &data, &[polynomial(1, Transform::Log)], &options()).unwrap();
     let text = model.to_json().unwrap();
 
+    // read a missing file
     let missing = temporary("missing.json");
     let error = format!("{:#}", Model::read(&missing).unwrap_err());
     println!("model: missing file: {error}");
     assert!(error.contains("cannot read model file") && error.contains("missing.json"));
 
+    // read each broken file
     let mut truncated = model.clone();
     truncated.coefficients.pop();
     let cases = [
@@ -581,7 +613,7 @@ fn model_read_refuses_missing_garbled_and_mismatched_files() {
 
 #[test]
 fn five_supplies_refuse_degree_five() {
-    // Sample like the testbenches: five supplies by six temperatures
+    // Sample like the testbenches, five supplies by six temperatures.
     let supplies = [1.6, 1.7, 1.8, 1.9, 1.95];
     let temperatures = [-25.0, 0.0, 25.0, 50.0, 75.0, 100.0];
     let mut rng = Rng::new(12);
@@ -594,6 +626,7 @@ fn five_supplies_refuse_degree_five() {
         })
         .collect();
 
+    // fit degrees three to five
     let candidates: Vec<Candidate> = (3..=5).map(|degree| polynomial(degree, Transform::Log)).collect();
     let (model, trials) = fit(&identity(), &data, &candidates, &options()).unwrap();
     println!("rank: five supplies, six temperatures, 530 points");
@@ -602,7 +635,7 @@ fn five_supplies_refuse_degree_five() {
     assert!(trials[2].result.as_ref().unwrap_err().contains("rank deficient"));
     assert_eq!(model.basis, Basis::Polynomial { degree: 3 });
 
-    // Report how far degree 4 stays from the rank limit
+    // Report how far degree 4 stays from the rank limit.
     let points: Vec<Condition> = data.iter().map(|observation| observation.point).collect();
     let bounds = Bounds::from_points(&points).unwrap();
     let features: Vec<[f64; 4]> = points.iter().map(|point| bounds.normalise(point).unwrap()).collect();
@@ -639,7 +672,7 @@ fn mixed_basis_on_the_weighted_value_takes_negative_delays() {
     assert_eq!(model.basis, mixed(1, 1, 1).basis);
     assert!(model.out_of_fold.worst_absolute < 1e-9 && model.test.worst_absolute < 1e-9);
 
-    // fresh points, a negative one among them
+    // check fresh points
     let mut rng = Rng::new(12);
     for _ in 0..100 {
         let point = point_at(&model.bounds, [rng.uniform(), rng.uniform(), rng.uniform(), rng.uniform()]);
@@ -665,7 +698,7 @@ fn mixed_term_count_follows_the_caps() {
     println!("mixed basis: terms with supply and temperature powers capped");
     let bounds = Bounds::from_points(&sample(50, 13, linear).iter().map(|o| o.point).collect::<Vec<_>>()).unwrap();
 
-    // degree 2 in four inputs is 15 monomials, less supply² and temperature² under caps of 1
+    // Degree 2 in four inputs is 15 monomials, less supply² and temperature² under caps of 1.
     let capped = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [1, 1] };
     assert_eq!(capped.terms(), 13 + 5 + 5);
     assert_eq!(capped.layout(&bounds).unwrap().terms(), capped.terms());

@@ -34,9 +34,12 @@ pub fn cell(
     area: f64,
     refinement: Refinement,
 ) -> Result<(Option<Cell>, Vec<String>)> {
+    // read the units and capacitances
     let name = &plan.cell.name;
     let (time_unit, cap_unit) = (header.time_unit_ns, header.cap_unit_pf);
     let capacitance = models.capacitance(&corner.name)?;
+
+    // build each shipped pin
     let mut misses = Vec::new();
     let mut pins = Vec::new();
     for shipped in &plan.cell.pins {
@@ -55,6 +58,8 @@ pub fn cell(
             timing: Vec::new(),
             power_index_2: None,
         };
+
+        // fill the measured capacitance
         if let Some(measured) = capacitance.get(&shipped.name) {
             pin.capacitance = Some(measured.mean / cap_unit);
             if shipped.direction == Direction::Input {
@@ -62,11 +67,13 @@ pub fn cell(
                 pin.fall_capacitance = Some(measured.fall / cap_unit);
             }
         }
+
+        // require it on inputs
         if shipped.direction == Direction::Input {
             ensure!(pin.capacitance.is_some(), "{name} input {} has no measured capacitance", shipped.name);
         }
 
-        // timing groups of this output
+        // take the Z capacitance
         let z = if plan.is_tristate(&shipped.name) {
             capacitance
                 .get(&shipped.name)
@@ -75,13 +82,18 @@ pub fn cell(
         } else {
             0.0
         };
+
+        // build each timing group
         for arc in plan.arcs.iter().filter(|arc| arc.key.output == shipped.name) {
             let summary = models.summary.arc(&arc.key.name())?;
+            // leave out missed arcs
             if !summary.admitted {
                 let worst = summary.targets.iter().map(|target| target.worst_ratio).fold(0.0, f64::max);
                 misses.push(format!("{name} {} worst error {:.2} times the write bound", arc.key.name(), worst));
                 continue;
             }
+
+            // refine the four tables
             let mut group = BTreeMap::new();
             let index_1: Vec<f64> = arc.slews.iter().map(|slew| slew / time_unit).collect();
             let index_2: Vec<f64> = written_index(&arc.loads, z).iter().map(|index| index / cap_unit).collect();
@@ -102,6 +114,8 @@ pub fn cell(
                     .with_context(|| format!("{name} {}", arc.key.target_name(*edge, *quantity)))?;
                 group.insert(quantity.table(*edge).to_string(), refined);
             }
+
+            // limit the load
             pin.max_capacitance =
                 Some(group.values().map(|table: &Table| *table.index_2.last().unwrap()).fold(f64::INFINITY, f64::min));
             pin.timing.push(TimingGroup {
@@ -112,6 +126,8 @@ pub fn cell(
                 tables: group,
             });
         }
+
+        // limit the input slew
         if shipped.direction == Direction::Input {
             pin.max_transition = plan
                 .arcs
@@ -122,6 +138,8 @@ pub fn cell(
         }
         pins.push(pin);
     }
+
+    // drop a cell without arcs
     if pins.iter().all(|pin| pin.timing.is_empty()) {
         misses.push(format!("{name} has no arc within the write bound and is left out"));
         return Ok((None, misses));
@@ -129,7 +147,6 @@ pub fn cell(
     Ok((Some(Cell { name: name.clone(), area, pg_pins: plan.cell.pg_pins.clone(), pins }), misses))
 }
 
-/// Path of the library of a corner
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
     build.join("liberty").join(format!("guts__{corner}.lib"))
 }
@@ -137,12 +154,16 @@ pub fn library_path(build: &Path, corner: &str) -> PathBuf {
 /// Write the library of every corner from the models of every configured
 /// cell, and return the arcs left out
 pub fn write_corners(config: &Config, shipped: &Shipped, build: &Path, generated: &str) -> Result<Vec<String>> {
+    // take the refinement limits
     let refinement = Refinement {
         centre: Bound::new(config.liberty.centre_relative, config.liberty.centre_absolute_ns)?,
         max_points: config.liberty.max_points,
     };
+
+    // write each corner
     let mut misses = Vec::new();
     for corner in &config.corner {
+        // build every cell
         let mut cells = Vec::new();
         for (name, plan) in &shipped.cells {
             let models = CellModels::open(build, name)?;
@@ -151,6 +172,8 @@ pub fn write_corners(config: &Config, shipped: &Shipped, build: &Path, generated
             cells.extend(written);
             misses.append(&mut missed);
         }
+
+        // write the library
         let library = Corner {
             name: corner.name.clone(),
             process_name: corner.process.clone(),
@@ -164,6 +187,8 @@ pub fn write_corners(config: &Config, shipped: &Shipped, build: &Path, generated
         std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
         eprintln!("guts: wrote {}", path.display());
     }
+
+    // list each miss once
     misses.sort();
     misses.dedup();
     Ok(misses)

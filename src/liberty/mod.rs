@@ -60,8 +60,8 @@ pub struct OperatingConditions {
     pub tree_type: Option<String>,
 }
 
-/// normalized_driver_waveform: for each slew (index_1) the times (values)
-/// at which the input reaches each normalised voltage (index_2)
+/// normalized_driver_waveform, giving for each slew (index_1) the times (values) at which the
+/// input reaches each normalised voltage (index_2)
 #[derive(Debug, Clone, PartialEq)]
 pub struct DriverWaveform {
     pub name: Option<String>,
@@ -138,9 +138,8 @@ pub struct TimingGroup {
     pub tables: BTreeMap<String, Table>,
 }
 
-/// A lookup table. A scalar table has empty indices and one value.
-/// values[i][j] belongs to index_1[i] and index_2[j]; a one-dimensional
-/// table has one value a row.
+/// A lookup table. A scalar table has empty indices and one value. values[i][j] belongs to
+/// index_1[i] and index_2[j], and a one-dimensional table has one value a row.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
     pub template: String,

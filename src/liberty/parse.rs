@@ -59,8 +59,8 @@ impl<'a> Lexer<'a> {
         }
     }
 
-    /// Takes the next token, which must exist; `within` names the construct
-    /// for the end-of-file message.
+    /// Take the next token, which must exist. `within` names the construct for the end-of-file
+    /// message.
     fn expect_any(&mut self, within: &str) -> Result<Token<'a>> {
         self.next()?.ok_or_else(|| anyhow!("line {}: file ends inside {within}", self.line))
     }
@@ -83,7 +83,7 @@ impl<'a> Lexer<'a> {
     fn scan(&mut self) -> Result<Option<Token<'a>>> {
         let bytes = self.text.as_bytes();
 
-        // Skip blanks, comments and line continuations
+        // skip blanks, comments and continuations
         loop {
             let Some(&byte) = bytes.get(self.position) else {
                 return Ok(None);
@@ -120,13 +120,13 @@ impl<'a> Lexer<'a> {
         let start = self.position;
         let byte = bytes[start];
 
-        // Read punctuation
+        // read punctuation
         if is_punct(byte) {
             self.position += 1;
             return Ok(Some(Token { kind: Kind::Punct(byte), text: Cow::Borrowed(""), line }));
         }
 
-        // Read a quoted string, dropping backslash-newline continuations
+        // read a quoted string
         if byte == b'"' {
             let Some(length) = self.text[start + 1..].find('"') else {
                 bail!("line {line}: quoted string is never closed");
@@ -138,7 +138,7 @@ impl<'a> Lexer<'a> {
             return Ok(Some(Token { kind: Kind::Quoted, text, line }));
         }
 
-        // Read a bare word
+        // read a bare word
         let length = bytes[start..]
             .iter()
             .take_while(|&&b| !(b.is_ascii_whitespace() || is_punct(b) || b == b'"' || b == b'\\'))
@@ -151,6 +151,7 @@ impl<'a> Lexer<'a> {
 fn join_continuations(body: &str) -> String {
     let mut joined = String::with_capacity(body.len());
     let mut rest = body;
+    // drop each backslash-newline
     while let Some(at) = rest.find('\\') {
         let after = &rest[at + 1..];
         let blanks = after.len() - after.trim_start_matches([' ', '\t', '\r']).len();
@@ -185,10 +186,10 @@ pub(crate) struct Group<'a> {
     pub(crate) groups: Vec<Group<'a>>,
 }
 
-/// Parses the single library group. Cell groups that `keep_cell` turns
-/// down by name are checked for syntax and then dropped, which keeps the
-/// tree small.
+/// Parse the single library group. Cell groups that `keep_cell` turns down by name are checked
+/// for syntax and then dropped to keep the tree small.
 pub(crate) fn parse_library<'a>(text: &'a str, keep_cell: &dyn Fn(&str) -> bool) -> Result<Group<'a>> {
+    // read the library header
     let mut lexer = Lexer::new(text);
     let Some(first) = lexer.next()? else {
         bail!("no library group found");
@@ -198,6 +199,8 @@ pub(crate) fn parse_library<'a>(text: &'a str, keep_cell: &dyn Fn(&str) -> bool)
     }
     let arguments = arguments(&mut lexer, "library")?;
     lexer.expect_punct(b'{', "library")?;
+
+    // read the body
     let mut library = Group {
         kind: first.text,
         arguments,
@@ -209,6 +212,8 @@ pub(crate) fn parse_library<'a>(text: &'a str, keep_cell: &dyn Fn(&str) -> bool)
     body(&mut lexer, &mut library, true, &|kind, arguments| {
         kind != "cell" || arguments.first().is_some_and(|name| keep_cell(&name.text))
     })?;
+
+    // refuse trailing text
     if let Some(token) = lexer.next()? {
         bail!("line {}: text after the end of the library: {}", token.line, token.describe());
     }
@@ -220,12 +225,15 @@ fn arguments<'a>(lexer: &mut Lexer<'a>, within: &str) -> Result<Vec<Token<'a>>> 
     lexer.expect_punct(b'(', within)?;
     let mut values = Vec::new();
     loop {
+        // take a value
         let token = lexer.expect_any(within)?;
         match token.kind {
             Kind::Punct(b')') if values.is_empty() => return Ok(values),
             Kind::Word | Kind::Quoted => values.push(token),
             _ => bail!("line {}: unexpected {} in {within}", token.line, token.describe()),
         }
+
+        // take a comma or end
         let separator = lexer.expect_any(within)?;
         match separator.kind {
             Kind::Punct(b')') => return Ok(values),
@@ -245,6 +253,7 @@ fn body<'a>(
 ) -> Result<()> {
     let within = format!("{} group of line {}", group.kind, group.line);
     loop {
+        // read the statement name
         let Some(name) = lexer.next()? else {
             bail!("line {}: file ends inside the {within}", lexer.line);
         };
@@ -256,7 +265,7 @@ fn body<'a>(
 
         let after = lexer.expect_any(&within)?;
         match after.kind {
-            // Read a simple attribute
+            // read a simple attribute
             Kind::Punct(b':') => {
                 let value = lexer.expect_any(&within)?;
                 if !matches!(value.kind, Kind::Word | Kind::Quoted) {
@@ -268,10 +277,11 @@ fn body<'a>(
                 }
             }
 
-            // Read a complex attribute or a group
+            // read a complex attribute or group
             Kind::Punct(b'(') => {
                 lexer.peeked = Some(after);
                 let values = arguments(lexer, &name.text)?;
+                // check for an opening brace
                 if matches!(lexer.peek()?, Some(token) if token.kind == Kind::Punct(b'{')) {
                     lexer.next()?;
                     let keep_child = keep && wanted(&name.text, &values);

@@ -20,11 +20,12 @@ pub fn read_file(path: &Path, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
 }
 
 pub fn read_str(text: &str, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
+    // parse, keeping the named cells
     let library = parse_library(text, &|name| cells.contains(&name))?;
     let templates = templates(&library)?;
     let header = header(&library)?;
 
-    // Collect the wanted cell groups
+    // collect the wanted cell groups
     let mut found: HashMap<&str, &Group> = HashMap::new();
     for group in library.groups("cell") {
         let name = group.name()?;
@@ -33,6 +34,7 @@ pub fn read_str(text: &str, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
         }
     }
 
+    // return them in order
     let mut result = Vec::with_capacity(cells.len());
     for name in cells {
         let group = found.get(name).ok_or_else(|| anyhow!("cell {name} is not in library {}", header.library_name))?;
@@ -49,11 +51,12 @@ pub fn read_library(path: &Path) -> Result<(Header, Vec<Cell>)> {
 }
 
 pub fn read_library_str(text: &str) -> Result<(Header, Vec<Cell>)> {
+    // parse every cell
     let library = parse_library(text, &|_| true)?;
     let templates = templates(&library)?;
     let header = header(&library)?;
 
-    // Refuse a cell defined twice before reading any
+    // refuse repeated cells first
     let mut names = HashSet::new();
     for group in library.groups("cell") {
         let name = group.name()?;
@@ -62,6 +65,7 @@ pub fn read_library_str(text: &str) -> Result<(Header, Vec<Cell>)> {
         }
     }
 
+    // read cells in file order
     let cells = library.groups("cell").map(|group| cell(group, &templates)).collect::<Result<Vec<_>>>()?;
     Ok((header, cells))
 }
@@ -76,11 +80,12 @@ fn from_file<T>(path: &Path, read: impl FnOnce(&str) -> Result<T>) -> Result<T> 
 // Header
 
 fn header(library: &Group) -> Result<Header> {
+    // read the time unit
     let time_unit = library.required_string("time_unit")?;
     let time_unit_ns = time_unit_ns(&time_unit)
         .ok_or_else(|| anyhow!("time_unit \"{time_unit}\" is not one of 1ps, 10ps, 100ps, 1ns"))?;
 
-    // Read the capacitive load unit
+    // read the capacitive load unit
     let load =
         library.complex("capacitive_load_unit")?.ok_or_else(|| anyhow!("library has no capacitive_load_unit"))?;
     let [multiplier, unit] = load.values.as_slice() else {
@@ -93,6 +98,7 @@ fn header(library: &Group) -> Result<Header> {
         _ => bail!("line {}: capacitive_load_unit unit {} is neither pf nor ff", load.line, unit.describe()),
     };
 
+    // read the thresholds
     let thresholds = Thresholds {
         input_rise: library.required_number("input_threshold_pct_rise")?,
         input_fall: library.required_number("input_threshold_pct_fall")?,
@@ -104,12 +110,14 @@ fn header(library: &Group) -> Result<Header> {
         slew_upper_fall: library.required_number("slew_upper_threshold_pct_fall")?,
     };
     check_thresholds(&thresholds)?;
+
+    // check the slew derate
     let slew_derate = library.required_number("slew_derate_from_library")?;
     if !(slew_derate > 0.0 && slew_derate <= 1.0) {
         bail!("slew_derate_from_library {slew_derate} is outside (0, 1]");
     }
 
-    // Read the operating conditions
+    // read the operating conditions
     let mut operating_conditions = Vec::new();
     for group in library.groups("operating_conditions") {
         operating_conditions.push(OperatingConditions {
@@ -125,7 +133,7 @@ fn header(library: &Group) -> Result<Header> {
         bail!("default_operating_conditions {default_operating_conditions} names no operating_conditions group");
     }
 
-    // Read the voltage map
+    // read the voltage map
     let mut voltage_map = Vec::new();
     for attribute in library.complex.iter().filter(|attribute| attribute.name == "voltage_map") {
         let [name, voltage] = attribute.values.as_slice() else {
@@ -159,6 +167,7 @@ fn header(library: &Group) -> Result<Header> {
 }
 
 fn check_thresholds(thresholds: &Thresholds) -> Result<()> {
+    // check each percentage
     let percentages = [
         ("input_threshold_pct_rise", thresholds.input_rise),
         ("input_threshold_pct_fall", thresholds.input_fall),
@@ -174,6 +183,8 @@ fn check_thresholds(thresholds: &Thresholds) -> Result<()> {
             bail!("{name} {value} is outside (0, 100)");
         }
     }
+
+    // order each slew pair
     for (edge, lower, upper) in [
         ("rise", thresholds.slew_lower_rise, thresholds.slew_upper_rise),
         ("fall", thresholds.slew_lower_fall, thresholds.slew_upper_fall),
@@ -204,6 +215,7 @@ fn driver_waveform(library: &Group) -> Result<Option<DriverWaveform>> {
         return Ok(None);
     };
     let within = group.describe();
+    // read an index
     let index = |name: &str| -> Result<Vec<f64>> {
         let attribute = group.complex(name)?.ok_or_else(|| anyhow!("{within} has no {name}"))?;
         let [list] = attribute.values.as_slice() else {
@@ -213,6 +225,8 @@ fn driver_waveform(library: &Group) -> Result<Option<DriverWaveform>> {
         increasing(&values, name, attribute.line)?;
         Ok(values)
     };
+
+    // read the indices and times
     let slews = index("index_1")?;
     let voltages = index("index_2")?;
     let rows = group.complex("values")?.ok_or_else(|| anyhow!("{within} has no values"))?;
@@ -254,12 +268,15 @@ fn templates(library: &Group) -> Result<HashMap<String, Template>> {
     let mut templates = HashMap::new();
     let groups = library.groups("lu_table_template").chain(library.groups("power_lut_template"));
     for group in groups {
+        // list the variables
         let mut variables = Vec::new();
         for name in ["variable_1", "variable_2", "variable_3"] {
             if let Some(variable) = group.string(name)? {
                 variables.push(variable);
             }
         }
+
+        // read the indices
         let index = |name: &str| -> Result<Option<Vec<f64>>> {
             let Some(attribute) = group.complex(name)? else {
                 return Ok(None);
@@ -279,10 +296,12 @@ fn templates(library: &Group) -> Result<HashMap<String, Template>> {
 
 fn cell(group: &Group, templates: &HashMap<String, Template>) -> Result<Cell> {
     let name = group.name()?.to_string();
+    // refuse buses and bundles
     if let Some(unsupported) = group.groups.iter().find(|child| matches!(&*child.kind, "bus" | "bundle")) {
         bail!("line {}: cell {name} has a {} group, which is not supported", unsupported.line, unsupported.kind);
     }
 
+    // read the pins
     let in_cell = |error: anyhow::Error| anyhow!("{error:#} (cell {name})");
     let pg_pins = group.groups("pg_pin").map(pg_pin).collect::<Result<Vec<_>>>().map_err(in_cell)?;
     let pins =
@@ -308,6 +327,7 @@ fn pg_pin(group: &Group) -> Result<PgPin> {
 }
 
 fn pin(group: &Group, templates: &HashMap<String, Template>) -> Result<Pin> {
+    // read the direction
     let direction_text = group.required_string("direction")?;
     let direction = match direction_text.as_str() {
         "input" => Direction::Input,
@@ -317,10 +337,11 @@ fn pin(group: &Group, templates: &HashMap<String, Template>) -> Result<Pin> {
         _ => bail!("{} has unknown direction {direction_text}", group.describe()),
     };
 
+    // read the timing groups
     let timing =
         group.groups("timing").map(|timing_group| timing(timing_group, templates)).collect::<Result<Vec<_>>>()?;
 
-    // Take the external loads from the first two-dimensional power table
+    // take the external loads
     let mut power_index_2 = None;
     if direction == Direction::Output {
         let tables = group.groups("internal_power").flat_map(|power| power.groups.iter());
@@ -352,6 +373,7 @@ fn pin(group: &Group, templates: &HashMap<String, Template>) -> Result<Pin> {
 }
 
 fn timing(group: &Group, templates: &HashMap<String, Template>) -> Result<TimingGroup> {
+    // read type and sense
     let type_text = group.required_string("timing_type")?;
     let timing_type = TimingType::from_liberty(&type_text)
         .ok_or_else(|| anyhow!("{} has unsupported timing_type {type_text}", group.describe()))?;
@@ -359,6 +381,7 @@ fn timing(group: &Group, templates: &HashMap<String, Template>) -> Result<Timing
     let timing_sense = TimingSense::from_liberty(&sense_text)
         .ok_or_else(|| anyhow!("{} has unsupported timing_sense {sense_text}", group.describe()))?;
 
+    // read the delay tables
     let mut tables = BTreeMap::new();
     for table_group in group.groups.iter().filter(|child| DELAY_TABLES.contains(&&*child.kind)) {
         let table = table(table_group, templates)?;
@@ -380,12 +403,14 @@ fn timing(group: &Group, templates: &HashMap<String, Template>) -> Result<Timing
 /// Reads a lookup table. Indices missing from the table are taken from its
 /// template, as Liberty specifies.
 fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> {
+    // find the template
     let template_name = group.name()?;
     let template = templates.get(template_name);
     if template.is_none() && template_name != "scalar" {
         bail!("line {}: {} uses undeclared template {template_name}", group.line, group.kind);
     }
 
+    // take each index
     let index = |name: &str| -> Result<Vec<f64>> {
         let Some(attribute) = group.complex(name)? else {
             let from_template = match name {
@@ -403,11 +428,13 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
     };
     let index_1 = index("index_1")?;
     let index_2 = index("index_2")?;
+
+    // refuse index_2 alone
     if index_1.is_empty() && !index_2.is_empty() {
         bail!("line {}: {} has index_2 without index_1", group.line, group.kind);
     }
 
-    // Shape the values by the indices
+    // shape the values
     let Some(rows) = group.complex("values")? else {
         if !index_1.is_empty() || !group.simple.is_empty() || !group.complex.is_empty() {
             bail!("line {}: {} has no values", group.line, group.kind);
@@ -415,6 +442,8 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
         return Ok(Table { template: template_name.to_string(), index_1, index_2, values: Vec::new() });
     };
     let rows_read = rows.values.iter().map(|row| number_list(row, "values")).collect::<Result<Vec<_>>>()?;
+
+    // shape one or two dimensions
     let values = if index_2.is_empty() {
         let [row] = rows_read.as_slice() else {
             bail!("line {}: values of one-dimensional {} must be one quoted list", rows.line, group.kind);
@@ -442,14 +471,19 @@ fn table(group: &Group, templates: &HashMap<String, Template>) -> Result<Table> 
 /// Delay and transition tables must run over input slew first and load
 /// second, because every later step takes index_1 as slew.
 fn check_delay_axes(group: &Group, table: &Table, templates: &HashMap<String, Template>) -> Result<()> {
+    // skip tables without a template
     let Some(template) = templates.get(&table.template) else {
         return Ok(());
     };
+
+    // expect slew, then load
     let expected: &[&str] = match table.index_2.is_empty() {
         true if table.index_1.is_empty() => &[],
         true => &[SLEW_VARIABLE],
         false => &[SLEW_VARIABLE, LOAD_VARIABLE],
     };
+
+    // compare with the template
     if template.variables.iter().map(String::as_str).take(expected.len()).ne(expected.iter().copied()) {
         bail!(
             "line {}: {} template {} has variables {:?}, expected {expected:?}",

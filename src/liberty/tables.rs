@@ -11,8 +11,11 @@ const RANGE_SLACK: f64 = 1e-9;
 /// Refuses a table whose indices are empty, not finite or not strictly
 /// increasing, or whose values do not match its indices.
 pub fn check_table(table: &Table) -> Result<()> {
+    // check both indices
     check_index("index_1", &table.index_1)?;
     check_index("index_2", &table.index_2)?;
+
+    // match the values to them
     ensure!(
         table.values.len() == table.index_1.len(),
         "table has {} rows of values for {} index_1 points",
@@ -48,6 +51,7 @@ fn check_index(name: &str, index: &[f64]) -> Result<()> {
 /// Lower point of the interval that holds x and the fraction of the way
 /// through it. A one-point axis gives (0, 0.0).
 fn locate(name: &str, index: &[f64], x: f64) -> Result<(usize, f64)> {
+    // refuse a point outside
     let first = index[0];
     let last = index[index.len() - 1];
     let slack = RANGE_SLACK * first.abs().max(last.abs());
@@ -59,6 +63,7 @@ fn locate(name: &str, index: &[f64], x: f64) -> Result<(usize, f64)> {
         return Ok((0, 0.0));
     }
 
+    // find the interval
     let x = x.clamp(first, last);
     let lower = index.partition_point(|&point| point <= x).saturating_sub(1).min(index.len() - 2);
     let fraction = (x - index[lower]) / (index[lower + 1] - index[lower]);
@@ -68,10 +73,11 @@ fn locate(name: &str, index: &[f64], x: f64) -> Result<(usize, f64)> {
 /// Bilinear interpolation in the index values, index_1 being the first axis.
 pub fn interpolate(table: &Table, x1: f64, x2: f64) -> Result<f64> {
     check_table(table)?;
+    // locate the point
     let (row, t) = locate("index_1", &table.index_1, x1)?;
     let (column, u) = locate("index_2", &table.index_2, x2)?;
 
-    // Gather the cell corners
+    // gather the cell corners
     let next_row = (row + 1).min(table.index_1.len() - 1);
     let next_column = (column + 1).min(table.index_2.len() - 1);
     let v00 = table.values[row][column];
@@ -79,6 +85,7 @@ pub fn interpolate(table: &Table, x1: f64, x2: f64) -> Result<f64> {
     let v10 = table.values[next_row][column];
     let v11 = table.values[next_row][next_column];
 
+    // blend the four corners
     Ok((1.0 - t) * (1.0 - u) * v00 + (1.0 - t) * u * v01 + t * (1.0 - u) * v10 + t * u * v11)
 }
 
@@ -109,16 +116,19 @@ fn geometric_mean(low: f64, high: f64) -> f64 {
 /// # Panics
 /// When the table fails `check_table`.
 pub fn sharpest_bend(table: &Table) -> Option<(usize, usize)> {
+    // refuse a malformed table
     if let Err(error) = check_table(table) {
         panic!("sharpest_bend on a malformed table: {error:#}");
     }
+
+    // scan every grid point
     let rows = table.index_1.len();
     let columns = table.index_2.len();
     let mut sharpest: Option<((usize, usize), f64)> = None;
 
     for i in 0..rows {
         for j in 0..columns {
-            // Bend along index_1
+            // measure the bend along index_1
             let mut change = 0.0_f64;
             let mut interior = false;
             if i > 0 && i + 1 < rows {
@@ -129,7 +139,7 @@ pub fn sharpest_bend(table: &Table) -> Option<(usize, usize)> {
                 change = change.max(slope_change(before, after));
             }
 
-            // Bend along index_2
+            // measure the bend along index_2
             if j > 0 && j + 1 < columns {
                 interior = true;
                 let x = &table.index_2;
@@ -139,6 +149,7 @@ pub fn sharpest_bend(table: &Table) -> Option<(usize, usize)> {
                 change = change.max(slope_change(before, after));
             }
 
+            // keep the sharpest interior point
             if interior && sharpest.is_none_or(|(_, best)| change > best) {
                 sharpest = Some(((i, j), change));
             }
@@ -169,7 +180,7 @@ pub fn refine(
     max_points: usize,
     template: &str,
 ) -> Result<Table> {
-    // Check the tolerance and the starting grid
+    // check tolerance and starting grid
     ensure!(
         tolerance.relative >= 0.0
             && tolerance.absolute >= 0.0
@@ -196,13 +207,14 @@ pub fn refine(
         index_2.len()
     );
 
+    // check every model value
     let evaluate = |x1: f64, x2: f64| -> Result<f64> {
         let value = model(x1, x2).with_context(|| format!("model failed at index_1 {x1}, index_2 {x2}"))?;
         ensure!(value.is_finite(), "model gave {value} at index_1 {x1}, index_2 {x2}");
         Ok(value)
     };
 
-    // Fill the starting grid
+    // fill the starting grid
     let mut values = Vec::with_capacity(index_1.len());
     for &x1 in &index_1 {
         let row = index_2.iter().map(|&x2| evaluate(x1, x2)).collect::<Result<Vec<_>>>()?;
@@ -211,7 +223,7 @@ pub fn refine(
     let mut table = Table { template: template.to_string(), index_1, index_2, values };
 
     loop {
-        // Find the failing cells
+        // find the failing cells
         let mut split_1 = vec![false; table.index_1.len() - 1];
         let mut split_2 = vec![false; table.index_2.len() - 1];
         let mut failing = 0;
@@ -223,7 +235,7 @@ pub fn refine(
                 }
                 failing += 1;
 
-                // Compare the edge midpoints along each axis
+                // compare the edge midpoints
                 let x1 = &table.index_1;
                 let x2 = &table.index_2;
                 let mut miss_1 = 0.0_f64;
@@ -242,13 +254,17 @@ pub fn refine(
                 }
             }
         }
+
+        // stop when every cell passes
         if failing == 0 {
             return Ok(table);
         }
 
-        // Insert the midpoints
+        // count the midpoints
         let added_1 = split_1.iter().filter(|&&split| split).count();
         let added_2 = split_2.iter().filter(|&&split| split).count();
+
+        // refuse growth past max_points
         for (name, length, added) in
             [("index_1", table.index_1.len(), added_1), ("index_2", table.index_2.len(), added_2)]
         {
@@ -258,10 +274,12 @@ pub fn refine(
                 length + added
             );
         }
+
+        // insert the midpoints
         let index_1 = split_index(&table.index_1, &split_1)?;
         let index_2 = split_index(&table.index_2, &split_2)?;
 
-        // Evaluate the new grid, keeping the values already known
+        // evaluate only the new points
         let mut values = Vec::with_capacity(index_1.len());
         for &x1 in &index_1 {
             let old_row = table.index_1.iter().position(|&point| point == x1);
@@ -276,6 +294,8 @@ pub fn refine(
             }
             values.push(row);
         }
+
+        // adopt the new grid
         table.index_1 = index_1;
         table.index_2 = index_2;
         table.values = values;
@@ -284,6 +304,7 @@ pub fn refine(
 
 fn split_index(index: &[f64], split: &[bool]) -> Result<Vec<f64>> {
     let mut result = Vec::with_capacity(index.len() + split.len());
+    // insert each midpoint
     for (k, &point) in index.iter().enumerate() {
         result.push(point);
         if k < split.len() && split[k] {
@@ -307,7 +328,7 @@ mod tests {
         Table { template: "test".to_string(), index_1, index_2, values }
     }
 
-    // Corners all differ and the surface is not a plane
+    // Corners all differ and the surface is not a plane.
     fn sample() -> Table {
         table(
             vec![0.01, 0.1, 1.0],
@@ -372,7 +393,7 @@ mod tests {
             assert!(error.contains("outside the table range"), "{x1}, {x2}: {error}");
         }
 
-        // Just inside the slack at each end
+        // step just inside the slack
         assert_close(interpolate(&sample, 1.0 * (1.0 + 1e-10), 0.05).unwrap(), 20.0);
         assert_close(interpolate(&sample, 0.01 * (1.0 - 1e-10), 0.002).unwrap(), 1.0);
     }
@@ -380,6 +401,7 @@ mod tests {
     #[test]
     fn refuses_garbled_tables() {
         println!("garbled tables");
+        // spoil a copy each way
         let mut short_row = sample();
         short_row.values[2].pop();
         let mut missing_row = sample();
@@ -393,6 +415,7 @@ mod tests {
         let mut not_a_number = sample();
         not_a_number.values[1][1] = f64::NAN;
 
+        // refuse each one
         for (name, garbled, expected) in [
             ("short row", short_row, "row 2 has 2 values"),
             ("missing row", missing_row, "2 rows of values"),
@@ -423,7 +446,7 @@ mod tests {
         })
     }
 
-    // Points added inside each interval of the starting index
+    // Points added inside each interval of the starting index.
     fn added_per_interval(start: &[f64], refined: &[f64]) -> Vec<usize> {
         start.windows(2).map(|pair| refined.iter().filter(|&&x| x > pair[0] && x < pair[1]).count()).collect()
     }
@@ -445,7 +468,7 @@ mod tests {
             added
         );
 
-        // The bend sits in the middle interval, which must gain the most
+        // The bend sits in the middle interval, which must gain the most.
         assert_eq!(refined.index_1, index_1);
         assert!(added[1] > added[0] && added[1] > added[2], "{added:?}");
         assert!(all_centres_pass(&refined, &model, tolerance));
@@ -463,7 +486,7 @@ mod tests {
         let added = added_per_interval(&index_2, &refined.index_2);
         println!("  added per interval {added:?}");
 
-        // Only the interval that holds the kink can miss
+        // Only the interval that holds the kink can miss.
         assert_eq!(refined.index_1, index_1);
         assert_eq!(added[0], 0);
         assert_eq!(added[2], 0);
@@ -520,7 +543,7 @@ mod tests {
         let message = format!("{error:#}");
         assert!(message.contains("model failed at index_1 1") && message.contains("model refuses slew"), "{message}");
 
-        // A value that is not a number also fails
+        // fail on a NaN value
         let model = |_: f64, x2: f64| -> Result<f64> { Ok(if x2 > 0.005 { f64::NAN } else { x2 }) };
         assert!(refine(
             vec![0.01, 0.1],
@@ -540,14 +563,14 @@ mod tests {
         let tolerance = Bound { relative: 0.01, absolute: 0.0 };
         let index_2 = vec![0.001, 0.004, 0.016, 0.064];
 
-        // Find the size the refinement needs, then allow one point fewer
+        // allow one point too few
         let needed = refine(vec![0.01, 1.0], index_2.clone(), &model, tolerance, 100, "guts").unwrap().index_2.len();
         assert!(needed > 4);
         assert!(refine(vec![0.01, 1.0], index_2.clone(), &model, tolerance, needed, "guts").is_ok());
         let error = refine(vec![0.01, 1.0], index_2, &model, tolerance, needed - 1, "guts").unwrap_err().to_string();
         assert!(error.contains("above the limit"), "{error}");
 
-        // A starting grid above the limit fails at once
+        // refuse an oversized starting grid
         assert!(refine(vec![0.01, 0.1, 1.0], vec![0.002, 0.01], &model, tolerance, 2, "guts").is_err());
     }
 
@@ -570,12 +593,12 @@ mod tests {
     #[test]
     fn bend_along_index_1() {
         println!("sharpest bend along index_1");
-        // Linear in x1 up to row 2, flat after it, plus a plane in x2
+        // Linear in x1 up to row 2 and flat after it, plus a plane in x2.
         let index_1 = vec![0.1, 0.2, 0.4, 0.8, 1.6];
         let index_2 = vec![0.01, 0.02, 0.03];
         let values =
             index_1.iter().map(|&x1: &f64| index_2.iter().map(|&x2| x1.min(0.4) + 5.0 * x2).collect()).collect();
-        // Every column bends alike, so only the row is fixed
+        // Every column bends alike, and only the row is fixed.
         let (row, _) = sharpest_bend(&table(index_1, index_2, values)).unwrap();
         assert_eq!(row, 2);
     }
@@ -587,7 +610,7 @@ mod tests {
         let index_2 = vec![0.01, 0.02, 0.04, 0.08, 0.16];
         let values =
             index_1.iter().map(|&x1| index_2.iter().map(|&x2: &f64| x1 + (x2 - 0.08).abs()).collect()).collect();
-        // Every row bends alike, so only the column is fixed
+        // Every row bends alike, and only the column is fixed.
         let (_, column) = sharpest_bend(&table(index_1, index_2, values)).unwrap();
         assert_eq!(column, 3);
     }
@@ -597,19 +620,20 @@ mod tests {
         println!("unequal bends in both orders");
         let index_1 = vec![0.1, 0.2];
         let index_2 = vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0];
-        // Slopes 1, 1, 0.5, 0.5, 0 give a bend of 0.5 at column 2 and 1 at column 4
+        // Slopes 1, 1, 0.5, 0.5, 0 give a bend of 0.5 at column 2 and 1 at column 4.
         let mild_first = vec![vec![0.0, 1.0, 2.0, 2.5, 3.0, 3.0]; 2];
         assert_eq!(sharpest_bend(&table(index_1.clone(), index_2.clone(), mild_first)), Some((0, 4)));
-        // Slopes 0, 1, 1, 0.5, 0.5 give a bend of 1 at column 1 and 0.5 at column 3
+        // Slopes 0, 1, 1, 0.5, 0.5 give a bend of 1 at column 1 and 0.5 at column 3.
         let sharp_first = vec![vec![0.0, 0.0, 1.0, 2.0, 2.5, 3.0]; 2];
         assert_eq!(sharpest_bend(&table(index_1, index_2, sharp_first)), Some((0, 1)));
 
-        // Unequal bends on different axes, along index_1 sharper
+        // bend both axes, index_1 more
         let index_1 = vec![1.0, 2.0, 3.0];
         let index_2 = vec![1.0, 2.0, 3.0];
         let values = vec![vec![0.0, 1.0, 1.5], vec![1.0, 2.0, 2.5], vec![1.0, 2.0, 2.5]];
         assert_eq!(sharpest_bend(&table(index_1.clone(), index_2.clone(), values)), Some((1, 0)));
-        // and along index_2 sharper
+
+        // bend index_2 more
         let values = vec![vec![0.0, 1.0, 1.0], vec![0.5, 1.5, 1.5], vec![0.75, 1.75, 1.75]];
         assert_eq!(sharpest_bend(&table(index_1, index_2, values)), Some((0, 1)));
     }

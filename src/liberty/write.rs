@@ -66,7 +66,7 @@ impl Output {
 fn number(value: f64) -> Result<String> {
     ensure!(value.is_finite(), "value {value} is not a finite number");
 
-    // Write negative zero as zero
+    // write negative zero as zero
     let value = if value == 0.0 { 0.0 } else { value };
     Ok(format!("{value:.10}"))
 }
@@ -115,6 +115,7 @@ fn is_scalar(table: &Table) -> bool {
 /// is written against a template named after its shape (guts_7x9), whatever
 /// its own template field holds, and scalar tables against "scalar".
 pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated: &str) -> Result<String> {
+    // check the names and notice
     check_name("corner", &corner.name)?;
     check_name("process", &corner.process_name)?;
     ensure!(
@@ -123,7 +124,7 @@ pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated
     );
     let mut output = Output { text: String::new(), depth: 0 };
 
-    // Comment block
+    // write the comment block
     output.line(&format!("/* {generated} */"));
     output.line(&format!(
         "/* Corner {}: process {} ({}), {} V, {} C */",
@@ -135,10 +136,11 @@ pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated
     ));
     output.line("");
 
+    // open the library and header
     output.open(&format!("library (\"guts__{}\")", corner.name));
     write_header(&mut output, header, corner)?;
 
-    // Table templates
+    // collect the table shapes
     let mut shapes = BTreeSet::new();
     for cell in cells {
         for pin in &cell.pins {
@@ -149,6 +151,8 @@ pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated
             }
         }
     }
+
+    // write a template for each
     for &(rows, columns) in &shapes {
         output.open(&format!("lu_table_template (\"guts_{rows}x{columns}\")"));
         output.line("variable_1 : input_net_transition;");
@@ -158,7 +162,7 @@ pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated
         output.close();
     }
 
-    // Cells
+    // write the cells
     let waveform = header.driver_waveform.as_ref().and_then(|waveform| waveform.name.as_deref());
     let supplies: BTreeSet<&str> = header.voltage_map.iter().map(|(name, _)| name.as_str()).collect();
     let mut written = BTreeSet::new();
@@ -167,6 +171,7 @@ pub fn write_library(header: &Header, corner: &Corner, cells: &[Cell], generated
         write_cell(&mut output, cell, waveform, &supplies).with_context(|| format!("cell {}", cell.name))?;
     }
 
+    // close the library
     output.close();
     Ok(output.text)
 }
@@ -176,7 +181,7 @@ fn placeholders(count: usize) -> String {
 }
 
 fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result<()> {
-    // Units
+    // write the units
     output.string("delay_model", &header.delay_model)?;
     output.string("time_unit", &header.time_unit)?;
     output.string("voltage_unit", &header.voltage_unit)?;
@@ -187,7 +192,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
     check_text("capacitive_load_unit", unit)?;
     output.line(&format!("capacitive_load_unit ({}, \"{unit}\");", number(*multiplier)?));
 
-    // Thresholds
+    // write the thresholds
     let thresholds = &header.thresholds;
     output.number("input_threshold_pct_rise", thresholds.input_rise)?;
     output.number("input_threshold_pct_fall", thresholds.input_fall)?;
@@ -199,7 +204,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
     output.number("slew_upper_threshold_pct_fall", thresholds.slew_upper_fall)?;
     output.number("slew_derate_from_library", header.slew_derate)?;
 
-    // Operating conditions
+    // write the operating conditions
     output.number("nom_process", header.nom_process)?;
     output.number("nom_voltage", corner.voltage)?;
     output.number("nom_temperature", corner.temperature)?;
@@ -211,7 +216,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
     output.close();
     output.string("default_operating_conditions", &corner.name)?;
 
-    // Supplies at the corner voltage, grounds kept
+    // rewrite supplies, keep grounds
     ensure!(!header.voltage_map.is_empty(), "header has no voltage_map");
     let slack = VOLTAGE_MATCH * header.nom_voltage.abs();
     for (name, voltage) in &header.voltage_map {
@@ -220,6 +225,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
         output.line(&format!("voltage_map (\"{name}\", {});", number(value)?));
     }
 
+    // write the driver waveform
     if let Some(waveform) = &header.driver_waveform {
         write_waveform(output, waveform).context("normalized_driver_waveform")?;
     }
@@ -227,6 +233,7 @@ fn write_header(output: &mut Output, header: &Header, corner: &Corner) -> Result
 }
 
 fn write_waveform(output: &mut Output, waveform: &DriverWaveform) -> Result<()> {
+    // check its shape
     ensure!(
         !waveform.slews.is_empty() && !waveform.voltages.is_empty(),
         "driver waveform has {} slews and {} voltages",
@@ -241,6 +248,7 @@ fn write_waveform(output: &mut Output, waveform: &DriverWaveform) -> Result<()> 
         waveform.voltages.len()
     );
 
+    // declare its template
     output.open(&format!("lu_table_template (\"{WAVEFORM_TEMPLATE}\")"));
     output.line("variable_1 : input_net_transition;");
     output.line("variable_2 : normalized_voltage;");
@@ -248,6 +256,7 @@ fn write_waveform(output: &mut Output, waveform: &DriverWaveform) -> Result<()> 
     output.line(&format!("index_2 (\"{}\");", placeholders(waveform.voltages.len())));
     output.close();
 
+    // write the waveform
     output.open(&format!("normalized_driver_waveform (\"{WAVEFORM_TEMPLATE}\")"));
     if let Some(name) = &waveform.name {
         check_name("driver_waveform_name", name)?;
@@ -273,6 +282,7 @@ fn write_values(output: &mut Output, rows: &[Vec<f64>]) -> Result<()> {
 }
 
 fn write_cell(output: &mut Output, cell: &Cell, waveform: Option<&str>, supplies: &BTreeSet<&str>) -> Result<()> {
+    // check cell and pin names
     check_name("cell", &cell.name)?;
     ensure!(!cell.pins.is_empty(), "cell has no pins");
     let mut seen = BTreeSet::new();
@@ -281,12 +291,15 @@ fn write_cell(output: &mut Output, cell: &Cell, waveform: Option<&str>, supplies
         ensure!(seen.insert(pin.name.as_str()), "pin {} appears twice", pin.name);
     }
 
+    // write the cell attributes
     output.open(&format!("cell (\"{}\")", cell.name));
     output.number("area", cell.area)?;
     if let Some(name) = waveform {
         output.string("driver_waveform_rise", name)?;
         output.string("driver_waveform_fall", name)?;
     }
+
+    // write the pg pins
     for pg_pin in &cell.pg_pins {
         ensure!(
             supplies.contains(pg_pin.voltage_name.as_str()),
@@ -296,6 +309,8 @@ fn write_cell(output: &mut Output, cell: &Cell, waveform: Option<&str>, supplies
         );
         write_pg_pin(output, pg_pin).with_context(|| format!("pg_pin {}", pg_pin.name))?;
     }
+
+    // write the pins
     for pin in &cell.pins {
         write_pin(output, cell, pin).with_context(|| format!("pin {}", pin.name))?;
     }
@@ -318,10 +333,11 @@ fn write_pg_pin(output: &mut Output, pg_pin: &PgPin) -> Result<()> {
 }
 
 fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
+    // open the pin
     output.open(&format!("pin (\"{}\")", pin.name));
     output.string("direction", pin.direction.liberty_name())?;
 
-    // Capacitances and limits
+    // write the capacitances
     let numbers = [
         ("capacitance", pin.capacitance),
         ("rise_capacitance", pin.rise_capacitance),
@@ -332,6 +348,8 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
             output.number(attribute, value)?;
         }
     }
+
+    // write the function and three_state
     if let Some(function) = &pin.function {
         check_expression("function", function)?;
         output.string("function", function)?;
@@ -340,12 +358,16 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
         check_expression("three_state", three_state)?;
         output.string("three_state", three_state)?;
     }
+
+    // write the limits
     let limits = [("max_transition", pin.max_transition), ("max_capacitance", pin.max_capacitance)];
     for (attribute, value) in limits {
         if let Some(value) = value {
             output.number(attribute, value)?;
         }
     }
+
+    // name the power pins
     for (attribute, value) in
         [("related_power_pin", &pin.related_power_pin), ("related_ground_pin", &pin.related_ground_pin)]
     {
@@ -355,6 +377,7 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
         }
     }
 
+    // write the timing groups
     for group in &pin.timing {
         write_timing(output, cell, group)
             .with_context(|| format!("timing from {} ({})", group.related_pin, group.timing_type.liberty_name()))?;
@@ -364,12 +387,14 @@ fn write_pin(output: &mut Output, cell: &Cell, pin: &Pin) -> Result<()> {
 }
 
 fn write_timing(output: &mut Output, cell: &Cell, group: &TimingGroup) -> Result<()> {
+    // check related pin and tables
     check_name("related pin", &group.related_pin)?;
     ensure!(cell.pin(&group.related_pin).is_some(), "related pin {} is not a pin of the cell", group.related_pin);
     if let Some(name) = group.tables.keys().find(|name| !TABLE_NAMES.contains(&name.as_str())) {
         bail!("timing table {name} is not one of {}", TABLE_NAMES.join(", "));
     }
 
+    // write the group
     output.open("timing ()");
     output.string("related_pin", &group.related_pin)?;
     output.string("timing_type", group.timing_type.liberty_name())?;
@@ -378,6 +403,8 @@ fn write_timing(output: &mut Output, cell: &Cell, group: &TimingGroup) -> Result
         check_expression("when", when)?;
         output.string("when", when)?;
     }
+
+    // write the tables in order
     for name in TABLE_NAMES {
         if let Some(table) = group.tables.get(name) {
             write_table(output, name, table).with_context(|| format!("table {name}"))?;
@@ -388,14 +415,14 @@ fn write_timing(output: &mut Output, cell: &Cell, group: &TimingGroup) -> Result
 }
 
 fn write_table(output: &mut Output, name: &str, table: &Table) -> Result<()> {
-    // Scalar table
+    // write a scalar table
     if is_scalar(table) {
         ensure!(table.values.len() == 1 && table.values[0].len() == 1, "scalar table must hold exactly one value");
         output.line(&format!("{name} (\"scalar\") {{ values (\"{}\"); }}", number(table.values[0][0])?));
         return Ok(());
     }
 
-    // Table on a grid
+    // write a grid table
     check_table(table)?;
     let index_1 = number_list(&table.index_1)?;
     let index_2 = number_list(&table.index_2)?;

@@ -76,8 +76,8 @@ pub const TARGETS: [(Edge, Quantity); 4] = [
     (Edge::Fall, Quantity::Slew),
 ];
 
-/// An arc: related pin, output, timing type and timing sense. The sense is
-/// part of the key because mux2_4 has two S to X groups.
+/// An arc, named by related pin, output, timing type and timing sense. The sense is part of the
+/// key because mux2_4 has two S to X groups.
 #[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct ArcKey {
     pub related: String,
@@ -96,8 +96,8 @@ impl ArcKey {
     }
 }
 
-/// Input levels of one run of an arc: a side state for a data arc, and the
-/// data states before the rising and the falling output for an enable arc
+/// Input levels of one run of an arc. A data arc holds one side state, and an enable arc holds the
+/// data states before the rising and the falling output.
 #[derive(Debug, Clone, PartialEq)]
 pub enum States {
     Data(SideState),
@@ -110,14 +110,14 @@ pub struct Arc {
     pub bench: BenchKind,
     pub when: Option<String>,
     pub states: Vec<States>,
-    /// Positive unate data arc: the output rises on the rising input
+    /// Whether the output rises on the rising input, as in a positive unate data arc
     pub output_follows: bool,
     /// Level of the enable pin that turns the driver on (enable arcs)
     pub enabled_level: Option<bool>,
     /// Shipped index_1, in ns
     pub slews: Vec<f64>,
-    /// External loads of the sample grid in pF: the shipped index_2 of a
-    /// combinational output, the shipped power-table index_2 of a tri-state one
+    /// External loads of the sample grid in pF. They are the shipped index_2 of a combinational output
+    /// and the shipped power-table index_2 of a tri-state one.
     pub loads: Vec<f64>,
 }
 
@@ -125,6 +125,8 @@ impl Arc {
     /// Values of one run (two edges, delay and slew each) by edge
     pub fn split(&self, values: &[f64]) -> Result<BTreeMap<(Edge, Quantity), f64>> {
         ensure!(values.len() == 4, "a run of arc {} gave {} values, not 4", self.key.name(), values.len());
+
+        // order the run's edges
         let first = match self.bench {
             BenchKind::Enable => Edge::Rise,
             _ if self.output_follows => Edge::Rise,
@@ -176,13 +178,18 @@ fn evaluate(expression: &Expr, state: &SideState, extra: &[(&str, bool)]) -> Res
 
 /// Arcs of a shipped cell, with the side states that sensitise each
 pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
+    // list the inputs
     let inputs: Vec<String> =
         cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect();
+
+    // plan each output pin
     let mut outputs = Vec::new();
     let mut arcs = Vec::new();
     let mut left_out = Vec::new();
     for pin in cell.pins.iter().filter(|pin| matches!(pin.direction, Direction::Output | Direction::Inout)) {
         outputs.push((pin.name.clone(), pin.three_state.clone()));
+
+        // parse its function and three_state
         let function = Expr::parse(
             pin.function.as_deref().with_context(|| format!("{} pin {} has no function", cell.name, pin.name))?,
         )
@@ -190,6 +197,7 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
         let three_state = pin.three_state.as_deref().map(Expr::parse).transpose()?;
 
         for group in &pin.timing {
+            // key the arc on its group
             let key = ArcKey {
                 related: group.related_pin.clone(),
                 output: pin.name.clone(),
@@ -202,11 +210,15 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                 cell.name,
                 key.name()
             );
+
+            // take the shipped slews
             let table = group
                 .tables
                 .get("cell_rise")
                 .with_context(|| format!("{} arc {} has no cell_rise table", cell.name, key.name()))?;
             let slews: Vec<f64> = table.index_1.iter().map(|slew| slew * header.time_unit_ns).collect();
+
+            // take the external loads
             let loads = if three_state.is_some() {
                 pin.power_index_2.clone().with_context(|| {
                     format!("{} pin {} has no power table to give its external loads", cell.name, pin.name)
@@ -216,11 +228,14 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
             };
             let loads: Vec<f64> = loads.iter().map(|load| load * header.cap_unit_pf).collect();
             ensure!(slews.len() >= 2 && loads.len() >= 2, "{} arc {} has a grid under 2 x 2", cell.name, key.name());
+
+            // read condition and side pins
             let when = group.when.as_deref().map(Expr::parse).transpose()?;
             let others: Vec<String> = inputs.iter().filter(|pin| **pin != key.related).cloned().collect();
 
             match group.timing_type {
                 TimingType::Combinational => {
+                    // leave out non-unate arcs
                     let positive = match group.timing_sense {
                         TimingSense::PositiveUnate => true,
                         TimingSense::NegativeUnate => false,
@@ -229,9 +244,13 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                             continue;
                         }
                     };
+
+                    // keep the sensitising states
                     let mut states = Vec::new();
                     for state in assignments(&others) {
                         let related = key.related.as_str();
+
+                        // skip driver-off states
                         if let Some(three_state) = &three_state {
                             if evaluate(three_state, &state, &[(related, false)])?
                                 || evaluate(three_state, &state, &[(related, true)])?
@@ -239,17 +258,23 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                                 continue;
                             }
                         }
+
+                        // skip states the condition excludes
                         if let Some(when) = &when {
                             if !evaluate(when, &state, &[])? {
                                 continue;
                             }
                         }
+
+                        // keep states matching the sense
                         let low = evaluate(&function, &state, &[(related, false)])?;
                         let high = evaluate(&function, &state, &[(related, true)])?;
                         if low != high && high == positive {
                             states.push(States::Data(state));
                         }
                     }
+
+                    // add the data arc
                     ensure!(!states.is_empty(), "{} arc {}: no side state sensitises it", cell.name, key.name());
                     arcs.push(Arc {
                         key,
@@ -263,6 +288,7 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                     });
                 }
                 TimingType::ThreeStateEnable => {
+                    // find the enable level
                     let three_state = three_state.as_ref().with_context(|| {
                         format!("{} arc {} is an enable arc on a pin without three_state", cell.name, key.name())
                     })?;
@@ -283,7 +309,7 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                         pin.name
                     );
 
-                    // the enabling edge must agree with the shipped sense
+                    // match the shipped sense
                     let sense_fits = match group.timing_sense {
                         TimingSense::PositiveUnate => enabled_level,
                         TimingSense::NegativeUnate => !enabled_level,
@@ -296,6 +322,8 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                         key.name(),
                         pin.three_state.as_deref().unwrap_or("")
                     );
+
+                    // split data states by level
                     let mut rise = Vec::new();
                     let mut fall = Vec::new();
                     for state in assignments(&others) {
@@ -311,6 +339,8 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                         cell.name,
                         key.name()
                     );
+
+                    // pair rising and falling states
                     let count = rise.len().max(fall.len());
                     let states = (0..count)
                         .map(|k| States::Enable {
@@ -318,6 +348,8 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                             fall: fall[k % fall.len()].clone(),
                         })
                         .collect();
+
+                    // add the enable arc
                     arcs.push(Arc {
                         key,
                         bench: BenchKind::Enable,
@@ -341,6 +373,7 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
 
 /// States of the inputs with the output's driver off, every data level
 pub fn z_states(plan: &CellPlan, output: &str) -> Result<Vec<SideState>> {
+    // find the enable arc
     let arc = plan
         .arcs
         .iter()
@@ -348,6 +381,8 @@ pub fn z_states(plan: &CellPlan, output: &str) -> Result<Vec<SideState>> {
         .with_context(|| format!("{} pin {output} has no enable arc to give its off level", plan.cell.name))?;
     let enable = &arc.key.related;
     let off = !arc.enabled_level.context("enable arc without its level")?;
+
+    // hold the driver off
     let others: Vec<String> = plan.inputs.iter().filter(|name| *name != enable).cloned().collect();
     Ok(assignments(&others)
         .into_iter()

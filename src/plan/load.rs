@@ -2,9 +2,8 @@
 
 use anyhow::{ensure, Result};
 
-/// Written index of an output's tables: each external load plus the
-/// output's own Z capacitance (zero for a combinational output), because
-/// OpenSTA looks tables up with the total net capacitance
+/// Index of an output's written tables. Each external load gets the output's own Z capacitance
+/// (zero for a combinational output) added, because OpenSTA looks tables up with the total net capacitance.
 pub fn written_index(loads: &[f64], z: f64) -> Vec<f64> {
     loads.iter().map(|load| load + z).collect()
 }

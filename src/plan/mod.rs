@@ -14,9 +14,9 @@ use arcs::{Arc, CellPlan, SideState};
 use sample::Set;
 use std::collections::BTreeMap;
 
-/// Which netlist a testbench inlines. Characterisation uses the working
-/// copy under the build folder; the checks read the kit's netlist again, so
-/// a fault in the working copy shows as a disagreement.
+/// Which netlist a testbench inlines. Characterisation uses the working copy under the build
+/// folder. The checks read the kit's netlist again, so that a fault in the working copy shows as a
+/// disagreement.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Netlist {
     Working,
@@ -73,11 +73,14 @@ pub struct Shipped {
 impl Shipped {
     /// Read the shipped typical Liberty and plan the arcs of every configured cell
     pub fn read(config: &Config) -> Result<Shipped> {
+        // read the shipped Liberty
         let kit = Kit::from_env()?;
         let path = kit.liberty(&config.reference_corner);
         eprintln!("guts: reading {}", path.display());
         let names: Vec<&str> = config.cells.iter().map(String::as_str).collect();
         let (header, cells) = liberty::read::read_file(&path, &names)?;
+
+        // plan every cell
         let mut plans = BTreeMap::new();
         for cell in &cells {
             plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header)?);
@@ -113,7 +116,7 @@ pub struct CapacitanceWork {
 pub struct Characterisation {
     /// Cells characterised, in the order of the configuration
     pub cells: Vec<String>,
-    /// Arcs asked for by name; empty for all
+    /// Arcs asked for by name, empty for all
     pub only: Vec<String>,
     pub arcs: Vec<ArcWork>,
     pub capacitances: Vec<CapacitanceWork>,
@@ -128,8 +131,11 @@ pub fn characterisation(
     cells: &[String],
     only: &[String],
 ) -> Result<Characterisation> {
+    // check the cells and arcs
     let selected = config.select(cells)?;
     ensure!(only.is_empty() || selected.len() == 1, "--arcs needs exactly one cell in --cells");
+
+    // start an empty plan
     let mut work = Characterisation {
         cells: selected.clone(),
         only: only.to_vec(),
@@ -139,6 +145,8 @@ pub fn characterisation(
     };
     for cell in &selected {
         let plan = shipped.plan(cell)?;
+
+        // refuse an unknown arc
         for name in only {
             ensure!(
                 plan.arcs.iter().any(|arc| &arc.key.name() == name),
@@ -148,14 +156,17 @@ pub fn characterisation(
         }
         let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
 
-        // sample and selection points of each arc
+        // plan sample and selection points
         for arc in plan.arcs.iter().filter(|arc| only.is_empty() || only.contains(&arc.key.name())) {
+            // draw the points apart
             let seed = sample::arc_seed(cell, &arc.key);
             let mut points = sample::sample(config, arc, seed)?;
             let selection = sample::unseen(config, arc, Set::Selection, seed)?;
             sample::check_apart(&points, &selection)?;
             points.extend(selection);
             let (sets, conditions): (Vec<Set>, Vec<Condition>) = points.into_iter().unzip();
+
+            // add the arc's testbench
             work.testbenches.push(Testbench::Arc {
                 cell: cell.clone(),
                 inputs: plan.inputs.clone(),
@@ -167,7 +178,7 @@ pub fn characterisation(
             work.arcs.push(ArcWork { cell: cell.clone(), arc: arc.clone(), sets, conditions });
         }
 
-        // pin capacitances at each written corner
+        // plan the pin capacitances
         for corner in &config.corner {
             for testbench in capacitance_testbenches(config, plan, corner.voltage, corner.temperature)? {
                 let Testbench::Charge { pin, .. } = &testbench else { unreachable!("charge testbenches only") };
@@ -180,13 +191,14 @@ pub fn characterisation(
             }
         }
     }
+
+    // put the capacitances last
     work.testbenches.extend(work.capacitances.iter().map(|item| item.testbench.clone()));
     Ok(work)
 }
 
-/// Charge testbenches of a cell: every input over every state of the other
-/// inputs, and each tri-state output with its driver off over every state
-/// of the data inputs
+/// Charge testbenches of a cell. Every input is run over every state of the other inputs, and each
+/// tri-state output with its driver off over every state of the data inputs.
 pub fn capacitance_testbenches(
     config: &Config,
     plan: &CellPlan,
@@ -194,12 +206,15 @@ pub fn capacitance_testbenches(
     temperature: f64,
 ) -> Result<Vec<Testbench>> {
     let mut testbenches = Vec::new();
+    // plan inputs and tri-state outputs
     for pin in &plan.cell.pins {
         let states = match pin.direction {
             Direction::Input => arcs::other_states(plan, &pin.name),
             Direction::Output | Direction::Inout if plan.is_tristate(&pin.name) => arcs::z_states(plan, &pin.name)?,
             _ => continue,
         };
+
+        // drive the pin
         let mut inputs = plan.inputs.clone();
         if !inputs.contains(&pin.name) {
             inputs.push(pin.name.clone());

@@ -8,6 +8,7 @@ use anyhow::{bail, ensure, Result};
 
 /// Seed offset of an arc, so that arcs draw their own points
 pub fn arc_seed(cell: &str, arc: &ArcKey) -> u64 {
+    // hash the names with FNV-1a
     let mut hash: u64 = 0xcbf2_9ce4_8422_2325;
     for byte in cell.bytes().chain([b'/']).chain(arc.name().bytes()) {
         hash ^= u64::from(byte);
@@ -44,8 +45,8 @@ fn log_uniform(rng: &mut Rng, low: f64, high: f64) -> f64 {
     (low.ln() + rng.uniform() * (high.ln() - low.ln())).exp()
 }
 
-/// Draw in log space with the arcsine density, which places more points near
-/// the ends of the range, where a polynomial fit is least certain
+/// Draw in log space with the arcsine density. It places more points near the ends of the range,
+/// where a polynomial fit is least certain.
 fn log_arcsine(rng: &mut Rng, low: f64, high: f64) -> f64 {
     let fraction = 0.5 * (1.0 - (std::f64::consts::PI * rng.uniform()).cos());
     (low.ln() + fraction * (high.ln() - low.ln())).exp()
@@ -58,10 +59,10 @@ fn span(values: &[f64]) -> Result<(f64, f64)> {
     Ok((low, high))
 }
 
-/// Sample of one arc: the shipped grid at every written corner and at the
-/// four corners of the supply and temperature range, and drawn points at
-/// each sample condition
+/// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
+/// the supply and temperature range, and drawn points at each sample condition.
 pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
+    // list the grid corners
     let mut conditions = Vec::new();
     let mut corners: Vec<(f64, f64)> =
         config.corner.iter().map(|corner| (corner.voltage, corner.temperature)).collect();
@@ -72,6 +73,8 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
             }
         }
     }
+
+    // place the grid at corners
     for &(supply, temperature) in &corners {
         for &slew in &arc.slews {
             for &load in &arc.loads {
@@ -80,30 +83,33 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
         }
     }
 
-    // the four corners of the slew and load plane at every sample
-    // condition, where a fit would otherwise extrapolate, points drawn afresh
-    // at each condition in log space with the arcsine density, and one point
-    // on each edge of the plane
+    // Place the four corners of the slew and load plane at every sample condition, because a fit
+    // would otherwise extrapolate there. The other points are drawn afresh at each condition.
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
     let corners = [(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
     let mut stream = 0u64;
     for &supply in &config.sample.supplies {
         for &temperature in &config.sample.temperatures {
+            // seed a stream per condition
             stream += 1;
             let mut rng = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x9e37_79b9_7f4a_7c15));
             let mut pairs = corners.to_vec();
+
+            // Draw the interior points. The corners and edge points take eight.
             let interior = config.sample.drawn_per_condition.saturating_sub(8);
             for _ in 0..interior {
                 pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
             }
 
-            // one point on each edge of the plane, the other input drawn
+            // draw a point per edge
             let mut edges = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0xd1b5_4a32_d192_ed03));
             pairs.push((slew_low, log_arcsine(&mut edges, load_low, load_high)));
             pairs.push((slew_high, log_arcsine(&mut edges, load_low, load_high)));
             pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_low));
             pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_high));
+
+            // add each new point once
             for (slew, load) in pairs.into_iter().take(config.sample.drawn_per_condition) {
                 let condition = Condition { supply, temperature, slew, load };
                 if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {
@@ -115,18 +121,23 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
     Ok(conditions)
 }
 
-/// Points drawn over the fitted range by a seed, the first `faces` of them
+/// Points drawn over the fitted range by a seed, the first `face_points` of them
 /// with one input at an end of its range
 pub fn unseen(config: &Config, arc: &Arc, set: Set, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
+    // pick the set's seed
     let seed = match set {
         Set::Selection => config.unseen.selection_seed,
         Set::Acceptance => config.unseen.acceptance_seed,
         other => bail!("{} is not a set of unseen points", other.name()),
     };
+
+    // take the ranges
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
     let [supply_low, supply_high] = config.range.supply;
     let [temperature_low, temperature_high] = config.range.temperature;
+
+    // draw each point
     let mut rng = Rng::new(seed ^ seed_offset);
     let mut points = Vec::new();
     for index in 0..config.unseen.points {
@@ -137,7 +148,7 @@ pub fn unseen(config: &Config, arc: &Arc, set: Set, seed_offset: u64) -> Result<
             load: log_uniform(&mut rng, load_low, load_high),
         };
 
-        // put one input at an end of its range
+        // put one input at an end
         if index < config.unseen.face_points {
             let high = index % 2 == 1;
             match (index / 2) % 4 {
@@ -195,8 +206,11 @@ mod tests {
         println!("sample: grids, plane corners and edges at every condition");
         let config = Config::embedded().unwrap();
         let points = sample(&config, &arc(), 7).unwrap();
+        // count the grid points
         let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
         assert_eq!(grid, 9 * 5, "a 3 x 3 grid at the written corner and the four range corners");
+
+        // check each sample condition
         for &supply in &config.sample.supplies {
             for &temperature in &config.sample.temperatures {
                 let here: Vec<&Condition> = points
@@ -204,12 +218,15 @@ mod tests {
                     .map(|(_, condition)| condition)
                     .filter(|condition| condition.supply == supply && condition.temperature == temperature)
                     .collect();
+                // find the plane corners
                 for (slew, load) in [(0.01, 0.0005), (0.01, 0.07), (1.5, 0.0005), (1.5, 0.07)] {
                     assert!(
                         here.iter().any(|c| c.slew == slew && c.load == load),
                         "corner at {supply} V {temperature} C"
                     );
                 }
+
+                // find the edge points
                 let on_edge =
                     |c: &&&Condition| (c.slew == 0.01 || c.slew == 1.5) != (c.load == 0.0005 || c.load == 0.07);
                 assert!(here.iter().filter(on_edge).count() >= 4, "edge points at {supply} V {temperature} C");
@@ -217,7 +234,7 @@ mod tests {
             }
         }
 
-        // a fixed seed gives the same sample
+        // repeat with the same seed
         assert_eq!(points, sample(&config, &arc(), 7).unwrap());
     }
 
@@ -225,10 +242,13 @@ mod tests {
     fn unseen_sets_have_faces_and_their_own_seeds() {
         println!("unseen points: 48, 16 on faces, two seeds");
         let config = Config::embedded().unwrap();
+        // draw both sets
         let selection = unseen(&config, &arc(), Set::Selection, 3).unwrap();
         let acceptance = unseen(&config, &arc(), Set::Acceptance, 3).unwrap();
         assert_eq!(selection.len(), config.unseen.points);
         assert_ne!(selection, acceptance);
+
+        // count the points on faces
         let [low, high] = config.range.supply;
         let [cold, hot] = config.range.temperature;
         let faces = |points: &[(Set, Condition)]| {
@@ -248,6 +268,8 @@ mod tests {
         };
         assert_eq!(faces(&selection), config.unseen.face_points);
         assert_eq!(faces(&acceptance), config.unseen.face_points);
+
+        // refuse a sample set
         assert!(unseen(&config, &arc(), Set::Grid, 3).is_err());
     }
 
@@ -258,6 +280,8 @@ mod tests {
         let known = sample(&config, &arc(), 7).unwrap();
         let fresh = unseen(&config, &arc(), Set::Acceptance, 7).unwrap();
         assert!(check_apart(&known, &fresh).is_ok());
+
+        // copy a sample point in
         let mut copied = fresh.clone();
         copied.push((Set::Acceptance, known[100].1.clone()));
         assert!(check_apart(&known, &copied).is_err());

@@ -15,6 +15,7 @@ pub struct Waveform {
 
 impl Waveform {
     pub fn from_header(waveform: &DriverWaveform, time_unit_ns: f64) -> Result<Waveform> {
+        // check the header's table
         ensure!(waveform.slews.len() >= 2, "the driver waveform has fewer than two slews");
         ensure!(
             waveform.voltages.first() == Some(&0.0) && waveform.voltages.last() == Some(&1.0),
@@ -25,6 +26,8 @@ impl Waveform {
             ensure!(row.len() == waveform.voltages.len(), "a driver waveform row does not match its voltages");
             ensure!(row.windows(2).all(|pair| pair[1] > pair[0]), "driver waveform times must increase");
         }
+
+        // convert to ns and s
         Ok(Waveform {
             slews: waveform.slews.iter().map(|slew| slew * time_unit_ns).collect(),
             voltages: waveform.voltages.clone(),
@@ -39,12 +42,15 @@ impl Waveform {
     /// Times (s, from the edge start) and normalised voltages of the edge
     /// of a slew in ns
     pub fn edge(&self, slew: f64) -> Result<Vec<(f64, f64)>> {
+        // refuse an outside slew
         let first = self.slews[0];
         let last = *self.slews.last().unwrap();
         ensure!(
             slew >= first * (1.0 - 1e-9) && slew <= last * (1.0 + 1e-9),
             "slew {slew} lies outside the driver waveform's range {first} to {last}"
         );
+
+        // blend the two nearest slews
         let upper = self.slews.partition_point(|&s| s < slew).clamp(1, self.slews.len() - 1);
         let (s0, s1) = (self.slews[upper - 1], self.slews[upper]);
         let weight = (slew - s0) / (s1 - s0);
@@ -71,7 +77,7 @@ mod tests {
     use super::*;
 
     fn waveform(time_unit_ns: f64) -> Waveform {
-        // a straight ramp that spans 0 to 100 % in slew / 0.6
+        // A straight ramp spans 0 to 100 % in slew / 0.6.
         let slews = vec![0.01, 0.1, 1.5];
         let times = slews.iter().map(|s| vec![0.0, 0.5 * s / 0.6, s / 0.6]).collect();
         Waveform::from_header(&DriverWaveform { name: None, slews, voltages: vec![0.0, 0.5, 1.0], times }, time_unit_ns)
