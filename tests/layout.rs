@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 
 /// Every source file under src/ by its module path (plan::arcs)
 fn modules() -> BTreeMap<String, PathBuf> {
+    // walk the source tree
     let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("src");
     let mut found = BTreeMap::new();
     let mut pending = vec![root.clone()];
@@ -15,12 +16,16 @@ fn modules() -> BTreeMap<String, PathBuf> {
                 pending.push(path);
                 continue;
             }
+
+            // name files by module path
             let relative = path.strip_prefix(&root).unwrap().with_extension("");
             let mut parts: Vec<String> = relative.iter().map(|part| part.to_string_lossy().into_owned()).collect();
             if parts.last().map(String::as_str) == Some("mod") {
                 parts.pop();
             }
             let name = parts.join("::");
+
+            // skip lib, main and tests
             if !["lib", "main"].contains(&name.as_str()) && parts.last().map(String::as_str) != Some("tests") {
                 found.insert(name, path);
             }
@@ -41,6 +46,8 @@ fn paths_after(text: &str, prefix: &str) -> Vec<Vec<String>> {
     while let Some(at) = rest.find(prefix) {
         let before = rest[..at].chars().last();
         rest = &rest[at + prefix.len()..];
+
+        // skip prefixes inside other names
         if before.is_some_and(|c| c.is_alphanumeric() || c == '_' || c == ':') {
             continue;
         }
@@ -52,6 +59,8 @@ fn paths_after(text: &str, prefix: &str) -> Vec<Vec<String>> {
 /// Expand one path or group at the start of `text`
 fn expand(text: &str, head: Vec<String>, paths: &mut Vec<Vec<String>>) {
     let text = text.trim_start();
+
+    // expand a braced group
     if let Some(group) = text.strip_prefix('{') {
         let mut depth = 1;
         let mut start = 0;
@@ -71,6 +80,8 @@ fn expand(text: &str, head: Vec<String>, paths: &mut Vec<Vec<String>>) {
         }
         return;
     }
+
+    // take the next name
     let word: String = text.chars().take_while(|c| c.is_alphanumeric() || *c == '_').collect();
     if word.is_empty() {
         if !head.is_empty() {
@@ -78,6 +89,8 @@ fn expand(text: &str, head: Vec<String>, paths: &mut Vec<Vec<String>>) {
         }
         return;
     }
+
+    // follow a :: onward
     let mut path = head;
     path.push(word.clone());
     match text[word.len()..].strip_prefix("::") {
@@ -96,8 +109,11 @@ fn imports() -> BTreeMap<String, BTreeSet<String>> {
     let known = modules();
     let mut graph = BTreeMap::new();
     for (name, path) in &known {
+        // read the product code
         let text = std::fs::read_to_string(path).unwrap();
         let code = product_code(&text);
+
+        // resolve crate and super paths
         let mut parent: Vec<String> = name.split("::").map(str::to_string).collect();
         parent.pop();
         let mut targets = BTreeSet::new();
@@ -110,7 +126,7 @@ fn imports() -> BTreeMap<String, BTreeSet<String>> {
             targets.extend(resolve(&full, &known));
         }
 
-        // a folder module's own children, named without a prefix
+        // A folder module names its own children without a prefix.
         if path.ends_with("mod.rs") {
             let depth = name.matches("::").count() + 1;
             for child in known
@@ -123,6 +139,8 @@ fn imports() -> BTreeMap<String, BTreeSet<String>> {
                 }
             }
         }
+
+        // record the module's imports
         targets.remove(name);
         graph.insert(name.clone(), targets);
     }
@@ -137,8 +155,11 @@ fn find_cycle(graph: &BTreeMap<String, BTreeSet<String>>) -> Option<Vec<String>>
         state: &mut BTreeMap<String, u8>,
         stack: &mut Vec<String>,
     ) -> Option<Vec<String>> {
+        // mark the node in progress
         state.insert(node.to_string(), 1);
         stack.push(node.to_string());
+
+        // follow each import
         for next in graph.get(node).into_iter().flatten() {
             match state.get(next.as_str()) {
                 Some(1) => {
@@ -155,10 +176,14 @@ fn find_cycle(graph: &BTreeMap<String, BTreeSet<String>>) -> Option<Vec<String>>
                 }
             }
         }
+
+        // mark it done
         stack.pop();
         state.insert(node.to_string(), 2);
         None
     }
+
+    // search from every node
     let mut state = BTreeMap::new();
     for node in graph.keys() {
         if !state.contains_key(node) {
@@ -184,6 +209,7 @@ fn no_module_imports_one_that_imports_it_back() {
 #[test]
 fn planted_cycles_are_found() {
     println!("a pair and a longer cycle are found, a chain is not");
+    // build a graph from edges
     let graph = |edges: &[(&str, &str)]| {
         let mut graph: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
         for (from, to) in edges {
@@ -192,9 +218,13 @@ fn planted_cycles_are_found() {
         }
         graph
     };
+
+    // find pairs and longer cycles
     assert!(find_cycle(&graph(&[("a", "b"), ("b", "a")])).is_some());
     assert!(find_cycle(&graph(&[("b", "a"), ("a", "b")])).is_some());
     assert!(find_cycle(&graph(&[("a", "b"), ("b", "c"), ("c", "a")])).is_some());
+
+    // find none in a chain
     assert!(find_cycle(&graph(&[("a", "b"), ("b", "c"), ("a", "c")])).is_none());
 }
 
@@ -204,6 +234,8 @@ fn import_reader_sees_crate_super_and_groups() {
     let text = "use crate::plan::{self, arcs::{Arc, CellPlan}};\nuse super::compare::verdict;\nlet x = crate::measure::apply(a);\n";
     let crate_paths = paths_after(text, "crate::");
     assert!(crate_paths.contains(&vec!["plan".to_string(), "self".to_string()]));
+
+    // resolve to known modules
     assert!(crate_paths.contains(&vec!["plan".to_string(), "arcs".to_string(), "Arc".to_string()]));
     assert!(crate_paths.contains(&vec!["measure".to_string(), "apply".to_string()]));
     assert_eq!(paths_after(text, "super::"), vec![vec!["compare".to_string(), "verdict".to_string()]]);

@@ -26,7 +26,7 @@ type Changes = &'static [(&'static str, &'static str)];
 /// Assertions on what one case read
 type Check = fn(&Header, &[Cell]);
 
-// Turn the rising_edge arc of flop_demo into one the reader supports
+// Turn the rising_edge arc of flop_demo into one the reader supports.
 const FLOP_COMBINATIONAL: (&str, &str) =
     ("timing_type : \"rising_edge\";", "timing_type : \"combinational\";\n timing_sense : \"non_unate\";");
 
@@ -593,6 +593,7 @@ fn accepted_variants_read_their_values() {
 }
 
 fn small_header(header: &Header, cells: &[Cell]) {
+    // check the name and thresholds
     assert!(cells.is_empty());
     assert_eq!(header.library_name, "demo_lib");
     let thresholds = header.thresholds;
@@ -609,6 +610,8 @@ fn small_header(header: &Header, cells: &[Cell]) {
         ],
         [45.0, 55.0, 48.0, 52.0, 10.0, 90.0, 15.0, 85.0]
     );
+
+    // check the nominals and waveform
     assert_eq!(header.slew_derate, 0.6);
     assert_eq!((header.nom_process, header.nom_voltage, header.nom_temperature), (1.05, 1.7, 30.0));
     assert_eq!(
@@ -620,6 +623,8 @@ fn small_header(header: &Header, cells: &[Cell]) {
             times: vec![vec![0.0, 0.011, 0.023], vec![0.0, 0.21, 0.47]],
         })
     );
+
+    // check the operating conditions
     assert_eq!(header.default_operating_conditions, "slow_demo");
     assert_eq!(
         header.operating_conditions[1],
@@ -633,6 +638,8 @@ fn small_header(header: &Header, cells: &[Cell]) {
     );
     assert_eq!(header.operating_conditions[0].temperature, -10.0);
     assert_eq!(header.operating_conditions[0].tree_type, None);
+
+    // check the voltage map
     let map: Vec<_> = header.voltage_map.iter().map(|(name, volts)| (name.as_str(), *volts)).collect();
     assert_eq!(map, [("VPWR", 1.7), ("VGND", 0.0), ("VPB", 1.75)]);
     assert_eq!(header.default_max_transition, Some(2.0));
@@ -642,7 +649,7 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     let cell = &cells[0];
     assert_eq!(cell.area, 4.25);
 
-    // Check power pins keep their other attributes in file order
+    // check the power pin attributes
     let vpwr = &cell.pg_pins[1];
     assert_eq!(
         (vpwr.name.as_str(), vpwr.pg_type.as_str(), vpwr.voltage_name.as_str()),
@@ -651,7 +658,7 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     let attributes: Vec<_> = vpwr.attributes.iter().map(|(name, _)| name.as_str()).collect();
     assert_eq!(attributes, ["physical_connection", "related_bias_pin"]);
 
-    // Check pin attributes
+    // check the pin attributes
     let a = cell.pin("A").unwrap();
     assert_eq!((a.capacitance, a.rise_capacitance, a.fall_capacitance), (Some(0.0021), Some(0.0022), Some(0.002)));
     assert_eq!(
@@ -662,7 +669,7 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     assert_eq!(y.max_capacitance, Some(0.08));
     assert_eq!(y.power_index_2, Some(vec![0.001, 0.07]));
 
-    // Check two-dimensional tables
+    // check the two-dimensional tables
     let rise = table(cell, "Y", 0, "cell_rise");
     assert_eq!(rise.index_1, [0.01, 0.9]);
     assert_eq!(rise.index_2, [0.002, 0.02, 0.09]);
@@ -670,7 +677,7 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     assert_eq!(table(cell, "Y", 0, "cell_fall").index_2, [1.0, 2.0, 3.0], "index_2 from the template");
     assert_eq!(y.timing[0].tables.len(), 3);
 
-    // Check a one-dimensional table indexed by its template
+    // check a one-dimensional table
     let enable = &y.timing[1];
     assert_eq!(enable.when.as_deref(), Some("A"));
     let ramp = &enable.tables["cell_rise"];
@@ -678,7 +685,7 @@ fn small_cell(_: &Header, cells: &[Cell]) {
     assert!(ramp.index_2.is_empty());
     assert_eq!(ramp.values, [[0.21], [0.25], [0.4]]);
 
-    // Check a scalar and an empty scalar
+    // check both scalar tables
     let disable = &y.timing[2];
     assert_eq!(disable.tables["rise_transition"].values, [[0.0]]);
     let empty = &disable.tables["fall_transition"];
@@ -706,10 +713,13 @@ fn read_library_reads_every_cell_in_file_order() {
 
     for (name, changes, expected) in cases {
         println!("read_library on {name}");
+        // read it from a file
         let text = changed(changes);
         let path = temporary("every-cell", &text);
         let from_file = read_library(&path);
         std::fs::remove_file(&path).unwrap();
+
+        // check the cells or error
         match expected {
             Ok(expected) => {
                 let (header, cells) = from_file.unwrap_or_else(|error| panic!("{name}: {error:#}"));
@@ -768,6 +778,7 @@ fn file_faults_name_the_file() {
     ];
     std::fs::remove_file(&garbled).unwrap();
 
+    // check each names the file
     for (name, result, start, fragment) in cases {
         let error = error_of(result);
         println!("refuse {name}: {error}");
@@ -784,6 +795,7 @@ fn kit_cells() {
     let (header, cells) = read_file(&path, &TARGETS).unwrap_or_else(|error| panic!("{error:#}"));
     println!("read {} cells of {} in {:.0?}", TARGETS.len(), path.display(), start.elapsed());
 
+    // check each part
     let cases: [(&str, Check); 4] = [
         ("typical header", kit_header),
         ("ebufn_1", kit_ebufn_1),
@@ -801,21 +813,28 @@ fn kit_cell<'a>(cells: &'a [Cell], name: &str) -> &'a Cell {
 }
 
 fn kit_header(header: &Header, _: &[Cell]) {
+    // check the units
     assert_eq!(header.library_name, "sky130_fd_sc_hd__tt_025C_1v80");
     assert_eq!(header.delay_model, "table_lookup");
     assert_eq!((header.time_unit_ns, header.cap_unit_pf), (1.0, 1.0));
     assert_eq!(header.capacitive_load_unit, (1.0, "pf".to_string()));
+
+    // check the thresholds
     let thresholds = header.thresholds;
     assert_eq!([thresholds.input_rise, thresholds.input_fall], [50.0, 50.0]);
     assert_eq!([thresholds.output_rise, thresholds.output_fall], [50.0, 50.0]);
     assert_eq!([thresholds.slew_lower_rise, thresholds.slew_lower_fall], [20.0, 20.0]);
     assert_eq!([thresholds.slew_upper_rise, thresholds.slew_upper_fall], [80.0, 80.0]);
     assert_eq!(header.slew_derate, 1.0);
+
+    // check the driver waveform
     let waveform = header.driver_waveform.as_ref().unwrap();
     assert_eq!((waveform.slews.len(), waveform.voltages.len()), (8, 3));
     assert_eq!(waveform.times.len(), 8);
     assert!(waveform.times.iter().all(|row| row.len() == 3));
     assert_eq!(waveform.name.as_deref(), Some("ramp"));
+
+    // check the conditions and map
     assert_eq!((header.nom_process, header.nom_voltage, header.nom_temperature), (1.0, 1.8, 25.0));
     assert_eq!(header.default_operating_conditions, "tt_025C_1v80");
     assert_eq!(header.operating_conditions.len(), 1);
@@ -826,13 +845,14 @@ fn kit_header(header: &Header, _: &[Cell]) {
 
 fn kit_ebufn_1(_: &Header, cells: &[Cell]) {
     let cell = kit_cell(cells, "sky130_fd_sc_hd__ebufn_1");
+    // check area and power pins
     assert_eq!(cell.area, 10.0096);
     assert_eq!(cell.pg_pins.len(), 4);
     let vnb = cell.pg_pins.iter().find(|pg| pg.name == "VNB").unwrap();
     assert_eq!((vnb.pg_type.as_str(), vnb.voltage_name.as_str()), ("pwell", "VNB"));
     assert_eq!(vnb.attributes, [("physical_connection".to_string(), "device_layer".to_string())]);
 
-    // Check the output arcs
+    // check the output arcs
     let z = cell.pin("Z").unwrap();
     assert_eq!(z.direction, Direction::Output);
     assert_eq!(z.function.as_deref(), Some("(A)"));
@@ -848,7 +868,7 @@ fn kit_ebufn_1(_: &Header, cells: &[Cell]) {
         ]
     );
 
-    // Check the loads and tables
+    // check the loads and tables
     let loads = z.power_index_2.as_ref().unwrap();
     assert_eq!((loads[0], *loads.last().unwrap()), (0.0005, 0.07599874));
     let rise = table(cell, "Z", 0, "cell_rise");
@@ -859,7 +879,7 @@ fn kit_ebufn_1(_: &Header, cells: &[Cell]) {
     assert!(table(cell, "Z", 2, "rise_transition").index_1.is_empty());
     assert_eq!(z.timing[2].tables.len(), 4);
 
-    // Check the data input
+    // check the data input
     let a = cell.pin("A").unwrap();
     assert_eq!(a.direction, Direction::Input);
     assert_eq!(

@@ -67,7 +67,7 @@ fn corner() -> Corner {
     }
 }
 
-// Grid table with values rising in both indices, scaled and offset per table
+// Grid table with values rising in both indices, scaled and offset per table.
 fn grid(index_1: &[f64], index_2: &[f64], offset: f64, scale: f64) -> Table {
     let values = index_1
         .iter()
@@ -126,8 +126,9 @@ fn group(
     TimingGroup { related_pin: related_pin.to_string(), timing_type, timing_sense, when: None, tables }
 }
 
-// Tri-state buffer with an active-low enable
+// Tri-state buffer with an active-low enable.
 fn tristate_cell() -> Cell {
+    // set the grid
     let slews = [0.02, 0.15, 0.6, 1.4];
     let loads = [0.003, 0.011, 0.04];
     let delays = |offset: f64| {
@@ -138,7 +139,8 @@ fn tristate_cell() -> Cell {
             ("fall_transition", grid(&slews, &loads, 0.015, 1.1)),
         ])
     };
-    // Enable rise refined on a surface bent along the load
+
+    // refine the enable rise table
     let mut enable = delays(0.045);
     let bent =
         |slew: f64, load: f64| -> anyhow::Result<f64> { Ok(0.05 + 0.3 * slew + 0.02 * (load / 0.009).ln().abs()) };
@@ -147,12 +149,15 @@ fn tristate_cell() -> Cell {
     assert!(refined.index_2.len() > loads.len(), "refinement added no load points");
     enable.insert("cell_rise".to_string(), refined);
 
+    // build the disable tables
     let disable = tables(vec![
         ("cell_rise", grid(&slews, &loads, 0.05, 0.2)),
         ("cell_fall", grid(&slews, &loads, 0.04, 0.25)),
         ("rise_transition", scalar(0.0)),
         ("fall_transition", scalar(0.0)),
     ]);
+
+    // build the output pin
     let output = Pin {
         name: "Z".to_string(),
         direction: Direction::Output,
@@ -172,6 +177,8 @@ fn tristate_cell() -> Cell {
         ],
         power_index_2: None,
     };
+
+    // assemble the cell
     Cell {
         name: "guts_tbuf_test".to_string(),
         area: 10.5,
@@ -180,8 +187,9 @@ fn tristate_cell() -> Cell {
     }
 }
 
-// Two-input multiplexer with two select arcs told apart by their sense
+// Two-input multiplexer with two select arcs told apart by their sense.
 fn mux_cell() -> Cell {
+    // set the grid
     let slews = [0.02, 1.4];
     let loads = [0.002, 0.006, 0.02, 0.07, 0.24];
     let arcs = |offset: f64| {
@@ -192,10 +200,14 @@ fn mux_cell() -> Cell {
             ("fall_transition", grid(&slews, &loads, 0.025, 0.45)),
         ])
     };
+
+    // tell the select arcs apart
     let mut select_rise = group("S", TimingType::Combinational, TimingSense::PositiveUnate, arcs(0.12));
     select_rise.when = Some("!A0&A1".to_string());
     let mut select_fall = group("S", TimingType::Combinational, TimingSense::NegativeUnate, arcs(0.13));
     select_fall.when = Some("A0&!A1".to_string());
+
+    // build the output pin
     let output = Pin {
         name: "X".to_string(),
         direction: Direction::Output,
@@ -216,6 +228,8 @@ fn mux_cell() -> Cell {
         ],
         power_index_2: None,
     };
+
+    // assemble the cell
     Cell {
         name: "guts_mux_test".to_string(),
         area: 21.25,
@@ -234,8 +248,9 @@ fn written_file(name: &str, text: &str) -> PathBuf {
     path
 }
 
-// Braces outside quoted strings must never go below zero and must end at zero
+// Braces outside quoted strings must never go below zero and must end at zero.
 fn brace_depth(text: &str) -> Result<(), String> {
+    // track quotes and depth
     let mut depth = 0_i64;
     let mut quoted = false;
     for (number, line) in text.lines().enumerate() {
@@ -313,7 +328,7 @@ fn library_text_is_well_formed() {
     assert!(text.contains("when : \"!A0&A1\";"));
     assert!(text.contains("three_state : \"(TE_B)\";"));
 
-    // Pins stay in the order given
+    // check the pin order
     let order: Vec<usize> = ["pin (\"A0\")", "pin (\"A1\")", "pin (\"S\")", "pin (\"X\")"]
         .iter()
         .map(|pin| text.find(pin).unwrap())
@@ -324,13 +339,18 @@ fn library_text_is_well_formed() {
 #[test]
 fn only_present_tables_are_written() {
     println!("writing a group with delay tables only");
+    // drop the transition tables
     let mut cell = mux_cell();
     for group in &mut cell.pins[3].timing {
         group.tables.remove("rise_transition");
         group.tables.remove("fall_transition");
     }
+
+    // drop the driver waveform
     let mut header = header();
     header.driver_waveform = None;
+
+    // write and check
     let text = write_library(&header, &corner(), &[cell], GENERATED).unwrap();
     assert!(!text.contains("transition ("));
     assert_eq!(text.matches("cell_fall (").count(), 4);
@@ -347,58 +367,72 @@ fn bad_names_and_values_are_refused() {
         assert!(message.contains(expected), "expected {expected:?} in {message:?}");
     };
 
+    // refuse a bad cell name
     let mut cell = tristate_cell();
     cell.name = "guts-tbuf".to_string();
     refuse(vec![cell], corner(), GENERATED, "cell name \"guts-tbuf\"");
 
+    // refuse a bad pin name
     let mut cell = tristate_cell();
     cell.pins[0].name = "A B".to_string();
     refuse(vec![cell], corner(), GENERATED, "pin name \"A B\"");
 
+    // refuse a bad related pin
     let mut cell = tristate_cell();
     cell.pins[2].timing[0].related_pin = "A;".to_string();
     refuse(vec![cell], corner(), GENERATED, "related pin name \"A;\"");
 
+    // refuse an unknown related pin
     let mut cell = tristate_cell();
     cell.pins[2].timing[0].related_pin = "B".to_string();
     refuse(vec![cell], corner(), GENERATED, "related pin B is not a pin");
 
+    // refuse a quoted function
     let mut cell = tristate_cell();
     cell.pins[2].function = Some("A\" ; evil".to_string());
     refuse(vec![cell], corner(), GENERATED, "function expression");
 
+    // refuse a NaN capacitance
     let mut cell = tristate_cell();
     cell.pins[2].capacitance = Some(f64::NAN);
     refuse(vec![cell], corner(), GENERATED, "not a finite number");
 
+    // refuse a short table row
     let mut cell = tristate_cell();
     cell.pins[2].timing[0].tables.get_mut("cell_rise").unwrap().values[1].pop();
     refuse(vec![cell], corner(), GENERATED, "table row 1 has 2 values");
 
+    // refuse an unknown table
     let mut cell = tristate_cell();
     let extra = scalar(0.1);
     cell.pins[2].timing[0].tables.insert("cell_rise_extra".to_string(), extra);
     refuse(vec![cell], corner(), GENERATED, "timing table cell_rise_extra");
 
+    // refuse an empty scalar table
     let mut cell = tristate_cell();
     cell.pins[2].timing[2].tables.get_mut("rise_transition").unwrap().values.clear();
     refuse(vec![cell], corner(), GENERATED, "exactly one value");
 
+    // refuse merging index points
     let mut cell = tristate_cell();
     let table = cell.pins[2].timing[0].tables.get_mut("cell_rise").unwrap();
     table.index_2 = vec![0.003, 0.00300000000001, 0.04];
     refuse(vec![cell], corner(), GENERATED, "not increasing once written");
 
+    // refuse an unmapped voltage
     let mut cell = tristate_cell();
     cell.pg_pins[0].voltage_name = "VSSA".to_string();
     refuse(vec![cell], corner(), GENERATED, "voltage_map lacks");
 
+    // refuse a repeated cell
     refuse(vec![mux_cell(), mux_cell()], corner(), GENERATED, "cell guts_mux_test appears twice");
 
+    // refuse a bad corner name
     let mut bad_corner = corner();
     bad_corner.name = "tt 100C".to_string();
     refuse(vec![tristate_cell()], bad_corner, GENERATED, "corner name");
 
+    // refuse an early comment close
     refuse(vec![tristate_cell()], corner(), "closes */ early", "generated comment");
 }
 
@@ -428,6 +462,7 @@ fn opensta_reads_the_library() {
     let (success, text) = run_sta(&path, "guts_tbuf_test");
     println!("{text}");
 
+    // check the PASS lines
     assert!(success, "OpenSTA check failed");
     assert!(text.contains("PASS: read_liberty"), "no read_liberty PASS line");
     assert!(text.contains("PASS: report_lib_cell guts_tbuf_test"), "no report PASS line");
@@ -435,7 +470,7 @@ fn opensta_reads_the_library() {
     let lowered = text.to_lowercase();
     assert!(!lowered.contains("warning") && !lowered.contains("error"));
 
-    // Enable arc from TE_B
+    // find the TE_B enable arc
     let arcs = text.split("Timing arcs").nth(1).expect("report has a Timing arcs section");
     let enable = arcs.find(" TE_B -> Z\n  tristate enable").expect("report shows the TE_B enable arc");
     assert!(arcs[enable..].contains("v -> Z1") && arcs[enable..].contains("v -> Z0"));
@@ -490,6 +525,7 @@ fn yosys_reads_the_library() {
     let path = written_file("guts_write_yosys.lib", &library());
     println!("reading {} with yosys", path.display());
     let (success, text) = run_yosys(&path);
+    // check the import
     assert!(success, "yosys failed:\n{text}");
     assert!(!text.contains("ERROR") && !text.to_lowercase().contains("warning"), "{text}");
     assert!(text.contains("Imported 2 cell types"), "{text}");

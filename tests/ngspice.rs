@@ -1,4 +1,4 @@
-// Simulation engine against fresh decks, ngspice's own measure and a 1 ps step
+// Simulation engine tests
 
 use guts::condition::Condition;
 use guts::kit::{self, Kit};
@@ -73,8 +73,11 @@ fn close(left: f64, right: f64, relative: f64) -> bool {
 
 /// The deck with one run's alters written into its lines, for a fresh load
 fn fresh_deck(deck: &str, attempt: &Attempt, condition: &Condition) -> String {
+    // take the run's input points
     let pwl = attempt.commands.iter().find(|command| command.starts_with("alter @v_a[pwl]")).unwrap();
     let points = pwl.split('[').nth(2).unwrap().trim_end_matches(']').trim();
+
+    // inline the run's alters
     let mut lines = Vec::new();
     for line in deck.lines() {
         let line = if line.starts_with("vsupply ") {
@@ -99,9 +102,13 @@ fn alter_in_a_running_session_equals_a_fresh_deck() {
     let bench = bench();
     let deck = arc_deck(&bench);
     let run = arc_run(&bench);
+
+    // pick two points
     let first = Condition { supply: 1.8, temperature: 25.0, slew: 0.05, load: 0.005 };
     let point = Condition { supply: 1.72, temperature: 61.0, slew: 0.31, load: 0.021 };
     let attempt = run.attempt(&point, &side(), 1.0).unwrap();
+
+    // run it after another point
     let altered = Job {
         name: "altered".into(),
         deck: deck.clone(),
@@ -110,6 +117,8 @@ fn alter_in_a_running_session_equals_a_fresh_deck() {
             RunRequest { id: 1, attempts: vec![attempt.clone()] },
         ],
     };
+
+    // load the second fresh
     let fresh = Job {
         name: "fresh".into(),
         deck: fresh_deck(&deck, &attempt, &point),
@@ -122,6 +131,8 @@ fn alter_in_a_running_session_equals_a_fresh_deck() {
             }],
         }],
     };
+
+    // compare the two
     let outcomes = pool("alter").run(vec![altered, fresh], "alter", &|_| Ok(())).unwrap();
     let (through_alter, loaded) = (values(&outcomes[1]), values(&outcomes[2]));
     println!("altered {through_alter:?}\nfresh   {loaded:?}");
@@ -137,6 +148,8 @@ fn delay_agrees_with_ngspice_measure_statements() {
     let deck = arc_deck(&bench);
     let point = Condition { supply: 1.8, temperature: 25.0, slew: 0.1224745, load: 0.0142406 };
     let attempt = arc_run(&bench).attempt(&point, &side(), 1.0).unwrap();
+
+    // run it through guts
     let outcomes = pool("measure")
         .run(
             vec![Job {
@@ -150,7 +163,7 @@ fn delay_agrees_with_ngspice_measure_statements() {
         .unwrap();
     let ours = values(&outcomes[0]);
 
-    // the same run in ngspice's command-line program, measured by .meas
+    // run it again under .meas
     let Measure::Edges { edges, .. } = &attempt.measure else { panic!("edge measurement") };
     let fresh = fresh_deck(&deck, &attempt, &point);
     let control = format!(
@@ -161,6 +174,8 @@ fn delay_agrees_with_ngspice_measure_statements() {
         attempt.analysis
     );
     let text = fresh.replace("\n.end", &format!("\n{control}"));
+
+    // run the ngspice program
     let dir = folder("meas");
     let path = dir.join("meas.sp");
     std::fs::write(&path, text).unwrap();
@@ -170,6 +185,8 @@ fn delay_agrees_with_ngspice_measure_statements() {
         .current_dir(&dir)
         .output()
         .expect("ngspice must be on PATH");
+
+    // read its measured values
     let printed = String::from_utf8_lossy(&output.stdout);
     let read = |name: &str| -> f64 {
         let line = printed
@@ -180,12 +197,14 @@ fn delay_agrees_with_ngspice_measure_statements() {
     };
     let theirs = [read("rise_delay"), read("rise_slew"), read("fall_delay"), read("fall_slew")];
     println!("guts   {ours:?}\nngspice {theirs:?}");
+
+    // compare with guts
     assert_eq!(edges.len(), 2);
     for (left, right) in ours.iter().zip(theirs) {
         assert!(close(*left, right, 0.005), "{left} ns against {right} ns");
     }
 
-    // rise and fall differ by more than the test bound, so a swapped edge shows
+    // Rise and fall differ by more than the test bound, which makes a swapped edge show.
     assert!(!close(ours[0], ours[2], 0.05), "rise and fall delays are too alike to catch a swap");
 }
 
@@ -195,12 +214,15 @@ fn step_agrees_with_one_picosecond() {
     let bench = bench();
     let deck = arc_deck(&bench);
     let run = arc_run(&bench);
+    // pick four corner points
     let points = [
         Condition { supply: 1.95, temperature: -25.0, slew: 0.01, load: 0.0005 },
         Condition { supply: 1.6, temperature: 100.0, slew: 1.5, load: 0.0005 },
         Condition { supply: 1.6, temperature: -25.0, slew: 1.5, load: 0.0759987 },
         Condition { supply: 1.95, temperature: 100.0, slew: 0.0231, load: 0.0759987 },
     ];
+
+    // run each at both steps
     let mut coarse = Vec::new();
     let mut fine = Vec::new();
     for (index, point) in points.iter().enumerate() {
@@ -220,6 +242,8 @@ fn step_agrees_with_one_picosecond() {
             &|_| Ok(()),
         )
         .unwrap();
+
+    // compare each pair
     for index in 0..points.len() {
         let (step, reference) = (values(&outcomes[index]), values(&outcomes[points.len() + index]));
         println!("{:?}\n  step {step:?}\n  1 ps {reference:?}", points[index]);
@@ -237,10 +261,12 @@ fn ended_and_crashed_workers_are_replaced() {
     let run = arc_run(&bench);
     let point = Condition { supply: 1.8, temperature: 25.0, slew: 0.05, load: 0.005 };
     let good = run.attempt(&point, &side(), 1.0).unwrap();
+
+    // make a run that quits
     let ends = Attempt { commands: vec!["quit".into()], ..good.clone() };
 
-    // ngspice expands $ names itself, so the kill lives in a script that
-    // finds the worker among its ancestors
+    // Kill the worker from a script that finds it among its ancestors, because ngspice expands $
+    // names itself.
     let dir = folder("crash-script");
     let script = dir.join("crash.sh");
     std::fs::write(
@@ -250,6 +276,8 @@ fn ended_and_crashed_workers_are_replaced() {
     )
     .unwrap();
     let crashes = Attempt { commands: vec![format!("shell sh {}", script.display())], ..good.clone() };
+
+    // run good, ending, crashing, good
     let runs = vec![
         RunRequest { id: 0, attempts: vec![good.clone()] },
         RunRequest { id: 1, attempts: vec![ends] },
@@ -257,6 +285,8 @@ fn ended_and_crashed_workers_are_replaced() {
         RunRequest { id: 3, attempts: vec![good] },
     ];
     let outcomes = pool("crash").run(vec![Job { name: "crash".into(), deck, runs }], "crash", &|_| Ok(())).unwrap();
+
+    // report and check each run
     for outcome in &outcomes {
         println!("run {}: {:?} {:?}", outcome.id, outcome.values.is_some(), outcome.error);
     }
@@ -272,17 +302,22 @@ fn unsettled_runs_are_repeated_with_doubled_times_at_most_three_times() {
     let bench = bench();
     let deck = arc_deck(&bench);
     let point = Condition { supply: 1.8, temperature: 25.0, slew: 0.05, load: 0.005 };
+    // set two settle times
     let short = ArcRun { settle: (0.05e-9, 0.0), ..arc_run(&bench) };
     let long = ArcRun { settle: (3e-9, 0.0), ..arc_run(&bench) };
     let attempts = |run: &ArcRun, side: &Vec<(String, bool)>| -> Vec<Attempt> {
         (0..4).map(|retry| run.attempt(&point, side, f64::from(1u32 << retry)).unwrap()).collect()
     };
+
+    // switch the driver off
     let off = vec![("TE_B".to_string(), true)];
     let runs = vec![
         RunRequest { id: 0, attempts: attempts(&short, &side()) },
         RunRequest { id: 1, attempts: attempts(&long, &side()) },
         RunRequest { id: 2, attempts: attempts(&long, &off) },
     ];
+
+    // run and report
     let outcomes = pool("retry").run(vec![Job { name: "retry".into(), deck, runs }], "retry", &|_| Ok(())).unwrap();
     for outcome in &outcomes {
         println!(
@@ -290,6 +325,8 @@ fn unsettled_runs_are_repeated_with_doubled_times_at_most_three_times() {
             outcome.id, outcome.attempts_used, outcome.values, outcome.error
         );
     }
+
+    // check retries and failure
     assert!(outcomes[0].attempts_used > 1, "the first attempt of 0.05 ns must be too short");
     for (left, right) in values(&outcomes[0]).iter().zip(values(&outcomes[1])) {
         assert!(close(*left, *right, 0.005), "{left} against {right}");

@@ -1,4 +1,4 @@
-// Arc plan and load convention on the shipped cells
+// Arc plan tests
 
 use guts::kit::Kit;
 use guts::liberty::{read, TimingSense, TimingType};
@@ -18,12 +18,13 @@ fn shipped(cell: &str) -> CellPlan {
 fn mux2_4_has_two_s_arcs_with_their_own_models() {
     println!("mux2_4: two S to X arcs, opposite senses, distinct model files");
     let plan = shipped("sky130_fd_sc_hd__mux2_4");
+    // find the two S arcs
     let s_arcs: Vec<_> = plan.arcs.iter().filter(|arc| arc.key.related == "S").collect();
     assert_eq!(s_arcs.len(), 2);
     let senses: BTreeSet<TimingSense> = s_arcs.iter().map(|arc| arc.key.sense).collect();
     assert_eq!(senses, BTreeSet::from([TimingSense::PositiveUnate, TimingSense::NegativeUnate]));
 
-    // every target of every arc has its own model file
+    // check distinct model files
     let mut files = BTreeSet::new();
     for arc in &plan.arcs {
         for (edge, quantity) in TARGETS {
@@ -32,7 +33,7 @@ fn mux2_4_has_two_s_arcs_with_their_own_models() {
     }
     assert_eq!(files.len(), plan.arcs.len() * 4);
 
-    // the positive S arc needs A1 high and A0 low, the negative one the reverse
+    // The positive S arc needs A1 high and A0 low, and the negative one the reverse.
     for arc in s_arcs {
         let States::Data(state) = &arc.states[0] else { panic!("data arc") };
         let level = |pin: &str| state.iter().find(|(name, _)| name == pin).unwrap().1;
@@ -46,14 +47,19 @@ fn mux2_4_has_two_s_arcs_with_their_own_models() {
 fn ebufn_1_arcs_and_external_loads() {
     println!("ebufn_1: data and enable arcs, disable left out, kit external loads");
     let plan = shipped("sky130_fd_sc_hd__ebufn_1");
+    // check the arc names
     let names: Vec<String> = plan.arcs.iter().map(|arc| arc.key.name()).collect();
     assert_eq!(names, ["A_Z_combinational_positive_unate", "TE_B_Z_three_state_enable_negative_unate"]);
+
+    // check disable is left out
     assert_eq!(plan.left_out.len(), 1);
     assert_eq!(plan.left_out[0].0.timing_type, TimingType::ThreeStateDisable);
+
+    // check the enable level
     let enable = &plan.arcs[1];
     assert_eq!(enable.enabled_level, Some(false));
 
-    // external loads are the power-table index_2, from 0.5 fF
+    // External loads are the power-table index_2, from 0.5 fF.
     for arc in &plan.arcs {
         assert_eq!(arc.loads.first(), Some(&0.0005));
         assert!((arc.loads.last().unwrap() - 0.07599874).abs() < 1e-9);
@@ -64,6 +70,7 @@ fn ebufn_1_arcs_and_external_loads() {
 fn testbench_load_is_the_index_less_the_z_capacitance() {
     println!("load convention: tri-state index less Z capacitance, combinational index as it is");
     let ebufn = shipped("sky130_fd_sc_hd__ebufn_1");
+    // round-trip each ebufn load
     let z = 0.00155;
     let loads = &ebufn.arcs[0].loads;
     let index = written_index(loads, z);
@@ -73,11 +80,11 @@ fn testbench_load_is_the_index_less_the_z_capacitance() {
         assert!(external > 0.0);
     }
 
-    // a written index at or below the Z capacitance leaves no load outside
+    // refuse indices not above Z
     assert!(external_load(z, z).is_err());
     assert!(external_load(z * 0.9, z).is_err());
 
-    // mux2_4's whole index lies outside it
+    // place mux2_4's whole index outside
     let mux = shipped("sky130_fd_sc_hd__mux2_4");
     let loads = &mux.arcs[0].loads;
     assert!((loads.last().unwrap() - 0.5365088).abs() < 1e-6);
