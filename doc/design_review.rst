@@ -4,8 +4,9 @@ Design review findings
 A design review of the plan checked the architecture before any of guts was
 built. It worked each fault on small cases with the kit, OpenSTA and ngspice,
 and the architecture was changed for every finding. A second design review of
-the plan added three cases. The tables below keep every finding with its
-failing case, its severity, the fix and what covers the fix.
+the plan added three cases, and a review of the first built slice added ten
+more. The tables below keep every finding with its failing case, its
+severity, the fix and what covers the fix.
 
 A test is named by its file and function, and you can run it alone with
 ``cargo test --release NAME``. A run is named by its command. Where a part is
@@ -72,12 +73,12 @@ First review
      - serious
      - Built. An arc is written only if every target stays within 3 % or
        1.2 ps on the out-of-fold, test and selection points
-       (``Context::characterise`` in ``src/run.rs``). Index points are added
+       (``src/fit/arc.rs::fit_arc``). Index points are added
        to each written table until every cell centre lies within 1 % or
-       0.4 ps of the model (``src/table.rs::refine``). The checks hold the
+       0.4 ps of the model (``src/liberty/tables.rs::refine``). The checks hold the
        result to 5 % or 2 ps.
      - * ``src/fit/tests.rs::error_ratio_marks_misses_just_past_the_bound``
-       * ``src/table.rs::tests::refinement_gathers_points_at_a_bend`` and the
+       * ``src/liberty/tables.rs::tests::refinement_gathers_points_at_a_bend`` and the
          other refinement tests in that module
        * ``guts check tables`` (grid point, middle and last cell centres,
          sharpest bend)
@@ -107,7 +108,7 @@ First review
        errors.
      - * ``src/fit/tests.rs::candidate_with_too_many_terms_is_refused``
        * ``src/fit/tests.rs::selection_points_rank_in_either_order``
-       * ``src/plan.rs::tests::sample_holds_grids_plane_corners_and_edges``
+       * ``src/plan/sample.rs::tests::sample_holds_grids_plane_corners_and_edges``
        * ``guts run`` (its fitting report ``build/report/fit.md``)
        * ``guts check unseen``
    * - 6
@@ -125,7 +126,7 @@ First review
        clone of commit 3171076, held to two cores, took 1,448 s, of which
        747 s were the sample and 408 s the fault runs.
      - * ``tests/ngspice.rs::step_agrees_with_one_picosecond``
-       * ``src/cache.rs::tests::round_trip_and_key_changes``
+       * ``src/simulate/cache.rs::tests::round_trip_and_key_changes``
        * ``.ci/run``
    * - 7
      - mux2_4 has two S to X groups, one positive and one negative unate.
@@ -134,7 +135,7 @@ First review
        cell_fall 105 % slow.
      - serious
      - Built. The arc key also holds the timing sense (``ArcKey`` in
-       ``src/plan.rs``), so S to X is two arcs, each with its own side state
+       ``src/plan/arcs.rs``), so S to X is two arcs, each with its own side state
        and models.
      - ``tests/plan.rs::mux2_4_has_two_s_arcs_with_their_own_models``
    * - 8
@@ -181,7 +182,7 @@ First review
      - minor
      - Built. ``guts check z-capacitance`` averages the AC capacitance at
        1 MHz over seven biases from 0 V to the supply with the driver off
-       (``src/check/mod.rs::ac_capacitance``) and holds the written Z
+       (``src/measure.rs::ac_capacitance``) and holds the written Z
        capacitance to 10 % of it.
      - * ``guts check z-capacitance``
        * ``src/measure.rs::tests::admittance_at_one_megahertz`` (one bias
@@ -190,19 +191,22 @@ First review
      - A worker that took every testbench would read the model library about
        25 times.
      - minor
-     - Built. Work is handed out in whole testbench batches, and a batch is
-       split in halves of at least 24 runs only while there are more workers
-       than batches (``src/worker.rs::balance``).
-     - ``src/worker.rs::tests::batches_split_only_for_idle_workers``
+     - Built. Every testbench of a call goes to the workers at once, largest
+       first, and a worker loads each testbench it runs once. Only when no
+       testbench is left that nobody holds does an idle worker join one that
+       others hold, and then only while at least 24 of its runs are left for
+       each holder (``src/simulate/schedule.rs``).
+     - * ``src/simulate/schedule.rs::tests::largest_testbench_goes_first_and_small_ones_stay_whole``
+       * ``src/simulate/schedule.rs::tests::every_run_is_handed_out_once``
    * - 14
      - With 16 random unseen points a testbench, a model that misses on 8 %
        of the domain is caught only three times in four.
      - minor
      - Built. Each arc has 48 unseen points in a set, 16 of them on the
        faces of the fitted range, drawn from a fixed seed
-       (``src/plan.rs::unseen``). There are two sets, selection and
+       (``src/plan/sample.rs::unseen``). There are two sets, selection and
        acceptance, each with its own seed.
-     - * ``src/plan.rs::tests::unseen_sets_have_faces_and_their_own_seeds``
+     - * ``src/plan/sample.rs::tests::unseen_sets_have_faces_and_their_own_seeds``
        * ``guts check unseen``
    * - 15
      - The budget had no line for building guts or for rebuilding it in
@@ -258,7 +262,113 @@ Second review
        read only by ``guts check unseen``. The configuration refuses equal
        seeds, and ``guts check unseen`` refuses acceptance points that
        coincide with a sample or selection point
-       (``src/plan.rs::check_apart``).
+       (``src/plan/sample.rs::check_apart``).
      - * ``src/config.rs::tests::faulty_configurations_fail``
-       * ``src/plan.rs::tests::unseen_point_in_the_sample_is_refused``
+       * ``src/plan/sample.rs::tests::unseen_point_in_the_sample_is_refused``
        * ``guts check unseen``
+
+Review after the first slice
+----------------------------
+
+After ebufn_1 and mux2_4 were built at tt_025C_1v80, the built code was read
+against the requirements with small independent ngspice runs, and the
+changes to the plan that followed were reviewed again. The numbers follow on
+from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - ``guts check tables`` is the only judge of the tri-state output
+       tables, yet it shares the testbench templates, input edge,
+       thresholds, settling rule and measurement code with characterisation.
+       An error in any of them moves the tables and the check alike.
+     - serious
+     - Not built yet. The check gets its own testbench template, reads the
+       kit's netlist and measures with ngspice's ``.meas``. A project case
+       plants a 25 % longer input ramp in the characterisation path, which
+       the check must catch.
+     - part:independent-table-check
+   * - 17
+     - A cell with a left-out arc is written as if complete, and OpenSTA
+       drops every path through the missing arc without a word.
+     - serious
+     - Not built yet. Such a cell will carry ``dont_use : true`` and a
+       comment naming each left-out arc with its error.
+     - * part:dont-use-marking
+       * part:sdf-bus
+   * - 18
+     - Scheduling arc by arc loads the model library workers times
+       testbenches, and halving the largest job leaves one worker with twice
+       the work of another at 6 workers (62 % parallel efficiency on one
+       993-run arc).
+     - serious
+     - Built. Every testbench of a run goes to the workers at once, largest
+       first, and a worker joins a testbench that others hold only once no
+       testbench is left that nobody holds (``src/simulate/schedule.rs``).
+       ``guts run`` reports the run share of worker time and the parallel
+       efficiency. The targets of 95 % and 90 % are not met at every worker
+       count, because a library load takes about 8 s on this machine; the
+       figures are in ``doc/performance.md`` and the open list.
+     - * ``src/simulate/schedule.rs::tests::shares_are_equal_at_every_worker_count``
+       * ``src/simulate/schedule.rs::tests::unequal_sizes_in_both_orders_end_together``
+       * ``bench/schedule.sh``
+   * - 19
+     - The normalisation fault is caught by the Liberty writer refusing the
+       mirrored surfaces, which judges the table against the model and not
+       an arc value.
+     - serious
+     - Partly built. ``guts check unseen`` fails when a configured cell has
+       no model to compare. The fault entry that builds guts only and runs
+       ``guts check unseen`` on mux2_4's committed models is not built yet.
+     - part:normalisation-fault-on-arc-value
+   * - 20
+     - A pin's charge integrated over its own ramp only under-reads Z by
+       28 % at a 10 ps slew, because charge arrives late through the on
+       data device.
+     - serious
+     - Built as planned. Pin and Z capacitances stay the settled charge
+       over the swing, so rise and fall capacitance are equal, as the README
+       says.
+     - ``guts check z-capacitance``
+   * - 21
+     - The slew is multiplied by slew_derate_from_library where Liberty
+       wants the measured time divided by it. The kit's derate of 1.0 hides
+       the difference.
+     - minor
+     - Not built yet.
+     - part:slew-derate
+   * - 22
+     - The kit's netlists have no diffusion areas or wiring parasitics, so
+       guts is 14 % to 58 % faster than the shipped tables at small loads.
+     - minor
+     - Built. The README states the limit, and the kit median is judged at
+       the plain bound of 25 %.
+     - ``signoff run`` (reference item)
+   * - 23
+     - The pull-down fault cannot be seen by ``guts check unseen`` when the
+       check and the characterisation read the same faulty working copy.
+     - minor
+     - Built in part. Every own check reads the kit's netlist, and the fault
+       names ``guts check tables`` only. A test that each check reads the
+       kit's file is not built yet.
+     - * the pulldown_length fault in ``signoff/guts.toml``
+       * part:independent-table-check
+   * - 24
+     - A run share of 95 % cannot hold for a 48-point check session, where
+       one library load is 10 % to 40 % of the session.
+     - minor
+     - Built. The share is a figure of ``guts run`` only.
+     - ``build/report/fit.md``
+   * - 25
+     - The budget had the fault builds at one cell each, where they rebuild
+       one arc each.
+     - minor
+     - Built. Each fault build rebuilds one arc with ``--arcs``.
+     - ``signoff/guts.toml``

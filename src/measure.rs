@@ -137,8 +137,8 @@ pub fn crossing(time: &[f64], value: &[f64], level: f64, rising: bool, after: f6
 
 /// Crossing time inside the interval that ends at `index`. It is the root of the cubic through the
 /// four nearest points, found by bisection, which keeps a coarse time step accurate on a curved
-/// edge. With fewer than four points, or where the cubic leaves the interval's value range, the
-/// straight line between the two points is used.
+/// edge. With fewer than four points, or where the cubic's values at the ends of the interval do
+/// not bracket the level, the straight line between the two points is used.
 fn refine_crossing(time: &[f64], value: &[f64], index: usize, level: f64) -> f64 {
     // take the straight line first
     let (t0, t1) = (time[index - 1], time[index]);

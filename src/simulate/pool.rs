@@ -253,7 +253,9 @@ impl Pool {
             let next = schedule.lock().unwrap().next(held);
             let Some((index, request)) = next else { break };
 
-            // finish another testbench's worker
+            // A new testbench gets a new worker process. A second circuit
+            // loaded into one libngspice instance took 22 s and a third 40 s,
+            // against 7 s to 8 s for the first.
             if held != Some(index) {
                 if let Some(old) = process.take() {
                     old.finish(timing);

@@ -137,7 +137,7 @@ mod tests {
     /// A library load costs about as much as 50 runs
     const LOAD: f64 = 50.0;
 
-    /// Testbenches of the CI sample: one arc with two side states, five
+    /// Testbenches of the CI sample: two arcs with two side states, four
     /// arcs with one, and six small capacitance testbenches
     fn sample() -> Vec<Job> {
         let mut jobs = vec![job("mux_a0", 1986), job("mux_a1", 1986)];

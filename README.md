@@ -6,13 +6,13 @@ This release builds two cells at the typical corner (tt_025C_1v80): sky130_fd_sc
 
 ## Quick start
 
-On a fresh machine with the tools below, this runs the main job on the embedded default (both cells, simulated, fitted and written to `build/liberty/guts__tt_025C_1v80.lib`):
+On a fresh machine with the tools below, this command runs the main job on the embedded default (both cells, simulated, fitted and written to `build/liberty/guts__tt_025C_1v80.lib`):
 
 ```
 cargo run --release -- run
 ```
 
-and this passes the tests:
+and this one passes the tests:
 
 ```
 cargo test --release
@@ -30,7 +30,7 @@ CI runs `.ci/run`, which builds guts, runs the tests, runs the main job afresh, 
 | OpenSTA (`sta`) and Yosys | reading the written Liberty in the tests |
 | `signoff` | the project's sign-off; it reads and simulates the written Liberty again |
 
-guts reads Liberty with its own small reader in `src/liberty/read.rs` rather than with the liberty-parser or liberty-io crates. Both crates parse the whole typical library, but neither keeps line numbers for error messages, and liberty-io is licensed AGPL-3.0. Read three times each from a release build on the development machine, the own reader took about 0.1 s for the header and the six target cells of the typical library, liberty-parser 0.6 s and liberty-io 0.3 s.
+guts reads Liberty with its own small reader in `src/liberty/` rather than with the liberty-parser or liberty-io crates. Both crates parse the whole typical library, but neither keeps line numbers for error messages, and liberty-io is licensed AGPL-3.0. Read three times each from a release build on the development machine, the own reader took about 0.1 s for the header and the six target cells of the typical library, liberty-parser 0.6 s and liberty-io 0.3 s.
 
 ## Commands
 
@@ -48,24 +48,44 @@ Every command takes `--jobs N` (worker processes, one ngspice run each, default 
 
 ## How a run works
 
-`guts run` reads the shipped typical Liberty for the header (units, thresholds, slew derate, driver waveform) and for each cell's pins, functions, three_state expressions, timing groups and index grids. An arc is keyed by its related pin, output, timing type and timing sense, so mux2_4's two S to X groups are two arcs. Each side state that sensitises an arc is simulated, and the largest delay and the largest slew of the states are kept.
+A run passes through six stages, and each stage reads only what the one before it made. `src/run.rs` calls them in order.
 
-Runs go to worker processes (`guts worker`), each with its own run folder under `build/runs/`. A worker loads one testbench from `decks/` with ngSpice_Circ, reads the model library once, and runs each condition with `alter` and `option temp` followed by `tran`. The waveforms stay in memory, and only the measured values leave the worker. Each result is cached under `build/cache/` by the SHA-256 of the rendered deck, the run's commands, the model library's content, the ngspice version and the measurement code's version.
+| stage | reads | makes | code |
+|---|---|---|---|
+| plan | the shipped typical Liberty, the configuration | the arcs with their side states, and every testbench with its conditions | `src/plan/` |
+| simulate | the testbenches | one answer a run, cached under `build/cache/` | `src/simulate/`, `decks/` |
+| measure | the waveforms in each worker | delays, slews and capacitances, and one data set a testbench under `build/data/` | `src/measure.rs` |
+| fit | the data sets | one model a target and a summary a cell under `build/models/` | `src/fit/`, `src/models.rs` |
+| write | the models and the shipped header | one Liberty file a corner under `build/liberty/`, and `build/report/fit.md` | `src/liberty/`, `src/report.rs` |
+| check | all of the above | the verdicts of the own checks; `signoff` judges the Liberty | `src/check/` |
 
-The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). An arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. The fitting method and its figures are in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
+The plan reads the shipped typical Liberty for the header (units, thresholds, slew derate, driver waveform) and for each cell's pins, functions, three_state expressions, timing groups and index grids. An arc is keyed by its related pin, output, timing type and timing sense, so mux2_4's two S to X groups are two arcs. Each side state that sensitises an arc is simulated, and the largest delay and the largest slew of the states are kept. Inside guts, supplies are in V, temperatures in C, slews in ns and loads in pF; the library's own units are applied only where a Liberty file is read or written.
 
-A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself.
+All the testbenches of a run go to the worker processes (`guts worker`) at once. A worker loads one testbench from `decks/` with ngSpice_Circ, reads the model library once, and runs each condition with `alter` and `option temp` followed by `tran`. The largest testbenches are handed out first. When no testbench is left that nobody holds, an idle worker joins the one with the most runs left for each of its holders, so the workers finish together. The waveforms stay in memory, and only the measured values leave the worker. Each result is cached by the SHA-256 of the rendered deck, the run's commands, the model library's content, the ngspice version and the measurement code's version.
+
+The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). An arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. You find the fitting method and its figures in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
+
+A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself. Pin capacitances are the settled charge drawn over the swing divided by the swing, so the rise and fall capacitances are equal by charge conservation.
+
+## Run figures
+
+Each worker times its testbench loads and its runs. `guts run` prints, and writes at the top of `build/report/fit.md`, the share of worker time spent in runs and the parallel efficiency (run time over wall time of the simulation times workers). `bench/schedule.sh` runs the embedded default from an empty build folder at 2, 6 and 8 workers and prints both figures for each; `doc/performance.md` keeps the figures of its runs.
+
+## Limits
+
+The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. The median error against the kit is therefore judged at the plain bound of 25 % until extracted netlists are characterised.
 
 ## Files
 
 | path | contents |
 |---|---|
-| `src/` | the guts crate |
+| `src/` | the guts crate, one folder or file a stage |
 | `decks/` | SPICE testbench templates |
 | `config/default.toml` | the embedded default: cells, conditions, sample sizes and seeds |
 | `models/` | committed model files, generated by `guts run` |
 | `liberty/` | committed Liberty sample, generated by `guts run` |
 | `sta/` | Tcl for OpenSTA |
+| `bench/` | the scheduling benchmark |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
 | `tests/` | tests, with inputs the project writes in `tests/cases/`, and fault patches in `tests/faults/` |
-| `doc/` | the fitting study and the table of the plan's review findings |
+| `doc/` | the fitting study, the run figures and the table of the plan's review findings |
