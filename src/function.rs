@@ -322,6 +322,7 @@ mod tests {
 
     #[test]
     fn precedence_changes_the_value() {
+        println!("precedence changes the value");
         // Bit 0 is A, bit 1 is B and bit 2 is C.
         let names = ["A", "B", "C"];
         assert!(!evaluate("A & B ^ C", &names, 0b100));
@@ -343,6 +344,7 @@ mod tests {
 
     #[test]
     fn unknown_variable_fails() {
+        println!("unknown variable fails");
         let expr = Expr::parse("A & B").unwrap();
         let error = expr.eval(&|name| (name == "A").then_some(false)).unwrap_err().to_string();
         assert!(error.contains("variable B"), "{error}");

@@ -183,12 +183,14 @@ mod tests {
 
     #[test]
     fn unknown_pdk_fails() {
+        println!("unknown pdk fails");
         let error = Kit::new(kit().pdk_root, "nokit").unwrap_err().to_string();
         assert!(error.contains("PDK nokit not found"), "{error}");
     }
 
     #[test]
     fn pdk_without_library_fails() {
+        println!("pdk without library fails");
         let root = std::env::temp_dir().join(format!("guts-kit-{}", std::process::id()));
         std::fs::create_dir_all(root.join("bare")).unwrap();
         let result = Kit::new(&root, "bare");
@@ -216,6 +218,7 @@ mod tests {
 
     #[test]
     fn kit_subcircuit_of_ebufn_1() {
+        println!("kit subcircuit of ebufn 1");
         let cell = subcircuit(&kit().spice(), "sky130_fd_sc_hd__ebufn_1").unwrap();
         assert_eq!(cell.ports, ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]);
         assert!(cell.text.starts_with(".subckt sky130_fd_sc_hd__ebufn_1 A TE_B VGND VNB VPB VPWR Z\n"));
@@ -225,12 +228,14 @@ mod tests {
 
     #[test]
     fn kit_subcircuit_of_mux2_4() {
+        println!("kit subcircuit of mux2 4");
         let cell = subcircuit(&kit().spice(), "sky130_fd_sc_hd__mux2_4").unwrap();
         assert_eq!(cell.ports, ["A0", "A1", "S", "VGND", "VNB", "VPB", "VPWR", "X"]);
     }
 
     #[test]
     fn continuation_lines_are_joined() {
+        println!("continuation lines are joined");
         let cell = subcircuit(&cases().join("cells.spice"), "long_ports").unwrap();
         assert_eq!(cell.ports, ["A", "B", "VGND", "VPWR", "Y"]);
         assert_eq!(
@@ -241,6 +246,7 @@ mod tests {
 
     #[test]
     fn subcircuit_faults() {
+        println!("subcircuit faults");
         let spice = cases().join("cells.spice");
 
         // refuse a missing cell
@@ -278,6 +284,7 @@ mod tests {
 
     #[test]
     fn lef_faults() {
+        println!("lef faults");
         let lef = cases().join("cells.lef");
         // read a good macro
         assert!((lef_area(&lef, "small_cell").unwrap() - 0.46 * 2.72).abs() < 1e-12);

@@ -1,9 +1,10 @@
 // Waveform measurement
 
 use crate::condition::Condition;
-use crate::plan::arcs::{Arc, Edge, Quantity, TARGETS};
+use crate::plan::arcs::Arc;
 use crate::plan::sample::Set;
 use crate::plan::Characterisation;
+use crate::target::{Edge, Quantity, TARGETS};
 use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;

@@ -1,10 +1,13 @@
 // Model files and cell summaries
 
+use crate::condition::Condition;
 use crate::fit::arc::{ArcFit, TargetReport};
 use crate::fit::Model;
 use crate::measure::{Capacitances, PinCapacitance};
-use crate::plan::arcs::{ArcKey, CellPlan, Edge, Quantity, TARGETS};
+use crate::plan::arcs::{Arc, ArcKey, CellPlan};
+use crate::plan::load::{external_load, written_index};
 use crate::plan::{Characterisation, Shipped};
+use crate::target::{Edge, Quantity, TARGETS};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -20,11 +23,51 @@ pub struct CellSummary {
     pub arcs: Vec<ArcSummary>,
 }
 
+/// An arc as it was characterised: its timing group by Liberty's own names,
+/// the grid of its sample and its fit
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ArcSummary {
     pub arc: String,
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: Option<String>,
+    /// Shipped index_1 in ns
+    pub slews: Vec<f64>,
+    /// External loads in pF
+    pub loads: Vec<f64>,
     pub admitted: bool,
     pub targets: Vec<TargetReport>,
+}
+
+impl ArcSummary {
+    fn new(arc: &Arc, admitted: bool, targets: Vec<TargetReport>) -> ArcSummary {
+        ArcSummary {
+            arc: arc.key.name(),
+            related_pin: arc.key.related.clone(),
+            pin: arc.key.output.clone(),
+            timing_type: arc.key.timing_type.liberty_name().to_string(),
+            timing_sense: arc.key.sense.liberty_name().to_string(),
+            when: arc.when.clone(),
+            slews: arc.slews.clone(),
+            loads: arc.loads.clone(),
+            admitted,
+            targets,
+        }
+    }
+
+    /// Worst ratio of its targets to the write bound
+    pub fn worst_ratio(&self) -> f64 {
+        self.targets.iter().map(|target| target.worst_ratio).fold(0.0, f64::max)
+    }
+
+    /// Index of its tables: the total net capacitance in pF, each external
+    /// load plus the output's own Z capacitance (zero for a combinational
+    /// output)
+    pub fn index(&self, z: f64) -> Vec<f64> {
+        written_index(&self.loads, z)
+    }
 }
 
 impl CellSummary {
@@ -37,7 +80,28 @@ impl CellSummary {
 }
 
 pub fn model_path(folder: &Path, cell: &str, arc: &ArcKey, edge: Edge, quantity: Quantity) -> PathBuf {
-    folder.join(cell).join(format!("{}.json", arc.target_name(edge, quantity)))
+    target_path(folder, cell, &arc.name(), edge, quantity)
+}
+
+fn target_path(folder: &Path, cell: &str, arc: &str, edge: Edge, quantity: Quantity) -> PathBuf {
+    folder.join(cell).join(format!("{arc}_{}_{}.json", edge.name(), quantity.name()))
+}
+
+/// Model of one target, queried with the total net capacitance, from which
+/// the output's own Z capacitance is subtracted because the model takes the
+/// external load
+pub struct Query {
+    model: Model,
+    z: f64,
+}
+
+impl Query {
+    /// Value in ns at a supply (V), temperature (C), slew (ns) and total
+    /// net capacitance (pF)
+    pub fn at_total(&self, supply: f64, temperature: f64, slew: f64, total: f64) -> Result<f64> {
+        let load = external_load(total, self.z)?;
+        self.model.predict(&Condition { supply, temperature, slew, load })
+    }
 }
 
 fn summary_path(folder: &Path, cell: &str) -> PathBuf {
@@ -100,6 +164,18 @@ impl CellModels {
         TARGETS.iter().map(|&(edge, quantity)| self.model(arc, edge, quantity)).collect()
     }
 
+    /// Queries of the four targets of an arc, in the order of TARGETS, for
+    /// an output whose own Z capacitance is `z` pF
+    pub fn queries(&self, arc: &ArcSummary, z: f64) -> Result<Vec<Query>> {
+        TARGETS
+            .iter()
+            .map(|&(edge, quantity)| {
+                let model = Model::read(target_path(&self.folder, &self.summary.cell, &arc.arc, edge, quantity))?;
+                Ok(Query { model, z })
+            })
+            .collect()
+    }
+
     /// Capacitances of the pins at a written corner
     pub fn capacitance(&self, corner: &str) -> Result<&BTreeMap<String, PinCapacitance>> {
         self.summary
@@ -160,7 +236,7 @@ pub fn store(
         }
 
         // record the arc's summary
-        arcs.push(ArcSummary { arc: arc.key.name(), admitted: fit.admitted(), targets: fit.reports.clone() });
+        arcs.push(ArcSummary::new(arc, fit.admitted(), fit.reports.clone()));
     }
 
     // write the cell summary

@@ -98,6 +98,7 @@ mod tests {
     #[test]
     #[should_panic(expected = "n > 0")]
     fn below_zero_panics() {
+        println!("below zero panics");
         Rng::new(1).below(0);
     }
 

@@ -15,6 +15,7 @@ pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build
     let measured = measure::characterisation(&work, &answers, build, GENERATED)?;
     let fits = fit::arc::characterisation(&config, &simulator.waveform, GENERATED, &work, &measured)?;
     let summaries = models::store_all(build, GENERATED, &shipped, &work, &fits, measured.capacitances)?;
-    let misses = liberty::build::write_corners(&config, &shipped, build, GENERATED)?;
+    let cells = shipped.liberty_cells();
+    let misses = liberty::build::write_corners(&config, &shipped.kit, &shipped.header, &cells, build, GENERATED)?;
     report::write(build, GENERATED, &summaries, &simulator, &misses)
 }

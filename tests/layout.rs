@@ -204,6 +204,19 @@ fn no_module_imports_one_that_imports_it_back() {
     }
     let cycle = find_cycle(&graph);
     assert!(cycle.is_none(), "modules import each other: {}", cycle.unwrap().join(" -> "));
+
+    // no two stages, each a file or folder, import each other
+    let top = |name: &str| name.split("::").next().unwrap().to_string();
+    let mut stages: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
+    for (name, targets) in &graph {
+        let entry = stages.entry(top(name)).or_default();
+        entry.extend(targets.iter().map(|target| top(target)).filter(|target| *target != top(name)));
+    }
+    for (stage, targets) in &stages {
+        for target in targets {
+            assert!(!stages[target].contains(stage), "src/{stage} and src/{target} import each other");
+        }
+    }
 }
 
 #[test]

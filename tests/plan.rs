@@ -3,8 +3,9 @@
 use guts::kit::Kit;
 use guts::liberty::{read, TimingSense, TimingType};
 use guts::models::model_path;
-use guts::plan::arcs::{plan_cell, CellPlan, States, TARGETS};
+use guts::plan::arcs::{plan_cell, CellPlan, States};
 use guts::plan::load::{external_load, written_index};
+use guts::target::TARGETS;
 use std::collections::BTreeSet;
 use std::path::Path;
 

@@ -7,10 +7,11 @@ use crate::config::Config;
 use crate::liberty::tables::{cell_centre, check_table, interpolate, sharpest_bend};
 use crate::liberty::Table;
 use crate::measure;
-use crate::plan::arcs::{Arc, TARGETS};
+use crate::plan::arcs::Arc;
 use crate::plan::load::external_load;
 use crate::plan::{Netlist, Shipped, Testbench};
 use crate::simulate::Simulator;
+use crate::target::TARGETS;
 use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 

@@ -7,10 +7,11 @@ use crate::config::Config;
 use crate::fit::Model;
 use crate::measure;
 use crate::models::CellModels;
-use crate::plan::arcs::{Arc, TARGETS};
+use crate::plan::arcs::Arc;
 use crate::plan::sample::{self, Set};
 use crate::plan::{Netlist, Shipped, Testbench};
 use crate::simulate::Simulator;
+use crate::target::TARGETS;
 use anyhow::{ensure, Context, Result};
 use std::path::Path;
 

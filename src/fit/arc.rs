@@ -5,9 +5,10 @@ use super::{fit_selecting, Figures, Identity, Model, Observation, Options};
 use crate::bound::Bound;
 use crate::config::Config;
 use crate::measure::{Measured, Row};
-use crate::plan::arcs::{Arc, TARGETS};
+use crate::plan::arcs::Arc;
 use crate::plan::waveform::Waveform;
 use crate::plan::Characterisation;
+use crate::target::TARGETS;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 

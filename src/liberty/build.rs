@@ -2,15 +2,12 @@
 
 use super::tables::refine;
 use super::write::{self, Corner};
-use super::{Cell, Direction, Header, Pin, Table, TimingGroup};
+use super::{Cell, Direction, Header, Pin, Table, TimingGroup, TimingSense, TimingType};
 use crate::bound::Bound;
-use crate::condition::Condition;
 use crate::config::{self, Config};
-use crate::kit;
+use crate::kit::{self, Kit};
 use crate::models::CellModels;
-use crate::plan::arcs::{CellPlan, TARGETS};
-use crate::plan::load::{external_load, written_index};
-use crate::plan::Shipped;
+use crate::target::TARGETS;
 use anyhow::{ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -23,95 +20,100 @@ pub struct Refinement {
     pub max_points: usize,
 }
 
-/// Liberty cell of one corner from a cell's models, and the arcs left out
-/// because their models miss the write rule. A cell with no arc left is
-/// not written.
+/// Liberty cell of one corner from a cell's shipped group and its models,
+/// and the arcs left out because their models miss the write rule. A cell
+/// with no arc left is not written.
 pub fn cell(
     header: &Header,
     corner: &config::Corner,
-    plan: &CellPlan,
+    shipped: &Cell,
     models: &CellModels,
     area: f64,
     refinement: Refinement,
 ) -> Result<(Option<Cell>, Vec<String>)> {
     // read the units and capacitances
-    let name = &plan.cell.name;
+    let name = &shipped.name;
     let (time_unit, cap_unit) = (header.time_unit_ns, header.cap_unit_pf);
     let capacitance = models.capacitance(&corner.name)?;
+    ensure!(models.summary.cell == *name, "the models of {} were offered for {name}", models.summary.cell);
 
     // build each shipped pin
     let mut misses = Vec::new();
     let mut pins = Vec::new();
-    for shipped in &plan.cell.pins {
+    for source in &shipped.pins {
         let mut pin = Pin {
-            name: shipped.name.clone(),
-            direction: shipped.direction,
+            name: source.name.clone(),
+            direction: source.direction,
             capacitance: None,
             rise_capacitance: None,
             fall_capacitance: None,
-            function: shipped.function.clone(),
-            three_state: shipped.three_state.clone(),
+            function: source.function.clone(),
+            three_state: source.three_state.clone(),
             max_transition: None,
             max_capacitance: None,
-            related_power_pin: shipped.related_power_pin.clone(),
-            related_ground_pin: shipped.related_ground_pin.clone(),
+            related_power_pin: source.related_power_pin.clone(),
+            related_ground_pin: source.related_ground_pin.clone(),
             timing: Vec::new(),
             power_index_2: None,
         };
 
         // fill the measured capacitance
-        if let Some(measured) = capacitance.get(&shipped.name) {
+        if let Some(measured) = capacitance.get(&source.name) {
             pin.capacitance = Some(measured.mean / cap_unit);
-            if shipped.direction == Direction::Input {
+            if source.direction == Direction::Input {
                 pin.rise_capacitance = Some(measured.rise / cap_unit);
                 pin.fall_capacitance = Some(measured.fall / cap_unit);
             }
         }
 
         // require it on inputs
-        if shipped.direction == Direction::Input {
-            ensure!(pin.capacitance.is_some(), "{name} input {} has no measured capacitance", shipped.name);
+        if source.direction == Direction::Input {
+            ensure!(pin.capacitance.is_some(), "{name} input {} has no measured capacitance", source.name);
         }
 
         // take the Z capacitance
-        let z = if plan.is_tristate(&shipped.name) {
+        let z = if source.three_state.is_some() {
             capacitance
-                .get(&shipped.name)
-                .with_context(|| format!("{name} pin {} has no Z capacitance", shipped.name))?
+                .get(&source.name)
+                .with_context(|| format!("{name} pin {} has no Z capacitance", source.name))?
                 .mean
         } else {
             0.0
         };
 
         // build each timing group
-        for arc in plan.arcs.iter().filter(|arc| arc.key.output == shipped.name) {
-            let summary = models.summary.arc(&arc.key.name())?;
+        for arc in models.summary.arcs.iter().filter(|arc| arc.pin == source.name) {
+            let timing_type = TimingType::from_liberty(&arc.timing_type)
+                .with_context(|| format!("{name} arc {} has timing type {}", arc.arc, arc.timing_type))?;
+            let timing_sense = TimingSense::from_liberty(&arc.timing_sense)
+                .with_context(|| format!("{name} arc {} has timing sense {}", arc.arc, arc.timing_sense))?;
+            ensure!(
+                source.timing.iter().any(|group| group.related_pin == arc.related_pin
+                    && group.timing_type == timing_type
+                    && group.timing_sense == timing_sense),
+                "the models of {name} hold arc {}, which the shipped cell lacks",
+                arc.arc
+            );
+
             // leave out missed arcs
-            if !summary.admitted {
-                let worst = summary.targets.iter().map(|target| target.worst_ratio).fold(0.0, f64::max);
-                misses.push(format!("{name} {} worst error {:.2} times the write bound", arc.key.name(), worst));
+            if !arc.admitted {
+                misses.push(format!("{name} {} worst error {:.2} times the write bound", arc.arc, arc.worst_ratio()));
                 continue;
             }
 
             // refine the four tables
             let mut group = BTreeMap::new();
             let index_1: Vec<f64> = arc.slews.iter().map(|slew| slew / time_unit).collect();
-            let index_2: Vec<f64> = written_index(&arc.loads, z).iter().map(|index| index / cap_unit).collect();
-            for ((edge, quantity), model) in TARGETS.iter().zip(models.arc_models(&arc.key)?) {
+            let index_2: Vec<f64> = arc.index(z).iter().map(|index| index / cap_unit).collect();
+            for ((edge, quantity), query) in TARGETS.iter().zip(models.queries(arc, z)?) {
                 let evaluate = |slew: f64, index: f64| -> Result<f64> {
-                    let load = external_load(index * cap_unit, z)?;
-                    let condition = Condition {
-                        supply: corner.voltage,
-                        temperature: corner.temperature,
-                        slew: slew * time_unit,
-                        load,
-                    };
-                    Ok(model.predict(&condition)? / time_unit)
+                    Ok(query.at_total(corner.voltage, corner.temperature, slew * time_unit, index * cap_unit)?
+                        / time_unit)
                 };
                 let centre =
                     Bound { relative: refinement.centre.relative, absolute: refinement.centre.absolute / time_unit };
                 let refined = refine(index_1.clone(), index_2.clone(), &evaluate, centre, refinement.max_points, "del")
-                    .with_context(|| format!("{name} {}", arc.key.target_name(*edge, *quantity)))?;
+                    .with_context(|| format!("{name} {}_{}_{}", arc.arc, edge.name(), quantity.name()))?;
                 group.insert(quantity.table(*edge).to_string(), refined);
             }
 
@@ -119,21 +121,23 @@ pub fn cell(
             pin.max_capacitance =
                 Some(group.values().map(|table: &Table| *table.index_2.last().unwrap()).fold(f64::INFINITY, f64::min));
             pin.timing.push(TimingGroup {
-                related_pin: arc.key.related.clone(),
-                timing_type: arc.key.timing_type,
-                timing_sense: arc.key.sense,
+                related_pin: arc.related_pin.clone(),
+                timing_type,
+                timing_sense,
                 when: arc.when.clone(),
                 tables: group,
             });
         }
 
         // limit the input slew
-        if shipped.direction == Direction::Input {
-            pin.max_transition = plan
+        if source.direction == Direction::Input {
+            pin.max_transition = models
+                .summary
                 .arcs
                 .iter()
-                .filter(|arc| arc.key.related == shipped.name)
-                .map(|arc| *arc.slews.last().unwrap() / time_unit)
+                .filter(|arc| arc.related_pin == source.name)
+                .filter_map(|arc| arc.slews.last())
+                .map(|slew| slew / time_unit)
                 .reduce(f64::min);
         }
         pins.push(pin);
@@ -144,7 +148,7 @@ pub fn cell(
         misses.push(format!("{name} has no arc within the write bound and is left out"));
         return Ok((None, misses));
     }
-    Ok((Some(Cell { name: name.clone(), area, pg_pins: plan.cell.pg_pins.clone(), pins }), misses))
+    Ok((Some(Cell { name: name.clone(), area, pg_pins: shipped.pg_pins.clone(), pins }), misses))
 }
 
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
@@ -153,7 +157,14 @@ pub fn library_path(build: &Path, corner: &str) -> PathBuf {
 
 /// Write the library of every corner from the models of every configured
 /// cell, and return the arcs left out
-pub fn write_corners(config: &Config, shipped: &Shipped, build: &Path, generated: &str) -> Result<Vec<String>> {
+pub fn write_corners(
+    config: &Config,
+    kit: &Kit,
+    header: &Header,
+    shipped: &[&Cell],
+    build: &Path,
+    generated: &str,
+) -> Result<Vec<String>> {
     // take the refinement limits
     let refinement = Refinement {
         centre: Bound::new(config.liberty.centre_relative, config.liberty.centre_absolute_ns)?,
@@ -165,10 +176,10 @@ pub fn write_corners(config: &Config, shipped: &Shipped, build: &Path, generated
     for corner in &config.corner {
         // build every cell
         let mut cells = Vec::new();
-        for (name, plan) in &shipped.cells {
-            let models = CellModels::open(build, name)?;
-            let area = kit::lef_area(&shipped.kit.lef(), name)?;
-            let (written, mut missed) = cell(&shipped.header, corner, plan, &models, area, refinement)?;
+        for source in shipped {
+            let models = CellModels::open(build, &source.name)?;
+            let area = kit::lef_area(&kit.lef(), &source.name)?;
+            let (written, mut missed) = cell(header, corner, source, &models, area, refinement)?;
             cells.extend(written);
             misses.append(&mut missed);
         }
@@ -177,11 +188,11 @@ pub fn write_corners(config: &Config, shipped: &Shipped, build: &Path, generated
         let library = Corner {
             name: corner.name.clone(),
             process_name: corner.process.clone(),
-            process: shipped.header.nom_process,
+            process: header.nom_process,
             voltage: corner.voltage,
             temperature: corner.temperature,
         };
-        let text = write::write_library(&shipped.header, &library, &cells, generated)?;
+        let text = write::write_library(header, &library, &cells, generated)?;
         let path = library_path(build, &corner.name);
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;

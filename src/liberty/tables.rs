@@ -648,6 +648,7 @@ mod tests {
     #[test]
     #[should_panic(expected = "malformed table")]
     fn bend_of_garbled_table_panics() {
+        println!("bend of garbled table panics");
         let mut garbled = sample();
         garbled.values[0].pop();
         sharpest_bend(&garbled);

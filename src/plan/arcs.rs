@@ -2,6 +2,7 @@
 
 use crate::function::Expr;
 use crate::liberty::{Cell, Direction, Header, TimingSense, TimingType};
+use crate::target::{Edge, Quantity};
 use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -28,53 +29,6 @@ impl BenchKind {
 
 /// Levels of the inputs that a run holds still
 pub type SideState = Vec<(String, bool)>;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Edge {
-    Rise,
-    Fall,
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
-pub enum Quantity {
-    Delay,
-    Slew,
-}
-
-impl Edge {
-    pub fn name(self) -> &'static str {
-        match self {
-            Edge::Rise => "rise",
-            Edge::Fall => "fall",
-        }
-    }
-}
-
-impl Quantity {
-    pub fn name(self) -> &'static str {
-        match self {
-            Quantity::Delay => "delay",
-            Quantity::Slew => "slew",
-        }
-    }
-
-    /// Liberty table of an edge
-    pub fn table(self, edge: Edge) -> &'static str {
-        match (self, edge) {
-            (Quantity::Delay, Edge::Rise) => "cell_rise",
-            (Quantity::Delay, Edge::Fall) => "cell_fall",
-            (Quantity::Slew, Edge::Rise) => "rise_transition",
-            (Quantity::Slew, Edge::Fall) => "fall_transition",
-        }
-    }
-}
-
-pub const TARGETS: [(Edge, Quantity); 4] = [
-    (Edge::Rise, Quantity::Delay),
-    (Edge::Rise, Quantity::Slew),
-    (Edge::Fall, Quantity::Delay),
-    (Edge::Fall, Quantity::Slew),
-];
 
 /// An arc, named by related pin, output, timing type and timing sense. The sense is part of the
 /// key because mux2_4 has two S to X groups.

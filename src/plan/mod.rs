@@ -88,6 +88,11 @@ impl Shipped {
         Ok(Shipped { kit, header, cells: plans })
     }
 
+    /// The shipped cell groups, in name order
+    pub fn liberty_cells(&self) -> Vec<&liberty::Cell> {
+        self.cells.values().map(|plan| &plan.cell).collect()
+    }
+
     pub fn plan(&self, cell: &str) -> Result<&CellPlan> {
         self.cells.get(cell).with_context(|| format!("cell {cell} was not read"))
     }
