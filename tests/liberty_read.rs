@@ -78,7 +78,7 @@ fn table<'a>(cell: &'a Cell, pin: &str, group: usize, kind: &str) -> &'a Table {
 #[test]
 fn refusals_name_the_fault() {
     println!("small.lib variants that read_str refuses, each with its message");
-    let cases: [(&str, Changes, &[&str], &str); 64] = [
+    let cases: [(&str, Changes, &[&str], &str); 68] = [
         // Unbalanced braces
         (
             "library left open",
@@ -316,6 +316,30 @@ fn refusals_name_the_fault() {
             "library has no capacitive_load_unit",
         ),
         // Header values
+        (
+            "cell without a name",
+            &[("cell (\"tbuf_demo\")", "cell ()")],
+            NONE,
+            "cell group must have exactly one name",
+        ),
+        (
+            "time unit of 10 ns",
+            &[("time_unit : \"1ns\"", "time_unit : \"10ns\"")],
+            NONE,
+            "time_unit \"10ns\" is not one of",
+        ),
+        (
+            "load unit multiplier of zero",
+            &[("(1.0, \"pf\")", "(0, \"pf\")")],
+            NONE,
+            "capacitive_load_unit multiplier 0 is not above zero",
+        ),
+        (
+            "negative load unit multiplier",
+            &[("(1.0, \"pf\")", "(-1, \"ff\")")],
+            NONE,
+            "capacitive_load_unit multiplier -1 is not above zero",
+        ),
         (
             "time unit in microseconds",
             &[("time_unit : \"1ns\"", "time_unit : \"1us\"")],
@@ -906,4 +930,12 @@ fn kit_every_target(_: &Header, cells: &[Cell]) {
         println!("{}: output {} with {} timing groups", cell.name, output.name, output.timing.len());
         assert!(!output.timing.is_empty());
     }
+}
+
+#[test]
+fn a_cell_asked_twice_is_refused() {
+    println!("read_str refuses a list that names a cell twice");
+    let text = std::fs::read_to_string(small_path()).unwrap();
+    let error = format!("{:#}", read_str(&text, &["tbuf_demo", "tbuf_demo"]).unwrap_err());
+    assert!(error.contains("cell tbuf_demo is asked for twice"), "{error}");
 }

@@ -187,7 +187,8 @@ pub(crate) struct Group<'a> {
 }
 
 /// Parse the single library group. Cell groups that `keep_cell` turns down by name are checked
-/// for syntax and then dropped to keep the tree small.
+/// for syntax and then dropped to keep the tree small. A cell group without a name is kept, so the
+/// reader refuses it.
 pub(crate) fn parse_library<'a>(text: &'a str, keep_cell: &dyn Fn(&str) -> bool) -> Result<Group<'a>> {
     // read the library header
     let mut lexer = Lexer::new(text);
@@ -210,7 +211,7 @@ pub(crate) fn parse_library<'a>(text: &'a str, keep_cell: &dyn Fn(&str) -> bool)
         groups: Vec::new(),
     };
     body(&mut lexer, &mut library, true, &|kind, arguments| {
-        kind != "cell" || arguments.first().is_some_and(|name| keep_cell(&name.text))
+        kind != "cell" || arguments.first().is_none_or(|name| keep_cell(&name.text))
     })?;
 
     // refuse trailing text

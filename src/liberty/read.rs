@@ -21,11 +21,14 @@ pub fn read_file(path: &Path, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
 
 pub fn read_str(text: &str, cells: &[&str]) -> Result<(Header, Vec<Cell>)> {
     // parse, keeping the named cells
+    if let Some(twice) = cells.iter().enumerate().find_map(|(k, name)| cells[..k].contains(name).then_some(name)) {
+        bail!("cell {twice} is asked for twice");
+    }
     let library = parse_library(text, &|name| cells.contains(&name))?;
     let templates = templates(&library)?;
     let header = header(&library)?;
 
-    // collect the wanted cell groups
+    // collect the wanted cell groups, refusing one without a name
     let mut found: HashMap<&str, &Group> = HashMap::new();
     for group in library.groups("cell") {
         let name = group.name()?;
@@ -92,6 +95,9 @@ fn header(library: &Group) -> Result<Header> {
         bail!("line {}: capacitive_load_unit needs a multiplier and a unit", load.line);
     };
     let multiplier = number(multiplier, "capacitive_load_unit")?;
+    if !(multiplier.is_finite() && multiplier > 0.0) {
+        bail!("line {}: capacitive_load_unit multiplier {multiplier} is not above zero", load.line);
+    }
     let unit_pf = match unit.text.to_ascii_lowercase().as_str() {
         "pf" => 1.0,
         "ff" => 1e-3,
@@ -203,8 +209,8 @@ fn time_unit_ns(text: &str) -> Option<f64> {
         "ns" => 1.0,
         _ => return None,
     };
-    match digits {
-        "1" | "10" | "100" => Some(parse_number(digits)? * scale),
+    match (digits, scale == 1.0) {
+        ("1", _) | ("10" | "100", false) => Some(parse_number(digits)? * scale),
         _ => None,
     }
 }
