@@ -12,7 +12,7 @@ use std::path::Path;
 
 /// Version of the measurement code. It is part of every cache key, and a change here that can
 /// move a result must raise it.
-pub const MEASURE_VERSION: u32 = 2;
+pub const MEASURE_VERSION: u32 = 3;
 
 /// Share of the supply within which an output counts as settled at a rail
 pub const SETTLED_FRACTION: f64 = 0.01;
@@ -305,7 +305,8 @@ pub fn edges(
 
         // take delay and slew
         values.push((output_time - input_time) * 1e9);
-        values.push((last_time - first_time) * levels.slew_derate * 1e9);
+        // Liberty takes the table value times the derate as the time between the trip points
+        values.push((last_time - first_time) / levels.slew_derate * 1e9);
     }
     Ok(values)
 }
@@ -652,6 +653,20 @@ mod tests {
         // refuse a swapped output sense
         let swapped = [EdgeWindow { output_rises: false, ..windows[0].clone() }];
         assert!(edges(&time, &input, &output, supply, &levels(), &swapped).is_err());
+    }
+
+    #[test]
+    fn slew_is_the_trip_time_over_the_derate() {
+        println!("slew at a derate of 0.5: 30-70 % over 0.16 ns gives 0.32 ns");
+        // output rises over 0.4 ns, so 30 % to 70 % takes 0.16 ns, which a derate of 0.5 writes as 0.32 ns
+        let supply = 1.8;
+        let (time, input) = ramp(&[(0.0, 0.0), (1e-9, 0.0), (1.1e-9, supply)], 1e-12, 4e-9);
+        let (_, output) = ramp(&[(0.0, 0.0), (1.2e-9, 0.0), (1.6e-9, supply)], 1e-12, 4e-9);
+        let derated = Levels { slew_lower_rise: 0.3, slew_upper_rise: 0.7, slew_derate: 0.5, ..levels() };
+        let window = EdgeWindow { input_start: 1e-9, input_rises: true, output_rises: true, end: 4e-9 };
+        let values = edges(&time, &input, &output, supply, &derated, &[window]).unwrap();
+        assert!((values[1] - 0.32).abs() < 1e-6, "slew {}", values[1]);
+        assert!((values[0] - 0.35).abs() < 1e-6, "delay {}", values[0]);
     }
 
     #[test]
