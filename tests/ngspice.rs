@@ -128,6 +128,7 @@ fn alter_in_a_running_session_equals_a_fresh_deck() {
                 commands: Vec::new(),
                 analysis: attempt.analysis.clone(),
                 measure: attempt.measure.clone(),
+                statements: Vec::new(),
             }],
         }],
     };
@@ -164,7 +165,7 @@ fn delay_agrees_with_ngspice_measure_statements() {
     let ours = values(&outcomes[0]);
 
     // run it again under .meas
-    let Measure::Edges { edges, .. } = &attempt.measure else { panic!("edge measurement") };
+    let Some(Measure::Edges { edges, .. }) = &attempt.measure else { panic!("edge measurement") };
     let fresh = fresh_deck(&deck, &attempt, &point);
     let control = format!(
         ".control\nset num_threads=1\n{}\nmeas tran rise_delay trig v(a) val=0.9 rise=1 targ v(z) val=0.9 rise=1\n\

@@ -18,12 +18,16 @@ const AC_TEMPLATE: &str = include_str!("../../decks/ac_capacitance.sp");
 /// change while the driver is off
 const SWITCH_RAMP: f64 = 10e-12;
 
-/// One analysis of a run, with its commands and measurement
+/// One analysis of a run, with its commands and measurement: guts's own
+/// measurement of the collected vectors, or ngspice's `meas` statements,
+/// whose values are the run's values in their order
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Attempt {
     pub commands: Vec<String>,
     pub analysis: String,
-    pub measure: Measure,
+    pub measure: Option<Measure>,
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub statements: Vec<String>,
 }
 
 /// How the cell's ports meet the testbench
@@ -257,13 +261,14 @@ impl ArcRun<'_> {
         Ok(Attempt {
             commands,
             analysis: transient(stop),
-            measure: Measure::Edges {
+            measure: Some(Measure::Edges {
                 input: node(self.related),
                 output: node(self.output),
                 supply: condition.supply,
                 levels: self.levels,
                 edges,
-            },
+            }),
+            statements: Vec::new(),
         })
     }
 }
@@ -357,13 +362,14 @@ impl EnableRun<'_> {
         Ok(Attempt {
             commands,
             analysis: transient(stop),
-            measure: Measure::Edges {
+            measure: Some(Measure::Edges {
                 input: node(self.enable),
                 output: node(self.output),
                 supply,
                 levels: self.levels,
                 edges,
-            },
+            }),
+            statements: Vec::new(),
         })
     }
 }
@@ -401,11 +407,12 @@ impl ChargeRun<'_> {
         Ok(Attempt {
             commands,
             analysis: transient(stop),
-            measure: Measure::Charge {
+            measure: Some(Measure::Charge {
                 current: source_current(self.pin),
                 supply,
                 windows: vec![(first / 2.0, second), (second, stop)],
-            },
+            }),
+            statements: Vec::new(),
         })
     }
 }
@@ -420,7 +427,8 @@ pub fn ac_attempt(pin: &str, supply: f64, temperature: f64, bias: f64, side: &Si
     Ok(Attempt {
         commands,
         analysis: "ac lin 1 1e6 1e6".to_string(),
-        measure: Measure::Admittance { current: source_current(pin), frequency: 1e6 },
+        measure: Some(Measure::Admittance { current: source_current(pin), frequency: 1e6 }),
+        statements: Vec::new(),
     })
 }
 

@@ -3,7 +3,7 @@
 use super::deck::Attempt;
 use super::session::Session;
 use crate::measure;
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::io::{BufRead, Write};
 use std::time::Instant;
@@ -135,8 +135,85 @@ fn try_attempt(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, 
         session.command(command)?;
     }
 
+    // measure with ngspice's own statements
+    let Some(measure) = &attempt.measure else {
+        let values = statements(session, attempt);
+        session.command("destroy all")?;
+        return values;
+    };
+
     // analyse, then free the plots
-    let waves = session.analyse(&attempt.analysis, &attempt.measure.vectors());
+    let waves = session.analyse(&attempt.analysis, &measure.vectors());
     session.command("destroy all")?;
-    measure::apply(&attempt.measure, &waves?)
+    measure::apply(measure, &waves?)
+}
+
+/// Values of a run's `meas` statements after its analysis. A statement
+/// that ngspice cannot measure fails the run; a longer analysis is never
+/// tried, because such runs size their own window.
+fn statements(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, measure::Miss>> {
+    ensure!(!attempt.statements.is_empty(), "a run has neither a measurement nor meas statements");
+    session.command(&attempt.analysis)?;
+    let mut values = Vec::new();
+    for statement in &attempt.statements {
+        let name = statement_name(statement)?;
+        let output = match session.command(statement) {
+            Ok(output) => output,
+            Err(error) => return Ok(Err(measure::Miss { retry: false, reason: format!("{error:#}") })),
+        };
+        match meas_value(&output, name) {
+            Ok(value) => values.push(value),
+            Err(error) => return Ok(Err(measure::Miss { retry: false, reason: format!("{error:#}") })),
+        }
+    }
+    Ok(Ok(values))
+}
+
+/// Name that a `meas tran NAME ...` statement gives its result
+pub fn statement_name(statement: &str) -> Result<&str> {
+    let words: Vec<&str> = statement.split_whitespace().collect();
+    match words.as_slice() {
+        ["meas", _, name, ..] | ["measure", _, name, ..] => Ok(name),
+        _ => bail!("`{statement}` is not a meas statement"),
+    }
+}
+
+/// Value that ngspice printed for a measurement, from lines such as
+/// `stdout rise_delay          =  1.406602e-10 targ=  2.9e-10 trig=  1.5e-10`
+pub fn meas_value(output: &[String], name: &str) -> Result<f64> {
+    for line in output {
+        let line = line.strip_prefix("stdout ").unwrap_or(line).trim();
+        let Some((left, right)) = line.split_once('=') else { continue };
+        if !left.trim().eq_ignore_ascii_case(name) {
+            continue;
+        }
+        let text = right.split_whitespace().next().unwrap_or_default();
+        let value: f64 = text.parse().with_context(|| format!("measurement {name} reads {text:?}"))?;
+        ensure!(value.is_finite(), "measurement {name} is not finite");
+        return Ok(value);
+    }
+    bail!("ngspice printed no value for measurement {name}")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn meas_values_are_read_by_name() {
+        println!("meas output read by name; a missing or garbled value fails");
+        let output = vec![
+            "stdout rise_slew           =  1.214894e-10 targ=  3.600800e-10 trig=  2.385907e-10".to_string(),
+            "stdout rise_delay          =  1.406602e-10 targ=  2.906602e-10 trig=  1.500000e-10".to_string(),
+            "stdout fall_delay = -2.5e-11".to_string(),
+        ];
+        assert_eq!(meas_value(&output, "rise_delay").unwrap(), 1.406602e-10);
+        assert_eq!(meas_value(&output, "rise_slew").unwrap(), 1.214894e-10);
+        assert_eq!(meas_value(&output, "fall_delay").unwrap(), -2.5e-11);
+        assert!(meas_value(&output, "fall_slew").is_err());
+        assert!(meas_value(&["stdout fall_slew = failed".to_string()], "fall_slew").is_err());
+        assert!(meas_value(&["stdout fall_slew = nan".to_string()], "fall_slew").is_err());
+        assert_eq!(statement_name("meas tran rise_delay trig v(a) val=0.9 rise=1").unwrap(), "rise_delay");
+        assert!(statement_name("tran 1e-12 1e-9").is_err());
+    }
 }
