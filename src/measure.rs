@@ -5,7 +5,7 @@ use crate::plan::arcs::Arc;
 use crate::plan::sample::Set;
 use crate::plan::Characterisation;
 use crate::target::{Edge, Quantity, TARGETS};
-use anyhow::{ensure, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -457,6 +457,7 @@ pub type Capacitances = BTreeMap<String, BTreeMap<String, BTreeMap<String, PinCa
 
 /// Everything measured for `guts run`, with the rows of each planned arc in the plan's order and
 /// the pin capacitances
+#[derive(Debug)]
 pub struct Measured {
     pub rows: Vec<Vec<Row>>,
     pub capacitances: Capacitances,
@@ -481,29 +482,50 @@ pub fn characterisation(
     let mut measured = Measured { rows: Vec::new(), capacitances: BTreeMap::new() };
 
     // measure and store each arc
+    let mut failures = Vec::new();
     for (item, answers) in work.arcs.iter().zip(arc_answers) {
         let rows = rows(&item.arc, &item.sets, &item.conditions, answers)?;
         let path = build.join("data").join(&item.cell).join(format!("{}.csv", item.arc.key.name()));
         write_data(&path, generated, &rows)?;
-
-        // report failed conditions
-        let failed = rows.iter().filter(|row| row.values.is_err()).count();
-        if failed > 0 {
-            eprintln!(
-                "guts: {} {}: {failed} of {} conditions failed and are left out of the fit",
-                item.cell,
-                item.arc.key.name(),
-                rows.len()
-            );
+        for row in &rows {
+            if let Err(error) = &row.values {
+                failures.push(format!("{} {} at {}: {error}", item.cell, item.arc.key.name(), row.condition));
+            }
         }
         measured.rows.push(rows);
     }
 
     // measure the pin capacitances
     for (item, answers) in work.capacitances.iter().zip(capacitance_answers) {
-        let value = pin_capacitance(&format!("{} pin {}", item.cell, item.pin), answers)?;
-        let cell = measured.capacitances.entry(item.cell.clone()).or_default();
-        cell.entry(item.corner.clone()).or_default().insert(item.pin.clone(), value);
+        let what = format!("{} pin {} at {}", item.cell, item.pin, item.corner);
+        match pin_capacitance(&what, answers) {
+            Ok(value) => {
+                let cell = measured.capacitances.entry(item.cell.clone()).or_default();
+                cell.entry(item.corner.clone()).or_default().insert(item.pin.clone(), value);
+            }
+            Err(error) => failures.push(format!("{error:#}")),
+        }
+    }
+
+    // Stop on a failed run, and remove the libraries of an earlier run so
+    // that none is taken for this one. The failed runs are not cached, so
+    // the next run simulates them again.
+    if !failures.is_empty() {
+        let folder = build.join("report");
+        std::fs::create_dir_all(&folder)?;
+        std::fs::write(folder.join("failed.txt"), failures.join("\n") + "\n")?;
+        let liberty = build.join("liberty");
+        if liberty.is_dir() {
+            std::fs::remove_dir_all(&liberty).with_context(|| format!("removing {}", liberty.display()))?;
+        }
+        for failure in &failures {
+            eprintln!("guts: failed: {failure}");
+        }
+        bail!(
+            "{} runs failed (listed in {}), so no model or Liberty was written; run the same command again to simulate them again",
+            failures.len(),
+            folder.join("failed.txt").display()
+        );
     }
     Ok(measured)
 }
@@ -769,6 +791,50 @@ mod tests {
         // refuse a partial condition
         assert!(arc_values(&mux_arc(), &[first.clone(), second.clone(), first.clone()]).is_err());
         assert_eq!(arc_values(&mux_arc(), &[first.clone(), second.clone(), second, first]).unwrap().len(), 2);
+    }
+
+    #[test]
+    fn a_failed_run_stops_the_run_and_names_the_condition() {
+        println!("one failed run: the run stops, lists it and removes an earlier Liberty");
+        use crate::config::Settle;
+        use crate::plan::{ArcWork, Characterisation, Netlist, Testbench};
+        let build = std::env::temp_dir().join(format!("guts-measure-failed-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        std::fs::create_dir_all(build.join("liberty")).unwrap();
+        std::fs::write(build.join("liberty").join("guts__tt.lib"), "earlier").unwrap();
+        let arc = mux_arc();
+        let conditions = vec![
+            Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 },
+            Condition { supply: 1.6, temperature: 100.0, slew: 0.5, load: 0.02 },
+        ];
+        let settle = Settle { fixed_ns: 0.5, per_pf_ns: 10.0, turn_off_ns: 0.3 };
+        let testbench = Testbench::Arc {
+            cell: "mux".into(),
+            inputs: vec!["A0".into()],
+            arc: arc.clone(),
+            netlist: Netlist::Working,
+            conditions: conditions.clone(),
+            settle,
+        };
+        let work = Characterisation {
+            cells: vec!["mux".into()],
+            only: Vec::new(),
+            arcs: vec![ArcWork { cell: "mux".into(), arc, sets: vec![Set::Grid, Set::Drawn], conditions }],
+            capacitances: Vec::new(),
+            testbenches: vec![testbench],
+        };
+        let good: Answer = Ok(vec![0.20, 0.05, 0.30, 0.04]);
+        let answers = vec![vec![good.clone(), good.clone(), good.clone(), Err("the worker ended (signal: 9)".into())]];
+        let error = format!("{:#}", characterisation(&work, &answers, &build, "generated").unwrap_err());
+        assert!(error.contains("1 runs failed"), "{error}");
+        let listed = std::fs::read_to_string(build.join("report").join("failed.txt")).unwrap();
+        assert!(listed.contains("supply 1.6 V") && listed.contains("signal: 9"), "{listed}");
+        assert!(!build.join("liberty").exists());
+
+        // every run answered: nothing is refused
+        let answers = vec![vec![good.clone(), good.clone(), good.clone(), good]];
+        assert_eq!(characterisation(&work, &answers, &build, "generated").unwrap().rows[0].len(), 2);
+        std::fs::remove_dir_all(&build).unwrap();
     }
 
     #[test]
