@@ -1,11 +1,11 @@
 Design review findings
 ======================
 
-A design review of the plan checked the architecture before any of guts was
-built. It worked each fault on small cases with the kit, OpenSTA and ngspice,
-and the architecture was changed for every finding. A second design review of
-the plan added three cases, and a review of the first built slice added ten
-more. The tables below keep every finding with its failing case, its
+A design review checked the architecture before any of guts was built. It
+worked each fault on small cases with the kit, OpenSTA and ngspice, and the
+architecture was changed for every finding. A second design review of the
+architecture added three cases, and a review of the first built slice added
+ten more. The tables below keep every finding with its failing case, its
 severity, the fix and what covers the fix.
 
 A test is named by its file and function, and you can run it alone with
@@ -272,7 +272,7 @@ Review after the first slice
 
 After ebufn_1 and mux2_4 were built at tt_025C_1v80, the built code was read
 against the requirements with small independent ngspice runs, and the
-changes to the plan that followed were reviewed again. The numbers follow on
+changes to the architecture that followed were reviewed again. The numbers follow on
 from the first review.
 
 .. list-table::

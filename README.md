@@ -2,7 +2,7 @@
 
 guts is a delay calculator for the tri-state drivers of sky130_fd_sc_hd and the cells around a bus. It simulates each cell in ngspice through libngspice, fits regression models to the measured delays and slews, and writes Liberty that OpenSTA and Yosys read. Every number it writes comes from its own ngspice runs of the kit's transistor netlists with the kit's typical device models.
 
-This release builds two cells at the typical corner (tt_025C_1v80): sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__mux2_4. The other cells, corners, arcs and outputs of the plan are listed in `signoff/pending`, each with its reason.
+This release builds two cells at the typical corner (tt_025C_1v80): sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__mux2_4. The other cells, corners, arcs and outputs of the specification are listed in `signoff/pending`, each with its reason.
 
 ## Quick start
 
@@ -59,7 +59,7 @@ A run passes through six stages, and each stage reads only what the one before i
 | write | the models and the shipped header | one Liberty file a corner under `build/liberty/`, and `build/report/fit.md` | `src/liberty/`, `src/report.rs` |
 | check | all of the above | the verdicts of the own checks; `signoff` judges the Liberty | `src/check/` |
 
-The plan reads the shipped typical Liberty for the header (units, thresholds, slew derate, driver waveform) and for each cell's pins, functions, three_state expressions, timing groups and index grids. An arc is keyed by its related pin, output, timing type and timing sense, so mux2_4's two S to X groups are two arcs. Each side state that sensitises an arc is simulated, and the largest delay and the largest slew of the states are kept. Inside guts, supplies are in V, temperatures in C, slews in ns and loads in pF; the library's own units are applied only where a Liberty file is read or written.
+The plan stage reads the shipped typical Liberty for the header (units, thresholds, slew derate, driver waveform) and for each cell's pins, functions, three_state expressions, timing groups and index grids. An arc is keyed by its related pin, output, timing type and timing sense, so mux2_4's two S to X groups are two arcs. Each side state that sensitises an arc is simulated, and the largest delay and the largest slew of the states are kept. Inside guts, supplies are in V, temperatures in C, slews in ns and loads in pF; the library's own units are applied only where a Liberty file is read or written.
 
 All the testbenches of a run go to the worker processes (`guts worker`) at once. A worker loads one testbench from `decks/` with ngSpice_Circ, reads the model library once, and runs each condition with `alter` and `option temp` followed by `tran`. The largest testbenches are handed out first. When no testbench is left that nobody holds, an idle worker joins the one with the most runs left for each of its holders, so the workers finish together. The waveforms stay in memory, and only the measured values leave the worker. Each result is cached by the SHA-256 of the rendered deck, the run's commands, the model library's content, the ngspice version and the measurement code's version.
 
@@ -88,4 +88,4 @@ The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts'
 | `bench/` | the scheduling benchmark |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
 | `tests/` | tests, with inputs the project writes in `tests/cases/`, and fault patches in `tests/faults/` |
-| `doc/` | the fitting study, the run figures and the table of the plan's review findings |
+| `doc/` | the fitting study, the run figures and the table of the design review findings |
