@@ -78,7 +78,7 @@ fn table<'a>(cell: &'a Cell, pin: &str, group: usize, kind: &str) -> &'a Table {
 #[test]
 fn refusals_name_the_fault() {
     println!("small.lib variants that read_str refuses, each with its message");
-    let cases: [(&str, Changes, &[&str], &str); 68] = [
+    let cases: [(&str, Changes, &[&str], &str); 69] = [
         // Unbalanced braces
         (
             "library left open",
@@ -470,6 +470,12 @@ fn refusals_name_the_fault() {
             "cell tbuf_demo (line 64) has no area",
         ),
         (
+            "dont_use neither true nor false",
+            &[("area : 4.25;", "area : 4.25;\n        dont_use : maybe;")],
+            TBUF,
+            "line 66: dont_use value 'maybe' is neither true nor false (cell tbuf_demo)",
+        ),
+        (
             "unknown pin direction",
             &[(
                 "direction : \"output\";\n            function : \"(A)\"",
@@ -557,7 +563,7 @@ fn refusals_name_the_fault() {
 #[test]
 fn accepted_variants_read_their_values() {
     println!("small.lib variants that read_str accepts, with the values read");
-    let cases: [(&str, Changes, &[&str], Check); 12] = [
+    let cases: [(&str, Changes, &[&str], Check); 13] = [
         ("shipped header", SHIPPED, NONE, small_header),
         ("shipped tbuf_demo", SHIPPED, TBUF, small_cell),
         ("cells in the order asked", &[FLOP_COMBINATIONAL], &["flop_demo", "tbuf_demo"], |_, cells| {
@@ -599,6 +605,10 @@ fn accepted_variants_read_their_values() {
         ),
         ("slew derate at 1", &[(DERATE, "slew_derate_from_library : 1.0;")], NONE, |header, _| {
             assert_eq!(header.slew_derate, 1.0)
+        }),
+        // Cell attributes
+        ("dont_use true", &[("area : 4.25;", "area : 4.25;\n        dont_use : true;")], TBUF, |_, cells| {
+            assert!(cells[0].dont_use && cells[0].notes.is_empty())
         }),
         // Strings
         (
@@ -672,6 +682,7 @@ fn small_header(header: &Header, cells: &[Cell]) {
 fn small_cell(_: &Header, cells: &[Cell]) {
     let cell = &cells[0];
     assert_eq!(cell.area, 4.25);
+    assert!(!cell.dont_use);
 
     // check the power pin attributes
     let vpwr = &cell.pg_pins[1];

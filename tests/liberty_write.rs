@@ -1,6 +1,7 @@
 // Liberty writer tests
 
 use guts::bound::Bound;
+use guts::liberty::read::read_library_str;
 use guts::liberty::tables::refine;
 use guts::liberty::write::{write_library, Corner};
 use guts::liberty::{
@@ -182,6 +183,8 @@ fn tristate_cell() -> Cell {
     Cell {
         name: "guts_tbuf_test".to_string(),
         area: 10.5,
+        dont_use: false,
+        notes: Vec::new(),
         pg_pins: pg_pins(),
         pins: vec![input("A", 0.0019), input("TE_B", 0.0032), output],
     }
@@ -233,9 +236,23 @@ fn mux_cell() -> Cell {
     Cell {
         name: "guts_mux_test".to_string(),
         area: 21.25,
+        dont_use: false,
+        notes: Vec::new(),
         pg_pins: pg_pins(),
         pins: vec![input("A0", 0.0017), input("A1", 0.0018), input("S", 0.0035), output],
     }
+}
+
+// Multiplexer whose two data arcs missed the write rule.
+fn incomplete_mux_cell() -> Cell {
+    let mut cell = mux_cell();
+    cell.pins[3].timing.retain(|group| group.related_pin == "S");
+    cell.dont_use = true;
+    cell.notes = vec![
+        "Left out: A0_X_combinational_positive_unate, worst error 1.08 times the write bound".to_string(),
+        "Left out: A1_X_combinational_positive_unate, worst error 1.13 times the write bound".to_string(),
+    ];
+    cell
 }
 
 fn library() -> String {
@@ -434,6 +451,67 @@ fn bad_names_and_values_are_refused() {
 
     // refuse an early comment close
     refuse(vec![tristate_cell()], corner(), "closes */ early", "generated comment");
+
+    // refuse notes that break their comment
+    let mut cell = incomplete_mux_cell();
+    cell.notes[1] = "Left out: S_X, closes */ early".to_string();
+    refuse(vec![cell], corner(), GENERATED, "cell guts_mux_test: note \"Left out: S_X, closes */ early\" holds */");
+    let mut cell = incomplete_mux_cell();
+    cell.notes[0] = "Left out: A0_X\ndont_use : false;".to_string();
+    refuse(vec![cell], corner(), GENERATED, "cell guts_mux_test: note");
+}
+
+#[test]
+fn incomplete_cell_is_marked() {
+    println!("writing a multiplexer with two arcs left out beside a complete buffer");
+    let text = write_library(&header(), &corner(), &[tristate_cell(), incomplete_mux_cell()], GENERATED).unwrap();
+    brace_depth(&text).unwrap();
+
+    println!("checking the notes and dont_use open the multiplexer group");
+    let lines: Vec<&str> = text.lines().collect();
+    let open = lines.iter().position(|line| *line == "    cell (\"guts_mux_test\") {").expect("multiplexer group");
+    assert_eq!(
+        lines[open + 1..open + 5],
+        [
+            "        /* Left out: A0_X_combinational_positive_unate, worst error 1.08 times the write bound */",
+            "        /* Left out: A1_X_combinational_positive_unate, worst error 1.13 times the write bound */",
+            "        dont_use : true;",
+            "        area : 21.2500000000;",
+        ]
+    );
+    assert_eq!(text.matches("dont_use").count(), 1);
+    assert_eq!(text.matches("/* Left out: ").count(), 2);
+
+    println!("checking the complete buffer carries neither");
+    let start = text.find("    cell (\"guts_tbuf_test\") {").unwrap();
+    let buffer = &text[start..text.find("    cell (\"guts_mux_test\") {").unwrap()];
+    assert!(buffer.contains("area : 10.5000000000;"));
+    assert!(!buffer.contains("dont_use") && !buffer.contains("/*"), "{buffer}");
+
+    println!("reading dont_use back with read_library_str");
+    let (_, cells) = read_library_str(&text).unwrap_or_else(|error| panic!("{error:#}"));
+    let marks: Vec<_> = cells.iter().map(|cell| (cell.name.as_str(), cell.dont_use, cell.notes.len())).collect();
+    assert_eq!(marks, [("guts_tbuf_test", false, 0), ("guts_mux_test", true, 0)]);
+
+    println!("reading the marked library with OpenSTA");
+    let path = written_file("guts_write_dont_use.lib", &text);
+    let (success, output) = run_sta(&path, "guts_mux_test");
+    println!("{output}");
+    assert!(success, "OpenSTA check failed");
+    assert!(output.contains("PASS: report_lib_cell guts_mux_test"), "no report PASS line");
+    let lowered = output.to_lowercase();
+    assert!(!lowered.contains("warning") && !lowered.contains("error") && !output.contains("FAIL"));
+
+    println!("asking OpenSTA for the dont_use property of each cell");
+    let flags = sta_dont_use(&path);
+    println!("{flags}");
+    assert!(flags.contains("guts_tbuf_test 0\n") && flags.contains("guts_mux_test 1\n"), "{flags}");
+
+    println!("reading the marked library with yosys");
+    let (success, output) = run_yosys(&path);
+    assert!(success, "yosys failed:\n{output}");
+    assert!(!output.contains("ERROR") && !output.to_lowercase().contains("warning"), "{output}");
+    assert!(output.contains("Imported 2 cell types"), "{output}");
 }
 
 fn run_sta(liberty: &Path, cell: &str) -> (bool, String) {
@@ -453,6 +531,28 @@ fn run_sta_program(program: &str, liberty: &Path, cell: &str) -> (bool, String) 
         .unwrap_or_else(|error| panic!("cannot run OpenSTA ({program} on PATH) for the Liberty check: {error}"));
     let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
     (output.status.success(), text)
+}
+
+// dont_use property of every cell as OpenSTA reads it, one cell a line.
+fn sta_dont_use(liberty: &Path) -> String {
+    // write the script
+    let script = written_file(
+        "guts_write_dont_use.tcl",
+        "read_liberty $::env(GUTS_LIBERTY)\n\
+         foreach cell [get_lib_cells */*] { puts \"[get_name $cell] [get_property $cell dont_use]\" }\n",
+    );
+
+    // run OpenSTA on it
+    let output = Command::new("sta")
+        .arg("-no_init")
+        .arg("-no_splash")
+        .arg("-exit")
+        .arg(&script)
+        .env("GUTS_LIBERTY", liberty)
+        .output()
+        .unwrap_or_else(|error| panic!("cannot run OpenSTA (sta on PATH) for the dont_use check: {error}"));
+    assert!(output.status.success(), "OpenSTA failed: {}", String::from_utf8_lossy(&output.stderr));
+    format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr))
 }
 
 #[test]

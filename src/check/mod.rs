@@ -53,6 +53,8 @@ mod tests {
         Cell {
             name: "c".into(),
             area: 1.0,
+            dont_use: false,
+            notes: Vec::new(),
             pg_pins: Vec::new(),
             pins: vec![crate::liberty::Pin {
                 name: "Z".into(),

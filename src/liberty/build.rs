@@ -22,7 +22,8 @@ pub struct Refinement {
 
 /// Liberty cell of one corner from a cell's shipped group and its models,
 /// and the arcs left out because their models miss the write rule. A cell
-/// with no arc left is not written.
+/// with an arc left out is marked dont_use and names the arc in a note, and
+/// a cell with no arc left is not written.
 pub fn cell(
     header: &Header,
     corner: &config::Corner,
@@ -39,6 +40,7 @@ pub fn cell(
 
     // build each shipped pin
     let mut misses = Vec::new();
+    let mut notes = Vec::new();
     let mut pins = Vec::new();
     for source in &shipped.pins {
         let mut pin = Pin {
@@ -97,7 +99,9 @@ pub fn cell(
 
             // leave out missed arcs
             if !arc.admitted {
-                misses.push(format!("{name} {} worst error {:.2} times the write bound", arc.arc, arc.worst_ratio()));
+                let error = format!("worst error {:.2} times the write bound", arc.worst_ratio());
+                misses.push(format!("{name} {} {error}", arc.arc));
+                notes.push(format!("Left out: {}, {error}", arc.arc));
                 continue;
             }
 
@@ -148,7 +152,11 @@ pub fn cell(
         misses.push(format!("{name} has no arc within the write bound and is left out"));
         return Ok((None, misses));
     }
-    Ok((Some(Cell { name: name.clone(), area, pg_pins: shipped.pg_pins.clone(), pins }), misses))
+
+    // mark a cell with arcs left out
+    let cell =
+        Cell { name: name.clone(), area, dont_use: !notes.is_empty(), notes, pg_pins: shipped.pg_pins.clone(), pins };
+    Ok((Some(cell), misses))
 }
 
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
@@ -203,4 +211,161 @@ pub fn write_corners(
     misses.sort();
     misses.dedup();
     Ok(misses)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::condition::Condition;
+    use crate::fit::arc::TargetReport;
+    use crate::fit::{Basis, Bounds, Figures, Model, Range, Transform, KIND};
+    use crate::liberty::read::read_file;
+    use crate::measure::PinCapacitance;
+    use crate::models::{ArcSummary, CellSummary};
+
+    const DATA_ARC: &str = "A_Y_combinational_positive_unate";
+    const ENABLE_ARC: &str = "EN_B_Y_three_state_enable_negative_unate";
+
+    fn figures(worst_ratio: f64) -> Figures {
+        Figures {
+            rows: 48,
+            worst_ratio,
+            worst_point: Condition { supply: 1.8, temperature: 25.0, slew: 0.01, load: 0.002 },
+            rmse: 0.001,
+            r_squared: 0.999,
+            worst_relative: 0.01,
+            worst_absolute: 0.001,
+            histogram: vec![0; 12],
+        }
+    }
+
+    // Constant model of 0.2 ns over a range wider than the tables.
+    fn constant_model(arc: &str, edge: &str, quantity: &str) -> Model {
+        let range = |min: f64, max: f64| Range { min, max };
+        Model {
+            generated: "fixture".to_string(),
+            cell: "tbuf_demo".to_string(),
+            arc: arc.to_string(),
+            edge: edge.to_string(),
+            quantity: quantity.to_string(),
+            kind: KIND.to_string(),
+            basis: Basis::Polynomial { degree: 0 },
+            transform: Transform::Weighted,
+            bounds: Bounds {
+                vdd: range(1.6, 1.95),
+                temp: range(-25.0, 100.0),
+                ln_slew: range(0.001_f64.ln(), 10.0_f64.ln()),
+                ln_load: range(0.0001_f64.ln(), 1.0_f64.ln()),
+            },
+            coefficients: vec![0.2],
+            split_seed: 1,
+            fold_seed: 2,
+            folds: 10,
+            training_rows: 40,
+            validation_rows: 10,
+            test_rows: 10,
+            bound_relative: 0.03,
+            bound_absolute: 0.0012,
+            out_of_fold: figures(0.1),
+            test: figures(0.1),
+            selection: None,
+        }
+    }
+
+    fn arc(name: &str, related_pin: &str, timing_type: &str, timing_sense: &str, worst: [f64; 4]) -> ArcSummary {
+        let targets = TARGETS
+            .iter()
+            .zip(worst)
+            .map(|((edge, quantity), ratio)| TargetReport {
+                target: format!("{name}_{}_{}", edge.name(), quantity.name()),
+                basis: "polynomial degree 0".to_string(),
+                terms: 1,
+                transform: "value weighted by its bound".to_string(),
+                out_of_fold: figures(ratio),
+                test: figures(ratio / 2.0),
+                selection: figures(ratio / 2.0),
+                worst_ratio: ratio,
+                admitted: ratio <= 1.0,
+                families: Vec::new(),
+            })
+            .collect();
+        ArcSummary {
+            arc: name.to_string(),
+            related_pin: related_pin.to_string(),
+            pin: "Y".to_string(),
+            timing_type: timing_type.to_string(),
+            timing_sense: timing_sense.to_string(),
+            when: None,
+            slews: vec![0.01, 0.9],
+            loads: vec![0.002, 0.02, 0.09],
+            admitted: worst.iter().all(|&ratio| ratio <= 1.0),
+            targets,
+        }
+    }
+
+    // Models of tbuf_demo in small.lib with the given worst ratios of the enable arc.
+    fn models(folder: &Path, enable: [f64; 4]) -> CellModels {
+        // write the model files
+        for name in [DATA_ARC, ENABLE_ARC] {
+            for (edge, quantity) in TARGETS {
+                let path = folder.join("tbuf_demo").join(format!("{name}_{}_{}.json", edge.name(), quantity.name()));
+                std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+                constant_model(name, edge.name(), quantity.name()).write(&path).unwrap();
+            }
+        }
+
+        // summarise the two arcs
+        let pin = |mean: f64| PinCapacitance { rise: mean, fall: mean, mean };
+        let capacitance = [("A", pin(0.002)), ("EN_B", pin(0.003)), ("Y", pin(0.001))]
+            .into_iter()
+            .map(|(name, value)| (name.to_string(), value))
+            .collect();
+        let summary = CellSummary {
+            generated: "fixture".to_string(),
+            cell: "tbuf_demo".to_string(),
+            capacitance: [("tt_025C_1v80".to_string(), capacitance)].into_iter().collect(),
+            arcs: vec![
+                arc(DATA_ARC, "A", "combinational", "positive_unate", [0.4, 0.5, 0.6, 0.7]),
+                arc(ENABLE_ARC, "EN_B", "three_state_enable", "negative_unate", enable),
+            ],
+        };
+        CellModels { folder: folder.to_path_buf(), summary }
+    }
+
+    #[test]
+    fn left_out_arcs_mark_the_cell() {
+        // read the fixture
+        let small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/small.lib");
+        let (header, shipped) = read_file(&small, &["tbuf_demo"]).unwrap();
+        let corner = config::Corner {
+            name: "tt_025C_1v80".to_string(),
+            process: "tt".to_string(),
+            voltage: 1.8,
+            temperature: 25.0,
+        };
+        let refinement = Refinement { centre: Bound::new(0.01, 0.0005).unwrap(), max_points: 20 };
+        let folder = std::env::temp_dir().join(format!("guts-build-{}", std::process::id()));
+
+        // build the cell from complete and incomplete models
+        let complete = cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 0.6, 0.7, 0.8]), 4.25, refinement);
+        let incomplete =
+            cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 1.08, 0.9, 1.02]), 4.25, refinement);
+        std::fs::remove_dir_all(&folder).unwrap();
+
+        println!("build: every arc written leaves the cell unmarked");
+        let (written, misses) = complete.unwrap();
+        let written = written.expect("the cell is written");
+        assert!(misses.is_empty(), "{misses:?}");
+        assert!(!written.dont_use && written.notes.is_empty());
+        assert_eq!(written.pin("Y").unwrap().timing.len(), 2);
+
+        println!("build: an enable arc past the write bound marks the cell and is named");
+        let (marked, misses) = incomplete.unwrap();
+        let marked = marked.expect("the cell is written");
+        assert_eq!(misses, [format!("tbuf_demo {ENABLE_ARC} worst error 1.08 times the write bound")]);
+        assert!(marked.dont_use);
+        assert_eq!(marked.notes, [format!("Left out: {ENABLE_ARC}, worst error 1.08 times the write bound")]);
+        let groups = &marked.pin("Y").unwrap().timing;
+        assert_eq!((groups.len(), groups[0].related_pin.as_str()), (1, "A"));
+    }
 }

@@ -74,6 +74,10 @@ pub struct DriverWaveform {
 pub struct Cell {
     pub name: String,
     pub area: f64,
+    /// Keeps synthesis from picking the cell, set when an arc is left out
+    pub dont_use: bool,
+    /// Comment lines written inside the cell group
+    pub notes: Vec<String>,
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<Pin>,
 }

@@ -313,7 +313,23 @@ fn cell(group: &Group, templates: &HashMap<String, Template>) -> Result<Cell> {
     let pins =
         group.groups("pin").map(|pin_group| pin(pin_group, templates)).collect::<Result<Vec<_>>>().map_err(in_cell)?;
 
-    Ok(Cell { area: group.required_number("area")?, name, pg_pins, pins })
+    Ok(Cell {
+        area: group.required_number("area")?,
+        dont_use: dont_use(group).map_err(in_cell)?,
+        notes: Vec::new(),
+        name,
+        pg_pins,
+        pins,
+    })
+}
+
+fn dont_use(group: &Group) -> Result<bool> {
+    match group.simple("dont_use")? {
+        None => Ok(false),
+        Some(token) if token.text == "true" => Ok(true),
+        Some(token) if token.text == "false" => Ok(false),
+        Some(token) => bail!("line {}: dont_use value {} is neither true nor false", token.line, token.describe()),
+    }
 }
 
 /// Keeps the attributes other than pg_type and voltage_name in file order

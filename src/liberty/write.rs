@@ -93,6 +93,15 @@ fn check_text(kind: &str, text: &str) -> Result<()> {
     Ok(())
 }
 
+/// Refuses a note that would end its comment early or span lines
+fn check_note(note: &str) -> Result<()> {
+    ensure!(
+        !note.contains("*/") && !note.chars().any(char::is_control),
+        "note {note:?} holds */, a newline or a control character"
+    );
+    Ok(())
+}
+
 /// Refuses a Boolean expression with characters outside names and operators
 fn check_expression(kind: &str, text: &str) -> Result<()> {
     ensure!(
@@ -282,8 +291,13 @@ fn write_values(output: &mut Output, rows: &[Vec<f64>]) -> Result<()> {
 }
 
 fn write_cell(output: &mut Output, cell: &Cell, waveform: Option<&str>, supplies: &BTreeSet<&str>) -> Result<()> {
-    // check cell and pin names
+    // check the cell name and notes
     check_name("cell", &cell.name)?;
+    for note in &cell.notes {
+        check_note(note)?;
+    }
+
+    // check the pin names
     ensure!(!cell.pins.is_empty(), "cell has no pins");
     let mut seen = BTreeSet::new();
     for pin in &cell.pins {
@@ -291,8 +305,14 @@ fn write_cell(output: &mut Output, cell: &Cell, waveform: Option<&str>, supplies
         ensure!(seen.insert(pin.name.as_str()), "pin {} appears twice", pin.name);
     }
 
-    // write the cell attributes
+    // write the notes and cell attributes
     output.open(&format!("cell (\"{}\")", cell.name));
+    for note in &cell.notes {
+        output.line(&format!("/* {note} */"));
+    }
+    if cell.dont_use {
+        output.line("dont_use : true;");
+    }
     output.number("area", cell.area)?;
     if let Some(name) = waveform {
         output.string("driver_waveform_rise", name)?;
