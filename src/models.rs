@@ -21,6 +21,15 @@ pub struct CellSummary {
     /// Pin capacitances in pF at each written corner
     pub capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
     pub arcs: Vec<ArcSummary>,
+    /// Arcs of the shipped cell that guts does not build yet, with the reason
+    #[serde(default)]
+    pub not_built: Vec<NotBuilt>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct NotBuilt {
+    pub arc: String,
+    pub reason: String,
 }
 
 /// An arc as it was characterised: its timing group by Liberty's own names,
@@ -240,7 +249,9 @@ pub fn store(
     }
 
     // write the cell summary
-    let summary = CellSummary { generated: generated.to_string(), cell: cell.clone(), capacitance, arcs };
+    let not_built =
+        plan.left_out.iter().map(|(key, reason)| NotBuilt { arc: key.name(), reason: reason.clone() }).collect();
+    let summary = CellSummary { generated: generated.to_string(), cell: cell.clone(), capacitance, arcs, not_built };
     let path = summary_path(&models, cell);
     std::fs::create_dir_all(path.parent().unwrap())?;
     std::fs::write(&path, first_line_json(&summary)?)?;

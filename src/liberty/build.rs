@@ -154,6 +154,9 @@ pub fn cell(
     }
 
     // mark a cell with arcs left out
+    for arc in &models.summary.not_built {
+        notes.push(format!("Left out: {}, {}", arc.arc, arc.reason));
+    }
     let cell =
         Cell { name: name.clone(), area, dont_use: !notes.is_empty(), notes, pg_pins: shipped.pg_pins.clone(), pins };
     Ok((Some(cell), misses))
@@ -221,7 +224,7 @@ mod tests {
     use crate::fit::{Basis, Bounds, Figures, Model, Range, Transform, KIND};
     use crate::liberty::read::read_file;
     use crate::measure::PinCapacitance;
-    use crate::models::{ArcSummary, CellSummary};
+    use crate::models::{ArcSummary, CellSummary, NotBuilt};
 
     const DATA_ARC: &str = "A_Y_combinational_positive_unate";
     const ENABLE_ARC: &str = "EN_B_Y_three_state_enable_negative_unate";
@@ -328,6 +331,7 @@ mod tests {
                 arc(DATA_ARC, "A", "combinational", "positive_unate", [0.4, 0.5, 0.6, 0.7]),
                 arc(ENABLE_ARC, "EN_B", "three_state_enable", "negative_unate", enable),
             ],
+            not_built: Vec::new(),
         };
         CellModels { folder: folder.to_path_buf(), summary }
     }
@@ -350,6 +354,12 @@ mod tests {
         let complete = cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 0.6, 0.7, 0.8]), 4.25, refinement);
         let incomplete =
             cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 1.08, 0.9, 1.02]), 4.25, refinement);
+        let mut unbuilt = models(&folder, [0.5, 0.6, 0.7, 0.8]);
+        unbuilt
+            .summary
+            .not_built
+            .push(NotBuilt { arc: "EN_B_Y_three_state_disable".into(), reason: "not built yet".into() });
+        let without_disable = cell(&header, &corner, &shipped[0], &unbuilt, 4.25, refinement);
         std::fs::remove_dir_all(&folder).unwrap();
 
         println!("build: every arc written leaves the cell unmarked");
@@ -367,5 +377,11 @@ mod tests {
         assert_eq!(marked.notes, [format!("Left out: {ENABLE_ARC}, worst error 1.08 times the write bound")]);
         let groups = &marked.pin("Y").unwrap().timing;
         assert_eq!((groups.len(), groups[0].related_pin.as_str()), (1, "A"));
+
+        println!("build: an arc that guts does not build yet marks the cell too, and is no miss");
+        let (marked, misses) = without_disable.unwrap();
+        let marked = marked.expect("the cell is written");
+        assert!(misses.is_empty() && marked.dont_use);
+        assert_eq!(marked.notes, ["Left out: EN_B_Y_three_state_disable, not built yet"]);
     }
 }
