@@ -2,6 +2,7 @@
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
+use guts::simulate::pool::MOST_WORKERS;
 use std::path::PathBuf;
 
 #[derive(Parser)]
@@ -43,7 +44,7 @@ struct Common {
     #[arg(long)]
     config: Option<PathBuf>,
     /// Worker processes, one ngspice run each
-    #[arg(long, default_value_t = default_jobs())]
+    #[arg(long, default_value_t = default_jobs(), value_parser = worker_count)]
     jobs: usize,
     /// Build folder
     #[arg(long, default_value = "build")]
@@ -77,7 +78,16 @@ enum Check {
 }
 
 fn default_jobs() -> usize {
-    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1)
+    std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1).min(MOST_WORKERS)
+}
+
+/// Refuse a worker count outside 1 to MOST_WORKERS before any folder is made
+fn worker_count(text: &str) -> Result<usize, String> {
+    let count: usize = text.parse().map_err(|error| format!("{error}"))?;
+    if count == 0 || count > MOST_WORKERS {
+        return Err(format!("guts takes 1 to {MOST_WORKERS} workers"));
+    }
+    Ok(count)
 }
 
 fn config(common: &Common) -> Result<guts::config::Config> {

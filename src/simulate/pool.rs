@@ -9,6 +9,9 @@ use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 use std::sync::Mutex;
 use std::time::Instant;
 
+/// Most worker processes that `--jobs` may ask for
+pub const MOST_WORKERS: usize = 256;
+
 /// Seconds spent by the pool's workers, summed over its calls
 #[derive(Debug, Clone, Copy, Default, PartialEq)]
 pub struct Timing {

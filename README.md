@@ -44,7 +44,7 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
 
-Every command takes `--jobs N` (worker processes, one ngspice run each, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
+Every command takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
 
 ## How a run works
 
