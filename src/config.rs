@@ -7,6 +7,10 @@ use std::path::Path;
 
 pub const DEFAULT: &str = include_str!("../config/default.toml");
 
+/// Sample points that every condition takes before any is drawn, the four
+/// corners of the slew and load plane and one point on each edge
+const FIXED_POINTS: usize = 8;
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -109,44 +113,99 @@ impl Config {
 
     fn validate(&self) -> Result<()> {
         // check the cells
-        ensure!(!self.cells.is_empty(), "no cell is listed");
+        ensure!(!self.cells.is_empty(), "cells: no cell is listed");
         for cell in &self.cells {
-            crate::kit::check_name(cell)?;
-            ensure!(self.settle.contains_key(cell), "cell {cell} has no [settle.{cell}] estimate");
+            crate::kit::check_name(cell).context("cells")?;
+            ensure!(self.settle.contains_key(cell), "settle.{cell}: cell {cell} has no settling estimate");
+        }
+
+        // check the ranges
+        for (key, [low, high]) in [("range.supply", self.range.supply), ("range.temperature", self.range.temperature)] {
+            if low > high {
+                bail!("{key}: the minimum {low} is above the maximum {high}");
+            }
+            ensure!(low < high, "{key}: the range from {low} to {high} is empty");
         }
 
         // check the corners
         for corner in &self.corner {
-            crate::kit::check_name(&corner.name)?;
+            crate::kit::check_name(&corner.name).context("corner.name")?;
             ensure!(
-                within(corner.voltage, self.range.supply) && within(corner.temperature, self.range.temperature),
-                "corner {} lies outside the fitted range",
-                corner.name
+                within(corner.voltage, self.range.supply),
+                "corner {}: voltage {} V lies outside range.supply",
+                corner.name,
+                corner.voltage
+            );
+            ensure!(
+                within(corner.temperature, self.range.temperature),
+                "corner {}: temperature {} C lies outside range.temperature",
+                corner.name,
+                corner.temperature
             );
         }
 
-        // check the ranges and sample
-        for (what, range) in [("supply", self.range.supply), ("temperature", self.range.temperature)] {
-            ensure!(range[0] < range[1], "the {what} range is empty");
-        }
+        // check the sample
         for &supply in &self.sample.supplies {
-            ensure!(within(supply, self.range.supply), "sample supply {supply} V lies outside the range");
+            ensure!(within(supply, self.range.supply), "sample.supplies: {supply} V lies outside range.supply");
         }
         for &temperature in &self.sample.temperatures {
             ensure!(
                 within(temperature, self.range.temperature),
-                "sample temperature {temperature} C lies outside the range"
+                "sample.temperatures: {temperature} C lies outside range.temperature"
+            );
+        }
+        ensure!(
+            self.sample.drawn_per_condition >= FIXED_POINTS,
+            "sample.drawn_per_condition: {} is under the {FIXED_POINTS} fixed points that every condition takes",
+            self.sample.drawn_per_condition
+        );
+
+        // check the unseen points
+        ensure!(
+            self.unseen.face_points <= self.unseen.points,
+            "unseen.face_points: {} is more than the {} unseen.points",
+            self.unseen.face_points,
+            self.unseen.points
+        );
+        if self.unseen.selection_seed == self.unseen.acceptance_seed {
+            bail!(
+                "unseen.selection_seed and unseen.acceptance_seed are both {} and must differ",
+                self.unseen.selection_seed
             );
         }
 
-        // check the unseen points
-        ensure!(self.unseen.face_points <= self.unseen.points, "more face points than unseen points");
-        if self.unseen.selection_seed == self.unseen.acceptance_seed {
-            bail!("the selection and acceptance seeds of the unseen points must differ");
+        // check the fit and Liberty bounds
+        if self.fit.split_seed == self.fit.fold_seed {
+            bail!("fit.split_seed and fit.fold_seed are both {} and must differ", self.fit.split_seed);
+        }
+        for (key, value) in [
+            ("fit.use_relative", self.fit.use_relative),
+            ("fit.use_absolute_ns", self.fit.use_absolute_ns),
+            ("fit.write_relative", self.fit.write_relative),
+            ("fit.write_absolute_ns", self.fit.write_absolute_ns),
+            ("liberty.centre_relative", self.liberty.centre_relative),
+            ("liberty.centre_absolute_ns", self.liberty.centre_absolute_ns),
+        ] {
+            ensure!(value.is_finite() && value >= 0.0, "{key}: the bound {value} is negative or not finite");
         }
 
-        // check the AC biases
-        ensure!(self.capacitance.ac_biases >= 2, "the AC capacitance needs at least two biases");
+        // check the capacitance runs
+        let slew = self.capacitance.slew;
+        ensure!(slew > 0.0, "capacitance.slew: the slew {slew} ns is not above zero");
+        ensure!(slew.is_finite(), "capacitance.slew: the slew {slew} ns is not finite");
+        settling_time("capacitance.settle_ns", self.capacitance.settle_ns)?;
+        ensure!(
+            self.capacitance.ac_biases >= 2,
+            "capacitance.ac_biases: the AC capacitance needs at least two biases, not {}",
+            self.capacitance.ac_biases
+        );
+
+        // check the settling estimates
+        for (cell, settle) in &self.settle {
+            settling_time(&format!("settle.{cell}.fixed_ns"), settle.fixed_ns)?;
+            settling_time(&format!("settle.{cell}.per_pf_ns"), settle.per_pf_ns)?;
+            settling_time(&format!("settle.{cell}.turn_off_ns"), settle.turn_off_ns)?;
+        }
         Ok(())
     }
 
@@ -160,6 +219,14 @@ impl Config {
         }
         Ok(self.cells.iter().filter(|cell| cells.contains(cell)).cloned().collect())
     }
+}
+
+fn settling_time(key: &str, value: f64) -> Result<()> {
+    if value < 0.0 {
+        bail!("{key}: the settling time {value} ns is negative");
+    }
+    ensure!(value.is_finite(), "{key}: the settling time {value} ns is not finite");
+    Ok(())
 }
 
 fn within(value: f64, range: [f64; 2]) -> bool {
@@ -180,18 +247,127 @@ mod tests {
 
     #[test]
     fn faulty_configurations_fail() {
-        println!("faulty configurations");
+        println!("faulty configurations, each refused with its key named");
         let good = DEFAULT.to_string();
         let cases = [
-            ("unknown key", good.replace("[range]", "[range]\ncolour = 1")),
-            ("same seeds", good.replace("acceptance_seed = 3303", "acceptance_seed = 2202")),
-            ("supply outside", good.replace("supplies = [1.60,", "supplies = [1.59,")),
-            ("corner outside", good.replace("voltage = 1.80", "voltage = 1.96")),
-            ("bad cell name", good.replace("\"sky130_fd_sc_hd__mux2_4\"]", "\"mux2;shell\"]")),
-            ("garbled", good.replace("[fit]", "[fit")),
+            ("unknown key", "colour", good.replace("[range]", "[range]\ncolour = 1")),
+            ("garbled", "[fit", good.replace("[fit]", "[fit")),
+            ("bad cell name", "cells", good.replace("\"sky130_fd_sc_hd__mux2_4\"]", "\"mux2;shell\"]")),
+            (
+                "cell without settling estimate",
+                "settle.sky130_fd_sc_hd__mux2_4",
+                good.replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__mux2_8]"),
+            ),
+            ("supply range reversed", "range.supply", good.replace("supply = [1.60, 1.95]", "supply = [1.95, 1.60]")),
+            (
+                "temperature minimum just above maximum",
+                "range.temperature",
+                good.replace("temperature = [-25.0, 100.0]", "temperature = [100.001, 100.0]"),
+            ),
+            (
+                "empty temperature range",
+                "range.temperature",
+                good.replace("temperature = [-25.0, 100.0]", "temperature = [25.0, 25.0]"),
+            ),
+            ("corner voltage outside", "voltage", good.replace("voltage = 1.80", "voltage = 1.951")),
+            (
+                "corner temperature outside",
+                "range.temperature",
+                good.replace("temperature = 25.0", "temperature = 100.1"),
+            ),
+            ("supply outside", "sample.supplies", good.replace("supplies = [1.60,", "supplies = [1.599,")),
+            (
+                "temperature outside",
+                "sample.temperatures",
+                good.replace("temperatures = [-25.0,", "temperatures = [-25.1,"),
+            ),
+            (
+                "seven drawn points",
+                "sample.drawn_per_condition",
+                good.replace("drawn_per_condition = 24", "drawn_per_condition = 7"),
+            ),
+            ("face points above points", "unseen.face_points", good.replace("face_points = 16", "face_points = 49")),
+            (
+                "same unseen seeds",
+                "unseen.selection_seed",
+                good.replace("acceptance_seed = 3303", "acceptance_seed = 2202"),
+            ),
+            ("same fit seeds", "fit.split_seed", good.replace("fold_seed = 5505", "fold_seed = 4404")),
+            ("negative use bound", "fit.use_relative", good.replace("use_relative = 0.05", "use_relative = -0.001")),
+            (
+                "infinite use bound",
+                "fit.use_absolute_ns",
+                good.replace("use_absolute_ns = 0.002", "use_absolute_ns = inf"),
+            ),
+            (
+                "undefined write bound",
+                "fit.write_relative",
+                good.replace("write_relative = 0.03", "write_relative = nan"),
+            ),
+            (
+                "negative write bound",
+                "fit.write_absolute_ns",
+                good.replace("write_absolute_ns = 0.0012", "write_absolute_ns = -0.0001"),
+            ),
+            (
+                "negative centre bound",
+                "liberty.centre_relative",
+                good.replace("centre_relative = 0.01", "centre_relative = -0.001"),
+            ),
+            (
+                "infinite centre bound",
+                "liberty.centre_absolute_ns",
+                good.replace("centre_absolute_ns = 0.0004", "centre_absolute_ns = -inf"),
+            ),
+            ("zero capacitance slew", "capacitance.slew", good.replace("slew = 0.1224745", "slew = 0.0")),
+            (
+                "negative capacitance settle",
+                "capacitance.settle_ns",
+                good.replace("settle_ns = 1.0", "settle_ns = -0.001"),
+            ),
+            ("one AC bias", "capacitance.ac_biases", good.replace("ac_biases = 7", "ac_biases = 1")),
+            (
+                "negative fixed settle",
+                "settle.sky130_fd_sc_hd__ebufn_1.fixed_ns",
+                good.replace("fixed_ns = 0.5", "fixed_ns = -0.001"),
+            ),
+            (
+                "negative settle per pF",
+                "settle.sky130_fd_sc_hd__mux2_4.per_pf_ns",
+                good.replace("per_pf_ns = 12.0", "per_pf_ns = -0.001"),
+            ),
+            (
+                "negative turn-off settle",
+                "settle.sky130_fd_sc_hd__ebufn_1.turn_off_ns",
+                good.replacen("turn_off_ns = 0.3", "turn_off_ns = -0.001", 1),
+            ),
+        ];
+        for (what, key, text) in cases {
+            assert_ne!(text, good, "{what} changed nothing");
+            let error = match Config::parse(&text) {
+                Ok(_) => panic!("{what} was accepted"),
+                Err(error) => format!("{error:#}"),
+            };
+            println!("  {what}: {}", error.lines().last().unwrap_or(""));
+            assert!(error.contains(key), "{what}: the message does not name {key}: {error}");
+        }
+    }
+
+    #[test]
+    fn values_at_the_limits_are_accepted() {
+        println!("values exactly at each numeric limit");
+        let good = DEFAULT.to_string();
+        let cases = [
+            ("eight drawn points", good.replace("drawn_per_condition = 24", "drawn_per_condition = 8")),
+            ("zero use bound part", good.replace("use_relative = 0.05", "use_relative = 0.0")),
+            ("zero capacitance settle", good.replace("settle_ns = 1.0", "settle_ns = 0.0")),
+            ("zero turn-off settle", good.replacen("turn_off_ns = 0.3", "turn_off_ns = 0.0", 1)),
+            ("corner at the supply maximum", good.replace("voltage = 1.80", "voltage = 1.95")),
         ];
         for (what, text) in cases {
-            assert!(Config::parse(&text).is_err(), "{what} was accepted");
+            println!("  {what}");
+            assert_ne!(text, good, "{what} changed nothing");
+            Config::parse(&text).unwrap_or_else(|error| panic!("{what} was refused: {error:#}"));
         }
     }
 }
