@@ -2,6 +2,7 @@
 
 pub mod cache;
 pub mod deck;
+pub mod lock;
 pub mod pool;
 pub mod schedule;
 pub mod session;
@@ -16,6 +17,7 @@ use crate::plan::{Netlist, Testbench};
 use anyhow::{bail, ensure, Context, Result};
 use cache::{model_library_hash, Cache, Entry};
 use deck::{Attempt, ChargeRun, Wiring};
+use lock::Lock;
 use pool::{Pool, Timing};
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
@@ -52,10 +54,15 @@ pub struct Simulator {
     cache: Cache,
     pool: Pool,
     tally: Mutex<Tally>,
+    _lock: Lock,
 }
 
 impl Simulator {
     pub fn open(kit: &Kit, header: &Header, build: &Path, jobs: usize) -> Result<Simulator> {
+        // lock the build folder
+        let command = std::env::args().collect::<Vec<_>>().join(" ");
+        let lock = Lock::take(build, &command)?;
+
         // read the edge and thresholds
         let waveform = Waveform::from_header(
             header.driver_waveform.as_ref().context("the shipped header has no normalized_driver_waveform")?,
@@ -77,6 +84,7 @@ impl Simulator {
             cache,
             pool,
             tally: Mutex::new(Tally::default()),
+            _lock: lock,
         })
     }
 

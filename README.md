@@ -46,6 +46,8 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 
 Every command takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
 
+A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
+
 ## How a run works
 
 A run passes through six stages, and each stage reads only what the one before it made. `src/run.rs` calls them in order.
