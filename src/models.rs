@@ -122,15 +122,20 @@ pub fn read_summary(path: &Path) -> Result<CellSummary> {
     serde_json::from_str(&text).with_context(|| format!("{} does not parse", path.display()))
 }
 
+/// Committed models of the repository, wherever guts is started
+const COMMITTED: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/models");
+
 /// Folder holding a cell's models. It is build/models after a run of that cell, and the
-/// committed models/ otherwise.
+/// repository's committed models otherwise.
 pub fn model_folder(build: &Path, cell: &str) -> Result<PathBuf> {
-    for folder in [build.join("models"), PathBuf::from("models")] {
-        if summary_path(&folder, cell).is_file() {
-            return Ok(folder);
+    let folders = [build.join("models"), PathBuf::from(COMMITTED)];
+    for folder in &folders {
+        if summary_path(folder, cell).is_file() {
+            return Ok(folder.clone());
         }
     }
-    bail!("no models of {cell} in {} or models/; run `guts run --cells {cell}`", build.join("models").display())
+    let searched: Vec<String> = folders.iter().map(|folder| folder.display().to_string()).collect();
+    bail!("no models of {cell} in {}; run `guts run --cells {cell}`", searched.join(" or "))
 }
 
 /// Models and summary of one cell, from wherever `model_folder` finds them
@@ -261,4 +266,34 @@ pub fn store_all(
         summaries.push(store(build, generated, shipped.plan(cell)?, fits, capacitance, &work.only)?);
     }
     Ok(summaries)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn empty_build(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("guts-models-{name}-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    #[test]
+    fn missing_models_name_every_folder() {
+        println!("a cell without models names both folders searched");
+        let build = empty_build("missing");
+        let error = model_folder(&build, "sky130_fd_sc_hd__ebufn_8").unwrap_err().to_string();
+        println!("  {error}");
+        assert!(error.contains(&build.join("models").display().to_string()), "the build folder is not named");
+        assert!(error.contains(COMMITTED), "the repository's models folder is not named");
+    }
+
+    #[test]
+    fn committed_models_are_found_from_the_repository() {
+        println!("mux2_4's committed models are found with an empty build folder");
+        let build = empty_build("committed");
+        let folder = model_folder(&build, "sky130_fd_sc_hd__mux2_4").unwrap();
+        assert_eq!(folder, Path::new(env!("CARGO_MANIFEST_DIR")).join("models"));
+    }
 }
