@@ -44,7 +44,9 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
 
-Every command takes `--jobs N` (worker processes, one ngspice run each, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
+Every command takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
+
+A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
 
 ## How a run works
 
