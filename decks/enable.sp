@@ -1,7 +1,7 @@
 * guts enable testbench: {{cell}} {{related}} to {{output}}
 * Switches hold the output at the rail opposite to its coming edge while the
 * driver is off, and open before the enable edge.
-.lib {{model_library}} tt
+.lib {{model_library}} {{process}}
 * The step control follows the charge on femtofarad nodes only with chgtol
 * far below its default, so the step need not be capped at 1 ps.
 .options trtol=1 reltol=1e-5 chgtol=1e-16

@@ -57,6 +57,26 @@ impl Kit {
     }
 }
 
+/// Sections of a SPICE model library (`.lib NAME` ... `.endl NAME`), such as
+/// the process corners tt, ff and ss
+pub fn model_sections(library: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(library)
+        .map_err(|error| anyhow!("cannot read model library {}: {error}", library.display()))?;
+    let mut sections = Vec::new();
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if let [keyword, name] = words.as_slice() {
+            if keyword.eq_ignore_ascii_case(".lib") {
+                sections.push(name.to_string());
+            }
+        }
+    }
+    if sections.is_empty() {
+        bail!("model library {} has no .lib section", library.display());
+    }
+    Ok(sections)
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Subcircuit {
     pub name: String,
@@ -280,6 +300,17 @@ mod tests {
         let mux = lef_area(&lef, "sky130_fd_sc_hd__mux2_4").unwrap();
         assert!((mux - 15.0144).abs() < 1e-9, "{mux}");
         println!("LEF areas {ebufn} and {mux} um2");
+    }
+
+    #[test]
+    fn model_library_sections() {
+        println!("model library sections of the kit, and a file without any");
+        let sections = model_sections(&kit().model_library()).unwrap();
+        for name in ["tt", "ff", "ss", "sf", "fs"] {
+            assert!(sections.iter().any(|section| section == name), "{name} in {sections:?}");
+        }
+        assert!(model_sections(&cases().join("cells.lef")).is_err());
+        assert!(model_sections(&cases().join("missing.spice")).is_err());
     }
 
     #[test]

@@ -10,7 +10,7 @@ use std::path::Path;
 pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build: &Path) -> Result<()> {
     let shipped = plan::Shipped::read(&config)?;
     let work = plan::characterisation(&config, &shipped, cells, arcs)?;
-    let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+    let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.run(&work.testbenches, "guts run")?;
     let measured = measure::characterisation(&work, &answers, build, GENERATED)?;
     let fits = fit::arc::characterisation(&config, &simulator.waveform, GENERATED, &work, &measured)?;

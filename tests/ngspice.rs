@@ -45,7 +45,8 @@ fn arc_deck(bench: &Bench) -> String {
         driven_as: "pwl",
         output: Some("Z".into()),
     };
-    deck::render(BenchKind::Arc, &bench.kit.model_library(), &subcircuit, &wiring, &[CELL, "A", "Z"], 1.8).unwrap()
+    deck::render(BenchKind::Arc, &bench.kit.model_library(), "tt", &subcircuit, &wiring, &[CELL, "A", "Z"], 1.8)
+        .unwrap()
 }
 
 fn arc_run(bench: &Bench) -> ArcRun<'_> {

@@ -280,7 +280,7 @@ fn edge_run(
 }
 
 /// A timing group to check, with its points in library units
-struct Group {
+pub struct Group {
     cell: String,
     name: String,
     tables: BTreeMap<String, Table>,
@@ -292,7 +292,7 @@ struct Group {
 
 /// The check's testbenches of every tri-state timing group of the written
 /// libraries, one run for each point, state and output edge
-fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, Vec<Group>)> {
+pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, Vec<Group>)> {
     let mut benches = Vec::new();
     let mut groups = Vec::new();
     for corner in &config.corner {
@@ -389,7 +389,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     ensure!(!benches.is_empty(), "guts check tables: the written libraries hold no tri-state table");
 
     // simulate and compare
-    let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+    let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.simulate(&benches, "check tables")?;
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();

@@ -15,16 +15,14 @@ use crate::target::TARGETS;
 use anyhow::{ensure, Context, Result};
 use std::path::Path;
 
-/// `guts check unseen`. Every shipped model is compared with direct runs at the acceptance
-/// points, which no basis study, choice or write rule reads.
-pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
-    // open the kit and simulator
-    let bound = use_bound(&config)?;
-    let shipped = Shipped::read(&config)?;
-    let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+/// An arc under check: its cell, its acceptance points and its models
+pub type Checked = (String, Arc, Vec<Condition>, Vec<Model>);
 
-    // plan each admitted arc
-    let mut checked: Vec<(String, Arc, Vec<Condition>, Vec<Model>)> = Vec::new();
+/// Testbenches of the acceptance points of every shipped model of every
+/// configured cell, on the kit's own netlist. A configured cell with no
+/// models fails the check.
+pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(Vec<Testbench>, Vec<Checked>)> {
+    let mut checked: Vec<Checked> = Vec::new();
     let mut testbenches = Vec::new();
     for cell in &config.cells {
         let plan = shipped.plan(cell)?;
@@ -37,11 +35,11 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
 
             // draw the acceptance points
             let seed = sample::arc_seed(cell, &arc.key);
-            let points = sample::unseen(&config, arc, Set::Acceptance, seed)?;
+            let points = sample::unseen(config, arc, Set::Acceptance, seed)?;
 
             // keep them apart
-            let mut known = sample::sample(&config, arc, seed)?;
-            known.extend(sample::unseen(&config, arc, Set::Selection, seed)?);
+            let mut known = sample::sample(config, arc, seed)?;
+            known.extend(sample::unseen(config, arc, Set::Selection, seed)?);
             sample::check_apart(&known, &points)?;
 
             // add the arc's testbench
@@ -58,6 +56,17 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         }
     }
     ensure!(!checked.is_empty(), "guts check unseen: no shipped model to check");
+    Ok((testbenches, checked))
+}
+
+/// `guts check unseen`. Every shipped model is compared with direct runs at the acceptance
+/// points, which no basis study, choice or write rule reads.
+pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    // plan each admitted arc before the simulator starts
+    let bound = use_bound(&config)?;
+    let shipped = Shipped::read(&config)?;
+    let (testbenches, checked) = testbenches(&config, &shipped, build)?;
+    let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
 
     // simulate and compare
     let answers = simulator.run(&testbenches, "check unseen")?;

@@ -11,16 +11,10 @@ use crate::simulate::Simulator;
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 
-/// `guts check z-capacitance`. The written Z capacitance is compared with the AC capacitance at
-/// 1 MHz with the driver off, averaged over biases across the swing, and the largest data state is kept.
-pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
-    // open the kit and simulator
-    let bound = Bound::new(0.10, 0.0)?;
-    let shipped = Shipped::read(&config)?;
-    let simulator = Simulator::open(&shipped.kit, &shipped.header, build, jobs)?;
+/// AC testbenches of every tri-state pin of the written libraries with its
+/// driver off, and for each pin its name and written capacitance in pF
+pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(Vec<Testbench>, Vec<(String, f64)>)> {
     let biases = config.capacitance.ac_biases;
-
-    // plan each tri-state pin
     let mut pins = Vec::new();
     let mut testbenches = Vec::new();
     for corner in &config.corner {
@@ -69,8 +63,18 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             }
         }
     }
+    Ok((testbenches, pins))
+}
 
-    // simulate and compare
+/// `guts check z-capacitance`. The written Z capacitance is compared with the AC capacitance at
+/// 1 MHz with the driver off, averaged over biases across the swing, and the largest data state is kept.
+pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
+    // plan each tri-state pin, then simulate and compare
+    let bound = Bound::new(0.10, 0.0)?;
+    let biases = config.capacitance.ac_biases;
+    let shipped = Shipped::read(&config)?;
+    let (testbenches, pins) = testbenches(&config, &shipped, build)?;
+    let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.run(&testbenches, "check z-capacitance")?;
     let mut comparisons = Vec::new();
     for ((what, capacitance), answers) in pins.into_iter().zip(answers) {

@@ -7,7 +7,7 @@ pub mod waveform;
 
 use crate::condition::Condition;
 use crate::config::{Config, Settle};
-use crate::kit::Kit;
+use crate::kit::{self, Kit};
 use crate::liberty::{self, Direction, Header};
 use anyhow::{ensure, Context, Result};
 use arcs::{Arc, CellPlan, SideState};
@@ -54,6 +54,17 @@ pub enum Testbench {
 }
 
 impl Testbench {
+    /// Netlist that the testbench inlines. A charge testbench belongs to
+    /// characterisation and takes the working copy; an AC testbench belongs
+    /// to a check and takes the kit's own.
+    pub fn netlist(&self) -> Netlist {
+        match self {
+            Testbench::Arc { netlist, .. } => *netlist,
+            Testbench::Charge { .. } => Netlist::Working,
+            Testbench::Ac { .. } => Netlist::Kit,
+        }
+    }
+
     pub fn name(&self) -> String {
         match self {
             Testbench::Arc { cell, arc, .. } => format!("{cell}.{}", arc.key.name()),
@@ -63,10 +74,38 @@ impl Testbench {
     }
 }
 
+/// Process of the written corners, which must be one section of the model
+/// library. Every run of a characterisation loads that one section, so the
+/// corners must agree on it.
+pub fn process(config: &Config, sections: &[String]) -> Result<String> {
+    let first = config.corner.first().context("corner: no corner is configured")?;
+    for corner in &config.corner {
+        ensure!(
+            corner.process == first.process,
+            "corner {}: process {} differs from {} of corner {}, and a run characterises one process",
+            corner.name,
+            corner.process,
+            first.process,
+            first.name
+        );
+    }
+    kit::check_name(&first.process).with_context(|| format!("corner {}: process", first.name))?;
+    ensure!(
+        sections.contains(&first.process),
+        "corner {}: process {} is not a section of the model library, which has {}",
+        first.name,
+        first.process,
+        sections.join(", ")
+    );
+    Ok(first.process.clone())
+}
+
 /// What the kit ships for the configured cells
 pub struct Shipped {
     pub kit: Kit,
     pub header: Header,
+    /// Section of the kit's model library that the corners name
+    pub process: String,
     pub cells: BTreeMap<String, CellPlan>,
 }
 
@@ -85,7 +124,8 @@ impl Shipped {
         for cell in &cells {
             plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header)?);
         }
-        Ok(Shipped { kit, header, cells: plans })
+        let process = process(config, &kit::model_sections(&kit.model_library())?)?;
+        Ok(Shipped { kit, header, process, cells: plans })
     }
 
     /// The shipped cell groups, in name order
@@ -236,4 +276,41 @@ pub fn capacitance_testbenches(
         });
     }
     Ok(testbenches)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_process_is_a_section_of_the_model_library() {
+        println!("process: a section of the model library, the same for every corner");
+        let sections: Vec<String> = ["tt", "ff", "ss"].iter().map(|name| name.to_string()).collect();
+        let config = Config::embedded().unwrap();
+        assert_eq!(process(&config, &sections).unwrap(), "tt");
+
+        // a process that the library lacks
+        let mut other = config.clone();
+        other.corner[0].process = "xx".into();
+        let error = format!("{:#}", process(&other, &sections).unwrap_err());
+        assert!(
+            error.contains("corner tt_025C_1v80: process xx is not a section") && error.contains("tt, ff, ss"),
+            "{error}"
+        );
+
+        // corners that disagree, in either order
+        let mut two = config.clone();
+        let mut fast = two.corner[0].clone();
+        fast.name = "ff_100C_1v95".into();
+        fast.process = "ff".into();
+        two.corner.push(fast.clone());
+        assert!(process(&two, &sections).is_err());
+        two.corner.reverse();
+        assert!(process(&two, &sections).is_err());
+
+        // a name that could reach a command
+        let mut bad = config;
+        bad.corner[0].process = "tt;shell".into();
+        assert!(process(&bad, &sections).is_err());
+    }
 }

@@ -18,6 +18,8 @@ pub struct Cache {
     folder: PathBuf,
     /// Model library hash, ngspice version and measurement version
     context: String,
+    /// Kit folder, which keys replace by a placeholder
+    kit_folder: String,
 }
 
 fn hex(bytes: &[u8]) -> String {
@@ -57,19 +59,38 @@ pub fn model_library_hash(library: &Path) -> Result<String> {
     Ok(hex(&hasher.finalize()))
 }
 
+/// Content hash of one file
+pub fn file_hash(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).with_context(|| format!("reading {}", path.display()))?;
+    Ok(hex(&Sha256::digest(bytes)))
+}
+
+/// A deck with the kit's folder replaced by a placeholder, so that an
+/// identical kit at another path gives the same key. The content of the
+/// files that the deck names is part of the cache's context instead.
+pub fn relative_to_kit(deck: &str, kit_folder: &str) -> String {
+    if kit_folder.is_empty() {
+        return deck.to_string();
+    }
+    deck.replace(kit_folder, "$KIT")
+}
+
 impl Cache {
-    pub fn new(folder: &Path, library_hash: &str, ngspice_version: &str) -> Result<Cache> {
+    /// A cache of the results of decks under one kit folder, whose model
+    /// library and netlists have the given content hash
+    pub fn new(folder: &Path, kit_folder: &Path, content_hash: &str, ngspice_version: &str) -> Result<Cache> {
         std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
         let context =
-            format!("models {library_hash}\nngspice {ngspice_version}\nmeasure {}\n", crate::measure::MEASURE_VERSION);
-        Ok(Cache { folder: folder.to_path_buf(), context })
+            format!("kit {content_hash}\nngspice {ngspice_version}\nmeasure {}\n", crate::measure::MEASURE_VERSION);
+        let kit_folder = kit_folder.to_str().context("the kit folder is not UTF-8")?.trim_end_matches('/').to_string();
+        Ok(Cache { folder: folder.to_path_buf(), context, kit_folder })
     }
 
     pub fn key(&self, deck: &str, attempts: &[Attempt]) -> Result<String> {
         let mut hasher = Sha256::new();
         hasher.update(self.context.as_bytes());
         hasher.update(b"deck\n");
-        hasher.update(deck.as_bytes());
+        hasher.update(relative_to_kit(deck, &self.kit_folder).as_bytes());
         hasher.update(b"\nattempts\n");
         hasher.update(serde_json::to_string(attempts)?.as_bytes());
         Ok(hex(&hasher.finalize()))
@@ -132,7 +153,7 @@ mod tests {
     fn round_trip_and_key_changes() {
         println!("cache round trip");
         let folder = scratch("trip");
-        let cache = Cache::new(&folder, "abc", "ngspice-45").unwrap();
+        let cache = Cache::new(&folder, Path::new("/kits/a"), "abc", "ngspice-45").unwrap();
         // miss, store and read back
         let key = cache.key("* deck\n.end", &[]).unwrap();
         assert!(cache.get(&key).unwrap().is_none());
@@ -142,18 +163,35 @@ mod tests {
 
         // vary each key part
         assert_ne!(key, cache.key("* deck 2\n.end", &[]).unwrap());
-        let other = Cache::new(&folder, "abd", "ngspice-45").unwrap();
+        let other = Cache::new(&folder, Path::new("/kits/a"), "abd", "ngspice-45").unwrap();
         assert_ne!(key, other.key("* deck\n.end", &[]).unwrap());
-        let other = Cache::new(&folder, "abc", "ngspice-44").unwrap();
+        let other = Cache::new(&folder, Path::new("/kits/a"), "abc", "ngspice-44").unwrap();
         assert_ne!(key, other.key("* deck\n.end", &[]).unwrap());
         std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn key_follows_the_kit_content_not_its_path() {
+        println!("cache key: the same kit at another path keeps its keys, other content moves them");
+        let folder = scratch("path");
+        let here = Cache::new(&folder, Path::new("/opt/kits/sky130A"), "abc", "ngspice-45").unwrap();
+        let there = Cache::new(&folder, Path::new("/home/user/sky130A/"), "abc", "ngspice-45").unwrap();
+        let deck = |root: &str| format!("* deck\n.lib {root}/libs.tech/combined/sky130.lib.spice tt\n.end");
+        let key = here.key(&deck("/opt/kits/sky130A"), &[]).unwrap();
+        assert_eq!(key, there.key(&deck("/home/user/sky130A"), &[]).unwrap());
+
+        // another library section or another kit content moves the key
+        assert_ne!(key, here.key(&deck("/opt/kits/sky130A").replace(" tt", " ff"), &[]).unwrap());
+        let changed = Cache::new(&folder, Path::new("/opt/kits/sky130A"), "abd", "ngspice-45").unwrap();
+        assert_ne!(key, changed.key(&deck("/opt/kits/sky130A"), &[]).unwrap());
+        std::fs::remove_dir_all(&folder).ok();
     }
 
     #[test]
     fn garbled_entry_is_an_error() {
         println!("garbled cache entry");
         let folder = scratch("garbled");
-        let cache = Cache::new(&folder, "abc", "ngspice-45").unwrap();
+        let cache = Cache::new(&folder, Path::new("/kits/a"), "abc", "ngspice-45").unwrap();
         let key = cache.key("* deck\n.end", &[]).unwrap();
         let path = cache.path(&key);
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();

@@ -66,6 +66,7 @@ fn connection(port: &str) -> String {
 pub fn render(
     kind: BenchKind,
     model_library: &Path,
+    process: &str,
     subcircuit: &Subcircuit,
     wiring: &Wiring,
     title: &[&str],
@@ -73,6 +74,7 @@ pub fn render(
 ) -> Result<String> {
     // check every name
     check_name(&subcircuit.name)?;
+    check_name(process)?;
     for port in &subcircuit.ports {
         check_name(port)?;
     }
@@ -127,6 +129,7 @@ pub fn render(
         ("{{output}}", title.get(2).copied().unwrap_or("").to_string()),
         ("{{pin}}", title.get(1).copied().unwrap_or("").to_string()),
         ("{{model_library}}", library.to_string()),
+        ("{{process}}", process.to_string()),
         ("{{subcircuit}}", subcircuit.text.trim_end().to_string()),
         ("{{supply}}", number(supply)),
         ("{{sources}}", sources.join("\n")),
@@ -464,13 +467,13 @@ mod tests {
         let library = Path::new("/models/lib.spice");
 
         // accept good names
-        assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A", "Z"], 1.8).is_ok());
+        assert!(render(BenchKind::Arc, library, "tt", &subcircuit, &wiring, &["cell_1", "A", "Z"], 1.8).is_ok());
 
         // refuse a bad title word
-        assert!(render(BenchKind::Arc, library, &subcircuit, &wiring, &["cell_1", "A;shell", "Z"], 1.8).is_err());
+        assert!(render(BenchKind::Arc, library, "tt", &subcircuit, &wiring, &["cell_1", "A;shell", "Z"], 1.8).is_err());
 
         // refuse a bad cell name
         let bad = Subcircuit { name: "cell 1".into(), ..subcircuit };
-        assert!(render(BenchKind::Arc, library, &bad, &wiring, &["cell_1", "A", "Z"], 1.8).is_err());
+        assert!(render(BenchKind::Arc, library, "tt", &bad, &wiring, &["cell_1", "A", "Z"], 1.8).is_err());
     }
 }

@@ -15,7 +15,7 @@ use crate::plan::arcs::{BenchKind, States};
 use crate::plan::waveform::Waveform;
 use crate::plan::{Netlist, Testbench};
 use anyhow::{bail, ensure, Context, Result};
-use cache::{model_library_hash, Cache, Entry};
+use cache::{file_hash, model_library_hash, Cache, Entry};
 use deck::{Attempt, ChargeRun, Wiring};
 use lock::Lock;
 use pool::{Pool, Timing};
@@ -48,6 +48,8 @@ pub struct Tally {
 pub struct Simulator {
     pub kit: Kit,
     pub header: Header,
+    /// Section of the model library that every deck loads
+    pub process: String,
     pub waveform: Waveform,
     pub levels: Levels,
     build: PathBuf,
@@ -58,7 +60,7 @@ pub struct Simulator {
 }
 
 impl Simulator {
-    pub fn open(kit: &Kit, header: &Header, build: &Path, jobs: usize) -> Result<Simulator> {
+    pub fn open(kit: &Kit, header: &Header, process: &str, build: &Path, jobs: usize) -> Result<Simulator> {
         // lock the build folder
         let command = std::env::args().collect::<Vec<_>>().join(" ");
         let lock = Lock::take(build, &command)?;
@@ -71,13 +73,14 @@ impl Simulator {
         let levels = Levels::from_header(header);
 
         // open the cache and pool
-        let library_hash = model_library_hash(&kit.model_library())?;
+        let content = format!("{} {}", model_library_hash(&kit.model_library())?, file_hash(&kit.spice())?);
         let version = ngspice_version(build)?;
-        let cache = Cache::new(&build.join("cache"), &library_hash, &version)?;
+        let cache = Cache::new(&build.join("cache"), &kit.pdk_root.join(&kit.pdk), &content, &version)?;
         let pool = Pool::new(jobs, &build.join("runs"))?;
         Ok(Simulator {
             kit: kit.clone(),
             header: header.clone(),
+            process: process.to_string(),
             waveform,
             levels,
             build: build.to_path_buf(),
@@ -102,19 +105,16 @@ impl Simulator {
 
     /// Subcircuit for a testbench, either the working copy or the kit's own
     pub fn netlist(&self, cell: &str, netlist: Netlist) -> Result<Subcircuit> {
-        match netlist {
-            Netlist::Kit => kit::subcircuit(&self.kit.spice(), cell),
-            Netlist::Working => working_copy(&self.kit, &self.build, cell),
-        }
+        subcircuit(&self.kit, &self.build, cell, netlist)
     }
 
     /// Render a testbench with the attempts of each run
     pub fn bench(&self, testbench: &Testbench) -> Result<Bench> {
         let library = self.kit.model_library();
         match testbench {
-            Testbench::Arc { cell, inputs, arc, netlist, conditions, settle } => {
+            Testbench::Arc { cell, inputs, arc, netlist: _, conditions, settle } => {
                 // render the deck
-                let subcircuit = self.netlist(cell, *netlist)?;
+                let subcircuit = self.netlist(cell, testbench.netlist())?;
                 let wiring = Wiring {
                     inputs: inputs.clone(),
                     driven: Some(arc.key.related.clone()),
@@ -122,7 +122,15 @@ impl Simulator {
                     output: Some(arc.key.output.clone()),
                 };
                 let title = [cell.as_str(), arc.key.related.as_str(), arc.key.output.as_str()];
-                let deck = deck::render(arc.bench, &library, &subcircuit, &wiring, &title, self.header.nom_voltage)?;
+                let deck = deck::render(
+                    arc.bench,
+                    &library,
+                    &self.process,
+                    &subcircuit,
+                    &wiring,
+                    &title,
+                    self.header.nom_voltage,
+                )?;
 
                 // list each run's attempts
                 let estimate = (settle.fixed_ns * 1e-9, settle.per_pf_ns * 1e-9);
@@ -164,12 +172,13 @@ impl Simulator {
             }
             Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, settle } => {
                 // render the deck
-                let subcircuit = self.netlist(cell, Netlist::Working)?;
+                let subcircuit = self.netlist(cell, testbench.netlist())?;
                 let wiring =
                     Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "pwl", output: None };
                 let deck = deck::render(
                     BenchKind::Capacitance,
                     &library,
+                    &self.process,
                     &subcircuit,
                     &wiring,
                     &[cell, pin.as_str()],
@@ -187,12 +196,13 @@ impl Simulator {
             Testbench::Ac { cell, inputs, pin, states, supply, temperature, biases } => {
                 // render the deck
                 ensure!(*biases >= 2, "the AC capacitance needs at least two biases");
-                let subcircuit = self.netlist(cell, Netlist::Kit)?;
+                let subcircuit = self.netlist(cell, testbench.netlist())?;
                 let wiring =
                     Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "ac", output: None };
                 let deck = deck::render(
                     BenchKind::AcCapacitance,
                     &library,
+                    &self.process,
                     &subcircuit,
                     &wiring,
                     &[cell, pin.as_str()],
@@ -312,6 +322,15 @@ fn ngspice_version(build: &Path) -> Result<String> {
     let version = String::from_utf8(output.stdout)?.trim().to_string();
     ensure!(version.contains("ngspice"), "the ngspice version reads {version:?}");
     Ok(version)
+}
+
+/// Subcircuit of a cell: read straight from the kit's SPICE file, or from
+/// the working copy under the build folder
+pub fn subcircuit(kit: &Kit, build: &Path, cell: &str, netlist: Netlist) -> Result<Subcircuit> {
+    match netlist {
+        Netlist::Kit => kit::subcircuit(&kit.spice(), cell),
+        Netlist::Working => working_copy(kit, build, cell),
+    }
 }
 
 /// Copy the cell's subcircuit from the kit into build/netlists, and read
