@@ -290,18 +290,25 @@ from the first review.
        thresholds, settling rule and measurement code with characterisation.
        An error in any of them moves the tables and the check alike.
      - serious
-     - Not built yet. The check gets its own testbench template, reads the
-       kit's netlist and measures with ngspice's ``.meas``. A project case
-       plants a 25 % longer input ramp in the characterisation path, which
-       the check must catch.
-     - part:independent-table-check
+     - Built. The check has its own testbench template
+       (``decks/check_table.sp``), includes the kit's SPICE file as it is,
+       builds its input edge from the written header and measures with
+       ngspice's ``meas`` statements (``src/check/tables.rs``). A project
+       case plants a 25 % longer input ramp in the characterisation path,
+       and the check catches it (worst 2.64 times the bound in a run of the
+       patched copy).
+     - * the input_ramp fault in ``signoff/guts.toml``
+       * ``tests/checks.rs::every_own_check_reads_the_kits_netlist``
    * - 17
      - A cell with a left-out arc is written as if complete, and OpenSTA
        drops every path through the missing arc without a word.
      - serious
-     - Not built yet. Such a cell will carry ``dont_use : true`` and a
-       comment naming each left-out arc with its error.
-     - * part:dont-use-marking
+     - Built. Such a cell carries ``dont_use : true`` and a comment in its
+       group naming each left-out arc with its error, and each arc that
+       guts does not build yet (``src/liberty/build.rs``). The path check
+       that lists the paths it must time is not built yet.
+     - * ``tests/liberty_write.rs::incomplete_cell_is_marked``
+       * ``src/liberty/build.rs::tests::left_out_arcs_mark_the_cell``
        * part:sdf-bus
    * - 18
      - Scheduling arc by arc loads the model library workers times
@@ -324,10 +331,13 @@ from the first review.
        mirrored surfaces, which judges the table against the model and not
        an arc value.
      - serious
-     - Partly built. ``guts check unseen`` fails when a configured cell has
-       no model to compare. The fault entry that builds guts only and runs
-       ``guts check unseen`` on mux2_4's committed models is not built yet.
-     - part:normalisation-fault-on-arc-value
+     - Built. The fault entry builds guts only and runs ``guts check
+       unseen`` on the committed models through an empty build folder. The
+       mirrored queries put 557 of 576 values over the bound in a run of the
+       patched copy. ``guts check unseen`` fails when a configured cell has
+       no model to compare.
+     - * the normalisation_swap fault in ``signoff/guts.toml``
+       * ``tests/checks.rs::unseen_fails_for_a_cell_without_models``
    * - 20
      - A pin's charge integrated over its own ramp only under-reads Z by
        28 % at a 10 ps slew, because charge arrives late through the on
@@ -342,8 +352,10 @@ from the first review.
        wants the measured time divided by it. The kit's derate of 1.0 hides
        the difference.
      - minor
-     - Not built yet.
-     - part:slew-derate
+     - Built. The table holds the time between the trip points divided by
+       the derate, in characterisation (``src/measure.rs``) and in the table
+       check alike.
+     - ``src/measure.rs::tests::slew_is_the_trip_time_over_the_derate``
    * - 22
      - The kit's netlists have no diffusion areas or wiring parasitics, so
        guts is 14 % to 58 % faster than the shipped tables at small loads.
@@ -355,11 +367,10 @@ from the first review.
      - The pull-down fault cannot be seen by ``guts check unseen`` when the
        check and the characterisation read the same faulty working copy.
      - minor
-     - Built in part. Every own check reads the kit's netlist, and the fault
-       names ``guts check tables`` only. A test that each check reads the
-       kit's file is not built yet.
+     - Built. Every own check reads the kit's netlist, and the fault names
+       ``guts check tables`` only.
      - * the pulldown_length fault in ``signoff/guts.toml``
-       * part:independent-table-check
+       * ``tests/checks.rs::every_own_check_reads_the_kits_netlist``
    * - 24
      - A run share of 95 % cannot hold for a 48-point check session, where
        one library load is 10 % to 40 % of the session.

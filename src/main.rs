@@ -16,7 +16,7 @@ struct Cli {
 enum Action {
     /// Simulate, fit and write Liberty (the embedded default with no options)
     Run {
-        /// Characterise only these cells; the others' models are read from build/models or models/
+        /// Characterise only these cells; the others' models are read from build/models or the repository's models/
         #[arg(long = "cells", value_delimiter = ',')]
         cells: Vec<String>,
         /// With one cell: characterise only these arcs (such as A_Z_combinational_positive_unate); the others keep their models

@@ -37,14 +37,14 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | command | what it does |
 |---|---|
 | `guts run` | simulates, fits and writes Liberty for every configured cell |
-| `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the committed `models/` |
+| `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the repository's committed `models/` |
 | `guts run --cells NAME --arcs ARC` | characterises only those arcs of NAME (such as `A_Z_combinational_positive_unate`); its other arcs keep their models |
-| `guts check tables` | direct libngspice runs against the written tri-state output tables, with the index less the written Z capacitance outside the cell |
+| `guts check tables` | runs of its own testbench against the written tri-state output tables: the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell, and ngspice's `meas` statements |
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
 
-Every command takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`).
+Every command that simulates takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`). `guts check pending` takes `--list` and `--build`. `guts help COMMAND` shows the options of each command, and those are all there are.
 
 A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
 
@@ -67,15 +67,36 @@ All the testbenches of a run go to the worker processes (`guts worker`) at once.
 
 The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). An arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. You find the fitting method and its figures in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
 
-A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself. Pin capacitances are the settled charge drawn over the swing divided by the swing, so the rise and fall capacitances are equal by charge conservation.
+A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself.
 
 ## Run figures
 
 Each worker times its testbench loads and its runs. `guts run` prints, and writes at the top of `build/report/fit.md`, the share of worker time spent in runs and the parallel efficiency (run time over wall time of the simulation times workers). `bench/schedule.sh` runs the embedded default from an empty build folder at 2, 6 and 8 workers and prints both figures for each; `doc/performance.md` keeps the figures of its runs.
 
+## What a run leaves
+
+`guts run` prints its progress as it simulates, then each arc it fits, each Liberty file it writes, the arcs it left out with their errors, and the run figures of the workers. Its outputs go under the build folder.
+
+| path under the build folder | contents |
+|---|---|
+| `liberty/guts__CORNER.lib` | the Liberty file of each corner |
+| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the pin capacitances and the figures of every fit |
+| `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
+| `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
+| `report/misses.txt` | the arcs left out of the Liberty, which `guts check pending` holds against `signoff/pending` |
+| `report/failed.txt` | the failed runs, when there are any |
+| `report/check_*.md` | every value that an own check compared |
+| `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |
+
+An arc whose models miss the write rule is left out of the Liberty and listed in `signoff/pending` with its error. Its cell is still written, so the arcs that pass can be read, but it carries `dont_use : true` and a comment in its group that names each arc left out, because OpenSTA drops the paths through a missing arc without a word. An arc that guts does not build yet (the three_state_disable arcs) is named the same way.
+
+A run in which any simulation failed lists every failed run on its output and in `report/failed.txt`, writes no models and no Liberty, removes the Liberty of an earlier run, and exits with an error. Failed runs are never cached, so the same command simulates them again.
+
 ## Limits
 
-The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. The median error against the kit is therefore judged at the plain bound of 25 % until extracted netlists are characterised.
+The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 238e3fd the median error of the written tables against the kit's was 12.8 %, within the plain bound of 25 %. The extracted bound of 10 % waits for extracted netlists.
+
+Pin capacitances, rise and fall alike, are the charge drawn from a ramp source over the swing once the cell has settled, divided by the swing. That is a state quantity, so the rise and fall capacitances are equal by charge conservation.
 
 ## Files
 
