@@ -81,7 +81,7 @@ mod tests {
         assert!(!bound.passes(0.0121, 0.010));
         assert!(!bound.passes(-0.0021, 0.0));
 
-        // Check the ratio by hand, where 3 ps off 100 ps is 0.6 of 5 ps.
+        // Compare the ratio with a hand calculation, in which 3 ps off 100 ps is 0.6 of 5 ps.
         assert!((bound.ratio(0.103, 0.100) - 0.6).abs() < 1e-12);
     }
 
