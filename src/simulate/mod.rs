@@ -108,6 +108,23 @@ impl Simulator {
         subcircuit(&self.kit, &self.build, cell, netlist)
     }
 
+    /// Deck of a testbench that drives one pin and loads no output
+    #[allow(clippy::too_many_arguments)]
+    fn pin_deck(
+        &self,
+        testbench: &Testbench,
+        kind: BenchKind,
+        driven_as: &'static str,
+        cell: &str,
+        inputs: &[String],
+        pin: &str,
+        supply: f64,
+    ) -> Result<String> {
+        let subcircuit = self.netlist(cell, testbench.netlist())?;
+        let wiring = Wiring { inputs: inputs.to_vec(), driven: Some(pin.to_string()), driven_as, output: None };
+        deck::render(kind, &self.kit.model_library(), &self.process, &subcircuit, &wiring, &[cell, pin], supply)
+    }
+
     /// Render a testbench with the attempts of each run
     pub fn bench(&self, testbench: &Testbench) -> Result<Bench> {
         let library = self.kit.model_library();
@@ -172,18 +189,7 @@ impl Simulator {
             }
             Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, settle } => {
                 // render the deck
-                let subcircuit = self.netlist(cell, testbench.netlist())?;
-                let wiring =
-                    Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "pwl", output: None };
-                let deck = deck::render(
-                    BenchKind::Capacitance,
-                    &library,
-                    &self.process,
-                    &subcircuit,
-                    &wiring,
-                    &[cell, pin.as_str()],
-                    *supply,
-                )?;
+                let deck = self.pin_deck(testbench, BenchKind::Capacitance, "pwl", cell, inputs, pin, *supply)?;
 
                 // make one attempt a state
                 let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, settle: settle * 1e-9 };
@@ -196,18 +202,7 @@ impl Simulator {
             Testbench::Ac { cell, inputs, pin, states, supply, temperature, biases } => {
                 // render the deck
                 ensure!(*biases >= 2, "the AC capacitance needs at least two biases");
-                let subcircuit = self.netlist(cell, testbench.netlist())?;
-                let wiring =
-                    Wiring { inputs: inputs.clone(), driven: Some(pin.clone()), driven_as: "ac", output: None };
-                let deck = deck::render(
-                    BenchKind::AcCapacitance,
-                    &library,
-                    &self.process,
-                    &subcircuit,
-                    &wiring,
-                    &[cell, pin.as_str()],
-                    *supply,
-                )?;
+                let deck = self.pin_deck(testbench, BenchKind::AcCapacitance, "ac", cell, inputs, pin, *supply)?;
 
                 // spread biases over the swing
                 let mut runs = Vec::new();
