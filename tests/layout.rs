@@ -205,12 +205,20 @@ fn no_module_imports_one_that_imports_it_back() {
     let cycle = find_cycle(&graph);
     assert!(cycle.is_none(), "modules import each other: {}", cycle.unwrap().join(" -> "));
 
-    // no two stages, each a file or folder, import each other
+    // No two stages, each a file or folder, import each other. Test modules
+    // count here too, because a test that reaches back still ties the stages.
     let top = |name: &str| name.split("::").next().unwrap().to_string();
+    let known = modules();
     let mut stages: BTreeMap<String, BTreeSet<String>> = BTreeMap::new();
     for (name, targets) in &graph {
         let entry = stages.entry(top(name)).or_default();
         entry.extend(targets.iter().map(|target| top(target)).filter(|target| *target != top(name)));
+        let text = std::fs::read_to_string(&known[name]).unwrap();
+        for path in paths_after(&text, "crate::") {
+            if known.contains_key(&path[0]) && path[0] != top(name) {
+                entry.insert(path[0].clone());
+            }
+        }
     }
     for (stage, targets) in &stages {
         for target in targets {

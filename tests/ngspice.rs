@@ -23,7 +23,7 @@ fn bench() -> Bench {
     let kit = Kit::from_env().expect("the kit must be installed");
     let (header, _) = read::read_file(&kit.liberty("tt_025C_1v80"), &[]).expect("shipped header");
     let waveform = Waveform::from_header(header.driver_waveform.as_ref().unwrap(), header.time_unit_ns).unwrap();
-    Bench { kit, waveform, levels: Levels::from_header(&header) }
+    Bench { kit, waveform, levels: guts::simulate::levels(&header) }
 }
 
 fn folder(name: &str) -> PathBuf {

@@ -70,7 +70,7 @@ impl Simulator {
             header.driver_waveform.as_ref().context("the shipped header has no normalized_driver_waveform")?,
             header.time_unit_ns,
         )?;
-        let levels = Levels::from_header(header);
+        let levels = levels(header);
 
         // open the cache and pool
         let content = format!("{} {}", model_library_hash(&kit.model_library())?, file_hash(&kit.spice())?);
@@ -293,6 +293,22 @@ impl Simulator {
             .into_iter()
             .map(|runs| runs.into_iter().map(|answer| answer.context("a run has no answer")).collect())
             .collect()
+    }
+}
+
+/// Thresholds of a header as shares of the supply, with its slew derate
+pub fn levels(header: &Header) -> Levels {
+    let thresholds = header.thresholds;
+    Levels {
+        input_rise: thresholds.input_rise / 100.0,
+        input_fall: thresholds.input_fall / 100.0,
+        output_rise: thresholds.output_rise / 100.0,
+        output_fall: thresholds.output_fall / 100.0,
+        slew_lower_rise: thresholds.slew_lower_rise / 100.0,
+        slew_upper_rise: thresholds.slew_upper_rise / 100.0,
+        slew_lower_fall: thresholds.slew_lower_fall / 100.0,
+        slew_upper_fall: thresholds.slew_upper_fall / 100.0,
+        slew_derate: header.slew_derate,
     }
 }
 
