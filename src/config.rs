@@ -9,7 +9,7 @@ pub const DEFAULT: &str = include_str!("../config/default.toml");
 
 /// Sample points that every condition takes before any is drawn, the four
 /// corners of the slew and load plane and one point on each edge
-const FIXED_POINTS: usize = 8;
+pub const FIXED_POINTS: usize = 8;
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]

@@ -2,7 +2,7 @@
 
 use super::arcs::{Arc, ArcKey};
 use crate::condition::Condition;
-use crate::config::Config;
+use crate::config::{Config, FIXED_POINTS};
 use crate::rng::Rng;
 use anyhow::{bail, ensure, Result};
 
@@ -97,7 +97,7 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
             let mut pairs = corners.to_vec();
 
             // Draw the interior points. The corners and edge points take eight.
-            let interior = config.sample.drawn_per_condition.saturating_sub(8);
+            let interior = config.sample.drawn_per_condition.saturating_sub(FIXED_POINTS);
             for _ in 0..interior {
                 pairs.push((log_arcsine(&mut rng, slew_low, slew_high), log_arcsine(&mut rng, load_low, load_high)));
             }
