@@ -23,6 +23,7 @@ pub struct Config {
     pub fit: Fit,
     pub liberty: Liberty,
     pub capacitance: Capacitance,
+    pub disable: Disable,
     pub settle: BTreeMap<String, Settle>,
 }
 
@@ -85,6 +86,16 @@ pub struct Capacitance {
     pub slew: f64,
     pub settle_ns: f64,
     pub ac_biases: usize,
+}
+
+/// Disable criterion: the driver current into a source that holds the output at 50 % of the
+/// supply falls to `fraction` of its value before the edge. The study compares each of
+/// `candidates` with the shipped disable tables.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Disable {
+    pub fraction: f64,
+    pub candidates: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -200,6 +211,19 @@ impl Config {
             self.capacitance.ac_biases
         );
 
+        // check the disable criterion
+        for (key, value) in std::iter::once(("disable.fraction", self.disable.fraction))
+            .chain(self.disable.candidates.iter().map(|value| ("disable.candidates", *value)))
+        {
+            ensure!(value > 0.0 && value < 1.0, "{key}: the fraction {value} lies outside (0, 1)");
+        }
+        ensure!(!self.disable.candidates.is_empty(), "disable.candidates: no candidate fraction is listed");
+        ensure!(
+            self.disable.candidates.contains(&self.disable.fraction),
+            "disable.fraction: {} is not one of disable.candidates",
+            self.disable.fraction
+        );
+
         // check the settling estimates
         for (cell, settle) in &self.settle {
             settling_time(&format!("settle.{cell}.fixed_ns"), settle.fixed_ns)?;
@@ -291,6 +315,17 @@ mod tests {
                 "same unseen seeds",
                 "unseen.selection_seed",
                 good.replace("acceptance_seed = 3303", "acceptance_seed = 2202"),
+            ),
+            ("disable fraction of one", "disable.fraction", good.replace("fraction = 0.1\n", "fraction = 1.0\n")),
+            (
+                "disable fraction not a candidate",
+                "disable.fraction",
+                good.replace("fraction = 0.1\n", "fraction = 0.15\n"),
+            ),
+            (
+                "disable candidate of zero",
+                "disable.candidates",
+                good.replace("candidates = [0.01,", "candidates = [0.0, 0.01,"),
             ),
             ("same fit seeds", "fit.split_seed", good.replace("fold_seed = 5505", "fold_seed = 4404")),
             ("negative use bound", "fit.use_relative", good.replace("use_relative = 0.05", "use_relative = -0.001")),
