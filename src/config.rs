@@ -96,6 +96,8 @@ pub struct Capacitance {
 pub struct Disable {
     pub fraction: f64,
     pub candidates: Vec<f64>,
+    /// Cells whose shipped disable tables choose the fraction
+    pub study_cells: Vec<String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -218,6 +220,11 @@ impl Config {
             ensure!(value > 0.0 && value < 1.0, "{key}: the fraction {value} lies outside (0, 1)");
         }
         ensure!(!self.disable.candidates.is_empty(), "disable.candidates: no candidate fraction is listed");
+        ensure!(!self.disable.study_cells.is_empty(), "disable.study_cells: no cell is listed");
+        for cell in &self.disable.study_cells {
+            crate::kit::check_name(cell).context("disable.study_cells")?;
+            ensure!(self.settle.contains_key(cell), "disable.study_cells: cell {cell} has no settling estimate");
+        }
         ensure!(
             self.disable.candidates.contains(&self.disable.fraction),
             "disable.fraction: {} is not one of disable.candidates",
@@ -316,11 +323,11 @@ mod tests {
                 "unseen.selection_seed",
                 good.replace("acceptance_seed = 3303", "acceptance_seed = 2202"),
             ),
-            ("disable fraction of one", "disable.fraction", good.replace("fraction = 0.1\n", "fraction = 1.0\n")),
+            ("disable fraction of one", "disable.fraction", good.replace("fraction = 0.05\n", "fraction = 1.0\n")),
             (
                 "disable fraction not a candidate",
                 "disable.fraction",
-                good.replace("fraction = 0.1\n", "fraction = 0.15\n"),
+                good.replace("fraction = 0.05\n", "fraction = 0.15\n"),
             ),
             (
                 "disable candidate of zero",

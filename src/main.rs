@@ -63,6 +63,11 @@ enum Check {
         #[command(flatten)]
         common: Common,
     },
+    /// Disable criterion candidates against the shipped disable tables of the study cells
+    DisableCriterion {
+        #[command(flatten)]
+        common: Common,
+    },
     /// Written Z capacitance against the AC capacitance with the driver off
     ZCapacitance {
         #[command(flatten)]
@@ -110,6 +115,8 @@ fn main() {
             Check::Unseen { common } => {
                 config(&common).and_then(|config| guts::check::unseen::run(config, common.jobs, &common.build))
             }
+            Check::DisableCriterion { common } => config(&common)
+                .and_then(|config| guts::check::disable_criterion::run(config, common.jobs, &common.build)),
             Check::ZCapacitance { common } => {
                 config(&common).and_then(|config| guts::check::z_capacitance::run(config, common.jobs, &common.build))
             }

@@ -4,7 +4,7 @@ use crate::condition::Condition;
 use crate::plan::arcs::Arc;
 use crate::plan::sample::Set;
 use crate::plan::Characterisation;
-use crate::target::{Edge, Quantity, TARGETS};
+use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -41,6 +41,20 @@ pub struct EdgeWindow {
     pub end: f64,
 }
 
+/// One release of a held output by the enable input. Times in seconds.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ReleaseWindow {
+    /// The driver current must be steady from this time to the input edge
+    pub steady_from: f64,
+    pub input_start: f64,
+    pub input_rises: bool,
+    /// The current must have fallen to each criterion before this time
+    pub end: f64,
+}
+
+/// Least driver current, in A, that counts as a driver that is on before a release
+pub const LEAST_DRIVE: f64 = 1e-6;
+
 /// Vectors of one analysis, in the order asked for
 #[derive(Debug, Clone, Default)]
 pub struct Waves {
@@ -70,6 +84,17 @@ pub enum Measure {
     /// Charge drawn from the source on a pin over each window, divided by the swing. It gives one
     /// capacitance a window in pF.
     Charge { current: String, supply: f64, windows: Vec<(f64, f64)> },
+    /// Disable delay of each release for each criterion, window by window, in ns: from the input
+    /// threshold until the current into the source that holds the output has fallen to the
+    /// criterion's share of its value before the edge
+    Release {
+        input: String,
+        current: String,
+        supply: f64,
+        levels: Levels,
+        criteria: Vec<f64>,
+        windows: Vec<ReleaseWindow>,
+    },
     /// Capacitance from the imaginary part of the source current of a unit AC excitation, one value
     /// in pF
     Admittance { current: String, frequency: f64 },
@@ -81,6 +106,7 @@ impl Measure {
         match self {
             Measure::Edges { input, output, .. } => vec!["time".into(), input.clone(), output.clone()],
             Measure::Charge { current, .. } => vec!["time".into(), current.clone()],
+            Measure::Release { input, current, .. } => vec!["time".into(), input.clone(), current.clone()],
             Measure::Admittance { current, .. } => vec!["frequency".into(), current.clone()],
         }
     }
@@ -294,6 +320,61 @@ pub fn edges(
     Ok(values)
 }
 
+/// Disable delays of each release for each criterion, in ns. The current is signed, so a criterion
+/// is met where the current's ratio to its value before the edge falls through it.
+pub fn releases(
+    time: &[f64],
+    input: &[f64],
+    current: &[f64],
+    supply: f64,
+    levels: &Levels,
+    criteria: &[f64],
+    windows: &[ReleaseWindow],
+) -> Result<Vec<f64>, Miss> {
+    check_samples(time, &[input, current])?;
+    let mut values = Vec::new();
+    for (number, window) in windows.iter().enumerate() {
+        let release = number + 1;
+
+        // take the current before the edge
+        let outside = || miss(false, format!("release {release} lies outside the analysis"));
+        let before = value_at(time, current, window.input_start).ok_or_else(outside)?;
+        let earlier = value_at(time, current, window.steady_from).ok_or_else(outside)?;
+        if before.abs() < LEAST_DRIVE {
+            return Err(miss(false, format!("release {release}: the driver carries {before:.3e} A, so it is not on")));
+        }
+        if (before - earlier).abs() > SETTLED_FRACTION * before.abs() {
+            return Err(miss(
+                true,
+                format!("release {release}: the driver current moves from {earlier:.4e} A to {before:.4e} A before the edge"),
+            ));
+        }
+
+        // find the input crossing
+        let input_level = if window.input_rises { levels.input_rise } else { levels.input_fall } * supply;
+        let input_time = crossing(time, input, input_level, window.input_rises, window.input_start)
+            .ok_or_else(|| miss(false, format!("release {release}: the input never crosses {input_level:.4} V")))?;
+
+        // find each criterion's crossing
+        for &criterion in criteria {
+            let level = criterion * before;
+            let found = crossing(time, current, level, before < 0.0, window.input_start).filter(|&t| t <= window.end);
+            let Some(released) = found else {
+                return Err(miss(
+                    true,
+                    format!(
+                        "release {release}: the current does not fall to {:.0} % of {before:.4e} A before {:.4e} s",
+                        criterion * 100.0,
+                        window.end
+                    ),
+                ));
+            };
+            values.push((released - input_time) * 1e9);
+        }
+    }
+    Ok(values)
+}
+
 /// Capacitance from the charge drawn over each window, in pF
 pub fn charge(time: &[f64], current: &[f64], supply: f64, windows: &[(f64, f64)]) -> Result<Vec<f64>, Miss> {
     check_samples(time, &[current])?;
@@ -326,6 +407,15 @@ pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec
             levels,
             windows,
         ),
+        Measure::Release { input, current, supply, levels, criteria, windows } => releases(
+            waves.real("time")?,
+            waves.real(&input.to_lowercase())?,
+            waves.real(&current.to_lowercase())?,
+            *supply,
+            levels,
+            criteria,
+            windows,
+        ),
         Measure::Charge { current, supply, windows } => {
             charge(waves.real("time")?, waves.real(&current.to_lowercase())?, *supply, windows)
         }
@@ -348,9 +438,12 @@ pub type ArcValues = BTreeMap<(Edge, Quantity), f64>;
 pub fn slowest(arc: &Arc, answers: &[Answer]) -> std::result::Result<ArcValues, String> {
     // keep each target's largest
     let mut best: ArcValues = BTreeMap::new();
-    for answer in answers {
+    if answers.len() != arc.states.len() {
+        return Err(format!("{} answers for {} states", answers.len(), arc.states.len()));
+    }
+    for (answer, states) in answers.iter().zip(&arc.states) {
         let values = answer.as_ref().map_err(|error| error.clone())?;
-        let split = arc.split(values).map_err(|error| format!("{error:#}"))?;
+        let split = arc.split(states, values).map_err(|error| format!("{error:#}"))?;
         for (target, value) in split {
             let entry = best.entry(target).or_insert(value);
             *entry = entry.max(value);
@@ -358,7 +451,7 @@ pub fn slowest(arc: &Arc, answers: &[Answer]) -> std::result::Result<ArcValues, 
     }
 
     // refuse when nothing was simulated
-    if best.len() != TARGETS.len() {
+    if best.len() != arc.key.targets().len() {
         return Err("no side state was simulated".to_string());
     }
     Ok(best)
@@ -402,10 +495,10 @@ pub fn rows(arc: &Arc, sets: &[Set], conditions: &[Condition], answers: &[Answer
 }
 
 /// Write an arc's data set as CSV, a failed condition with its reason
-pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
+pub fn write_data(path: &Path, generated: &str, targets: &[(Edge, Quantity)], rows: &[Row]) -> Result<()> {
     // write the header
     let mut text = format!("# {generated}\nset,supply,temperature,slew,load");
-    for (edge, quantity) in TARGETS {
+    for (edge, quantity) in targets {
         text.push_str(&format!(",{}_{}", edge.name(), quantity.name()));
     }
     text.push_str(",status\n");
@@ -416,13 +509,13 @@ pub fn write_data(path: &Path, generated: &str, rows: &[Row]) -> Result<()> {
         text.push_str(&format!("{},{},{},{:.9e},{:.9e}", row.set.name(), c.supply, c.temperature, c.slew, c.load));
         match &row.values {
             Ok(values) => {
-                for target in TARGETS {
-                    text.push_str(&format!(",{:.9e}", values[&target]));
+                for target in targets {
+                    text.push_str(&format!(",{:.9e}", values[target]));
                 }
                 text.push_str(",ok\n");
             }
             Err(error) => {
-                text.push_str(&",".repeat(TARGETS.len()));
+                text.push_str(&",".repeat(targets.len()));
                 text.push_str(&format!(",failed: {}\n", error.replace([',', '\n'], ";")));
             }
         }
@@ -469,7 +562,7 @@ pub fn characterisation(
     for (item, answers) in work.arcs.iter().zip(arc_answers) {
         let rows = rows(&item.arc, &item.sets, &item.conditions, answers)?;
         let path = build.join("data").join(&item.cell).join(format!("{}.csv", item.arc.key.name()));
-        write_data(&path, generated, &rows)?;
+        write_data(&path, generated, item.arc.key.targets(), &rows)?;
         for row in &rows {
             if let Err(error) = &row.values {
                 failures.push(format!("{} {} at {}: {error}", item.cell, item.arc.key.name(), row.condition));
@@ -702,6 +795,49 @@ mod tests {
         let window = EdgeWindow { input_start: 1e-9, input_rises: true, output_rises: true, end: 3e-9 };
         let miss = edges(&time, &input, &output, 1.0, &levels(), &[window]).unwrap_err();
         assert!(miss.retry);
+    }
+
+    #[test]
+    fn release_delays_against_a_hand_calculation() {
+        println!("release: current into the hold source falls linearly from -100 uA to 0 over 1.0 to 1.4 ns");
+        // The input rises 0.9 to 1.1 ns, so it crosses 50 % at 1.0 ns. The current is at -100 uA
+        // until 1.0 ns and reaches 0 at 1.4 ns: 5 % of it at 1.38 ns, 50 % at 1.2 ns.
+        let (time, input) = ramp(&[(0.0, 0.0), (0.9e-9, 0.0), (1.1e-9, 1.0)], 1e-12, 3e-9);
+        let (_, current) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
+        let window = ReleaseWindow { steady_from: 0.2e-9, input_start: 0.9e-9, input_rises: true, end: 3e-9 };
+        let values = releases(&time, &input, &current, 1.0, &levels(), &[0.05, 0.5], &[window.clone()]).unwrap();
+        assert!((values[0] - 0.38).abs() < 1e-6, "5 % at {} ns, not 0.38 ns", values[0]);
+        assert!((values[1] - 0.20).abs() < 1e-6, "50 % at {} ns, not 0.20 ns", values[1]);
+
+        println!("release: a positive current, and a current that falls before the input's 50 % point");
+        // +100 uA falling to 0 over 0.9 to 1.0 ns: 50 % at 0.95 ns, 0.05 ns before the input's 50 %.
+        let (_, early) = ramp(&[(0.0, 1e-4), (0.9e-9, 1e-4), (1.0e-9, 0.0)], 1e-12, 3e-9);
+        let values = releases(&time, &input, &early, 1.0, &levels(), &[0.5], &[window.clone()]).unwrap();
+        assert!((values[0] + 0.05).abs() < 1e-6, "50 % at {} ns, not -0.05 ns", values[0]);
+
+        println!("release: a current that moves before the edge asks for a retry");
+        let (_, moving) = ramp(&[(0.0, -2e-4), (0.8e-9, -1e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
+        let miss = releases(&time, &input, &moving, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err();
+        assert!(miss.retry, "{miss}");
+
+        println!("release: a current 1 % of itself above the steady limit passes, 1 % past it retries");
+        let (_, drift_in) = ramp(&[(0.0, -1e-4), (0.2e-9, -1e-4), (0.9e-9, -1.0099e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
+        assert!(releases(&time, &input, &drift_in, 1.0, &levels(), &[0.05], &[window.clone()]).is_ok());
+        let (_, drift_out) = ramp(&[(0.0, -1e-4), (0.2e-9, -1e-4), (0.9e-9, -1.0102e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
+        assert!(releases(&time, &input, &drift_out, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err().retry);
+
+        println!("release: a current that never falls to the criterion before the window ends asks for a retry");
+        let (_, slow) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (4.0e-9, 0.0)], 1e-12, 3e-9);
+        assert!(releases(&time, &input, &slow, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err().retry);
+
+        println!("release: a driver under 1 uA is no driver that is on, and fails");
+        let (_, off) = ramp(&[(0.0, -0.9e-6), (1.0e-9, -0.9e-6), (1.4e-9, 0.0)], 1e-12, 3e-9);
+        assert!(!releases(&time, &input, &off, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err().retry);
+
+        println!("release: a garbled current fails");
+        let mut garbled = current.clone();
+        garbled[10] = f64::NAN;
+        assert!(!releases(&time, &input, &garbled, 1.0, &levels(), &[0.05], &[window]).unwrap_err().retry);
     }
 
     #[test]

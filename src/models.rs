@@ -7,7 +7,7 @@ use crate::measure::{Capacitances, PinCapacitance};
 use crate::plan::arcs::{Arc, ArcKey, CellPlan};
 use crate::plan::load::{external_load, written_index};
 use crate::plan::{Characterisation, Shipped};
-use crate::target::{Edge, Quantity, TARGETS};
+use crate::target::{targets, Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -64,6 +64,11 @@ impl ArcSummary {
             admitted,
             targets,
         }
+    }
+
+    /// Its targets, by its timing type
+    pub fn target_list(&self) -> &'static [(Edge, Quantity)] {
+        targets(&self.timing_type)
     }
 
     /// Worst ratio of its targets to the write bound
@@ -173,15 +178,15 @@ impl CellModels {
         Model::read(model_path(&self.folder, &self.summary.cell, arc, edge, quantity))
     }
 
-    /// The four models of an arc, in the order of TARGETS
+    /// The models of an arc, in the order of its targets
     pub fn arc_models(&self, arc: &ArcKey) -> Result<Vec<Model>> {
-        TARGETS.iter().map(|&(edge, quantity)| self.model(arc, edge, quantity)).collect()
+        arc.targets().iter().map(|&(edge, quantity)| self.model(arc, edge, quantity)).collect()
     }
 
-    /// Queries of the four targets of an arc, in the order of TARGETS, for
-    /// an output whose own Z capacitance is `z` pF
+    /// Queries of the targets of an arc, in their order, for an output whose own Z capacitance is
+    /// `z` pF
     pub fn queries(&self, arc: &ArcSummary, z: f64) -> Result<Vec<Query>> {
-        TARGETS
+        arc.target_list()
             .iter()
             .map(|&(edge, quantity)| {
                 let model = Model::read(target_path(&self.folder, &self.summary.cell, &arc.arc, edge, quantity))?;
@@ -224,7 +229,7 @@ pub fn store(
                 arcs.push(earlier.summary.arc(&arc.key.name()).context("the last run's summary")?.clone());
 
                 // copy their model files
-                for (edge, quantity) in TARGETS {
+                for &(edge, quantity) in arc.key.targets() {
                     let (from, to) = (
                         model_path(&earlier.folder, cell, &arc.key, edge, quantity),
                         model_path(&models, cell, &arc.key, edge, quantity),
@@ -243,7 +248,7 @@ pub fn store(
             .iter()
             .find(|fit| fit.cell == *cell && fit.arc.key == arc.key)
             .with_context(|| format!("{cell} arc {} was not fitted", arc.key.name()))?;
-        for ((edge, quantity), model) in TARGETS.iter().zip(&fit.models) {
+        for ((edge, quantity), model) in arc.key.targets().iter().zip(&fit.models) {
             let path = model_path(&models, cell, &arc.key, *edge, *quantity);
             std::fs::create_dir_all(path.parent().unwrap())?;
             model.write(&path)?;

@@ -46,3 +46,16 @@ pub const TARGETS: [(Edge, Quantity); 4] = [
     (Edge::Fall, Quantity::Delay),
     (Edge::Fall, Quantity::Slew),
 ];
+
+/// Targets of a disable arc: the 0 to Z delay (rise) and the 1 to Z delay (fall)
+pub const DISABLE_TARGETS: [(Edge, Quantity); 2] = [(Edge::Rise, Quantity::Delay), (Edge::Fall, Quantity::Delay)];
+
+/// Targets of an arc by its Liberty timing type. A disable arc has no slew, because the output is
+/// released rather than driven.
+pub fn targets(timing_type: &str) -> &'static [(Edge, Quantity)] {
+    if timing_type == "three_state_disable" {
+        &DISABLE_TARGETS
+    } else {
+        &TARGETS
+    }
+}

@@ -65,11 +65,11 @@ fn unseen_fails_for_a_cell_without_models() {
     let text = guts::config::DEFAULT
         .replace(
             "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__mux2_4\"]",
-            "cells = [\"sky130_fd_sc_hd__ebufn_8\"]",
+            "cells = [\"sky130_fd_sc_hd__einvp_2\"]",
         )
-        .replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__ebufn_8]");
-    assert!(text.contains("ebufn_8\"]"), "the configuration was not changed");
-    let config = dir.join("ebufn_8.toml");
+        .replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__einvp_2]");
+    assert!(text.contains("einvp_2\"]"), "the configuration was not changed");
+    let config = dir.join("einvp_2.toml");
     std::fs::write(&config, text).unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))
         .args(["check", "unseen", "--jobs", "1", "--config"])
@@ -81,6 +81,6 @@ fn unseen_fails_for_a_cell_without_models() {
     let printed = String::from_utf8_lossy(&output.stderr);
     println!("{printed}");
     assert!(!output.status.success());
-    assert!(printed.contains("no models of sky130_fd_sc_hd__ebufn_8"), "{printed}");
+    assert!(printed.contains("no models of sky130_fd_sc_hd__einvp_2"), "{printed}");
     std::fs::remove_dir_all(&dir).unwrap();
 }

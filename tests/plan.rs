@@ -12,7 +12,7 @@ use std::path::Path;
 fn shipped(cell: &str) -> CellPlan {
     let kit = Kit::from_env().expect("the kit must be installed");
     let (header, cells) = read::read_file(&kit.liberty("tt_025C_1v80"), &[cell]).expect("shipped Liberty");
-    plan_cell(&cells[0], &header).expect("arc plan")
+    plan_cell(&cells[0], &header, guts::config::Config::embedded().unwrap().disable.fraction).expect("arc plan")
 }
 
 #[test]
@@ -46,19 +46,36 @@ fn mux2_4_has_two_s_arcs_with_their_own_models() {
 
 #[test]
 fn ebufn_1_arcs_and_external_loads() {
-    println!("ebufn_1: data and enable arcs, disable left out, kit external loads");
+    println!("ebufn_1: data, enable and disable arcs, one edge a tri-state run, kit external loads");
     let plan = shipped("sky130_fd_sc_hd__ebufn_1");
     // check the arc names
     let names: Vec<String> = plan.arcs.iter().map(|arc| arc.key.name()).collect();
-    assert_eq!(names, ["A_Z_combinational_positive_unate", "TE_B_Z_three_state_enable_negative_unate"]);
+    assert_eq!(
+        names,
+        [
+            "A_Z_combinational_positive_unate",
+            "TE_B_Z_three_state_enable_negative_unate",
+            "TE_B_Z_three_state_disable_positive_unate"
+        ]
+    );
+    assert!(plan.left_out.is_empty(), "{:?}", plan.left_out);
 
-    // check disable is left out
-    assert_eq!(plan.left_out.len(), 1);
-    assert_eq!(plan.left_out[0].0.timing_type, TimingType::ThreeStateDisable);
-
-    // check the enable level
-    let enable = &plan.arcs[1];
-    assert_eq!(enable.enabled_level, Some(false));
+    // check the enable and disable levels and states
+    for arc in &plan.arcs[1..] {
+        assert_eq!(arc.enabled_level, Some(false), "{}", arc.key.name());
+        let mut levels = Vec::new();
+        for states in &arc.states {
+            let (States::Enable { state, high } | States::Disable { state, high }) = states else {
+                panic!("{} has data states", arc.key.name())
+            };
+            // A drives Z, so the state's A level is the output level
+            assert_eq!(state, &vec![("A".to_string(), *high)]);
+            levels.push(*high);
+        }
+        assert_eq!(levels, [false, true]);
+    }
+    assert_eq!(plan.arcs[2].criteria, [guts::config::Config::embedded().unwrap().disable.fraction]);
+    assert_eq!(plan.arcs[2].key.targets().len(), 2, "a disable arc has delays only");
 
     // External loads are the power-table index_2, from 0.5 fF.
     for arc in &plan.arcs {

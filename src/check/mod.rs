@@ -1,6 +1,7 @@
 // Check stage
 
 pub mod compare;
+pub mod disable_criterion;
 pub mod pending;
 pub mod tables;
 pub mod unseen;

@@ -11,7 +11,6 @@ use crate::plan::arcs::Arc;
 use crate::plan::sample::{self, Set};
 use crate::plan::{Netlist, Shipped, Testbench};
 use crate::simulate::Simulator;
-use crate::target::TARGETS;
 use anyhow::{ensure, Context, Result};
 use std::path::Path;
 
@@ -89,7 +88,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             };
 
             // compare each target
-            for ((edge, quantity), model) in TARGETS.iter().zip(models) {
+            for ((edge, quantity), model) in arc.key.targets().iter().zip(models) {
                 comparisons.push(Comparison::new(
                     format!("{cell} {} at {at}", arc.key.target_name(*edge, *quantity)),
                     model.predict(condition)?,

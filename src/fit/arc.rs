@@ -8,7 +8,6 @@ use crate::measure::{Measured, Row};
 use crate::plan::arcs::Arc;
 use crate::plan::waveform::Waveform;
 use crate::plan::Characterisation;
-use crate::target::TARGETS;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
@@ -29,7 +28,7 @@ pub struct TargetReport {
     pub families: Vec<(String, Option<f64>)>,
 }
 
-/// The four models of an arc, in the order of TARGETS, with their reports
+/// The models of an arc, in the order of its targets, with their reports
 pub struct ArcFit {
     pub cell: String,
     pub arc: Arc,
@@ -64,7 +63,7 @@ pub fn fit_arc(
     // fit each target
     let mut models = Vec::new();
     let mut reports = Vec::new();
-    for (edge, quantity) in TARGETS {
+    for &(edge, quantity) in arc.key.targets() {
         // gather the target's points
         let mut sample = Vec::new();
         let mut selection = Vec::new();

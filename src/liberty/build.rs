@@ -7,7 +7,7 @@ use crate::bound::Bound;
 use crate::config::{self, Config};
 use crate::kit::{self, Kit};
 use crate::models::CellModels;
-use crate::target::TARGETS;
+use crate::target::{Edge, Quantity};
 use anyhow::{ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -109,7 +109,7 @@ pub fn cell(
             let mut group = BTreeMap::new();
             let index_1: Vec<f64> = arc.slews.iter().map(|slew| slew / time_unit).collect();
             let index_2: Vec<f64> = arc.index(z).iter().map(|index| index / cap_unit).collect();
-            for ((edge, quantity), query) in TARGETS.iter().zip(models.queries(arc, z)?) {
+            for ((edge, quantity), query) in arc.target_list().iter().zip(models.queries(arc, z)?) {
                 let evaluate = |slew: f64, index: f64| -> Result<f64> {
                     Ok(query.at_total(corner.voltage, corner.temperature, slew * time_unit, index * cap_unit)?
                         / time_unit)
@@ -121,9 +121,20 @@ pub fn cell(
                 group.insert(quantity.table(*edge).to_string(), refined);
             }
 
+            // A released output has no slew, so the disable transitions are scalar zero, as in the
+            // shipped groups.
+            if timing_type == TimingType::ThreeStateDisable {
+                for edge in [Edge::Rise, Edge::Fall] {
+                    group.insert(Quantity::Slew.table(edge).to_string(), Table::scalar(0.0));
+                }
+            }
+
             // limit the load
-            pin.max_capacitance =
-                Some(group.values().map(|table: &Table| *table.index_2.last().unwrap()).fold(f64::INFINITY, f64::min));
+            pin.max_capacitance = group
+                .values()
+                .filter_map(|table: &Table| table.index_2.last().copied())
+                .reduce(f64::min)
+                .or(pin.max_capacitance);
             pin.timing.push(TimingGroup {
                 related_pin: arc.related_pin.clone(),
                 timing_type,
@@ -225,9 +236,11 @@ mod tests {
     use crate::liberty::read::read_file;
     use crate::measure::PinCapacitance;
     use crate::models::{ArcSummary, CellSummary, NotBuilt};
+    use crate::target::TARGETS;
 
     const DATA_ARC: &str = "A_Y_combinational_positive_unate";
     const ENABLE_ARC: &str = "EN_B_Y_three_state_enable_negative_unate";
+    const DISABLE_ARC: &str = "EN_B_Y_three_state_disable_positive_unate";
 
     fn figures(worst_ratio: f64) -> Figures {
         Figures {
@@ -276,7 +289,7 @@ mod tests {
     }
 
     fn arc(name: &str, related_pin: &str, timing_type: &str, timing_sense: &str, worst: [f64; 4]) -> ArcSummary {
-        let targets = TARGETS
+        let targets = crate::target::targets(timing_type)
             .iter()
             .zip(worst)
             .map(|((edge, quantity), ratio)| TargetReport {
@@ -360,6 +373,13 @@ mod tests {
             .not_built
             .push(NotBuilt { arc: "EN_B_Y_three_state_disable".into(), reason: "not built yet".into() });
         let without_disable = cell(&header, &corner, &shipped[0], &unbuilt, 4.25, refinement);
+        let mut released = models(&folder, [0.5, 0.6, 0.7, 0.8]);
+        for (edge, quantity) in crate::target::DISABLE_TARGETS {
+            let path = folder.join("tbuf_demo").join(format!("{DISABLE_ARC}_{}_{}.json", edge.name(), quantity.name()));
+            constant_model(DISABLE_ARC, edge.name(), quantity.name()).write(&path).unwrap();
+        }
+        released.summary.arcs.push(arc(DISABLE_ARC, "EN_B", "three_state_disable", "positive_unate", [0.5; 4]));
+        let with_disable = cell(&header, &corner, &shipped[0], &released, 4.25, refinement);
         std::fs::remove_dir_all(&folder).unwrap();
 
         println!("build: every arc written leaves the cell unmarked");
@@ -377,6 +397,30 @@ mod tests {
         assert_eq!(marked.notes, [format!("Left out: {ENABLE_ARC}, worst error 1.08 times the write bound")]);
         let groups = &marked.pin("Y").unwrap().timing;
         assert_eq!((groups.len(), groups[0].related_pin.as_str()), (1, "A"));
+
+        println!("build: a disable arc has its delay tables and scalar zero transitions");
+        let (released, misses) = with_disable.unwrap();
+        let released = released.expect("the cell is written");
+        assert!(misses.is_empty() && !released.dont_use, "{misses:?}");
+        let group = released
+            .pin("Y")
+            .unwrap()
+            .timing
+            .iter()
+            .find(|group| group.timing_type == TimingType::ThreeStateDisable)
+            .expect("a disable group");
+        let names: Vec<&str> = group.tables.keys().map(String::as_str).collect();
+        assert_eq!(names, ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]);
+        for name in ["cell_rise", "cell_fall"] {
+            let table = &group.tables[name];
+            assert!(table.index_1.len() >= 2 && table.index_2.len() >= 2, "{name} is a full table");
+            assert!(table.values.iter().flatten().all(|value| (value - 0.2).abs() < 1e-9), "{name} holds the model");
+        }
+        for name in ["rise_transition", "fall_transition"] {
+            let table = &group.tables[name];
+            assert!(table.index_1.is_empty() && table.index_2.is_empty(), "{name} is scalar");
+            assert_eq!(table.values, [[0.0]], "{name} is zero");
+        }
 
         println!("build: an arc that guts does not build yet marks the cell too, and is no miss");
         let (marked, misses) = without_disable.unwrap();

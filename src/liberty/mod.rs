@@ -152,6 +152,13 @@ pub struct Table {
     pub values: Vec<Vec<f64>>,
 }
 
+impl Table {
+    /// Scalar table of one value
+    pub fn scalar(value: f64) -> Table {
+        Table { template: "scalar".to_string(), index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![value]] }
+    }
+}
+
 impl TimingType {
     pub fn liberty_name(self) -> &'static str {
         match self {

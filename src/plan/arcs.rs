@@ -2,7 +2,7 @@
 
 use crate::function::Expr;
 use crate::liberty::{Cell, Direction, Header, TimingSense, TimingType};
-use crate::target::{Edge, Quantity};
+use crate::target::{targets, Edge, Quantity};
 use anyhow::{ensure, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -12,6 +12,7 @@ use std::collections::BTreeMap;
 pub enum BenchKind {
     Arc,
     Enable,
+    Disable,
     Capacitance,
     AcCapacitance,
 }
@@ -21,6 +22,7 @@ impl BenchKind {
         match self {
             BenchKind::Arc => "arc",
             BenchKind::Enable => "enable",
+            BenchKind::Disable => "disable",
             BenchKind::Capacitance => "capacitance",
             BenchKind::AcCapacitance => "ac_capacitance",
         }
@@ -48,14 +50,22 @@ impl ArcKey {
     pub fn target_name(&self, edge: Edge, quantity: Quantity) -> String {
         format!("{}_{}_{}", self.name(), edge.name(), quantity.name())
     }
+
+    /// Targets of the arc. A disable arc has delays only, its rise the 0 to Z and its fall the 1 to Z
+    /// transition, as OpenSTA reads the cell_rise and cell_fall of a three_state_disable group.
+    pub fn targets(&self) -> &'static [(Edge, Quantity)] {
+        targets(self.timing_type.liberty_name())
+    }
 }
 
-/// Input levels of one run of an arc. A data arc holds one side state, and an enable arc holds the
-/// data states before the rising and the falling output.
+/// Input levels of one run of an arc. A data arc holds one side state. An enable or disable run
+/// holds the data state before its one edge and the output level that state drives, so that each
+/// edge starts from the operating point of a driver that has sat in that state.
 #[derive(Debug, Clone, PartialEq)]
 pub enum States {
     Data(SideState),
-    Enable { rise: SideState, fall: SideState },
+    Enable { state: SideState, high: bool },
+    Disable { state: SideState, high: bool },
 }
 
 #[derive(Debug, Clone)]
@@ -66,8 +76,11 @@ pub struct Arc {
     pub states: Vec<States>,
     /// Whether the output rises on the rising input, as in a positive unate data arc
     pub output_follows: bool,
-    /// Level of the enable pin that turns the driver on (enable arcs)
+    /// Level of the enable pin that turns the driver on (enable and disable arcs)
     pub enabled_level: Option<bool>,
+    /// Disable arcs: the shares of the driver current before the edge at which the output counts as
+    /// released. Characterisation takes one, the criterion study every candidate.
+    pub criteria: Vec<f64>,
     /// Shipped index_1, in ns
     pub slews: Vec<f64>,
     /// External loads of the sample grid in pF. They are the shipped index_2 of a combinational output
@@ -76,23 +89,39 @@ pub struct Arc {
 }
 
 impl Arc {
-    /// Values of one run (two edges, delay and slew each) by edge
-    pub fn split(&self, values: &[f64]) -> Result<BTreeMap<(Edge, Quantity), f64>> {
-        ensure!(values.len() == 4, "a run of arc {} gave {} values, not 4", self.key.name(), values.len());
-
-        // order the run's edges
-        let first = match self.bench {
-            BenchKind::Enable => Edge::Rise,
-            _ if self.output_follows => Edge::Rise,
-            _ => Edge::Fall,
+    /// Values of one run by target: a data run gives a delay and a slew of each edge, an enable
+    /// run the delay and slew of its one edge, and a disable run the delay of its one release,
+    /// 0 to Z (rise) from a low output or 1 to Z (fall) from a high one
+    pub fn split(&self, states: &States, values: &[f64]) -> Result<BTreeMap<(Edge, Quantity), f64>> {
+        // list the run's targets
+        let edge = |high: bool| if high { Edge::Rise } else { Edge::Fall };
+        let targets: Vec<(Edge, Quantity)> = match (self.bench, states) {
+            (BenchKind::Arc, States::Data(_)) => {
+                let first = if self.output_follows { Edge::Rise } else { Edge::Fall };
+                let second = if first == Edge::Rise { Edge::Fall } else { Edge::Rise };
+                vec![
+                    (first, Quantity::Delay),
+                    (first, Quantity::Slew),
+                    (second, Quantity::Delay),
+                    (second, Quantity::Slew),
+                ]
+            }
+            (BenchKind::Enable, States::Enable { high, .. }) => {
+                vec![(edge(*high), Quantity::Delay), (edge(*high), Quantity::Slew)]
+            }
+            (BenchKind::Disable, States::Disable { high, .. }) => vec![(edge(!*high), Quantity::Delay)],
+            _ => anyhow::bail!("arc {} has states of another testbench", self.key.name()),
         };
-        let second = if first == Edge::Rise { Edge::Fall } else { Edge::Rise };
-        Ok(BTreeMap::from([
-            ((first, Quantity::Delay), values[0]),
-            ((first, Quantity::Slew), values[1]),
-            ((second, Quantity::Delay), values[2]),
-            ((second, Quantity::Slew), values[3]),
-        ]))
+
+        // pair them with the values
+        ensure!(
+            values.len() == targets.len(),
+            "a run of arc {} gave {} values, not {}",
+            self.key.name(),
+            values.len(),
+            targets.len()
+        );
+        Ok(targets.into_iter().zip(values.iter().copied()).collect())
     }
 }
 
@@ -130,8 +159,38 @@ fn evaluate(expression: &Expr, state: &SideState, extra: &[(&str, bool)]) -> Res
     })
 }
 
-/// Arcs of a shipped cell, with the side states that sensitise each
-pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
+/// Level of the enable pin that turns a driver on, from a three_state that depends on that pin alone
+fn enabled_level(cell: &str, pin: &str, three_state: &Expr, text: &str, enable: &str) -> Result<bool> {
+    let variables = three_state.variables();
+    ensure!(
+        variables.len() == 1 && variables.contains(enable),
+        "{cell} pin {pin}: three_state must depend on {enable} alone"
+    );
+    let level = !evaluate(three_state, &Vec::new(), &[(enable, true)])?;
+    ensure!(
+        evaluate(three_state, &Vec::new(), &[(enable, !level)])?,
+        "{cell} pin {pin}: three_state {text} does not turn the driver off"
+    );
+    Ok(level)
+}
+
+/// Every data state with the output level that it drives. Both levels must occur.
+fn level_states(cell: &str, arc: &str, function: &Expr, others: &[String]) -> Result<Vec<(SideState, bool)>> {
+    let mut states = Vec::new();
+    for state in assignments(others) {
+        let high = evaluate(function, &state, &[])?;
+        states.push((state, high));
+    }
+    ensure!(
+        states.iter().any(|(_, high)| *high) && states.iter().any(|(_, high)| !*high),
+        "{cell} arc {arc}: the data inputs cannot set both output levels"
+    );
+    Ok(states)
+}
+
+/// Arcs of a shipped cell, with the side states that sensitise each. `criterion` is the disable
+/// criterion, the share of the driver current at which a disabled output counts as released.
+pub fn plan_cell(cell: &Cell, header: &Header, criterion: f64) -> Result<CellPlan> {
     // list the inputs
     let inputs: Vec<String> =
         cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect();
@@ -237,86 +296,55 @@ pub fn plan_cell(cell: &Cell, header: &Header) -> Result<CellPlan> {
                         states,
                         output_follows: positive,
                         enabled_level: None,
+                        criteria: Vec::new(),
                         slews,
                         loads,
                     });
                 }
-                TimingType::ThreeStateEnable => {
+                TimingType::ThreeStateEnable | TimingType::ThreeStateDisable => {
                     // find the enable level
+                    let text = pin.three_state.as_deref().unwrap_or("");
                     let three_state = three_state.as_ref().with_context(|| {
-                        format!("{} arc {} is an enable arc on a pin without three_state", cell.name, key.name())
+                        format!("{} arc {} is a tri-state arc on a pin without three_state", cell.name, key.name())
                     })?;
-                    let variables = three_state.variables();
-                    ensure!(
-                        variables.len() == 1 && variables.contains(&key.related),
-                        "{} pin {}: three_state must depend on {} alone",
-                        cell.name,
-                        pin.name,
-                        key.related
-                    );
-                    let related = key.related.as_str();
-                    let enabled_level = !evaluate(three_state, &Vec::new(), &[(related, true)])?;
-                    ensure!(
-                        evaluate(three_state, &Vec::new(), &[(related, !enabled_level)])?,
-                        "{} pin {}: three_state does not turn the driver off",
-                        cell.name,
-                        pin.name
-                    );
+                    let enabled = enabled_level(&cell.name, &pin.name, three_state, text, &key.related)?;
 
                     // match the shipped sense
+                    let disable = group.timing_type == TimingType::ThreeStateDisable;
                     let sense_fits = match group.timing_sense {
-                        TimingSense::PositiveUnate => enabled_level,
-                        TimingSense::NegativeUnate => !enabled_level,
+                        TimingSense::PositiveUnate => enabled != disable,
+                        TimingSense::NegativeUnate => enabled == disable,
                         TimingSense::NonUnate => false,
                     };
                     ensure!(
                         sense_fits,
-                        "{} arc {}: the timing sense disagrees with three_state {}",
-                        cell.name,
-                        key.name(),
-                        pin.three_state.as_deref().unwrap_or("")
-                    );
-
-                    // split data states by level
-                    let mut rise = Vec::new();
-                    let mut fall = Vec::new();
-                    for state in assignments(&others) {
-                        if evaluate(&function, &state, &[])? {
-                            rise.push(state);
-                        } else {
-                            fall.push(state);
-                        }
-                    }
-                    ensure!(
-                        !rise.is_empty() && !fall.is_empty(),
-                        "{} arc {}: the data inputs cannot set both output levels",
+                        "{} arc {}: the timing sense disagrees with three_state {text}",
                         cell.name,
                         key.name()
                     );
 
-                    // pair rising and falling states
-                    let count = rise.len().max(fall.len());
-                    let states = (0..count)
-                        .map(|k| States::Enable {
-                            rise: rise[k % rise.len()].clone(),
-                            fall: fall[k % fall.len()].clone(),
-                        })
-                        .collect();
+                    // run each data state
+                    let levels = level_states(&cell.name, &key.name(), &function, &others)?;
+                    let (bench, states) = if disable {
+                        let states = levels.into_iter().map(|(state, high)| States::Disable { state, high }).collect();
+                        (BenchKind::Disable, states)
+                    } else {
+                        let states = levels.into_iter().map(|(state, high)| States::Enable { state, high }).collect();
+                        (BenchKind::Enable, states)
+                    };
 
-                    // add the enable arc
+                    // add the tri-state arc
                     arcs.push(Arc {
                         key,
-                        bench: BenchKind::Enable,
+                        bench,
                         when: group.when.clone(),
                         states,
                         output_follows: true,
-                        enabled_level: Some(enabled_level),
+                        enabled_level: Some(enabled),
+                        criteria: if disable { vec![criterion] } else { Vec::new() },
                         slews,
                         loads,
                     });
-                }
-                TimingType::ThreeStateDisable => {
-                    left_out.push((key, "disable arcs and their criterion are not built yet".to_string()));
                 }
             }
         }

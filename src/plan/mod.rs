@@ -122,7 +122,7 @@ impl Shipped {
         // plan every cell
         let mut plans = BTreeMap::new();
         for cell in &cells {
-            plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header)?);
+            plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header, config.disable.fraction)?);
         }
         let process = process(config, &kit::model_sections(&kit.model_library())?)?;
         Ok(Shipped { kit, header, process, cells: plans })

@@ -75,6 +75,9 @@ pub fn relative_to_kit(deck: &str, kit_folder: &str) -> String {
     deck.replace(kit_folder, "$KIT")
 }
 
+/// Count of temporary files of this process, so that two threads never share one
+static TEMPORARY: std::sync::atomic::AtomicU64 = std::sync::atomic::AtomicU64::new(0);
+
 impl Cache {
     /// A cache of the results of decks under one kit folder, whose model
     /// library and netlists have the given content hash
@@ -129,7 +132,8 @@ impl Cache {
         let path = self.path(&entry.key);
         let folder = path.parent().unwrap();
         std::fs::create_dir_all(folder)?;
-        let temporary = folder.join(format!(".{}.{}.tmp", entry.key, std::process::id()));
+        let count = TEMPORARY.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+        let temporary = folder.join(format!(".{}.{}.{count}.tmp", entry.key, std::process::id()));
         std::fs::write(&temporary, serde_json::to_string(entry)?)
             .with_context(|| format!("writing {}", temporary.display()))?;
 

@@ -2,7 +2,7 @@
 
 use crate::condition::Condition;
 use crate::kit::{check_name, Subcircuit};
-use crate::measure::{EdgeWindow, Levels, Measure};
+use crate::measure::{EdgeWindow, Levels, Measure, ReleaseWindow};
 use crate::plan::arcs::{BenchKind, SideState};
 use crate::plan::waveform::Waveform;
 use anyhow::{bail, ensure, Context, Result};
@@ -11,6 +11,7 @@ use std::path::Path;
 
 const ARC_TEMPLATE: &str = include_str!("../../decks/arc.sp");
 const ENABLE_TEMPLATE: &str = include_str!("../../decks/enable.sp");
+const DISABLE_TEMPLATE: &str = include_str!("../../decks/disable.sp");
 const CAPACITANCE_TEMPLATE: &str = include_str!("../../decks/capacitance.sp");
 const AC_TEMPLATE: &str = include_str!("../../decks/ac_capacitance.sp");
 
@@ -119,6 +120,7 @@ pub fn render(
     let template = match kind {
         BenchKind::Arc => ARC_TEMPLATE,
         BenchKind::Enable => ENABLE_TEMPLATE,
+        BenchKind::Disable => DISABLE_TEMPLATE,
         BenchKind::Capacitance => CAPACITANCE_TEMPLATE,
         BenchKind::AcCapacitance => AC_TEMPLATE,
     };
@@ -276,8 +278,9 @@ impl ArcRun<'_> {
     }
 }
 
-/// Timing of an enable run. The output is held low, enabled to rise, disabled, held high while the
-/// data input changes, then enabled to fall.
+/// Timing of an enable run. The driver starts off, with its data inputs at their state and the
+/// output held at the other rail by a switch, so that the run starts from the operating point of a
+/// driver that has sat there. The switch opens, and the enable input turns the driver on.
 pub struct EnableRun<'a> {
     pub waveform: &'a Waveform,
     pub levels: Levels,
@@ -286,82 +289,47 @@ pub struct EnableRun<'a> {
     /// Level of the enable pin that turns the driver on
     pub enabled_level: bool,
     pub settle: (f64, f64),
-    /// Time for the driver to turn off after the disabling edge, in s
-    pub turn_off: f64,
 }
 
 impl EnableRun<'_> {
-    /// `rise_state` and `fall_state` hold the data inputs that make the
-    /// output rise and fall once enabled
-    pub fn attempt(
-        &self,
-        condition: &Condition,
-        rise_state: &SideState,
-        fall_state: &SideState,
-        scale: f64,
-    ) -> Result<Attempt> {
-        // check the states match
-        ensure!(
-            rise_state.iter().map(|(pin, _)| pin).eq(fall_state.iter().map(|(pin, _)| pin)),
-            "rise and fall states name different pins"
-        );
-
+    /// `state` holds the data inputs, which drive the output high or low once it is enabled
+    pub fn attempt(&self, condition: &Condition, state: &SideState, high: bool, scale: f64) -> Result<Attempt> {
         // take the edge and times
         let shape = self.waveform.edge(condition.slew)?;
         let ramp = shape.last().unwrap().0;
         let settle = settle_time(self.settle, condition.load) * scale;
-        let turn_off = self.turn_off * scale;
         let supply = condition.supply;
         let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
 
         // place the events
-        let open_low = 20e-12;
-        let enable_rise = 50e-12;
-        let disable = enable_rise + ramp + settle;
-        let hold_high = disable + ramp + turn_off;
-        let data_change = hold_high + 3.0 * SWITCH_RAMP;
-        let open_high = data_change + 20.0 * SWITCH_RAMP;
-        let enable_fall = open_high + 3.0 * SWITCH_RAMP;
-        let stop = enable_fall + ramp + settle;
+        let open = 20e-12;
+        let enable_edge = 50e-12;
+        let stop = enable_edge + ramp + settle;
 
         // drive the enable pin
         let mut enable = Pwl::start(off);
-        enable.edge(enable_rise, &shape, on)?;
-        enable.edge(disable, &shape, off)?;
-        enable.edge(enable_fall, &shape, on)?;
+        enable.edge(enable_edge, &shape, on)?;
 
-        // drive the hold switches
-        let mut low = Pwl::start(1.0);
-        low.step(open_low, 0.0)?;
-        let mut high = Pwl::start(0.0);
-        high.step(hold_high, 1.0)?;
-        high.step(open_high, 0.0)?;
-
-        // drive the data inputs
-        let mut commands = common_commands(condition, &Vec::new())?;
-        for ((pin, rise_level), (_, fall_level)) in rise_state.iter().zip(fall_state) {
-            check_name(pin)?;
-            let level = |high: bool| if high { supply } else { 0.0 };
-            let mut data = Pwl::start(level(*rise_level));
-            if rise_level != fall_level {
-                data.step(data_change, level(*fall_level))?;
-            }
-            commands.push(data.alter(&source(pin)));
-        }
+        // hold the output at the other rail until the switch opens
+        let mut held = Pwl::start(1.0);
+        held.step(open, 0.0)?;
+        let (held_switch, open_switch) = if high { ("vhold_low", "vhold_high") } else { ("vhold_high", "vhold_low") };
 
         // set up the run
+        let mut commands = common_commands(condition, state)?;
         commands.push(enable.alter(&source(self.enable)));
-        commands.push(low.alter("vhold_low"));
-        commands.push(high.alter("vhold_high"));
+        commands.push(held.alter(held_switch));
+        commands.push(Pwl::start(0.0).alter(open_switch));
         commands.push(format!("alter cload {}", number(farad(condition.load))));
         commands.push(temperature_command(condition.temperature));
 
-        // measure both enabling edges
-        let input_rises = self.enabled_level;
-        let edges = vec![
-            EdgeWindow { input_start: enable_rise, input_rises, output_rises: true, end: disable },
-            EdgeWindow { input_start: enable_fall, input_rises, output_rises: false, end: stop },
-        ];
+        // measure the enabling edge
+        let edges = vec![EdgeWindow {
+            input_start: enable_edge,
+            input_rises: self.enabled_level,
+            output_rises: high,
+            end: stop,
+        }];
         Ok(Attempt {
             commands,
             analysis: transient(stop),
@@ -371,6 +339,77 @@ impl EnableRun<'_> {
                 supply,
                 levels: self.levels,
                 edges,
+            }),
+            statements: Vec::new(),
+        })
+    }
+}
+
+/// Source that holds the output of a disable testbench
+pub const HOLD_SOURCE: &str = "v_hold";
+
+/// Timing of a disable run. The driver starts on, with its data inputs at their state and the
+/// output held at the output threshold by an ideal source, and the enable input releases it.
+pub struct DisableRun<'a> {
+    pub waveform: &'a Waveform,
+    pub levels: Levels,
+    pub enable: &'a str,
+    /// Level of the enable pin that turns the driver on
+    pub enabled_level: bool,
+    /// Shares of the driver current before the edge at which the output counts as released
+    pub criteria: &'a [f64],
+    /// Time for the driver to turn off after the disabling edge, in s
+    pub turn_off: f64,
+}
+
+impl DisableRun<'_> {
+    /// `state` holds the data inputs, which drive the output high or low before the release
+    pub fn attempt(&self, condition: &Condition, state: &SideState, scale: f64) -> Result<Attempt> {
+        // check the thresholds and criteria
+        ensure!(
+            self.levels.output_rise == self.levels.output_fall,
+            "the output thresholds differ, so one held level cannot stand for both"
+        );
+        ensure!(!self.criteria.is_empty(), "a disable run needs a criterion");
+
+        // take the edge and times
+        let shape = self.waveform.edge(condition.slew)?;
+        let ramp = shape.last().unwrap().0;
+        let turn_off = self.turn_off * scale;
+        let supply = condition.supply;
+        let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
+
+        // place the events
+        let release = 50e-12;
+        let stop = release + ramp + turn_off;
+
+        // drive the enable pin
+        let mut enable = Pwl::start(on);
+        enable.edge(release, &shape, off)?;
+
+        // set up the run
+        let mut commands = common_commands(condition, state)?;
+        commands.push(enable.alter(&source(self.enable)));
+        commands.push(format!("alter {HOLD_SOURCE} dc = {}", number(self.levels.output_rise * supply)));
+        commands.push(temperature_command(condition.temperature));
+
+        // measure the release
+        let windows = vec![ReleaseWindow {
+            steady_from: 0.5 * release,
+            input_start: release,
+            input_rises: !self.enabled_level,
+            end: stop,
+        }];
+        Ok(Attempt {
+            commands,
+            analysis: transient(stop),
+            measure: Some(Measure::Release {
+                input: node(self.enable),
+                current: format!("{HOLD_SOURCE}#branch"),
+                supply,
+                levels: self.levels,
+                criteria: self.criteria.to_vec(),
+                windows,
             }),
             statements: Vec::new(),
         })

@@ -19,6 +19,7 @@ use cache::{file_hash, model_library_hash, Cache, Entry};
 use deck::{Attempt, ChargeRun, Wiring};
 use lock::Lock;
 use pool::{Pool, Timing};
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use worker::{Job, Outcome, RunRequest};
@@ -168,16 +169,24 @@ impl Simulator {
                                         settle: estimate,
                                     }
                                     .attempt(condition, side, scale),
-                                    (BenchKind::Enable, States::Enable { rise, fall }) => deck::EnableRun {
+                                    (BenchKind::Enable, States::Enable { state, high }) => deck::EnableRun {
                                         waveform: &self.waveform,
                                         levels: self.levels,
                                         enable: &arc.key.related,
                                         output: &arc.key.output,
                                         enabled_level: arc.enabled_level.context("enable arc without its level")?,
                                         settle: estimate,
+                                    }
+                                    .attempt(condition, state, *high, scale),
+                                    (BenchKind::Disable, States::Disable { state, .. }) => deck::DisableRun {
+                                        waveform: &self.waveform,
+                                        levels: self.levels,
+                                        enable: &arc.key.related,
+                                        enabled_level: arc.enabled_level.context("disable arc without its level")?,
+                                        criteria: &arc.criteria,
                                         turn_off: settle.turn_off_ns * 1e-9,
                                     }
-                                    .attempt(condition, rise, fall, scale),
+                                    .attempt(condition, state, scale),
                                     _ => bail!("arc {} has states of another testbench", arc.key.name()),
                                 }
                             })
@@ -230,6 +239,8 @@ impl Simulator {
         let mut answers: Vec<Vec<Option<Answer>>> = benches.iter().map(|bench| vec![None; bench.runs.len()]).collect();
         let mut jobs = Vec::new();
         let mut keys = Vec::new();
+        let mut queued: HashMap<String, usize> = HashMap::new();
+        let mut repeats: Vec<(usize, usize, usize)> = Vec::new();
         for (bench_index, bench) in benches.iter().enumerate() {
             let mut requests = Vec::new();
             for (run_index, attempts) in bench.runs.iter().enumerate() {
@@ -240,6 +251,15 @@ impl Simulator {
                     tally.cached += 1;
                     continue;
                 }
+
+                // A run that repeats one queued here takes its answer, because two workers
+                // writing one cache entry would race. Disable runs repeat at every load.
+                if let Some(&leader) = queued.get(&key) {
+                    repeats.push((bench_index, run_index, leader));
+                    tally.cached += 1;
+                    continue;
+                }
+                queued.insert(key.clone(), keys.len());
 
                 // queue the rest
                 requests.push(RunRequest { id: keys.len(), attempts: attempts.clone() });
@@ -280,6 +300,13 @@ impl Simulator {
                     }
                 };
                 answers[*bench_index][*run_index] = Some(answer);
+            }
+
+            // answer the repeats
+            for (bench_index, run_index, leader) in repeats {
+                let (leader_bench, leader_run, _) = &keys[leader];
+                let answer = answers[*leader_bench][*leader_run].clone().context("a repeated run has no answer")?;
+                answers[bench_index][run_index] = Some(answer);
             }
         }
 

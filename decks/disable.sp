@@ -1,0 +1,14 @@
+* guts disable testbench: {{cell}} {{related}} to {{output}}
+* An ideal source holds the output at the output threshold, so the load plays
+* no part. The run measures the driver's current into it as the enable input
+* releases the output, once from each level.
+.lib {{model_library}} {{process}}
+* The step control follows the charge on femtofarad nodes only with chgtol
+* far below its default, so the step need not be capped at 1 ps.
+.options trtol=1 reltol=1e-5 chgtol=1e-16
+{{subcircuit}}
+vsupply vpwr 0 {{supply}}
+{{sources}}
+xdut {{connections}} {{cell}}
+v_hold {{output_node}} 0 0
+.end
