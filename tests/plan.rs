@@ -1,7 +1,7 @@
 // Arc plan tests
 
 use guts::kit::Kit;
-use guts::liberty::{read, TimingSense, TimingType};
+use guts::liberty::{read, TimingSense};
 use guts::models::model_path;
 use guts::plan::arcs::{plan_cell, CellPlan, States};
 use guts::plan::load::{external_load, written_index};

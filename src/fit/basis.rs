@@ -32,8 +32,16 @@ pub enum Basis {
     /// `slew_degree`. Delays and slews grow nearly linearly in load and, at
     /// slow inputs, in slew, which polynomials in the logarithms cannot
     /// follow. Supply and temperature powers stop at `condition_caps`,
-    /// because the sample holds that many distinct levels less one.
-    Mixed { degree: u32, load_degree: u32, slew_degree: u32, condition_caps: [u32; 2] },
+    /// because the sample holds that many distinct levels less one. A load cap of zero leaves the
+    /// load out, for targets that do not depend on it (disable delays).
+    Mixed {
+        degree: u32,
+        load_degree: u32,
+        slew_degree: u32,
+        condition_caps: [u32; 2],
+        #[serde(default, skip_serializing_if = "Option::is_none")]
+        load_cap: Option<u32>,
+    },
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -81,10 +89,10 @@ impl Basis {
             Basis::Hat { slew_knots, load_knots, condition_degree } => {
                 slew_knots.len() * load_knots.len() * monomial_count(2, *condition_degree)
             }
-            Basis::Mixed { degree, load_degree, slew_degree, condition_caps } => {
-                capped(*degree, condition_caps).len()
-                    + capped(*load_degree, condition_caps).len()
-                    + capped(*slew_degree, condition_caps).len()
+            Basis::Mixed { degree, load_degree, slew_degree, condition_caps, load_cap } => {
+                capped(*degree, condition_caps, *load_cap).len()
+                    + load_terms(*load_degree, condition_caps, *load_cap).len()
+                    + capped(*slew_degree, condition_caps, *load_cap).len()
             }
         }
     }
@@ -97,14 +105,14 @@ impl Basis {
                 knots: None,
                 mixed: None,
             },
-            Basis::Mixed { degree, load_degree, slew_degree, condition_caps } => Layout {
+            Basis::Mixed { degree, load_degree, slew_degree, condition_caps, load_cap } => Layout {
                 monomials: Vec::new(),
                 max_degree: (*degree).max(*load_degree).max(*slew_degree),
                 knots: None,
                 mixed: Some(Mixed {
-                    plain: capped(*degree, condition_caps),
-                    load: capped(*load_degree, condition_caps),
-                    slew: capped(*slew_degree, condition_caps),
+                    plain: capped(*degree, condition_caps, *load_cap),
+                    load: load_terms(*load_degree, condition_caps, *load_cap),
+                    slew: capped(*slew_degree, condition_caps, *load_cap),
                     ln_load_max: bounds.ln_load.max,
                     ln_slew_max: bounds.ln_slew.max,
                     ln_load_min: bounds.ln_load.min,
@@ -346,12 +354,21 @@ fn monomials(features: &[usize], degree: u32) -> Vec<[u32; 4]> {
 }
 
 /// Exponent vectors of total degree up to `degree` in all four features,
-/// with the supply and temperature powers capped
-fn capped(degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
+/// with the supply and temperature powers capped, and the load power where a cap is given
+fn capped(degree: u32, caps: &[u32; 2], load_cap: Option<u32>) -> Vec<[u32; 4]> {
     monomials(&[VDD, TEMP, SLEW, LOAD], degree)
         .into_iter()
         .filter(|exponents| exponents[VDD] <= caps[0] && exponents[TEMP] <= caps[1])
+        .filter(|exponents| load_cap.is_none_or(|cap| exponents[LOAD] <= cap))
         .collect()
+}
+
+/// Terms that multiply the raw load, none where the load is left out
+fn load_terms(degree: u32, caps: &[u32; 2], load_cap: Option<u32>) -> Vec<[u32; 4]> {
+    if load_cap == Some(0) {
+        return Vec::new();
+    }
+    capped(degree, caps, load_cap)
 }
 
 /// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]

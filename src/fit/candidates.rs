@@ -2,7 +2,7 @@
 
 use super::{Basis, Candidate, Observation, Transform};
 use crate::config::Config;
-use crate::plan::arcs::Arc;
+use crate::plan::arcs::{Arc, BenchKind};
 use crate::plan::waveform::Waveform;
 use anyhow::{ensure, Result};
 
@@ -36,9 +36,20 @@ pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> 
     // add the weighted mixed bases
     for (degree, load_degree, slew_degree) in [(3, 2, 2), (4, 2, 2), (4, 3, 3), (5, 3, 3), (4, 4, 4)] {
         list.push(Candidate {
-            basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: caps },
+            basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: caps, load_cap: None },
             transform: Transform::Weighted,
         });
+    }
+
+    // The output of a disable run is held by a source, so the load plays no part and its terms
+    // are left out, which leaves room for higher degrees in the others.
+    if arc.bench == BenchKind::Disable {
+        for (degree, slew_degree) in [(5, 3), (6, 4), (7, 5), (8, 6), (9, 7)] {
+            list.push(Candidate {
+                basis: Basis::Mixed { degree, load_degree: 0, slew_degree, condition_caps: caps, load_cap: Some(0) },
+                transform: Transform::Weighted,
+            });
+        }
     }
     list
 }

@@ -655,7 +655,7 @@ fn ramp_dominated(point: &Condition) -> f64 {
 
 fn mixed(degree: u32, load_degree: u32, slew_degree: u32) -> Candidate {
     Candidate {
-        basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: [4, 5] },
+        basis: Basis::Mixed { degree, load_degree, slew_degree, condition_caps: [4, 5], load_cap: None },
         transform: Transform::Weighted,
     }
 }
@@ -699,9 +699,21 @@ fn mixed_term_count_follows_the_caps() {
     let bounds = Bounds::from_points(&sample(50, 13, linear).iter().map(|o| o.point).collect::<Vec<_>>()).unwrap();
 
     // Degree 2 in four inputs is 15 monomials, less supply² and temperature² under caps of 1.
-    let capped = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [1, 1] };
+    let capped = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [1, 1], load_cap: None };
     assert_eq!(capped.terms(), 13 + 5 + 5);
     assert_eq!(capped.layout(&bounds).unwrap().terms(), capped.terms());
-    let open = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [4, 5] };
+    let open = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [4, 5], load_cap: None };
     assert_eq!(open.terms(), 15 + 5 + 5);
+
+    println!("mixed basis: a load cap of zero leaves every load term out");
+    // Degree 2 in supply, temperature and slew is 10 monomials, and the slew group degree 1 is 4.
+    let free = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [4, 5], load_cap: Some(0) };
+    assert_eq!(free.terms(), 10 + 4);
+    let layout = free.layout(&bounds).unwrap();
+    assert_eq!(layout.terms(), free.terms());
+    let mut near = vec![0.0; layout.terms()];
+    let mut far = vec![0.0; layout.terms()];
+    layout.row(&[0.3, 0.6, 0.2, 0.0], &mut near);
+    layout.row(&[0.3, 0.6, 0.2, 1.0], &mut far);
+    assert_eq!(near, far, "a load-free basis moved with the load");
 }
