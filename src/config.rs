@@ -272,7 +272,7 @@ mod tests {
     fn embedded_default_reads() {
         println!("embedded default");
         let config = Config::embedded().unwrap();
-        assert_eq!(config.cells, ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"]);
+        assert_eq!(config.cells, ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__mux2_4"]);
         assert_eq!(config.sample.supplies.len() * config.sample.temperatures.len(), 30);
     }
 

@@ -64,7 +64,7 @@ fn unseen_fails_for_a_cell_without_models() {
     let dir = folder("no-models");
     let text = guts::config::DEFAULT
         .replace(
-            "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__mux2_4\"]",
+            "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__mux2_4\"]",
             "cells = [\"sky130_fd_sc_hd__einvp_2\"]",
         )
         .replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__einvp_2]");
