@@ -68,6 +68,15 @@ enum Check {
         #[command(flatten)]
         common: Common,
     },
+    /// Median error of the written disable tables against the kit's
+    KitDisable {
+        /// Configuration file instead of the embedded default
+        #[arg(long)]
+        config: Option<PathBuf>,
+        /// Build folder
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// The open list against the arcs that the last run left out
     Pending {
         #[arg(long, default_value = "signoff/pending")]
@@ -113,6 +122,11 @@ fn main() {
             Check::ZCapacitance { common } => {
                 config(&common).and_then(|config| guts::check::z_capacitance::run(config, common.jobs, &common.build))
             }
+            Check::KitDisable { config, build } => match config {
+                Some(path) => guts::config::Config::read(&path),
+                None => guts::config::Config::embedded(),
+            }
+            .and_then(|config| guts::check::kit_disable::run(config, &build)),
             Check::Pending { list, build } => {
                 guts::check::pending::check(&list, &build.join("report").join("misses.txt"))
             }

@@ -1,6 +1,7 @@
 // Check stage
 
 pub mod compare;
+pub mod kit_disable;
 pub mod pending;
 pub mod tables;
 pub mod unseen;

@@ -1,7 +1,7 @@
 // Tri-state output tables against direct runs
 
 use super::compare::{verdict, write_report, Comparison};
-use super::{use_bound, written};
+use super::{off_state, use_bound, written};
 use crate::config::Config;
 use crate::function::Expr;
 use crate::kit::{self, Kit};
@@ -38,14 +38,57 @@ pub fn table_points(table: &Table) -> Result<Vec<(String, f64, f64)>> {
     Ok(points)
 }
 
-/// Template of the check's own testbench
-const TEMPLATE: &str = include_str!("../../decks/check_table.sp");
+/// Kind of a checked timing group. Each kind has its own testbench template.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+/// Tables of a disable group that the runs are compared with. Its
+/// transitions are not simulated, because they must be scalar zero.
+const DISABLE_TABLES: [(Edge, Quantity); 2] = [(Edge::Rise, Quantity::Delay), (Edge::Fall, Quantity::Delay)];
+
+impl Kind {
+    pub fn of(timing_type: TimingType) -> Kind {
+        match timing_type {
+            TimingType::Combinational => Kind::Combinational,
+            TimingType::ThreeStateEnable => Kind::Enable,
+            TimingType::ThreeStateDisable => Kind::Disable,
+        }
+    }
+
+    fn template(self) -> &'static str {
+        match self {
+            Kind::Combinational => include_str!("../../decks/check_table.sp"),
+            Kind::Enable => include_str!("../../decks/check_enable.sp"),
+            Kind::Disable => include_str!("../../decks/check_disable.sp"),
+        }
+    }
+
+    /// Tables that the runs are compared with
+    pub fn compared(self) -> &'static [(Edge, Quantity)] {
+        match self {
+            Kind::Disable => &DISABLE_TABLES,
+            _ => &TARGETS,
+        }
+    }
+}
 
 /// Largest time step of a check run, in s
 const MAX_STEP: f64 = 1e-12;
 
 /// Start of the input edge, in s, after the operating point at time zero
 const EDGE_START: f64 = 0.2e-9;
+
+/// Opening of the switch that holds an enable run's output at its first
+/// rail, in s. It is open well before the input edge starts.
+const RELEASE_START: f64 = 0.05e-9;
+const RELEASE_END: f64 = 0.1e-9;
+
+/// Share of the supply at which a disable run holds the output
+const HELD_SHARE: f64 = 0.5;
 
 /// Window after the input edge, in s: a fixed part and a multiple of the
 /// table's delay plus transition at the point. A run whose output has not
@@ -150,8 +193,163 @@ pub fn sensitising(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<Vec
     Ok(states)
 }
 
+/// Edges of the related pin and states of the other inputs for one output
+/// edge of a timing group
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgePlan {
+    pub edge: Edge,
+    pub input_rises: bool,
+    pub states: Vec<Vec<(String, bool)>>,
+}
+
+/// States of the other inputs of a tri-state output with its driver on, for
+/// which the function is `level` and the group's `when` holds
+pub fn driver_states(
+    cell: &Cell,
+    output: &Pin,
+    group: &TimingGroup,
+    on: bool,
+    level: bool,
+) -> Result<Vec<Vec<(String, bool)>>> {
+    let function = Expr::parse(
+        output.function.as_deref().with_context(|| format!("{} pin {} has no function", cell.name, output.name))?,
+    )?;
+    let three_state = Expr::parse(
+        output.three_state.as_deref().with_context(|| format!("{} pin {} is not tri-state", cell.name, output.name))?,
+    )?;
+    let when = group.when.as_deref().map(Expr::parse).transpose()?;
+    let others: Vec<String> = cell
+        .pins
+        .iter()
+        .filter(|pin| pin.direction == Direction::Input && pin.name != group.related_pin)
+        .map(|pin| pin.name.clone())
+        .collect();
+
+    // try every level of the other inputs with the enable pin on
+    let mut states = Vec::new();
+    for bits in 0..1usize << others.len() {
+        let state: Vec<(String, bool)> =
+            others.iter().enumerate().map(|(k, pin)| (pin.clone(), bits >> k & 1 == 1)).collect();
+        let value = |expression: &Expr| {
+            expression.eval(&|name: &str| {
+                if name == group.related_pin {
+                    Some(on)
+                } else {
+                    state.iter().find(|(pin, _)| pin == name).map(|(_, level)| *level)
+                }
+            })
+        };
+        if value(&three_state)? {
+            continue;
+        }
+        if let Some(when) = &when {
+            if !value(when)? {
+                continue;
+            }
+        }
+        if value(&function)? == level {
+            states.push(state);
+        }
+    }
+    ensure!(
+        !states.is_empty(),
+        "{} {}: no state of the other inputs drives {} to {}",
+        cell.name,
+        group.related_pin,
+        output.name,
+        u8::from(level)
+    );
+    Ok(states)
+}
+
+/// Input edge and states of each output edge of a timing group. An enable
+/// group's output starts at the rail opposite to its edge, and a disable
+/// group's output leaves the rail that its edge names (cell_rise of a
+/// disable group is 0 to Z, cell_fall 1 to Z). The enable pin's edge comes
+/// from the three_state function, and the group's sense must agree with it,
+/// because OpenSTA picks the input edge by the sense.
+pub fn edge_plans(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<Vec<EdgePlan>> {
+    let kind = Kind::of(group.timing_type);
+    let what = format!("{} {} to {} {}", cell.name, group.related_pin, output.name, group.timing_type.liberty_name());
+
+    // follow the sense of a combinational group
+    if kind == Kind::Combinational {
+        let states = sensitising(cell, output, group)?;
+        let positive = group.timing_sense == TimingSense::PositiveUnate;
+        return Ok([Edge::Rise, Edge::Fall]
+            .into_iter()
+            .map(|edge| EdgePlan { edge, input_rises: (edge == Edge::Rise) == positive, states: states.clone() })
+            .collect());
+    }
+
+    // move the enable pin between its levels
+    let (enable, off) = off_state(cell, &output.name)?;
+    ensure!(group.related_pin == enable, "{what}: the three_state function names {enable}, not the related pin");
+    let input_rises = match kind {
+        Kind::Enable => !off,
+        _ => off,
+    };
+    let positive = match group.timing_sense {
+        TimingSense::PositiveUnate => true,
+        TimingSense::NegativeUnate => false,
+        TimingSense::NonUnate => bail!("{what}: a non_unate group has no single enable edge"),
+    };
+    ensure!(
+        positive == input_rises,
+        "{what} is {}, but the three_state function {} turns the driver {} on a {} edge",
+        group.timing_sense.liberty_name(),
+        output.three_state.as_deref().unwrap_or_default(),
+        if kind == Kind::Enable { "on" } else { "off" },
+        if input_rises { "rising" } else { "falling" }
+    );
+
+    // set the data to the level after an enable or before a disable
+    let mut plans = Vec::new();
+    for edge in [Edge::Rise, Edge::Fall] {
+        let level = (edge == Edge::Rise) == (kind == Kind::Enable);
+        let states = driver_states(cell, output, group, !off, level)?;
+        plans.push(EdgePlan { edge, input_rises, states });
+    }
+    Ok(plans)
+}
+
+/// A disable group's transitions must be scalar zero, as in the shipped
+/// groups, because a disabled output has no slew
+pub fn check_disable_transitions(cell: &str, group: &TimingGroup) -> Result<()> {
+    for name in ["rise_transition", "fall_transition"] {
+        let table = group
+            .tables
+            .get(name)
+            .with_context(|| format!("{cell} {} three_state_disable has no {name}", group.related_pin))?;
+        let scalar = table.index_1.is_empty() && table.index_2.is_empty();
+        ensure!(
+            scalar && table.values.len() == 1 && table.values[0].len() == 1,
+            "{cell} {} three_state_disable {name} is not scalar",
+            group.related_pin
+        );
+        ensure!(
+            table.values[0][0] == 0.0,
+            "{cell} {} three_state_disable {name} is {}, not zero",
+            group.related_pin,
+            table.values[0][0]
+        );
+    }
+    Ok(())
+}
+
 /// The check's testbench of one timing group
-pub fn deck(kit: &Kit, process: &str, cell: &Cell, output: &Pin, group: &TimingGroup, supply: f64) -> Result<String> {
+#[allow(clippy::too_many_arguments)]
+pub fn deck(
+    kit: &Kit,
+    process: &str,
+    cell: &Cell,
+    output: &Pin,
+    group: &TimingGroup,
+    supply: f64,
+    fraction: f64,
+) -> Result<String> {
+    let kind = Kind::of(group.timing_type);
+
     // take the port order from the kit's own subcircuit
     let subcircuit = kit::subcircuit(&kit.spice(), &cell.name)?;
     let mut connections = Vec::new();
@@ -178,9 +376,11 @@ pub fn deck(kit: &Kit, process: &str, cell: &Cell, output: &Pin, group: &TimingG
     for name in [cell.name.as_str(), group.related_pin.as_str(), output.name.as_str(), process] {
         kit::check_name(name)?;
     }
+
+    // fill the template
     let library = kit.model_library();
     let spice = kit.spice();
-    let fields = [
+    let mut fields = vec![
         ("{{cell}}", cell.name.clone()),
         ("{{related}}", group.related_pin.clone()),
         ("{{output}}", node(&output.name)),
@@ -191,7 +391,19 @@ pub fn deck(kit: &Kit, process: &str, cell: &Cell, output: &Pin, group: &TimingG
         ("{{sources}}", sources.join("\n")),
         ("{{connections}}", connections.join(" ")),
     ];
-    let mut text = TEMPLATE.to_string();
+    match kind {
+        Kind::Combinational => {}
+        Kind::Enable => {
+            fields.push(("{{release_start}}", format!("{RELEASE_START:e}")));
+            fields.push(("{{release_end}}", format!("{RELEASE_END:e}")));
+        }
+        Kind::Disable => {
+            ensure!(fraction > 0.0 && fraction < 1.0, "the disable fraction {fraction} must lie between 0 and 1");
+            fields.push(("{{held}}", format!("{:e}", HELD_SHARE * supply)));
+            fields.push(("{{gain}}", format!("{:e}", 1.0 / fraction)));
+        }
+    }
+    let mut text = kind.template().to_string();
     for (field, value) in fields {
         ensure!(
             !value.contains(char::is_whitespace) || field == "{{sources}}" || field == "{{connections}}",
@@ -223,69 +435,130 @@ impl Levels {
     }
 }
 
+/// One output edge of one point: the stimulus of a run
+pub struct EdgeRun<'a> {
+    pub kind: Kind,
+    pub related: &'a str,
+    pub output: &'a str,
+    pub state: &'a [(String, bool)],
+    pub edge: &'a [(f64, f64)],
+    pub input_rises: bool,
+    pub output_rises: bool,
+    /// External load in pF, none where the output is held by a source
+    pub load: Option<f64>,
+    /// s
+    pub window: f64,
+}
+
 /// One run of the check: a single edge of the related pin from the
-/// operating point, with the delay and the transition measured by ngspice.
-/// Its two values are in s, the transition not yet derated.
-#[allow(clippy::too_many_arguments)]
-fn edge_run(
-    header: &Header,
-    related: &str,
-    output: &str,
-    state: &[(String, bool)],
-    edge: &[(f64, f64)],
-    input_rises: bool,
-    output_rises: bool,
-    load: f64,
-    window: f64,
-) -> Result<Attempt> {
+/// operating point, measured by ngspice. A combinational or enable run
+/// gives the delay and the transition, in s and the transition not yet
+/// derated. A disable run gives the held current, the time of the input
+/// threshold and the time the current has fallen to the fraction.
+pub fn edge_run(header: &Header, run: &EdgeRun) -> Result<Attempt> {
     let supply = header.nom_voltage;
     let levels = Levels::of(header);
 
     // set the supply, the other inputs and the load
     let mut commands = vec![format!("alter vsupply dc = {supply:e}")];
-    for (pin, level) in state {
+    for (pin, level) in run.state {
         commands.push(format!("alter {} dc = {:e}", source(pin), if *level { supply } else { 0.0 }));
     }
-    commands.push(format!("alter cload = {:e}", load * 1e-12));
+    if let Some(load) = run.load {
+        commands.push(format!("alter cload = {:e}", load * 1e-12));
+    }
+    if run.kind == Kind::Enable {
+        commands.push(format!("alter vstart dc = {:e}", if run.output_rises { 0.0 } else { supply }));
+    }
     commands.push(format!("option temp = {:e}", header.nom_temperature));
 
     // ramp the related pin once
-    let (from, to) = if input_rises { (0.0, supply) } else { (supply, 0.0) };
+    let (from, to) = if run.input_rises { (0.0, supply) } else { (supply, 0.0) };
     let mut points = vec![(0.0, from), (EDGE_START, from)];
-    for &(time, share) in &edge[1..] {
+    for &(time, share) in &run.edge[1..] {
         points.push((EDGE_START + time, from + (to - from) * share));
     }
     let values: Vec<String> = points.iter().map(|(time, value)| format!("{time:e} {value:e}")).collect();
-    commands.push(format!("alter @{}[pwl] = [ {} ]", source(related), values.join(" ")));
+    commands.push(format!("alter @{}[pwl] = [ {} ]", source(run.related), values.join(" ")));
 
-    // measure the delay and the transition
-    let stop = EDGE_START + edge.last().unwrap().0 + window;
-    let (input_node, output_node) = (node(related), node(output));
-    let input_level = if input_rises { levels.input.0 } else { levels.input.1 } * supply;
-    let output_level = if output_rises { levels.output.0 } else { levels.output.1 } * supply;
-    let (input_way, output_way) =
-        (if input_rises { "rise" } else { "fall" }, if output_rises { "rise" } else { "fall" });
-    let (first, last) = if output_rises { (levels.rise.0, levels.rise.1) } else { (levels.fall.1, levels.fall.0) };
-    let statements = vec![
-        format!(
-            "meas tran check_delay trig v({input_node}) val={input_level:e} {input_way}=1 targ v({output_node}) val={output_level:e} {output_way}=1"
-        ),
-        format!(
-            "meas tran check_slew trig v({output_node}) val={:e} {output_way}=1 targ v({output_node}) val={:e} {output_way}=1",
-            first * supply,
-            last * supply
-        ),
-    ];
+    // measure the delay and the transition, or the fall of the held current
+    let stop = EDGE_START + run.edge.last().context("the input edge has no points")?.0 + run.window;
+    let (input_node, output_node) = (node(run.related), node(run.output));
+    let input_level = if run.input_rises { levels.input.0 } else { levels.input.1 } * supply;
+    let input_way = if run.input_rises { "rise" } else { "fall" };
+    let statements = if run.kind == Kind::Disable {
+        vec![
+            format!("meas tran check_held find i(vheld) at={EDGE_START:e}"),
+            format!("meas tran check_input when v({input_node})={input_level:e} {input_way}=1"),
+            "meas tran check_off when v(scaled)=check_held cross=1".to_string(),
+        ]
+    } else {
+        let output_level = if run.output_rises { levels.output.0 } else { levels.output.1 } * supply;
+        let output_way = if run.output_rises { "rise" } else { "fall" };
+        let (first, last) =
+            if run.output_rises { (levels.rise.0, levels.rise.1) } else { (levels.fall.1, levels.fall.0) };
+        vec![
+            format!(
+                "meas tran check_delay trig v({input_node}) val={input_level:e} {input_way}=1 targ v({output_node}) val={output_level:e} {output_way}=1"
+            ),
+            format!(
+                "meas tran check_slew trig v({output_node}) val={:e} {output_way}=1 targ v({output_node}) val={:e} {output_way}=1",
+                first * supply,
+                last * supply
+            ),
+        ]
+    };
     Ok(Attempt { commands, analysis: format!("tran {MAX_STEP:e} {stop:e} 0 {MAX_STEP:e}"), measure: None, statements })
+}
+
+/// Values of one run in ns, each with its quantity. The held current of a
+/// disable run must be non-zero and flow the way the edge says: out of the
+/// source into a driver pulling low (0 to Z, negative), into it from a
+/// driver pulling high (1 to Z, positive).
+pub fn run_values(kind: Kind, edge: Edge, values: &[f64], derate: f64) -> Result<Vec<(Quantity, f64)>, String> {
+    if kind != Kind::Disable {
+        let [delay, slew] = values else {
+            return Err(format!("{} values where 2 were measured", values.len()));
+        };
+        return Ok(vec![(Quantity::Delay, delay * 1e9), (Quantity::Slew, slew * 1e9 / derate)]);
+    }
+    let [held, input, off] = values else {
+        return Err(format!("{} values where 3 were measured", values.len()));
+    };
+    let expected = match edge {
+        Edge::Rise => -1.0,
+        Edge::Fall => 1.0,
+    };
+    if !(held.is_finite() && held * expected > 0.0) {
+        return Err(format!(
+            "held current {held:e} A before the {} disable edge, where the driver must {} the output",
+            if edge == Edge::Rise { "0 to Z" } else { "1 to Z" },
+            if edge == Edge::Rise { "pull down" } else { "pull up" }
+        ));
+    }
+    Ok(vec![(Quantity::Delay, (off - input) * 1e9)])
+}
+
+/// Greatest value of each output edge and quantity over the states. A value
+/// that is not a number is kept, so that it fails the comparison.
+pub fn slowest(values: &[(Edge, Quantity, f64)]) -> BTreeMap<(Edge, Quantity), f64> {
+    let mut slowest: BTreeMap<(Edge, Quantity), f64> = BTreeMap::new();
+    for &(edge, quantity, value) in values {
+        let entry = slowest.entry((edge, quantity)).or_insert(value);
+        *entry = if entry.is_nan() || value.is_nan() { f64::NAN } else { entry.max(value) };
+    }
+    slowest
 }
 
 /// A timing group to check, with its points in library units
 pub struct Group {
     cell: String,
     name: String,
+    kind: Kind,
     tables: BTreeMap<String, Table>,
     points: Vec<(String, f64, f64)>,
-    states: usize,
+    /// Output edge of each run of a point, in run order
+    layout: Vec<Edge>,
     time_unit: f64,
     derate: f64,
 }
@@ -309,65 +582,74 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                         group.timing_type.liberty_name(),
                         group.timing_sense.liberty_name()
                     );
-                    ensure!(
-                        group.timing_type == TimingType::Combinational,
-                        "{} {name}: the check does not simulate {} tables yet",
-                        cell.name,
-                        group.timing_type.liberty_name()
-                    );
-                    let states = sensitising(cell, pin, group)?;
-                    let positive = group.timing_sense == TimingSense::PositiveUnate;
+                    let kind = Kind::of(group.timing_type);
+                    if kind == Kind::Disable {
+                        check_disable_transitions(&cell.name, group)?;
+                    }
+                    let plans = edge_plans(cell, pin, group).with_context(|| format!("{} {name}", cell.name))?;
 
-                    // gather the points of all four tables, every point compared on every table
+                    // gather the points of the compared tables, every point compared on every table
                     let mut points = Vec::new();
-                    for (edge, quantity) in TARGETS {
-                        let table_name = quantity.table(edge);
+                    for (edge, quantity) in kind.compared() {
+                        let table_name = quantity.table(*edge);
                         let table = group
                             .tables
                             .get(table_name)
                             .with_context(|| format!("{} {name} has no {table_name}", cell.name))?;
-                        for (what, slew, index) in table_points(table)? {
+                        for (what, slew, index) in
+                            table_points(table).with_context(|| format!("{} {name} {table_name}", cell.name))?
+                        {
                             points.push((format!("{table_name} {what}"), slew, index));
                         }
                     }
 
-                    // one rising and one falling output a point and state
+                    // one run a point, output edge and state
                     let mut runs = Vec::new();
+                    let mut layout = Vec::new();
                     for (what, slew, index) in &points {
-                        let load = external_load(index * header.cap_unit_pf, z * header.cap_unit_pf)
-                            .with_context(|| format!("{} {name} {what}", cell.name))?;
+                        let load = match kind {
+                            Kind::Disable => None,
+                            _ => Some(
+                                external_load(index * header.cap_unit_pf, z * header.cap_unit_pf)
+                                    .with_context(|| format!("{} {name} {what}", cell.name))?,
+                            ),
+                        };
                         let edge = input_edge(&header, *slew)?;
                         let mut expected: f64 = 0.0;
-                        for table in group.tables.values() {
+                        for (table_edge, quantity) in kind.compared() {
+                            let table = &group.tables[quantity.table(*table_edge)];
                             expected = expected.max(interpolate(table, *slew, *index)?.abs());
                         }
                         let window = WINDOW_FIXED + WINDOW_FACTOR * 2.0 * expected * header.time_unit_ns * 1e-9;
-                        for state in &states {
-                            for output_rises in [true, false] {
-                                let input_rises = output_rises == positive;
-                                let attempt = edge_run(
-                                    &header,
-                                    &group.related_pin,
-                                    &pin.name,
+                        layout.clear();
+                        for plan in &plans {
+                            for state in &plan.states {
+                                let run = EdgeRun {
+                                    kind,
+                                    related: &group.related_pin,
+                                    output: &pin.name,
                                     state,
-                                    &edge,
-                                    input_rises,
-                                    output_rises,
+                                    edge: &edge,
+                                    input_rises: plan.input_rises,
+                                    output_rises: plan.edge == Edge::Rise,
                                     load,
                                     window,
-                                )?;
-                                runs.push(vec![attempt]);
+                                };
+                                runs.push(vec![edge_run(&header, &run)?]);
+                                layout.push(plan.edge);
                             }
                         }
                     }
-                    let text = deck(kit, &corner.process, cell, pin, group, header.nom_voltage)?;
+                    let text =
+                        deck(kit, &corner.process, cell, pin, group, header.nom_voltage, config.disable.fraction)?;
                     benches.push(Bench { name: format!("{}.{name}.check", cell.name), deck: text, runs });
                     groups.push(Group {
                         cell: cell.name.clone(),
                         name,
+                        kind,
                         tables: group.tables.clone(),
                         points,
-                        states: states.len(),
+                        layout,
                         time_unit: header.time_unit_ns,
                         derate: header.slew_derate,
                     });
@@ -379,8 +661,8 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
 }
 
 /// `guts check tables`. The written tables of every tri-state output are compared with runs of
-/// the check's own testbench, with the index less the written Z capacitance placed outside the
-/// cell.
+/// the check's own testbenches, with the index less the written Z capacitance placed outside the
+/// cell, or the output held at half the supply for a disable table.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // plan the check's own runs
     let bound = use_bound(&config)?;
@@ -394,48 +676,47 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();
     for (group, answers) in groups.iter().zip(answers) {
-        let per_point = 2 * group.states;
+        let per_point = group.layout.len();
         ensure!(
-            answers.len() == per_point * group.points.len(),
+            per_point > 0 && answers.len() == per_point * group.points.len(),
             "{} {}: the runs do not fill its points",
             group.cell,
             group.name
         );
         for ((what, slew, index), runs) in group.points.iter().zip(answers.chunks(per_point)) {
             // keep the slowest state of each output edge
-            let mut measured: BTreeMap<(Edge, Quantity), f64> = BTreeMap::new();
+            let mut values = Vec::new();
             let mut failed = None;
-            for (run, answer) in runs.iter().enumerate() {
-                let edge = if run % 2 == 0 { Edge::Rise } else { Edge::Fall };
-                match answer {
-                    Ok(values) if values.len() == 2 => {
-                        let delay = values[0] * 1e9;
-                        let slew = values[1] * 1e9 / group.derate;
-                        for (quantity, value) in [(Quantity::Delay, delay), (Quantity::Slew, slew)] {
-                            let entry = measured.entry((edge, quantity)).or_insert(value);
-                            *entry = entry.max(value);
-                        }
-                    }
-                    Ok(values) => failed = Some(format!("{} values where 2 were measured", values.len())),
-                    Err(error) => failed = Some(error.clone()),
+            for (edge, answer) in group.layout.iter().zip(runs) {
+                let run = match answer {
+                    Ok(run) => run_values(group.kind, *edge, run, group.derate),
+                    Err(error) => Err(error.clone()),
+                };
+                match run {
+                    Ok(run) => values.extend(run.into_iter().map(|(quantity, value)| (*edge, quantity, value))),
+                    Err(error) => failed = Some(error),
                 }
             }
             if let Some(error) = failed {
                 failures.push(format!("{} {} {what}: {error}", group.cell, group.name));
                 continue;
             }
+            let measured = slowest(&values);
 
             // compare each table
-            for (edge, quantity) in TARGETS {
-                let name = quantity.table(edge);
+            for (edge, quantity) in group.kind.compared() {
+                let name = quantity.table(*edge);
                 let value = interpolate(&group.tables[name], *slew, *index)? * group.time_unit;
+                let direct = measured
+                    .get(&(*edge, *quantity))
+                    .with_context(|| format!("{} {} {what}: no run measured {name}", group.cell, group.name))?;
                 comparisons.push(Comparison::new(
                     format!(
                         "{} {} {name} at {what} of a table (slew {slew:.5}, load {index:.6})",
                         group.cell, group.name
                     ),
                     value,
-                    measured[&(edge, quantity)],
+                    *direct,
                     bound,
                 ));
             }
@@ -450,6 +731,26 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::read::read_library;
+
+    /// Header and ebufn_1 of the hand-written tri-state case
+    fn case() -> (Header, Cell) {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/tristate.lib");
+        let (header, mut cells) = read_library(&path).unwrap();
+        (header, cells.remove(0))
+    }
+
+    fn group(cell: &Cell, timing_type: TimingType) -> TimingGroup {
+        cell.pin("Z").unwrap().timing.iter().find(|group| group.timing_type == timing_type).unwrap().clone()
+    }
+
+    fn plans(cell: &Cell, group: &TimingGroup) -> Result<Vec<EdgePlan>> {
+        edge_plans(cell, cell.pin("Z").unwrap(), group)
+    }
+
+    fn data(level: bool) -> Vec<Vec<(String, bool)>> {
+        vec![vec![("A".to_string(), level)]]
+    }
 
     #[test]
     fn table_points_include_the_last_cell_and_the_bend() {
@@ -473,5 +774,197 @@ mod tests {
         // refuse a table without cells
         let garbled = Table { values: vec![vec![1.0]], ..table };
         assert!(table_points(&garbled).is_err());
+    }
+
+    #[test]
+    fn enable_and_disable_edges_follow_the_three_state_function() {
+        println!("edges and data states of the enable, disable and combinational groups of ebufn_1");
+        let (_, cell) = case();
+
+        // enable: TE_B falls, and A is the level the output goes to
+        let enable = group(&cell, TimingType::ThreeStateEnable);
+        let expected = vec![
+            EdgePlan { edge: Edge::Rise, input_rises: false, states: data(true) },
+            EdgePlan { edge: Edge::Fall, input_rises: false, states: data(false) },
+        ];
+        assert_eq!(plans(&cell, &enable).unwrap(), expected);
+
+        // disable: TE_B rises, and A is the level the output leaves
+        let disable = group(&cell, TimingType::ThreeStateDisable);
+        let expected = vec![
+            EdgePlan { edge: Edge::Rise, input_rises: true, states: data(false) },
+            EdgePlan { edge: Edge::Fall, input_rises: true, states: data(true) },
+        ];
+        assert_eq!(plans(&cell, &disable).unwrap(), expected);
+
+        // combinational: A follows, TE_B holds the driver on
+        let combinational = group(&cell, TimingType::Combinational);
+        let on = vec![vec![("TE_B".to_string(), false)]];
+        let expected = vec![
+            EdgePlan { edge: Edge::Rise, input_rises: true, states: on.clone() },
+            EdgePlan { edge: Edge::Fall, input_rises: false, states: on },
+        ];
+        assert_eq!(plans(&cell, &combinational).unwrap(), expected);
+    }
+
+    #[test]
+    fn a_sense_against_the_three_state_function_is_refused() {
+        println!("enable and disable groups whose sense, related pin or when does not fit");
+        let (_, cell) = case();
+        for timing_type in [TimingType::ThreeStateEnable, TimingType::ThreeStateDisable] {
+            let good = group(&cell, timing_type);
+
+            // flip the sense, or make it non_unate
+            for sense in [TimingSense::NonUnate, TimingSense::PositiveUnate, TimingSense::NegativeUnate] {
+                let changed = TimingGroup { timing_sense: sense, ..good.clone() };
+                let result = plans(&cell, &changed);
+                println!("  {} {}: {:?}", timing_type.liberty_name(), sense.liberty_name(), result.as_ref().err());
+                assert_eq!(result.is_ok(), sense == good.timing_sense);
+            }
+
+            // relate it to the data pin
+            let data_pin = TimingGroup { related_pin: "A".into(), ..good.clone() };
+            assert!(plans(&cell, &data_pin).is_err());
+
+            // leave one edge without a state
+            let when = TimingGroup { when: Some("!A".into()), ..good };
+            assert!(plans(&cell, &when).is_err());
+        }
+    }
+
+    fn scalar(value: f64) -> Table {
+        Table { template: "scalar".into(), index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![value]] }
+    }
+
+    #[test]
+    fn disable_transitions_must_be_scalar_zero() {
+        println!("disable transitions: scalar zero passes; non-zero, non-scalar or missing fails");
+        let (_, cell) = case();
+        let good = group(&cell, TimingType::ThreeStateDisable);
+        check_disable_transitions(&cell.name, &good).unwrap();
+        let with = |name: &str, table: Option<Table>| {
+            let mut changed = good.clone();
+            match table {
+                Some(table) => changed.tables.insert(name.to_string(), table),
+                None => changed.tables.remove(name),
+            };
+            check_disable_transitions(&cell.name, &changed)
+        };
+        for name in ["rise_transition", "fall_transition"] {
+            for table in [
+                Some(scalar(0.001)),
+                Some(scalar(-1e-12)),
+                Some(scalar(f64::NAN)),
+                Some(Table { index_1: vec![0.01, 1.5], values: vec![vec![0.0], vec![0.0]], ..scalar(0.0) }),
+                Some(Table {
+                    index_1: vec![0.01, 1.5],
+                    index_2: vec![0.002, 0.08],
+                    values: vec![vec![0.0, 0.0], vec![0.0, 0.0]],
+                    ..scalar(0.0)
+                }),
+                None,
+            ] {
+                let result = with(name, table);
+                println!("  {name}: {}", result.as_ref().unwrap_err());
+                assert!(result.is_err());
+            }
+        }
+    }
+
+    #[test]
+    fn disable_values_need_a_held_current_of_the_edges_sign() {
+        println!("disable run values: the held current's sign, zero, count; enable and combinational values");
+
+        // take a negative disable time
+        let rise = run_values(Kind::Disable, Edge::Rise, &[-1e-4, 3.0e-10, 2.9e-10], 1.0).unwrap();
+        assert_eq!(rise.len(), 1);
+        assert_eq!(rise[0].0, Quantity::Delay);
+        assert!((rise[0].1 + 0.01).abs() < 1e-12);
+        let fall = run_values(Kind::Disable, Edge::Fall, &[2e-5, 3.0e-10, 3.5e-10], 1.0).unwrap();
+        assert!((fall[0].1 - 0.05).abs() < 1e-12);
+
+        // refuse a current of the wrong sign, zero or not a number, and a wrong count
+        for (edge, values) in [
+            (Edge::Rise, vec![1e-4, 3.0e-10, 3.5e-10]),
+            (Edge::Fall, vec![-1e-4, 3.0e-10, 3.5e-10]),
+            (Edge::Rise, vec![0.0, 3.0e-10, 3.5e-10]),
+            (Edge::Fall, vec![f64::NAN, 3.0e-10, 3.5e-10]),
+            (Edge::Fall, vec![1e-4, 3.0e-10]),
+        ] {
+            let result = run_values(Kind::Disable, edge, &values, 1.0);
+            println!("  {edge:?} {values:?}: {}", result.as_ref().unwrap_err());
+            assert!(result.is_err());
+        }
+
+        // derate the transition of an enable run
+        let enable = run_values(Kind::Enable, Edge::Rise, &[1e-10, 5e-11], 0.5).unwrap();
+        assert_eq!(enable, vec![(Quantity::Delay, 0.1), (Quantity::Slew, 0.1)]);
+        assert!(run_values(Kind::Combinational, Edge::Fall, &[1e-10], 1.0).is_err());
+    }
+
+    #[test]
+    fn slowest_state_in_both_orders() {
+        println!("slowest state of each edge and quantity, in both orders");
+        let low = (Edge::Rise, Quantity::Delay, -0.02);
+        let high = (Edge::Rise, Quantity::Delay, 0.01);
+        let other = (Edge::Fall, Quantity::Delay, -0.05);
+        for values in [[low, high, other], [high, low, other]] {
+            let slowest = slowest(&values);
+            assert_eq!(slowest[&(Edge::Rise, Quantity::Delay)], 0.01);
+            assert_eq!(slowest[&(Edge::Fall, Quantity::Delay)], -0.05);
+        }
+        let nan = (Edge::Rise, Quantity::Delay, f64::NAN);
+        assert!(slowest(&[nan, high])[&(Edge::Rise, Quantity::Delay)].is_nan());
+        assert!(slowest(&[high, nan])[&(Edge::Rise, Quantity::Delay)].is_nan());
+    }
+
+    #[test]
+    fn runs_of_each_kind() {
+        println!("run commands and meas statements of each kind");
+        let (header, _) = case();
+        let edge = input_edge(&header, 0.12).unwrap();
+        let state = [("A".to_string(), true)];
+        let run = |kind, output_rises, load| {
+            edge_run(
+                &header,
+                &EdgeRun {
+                    kind,
+                    related: "TE_B",
+                    output: "Z",
+                    state: &state,
+                    edge: &edge,
+                    input_rises: kind == Kind::Disable,
+                    output_rises,
+                    load,
+                    window: 1e-9,
+                },
+            )
+            .unwrap()
+        };
+
+        // start an enable run at the other rail
+        let rise = run(Kind::Enable, true, Some(0.005));
+        assert!(rise.commands.contains(&"alter vstart dc = 0e0".to_string()), "{:?}", rise.commands);
+        assert!(rise.commands.contains(&"alter cload = 5e-15".to_string()), "{:?}", rise.commands);
+        assert!(rise.statements[0].contains("fall=1 targ v(z) val=9e-1 rise=1"), "{:?}", rise.statements);
+        let fall = run(Kind::Enable, false, Some(0.005));
+        assert!(fall.commands.contains(&"alter vstart dc = 1.8e0".to_string()), "{:?}", fall.commands);
+
+        // hold a disable run's output and measure its current
+        let disable = run(Kind::Disable, false, None);
+        assert!(!disable.commands.iter().any(|command| command.contains("cload") || command.contains("vstart")));
+        assert_eq!(
+            disable.statements,
+            [
+                "meas tran check_held find i(vheld) at=2e-10",
+                "meas tran check_input when v(te_b)=9e-1 rise=1",
+                "meas tran check_off when v(scaled)=check_held cross=1",
+            ]
+        );
+
+        // leave a combinational run's output free
+        let combinational = run(Kind::Combinational, true, Some(0.005));
+        assert!(!combinational.commands.iter().any(|command| command.contains("vstart")));
+        assert_eq!(combinational.statements.len(), 2);
     }
 }

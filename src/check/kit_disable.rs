@@ -1,0 +1,485 @@
+// Written disable tables against the kit's
+
+use super::written;
+use crate::config::Config;
+use crate::kit::Kit;
+use crate::liberty::read::read_file;
+use crate::liberty::tables::{check_table, interpolate};
+use crate::liberty::{Cell, Header, Table, TimingGroup, TimingType};
+use anyhow::{bail, ensure, Context, Result};
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// Largest median relative error of a driver's disable tables against the
+/// shipped ones, the plain kit bound
+pub const MEDIAN_BOUND: f64 = 0.25;
+
+/// Tables of a disable group: cell_rise is 0 to Z, cell_fall 1 to Z
+const TABLES: [&str; 2] = ["cell_rise", "cell_fall"];
+
+/// Time and capacitance units of a library, in ns and pF
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Units {
+    pub time_ns: f64,
+    pub cap_pf: f64,
+}
+
+impl Units {
+    pub fn of(header: &Header) -> Units {
+        Units { time_ns: header.time_unit_ns, cap_pf: header.cap_unit_pf }
+    }
+}
+
+/// One shipped grid point and the written value there, in ns and pF
+#[derive(Debug, Clone, PartialEq)]
+pub struct Point {
+    pub table: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    pub written: f64,
+    pub shipped: f64,
+    pub error: f64,
+    /// The shipped load lies outside the written index_2, so the written
+    /// table was read at its nearest end
+    pub nearest: bool,
+}
+
+/// Relative error |written - shipped| / |shipped|. A shipped zero has no
+/// relative error, so it counts as infinite (zero when the written value is
+/// zero too). The point then ranks last in the median instead of being
+/// dropped, and the output counts such points.
+pub fn relative_error(written: f64, shipped: f64) -> f64 {
+    if !(written.is_finite() && shipped.is_finite()) {
+        return f64::INFINITY;
+    }
+    if shipped == 0.0 {
+        return if written == 0.0 { 0.0 } else { f64::INFINITY };
+    }
+    (written - shipped).abs() / shipped.abs()
+}
+
+/// Median, the mean of the middle two of an even count. Not-a-number
+/// counts as the greatest value.
+pub fn median(values: &[f64]) -> Option<f64> {
+    if values.is_empty() {
+        return None;
+    }
+    let mut sorted: Vec<f64> = values.iter().map(|value| if value.is_nan() { f64::INFINITY } else { *value }).collect();
+    sorted.sort_by(f64::total_cmp);
+    let middle = sorted.len() / 2;
+    Some(if sorted.len() % 2 == 1 { sorted[middle] } else { 0.5 * (sorted[middle - 1] + sorted[middle]) })
+}
+
+/// Written table at a slew and total load in its own units. The slew must
+/// lie within the written index_1. A load outside the written index_2 is
+/// read at its nearest end, because a disable value does not depend on the
+/// load (the shipped rows are flat along index_2), and the written index,
+/// built on guts's own Z capacitance, ends below the shipped one.
+pub fn written_value(table: &Table, slew: f64, load: f64) -> Result<(f64, bool)> {
+    check_table(table)?;
+    let (first, last) = (table.index_2[0], table.index_2[table.index_2.len() - 1]);
+    let nearest = load.clamp(first, last);
+    Ok((interpolate(table, slew, nearest)?, nearest != load))
+}
+
+/// Every shipped grid point of both disable tables against the written
+/// group
+pub fn compare_group(
+    written: &TimingGroup,
+    written_units: Units,
+    shipped: &TimingGroup,
+    shipped_units: Units,
+) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for name in TABLES {
+        let written_table = written.tables.get(name).with_context(|| format!("the written group has no {name}"))?;
+        let shipped_table = shipped.tables.get(name).with_context(|| format!("the shipped group has no {name}"))?;
+        check_table(shipped_table).with_context(|| format!("shipped {name}"))?;
+
+        // read the written table at each shipped point
+        for (i, &slew) in shipped_table.index_1.iter().enumerate() {
+            for (j, &load) in shipped_table.index_2.iter().enumerate() {
+                let (slew_ns, load_pf) = (slew * shipped_units.time_ns, load * shipped_units.cap_pf);
+                let (value, nearest) =
+                    written_value(written_table, slew_ns / written_units.time_ns, load_pf / written_units.cap_pf)
+                        .with_context(|| format!("written {name} at slew {slew_ns} ns, load {load_pf} pF"))?;
+                let (written_ns, shipped_ns) =
+                    (value * written_units.time_ns, shipped_table.values[i][j] * shipped_units.time_ns);
+                points.push(Point {
+                    table: name,
+                    slew: slew_ns,
+                    load: load_pf,
+                    written: written_ns,
+                    shipped: shipped_ns,
+                    error: relative_error(written_ns, shipped_ns),
+                    nearest,
+                });
+            }
+        }
+    }
+    Ok(points)
+}
+
+/// The compared points of one tri-state output
+#[derive(Debug, Clone, PartialEq)]
+pub struct Driver {
+    pub name: String,
+    pub points: Vec<Point>,
+}
+
+impl Driver {
+    pub fn median(&self) -> Option<f64> {
+        median(&self.points.iter().map(|point| point.error).collect::<Vec<_>>())
+    }
+
+    /// Whether the median is within the bound. A driver without points
+    /// proves nothing and fails.
+    pub fn passes(&self) -> bool {
+        self.median().is_some_and(|median| median <= MEDIAN_BOUND)
+    }
+
+    fn summary(&self) -> String {
+        let nearest = self.points.iter().filter(|point| point.nearest).count();
+        let zeros = self.points.iter().filter(|point| point.shipped == 0.0).count();
+        let median = match self.median() {
+            Some(median) => format!("{:.2} %", 100.0 * median),
+            None => "none".to_string(),
+        };
+        format!(
+            "{}: median {median} over {} points ({nearest} read at the nearest written load, {zeros} shipped zeros)",
+            self.name,
+            self.points.len()
+        )
+    }
+}
+
+/// The disable group of a tri-state pin, which must be exactly one
+fn disable_group<'a>(cell: &'a Cell, pin: &str, related: Option<&str>, whose: &str) -> Result<&'a TimingGroup> {
+    let pin = cell.pin(pin).with_context(|| format!("the {whose} {} has no pin {pin}", cell.name))?;
+    let groups: Vec<&TimingGroup> = pin
+        .timing
+        .iter()
+        .filter(|group| group.timing_type == TimingType::ThreeStateDisable)
+        .filter(|group| related.is_none_or(|related| group.related_pin == related))
+        .collect();
+    match groups.as_slice() {
+        [group] => Ok(group),
+        [] => bail!("the {whose} {} pin {} has no three_state_disable table", cell.name, pin.name),
+        _ => bail!("the {whose} {} pin {} has {} three_state_disable groups", cell.name, pin.name, groups.len()),
+    }
+}
+
+/// Drivers of a written library against the shipped cells
+pub fn drivers(
+    written_header: &Header,
+    written_cells: &[Cell],
+    shipped_header: &Header,
+    shipped_cells: &[Cell],
+) -> Result<Vec<Driver>> {
+    let mut drivers = Vec::new();
+    for cell in written_cells {
+        for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
+            let written = disable_group(cell, &pin.name, None, "written")?;
+            let shipped_cell = shipped_cells
+                .iter()
+                .find(|shipped| shipped.name == cell.name)
+                .with_context(|| format!("the shipped library has no {}", cell.name))?;
+            let shipped = disable_group(shipped_cell, &pin.name, Some(&written.related_pin), "shipped")?;
+            let name = format!("{} {} to {}", cell.name, written.related_pin, pin.name);
+            let points = compare_group(written, Units::of(written_header), shipped, Units::of(shipped_header))
+                .with_context(|| name.clone())?;
+            drivers.push(Driver { name, points });
+        }
+    }
+    ensure!(!drivers.is_empty(), "the written library holds no tri-state driver");
+    Ok(drivers)
+}
+
+/// Report of every compared point
+fn report(build: &Path, corner: &str, drivers: &[Driver]) -> Result<()> {
+    let mut text = format!(
+        "# Written disable tables against the kit's\n\n{}\n\nCorner {corner}. Slews in ns, loads in pF, values in ns. \
+         A load marked * lies outside the written index and was read at its nearest end.\n",
+        crate::GENERATED
+    );
+    for driver in drivers {
+        write!(
+            text,
+            "\n## {}\n\n| table | slew | load | written | shipped | error |\n|---|---|---|---|---|---|\n",
+            driver.summary()
+        )?;
+        for point in &driver.points {
+            writeln!(
+                text,
+                "| {} | {:.7} | {:.7}{} | {:.7} | {:.7} | {:.4} |",
+                point.table,
+                point.slew,
+                point.load,
+                if point.nearest { " *" } else { "" },
+                point.written,
+                point.shipped,
+                point.error
+            )?;
+        }
+    }
+    let folder = build.join("report");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("check_kit_disable.md"), text)?;
+    Ok(())
+}
+
+/// `guts check kit-disable`. The written disable tables of the reference corner are held against
+/// the kit's at every shipped grid point, and each driver's median relative error must be within
+/// the plain kit bound.
+pub fn run(config: Config, build: &Path) -> Result<()> {
+    let name = "guts check kit-disable";
+    let corner = &config.reference_corner;
+    ensure!(
+        config.corner.iter().any(|written| &written.name == corner),
+        "{name}: the reference corner {corner} is not a written corner"
+    );
+
+    // read the written library and the shipped cells
+    let (written_header, written_cells) = written(build, corner)?;
+    let kit = Kit::from_env()?;
+    let path = kit.liberty(corner);
+    eprintln!("{name}: reading {}", path.display());
+    let names: Vec<&str> = written_cells
+        .iter()
+        .filter(|cell| cell.pins.iter().any(|pin| pin.three_state.is_some()))
+        .map(|cell| cell.name.as_str())
+        .collect();
+    let (shipped_header, shipped_cells) = read_file(&path, &names)?;
+
+    // compare and report each driver
+    let drivers = drivers(&written_header, &written_cells, &shipped_header, &shipped_cells)?;
+    report(build, corner, &drivers)?;
+    eprintln!(
+        "{name}: a shipped load outside the written index is read at the nearest written load, \
+         because the disable value does not depend on the load"
+    );
+    let mut misses = 0;
+    for driver in &drivers {
+        let verdict = if driver.passes() { "pass" } else { "FAIL" };
+        eprintln!("{name}: {verdict} {}", driver.summary());
+        misses += usize::from(!driver.passes());
+    }
+    if misses > 0 {
+        bail!("{name}: {misses} of {} drivers over the median bound of {} %", drivers.len(), 100.0 * MEDIAN_BOUND);
+    }
+    eprintln!("{name}: PASS, every median within {} %", 100.0 * MEDIAN_BOUND);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::liberty::{Direction, Pin, TimingSense};
+    use std::collections::BTreeMap;
+
+    const NS_PF: Units = Units { time_ns: 1.0, cap_pf: 1.0 };
+
+    fn table(index_1: &[f64], index_2: &[f64], values: &[&[f64]]) -> Table {
+        Table {
+            template: "t".into(),
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            values: values.iter().map(|row| row.to_vec()).collect(),
+        }
+    }
+
+    fn disable(rise: Table, fall: Table) -> TimingGroup {
+        let mut tables = BTreeMap::new();
+        tables.insert("cell_rise".to_string(), rise);
+        tables.insert("cell_fall".to_string(), fall);
+        TimingGroup {
+            related_pin: "TE_B".into(),
+            timing_type: TimingType::ThreeStateDisable,
+            timing_sense: TimingSense::PositiveUnate,
+            when: None,
+            tables,
+        }
+    }
+
+    fn driver(name: &str, timing: Vec<TimingGroup>) -> Cell {
+        Cell {
+            name: name.into(),
+            area: 1.0,
+            dont_use: false,
+            notes: Vec::new(),
+            pg_pins: Vec::new(),
+            pins: vec![Pin {
+                name: "Z".into(),
+                direction: Direction::Output,
+                capacitance: Some(0.0015),
+                rise_capacitance: None,
+                fall_capacitance: None,
+                function: Some("A".into()),
+                three_state: Some("TE_B".into()),
+                max_transition: None,
+                max_capacitance: None,
+                related_power_pin: None,
+                related_ground_pin: None,
+                timing,
+                power_index_2: None,
+            }],
+        }
+    }
+
+    fn point(error: f64) -> Point {
+        Point { table: "cell_rise", slew: 0.1, load: 0.01, written: 0.0, shipped: 1.0, error, nearest: false }
+    }
+
+    fn header() -> Header {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/tristate.lib");
+        crate::liberty::read::read_library(&path).unwrap().0
+    }
+
+    #[test]
+    fn relative_error_and_a_shipped_zero() {
+        println!("relative error, in both orders, a shipped zero and values that are not finite");
+        assert!((relative_error(0.0125, 0.01) - 0.25).abs() < 1e-12);
+        assert!((relative_error(0.01, 0.0125) - 0.2).abs() < 1e-12);
+        assert!((relative_error(-0.01, 0.01) - 2.0).abs() < 1e-12);
+        assert!((relative_error(-0.03, -0.02) - 0.5).abs() < 1e-12);
+        assert_eq!(relative_error(0.0, 0.0), 0.0);
+        assert_eq!(relative_error(1e-9, 0.0), f64::INFINITY);
+        assert_eq!(relative_error(f64::NAN, 0.01), f64::INFINITY);
+        assert_eq!(relative_error(0.01, f64::INFINITY), f64::INFINITY);
+    }
+
+    #[test]
+    fn median_in_both_orders() {
+        println!("median of odd and even counts in both orders, with not-a-number and none");
+        assert_eq!(median(&[0.3, 0.1, 0.2]), Some(0.2));
+        assert_eq!(median(&[0.1, 0.2, 0.3]), Some(0.2));
+        assert_eq!(median(&[0.4, 0.1, 0.3, 0.2]), Some(0.25));
+        assert_eq!(median(&[0.1, 0.2, 0.3, 0.4]), Some(0.25));
+        assert_eq!(median(&[f64::NAN, 0.1, 0.2]), Some(0.2));
+        assert_eq!(median(&[0.1, f64::INFINITY]), Some(f64::INFINITY));
+        assert_eq!(median(&[]), None);
+    }
+
+    #[test]
+    fn median_just_past_the_bound_fails() {
+        println!("a driver's median just past 25 % fails, just under passes, no points fails");
+        let with =
+            |errors: &[f64]| Driver { name: "d".into(), points: errors.iter().map(|&error| point(error)).collect() };
+        assert!(with(&[0.1, 0.2499, 0.9]).passes());
+        assert!(!with(&[0.1, 0.2501, 0.9]).passes());
+        assert!(with(&[0.2498, 0.01, 0.2500, 2.0]).passes());
+        assert!(!with(&[0.2502, 0.01, 0.2500, 2.0]).passes());
+        assert!(!with(&[0.0, f64::INFINITY, f64::INFINITY]).passes());
+        assert!(!with(&[]).passes());
+    }
+
+    #[test]
+    fn written_value_off_the_grid_and_at_the_nearest_load() {
+        println!("written table off the grid in both axes, in the last interval, and loads outside its index");
+        let written =
+            table(&[0.01, 0.1, 1.0], &[0.002, 0.01, 0.05], &[&[1.0, 2.0, 4.0], &[3.0, 5.0, 11.0], &[7.0, 13.0, 29.0]]);
+        let bilinear = |(i, j): (usize, usize), t: f64, u: f64| {
+            let v = &written.values;
+            (1.0 - t) * (1.0 - u) * v[i][j]
+                + (1.0 - t) * u * v[i][j + 1]
+                + t * (1.0 - u) * v[i + 1][j]
+                + t * u * v[i + 1][j + 1]
+        };
+
+        // off the grid in both axes, then in the last interval of both
+        let (value, nearest) = written_value(&written, 0.04, 0.004).unwrap();
+        assert!(!nearest);
+        assert!((value - bilinear((0, 0), 0.03 / 0.09, 0.002 / 0.008)).abs() < 1e-12);
+        let (value, nearest) = written_value(&written, 0.7, 0.03).unwrap();
+        assert!(!nearest);
+        assert!((value - bilinear((1, 1), 0.6 / 0.9, 0.02 / 0.04)).abs() < 1e-12);
+
+        // read a load above or below the index at its nearest end
+        let (value, nearest) = written_value(&written, 0.7, 0.08).unwrap();
+        assert!(nearest);
+        assert!((value - bilinear((1, 1), 0.6 / 0.9, 1.0)).abs() < 1e-12);
+        let (value, nearest) = written_value(&written, 0.04, 0.001).unwrap();
+        assert!(nearest);
+        assert!((value - bilinear((0, 0), 0.03 / 0.09, 0.0)).abs() < 1e-12);
+
+        // refuse a slew outside the index and a garbled table
+        assert!(written_value(&written, 1.5, 0.01).is_err());
+        assert!(written_value(&written, 0.005, 0.01).is_err());
+        let garbled = Table { values: vec![vec![1.0, 2.0]], ..written };
+        assert!(written_value(&garbled, 0.04, 0.004).is_err());
+    }
+
+    #[test]
+    fn every_shipped_point_is_compared() {
+        println!("both tables at every shipped point, with units and the nearest load");
+        let shipped_rise = table(&[0.01, 1.0], &[0.003, 0.08], &[&[0.04, 0.05], &[0.10, 0.11]]);
+        let shipped_fall = table(&[0.01, 1.0], &[0.003, 0.08], &[&[0.02, 0.0], &[-0.05, -0.06]]);
+        let shipped = disable(shipped_rise, shipped_fall);
+        let written_rise = table(&[0.01, 1.0], &[0.002, 0.07], &[&[0.05, 0.05], &[0.10, 0.10]]);
+        let written_fall = table(&[0.01, 1.0], &[0.002, 0.07], &[&[0.02, 0.02], &[-0.04, -0.04]]);
+        let written = disable(written_rise, written_fall);
+        let points = compare_group(&written, NS_PF, &shipped, NS_PF).unwrap();
+        assert_eq!(points.len(), 8);
+        assert_eq!(points.iter().filter(|point| point.nearest).count(), 4);
+        let errors: Vec<f64> = points.iter().map(|point| point.error).collect();
+        println!("  errors {errors:?}");
+        let expected = [0.25, 0.0, 0.0, 0.1 / 1.1, 0.0, f64::INFINITY, 0.2, 1.0 / 3.0];
+        for (error, expected) in errors.iter().zip(expected) {
+            assert!(error == &expected || (error - expected).abs() < 1e-12, "{error} against {expected}");
+        }
+
+        // scale a written library in ps and fF to ns and pF
+        let mut scaled = written.clone();
+        for table in scaled.tables.values_mut() {
+            table.index_1.iter_mut().for_each(|slew| *slew *= 1000.0);
+            table.index_2.iter_mut().for_each(|load| *load *= 1000.0);
+            table.values.iter_mut().flatten().for_each(|value| *value *= 1000.0);
+        }
+        let units = Units { time_ns: 0.001, cap_pf: 0.001 };
+        let again = compare_group(&scaled, units, &shipped, NS_PF).unwrap();
+        for (first, second) in points.iter().zip(&again) {
+            assert!(first.error == second.error || (first.error - second.error).abs() < 1e-9);
+        }
+
+        // refuse a missing table on either side
+        let mut missing = written.clone();
+        missing.tables.remove("cell_fall");
+        assert!(compare_group(&missing, NS_PF, &shipped, NS_PF).is_err());
+        let mut missing = shipped.clone();
+        missing.tables.remove("cell_rise");
+        assert!(compare_group(&written, NS_PF, &missing, NS_PF).is_err());
+    }
+
+    #[test]
+    fn a_driver_without_a_disable_group_fails() {
+        println!("written or shipped driver without a disable group, a missing shipped cell, two groups");
+        let header = header();
+        let rise = table(&[0.01, 1.0], &[0.002, 0.08], &[&[0.04, 0.05], &[0.10, 0.11]]);
+        let fall = table(&[0.01, 1.0], &[0.002, 0.08], &[&[0.02, 0.01], &[-0.05, -0.06]]);
+        let group = disable(rise, fall);
+        let full = driver("d", vec![group.clone()]);
+        let bare = driver("d", Vec::new());
+
+        // compare a driver with itself
+        let drivers = drivers(&header, std::slice::from_ref(&full), &header, std::slice::from_ref(&full)).unwrap();
+        assert_eq!(drivers.len(), 1);
+        assert_eq!(drivers[0].median(), Some(0.0));
+
+        // refuse each gap
+        let twice = driver("d", vec![group.clone(), group.clone()]);
+        let other = TimingGroup { related_pin: "A".into(), ..group };
+        let unrelated = driver("d", vec![other]);
+        for (what, written, shipped) in [
+            ("written without", &bare, &full),
+            ("shipped without", &full, &bare),
+            ("shipped of another pin", &full, &unrelated),
+            ("written twice", &twice, &full),
+        ] {
+            let result = super::drivers(&header, &[written.clone()], &header, &[shipped.clone()]);
+            println!("  {what}: {}", result.as_ref().unwrap_err());
+            assert!(result.is_err());
+        }
+        assert!(super::drivers(&header, &[full.clone()], &header, &[driver("e", Vec::new())]).is_err());
+        assert!(super::drivers(&header, &[], &header, &[full]).is_err());
+    }
+}
