@@ -2,7 +2,8 @@
 
 use guts::check::{tables, unseen, z_capacitance};
 use guts::config::Config;
-use guts::kit;
+use guts::kit::{self, Kit};
+use guts::liberty::{read, write, TimingType};
 use guts::plan::{Netlist, Shipped};
 use guts::simulate::subcircuit;
 use std::path::{Path, PathBuf};
@@ -83,4 +84,234 @@ fn unseen_fails_for_a_cell_without_models() {
     assert!(!output.status.success());
     assert!(printed.contains("no models of sky130_fd_sc_hd__ebufn_8"), "{printed}");
     std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// The hand-written tri-state case: ebufn_1 with combinational, enable and disable groups
+fn case() -> String {
+    std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/tristate.lib")).unwrap()
+}
+
+/// A build folder that holds the given text as the written typical library
+fn case_build(name: &str, text: &str) -> PathBuf {
+    let build = folder(name);
+    std::fs::create_dir_all(build.join("liberty")).unwrap();
+    std::fs::write(build.join("liberty/guts__tt_025C_1v80.lib"), text).unwrap();
+    build
+}
+
+/// Run guts and return its success and its messages
+fn guts(args: &[&str], build: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_guts")).args(args).arg("--build").arg(build).output().unwrap();
+    let printed = String::from_utf8_lossy(&output.stderr).to_string();
+    (output.status.success(), printed)
+}
+
+/// The case with one text replaced, which must occur exactly once
+fn replaced(from: &str, to: &str) -> String {
+    let text = case();
+    assert_eq!(text.matches(from).count(), 1, "{from:?} must occur once in the case");
+    text.replace(from, to)
+}
+
+/// The text without the timing group of the given type
+fn without(text: &str, timing_type: &str) -> String {
+    let marker = text.find(&format!("timing_type : \"{timing_type}\"")).unwrap();
+    let start = text[..marker].rfind("            timing () {").unwrap();
+    let end = marker + text[marker..].find("\n            }\n").unwrap() + "\n            }\n".len();
+    let cut = format!("{}{}", &text[..start], &text[end..]);
+    assert!(!cut.contains(&format!("\"{timing_type}\"")));
+    cut
+}
+
+#[test]
+fn tristate_check_decks_read_the_kits_netlist() {
+    println!("check tables: the combinational, enable and disable decks include the kit's SPICE file");
+    let config = Config::embedded().unwrap();
+    let kit = Kit::from_env().unwrap();
+    let build = case_build("tristate-decks", &case());
+    let (benches, _) = tables::benches(&config, &kit, &build).unwrap();
+
+    // one deck a group, each with its own title
+    let titles: Vec<&str> = benches.iter().map(|bench| bench.deck.lines().next().unwrap()).collect();
+    println!("  {titles:?}");
+    assert_eq!(
+        titles,
+        [
+            "* guts table check testbench: sky130_fd_sc_hd__ebufn_1 A to z",
+            "* guts enable check testbench: sky130_fd_sc_hd__ebufn_1 TE_B to z",
+            "* guts disable check testbench: sky130_fd_sc_hd__ebufn_1 TE_B to z",
+        ]
+    );
+
+    // include the kit's file and hold no subcircuit
+    let include = format!(".include {}", kit.spice().display());
+    for bench in &benches {
+        assert!(bench.deck.lines().any(|line| line == include), "{}", bench.deck);
+        assert!(!bench.deck.to_lowercase().contains(".subckt"), "{}", bench.deck);
+        assert!(!bench.deck.contains("netlists"), "{}", bench.deck);
+    }
+
+    // scale the held current by the configured fraction
+    let gain = format!("hscaled scaled 0 vheld {:e}", 1.0 / config.disable.fraction);
+    assert!(benches[2].deck.lines().any(|line| line == gain), "{}", benches[2].deck);
+
+    // run each point on both edges, and a disable point without a load
+    assert_eq!(benches[1].runs.len(), 2 * 16);
+    assert_eq!(benches[2].runs.len(), 2 * 8);
+    assert!(benches[2]
+        .runs
+        .iter()
+        .flatten()
+        .all(|attempt| !attempt.commands.iter().any(|line| line.contains("cload"))));
+    assert!(!build.join("netlists").exists(), "the check made a working copy");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn disable_transitions_that_are_not_scalar_zero_fail_the_table_check() {
+    println!("check tables: a disable transition that is not scalar zero fails, and its cell tables are still run");
+    let config = Config::embedded().unwrap();
+    let kit = Kit::from_env().unwrap();
+    let scalar = "rise_transition (\"scalar\") {\n                    values (\"0.0000000000\");";
+    let grid = "rise_transition (\"guts_3x3\") {\n                    index_1 (\"0.0100000000, 0.1200000000, 1.5000000000\");\n                    \
+                index_2 (\"0.0020000000, 0.0100000000, 0.0800000000\");\n                    \
+                values (\"0, 0, 0\", \"0, 0, 0\", \"0, 0, 0\");";
+    let non_zero = replaced(scalar, &scalar.replace("0.0000000000", "0.0010000000"));
+    for (what, text, message) in [
+        ("non-zero", non_zero.clone(), "rise_transition is 0.001, not zero"),
+        ("non-scalar", replaced(scalar, grid), "rise_transition is not scalar"),
+        (
+            "missing",
+            replaced(scalar, "rise_transition_gone (\"scalar\") {\n values (\"0\");"),
+            "has no rise_transition",
+        ),
+    ] {
+        let build = case_build(&format!("transition-{what}"), &text);
+        let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
+        println!("  {what}: {:?}", groups[2].problems());
+        assert!(groups[..2].iter().all(|group| group.problems().is_empty()));
+        assert_eq!(groups[2].problems().len(), 1);
+        assert!(groups[2].problems()[0].contains(message), "{:?}", groups[2].problems());
+        assert_eq!(benches[2].runs.len(), 2 * 8);
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    // fail the command on the disable group alone
+    let alone = without(&without(&non_zero, "combinational"), "three_state_enable");
+    let build = case_build("transition-command", &alone);
+    let (passed, printed) = guts(&["check", "tables", "--jobs", "2"], &build);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(
+        printed.contains("FAIL sky130_fd_sc_hd__ebufn_1 TE_B three_state_disable rise_transition is 0.001, not zero")
+    );
+    assert!(printed.contains("16 values compared"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn table_check_measures_enable_and_disable_tables() {
+    println!("check tables on the hand-written case: every run measured, every table compared");
+    let build = case_build("tristate-runs", &case());
+    let (passed, printed) = guts(&["check", "tables", "--jobs", "2"], &build);
+    println!("{printed}");
+
+    // the made-up tables miss, but no run fails
+    assert!(!passed, "the made-up tables passed");
+    assert!(printed.contains("and 0 other failures"), "{printed}");
+    let report = std::fs::read_to_string(build.join("report/check_tables.md")).unwrap();
+    assert!(!report.contains("Failure"), "{report}");
+
+    // compare every enable table and both disable delay tables
+    let enable = "TE_B_Z_three_state_enable_negative_unate";
+    let disable = "TE_B_Z_three_state_disable_positive_unate";
+    for table in ["cell_rise", "cell_fall", "rise_transition", "fall_transition"] {
+        let rows = report.lines().filter(|line| line.contains(&format!("{enable} {table} at"))).count();
+        assert_eq!(rows, 16, "enable {table}");
+    }
+    for table in ["cell_rise", "cell_fall"] {
+        let rows = report.lines().filter(|line| line.contains(&format!("{disable} {table} at"))).count();
+        assert_eq!(rows, 8, "disable {table}");
+    }
+    assert!(!report.contains(&format!("{disable} rise_transition at")));
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn kit_disable_fails_on_a_missing_file_table_cell_or_value() {
+    println!("check kit-disable: a missing file, disable table or shipped cell, and a garbled value fail");
+    let empty = folder("kit-disable-empty");
+    for (what, build, message) in [
+        ("missing file", empty.clone(), "guts__tt_025C_1v80.lib"),
+        (
+            "missing table",
+            case_build("kit-disable-table", &without(&case(), "three_state_disable")),
+            "has no three_state_disable table",
+        ),
+        (
+            "garbled value",
+            case_build(
+                "kit-disable-garbled",
+                &replaced("\"0.0520000000, 0.0530000000", "\"0.05x0000000, 0.0530000000"),
+            ),
+            "0.05x",
+        ),
+        (
+            "cell not shipped",
+            case_build("kit-disable-cell", &replaced("sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_0")),
+            "sky130_fd_sc_hd__ebufn_0",
+        ),
+    ] {
+        let (passed, printed) = guts(&["check", "kit-disable"], &build);
+        println!("  {what}: {}", printed.lines().last().unwrap_or(""));
+        assert!(!passed, "{printed}");
+        assert!(printed.contains(message), "{printed}");
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+}
+
+#[test]
+fn kit_disable_median_just_past_the_bound_fails() {
+    println!("check kit-disable: written tables 24.99 % and 25.01 % off the shipped ones, at every shipped point");
+    let kit = Kit::from_env().unwrap();
+    let cell = "sky130_fd_sc_hd__ebufn_1";
+    let (_, shipped) = read::read_file(&kit.liberty("tt_025C_1v80"), &[cell]).unwrap();
+    let shipped_disable = shipped[0]
+        .pin("Z")
+        .unwrap()
+        .timing
+        .iter()
+        .find(|group| group.timing_type == TimingType::ThreeStateDisable)
+        .unwrap();
+    let (header, cells) = read::read_library_str(&case()).unwrap();
+    let corner = write::Corner {
+        name: "tt_025C_1v80".into(),
+        process_name: "tt".into(),
+        process: 1.0,
+        voltage: 1.8,
+        temperature: 25.0,
+    };
+
+    // scale the shipped tables inside the test's own folder, on the shipped grid
+    for (factor, passes, median) in
+        [(1.2499, true, "median 24.99 % over 98 points"), (1.2501, false, "median 25.01 % over 98 points")]
+    {
+        let mut written = cells.clone();
+        let pin = written[0].pins.iter_mut().find(|pin| pin.name == "Z").unwrap();
+        let group = pin.timing.iter_mut().find(|group| group.timing_type == TimingType::ThreeStateDisable).unwrap();
+        for name in ["cell_rise", "cell_fall"] {
+            let mut table = shipped_disable.tables[name].clone();
+            table.values.iter_mut().flatten().for_each(|value| *value *= factor);
+            group.tables.insert(name.to_string(), table);
+        }
+        let text = write::write_library(&header, &corner, &written, "Test library of the kit-disable check").unwrap();
+        let build = case_build(&format!("kit-disable-{factor}"), &text);
+        let (passed, printed) = guts(&["check", "kit-disable"], &build);
+        println!("{printed}");
+        assert_eq!(passed, passes, "{printed}");
+        assert!(printed.contains(median), "{printed}");
+        assert!(printed.contains("0 read at the nearest written load"), "{printed}");
+        assert!(build.join("report/check_kit_disable.md").is_file());
+        std::fs::remove_dir_all(&build).unwrap();
+    }
 }

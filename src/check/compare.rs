@@ -32,13 +32,13 @@ pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
     })
 }
 
-/// Verdict of a check from its comparisons and failed runs. A check with nothing compared
-/// fails, because it proved nothing.
+/// Verdict of a check from its comparisons and its failures (failed runs, or faults that a
+/// check found before its runs). A check with nothing compared fails, because it proved nothing.
 pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> Result<()> {
     // report every failure and miss
     let misses: Vec<&Comparison> = comparisons.iter().filter(|item| !item.passes()).collect();
     for failure in failures {
-        eprintln!("{name}: FAIL run: {failure}");
+        eprintln!("{name}: FAIL {failure}");
     }
     for miss in &misses {
         eprintln!(
@@ -63,7 +63,7 @@ pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> R
 
     // fail on any miss
     if !misses.is_empty() || !failures.is_empty() {
-        bail!("{name}: {} values over the bound and {} failed runs", misses.len(), failures.len());
+        bail!("{name}: {} values over the bound and {} other failures", misses.len(), failures.len());
     }
     eprintln!("{name}: PASS");
     Ok(())
@@ -86,9 +86,9 @@ pub fn write_report(
         writeln!(text, "| {} | {:.6} | {:.6} | {:.3} |", item.what, item.expected, item.measured, item.ratio)?;
     }
 
-    // list the failed runs
+    // list the other failures
     for failure in failures {
-        writeln!(text, "\nFailed run: {failure}")?;
+        writeln!(text, "\nFailure: {failure}")?;
     }
 
     // write the report file

@@ -475,11 +475,11 @@ mod tests {
             ("shipped of another pin", &full, &unrelated),
             ("written twice", &twice, &full),
         ] {
-            let result = super::drivers(&header, &[written.clone()], &header, &[shipped.clone()]);
+            let result = super::drivers(&header, std::slice::from_ref(written), &header, std::slice::from_ref(shipped));
             println!("  {what}: {}", result.as_ref().unwrap_err());
             assert!(result.is_err());
         }
-        assert!(super::drivers(&header, &[full.clone()], &header, &[driver("e", Vec::new())]).is_err());
+        assert!(super::drivers(&header, std::slice::from_ref(&full), &header, &[driver("e", Vec::new())]).is_err());
         assert!(super::drivers(&header, &[], &header, &[full]).is_err());
     }
 }

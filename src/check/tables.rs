@@ -266,11 +266,9 @@ pub fn driver_states(
 /// group's output starts at the rail opposite to its edge, and a disable
 /// group's output leaves the rail that its edge names (cell_rise of a
 /// disable group is 0 to Z, cell_fall 1 to Z). The enable pin's edge comes
-/// from the three_state function, and the group's sense must agree with it,
-/// because OpenSTA picks the input edge by the sense.
+/// from the three_state function, whatever the group's sense says.
 pub fn edge_plans(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<Vec<EdgePlan>> {
     let kind = Kind::of(group.timing_type);
-    let what = format!("{} {} to {} {}", cell.name, group.related_pin, output.name, group.timing_type.liberty_name());
 
     // follow the sense of a combinational group
     if kind == Kind::Combinational {
@@ -284,24 +282,17 @@ pub fn edge_plans(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<Vec<
 
     // move the enable pin between its levels
     let (enable, off) = off_state(cell, &output.name)?;
-    ensure!(group.related_pin == enable, "{what}: the three_state function names {enable}, not the related pin");
+    ensure!(
+        group.related_pin == enable,
+        "{} {} {}: the three_state function names {enable}, not the related pin",
+        cell.name,
+        group.related_pin,
+        group.timing_type.liberty_name()
+    );
     let input_rises = match kind {
         Kind::Enable => !off,
         _ => off,
     };
-    let positive = match group.timing_sense {
-        TimingSense::PositiveUnate => true,
-        TimingSense::NegativeUnate => false,
-        TimingSense::NonUnate => bail!("{what}: a non_unate group has no single enable edge"),
-    };
-    ensure!(
-        positive == input_rises,
-        "{what} is {}, but the three_state function {} turns the driver {} on a {} edge",
-        group.timing_sense.liberty_name(),
-        output.three_state.as_deref().unwrap_or_default(),
-        if kind == Kind::Enable { "on" } else { "off" },
-        if input_rises { "rising" } else { "falling" }
-    );
 
     // set the data to the level after an enable or before a disable
     let mut plans = Vec::new();
@@ -311,6 +302,34 @@ pub fn edge_plans(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<Vec<
         plans.push(EdgePlan { edge, input_rises, states });
     }
     Ok(plans)
+}
+
+/// An enable or disable group's sense must agree with the edge that its
+/// three_state function gives, because OpenSTA picks the input edge by the
+/// sense. The check still simulates the edge of the function, so that a
+/// wrong group also misses on its values.
+pub fn check_sense(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<()> {
+    let kind = Kind::of(group.timing_type);
+    if kind == Kind::Combinational {
+        return Ok(());
+    }
+    let what = format!("{} {} {}", cell.name, group.related_pin, group.timing_type.liberty_name());
+    let (_, off) = off_state(cell, &output.name)?;
+    let input_rises = (kind == Kind::Enable) != off;
+    let positive = match group.timing_sense {
+        TimingSense::PositiveUnate => true,
+        TimingSense::NegativeUnate => false,
+        TimingSense::NonUnate => bail!("{what} is non_unate, which gives no single enable edge"),
+    };
+    ensure!(
+        positive == input_rises,
+        "{what} is {}, but the three_state function {} turns the driver {} on a {} edge",
+        group.timing_sense.liberty_name(),
+        output.three_state.as_deref().unwrap_or_default(),
+        if kind == Kind::Enable { "on" } else { "off" },
+        if input_rises { "rising" } else { "falling" }
+    );
+    Ok(())
 }
 
 /// A disable group's transitions must be scalar zero, as in the shipped
@@ -561,6 +580,14 @@ pub struct Group {
     layout: Vec<Edge>,
     time_unit: f64,
     derate: f64,
+    /// Faults of the group found before any run, each failing the check
+    problems: Vec<String>,
+}
+
+impl Group {
+    pub fn problems(&self) -> &[String] {
+        &self.problems
+    }
 }
 
 /// The check's testbenches of every tri-state timing group of the written
@@ -582,9 +609,16 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                         group.timing_type.liberty_name(),
                         group.timing_sense.liberty_name()
                     );
+                    // note a wrong sense or disable transition, and still run the group
                     let kind = Kind::of(group.timing_type);
+                    let mut problems = Vec::new();
+                    if let Err(error) = check_sense(cell, pin, group) {
+                        problems.push(format!("{error:#}"));
+                    }
                     if kind == Kind::Disable {
-                        check_disable_transitions(&cell.name, group)?;
+                        if let Err(error) = check_disable_transitions(&cell.name, group) {
+                            problems.push(format!("{error:#}"));
+                        }
                     }
                     let plans = edge_plans(cell, pin, group).with_context(|| format!("{} {name}", cell.name))?;
 
@@ -652,6 +686,7 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                         layout,
                         time_unit: header.time_unit_ns,
                         derate: header.slew_derate,
+                        problems,
                     });
                 }
             }
@@ -676,6 +711,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();
     for (group, answers) in groups.iter().zip(answers) {
+        failures.extend(group.problems.iter().cloned());
         let per_point = group.layout.len();
         ensure!(
             per_point > 0 && answers.len() == per_point * group.points.len(),
@@ -698,7 +734,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                 }
             }
             if let Some(error) = failed {
-                failures.push(format!("{} {} {what}: {error}", group.cell, group.name));
+                failures.push(format!("run of {} {} {what}: {error}", group.cell, group.name));
                 continue;
             }
             let measured = slowest(&values);
@@ -814,12 +850,13 @@ mod tests {
         for timing_type in [TimingType::ThreeStateEnable, TimingType::ThreeStateDisable] {
             let good = group(&cell, timing_type);
 
-            // flip the sense, or make it non_unate
+            // flip the sense, or make it non_unate, and still plan the function's edge
             for sense in [TimingSense::NonUnate, TimingSense::PositiveUnate, TimingSense::NegativeUnate] {
                 let changed = TimingGroup { timing_sense: sense, ..good.clone() };
-                let result = plans(&cell, &changed);
+                let result = check_sense(&cell, cell.pin("Z").unwrap(), &changed);
                 println!("  {} {}: {:?}", timing_type.liberty_name(), sense.liberty_name(), result.as_ref().err());
                 assert_eq!(result.is_ok(), sense == good.timing_sense);
+                assert_eq!(plans(&cell, &changed).unwrap(), plans(&cell, &good).unwrap());
             }
 
             // relate it to the data pin

@@ -83,7 +83,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             let values = match values {
                 Ok(values) => values,
                 Err(error) => {
-                    failures.push(format!("{cell} {} at {at}: {error}", arc.key.name()));
+                    failures.push(format!("run of {cell} {} at {at}: {error}", arc.key.name()));
                     continue;
                 }
             };

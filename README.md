@@ -39,7 +39,8 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts run` | simulates, fits and writes Liberty for every configured cell |
 | `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the repository's committed `models/` |
 | `guts run --cells NAME --arcs ARC` | characterises only those arcs of NAME (such as `A_Z_combinational_positive_unate`); its other arcs keep their models |
-| `guts check tables` | runs of its own testbench against the written tri-state output tables: the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell, and ngspice's `meas` statements |
+| `guts check tables` | runs of its own testbenches against the written tri-state output tables (combinational, three_state_enable and three_state_disable): the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell (a disable run holds the output at half the supply instead), and ngspice's `meas` statements. A disable group's transitions must be scalar zero |
+| `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; each driver's median relative error must be within 25 %. It simulates nothing and takes only `--config` and `--build` |
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
