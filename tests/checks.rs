@@ -210,6 +210,44 @@ fn disable_transitions_that_are_not_scalar_zero_fail_the_table_check() {
 }
 
 #[test]
+fn swapped_or_missing_tables_are_failures_and_the_rest_still_runs() {
+    println!("check tables: enable and disable types swapped, and a missing enable table");
+    let config = Config::embedded().unwrap();
+    let kit = Kit::from_env().unwrap();
+
+    // swap the two timing types
+    let swapped = case()
+        .replace("\"three_state_enable\"", "\"swap\"")
+        .replace("\"three_state_disable\"", "\"three_state_enable\"")
+        .replace("\"swap\"", "\"three_state_disable\"");
+    let build = case_build("swapped", &swapped);
+    let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
+    for (group, bench) in groups.iter().zip(&benches).skip(1) {
+        println!("  {}: {} runs, {:?}", bench.name, bench.runs.len(), group.problems());
+        assert!(group.problems().iter().any(|problem| problem.contains("but the three_state function")));
+        assert!(group.problems().iter().any(|problem| problem.contains("rise_transition")));
+        assert!(group.problems().iter().any(|problem| problem.contains("fall_transition")));
+        assert_eq!(bench.runs.len(), 2 * 8, "the cell tables must still be run");
+    }
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // drop one enable table
+    let table = "                cell_fall (\"guts_3x3\") {\n                    index_1 (\"0.0100000000, 0.1200000000, 1.5000000000\");\n                    \
+                 index_2 (\"0.0020000000, 0.0100000000, 0.0800000000\");\n                    \
+                 values (\"0.0410000000, ";
+    let text = replaced(table, &table.replace("cell_fall", "cell_fall_gone"));
+    let build = case_build("missing-enable-table", &text);
+    let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
+    println!("  {}: {} runs, {:?}", benches[1].name, benches[1].runs.len(), groups[1].problems());
+    assert_eq!(
+        groups[1].problems(),
+        ["sky130_fd_sc_hd__ebufn_1 TE_B_Z_three_state_enable_negative_unate has no cell_fall"]
+    );
+    assert_eq!(benches[1].runs.len(), 2 * 12);
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
 fn table_check_measures_enable_and_disable_tables() {
     println!("check tables on the hand-written case: every run measured, every table compared");
     let build = case_build("tristate-runs", &case());

@@ -332,28 +332,24 @@ pub fn check_sense(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<()>
     Ok(())
 }
 
-/// A disable group's transitions must be scalar zero, as in the shipped
-/// groups, because a disabled output has no slew
-pub fn check_disable_transitions(cell: &str, group: &TimingGroup) -> Result<()> {
+/// Faults of a disable group's transitions, which must be scalar zero as in
+/// the shipped groups, because a disabled output has no slew
+pub fn check_disable_transitions(cell: &str, group: &TimingGroup) -> Vec<String> {
+    let what = format!("{cell} {} three_state_disable", group.related_pin);
+    let mut problems = Vec::new();
     for name in ["rise_transition", "fall_transition"] {
-        let table = group
-            .tables
-            .get(name)
-            .with_context(|| format!("{cell} {} three_state_disable has no {name}", group.related_pin))?;
+        let Some(table) = group.tables.get(name) else {
+            problems.push(format!("{what} has no {name}"));
+            continue;
+        };
         let scalar = table.index_1.is_empty() && table.index_2.is_empty();
-        ensure!(
-            scalar && table.values.len() == 1 && table.values[0].len() == 1,
-            "{cell} {} three_state_disable {name} is not scalar",
-            group.related_pin
-        );
-        ensure!(
-            table.values[0][0] == 0.0,
-            "{cell} {} three_state_disable {name} is {}, not zero",
-            group.related_pin,
-            table.values[0][0]
-        );
+        if !(scalar && table.values.len() == 1 && table.values[0].len() == 1) {
+            problems.push(format!("{what} {name} is not scalar"));
+        } else if table.values[0][0] != 0.0 {
+            problems.push(format!("{what} {name} is {}, not zero", table.values[0][0]));
+        }
     }
-    Ok(())
+    problems
 }
 
 /// The check's testbench of one timing group
@@ -575,6 +571,8 @@ pub struct Group {
     name: String,
     kind: Kind,
     tables: BTreeMap<String, Table>,
+    /// Tables that are compared, those of the kind that hold a grid
+    compared: Vec<(Edge, Quantity)>,
     points: Vec<(String, f64, f64)>,
     /// Output edge of each run of a point, in run order
     layout: Vec<Edge>,
@@ -616,24 +614,27 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                         problems.push(format!("{error:#}"));
                     }
                     if kind == Kind::Disable {
-                        if let Err(error) = check_disable_transitions(&cell.name, group) {
-                            problems.push(format!("{error:#}"));
-                        }
+                        problems.extend(check_disable_transitions(&cell.name, group));
                     }
                     let plans = edge_plans(cell, pin, group).with_context(|| format!("{} {name}", cell.name))?;
 
                     // gather the points of the compared tables, every point compared on every table
+                    let mut compared = Vec::new();
                     let mut points = Vec::new();
-                    for (edge, quantity) in kind.compared() {
-                        let table_name = quantity.table(*edge);
-                        let table = group
-                            .tables
-                            .get(table_name)
-                            .with_context(|| format!("{} {name} has no {table_name}", cell.name))?;
-                        for (what, slew, index) in
-                            table_points(table).with_context(|| format!("{} {name} {table_name}", cell.name))?
-                        {
-                            points.push((format!("{table_name} {what}"), slew, index));
+                    for &(edge, quantity) in kind.compared() {
+                        let table_name = quantity.table(edge);
+                        let Some(table) = group.tables.get(table_name) else {
+                            problems.push(format!("{} {name} has no {table_name}", cell.name));
+                            continue;
+                        };
+                        match table_points(table) {
+                            Ok(found) => {
+                                compared.push((edge, quantity));
+                                for (what, slew, index) in found {
+                                    points.push((format!("{table_name} {what}"), slew, index));
+                                }
+                            }
+                            Err(error) => problems.push(format!("{} {name} {table_name}: {error:#}", cell.name)),
                         }
                     }
 
@@ -650,7 +651,7 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                         };
                         let edge = input_edge(&header, *slew)?;
                         let mut expected: f64 = 0.0;
-                        for (table_edge, quantity) in kind.compared() {
+                        for (table_edge, quantity) in &compared {
                             let table = &group.tables[quantity.table(*table_edge)];
                             expected = expected.max(interpolate(table, *slew, *index)?.abs());
                         }
@@ -682,6 +683,7 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                         name,
                         kind,
                         tables: group.tables.clone(),
+                        compared,
                         points,
                         layout,
                         time_unit: header.time_unit_ns,
@@ -712,6 +714,9 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let mut failures = Vec::new();
     for (group, answers) in groups.iter().zip(answers) {
         failures.extend(group.problems.iter().cloned());
+        if group.points.is_empty() {
+            continue;
+        }
         let per_point = group.layout.len();
         ensure!(
             per_point > 0 && answers.len() == per_point * group.points.len(),
@@ -740,7 +745,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             let measured = slowest(&values);
 
             // compare each table
-            for (edge, quantity) in group.kind.compared() {
+            for (edge, quantity) in &group.compared {
                 let name = quantity.table(*edge);
                 let value = interpolate(&group.tables[name], *slew, *index)? * group.time_unit;
                 let direct = measured
@@ -878,7 +883,7 @@ mod tests {
         println!("disable transitions: scalar zero passes; non-zero, non-scalar or missing fails");
         let (_, cell) = case();
         let good = group(&cell, TimingType::ThreeStateDisable);
-        check_disable_transitions(&cell.name, &good).unwrap();
+        assert!(check_disable_transitions(&cell.name, &good).is_empty());
         let with = |name: &str, table: Option<Table>| {
             let mut changed = good.clone();
             match table {
@@ -901,9 +906,10 @@ mod tests {
                 }),
                 None,
             ] {
-                let result = with(name, table);
-                println!("  {name}: {}", result.as_ref().unwrap_err());
-                assert!(result.is_err());
+                let problems = with(name, table);
+                println!("  {name}: {problems:?}");
+                assert_eq!(problems.len(), 1);
+                assert!(problems[0].contains(name));
             }
         }
     }
