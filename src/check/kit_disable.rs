@@ -256,7 +256,8 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
     report(build, corner, &drivers)?;
     eprintln!(
         "{name}: a shipped load outside the written index is read at the nearest written load, \
-         because the disable value does not depend on the load"
+         because the disable value does not depend on the load. A shipped zero counts as an infinite \
+         error unless the written value is zero too."
     );
     let mut misses = 0;
     for driver in &drivers {
