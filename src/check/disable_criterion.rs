@@ -1,5 +1,6 @@
 // Disable criterion study
 
+use super::kit_disable::{median, relative_error};
 use crate::condition::Condition;
 use crate::config::Config;
 use crate::liberty::{read, Cell, TimingType};
@@ -10,22 +11,15 @@ use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
-/// Median of the relative errors of measured against shipped values. A shipped value of zero has
-/// no relative error and is refused.
+/// Median of the relative errors of measured against shipped values, by the rule of the
+/// kit-disable gate. A value that is not finite is refused.
 pub fn median_error(pairs: &[(f64, f64)]) -> Result<f64> {
-    // take each relative error
-    let mut errors = Vec::with_capacity(pairs.len());
-    for &(measured, shipped) in pairs {
-        ensure!(measured.is_finite() && shipped.is_finite(), "value {measured} or {shipped} is not finite");
-        ensure!(shipped != 0.0, "a shipped value of zero has no relative error");
-        errors.push((measured - shipped).abs() / shipped.abs());
-    }
-    ensure!(!errors.is_empty(), "no value to take the median of");
-
-    // take the middle
-    errors.sort_by(f64::total_cmp);
-    let middle = errors.len() / 2;
-    Ok(if errors.len() % 2 == 1 { errors[middle] } else { 0.5 * (errors[middle - 1] + errors[middle]) })
+    ensure!(
+        pairs.iter().all(|(measured, shipped)| measured.is_finite() && shipped.is_finite()),
+        "a value is not finite"
+    );
+    let errors: Vec<f64> = pairs.iter().map(|&(measured, shipped)| relative_error(measured, shipped)).collect();
+    median(&errors).context("no value to take the median of")
 }
 
 /// Disable values of one study cell: for each shipped slew, the 0 to Z and 1 to Z delays in ns for
@@ -292,8 +286,9 @@ mod tests {
         let even = [(1.4, 1.0), (0.9, 1.0), (1.2, 1.0), (0.7, 1.0)];
         assert!((median_error(&even).unwrap() - 0.25).abs() < 1e-12);
 
-        println!("median: a shipped zero, no value and a value that is not finite are refused");
-        assert!(median_error(&[(0.1, 0.0)]).is_err());
+        println!("median: a shipped zero counts as the greatest error; no value and one not finite are refused");
+        assert!((median_error(&[(0.1, 0.0), (1.1, 1.0), (1.1, 1.0)]).unwrap() - 0.1).abs() < 1e-12);
+        assert!(median_error(&[(0.1, 0.0), (0.2, 0.0), (1.1, 1.0)]).unwrap().is_infinite());
         assert!(median_error(&[]).is_err());
         assert!(median_error(&[(f64::NAN, 1.0)]).is_err());
     }

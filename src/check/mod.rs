@@ -2,6 +2,7 @@
 
 pub mod compare;
 pub mod disable_criterion;
+pub mod kit_disable;
 pub mod pending;
 pub mod tables;
 pub mod unseen;
