@@ -6,6 +6,7 @@ use crate::kit::Kit;
 use crate::liberty::read::read_file;
 use crate::liberty::tables::{check_table, interpolate};
 use crate::liberty::{Cell, Header, Table, TimingGroup, TimingType};
+use crate::models::CellModels;
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -170,22 +171,24 @@ fn disable_group<'a>(cell: &'a Cell, pin: &str, related: Option<&str>, whose: &s
 }
 
 /// Drivers of a written library against the shipped cells, and the drivers whose disable arc the
-/// write rule left out, by the note of their cell
+/// write rule left out. `missed` names each left-out disable arc by cell, output pin and its
+/// measured error.
 pub fn drivers(
     written_header: &Header,
     written_cells: &[Cell],
     shipped_header: &Header,
     shipped_cells: &[Cell],
+    missed: &[(String, String, String)],
 ) -> Result<(Vec<Driver>, Vec<String>)> {
     let mut drivers = Vec::new();
     let mut left_out = Vec::new();
     for cell in written_cells {
         for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
-            // set aside a disable arc that the cell names as left out
-            let suffix = format!("_{}_three_state_disable_", pin.name);
-            if let Some(note) = cell.notes.iter().find(|note| note.starts_with("Left out: ") && note.contains(&suffix))
+            // set aside a disable arc left out under the write rule
+            if let Some((_, _, error)) =
+                missed.iter().find(|(name, output, _)| *name == cell.name && *output == pin.name)
             {
-                left_out.push(format!("{}: {}", cell.name, note));
+                left_out.push(format!("{} pin {}: {error}", cell.name, pin.name));
                 continue;
             }
 
@@ -267,8 +270,18 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
         .collect();
     let (shipped_header, shipped_cells) = read_file(&path, &names)?;
 
+    // list the disable arcs left out under the write rule
+    let mut missed = Vec::new();
+    for cell in &names {
+        let models = CellModels::open(build, cell)?;
+        for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable" && !arc.admitted) {
+            let error = format!("{} left out, worst error {:.2} times the write bound", arc.arc, arc.worst_ratio());
+            missed.push((cell.to_string(), arc.pin.clone(), error));
+        }
+    }
+
     // compare and report each driver
-    let (drivers, left_out) = drivers(&written_header, &written_cells, &shipped_header, &shipped_cells)?;
+    let (drivers, left_out) = drivers(&written_header, &written_cells, &shipped_header, &shipped_cells, &missed)?;
     report(build, corner, &drivers)?;
     eprintln!(
         "{name}: a shipped load outside the written index is read at the nearest written load, \
@@ -523,22 +536,26 @@ mod tests {
 
         // compare a driver with itself
         let (drivers, left_out) =
-            drivers(&header, std::slice::from_ref(&full), &header, std::slice::from_ref(&full)).unwrap();
+            drivers(&header, std::slice::from_ref(&full), &header, std::slice::from_ref(&full), &[]).unwrap();
         assert_eq!((drivers.len(), left_out.len()), (1, 0));
         assert_eq!(drivers[0].median(), Some(0.0));
 
-        // set aside a disable arc that the cell notes as left out, and judge the others
-        let mut noted = driver("e", Vec::new());
-        noted.notes.push("Left out: TE_B_Z_three_state_disable_positive_unate, worst error 4.9 times".into());
+        // set aside a disable arc left out under the write rule, and judge the others
+        let noted = driver("e", Vec::new());
+        let missed = [("e".to_string(), "Z".to_string(), "worst error 4.9 times the write bound".to_string())];
         let written = [noted.clone(), full.clone()];
         let shipped = [driver("e", vec![group.clone()]), full.clone()];
-        let (judged, left_out) = super::drivers(&header, &written, &header, &shipped).unwrap();
+        let (judged, left_out) = super::drivers(&header, &written, &header, &shipped, &missed).unwrap();
         assert_eq!((judged.len(), left_out.len()), (1, 1), "{left_out:?}");
         println!("  left out: {}", left_out[0]);
 
         // name every arc when all are left out, with nothing to judge
-        let (judged, left_out) = super::drivers(&header, std::slice::from_ref(&noted), &header, &shipped).unwrap();
+        let (judged, left_out) =
+            super::drivers(&header, std::slice::from_ref(&noted), &header, &shipped, &missed).unwrap();
         assert_eq!((judged.len(), left_out.len()), (0, 1));
+
+        // a driver without a disable group that is not listed as missed fails
+        assert!(super::drivers(&header, std::slice::from_ref(&noted), &header, &shipped, &[]).is_err());
 
         // refuse each gap
         let twice = driver("d", vec![group.clone(), group.clone()]);
@@ -550,11 +567,12 @@ mod tests {
             ("shipped of another pin", &full, &unrelated),
             ("written twice", &twice, &full),
         ] {
-            let result = super::drivers(&header, std::slice::from_ref(written), &header, std::slice::from_ref(shipped));
+            let result =
+                super::drivers(&header, std::slice::from_ref(written), &header, std::slice::from_ref(shipped), &[]);
             println!("  {what}: {}", result.as_ref().unwrap_err());
             assert!(result.is_err());
         }
-        assert!(super::drivers(&header, std::slice::from_ref(&full), &header, &[driver("e", Vec::new())]).is_err());
-        assert!(super::drivers(&header, &[], &header, &[full]).is_err());
+        assert!(super::drivers(&header, std::slice::from_ref(&full), &header, &[driver("e", Vec::new())], &[]).is_err());
+        assert!(super::drivers(&header, &[], &header, &[full], &[]).is_err());
     }
 }
