@@ -71,6 +71,22 @@ impl ArcSummary {
         targets(&self.timing_type)
     }
 
+    /// Worst ratio to the write bound of the targets of one output edge, None for an edge without
+    /// targets
+    pub fn edge_ratio(&self, edge: Edge) -> Option<f64> {
+        self.target_list()
+            .iter()
+            .zip(&self.targets)
+            .filter(|((target_edge, _), _)| *target_edge == edge)
+            .map(|(_, report)| report.worst_ratio)
+            .reduce(f64::max)
+    }
+
+    /// Whether every target of an output edge meets the write rule
+    pub fn edge_admitted(&self, edge: Edge) -> bool {
+        self.edge_ratio(edge).is_some_and(|ratio| ratio <= 1.0)
+    }
+
     /// Worst ratio of its targets to the write bound
     pub fn worst_ratio(&self) -> f64 {
         self.targets.iter().map(|target| target.worst_ratio).fold(0.0, f64::max)

@@ -7,6 +7,7 @@ use crate::liberty::read::read_file;
 use crate::liberty::tables::{check_table, interpolate};
 use crate::liberty::{Cell, Header, Table, TimingGroup, TimingType};
 use crate::models::CellModels;
+use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -83,16 +84,17 @@ pub fn written_value(table: &Table, slew: f64, load: f64) -> Result<(f64, bool)>
     Ok((interpolate(table, slew, nearest)?, nearest != load))
 }
 
-/// Every shipped grid point of both disable tables against the written
-/// group
+/// Every shipped grid point of the disable tables against the written group, leaving out the
+/// tables named in `left_out`
 pub fn compare_group(
     written: &TimingGroup,
     written_units: Units,
     shipped: &TimingGroup,
     shipped_units: Units,
+    left_out: &[&str],
 ) -> Result<Vec<Point>> {
     let mut points = Vec::new();
-    for name in TABLES {
+    for name in TABLES.into_iter().filter(|name| !left_out.contains(name)) {
         let written_table = written.tables.get(name).with_context(|| format!("the written group has no {name}"))?;
         let shipped_table = shipped.tables.get(name).with_context(|| format!("the shipped group has no {name}"))?;
         check_table(shipped_table).with_context(|| format!("shipped {name}"))?;
@@ -170,25 +172,28 @@ fn disable_group<'a>(cell: &'a Cell, pin: &str, related: Option<&str>, whose: &s
     }
 }
 
-/// Drivers of a written library against the shipped cells, and the drivers whose disable arc the
-/// write rule left out. `missed` names each left-out disable arc by cell, output pin and its
-/// measured error.
+/// Drivers of a written library against the shipped cells, and the disable tables that the write
+/// rule left out. `missed` names each left-out table by cell, output pin, table and the measured
+/// error of its edge.
 pub fn drivers(
     written_header: &Header,
     written_cells: &[Cell],
     shipped_header: &Header,
     shipped_cells: &[Cell],
-    missed: &[(String, String, String)],
+    missed: &[(String, String, &'static str, String)],
 ) -> Result<(Vec<Driver>, Vec<String>)> {
     let mut drivers = Vec::new();
     let mut left_out = Vec::new();
     for cell in written_cells {
         for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
-            // set aside a disable arc left out under the write rule
-            if let Some((_, _, error)) =
-                missed.iter().find(|(name, output, _)| *name == cell.name && *output == pin.name)
-            {
-                left_out.push(format!("{} pin {}: {error}", cell.name, pin.name));
+            // set aside the tables left out under the write rule
+            let here: Vec<&(String, String, &'static str, String)> =
+                missed.iter().filter(|(name, output, _, _)| *name == cell.name && *output == pin.name).collect();
+            for (_, _, table, error) in &here {
+                left_out.push(format!("{} pin {} {table}: {error}", cell.name, pin.name));
+            }
+            let tables: Vec<&str> = here.iter().map(|(_, _, table, _)| *table).collect();
+            if TABLES.iter().all(|table| tables.contains(table)) {
                 continue;
             }
 
@@ -200,7 +205,7 @@ pub fn drivers(
                 .with_context(|| format!("the shipped library has no {}", cell.name))?;
             let shipped = disable_group(shipped_cell, &pin.name, Some(&written.related_pin), "shipped")?;
             let name = format!("{} {} to {}", cell.name, written.related_pin, pin.name);
-            let points = compare_group(written, Units::of(written_header), shipped, Units::of(shipped_header))
+            let points = compare_group(written, Units::of(written_header), shipped, Units::of(shipped_header), &tables)
                 .with_context(|| name.clone())?;
             drivers.push(Driver { name, points });
         }
@@ -270,13 +275,17 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
         .collect();
     let (shipped_header, shipped_cells) = read_file(&path, &names)?;
 
-    // list the disable arcs left out under the write rule
+    // list the disable tables left out under the write rule
     let mut missed = Vec::new();
     for cell in &names {
         let models = CellModels::open(build, cell)?;
-        for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable" && !arc.admitted) {
-            let error = format!("{} left out, worst error {:.2} times the write bound", arc.arc, arc.worst_ratio());
-            missed.push((cell.to_string(), arc.pin.clone(), error));
+        for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
+            for edge in [Edge::Rise, Edge::Fall] {
+                if let Some(ratio) = arc.edge_ratio(edge).filter(|ratio| *ratio > 1.0) {
+                    let error = format!("{} left out, worst error {ratio:.2} times the write bound", arc.arc);
+                    missed.push((cell.to_string(), arc.pin.clone(), Quantity::Delay.table(edge), error));
+                }
+            }
         }
     }
 
@@ -289,7 +298,7 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
          error unless the written value is zero too."
     );
     for note in &left_out {
-        eprintln!("{name}: not judged, its disable arc is left out of the Liberty and listed: {note}");
+        eprintln!("{name}: not judged, left out of the Liberty and listed: {note}");
     }
     for driver in &drivers {
         eprintln!("{name}: {}", driver.summary());
@@ -298,7 +307,7 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
     // A library whose every disable arc is left out under the write rule has nothing for the gate
     // to judge, and each of those arcs stands on the open list, which `guts check pending` holds.
     if drivers.is_empty() {
-        eprintln!("{name}: N/A, every disable arc of the written drivers is left out of the Liberty and listed");
+        eprintln!("{name}: N/A, every disable table of the written drivers is left out of the Liberty and listed");
         return Ok(());
     }
 
@@ -469,7 +478,7 @@ mod tests {
         let written_rise = table(&[0.01, 1.0], &[0.002, 0.07], &[&[0.05, 0.05], &[0.10, 0.10]]);
         let written_fall = table(&[0.01, 1.0], &[0.002, 0.07], &[&[0.02, 0.02], &[-0.04, -0.04]]);
         let written = disable(written_rise, written_fall);
-        let points = compare_group(&written, NS_PF, &shipped, NS_PF).unwrap();
+        let points = compare_group(&written, NS_PF, &shipped, NS_PF, &[]).unwrap();
         assert_eq!(points.len(), 8);
         assert_eq!(points.iter().filter(|point| point.nearest).count(), 4);
         let errors: Vec<f64> = points.iter().map(|point| point.error).collect();
@@ -487,7 +496,7 @@ mod tests {
             table.values.iter_mut().flatten().for_each(|value| *value *= 1000.0);
         }
         let units = Units { time_ns: 0.001, cap_pf: 0.001 };
-        let again = compare_group(&scaled, units, &shipped, NS_PF).unwrap();
+        let again = compare_group(&scaled, units, &shipped, NS_PF, &[]).unwrap();
         for (first, second) in points.iter().zip(&again) {
             assert!(first.error == second.error || (first.error - second.error).abs() < 1e-9);
         }
@@ -495,10 +504,15 @@ mod tests {
         // refuse a missing table on either side
         let mut missing = written.clone();
         missing.tables.remove("cell_fall");
-        assert!(compare_group(&missing, NS_PF, &shipped, NS_PF).is_err());
+        assert!(compare_group(&missing, NS_PF, &shipped, NS_PF, &[]).is_err());
+
+        // compare only the rise table where the fall edge is left out
+        let rise_only = compare_group(&missing, NS_PF, &shipped, NS_PF, &["cell_fall"]).unwrap();
+        assert_eq!(rise_only.len(), 4);
+        assert!(rise_only.iter().all(|point| point.table == "cell_rise"));
         let mut missing = shipped.clone();
         missing.tables.remove("cell_rise");
-        assert!(compare_group(&written, NS_PF, &missing, NS_PF).is_err());
+        assert!(compare_group(&written, NS_PF, &missing, NS_PF, &[]).is_err());
     }
 
     #[test]
@@ -542,17 +556,34 @@ mod tests {
 
         // set aside a disable arc left out under the write rule, and judge the others
         let noted = driver("e", Vec::new());
-        let missed = [("e".to_string(), "Z".to_string(), "worst error 4.9 times the write bound".to_string())];
+        let error = "worst error 4.9 times the write bound".to_string();
+        let missed = [
+            ("e".to_string(), "Z".to_string(), "cell_rise", error.clone()),
+            ("e".to_string(), "Z".to_string(), "cell_fall", error),
+        ];
         let written = [noted.clone(), full.clone()];
         let shipped = [driver("e", vec![group.clone()]), full.clone()];
         let (judged, left_out) = super::drivers(&header, &written, &header, &shipped, &missed).unwrap();
-        assert_eq!((judged.len(), left_out.len()), (1, 1), "{left_out:?}");
+        assert_eq!((judged.len(), left_out.len()), (1, 2), "{left_out:?}");
         println!("  left out: {}", left_out[0]);
 
         // name every arc when all are left out, with nothing to judge
         let (judged, left_out) =
             super::drivers(&header, std::slice::from_ref(&noted), &header, &shipped, &missed).unwrap();
-        assert_eq!((judged.len(), left_out.len()), (0, 1));
+        assert_eq!((judged.len(), left_out.len()), (0, 2));
+
+        // a written group without a table that no miss names fails
+        let rise_only = TimingGroup {
+            tables: group.tables.clone().into_iter().filter(|(name, _)| name != "cell_fall").collect(),
+            ..group.clone()
+        };
+        let half = driver("h", vec![rise_only]);
+        let shipped_half = [driver("h", vec![group.clone()])];
+        assert!(super::drivers(&header, std::slice::from_ref(&half), &header, &shipped_half, &[]).is_err());
+        let fall_missed = [("h".to_string(), "Z".to_string(), "cell_fall", "worst error 2.9 times".to_string())];
+        let (judged, left_out) =
+            super::drivers(&header, std::slice::from_ref(&half), &header, &shipped_half, &fall_missed).unwrap();
+        assert_eq!((judged.len(), left_out.len(), judged[0].points.len()), (1, 1, 4));
 
         // a driver without a disable group that is not listed as missed fails
         assert!(super::drivers(&header, std::slice::from_ref(&noted), &header, &shipped, &[]).is_err());

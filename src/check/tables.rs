@@ -332,21 +332,41 @@ pub fn check_sense(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<()>
     Ok(())
 }
 
-/// Faults of a disable group's transitions, which must be scalar zero as in
-/// the shipped groups, because a disabled output has no slew
-pub fn check_disable_transitions(cell: &str, group: &TimingGroup) -> Vec<String> {
-    let what = format!("{cell} {} three_state_disable", group.related_pin);
+/// Output edges that a group holds, by its delay tables. A group that leaves an edge out (its model
+/// missed the write rule) leaves out every table of that edge.
+pub fn written_edges(group: &TimingGroup) -> Vec<Edge> {
+    [Edge::Rise, Edge::Fall]
+        .into_iter()
+        .filter(|edge| group.tables.contains_key(Quantity::Delay.table(*edge)))
+        .collect()
+}
+
+/// Faults of a group's transitions. An edge that the group leaves out must have no transition
+/// either. A disable group's transitions must be scalar zero as in the shipped groups, because a
+/// disabled output has no slew.
+pub fn check_transitions(cell: &str, group: &TimingGroup) -> Vec<String> {
+    let what = format!("{cell} {} {}", group.related_pin, group.timing_type.liberty_name());
+    let written = written_edges(group);
     let mut problems = Vec::new();
-    for name in ["rise_transition", "fall_transition"] {
-        let Some(table) = group.tables.get(name) else {
-            problems.push(format!("{what} has no {name}"));
-            continue;
-        };
-        let scalar = table.index_1.is_empty() && table.index_2.is_empty();
-        if !(scalar && table.values.len() == 1 && table.values[0].len() == 1) {
-            problems.push(format!("{what} {name} is not scalar"));
-        } else if table.values[0][0] != 0.0 {
-            problems.push(format!("{what} {name} is {}, not zero", table.values[0][0]));
+    if written.is_empty() {
+        problems.push(format!("{what} has no cell_rise or cell_fall"));
+    }
+    for edge in [Edge::Rise, Edge::Fall] {
+        let name = Quantity::Slew.table(edge);
+        let table = group.tables.get(name);
+        match (written.contains(&edge), table) {
+            (false, Some(_)) => problems.push(format!("{what} has {name} without {}", Quantity::Delay.table(edge))),
+            (false, None) => {}
+            (true, None) => problems.push(format!("{what} has no {name}")),
+            (true, Some(table)) if group.timing_type == TimingType::ThreeStateDisable => {
+                let scalar = table.index_1.is_empty() && table.index_2.is_empty();
+                if !(scalar && table.values.len() == 1 && table.values[0].len() == 1) {
+                    problems.push(format!("{what} {name} is not scalar"));
+                } else if table.values[0][0] != 0.0 {
+                    problems.push(format!("{what} {name} is {}, not zero", table.values[0][0]));
+                }
+            }
+            (true, Some(_)) => {}
         }
     }
     problems
@@ -613,15 +633,16 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                     if let Err(error) = check_sense(cell, pin, group) {
                         problems.push(format!("{error:#}"));
                     }
-                    if kind == Kind::Disable {
-                        problems.extend(check_disable_transitions(&cell.name, group));
-                    }
-                    let plans = edge_plans(cell, pin, group).with_context(|| format!("{} {name}", cell.name))?;
+                    problems.extend(check_transitions(&cell.name, group));
+                    let edges = written_edges(group);
+                    let mut plans = edge_plans(cell, pin, group).with_context(|| format!("{} {name}", cell.name))?;
+                    plans.retain(|plan| edges.contains(&plan.edge));
 
-                    // gather the points of the compared tables, every point compared on every table
+                    // gather the points of the compared tables of the written edges, every point
+                    // compared on every table
                     let mut compared = Vec::new();
                     let mut points = Vec::new();
-                    for &(edge, quantity) in kind.compared() {
+                    for &(edge, quantity) in kind.compared().iter().filter(|(edge, _)| edges.contains(edge)) {
                         let table_name = quantity.table(edge);
                         let Some(table) = group.tables.get(table_name) else {
                             problems.push(format!("{} {name} has no {table_name}", cell.name));
@@ -883,14 +904,14 @@ mod tests {
         println!("disable transitions: scalar zero passes; non-zero, non-scalar or missing fails");
         let (_, cell) = case();
         let good = group(&cell, TimingType::ThreeStateDisable);
-        assert!(check_disable_transitions(&cell.name, &good).is_empty());
+        assert!(check_transitions(&cell.name, &good).is_empty());
         let with = |name: &str, table: Option<Table>| {
             let mut changed = good.clone();
             match table {
                 Some(table) => changed.tables.insert(name.to_string(), table),
                 None => changed.tables.remove(name),
             };
-            check_disable_transitions(&cell.name, &changed)
+            check_transitions(&cell.name, &changed)
         };
         for name in ["rise_transition", "fall_transition"] {
             for table in [
@@ -912,6 +933,25 @@ mod tests {
                 assert!(problems[0].contains(name));
             }
         }
+
+        println!("left-out edges: an edge without its delay table must have no transition either");
+        for (delay, transition) in [("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")] {
+            // leave the whole edge out
+            let mut one_edge = good.clone();
+            one_edge.tables.remove(delay);
+            one_edge.tables.remove(transition);
+            assert!(check_transitions(&cell.name, &one_edge).is_empty(), "{delay} left out whole");
+            assert_eq!(written_edges(&one_edge).len(), 1);
+
+            // keep a stray transition
+            let mut stray = good.clone();
+            stray.tables.remove(delay);
+            let problems = check_transitions(&cell.name, &stray);
+            assert!(problems.len() == 1 && problems[0].contains(transition), "{problems:?}");
+        }
+        let mut empty = good.clone();
+        empty.tables.clear();
+        assert!(!check_transitions(&cell.name, &empty).is_empty(), "a group without tables");
     }
 
     #[test]

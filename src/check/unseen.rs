@@ -11,11 +11,12 @@ use crate::plan::arcs::Arc;
 use crate::plan::sample::{self, Set};
 use crate::plan::{Netlist, Shipped, Testbench};
 use crate::simulate::Simulator;
+use crate::target::Edge;
 use anyhow::{ensure, Context, Result};
 use std::path::Path;
 
-/// An arc under check: its cell, its acceptance points and its models
-pub type Checked = (String, Arc, Vec<Condition>, Vec<Model>);
+/// An arc under check: its cell, its acceptance points, its models and the output edges written
+pub type Checked = (String, Arc, Vec<Condition>, Vec<Model>, Vec<Edge>);
 
 /// Testbenches of the acceptance points of every shipped model of every
 /// configured cell, on the kit's own netlist. A configured cell with no
@@ -28,7 +29,11 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
         let models = CellModels::open(build, cell)?;
         let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
         for arc in &plan.arcs {
-            if !models.summary.arc(&arc.key.name())?.admitted {
+            // take the edges written to Liberty
+            let summary = models.summary.arc(&arc.key.name())?;
+            let edges: Vec<Edge> =
+                [Edge::Rise, Edge::Fall].into_iter().filter(|edge| summary.edge_admitted(*edge)).collect();
+            if edges.is_empty() {
                 continue;
             }
 
@@ -51,7 +56,7 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
                 conditions: conditions.clone(),
                 settle: settle.clone(),
             });
-            checked.push((cell.clone(), arc.clone(), conditions, models.arc_models(&arc.key)?));
+            checked.push((cell.clone(), arc.clone(), conditions, models.arc_models(&arc.key)?, edges));
         }
     }
     ensure!(!checked.is_empty(), "guts check unseen: no shipped model to check");
@@ -71,7 +76,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let answers = simulator.run(&testbenches, "check unseen")?;
     let mut comparisons = Vec::new();
     let mut failures = Vec::new();
-    for ((cell, arc, conditions, models), answers) in checked.iter().zip(answers) {
+    for ((cell, arc, conditions, models, edges), answers) in checked.iter().zip(answers) {
         for (condition, values) in conditions.iter().zip(measure::arc_values(arc, &answers)?) {
             let at = format!(
                 "{:.3} V {:.1} C slew {:.4} load {:.5}",
@@ -89,6 +94,9 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
 
             // compare each target
             for ((edge, quantity), model) in arc.key.targets().iter().zip(models) {
+                if !edges.contains(edge) {
+                    continue;
+                }
                 comparisons.push(Comparison::new(
                     format!("{cell} {} at {at}", arc.key.target_name(*edge, *quantity)),
                     model.predict(condition)?,

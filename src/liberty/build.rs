@@ -97,19 +97,31 @@ pub fn cell(
                 arc.arc
             );
 
-            // leave out missed arcs
-            if !arc.admitted {
-                let error = format!("worst error {:.2} times the write bound", arc.worst_ratio());
-                misses.push(format!("{name} {} {error}", arc.arc));
-                notes.push(format!("Left out: {}, {error}", arc.arc));
+            // leave out each missed edge
+            let mut written_edges = Vec::new();
+            for edge in [Edge::Rise, Edge::Fall] {
+                match arc.edge_ratio(edge) {
+                    Some(ratio) if ratio > 1.0 => {
+                        let error = format!("worst error {ratio:.2} times the write bound");
+                        misses.push(format!("{name} {}/{} {error}", arc.arc, edge.name()));
+                        notes.push(format!("Left out: {} {} edge, {error}", arc.arc, edge.name()));
+                    }
+                    Some(_) => written_edges.push(edge),
+                    None => {}
+                }
+            }
+            if written_edges.is_empty() {
                 continue;
             }
 
-            // refine the four tables
+            // refine the tables of the written edges
             let mut group = BTreeMap::new();
             let index_1: Vec<f64> = arc.slews.iter().map(|slew| slew / time_unit).collect();
             let index_2: Vec<f64> = arc.index(z).iter().map(|index| index / cap_unit).collect();
             for ((edge, quantity), query) in arc.target_list().iter().zip(models.queries(arc, z)?) {
+                if !written_edges.contains(edge) {
+                    continue;
+                }
                 let evaluate = |slew: f64, index: f64| -> Result<f64> {
                     Ok(query.at_total(corner.voltage, corner.temperature, slew * time_unit, index * cap_unit)?
                         / time_unit)
@@ -124,8 +136,8 @@ pub fn cell(
             // A released output has no slew, so the disable transitions are scalar zero, as in the
             // shipped groups.
             if timing_type == TimingType::ThreeStateDisable {
-                for edge in [Edge::Rise, Edge::Fall] {
-                    group.insert(Quantity::Slew.table(edge).to_string(), Table::scalar(0.0));
+                for edge in &written_edges {
+                    group.insert(Quantity::Slew.table(*edge).to_string(), Table::scalar(0.0));
                 }
             }
 
@@ -367,6 +379,7 @@ mod tests {
         let complete = cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 0.6, 0.7, 0.8]), 4.25, refinement);
         let incomplete =
             cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 1.08, 0.9, 1.02]), 4.25, refinement);
+        let one_edge = cell(&header, &corner, &shipped[0], &models(&folder, [0.5, 1.08, 0.9, 0.8]), 4.25, refinement);
         let mut unbuilt = models(&folder, [0.5, 0.6, 0.7, 0.8]);
         unbuilt
             .summary
@@ -389,14 +402,41 @@ mod tests {
         assert!(!written.dont_use && written.notes.is_empty());
         assert_eq!(written.pin("Y").unwrap().timing.len(), 2);
 
-        println!("build: an enable arc past the write bound marks the cell and is named");
+        println!("build: an enable arc past the write bound on both edges marks the cell and names each edge");
         let (marked, misses) = incomplete.unwrap();
         let marked = marked.expect("the cell is written");
-        assert_eq!(misses, [format!("tbuf_demo {ENABLE_ARC} worst error 1.08 times the write bound")]);
+        assert_eq!(
+            misses,
+            [
+                format!("tbuf_demo {ENABLE_ARC}/rise worst error 1.08 times the write bound"),
+                format!("tbuf_demo {ENABLE_ARC}/fall worst error 1.02 times the write bound"),
+            ]
+        );
         assert!(marked.dont_use);
-        assert_eq!(marked.notes, [format!("Left out: {ENABLE_ARC}, worst error 1.08 times the write bound")]);
+        assert_eq!(
+            marked.notes,
+            [
+                format!("Left out: {ENABLE_ARC} rise edge, worst error 1.08 times the write bound"),
+                format!("Left out: {ENABLE_ARC} fall edge, worst error 1.02 times the write bound"),
+            ]
+        );
         let groups = &marked.pin("Y").unwrap().timing;
         assert_eq!((groups.len(), groups[0].related_pin.as_str()), (1, "A"));
+
+        println!("build: an enable arc that misses on its rise edge keeps its fall tables");
+        let (marked, misses) = one_edge.unwrap();
+        let marked = marked.expect("the cell is written");
+        assert_eq!(misses, [format!("tbuf_demo {ENABLE_ARC}/rise worst error 1.08 times the write bound")]);
+        assert!(marked.dont_use);
+        let group = marked
+            .pin("Y")
+            .unwrap()
+            .timing
+            .iter()
+            .find(|group| group.timing_type == TimingType::ThreeStateEnable)
+            .expect("the enable group keeps its fall edge");
+        let names: Vec<&str> = group.tables.keys().map(String::as_str).collect();
+        assert_eq!(names, ["cell_fall", "fall_transition"]);
 
         println!("build: a disable arc has its delay tables and scalar zero transitions");
         let (released, misses) = with_disable.unwrap();
