@@ -383,3 +383,59 @@ from the first review.
      - minor
      - Built. Each fault build rebuilds one arc with ``--arcs``.
      - ``signoff/guts.toml``
+
+Findings while building the disable arcs
+----------------------------------------
+
+These came from runs and tests of the disable arcs and of ebufn_8, not from
+a design review. Each changed the design as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - An enable run that measured both edges in one transient started its
+       second edge from a driver whose inner nodes were still moving after
+       the data input changed. ebufn_1's enable fall read 163.13 ps against
+       165.45 ps from the operating point (1.80 V, 25 C, 0.2823 ns,
+       6.16 fF), and ebufn_8's enable runs at 1.60 V and loads under 2 fF
+       never settled within 1 % before the edge, so they failed.
+     - major
+     - Built. Every enable and disable run takes one edge, from the operating
+       point of a driver that has sat in the run's data state.
+     - ``tests/second_simulation.rs``, both tests
+   * - 27
+     - Disable runs repeat at every load of the grid, because the held output
+       makes the load irrelevant. Two workers finishing the same run wrote
+       one cache entry at once, and the rename of the second failed.
+     - major
+     - Built. A run that repeats one already queued in the same call takes
+       its answer, and temporary cache files carry a count.
+     - ``guts run`` on ebufn_1 and ebufn_8
+   * - 28
+     - At the 5 % criterion the 1 to Z disable delay steps with slew (53.3 ps
+       at 0.15 ns and 39.9 ps at 0.17 ns for ebufn_1 at 1.80 V, 25 C), so no
+       smooth model meets the write rule on it, and a whole disable arc would
+       be left out although its 0 to Z delays meet it.
+     - major
+     - Built. The write rule is applied to each output edge of an arc, as the
+       architecture defines an arc. A missed edge leaves out its tables, marks
+       the cell and stands on the open list by arc and edge.
+     - ``src/liberty/build.rs::tests::left_out_arcs_mark_the_cell``, and the
+       arc rows in ``signoff/pending``
+   * - 29
+     - With every disable table left out under the write rule,
+       ``guts check kit-disable`` would have nothing to judge and could never
+       pass, although the architecture allows the disable arcs to be left
+       out and listed.
+     - minor
+     - Built. The gate names each left-out table, judges the written ones,
+       and says N/A when none is written. A written driver without a disable
+       table that no summary lists as missed still fails.
+     - ``src/check/kit_disable.rs::tests::a_driver_without_a_disable_group_fails``
