@@ -2,11 +2,11 @@
 
 guts is a delay calculator for the tri-state drivers of sky130_fd_sc_hd and the cells around a bus. It simulates each cell in ngspice through libngspice, fits regression models to the measured delays and slews, and writes Liberty that OpenSTA and Yosys read. Every number it writes comes from its own ngspice runs of the kit's transistor netlists with the kit's typical device models.
 
-This release builds two cells at the typical corner (tt_025C_1v80): sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__mux2_4. The other cells, corners, arcs and outputs of the specification are listed in `signoff/pending`, each with its reason.
+This release builds three cells at the typical corner (tt_025C_1v80): the tri-state drivers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__ebufn_8, with their data, three_state_enable and three_state_disable arcs, and sky130_fd_sc_hd__mux2_4. The other cells, corners, arcs and outputs of the specification are listed in `signoff/pending`, each with its reason.
 
 ## Quick start
 
-On a fresh machine with the tools below, this command runs the main job on the embedded default (both cells, simulated, fitted and written to `build/liberty/guts__tt_025C_1v80.lib`):
+On a fresh machine with the tools below, this command runs the main job on the embedded default (every configured cell, simulated, fitted and written to `build/liberty/guts__tt_025C_1v80.lib`):
 
 ```
 cargo run --release -- run
@@ -18,7 +18,7 @@ and this one passes the tests:
 cargo test --release
 ```
 
-CI runs `.ci/run`, which builds guts, runs the tests, runs the main job afresh, runs the own checks and then `signoff run signoff/guts.toml`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open list `signoff/pending`.
+CI runs `.ci/run`, which builds guts, runs the tests, simulates the sample cells (ebufn_1 and mux2_4) afresh and writes the Liberty with ebufn_8 from its committed models, runs the own checks and then `signoff run signoff/guts.toml`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open list `signoff/pending`.
 
 ## Tools
 
@@ -40,7 +40,8 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the repository's committed `models/` |
 | `guts run --cells NAME --arcs ARC` | characterises only those arcs of NAME (such as `A_Z_combinational_positive_unate`); its other arcs keep their models |
 | `guts check tables` | runs of its own testbenches against the written tri-state output tables (combinational, three_state_enable and three_state_disable): the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell (a disable run holds the output at half the supply instead), and ngspice's `meas` statements. A disable group's transitions must be scalar zero |
-| `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; each driver's median relative error must be within 25 %. It simulates nothing and takes only `--config` and `--build` |
+| `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; the median relative error over every written driver must be within 25 %, and each driver's median is printed. A disable table left out under the write rule is named and not judged. It simulates nothing and takes only `--config` and `--build` |
+| `guts check disable-criterion` | the disable testbench of ebufn_1 and ebufn_8 at the shipped slews, 1.80 V and 25 C, with every candidate criterion; fails unless the configured one has the least median error against the shipped disable tables (`doc/disable.md`) |
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
@@ -89,7 +90,9 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | `report/check_*.md` | every value that an own check compared |
 | `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |
 
-An arc whose models miss the write rule is left out of the Liberty and listed in `signoff/pending` with its error. Its cell is still written, so the arcs that pass can be read, but it carries `dont_use : true` and a comment in its group that names each arc left out, because OpenSTA drops the paths through a missing arc without a word. An arc that guts does not build yet (the three_state_disable arcs) is named the same way.
+The write rule is applied to each output edge of an arc. An edge whose models miss it is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its error, and an arc whose edges both miss has no timing group. Its cell is still written, so the arcs and edges that pass can be read, but it carries `dont_use : true` and a comment in its group that names each edge left out, because OpenSTA drops the paths through a missing arc without a word.
+
+A three_state_disable group holds cell_rise (the 0 to Z delay) and cell_fall (1 to Z), and scalar zero transitions. The disable delay ends when the driver current into a source that holds the output at 50 % of the supply has fallen to 5 % of its value before the edge, a share chosen against the shipped disable tables. `doc/disable.md` gives the testbench, the choice and its figures.
 
 A run in which any simulation failed lists every failed run on its output and in `report/failed.txt`, writes no models and no Liberty, removes the Liberty of an earlier run, and exits with an error. Failed runs are never cached, so the same command simulates them again.
 
