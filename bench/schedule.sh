@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # Scheduling benchmark of guts run
 #
-# Runs the embedded default from an empty build folder once for each worker
-# count given (default 2 6 8) and prints the run share of worker time and the
-# parallel efficiency that each run reports. Every run simulates the whole CI
-# sample again, so expect several minutes a worker count.
+# Runs the CI sample (the cells that CI simulates afresh) from an empty build
+# folder once for each worker count given (default 2 6 8) and prints the run
+# share of worker time and the parallel efficiency that each run reports.
+# Every run simulates the whole sample again, so expect several minutes a
+# worker count.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 counts=("$@")
@@ -15,6 +16,10 @@ cargo build --release --locked --quiet
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD || commit="$commit+changes"
 
+# take the sample cells of CI
+sample=$(sed -nE 's/.*guts run --cells ([A-Za-z0-9_,]+) .*/\1/p' .ci/run)
+[ -n "$sample" ] || { echo "bench: cannot read the sample cells from .ci/run"; exit 1; }
+
 # one run a worker count
 mkdir -p build/bench
 results=()
@@ -23,7 +28,7 @@ for jobs in "${counts[@]}"; do
     rm -rf "$folder"
     echo "bench: guts run on $jobs workers into $folder"
     started=$(date +%s)
-    ./target/release/guts run --jobs "$jobs" --build "$folder" > "$folder.out" 2>&1 \
+    ./target/release/guts run --cells "$sample" --jobs "$jobs" --build "$folder" > "$folder.out" 2>&1 \
         || { echo "bench: guts run failed on $jobs workers, see $folder.out"; exit 1; }
     seconds=$(( $(date +%s) - started ))
     line=$(grep -E '^guts: Workers: ' "$folder.out" | tail -1) \
