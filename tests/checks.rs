@@ -239,11 +239,12 @@ fn swapped_or_missing_tables_are_failures_and_the_rest_still_runs() {
     let build = case_build("missing-enable-table", &text);
     let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
     println!("  {}: {} runs, {:?}", benches[1].name, benches[1].runs.len(), groups[1].problems());
+    // A fall transition without its delay table is a failure, and the rise edge still runs.
     assert_eq!(
         groups[1].problems(),
-        ["sky130_fd_sc_hd__ebufn_1 TE_B_Z_three_state_enable_negative_unate has no cell_fall"]
+        ["sky130_fd_sc_hd__ebufn_1 TE_B three_state_enable has fall_transition without cell_fall"]
     );
-    assert_eq!(benches[1].runs.len(), 2 * 12);
+    assert_eq!(benches[1].runs.len(), 8);
     std::fs::remove_dir_all(&build).unwrap();
 }
 
