@@ -49,7 +49,20 @@ pub struct Sample {
     pub supplies: Vec<f64>,
     pub temperatures: Vec<f64>,
     pub drawn_per_condition: usize,
+    pub dense: Dense,
     pub seed: u64,
+}
+
+/// Extra drawn points at some sample conditions, their slews drawn from the slow end of the slew
+/// range only
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Dense {
+    pub supplies: Vec<f64>,
+    pub temperatures: Vec<f64>,
+    pub per_condition: usize,
+    /// Upper share of the log slew range that the slews are drawn from
+    pub slew_fraction: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -169,6 +182,26 @@ impl Config {
             self.sample.drawn_per_condition >= FIXED_POINTS,
             "sample.drawn_per_condition: {} is under the {FIXED_POINTS} fixed points that every condition takes",
             self.sample.drawn_per_condition
+        );
+
+        // check the dense points
+        let dense = &self.sample.dense;
+        for &supply in &dense.supplies {
+            ensure!(
+                self.sample.supplies.contains(&supply),
+                "sample.dense.supplies: {supply} V is not one of sample.supplies"
+            );
+        }
+        for &temperature in &dense.temperatures {
+            ensure!(
+                self.sample.temperatures.contains(&temperature),
+                "sample.dense.temperatures: {temperature} C is not one of sample.temperatures"
+            );
+        }
+        ensure!(
+            dense.slew_fraction > 0.0 && dense.slew_fraction <= 1.0,
+            "sample.dense.slew_fraction: {} lies outside (0, 1]",
+            dense.slew_fraction
         );
 
         // check the unseen points
@@ -310,6 +343,26 @@ mod tests {
                 "sample.drawn_per_condition",
                 good.replace("drawn_per_condition = 24", "drawn_per_condition = 7"),
             ),
+            (
+                "dense supply off the sample",
+                "sample.dense.supplies",
+                good.replace("supplies = [1.90, 1.95]", "supplies = [1.90, 1.94]"),
+            ),
+            (
+                "dense temperature off the sample",
+                "sample.dense.temperatures",
+                good.replace("temperatures = [75.0, 100.0]", "temperatures = [75.0, 99.0]"),
+            ),
+            (
+                "dense slew fraction of zero",
+                "sample.dense.slew_fraction",
+                good.replace("slew_fraction = 0.5", "slew_fraction = 0.0"),
+            ),
+            (
+                "dense slew fraction above one",
+                "sample.dense.slew_fraction",
+                good.replace("slew_fraction = 0.5", "slew_fraction = 1.001"),
+            ),
             ("face points above points", "unseen.face_points", good.replace("face_points = 16", "face_points = 49")),
             (
                 "same unseen seeds",
@@ -394,6 +447,8 @@ mod tests {
         let good = DEFAULT.to_string();
         let cases = [
             ("eight drawn points", good.replace("drawn_per_condition = 24", "drawn_per_condition = 8")),
+            ("no dense points", good.replace("per_condition = 12", "per_condition = 0")),
+            ("dense slews over the whole range", good.replace("slew_fraction = 0.5", "slew_fraction = 1.0")),
             ("zero use bound part", good.replace("use_relative = 0.05", "use_relative = 0.0")),
             ("zero capacitance settle", good.replace("settle_ns = 1.0", "settle_ns = 0.0")),
             ("zero turn-off settle", good.replacen("turn_off_ns = 0.3", "turn_off_ns = 0.0", 1)),

@@ -1,10 +1,12 @@
 // Arc plan tests
 
+use guts::config::Config;
 use guts::kit::Kit;
 use guts::liberty::{read, TimingSense, TimingType};
 use guts::models::model_path;
 use guts::plan::arcs::{plan_cell, CellPlan, States};
 use guts::plan::load::{external_load, written_index};
+use guts::plan::sample::{arc_seed, sample, Set};
 use guts::target::TARGETS;
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -91,5 +93,45 @@ fn testbench_load_is_the_index_less_the_z_capacitance() {
     assert!((loads.last().unwrap() - 0.5365088).abs() < 1e-6);
     for (load, written) in loads.iter().zip(written_index(loads, 0.0)) {
         assert_eq!(external_load(written, 0.0).unwrap(), *load);
+    }
+}
+
+#[test]
+fn shipped_samples_count_and_stay_in_range() {
+    println!("sample of every shipped arc: counts by set, dense points, every point in range");
+    let config = Config::embedded().unwrap();
+    let dense = &config.sample.dense;
+    let dense_conditions = dense.supplies.len() * dense.temperatures.len();
+    for cell in ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"] {
+        let plan = shipped(cell);
+        for arc in &plan.arcs {
+            let points = sample(&config, arc, arc_seed(cell, &arc.key)).unwrap();
+
+            // count the grid and drawn points
+            let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
+            let drawn = points.iter().filter(|(set, _)| *set == Set::Drawn).count();
+            let conditions = config.sample.supplies.len() * config.sample.temperatures.len();
+            println!("  {cell} {}: {grid} grid and {drawn} drawn points", arc.key.name());
+            assert_eq!(grid, 5 * arc.slews.len() * arc.loads.len());
+
+            // The plane corners repeat the grid at the five grid conditions.
+            assert_eq!(
+                drawn,
+                conditions * config.sample.drawn_per_condition - 5 * 4 + dense_conditions * dense.per_condition
+            );
+
+            // check the ranges
+            let (slew_low, slew_high) = (arc.slews[0], arc.slews[arc.slews.len() - 1]);
+            let (load_low, load_high) = (arc.loads[0], arc.loads[arc.loads.len() - 1]);
+            for (_, point) in &points {
+                assert!(point.supply >= config.range.supply[0] && point.supply <= config.range.supply[1]);
+                assert!(
+                    point.temperature >= config.range.temperature[0]
+                        && point.temperature <= config.range.temperature[1]
+                );
+                assert!(point.slew >= slew_low && point.slew <= slew_high, "slew of {point:?}");
+                assert!(point.load >= load_low && point.load <= load_high, "load of {point:?}");
+            }
+        }
     }
 }

@@ -109,8 +109,21 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
             pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_low));
             pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_high));
 
+            // draw the dense points
+            let dense = &config.sample.dense;
+            if dense.supplies.contains(&supply) && dense.temperatures.contains(&temperature) {
+                let slow_low = (slew_high.ln() - dense.slew_fraction * (slew_high / slew_low).ln()).exp();
+                let mut slow = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x94d0_49bb_1331_11eb));
+                for _ in 0..dense.per_condition {
+                    pairs.push((
+                        log_uniform(&mut slow, slow_low, slew_high),
+                        log_arcsine(&mut slow, load_low, load_high),
+                    ));
+                }
+            }
+
             // add each new point once
-            for (slew, load) in pairs.into_iter().take(config.sample.drawn_per_condition) {
+            for (slew, load) in pairs {
                 let condition = Condition { supply, temperature, slew, load };
                 if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {
                     conditions.push((Set::Drawn, condition));
@@ -236,6 +249,57 @@ mod tests {
 
         // repeat with the same seed
         assert_eq!(points, sample(&config, &arc(), 7).unwrap());
+    }
+
+    #[test]
+    fn dense_points_add_slow_slews_at_their_conditions_only() {
+        println!("sample: dense points at the hot, high-supply conditions, slews in the slow part");
+        let config = Config::embedded().unwrap();
+        let dense = &config.sample.dense;
+        let points = sample(&config, &arc(), 7).unwrap();
+        let slow_low = (1.5f64.ln() - dense.slew_fraction * (1.5f64 / 0.01).ln()).exp();
+
+        // count the drawn points at each condition
+        let grid_corners = [(1.8, 25.0), (1.6, -25.0), (1.6, 100.0), (1.95, -25.0), (1.95, 100.0)];
+        for &supply in &config.sample.supplies {
+            for &temperature in &config.sample.temperatures {
+                let drawn: Vec<&Condition> = points
+                    .iter()
+                    .filter(|(set, c)| *set == Set::Drawn && c.supply == supply && c.temperature == temperature)
+                    .map(|(_, condition)| condition)
+                    .collect();
+                let is_dense = dense.supplies.contains(&supply) && dense.temperatures.contains(&temperature);
+
+                // The plane corners repeat grid points where a grid is placed.
+                let repeated = if grid_corners.contains(&(supply, temperature)) { 4 } else { 0 };
+                let expected =
+                    config.sample.drawn_per_condition + if is_dense { dense.per_condition } else { 0 } - repeated;
+                println!("  {supply} V {temperature} C: {} drawn points, {expected} expected", drawn.len());
+                assert_eq!(drawn.len(), expected, "drawn points at {supply} V {temperature} C");
+
+                // count the slow points
+                let slow = drawn.iter().filter(|c| c.slew >= slow_low * (1.0 - 1e-12)).count();
+                if is_dense {
+                    assert!(slow >= dense.per_condition, "{slow} slow points at {supply} V {temperature} C");
+                }
+            }
+        }
+
+        // keep every point in range
+        for (_, condition) in &points {
+            assert!((1.6..=1.95).contains(&condition.supply) && (-25.0..=100.0).contains(&condition.temperature));
+            assert!(
+                (0.01..=1.5).contains(&condition.slew) && (0.0005..=0.07).contains(&condition.load),
+                "{condition:?}"
+            );
+        }
+
+        // drop the dense points
+        let mut sparse = config.clone();
+        sparse.sample.dense.per_condition = 0;
+        let fewer = sample(&sparse, &arc(), 7).unwrap();
+        assert_eq!(points.len() - fewer.len(), dense.supplies.len() * dense.temperatures.len() * dense.per_condition);
+        assert!(fewer.iter().all(|point| points.contains(point)), "the other points stay where they were");
     }
 
     #[test]
