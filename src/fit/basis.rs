@@ -34,6 +34,17 @@ pub enum Basis {
     /// follow. Supply and temperature powers stop at `condition_caps`,
     /// because the sample holds that many distinct levels less one.
     Mixed { degree: u32, load_degree: u32, slew_degree: u32, condition_caps: [u32; 2] },
+    /// The mixed basis with its slew group separable: the raw slew times Chebyshev products of
+    /// degree up to `slew_plane_degree` in (ln slew, ln load) and `slew_condition_degree` in
+    /// (supply, temperature). The ramp's share of a slow output edge moves with supply and
+    /// temperature more than a total degree allows.
+    MixedConditioned {
+        degree: u32,
+        load_degree: u32,
+        slew_plane_degree: u32,
+        slew_condition_degree: u32,
+        condition_caps: [u32; 2],
+    },
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -86,6 +97,17 @@ impl Basis {
                     + capped(*load_degree, condition_caps).len()
                     + capped(*slew_degree, condition_caps).len()
             }
+            Basis::MixedConditioned {
+                degree,
+                load_degree,
+                slew_plane_degree,
+                slew_condition_degree,
+                condition_caps,
+            } => {
+                capped(*degree, condition_caps).len()
+                    + capped(*load_degree, condition_caps).len()
+                    + separable(*slew_plane_degree, *slew_condition_degree, condition_caps).len()
+            }
         }
     }
 
@@ -97,20 +119,24 @@ impl Basis {
                 knots: None,
                 mixed: None,
             },
-            Basis::Mixed { degree, load_degree, slew_degree, condition_caps } => Layout {
-                monomials: Vec::new(),
-                max_degree: (*degree).max(*load_degree).max(*slew_degree),
-                knots: None,
-                mixed: Some(Mixed {
-                    plain: capped(*degree, condition_caps),
-                    load: capped(*load_degree, condition_caps),
-                    slew: capped(*slew_degree, condition_caps),
-                    ln_load_max: bounds.ln_load.max,
-                    ln_slew_max: bounds.ln_slew.max,
-                    ln_load_min: bounds.ln_load.min,
-                    ln_slew_min: bounds.ln_slew.min,
-                }),
-            },
+            Basis::Mixed { degree, load_degree, slew_degree, condition_caps } => Layout::mixed(
+                bounds,
+                capped(*degree, condition_caps),
+                capped(*load_degree, condition_caps),
+                capped(*slew_degree, condition_caps),
+            ),
+            Basis::MixedConditioned {
+                degree,
+                load_degree,
+                slew_plane_degree,
+                slew_condition_degree,
+                condition_caps,
+            } => Layout::mixed(
+                bounds,
+                capped(*degree, condition_caps),
+                capped(*load_degree, condition_caps),
+                separable(*slew_plane_degree, *slew_condition_degree, condition_caps),
+            ),
             Basis::Separable { plane_degree, condition_degree } => {
                 // multiply plane and condition monomials
                 let plane = monomials(&[SLEW, LOAD], *plane_degree);
@@ -145,6 +171,26 @@ impl Basis {
 }
 
 impl Layout {
+    fn mixed(bounds: &Bounds, plain: Vec<[u32; 4]>, load: Vec<[u32; 4]>, slew: Vec<[u32; 4]>) -> Layout {
+        // take the highest power of any group
+        let max_degree =
+            plain.iter().chain(&load).chain(&slew).flat_map(|exponents| exponents.iter().copied()).max().unwrap_or(0);
+        Layout {
+            monomials: Vec::new(),
+            max_degree,
+            knots: None,
+            mixed: Some(Mixed {
+                plain,
+                load,
+                slew,
+                ln_load_max: bounds.ln_load.max,
+                ln_slew_max: bounds.ln_slew.max,
+                ln_load_min: bounds.ln_load.min,
+                ln_slew_min: bounds.ln_slew.min,
+            }),
+        }
+    }
+
     pub(crate) fn terms(&self) -> usize {
         if let Some(mixed) = &self.mixed {
             return mixed.plain.len() + mixed.load.len() + mixed.slew.len();
@@ -302,6 +348,10 @@ impl fmt::Display for Basis {
             Basis::Mixed { degree, load_degree, slew_degree, .. } => {
                 write!(f, "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}")
             }
+            Basis::MixedConditioned { degree, load_degree, slew_plane_degree, slew_condition_degree, .. } => write!(
+                f,
+                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_plane_degree} in slew and load by {slew_condition_degree} in supply and temperature"
+            ),
         }
     }
 }
@@ -352,6 +402,20 @@ fn capped(degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
         .into_iter()
         .filter(|exponents| exponents[VDD] <= caps[0] && exponents[TEMP] <= caps[1])
         .collect()
+}
+
+/// Products of Chebyshev exponents of degree up to `plane_degree` in (ln slew, ln load) and
+/// `condition_degree` in (supply, temperature), with the supply and temperature powers capped
+fn separable(plane_degree: u32, condition_degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
+    let plane = monomials(&[SLEW, LOAD], plane_degree);
+    let condition = monomials(&[VDD, TEMP], condition_degree);
+    let mut products = Vec::with_capacity(plane.len() * condition.len());
+    for left in &plane {
+        for right in condition.iter().filter(|exponents| exponents[VDD] <= caps[0] && exponents[TEMP] <= caps[1]) {
+            products.push([right[VDD], right[TEMP], left[SLEW], left[LOAD]]);
+        }
+    }
+    products
 }
 
 /// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]

@@ -40,6 +40,22 @@ pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> 
             transform: Transform::Weighted,
         });
     }
+
+    // add slew groups of higher condition degree
+    for (degree, load_degree, slew_plane_degree, slew_condition_degree) in
+        [(4, 3, 2, 3), (4, 3, 2, 4), (4, 4, 2, 4), (4, 3, 3, 4), (5, 3, 2, 4)]
+    {
+        list.push(Candidate {
+            basis: Basis::MixedConditioned {
+                degree,
+                load_degree,
+                slew_plane_degree,
+                slew_condition_degree,
+                condition_caps: caps,
+            },
+            transform: Transform::Weighted,
+        });
+    }
     list
 }
 
@@ -49,7 +65,7 @@ pub fn family(candidate: &Candidate) -> &'static str {
         Basis::Polynomial { .. } => "polynomial",
         Basis::Separable { .. } => "separable",
         Basis::Hat { .. } => "hat",
-        Basis::Mixed { .. } => "mixed",
+        Basis::Mixed { .. } | Basis::MixedConditioned { .. } => "mixed",
     }
 }
 

@@ -705,3 +705,90 @@ fn mixed_term_count_follows_the_caps() {
     let open = Basis::Mixed { degree: 2, load_degree: 1, slew_degree: 1, condition_caps: [4, 5] };
     assert_eq!(open.terms(), 15 + 5 + 5);
 }
+
+/// A delay whose ramp share has supply squared times temperature squared times ln slew, degree 5
+/// with the slew factor, inside the span of the conditioned mixed basis
+fn ramp_conditioned(point: &Condition) -> f64 {
+    let (v, t, s, l) = inputs(point);
+    0.05 + 0.01 * l + 2.0 * point.load + point.slew * (0.02 - 0.3 * v * v * t * t * (s + 2.0) + 0.01 * l * t)
+}
+
+fn conditioned(degree: u32, slew_plane_degree: u32, slew_condition_degree: u32) -> Candidate {
+    Candidate {
+        basis: Basis::MixedConditioned {
+            degree,
+            load_degree: 1,
+            slew_plane_degree,
+            slew_condition_degree,
+            condition_caps: [4, 5],
+        },
+        transform: Transform::Weighted,
+    }
+}
+
+#[test]
+fn conditioned_mixed_basis_fits_its_span_exactly() {
+    println!("conditioned mixed basis: slew times supply² temperature² ln slew, beyond total degree 4");
+    let data = sample(300, 14, ramp_conditioned);
+    let candidates = [mixed(2, 1, 4), conditioned(2, 1, 4)];
+    let (model, trials) = fit(&identity(), &data, &candidates, &options()).unwrap();
+    show(&trials);
+    assert_eq!(model.basis, candidates[1].basis);
+    assert!(model.out_of_fold.worst_absolute < 1e-9 && model.test.worst_absolute < 1e-9);
+    assert!(trials[0].result.as_ref().unwrap().worst_absolute > 1e-6, "total degree 4 cannot follow it");
+
+    // check fresh points
+    let mut rng = Rng::new(15);
+    for _ in 0..100 {
+        let point = point_at(&model.bounds, [rng.uniform(), rng.uniform(), rng.uniform(), rng.uniform()]);
+        let error = (model.predict(&point).unwrap() - ramp_conditioned(&point)).abs();
+        assert!(error < 1e-9, "{error} ns at {point}");
+    }
+
+    // count the terms
+    let bounds = model.bounds;
+    let basis = Basis::MixedConditioned {
+        degree: 2,
+        load_degree: 1,
+        slew_plane_degree: 1,
+        slew_condition_degree: 4,
+        condition_caps: [1, 1],
+    };
+    // Degree 2 less supply² and temperature² is 13, and the slew group is 3 plane terms by (1, v, t, vt).
+    assert_eq!(basis.terms(), 13 + 5 + 3 * 4);
+    assert_eq!(basis.layout(&bounds).unwrap().terms(), basis.terms());
+}
+
+#[test]
+fn conditioned_mixed_basis_beyond_the_sampled_levels_is_refused() {
+    println!("conditioned mixed basis: supply to the fourth power on three supplies is refused");
+    // sample three supplies only
+    let supplies = [1.6, 1.8, 1.95];
+    let data: Vec<Observation> = sample(300, 16, ramp_conditioned)
+        .into_iter()
+        .enumerate()
+        .map(|(row, observation)| {
+            let point = Condition { supply: supplies[row % 3], ..observation.point };
+            Observation { point, value: ramp_conditioned(&point) }
+        })
+        .collect();
+
+    // fit with caps of four and of two
+    let open = conditioned(2, 1, 4);
+    let capped = Candidate {
+        basis: Basis::MixedConditioned {
+            degree: 2,
+            load_degree: 1,
+            slew_plane_degree: 1,
+            slew_condition_degree: 4,
+            condition_caps: [2, 5],
+        },
+        transform: Transform::Weighted,
+    };
+    let (model, trials) = fit(&identity(), &data, &[open, capped.clone()], &options()).unwrap();
+    show(&trials);
+    let reason = trials[0].result.as_ref().unwrap_err();
+    assert!(reason.contains("rank deficient"), "{reason}");
+    assert_eq!(model.basis, capped.basis);
+    assert!(model.test.worst_absolute < 1e-9);
+}
