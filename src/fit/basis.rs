@@ -45,6 +45,11 @@ pub enum Basis {
         slew_condition_degree: u32,
         condition_caps: [u32; 2],
     },
+    /// The mixed basis split at the raw slew `knot` (ns): its terms, plus the slew beyond the
+    /// knot (zero below it, over the largest slew) times Chebyshev polynomials of degree up to
+    /// `knot_degree`. The two pieces meet at the knot, where the output edge turns from
+    /// following the load to following the input ramp.
+    MixedKnot { degree: u32, load_degree: u32, slew_degree: u32, knot: f64, knot_degree: u32, condition_caps: [u32; 2] },
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -76,6 +81,8 @@ struct Mixed {
     plain: Vec<[u32; 4]>,
     load: Vec<[u32; 4]>,
     slew: Vec<[u32; 4]>,
+    /// Knot as a share of the largest slew, with the terms that multiply the slew beyond it
+    knot: Option<(f64, Vec<[u32; 4]>)>,
     ln_load_max: f64,
     ln_slew_max: f64,
     ln_load_min: f64,
@@ -108,6 +115,12 @@ impl Basis {
                     + capped(*load_degree, condition_caps).len()
                     + separable(*slew_plane_degree, *slew_condition_degree, condition_caps).len()
             }
+            Basis::MixedKnot { degree, load_degree, slew_degree, knot_degree, condition_caps, .. } => {
+                capped(*degree, condition_caps).len()
+                    + capped(*load_degree, condition_caps).len()
+                    + capped(*slew_degree, condition_caps).len()
+                    + capped(*knot_degree, condition_caps).len()
+            }
         }
     }
 
@@ -124,6 +137,7 @@ impl Basis {
                 capped(*degree, condition_caps),
                 capped(*load_degree, condition_caps),
                 capped(*slew_degree, condition_caps),
+                None,
             ),
             Basis::MixedConditioned {
                 degree,
@@ -136,7 +150,22 @@ impl Basis {
                 capped(*degree, condition_caps),
                 capped(*load_degree, condition_caps),
                 separable(*slew_plane_degree, *slew_condition_degree, condition_caps),
+                None,
             ),
+            Basis::MixedKnot { degree, load_degree, slew_degree, knot, knot_degree, condition_caps } => {
+                // refuse a knot outside the slews
+                let (low, high) = (bounds.ln_slew.min.exp(), bounds.ln_slew.max.exp());
+                if !(knot.is_finite() && *knot > low && *knot < high) {
+                    bail!("slew knot {knot} ns does not lie inside the fitted slews, {low:.6} ns to {high:.6} ns");
+                }
+                Layout::mixed(
+                    bounds,
+                    capped(*degree, condition_caps),
+                    capped(*load_degree, condition_caps),
+                    capped(*slew_degree, condition_caps),
+                    Some((knot / high, capped(*knot_degree, condition_caps))),
+                )
+            }
             Basis::Separable { plane_degree, condition_degree } => {
                 // multiply plane and condition monomials
                 let plane = monomials(&[SLEW, LOAD], *plane_degree);
@@ -171,10 +200,22 @@ impl Basis {
 }
 
 impl Layout {
-    fn mixed(bounds: &Bounds, plain: Vec<[u32; 4]>, load: Vec<[u32; 4]>, slew: Vec<[u32; 4]>) -> Layout {
+    fn mixed(
+        bounds: &Bounds,
+        plain: Vec<[u32; 4]>,
+        load: Vec<[u32; 4]>,
+        slew: Vec<[u32; 4]>,
+        knot: Option<(f64, Vec<[u32; 4]>)>,
+    ) -> Layout {
         // take the highest power of any group
-        let max_degree =
-            plain.iter().chain(&load).chain(&slew).flat_map(|exponents| exponents.iter().copied()).max().unwrap_or(0);
+        let max_degree = plain
+            .iter()
+            .chain(&load)
+            .chain(&slew)
+            .chain(knot.iter().flat_map(|(_, terms)| terms))
+            .flat_map(|exponents| exponents.iter().copied())
+            .max()
+            .unwrap_or(0);
         Layout {
             monomials: Vec::new(),
             max_degree,
@@ -183,6 +224,7 @@ impl Layout {
                 plain,
                 load,
                 slew,
+                knot,
                 ln_load_max: bounds.ln_load.max,
                 ln_slew_max: bounds.ln_slew.max,
                 ln_load_min: bounds.ln_load.min,
@@ -193,7 +235,8 @@ impl Layout {
 
     pub(crate) fn terms(&self) -> usize {
         if let Some(mixed) = &self.mixed {
-            return mixed.plain.len() + mixed.load.len() + mixed.slew.len();
+            let beyond = mixed.knot.as_ref().map_or(0, |(_, terms)| terms.len());
+            return mixed.plain.len() + mixed.load.len() + mixed.slew.len() + beyond;
         }
         match &self.knots {
             Some((slew, load)) => slew.len() * load.len() * self.monomials.len(),
@@ -283,6 +326,15 @@ impl Mixed {
                 slot += 1;
             }
         }
+
+        // fill the group beyond the knot
+        if let Some((knot, list)) = &self.knot {
+            let beyond = (slew - knot).max(0.0);
+            for exponents in list {
+                row[slot] = beyond * term(exponents);
+                slot += 1;
+            }
+        }
     }
 }
 
@@ -351,6 +403,10 @@ impl fmt::Display for Basis {
             Basis::MixedConditioned { degree, load_degree, slew_plane_degree, slew_condition_degree, .. } => write!(
                 f,
                 "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_plane_degree} in slew and load by {slew_condition_degree} in supply and temperature"
+            ),
+            Basis::MixedKnot { degree, load_degree, slew_degree, knot, knot_degree, .. } => write!(
+                f,
+                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}, slew beyond {knot} ns times degree {knot_degree}"
             ),
         }
     }

@@ -56,6 +56,16 @@ pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> 
             transform: Transform::Weighted,
         });
     }
+
+    // split the mixed basis at each inner slew index value
+    for &knot in arc.slews.iter().skip(1).take(arc.slews.len().saturating_sub(2)) {
+        for (degree, load_degree, slew_degree, knot_degree) in [(4, 3, 3, 2), (4, 3, 3, 3), (4, 4, 4, 3)] {
+            list.push(Candidate {
+                basis: Basis::MixedKnot { degree, load_degree, slew_degree, knot, knot_degree, condition_caps: caps },
+                transform: Transform::Weighted,
+            });
+        }
+    }
     list
 }
 
@@ -65,7 +75,7 @@ pub fn family(candidate: &Candidate) -> &'static str {
         Basis::Polynomial { .. } => "polynomial",
         Basis::Separable { .. } => "separable",
         Basis::Hat { .. } => "hat",
-        Basis::Mixed { .. } | Basis::MixedConditioned { .. } => "mixed",
+        Basis::Mixed { .. } | Basis::MixedConditioned { .. } | Basis::MixedKnot { .. } => "mixed",
     }
 }
 

@@ -792,3 +792,113 @@ fn conditioned_mixed_basis_beyond_the_sampled_levels_is_refused() {
     assert_eq!(model.basis, capped.basis);
     assert!(model.test.worst_absolute < 1e-9);
 }
+
+/// A slew that stays flat in the input slew up to 0.3 ns and then grows with it, inside the span of
+/// the mixed basis split at 0.3 ns
+fn knee(point: &Condition) -> f64 {
+    let (v, t, s, _) = inputs(point);
+    0.03 + 0.002 * s - 0.01 * v
+        + 1.5 * point.load
+        + 0.004 * t * point.slew
+        + (point.slew - 0.3).max(0.0) * (0.05 + 0.04 * v + 0.003 * s)
+}
+
+fn knotted(knot: f64) -> Candidate {
+    Candidate {
+        basis: Basis::MixedKnot {
+            degree: 1,
+            load_degree: 1,
+            slew_degree: 1,
+            knot,
+            knot_degree: 1,
+            condition_caps: [4, 5],
+        },
+        transform: Transform::Weighted,
+    }
+}
+
+#[test]
+fn mixed_basis_split_at_a_knot_fits_its_span_exactly() {
+    println!("mixed basis split at 0.3 ns: a slew with a knee at 0.3 ns");
+    let data = sample(300, 17, knee);
+    let candidates = [mixed(1, 1, 1), knotted(0.3)];
+    let (model, trials) = fit(&identity(), &data, &candidates, &options()).unwrap();
+    show(&trials);
+    assert_eq!(model.basis, knotted(0.3).basis);
+    assert!(model.out_of_fold.worst_absolute < 1e-9 && model.test.worst_absolute < 1e-9);
+    assert!(trials[0].result.as_ref().unwrap().worst_absolute > 1e-4, "one piece cannot follow the knee");
+
+    // check fresh points on both pieces
+    let mut rng = Rng::new(18);
+    for _ in 0..100 {
+        let point = point_at(&model.bounds, [rng.uniform(), rng.uniform(), rng.uniform(), rng.uniform()]);
+        let error = (model.predict(&point).unwrap() - knee(&point)).abs();
+        assert!(error < 1e-9, "{error} ns at {point}");
+    }
+
+    // step across the knot
+    let below = Condition { supply: 1.8, temperature: 25.0, slew: 0.3 * (1.0 - 1e-9), load: 0.01 };
+    let above = Condition { slew: 0.3 * (1.0 + 1e-9), ..below };
+    let step = (model.predict(&above).unwrap() - model.predict(&below).unwrap()).abs();
+    println!("knot: the prediction steps by {step:.1e} ns across 0.3 ns");
+    assert!(step < 1e-9);
+
+    // count the terms
+    let basis = knotted(0.3).basis;
+    assert_eq!(basis.terms(), 4 * 5);
+    assert_eq!(basis.layout(&model.bounds).unwrap().terms(), basis.terms());
+}
+
+#[test]
+fn knot_outside_the_fitted_slews_is_refused() {
+    println!("mixed basis split at a knot: knots at or past the fitted slews are refused");
+    let bounds = Bounds {
+        vdd: Range { min: 1.6, max: 1.95 },
+        temp: Range { min: -25.0, max: 100.0 },
+        ln_slew: Range { min: 0.01f64.ln(), max: 1.5f64.ln() },
+        ln_load: Range { min: 0.0005f64.ln(), max: 0.25f64.ln() },
+    };
+    // try knots on and past each end
+    for knot in [0.01, 1.5, 0.009, 1.51, 0.0, -0.3, f64::NAN] {
+        let error = knotted(knot).basis.layout(&bounds).unwrap_err().to_string();
+        println!("  knot {knot} ns: {error}");
+        assert!(error.contains("does not lie inside the fitted slews"), "{error}");
+    }
+
+    // take knots just inside
+    for knot in [0.0101, 1.49] {
+        assert!(knotted(knot).basis.layout(&bounds).is_ok(), "knot {knot} ns");
+    }
+}
+
+#[test]
+fn knots_sit_at_the_inner_slew_index_values() {
+    println!("candidates: one knot at each inner slew index value");
+    use crate::liberty::{TimingSense, TimingType};
+    use crate::plan::arcs::{Arc, ArcKey, BenchKind, States};
+    let arc = Arc {
+        key: ArcKey {
+            related: "A".into(),
+            output: "Z".into(),
+            timing_type: TimingType::Combinational,
+            sense: TimingSense::PositiveUnate,
+        },
+        bench: BenchKind::Arc,
+        when: None,
+        states: vec![States::Data(Vec::new())],
+        output_follows: true,
+        enabled_level: None,
+        slews: vec![0.01, 0.05, 0.3, 1.5],
+        loads: vec![0.0005, 0.005, 0.07],
+    };
+    let config = crate::config::Config::embedded().unwrap();
+    let mut knots: Vec<f64> = candidates::candidates(&config, &arc, Transform::Log)
+        .iter()
+        .filter_map(|candidate| match candidate.basis {
+            Basis::MixedKnot { knot, .. } => Some(knot),
+            _ => None,
+        })
+        .collect();
+    knots.dedup();
+    assert_eq!(knots, [0.05, 0.3]);
+}
