@@ -12,8 +12,12 @@ As in "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (secti
 | separable | degree 3 to 6 in (ln slew, ln load) times degree 1 or 2 in (supply, temperature) | as above |
 | hat | bilinear hat functions on the shipped index grid in (ln slew, ln load), times degree 0 or 1 in (supply, temperature) | as above |
 | mixed | Chebyshev polynomials of total degree 3 to 5 in the four inputs, plus the raw load and the raw slew (each over its largest value) times polynomials of degree 2 to 4 | the value itself, each row weighted by the inverse of its bound, max(3 % of the value, 1.2 ps) |
+| mixed, slew group by condition | as mixed, but the raw slew multiplies products of degree 2 or 3 in (ln slew, ln load) and degree 3 or 4 in (supply, temperature), five candidates of 165 to 255 terms | as mixed |
+| mixed, split at a slew knot | as mixed of degree (4, 3, 3) or (4, 4, 4), plus the raw slew beyond one inner value of the shipped slew index (zero below it, over the largest slew) times polynomials of degree 2 or 3, fifteen candidates of 155 to 245 terms | as mixed |
 
 The mixed family exists because delays and slews grow nearly linearly with load and, at slow inputs, with the input ramp, which polynomials in the logarithms follow poorly. Fitting the value rather than its logarithm also takes delays that cross zero at slow slews without a shift, and the weights make the least squares follow the bound that the candidates are judged by. Supply and temperature powers stop at 4 and 5, because the sample holds five supplies and six temperatures.
+
+The two variants of the mixed family follow the slow-input face of the data. The share of the input ramp in a slow output edge changes strongly with supply and temperature (at 1.5 ns and 0.5 fF the enable rise delay of ebufn_1 falls from 578 ps at 1.60 V and -25 C to -37 ps at 1.95 V and 100 C), and a total degree of 4 leaves no room for a supply or temperature power of 3 or 4 in a term that also holds the slew or the load. The output slew of mux2_4 hardly depends on the input slew up to a knee and then grows with it (on the grids of the A0 and A1 arcs it moves by at most 0.45 ps from 0.01 ns to 0.122 ns), and a single polynomial bends across the knee. The split basis has one piece below the knot and one above, and because its extra terms are zero at the knot the two pieces meet there. The knee moves with supply, temperature and load (at 0.5 fF it lies between 0.122 ns and 0.282 ns for the rise slew at 1.95 V and 100 C, and above 0.651 ns for the fall slew at 1.60 V and -25 C), so each of the five inner index values (0.023 ns to 0.651 ns) is a candidate knot. The report counts both variants in the mixed family.
 
 Each candidate is ranked by the worse of two ratios to the write bound (3 % or 1.2 ps, whichever is larger): its worst out-of-fold error, and its worst error on the selection points when fitted on the training and validation sets. The least ratio wins, then the fewer terms. The selection points are 48 points a testbench drawn by one seed over the fitted range, 16 of them on its faces. They never enter a fit. The acceptance points that `guts check unseen` simulates are drawn by another seed and are read by nothing else, so the gate judges the models on points that had no part in choosing them.
 
@@ -27,13 +31,14 @@ Every arc is simulated at the same kinds of points. The counts below are those o
 |---|---|
 | the shipped 7 x 7 grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V, 1.95 V) and temperature (-25 C, 100 C) range | 245 |
 | at each of 30 conditions (1.60, 1.70, 1.80, 1.90 and 1.95 V by -25, 0, 25, 50, 75 and 100 C): the four corners of the slew and load plane, one point on each of its edges, and 16 points drawn in log space with the arcsine density, which places more of them near the ends; points that repeat a grid point are dropped | 700 |
+| at each of the four conditions 1.90 and 1.95 V by 75 and 100 C ([sample.dense]): 12 more points, the slew drawn uniformly in log space over the upper half of the log slew range (0.122 ns to 1.5 ns) and the load with the arcsine density | 48 |
 | selection points | 48 |
 
-The external loads of a tri-state output are the shipped power-table index_2 (0.5 fF to 76.0 fF for ebufn_1), those of mux2_4 its timing index_2 (0.5 fF to 536.5 fF). The slews span the shipped index_1, 0.01 ns to 1.5 ns. The sample of both cells is 7,944 transients, and the pin capacitances take 18 more.
+The external loads of a tri-state output are the shipped power-table index_2 (0.5 fF to 76.0 fF for ebufn_1), those of mux2_4 its timing index_2 (0.5 fF to 536.5 fF). The slews span the shipped index_1, 0.01 ns to 1.5 ns. The sample of both cells is 8,328 transients, and the pin capacitances take 18 more. The dense points add 384 of them (4.8 %), which CI simulates afresh. The run that first simulated them (`guts run --jobs 3` with the sample code of commit 08a87dd) took 30 s of wall time on 3 workers. Of its 82 s of worker time, 37 s went into the runs and 45 s into six testbench loads, which a full run pays anyway.
 
 ## Basis study
 
-The sample and the candidates were settled by a sequence of `guts run` on both cells while this release was developed. The table gives, for each arc, the worst ratio to the write bound of the chosen models (at most 1 is written). Only the last row can be made again from the repository, at the commit that adds this file. The earlier rows are the figures that those runs printed, with the configuration each one had.
+The sample and the candidates were settled by a sequence of `guts run` on both cells while this release was developed. The table gives, for each arc, the worst ratio to the write bound of the chosen models (at most 1 is written). Only the last two rows can be made again from the repository, with `guts run` at commits 0f28882 and bf02caa. The earlier rows are the figures that those runs printed, with the configuration each one had.
 
 | sample and candidates | ebufn_1 A to Z | ebufn_1 TE_B to Z enable | mux2_4 A0 to X | mux2_4 A1 to X | mux2_4 S to X positive | mux2_4 S to X negative |
 |---|---|---|---|---|---|---|
@@ -41,41 +46,76 @@ The sample and the candidates were settled by a sequence of `guts run` on both c
 | 10 points drawn with the arcsine density; mixed family added | 3.30 | 9.82 | 3.02 | 4.99 | 1.80 | 0.58 |
 | the four plane corners and 12 drawn points a condition; ranking by out-of-fold and selection points | 0.78 | 1.98 | 1.86 | 1.91 | 1.16 | 0.23 |
 | 4 corners, 4 edge points and 8 drawn points a condition | 1.17 | 2.34 | 1.69 | 1.99 | 1.19 | 0.23 |
-| 4 corners, 4 edge points and 16 drawn points a condition (this release) | 0.70 | 1.28 | 1.08 | 1.13 | 0.74 | 0.23 |
+| 4 corners, 4 edge points and 16 drawn points a condition (commit 0f28882) | 0.70 | 1.28 | 1.08 | 1.13 | 0.74 | 0.23 |
+| the same, 12 dense points at each of four hot, high-supply conditions; slew group by condition and split at a slew knot added to the mixed family (commit bf02caa, this release) | 0.78 | 0.62 | 1.03 | 1.16 | 0.74 | 0.26 |
 
 One more trial used the same 16 slew and load pairs at every condition. Its out-of-fold and test figures were good, but its selection figures reached 21 %, because a basis with many terms can fit the shared pairs exactly and swing between them, where only unseen points see it. It was dropped, and the ranking by selection points was added to catch the same effect in any sample.
 
-In the last run the mixed family wins every target, and `build/report/fit.md` prints the best score of each family for each target. On ebufn_1's targets the separable family comes nearest (0.78 to 7.15, against 0.23 to 1.28 for the mixed family), and the hat family is furthest (3.9 to 21.8), because bilinear interpolation between the shipped grid points in log space does not follow the curvature between them.
+In the run of commit 0f28882 the mixed family wins every target, and `build/report/fit.md` prints the best score of each family for each target. On ebufn_1's targets the separable family comes nearest (0.78 to 7.15, against 0.23 to 1.28 for the mixed family), and the hat family is furthest (3.9 to 21.8), because bilinear interpolation between the shipped grid points in log space does not follow the curvature between them.
+
+## Remedies for the remaining misses
+
+Three remedies were tried on the misses of commit 0f28882, in this order: the dense points at the slow-slew, hot, high-supply face (commit 08a87dd), the slew group by condition (commit 31b13e6) and the split at a slew knot (commit bf02caa). Each commit keeps the earlier remedies, and the dense points can be switched off with `per_condition = 0` in [sample.dense], which gives exactly the sample of commit 0f28882.
+
+The worst ratio of a target depends on which rows the split seed puts into the test set and the folds, so each configuration was run with three pairs of split and fold seeds: 4404 and 5505 (the embedded default), 4405 and 5506, and 4406 and 5507. With the sample and the candidates of commit 0f28882, the seeds alone move the enable rise delay from 1.11 to 2.15 and the A1 to X rise slew from 1.13 to 1.70, so one seed cannot tell a remedy from a change of split. Every run was `guts run --jobs 3 --config FILE` at the commit named, where FILE is `config/default.toml` with `per_condition` in [sample.dense] and the two seeds in [fit] edited. The sample of commit 0f28882 was read from the cache of an earlier full run, and the dense points were simulated once and read from the cache afterwards.
+
+Each cell of the table gives the worst ratio to the write bound under the three seed pairs, in the order above.
+
+| commit | dense points | ebufn_1 enable rise delay | mux2_4 A0 rise slew | A0 fall slew | A1 rise slew | A1 fall slew | worst other target, any seed |
+|---|---|---|---|---|---|---|---|
+| 08a87dd (none of the remedies) | 0 | 1.28, 1.11, 2.15 | 1.08, 1.62, 1.38 | 1.03, 1.09, 1.06 | 1.13, 1.70, 1.50 | 1.03, 0.96, 1.10 | 0.91 |
+| 08a87dd (dense points) | 12 | 1.45, 1.30, 2.08 | 1.22, 1.28, 1.57 | 1.51, 1.26, 1.02 | 1.54, 1.21, 1.20 | 1.69, 1.61, 1.00 | 0.81 |
+| 31b13e6 (slew group by condition) | 0 | 0.47, 0.51, 0.94 | 1.05, 1.47, 1.13 | 1.03, 1.09, 1.06 | 1.13, 1.70, 1.50 | 1.03, 0.96, 1.10 | 1.08 |
+| 31b13e6 | 12 | 0.59, 0.36, 0.72 | 1.03, 1.02, 1.07 | 1.27, 1.26, 1.02 | 1.16, 1.07, 1.20 | 1.57, 1.61, 1.00 | 0.81 |
+| bf02caa (split at a slew knot) | 0 | 0.47, 0.51, 0.94 | 1.05, 1.47, 1.13 | 1.09, 1.03, 1.00 | 1.12, 1.64, 1.48 | 0.94, 0.96, 0.99 | 1.08 |
+| bf02caa (this release) | 12 | 0.59, 0.36, 0.72 | 1.03, 1.02, 1.07 | 0.95, 1.08, 1.07 | 1.16, 1.40, 1.16 | 0.82, 0.97, 0.86 | 0.78 |
+| bf02caa, 24 dense points | 24 | 0.46, 3.83, 3.60 | 1.60, 1.74, 1.18 | 0.96, 1.02, 0.93 | 2.18, 1.50, 1.56 | 0.95, 1.05, 1.02 | 0.95 |
+| bf02caa, dense slews from the upper quarter (`slew_fraction = 0.25`) | 12 | 0.46, 0.57, 0.54 | 1.14, 1.01, 0.98 | 0.94, 1.04, 1.13 | 1.15, 1.01, 1.14 | 0.75, 1.01, 1.01 | 0.82 |
+
+The dense points alone made every miss worse under the default seeds (1.22 to 1.69 against 1.03 to 1.28). Under the other two seed pairs they moved the misses both ways, for example the A1 rise slew from 1.70 and 1.50 down to 1.21 and 1.20 but the A1 fall slew from 0.96 up to 1.61 under the second pair. The slew group by condition brings the enable rise delay of ebufn_1 within the bound under every seed and sample (0.36 to 0.94), and does little for the mux2_4 slews. The split at a slew knot lowers the fall slews of mux2_4 with the dense points (A1 fall slew 1.57, 1.61, 1.00 without the split, 0.82, 0.97, 0.86 with it), and changes them by at most 0.11 without them. Once the two bases are in, the dense points lower the A0 rise slew under every seed, the A1 rise slew under the second and third seeds, the A1 fall slew under the first and third, and the worst other target (0.78 against 1.08). They raise the A0 fall slew under the second and third seeds (1.08 and 1.07 against 1.03 and 1.00). On balance all three remedies are kept. Doubling the dense points made the enable rise delay miss by up to 3.83 on one test point (1.95 V, 100 C, 1.5 ns, 1.16 fF, where the delay rises from -37 ps at 0.5 fF to 113 ps at 2.67 fF), and drawing the dense slews from the upper quarter of the range traded the A1 rise slew against the A0 slews, so neither was kept.
+
+Two variants of the split were tried on uncommitted changes to the code that became commit bf02caa, with the dense points off and the default seeds only, so their figures cannot be made again from the repository. The candidate list then also held the split degrees (4, 3, 3, 4) and (5, 3, 3, 3), which changed no figure of the committed split and were dropped. A knot in the normalised ln slew rather than in the raw slew gave 1.02, 1.18, 1.12 and 1.14 on the four mux2_4 slews and put the S to X positive rise slew at 1.09. Extra terms beyond the knot separable in (ln slew, ln load) of degree 1 and (supply, temperature) of degree 2 or 3 gave 1.05, 1.10, 1.12 and 0.89, against 1.05, 1.09, 1.12 and 0.94 for the committed split. Neither was kept.
+
+Note that more candidates also widen the gap between the score that ranks a candidate and its figures on the test set, which takes no part in the choice. In this release the ebufn_1 A to Z fall slew scores 0.40 and reaches 0.78 on the test set, and under the second seed pair the A1 to X rise slew scores 1.01 and reaches 1.40 on the test set.
 
 ## Figures of this release
 
-The figures below come from `guts run` on the embedded default at the commit that adds this file, and are stored in `models/*/cell.json`. The worst errors are relative to the measured value. Where the value is small, the 1.2 ps part of the bound decides, so a large percentage can still be within the bound (the enable rise delay crosses zero at slow enable slews and small loads).
+The figures below come from `guts run --jobs 3` on the embedded default at commit bf02caa, as its `build/report/fit.md` prints them. The worst errors are relative to the measured value. Where the value is small, the 1.2 ps part of the bound decides, so a large percentage can still be within the bound (the enable rise delay crosses zero at slow enable slews and small loads).
 
-| cell | target | terms | out-of-fold worst % | test worst % | selection worst % | worst / bound | written |
-|---|---|---|---|---|---|---|---|
-| ebufn_1 | A to Z rise delay | 210 | 1.57 | 0.47 | 0.21 | 0.52 | yes |
-| ebufn_1 | A to Z rise slew | 210 | 2.09 | 1.08 | 0.46 | 0.70 | yes |
-| ebufn_1 | A to Z fall delay | 210 | 0.68 | 0.40 | 0.40 | 0.23 | yes |
-| ebufn_1 | A to Z fall slew | 195 | 2.39 | 1.36 | 1.95 | 0.65 | yes |
-| ebufn_1 | TE_B to Z enable rise delay | 140 | 6.66 | 1.34 | 1.03 | 1.28 | no |
-| ebufn_1 | TE_B to Z enable rise slew | 210 | 1.85 | 1.72 | 1.13 | 0.62 | no (arc left out) |
-| ebufn_1 | TE_B to Z enable fall delay | 195 | 0.79 | 1.07 | 0.44 | 0.32 | no (arc left out) |
-| ebufn_1 | TE_B to Z enable fall slew | 210 | 1.42 | 1.04 | 0.73 | 0.34 | no (arc left out) |
-| mux2_4 | A0 to X rise delay | 210 | 0.56 | 0.28 | 0.40 | 0.19 | no (arc left out) |
-| mux2_4 | A0 to X rise slew | 210 | 3.77 | 2.23 | 1.43 | 1.08 | no |
-| mux2_4 | A0 to X fall delay | 195 | 0.61 | 0.54 | 0.36 | 0.20 | no (arc left out) |
-| mux2_4 | A0 to X fall slew | 210 | 2.70 | 3.09 | 1.67 | 1.03 | no |
-| mux2_4 | A1 to X rise delay | 210 | 0.52 | 0.39 | 0.27 | 0.17 | no (arc left out) |
-| mux2_4 | A1 to X rise slew | 210 | 3.39 | 2.29 | 1.34 | 1.13 | no |
-| mux2_4 | A1 to X fall delay | 195 | 0.76 | 0.48 | 0.29 | 0.25 | no (arc left out) |
-| mux2_4 | A1 to X fall slew | 210 | 2.79 | 3.10 | 2.14 | 1.03 | no |
-| mux2_4 | S to X positive rise delay | 210 | 0.51 | 0.23 | 0.16 | 0.17 | yes |
-| mux2_4 | S to X positive rise slew | 195 | 3.51 | 2.20 | 1.61 | 0.74 | yes |
-| mux2_4 | S to X positive fall delay | 210 | 0.44 | 0.32 | 0.26 | 0.15 | yes |
-| mux2_4 | S to X positive fall slew | 195 | 1.54 | 1.70 | 1.14 | 0.57 | yes |
-| mux2_4 | S to X negative rise delay | 210 | 0.51 | 0.26 | 0.19 | 0.17 | yes |
-| mux2_4 | S to X negative rise slew | 210 | 0.40 | 0.33 | 0.17 | 0.06 | yes |
-| mux2_4 | S to X negative fall delay | 195 | 0.36 | 0.39 | 0.28 | 0.13 | yes |
-| mux2_4 | S to X negative fall slew | 195 | 0.59 | 0.37 | 0.27 | 0.20 | yes |
+| cell | target | basis | terms | out-of-fold worst % | test worst % | selection worst % | worst / bound | written |
+|---|---|---|---|---|---|---|---|---|
+| ebufn_1 | A to Z rise delay | split at 0.282 ns | 245 | 0.54 | 1.51 | 0.21 | 0.50 | yes |
+| ebufn_1 | A to Z rise slew | slew group by condition | 165 | 1.84 | 0.90 | 0.83 | 0.61 | yes |
+| ebufn_1 | A to Z fall delay | split at 0.122 ns | 245 | 0.25 | 0.40 | 0.35 | 0.13 | yes |
+| ebufn_1 | A to Z fall slew | split at 0.122 ns | 245 | 1.43 | 2.70 | 1.41 | 0.78 | yes |
+| ebufn_1 | TE_B to Z enable rise delay | slew group by condition | 255 | 3.57 | 0.98 | 0.77 | 0.59 | yes |
+| ebufn_1 | TE_B to Z enable rise slew | split at 0.651 ns | 245 | 1.73 | 1.87 | 0.83 | 0.62 | yes |
+| ebufn_1 | TE_B to Z enable fall delay | split at 0.651 ns | 245 | 0.55 | 1.06 | 0.37 | 0.35 | yes |
+| ebufn_1 | TE_B to Z enable fall slew | split at 0.053 ns | 245 | 1.05 | 1.47 | 0.78 | 0.24 | yes |
+| mux2_4 | A0 to X rise delay | split at 0.023 ns | 245 | 0.44 | 0.38 | 0.22 | 0.15 | no (arc left out) |
+| mux2_4 | A0 to X rise slew | slew group by condition | 230 | 3.33 | 3.88 | 2.51 | 1.03 | no |
+| mux2_4 | A0 to X fall delay | split at 0.282 ns | 245 | 0.34 | 0.22 | 0.38 | 0.13 | no (arc left out) |
+| mux2_4 | A0 to X fall slew | split at 0.122 ns | 175 | 2.69 | 2.99 | 2.67 | 0.95 | no (arc left out) |
+| mux2_4 | A1 to X rise delay | split at 0.282 ns | 245 | 0.37 | 0.29 | 0.36 | 0.12 | no (arc left out) |
+| mux2_4 | A1 to X rise slew | slew group by condition | 165 | 6.13 | 3.23 | 2.51 | 1.16 | no |
+| mux2_4 | A1 to X fall delay | split at 0.023 ns | 175 | 0.51 | 0.87 | 0.29 | 0.29 | no (arc left out) |
+| mux2_4 | A1 to X fall slew | split at 0.651 ns | 175 | 2.63 | 2.48 | 1.20 | 0.82 | no (arc left out) |
+| mux2_4 | S to X positive rise delay | split at 0.282 ns | 245 | 0.32 | 0.50 | 0.11 | 0.17 | yes |
+| mux2_4 | S to X positive rise slew | slew group by condition | 230 | 1.75 | 2.34 | 0.83 | 0.74 | yes |
+| mux2_4 | S to X positive fall delay | split at 0.282 ns | 245 | 0.30 | 0.26 | 0.15 | 0.10 | yes |
+| mux2_4 | S to X positive fall slew | split at 0.651 ns | 245 | 1.40 | 2.07 | 0.64 | 0.69 | yes |
+| mux2_4 | S to X negative rise delay | split at 0.023 ns | 245 | 0.23 | 0.24 | 0.16 | 0.08 | yes |
+| mux2_4 | S to X negative rise slew | mixed | 210 | 0.39 | 0.42 | 0.14 | 0.08 | yes |
+| mux2_4 | S to X negative fall delay | slew group by condition | 230 | 0.36 | 0.46 | 0.30 | 0.15 | yes |
+| mux2_4 | S to X negative fall slew | split at 0.282 ns | 245 | 0.88 | 1.09 | 0.56 | 0.26 | yes |
 
-The misses sit at the edges of the range. The mux2_4 A0 and A1 slews miss at slow input slews in the 1.95 V, 100 C corner, where the output slew turns from following the load to following the input ramp, and the enable rise delay misses where it crosses zero, at slow enable slews and loads under 1 fF. A denser sample near those edges is the next thing to try, then a basis that follows the input ramp's share of the slew.
+ebufn_1 is now written whole. Its enable arc was also held against direct runs at its 48 acceptance points by `guts check unseen --jobs 3` on the models of that run, and its worst error was 0.18 times the bound of 5 % or 2 ps (rise slew at 1.646 V, 100 C, 0.271 ns and 5.88 fF). The check covers only the arcs that are written, so it did not run for mux2_4's A0 and A1 arcs.
+
+Two arcs of mux2_4 still miss, each on its rise slew at the slow-slew, hot, high-supply face:
+
+| arc | worst / write bound | where | worst / use bound (5 % or 2 ps) |
+|---|---|---|---|
+| A0 to X | 1.03 | rise slew out of fold at 1.95 V, 100 C, 1.474 ns and 0.50 fF, and on the test set at 1.95 V, 100 C, 1.5 ns and 1.60 fF | 0.62 |
+| A1 to X | 1.16 | rise slew out of fold at the grid point 1.95 V, 100 C, 1.5 ns and 5.12 fF | 0.70 |
+
+The use bound is 5/3 of the write bound at every value, so both arcs meet 5 % or 2 ps on the out-of-fold, test and selection points. Under the other two seed pairs their worst ratios reach 1.08 and 1.40 (0.65 and 0.84 of the use bound). Both arcs stay left out of the Liberty. None of the bases above follows the moving knee of the rise slew within 3 % at that corner of the range. The slew of these arcs is also the larger of two side states, which can put a crease into the surface where the two cross. The data set keeps only the larger value, so this was not checked.
