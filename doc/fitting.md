@@ -19,6 +19,8 @@ The mixed family exists because delays and slews grow nearly linearly with load 
 
 The two variants of the mixed family follow the slow-input face of the data. The share of the input ramp in a slow output edge changes strongly with supply and temperature (at 1.5 ns and 0.5 fF the enable rise delay of ebufn_1 falls from 578 ps at 1.60 V and -25 C to -37 ps at 1.95 V and 100 C), and a total degree of 4 leaves no room for a supply or temperature power of 3 or 4 in a term that also holds the slew or the load. The output slew of mux2_4 hardly depends on the input slew up to a knee and then grows with it (on the grids of the A0 and A1 arcs it moves by at most 0.45 ps from 0.01 ns to 0.122 ns), and a single polynomial bends across the knee. The split basis has one piece below the knot and one above, and because its extra terms are zero at the knot the two pieces meet there. The knee moves with supply, temperature and load (at 0.5 fF it lies between 0.122 ns and 0.282 ns for the rise slew at 1.95 V and 100 C, and above 0.651 ns for the fall slew at 1.60 V and -25 C), so each of the five inner index values (0.023 ns to 0.651 ns) is a candidate knot. The report counts both variants in the mixed family.
 
+The 20 added candidates make the fit about four times as costly. With every run read from the cache, `RAYON_NUM_THREADS=3 guts run --jobs 3` took 23 s of CPU time (10 s of wall time) at commit 0f28882 and 93 s (34 s) at commit c82c06c.
+
 Each candidate is ranked by the worse of two ratios to the write bound (3 % or 1.2 ps, whichever is larger): its worst out-of-fold error, and its worst error on the selection points when fitted on the training and validation sets. The least ratio wins, then the fewer terms. The selection points are 48 points a testbench drawn by one seed over the fitted range, 16 of them on its faces. They never enter a fit. The acceptance points that `guts check unseen` simulates are drawn by another seed and are read by nothing else, so the gate judges the models on points that had no part in choosing them.
 
 An arc is written to Liberty only if each of its four models stays within 3 % or 1.2 ps on the out-of-fold, test and selection points. An arc that misses is left out of the Liberty and listed in `signoff/pending` with its worst ratio. Its cell is still written for the arcs that pass, but carries `dont_use : true` and a comment naming each left-out arc and its worst ratio. OpenSTA drops every path through a missing arc without a word, and a synthesis tool would otherwise pick the incomplete cell.
