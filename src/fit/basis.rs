@@ -42,6 +42,22 @@ pub enum Basis {
         #[serde(default, skip_serializing_if = "Option::is_none")]
         load_cap: Option<u32>,
     },
+    /// The mixed basis with its slew group separable: the raw slew times Chebyshev products of
+    /// degree up to `slew_plane_degree` in (ln slew, ln load) and `slew_condition_degree` in
+    /// (supply, temperature). The ramp's share of a slow output edge moves with supply and
+    /// temperature more than a total degree allows.
+    MixedConditioned {
+        degree: u32,
+        load_degree: u32,
+        slew_plane_degree: u32,
+        slew_condition_degree: u32,
+        condition_caps: [u32; 2],
+    },
+    /// The mixed basis split at the raw slew `knot` (ns): its terms, plus the slew beyond the
+    /// knot (zero below it, over the largest slew) times Chebyshev polynomials of degree up to
+    /// `knot_degree`. The two pieces meet at the knot, where the output edge turns from
+    /// following the load to following the input ramp.
+    MixedKnot { degree: u32, load_degree: u32, slew_degree: u32, knot: f64, knot_degree: u32, condition_caps: [u32; 2] },
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -73,6 +89,8 @@ struct Mixed {
     plain: Vec<[u32; 4]>,
     load: Vec<[u32; 4]>,
     slew: Vec<[u32; 4]>,
+    /// Knot as a share of the largest slew, with the terms that multiply the slew beyond it
+    knot: Option<(f64, Vec<[u32; 4]>)>,
     ln_load_max: f64,
     ln_slew_max: f64,
     ln_load_min: f64,
@@ -90,9 +108,26 @@ impl Basis {
                 slew_knots.len() * load_knots.len() * monomial_count(2, *condition_degree)
             }
             Basis::Mixed { degree, load_degree, slew_degree, condition_caps, load_cap } => {
-                capped(*degree, condition_caps, *load_cap).len()
+                load_capped(*degree, condition_caps, *load_cap).len()
                     + load_terms(*load_degree, condition_caps, *load_cap).len()
-                    + capped(*slew_degree, condition_caps, *load_cap).len()
+                    + load_capped(*slew_degree, condition_caps, *load_cap).len()
+            }
+            Basis::MixedConditioned {
+                degree,
+                load_degree,
+                slew_plane_degree,
+                slew_condition_degree,
+                condition_caps,
+            } => {
+                capped(*degree, condition_caps).len()
+                    + capped(*load_degree, condition_caps).len()
+                    + separable(*slew_plane_degree, *slew_condition_degree, condition_caps).len()
+            }
+            Basis::MixedKnot { degree, load_degree, slew_degree, knot_degree, condition_caps, .. } => {
+                capped(*degree, condition_caps).len()
+                    + capped(*load_degree, condition_caps).len()
+                    + capped(*slew_degree, condition_caps).len()
+                    + capped(*knot_degree, condition_caps).len()
             }
         }
     }
@@ -105,20 +140,40 @@ impl Basis {
                 knots: None,
                 mixed: None,
             },
-            Basis::Mixed { degree, load_degree, slew_degree, condition_caps, load_cap } => Layout {
-                monomials: Vec::new(),
-                max_degree: (*degree).max(*load_degree).max(*slew_degree),
-                knots: None,
-                mixed: Some(Mixed {
-                    plain: capped(*degree, condition_caps, *load_cap),
-                    load: load_terms(*load_degree, condition_caps, *load_cap),
-                    slew: capped(*slew_degree, condition_caps, *load_cap),
-                    ln_load_max: bounds.ln_load.max,
-                    ln_slew_max: bounds.ln_slew.max,
-                    ln_load_min: bounds.ln_load.min,
-                    ln_slew_min: bounds.ln_slew.min,
-                }),
-            },
+            Basis::Mixed { degree, load_degree, slew_degree, condition_caps, load_cap } => Layout::mixed(
+                bounds,
+                load_capped(*degree, condition_caps, *load_cap),
+                load_terms(*load_degree, condition_caps, *load_cap),
+                load_capped(*slew_degree, condition_caps, *load_cap),
+                None,
+            ),
+            Basis::MixedConditioned {
+                degree,
+                load_degree,
+                slew_plane_degree,
+                slew_condition_degree,
+                condition_caps,
+            } => Layout::mixed(
+                bounds,
+                capped(*degree, condition_caps),
+                capped(*load_degree, condition_caps),
+                separable(*slew_plane_degree, *slew_condition_degree, condition_caps),
+                None,
+            ),
+            Basis::MixedKnot { degree, load_degree, slew_degree, knot, knot_degree, condition_caps } => {
+                // refuse a knot outside the slews
+                let (low, high) = (bounds.ln_slew.min.exp(), bounds.ln_slew.max.exp());
+                if !(knot.is_finite() && *knot > low && *knot < high) {
+                    bail!("slew knot {knot} ns does not lie inside the fitted slews, {low:.6} ns to {high:.6} ns");
+                }
+                Layout::mixed(
+                    bounds,
+                    capped(*degree, condition_caps),
+                    capped(*load_degree, condition_caps),
+                    capped(*slew_degree, condition_caps),
+                    Some((knot / high, capped(*knot_degree, condition_caps))),
+                )
+            }
             Basis::Separable { plane_degree, condition_degree } => {
                 // multiply plane and condition monomials
                 let plane = monomials(&[SLEW, LOAD], *plane_degree);
@@ -153,9 +208,43 @@ impl Basis {
 }
 
 impl Layout {
+    fn mixed(
+        bounds: &Bounds,
+        plain: Vec<[u32; 4]>,
+        load: Vec<[u32; 4]>,
+        slew: Vec<[u32; 4]>,
+        knot: Option<(f64, Vec<[u32; 4]>)>,
+    ) -> Layout {
+        // take the highest power of any group
+        let max_degree = plain
+            .iter()
+            .chain(&load)
+            .chain(&slew)
+            .chain(knot.iter().flat_map(|(_, terms)| terms))
+            .flat_map(|exponents| exponents.iter().copied())
+            .max()
+            .unwrap_or(0);
+        Layout {
+            monomials: Vec::new(),
+            max_degree,
+            knots: None,
+            mixed: Some(Mixed {
+                plain,
+                load,
+                slew,
+                knot,
+                ln_load_max: bounds.ln_load.max,
+                ln_slew_max: bounds.ln_slew.max,
+                ln_load_min: bounds.ln_load.min,
+                ln_slew_min: bounds.ln_slew.min,
+            }),
+        }
+    }
+
     pub(crate) fn terms(&self) -> usize {
         if let Some(mixed) = &self.mixed {
-            return mixed.plain.len() + mixed.load.len() + mixed.slew.len();
+            let beyond = mixed.knot.as_ref().map_or(0, |(_, terms)| terms.len());
+            return mixed.plain.len() + mixed.load.len() + mixed.slew.len() + beyond;
         }
         match &self.knots {
             Some((slew, load)) => slew.len() * load.len() * self.monomials.len(),
@@ -245,6 +334,15 @@ impl Mixed {
                 slot += 1;
             }
         }
+
+        // fill the group beyond the knot
+        if let Some((knot, list)) = &self.knot {
+            let beyond = (slew - knot).max(0.0);
+            for exponents in list {
+                row[slot] = beyond * term(exponents);
+                slot += 1;
+            }
+        }
     }
 }
 
@@ -310,6 +408,14 @@ impl fmt::Display for Basis {
             Basis::Mixed { degree, load_degree, slew_degree, .. } => {
                 write!(f, "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}")
             }
+            Basis::MixedConditioned { degree, load_degree, slew_plane_degree, slew_condition_degree, .. } => write!(
+                f,
+                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_plane_degree} in slew and load by {slew_condition_degree} in supply and temperature"
+            ),
+            Basis::MixedKnot { degree, load_degree, slew_degree, knot, knot_degree, .. } => write!(
+                f,
+                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}, slew beyond {knot} ns times degree {knot_degree}"
+            ),
         }
     }
 }
@@ -354,13 +460,17 @@ fn monomials(features: &[usize], degree: u32) -> Vec<[u32; 4]> {
 }
 
 /// Exponent vectors of total degree up to `degree` in all four features,
-/// with the supply and temperature powers capped, and the load power where a cap is given
-fn capped(degree: u32, caps: &[u32; 2], load_cap: Option<u32>) -> Vec<[u32; 4]> {
+/// with the supply and temperature powers capped
+fn capped(degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
     monomials(&[VDD, TEMP, SLEW, LOAD], degree)
         .into_iter()
         .filter(|exponents| exponents[VDD] <= caps[0] && exponents[TEMP] <= caps[1])
-        .filter(|exponents| load_cap.is_none_or(|cap| exponents[LOAD] <= cap))
         .collect()
+}
+
+/// Exponents as `capped` gives them, with the load power capped too where a cap is given
+fn load_capped(degree: u32, caps: &[u32; 2], load_cap: Option<u32>) -> Vec<[u32; 4]> {
+    capped(degree, caps).into_iter().filter(|exponents| load_cap.is_none_or(|cap| exponents[LOAD] <= cap)).collect()
 }
 
 /// Terms that multiply the raw load, none where the load is left out
@@ -368,7 +478,21 @@ fn load_terms(degree: u32, caps: &[u32; 2], load_cap: Option<u32>) -> Vec<[u32; 
     if load_cap == Some(0) {
         return Vec::new();
     }
-    capped(degree, caps, load_cap)
+    load_capped(degree, caps, load_cap)
+}
+
+/// Products of Chebyshev exponents of degree up to `plane_degree` in (ln slew, ln load) and
+/// `condition_degree` in (supply, temperature), with the supply and temperature powers capped
+fn separable(plane_degree: u32, condition_degree: u32, caps: &[u32; 2]) -> Vec<[u32; 4]> {
+    let plane = monomials(&[SLEW, LOAD], plane_degree);
+    let condition = monomials(&[VDD, TEMP], condition_degree);
+    let mut products = Vec::with_capacity(plane.len() * condition.len());
+    for left in &plane {
+        for right in condition.iter().filter(|exponents| exponents[VDD] <= caps[0] && exponents[TEMP] <= caps[1]) {
+            products.push([right[VDD], right[TEMP], left[SLEW], left[LOAD]]);
+        }
+    }
+    products
 }
 
 /// Raw knots (ns or pF) placed on the normalised log axis of range [min, max]

@@ -41,12 +41,38 @@ pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> 
         });
     }
 
+    // add slew groups of higher condition degree
+    for (degree, load_degree, slew_plane_degree, slew_condition_degree) in
+        [(4, 3, 2, 3), (4, 3, 2, 4), (4, 4, 2, 4), (4, 3, 3, 4), (5, 3, 2, 4)]
+    {
+        list.push(Candidate {
+            basis: Basis::MixedConditioned {
+                degree,
+                load_degree,
+                slew_plane_degree,
+                slew_condition_degree,
+                condition_caps: caps,
+            },
+            transform: Transform::Weighted,
+        });
+    }
+
     // The output of a disable run is held by a source, so the load plays no part and its terms
     // are left out, which leaves room for higher degrees in the others.
     if arc.bench == BenchKind::Disable {
         for (degree, slew_degree) in [(5, 3), (6, 4), (7, 5), (8, 6), (9, 7)] {
             list.push(Candidate {
                 basis: Basis::Mixed { degree, load_degree: 0, slew_degree, condition_caps: caps, load_cap: Some(0) },
+                transform: Transform::Weighted,
+            });
+        }
+    }
+
+    // split the mixed basis at each inner slew index value
+    for &knot in arc.slews.iter().skip(1).take(arc.slews.len().saturating_sub(2)) {
+        for (degree, load_degree, slew_degree, knot_degree) in [(4, 3, 3, 2), (4, 3, 3, 3), (4, 4, 4, 3)] {
+            list.push(Candidate {
+                basis: Basis::MixedKnot { degree, load_degree, slew_degree, knot, knot_degree, condition_caps: caps },
                 transform: Transform::Weighted,
             });
         }
@@ -60,7 +86,7 @@ pub fn family(candidate: &Candidate) -> &'static str {
         Basis::Polynomial { .. } => "polynomial",
         Basis::Separable { .. } => "separable",
         Basis::Hat { .. } => "hat",
-        Basis::Mixed { .. } => "mixed",
+        Basis::Mixed { .. } | Basis::MixedConditioned { .. } | Basis::MixedKnot { .. } => "mixed",
     }
 }
 
