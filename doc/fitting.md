@@ -82,7 +82,7 @@ Note that more candidates also widen the gap between the score that ranks a cand
 
 ## Figures of this release
 
-The figures below come from `guts run --jobs 3` on the embedded default at commit bf02caa, as its `build/report/fit.md` prints them. The worst errors are relative to the measured value. Where the value is small, the 1.2 ps part of the bound decides, so a large percentage can still be within the bound (the enable rise delay crosses zero at slow enable slews and small loads).
+The figures below come from `guts run --jobs 8` on the embedded default (ebufn_1, ebufn_8 and mux2_4) at commit 7698637, the run whose models are committed in `models/` at commit b1b093b and printed in its `build/report/fit.md`. The worst errors are relative to the measured value. Where the value is small, the 1.2 ps part of the bound decides, so a large percentage can still be within the bound (the enable rise delay and the disable delays cross zero at slow slews). The write rule is applied to each output edge, so an edge is written when every target of that edge meets it.
 
 | cell | target | basis | terms | out-of-fold worst % | test worst % | selection worst % | worst / bound | written |
 |---|---|---|---|---|---|---|---|---|
@@ -92,32 +92,61 @@ The figures below come from `guts run --jobs 3` on the embedded default at commi
 | ebufn_1 | A to Z fall slew | split at 0.122 ns | 245 | 1.43 | 2.70 | 1.41 | 0.78 | yes |
 | ebufn_1 | TE_B to Z enable rise delay | slew group by condition | 255 | 3.57 | 0.98 | 0.77 | 0.59 | yes |
 | ebufn_1 | TE_B to Z enable rise slew | split at 0.651 ns | 245 | 1.73 | 1.87 | 0.83 | 0.62 | yes |
-| ebufn_1 | TE_B to Z enable fall delay | split at 0.651 ns | 245 | 0.55 | 1.06 | 0.37 | 0.35 | yes |
-| ebufn_1 | TE_B to Z enable fall slew | split at 0.053 ns | 245 | 1.05 | 1.47 | 0.78 | 0.24 | yes |
-| mux2_4 | A0 to X rise delay | split at 0.023 ns | 245 | 0.44 | 0.38 | 0.22 | 0.15 | no (arc left out) |
+| ebufn_1 | TE_B to Z enable fall delay | split at 0.651 ns | 245 | 0.52 | 1.00 | 0.35 | 0.33 | yes |
+| ebufn_1 | TE_B to Z enable fall slew | split at 0.0531 ns | 245 | 0.98 | 1.53 | 0.78 | 0.24 | yes |
+| ebufn_1 | TE_B to Z disable 0 to Z delay | split at 0.282 ns | 175 | 38.79 | 12.94 | 3.32 | 0.42 | yes |
+| ebufn_1 | TE_B to Z disable 1 to Z delay | split at 0.0531 ns | 175 | 1111.01 | 373.55 | 9.87 | 4.65 | no |
+| ebufn_8 | A to Z rise delay | split at 0.651 ns | 245 | 0.77 | 0.60 | 0.28 | 0.26 | no (edge left out) |
+| ebufn_8 | A to Z rise slew | split at 0.0531 ns | 245 | 2.41 | 5.33 | 2.31 | 1.78 | no |
+| ebufn_8 | A to Z fall delay | split at 0.122 ns | 245 | 0.41 | 0.50 | 0.22 | 0.17 | yes |
+| ebufn_8 | A to Z fall slew | split at 0.282 ns | 155 | 3.31 | 2.66 | 1.91 | 0.89 | yes |
+| ebufn_8 | TE_B to Z enable rise delay | slew group by condition | 230 | 2.45 | 2.17 | 0.56 | 0.41 | yes |
+| ebufn_8 | TE_B to Z enable rise slew | slew group by condition | 255 | 2.94 | 2.81 | 1.13 | 0.98 | yes |
+| ebufn_8 | TE_B to Z enable fall delay | split at 0.122 ns | 245 | 0.38 | 0.28 | 0.19 | 0.13 | yes |
+| ebufn_8 | TE_B to Z enable fall slew | split at 0.282 ns | 245 | 1.77 | 0.99 | 0.51 | 0.32 | yes |
+| ebufn_8 | TE_B to Z disable 0 to Z delay | split at 0.122 ns | 155 | 0.61 | 0.68 | 0.54 | 0.23 | yes |
+| ebufn_8 | TE_B to Z disable 1 to Z delay | mixed | 65 | 163.36 | 134.55 | 132.63 | 2.84 | no |
+| mux2_4 | A0 to X rise delay | split at 0.0231 ns | 245 | 0.44 | 0.38 | 0.22 | 0.15 | no (edge left out) |
 | mux2_4 | A0 to X rise slew | slew group by condition | 230 | 3.33 | 3.88 | 2.51 | 1.03 | no |
-| mux2_4 | A0 to X fall delay | split at 0.282 ns | 245 | 0.34 | 0.22 | 0.38 | 0.13 | no (arc left out) |
-| mux2_4 | A0 to X fall slew | split at 0.122 ns | 175 | 2.69 | 2.99 | 2.67 | 0.95 | no (arc left out) |
-| mux2_4 | A1 to X rise delay | split at 0.282 ns | 245 | 0.37 | 0.29 | 0.36 | 0.12 | no (arc left out) |
+| mux2_4 | A0 to X fall delay | split at 0.282 ns | 245 | 0.34 | 0.22 | 0.38 | 0.13 | yes |
+| mux2_4 | A0 to X fall slew | split at 0.122 ns | 175 | 2.69 | 2.99 | 2.67 | 0.95 | yes |
+| mux2_4 | A1 to X rise delay | split at 0.282 ns | 245 | 0.37 | 0.29 | 0.36 | 0.12 | no (edge left out) |
 | mux2_4 | A1 to X rise slew | slew group by condition | 165 | 6.13 | 3.23 | 2.51 | 1.16 | no |
-| mux2_4 | A1 to X fall delay | split at 0.023 ns | 175 | 0.51 | 0.87 | 0.29 | 0.29 | no (arc left out) |
-| mux2_4 | A1 to X fall slew | split at 0.651 ns | 175 | 2.63 | 2.48 | 1.20 | 0.82 | no (arc left out) |
+| mux2_4 | A1 to X fall delay | split at 0.0231 ns | 175 | 0.51 | 0.87 | 0.29 | 0.29 | yes |
+| mux2_4 | A1 to X fall slew | split at 0.651 ns | 175 | 2.63 | 2.48 | 1.20 | 0.82 | yes |
 | mux2_4 | S to X positive rise delay | split at 0.282 ns | 245 | 0.32 | 0.50 | 0.11 | 0.17 | yes |
 | mux2_4 | S to X positive rise slew | slew group by condition | 230 | 1.75 | 2.34 | 0.83 | 0.74 | yes |
 | mux2_4 | S to X positive fall delay | split at 0.282 ns | 245 | 0.30 | 0.26 | 0.15 | 0.10 | yes |
 | mux2_4 | S to X positive fall slew | split at 0.651 ns | 245 | 1.40 | 2.07 | 0.64 | 0.69 | yes |
-| mux2_4 | S to X negative rise delay | split at 0.023 ns | 245 | 0.23 | 0.24 | 0.16 | 0.08 | yes |
+| mux2_4 | S to X negative rise delay | split at 0.0231 ns | 245 | 0.23 | 0.24 | 0.16 | 0.08 | yes |
 | mux2_4 | S to X negative rise slew | mixed | 210 | 0.39 | 0.42 | 0.14 | 0.08 | yes |
 | mux2_4 | S to X negative fall delay | slew group by condition | 230 | 0.36 | 0.46 | 0.30 | 0.15 | yes |
 | mux2_4 | S to X negative fall slew | split at 0.282 ns | 245 | 0.88 | 1.09 | 0.56 | 0.26 | yes |
 
-ebufn_1 is now written whole. Its enable arc was also held against direct runs at its 48 acceptance points by `guts check unseen --jobs 3` on the models of that run, and its worst error was 0.18 times the bound of 5 % or 2 ps (rise slew at 1.646 V, 100 C, 0.271 ns and 5.88 fF). The check covers only the arcs that are written, so it did not run for mux2_4's A0 and A1 arcs.
+Every enable edge of both drivers and the 0 to Z disable edge of both are written. The 1 to Z disable delays miss by 4.65 and 2.84 times, because at the chosen criterion they step with slew (`doc/disable.md`), and ebufn_8's A to Z rise slew misses by 1.78 times at 1.95 V, 100 C and 1.5 ns, where the output slew turns from following the load to following the input ramp, as mux2_4's A0 and A1 slews do below.
 
-Two arcs of mux2_4 still miss, each on its rise slew at the slow-slew, hot, high-supply face:
+`guts check unseen --jobs 8` on the models of that run held every written edge against direct runs at its 48 acceptance points: 1,344 values, the worst at 0.43 times the bound of 5 % or 2 ps (mux2_4 A0 to X fall slew). The worst of each enable and disable target:
+
+| cell | target | worst / (5 % or 2 ps) | at |
+|---|---|---|---|
+| ebufn_1 | TE_B to Z enable rise delay | 0.15 | 1.661 V, 52.1 C, 0.121 ns, 15.0 fF |
+| ebufn_1 | TE_B to Z enable rise slew | 0.18 | 1.646 V, 100.0 C, 0.271 ns, 5.88 fF |
+| ebufn_1 | TE_B to Z enable fall delay | 0.07 | 1.912 V, 79.4 C, 1.5 ns, 1.14 fF |
+| ebufn_1 | TE_B to Z enable fall slew | 0.11 | 1.648 V, 96.2 C, 1.063 ns, 1.47 fF |
+| ebufn_1 | TE_B to Z disable 0 to Z delay | 0.11 | 1.771 V, 50.7 C, 1.498 ns |
+| ebufn_8 | TE_B to Z enable rise delay | 0.16 | 1.737 V, -23.8 C, 0.562 ns, 105.9 fF |
+| ebufn_8 | TE_B to Z enable rise slew | 0.37 | 1.803 V, 7.8 C, 0.693 ns, 43.5 fF |
+| ebufn_8 | TE_B to Z enable fall delay | 0.05 | 1.624 V, 25.5 C, 0.535 ns, 29.3 fF |
+| ebufn_8 | TE_B to Z enable fall slew | 0.15 | 1.640 V, 88.0 C, 0.194 ns, 0.51 fF |
+| ebufn_8 | TE_B to Z disable 0 to Z delay | 0.09 | 1.634 V, 22.4 C, 0.194 ns |
+
+The check covers only the edges that are written, so the 1 to Z disable delays, ebufn_8's A to Z rise and mux2_4's A0 and A1 rise edges were not held against direct runs.
+
+Two arcs of mux2_4 still miss on their rise edge, each on its rise slew at the slow-slew, hot, high-supply face:
 
 | arc | worst / write bound | where | worst / use bound (5 % or 2 ps) |
 |---|---|---|---|
 | A0 to X | 1.03 | rise slew out of fold at 1.95 V, 100 C, 1.474 ns and 0.50 fF, and on the test set at 1.95 V, 100 C, 1.5 ns and 1.60 fF | 0.62 |
 | A1 to X | 1.16 | rise slew out of fold at the grid point 1.95 V, 100 C, 1.5 ns and 5.12 fF | 0.70 |
 
-The use bound is 5/3 of the write bound at every value, so both arcs meet 5 % or 2 ps on the out-of-fold, test and selection points. Under the other two seed pairs their worst ratios reach 1.08 and 1.40 (0.65 and 0.84 of the use bound). Both arcs stay left out of the Liberty. None of the bases above follows the moving knee of the rise slew within 3 % at that corner of the range. The slew of these arcs is also the larger of two side states, which can put a crease into the surface where the two cross. The data set keeps only the larger value, so this was not checked.
+The use bound is 5/3 of the write bound at every value, so both arcs meet 5 % or 2 ps on the out-of-fold, test and selection points. Under the other two seed pairs their worst ratios reach 1.08 and 1.40 (0.65 and 0.84 of the use bound). The rise edges of both arcs stay left out of the Liberty, and their fall edges are written. None of the bases above follows the moving knee of the rise slew within 3 % at that corner of the range. The slew of these arcs is also the larger of two side states, which can put a crease into the surface where the two cross. The data set keeps only the larger value, so this was not checked.
