@@ -36,7 +36,7 @@ In the written group, cell_rise holds the 0 to Z delay and cell_fall the 1 to Z 
 
 ## Models and the write rule
 
-The disable delays are fitted over the whole range like every target, by the same candidates, and the value fit weighted by its bound takes the values that cross zero. Because the held output makes them independent of the load, the candidates also include mixed bases without load terms. The 0 to Z delays meet the write rule (0.62 times the bound for ebufn_1, 0.35 for ebufn_8). The 1 to Z delays do not (7.17 and 2.92 times), so both disable arcs are left out of the Liberty and stand on the open list with their errors.
+The disable delays are fitted over the whole range like every target, by the same candidates, and the value fit weighted by its bound takes the values that cross zero. Because the held output makes them independent of the load, the candidates also include mixed bases without load terms. The write rule is applied to each output edge. The 0 to Z delays meet it (0.42 times the bound for ebufn_1, 0.23 for ebufn_8) and are written as cell_rise with a scalar zero rise_transition. The 1 to Z delays do not (4.65 and 2.84 times), so cell_fall and fall_transition are left out of both groups, and both edges stand on the open list with their errors. These figures come from `guts run --jobs 8` at commit 7698637, whose models are committed.
 
 The reason was measured. At 5 % the 1 to Z delay steps with slew, because the current falls fast while the series PMOS turns off and then slowly while the node between the two PMOS discharges through the output device, and 5 % lies near the knee between the two parts. Where the knee's level passes 5 % the crossing jumps from the slow tail to the fast part:
 
@@ -51,7 +51,15 @@ A smooth basis cannot follow a step of 10 ps to 13 ps within 1.2 ps. Taking the 
 
 ## The kit-disable gate
 
-`guts check kit-disable` compares every written disable table of the reference corner with the shipped one at every shipped grid point (a shipped load outside the written index is read at the nearest written load, since the value does not depend on the load) and holds the median relative error over every written driver to 25 %. Each driver's median is printed. A driver whose disable arc is left out under the write rule is named and not judged. While every disable arc is left out, as now, the gate has nothing to judge and says so. The direct-run medians of the study above (60.0 % for ebufn_1 and 18.4 % for ebufn_8) are the nearest figures for the two drivers until their tables are written.
+`guts check kit-disable` compares every written disable table of the reference corner with the shipped one at every shipped grid point (a shipped load outside the written index is read at the nearest written load, since the value does not depend on the load) and holds the median relative error over every written driver to 25 %. Each driver's median is printed. A table left out under the write rule is named and not judged, and the gate says N/A when no disable table is written. On the committed models it compared the two cell_rise tables:
+
+| driver | points | median error |
+|---|---|---|
+| ebufn_1 | 49 | 23.29 % |
+| ebufn_8 | 49 | 21.32 % |
+| both, the gate | 98 | 22.26 % |
+
+The 1 to Z delays are not judged while they are left out. The direct-run medians of the study above, which take both edges, are 60.0 % for ebufn_1 and 18.4 % for ebufn_8.
 
 ## Second simulation
 
