@@ -285,7 +285,7 @@ fn kit_disable_fails_on_a_missing_file_table_cell_or_value() {
         (
             "missing table",
             case_build("kit-disable-table", &without(&case(), "three_state_disable")),
-            "has no three_state_disable table",
+            "has no three_state_disable cell_rise, and no summary lists it as left out",
         ),
         (
             "garbled value",

@@ -186,32 +186,58 @@ pub fn drivers(
     let mut left_out = Vec::new();
     for cell in written_cells {
         for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
-            // set aside the tables left out under the write rule
-            let here: Vec<&(String, String, &'static str, String)> =
-                missed.iter().filter(|(name, output, _, _)| *name == cell.name && *output == pin.name).collect();
-            for (_, _, table, error) in &here {
-                left_out.push(format!("{} pin {} {table}: {error}", cell.name, pin.name));
+            // find the written tables
+            let groups: Vec<&TimingGroup> =
+                pin.timing.iter().filter(|group| group.timing_type == TimingType::ThreeStateDisable).collect();
+            let present: Vec<&str> = match groups.as_slice() {
+                [] => Vec::new(),
+                [group] => TABLES.into_iter().filter(|table| group.tables.contains_key(*table)).collect(),
+                _ => {
+                    bail!("the written {} pin {} has {} three_state_disable groups", cell.name, pin.name, groups.len())
+                }
+            };
+
+            // Set aside each absent table, which the summary must list as left out under the write
+            // rule. A table that is neither written nor listed fails.
+            let mut absent = Vec::new();
+            for table in TABLES.into_iter().filter(|table| !present.contains(table)) {
+                let listed = missed
+                    .iter()
+                    .find(|(name, output, missed_table, _)| *name == cell.name && *output == pin.name && *missed_table == table)
+                    .with_context(|| {
+                        format!("the written {} pin {} has no three_state_disable {table}, and no summary lists it as left out", cell.name, pin.name)
+                    })?;
+                left_out.push(format!("{} pin {} {table}: {}", cell.name, pin.name, listed.3));
+                absent.push(table);
             }
-            let tables: Vec<&str> = here.iter().map(|(_, _, table, _)| *table).collect();
-            if TABLES.iter().all(|table| tables.contains(table)) {
+            if present.is_empty() {
                 continue;
             }
 
             // compare the written group
-            let written = disable_group(cell, &pin.name, None, "written")?;
+            let written = groups[0];
             let shipped_cell = shipped_cells
                 .iter()
                 .find(|shipped| shipped.name == cell.name)
                 .with_context(|| format!("the shipped library has no {}", cell.name))?;
             let shipped = disable_group(shipped_cell, &pin.name, Some(&written.related_pin), "shipped")?;
             let name = format!("{} {} to {}", cell.name, written.related_pin, pin.name);
-            let points = compare_group(written, Units::of(written_header), shipped, Units::of(shipped_header), &tables)
+            let points = compare_group(written, Units::of(written_header), shipped, Units::of(shipped_header), &absent)
                 .with_context(|| name.clone())?;
             drivers.push(Driver { name, points });
         }
     }
     ensure!(!drivers.is_empty() || !left_out.is_empty(), "the written library holds no tri-state driver");
     Ok((drivers, left_out))
+}
+
+/// Whether a tri-state output of a written cell lacks a disable table
+fn lacks_a_disable_table(cell: &Cell) -> bool {
+    cell.pins.iter().filter(|pin| pin.three_state.is_some()).any(|pin| {
+        let tables: Vec<&TimingGroup> =
+            pin.timing.iter().filter(|group| group.timing_type == TimingType::ThreeStateDisable).collect();
+        !(tables.len() == 1 && TABLES.iter().all(|table| tables[0].tables.contains_key(*table)))
+    })
 }
 
 /// Median error over every point of every driver, the figure that the gate holds to the bound
@@ -275,15 +301,16 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
         .collect();
     let (shipped_header, shipped_cells) = read_file(&path, &names)?;
 
-    // list the disable tables left out under the write rule
+    // list the disable tables left out under the write rule, from the summaries of the cells
+    // that lack one
     let mut missed = Vec::new();
-    for cell in &names {
-        let models = CellModels::open(build, cell)?;
+    for cell in written_cells.iter().filter(|cell| lacks_a_disable_table(cell)) {
+        let models = CellModels::open(build, &cell.name)?;
         for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
             for edge in [Edge::Rise, Edge::Fall] {
                 if let Some(ratio) = arc.edge_ratio(edge).filter(|ratio| *ratio > 1.0) {
                     let error = format!("{} left out, worst error {ratio:.2} times the write bound", arc.arc);
-                    missed.push((cell.to_string(), arc.pin.clone(), Quantity::Delay.table(edge), error));
+                    missed.push((cell.name.clone(), arc.pin.clone(), Quantity::Delay.table(edge), error));
                 }
             }
         }
