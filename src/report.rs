@@ -127,8 +127,8 @@ pub fn write(
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
     let mut text = format!(
-        "# Fitting report\n\n{generated}\n\nThis run simulated {} transients for {} runs ({} from the cache, {} failed).\n\n{figures}\n\n",
-        tally.simulated, tally.runs, tally.cached, tally.failed
+        "# Fitting report\n\n{generated}\n\nThis run simulated {} transients for {} runs ({} from the cache, {} repeats of a run, {} failed).\n\n{figures}\n\n",
+        tally.simulated, tally.runs, tally.cached, tally.repeated, tally.failed
     );
     for summary in summaries {
         text.push_str(&cell_section(summary));
@@ -145,9 +145,10 @@ pub fn write(
 
     // print the summary
     eprintln!(
-        "guts: {} transients simulated, {} runs from the cache, {} failed; {} arcs left out",
+        "guts: {} transients simulated, {} runs from the cache, {} repeats of a run, {} failed; {} edges left out",
         tally.simulated,
         tally.cached,
+        tally.repeated,
         tally.failed,
         misses.len()
     );

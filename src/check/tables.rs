@@ -132,6 +132,30 @@ pub fn input_edge(header: &Header, slew: f64) -> Result<Vec<(f64, f64)>> {
     Ok(edge.into_iter().map(|(time, voltage)| (time - start, voltage)).collect())
 }
 
+/// Every combination of levels of the inputs other than the related pin
+fn other_levels(cell: &Cell, related: &str) -> Vec<Vec<(String, bool)>> {
+    let others: Vec<String> = cell
+        .pins
+        .iter()
+        .filter(|pin| pin.direction == Direction::Input && pin.name != related)
+        .map(|pin| pin.name.clone())
+        .collect();
+    (0..1usize << others.len())
+        .map(|bits| others.iter().enumerate().map(|(k, pin)| (pin.clone(), bits >> k & 1 == 1)).collect())
+        .collect()
+}
+
+/// Value of an expression with the related pin at one level and the others at a state
+fn level_of(expression: &Expr, related: &str, level: bool, state: &[(String, bool)]) -> Result<bool> {
+    expression.eval(&|name: &str| {
+        if name == related {
+            Some(level)
+        } else {
+            state.iter().find(|(pin, _)| pin == name).map(|(_, level)| *level)
+        }
+    })
+}
+
 /// States of the other inputs that sensitise a timing group of a written
 /// cell with its driver on: the output follows the related pin in the
 /// group's sense, and its `when` holds
@@ -148,27 +172,10 @@ pub fn sensitising(cell: &Cell, output: &Pin, group: &TimingGroup) -> Result<Vec
             bail!("{} {}: a non_unate group has no single edge to check", cell.name, group.related_pin)
         }
     };
-    let others: Vec<String> = cell
-        .pins
-        .iter()
-        .filter(|pin| pin.direction == Direction::Input && pin.name != group.related_pin)
-        .map(|pin| pin.name.clone())
-        .collect();
-
     // try every level of the other inputs
     let mut states = Vec::new();
-    for bits in 0..1usize << others.len() {
-        let state: Vec<(String, bool)> =
-            others.iter().enumerate().map(|(k, pin)| (pin.clone(), bits >> k & 1 == 1)).collect();
-        let value = |expression: &Expr, related: bool| {
-            expression.eval(&|name: &str| {
-                if name == group.related_pin {
-                    Some(related)
-                } else {
-                    state.iter().find(|(pin, _)| pin == name).map(|(_, level)| *level)
-                }
-            })
-        };
+    for state in other_levels(cell, &group.related_pin) {
+        let value = |expression: &Expr, related: bool| level_of(expression, &group.related_pin, related, &state);
         if let Some(three_state) = &three_state {
             if value(three_state, false)? || value(three_state, true)? {
                 continue;
@@ -218,27 +225,10 @@ pub fn driver_states(
         output.three_state.as_deref().with_context(|| format!("{} pin {} is not tri-state", cell.name, output.name))?,
     )?;
     let when = group.when.as_deref().map(Expr::parse).transpose()?;
-    let others: Vec<String> = cell
-        .pins
-        .iter()
-        .filter(|pin| pin.direction == Direction::Input && pin.name != group.related_pin)
-        .map(|pin| pin.name.clone())
-        .collect();
-
     // try every level of the other inputs with the enable pin on
     let mut states = Vec::new();
-    for bits in 0..1usize << others.len() {
-        let state: Vec<(String, bool)> =
-            others.iter().enumerate().map(|(k, pin)| (pin.clone(), bits >> k & 1 == 1)).collect();
-        let value = |expression: &Expr| {
-            expression.eval(&|name: &str| {
-                if name == group.related_pin {
-                    Some(on)
-                } else {
-                    state.iter().find(|(pin, _)| pin == name).map(|(_, level)| *level)
-                }
-            })
-        };
+    for state in other_levels(cell, &group.related_pin) {
+        let value = |expression: &Expr| level_of(expression, &group.related_pin, on, &state);
         if value(&three_state)? {
             continue;
         }

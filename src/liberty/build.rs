@@ -21,9 +21,9 @@ pub struct Refinement {
 }
 
 /// Liberty cell of one corner from a cell's shipped group and its models,
-/// and the arcs left out because their models miss the write rule. A cell
-/// with an arc left out is marked dont_use and names the arc in a note, and
-/// a cell with no arc left is not written.
+/// and the output edges left out because their models miss the write rule.
+/// A cell with an edge left out is marked dont_use and names the edge in a
+/// note, and a cell with no arc left is not written.
 pub fn cell(
     header: &Header,
     corner: &config::Corner,
@@ -190,7 +190,7 @@ pub fn library_path(build: &Path, corner: &str) -> PathBuf {
 }
 
 /// Write the library of every corner from the models of every configured
-/// cell, and return the arcs left out
+/// cell, and return the output edges left out
 pub fn write_corners(
     config: &Config,
     kit: &Kit,

@@ -39,6 +39,8 @@ pub struct Bench {
 pub struct Tally {
     pub runs: usize,
     pub cached: usize,
+    /// Runs that repeat one simulated in the same call and take its answer
+    pub repeated: usize,
     /// Transients, retries included
     pub simulated: usize,
     pub failed: usize,
@@ -256,7 +258,7 @@ impl Simulator {
                 // writing one cache entry would race. Disable runs repeat at every load.
                 if let Some(&leader) = queued.get(&key) {
                     repeats.push((bench_index, run_index, leader));
-                    tally.cached += 1;
+                    tally.repeated += 1;
                     continue;
                 }
                 queued.insert(key.clone(), keys.len());
@@ -314,6 +316,7 @@ impl Simulator {
         let mut total = self.tally.lock().unwrap();
         total.runs += tally.runs;
         total.cached += tally.cached;
+        total.repeated += tally.repeated;
         total.simulated += tally.simulated;
         total.failed += tally.failed;
         answers

@@ -85,7 +85,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the pin capacitances and the figures of every fit |
 | `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
 | `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
-| `report/misses.txt` | the arcs left out of the Liberty, which `guts check pending` holds against `signoff/pending` |
+| `report/misses.txt` | the output edges left out of the Liberty, by arc and edge, which `guts check pending` holds against `signoff/pending` |
 | `report/failed.txt` | the failed runs, when there are any |
 | `report/check_*.md` | every value that an own check compared |
 | `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |
@@ -98,7 +98,7 @@ A run in which any simulation failed lists every failed run on its output and in
 
 ## Limits
 
-The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 238e3fd the median error of the written tables against the kit's was 12.8 %, within the plain bound of 25 %. The extracted bound of 10 % waits for extracted netlists.
+The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 752170f the median error of the written tables against the kit's was 13.5 %, within the plain bound of 25 %. The extracted bound of 10 % waits for extracted netlists.
 
 Pin capacitances, rise and fall alike, are the charge drawn from a ramp source over the swing once the cell has settled, divided by the swing. That is a state quantity, so the rise and fall capacitances are equal by charge conservation.
 
