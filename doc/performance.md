@@ -7,7 +7,7 @@
 | run share | time in runs over the lifetime of every worker process | at least 95 % |
 | parallel efficiency | time in runs over the wall time of the simulation times the workers | at least 90 % |
 
-A run is timed from its first `alter` to its measured values, a load from the start of ngSpice_Circ to its end. You can measure both figures on your machine with `bench/schedule.sh`, which runs the embedded default from an empty build folder at 2, 6 and 8 workers and prints a table.
+A run is timed from its first `alter` to its measured values, a load from the start of ngSpice_Circ to its end. You can measure both figures on your machine with `bench/schedule.sh`, which runs the CI sample (the cells that `.ci/run` simulates afresh) from an empty build folder at 2, 6 and 8 workers and prints a table.
 
 ## Scheduling
 
@@ -28,8 +28,18 @@ Each row is one `guts run` of the CI sample (7,962 transients) from an empty bui
 
 The wall time is that of the simulation alone, without the fitting and the Liberty writing that follow it.
 
+## Figures with the disable arcs
+
+The disable arcs, one edge a run for the enable and disable testbenches, and the dense sample points at the hot, high-supply face brought the CI sample to 10,829 runs in 14 testbenches. The table below is `bench/schedule.sh` at commit becd420 on the same machine, with nothing else running. The wall time is that of the whole `guts run`, fitting and Liberty writing included, and the loads are those that the run printed.
+
+| workers | guts run s | simulation wall s | share % | efficiency % | loads |
+|---|---|---|---|---|---|
+| 2 | 488 | 468.2 | 91.2 | 91.2 | 13 |
+| 6 | 183 | 159.5 | 88.7 | 86.3 | 17 |
+| 8 | 159 | 137.4 | 85.9 | 85.5 | 23 |
+
 ## Why the targets are missed
 
-The run share is bounded by the library loads. A testbench load took 7.2 s to 10.4 s on this machine (8.8 s at 2 workers), about 50 runs' time, where the targets were set from a load of 2 s. The CI sample has 12 testbenches (six arcs and six capacitance testbenches of a few runs each), so even with no join the loads cost 106 s against 1,212 s of runs at 2 workers, a share of 92 %. At 8 workers every worker loads at least once and the loads slow down to 10.4 s each, and the runs themselves took 18 % longer than at 2 workers (1,425 s against 1,212 s for the same runs), so the efficiency falls with them. Two runs at 6 workers differed by 2.3 points of efficiency, so a single figure is good to about that.
+The run share is bounded by the library loads. A testbench load took 7.2 s to 10.4 s on this machine in the runs of commit 400b9a6 (8.8 s at 2 workers) and 5.8 s to 6.5 s in those of commit becd420, where the targets were set from a load of 2 s. The CI sample has 12 testbenches (six arcs and six capacitance testbenches of a few runs each), so even with no join the loads cost 106 s against 1,212 s of runs at 2 workers, a share of 92 %. At 8 workers every worker loads at least once and the loads slow down to 10.4 s each, and the runs themselves took 18 % longer than at 2 workers (1,425 s against 1,212 s for the same runs), so the efficiency falls with them. Two runs at 6 workers differed by 2.3 points of efficiency, so a single figure is good to about that.
 
 Both targets stand in `signoff/pending` with these figures. Folding the five input-capacitance testbenches into the arc testbenches of the same cells would save five loads, about 45 s of worker time at 8.8 s a load. By that count the share at 2 workers would rise by about 3 points, still short of 95 % at 6 and 8 workers.
