@@ -25,6 +25,47 @@ enum Action {
         #[command(flatten)]
         common: Common,
     },
+    /// Delays and output slews of an arc at one condition, from the model files
+    Delay {
+        /// Cell, such as sky130_fd_sc_hd__ebufn_8
+        cell: String,
+        /// Related pin of the arc
+        #[arg(long)]
+        related: Option<String>,
+        /// Liberty timing type: combinational, three_state_enable or three_state_disable
+        #[arg(long = "type")]
+        timing_type: Option<String>,
+        /// Liberty timing sense, where the pin and type leave more than one arc
+        #[arg(long)]
+        sense: Option<String>,
+        /// Every arc of the cell
+        #[arg(long, conflicts_with_all = ["related", "timing_type", "sense"])]
+        all: bool,
+        /// Supply in V
+        #[arg(long)]
+        supply: f64,
+        /// Temperature in C
+        #[arg(long)]
+        temperature: f64,
+        /// Input slew in ns, as the Liberty index gives it
+        #[arg(long)]
+        slew: f64,
+        /// Total net capacitance in pF, the output's own capacitance included, as OpenSTA reports it
+        #[arg(long)]
+        load: f64,
+        /// One JSON object an edge on a line
+        #[arg(long)]
+        json: bool,
+        /// Time this many answers against one libngspice run of the same point, and print the ratio
+        #[arg(long)]
+        benchmark: Option<usize>,
+        /// Configuration file instead of the embedded default
+        #[arg(long)]
+        config: Option<PathBuf>,
+        /// Build folder whose models are read before the committed ones
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+    },
     /// The project's own checks
     Check {
         #[command(subcommand)]
@@ -116,6 +157,31 @@ fn main() {
     let result = match cli.command {
         Action::Run { cells, arcs, common } => {
             config(&common).and_then(|config| guts::run::run(config, &cells, &arcs, common.jobs, &common.build))
+        }
+        Action::Delay {
+            cell,
+            related,
+            timing_type,
+            sense,
+            all,
+            supply,
+            temperature,
+            slew,
+            load,
+            json,
+            benchmark,
+            config: path,
+            build,
+        } => {
+            let query = guts::delay::Query { cell, related, timing_type, sense, all, supply, temperature, slew, load };
+            let config = match &path {
+                Some(path) => guts::config::Config::read(path),
+                None => guts::config::Config::embedded(),
+            };
+            config.and_then(|config| match benchmark {
+                Some(count) => guts::delay::benchmark(&config, &build, &query, count),
+                None => guts::delay::run(&config, &build, &query, json),
+            })
         }
         Action::Check { check } => match check {
             Check::Tables { common } => {

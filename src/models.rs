@@ -82,6 +82,19 @@ impl ArcSummary {
             .reduce(f64::max)
     }
 
+    /// Whether every target of an output edge meets the use case 1 bound, so that `guts delay`
+    /// serves it
+    pub fn edge_served(&self, edge: Edge) -> bool {
+        let reports: Vec<&TargetReport> = self
+            .target_list()
+            .iter()
+            .zip(&self.targets)
+            .filter(|((target_edge, _), _)| *target_edge == edge)
+            .map(|(_, report)| report)
+            .collect();
+        !reports.is_empty() && reports.iter().all(|report| report.use_ratio.is_some_and(|ratio| ratio <= 1.0))
+    }
+
     /// Whether every target of an output edge meets the write rule
     pub fn edge_admitted(&self, edge: Edge) -> bool {
         self.edge_ratio(edge).is_some_and(|ratio| ratio <= 1.0)
@@ -197,6 +210,11 @@ impl CellModels {
     /// The models of an arc, in the order of its targets
     pub fn arc_models(&self, arc: &ArcKey) -> Result<Vec<Model>> {
         arc.targets().iter().map(|&(edge, quantity)| self.model(arc, edge, quantity)).collect()
+    }
+
+    /// Model of one target of a summarised arc
+    pub fn summary_model(&self, arc: &ArcSummary, edge: Edge, quantity: Quantity) -> Result<Model> {
+        Model::read(target_path(&self.folder, &self.summary.cell, &arc.arc, edge, quantity))
     }
 
     /// Queries of the targets of an arc, in their order, for an output whose own Z capacitance is

@@ -29,10 +29,10 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
         let models = CellModels::open(build, cell)?;
         let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
         for arc in &plan.arcs {
-            // take the edges written to Liberty
+            // take the edges that guts delay serves, every written edge among them
             let summary = models.summary.arc(&arc.key.name())?;
             let edges: Vec<Edge> =
-                [Edge::Rise, Edge::Fall].into_iter().filter(|edge| summary.edge_admitted(*edge)).collect();
+                [Edge::Rise, Edge::Fall].into_iter().filter(|edge| summary.edge_served(*edge)).collect();
             if edges.is_empty() {
                 continue;
             }

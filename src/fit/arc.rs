@@ -23,6 +23,10 @@ pub struct TargetReport {
     /// Worst of the three ratios against the write rule
     pub worst_ratio: f64,
     pub admitted: bool,
+    /// Worst error over the use case 1 bound on the out-of-fold, test and selection points. A
+    /// model within it is served by `guts delay`, written to Liberty or not.
+    #[serde(default)]
+    pub use_ratio: Option<f64>,
     /// Best score of each basis family, the worse of its out-of-fold and selection ratios. It is
     /// None where every candidate was refused.
     pub families: Vec<(String, Option<f64>)>,
@@ -43,6 +47,11 @@ impl ArcFit {
     }
 }
 
+/// Worst use ratio of some figures, None where one of them lacks it
+fn use_ratio(figures: &[&Figures]) -> Option<f64> {
+    figures.iter().map(|figures| figures.worst_use_ratio).try_fold(0.0, |worst: f64, ratio| Some(worst.max(ratio?)))
+}
+
 /// Fit each target of an arc on its sample rows, rank the candidates on its
 /// selection rows, and judge the chosen model against the write rule
 pub fn fit_arc(
@@ -58,6 +67,7 @@ pub fn fit_arc(
         split_seed: config.fit.split_seed,
         fold_seed: config.fit.fold_seed,
         bound: Bound::new(config.fit.write_relative, config.fit.write_absolute_ns)?,
+        use_bound: Some(Bound::new(config.fit.use_relative, config.fit.use_absolute_ns)?),
     };
 
     // fit each target
@@ -106,6 +116,7 @@ pub fn fit_arc(
         // judge against the write rule
         let selection = model.selection.clone().context("the fit gave no selection figures")?;
         let worst_ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
+        let served = use_ratio(&[&model.out_of_fold, &model.test, &selection]);
         reports.push(TargetReport {
             target: name,
             basis: model.basis.to_string(),
@@ -116,6 +127,7 @@ pub fn fit_arc(
             selection,
             worst_ratio,
             admitted: worst_ratio <= 1.0,
+            use_ratio: served,
             families,
         });
         models.push(model);

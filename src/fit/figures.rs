@@ -23,6 +23,9 @@ pub struct Figures {
     pub worst_absolute: f64,
     /// Counts below the first edge, in each [edge, next edge) and at or above the last edge
     pub histogram: Vec<usize>,
+    /// Greatest error over the use case 1 bound, where the caller gave that bound
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub worst_use_ratio: Option<f64>,
 }
 
 impl Figures {
@@ -87,6 +90,14 @@ impl Figures {
             worst_relative,
             worst_absolute,
             histogram,
+            worst_use_ratio: None,
         })
+    }
+
+    /// The same figures with the worst error over a second bound, the use case 1 bound
+    pub fn with_use_bound(mut self, values: &[f64], predictions: &[f64], bound: Bound) -> Figures {
+        let worst = values.iter().zip(predictions).map(|(value, predicted)| bound.ratio(*predicted, *value));
+        self.worst_use_ratio = Some(worst.fold(0.0, f64::max));
+        self
     }
 }

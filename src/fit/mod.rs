@@ -55,6 +55,8 @@ pub struct Options {
     pub fold_seed: u64,
     /// In ns
     pub bound: Bound,
+    /// Use case 1 bound in ns, against which the out-of-fold figures are also judged
+    pub use_bound: Option<Bound>,
 }
 
 /// Text fields of the model file, given by the caller
@@ -217,8 +219,11 @@ pub fn fit_selecting(
         .iter()
         .map(|&row| candidate.transform.inverse(layout.evaluate(&features[row], coefficients.as_slice()), &points[row]))
         .collect();
-    let test =
+    let mut test =
         Figures::new(&test_points, &test_values, &test_predictions, options.bound).context("test set figures")?;
+    if let Some(bound) = options.use_bound {
+        test = test.with_use_bound(&test_values, &test_predictions, bound);
+    }
 
     // assemble the model
     let model = Model {
@@ -331,7 +336,11 @@ fn cross_validate(
         }
     }
 
-    Figures::new(&rows.points, &rows.values, &predictions, options.bound)
+    let figures = Figures::new(&rows.points, &rows.values, &predictions, options.bound)?;
+    Ok(match options.use_bound {
+        Some(bound) => figures.with_use_bound(&rows.values, &predictions, bound),
+        None => figures,
+    })
 }
 
 /// Figures on the selection points of a candidate fitted on every fitting row
@@ -355,7 +364,11 @@ fn judge_selection(
     }
     let points: Vec<Condition> = selection.iter().map(|observation| observation.point).collect();
     let values: Vec<f64> = selection.iter().map(|observation| observation.value).collect();
-    Figures::new(&points, &values, &predictions, options.bound).map(Some)
+    let figures = Figures::new(&points, &values, &predictions, options.bound)?;
+    Ok(Some(match options.use_bound {
+        Some(bound) => figures.with_use_bound(&values, &predictions, bound),
+        None => figures,
+    }))
 }
 
 /// Design and targets with each row scaled by its weight

@@ -5,6 +5,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use super::basis::Layout;
 use super::{Basis, Figures, Transform};
 use crate::condition::Condition;
 
@@ -122,10 +123,27 @@ impl Bounds {
     }
 }
 
-impl Model {
+/// A model with its basis laid out once, for many predictions
+pub struct Predictor<'a> {
+    model: &'a Model,
+    layout: Layout,
+}
+
+impl Predictor<'_> {
     /// Predicted value (ns) at `point`, refused outside the fitted range
     pub fn predict(&self, point: &Condition) -> Result<f64> {
-        let x = self.bounds.normalise(point)?;
+        let x = self.model.bounds.normalise(point)?;
+        let value = self.model.transform.inverse(self.layout.evaluate(&x, &self.model.coefficients), point);
+        if !value.is_finite() {
+            bail!("prediction at {point} is not finite");
+        }
+        Ok(value)
+    }
+}
+
+impl Model {
+    /// The model with its basis laid out and checked against its coefficients
+    pub fn predictor(&self) -> Result<Predictor<'_>> {
         let layout = self.basis.layout(&self.bounds)?;
         if layout.terms() != self.coefficients.len() {
             bail!(
@@ -135,13 +153,12 @@ impl Model {
                 self.coefficients.len()
             );
         }
+        Ok(Predictor { model: self, layout })
+    }
 
-        // evaluate and check the value
-        let value = self.transform.inverse(layout.evaluate(&x, &self.coefficients), point);
-        if !value.is_finite() {
-            bail!("prediction at {point} is not finite");
-        }
-        Ok(value)
+    /// Predicted value (ns) at `point`, refused outside the fitted range
+    pub fn predict(&self, point: &Condition) -> Result<f64> {
+        self.predictor()?.predict(point)
     }
 
     /// JSON text whose first line starts with the generated notice

@@ -264,6 +264,7 @@ mod tests {
             worst_relative: 0.01,
             worst_absolute: 0.001,
             histogram: vec![0; 12],
+            worst_use_ratio: None,
         }
     }
 
@@ -314,6 +315,7 @@ mod tests {
                 selection: figures(ratio / 2.0),
                 worst_ratio: ratio,
                 admitted: ratio <= 1.0,
+                use_ratio: Some(ratio * 0.6),
                 families: Vec::new(),
             })
             .collect();

@@ -64,6 +64,20 @@ pub struct Simulator {
 
 impl Simulator {
     pub fn open(kit: &Kit, header: &Header, process: &str, build: &Path, jobs: usize) -> Result<Simulator> {
+        let program = std::env::current_exe().context("finding the guts executable")?;
+        Simulator::open_with_program(kit, header, process, build, jobs, &program)
+    }
+
+    /// As `open`, with workers started from a given guts executable, for callers that are not
+    /// guts itself (tests)
+    pub fn open_with_program(
+        kit: &Kit,
+        header: &Header,
+        process: &str,
+        build: &Path,
+        jobs: usize,
+        program: &Path,
+    ) -> Result<Simulator> {
         // lock the build folder
         let command = std::env::args().collect::<Vec<_>>().join(" ");
         let lock = Lock::take(build, &command)?;
@@ -77,9 +91,10 @@ impl Simulator {
 
         // open the cache and pool
         let content = format!("{} {}", model_library_hash(&kit.model_library())?, file_hash(&kit.spice())?);
-        let version = ngspice_version(build)?;
+        let version = ngspice_version(build, program)?;
         let cache = Cache::new(&build.join("cache"), &kit.pdk_root.join(&kit.pdk), &content, &version)?;
-        let pool = Pool::new(jobs, &build.join("runs"))?;
+        ensure!((1..=pool::MOST_WORKERS).contains(&jobs), "guts takes 1 to {} workers, not {jobs}", pool::MOST_WORKERS);
+        let pool = Pool::with_program(jobs, &build.join("runs"), program);
         Ok(Simulator {
             kit: kit.clone(),
             header: header.clone(),
@@ -343,11 +358,10 @@ pub fn levels(header: &Header) -> Levels {
 }
 
 /// ngspice version, asked of a worker so the parent never loads libngspice
-fn ngspice_version(build: &Path) -> Result<String> {
+fn ngspice_version(build: &Path, program: &Path) -> Result<String> {
     // ask a worker process
     let folder = build.join("runs");
     std::fs::create_dir_all(&folder)?;
-    let program = std::env::current_exe()?;
     let output = std::process::Command::new(program)
         .arg("version-of-ngspice")
         .current_dir(&folder)

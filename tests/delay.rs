@@ -1,0 +1,334 @@
+// guts delay tests
+
+use guts::condition::Condition;
+use guts::config::Config;
+use guts::delay::{self, Query};
+use guts::measure;
+use guts::models::CellModels;
+use guts::plan::{Netlist, Shipped, Testbench};
+use guts::simulate::Simulator;
+use guts::target::{Edge, Quantity};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const EBUFN_1: &str = "sky130_fd_sc_hd__ebufn_1";
+const EBUFN_8: &str = "sky130_fd_sc_hd__ebufn_8";
+
+fn folder(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("guts-delay-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// Run guts delay on the committed models; its success and what it printed
+fn guts(arguments: &[&str]) -> (bool, String) {
+    let build = folder("empty-build");
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .arg("delay")
+        .args(arguments)
+        .arg("--build")
+        .arg(&build)
+        .output()
+        .expect("guts runs");
+    let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    (output.status.success(), printed)
+}
+
+fn query(cell: &str, related: &str, timing_type: &str, condition: [f64; 4]) -> Query {
+    Query {
+        cell: cell.into(),
+        related: Some(related.into()),
+        timing_type: Some(timing_type.into()),
+        sense: None,
+        all: false,
+        supply: condition[0],
+        temperature: condition[1],
+        slew: condition[2],
+        load: condition[3],
+    }
+}
+
+fn committed(cell: &str) -> CellModels {
+    CellModels::open(Path::new("/nonexistent/guts-build"), cell).expect("committed models")
+}
+
+fn z_of(cell: &str) -> f64 {
+    delay::z_capacitance(&Config::embedded().unwrap(), &committed(cell), "Z").unwrap()
+}
+
+#[test]
+fn answers_agree_with_a_direct_run_away_from_the_sample_conditions() {
+    println!("guts delay against direct libngspice runs of ebufn_1 at 1.73 V and 61 C, the load given as a total");
+    let config = Config::embedded().unwrap();
+    let shipped = Shipped::read(&config).unwrap();
+    let plan = shipped.plan(EBUFN_1).unwrap();
+    let models = committed(EBUFN_1);
+    let z = z_of(EBUFN_1);
+    let external = 0.0085;
+    let total = z + external;
+
+    // answer both arcs from the models
+    let mut testbenches = Vec::new();
+    let mut answers = Vec::new();
+    for (related, timing_type) in [("A", "combinational"), ("TE_B", "three_state_enable")] {
+        let query = query(EBUFN_1, related, timing_type, [1.73, 61.0, 0.3, total]);
+        let arc = delay::select(&models, &query).unwrap()[0];
+        answers.push(delay::answer(&models, arc, &query, z).unwrap());
+
+        // simulate the same point with the kit's netlist
+        let planned = plan.arcs.iter().find(|planned| planned.key.name() == arc.arc).unwrap();
+        testbenches.push(Testbench::Arc {
+            cell: EBUFN_1.into(),
+            inputs: plan.inputs.clone(),
+            arc: planned.clone(),
+            netlist: Netlist::Kit,
+            conditions: vec![Condition { supply: 1.73, temperature: 61.0, slew: 0.3, load: external }],
+            settle: config.settle[EBUFN_1].clone(),
+        });
+    }
+    let build = folder("direct");
+    let program = Path::new(env!("CARGO_BIN_EXE_guts"));
+    let simulator =
+        Simulator::open_with_program(&shipped.kit, &shipped.header, &shipped.process, &build, 2, program).unwrap();
+    let runs = simulator.run(&testbenches, "delay test").unwrap();
+
+    // compare every value within 5 % or 2 ps
+    for ((answer, testbench), runs) in answers.iter().zip(&testbenches).zip(&runs) {
+        let Testbench::Arc { arc, .. } = testbench else { unreachable!() };
+        let direct = measure::arc_values(arc, runs).unwrap().remove(0).unwrap();
+        for edge in &answer.edges {
+            for value in edge.values.as_ref().unwrap() {
+                let measured = direct[&(value.edge, value.quantity)];
+                let allowed = (0.05 * measured.abs()).max(0.002);
+                println!(
+                    "  {} {} {}: guts delay {:.5} ns, direct {:.5} ns",
+                    arc.key.name(),
+                    value.edge.name(),
+                    value.quantity.name(),
+                    value.ns,
+                    measured
+                );
+                assert!((value.ns - measured).abs() <= allowed, "{} against {measured}", value.ns);
+            }
+        }
+    }
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn answers_agree_with_opensta_on_a_net_it_reports() {
+    println!("guts delay against OpenSTA's report_dcalc on ebufn_8 driving a net, the written Liberty at tt_025C_1v80");
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let script = format!(
+        "read_liberty {}\nread_verilog {}\nlink_design ebufn8_net\nset_load 0.05 [get_ports z]\n\
+         set_input_transition 0.3 [get_ports {{a te_b}}]\nreport_net -digits 6 z\n\
+         report_dcalc -digits 6 -from driver/A -to driver/Z\nreport_dcalc -digits 6 -from driver/TE_B -to driver/Z\nexit\n",
+        root.join("liberty/guts__tt_025C_1v80.lib").display(),
+        root.join("tests/cases/delay/ebufn8_net.v").display()
+    );
+    let dir = folder("sta");
+    std::fs::write(dir.join("dcalc.tcl"), script).unwrap();
+    let output =
+        Command::new("sta").args(["-no_init", "-exit", "dcalc.tcl"]).current_dir(&dir).output().expect("sta runs");
+    let printed = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{printed}");
+
+    // read the net's total and each arc's delays and slews in order
+    let total: f64 = printed
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("Total capacitance:"))
+        .expect("report_net prints the total")
+        .trim()
+        .parse()
+        .unwrap();
+    let mut reported = Vec::new();
+    let mut arc = String::new();
+    for line in printed.lines() {
+        let line = line.trim();
+        if line.contains(" -> Z ") || line.starts_with("A ") {
+            arc = line.to_string();
+        }
+        for (prefix, quantity) in [("Delay = ", Quantity::Delay), ("Slew = ", Quantity::Slew)] {
+            if let Some(value) = line.strip_prefix(prefix) {
+                reported.push((arc.clone(), quantity, value.parse::<f64>().unwrap()));
+            }
+        }
+    }
+    println!("  total net capacitance {total} pF, {} values reported", reported.len());
+
+    // answer the same arcs at the total
+    let models = committed(EBUFN_8);
+    let z = z_of(EBUFN_8);
+    let answer = |related: &str, timing_type: &str| {
+        let query = query(EBUFN_8, related, timing_type, [1.8, 25.0, 0.3, total]);
+        let arc = delay::select(&models, &query).unwrap()[0];
+        delay::answer(&models, arc, &query, z).unwrap()
+    };
+    let value = |answer: &delay::ArcAnswer, edge: Edge, quantity: Quantity| -> f64 {
+        let edge = answer.edges.iter().find(|found| found.edge == edge).unwrap();
+        edge.values.as_ref().unwrap().iter().find(|value| value.quantity == quantity).unwrap().ns
+    };
+    let data = answer("A", "combinational");
+    let enable = answer("TE_B", "three_state_enable");
+    let disable = answer("TE_B", "three_state_disable");
+    let expected = [
+        ("A v -> Z v", Quantity::Delay, value(&data, Edge::Fall, Quantity::Delay)),
+        ("A v -> Z v", Quantity::Slew, value(&data, Edge::Fall, Quantity::Slew)),
+        ("TE_B ^ -> Z 0Z", Quantity::Delay, value(&disable, Edge::Rise, Quantity::Delay)),
+        ("TE_B v -> Z Z1", Quantity::Delay, value(&enable, Edge::Rise, Quantity::Delay)),
+        ("TE_B v -> Z Z1", Quantity::Slew, value(&enable, Edge::Rise, Quantity::Slew)),
+        ("TE_B v -> Z Z0", Quantity::Delay, value(&enable, Edge::Fall, Quantity::Delay)),
+        ("TE_B v -> Z Z0", Quantity::Slew, value(&enable, Edge::Fall, Quantity::Slew)),
+    ];
+
+    // agree within the table's interpolation, 1 %
+    for (arc, quantity, ours) in expected {
+        let theirs = reported
+            .iter()
+            .find(|(found, found_quantity, _)| found == arc && *found_quantity == quantity)
+            .unwrap_or_else(|| panic!("OpenSTA reported no {} for {arc}:\n{printed}", quantity.name()))
+            .2;
+        println!("  {arc} {}: OpenSTA {theirs:.6} ns, guts delay {ours:.6} ns", quantity.name());
+        assert!((ours - theirs).abs() <= 0.01 * theirs.abs(), "{arc}: {ours} against {theirs}");
+    }
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn each_form_of_the_command_answers() {
+    println!("guts delay: one arc, --all and --json");
+    let total = format!("{}", z_of(EBUFN_1) + 0.01);
+    let condition = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", total.as_str()];
+
+    // one arc as text
+    let (passed, printed) = guts(&[&[EBUFN_1, "--related", "A", "--type", "combinational"][..], &condition].concat());
+    println!("{printed}");
+    assert!(passed, "{printed}");
+    assert!(printed.contains("models of sky130_fd_sc_hd__ebufn_1 from"), "{printed}");
+    assert!(printed.contains("rise: delay") && printed.contains("fall: delay"), "{printed}");
+
+    // every arc, a refused disable edge listed
+    let (passed, printed) = guts(&[&[EBUFN_1, "--all"][..], &condition].concat());
+    println!("{printed}");
+    assert!(passed, "{printed}");
+    assert!(printed.contains("0 to Z: delay") && printed.contains("1 to Z: refused"), "{printed}");
+
+    // one object an edge as JSON
+    let (passed, printed) = guts(&[&[EBUFN_1, "--all", "--json"][..], &condition].concat());
+    assert!(passed, "{printed}");
+    let objects: Vec<serde_json::Value> =
+        printed.lines().filter(|line| line.starts_with('{')).map(|line| serde_json::from_str(line).unwrap()).collect();
+    assert_eq!(objects.len(), 6, "{printed}");
+    assert!(objects[0]["delay_ns"].as_f64().unwrap() > 0.0);
+    assert_eq!(objects[0]["supply_v"].as_f64(), Some(1.8));
+    assert!(objects[5]["refused"].as_str().is_some(), "{printed}");
+    assert!(objects[4].get("output_slew_ns").is_none(), "a disable edge has no slew");
+
+    // a disable arc alone fails on its refused edge after printing the served one
+    let (passed, printed) =
+        guts(&[&[EBUFN_1, "--related", "TE_B", "--type", "three_state_disable"][..], &condition].concat());
+    assert!(!passed && printed.contains("0 to Z: delay") && printed.contains("refused"), "{printed}");
+}
+
+#[test]
+fn queries_at_each_end_are_answered_and_just_past_refused() {
+    println!("guts delay: every range end answered, a point just past it refused with the range named");
+    let z = z_of(EBUFN_1);
+    let models = committed(EBUFN_1);
+    let middle = [1.8, 25.0, 0.3, z + 0.01];
+    let (low_load, high_load) = (z + 0.0005, z + 0.07599874);
+    let cases: [(usize, f64, f64, &str); 4] = [
+        (0, 1.60, 1.95, "supply"),
+        (1, -25.0, 100.0, "temperature"),
+        (2, 0.01, 1.5, "slew"),
+        (3, low_load, high_load, "load"),
+    ];
+    for (index, low, high, name) in cases {
+        for (end, past) in [(low, low - (high - low) * 1e-4), (high, high + (high - low) * 1e-4)] {
+            let mut at = middle;
+            at[index] = end;
+            let answered =
+                delay::answer(&models, &models.summary.arcs[0], &query(EBUFN_1, "A", "combinational", at), z);
+            assert!(answered.is_ok(), "{name} {end}: {:?}", answered.err());
+            at[index] = past;
+            let error = delay::answer(&models, &models.summary.arcs[0], &query(EBUFN_1, "A", "combinational", at), z)
+                .unwrap_err()
+                .to_string();
+            println!("  {name} {past}: {error}");
+            assert!(error.contains(name) && error.contains("outside the fitted range"), "{error}");
+        }
+    }
+}
+
+#[test]
+fn bad_queries_are_refused_with_their_reason() {
+    println!("guts delay: unknown names, a load under the Z capacitance and a garbled model file");
+    let total = format!("{}", z_of(EBUFN_1) + 0.01);
+    let condition = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", total.as_str()];
+    let under = format!("{}", z_of(EBUFN_1) * 0.9);
+    let low = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", under.as_str()];
+    let cases: Vec<(&str, Vec<&str>, &str)> = vec![
+        (
+            "unknown cell",
+            [&["sky130_fd_sc_hd__ebufn_0", "--all"][..], &condition].concat(),
+            "is not a cell of the configuration",
+        ),
+        (
+            "unknown pin",
+            [&[EBUFN_1, "--related", "B", "--type", "combinational"][..], &condition].concat(),
+            "has no arc from B",
+        ),
+        (
+            "unknown type",
+            [&[EBUFN_1, "--related", "A", "--type", "setup_rising"][..], &condition].concat(),
+            "of type setup_rising",
+        ),
+        (
+            "unknown sense",
+            [&[EBUFN_1, "--related", "A", "--type", "combinational", "--sense", "negative_unate"][..], &condition]
+                .concat(),
+            "and sense negative_unate",
+        ),
+        (
+            "load under Z",
+            [&[EBUFN_1, "--related", "A", "--type", "combinational"][..], &low].concat(),
+            "is not above the Z capacitance",
+        ),
+        (
+            "two arcs without a sense",
+            [&["sky130_fd_sc_hd__mux2_4", "--related", "S", "--type", "combinational"][..], &condition].concat(),
+            "so give --sense",
+        ),
+    ];
+    for (what, arguments, message) in cases {
+        let (passed, printed) = guts(&arguments);
+        println!("  {what}: {}", printed.lines().last().unwrap_or(""));
+        assert!(!passed, "{what}: {printed}");
+        assert!(printed.contains(message), "{what}: {printed}");
+    }
+
+    // garble one model file of a copy
+    let build = folder("garbled");
+    let copy = build.join("models").join(EBUFN_1);
+    std::fs::create_dir_all(&copy).unwrap();
+    let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("models").join(EBUFN_1);
+    for entry in std::fs::read_dir(&committed).unwrap() {
+        let path = entry.unwrap().path();
+        std::fs::copy(&path, copy.join(path.file_name().unwrap())).unwrap();
+    }
+    let garbled = copy.join("A_Z_combinational_positive_unate_rise_delay.json");
+    let text = std::fs::read_to_string(&garbled).unwrap().replacen("\"coefficients\"", "\"coefficients\" oops", 1);
+    std::fs::write(&garbled, text).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args([&["delay", EBUFN_1, "--related", "A", "--type", "combinational"][..], &condition].concat())
+        .arg("--build")
+        .arg(&build)
+        .output()
+        .unwrap();
+    let printed = String::from_utf8_lossy(&output.stderr).to_string();
+    println!("  garbled model: {}", printed.lines().last().unwrap_or(""));
+    assert!(!output.status.success());
+    assert!(printed.contains("A_Z_combinational_positive_unate_rise_delay.json"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+}

@@ -45,10 +45,40 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
+| `guts delay CELL ...` | the delays and output slews of an arc at one condition, from the models (see below) |
 
 Every command that simulates takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`). `guts check pending` takes `--list` and `--build`. `guts help COMMAND` shows the options of each command, and those are all there are.
 
 A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
+
+## Asking for one arc
+
+`guts delay` answers from the model files, so it needs no simulation. It reads the models of the cell from `build/models`, or from the repository's committed `models/` where the build has none, and says which on its error output. Cells, pins, timing types and senses are Liberty's own names. The load is the total net capacitance, as OpenSTA reports it for the net, and for a tri-state output guts subtracts the output's own written Z capacitance before it queries the models, which take the load outside the cell.
+
+```
+$ guts delay sky130_fd_sc_hd__ebufn_8 --related TE_B --type three_state_enable --supply 1.73 --temperature 61 --slew 0.3 --load 0.05
+guts delay: models of sky130_fd_sc_hd__ebufn_8 from /work/main/models
+sky130_fd_sc_hd__ebufn_8 TE_B to Z three_state_enable negative_unate at 1.73 V, 61 C, slew 0.3 ns, load 0.05 pF (0.037683 pF outside the cell):
+  rise: delay 0.218459 ns, slew 0.144300 ns (written)
+  fall: delay 0.259368 ns, slew 0.059592 ns (written)
+```
+
+With `--all` it answers every arc of the cell, and a disable arc gives its 0 to Z and 1 to Z delays only. With `--json` it prints one object an edge on a line, the units in the keys (`supply_v`, `temperature_c`, `input_slew_ns`, `load_pf`, `external_load_pf`, `delay_ns`, `output_slew_ns`), and `written` or `refused`.
+
+```
+$ guts delay sky130_fd_sc_hd__ebufn_1 --all --supply 1.8 --temperature 25 --slew 0.3 --load 0.0116
+...
+sky130_fd_sc_hd__ebufn_1 TE_B to Z three_state_disable positive_unate at 1.8 V, 25 C, slew 0.3 ns, load 0.0116 pF (0.010050 pF outside the cell):
+  0 to Z: delay 0.061745 ns (written)
+  1 to Z: refused, TE_B_Z_three_state_disable_positive_unate_fall_delay misses 5 % or 2 ps on its out-of-fold, test or selection points (2.79 times), as listed in signoff/pending
+$ guts delay sky130_fd_sc_hd__ebufn_1 --all --json --supply 1.8 --temperature 25 --slew 0.3 --load 0.0116
+{"cell": "sky130_fd_sc_hd__ebufn_1", "related_pin": "A", "pin": "Z", "timing_type": "combinational", "timing_sense": "positive_unate", "edge": "rise", "supply_v": 1.8, "temperature_c": 25, "input_slew_ns": 0.3, "load_pf": 0.0116, "external_load_pf": 0.010050085155384464, "models": "/work/main/models", "delay_ns": 0.2516989643327024, "output_slew_ns": 0.22745371480758947, "written": true}
+...
+```
+
+An edge is served when each of its models stays within 5 % or 2 ps on its out-of-fold, test and selection points, which is stricter than the out-of-fold figure alone. A served edge that the Liberty write rule (3 % or 1.2 ps) left out is still answered, and the answer says so. An edge with no served model is refused with its error, as `signoff/pending` lists it. A query outside the fitted range (supply, temperature, slew, or load less the Z capacitance), an unknown cell, pin, type or sense, a load not above the Z capacitance, or a model file that does not parse is refused with a message that names the range or the file, and the command exits with 1. A refused edge also fails a query of one arc, while `--all` prints its refusals and passes.
+
+`guts delay ... --benchmark N` times N answers of the queried arcs from models read once, runs the same point once in a fresh libngspice worker, and prints the ratio (`doc/performance.md`).
 
 ## How a run works
 
