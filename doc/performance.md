@@ -43,3 +43,14 @@ The disable arcs, one edge a run for the enable and disable testbenches, and the
 The run share is bounded by the library loads. A testbench load took 7.2 s to 10.4 s on this machine in the runs of commit 400b9a6 (8.8 s at 2 workers) and 5.8 s to 6.5 s in those of commit becd420, where the targets were set from a load of 2 s. The CI sample has 12 testbenches (six arcs and six capacitance testbenches of a few runs each), so even with no join the loads cost 106 s against 1,212 s of runs at 2 workers, a share of 92 %. At 8 workers every worker loads at least once and the loads slow down to 10.4 s each, and the runs themselves took 18 % longer than at 2 workers (1,425 s against 1,212 s for the same runs), so the efficiency falls with them. Two runs at 6 workers differed by 2.3 points of efficiency, so a single figure is good to about that.
 
 Both targets stand in `signoff/pending` with these figures. Folding the five input-capacitance testbenches into the arc testbenches of the same cells would save five loads, about 45 s of worker time at 8.8 s a load. By that count the share at 2 workers would rise by about 3 points, still short of 95 % at 6 and 8 workers.
+
+## Queries
+
+`guts delay ... --benchmark N` reads the models of the queried arcs once, times N answers, then runs the same point once in a fresh libngspice worker on the kit's netlist and prints both times and their ratio. Two runs at commit 60d22c0 on ebufn_1's A to Z arc at 1.73 V, 61 C, a slew of 0.3 ns and a total load of 0.01 pF gave the figures below. The machine ran nothing else.
+
+| run | a query (four models) | the transient | the testbench load | ratio to the transient | ratio with the load |
+|---|---|---|---|---|---|
+| 1 | 4.67 us | 27.1 ms | 5.16 s | 5.8e3 | 1.1e6 |
+| 2 | 3.92 us | 27.1 ms | 5.29 s | 6.9e3 | 1.4e6 |
+
+The target is a ratio of at least 10^5. A fresh run of one point needs the testbench load, and against that the ratio meets it. Against the transient alone it does not, because a transient at a small load takes tens of milliseconds and a query of four models with 165 to 255 terms each takes microseconds, so the figure stands in `signoff/pending`.
