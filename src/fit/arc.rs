@@ -150,3 +150,33 @@ pub fn characterisation(
     }
     Ok(fits)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::condition::Condition;
+
+    fn figures(use_ratio: Option<f64>) -> Figures {
+        Figures {
+            rows: 10,
+            worst_ratio: 0.5,
+            worst_point: Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 },
+            rmse: 0.001,
+            r_squared: 0.99,
+            worst_relative: 0.01,
+            worst_absolute: 0.001,
+            histogram: vec![0; 12],
+            worst_use_ratio: use_ratio,
+        }
+    }
+
+    #[test]
+    fn the_use_ratio_is_the_worst_of_the_three_sets() {
+        println!("use ratio: the worst of out-of-fold, test and selection, in any order, none if one lacks it");
+        let (low, high, middle) = (figures(Some(0.5)), figures(Some(1.2)), figures(Some(0.3)));
+        assert_eq!(use_ratio(&[&low, &high, &middle]), Some(1.2));
+        assert_eq!(use_ratio(&[&middle, &low, &high]), Some(1.2));
+        assert_eq!(use_ratio(&[&high, &middle, &low]), Some(1.2));
+        assert_eq!(use_ratio(&[&low, &figures(None), &middle]), None);
+    }
+}

@@ -140,7 +140,7 @@ Every enable edge of both drivers and the 0 to Z disable edge of both are writte
 | ebufn_8 | TE_B to Z enable fall slew | 0.15 | 1.640 V, 88.0 C, 0.194 ns, 0.51 fF |
 | ebufn_8 | TE_B to Z disable 0 to Z delay | 0.09 | 1.634 V, 22.4 C, 0.194 ns |
 
-The check covers only the edges that are written, so the 1 to Z disable delays, ebufn_8's A to Z rise and mux2_4's A0 and A1 rise edges were not held against direct runs.
+The check covers the edges that `guts delay` serves, every written edge among them. On the same models with the serve rule of commit 60d22c0 it compared 1,536 values, the worst still at 0.43, and mux2_4's A0 and A1 rise edges, served but not written, reached 0.32 and 0.36. The 1 to Z disable delays and ebufn_8's A to Z rise edge are not served and were not held against direct runs.
 
 Two arcs of mux2_4 still miss on their rise edge, each on its rise slew at the slow-slew, hot, high-supply face:
 
