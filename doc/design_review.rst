@@ -439,3 +439,15 @@ a design review. Each changed the design as the table says.
        and says N/A when none is written. A written driver without a disable
        table that no summary lists as missed still fails.
      - ``src/check/kit_disable.rs::tests::a_driver_without_a_disable_group_fails``
+   * - 30
+     - A model served by its out-of-fold figure alone can miss 5 % or 2 ps
+       on its own test set: ebufn_8's A to Z rise slew is 0.48 of that bound
+       out of fold and 1.07 of it on the test set (1.95 V, 100 C, 1.5 ns,
+       1.5 fF), so ``guts delay`` would answer it while its error is known
+       to be over the bound.
+     - major
+     - Built. An edge is served only when each of its models stays within
+       5 % or 2 ps on its out-of-fold, test and selection points, and
+       ``guts check unseen`` holds every served edge against direct runs.
+     - ``src/fit/arc.rs::tests::the_use_ratio_is_the_worst_of_the_three_sets``,
+       ``tests/delay.rs``
