@@ -111,6 +111,9 @@ pub struct Disable {
     pub candidates: Vec<f64>,
     /// Cells whose shipped disable tables choose the fraction
     pub study_cells: Vec<String>,
+    /// Cells whose medians are reported beside the study, without a say in the choice
+    #[serde(default)]
+    pub report_cells: Vec<String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -254,9 +257,13 @@ impl Config {
         }
         ensure!(!self.disable.candidates.is_empty(), "disable.candidates: no candidate fraction is listed");
         ensure!(!self.disable.study_cells.is_empty(), "disable.study_cells: no cell is listed");
-        for cell in &self.disable.study_cells {
-            crate::kit::check_name(cell).context("disable.study_cells")?;
-            ensure!(self.settle.contains_key(cell), "disable.study_cells: cell {cell} has no settling estimate");
+        for (key, cells) in
+            [("disable.study_cells", &self.disable.study_cells), ("disable.report_cells", &self.disable.report_cells)]
+        {
+            for cell in cells {
+                crate::kit::check_name(cell).context(key)?;
+                ensure!(self.settle.contains_key(cell), "{key}: cell {cell} has no settling estimate");
+            }
         }
         ensure!(
             self.disable.candidates.contains(&self.disable.fraction),
@@ -305,7 +312,17 @@ mod tests {
     fn embedded_default_reads() {
         println!("embedded default");
         let config = Config::embedded().unwrap();
-        assert_eq!(config.cells, ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__mux2_4"]);
+        assert_eq!(
+            config.cells,
+            [
+                "sky130_fd_sc_hd__ebufn_1",
+                "sky130_fd_sc_hd__ebufn_8",
+                "sky130_fd_sc_hd__einvp_2",
+                "sky130_fd_sc_hd__einvn_4",
+                "sky130_fd_sc_hd__mux2_4",
+                "sky130_fd_sc_hd__a2bb2o_1"
+            ]
+        );
         assert_eq!(config.sample.supplies.len() * config.sample.temperatures.len(), 30);
     }
 
@@ -316,7 +333,7 @@ mod tests {
         let cases = [
             ("unknown key", "colour", good.replace("[range]", "[range]\ncolour = 1")),
             ("garbled", "[fit", good.replace("[fit]", "[fit")),
-            ("bad cell name", "cells", good.replace("\"sky130_fd_sc_hd__mux2_4\"]", "\"mux2;shell\"]")),
+            ("bad cell name", "cells", good.replace("\"sky130_fd_sc_hd__a2bb2o_1\"]", "\"a2bb2o;shell\"]")),
             (
                 "cell without settling estimate",
                 "settle.sky130_fd_sc_hd__mux2_4",
@@ -386,6 +403,14 @@ mod tests {
                 "disable candidate of zero",
                 "disable.candidates",
                 good.replace("candidates = [0.01,", "candidates = [0.0, 0.01,"),
+            ),
+            (
+                "report cell without settling estimate",
+                "disable.report_cells",
+                good.replace(
+                    "report_cells = [\"sky130_fd_sc_hd__einvp_2\"",
+                    "report_cells = [\"sky130_fd_sc_hd__einvp_1\"",
+                ),
             ),
             ("same fit seeds", "fit.split_seed", good.replace("fold_seed = 5505", "fold_seed = 4404")),
             ("negative use bound", "fit.use_relative", good.replace("use_relative = 0.05", "use_relative = -0.001")),

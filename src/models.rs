@@ -333,7 +333,7 @@ mod tests {
     fn missing_models_name_every_folder() {
         println!("a cell without models names both folders searched");
         let build = empty_build("missing");
-        let error = model_folder(&build, "sky130_fd_sc_hd__einvp_2").unwrap_err().to_string();
+        let error = model_folder(&build, "sky130_fd_sc_hd__ebufn_2").unwrap_err().to_string();
         println!("  {error}");
         assert!(error.contains(&build.join("models").display().to_string()), "the build folder is not named");
         assert!(error.contains(COMMITTED), "the repository's models folder is not named");

@@ -65,12 +65,12 @@ fn unseen_fails_for_a_cell_without_models() {
     let dir = folder("no-models");
     let text = guts::config::DEFAULT
         .replace(
-            "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__mux2_4\"]",
-            "cells = [\"sky130_fd_sc_hd__einvp_2\"]",
+            "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__einvn_4\", \"sky130_fd_sc_hd__mux2_4\", \"sky130_fd_sc_hd__a2bb2o_1\"]",
+            "cells = [\"sky130_fd_sc_hd__ebufn_2\"]",
         )
-        .replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__einvp_2]");
-    assert!(text.contains("einvp_2\"]"), "the configuration was not changed");
-    let config = dir.join("einvp_2.toml");
+        .replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__ebufn_2]");
+    assert!(text.contains("ebufn_2\"]"), "the configuration was not changed");
+    let config = dir.join("ebufn_2.toml");
     std::fs::write(&config, text).unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))
         .args(["check", "unseen", "--jobs", "1", "--config"])
@@ -82,7 +82,7 @@ fn unseen_fails_for_a_cell_without_models() {
     let printed = String::from_utf8_lossy(&output.stderr);
     println!("{printed}");
     assert!(!output.status.success());
-    assert!(printed.contains("no models of sky130_fd_sc_hd__einvp_2"), "{printed}");
+    assert!(printed.contains("no models of sky130_fd_sc_hd__ebufn_2"), "{printed}");
     std::fs::remove_dir_all(&dir).unwrap();
 }
 

@@ -24,6 +24,7 @@ pub fn median_error(pairs: &[(f64, f64)]) -> Result<f64> {
 
 /// Disable values of one study cell: for each shipped slew, the 0 to Z and 1 to Z delays in ns for
 /// each candidate, and the shipped tables
+#[derive(Debug, Clone)]
 pub struct CellStudy {
     pub cell: String,
     /// Shipped index_1 in ns
@@ -115,7 +116,8 @@ fn shipped_tables(cell: &Cell, arc: &Arc, time_unit_ns: f64) -> Result<(Vec<Vec<
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // read the study cells' shipped groups
     let shipped = Shipped::read(&config)?;
-    let names: Vec<&str> = config.disable.study_cells.iter().map(String::as_str).collect();
+    let names: Vec<&str> =
+        config.disable.study_cells.iter().chain(&config.disable.report_cells).map(String::as_str).collect();
     let (header, cells) = read::read_file(&shipped.kit.liberty(&config.reference_corner), &names)?;
     let candidates = config.disable.candidates.clone();
 
@@ -187,9 +189,12 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         });
     }
 
-    // take the medians
-    let named = medians(&studies, &candidates, false)?;
-    let swapped = medians(&studies, &candidates, true)?;
+    // take the medians of the study cells, which alone choose
+    let chosen_by: Vec<CellStudy> =
+        studies.iter().filter(|study| config.disable.study_cells.contains(&study.cell)).cloned().collect();
+    ensure!(!chosen_by.is_empty(), "disable.study_cells names no cell that was studied");
+    let named = medians(&chosen_by, &candidates, false)?;
+    let swapped = medians(&chosen_by, &candidates, true)?;
     let mut per_cell = Vec::new();
     for study in &studies {
         per_cell.push(medians(std::slice::from_ref(study), &candidates, false)?);
@@ -197,10 +202,16 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
 
     // print the table
     let mut text = String::new();
-    let cells_header: Vec<&str> = studies.iter().map(|study| study.cell.as_str()).collect();
+    let cells_header: Vec<String> = studies
+        .iter()
+        .map(|study| {
+            let reported = !config.disable.study_cells.contains(&study.cell);
+            format!("{}{}", study.cell, if reported { " (reported only)" } else { "" })
+        })
+        .collect();
     writeln!(
         text,
-        "| criterion | median, both cells | {} | median with the edges swapped |",
+        "| criterion | median, study cells | {} | median with the edges swapped |",
         cells_header.join(" | ")
     )?;
     writeln!(text, "|---|---|{}---|", "---|".repeat(studies.len()))?;

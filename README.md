@@ -2,7 +2,7 @@
 
 guts is a delay calculator for the tri-state drivers of sky130_fd_sc_hd and the cells around a bus. It simulates each cell in ngspice through libngspice, fits regression models to the measured delays and slews, and writes Liberty that OpenSTA and Yosys read. Every number it writes comes from its own ngspice runs of the kit's transistor netlists with the kit's typical device models.
 
-This release builds three cells at the typical corner (tt_025C_1v80): the tri-state drivers sky130_fd_sc_hd__ebufn_1 and sky130_fd_sc_hd__ebufn_8, with their data, three_state_enable and three_state_disable arcs, and sky130_fd_sc_hd__mux2_4. The other cells, corners, arcs and outputs of the specification are listed in `signoff/pending`, each with its reason.
+This release builds six cells at the typical corner (tt_025C_1v80): the tri-state drivers sky130_fd_sc_hd__ebufn_1, ebufn_8, einvp_2 and einvn_4, with their data, three_state_enable and three_state_disable arcs, sky130_fd_sc_hd__mux2_4 ahead of the bus and sky130_fd_sc_hd__a2bb2o_1 after it. The other cells, corners, arcs and outputs of the specification are listed in `signoff/pending`, each with its reason.
 
 ## Quick start
 
@@ -18,7 +18,7 @@ and this one passes the tests:
 cargo test --release
 ```
 
-CI runs `.ci/run`, which builds guts, runs the tests, simulates the sample cells (ebufn_1 and mux2_4) afresh and writes the Liberty with ebufn_8 from its committed models, runs the own checks and then `signoff run signoff/guts.toml`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open list `signoff/pending`.
+CI runs `.ci/run`, which builds guts, runs the tests, simulates the sample cells (ebufn_1 and mux2_4) afresh and writes the Liberty with the other four cells from their committed models, runs the own checks and then `signoff run signoff/guts.toml`. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the open list `signoff/pending`.
 
 ## Tools
 

@@ -32,6 +32,8 @@ In the written group, cell_rise holds the 0 to Z delay and cell_fall the 1 to Z 
 | 20 % | 52.9 % | 52.9 % | 51.9 % | 86.1 % |
 | 50 % | 77.2 % | 79.3 % | 72.5 % | 106.2 % |
 
+The same command runs einvp_2 and einvn_4 beside the study and prints their medians apart, because the choice never saw them. At 5 % einvp_2 gives 8.7 % and einvn_4 25.8 % (run at commit 32cfa6f plus the report cells, the figures of every candidate in its `build/report/disable_criterion.md`).
+
 5 % has the least median over both cells and is configured. It meets the 25 % bound over both cells, but not on ebufn_1 alone (60.0 %), whose 0 to Z delays fall with slew (28.8 ps at 0.01 ns to 16.6 ps at 1.5 ns) where the shipped ones rise (35.6 ps to 101.9 ps). No single share fits both cells' shapes, and the shares between the candidates were not tried.
 
 ## Models and the write rule
@@ -51,13 +53,17 @@ A smooth basis cannot follow a step of 10 ps to 13 ps within 1.2 ps. Taking the 
 
 ## The kit-disable gate
 
-`guts check kit-disable` compares every written disable table of the reference corner with the shipped one at every shipped grid point (a shipped load outside the written index is read at the nearest written load, since the value does not depend on the load) and holds the median relative error over every written driver to 25 %. Each driver's median is printed. A table left out under the write rule is named and not judged, and the gate says N/A when no disable table is written. On the committed models it compared the two cell_rise tables:
+`guts check kit-disable` compares every written disable table of the reference corner with the shipped one at every shipped grid point (a shipped load outside the written index is read at the nearest written load, since the value does not depend on the load) and holds the median relative error over every written driver to 25 %. Each driver's median is printed. A table left out under the write rule is named and not judged, and the gate says N/A when no disable table is written. On the committed models it compared one table of each of the four drivers:
 
-| driver | points | median error |
-|---|---|---|
-| ebufn_1 | 49 | 23.29 % |
-| ebufn_8 | 49 | 21.32 % |
-| both, the gate | 98 | 22.26 % |
+| driver | table compared | points | median error |
+|---|---|---|---|
+| ebufn_1 | cell_rise (0 to Z) | 49 | 23.29 % |
+| ebufn_8 | cell_rise (0 to Z) | 49 | 21.32 % |
+| einvp_2 | cell_fall (1 to Z) | 49 | 7.66 % |
+| einvn_4 | cell_rise (0 to Z) | 49 | 22.16 % |
+| all four, the gate | | 196 | 19.79 % |
+
+The einv figures come from the run of the six cells whose models are committed with this table. On einvp_2 the 0 to Z edge misses the write rule (2.65 times) and its 1 to Z edge is written, the other way round from the three drivers that buffer or invert with TE_B.
 
 The 1 to Z delays are not judged while they are left out. The direct-run medians of the study above, which take both edges, are 60.0 % for ebufn_1 and 18.4 % for ebufn_8.
 

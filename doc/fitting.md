@@ -150,3 +150,22 @@ Two arcs of mux2_4 still miss on their rise edge, each on its rise slew at the s
 | A1 to X | 1.16 | rise slew out of fold at the grid point 1.95 V, 100 C, 1.5 ns and 5.12 fF | 0.70 |
 
 The use bound is 5/3 of the write bound at every value, so both arcs meet 5 % or 2 ps on the out-of-fold, test and selection points. Under the other two seed pairs their worst ratios reach 1.08 and 1.40 (0.65 and 0.84 of the use bound). The rise edges of both arcs stay left out of the Liberty, and their fall edges are written. None of the bases above follows the moving knee of the rise slew within 3 % at that corner of the range. The slew of these arcs is also the larger of two side states, which can put a crease into the surface where the two cross. The data set keeps only the larger value, so this was not checked.
+
+## The inverting drivers and a2bb2o_1
+
+einvp_2, einvn_4 and a2bb2o_1 were characterised whole with the candidates and sample above (`guts run` on the six cells, models committed with this section), and their basis study is the family table of that run's `build/report/fit.md`. The worst ratio to the write bound of the best candidate of each family, on the targets that miss:
+
+| cell | target | polynomial | separable | hat | mixed |
+|---|---|---|---|---|---|
+| einvp_2 | A to Z rise slew | 4.45 | 3.55 | 7.58 | 1.97 |
+| einvp_2 | A to Z fall delay | 37.77 | 12.07 | 25.32 | 1.02 (1.18 on the test set) |
+| einvp_2 | A to Z fall slew | 4.25 | 2.53 | 3.52 | 1.05 |
+| einvp_2 | TE to Z disable 0 to Z | 15.63 | 15.46 | 21.12 | 1.81 (2.65 on the test set) |
+| einvn_4 | A to Z rise slew | 4.70 | 3.79 | 7.32 | 2.46 |
+| einvn_4 | A to Z fall delay | 24.04 | 13.91 | 43.40 | 1.25 |
+| einvn_4 | A to Z fall slew | 4.33 | 3.71 | 4.27 | 1.20 |
+| einvn_4 | TE_B to Z disable 1 to Z | 13.12 | 13.12 | 30.20 | 3.40 |
+
+The mixed family wins every target, as on the first cells, and the three remedies of the section above are part of it. The A to Z arcs of both inverting drivers miss on both edges, so they are left out whole; their fall edges stay within 5 % or 2 ps and are served by `guts delay`, their rise edges are not. Every a2bb2o_1 target is within 0.64 of the bound, and every enable edge of the two drivers is written. `guts check unseen` on these models compared 2,976 values of every served edge of the six cells, the worst at 0.60 of 5 % or 2 ps (einvn_4 A to Z fall slew at 1.60 V, 13.7 C, 0.041 ns, 23.1 fF).
+
+The einvp_2 enable fall table crosses zero steeply at slow slews (-85 ps at 3.6 fF to 35 ps at 8 fF at 1.5 ns), and needs 25 load points to keep every cell centre within 1 % or 0.4 ps of the model. The table limit `liberty.max_points` was raised from 24 to 32 for it, and the centre bound is unchanged.
