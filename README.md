@@ -128,7 +128,7 @@ A run in which any simulation failed lists every failed run on its output and in
 
 ## Limits
 
-The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 752170f the median error of the written tables against the kit's was 13.5 %, within the plain bound of 25 %. The extracted bound of 10 % waits for extracted netlists.
+The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 1030c1e the median error of the written tables against the kit's was 14.7 % over the six cells, within the plain bound of 25 %, which `signoff` holds for the corner as a whole. Taken cell by cell from its reference data, the median is 5.9 % for ebufn_1, 11.7 % for mux2_4, 15.4 % to 15.8 % for einvn_4, einvp_2 and a2bb2o_1, and 30.9 % for ebufn_8, the largest cell, whose missing parasitics weigh most. The extracted bound of 10 % waits for extracted netlists.
 
 Pin capacitances, rise and fall alike, are the charge drawn from a ramp source over the swing once the cell has settled, divided by the swing. That is a state quantity, so the rise and fall capacitances are equal by charge conservation.
 

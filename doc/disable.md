@@ -63,7 +63,7 @@ A smooth basis cannot follow a step of 10 ps to 13 ps within 1.2 ps. Taking the 
 | einvn_4 | cell_rise (0 to Z) | 49 | 22.16 % |
 | all four, the gate | | 196 | 19.79 % |
 
-The einv figures come from the run of the six cells whose models are committed with this table. On einvp_2 the 0 to Z edge misses the write rule (2.65 times) and its 1 to Z edge is written, the other way round from the three drivers that buffer or invert with TE_B.
+The figures come from `guts check kit-disable` on the models of the six cells committed at commit 1030c1e. On einvp_2 the 0 to Z edge misses the write rule (2.65 times) and its 1 to Z edge is written, the other way round from the three drivers that buffer or invert with TE_B.
 
 The 1 to Z delays are not judged while they are left out. The direct-run medians of the study above, which take both edges, are 60.0 % for ebufn_1 and 18.4 % for ebufn_8.
 

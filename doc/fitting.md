@@ -153,7 +153,7 @@ The use bound is 5/3 of the write bound at every value, so both arcs meet 5 % or
 
 ## The inverting drivers and a2bb2o_1
 
-einvp_2, einvn_4 and a2bb2o_1 were characterised whole with the candidates and sample above (`guts run` on the six cells, models committed with this section), and their basis study is the family table of that run's `build/report/fit.md`. The worst ratio to the write bound of the best candidate of each family, on the targets that miss:
+einvp_2, einvn_4 and a2bb2o_1 were characterised whole with the candidates and sample above (`guts run` on the six cells at commit 1030c1e, whose models are committed), and their basis study is the family table of that run's `build/report/fit.md`. The worst ratio to the write bound of the best candidate of each family, on the targets that miss:
 
 | cell | target | polynomial | separable | hat | mixed |
 |---|---|---|---|---|---|
