@@ -130,21 +130,21 @@ pub fn answer(models: &CellModels, arc: &ArcSummary, query: &Query, z: f64) -> R
     let mut edges = Vec::new();
     for edge in [Edge::Rise, Edge::Fall] {
         // gather the edge's targets
-        let targets: Vec<(Quantity, &crate::fit::arc::TargetReport)> = arc
-            .target_list()
-            .iter()
-            .zip(&arc.targets)
-            .filter(|((target_edge, _), _)| *target_edge == edge)
-            .map(|((_, quantity), report)| (*quantity, report))
-            .collect();
+        let targets = arc.edge_reports(edge);
         if targets.is_empty() {
             continue;
         }
         let write_ratio = arc.edge_ratio(edge).unwrap_or(f64::INFINITY);
 
-        // refuse an edge whose models miss the use bound
-        let unserved = targets.iter().find(|(_, report)| !report.use_ratio.is_some_and(|ratio| ratio <= 1.0));
-        if let Some((_, report)) = unserved {
+        // refuse an edge whose models miss the use bound, naming the worst
+        if !arc.edge_served(edge) {
+            let report = targets
+                .iter()
+                .map(|(_, report)| *report)
+                .max_by(|left, right| {
+                    left.use_ratio.unwrap_or(f64::INFINITY).total_cmp(&right.use_ratio.unwrap_or(f64::INFINITY))
+                })
+                .context("an edge without targets")?;
             let ratio = report.use_ratio.map_or("unknown".to_string(), |ratio| format!("{ratio:.2}"));
             edges.push(EdgeAnswer {
                 edge,
@@ -322,8 +322,8 @@ pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize) -> 
     let mut served = Vec::new();
     for arc in &arcs {
         let z = z_capacitance(config, &models, &arc.pin)?;
-        for (&(edge, quantity), report) in arc.target_list().iter().zip(&arc.targets) {
-            if report.use_ratio.is_some_and(|ratio| ratio <= 1.0) {
+        for edge in [Edge::Rise, Edge::Fall].into_iter().filter(|edge| arc.edge_served(*edge)) {
+            for (quantity, _) in arc.edge_reports(edge) {
                 let model = models.summary_model(arc, edge, quantity)?;
                 check_range(&model, query, z)?;
                 served.push((model, z));

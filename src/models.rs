@@ -71,33 +71,27 @@ impl ArcSummary {
         targets(&self.timing_type)
     }
 
-    /// Worst ratio to the write bound of the targets of one output edge, None for an edge without
-    /// targets
-    pub fn edge_ratio(&self, edge: Edge) -> Option<f64> {
+    /// Quantities and reports of the targets of one output edge
+    pub fn edge_reports(&self, edge: Edge) -> Vec<(Quantity, &TargetReport)> {
         self.target_list()
             .iter()
             .zip(&self.targets)
             .filter(|((target_edge, _), _)| *target_edge == edge)
-            .map(|(_, report)| report.worst_ratio)
-            .reduce(f64::max)
+            .map(|((_, quantity), report)| (*quantity, report))
+            .collect()
+    }
+
+    /// Worst ratio to the write bound of the targets of one output edge, None for an edge without
+    /// targets
+    pub fn edge_ratio(&self, edge: Edge) -> Option<f64> {
+        self.edge_reports(edge).iter().map(|(_, report)| report.worst_ratio).reduce(f64::max)
     }
 
     /// Whether every target of an output edge meets the use case 1 bound, so that `guts delay`
     /// serves it
     pub fn edge_served(&self, edge: Edge) -> bool {
-        let reports: Vec<&TargetReport> = self
-            .target_list()
-            .iter()
-            .zip(&self.targets)
-            .filter(|((target_edge, _), _)| *target_edge == edge)
-            .map(|(_, report)| report)
-            .collect();
-        !reports.is_empty() && reports.iter().all(|report| report.use_ratio.is_some_and(|ratio| ratio <= 1.0))
-    }
-
-    /// Whether every target of an output edge meets the write rule
-    pub fn edge_admitted(&self, edge: Edge) -> bool {
-        self.edge_ratio(edge).is_some_and(|ratio| ratio <= 1.0)
+        let reports = self.edge_reports(edge);
+        !reports.is_empty() && reports.iter().all(|(_, report)| report.use_ratio.is_some_and(|ratio| ratio <= 1.0))
     }
 
     /// Worst ratio of its targets to the write bound
