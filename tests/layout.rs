@@ -34,6 +34,23 @@ fn modules() -> BTreeMap<String, PathBuf> {
     found
 }
 
+/// Test files of the source tree (src/fit/tests.rs), which `modules` leaves out
+fn test_files() -> Vec<PathBuf> {
+    let mut found = Vec::new();
+    let mut pending = vec![Path::new(env!("CARGO_MANIFEST_DIR")).join("src")];
+    while let Some(folder) = pending.pop() {
+        for entry in std::fs::read_dir(&folder).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                pending.push(path);
+            } else if path.file_stem().is_some_and(|stem| stem == "tests") {
+                found.push(path);
+            }
+        }
+    }
+    found
+}
+
 /// Source without its test module, which may reach back into its parent
 fn product_code(text: &str) -> &str {
     text.find("#[cfg(test)]\nmod tests").map_or(text, |at| &text[..at])
@@ -216,6 +233,18 @@ fn no_module_imports_one_that_imports_it_back() {
         let text = std::fs::read_to_string(&known[name]).unwrap();
         for path in paths_after(&text, "crate::") {
             if known.contains_key(&path[0]) && path[0] != top(name) {
+                entry.insert(path[0].clone());
+            }
+        }
+    }
+    // add the test files of a folder, which name other stages too
+    for path in test_files() {
+        let relative = path.strip_prefix(Path::new(env!("CARGO_MANIFEST_DIR")).join("src")).unwrap();
+        let stage = relative.iter().next().unwrap().to_string_lossy().into_owned();
+        let text = std::fs::read_to_string(&path).unwrap();
+        let entry = stages.entry(stage.clone()).or_default();
+        for path in paths_after(&text, "crate::") {
+            if known.contains_key(&path[0]) && path[0] != stage {
                 entry.insert(path[0].clone());
             }
         }

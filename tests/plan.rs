@@ -152,3 +152,20 @@ fn shipped_samples_count_and_stay_in_range() {
         }
     }
 }
+
+#[test]
+fn knots_sit_at_the_inner_slew_index_values() {
+    println!("candidates: one slew knot at each inner shipped slew index value of ebufn_1's A to Z arc");
+    let plan = shipped("sky130_fd_sc_hd__ebufn_1");
+    let arc = &plan.arcs[0];
+    let config = guts::config::Config::embedded().unwrap();
+    let mut knots: Vec<f64> = guts::fit::candidates::candidates(&config, arc, guts::fit::Transform::Log)
+        .iter()
+        .filter_map(|candidate| match candidate.basis {
+            guts::fit::Basis::MixedKnot { knot, .. } => Some(knot),
+            _ => None,
+        })
+        .collect();
+    knots.dedup();
+    assert_eq!(knots, arc.slews[1..arc.slews.len() - 1]);
+}

@@ -884,39 +884,6 @@ fn knot_outside_the_fitted_slews_is_refused() {
 }
 
 #[test]
-fn knots_sit_at_the_inner_slew_index_values() {
-    println!("candidates: one knot at each inner slew index value");
-    use crate::liberty::{TimingSense, TimingType};
-    use crate::plan::arcs::{Arc, ArcKey, BenchKind, States};
-    let arc = Arc {
-        key: ArcKey {
-            related: "A".into(),
-            output: "Z".into(),
-            timing_type: TimingType::Combinational,
-            sense: TimingSense::PositiveUnate,
-        },
-        bench: BenchKind::Arc,
-        when: None,
-        states: vec![States::Data(Vec::new())],
-        output_follows: true,
-        enabled_level: None,
-        criteria: Vec::new(),
-        slews: vec![0.01, 0.05, 0.3, 1.5],
-        loads: vec![0.0005, 0.005, 0.07],
-    };
-    let config = crate::config::Config::embedded().unwrap();
-    let mut knots: Vec<f64> = candidates::candidates(&config, &arc, Transform::Log)
-        .iter()
-        .filter_map(|candidate| match candidate.basis {
-            Basis::MixedKnot { knot, .. } => Some(knot),
-            _ => None,
-        })
-        .collect();
-    knots.dedup();
-    assert_eq!(knots, [0.05, 0.3]);
-}
-
-#[test]
 fn use_ratio_is_judged_against_its_own_bound() {
     println!("figures: worst over the use bound (5 % or 2 ps) beside the write bound (3 % or 1.2 ps)");
     // Errors of 40 ps on 1 ns and 1.5 ps on 1 ps: 0.8 and 0.75 of the use bound, 1.33 and 1.25 of the
