@@ -409,7 +409,7 @@ a design review. Each changed the design as the table says.
      - major
      - Built. Every enable and disable run takes one edge, from the operating
        point of a driver that has sat in the run's data state.
-     - ``tests/second_simulation.rs``, both tests
+     - ``tests/ngspice.rs``, the enable and disable tests against hand-built decks
    * - 27
      - Disable runs repeat at every load of the grid, because the held output
        makes the load irrelevant. Two workers finishing the same run wrote

@@ -69,4 +69,4 @@ The 1 to Z delays are not judged while they are left out. The direct-run medians
 
 ## Second simulation
 
-`tests/second_simulation.rs` compares one disable run of ebufn_1 through guts's testbench and measurement with a hand-built deck measured by ngspice's own `meas`, at 1.80 V, 25 C and a slew of 0.2823 ns, within 1 % or 0.5 ps. In its last run it gave 61.52 ps against 61.52 ps (0 to Z) and 34.62 ps against 34.63 ps (1 to Z). The two edges differ by far more than the bound, so a swap of the edges or a factor of 2 fails the test.
+`tests/ngspice.rs` compares one disable run of ebufn_1 through guts's testbench and measurement with a hand-built deck measured by ngspice's own `meas`, at 1.80 V, 25 C and a slew of 0.2823 ns, within 1 % or 0.5 ps. In its last run it gave 61.52 ps against 61.52 ps (0 to Z) and 34.62 ps against 34.63 ps (1 to Z). The two edges differ by far more than the bound, so a swap of the edges or a factor of 2 fails the test.
