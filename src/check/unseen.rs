@@ -15,7 +15,8 @@ use crate::target::Edge;
 use anyhow::{ensure, Context, Result};
 use std::path::Path;
 
-/// An arc under check: its cell, its acceptance points, its models and the output edges written
+/// An arc under check: its cell, its acceptance points, its models and the output edges that
+/// `guts delay` serves
 pub type Checked = (String, Arc, Vec<Condition>, Vec<Model>, Vec<Edge>);
 
 /// Testbenches of the acceptance points of every shipped model of every

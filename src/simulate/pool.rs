@@ -159,12 +159,7 @@ pub struct Pool {
 }
 
 impl Pool {
-    pub fn new(workers: usize, folder: &Path) -> Result<Pool> {
-        let program = std::env::current_exe().context("finding the guts executable")?;
-        Ok(Pool::with_program(workers, folder, &program))
-    }
-
-    /// A pool whose workers are another guts executable (tests)
+    /// A pool whose workers run the given guts executable
     pub fn with_program(workers: usize, folder: &Path, program: &Path) -> Pool {
         Pool {
             workers: workers.max(1),
