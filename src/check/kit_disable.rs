@@ -5,7 +5,7 @@ use crate::config::Config;
 use crate::kit::Kit;
 use crate::liberty::read::read_file;
 use crate::liberty::tables::{check_table, interpolate};
-use crate::liberty::{Cell, Header, Table, TimingGroup, TimingType};
+use crate::liberty::{Cell, Header, Pin, Table, TimingGroup, TimingType};
 use crate::models::CellModels;
 use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
@@ -156,19 +156,29 @@ impl Driver {
     }
 }
 
-/// The disable group of a tri-state pin, which must be exactly one
-fn disable_group<'a>(cell: &'a Cell, pin: &str, related: Option<&str>, whose: &str) -> Result<&'a TimingGroup> {
-    let pin = cell.pin(pin).with_context(|| format!("the {whose} {} has no pin {pin}", cell.name))?;
-    let groups: Vec<&TimingGroup> = pin
-        .timing
-        .iter()
-        .filter(|group| group.timing_type == TimingType::ThreeStateDisable)
-        .filter(|group| related.is_none_or(|related| group.related_pin == related))
-        .collect();
+/// Disable groups of a pin, at most one of which may relate to each pin
+fn disable_groups(pin: &Pin) -> Vec<&TimingGroup> {
+    pin.timing.iter().filter(|group| group.timing_type == TimingType::ThreeStateDisable).collect()
+}
+
+/// The shipped disable group of a tri-state pin from one related pin, which must be exactly one
+fn shipped_group<'a>(cell: &'a Cell, pin: &str, related: &str) -> Result<&'a TimingGroup> {
+    let pin = cell.pin(pin).with_context(|| format!("the shipped {} has no pin {pin}", cell.name))?;
+    let groups: Vec<&TimingGroup> =
+        disable_groups(pin).into_iter().filter(|group| group.related_pin == related).collect();
     match groups.as_slice() {
         [group] => Ok(group),
-        [] => bail!("the {whose} {} pin {} has no three_state_disable table", cell.name, pin.name),
-        _ => bail!("the {whose} {} pin {} has {} three_state_disable groups", cell.name, pin.name, groups.len()),
+        [] => bail!("the shipped {} pin {} has no three_state_disable table", cell.name, pin.name),
+        _ => bail!("the shipped {} pin {} has {} three_state_disable groups", cell.name, pin.name, groups.len()),
+    }
+}
+
+/// Written disable tables of a tri-state pin by name, from its one disable group
+fn written_tables<'a>(cell: &Cell, pin: &'a Pin) -> Result<(Option<&'a TimingGroup>, Vec<&'static str>)> {
+    match disable_groups(pin).as_slice() {
+        [] => Ok((None, Vec::new())),
+        [group] => Ok((Some(*group), TABLES.into_iter().filter(|table| group.tables.contains_key(*table)).collect())),
+        groups => bail!("the written {} pin {} has {} three_state_disable groups", cell.name, pin.name, groups.len()),
     }
 }
 
@@ -187,15 +197,7 @@ pub fn drivers(
     for cell in written_cells {
         for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
             // find the written tables
-            let groups: Vec<&TimingGroup> =
-                pin.timing.iter().filter(|group| group.timing_type == TimingType::ThreeStateDisable).collect();
-            let present: Vec<&str> = match groups.as_slice() {
-                [] => Vec::new(),
-                [group] => TABLES.into_iter().filter(|table| group.tables.contains_key(*table)).collect(),
-                _ => {
-                    bail!("the written {} pin {} has {} three_state_disable groups", cell.name, pin.name, groups.len())
-                }
-            };
+            let (group, present) = written_tables(cell, pin)?;
 
             // Set aside each absent table, which the summary must list as left out under the write
             // rule. A table that is neither written nor listed fails.
@@ -215,12 +217,12 @@ pub fn drivers(
             }
 
             // compare the written group
-            let written = groups[0];
+            let written = group.context("a written group without its tables")?;
             let shipped_cell = shipped_cells
                 .iter()
                 .find(|shipped| shipped.name == cell.name)
                 .with_context(|| format!("the shipped library has no {}", cell.name))?;
-            let shipped = disable_group(shipped_cell, &pin.name, Some(&written.related_pin), "shipped")?;
+            let shipped = shipped_group(shipped_cell, &pin.name, &written.related_pin)?;
             let name = format!("{} {} to {}", cell.name, written.related_pin, pin.name);
             let points = compare_group(written, Units::of(written_header), shipped, Units::of(shipped_header), &absent)
                 .with_context(|| name.clone())?;
@@ -233,11 +235,10 @@ pub fn drivers(
 
 /// Whether a tri-state output of a written cell lacks a disable table
 fn lacks_a_disable_table(cell: &Cell) -> bool {
-    cell.pins.iter().filter(|pin| pin.three_state.is_some()).any(|pin| {
-        let tables: Vec<&TimingGroup> =
-            pin.timing.iter().filter(|group| group.timing_type == TimingType::ThreeStateDisable).collect();
-        !(tables.len() == 1 && TABLES.iter().all(|table| tables[0].tables.contains_key(*table)))
-    })
+    cell.pins
+        .iter()
+        .filter(|pin| pin.three_state.is_some())
+        .any(|pin| written_tables(cell, pin).map_or(true, |(_, present)| present.len() < TABLES.len()))
 }
 
 /// Median error over every point of every driver, the figure that the gate holds to the bound
