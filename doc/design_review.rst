@@ -172,9 +172,9 @@ First review
        (``src/liberty/write.rs``). The extra corners are not built yet.
      - * ``tests/liberty_write.rs::library_text_is_well_formed`` (a 1.95 V,
          100 C corner)
-       * corner:tt_100C_1v80
-       * corner:tt_n25C_1v60
-       * corner:tt_100C_1v95
+       * guts:liberty:tt_100C_1v80/present
+       * guts:liberty:ss_100C_1v60/present
+       * guts:liberty:ff_100C_1v95/present
    * - 12
      - The AC capacitance at one bias differs from the ramp charge by up to
        48 %. For ebufn_1 the ramp gives 1.60 fF and AC gives 1.71 fF to
