@@ -97,7 +97,7 @@ The plan stage reads the shipped typical Liberty for the header (units, threshol
 
 All the testbenches of a run go to the worker processes (`guts worker`) at once. A worker loads one testbench from `decks/` with ngSpice_Circ, reads the model library once, and runs each condition with `alter` and `option temp` followed by `tran`. The largest testbenches are handed out first. When no testbench is left that nobody holds, an idle worker joins the one with the most runs left for each of its holders, so the workers finish together. The waveforms stay in memory, and only the measured values leave the worker. Each result is cached by the SHA-256 of the rendered deck, the run's commands, the model library's content, the ngspice version and the measurement code's version.
 
-The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). An arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. You find the fitting method and its figures in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
+The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). Each output edge of an arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. You find the fitting method and its figures in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
 
 A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself.
 

@@ -23,7 +23,7 @@ The 20 added candidates make the fit about four times as costly. With every run 
 
 Each candidate is ranked by the worse of two ratios to the write bound (3 % or 1.2 ps, whichever is larger): its worst out-of-fold error, and its worst error on the selection points when fitted on the training and validation sets. The least ratio wins, then the fewer terms. The selection points are 48 points a testbench drawn by one seed over the fitted range, 16 of them on its faces. They never enter a fit. The acceptance points that `guts check unseen` simulates are drawn by another seed and are read by nothing else, so the gate judges the models on points that had no part in choosing them.
 
-An arc is written to Liberty only if each of its four models stays within 3 % or 1.2 ps on the out-of-fold, test and selection points. An arc that misses is left out of the Liberty and listed in `signoff/pending` with its worst ratio. Its cell is still written for the arcs that pass, but carries `dont_use : true` and a comment naming each left-out arc and its worst ratio. OpenSTA drops every path through a missing arc without a word, and a synthesis tool would otherwise pick the incomplete cell.
+The write rule is applied to each output edge. An edge is written to Liberty only if each of its models (the delay and the slew of a data or enable edge, the delay alone of a disable edge) stays within 3 % or 1.2 ps on the out-of-fold, test and selection points. An edge that misses is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its worst ratio, and an arc whose edges both miss has no timing group. Its cell is still written for the edges that pass, but carries `dont_use : true` and a comment naming each left-out edge and its worst ratio. OpenSTA drops every path through a missing edge without a word, and a synthesis tool would otherwise pick the incomplete cell.
 
 ## Sample
 
