@@ -150,6 +150,7 @@ impl Config {
 
         // check the ranges
         for (key, [low, high]) in [("range.supply", self.range.supply), ("range.temperature", self.range.temperature)] {
+            ensure!(low.is_finite() && high.is_finite(), "{key}: the range from {low} to {high} is not finite");
             if low > high {
                 bail!("{key}: the minimum {low} is above the maximum {high}");
             }
@@ -183,6 +184,11 @@ impl Config {
                 "sample.temperatures: {temperature} C lies outside range.temperature"
             );
         }
+
+        // The models are queried and judged over the whole range, so the drawn points must reach
+        // both of its ends.
+        spans("sample.supplies", "V", &self.sample.supplies, "range.supply", self.range.supply)?;
+        spans("sample.temperatures", "C", &self.sample.temperatures, "range.temperature", self.range.temperature)?;
         ensure!(
             self.sample.drawn_per_condition >= FIXED_POINTS,
             "sample.drawn_per_condition: {} is under the {FIXED_POINTS} fixed points that every condition takes",
@@ -211,6 +217,10 @@ impl Config {
 
         // check the unseen points
         ensure!(
+            self.unseen.points > 0,
+            "unseen.points: no unseen point is drawn, so no basis could be judged on selection points"
+        );
+        ensure!(
             self.unseen.face_points <= self.unseen.points,
             "unseen.face_points: {} is more than the {} unseen.points",
             self.unseen.face_points,
@@ -237,6 +247,25 @@ impl Config {
         ] {
             ensure!(value.is_finite() && value >= 0.0, "{key}: the bound {value} is negative or not finite");
         }
+        for (keys, relative, absolute) in [
+            ("fit.use_relative and fit.use_absolute_ns", self.fit.use_relative, self.fit.use_absolute_ns),
+            ("fit.write_relative and fit.write_absolute_ns", self.fit.write_relative, self.fit.write_absolute_ns),
+            (
+                "liberty.centre_relative and liberty.centre_absolute_ns",
+                self.liberty.centre_relative,
+                self.liberty.centre_absolute_ns,
+            ),
+        ] {
+            ensure!(relative > 0.0 || absolute > 0.0, "{keys}: a bound that is zero in both parts allows nothing");
+        }
+
+        // The fit weights each value by the inverse of its write bound, which needs an absolute
+        // part above zero for a value near zero.
+        ensure!(
+            self.fit.write_absolute_ns > 0.0,
+            "fit.write_absolute_ns: the write bound needs an absolute part above zero, not {}",
+            self.fit.write_absolute_ns
+        );
 
         // check the capacitance runs
         let slew = self.capacitance.slew;
@@ -300,6 +329,19 @@ fn settling_time(key: &str, value: f64) -> Result<()> {
     Ok(())
 }
 
+/// Refuse an empty list of sample conditions, or one that does not reach both ends of its range
+fn spans(key: &str, unit: &str, values: &[f64], range_key: &str, range: [f64; 2]) -> Result<()> {
+    let low = values.iter().copied().reduce(f64::min).with_context(|| format!("{key}: no value is listed"))?;
+    let high = values.iter().copied().reduce(f64::max).unwrap_or(low);
+    ensure!(
+        low == range[0] && high == range[1],
+        "{key}: the sample reaches from {low} {unit} to {high} {unit}, short of {range_key} from {} {unit} to {} {unit}",
+        range[0],
+        range[1]
+    );
+    Ok(())
+}
+
 fn within(value: f64, range: [f64; 2]) -> bool {
     value >= range[0] && value <= range[1]
 }
@@ -357,6 +399,51 @@ mod tests {
                 good.replace("temperature = 25.0", "temperature = 100.1"),
             ),
             ("supply outside", "sample.supplies", good.replace("supplies = [1.60,", "supplies = [1.599,")),
+            ("infinite supply range", "range.supply", good.replace("supply = [1.60, 1.95]", "supply = [1.60, inf]")),
+            (
+                "infinite temperature range",
+                "range.temperature",
+                good.replace("temperature = [-25.0, 100.0]", "temperature = [-inf, 100.0]"),
+            ),
+            ("undefined supply", "sample.supplies", good.replace("supplies = [1.60,", "supplies = [nan, 1.60,")),
+            ("undefined corner voltage", "range.supply", good.replace("voltage = 1.80", "voltage = nan")),
+            (
+                "empty supply list",
+                "sample.supplies",
+                good.replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = []"),
+            ),
+            (
+                "empty temperature list",
+                "sample.temperatures",
+                good.replace("temperatures = [-25.0, 0.0, 25.0, 50.0, 75.0, 100.0]", "temperatures = []"),
+            ),
+            (
+                "supplies short of the range maximum",
+                "sample.supplies",
+                good.replace(
+                    "supplies = [1.60, 1.70, 1.80, 1.90, 1.95]",
+                    "supplies = [1.60, 1.70, 1.80, 1.90, 1.9499]",
+                ),
+            ),
+            (
+                "supplies short of the range minimum",
+                "sample.supplies",
+                good.replace(
+                    "supplies = [1.60, 1.70, 1.80, 1.90, 1.95]",
+                    "supplies = [1.6001, 1.70, 1.80, 1.90, 1.95]",
+                ),
+            ),
+            (
+                "temperatures short of the range minimum",
+                "sample.temperatures",
+                good.replace("temperatures = [-25.0, 0.0,", "temperatures = [-24.999, 0.0,"),
+            ),
+            (
+                "temperatures short of the range maximum",
+                "sample.temperatures",
+                good.replace("75.0, 100.0]\ndrawn", "75.0, 99.999]\ndrawn"),
+            ),
+            ("no unseen points", "unseen.points", good.replace("points = 48", "points = 0")),
             (
                 "temperature outside",
                 "sample.temperatures",
@@ -430,6 +517,29 @@ mod tests {
                 good.replace("write_absolute_ns = 0.0012", "write_absolute_ns = -0.0001"),
             ),
             (
+                "both use bound parts zero",
+                "fit.use_relative and fit.use_absolute_ns",
+                good.replace("use_relative = 0.05", "use_relative = 0.0")
+                    .replace("use_absolute_ns = 0.002", "use_absolute_ns = 0.0"),
+            ),
+            (
+                "both write bound parts zero",
+                "fit.write_relative and fit.write_absolute_ns",
+                good.replace("write_relative = 0.03", "write_relative = 0.0")
+                    .replace("write_absolute_ns = 0.0012", "write_absolute_ns = 0.0"),
+            ),
+            (
+                "write bound without an absolute part",
+                "fit.write_absolute_ns",
+                good.replace("write_absolute_ns = 0.0012", "write_absolute_ns = 0.0"),
+            ),
+            (
+                "both centre bound parts zero",
+                "liberty.centre_relative and liberty.centre_absolute_ns",
+                good.replace("centre_relative = 0.01", "centre_relative = 0.0")
+                    .replace("centre_absolute_ns = 0.0004", "centre_absolute_ns = 0.0"),
+            ),
+            (
                 "negative centre bound",
                 "liberty.centre_relative",
                 good.replace("centre_relative = 0.01", "centre_relative = -0.001"),
@@ -482,6 +592,19 @@ mod tests {
             ("no dense points", good.replace("per_condition = 12", "per_condition = 0")),
             ("dense slews over the whole range", good.replace("slew_fraction = 0.5", "slew_fraction = 1.0")),
             ("zero use bound part", good.replace("use_relative = 0.05", "use_relative = 0.0")),
+            ("zero absolute use bound part", good.replace("use_absolute_ns = 0.002", "use_absolute_ns = 0.0")),
+            ("zero relative write bound part", good.replace("write_relative = 0.03", "write_relative = 0.0")),
+            ("least absolute write bound", good.replace("write_absolute_ns = 0.0012", "write_absolute_ns = 1e-9")),
+            ("zero centre bound part", good.replace("centre_absolute_ns = 0.0004", "centre_absolute_ns = 0.0")),
+            (
+                "sample at the range ends only",
+                good.replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.95, 1.60]")
+                    .replace("supplies = [1.90, 1.95]", "supplies = [1.95]"),
+            ),
+            (
+                "one unseen point",
+                good.replace("points = 48", "points = 1").replace("face_points = 16", "face_points = 1"),
+            ),
             ("zero capacitance settle", good.replace("settle_ns = 1.0", "settle_ns = 0.0")),
             ("zero turn-off settle", good.replacen("turn_off_ns = 0.3", "turn_off_ns = 0.0", 1)),
             ("corner at the supply maximum", good.replace("voltage = 1.80", "voltage = 1.95")),

@@ -35,3 +35,42 @@ fn worker_counts_outside_the_limit_are_refused() {
     }
     std::fs::remove_dir_all(&folder).unwrap();
 }
+
+#[test]
+fn a_table_limit_below_the_shipped_grid_is_refused() {
+    println!("liberty.max_points: one below the longest shipped index refused before any run, the index itself taken");
+    let config = guts::config::Config::embedded().unwrap();
+    let shipped = guts::plan::Shipped::read(&config).unwrap();
+    let longest = shipped
+        .cells
+        .values()
+        .flat_map(|plan| &plan.arcs)
+        .map(|arc| arc.slews.len().max(arc.loads.len()))
+        .max()
+        .unwrap();
+    let limited = |points: usize| guts::config::DEFAULT.replace("max_points = 32", &format!("max_points = {points}"));
+
+    // refuse one below through guts run
+    let folder = folder("max-points");
+    let path = folder.join("below.toml");
+    std::fs::write(&path, limited(longest - 1)).unwrap();
+    let build = folder.join("build");
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["run", "--jobs", "1", "--config"])
+        .arg(&path)
+        .arg("--build")
+        .arg(&build)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("  max_points = {}: {}", longest - 1, stderr.lines().last().unwrap_or(""));
+    assert!(!output.status.success());
+    assert!(stderr.contains("liberty.max_points") && stderr.contains(&format!("{longest} points")), "{stderr}");
+    assert!(!build.exists(), "the refused run made {}", build.display());
+
+    // take the longest index itself
+    let at = guts::config::Config::parse(&limited(longest)).unwrap();
+    guts::plan::Shipped::read(&at).unwrap();
+    println!("  max_points = {longest}: read");
+    std::fs::remove_dir_all(&folder).unwrap();
+}

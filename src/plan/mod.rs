@@ -100,6 +100,25 @@ pub fn process(config: &Config, sections: &[String]) -> Result<String> {
     Ok(first.process.clone())
 }
 
+/// Refuse a table limit below the longest shipped index of the planned arcs, from which every
+/// written table starts
+fn check_max_points(config: &Config, plans: &BTreeMap<String, CellPlan>) -> Result<()> {
+    let longest = plans
+        .values()
+        .flat_map(|plan| plan.arcs.iter().map(move |arc| (arc.slews.len().max(arc.loads.len()), plan, arc)))
+        .max_by_key(|(length, _, _)| *length);
+    if let Some((length, plan, arc)) = longest {
+        ensure!(
+            config.liberty.max_points >= length,
+            "liberty.max_points: {} is below the {length} points of the shipped index of {} {}, from which its tables start",
+            config.liberty.max_points,
+            plan.cell.name,
+            arc.key.name()
+        );
+    }
+    Ok(())
+}
+
 /// What the kit ships for the configured cells
 pub struct Shipped {
     pub kit: Kit,
@@ -124,6 +143,7 @@ impl Shipped {
         for cell in &cells {
             plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header, config.disable.fraction)?);
         }
+        check_max_points(config, &plans)?;
         let process = process(config, &kit::model_sections(&kit.model_library())?)?;
         Ok(Shipped { kit, header, process, cells: plans })
     }
