@@ -13,7 +13,7 @@ pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build
     let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.run(&work.testbenches, "guts run")?;
     let measured = measure::characterisation(&work, &answers, build, GENERATED)?;
-    let fits = fit::arc::characterisation(&config, &simulator.waveform, GENERATED, &work, &measured)?;
+    let fits = fit::arc::characterisation(&config, &simulator.waveform, GENERATED, &work, &measured, jobs)?;
     let summaries = models::store_all(build, GENERATED, &shipped, &work, &fits, measured.capacitances)?;
     let cells = shipped.liberty_cells();
     let misses = liberty::build::write_corners(&config, &shipped.kit, &shipped.header, &cells, build, GENERATED)?;

@@ -38,6 +38,8 @@ pub struct ArcFit {
     pub arc: Arc,
     pub models: Vec<Model>,
     pub reports: Vec<TargetReport>,
+    /// Threads of the pool that fitted the candidates
+    pub threads: usize,
 }
 
 impl ArcFit {
@@ -132,23 +134,28 @@ pub fn fit_arc(
         });
         models.push(model);
     }
-    Ok(ArcFit { cell: cell.to_string(), arc: arc.clone(), models, reports })
+    let threads = rayon::current_num_threads();
+    Ok(ArcFit { cell: cell.to_string(), arc: arc.clone(), models, reports, threads })
 }
 
-/// Fit every planned arc on its measured rows
+/// Fit every planned arc on its measured rows, on a pool of `threads` threads
 pub fn characterisation(
     config: &Config,
     waveform: &Waveform,
     generated: &str,
     work: &Characterisation,
     measured: &Measured,
+    threads: usize,
 ) -> Result<Vec<ArcFit>> {
-    let mut fits = Vec::new();
-    for (item, rows) in work.arcs.iter().zip(&measured.rows) {
-        eprintln!("guts: fitting {} {}", item.cell, item.arc.key.name());
-        fits.push(fit_arc(config, waveform, generated, &item.cell, &item.arc, rows)?);
-    }
-    Ok(fits)
+    let pool = super::pool(threads)?;
+    pool.install(|| {
+        let mut fits = Vec::new();
+        for (item, rows) in work.arcs.iter().zip(&measured.rows) {
+            eprintln!("guts: fitting {} {} on {threads} threads", item.cell, item.arc.key.name());
+            fits.push(fit_arc(config, waveform, generated, &item.cell, &item.arc, rows)?);
+        }
+        Ok(fits)
+    })
 }
 
 #[cfg(test)]

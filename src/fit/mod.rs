@@ -10,7 +10,7 @@ mod tests;
 
 use std::fmt;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use nalgebra::{DMatrix, DVector};
 use rayon::prelude::*;
 use serde::{Deserialize, Serialize};
@@ -104,6 +104,17 @@ pub fn choose(trials: &[Trial]) -> Option<&Trial> {
         .filter_map(|trial| Some((trial, trial.score()?)))
         .min_by(|left, right| left.1.total_cmp(&right.1).then(left.0.terms.cmp(&right.0.terms)))
         .map(|(trial, _)| trial)
+}
+
+/// Pool of `threads` threads for the candidates of a fit, so that the fit keeps to the worker
+/// count of `--jobs`. Zero is refused, because rayon takes it as every core.
+pub fn pool(threads: usize) -> Result<rayon::ThreadPool> {
+    ensure!(threads > 0, "the fit needs at least one thread");
+    rayon::ThreadPoolBuilder::new()
+        .num_threads(threads)
+        .thread_name(|index| format!("guts-fit-{index}"))
+        .build()
+        .with_context(|| format!("starting {threads} fit threads"))
 }
 
 /// Split `rows` rows 50/25/25 by shuffled index. The validation and test sets

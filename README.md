@@ -47,7 +47,7 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts check pending` | the open list against the arcs that the last run left out |
 | `guts delay CELL ...` | the delays and output slews of an arc at one condition, from the models (see below) |
 
-Every command that simulates takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`). `guts check pending` takes `--list` and `--build`. `guts help COMMAND` shows the options of each command, and those are all there are.
+Every command that simulates takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core, and the threads of the fit in `guts run`), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`). `guts check pending` takes `--list` and `--build`. `guts help COMMAND` shows the options of each command, and those are all there are.
 
 A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
 
