@@ -5,8 +5,116 @@ use crate::fit::{Figures, HISTOGRAM_EDGES};
 use crate::models::CellSummary;
 use crate::simulate::pool::Timing;
 use crate::simulate::Simulator;
-use anyhow::Result;
-use std::path::Path;
+use anyhow::{Context, Result};
+use std::path::{Path, PathBuf};
+
+/// Folders of the build that a run replaces whole
+const REPLACED: [&str; 2] = ["models", "liberty"];
+
+/// Files of build/report that a run replaces, the misses list last
+const REPORTS: [&str; 2] = ["fit.md", "misses.txt"];
+
+/// Folder under the build into which a run writes its models, Liberty and report, so that they
+/// replace the build's own together or not at all. A run that fails leaves the build as it was
+/// and the folder is removed, and one that an interrupted run left behind is cleared by the next.
+pub struct Staging {
+    build: PathBuf,
+    folder: PathBuf,
+}
+
+impl Staging {
+    /// Start from the build's models, which a run of some cells or arcs keeps for the others
+    pub fn start(build: &Path) -> Result<Staging> {
+        // clear an interrupted run
+        let folder = build.join("staging");
+        if folder.exists() {
+            std::fs::remove_dir_all(&folder).with_context(|| format!("clearing {}", folder.display()))?;
+        }
+
+        // copy the models
+        let staging = Staging { build: build.to_path_buf(), folder };
+        let models = build.join("models");
+        if models.is_dir() {
+            copy_tree(&models, &staging.folder.join("models"))?;
+        }
+        std::fs::create_dir_all(&staging.folder).with_context(|| format!("making {}", staging.folder.display()))?;
+        Ok(staging)
+    }
+
+    /// Folder that the stages take as the build folder
+    pub fn folder(&self) -> &Path {
+        &self.folder
+    }
+
+    /// Move the staged models, Liberty and report into the build
+    pub fn replace(self) -> Result<()> {
+        // Remove the old report first, so that a replacement cut short leaves no misses list
+        // for `guts check pending` to pass on.
+        let report = self.build.join("report");
+        for name in REPORTS {
+            let path = report.join(name);
+            if path.exists() {
+                std::fs::remove_file(&path).with_context(|| format!("removing {}", path.display()))?;
+            }
+        }
+
+        // swap the folders
+        let retired = self.folder.join("retired");
+        std::fs::create_dir_all(&retired)?;
+        for name in REPLACED {
+            let (old, new) = (self.build.join(name), self.folder.join(name));
+            if old.exists() {
+                std::fs::rename(&old, retired.join(name)).with_context(|| format!("moving {} aside", old.display()))?;
+            }
+            if new.exists() {
+                std::fs::rename(&new, &old).with_context(|| format!("moving {} into place", new.display()))?;
+            }
+        }
+
+        // move the report files
+        std::fs::create_dir_all(&report)?;
+        for name in REPORTS {
+            let (from, to) = (self.folder.join("report").join(name), report.join(name));
+            std::fs::rename(&from, &to).with_context(|| format!("moving {} into place", from.display()))?;
+        }
+
+        // name the libraries
+        let liberty = self.build.join("liberty");
+        if liberty.is_dir() {
+            let mut libraries: Vec<PathBuf> =
+                std::fs::read_dir(&liberty)?.map(|entry| entry.map(|entry| entry.path())).collect::<Result<_, _>>()?;
+            libraries.sort();
+            for path in libraries {
+                eprintln!("guts: wrote {}", path.display());
+            }
+        }
+        std::fs::remove_dir_all(&self.folder).with_context(|| format!("removing {}", self.folder.display()))?;
+        Ok(())
+    }
+}
+
+impl Drop for Staging {
+    /// Remove the folder of a run that failed. A folder that cannot be removed here is cleared by
+    /// the next run's start.
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.folder);
+    }
+}
+
+/// Copy a folder and everything under it
+fn copy_tree(from: &Path, to: &Path) -> Result<()> {
+    std::fs::create_dir_all(to).with_context(|| format!("making {}", to.display()))?;
+    for entry in std::fs::read_dir(from).with_context(|| format!("reading {}", from.display()))? {
+        let path = entry?.path();
+        let target = to.join(path.file_name().context("a folder entry without a name")?);
+        if path.is_dir() {
+            copy_tree(&path, &target)?;
+        } else {
+            std::fs::copy(&path, &target).with_context(|| format!("copying {}", path.display()))?;
+        }
+    }
+    Ok(())
+}
 
 fn percent(value: f64) -> String {
     format!("{:.2}", 100.0 * value)

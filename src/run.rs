@@ -14,8 +14,11 @@ pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build
     let answers = simulator.run(&work.testbenches, "guts run")?;
     let measured = measure::characterisation(&work, &answers, build, GENERATED)?;
     let fits = fit::arc::characterisation(&config, &simulator.waveform, GENERATED, &work, &measured, jobs)?;
-    let summaries = models::store_all(build, GENERATED, &shipped, &work, &fits, measured.capacitances)?;
+    let staging = report::Staging::start(build)?;
+    let summaries = models::store_all(staging.folder(), GENERATED, &shipped, &work, &fits, measured.capacitances)?;
     let cells = shipped.liberty_cells();
-    let misses = liberty::build::write_corners(&config, &shipped.kit, &shipped.header, &cells, build, GENERATED)?;
-    report::write(build, GENERATED, &summaries, &simulator, &misses)
+    let misses =
+        liberty::build::write_corners(&config, &shipped.kit, &shipped.header, &cells, staging.folder(), GENERATED)?;
+    report::write(staging.folder(), GENERATED, &summaries, &simulator, &misses)?;
+    staging.replace()
 }

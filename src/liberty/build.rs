@@ -230,7 +230,6 @@ pub fn write_corners(
         let path = library_path(build, &corner.name);
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?;
-        eprintln!("guts: wrote {}", path.display());
     }
 
     // list each miss once

@@ -107,7 +107,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 
 ## What a run leaves
 
-`guts run` prints its progress as it simulates, then each arc it fits, each Liberty file it writes, the arcs it left out with their errors, and the run figures of the workers. Its outputs go under the build folder.
+`guts run` prints its progress as it simulates, then each arc it fits, the arcs it left out with their errors, the run figures of the workers, and each Liberty file it wrote. Its outputs go under the build folder. The models, the Liberty files and `report/fit.md` and `report/misses.txt` are written into `staging/` first and moved into place together once all of them are written, so a run that fails leaves those of the last run as they were.
 
 | path under the build folder | contents |
 |---|---|
