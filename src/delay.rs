@@ -311,10 +311,14 @@ pub fn run(config: &Config, build: &Path, query: &Query, as_json: bool) -> Resul
     Ok(())
 }
 
+/// Most answers that `guts delay --benchmark` times, some seconds at the microseconds that a query
+/// of every arc of a cell takes
+pub const MOST_QUERIES: usize = 1_000_000;
+
 /// `guts delay --benchmark COUNT`: the time of COUNT answers of the queried arcs from models that
 /// are already read, against one libngspice run of the same point in a fresh worker, in one run
-pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize) -> Result<()> {
-    ensure!(count > 0, "--benchmark needs a count of queries above zero");
+pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize, as_json: bool) -> Result<()> {
+    ensure!(count > 0 && count <= MOST_QUERIES, "--benchmark takes 1 to {MOST_QUERIES} queries, not {count}");
 
     // read the models once
     let models = CellModels::open(build, &query.cell)?;
@@ -381,15 +385,29 @@ pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize) -> 
     let runs = simulator.tally().simulated;
 
     // print the ratio
+    ensure!(per_query > 0.0, "{count} queries took no measurable time; give a larger count");
+    let (ratio, with_loads) = (timing.runs / per_query, (timing.runs + timing.loads) / per_query);
+    if as_json {
+        let figures = serde_json::json!({
+            "cell": query.cell,
+            "queries": count,
+            "arcs": arcs.len(),
+            "models": served.len(),
+            "query_us": per_query * 1e6,
+            "transients": runs,
+            "transients_s": timing.runs,
+            "loads_s": timing.loads,
+            "ratio": ratio,
+            "ratio_with_loads": with_loads,
+        });
+        println!("{figures}");
+        return Ok(());
+    }
     println!("{count} queries of {} arcs ({} models): {:.3} us a query", arcs.len(), served.len(), per_query * 1e6);
     println!(
         "libngspice, the same point: {runs} transients in {:.4} s, the testbench loads in {:.3} s",
         timing.runs, timing.loads
     );
-    println!(
-        "ratio: {:.3e} against the transients alone, {:.3e} with the loads",
-        timing.runs / per_query,
-        (timing.runs + timing.loads) / per_query
-    );
+    println!("ratio: {ratio:.3e} against the transients alone, {with_loads:.3e} with the loads");
     Ok(())
 }

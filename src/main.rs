@@ -2,6 +2,7 @@
 
 use anyhow::Result;
 use clap::{Parser, Subcommand};
+use guts::delay::MOST_QUERIES;
 use guts::simulate::pool::MOST_WORKERS;
 use std::path::PathBuf;
 
@@ -42,22 +43,25 @@ enum Action {
         #[arg(long, conflicts_with_all = ["related", "timing_type", "sense"])]
         all: bool,
         /// Supply in V
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         supply: f64,
         /// Temperature in C
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         temperature: f64,
         /// Input slew in ns, as the Liberty index gives it
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         slew: f64,
         /// Total net capacitance in pF, the output's own capacitance included, as OpenSTA reports it
-        #[arg(long)]
+        #[arg(long, allow_negative_numbers = true)]
         load: f64,
-        /// One JSON object an edge on a line
+        /// One JSON object an edge on a line, or with --benchmark one object of its figures
         #[arg(long)]
         json: bool,
-        /// Time this many answers against one libngspice run of the same point, and print the ratio
-        #[arg(long)]
+        #[arg(
+            long,
+            value_parser = query_count,
+            help = format!("Time this many answers (1 to {MOST_QUERIES}) against one libngspice run of the same point, and print the ratio")
+        )]
         benchmark: Option<usize>,
         /// Configuration file instead of the embedded default
         #[arg(long)]
@@ -145,6 +149,15 @@ fn worker_count(text: &str) -> Result<usize, String> {
     Ok(count)
 }
 
+/// Refuse a benchmark count outside 1 to MOST_QUERIES before any model is read
+fn query_count(text: &str) -> Result<usize, String> {
+    let count: usize = text.parse().map_err(|error| format!("{error}"))?;
+    if count == 0 || count > MOST_QUERIES {
+        return Err(format!("guts times 1 to {MOST_QUERIES} queries"));
+    }
+    Ok(count)
+}
+
 fn config(common: &Common) -> Result<guts::config::Config> {
     match &common.config {
         Some(path) => guts::config::Config::read(path),
@@ -179,7 +192,7 @@ fn main() {
                 None => guts::config::Config::embedded(),
             };
             config.and_then(|config| match benchmark {
-                Some(count) => guts::delay::benchmark(&config, &build, &query, count),
+                Some(count) => guts::delay::benchmark(&config, &build, &query, count, json),
                 None => guts::delay::run(&config, &build, &query, json),
             })
         }

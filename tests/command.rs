@@ -36,6 +36,122 @@ fn worker_counts_outside_the_limit_are_refused() {
     std::fs::remove_dir_all(&folder).unwrap();
 }
 
+/// Run guts delay on ebufn_1's data arc with an empty build folder; its exit code and what it printed
+fn delay(name: &str, arguments: &[&str]) -> (Option<i32>, String, String) {
+    let build = folder(name);
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["delay", "sky130_fd_sc_hd__ebufn_1", "--related", "A", "--type", "combinational"])
+        .args(arguments)
+        .arg("--build")
+        .arg(&build)
+        .output()
+        .unwrap();
+    std::fs::remove_dir_all(&build).unwrap();
+    (
+        output.status.code(),
+        String::from_utf8_lossy(&output.stdout).to_string(),
+        String::from_utf8_lossy(&output.stderr).to_string(),
+    )
+}
+
+#[test]
+fn negative_values_reach_the_range_checks() {
+    println!("guts delay takes negative numbers as values, and its own range checks refuse those past a range");
+    let condition = |supply: &'static str, temperature: &'static str, slew: &'static str, load: &'static str| {
+        ["--supply", supply, "--temperature", temperature, "--slew", slew, "--load", load]
+    };
+
+    // answer at -25 C
+    let (code, stdout, stderr) = delay("negative-answer", &condition("1.8", "-25", "0.3", "0.0116"));
+    println!("  --temperature -25: {}", stdout.lines().next().unwrap_or(&stderr));
+    assert_eq!(code, Some(0), "{stderr}");
+    assert!(stdout.contains("at 1.8 V, -25 C") && stdout.contains("rise: delay"), "{stdout}");
+
+    // refuse negatives past a range
+    let cases = [
+        ("temperature just past -25", condition("1.8", "-25.01", "0.3", "0.0116"), "temperature -25.01 C is outside"),
+        ("negative supply", condition("-1.8", "25", "0.3", "0.0116"), "supply -1.8 V is outside"),
+        ("negative slew", condition("1.8", "25", "-0.3", "0.0116"), "slew -0.3 ns"),
+        ("negative load", condition("1.8", "25", "0.3", "-0.0116"), "load -0.0116 pF"),
+    ];
+    for (what, arguments, message) in cases {
+        let (code, _, stderr) = delay("negative-refused", &arguments);
+        println!("  {what}: {}", stderr.lines().last().unwrap_or(""));
+        assert_eq!(code, Some(1), "{what} must be refused by guts, not by the parser: {stderr}");
+        assert!(stderr.contains("guts: error:") && stderr.contains(message), "{what}: {stderr}");
+        assert!(!stderr.contains("unexpected argument"), "{what}: {stderr}");
+    }
+}
+
+#[test]
+fn benchmark_counts_past_the_limit_are_refused() {
+    println!("guts delay --benchmark takes 1 to {} queries", guts::delay::MOST_QUERIES);
+    let condition = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", "0.0116"];
+    let most = guts::delay::MOST_QUERIES.to_string();
+    let past = (guts::delay::MOST_QUERIES + 1).to_string();
+
+    // refuse zero and one past the limit
+    for count in ["0", past.as_str()] {
+        let (code, _, stderr) = delay("benchmark-past", &[&condition[..], &["--benchmark", count]].concat());
+        println!("  --benchmark {count}: {}", stderr.lines().next().unwrap_or(""));
+        assert_eq!(code, Some(2), "--benchmark {count} was accepted: {stderr}");
+        assert!(stderr.contains("--benchmark") && stderr.contains(&most), "the message must name the limit: {stderr}");
+    }
+
+    // The limit itself passes the parser and fails on the cell, which has no models.
+    let build = folder("benchmark-most");
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["delay", "sky130_fd_sc_hd__ebufn_0", "--related", "A", "--type", "combinational"])
+        .args(condition)
+        .args(["--benchmark", most.as_str(), "--build"])
+        .arg(&build)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("  --benchmark {most}: {}", stderr.lines().last().unwrap_or(""));
+    assert_eq!(output.status.code(), Some(1), "{stderr}");
+    assert!(stderr.contains("no models of sky130_fd_sc_hd__ebufn_0"), "{stderr}");
+
+    // refuse past the limit in the library too
+    let config = guts::config::Config::embedded().unwrap();
+    let query = guts::delay::Query {
+        cell: "sky130_fd_sc_hd__ebufn_1".into(),
+        related: Some("A".into()),
+        timing_type: Some("combinational".into()),
+        sense: None,
+        all: false,
+        supply: 1.8,
+        temperature: 25.0,
+        slew: 0.3,
+        load: 0.0116,
+    };
+    let error =
+        guts::delay::benchmark(&config, &build, &query, guts::delay::MOST_QUERIES + 1, false).unwrap_err().to_string();
+    println!("  library, {past} queries: {error}");
+    assert!(error.contains(&most), "{error}");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn benchmark_prints_its_figures_as_json() {
+    println!("guts delay --benchmark 1000 --json prints one JSON object of its figures");
+    let condition = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", "0.0116"];
+    let (code, stdout, stderr) =
+        delay("benchmark-json", &[&condition[..], &["--benchmark", "1000", "--json"]].concat());
+    println!("  {}", stdout.trim());
+    assert_eq!(code, Some(0), "{stderr}");
+    let lines: Vec<&str> = stdout.lines().collect();
+    assert_eq!(lines.len(), 1, "{stdout}");
+    let figures: serde_json::Value = serde_json::from_str(lines[0]).unwrap();
+    assert_eq!(figures["cell"], "sky130_fd_sc_hd__ebufn_1");
+    assert_eq!(figures["queries"], 1000);
+    assert_eq!((figures["arcs"].as_u64(), figures["models"].as_u64()), (Some(1), Some(4)));
+    assert!(figures["transients"].as_u64().is_some_and(|count| count >= 1), "{stdout}");
+    for key in ["query_us", "transients_s", "loads_s", "ratio", "ratio_with_loads"] {
+        assert!(figures[key].as_f64().is_some_and(|value| value > 0.0 && value.is_finite()), "{key}: {stdout}");
+    }
+}
+
 #[test]
 fn a_table_limit_below_the_shipped_grid_is_refused() {
     println!("liberty.max_points: one below the longest shipped index refused before any run, the index itself taken");

@@ -78,7 +78,7 @@ $ guts delay sky130_fd_sc_hd__ebufn_1 --all --json --supply 1.8 --temperature 25
 
 An edge is served when each of its models stays within 5 % or 2 ps on its out-of-fold, test and selection points, which is stricter than the out-of-fold figure alone. A served edge that the Liberty write rule (3 % or 1.2 ps) left out is still answered, and the answer says so. An edge with no served model is refused with its error, as `signoff/pending` lists it. A query outside the fitted range (supply, temperature, slew, or load less the Z capacitance), an unknown cell, pin, type or sense, a load not above the Z capacitance, or a model file that does not parse is refused with a message that names the range or the file, and the command exits with 1. A refused edge also fails a query of one arc, while `--all` prints its refusals and passes.
 
-`guts delay ... --benchmark N` times N answers of the queried arcs from models read once, runs the same point once in a fresh libngspice worker, and prints the ratio (`doc/performance.md`).
+`guts delay ... --benchmark N` times N answers (1 to 1,000,000) of the queried arcs from models read once, runs the same point once in a fresh libngspice worker, and prints the ratio (`doc/performance.md`). With `--json` it prints its figures as one object.
 
 ## How a run works
 
