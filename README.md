@@ -47,7 +47,7 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts check pending` | the open list against the arcs that the last run left out |
 | `guts delay CELL ...` | the delays and output slews of an arc at one condition, from the models (see below) |
 
-Every command that simulates takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`). `guts check pending` takes `--list` and `--build`. `guts help COMMAND` shows the options of each command, and those are all there are.
+Every command that simulates takes `--jobs N` (worker processes, one ngspice run each, from 1 to 256, default one a core, and the threads of the fit in `guts run`), `--build DIR` (default `build`) and `--config FILE` (default: the embedded `config/default.toml`). `guts check pending` takes `--list` and `--build`. `guts help COMMAND` shows the options of each command, and those are all there are.
 
 A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
 
@@ -78,7 +78,7 @@ $ guts delay sky130_fd_sc_hd__ebufn_1 --all --json --supply 1.8 --temperature 25
 
 An edge is served when each of its models stays within 5 % or 2 ps on its out-of-fold, test and selection points, which is stricter than the out-of-fold figure alone. A served edge that the Liberty write rule (3 % or 1.2 ps) left out is still answered, and the answer says so. An edge with no served model is refused with its error, as `signoff/pending` lists it. A query outside the fitted range (supply, temperature, slew, or load less the Z capacitance), an unknown cell, pin, type or sense, a load not above the Z capacitance, or a model file that does not parse is refused with a message that names the range or the file, and the command exits with 1. A refused edge also fails a query of one arc, while `--all` prints its refusals and passes.
 
-`guts delay ... --benchmark N` times N answers of the queried arcs from models read once, runs the same point once in a fresh libngspice worker, and prints the ratio (`doc/performance.md`).
+`guts delay ... --benchmark N` times N answers (1 to 1,000,000) of the queried arcs from models read once, runs the same point once in a fresh libngspice worker, and prints the ratio (`doc/performance.md`). With `--json` it prints its figures as one object.
 
 ## How a run works
 
@@ -107,7 +107,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 
 ## What a run leaves
 
-`guts run` prints its progress as it simulates, then each arc it fits, each Liberty file it writes, the arcs it left out with their errors, and the run figures of the workers. Its outputs go under the build folder.
+`guts run` prints its progress as it simulates, then each arc it fits, the arcs it left out with their errors, the run figures of the workers, and each Liberty file it wrote. Its outputs go under the build folder. The models, the Liberty files and `report/fit.md` and `report/misses.txt` are written into `staging/` first and moved into place together once all of them are written, so a run that fails leaves those of the last run as they were.
 
 | path under the build folder | contents |
 |---|---|
