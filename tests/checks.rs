@@ -1,6 +1,6 @@
 // Own checks and the kit's netlist
 
-use guts::check::{tables, unseen, z_capacitance};
+use guts::check::{compare, tables, unseen, z_capacitance};
 use guts::config::Config;
 use guts::kit::{self, Kit};
 use guts::liberty::{read, write, TimingType};
@@ -257,7 +257,8 @@ fn table_check_measures_enable_and_disable_tables() {
 
     // the made-up tables miss, but no run fails
     assert!(!passed, "the made-up tables passed");
-    assert!(printed.contains("and 0 other failures"), "{printed}");
+    assert!(printed.contains(compare::MISS_TEXT), "{printed}");
+    assert!(!printed.contains("other failure"), "{printed}");
     let report = std::fs::read_to_string(build.join("report/check_tables.md")).unwrap();
     assert!(!report.contains("Failure"), "{report}");
 
@@ -353,4 +354,21 @@ fn kit_disable_median_just_past_the_bound_fails() {
         assert!(build.join("report/check_kit_disable.md").is_file());
         std::fs::remove_dir_all(&build).unwrap();
     }
+}
+
+#[test]
+fn every_fault_of_an_own_check_must_fail_on_a_value() {
+    println!("signoff/guts.toml: each fault that runs an own check looks for the text of a value's miss line");
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/guts.toml")).unwrap();
+    let table: toml::Table = text.parse().unwrap();
+    let faults = table["fault"].as_array().unwrap();
+    let mut own = 0;
+    for fault in faults {
+        let Some(command) = fault.get("command") else { continue };
+        println!("  {}: {}", fault["name"], command);
+        assert!(command.as_str().unwrap().contains("guts check"), "{fault}");
+        assert_eq!(fault["says"].as_str(), Some(compare::MISS_TEXT), "{fault}");
+        own += 1;
+    }
+    assert_eq!(own, 5);
 }

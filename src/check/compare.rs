@@ -32,40 +32,83 @@ pub fn worst(comparisons: &[Comparison]) -> Option<&Comparison> {
     })
 }
 
-/// Verdict of a check from its comparisons and its failures (failed runs, or faults that a
-/// check found before its runs). A check with nothing compared fails, because it proved nothing.
-pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> Result<()> {
-    // report every failure and miss
-    let misses: Vec<&Comparison> = comparisons.iter().filter(|item| !item.passes()).collect();
-    for failure in failures {
-        eprintln!("{name}: FAIL {failure}");
-    }
-    for miss in &misses {
-        eprintln!(
-            "{name}: FAIL {}: expected {:.6} measured {:.6} ({:.2} times the bound)",
-            miss.what, miss.expected, miss.measured, miss.ratio
-        );
+/// Text that a value's miss line prints and no other line of any check. The [[fault]] entries of
+/// signoff/guts.toml look for it, so that a fault is caught only by a value over its bound.
+pub const MISS_TEXT: &str = "over the bound: expected";
+
+/// Lines that a check prints at its end, and whether it passed
+#[derive(Debug, Clone, PartialEq)]
+pub struct Verdict {
+    pub lines: Vec<String>,
+    pub passed: bool,
+}
+
+impl Verdict {
+    /// Last line, which says why the check failed
+    pub fn summary(&self) -> &str {
+        self.lines.last().map_or("", String::as_str)
     }
 
-    // refuse an empty check
-    if comparisons.is_empty() {
-        bail!("{name}: nothing was compared");
+    pub fn text(&self) -> String {
+        self.lines.join("\n")
+    }
+}
+
+/// Count of a thing, with its plural
+fn counted(count: usize, one: &str, many: &str) -> String {
+    format!("{count} {}", if count == 1 { one } else { many })
+}
+
+/// Verdict of a check from its comparisons and its failures (failed runs, or faults that a
+/// check found before its runs). A check with nothing compared fails, because it proved nothing.
+pub fn judge(name: &str, comparisons: &[Comparison], failures: &[String]) -> Verdict {
+    // list every failure and miss
+    let misses: Vec<&Comparison> = comparisons.iter().filter(|item| !item.passes()).collect();
+    let mut lines: Vec<String> = failures.iter().map(|failure| format!("{name}: FAIL {failure}")).collect();
+    for miss in &misses {
+        lines.push(format!(
+            "{name}: FAIL {} {MISS_TEXT} {:.6} measured {:.6} ({:.2} times the bound)",
+            miss.what, miss.expected, miss.measured, miss.ratio
+        ));
     }
 
     // report the worst value
-    let worst = worst(comparisons).unwrap();
-    eprintln!(
-        "{name}: {} values compared, worst {} at {:.2} times the bound",
-        comparisons.len(),
-        worst.what,
-        worst.ratio
-    );
-
-    // fail on any miss
-    if !misses.is_empty() || !failures.is_empty() {
-        bail!("{name}: {} values over the bound and {} other failures", misses.len(), failures.len());
+    if let Some(worst) = worst(comparisons) {
+        lines.push(format!(
+            "{name}: {} values compared, worst {} at {:.2} times the bound",
+            comparisons.len(),
+            worst.what,
+            worst.ratio
+        ));
     }
-    eprintln!("{name}: PASS");
+
+    // name each cause of a failure
+    let mut causes = Vec::new();
+    if comparisons.is_empty() {
+        causes.push("nothing was compared".to_string());
+    }
+    if !misses.is_empty() {
+        causes.push(counted(misses.len(), "value over the bound", "values over the bound"));
+    }
+    if !failures.is_empty() {
+        causes.push(counted(failures.len(), "other failure", "other failures"));
+    }
+    let passed = causes.is_empty();
+    lines.push(if passed { format!("{name}: PASS") } else { format!("{name}: FAIL, {}", causes.join(" and ")) });
+    Verdict { lines, passed }
+}
+
+/// Print a check's verdict, and fail with its summary
+pub fn verdict(name: &str, comparisons: &[Comparison], failures: &[String]) -> Result<()> {
+    let verdict = judge(name, comparisons, failures);
+    let (summary, printed) = verdict.lines.split_last().unwrap();
+    for line in printed {
+        eprintln!("{line}");
+    }
+    if !verdict.passed {
+        bail!("{summary}");
+    }
+    eprintln!("{summary}");
     Ok(())
 }
 
@@ -135,5 +178,41 @@ mod tests {
         assert!(verdict("test", &[pass.clone(), miss], &[]).is_err());
         assert!(verdict("test", &[pass], &["run failed".into()]).is_err());
         assert!(verdict("test", &[], &[]).is_err());
+    }
+
+    #[test]
+    fn only_a_miss_prints_the_miss_text() {
+        println!("verdict text: the miss text only on a value's miss line, counts only above zero");
+        let pass = Comparison::new("pass".into(), 1.0, 1.0, tight());
+        let miss = Comparison::new("miss".into(), 1.0501, 1.0, tight());
+
+        // fail on another failure alone
+        let other = judge("test", std::slice::from_ref(&pass), &["run of c failed".into()]);
+        println!("{}", other.text());
+        assert!(!other.passed);
+        assert!(!other.text().contains(MISS_TEXT), "{}", other.text());
+        assert!(!other.text().contains("over the bound and"), "{}", other.text());
+        assert_eq!(other.summary(), "test: FAIL, 1 other failure");
+
+        // print the miss text on the miss line alone
+        let missed = judge("test", &[pass.clone(), miss.clone()], &[]);
+        println!("{}", missed.text());
+        assert!(!missed.passed);
+        let lines: Vec<&String> = missed.lines.iter().filter(|line| line.contains(MISS_TEXT)).collect();
+        assert_eq!(lines.len(), 1, "{}", missed.text());
+        assert!(lines[0].starts_with("test: FAIL miss over the bound: expected 1.050100 measured 1.000000"));
+        assert_eq!(missed.summary(), "test: FAIL, 1 value over the bound");
+
+        // count both, in either order of the comparisons
+        let both = judge("test", &[miss.clone(), pass.clone(), miss], &["run of c failed".into(), "x".into()]);
+        assert_eq!(both.summary(), "test: FAIL, 2 values over the bound and 2 other failures");
+        assert!(!both.summary().contains(MISS_TEXT));
+
+        // fail on nothing compared, and pass with no word of a miss
+        let empty = judge("test", &[], &["run of c failed".into()]);
+        assert_eq!(empty.summary(), "test: FAIL, nothing was compared and 1 other failure");
+        let passed = judge("test", &[pass], &[]);
+        assert!(passed.passed);
+        assert!(!passed.text().contains(MISS_TEXT) && !passed.text().contains("FAIL"), "{}", passed.text());
     }
 }
