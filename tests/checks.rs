@@ -25,6 +25,18 @@ fn written_build(name: &str) -> PathBuf {
     build
 }
 
+/// The cells line of the embedded default
+const CELLS: &str = "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__einvn_4\", \"sky130_fd_sc_hd__mux2_4\", \"sky130_fd_sc_hd__a2bb2o_1\"]";
+
+/// A configuration file in a folder: the embedded default with only the given cells
+fn config_with(folder: &Path, cells: &[&str]) -> PathBuf {
+    assert_eq!(guts::config::DEFAULT.matches(CELLS).count(), 1, "the default's cells line changed");
+    let listed: Vec<String> = cells.iter().map(|cell| format!("\"{cell}\"")).collect();
+    let path = folder.join("cells.toml");
+    std::fs::write(&path, guts::config::DEFAULT.replace(CELLS, &format!("cells = [{}]", listed.join(", ")))).unwrap();
+    path
+}
+
 #[test]
 fn every_own_check_reads_the_kits_netlist() {
     println!("own checks: every testbench takes the cell from the kit's SPICE file");
@@ -302,7 +314,8 @@ fn kit_disable_fails_on_a_missing_file_table_cell_or_value() {
             "sky130_fd_sc_hd__ebufn_0",
         ),
     ] {
-        let (passed, printed) = guts(&["check", "kit-disable"], &build);
+        let config = config_with(&build, &["sky130_fd_sc_hd__ebufn_1"]);
+        let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
         println!("  {what}: {}", printed.lines().last().unwrap_or(""));
         assert!(!passed, "{printed}");
         assert!(printed.contains(message), "{printed}");
@@ -346,13 +359,98 @@ fn kit_disable_median_just_past_the_bound_fails() {
         }
         let text = write::write_library(&header, &corner, &written, "Test library of the kit-disable check").unwrap();
         let build = case_build(&format!("kit-disable-{factor}"), &text);
-        let (passed, printed) = guts(&["check", "kit-disable"], &build);
+        let config = config_with(&build, &["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"]);
+        let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
         println!("{printed}");
         assert_eq!(passed, passes, "{printed}");
         assert!(printed.contains(median), "{printed}");
         assert!(printed.contains("0 read at the nearest written load"), "{printed}");
         assert!(build.join("report/check_kit_disable.md").is_file());
         std::fs::remove_dir_all(&build).unwrap();
+    }
+}
+
+/// The committed Liberty sample with only the given cells, written as a library again
+fn sample_with(cells: &[&str]) -> String {
+    let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/guts__tt_025C_1v80.lib");
+    let (header, all) = read::read_library(&sample).unwrap();
+    let kept: Vec<_> = all.into_iter().filter(|cell| cells.contains(&cell.name.as_str())).collect();
+    assert_eq!(kept.len(), cells.len(), "the sample lacks a cell");
+    let corner = write::Corner {
+        name: "tt_025C_1v80".into(),
+        process_name: "tt".into(),
+        process: 1.0,
+        voltage: 1.8,
+        temperature: 25.0,
+    };
+    write::write_library(&header, &corner, &kept, "Test library of the kit-disable check").unwrap()
+}
+
+#[test]
+fn kit_disable_judges_every_configured_driver() {
+    println!("check kit-disable: a configured driver missing from the written Liberty, or without three_state, fails");
+
+    // delete ebufn_8 and einvn_4 from the sample
+    let text = sample_with(&[
+        "sky130_fd_sc_hd__ebufn_1",
+        "sky130_fd_sc_hd__einvp_2",
+        "sky130_fd_sc_hd__mux2_4",
+        "sky130_fd_sc_hd__a2bb2o_1",
+    ]);
+    let build = case_build("kit-disable-deleted", &text);
+    let (passed, printed) = guts(&["check", "kit-disable"], &build);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    for cell in ["sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__einvn_4"] {
+        assert!(
+            printed.contains(&format!("FAIL the configured driver {cell} is not in the written Liberty")),
+            "{printed}"
+        );
+    }
+    assert!(printed.contains("FAIL, the drivers named above cannot be judged"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // take the three_state off the one configured driver
+    let text = replaced("three_state : \"(TE_B)\";", "");
+    let build = case_build("kit-disable-no-three-state", &text);
+    let config = config_with(&build, &["sky130_fd_sc_hd__ebufn_1"]);
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(printed.contains("the written sky130_fd_sc_hd__ebufn_1 pin Z has no three_state"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // judge the whole sample
+    let build = written_build("kit-disable-sample");
+    let (passed, printed) = guts(&["check", "kit-disable"], &build);
+    println!("{}", printed.lines().last().unwrap_or(""));
+    assert!(passed, "{printed}");
+    assert!(printed.contains("4 of 4 configured drivers"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn kit_disable_is_not_applicable_only_without_a_configured_driver() {
+    println!("check kit-disable: N/A where the configuration names no driver; a written driver it leaves out fails");
+    let plain = ["sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__a2bb2o_1"];
+    let build = case_build("kit-disable-no-driver", &sample_with(&plain));
+    let config = config_with(&build, &plain);
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
+    println!("{printed}");
+    assert!(passed, "{printed}");
+    assert!(printed.contains("N/A, the configuration names no tri-state driver"), "{printed}");
+
+    // fail on a written driver that the configuration leaves out, and on no written library
+    let build_driver = case_build("kit-disable-stray-driver", &case());
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build_driver);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(printed.contains("sky130_fd_sc_hd__ebufn_1 is a tri-state driver that the configuration does not name"));
+    let empty = folder("kit-disable-no-library");
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &empty);
+    assert!(!passed && printed.contains("guts__tt_025C_1v80.lib"), "{printed}");
+    for folder in [build, build_driver, empty] {
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 }
 

@@ -13,7 +13,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 /// Largest median relative error of the written disable tables against the shipped ones, over
-/// every written driver, the plain kit bound
+/// every judged driver, the plain kit bound
 pub const MEDIAN_BOUND: f64 = 0.25;
 
 /// Tables of a disable group: cell_rise is 0 to Z, cell_fall 1 to Z
@@ -246,6 +246,67 @@ pub fn pooled_median(drivers: &[Driver]) -> Option<f64> {
     median(&drivers.iter().flat_map(|driver| driver.points.iter().map(|point| point.error)).collect::<Vec<_>>())
 }
 
+/// Whether a cell has a tri-state output
+fn is_driver(cell: &Cell) -> bool {
+    cell.pins.iter().any(|pin| pin.three_state.is_some())
+}
+
+/// Drivers that the gate cannot judge. Every configured driver (a configured cell whose shipped
+/// cell has a tri-state pin) must be in the written library with the three_state of each such pin,
+/// and the written library may hold no driver that the configuration leaves out.
+pub fn absent_drivers(configured: &[Cell], written_cells: &[Cell]) -> Vec<String> {
+    let mut absent = Vec::new();
+    for shipped in configured.iter().filter(|cell| is_driver(cell)) {
+        let Some(cell) = written_cells.iter().find(|cell| cell.name == shipped.name) else {
+            absent.push(format!("the configured driver {} is not in the written Liberty", shipped.name));
+            continue;
+        };
+        for pin in shipped.pins.iter().filter(|pin| pin.three_state.is_some()) {
+            match cell.pin(&pin.name) {
+                Some(written) if written.three_state.is_some() => {}
+                Some(_) => absent.push(format!("the written {} pin {} has no three_state", cell.name, pin.name)),
+                None => absent.push(format!("the written {} has no pin {}", cell.name, pin.name)),
+            }
+        }
+    }
+    for cell in written_cells.iter().filter(|cell| is_driver(cell)) {
+        if !configured.iter().any(|shipped| shipped.name == cell.name && is_driver(shipped)) {
+            absent
+                .push(format!("the written {} is a tri-state driver that the configuration does not name", cell.name));
+        }
+    }
+    absent
+}
+
+/// Verdict of the gate over the judged drivers, out of `configured` drivers. It is N/A only where
+/// the configuration has no driver, and fails where no driver has a written disable table.
+pub fn judge(configured: usize, drivers: &[Driver]) -> Result<String> {
+    // refuse a gate with nothing to judge
+    if configured == 0 {
+        return Ok("N/A, the configuration names no tri-state driver".to_string());
+    }
+    if drivers.is_empty() {
+        let none = if configured == 1 {
+            "the configured driver has".to_string()
+        } else {
+            format!("none of the {configured} configured drivers has")
+        };
+        bail!("FAIL, {none} a written disable table, so nothing was judged");
+    }
+
+    // hold the median to the bound
+    let pooled = pooled_median(drivers).context("FAIL, no point was compared")?;
+    let count: usize = drivers.iter().map(|driver| driver.points.len()).sum();
+    let figures = format!(
+        "median {:.2} % over {count} points, {} of {configured} configured {}",
+        100.0 * pooled,
+        drivers.len(),
+        if configured == 1 { "driver" } else { "drivers" }
+    );
+    ensure!(pooled <= MEDIAN_BOUND, "FAIL, {figures}, over the bound of {} %", 100.0 * MEDIAN_BOUND);
+    Ok(format!("PASS, {figures}, within {} %", 100.0 * MEDIAN_BOUND))
+}
+
 /// Report of every compared point
 fn report(build: &Path, corner: &str, drivers: &[Driver]) -> Result<()> {
     let mut text = format!(
@@ -280,8 +341,8 @@ fn report(build: &Path, corner: &str, drivers: &[Driver]) -> Result<()> {
 }
 
 /// `guts check kit-disable`. The written disable tables of the reference corner are held against
-/// the kit's at every shipped grid point, and the median relative error over every written driver
-/// must be within the plain kit bound. Each driver's median is printed.
+/// the kit's at every shipped grid point, and the median relative error over every configured
+/// driver must be within the plain kit bound. Each driver's median is printed.
 pub fn run(config: Config, build: &Path) -> Result<()> {
     let name = "guts check kit-disable";
     let corner = &config.reference_corner;
@@ -290,17 +351,25 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
         "{name}: the reference corner {corner} is not a written corner"
     );
 
-    // read the written library and the shipped cells
+    // read the written library and the configured cells as shipped
     let (written_header, written_cells) = written(build, corner)?;
     let kit = Kit::from_env()?;
     let path = kit.liberty(corner);
     eprintln!("{name}: reading {}", path.display());
-    let names: Vec<&str> = written_cells
-        .iter()
-        .filter(|cell| cell.pins.iter().any(|pin| pin.three_state.is_some()))
-        .map(|cell| cell.name.as_str())
-        .collect();
+    let names: Vec<&str> = config.cells.iter().map(String::as_str).collect();
     let (shipped_header, shipped_cells) = read_file(&path, &names)?;
+
+    // refuse a configured driver that cannot be judged
+    let absent = absent_drivers(&shipped_cells, &written_cells);
+    for problem in &absent {
+        eprintln!("{name}: FAIL {problem}");
+    }
+    ensure!(absent.is_empty(), "{name}: FAIL, the drivers named above cannot be judged");
+    let configured = shipped_cells.iter().filter(|cell| is_driver(cell)).count();
+    if configured == 0 {
+        eprintln!("{name}: {}", judge(0, &[])?);
+        return Ok(());
+    }
 
     // list the disable tables left out under the write rule, from the summaries of the cells
     // that lack one
@@ -332,30 +401,9 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
         eprintln!("{name}: {}", driver.summary());
     }
 
-    // A library whose every disable arc is left out under the write rule has nothing for the gate
-    // to judge, and each of those arcs stands on the open list, which `guts check pending` holds.
-    if drivers.is_empty() {
-        eprintln!("{name}: N/A, every disable table of the written drivers is left out of the Liberty and listed");
-        return Ok(());
-    }
-
     // judge the median over every driver
-    let pooled = pooled_median(&drivers).context("no point was compared")?;
-    let count: usize = drivers.iter().map(|driver| driver.points.len()).sum();
-    if pooled > MEDIAN_BOUND {
-        bail!(
-            "{name}: FAIL, median {:.2} % over {count} points of {} drivers, over the bound of {} %",
-            100.0 * pooled,
-            drivers.len(),
-            100.0 * MEDIAN_BOUND
-        );
-    }
-    eprintln!(
-        "{name}: PASS, median {:.2} % over {count} points of {} drivers, within {} %",
-        100.0 * pooled,
-        drivers.len(),
-        100.0 * MEDIAN_BOUND
-    );
+    let verdict = judge(configured, &drivers).map_err(|error| anyhow::anyhow!("{name}: {error}"))?;
+    eprintln!("{name}: {verdict}");
     Ok(())
 }
 
@@ -633,5 +681,68 @@ mod tests {
         }
         assert!(super::drivers(&header, std::slice::from_ref(&full), &header, &[driver("e", Vec::new())], &[]).is_err());
         assert!(super::drivers(&header, &[], &header, &[full], &[]).is_err());
+    }
+
+    #[test]
+    fn every_configured_driver_must_be_written() {
+        println!("configured drivers: missing from the written Liberty, without three_state or pin, or not configured");
+        let group = disable(
+            table(&[0.01, 1.0], &[0.002, 0.08], &[&[0.04, 0.05], &[0.10, 0.11]]),
+            table(&[0.01, 1.0], &[0.002, 0.08], &[&[0.02, 0.01], &[-0.05, -0.06]]),
+        );
+        let first = driver("first", vec![group.clone()]);
+        let second = driver("second", vec![group]);
+        let mut gate = driver("gate", Vec::new());
+        gate.pins[0].three_state = None;
+        let configured = [first.clone(), gate.clone(), second.clone()];
+
+        // pass every driver written, a plain cell left out
+        assert!(absent_drivers(&configured, &[second.clone(), first.clone()]).is_empty());
+        assert!(absent_drivers(&[gate.clone()], &[]).is_empty());
+
+        // name each missing driver, in either order
+        for written in [[first.clone(), gate.clone()], [gate.clone(), first.clone()]] {
+            let absent = absent_drivers(&configured, &written);
+            println!("  {absent:?}");
+            assert_eq!(absent, ["the configured driver second is not in the written Liberty"]);
+        }
+        assert_eq!(absent_drivers(&configured, &[]).len(), 2);
+
+        // name a pin without its three_state, or gone
+        let mut plain = second.clone();
+        plain.pins[0].three_state = None;
+        assert_eq!(
+            absent_drivers(&configured, &[first.clone(), plain]),
+            ["the written second pin Z has no three_state"]
+        );
+        let mut renamed = second.clone();
+        renamed.pins[0].name = "Y".into();
+        assert_eq!(absent_drivers(&configured, &[first.clone(), renamed]), ["the written second has no pin Z"]);
+
+        // name a written driver that the configuration leaves out
+        let absent = absent_drivers(std::slice::from_ref(&first), &[first.clone(), second]);
+        assert_eq!(absent, ["the written second is a tri-state driver that the configuration does not name"]);
+        let mut driven = gate.clone();
+        driven.pins[0].three_state = Some("TE_B".into());
+        assert_eq!(absent_drivers(&[gate], &[driven]).len(), 1);
+    }
+
+    #[test]
+    fn the_gate_is_not_applicable_only_without_a_configured_driver() {
+        println!("kit-disable verdict: N/A without a driver, a failure with nothing judged, the bound either side");
+        let with =
+            |errors: &[f64]| Driver { name: "d".into(), points: errors.iter().map(|&error| point(error)).collect() };
+        assert!(judge(0, &[]).unwrap().starts_with("N/A"));
+        let nothing = judge(4, &[]);
+        println!("  {}", nothing.as_ref().unwrap_err());
+        assert!(nothing.is_err());
+        assert!(judge(1, &[with(&[])]).is_err());
+
+        // hold the pooled median just either side of the bound
+        let passed = judge(2, &[with(&[0.2499]), with(&[0.1, 0.9])]).unwrap();
+        println!("  {passed}");
+        assert!(passed.starts_with("PASS, median 24.99 % over 3 points, 2 of 2 configured drivers"));
+        assert!(judge(2, &[with(&[0.2501]), with(&[0.1, 0.9])]).is_err());
+        assert!(judge(2, &[with(&[0.1, 0.9]), with(&[0.2501])]).is_err());
     }
 }
