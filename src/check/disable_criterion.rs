@@ -78,6 +78,57 @@ pub fn least(values: &[f64]) -> Result<usize> {
     Ok(best)
 }
 
+/// Refuse a study that cannot choose: fewer than two candidates, a candidate twice, or a configured
+/// fraction that is not a candidate. Returns the index of the configured fraction.
+pub fn configured_candidate(candidates: &[f64], fraction: f64) -> Result<usize> {
+    ensure!(
+        candidates.len() >= 2,
+        "disable.candidates lists {} fractions, and the study needs two or more to choose from",
+        candidates.len()
+    );
+    for (index, candidate) in candidates.iter().enumerate() {
+        ensure!(!candidates[..index].contains(candidate), "disable.candidates lists {candidate} twice");
+    }
+    candidates
+        .iter()
+        .position(|candidate| *candidate == fraction)
+        .with_context(|| format!("disable.fraction {fraction} is not among disable.candidates"))
+}
+
+/// Judge the configured fraction, which must have the least median of the candidates. Of equal
+/// medians the earlier candidate counts as the least.
+pub fn judge(candidates: &[f64], medians: &[f64], fraction: f64) -> Result<usize> {
+    let configured = configured_candidate(candidates, fraction)?;
+    ensure!(medians.len() == candidates.len(), "{} medians for {} candidates", medians.len(), candidates.len());
+    let chosen = least(medians)?;
+    ensure!(
+        chosen == configured,
+        "the configured fraction {fraction} has a median of {:.1} %, but {} has the least, {:.1} %",
+        100.0 * medians[configured],
+        candidates[chosen],
+        100.0 * medians[chosen]
+    );
+    Ok(configured)
+}
+
+/// The 0 to Z and 1 to Z delays of each candidate at one slew, each the slowest over the side
+/// states that start the output low (0 to Z) or high (1 to Z, `high`). A value that is not finite
+/// is refused, never passed over.
+pub fn slowest_states(count: usize, runs: &[(bool, &[f64])]) -> Result<Vec<(f64, f64)>> {
+    let mut zero = vec![f64::NEG_INFINITY; count];
+    let mut one = vec![f64::NEG_INFINITY; count];
+    for (high, values) in runs {
+        ensure!(values.len() == count, "a disable run gave {} values for {count} candidates", values.len());
+        let slowest = if *high { &mut one } else { &mut zero };
+        for (index, (known, value)) in slowest.iter_mut().zip(values.iter()).enumerate() {
+            ensure!(value.is_finite(), "a disable run gave {value} for candidate {index}");
+            *known = known.max(*value);
+        }
+    }
+    ensure!(zero.iter().chain(&one).all(|value| value.is_finite()), "no disable run of one of the edges");
+    Ok(zero.into_iter().zip(one).collect())
+}
+
 fn disable_arc(plan_arcs: &[Arc], cell: &str) -> Result<Arc> {
     let arcs: Vec<&Arc> = plan_arcs.iter().filter(|arc| arc.bench == BenchKind::Disable).collect();
     ensure!(arcs.len() == 1, "{cell} has {} disable arcs, and the study takes one", arcs.len());
@@ -121,6 +172,10 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let (header, cells) = read::read_file(&shipped.kit.liberty(&config.reference_corner), &names)?;
     let candidates = config.disable.candidates.clone();
 
+    // refuse a study that cannot choose
+    configured_candidate(&candidates, config.disable.fraction)
+        .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
+
     // plan one testbench a cell
     let mut testbenches = Vec::new();
     let mut arcs = Vec::new();
@@ -157,27 +212,24 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // keep the slowest state of each value
     let mut studies = Vec::new();
     for ((cell, arc), answers) in arcs.iter().zip(answers) {
-        let count = candidates.len();
+        ensure!(
+            answers.len() == arc.slews.len() * arc.states.len(),
+            "{} gave {} disable runs for {} slews of {} states",
+            cell.name,
+            answers.len(),
+            arc.slews.len(),
+            arc.states.len()
+        );
         let mut delays = Vec::new();
         for chunk in answers.chunks(arc.states.len()) {
-            let mut zero = vec![f64::NEG_INFINITY; count];
-            let mut one = vec![f64::NEG_INFINITY; count];
+            let mut runs = Vec::new();
             for (answer, states) in chunk.iter().zip(&arc.states) {
                 let values =
                     answer.as_ref().map_err(|error| anyhow::anyhow!("{} disable run failed: {error}", cell.name))?;
-                ensure!(values.len() == count, "{} disable run gave {} values", cell.name, values.len());
                 let States::Disable { high, .. } = states else { bail!("{} disable arc with other states", cell.name) };
-                let slowest = if *high { &mut one } else { &mut zero };
-                for (known, value) in slowest.iter_mut().zip(values) {
-                    *known = known.max(*value);
-                }
+                runs.push((*high, values.as_slice()));
             }
-            ensure!(
-                zero.iter().chain(&one).all(|value| value.is_finite()),
-                "{} has no disable run of one of its edges",
-                cell.name
-            );
-            delays.push(zero.into_iter().zip(one).collect());
+            delays.push(slowest_states(candidates.len(), &runs).with_context(|| cell.name.clone())?);
         }
         let (shipped_rise, shipped_fall) = shipped_tables(cell, arc, header.time_unit_ns)?;
         studies.push(CellStudy {
@@ -257,23 +309,12 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     std::fs::write(folder.join("disable_criterion.md"), &text)?;
 
     // judge the configured fraction
-    let chosen = least(&named)?;
-    let configured = candidates
-        .iter()
-        .position(|candidate| *candidate == config.disable.fraction)
-        .context("disable.fraction is not a candidate")?;
-    if chosen != configured {
-        bail!(
-            "guts check disable-criterion: the configured fraction {} has a median of {:.1} %, but {} has the least, {:.1} %",
-            config.disable.fraction,
-            100.0 * named[configured],
-            candidates[chosen],
-            100.0 * named[chosen]
-        );
-    }
+    let chosen = judge(&candidates, &named, config.disable.fraction)
+        .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
     eprintln!(
-        "guts check disable-criterion: the configured fraction {} has the least median error, {:.1} %",
+        "guts check disable-criterion: the configured fraction {} has the least median error of {} candidates, {:.1} %",
         config.disable.fraction,
+        candidates.len(),
         100.0 * named[chosen]
     );
     Ok(())
@@ -331,5 +372,71 @@ mod tests {
         let named = medians(std::slice::from_ref(&study), &[0.05], false).unwrap()[0];
         let swapped = medians(std::slice::from_ref(&study), &[0.05], true).unwrap()[0];
         assert!(named < 0.1 && swapped > 1.0, "named {named}, swapped {swapped}");
+    }
+
+    #[test]
+    fn the_configured_fraction_must_have_the_least_median() {
+        println!("criterion judgement: least, not least, just past a tie, both orders");
+        let candidates = [0.02, 0.05];
+        assert_eq!(judge(&candidates, &[0.30, 0.20], 0.05).unwrap(), 1);
+        assert_eq!(judge(&candidates, &[0.20, 0.30], 0.02).unwrap(), 0);
+        let result = judge(&candidates, &[0.20, 0.30], 0.05);
+        println!("  {}", result.as_ref().unwrap_err());
+        assert!(result.is_err());
+        assert!(judge(&candidates, &[0.30, 0.20], 0.02).is_err());
+
+        // just past the least either way
+        assert_eq!(judge(&candidates, &[0.2000001, 0.20], 0.05).unwrap(), 1);
+        assert!(judge(&candidates, &[0.1999999, 0.20], 0.05).is_err());
+
+        // a tie goes to the earlier candidate
+        let result = judge(&candidates, &[0.20, 0.20], 0.05);
+        println!("  tie: {}", result.as_ref().unwrap_err());
+        assert!(result.unwrap_err().to_string().contains("but 0.02 has the least"));
+        assert_eq!(judge(&candidates, &[0.20, 0.20], 0.02).unwrap(), 0);
+        assert_eq!(judge(&[0.01, 0.02, 0.05], &[0.30, 0.20, 0.20], 0.02).unwrap(), 1);
+    }
+
+    #[test]
+    fn a_study_that_cannot_choose_is_refused() {
+        println!(
+            "criterion judgement: one candidate, none, a fraction not among them, a candidate twice, no finite median"
+        );
+        for (candidates, medians, fraction) in [
+            (vec![0.05], vec![0.20], 0.05),
+            (vec![], vec![], 0.05),
+            (vec![0.02, 0.05], vec![0.30, 0.20], 0.1),
+            (vec![0.05, 0.05], vec![0.20, 0.20], 0.05),
+            (vec![0.02, 0.05], vec![f64::NAN, 0.20], 0.05),
+            (vec![0.02, 0.05], vec![0.30, f64::NAN], 0.05),
+            (vec![0.02, 0.05], vec![0.30], 0.05),
+        ] {
+            let result = judge(&candidates, &medians, fraction);
+            println!("  {candidates:?} {medians:?} {fraction}: {}", result.as_ref().unwrap_err());
+            assert!(result.is_err());
+        }
+        assert!(configured_candidate(&[0.05], 0.05).is_err());
+        assert_eq!(configured_candidate(&[0.02, 0.05], 0.05).unwrap(), 1);
+    }
+
+    #[test]
+    fn the_slowest_state_keeps_every_value() {
+        println!("slowest side state: unequal values in both orders, and a value that is not a number");
+        let low: &[f64] = &[0.030, -0.010];
+        let high: &[f64] = &[0.040, -0.020];
+        let other: &[f64] = &[0.050, 0.060];
+        for runs in [[(false, low), (false, high), (true, other)], [(false, high), (false, low), (true, other)]] {
+            assert_eq!(slowest_states(2, &runs).unwrap(), [(0.040, 0.050), (-0.010, 0.060)]);
+        }
+
+        // refuse a NaN in either order, a missing edge and a wrong count
+        let nan: &[f64] = &[f64::NAN, 0.0];
+        for runs in [vec![(false, nan), (false, low), (true, other)], vec![(false, low), (false, nan), (true, other)]] {
+            let result = slowest_states(2, &runs);
+            println!("  {}", result.as_ref().unwrap_err());
+            assert!(result.is_err());
+        }
+        assert!(slowest_states(2, &[(false, low)]).is_err());
+        assert!(slowest_states(2, &[(false, low), (true, &[0.05])]).is_err());
     }
 }
