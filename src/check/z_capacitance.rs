@@ -11,6 +11,14 @@ use crate::simulate::Simulator;
 use anyhow::{bail, Context, Result};
 use std::path::Path;
 
+/// Bound on the written Z capacitance around the AC capacitance
+pub const BOUND: Bound = Bound { relative: 0.10, absolute: 0.0 };
+
+/// Written Z capacitance of a pin against its AC capacitance, both in pF
+pub fn compare(what: String, written: f64, measured: f64) -> Comparison {
+    Comparison::new(what, written, measured, BOUND)
+}
+
 /// AC testbenches of every tri-state pin of the written libraries with its
 /// driver off, and for each pin its name and written capacitance in pF
 pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(Vec<Testbench>, Vec<(String, f64)>)> {
@@ -70,7 +78,7 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
 /// 1 MHz with the driver off, averaged over biases across the swing, and the largest data state is kept.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // plan each tri-state pin, then simulate and compare
-    let bound = Bound::new(0.10, 0.0)?;
+    BOUND.check()?;
     let biases = config.capacitance.ac_biases;
     let shipped = Shipped::read(&config)?;
     let (testbenches, pins) = testbenches(&config, &shipped, build)?;
@@ -79,7 +87,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let mut comparisons = Vec::new();
     for ((what, capacitance), answers) in pins.into_iter().zip(answers) {
         let measured = measure::ac_capacitance(&what, &answers, biases)?;
-        comparisons.push(Comparison::new(what, capacitance, measured, bound));
+        comparisons.push(compare(what, capacitance, measured));
     }
 
     // write the report and verdict
@@ -91,4 +99,30 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         &[],
     )?;
     verdict("guts check z-capacitance", &comparisons, &[])
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn z_capacitance_just_past_ten_percent_fails() {
+        println!("Z capacitance: 10 % of the AC capacitance, just past and just within, above and below");
+        for (written, measured, passes) in [
+            (1.0999, 1.0, true),
+            (1.1001, 1.0, false),
+            (0.9001, 1.0, true),
+            (0.8999, 1.0, false),
+            (1.0, 1.1110, true),
+            (1.0, 1.1112, false),
+            (0.0015, 0.0012, false),
+            (0.0012, 0.0015, false),
+        ] {
+            let comparison = compare("Z".into(), written, measured);
+            println!("  written {written} measured {measured}: {:.4} times the bound", comparison.ratio);
+            assert_eq!(comparison.passes(), passes, "written {written} measured {measured}");
+        }
+        assert!(!compare("Z".into(), f64::NAN, 0.0015).passes());
+        assert!(!compare("Z".into(), 0.0015, 0.0).passes());
+    }
 }
