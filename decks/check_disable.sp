@@ -8,10 +8,11 @@
 vsupply vpwr 0 {{supply}}
 {{sources}}
 xdut {{connections}} {{cell}}
-* An ideal source holds the output at half the supply, so no load is placed.
-* The voltage of node scaled is its current divided by the disable fraction,
-* which crosses the current held before the edge when the current has fallen
-* to that fraction.
-vheld {{output}} 0 {{held}}
+* An ideal source holds the output, so no load is placed. Each run sets its
+* level to the header's output threshold of the table's edge. The voltage of
+* node scaled is its current divided by the disable fraction, which crosses
+* the current held before the edge when the current has fallen to that
+* fraction.
+vheld {{output}} 0 0
 hscaled scaled 0 vheld {{gain}}
 .end

@@ -455,6 +455,18 @@ fn kit_disable_is_not_applicable_only_without_a_configured_driver() {
 }
 
 #[test]
+fn tables_fails_without_the_written_liberty() {
+    println!("check tables: a missing written Liberty fails and names the file");
+    let empty = folder("tables-no-library");
+    let (passed, printed) = guts(&["check", "tables", "--jobs", "1"], &empty);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(printed.contains("guts__tt_025C_1v80.lib"), "{printed}");
+    assert!(!printed.contains("PASS"), "{printed}");
+    std::fs::remove_dir_all(&empty).unwrap();
+}
+
+#[test]
 fn every_fault_of_an_own_check_must_fail_on_a_value() {
     println!("signoff/guts.toml: each fault that runs an own check looks for the text of a value's miss line");
     let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/guts.toml")).unwrap();

@@ -87,9 +87,6 @@ const EDGE_START: f64 = 0.2e-9;
 const RELEASE_START: f64 = 0.05e-9;
 const RELEASE_END: f64 = 0.1e-9;
 
-/// Share of the supply at which a disable run holds the output
-const HELD_SHARE: f64 = 0.5;
-
 /// Window after the input edge, in s: a fixed part and a multiple of the
 /// table's delay plus transition at the point. A run whose output has not
 /// crossed every threshold by then fails the check.
@@ -113,6 +110,11 @@ pub fn input_edge(header: &Header, slew: f64) -> Result<Vec<(f64, f64)>> {
     let waveform = header.driver_waveform.as_ref().context("the written header has no normalized_driver_waveform")?;
     let (slews, times) = (&waveform.slews, &waveform.times);
     ensure!(slews.len() >= 2 && times.len() == slews.len(), "the driver waveform needs two slews or more");
+    ensure!(
+        !waveform.voltages.is_empty() && times.iter().all(|row| row.len() == waveform.voltages.len()),
+        "the driver waveform's rows do not match its voltages"
+    );
+    ensure!(slews.windows(2).all(|pair| pair[0] < pair[1]), "the driver waveform's slews must increase");
     let (first, last) = (slews[0], slews[slews.len() - 1]);
     ensure!(
         slew >= first * (1.0 - 1e-9) && slew <= last * (1.0 + 1e-9),
@@ -424,7 +426,6 @@ pub fn deck(
         }
         Kind::Disable => {
             ensure!(fraction > 0.0 && fraction < 1.0, "the disable fraction {fraction} must lie between 0 and 1");
-            fields.push(("{{held}}", format!("{:e}", HELD_SHARE * supply)));
             fields.push(("{{gain}}", format!("{:e}", 1.0 / fraction)));
         }
     }
@@ -494,6 +495,13 @@ pub fn edge_run(header: &Header, run: &EdgeRun) -> Result<Attempt> {
     }
     if run.kind == Kind::Enable {
         commands.push(format!("alter vstart dc = {:e}", if run.output_rises { 0.0 } else { supply }));
+    }
+
+    // Hold a disabled output at the output threshold of its table's edge, because OpenSTA times
+    // 0 to Z as a rise (cell_rise) and 1 to Z as a fall (cell_fall).
+    if run.kind == Kind::Disable {
+        let share = if run.output_rises { levels.output.0 } else { levels.output.1 };
+        commands.push(format!("alter vheld dc = {:e}", share * supply));
     }
     commands.push(format!("option temp = {:e}", header.nom_temperature));
 
@@ -710,7 +718,7 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
 
 /// `guts check tables`. The written tables of every tri-state output are compared with runs of
 /// the check's own testbenches, with the index less the written Z capacitance placed outside the
-/// cell, or the output held at half the supply for a disable table.
+/// cell, or the output held at the header's output threshold for a disable table.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // plan the check's own runs
     let bound = use_bound(&config)?;
@@ -989,6 +997,101 @@ mod tests {
         let nan = (Edge::Rise, Quantity::Delay, f64::NAN);
         assert!(slowest(&[nan, high])[&(Edge::Rise, Quantity::Delay)].is_nan());
         assert!(slowest(&[high, nan])[&(Edge::Rise, Quantity::Delay)].is_nan());
+    }
+
+    /// A driver waveform whose entries all differ, in a header with its time unit in ps
+    fn bent_waveform() -> Header {
+        let (mut header, _) = case();
+        header.time_unit_ns = 0.001;
+        header.driver_waveform = Some(crate::liberty::DriverWaveform {
+            name: Some("bent".into()),
+            slews: vec![100.0, 200.0, 500.0],
+            voltages: vec![0.0, 0.3, 1.0],
+            times: vec![vec![10.0, 50.0, 170.0], vec![20.0, 110.0, 330.0], vec![40.0, 290.0, 830.0]],
+        });
+        header
+    }
+
+    fn assert_edge(edge: &[(f64, f64)], expected: &[(f64, f64)]) {
+        assert_eq!(edge.len(), expected.len(), "{edge:?}");
+        for ((time, share), (want_time, want_share)) in edge.iter().zip(expected) {
+            assert!((time - want_time).abs() < 1e-21 && share == want_share, "{edge:?} against {expected:?}");
+        }
+    }
+
+    #[test]
+    fn input_edge_interpolates_between_the_waveforms_slews() {
+        println!("input edge: on a slew, off the grid, in the last interval, against a hand calculation");
+        let header = bent_waveform();
+
+        // take a row as it stands, less its start
+        assert_edge(&input_edge(&header, 200.0).unwrap(), &[(0.0, 0.0), (90e-12, 0.3), (310e-12, 1.0)]);
+
+        // a quarter of the way into the first interval: 12.5, 65 and 210 ps
+        assert_edge(&input_edge(&header, 125.0).unwrap(), &[(0.0, 0.0), (52.5e-12, 0.3), (197.5e-12, 1.0)]);
+
+        // half way into the last interval: 30, 200 and 580 ps
+        assert_edge(&input_edge(&header, 350.0).unwrap(), &[(0.0, 0.0), (170e-12, 0.3), (550e-12, 1.0)]);
+
+        // at both ends
+        assert_edge(&input_edge(&header, 100.0).unwrap(), &[(0.0, 0.0), (40e-12, 0.3), (160e-12, 1.0)]);
+        assert_edge(&input_edge(&header, 500.0).unwrap(), &[(0.0, 0.0), (250e-12, 0.3), (790e-12, 1.0)]);
+    }
+
+    #[test]
+    fn input_edge_refuses_a_slew_outside_the_waveform() {
+        println!("input edge: just outside the waveform's slews, no waveform, a garbled waveform");
+        let header = bent_waveform();
+        for slew in [99.99, 500.01, 0.0, -200.0, f64::NAN] {
+            let result = input_edge(&header, slew);
+            println!("  {slew}: {}", result.as_ref().unwrap_err());
+            assert!(result.is_err());
+        }
+
+        // refuse a header without a waveform, or with one garbled
+        let mut none = header.clone();
+        none.driver_waveform = None;
+        assert!(input_edge(&none, 200.0).is_err());
+        let mut short = header.clone();
+        short.driver_waveform.as_mut().unwrap().times[1].pop();
+        assert!(input_edge(&short, 200.0).is_err());
+        let mut flat = header;
+        flat.driver_waveform.as_mut().unwrap().slews[1] = 100.0;
+        assert!(input_edge(&flat, 150.0).is_err());
+    }
+
+    #[test]
+    fn the_held_level_follows_the_headers_output_thresholds() {
+        println!("disable runs: the output held at the output threshold of the table's edge");
+        let (mut header, _) = case();
+        let edge = input_edge(&header, 0.12).unwrap();
+        let state = [("A".to_string(), true)];
+        let held = |header: &Header, output_rises: bool| {
+            let run = EdgeRun {
+                kind: Kind::Disable,
+                related: "TE_B",
+                output: "Z",
+                state: &state,
+                edge: &edge,
+                input_rises: true,
+                output_rises,
+                load: None,
+                window: 1e-9,
+            };
+            let commands = edge_run(header, &run).unwrap().commands;
+            let held: Vec<String> = commands.into_iter().filter(|command| command.starts_with("alter vheld")).collect();
+            println!("  {held:?}");
+            assert_eq!(held.len(), 1);
+            held[0].strip_prefix("alter vheld dc = ").unwrap().parse::<f64>().unwrap()
+        };
+        assert_eq!(held(&header, true), 0.9);
+        assert_eq!(held(&header, false), 0.9);
+
+        // move the rise and fall thresholds apart
+        header.thresholds.output_rise = 40.0;
+        header.thresholds.output_fall = 65.0;
+        assert!((held(&header, true) - 0.72).abs() < 1e-12);
+        assert!((held(&header, false) - 1.17).abs() < 1e-12);
     }
 
     #[test]
