@@ -6,6 +6,7 @@ use guts::kit::{self, Kit};
 use guts::liberty::{read, write, TimingType};
 use guts::plan::{Netlist, Shipped};
 use guts::simulate::subcircuit;
+use guts::target::Edge;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -464,6 +465,94 @@ fn tables_fails_without_the_written_liberty() {
     assert!(printed.contains("guts__tt_025C_1v80.lib"), "{printed}");
     assert!(!printed.contains("PASS"), "{printed}");
     std::fs::remove_dir_all(&empty).unwrap();
+}
+
+/// A build folder holding a copy of a cell's committed models
+fn models_build(name: &str, cell: &str) -> PathBuf {
+    let build = folder(name);
+    let from = Path::new(env!("CARGO_MANIFEST_DIR")).join("models").join(cell);
+    let to = build.join("models").join(cell);
+    std::fs::create_dir_all(&to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        std::fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
+    }
+    build
+}
+
+#[test]
+fn unseen_fails_on_a_garbled_model() {
+    println!("check unseen: a model file or summary that does not parse fails the check before any run");
+    let cell = "sky130_fd_sc_hd__mux2_4";
+    for (index, file) in ["A0_X_combinational_positive_unate_rise_delay.json", "cell.json"].iter().enumerate() {
+        for (what, cut) in [("cut short", true), ("with a stray brace", false)] {
+            let build = models_build(&format!("unseen-garbled-{index}-{cut}"), cell);
+            let path = build.join("models").join(cell).join(file);
+            let text = std::fs::read_to_string(&path).unwrap();
+            let garbled = if cut { text[..text.len() / 2].to_string() } else { format!("{text}}}") };
+            std::fs::write(&path, garbled).unwrap();
+            let config = config_with(&build, &[cell]);
+            let (passed, printed) =
+                guts(&["check", "unseen", "--jobs", "1", "--config", config.to_str().unwrap()], &build);
+            println!("  {file} {what}: {}", printed.lines().last().unwrap_or(""));
+            assert!(!passed, "{printed}");
+            assert!(printed.contains(*file), "{printed}");
+            assert!(!printed.contains("values compared"), "{printed}");
+            std::fs::remove_dir_all(&build).unwrap();
+        }
+    }
+}
+
+#[test]
+fn unseen_checks_the_served_edges_only() {
+    println!("check unseen: each arc's edges that guts delay serves, just either side of the serve bound");
+    let cell = "sky130_fd_sc_hd__mux2_4";
+    let build = models_build("unseen-edges", cell);
+    let path = build.join("models").join(cell).join("cell.json");
+    let mut summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+
+    // set use ratios by arc and target
+    let mut set = |arc: &str, target: &str, ratio: serde_json::Value| {
+        let arcs = summary["arcs"].as_array_mut().unwrap();
+        let found = arcs.iter_mut().find(|known| known["arc"] == arc).unwrap();
+        let targets = found["targets"].as_array_mut().unwrap();
+        let name = format!("{arc}_{target}");
+        let report = targets.iter_mut().find(|known| known["target"] == name.as_str()).unwrap();
+        report["use_ratio"] = ratio;
+    };
+    let a0 = "A0_X_combinational_positive_unate";
+    let a1 = "A1_X_combinational_positive_unate";
+    let s_positive = "S_X_combinational_positive_unate";
+    let s_negative = "S_X_combinational_negative_unate";
+    set(a0, "rise_slew", 1.0001.into());
+    set(a0, "rise_delay", 0.5.into());
+    set(a1, "rise_delay", 1.0001.into());
+    set(a1, "rise_slew", 0.5.into());
+    set(a1, "fall_delay", 0.9999.into());
+    set(a1, "fall_slew", 1.0.into());
+    set(s_positive, "rise_delay", 1.0001.into());
+    set(s_positive, "fall_slew", 1.0001.into());
+    set(s_negative, "fall_slew", serde_json::Value::Null);
+    std::fs::write(&path, serde_json::to_string_pretty(&summary).unwrap()).unwrap();
+
+    // plan the check of the one cell
+    let mut config = Config::embedded().unwrap();
+    config.cells = vec![cell.to_string()];
+    let shipped = Shipped::read(&config).unwrap();
+    let (benches, checked) = unseen::testbenches(&config, &shipped, &build).unwrap();
+    let edges: Vec<(String, Vec<Edge>)> =
+        checked.iter().map(|(_, arc, _, _, edges)| (arc.key.name(), edges.clone())).collect();
+    println!("  {edges:?}");
+    assert_eq!(
+        edges,
+        [
+            (a0.to_string(), vec![Edge::Fall]),
+            (a1.to_string(), vec![Edge::Fall]),
+            (s_negative.to_string(), vec![Edge::Rise])
+        ]
+    );
+    assert_eq!(benches.len(), 3);
+    std::fs::remove_dir_all(&build).unwrap();
 }
 
 #[test]
