@@ -435,9 +435,11 @@ a design review. Each changed the design as the table says.
        pass, although the architecture allows the disable arcs to be left
        out and listed.
      - minor
-     - Built. The gate names each left-out table, judges the written ones,
-       and says N/A when none is written. A written driver without a disable
-       table that no summary lists as missed still fails.
+     - Built, and changed by finding 47. The gate names each left-out
+       table and judges the written ones. A written driver without a disable
+       table that no summary lists as missed still fails. It first said N/A
+       when no table was written. It now fails then, because the gate is
+       N/A only when the configuration has no driver.
      - ``src/check/kit_disable.rs::tests::a_driver_without_a_disable_group_fails``
    * - 30
      - A model served by its out-of-fold figure alone can miss 5 % or 2 ps

@@ -39,8 +39,8 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts run` | simulates, fits and writes Liberty for every configured cell |
 | `guts run --cells NAME` | characterises only NAME; the other cells' models are read from `build/models`, or from the repository's committed `models/` |
 | `guts run --cells NAME --arcs ARC` | characterises only those arcs of NAME (such as `A_Z_combinational_positive_unate`); its other arcs keep their models |
-| `guts check tables` | runs of its own testbenches against the written tri-state output tables (combinational, three_state_enable and three_state_disable): the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell (a disable run holds the output at half the supply instead), and ngspice's `meas` statements. A disable group's transitions must be scalar zero |
-| `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; the median relative error over every written driver must be within 25 %, and each driver's median is printed. A disable table left out under the write rule is named and not judged. It simulates nothing and takes only `--config` and `--build` |
+| `guts check tables` | runs of its own testbenches against the written tri-state output tables (combinational, three_state_enable and three_state_disable): the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell (a disable run holds the output at the header's output threshold of the table's edge instead), and ngspice's `meas` statements. A disable group's transitions must be scalar zero |
+| `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; every configured driver must be written with its three_state, the median relative error over every written disable table must be within 25 %, and each driver's median is printed. A disable table left out under the write rule is named and not judged, and the gate is N/A only when the configuration has no driver. It simulates nothing and takes only `--config` and `--build` |
 | `guts check disable-criterion` | the disable testbench of ebufn_1 and ebufn_8 at the shipped slews, 1.80 V and 25 C, with every candidate criterion; fails unless the configured one has the least median error against the shipped disable tables (`doc/disable.md`) |
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
@@ -115,7 +115,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the pin capacitances and the figures of every fit |
 | `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
 | `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
-| `report/misses.txt` | the output edges left out of the Liberty, by arc and edge, which `guts check pending` holds against `signoff/pending` |
+| `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included |
 | `report/failed.txt` | the failed runs, when there are any |
 | `report/check_*.md` | every value that an own check compared |
 | `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |

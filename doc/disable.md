@@ -53,7 +53,7 @@ A smooth basis cannot follow a step of 10 ps to 13 ps within 1.2 ps. Taking the 
 
 ## The kit-disable gate
 
-`guts check kit-disable` compares every written disable table of the reference corner with the shipped one at every shipped grid point (a shipped load outside the written index is read at the nearest written load, since the value does not depend on the load) and holds the median relative error over every written driver to 25 %. Each driver's median is printed. A table left out under the write rule is named and not judged, and the gate says N/A when no disable table is written. On the committed models it compared one table of each of the four drivers:
+`guts check kit-disable` compares every written disable table of the reference corner with the shipped one at every shipped grid point (a shipped load outside the written index is read at the nearest written load, since the value does not depend on the load) and holds the median relative error over every written disable table to 25 %. Every configured driver must be written with its three_state, and a driver that is missing fails the gate by name. Each driver's median is printed. A table left out under the write rule is named and not judged. The gate fails when no configured driver has a written disable table, and it is N/A only when the configuration has no driver. On the committed models it compared one table of each of the four drivers:
 
 | driver | table compared | points | median error |
 |---|---|---|---|
