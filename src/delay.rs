@@ -3,8 +3,10 @@
 use crate::condition::Condition;
 use crate::config::Config;
 use crate::fit::{Model, Range, RANGE_TOLERANCE};
-use crate::models::{ArcSummary, CellModels};
+use crate::kit::{self, Kit};
+use crate::models::{ArcSummary, CellModels, Expected};
 use crate::target::{Edge, Quantity};
+use crate::{liberty, plan};
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -261,8 +263,16 @@ pub fn json(cell: &str, query: &Query, folder: &str, answers: &[ArcAnswer]) -> S
 
 /// Own Z capacitance of an output at the reference corner in pF, zero for a combinational output
 pub fn z_capacitance(config: &Config, models: &CellModels, pin: &str) -> Result<f64> {
-    let capacitance = models.capacitance(&config.reference_corner)?;
-    Ok(capacitance.get(pin).map_or(0.0, |measured| measured.mean))
+    models.z_capacitance(&config.reference_corner, pin)
+}
+
+/// Process and header facts that the models must have been measured under: the configured
+/// process and the header of the kit's Liberty at the reference corner
+pub fn expected(config: &Config) -> Result<Expected> {
+    let kit = Kit::from_env()?;
+    let (header, _) = liberty::read::read_file(&kit.liberty(&config.reference_corner), &[])?;
+    let process = plan::process(config, &kit::model_sections(&kit.model_library())?)?;
+    liberty::build::expected(&header, &process)
 }
 
 /// `guts delay`. Every answer comes from the model files. A query outside the fitted range or with
@@ -275,7 +285,7 @@ pub fn run(config: &Config, build: &Path, query: &Query, as_json: bool) -> Resul
         query.cell,
         config.cells.join(", ")
     );
-    let models = CellModels::open(build, &query.cell)?;
+    let models = CellModels::open(build, &query.cell, &expected(config)?)?;
     let folder = models.folder.display().to_string();
     eprintln!("guts delay: models of {} from {folder}", query.cell);
 
@@ -317,7 +327,7 @@ pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize) -> 
     ensure!(count > 0, "--benchmark needs a count of queries above zero");
 
     // read the models once
-    let models = CellModels::open(build, &query.cell)?;
+    let models = CellModels::open(build, &query.cell, &expected(config)?)?;
     let arcs = select(&models, query)?;
     let mut served = Vec::new();
     for arc in &arcs {

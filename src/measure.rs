@@ -1,9 +1,9 @@
 // Waveform measurement
 
 use crate::condition::Condition;
-use crate::plan::arcs::Arc;
+use crate::plan::arcs::{Arc, SideState};
 use crate::plan::sample::Set;
-use crate::plan::Characterisation;
+use crate::plan::{Characterisation, Testbench};
 use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -574,7 +574,10 @@ pub fn characterisation(
     // measure the pin capacitances
     for (item, answers) in work.capacitances.iter().zip(capacitance_answers) {
         let what = format!("{} pin {} at {}", item.cell, item.pin, item.corner);
-        match pin_capacitance(&what, answers) {
+        let Testbench::Charge { states, .. } = &item.testbench else {
+            bail!("{what} is not measured by a charge testbench");
+        };
+        match pin_capacitance(&what, states, answers) {
             Ok(value) => {
                 let cell = measured.capacitances.entry(item.cell.clone()).or_default();
                 cell.entry(item.corner.clone()).or_default().insert(item.pin.clone(), value);
@@ -606,35 +609,64 @@ pub fn characterisation(
     Ok(measured)
 }
 
-/// Capacitance of a pin in pF from its charge runs
+/// Charge capacitances of a pin in pF, one reading a state of the other inputs
 #[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
 pub struct PinCapacitance {
-    pub rise: f64,
-    pub fall: f64,
-    /// Mean of rise and fall, the Liberty capacitance
-    pub mean: f64,
+    pub states: Vec<StateCapacitance>,
 }
 
-/// Largest capacitance of a pin over its states, each run giving the
-/// charge capacitance of the rising and of the falling ramp
-pub fn pin_capacitance(what: &str, answers: &[Answer]) -> Result<PinCapacitance> {
-    // keep the largest of each
-    let mut best: Option<PinCapacitance> = None;
-    for answer in answers {
+/// Charge over each ramp of one run divided by the swing
+#[derive(Debug, Clone, Default, PartialEq, Serialize, Deserialize)]
+pub struct StateCapacitance {
+    /// Levels of the other inputs during the run
+    pub inputs: BTreeMap<String, bool>,
+    pub rising_ramp: f64,
+    pub falling_ramp: f64,
+}
+
+impl StateCapacitance {
+    /// Mean of the two ramps
+    pub fn mean(&self) -> f64 {
+        0.5 * (self.rising_ramp + self.falling_ramp)
+    }
+}
+
+impl PinCapacitance {
+    /// Mean of the two ramps of the largest state. It is the Liberty capacitance of every pin, and
+    /// the Z capacitance of a tri-state output.
+    pub fn largest_state(&self) -> f64 {
+        self.states.iter().map(StateCapacitance::mean).fold(f64::NAN, f64::max)
+    }
+
+    /// Largest rising-ramp reading over the states, the rise_capacitance of an input
+    pub fn rising_ramp(&self) -> f64 {
+        self.states.iter().map(|state| state.rising_ramp).fold(f64::NAN, f64::max)
+    }
+
+    /// Largest falling-ramp reading over the states, the fall_capacitance of an input
+    pub fn falling_ramp(&self) -> f64 {
+        self.states.iter().map(|state| state.falling_ramp).fold(f64::NAN, f64::max)
+    }
+}
+
+/// Capacitances of a pin over its states, each run giving the charge capacitance of the rising
+/// and of the falling ramp
+pub fn pin_capacitance(what: &str, states: &[SideState], answers: &[Answer]) -> Result<PinCapacitance> {
+    ensure!(states.len() == answers.len(), "{what}: {} answers for {} states", answers.len(), states.len());
+    ensure!(!answers.is_empty(), "{what} has no capacitance run");
+
+    // keep each state's two ramps
+    let mut kept = PinCapacitance::default();
+    for (state, answer) in states.iter().zip(answers) {
         let values = answer.as_ref().map_err(|error| anyhow::anyhow!("{what} capacitance run failed: {error}"))?;
         ensure!(values.len() == 2, "{what} capacitance run gave {} values", values.len());
-        let (rise, fall) = (values[0], values[1]);
-        let candidate = PinCapacitance { rise, fall, mean: 0.5 * (rise + fall) };
-        best = Some(match best {
-            None => candidate,
-            Some(known) => PinCapacitance {
-                rise: known.rise.max(candidate.rise),
-                fall: known.fall.max(candidate.fall),
-                mean: known.mean.max(candidate.mean),
-            },
+        kept.states.push(StateCapacitance {
+            inputs: state.iter().cloned().collect(),
+            rising_ramp: values[0],
+            falling_ramp: values[1],
         });
     }
-    best.with_context(|| format!("{what} has no capacitance run"))
+    Ok(kept)
 }
 
 /// AC capacitance in pF averaged over the biases of each state, the largest state kept. The
@@ -870,17 +902,34 @@ mod tests {
 
     #[test]
     fn capacitance_keeps_the_largest_state_in_either_order() {
-        println!("pin capacitance: largest state; AC capacitance: mean over biases, largest state");
+        println!("pin capacitance: every state kept, the largest state and ramps read in either order");
+        let low = vec![("A".to_string(), false)];
+        let high = vec![("A".to_string(), true)];
         let small: Answer = Ok(vec![0.0010, 0.0012]);
-        let large: Answer = Ok(vec![0.0015, 0.0011]);
-        for answers in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
-            let kept = pin_capacitance("A", &answers).unwrap();
-            assert_eq!((kept.rise, kept.fall), (0.0015, 0.0012));
-            assert!((kept.mean - 0.0013).abs() < 1e-15);
+        let large: Answer = Ok(vec![0.0015, 0.0013]);
+        for (states, answers) in [
+            (vec![low.clone(), high.clone()], vec![small.clone(), large.clone()]),
+            (vec![high.clone(), low.clone()], vec![large.clone(), small.clone()]),
+        ] {
+            let kept = pin_capacitance("Z", &states, &answers).unwrap();
+            assert_eq!(kept.states.len(), 2);
+            let first = &kept.states[0];
+            assert_eq!(first.inputs[&"A".to_string()], states[0][0].1);
+            assert!((kept.largest_state() - 0.0014).abs() < 1e-15, "{}", kept.largest_state());
+            assert_eq!((kept.rising_ramp(), kept.falling_ramp()), (0.0015, 0.0013));
         }
-        assert!(pin_capacitance("A", &[small.clone(), Err("failed".into())]).is_err());
-        assert!(pin_capacitance("A", &[Ok(vec![0.001])]).is_err());
-        assert!(pin_capacitance("A", &[]).is_err());
+
+        // The largest state is the one with the larger mean, not the larger single ramp.
+        let skewed: Answer = Ok(vec![0.0016, 0.0008]);
+        let kept = pin_capacitance("Z", &[low.clone(), high.clone()], &[skewed, small.clone()]).unwrap();
+        assert!((kept.largest_state() - 0.0012).abs() < 1e-15, "{}", kept.largest_state());
+        assert_eq!((kept.rising_ramp(), kept.falling_ramp()), (0.0016, 0.0012));
+
+        // refuse failed, short, missing and unmatched runs
+        assert!(pin_capacitance("A", &[low.clone(), high.clone()], &[small.clone(), Err("failed".into())]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[Ok(vec![0.001])]).is_err());
+        assert!(pin_capacitance("A", &[], &[]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small.clone(), large.clone()]).is_err());
 
         // Two states of two biases each have means 0.0015 and 0.0025.
         let ac = |value: f64| -> Answer { Ok(vec![value]) };

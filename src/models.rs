@@ -2,7 +2,7 @@
 
 use crate::condition::Condition;
 use crate::fit::arc::{ArcFit, TargetReport};
-use crate::fit::Model;
+use crate::fit::{Bounds, Model, Range, RANGE_TOLERANCE};
 use crate::measure::{Capacitances, PinCapacitance};
 use crate::plan::arcs::{Arc, ArcKey, CellPlan};
 use crate::plan::load::{external_load, written_index};
@@ -10,15 +10,80 @@ use crate::plan::{Characterisation, Shipped};
 use crate::target::{targets, Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
+
+/// Relative difference within which a recorded header fact matches the header in use. The ramp
+/// factor is read from a table printed to ten digits.
+pub const FACT_TOLERANCE: f64 = 1e-6;
+
+/// Facts of the Liberty header that the models were measured under, thresholds in percent
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Facts {
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub time_unit_ns: f64,
+    pub capacitive_load_unit_pf: f64,
+    /// Slew over the time of the full swing of the straight ramp that the driver waveform describes
+    pub driver_ramp_factor: f64,
+}
+
+impl Facts {
+    fn entries(&self) -> [(&'static str, f64); 12] {
+        [
+            ("input_threshold_pct_rise", self.input_threshold_pct_rise),
+            ("input_threshold_pct_fall", self.input_threshold_pct_fall),
+            ("output_threshold_pct_rise", self.output_threshold_pct_rise),
+            ("output_threshold_pct_fall", self.output_threshold_pct_fall),
+            ("slew_lower_threshold_pct_rise", self.slew_lower_threshold_pct_rise),
+            ("slew_upper_threshold_pct_rise", self.slew_upper_threshold_pct_rise),
+            ("slew_lower_threshold_pct_fall", self.slew_lower_threshold_pct_fall),
+            ("slew_upper_threshold_pct_fall", self.slew_upper_threshold_pct_fall),
+            ("slew_derate_from_library", self.slew_derate_from_library),
+            ("time_unit_ns", self.time_unit_ns),
+            ("capacitive_load_unit_pf", self.capacitive_load_unit_pf),
+            ("driver_ramp_factor", self.driver_ramp_factor),
+        ]
+    }
+
+    /// Each fact that differs from `other`, with both values
+    pub fn differences(&self, other: &Facts) -> Vec<String> {
+        self.entries()
+            .iter()
+            .zip(other.entries())
+            .filter(|((_, recorded), (_, current))| {
+                // A fact that is not a number matches nothing.
+                let matched = (recorded - current).abs() <= FACT_TOLERANCE * recorded.abs().max(current.abs());
+                !matched
+            })
+            .map(|((name, recorded), (_, current))| format!("{name} {recorded} against {current}"))
+            .collect()
+    }
+}
+
+/// The process and header facts that a reader's models must have been measured under
+#[derive(Debug, Clone, PartialEq)]
+pub struct Expected {
+    pub process: String,
+    pub facts: Facts,
+}
 
 /// What `guts run` keeps of a cell besides its models
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct CellSummary {
     pub generated: String,
     pub cell: String,
-    /// Pin capacitances in pF at each written corner
+    /// Section of the kit's model library that every run loaded
+    pub process: String,
+    pub facts: Facts,
+    /// Charge capacitances in pF of each pin at each written corner
     pub capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
     pub arcs: Vec<ArcSummary>,
     /// Arcs of the shipped cell that guts does not build yet, with the reason
@@ -33,7 +98,7 @@ pub struct NotBuilt {
 }
 
 /// An arc as it was characterised: its timing group by Liberty's own names,
-/// the grid of its sample and its fit
+/// the ranges of its sample and its fit
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct ArcSummary {
     pub arc: String,
@@ -42,6 +107,10 @@ pub struct ArcSummary {
     pub timing_type: String,
     pub timing_sense: String,
     pub when: Option<String>,
+    /// Supply range of the sample in V
+    pub supply: Range,
+    /// Temperature range of the sample in C
+    pub temperature: Range,
     /// Shipped index_1 in ns
     pub slews: Vec<f64>,
     /// External loads in pF
@@ -51,7 +120,7 @@ pub struct ArcSummary {
 }
 
 impl ArcSummary {
-    fn new(arc: &Arc, admitted: bool, targets: Vec<TargetReport>) -> ArcSummary {
+    fn new(arc: &Arc, supply: Range, temperature: Range, admitted: bool, targets: Vec<TargetReport>) -> ArcSummary {
         ArcSummary {
             arc: arc.key.name(),
             related_pin: arc.key.related.clone(),
@@ -59,6 +128,8 @@ impl ArcSummary {
             timing_type: arc.key.timing_type.liberty_name().to_string(),
             timing_sense: arc.key.sense.liberty_name().to_string(),
             when: arc.when.clone(),
+            supply,
+            temperature,
             slews: arc.slews.clone(),
             loads: arc.loads.clone(),
             admitted,
@@ -71,13 +142,19 @@ impl ArcSummary {
         targets(&self.timing_type)
     }
 
-    /// Quantities and reports of the targets of one output edge
+    fn target_name(&self, edge: Edge, quantity: Quantity) -> String {
+        format!("{}_{}_{}", self.arc, edge.name(), quantity.name())
+    }
+
+    /// Quantities and reports of the targets of one output edge, each report found by its name
     pub fn edge_reports(&self, edge: Edge) -> Vec<(Quantity, &TargetReport)> {
         self.target_list()
             .iter()
-            .zip(&self.targets)
-            .filter(|((target_edge, _), _)| *target_edge == edge)
-            .map(|((_, quantity), report)| (*quantity, report))
+            .filter(|(target_edge, _)| *target_edge == edge)
+            .filter_map(|&(edge, quantity)| {
+                let name = self.target_name(edge, quantity);
+                self.targets.iter().find(|report| report.target == name).map(|report| (quantity, report))
+            })
             .collect()
     }
 
@@ -105,6 +182,72 @@ impl ArcSummary {
     pub fn index(&self, z: f64) -> Vec<f64> {
         written_index(&self.loads, z)
     }
+
+    /// Whether the arc enables or releases a tri-state output
+    pub fn is_tristate(&self) -> bool {
+        matches!(self.timing_type.as_str(), "three_state_enable" | "three_state_disable")
+    }
+
+    /// Normalisation bounds that a model fitted to the arc's sample must have
+    pub fn sample_bounds(&self) -> Result<Bounds> {
+        let logarithms = |values: &[f64], what: &str| -> Result<Range> {
+            let min = values.iter().copied().fold(f64::INFINITY, f64::min);
+            let max = values.iter().copied().fold(f64::NEG_INFINITY, f64::max);
+            ensure!(
+                min.is_finite() && max.is_finite() && min > 0.0 && max > min,
+                "arc {} has {what} {values:?}, not a range above zero",
+                self.arc
+            );
+            Ok(Range { min: min.ln(), max: max.ln() })
+        };
+        for (range, what) in [(self.supply, "supply"), (self.temperature, "temperature")] {
+            ensure!(
+                range.min.is_finite() && range.max.is_finite() && range.max > range.min,
+                "arc {} has a {what} range of {} to {}",
+                self.arc,
+                range.min,
+                range.max
+            );
+        }
+        Ok(Bounds {
+            vdd: self.supply,
+            temp: self.temperature,
+            ln_slew: logarithms(&self.slews, "slews")?,
+            ln_load: logarithms(&self.loads, "loads")?,
+        })
+    }
+
+    /// Refuse a name that its timing group does not give, and targets that do not pair up by
+    /// name with the targets of its timing type
+    fn check(&self) -> Result<()> {
+        // check the name
+        let name = format!("{}_{}_{}_{}", self.related_pin, self.pin, self.timing_type, self.timing_sense);
+        ensure!(self.arc == name, "arc {} holds the timing group of {name}", self.arc);
+        self.sample_bounds()?;
+
+        // pair the targets by name
+        let expected: Vec<String> =
+            self.target_list().iter().map(|&(edge, quantity)| self.target_name(edge, quantity)).collect();
+        for (index, report) in self.targets.iter().enumerate() {
+            ensure!(
+                expected.contains(&report.target),
+                "arc {} holds target {}, which a {} arc does not have",
+                self.arc,
+                report.target,
+                self.timing_type
+            );
+            ensure!(
+                !self.targets[..index].iter().any(|earlier| earlier.target == report.target),
+                "arc {} holds target {} twice",
+                self.arc,
+                report.target
+            );
+        }
+        for name in &expected {
+            ensure!(self.targets.iter().any(|report| &report.target == name), "arc {} lacks target {name}", self.arc);
+        }
+        Ok(())
+    }
 }
 
 impl CellSummary {
@@ -113,6 +256,69 @@ impl CellSummary {
             .iter()
             .find(|known| known.arc == name)
             .with_context(|| format!("{} has no summary of arc {name}", self.cell))
+    }
+
+    /// Whether an output has an enable or disable arc
+    pub fn is_tristate(&self, pin: &str) -> bool {
+        self.arcs.iter().any(|arc| arc.pin == pin && arc.is_tristate())
+    }
+
+    /// Refuse arcs that do not pair up, and capacitances that are missing, not finite or not
+    /// above zero
+    pub fn check(&self) -> Result<()> {
+        // check each arc once
+        for (index, arc) in self.arcs.iter().enumerate() {
+            ensure!(
+                !self.arcs[..index].iter().any(|earlier| earlier.arc == arc.arc),
+                "arc {} is listed twice",
+                arc.arc
+            );
+            arc.check()?;
+        }
+
+        // check every reading
+        ensure!(!self.capacitance.is_empty(), "{} records no pin capacitance", self.cell);
+        for (corner, pins) in &self.capacitance {
+            for (pin, measured) in pins {
+                ensure!(!measured.states.is_empty(), "pin {pin} at {corner} has no capacitance reading");
+                for state in &measured.states {
+                    for value in [state.rising_ramp, state.falling_ramp] {
+                        ensure!(
+                            value.is_finite() && value > 0.0,
+                            "pin {pin} at {corner} has a capacitance of {value} pF, not above zero"
+                        );
+                    }
+                }
+            }
+
+            // require each Z capacitance
+            let outputs: BTreeSet<&str> =
+                self.arcs.iter().filter(|arc| arc.is_tristate()).map(|arc| arc.pin.as_str()).collect();
+            for pin in outputs {
+                ensure!(pins.contains_key(pin), "tri-state output {pin} has no Z capacitance at {corner}");
+            }
+        }
+        Ok(())
+    }
+
+    /// Refuse a summary measured under another process or other header facts, naming each
+    /// difference
+    pub fn check_expected(&self, expected: &Expected) -> Result<()> {
+        ensure!(
+            self.process == expected.process,
+            "{} was measured at process {}, not {}",
+            self.cell,
+            self.process,
+            expected.process
+        );
+        let differences = self.facts.differences(&expected.facts);
+        ensure!(
+            differences.is_empty(),
+            "{} was measured under other header facts than the header in use: {}",
+            self.cell,
+            differences.join(", ")
+        );
+        Ok(())
     }
 }
 
@@ -156,7 +362,10 @@ pub fn first_line_json<T: Serialize>(value: &T) -> Result<String> {
 
 pub fn read_summary(path: &Path) -> Result<CellSummary> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    serde_json::from_str(&text).with_context(|| format!("{} does not parse", path.display()))
+    let summary: CellSummary =
+        serde_json::from_str(&text).with_context(|| format!("{} does not parse", path.display()))?;
+    summary.check().with_context(|| format!("{}", path.display()))?;
+    Ok(summary)
 }
 
 /// Committed models of the repository, wherever guts is started
@@ -182,23 +391,79 @@ pub struct CellModels {
 }
 
 impl CellModels {
-    pub fn open(build: &Path, cell: &str) -> Result<CellModels> {
-        // read the summary found
+    /// The cell's summary, refused unless it was measured under `expected`
+    pub fn open(build: &Path, cell: &str, expected: &Expected) -> Result<CellModels> {
         let folder = model_folder(build, cell)?;
-        let summary = read_summary(&summary_path(&folder, cell))?;
+        let path = summary_path(&folder, cell);
+        let summary = read_summary(&path)?;
+        ensure!(summary.cell == cell, "{} holds the summary of {}", path.display(), summary.cell);
+        CellModels::from_summary(folder, summary, expected).with_context(|| format!("{}", path.display()))
+    }
 
-        // check it names the cell
-        ensure!(
-            summary.cell == cell,
-            "{} holds the summary of {}",
-            summary_path(&folder, cell).display(),
-            summary.cell
-        );
+    /// Models in `folder` described by `summary`, checked as `open` checks them
+    pub fn from_summary(folder: PathBuf, summary: CellSummary, expected: &Expected) -> Result<CellModels> {
+        summary.check()?;
+        summary.check_expected(expected)?;
         Ok(CellModels { folder, summary })
     }
 
+    /// Model of one target of a summarised arc. Every model file is read here, and refused where
+    /// it records another cell, arc, edge or quantity than its place, or where its normalisation
+    /// bounds differ from the range of the arc's sample, because a model normalised with other
+    /// bounds moves every query.
+    pub fn read_model(&self, arc: &ArcSummary, edge: Edge, quantity: Quantity) -> Result<Model> {
+        // read the file in its place
+        let cell = &self.summary.cell;
+        ensure!(
+            arc.target_list().contains(&(edge, quantity)),
+            "a {} arc has no {} {} model",
+            arc.timing_type,
+            edge.name(),
+            quantity.name()
+        );
+        let path = target_path(&self.folder, cell, &arc.arc, edge, quantity);
+        let model = Model::read(&path)?;
+
+        // check what it records
+        for (field, recorded, place) in [
+            ("cell", model.cell.as_str(), cell.as_str()),
+            ("arc", &model.arc, &arc.arc),
+            ("edge", &model.edge, edge.name()),
+            ("quantity", &model.quantity, quantity.name()),
+        ] {
+            ensure!(
+                recorded == place,
+                "model file {} records {field} {recorded}, but it stands in the place of {field} {place}",
+                path.display()
+            );
+        }
+
+        // check its bounds
+        let sample = arc.sample_bounds()?;
+        let features = [
+            ("supply", "V", false, model.bounds.vdd, sample.vdd),
+            ("temperature", "C", false, model.bounds.temp, sample.temp),
+            ("slew", "ns", true, model.bounds.ln_slew, sample.ln_slew),
+            ("load", "pF", true, model.bounds.ln_load, sample.ln_load),
+        ];
+        for (name, unit, logarithmic, fitted, sampled) in features {
+            let tolerance = RANGE_TOLERANCE * (sampled.max - sampled.min);
+            let shown = |value: f64| significant(if logarithmic { value.exp() } else { value });
+            ensure!(
+                (fitted.min - sampled.min).abs() <= tolerance && (fitted.max - sampled.max).abs() <= tolerance,
+                "model file {} is normalised over {name} {} {unit} to {} {unit}, but its arc was sampled over {} {unit} to {} {unit}",
+                path.display(),
+                shown(fitted.min),
+                shown(fitted.max),
+                shown(sampled.min),
+                shown(sampled.max)
+            );
+        }
+        Ok(model)
+    }
+
     pub fn model(&self, arc: &ArcKey, edge: Edge, quantity: Quantity) -> Result<Model> {
-        Model::read(model_path(&self.folder, &self.summary.cell, arc, edge, quantity))
+        self.read_model(self.summary.arc(&arc.name())?, edge, quantity)
     }
 
     /// The models of an arc, in the order of its targets
@@ -208,7 +473,7 @@ impl CellModels {
 
     /// Model of one target of a summarised arc
     pub fn summary_model(&self, arc: &ArcSummary, edge: Edge, quantity: Quantity) -> Result<Model> {
-        Model::read(target_path(&self.folder, &self.summary.cell, &arc.arc, edge, quantity))
+        self.read_model(arc, edge, quantity)
     }
 
     /// Queries of the targets of an arc, in their order, for an output whose own Z capacitance is
@@ -216,10 +481,7 @@ impl CellModels {
     pub fn queries(&self, arc: &ArcSummary, z: f64) -> Result<Vec<Query>> {
         arc.target_list()
             .iter()
-            .map(|&(edge, quantity)| {
-                let model = Model::read(target_path(&self.folder, &self.summary.cell, &arc.arc, edge, quantity))?;
-                Ok(Query { model, z })
-            })
+            .map(|&(edge, quantity)| Ok(Query { model: self.read_model(arc, edge, quantity)?, z }))
             .collect()
     }
 
@@ -230,23 +492,67 @@ impl CellModels {
             .get(corner)
             .with_context(|| format!("{} has no capacitances at {corner}", self.summary.cell))
     }
+
+    /// Own Z capacitance of an output at a written corner in pF: the largest state of a tri-state
+    /// output, zero for a combinational one
+    pub fn z_capacitance(&self, corner: &str, pin: &str) -> Result<f64> {
+        if !self.summary.is_tristate(pin) {
+            return Ok(0.0);
+        }
+        let z = self
+            .capacitance(corner)?
+            .get(pin)
+            .with_context(|| format!("{} tri-state output {pin} has no Z capacitance at {corner}", self.summary.cell))?
+            .largest_state();
+        ensure!(
+            z.is_finite() && z > 0.0,
+            "{} tri-state output {pin} has a Z capacitance of {z} pF at {corner}, not above zero",
+            self.summary.cell
+        );
+        Ok(z)
+    }
+}
+
+/// `value` rounded to six significant digits for messages
+fn significant(value: f64) -> f64 {
+    format!("{value:.5e}").parse().unwrap_or(value)
+}
+
+/// Supply and temperature ranges of the sample points of a planned arc
+fn sample_ranges(work: &Characterisation, cell: &str, arc: &ArcKey) -> Result<(Range, Range)> {
+    let item = work
+        .arcs
+        .iter()
+        .find(|item| item.cell == cell && item.arc.key == *arc)
+        .with_context(|| format!("{cell} arc {} was not planned", arc.name()))?;
+    let mut supply = Range { min: f64::INFINITY, max: f64::NEG_INFINITY };
+    let mut temperature = supply;
+    let sample = item.sets.iter().zip(&item.conditions).filter(|(set, _)| set.is_sample());
+    for (_, condition) in sample {
+        supply = Range { min: supply.min.min(condition.supply), max: supply.max.max(condition.supply) };
+        temperature =
+            Range { min: temperature.min.min(condition.temperature), max: temperature.max.max(condition.temperature) };
+    }
+    Ok((supply, temperature))
 }
 
 /// Write the model files and the summary of a cell into build/models. With
-/// `only` naming some arcs, the cell's other arcs keep the models and
+/// `work.only` naming some arcs, the cell's other arcs keep the models and
 /// figures of its last run.
 pub fn store(
     build: &Path,
     generated: &str,
+    expected: &Expected,
     plan: &CellPlan,
+    work: &Characterisation,
     fits: &[ArcFit],
     capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
-    only: &[String],
 ) -> Result<CellSummary> {
     // open any earlier models
     let cell = &plan.cell.name;
     let models = build.join("models");
-    let earlier = if only.is_empty() { None } else { Some(CellModels::open(build, cell)?) };
+    let only = &work.only;
+    let earlier = if only.is_empty() { None } else { Some(CellModels::open(build, cell, expected)?) };
 
     // summarise each arc
     let mut arcs = Vec::new();
@@ -283,13 +589,23 @@ pub fn store(
         }
 
         // record the arc's summary
-        arcs.push(ArcSummary::new(arc, fit.admitted(), fit.reports.clone()));
+        let (supply, temperature) = sample_ranges(work, cell, &arc.key)?;
+        arcs.push(ArcSummary::new(arc, supply, temperature, fit.admitted(), fit.reports.clone()));
     }
 
     // write the cell summary
     let not_built =
         plan.left_out.iter().map(|(key, reason)| NotBuilt { arc: key.name(), reason: reason.clone() }).collect();
-    let summary = CellSummary { generated: generated.to_string(), cell: cell.clone(), capacitance, arcs, not_built };
+    let summary = CellSummary {
+        generated: generated.to_string(),
+        cell: cell.clone(),
+        process: expected.process.clone(),
+        facts: expected.facts,
+        capacitance,
+        arcs,
+        not_built,
+    };
+    summary.check().with_context(|| format!("the summary of {cell}"))?;
     let path = summary_path(&models, cell);
     std::fs::create_dir_all(path.parent().unwrap())?;
     std::fs::write(&path, first_line_json(&summary)?)?;
@@ -299,6 +615,7 @@ pub fn store(
 pub fn store_all(
     build: &Path,
     generated: &str,
+    expected: &Expected,
     shipped: &Shipped,
     work: &Characterisation,
     fits: &[ArcFit],
@@ -307,7 +624,7 @@ pub fn store_all(
     let mut summaries = Vec::new();
     for cell in &work.cells {
         let capacitance = capacitances.remove(cell).unwrap_or_default();
-        summaries.push(store(build, generated, shipped.plan(cell)?, fits, capacitance, &work.only)?);
+        summaries.push(store(build, generated, expected, shipped.plan(cell)?, work, fits, capacitance)?);
     }
     Ok(summaries)
 }
@@ -315,12 +632,194 @@ pub fn store_all(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::fit::{Basis, Figures, Transform, KIND};
+    use crate::measure::StateCapacitance;
+
+    const CELL: &str = "tbuf_demo";
+    const CORNER: &str = "tt_025C_1v80";
+    const DATA_ARC: &str = "A_Y_combinational_positive_unate";
+    const ENABLE_ARC: &str = "EN_B_Y_three_state_enable_negative_unate";
+    const DISABLE_ARC: &str = "EN_B_Y_three_state_disable_positive_unate";
 
     fn empty_build(name: &str) -> PathBuf {
         let folder = std::env::temp_dir().join(format!("guts-models-{name}-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         std::fs::create_dir_all(&folder).unwrap();
         folder
+    }
+
+    fn facts() -> Facts {
+        Facts {
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            time_unit_ns: 1.0,
+            capacitive_load_unit_pf: 1.0,
+            driver_ramp_factor: 0.6,
+        }
+    }
+
+    fn expected() -> Expected {
+        Expected { process: "tt".to_string(), facts: facts() }
+    }
+
+    fn figures(ratio: f64) -> Figures {
+        Figures {
+            rows: 48,
+            worst_ratio: ratio,
+            worst_point: Condition { supply: 1.8, temperature: 25.0, slew: 0.01, load: 0.002 },
+            rmse: 0.001,
+            r_squared: 0.999,
+            worst_relative: 0.01,
+            worst_absolute: 0.001,
+            histogram: vec![0; 12],
+            worst_use_ratio: Some(ratio),
+        }
+    }
+
+    fn report(target: &str, worst_ratio: f64, use_ratio: f64) -> TargetReport {
+        TargetReport {
+            target: target.to_string(),
+            basis: "polynomial degree 0".to_string(),
+            terms: 1,
+            transform: "value weighted by its bound".to_string(),
+            out_of_fold: figures(worst_ratio),
+            test: figures(worst_ratio),
+            selection: figures(worst_ratio),
+            worst_ratio,
+            admitted: worst_ratio <= 1.0,
+            use_ratio: Some(use_ratio),
+            families: Vec::new(),
+        }
+    }
+
+    fn arc(name: &str, timing_type: &str) -> ArcSummary {
+        let parts: Vec<&str> = name.splitn(3, '_').collect();
+        let (related, pin) = if name.starts_with("EN_B") { ("EN_B", "Y") } else { (parts[0], parts[1]) };
+        let sense = if name.ends_with("negative_unate") { "negative_unate" } else { "positive_unate" };
+        let targets = targets(timing_type)
+            .iter()
+            .map(|(edge, quantity)| report(&format!("{name}_{}_{}", edge.name(), quantity.name()), 0.5, 0.3))
+            .collect();
+        ArcSummary {
+            arc: name.to_string(),
+            related_pin: related.to_string(),
+            pin: pin.to_string(),
+            timing_type: timing_type.to_string(),
+            timing_sense: sense.to_string(),
+            when: None,
+            supply: Range { min: 1.6, max: 1.95 },
+            temperature: Range { min: -25.0, max: 100.0 },
+            slews: vec![0.01, 0.1, 1.5],
+            loads: vec![0.0005, 0.005, 0.076],
+            admitted: true,
+            targets,
+        }
+    }
+
+    fn pin(levels: &[(&str, bool)], readings: &[(f64, f64)]) -> PinCapacitance {
+        PinCapacitance {
+            states: readings
+                .iter()
+                .enumerate()
+                .map(|(index, &(rising_ramp, falling_ramp))| StateCapacitance {
+                    inputs: levels.iter().map(|(name, level)| (name.to_string(), *level != (index == 1))).collect(),
+                    rising_ramp,
+                    falling_ramp,
+                })
+                .collect(),
+        }
+    }
+
+    fn summary() -> CellSummary {
+        let pins = [
+            ("A", pin(&[("EN_B", false)], &[(0.0013, 0.0013), (0.0013, 0.0013)])),
+            ("EN_B", pin(&[("A", false)], &[(0.0023, 0.0023), (0.0024, 0.0024)])),
+            ("Y", pin(&[("A", false), ("EN_B", true)], &[(0.0013, 0.0013), (0.0016, 0.0015)])),
+        ];
+        CellSummary {
+            generated: "fixture".to_string(),
+            cell: CELL.to_string(),
+            process: "tt".to_string(),
+            facts: facts(),
+            capacitance: [(
+                CORNER.to_string(),
+                pins.into_iter().map(|(name, value)| (name.to_string(), value)).collect(),
+            )]
+            .into_iter()
+            .collect(),
+            arcs: vec![
+                arc(DATA_ARC, "combinational"),
+                arc(ENABLE_ARC, "three_state_enable"),
+                arc(DISABLE_ARC, "three_state_disable"),
+            ],
+            not_built: Vec::new(),
+        }
+    }
+
+    // Constant model of 0.2 ns over the sample range of the fixture's arcs.
+    fn model(arc: &str, edge: Edge, quantity: Quantity) -> Model {
+        let figures = figures(0.5);
+        Model {
+            generated: "fixture".to_string(),
+            cell: CELL.to_string(),
+            arc: arc.to_string(),
+            edge: edge.name().to_string(),
+            quantity: quantity.name().to_string(),
+            kind: KIND.to_string(),
+            basis: Basis::Polynomial { degree: 0 },
+            transform: Transform::Weighted,
+            bounds: Bounds {
+                vdd: Range { min: 1.6, max: 1.95 },
+                temp: Range { min: -25.0, max: 100.0 },
+                ln_slew: Range { min: 0.01_f64.ln(), max: 1.5_f64.ln() },
+                ln_load: Range { min: 0.0005_f64.ln(), max: 0.076_f64.ln() },
+            },
+            values: Range { min: 0.1, max: 0.3 },
+            coefficients: vec![0.2],
+            split_seed: 1,
+            fold_seed: 2,
+            folds: 10,
+            training_rows: 40,
+            validation_rows: 10,
+            test_rows: 10,
+            bound_relative: 0.03,
+            bound_absolute: 0.0012,
+            out_of_fold: figures.clone(),
+            test: figures,
+            selection: None,
+        }
+    }
+
+    /// A build folder holding the fixture's summary and every model file
+    fn fixture(name: &str, summary: &CellSummary) -> PathBuf {
+        let build = empty_build(name);
+        let folder = build.join("models");
+        std::fs::create_dir_all(folder.join(CELL)).unwrap();
+        for arc in &summary.arcs {
+            for &(edge, quantity) in arc.target_list() {
+                model(&arc.arc, edge, quantity).write(target_path(&folder, CELL, &arc.arc, edge, quantity)).unwrap();
+            }
+        }
+        std::fs::write(summary_path(&folder, CELL), first_line_json(summary).unwrap()).unwrap();
+        build
+    }
+
+    fn place(build: &Path, arc: &str, edge: Edge, quantity: Quantity) -> PathBuf {
+        target_path(&build.join("models"), CELL, arc, edge, quantity)
+    }
+
+    fn open_error(build: &Path, expected: &Expected) -> String {
+        match CellModels::open(build, CELL, expected) {
+            Ok(_) => "opened".to_string(),
+            Err(error) => format!("{error:#}"),
+        }
     }
 
     #[test]
@@ -339,5 +838,315 @@ mod tests {
         let build = empty_build("committed");
         let folder = model_folder(&build, "sky130_fd_sc_hd__mux2_4").unwrap();
         assert_eq!(folder, Path::new(env!("CARGO_MANIFEST_DIR")).join("models"));
+    }
+
+    #[test]
+    fn a_model_file_in_another_place_is_refused_for_each_field() {
+        println!("models: a file that records another cell, arc, edge or quantity than its place is refused");
+        let build = fixture("place", &summary());
+        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let enable = models.summary.arc(ENABLE_ARC).unwrap().clone();
+        let middle = Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 };
+        let value = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap().predict(&middle).unwrap();
+        assert!((value - 0.2).abs() < 1e-12, "{value}");
+
+        // write a stranger into the enable rise delay's place
+        let mut other_cell = model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
+        other_cell.cell = "sky130_fd_sc_hd__ebufn_1".to_string();
+        let cases = [
+            ("cell", other_cell),
+            ("arc", model(DATA_ARC, Edge::Rise, Quantity::Delay)),
+            ("edge", model(ENABLE_ARC, Edge::Fall, Quantity::Delay)),
+            ("quantity", model(ENABLE_ARC, Edge::Rise, Quantity::Slew)),
+        ];
+        let path = place(&build, ENABLE_ARC, Edge::Rise, Quantity::Delay);
+        for (field, stranger) in cases {
+            stranger.write(&path).unwrap();
+            let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
+            println!("  {field}: {error}");
+            assert!(error.contains(&format!("records {field}")), "{error}");
+            assert!(models.queries(&enable, 0.0015).is_err(), "{field}: the Liberty build's queries read it");
+        }
+
+        // ask for a target that the arc lacks
+        let disable = models.summary.arc(DISABLE_ARC).unwrap().clone();
+        assert!(models.read_model(&disable, Edge::Rise, Quantity::Slew).is_err());
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn models_measured_under_other_facts_are_refused_naming_the_fact() {
+        println!("models: each header fact and the process must match the reader's, within the fact tolerance");
+        let build = fixture("facts", &summary());
+        assert_eq!(open_error(&build, &expected()), "opened");
+
+        // move one fact at a time
+        let names: Vec<&str> = facts().entries().iter().map(|(name, _)| *name).collect();
+        for name in &names {
+            let moved = |factor: f64| {
+                let mut value = serde_json::to_value(facts()).unwrap();
+                let field = value.get_mut(*name).unwrap();
+                *field = (field.as_f64().unwrap() * factor).into();
+                Expected { process: "tt".to_string(), facts: serde_json::from_value(value).unwrap() }
+            };
+            assert_eq!(open_error(&build, &moved(1.0 + FACT_TOLERANCE / 2.0)), "opened", "{name} within tolerance");
+            let error = open_error(&build, &moved(1.0 + 2.0 * FACT_TOLERANCE));
+            assert!(error.contains("other header facts") && error.contains(name), "{name}: {error}");
+            assert_eq!(error.matches(" against ").count(), 1, "only {name} differs: {error}");
+        }
+
+        // take a 10/90 % header
+        let mut wide = expected();
+        wide.facts.slew_lower_threshold_pct_rise = 10.0;
+        wide.facts.slew_upper_threshold_pct_rise = 90.0;
+        wide.facts.slew_lower_threshold_pct_fall = 10.0;
+        wide.facts.slew_upper_threshold_pct_fall = 90.0;
+        let error = open_error(&build, &wide);
+        println!("  10/90 %: {error}");
+        assert!(error.contains("slew_lower_threshold_pct_rise 20 against 10"), "{error}");
+
+        // take another process
+        let error = open_error(&build, &Expected { process: "ss".to_string(), facts: facts() });
+        println!("  process: {error}");
+        assert!(error.contains("measured at process tt, not ss"), "{error}");
+
+        // drop the facts from the summary
+        let path = summary_path(&build.join("models"), CELL);
+        let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        value.as_object_mut().unwrap().remove("facts");
+        std::fs::write(&path, serde_json::to_string(&value).unwrap()).unwrap();
+        let error = open_error(&build, &expected());
+        println!("  no facts: {error}");
+        assert!(error.contains("missing field `facts`"), "{error}");
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn normalisation_bounds_must_be_the_range_of_the_sample() {
+        println!("models: each bound just inside the tolerance of the sample range is read, just past it refused");
+        let build = fixture("bounds", &summary());
+        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let data = models.summary.arc(DATA_ARC).unwrap().clone();
+        let path = place(&build, DATA_ARC, Edge::Fall, Quantity::Slew);
+        let names = ["supply", "temperature", "slew", "load"];
+        for (feature, name) in names.iter().enumerate() {
+            for upper in [false, true] {
+                for (shift, accepted) in [(0.5, true), (2.0, false)] {
+                    // move one end of one feature
+                    let mut moved = model(DATA_ARC, Edge::Fall, Quantity::Slew);
+                    let bounds = &mut moved.bounds;
+                    let range = [&mut bounds.vdd, &mut bounds.temp, &mut bounds.ln_slew, &mut bounds.ln_load]
+                        .into_iter()
+                        .nth(feature)
+                        .unwrap();
+                    let step = shift * RANGE_TOLERANCE * (range.max - range.min);
+                    if upper {
+                        range.max += step;
+                    } else {
+                        range.min -= step;
+                    }
+                    moved.write(&path).unwrap();
+
+                    // read it
+                    let read = models.read_model(&data, Edge::Fall, Quantity::Slew);
+                    let end = if upper { "upper" } else { "lower" };
+                    if accepted {
+                        assert!(read.is_ok(), "{name} {end} end just inside: {:?}", read.err());
+                    } else {
+                        let error = format!("{:#}", read.unwrap_err());
+                        assert!(error.contains(&format!("normalised over {name}")), "{name} {end}: {error}");
+                    }
+                }
+            }
+        }
+
+        // widen the load to ln 2.0, then narrow it
+        for ln_load_max in [2.0, 0.01_f64.ln()] {
+            let mut moved = model(DATA_ARC, Edge::Fall, Quantity::Slew);
+            moved.bounds.ln_load.max = ln_load_max;
+            moved.write(&path).unwrap();
+            let error = format!("{:#}", models.read_model(&data, Edge::Fall, Quantity::Slew).unwrap_err());
+            println!("  ln_load.max {ln_load_max:.3}: {error}");
+            assert!(error.contains("sampled over 0.0005 pF to 0.076"), "{error}");
+        }
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn a_tristate_output_needs_a_z_capacitance_above_zero() {
+        println!("models: a tri-state output without a finite Z capacitance above zero is refused when read");
+        // read the largest state
+        let build = fixture("z-good", &summary());
+        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        assert!((models.z_capacitance(CORNER, "Y").unwrap() - 0.00155).abs() < 1e-15);
+        assert!(models.z_capacitance("tt_100C_1v80", "Y").is_err(), "a corner without capacitances");
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // spoil the Z record
+        let spoiled = |change: &dyn Fn(&mut CellSummary)| {
+            let mut summary = summary();
+            change(&mut summary);
+            summary
+        };
+        fn corner(summary: &mut CellSummary) -> &mut BTreeMap<String, PinCapacitance> {
+            summary.capacitance.get_mut(CORNER).unwrap()
+        }
+        let cases: Vec<(&str, CellSummary, &str)> = vec![
+            (
+                "no Z",
+                spoiled(&|summary| {
+                    corner(summary).remove("Y");
+                }),
+                "tri-state output Y has no Z capacitance at tt_025C_1v80",
+            ),
+            (
+                "zero",
+                spoiled(&|summary| corner(summary).get_mut("Y").unwrap().states[1].falling_ramp = 0.0),
+                "pin Y at tt_025C_1v80 has a capacitance of 0 pF",
+            ),
+            (
+                "negative",
+                spoiled(&|summary| corner(summary).get_mut("Y").unwrap().states[0].rising_ramp = -0.001),
+                "a capacitance of -0.001 pF",
+            ),
+            (
+                "no state",
+                spoiled(&|summary| corner(summary).get_mut("Y").unwrap().states.clear()),
+                "pin Y at tt_025C_1v80 has no capacitance reading",
+            ),
+            ("no corner", spoiled(&|summary| summary.capacitance.clear()), "records no pin capacitance"),
+        ];
+        for (what, summary, message) in cases {
+            let build = fixture("z-bad", &summary);
+            let error = open_error(&build, &expected());
+            println!("  {what}: {error}");
+            assert!(error.contains(message), "{what}: {error}");
+            std::fs::remove_dir_all(&build).unwrap();
+        }
+
+        // check the readings that JSON cannot carry
+        let mut endless = summary();
+        corner(&mut endless).get_mut("Y").unwrap().states[1].rising_ramp = f64::INFINITY;
+        let error = format!("{:#}", endless.check().unwrap_err());
+        assert!(error.contains("capacitance of inf pF"), "{error}");
+        let mut built = CellModels { folder: PathBuf::new(), summary: summary() };
+        corner(&mut built.summary).get_mut("Y").unwrap().states = Vec::new();
+        assert!(built.z_capacitance(CORNER, "Y").is_err(), "an unchecked empty record gives no Z capacitance");
+        let build = fixture("z-text", &summary());
+        let path = summary_path(&build.join("models"), CELL);
+        let text = std::fs::read_to_string(&path).unwrap().replacen("0.0016", "1e999", 1);
+        std::fs::write(&path, text).unwrap();
+        let error = open_error(&build, &expected());
+        println!("  1e999: {error}");
+        assert!(error.contains("does not parse"), "{error}");
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // give a combinational output no Z capacitance
+        let mut data_only = summary();
+        data_only.arcs.retain(|arc| !arc.is_tristate());
+        corner(&mut data_only).remove("Y");
+        let build = fixture("z-data", &data_only);
+        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        assert_eq!(models.z_capacitance(CORNER, "Y").unwrap(), 0.0);
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn targets_pair_up_by_name() {
+        println!("models: targets are found by name in any order; a missing, extra or repeated one is refused");
+        // reverse the order
+        let mut reversed = summary();
+        reversed.arcs[1].targets.reverse();
+        reversed.arcs[1].targets[0].worst_ratio = 0.9;
+        let build = fixture("pairs", &reversed);
+        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let enable = models.summary.arc(ENABLE_ARC).unwrap();
+        let names = |edge: Edge| -> Vec<String> {
+            enable
+                .edge_reports(edge)
+                .iter()
+                .map(|(quantity, report)| format!("{} {}", quantity.name(), report.target))
+                .collect()
+        };
+        assert_eq!(
+            names(Edge::Rise),
+            [format!("delay {ENABLE_ARC}_rise_delay"), format!("slew {ENABLE_ARC}_rise_slew")]
+        );
+        assert_eq!(
+            names(Edge::Fall),
+            [format!("delay {ENABLE_ARC}_fall_delay"), format!("slew {ENABLE_ARC}_fall_slew")]
+        );
+        assert_eq!((enable.edge_ratio(Edge::Rise), enable.edge_ratio(Edge::Fall)), (Some(0.5), Some(0.9)));
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // spoil the targets of the enable arc
+        let spoiled = |change: &dyn Fn(&mut Vec<TargetReport>)| {
+            let mut summary = summary();
+            change(&mut summary.arcs[1].targets);
+            summary
+        };
+        let cases: Vec<(&str, CellSummary, String)> = vec![
+            (
+                "missing",
+                spoiled(&|targets| {
+                    targets.remove(2);
+                }),
+                format!("lacks target {ENABLE_ARC}_fall_delay"),
+            ),
+            (
+                "extra",
+                spoiled(&|targets| targets.push(report(&format!("{ENABLE_ARC}_rise_power"), 0.5, 0.3))),
+                format!("holds target {ENABLE_ARC}_rise_power, which a three_state_enable arc does not have"),
+            ),
+            (
+                "repeated",
+                spoiled(&|targets| targets[3] = targets[2].clone()),
+                format!("holds target {ENABLE_ARC}_fall_delay twice"),
+            ),
+            (
+                "renamed",
+                spoiled(&|targets| targets[0].target = format!("{DATA_ARC}_rise_delay")),
+                format!("holds target {DATA_ARC}_rise_delay"),
+            ),
+        ];
+        for (what, summary, message) in cases {
+            let build = fixture("pairs-bad", &summary);
+            let error = open_error(&build, &expected());
+            println!("  {what}: {error}");
+            assert!(error.contains(&message), "{what}: {error}");
+            std::fs::remove_dir_all(&build).unwrap();
+        }
+
+        // name an arc after another timing group
+        let mut misnamed = summary();
+        misnamed.arcs[1].timing_type = "three_state_disable".to_string();
+        assert!(format!("{:#}", misnamed.check().unwrap_err()).contains("holds the timing group of"));
+        let mut twice = summary();
+        twice.arcs.push(twice.arcs[0].clone());
+        assert!(format!("{:#}", twice.check().unwrap_err()).contains("is listed twice"));
+    }
+
+    #[test]
+    fn an_edge_is_served_up_to_the_use_bound_and_its_ratio_is_the_worst() {
+        println!("models: an edge is served at a use ratio of 1.0 and under, refused just past it");
+        for (ratio, served) in [(0.99, true), (1.0, true), (1.01, false), (1.5, false)] {
+            let mut arc = arc(DATA_ARC, "combinational");
+            arc.targets[1].use_ratio = Some(ratio);
+            println!("  rise slew use ratio {ratio}: served {}", arc.edge_served(Edge::Rise));
+            assert_eq!(arc.edge_served(Edge::Rise), served, "{ratio}");
+            assert!(arc.edge_served(Edge::Fall), "the other edge keeps its own ratio");
+        }
+        let mut unknown = arc(DATA_ARC, "combinational");
+        unknown.targets[0].use_ratio = None;
+        assert!(!unknown.edge_served(Edge::Rise), "an unknown use ratio is not served");
+
+        println!("models: the edge ratio is the worst of its targets in either order");
+        for (delay, slew) in [(0.4, 1.2), (1.2, 0.4)] {
+            let mut arc = arc(DATA_ARC, "combinational");
+            arc.targets[2].worst_ratio = delay;
+            arc.targets[3].worst_ratio = slew;
+            assert_eq!(arc.edge_ratio(Edge::Fall), Some(1.2));
+            assert_eq!(arc.edge_ratio(Edge::Rise), Some(0.5));
+        }
     }
 }

@@ -9,12 +9,13 @@ use std::path::Path;
 /// The stages of `guts run` in order
 pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build: &Path) -> Result<()> {
     let shipped = plan::Shipped::read(&config)?;
+    let expected = liberty::build::expected(&shipped.header, &shipped.process)?;
     let work = plan::characterisation(&config, &shipped, cells, arcs)?;
     let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.run(&work.testbenches, "guts run")?;
     let measured = measure::characterisation(&work, &answers, build, GENERATED)?;
     let fits = fit::arc::characterisation(&config, &simulator.waveform, GENERATED, &work, &measured)?;
-    let summaries = models::store_all(build, GENERATED, &shipped, &work, &fits, measured.capacitances)?;
+    let summaries = models::store_all(build, GENERATED, &expected, &shipped, &work, &fits, measured.capacitances)?;
     let cells = shipped.liberty_cells();
     let misses = liberty::build::write_corners(&config, &shipped.kit, &shipped.header, &cells, build, GENERATED)?;
     report::write(build, GENERATED, &summaries, &simulator, &misses)

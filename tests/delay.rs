@@ -1,8 +1,10 @@
 // guts delay tests
 
+use guts::check::unseen;
 use guts::condition::Condition;
 use guts::config::Config;
 use guts::delay::{self, Query};
+use guts::liberty;
 use guts::measure;
 use guts::models::CellModels;
 use guts::plan::{Netlist, Shipped, Testbench};
@@ -50,7 +52,8 @@ fn query(cell: &str, related: &str, timing_type: &str, condition: [f64; 4]) -> Q
 }
 
 fn committed(cell: &str) -> CellModels {
-    CellModels::open(Path::new("/nonexistent/guts-build"), cell).expect("committed models")
+    let expected = delay::expected(&Config::embedded().unwrap()).unwrap();
+    CellModels::open(Path::new("/nonexistent/guts-build"), cell, &expected).expect("committed models")
 }
 
 fn z_of(cell: &str) -> f64 {
@@ -330,5 +333,173 @@ fn bad_queries_are_refused_with_their_reason() {
     println!("  garbled model: {}", printed.lines().last().unwrap_or(""));
     assert!(!output.status.success());
     assert!(printed.contains("A_Z_combinational_positive_unate_rise_delay.json"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+/// A build folder holding a copy of the committed models of some cells
+fn copy_of(name: &str, cells: &[&str]) -> PathBuf {
+    let build = folder(name);
+    for cell in cells {
+        let copy = build.join("models").join(cell);
+        std::fs::create_dir_all(&copy).unwrap();
+        let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("models").join(cell);
+        for entry in std::fs::read_dir(&committed).unwrap() {
+            let path = entry.unwrap().path();
+            std::fs::copy(&path, copy.join(path.file_name().unwrap())).unwrap();
+        }
+    }
+    build
+}
+
+/// Change the cell summary of a copy
+fn edit_summary(build: &Path, cell: &str, change: impl Fn(&mut serde_json::Value)) {
+    let path = build.join("models").join(cell).join("cell.json");
+    let mut summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    change(&mut summary);
+    std::fs::write(&path, serde_json::to_string_pretty(&summary).unwrap()).unwrap();
+}
+
+/// What `guts delay`, the Liberty build and `guts check unseen` say of the models of a cell in a
+/// build folder: None where each reads them, its error otherwise
+fn readers(build: &Path, cell: &str, related: &str, timing_type: &str) -> Vec<(&'static str, Option<String>)> {
+    // ask guts delay
+    let total = format!("{}", z_of(cell) + 0.01);
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["delay", cell, "--related", related, "--type", timing_type, "--supply", "1.8", "--temperature", "25"])
+        .args(["--slew", "0.3", "--load", total.as_str(), "--build"])
+        .arg(build)
+        .output()
+        .expect("guts runs");
+    let printed = String::from_utf8_lossy(&output.stderr).to_string();
+    let delay = (!output.status.success()).then_some(printed);
+
+    // build the Liberty and plan the unseen points
+    let mut config = Config::embedded().unwrap();
+    config.cells = vec![cell.to_string()];
+    let shipped = Shipped::read(&config).unwrap();
+    let written =
+        liberty::build::write_corners(&config, &shipped.kit, &shipped.header, &shipped.liberty_cells(), build, "test");
+    let planned = unseen::testbenches(&config, &shipped, build);
+    vec![
+        ("guts delay", delay),
+        ("Liberty build", written.err().map(|error| format!("{error:#}"))),
+        ("guts check unseen", planned.err().map(|error| format!("{error:#}"))),
+    ]
+}
+
+/// Assert that every reader refuses with a message that contains `message`
+fn all_refuse(said: &[(&str, Option<String>)], message: &str) {
+    for (reader, error) in said {
+        let error = error.as_deref().unwrap_or_else(|| panic!("{reader} read the models"));
+        println!("  {reader}: {}", error.lines().last().unwrap_or(""));
+        assert!(error.contains(message), "{reader}: {error}");
+    }
+}
+
+#[test]
+fn every_reader_refuses_a_model_file_copied_from_another_cell() {
+    println!("readers: ebufn_1's enable rise delay copied under ebufn_8 is refused by every reader of model files");
+    let build = copy_of("swapped", &[EBUFN_8]);
+    for (reader, error) in readers(&build, EBUFN_8, "TE_B", "three_state_enable") {
+        assert!(error.is_none(), "{reader} refuses the untouched copy: {error:?}");
+    }
+
+    // swap one file
+    let name = "TE_B_Z_three_state_enable_negative_unate_rise_delay.json";
+    let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("models");
+    std::fs::copy(committed.join(EBUFN_1).join(name), build.join("models").join(EBUFN_8).join(name)).unwrap();
+    all_refuse(&readers(&build, EBUFN_8, "TE_B", "three_state_enable"), "records cell sky130_fd_sc_hd__ebufn_1");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_a_tristate_output_without_a_z_capacitance_above_zero() {
+    println!("readers: ebufn_1 without its Z capacitance, or with one of zero, is refused by every reader");
+    let build = copy_of("no-z", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        for pins in summary["capacitance"].as_object_mut().unwrap().values_mut() {
+            pins.as_object_mut().unwrap().remove("Z");
+        }
+    });
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "tri-state output Z has no Z capacitance");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    let build = copy_of("zero-z", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        for pins in summary["capacitance"].as_object_mut().unwrap().values_mut() {
+            for state in pins["Z"]["states"].as_array_mut().unwrap() {
+                state["rising_ramp"] = 0.0.into();
+                state["falling_ramp"] = 0.0.into();
+            }
+        }
+    });
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "pin Z at tt_025C_1v80 has a capacitance of 0 pF");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_models_measured_under_other_facts() {
+    println!("readers: ebufn_1's models recorded at 10/90 % slew thresholds, or at process ss, are refused");
+    let build = copy_of("other-facts", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        summary["facts"]["slew_lower_threshold_pct_rise"] = 10.0.into();
+        summary["facts"]["slew_upper_threshold_pct_rise"] = 90.0.into();
+    });
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "slew_lower_threshold_pct_rise 10 against 20");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    let build = copy_of("other-process", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| summary["process"] = "ss".into());
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "measured at process ss, not tt");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    let build = copy_of("no-facts", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        summary.as_object_mut().unwrap().remove("facts");
+    });
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "missing field `facts`");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_a_summary_whose_targets_do_not_pair_up() {
+    println!("readers: an ebufn_1 summary that lacks the enable fall slew target is refused by every reader");
+    let build = copy_of("short-targets", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        for arc in summary["arcs"].as_array_mut().unwrap() {
+            if arc["arc"] == "TE_B_Z_three_state_enable_negative_unate" {
+                arc["targets"].as_array_mut().unwrap().pop();
+            }
+        }
+    });
+    all_refuse(
+        &readers(&build, EBUFN_1, "A", "combinational"),
+        "lacks target TE_B_Z_three_state_enable_negative_unate_fall_slew",
+    );
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_bounds_outside_the_sample_and_wild_answers() {
+    println!("readers: ebufn_1's A to Z rise delay with ln_load.max 2.0, or a coefficient of 1e308, is refused");
+    let path =
+        |build: &Path| build.join("models").join(EBUFN_1).join("A_Z_combinational_positive_unate_rise_delay.json");
+    let edit = |build: &Path, change: &dyn Fn(&mut serde_json::Value)| {
+        let mut model: serde_json::Value =
+            serde_json::from_str(&std::fs::read_to_string(path(build)).unwrap()).unwrap();
+        change(&mut model);
+        std::fs::write(path(build), serde_json::to_string_pretty(&model).unwrap()).unwrap();
+    };
+    let build = copy_of("wide-load", &[EBUFN_1]);
+    edit(&build, &|model| model["bounds"]["ln_load"]["max"] = 2.0.into());
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "is normalised over load");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // The Liberty build and guts delay evaluate the model, guts check unseen only plans its runs.
+    let build = copy_of("huge-coefficient", &[EBUFN_1]);
+    edit(&build, &|model| model["coefficients"][0] = 1e308.into());
+    let said = readers(&build, EBUFN_1, "A", "combinational");
+    all_refuse(&said[..2], "e308 ns at");
+    all_refuse(&said[..2], "more than one span beyond the measured values");
     std::fs::remove_dir_all(&build).unwrap();
 }

@@ -636,3 +636,54 @@ fn yosys_reads_the_library() {
     let (success, _) = run_yosys(&path);
     assert!(!success, "yosys accepted a truncated library");
 }
+
+/// Write the Liberty of mux2_4 from its committed models under a header, into a fresh folder
+fn write_mux_under(name: &str, change: impl Fn(&mut Header)) -> Result<(), String> {
+    let mut config = guts::config::Config::embedded().unwrap();
+    config.cells = vec!["sky130_fd_sc_hd__mux2_4".to_string()];
+    let shipped = guts::plan::Shipped::read(&config).unwrap();
+    let mut header = shipped.header.clone();
+    change(&mut header);
+    let build = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("header-{name}"));
+    let _ = std::fs::remove_dir_all(&build);
+    let cells = shipped.liberty_cells();
+    let result = guts::liberty::build::write_corners(&config, &shipped.kit, &header, &cells, &build, GENERATED);
+    let _ = std::fs::remove_dir_all(&build);
+    result.map(|_| ()).map_err(|error| format!("{error:#}"))
+}
+
+#[test]
+fn models_are_written_only_under_the_facts_they_were_measured_under() {
+    println!("Liberty build: mux2_4's committed models are written under the shipped header");
+    write_mux_under("shipped", |_| {}).unwrap();
+
+    println!("Liberty build: a driver waveform that tabulates the same ramp at other slews is the same fact");
+    let kit = guts::kit::Kit::from_env().unwrap();
+    let (slow, _) = guts::liberty::read::read_file(&kit.liberty("ss_100C_1v60"), &[]).unwrap();
+    let waveform = slow.driver_waveform.clone().unwrap();
+    println!("  ss_100C_1v60 tabulates {} slews up to {} ns", waveform.slews.len(), waveform.slews.last().unwrap());
+    write_mux_under("ramp", |header| header.driver_waveform = Some(waveform.clone())).unwrap();
+
+    println!("Liberty build: a header at 10/90 % slew thresholds, or with a slower ramp, is refused");
+    let error = write_mux_under("wide", |header| {
+        header.thresholds.slew_lower_rise = 10.0;
+        header.thresholds.slew_upper_rise = 90.0;
+        header.thresholds.slew_lower_fall = 10.0;
+        header.thresholds.slew_upper_fall = 90.0;
+    })
+    .unwrap_err();
+    println!("  {error}");
+    assert!(error.contains("slew_lower_threshold_pct_rise 20 against 10"), "{error}");
+    assert!(error.contains("slew_upper_threshold_pct_fall 80 against 90"), "{error}");
+    let error = write_mux_under("slow-ramp", |header| {
+        let waveform = header.driver_waveform.as_mut().unwrap();
+        for row in &mut waveform.times {
+            for time in row.iter_mut() {
+                *time *= 1.25;
+            }
+        }
+    })
+    .unwrap_err();
+    println!("  {error}");
+    assert!(error.contains("driver_ramp_factor 0.6") && error.contains("against 0.48"), "{error}");
+}

@@ -306,7 +306,7 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
     // that lack one
     let mut missed = Vec::new();
     for cell in written_cells.iter().filter(|cell| lacks_a_disable_table(cell)) {
-        let models = CellModels::open(build, &cell.name)?;
+        let models = CellModels::open(build, &cell.name, &crate::delay::expected(&config)?)?;
         for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
             for edge in [Edge::Rise, Edge::Fall] {
                 if let Some(ratio) = arc.edge_ratio(edge).filter(|ratio| *ratio > 1.0) {

@@ -157,6 +157,7 @@ pub fn fit_selecting(
     // Gate Cell Characterization", section II.
     let points: Vec<Condition> = observations.iter().map(|observation| observation.point).collect();
     let bounds = Bounds::from_points(&points)?;
+    let values = Range::spanning(observations.iter().map(|observation| observation.value))?;
     let features = points.iter().map(|point| bounds.normalise(point)).collect::<Result<Vec<_>>>()?;
 
     // split the rows into folds
@@ -236,6 +237,7 @@ pub fn fit_selecting(
         basis: candidate.basis,
         transform: candidate.transform,
         bounds,
+        values,
         coefficients: coefficients.as_slice().to_vec(),
         split_seed: options.split_seed,
         fold_seed: options.fold_seed,

@@ -41,6 +41,8 @@ pub struct Model {
     pub basis: Basis,
     pub transform: Transform,
     pub bounds: Bounds,
+    /// Least and greatest measured value of the data set, in ns
+    pub values: Range,
     pub coefficients: Vec<f64>,
     pub split_seed: u64,
     pub fold_seed: u64,
@@ -54,6 +56,35 @@ pub struct Model {
     pub test: Figures,
     /// Figures on the selection points, where the caller gave them
     pub selection: Option<Figures>,
+}
+
+impl Range {
+    /// Least and greatest of `values`, refused where they are not finite or do not differ
+    pub fn spanning(values: impl IntoIterator<Item = f64>) -> Result<Range> {
+        let mut range = Range { min: f64::INFINITY, max: f64::NEG_INFINITY };
+        for value in values {
+            if !value.is_finite() {
+                bail!("value {value} is not finite");
+            }
+            range.min = range.min.min(value);
+            range.max = range.max.max(value);
+        }
+        range.check_values()?;
+        Ok(range)
+    }
+
+    /// The range with one span added at each end
+    pub fn widened(&self) -> (f64, f64) {
+        let span = self.max - self.min;
+        (self.min - span, self.max + span)
+    }
+
+    fn check_values(&self) -> Result<()> {
+        if !(self.min.is_finite() && self.max.is_finite() && self.max > self.min) {
+            bail!("measured values {} ns to {} ns are not a finite range", self.min, self.max);
+        }
+        Ok(())
+    }
 }
 
 impl Bounds {
@@ -137,6 +168,17 @@ impl Predictor<'_> {
         if !value.is_finite() {
             bail!("prediction at {point} is not finite");
         }
+
+        // refuse an answer a span beyond the data
+        let (low, high) = self.model.values.widened();
+        if !(low..=high).contains(&value) {
+            bail!(
+                "prediction {} ns at {point} lies more than one span beyond the measured values {} ns to {} ns",
+                shown(value),
+                round(self.model.values.min),
+                round(self.model.values.max)
+            );
+        }
         Ok(value)
     }
 }
@@ -199,6 +241,7 @@ impl Model {
 
         // check the parts agree
         model.bounds.check().with_context(|| format!("model file {}", path.display()))?;
+        model.values.check_values().with_context(|| format!("model file {}", path.display()))?;
         if let Transform::LogShift { offset_per_slew } = model.transform {
             if !(offset_per_slew.is_finite() && offset_per_slew > 0.0) {
                 bail!("model file {} has a log shift offset of {offset_per_slew}, not above zero", path.display());
@@ -230,6 +273,15 @@ pub(crate) fn raw_features(point: &Condition) -> Result<[f64; 4]> {
         bail!("point {point} needs a slew and a load above zero");
     }
     Ok([point.supply, point.temperature, point.slew.ln(), point.load.ln()])
+}
+
+/// `value` for a message, in exponent form where it is large
+fn shown(value: f64) -> String {
+    if value.abs() < 1e4 {
+        round(value).to_string()
+    } else {
+        format!("{value:.5e}")
+    }
 }
 
 /// `value` rounded to six significant digits for messages

@@ -612,6 +612,63 @@ fn model_read_refuses_missing_garbled_and_mismatched_files() {
 }
 
 #[test]
+fn answers_far_beyond_the_measured_values_are_refused() {
+    let data = sample(120, 11, linear);
+    let (fitted, _) = fit(&identity(), &data, &[polynomial(1, Transform::Log)], &options()).unwrap();
+    let least = data.iter().map(|observation| observation.value).fold(f64::INFINITY, f64::min);
+    let greatest = data.iter().map(|observation| observation.value).fold(f64::NEG_INFINITY, f64::max);
+    println!("model: the measured values {least:.4} ns to {greatest:.4} ns are recorded");
+    assert_eq!((fitted.values.min, fitted.values.max), (least, greatest));
+
+    // answer a constant at each end of the window
+    let middle = point_at(&fitted.bounds, [0.5; 4]);
+    let constant = |value: f64| {
+        let mut model = fitted.clone();
+        model.basis = Basis::Polynomial { degree: 0 };
+        model.transform = Transform::Weighted;
+        model.values = Range { min: 0.125, max: 0.375 };
+        model.coefficients = vec![value];
+        model.predict(&middle)
+    };
+    println!("model: answers within one span of 0.125 ns to 0.375 ns are given, just past it refused");
+    let cases = [(0.625, true), (0.625 + 1e-9, false), (-0.125, true), (-0.125 - 1e-9, false), (1e308, false)];
+    for (value, answered) in cases {
+        match constant(value) {
+            Ok(answer) => assert!(answered && answer == value, "{value} answered {answer}"),
+            Err(error) => {
+                println!("  {value:e}: {error}");
+                assert!(!answered && error.to_string().contains("more than one span beyond"), "{value}: {error}");
+            }
+        }
+    }
+
+    // overflow the sum
+    let mut endless = fitted.clone();
+    endless.transform = Transform::Weighted;
+    endless.coefficients = vec![1e308; endless.coefficients.len()];
+    let error = endless.predict(&point_at(&endless.bounds, [1.0; 4])).unwrap_err().to_string();
+    println!("  overflow: {error}");
+    assert!(error.contains("is not finite"), "{error}");
+
+    // refuse a file without a span of values
+    let text = fitted.to_json().unwrap();
+    let mut flat = fitted.clone();
+    flat.values = Range { min: 0.2, max: 0.2 };
+    let cases = [
+        ("no values", text.replace("\"values\"", "\"measured\""), "is not a valid mlr model"),
+        ("flat", flat.to_json().unwrap(), "are not a finite range"),
+    ];
+    for (name, body, expected) in cases {
+        let path = temporary(&format!("values-{name}.json"));
+        std::fs::write(&path, body).unwrap();
+        let error = format!("{:#}", Model::read(&path).unwrap_err());
+        std::fs::remove_file(&path).unwrap();
+        println!("model: {name}: {error}");
+        assert!(error.contains(expected), "{error}");
+    }
+}
+
+#[test]
 fn five_supplies_refuse_degree_five() {
     // Sample like the testbenches, five supplies by six temperatures.
     let supplies = [1.6, 1.7, 1.8, 1.9, 1.95];

@@ -2,13 +2,13 @@
 
 use super::tables::refine;
 use super::write::{self, Corner};
-use super::{Cell, Direction, Header, Pin, Table, TimingGroup, TimingSense, TimingType};
+use super::{Cell, Direction, DriverWaveform, Header, Pin, Table, TimingGroup, TimingSense, TimingType};
 use crate::bound::Bound;
 use crate::config::{self, Config};
 use crate::kit::{self, Kit};
-use crate::models::CellModels;
+use crate::models::{CellModels, Expected, Facts, FACT_TOLERANCE};
 use crate::target::{Edge, Quantity};
-use anyhow::{ensure, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -61,10 +61,10 @@ pub fn cell(
 
         // fill the measured capacitance
         if let Some(measured) = capacitance.get(&source.name) {
-            pin.capacitance = Some(measured.mean / cap_unit);
+            pin.capacitance = Some(measured.largest_state() / cap_unit);
             if source.direction == Direction::Input {
-                pin.rise_capacitance = Some(measured.rise / cap_unit);
-                pin.fall_capacitance = Some(measured.fall / cap_unit);
+                pin.rise_capacitance = Some(measured.rising_ramp() / cap_unit);
+                pin.fall_capacitance = Some(measured.falling_ramp() / cap_unit);
             }
         }
 
@@ -74,14 +74,12 @@ pub fn cell(
         }
 
         // take the Z capacitance
-        let z = if source.three_state.is_some() {
-            capacitance
-                .get(&source.name)
-                .with_context(|| format!("{name} pin {} has no Z capacitance", source.name))?
-                .mean
-        } else {
-            0.0
-        };
+        let z = models.z_capacitance(&corner.name, &source.name)?;
+        ensure!(
+            source.three_state.is_none() || z > 0.0,
+            "{name} pin {} is a tri-state output, but its models hold no enable or disable arc to give its Z capacitance",
+            source.name
+        );
 
         // build each timing group
         for arc in models.summary.arcs.iter().filter(|arc| arc.pin == source.name) {
@@ -185,6 +183,69 @@ pub fn cell(
     Ok((Some(cell), misses))
 }
 
+/// Slew over the time of the full swing of a driver waveform, which must be one straight ramp at
+/// every slew, because the models record the input edge as this one number
+pub fn ramp_factor(waveform: &DriverWaveform) -> Result<f64> {
+    // check the voltages
+    let (first, last) = (waveform.voltages.first().copied(), waveform.voltages.last().copied());
+    let (Some(low), Some(high)) = (first, last) else { bail!("the driver waveform has no voltages") };
+    ensure!(high > low, "the driver waveform's voltages do not rise");
+    ensure!(waveform.times.len() == waveform.slews.len(), "the driver waveform's rows do not match its slews");
+
+    // take each row's factor
+    let mut factors = Vec::new();
+    for (slew, times) in waveform.slews.iter().zip(&waveform.times) {
+        ensure!(times.len() == waveform.voltages.len(), "a driver waveform row does not match its voltages");
+        let swing = times[times.len() - 1] - times[0];
+        ensure!(*slew > 0.0 && swing > 0.0, "the driver waveform at slew {slew} does not rise");
+        for (time, voltage) in times.iter().zip(&waveform.voltages) {
+            let straight = (voltage - low) / (high - low) * swing;
+            ensure!(
+                ((time - times[0]) - straight).abs() <= FACT_TOLERANCE * swing,
+                "the driver waveform at slew {slew} is not a straight ramp: it reaches {voltage} at {time}, not {}",
+                times[0] + straight
+            );
+        }
+        factors.push(slew / swing);
+    }
+
+    // require one factor
+    let mean = factors.iter().sum::<f64>() / factors.len() as f64;
+    for (slew, factor) in waveform.slews.iter().zip(&factors) {
+        ensure!(
+            (factor - mean).abs() <= FACT_TOLERANCE * mean,
+            "the driver waveform's ramp factor is {factor} at slew {slew}, against {mean} over every slew"
+        );
+    }
+    ensure!(mean.is_finite(), "the driver waveform has no slew");
+    Ok(mean)
+}
+
+/// Measurement facts of a header, as the models record them
+pub fn facts(header: &Header) -> Result<Facts> {
+    let waveform = header.driver_waveform.as_ref().context("the header has no normalized_driver_waveform")?;
+    let thresholds = &header.thresholds;
+    Ok(Facts {
+        input_threshold_pct_rise: thresholds.input_rise,
+        input_threshold_pct_fall: thresholds.input_fall,
+        output_threshold_pct_rise: thresholds.output_rise,
+        output_threshold_pct_fall: thresholds.output_fall,
+        slew_lower_threshold_pct_rise: thresholds.slew_lower_rise,
+        slew_upper_threshold_pct_rise: thresholds.slew_upper_rise,
+        slew_lower_threshold_pct_fall: thresholds.slew_lower_fall,
+        slew_upper_threshold_pct_fall: thresholds.slew_upper_fall,
+        slew_derate_from_library: header.slew_derate,
+        time_unit_ns: header.time_unit_ns,
+        capacitive_load_unit_pf: header.cap_unit_pf,
+        driver_ramp_factor: ramp_factor(waveform).context("normalized_driver_waveform")?,
+    })
+}
+
+/// What models must have been measured under to be read with a header at a process
+pub fn expected(header: &Header, process: &str) -> Result<Expected> {
+    Ok(Expected { process: process.to_string(), facts: facts(header)? })
+}
+
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
     build.join("liberty").join(format!("guts__{corner}.lib"))
 }
@@ -209,9 +270,10 @@ pub fn write_corners(
     let mut misses = Vec::new();
     for corner in &config.corner {
         // build every cell
+        let expected = expected(header, &corner.process)?;
         let mut cells = Vec::new();
         for source in shipped {
-            let models = CellModels::open(build, &source.name)?;
+            let models = CellModels::open(build, &source.name, &expected)?;
             let area = kit::lef_area(&kit.lef(), &source.name)?;
             let (written, mut missed) = cell(header, corner, source, &models, area, refinement)?;
             cells.extend(written);
@@ -246,7 +308,7 @@ mod tests {
     use crate::fit::arc::TargetReport;
     use crate::fit::{Basis, Bounds, Figures, Model, Range, Transform, KIND};
     use crate::liberty::read::read_file;
-    use crate::measure::PinCapacitance;
+    use crate::measure::{PinCapacitance, StateCapacitance};
     use crate::models::{ArcSummary, CellSummary, NotBuilt};
     use crate::target::TARGETS;
 
@@ -268,7 +330,7 @@ mod tests {
         }
     }
 
-    // Constant model of 0.2 ns over a range wider than the tables.
+    // Constant model of 0.2 ns over the sample range of the fixture's arcs.
     fn constant_model(arc: &str, edge: &str, quantity: &str) -> Model {
         let range = |min: f64, max: f64| Range { min, max };
         Model {
@@ -283,9 +345,10 @@ mod tests {
             bounds: Bounds {
                 vdd: range(1.6, 1.95),
                 temp: range(-25.0, 100.0),
-                ln_slew: range(0.001_f64.ln(), 10.0_f64.ln()),
-                ln_load: range(0.0001_f64.ln(), 1.0_f64.ln()),
+                ln_slew: range(0.01_f64.ln(), 0.9_f64.ln()),
+                ln_load: range(0.002_f64.ln(), 0.09_f64.ln()),
             },
+            values: range(0.1, 0.3),
             coefficients: vec![0.2],
             split_seed: 1,
             fold_seed: 2,
@@ -326,6 +389,8 @@ mod tests {
             timing_type: timing_type.to_string(),
             timing_sense: timing_sense.to_string(),
             when: None,
+            supply: Range { min: 1.6, max: 1.95 },
+            temperature: Range { min: -25.0, max: 100.0 },
             slews: vec![0.01, 0.9],
             loads: vec![0.002, 0.02, 0.09],
             admitted: worst.iter().all(|&ratio| ratio <= 1.0),
@@ -345,7 +410,9 @@ mod tests {
         }
 
         // summarise the two arcs
-        let pin = |mean: f64| PinCapacitance { rise: mean, fall: mean, mean };
+        let pin = |mean: f64| PinCapacitance {
+            states: vec![StateCapacitance { inputs: BTreeMap::new(), rising_ramp: mean, falling_ramp: mean }],
+        };
         let capacitance = [("A", pin(0.002)), ("EN_B", pin(0.003)), ("Y", pin(0.001))]
             .into_iter()
             .map(|(name, value)| (name.to_string(), value))
@@ -353,6 +420,8 @@ mod tests {
         let summary = CellSummary {
             generated: "fixture".to_string(),
             cell: "tbuf_demo".to_string(),
+            process: expected().process,
+            facts: expected().facts,
             capacitance: [("tt_025C_1v80".to_string(), capacitance)].into_iter().collect(),
             arcs: vec![
                 arc(DATA_ARC, "A", "combinational", "positive_unate", [0.4, 0.5, 0.6, 0.7]),
@@ -360,7 +429,32 @@ mod tests {
             ],
             not_built: Vec::new(),
         };
-        CellModels { folder: folder.to_path_buf(), summary }
+        CellModels::from_summary(folder.to_path_buf(), summary, &expected()).unwrap()
+    }
+
+    // Facts of a header with the thresholds of the kit and a straight ramp.
+    fn expected() -> Expected {
+        let mut header = straight_header();
+        header.thresholds = crate::liberty::Thresholds {
+            input_rise: 50.0,
+            input_fall: 50.0,
+            output_rise: 50.0,
+            output_fall: 50.0,
+            slew_lower_rise: 20.0,
+            slew_upper_rise: 80.0,
+            slew_lower_fall: 20.0,
+            slew_upper_fall: 80.0,
+        };
+        super::expected(&header, "tt").unwrap()
+    }
+
+    // The header of small.lib, its driver waveform made a straight ramp of slew over 0.6.
+    fn straight_header() -> Header {
+        let small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/small.lib");
+        let (mut header, _) = read_file(&small, &[]).unwrap();
+        let waveform = header.driver_waveform.as_mut().unwrap();
+        waveform.times = waveform.slews.iter().map(|slew| vec![0.0, 0.5 * slew / 0.6, slew / 0.6]).collect();
+        header
     }
 
     #[test]
@@ -469,5 +563,78 @@ mod tests {
         let marked = marked.expect("the cell is written");
         assert!(misses.is_empty() && marked.dont_use);
         assert_eq!(marked.notes, ["Left out: EN_B_Y_three_state_disable, not built yet"]);
+    }
+
+    #[test]
+    fn facts_follow_each_fact_of_the_header() {
+        println!("facts: a header that differs in one fact gives facts that differ in that fact alone");
+        let base = straight_header();
+        let recorded = facts(&base).unwrap();
+        assert!((recorded.driver_ramp_factor - 0.6).abs() < 1e-12, "{}", recorded.driver_ramp_factor);
+        assert!(recorded.differences(&facts(&base).unwrap()).is_empty());
+
+        // change one fact at a time
+        type Change = Box<dyn Fn(&mut Header)>;
+        let changes: Vec<(&str, Change)> = vec![
+            ("input_threshold_pct_rise", Box::new(|header| header.thresholds.input_rise = 50.0)),
+            ("input_threshold_pct_fall", Box::new(|header| header.thresholds.input_fall = 50.0)),
+            ("output_threshold_pct_rise", Box::new(|header| header.thresholds.output_rise = 50.0)),
+            ("output_threshold_pct_fall", Box::new(|header| header.thresholds.output_fall = 50.0)),
+            ("slew_lower_threshold_pct_rise", Box::new(|header| header.thresholds.slew_lower_rise = 20.0)),
+            ("slew_upper_threshold_pct_rise", Box::new(|header| header.thresholds.slew_upper_rise = 80.0)),
+            ("slew_lower_threshold_pct_fall", Box::new(|header| header.thresholds.slew_lower_fall = 10.0)),
+            ("slew_upper_threshold_pct_fall", Box::new(|header| header.thresholds.slew_upper_fall = 90.0)),
+            ("slew_derate_from_library", Box::new(|header| header.slew_derate = 1.0)),
+            ("time_unit_ns", Box::new(|header| header.time_unit_ns = 0.001)),
+            ("capacitive_load_unit_pf", Box::new(|header| header.cap_unit_pf = 0.001)),
+            (
+                "driver_ramp_factor",
+                Box::new(|header| {
+                    let waveform = header.driver_waveform.as_mut().unwrap();
+                    waveform.times =
+                        waveform.slews.iter().map(|slew| vec![0.0, 0.5 * slew / 0.8, slew / 0.8]).collect();
+                }),
+            ),
+        ];
+        for (name, change) in changes {
+            let mut header = base.clone();
+            change(&mut header);
+            let differences = facts(&header).unwrap().differences(&recorded);
+            println!("  {name}: {differences:?}");
+            assert_eq!(differences.len(), 1, "{name}: {differences:?}");
+            assert!(differences[0].starts_with(name), "{name}: {differences:?}");
+        }
+    }
+
+    #[test]
+    fn the_driver_waveform_must_be_one_straight_ramp() {
+        println!("facts: a bent ramp, a ramp factor that moves with slew and a missing waveform are refused");
+        // bend the ramp
+        let small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/small.lib");
+        let (bent, _) = read_file(&small, &[]).unwrap();
+        let error = format!("{:#}", facts(&bent).unwrap_err());
+        println!("  bent: {error}");
+        assert!(error.contains("is not a straight ramp"), "{error}");
+
+        // move the factor with slew
+        let mut moving = straight_header();
+        moving.driver_waveform.as_mut().unwrap().times[1] = vec![0.0, 0.2, 0.4];
+        let error = format!("{:#}", facts(&moving).unwrap_err());
+        println!("  moving: {error}");
+        assert!(error.contains("ramp factor is"), "{error}");
+
+        // keep a ramp just within the tolerance
+        let mut close = straight_header();
+        let row = &mut close.driver_waveform.as_mut().unwrap().times[1];
+        row[1] *= 1.0 + 0.5 * FACT_TOLERANCE;
+        assert!(facts(&close).is_ok());
+        let row = &mut close.driver_waveform.as_mut().unwrap().times[1];
+        row[1] *= 1.0 + 4.0 * FACT_TOLERANCE;
+        assert!(facts(&close).is_err());
+
+        // drop the waveform
+        let mut none = straight_header();
+        none.driver_waveform = None;
+        assert!(format!("{:#}", facts(&none).unwrap_err()).contains("no normalized_driver_waveform"));
     }
 }
