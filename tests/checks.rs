@@ -1,11 +1,12 @@
 // Own checks and the kit's netlist
 
-use guts::check::{tables, unseen, z_capacitance};
+use guts::check::{compare, tables, unseen, z_capacitance};
 use guts::config::Config;
 use guts::kit::{self, Kit};
 use guts::liberty::{read, write, TimingType};
 use guts::plan::{Netlist, Shipped};
 use guts::simulate::subcircuit;
+use guts::target::Edge;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -23,6 +24,18 @@ fn written_build(name: &str) -> PathBuf {
     let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/guts__tt_025C_1v80.lib");
     std::fs::copy(sample, build.join("liberty/guts__tt_025C_1v80.lib")).unwrap();
     build
+}
+
+/// The cells line of the embedded default
+const CELLS: &str = "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__einvn_4\", \"sky130_fd_sc_hd__mux2_4\", \"sky130_fd_sc_hd__a2bb2o_1\"]";
+
+/// A configuration file in a folder: the embedded default with only the given cells
+fn config_with(folder: &Path, cells: &[&str]) -> PathBuf {
+    assert_eq!(guts::config::DEFAULT.matches(CELLS).count(), 1, "the default's cells line changed");
+    let listed: Vec<String> = cells.iter().map(|cell| format!("\"{cell}\"")).collect();
+    let path = folder.join("cells.toml");
+    std::fs::write(&path, guts::config::DEFAULT.replace(CELLS, &format!("cells = [{}]", listed.join(", ")))).unwrap();
+    path
 }
 
 #[test]
@@ -257,7 +270,8 @@ fn table_check_measures_enable_and_disable_tables() {
 
     // the made-up tables miss, but no run fails
     assert!(!passed, "the made-up tables passed");
-    assert!(printed.contains("and 0 other failures"), "{printed}");
+    assert!(printed.contains(compare::MISS_TEXT), "{printed}");
+    assert!(!printed.contains("other failure"), "{printed}");
     let report = std::fs::read_to_string(build.join("report/check_tables.md")).unwrap();
     assert!(!report.contains("Failure"), "{report}");
 
@@ -301,7 +315,8 @@ fn kit_disable_fails_on_a_missing_file_table_cell_or_value() {
             "sky130_fd_sc_hd__ebufn_0",
         ),
     ] {
-        let (passed, printed) = guts(&["check", "kit-disable"], &build);
+        let config = config_with(&build, &["sky130_fd_sc_hd__ebufn_1"]);
+        let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
         println!("  {what}: {}", printed.lines().last().unwrap_or(""));
         assert!(!passed, "{printed}");
         assert!(printed.contains(message), "{printed}");
@@ -345,7 +360,8 @@ fn kit_disable_median_just_past_the_bound_fails() {
         }
         let text = write::write_library(&header, &corner, &written, "Test library of the kit-disable check").unwrap();
         let build = case_build(&format!("kit-disable-{factor}"), &text);
-        let (passed, printed) = guts(&["check", "kit-disable"], &build);
+        let config = config_with(&build, &["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"]);
+        let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
         println!("{printed}");
         assert_eq!(passed, passes, "{printed}");
         assert!(printed.contains(median), "{printed}");
@@ -353,4 +369,205 @@ fn kit_disable_median_just_past_the_bound_fails() {
         assert!(build.join("report/check_kit_disable.md").is_file());
         std::fs::remove_dir_all(&build).unwrap();
     }
+}
+
+/// The committed Liberty sample with only the given cells, written as a library again
+fn sample_with(cells: &[&str]) -> String {
+    let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/guts__tt_025C_1v80.lib");
+    let (header, all) = read::read_library(&sample).unwrap();
+    let kept: Vec<_> = all.into_iter().filter(|cell| cells.contains(&cell.name.as_str())).collect();
+    assert_eq!(kept.len(), cells.len(), "the sample lacks a cell");
+    let corner = write::Corner {
+        name: "tt_025C_1v80".into(),
+        process_name: "tt".into(),
+        process: 1.0,
+        voltage: 1.8,
+        temperature: 25.0,
+    };
+    write::write_library(&header, &corner, &kept, "Test library of the kit-disable check").unwrap()
+}
+
+#[test]
+fn kit_disable_judges_every_configured_driver() {
+    println!("check kit-disable: a configured driver missing from the written Liberty, or without three_state, fails");
+
+    // delete ebufn_8 and einvn_4 from the sample
+    let text = sample_with(&[
+        "sky130_fd_sc_hd__ebufn_1",
+        "sky130_fd_sc_hd__einvp_2",
+        "sky130_fd_sc_hd__mux2_4",
+        "sky130_fd_sc_hd__a2bb2o_1",
+    ]);
+    let build = case_build("kit-disable-deleted", &text);
+    let (passed, printed) = guts(&["check", "kit-disable"], &build);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    for cell in ["sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__einvn_4"] {
+        assert!(
+            printed.contains(&format!("FAIL the configured driver {cell} is not in the written Liberty")),
+            "{printed}"
+        );
+    }
+    assert!(printed.contains("FAIL, the drivers named above cannot be judged"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // take the three_state off the one configured driver
+    let text = replaced("three_state : \"(TE_B)\";", "");
+    let build = case_build("kit-disable-no-three-state", &text);
+    let config = config_with(&build, &["sky130_fd_sc_hd__ebufn_1"]);
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(printed.contains("the written sky130_fd_sc_hd__ebufn_1 pin Z has no three_state"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // judge the whole sample
+    let build = written_build("kit-disable-sample");
+    let (passed, printed) = guts(&["check", "kit-disable"], &build);
+    println!("{}", printed.lines().last().unwrap_or(""));
+    assert!(passed, "{printed}");
+    assert!(printed.contains("4 of 4 configured drivers"), "{printed}");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn kit_disable_is_not_applicable_only_without_a_configured_driver() {
+    println!("check kit-disable: N/A where the configuration names no driver; a written driver it leaves out fails");
+    let plain = ["sky130_fd_sc_hd__mux2_4", "sky130_fd_sc_hd__a2bb2o_1"];
+    let build = case_build("kit-disable-no-driver", &sample_with(&plain));
+    let config = config_with(&build, &plain);
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build);
+    println!("{printed}");
+    assert!(passed, "{printed}");
+    assert!(printed.contains("N/A, the configuration names no tri-state driver"), "{printed}");
+
+    // fail on a written driver that the configuration leaves out, and on no written library
+    let build_driver = case_build("kit-disable-stray-driver", &case());
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &build_driver);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(printed.contains("sky130_fd_sc_hd__ebufn_1 is a tri-state driver that the configuration does not name"));
+    let empty = folder("kit-disable-no-library");
+    let (passed, printed) = guts(&["check", "kit-disable", "--config", config.to_str().unwrap()], &empty);
+    assert!(!passed && printed.contains("guts__tt_025C_1v80.lib"), "{printed}");
+    for folder in [build, build_driver, empty] {
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+}
+
+#[test]
+fn tables_fails_without_the_written_liberty() {
+    println!("check tables: a missing written Liberty fails and names the file");
+    let empty = folder("tables-no-library");
+    let (passed, printed) = guts(&["check", "tables", "--jobs", "1"], &empty);
+    println!("{printed}");
+    assert!(!passed, "{printed}");
+    assert!(printed.contains("guts__tt_025C_1v80.lib"), "{printed}");
+    assert!(!printed.contains("PASS"), "{printed}");
+    std::fs::remove_dir_all(&empty).unwrap();
+}
+
+/// A build folder holding a copy of a cell's committed models
+fn models_build(name: &str, cell: &str) -> PathBuf {
+    let build = folder(name);
+    let from = Path::new(env!("CARGO_MANIFEST_DIR")).join("models").join(cell);
+    let to = build.join("models").join(cell);
+    std::fs::create_dir_all(&to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        std::fs::copy(entry.path(), to.join(entry.file_name())).unwrap();
+    }
+    build
+}
+
+#[test]
+fn unseen_fails_on_a_garbled_model() {
+    println!("check unseen: a model file or summary that does not parse fails the check before any run");
+    let cell = "sky130_fd_sc_hd__mux2_4";
+    for (index, file) in ["A0_X_combinational_positive_unate_rise_delay.json", "cell.json"].iter().enumerate() {
+        for (what, cut) in [("cut short", true), ("with a stray brace", false)] {
+            let build = models_build(&format!("unseen-garbled-{index}-{cut}"), cell);
+            let path = build.join("models").join(cell).join(file);
+            let text = std::fs::read_to_string(&path).unwrap();
+            let garbled = if cut { text[..text.len() / 2].to_string() } else { format!("{text}}}") };
+            std::fs::write(&path, garbled).unwrap();
+            let config = config_with(&build, &[cell]);
+            let (passed, printed) =
+                guts(&["check", "unseen", "--jobs", "1", "--config", config.to_str().unwrap()], &build);
+            println!("  {file} {what}: {}", printed.lines().last().unwrap_or(""));
+            assert!(!passed, "{printed}");
+            assert!(printed.contains(*file), "{printed}");
+            assert!(!printed.contains("values compared"), "{printed}");
+            std::fs::remove_dir_all(&build).unwrap();
+        }
+    }
+}
+
+#[test]
+fn unseen_checks_the_served_edges_only() {
+    println!("check unseen: each arc's edges that guts delay serves, just either side of the serve bound");
+    let cell = "sky130_fd_sc_hd__mux2_4";
+    let build = models_build("unseen-edges", cell);
+    let path = build.join("models").join(cell).join("cell.json");
+    let mut summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+
+    // set use ratios by arc and target
+    let mut set = |arc: &str, target: &str, ratio: serde_json::Value| {
+        let arcs = summary["arcs"].as_array_mut().unwrap();
+        let found = arcs.iter_mut().find(|known| known["arc"] == arc).unwrap();
+        let targets = found["targets"].as_array_mut().unwrap();
+        let name = format!("{arc}_{target}");
+        let report = targets.iter_mut().find(|known| known["target"] == name.as_str()).unwrap();
+        report["use_ratio"] = ratio;
+    };
+    let a0 = "A0_X_combinational_positive_unate";
+    let a1 = "A1_X_combinational_positive_unate";
+    let s_positive = "S_X_combinational_positive_unate";
+    let s_negative = "S_X_combinational_negative_unate";
+    set(a0, "rise_slew", 1.0001.into());
+    set(a0, "rise_delay", 0.5.into());
+    set(a1, "rise_delay", 1.0001.into());
+    set(a1, "rise_slew", 0.5.into());
+    set(a1, "fall_delay", 0.9999.into());
+    set(a1, "fall_slew", 1.0.into());
+    set(s_positive, "rise_delay", 1.0001.into());
+    set(s_positive, "fall_slew", 1.0001.into());
+    set(s_negative, "fall_slew", serde_json::Value::Null);
+    std::fs::write(&path, serde_json::to_string_pretty(&summary).unwrap()).unwrap();
+
+    // plan the check of the one cell
+    let mut config = Config::embedded().unwrap();
+    config.cells = vec![cell.to_string()];
+    let shipped = Shipped::read(&config).unwrap();
+    let (benches, checked) = unseen::testbenches(&config, &shipped, &build).unwrap();
+    let edges: Vec<(String, Vec<Edge>)> =
+        checked.iter().map(|(_, arc, _, _, edges)| (arc.key.name(), edges.clone())).collect();
+    println!("  {edges:?}");
+    assert_eq!(
+        edges,
+        [
+            (a0.to_string(), vec![Edge::Fall]),
+            (a1.to_string(), vec![Edge::Fall]),
+            (s_negative.to_string(), vec![Edge::Rise])
+        ]
+    );
+    assert_eq!(benches.len(), 3);
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_fault_of_an_own_check_must_fail_on_a_value() {
+    println!("signoff/guts.toml: each fault that runs an own check looks for the text of a value's miss line");
+    let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/guts.toml")).unwrap();
+    let table: toml::Table = text.parse().unwrap();
+    let faults = table["fault"].as_array().unwrap();
+    let mut own = 0;
+    for fault in faults {
+        let Some(command) = fault.get("command") else { continue };
+        println!("  {}: {}", fault["name"], command);
+        assert!(command.as_str().unwrap().contains("guts check"), "{fault}");
+        assert_eq!(fault["says"].as_str(), Some(compare::MISS_TEXT), "{fault}");
+        own += 1;
+    }
+    assert_eq!(own, 5);
 }
