@@ -435,7 +435,7 @@ a design review. Each changed the design as the table says.
        pass, although the architecture allows the disable arcs to be left
        out and listed.
      - minor
-     - Built, and changed by finding 47. The gate names each left-out
+     - Built, and changed by finding 46. The gate names each left-out
        table and judges the written ones. A written driver without a disable
        table that no summary lists as missed still fails. It first said N/A
        when no table was written. It now fails then, because the gate is

@@ -277,6 +277,12 @@ pub fn expected(config: &Config) -> Result<Expected> {
 
 /// `guts delay`. Every answer comes from the model files. A query outside the fitted range or with
 /// an unknown name is refused, and so is an edge without a served model.
+/// A folder as the user would type it: relative to the working folder where it lies below it
+pub fn shown(folder: &Path) -> String {
+    let relative = std::env::current_dir().ok().and_then(|here| folder.strip_prefix(here).ok().map(Path::to_path_buf));
+    relative.unwrap_or_else(|| folder.to_path_buf()).display().to_string()
+}
+
 pub fn run(config: &Config, build: &Path, query: &Query, as_json: bool) -> Result<()> {
     // open the cell's models
     ensure!(
@@ -286,7 +292,7 @@ pub fn run(config: &Config, build: &Path, query: &Query, as_json: bool) -> Resul
         config.cells.join(", ")
     );
     let models = CellModels::open(build, &query.cell, &expected(config)?)?;
-    let folder = models.folder.display().to_string();
+    let folder = shown(&models.folder);
     eprintln!("guts delay: models of {} from {folder}", query.cell);
 
     // answer each arc
@@ -420,4 +426,17 @@ pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize, as_
     );
     println!("ratio: {ratio:.3e} against the transients alone, {with_loads:.3e} with the loads");
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn folders_below_the_working_folder_are_shown_relative() {
+        println!("model folder: relative below the working folder, whole elsewhere");
+        let here = std::env::current_dir().unwrap();
+        assert_eq!(shown(&here.join("models")), "models");
+        assert_eq!(shown(Path::new("/nokit/models")), "/nokit/models");
+    }
 }

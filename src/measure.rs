@@ -606,6 +606,12 @@ pub fn characterisation(
             folder.join("failed.txt").display()
         );
     }
+
+    // drop the list of an earlier failed run
+    let stale = build.join("report").join("failed.txt");
+    if stale.exists() {
+        std::fs::remove_file(&stale).with_context(|| format!("removing {}", stale.display()))?;
+    }
     Ok(measured)
 }
 

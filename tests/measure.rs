@@ -91,5 +91,8 @@ fn a_failed_run_stops_the_run_and_names_the_condition() {
     // every run answered: nothing is refused
     let answers = vec![vec![good.clone(), good.clone(), good.clone(), good]];
     assert_eq!(characterisation(&work, &answers, &build, "generated").unwrap().rows[0].len(), 2);
+
+    println!("every run answered: the list of the earlier failed run is gone");
+    assert!(!build.join("report").join("failed.txt").exists());
     std::fs::remove_dir_all(&build).unwrap();
 }

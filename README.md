@@ -57,7 +57,7 @@ A command that simulates holds `guts.lock` in its build folder while it runs, an
 
 ```
 $ guts delay sky130_fd_sc_hd__ebufn_8 --related TE_B --type three_state_enable --supply 1.73 --temperature 61 --slew 0.3 --load 0.05
-guts delay: models of sky130_fd_sc_hd__ebufn_8 from /work/main/models
+guts delay: models of sky130_fd_sc_hd__ebufn_8 from models
 sky130_fd_sc_hd__ebufn_8 TE_B to Z three_state_enable negative_unate at 1.73 V, 61 C, slew 0.3 ns, load 0.05 pF (0.037683 pF outside the cell):
   rise: delay 0.218459 ns, slew 0.144300 ns (written)
   fall: delay 0.259368 ns, slew 0.059592 ns (written)
@@ -72,7 +72,7 @@ sky130_fd_sc_hd__ebufn_1 TE_B to Z three_state_disable positive_unate at 1.8 V, 
   0 to Z: delay 0.061745 ns (written)
   1 to Z: refused, TE_B_Z_three_state_disable_positive_unate_fall_delay misses 5 % or 2 ps on its out-of-fold, test or selection points (2.79 times), as listed in signoff/pending
 $ guts delay sky130_fd_sc_hd__ebufn_1 --all --json --supply 1.8 --temperature 25 --slew 0.3 --load 0.0116
-{"cell": "sky130_fd_sc_hd__ebufn_1", "related_pin": "A", "pin": "Z", "timing_type": "combinational", "timing_sense": "positive_unate", "edge": "rise", "supply_v": 1.8, "temperature_c": 25, "input_slew_ns": 0.3, "load_pf": 0.0116, "external_load_pf": 0.010050085155384464, "models": "/work/main/models", "delay_ns": 0.2516989643327024, "output_slew_ns": 0.22745371480758947, "written": true}
+{"cell": "sky130_fd_sc_hd__ebufn_1", "related_pin": "A", "pin": "Z", "timing_type": "combinational", "timing_sense": "positive_unate", "edge": "rise", "supply_v": 1.8, "temperature_c": 25, "input_slew_ns": 0.3, "load_pf": 0.0116, "external_load_pf": 0.010050085155384464, "models": "models", "delay_ns": 0.2516989643327024, "output_slew_ns": 0.22745371480758947, "written": true}
 ...
 ```
 
@@ -112,7 +112,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | path under the build folder | contents |
 |---|---|
 | `liberty/guts__CORNER.lib` | the Liberty file of each corner |
-| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the pin capacitances and the figures of every fit |
+| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the process and the header facts that the models were measured under, the pin capacitances of each state, the sample range of each arc and the figures of every fit |
 | `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
 | `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
 | `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included |
@@ -130,7 +130,7 @@ A run in which any simulation failed lists every failed run on its output and in
 
 The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 1030c1e the median error of the written tables against the kit's was 14.7 % over the six cells, within the plain bound of 25 %, which `signoff` holds for the corner as a whole. Taken cell by cell from its reference data, the median is 5.9 % for ebufn_1, 11.7 % for mux2_4, 15.4 % to 15.8 % for einvn_4, einvp_2 and a2bb2o_1, and 30.9 % for ebufn_8, the largest cell, whose missing parasitics weigh most. The extracted bound of 10 % waits for extracted netlists.
 
-Pin capacitances, rise and fall alike, are the charge drawn from a ramp source over the swing once the cell has settled, divided by the swing. That is a state quantity, so the rise and fall capacitances are equal by charge conservation.
+A pin capacitance is the charge drawn from a ramp source over the swing, divided by the swing, in each state of the other inputs (for the Z pin, each level of the data input with the driver off). Each state has a rising and a falling ramp, and its capacitance is the mean of the two. The written `capacitance` of a pin is that of its largest state, so the Z capacitance, which a tri-state index adds to the external load, is the largest data state as well. An input's `rise_capacitance` and `fall_capacitance` are its largest rising-ramp and falling-ramp readings. The two ramps of one state would be equal if the charge had settled, but the reading ends 1 ns after each ramp, and some states still charge slowly through an off device then. On ebufn_1 Z with A at 1 the committed summary holds 1.5995 fF for the rising ramp and 1.5003 fF for the falling one, and A at 0 reads 1.2736 fF on both. In one-off runs of the capacitance testbench at 1.80 V and 25 C with a longer window, the falling reading grew to 1.5414 fF at 10 ns and to 1.5554 fF at 30 ns while the rising one stayed. The committed summaries show the same gap of 3 % to 6 % between the ramps on the data inputs of einvp_2, einvn_4 and mux2_4. `guts check z-capacitance` holds the written Z capacitance within 10 % of the AC capacitance with the driver off.
 
 ## Files
 
