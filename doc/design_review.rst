@@ -453,3 +453,247 @@ a design review. Each changed the design as the table says.
        ``guts check unseen`` holds every served edge against direct runs.
      - ``src/fit/arc.rs::tests::the_use_ratio_is_the_worst_of_the_three_sets``,
        ``tests/delay.rs``
+
+Repairs after the review of the built slice
+-------------------------------------------
+
+A review of the six cells at commit cf0782f ran CI on a clean clone, read the
+changes since the first slice and fed bad inputs to a clone. Every finding
+below was shown with a concrete case, and each fix has the test named.
+Findings 31 to 39 belong to the review of the plan for corners, processes and
+the bus, and are kept with the parts that they change.
+
+After the repairs every fault was run again by ``signoff run`` in CI on a
+clean clone of commit ec8493b, and each failed on a value. The table gives
+the count of values over the bound and one of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Fault
+     - Failed by
+     - Values over the bound, and one of them
+   * - enable_disable_swap
+     - ``guts check tables``
+     - 80, such as ebufn_1's disable cell_rise at 0.429 ns and 7.7 fF,
+       0.2798 ns in the table against 0.0597 ns in the run (73.7 times)
+   * - input_ramp
+     - ``guts check tables``
+     - 18, such as ebufn_1's A to Z cell_fall at 0.282 ns and 7.7 fF,
+       0.2235 ns against 0.2029 ns (2.04 times)
+   * - pulldown_length
+     - ``guts check tables``
+     - 44, such as ebufn_1's A to Z fall_transition at 0.282 ns and 8.0 fF,
+       0.0815 ns against 0.0553 ns (9.47 times)
+   * - z_capacitance_driver_on
+     - ``guts check z-capacitance``
+     - 1, ebufn_1's Z capacitance, 64.55 fF written against 1.57 fF by AC
+       with the driver off (400.7 times)
+   * - normalisation_swap
+     - ``guts check unseen``
+     - 2,898, such as ebufn_1's A to Z rise slew at 1.60 V, 5.3 C,
+       0.0245 ns and 1.70 fF, 0.4087 ns against 0.0694 ns (97.8 times)
+   * - load_unit
+     - ``signoff`` arcs
+     - mux2_4's S to X fall delay at 10 ps and 536.5 fF, 217.9 ps in the
+       table against 727.1 ps in signoff's run
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The verdict of an own check printed "0 values over the bound and 1
+       other failures" when no value missed, and five [[fault]] entries
+       looked for "values over the bound". A fault run in which only a sense
+       or a transition check failed, or a run failed, satisfied them.
+     - major
+     - Built. The count of values over the bound is printed only when it is
+       above zero, and only a value's miss line prints the text
+       "over the bound: expected", which every such fault now looks for.
+     - * ``src/check/compare.rs::tests::only_a_miss_prints_the_miss_text``
+       * ``tests/checks.rs::every_fault_of_an_own_check_must_fail_on_a_value``
+   * - 41
+     - A model file copied under another cell, arc, edge or quantity was
+       used without a word. ebufn_1's enable rise delay placed under ebufn_8
+       answered 0.714 ns against ebufn_8's own 0.218 ns, and the same swap
+       reached a written Liberty.
+     - serious
+     - Built. Every model file is read through one function, which refuses
+       a file whose recorded cell, arc, edge or quantity differs from its
+       place and names the field.
+     - * ``src/models.rs::tests::a_model_file_in_another_place_is_refused_for_each_field``
+       * ``tests/delay.rs::every_reader_refuses_a_model_file_copied_from_another_cell``
+   * - 42
+     - Model files did not record the header they were measured under. With
+       a kit whose typical Liberty says 10/90 % slew thresholds, models
+       measured at 20/80 % were written as if measured at 10/90 %.
+     - major
+     - Built. ``cell.json`` records the process and the header facts
+       (thresholds, slew derate, units, and the driver waveform as its ramp
+       factor), and every reader refuses models measured under other facts,
+       naming the fact. A summary without facts is refused.
+     - * ``src/models.rs::tests::models_measured_under_other_facts_are_refused_naming_the_fact``
+       * ``src/liberty/build.rs::tests::the_driver_waveform_must_be_one_straight_ramp``
+       * ``tests/liberty_write.rs::models_are_written_only_under_the_facts_they_were_measured_under``
+       * ``tests/delay.rs::every_reader_refuses_models_measured_under_other_facts``
+   * - 43
+     - A model whose normalisation bounds lay outside its sample was served.
+       With ``ln_load.max`` set to 2.0, ebufn_1's A to Z rise delay at
+       11.5 fF went from 0.250 ns to -10.62 ns, marked written. A
+       coefficient of 1e308 printed a delay of 309 digits.
+     - major
+     - Built. Each arc summary records the supply and temperature range of
+       its sample, and a model's bounds must equal the arc's sample range.
+       Each model file records the least and greatest measured value of its
+       data, and an answer more than one span beyond them is refused. None
+       of the 3,456 predictions of the served models at the acceptance
+       points was refused by it.
+     - * ``src/models.rs::tests::normalisation_bounds_must_be_the_range_of_the_sample``
+       * ``src/fit/tests.rs::answers_far_beyond_the_measured_values_are_refused``
+       * ``tests/delay.rs::every_reader_refuses_bounds_outside_the_sample_and_wild_answers``
+   * - 44
+     - A tri-state output without a Z capacitance in ``cell.json`` was taken
+       as zero. ebufn_1's A to Z at 2.5 fF total then answered 0.1333 ns and
+       0.1848 ns against 0.1081 ns and 0.1718 ns, marked written.
+     - serious
+     - Built. An output with an enable or disable arc must have a finite Z
+       capacitance above zero at every recorded corner, or every reader
+       refuses the summary.
+     - * ``src/models.rs::tests::a_tristate_output_needs_a_z_capacitance_above_zero``
+       * ``tests/delay.rs::every_reader_refuses_a_tristate_output_without_a_z_capacitance_above_zero``
+   * - 45
+     - The targets of an arc summary were paired with edges by position, so
+       a short list dropped an edge with no miss, note or dont_use.
+     - major
+     - Built. Targets are found by name, and a summary with a missing,
+       extra, repeated or renamed target is refused when it is read.
+     - * ``src/models.rs::tests::targets_pair_up_by_name``
+       * ``tests/delay.rs::every_reader_refuses_a_summary_whose_targets_do_not_pair_up``
+   * - 46
+     - ``guts check kit-disable`` judged only the drivers that it found in
+       the written Liberty. With ebufn_8 and einvn_4 deleted it passed at
+       13.74 % over two drivers.
+     - major
+     - Built. Every configured driver must be written with its three_state,
+       and a missing one fails the gate by name. The gate is N/A only when
+       the configuration has no driver.
+     - * ``src/check/kit_disable.rs::tests::every_configured_driver_must_be_written``
+       * ``src/check/kit_disable.rs::tests::the_gate_is_not_applicable_only_without_a_configured_driver``
+       * ``tests/checks.rs::kit_disable_judges_every_configured_driver``
+   * - 47
+     - ``guts check disable-criterion`` passed with a single candidate
+       (0.05 alone gave "the least median error, 23.8 %"), and the slowest
+       side state was kept with ``f64::max``, which drops a NaN.
+     - major
+     - Built. Fewer than two candidates, a repeated one and a configured
+       fraction that is not a candidate are refused before any run. The
+       judgement is a function of its own, and a side state that is not
+       finite is refused.
+     - * ``src/check/disable_criterion.rs::tests::the_configured_fraction_must_have_the_least_median``
+       * ``src/check/disable_criterion.rs::tests::a_study_that_cannot_choose_is_refused``
+       * ``src/check/disable_criterion.rs::tests::the_slowest_state_keeps_every_value``
+   * - 48
+     - Mutants of three limits passed the whole suite: the serve rule with
+       ``<= 2.0``, the criterion judgement switched off, and the Z
+       capacitance bound at 1000 %. ``guts check unseen`` had no case of a
+       garbled model or of the edges it selects, the input edge of the table
+       check no test of its interpolation, and no test showed that a missing
+       Liberty fails the table check.
+     - minor
+     - Built. Each limit has a case just past it and just under it, with
+       unequal values in both orders, and the three mutants now fail.
+     - * ``src/models.rs::tests::an_edge_is_served_up_to_the_use_bound_and_its_ratio_is_the_worst``
+       * ``src/check/z_capacitance.rs::tests::z_capacitance_just_past_ten_percent_fails``
+       * ``tests/checks.rs::unseen_fails_on_a_garbled_model``
+       * ``tests/checks.rs::unseen_checks_the_served_edges_only``
+       * ``src/check/tables.rs::tests::input_edge_interpolates_between_the_waveforms_slews``
+       * ``src/check/tables.rs::tests::input_edge_refuses_a_slew_outside_the_waveform``
+       * ``tests/checks.rs::tables_fails_without_the_written_liberty``
+   * - 49
+     - ``guts check pending`` took the miss line "CELL has no arc ..." as
+       the key ``arc:CELL/has``, never compared the figure of an arc row
+       with the run's, and refused only two of the accuracy gates by name.
+     - major
+     - Built. Miss lines are parsed strictly, a cell left out whole has the
+       key ``cell:CELL``, an arc row must quote the run's worst error, and
+       the kit median, unseen points, kit-disable and timed paths are each
+       refused by name.
+     - * ``src/check/pending.rs::tests::miss_lines_are_parsed_strictly``
+       * ``src/check/pending.rs::tests::a_whole_cell_miss_has_its_own_key``
+       * ``src/check/pending.rs::tests::a_row_must_give_the_runs_figure``
+       * ``src/check/pending.rs::tests::every_accuracy_gate_is_named_and_refused``
+   * - 50
+     - ``guts check tables`` held a disabled output at a constant 50 % of
+       the supply, whatever the written header's output threshold.
+     - minor
+     - Built. The held level is the header's output threshold of the
+       table's edge (rise for cell_rise, fall for cell_fall).
+     - ``src/check/tables.rs::tests::the_held_level_follows_the_headers_output_thresholds``
+   * - 51
+     - A write that failed after the fit left new models beside the old
+       Liberty and misses list. With ``max_points = 7`` and a tighter write
+       bound, ebufn_1's new A to Z models stood at 1.51 to 2.34 times the
+       write bound while the old misses list let ``guts check pending``
+       pass.
+     - serious
+     - Built. A run writes its models, Liberty, fitting report and misses
+       list into ``build/staging``, which starts from the build's models,
+       and moves them into place only once all are written.
+     - * ``tests/run.rs::a_write_that_fails_leaves_the_build_as_it_was``
+       * ``tests/run.rs::a_run_replaces_models_library_and_misses_together``
+   * - 52
+     - Configuration values that fail late or never were accepted: a
+       supply range end that is not finite, both write-bound parts zero,
+       sample temperatures that do not reach the range, an empty supply
+       list, ``max_points`` below the shipped grid (which failed only at
+       the Liberty write). The comment on the use bound said that
+       ``guts delay`` reads it, which it does not.
+     - major
+     - Built. Each is refused when the configuration or the shipped grid is
+       read, naming the key, and the comment says that the fit records the
+       serve verdict that ``guts delay`` reads.
+     - * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``src/config.rs::tests::values_at_the_limits_are_accepted``
+       * ``tests/command.rs::a_table_limit_below_the_shipped_grid_is_refused``
+   * - 53
+     - The fit stage ignored ``--jobs`` and took every core through rayon
+       (18.4 s of processor time in 10.7 s of wall time at one job).
+     - minor
+     - Built. The fit runs on a rayon pool of the worker count.
+     - ``tests/run.rs::the_fit_runs_on_a_pool_of_the_worker_count``
+   * - 54
+     - ``guts delay --temperature -25`` was refused by the argument parser,
+       and ``--benchmark`` ignored ``--json`` and had no upper count.
+     - major
+     - Built. Negative numbers reach guts's own range checks, and the
+       benchmark takes 1 to 1,000,000 queries and prints one JSON object
+       with ``--json``.
+     - * ``tests/command.rs::negative_values_reach_the_range_checks``
+       * ``tests/command.rs::benchmark_counts_past_the_limit_are_refused``
+       * ``tests/command.rs::benchmark_prints_its_figures_as_json``
+   * - 55
+     - The README and the fitting guide stated the write rule for each arc
+       where the code applies it to each output edge. The Z capacitances
+       recorded as rise and fall differ by 6 % (ebufn_1 1.5995 fF and
+       1.5003 fF). They are the two ramps of the state with A at 1, whose
+       charge has not settled 1 ns after the ramp, and not two data states
+       as the review took them to be. The README's example showed an
+       absolute path of the development machine.
+     - minor
+     - Built. The documents state the rule for each edge. ``cell.json``
+       keeps each state's rising and falling ramp, a state's capacitance is
+       the mean of the two, and the written capacitance is the largest
+       state, as the README states. The unsettled ramps are stated in the
+       README and not mended, because a longer window changes every written
+       capacitance. ``guts delay`` shows the model folder relative to the
+       working folder.
+     - * ``src/measure.rs::tests::capacitance_keeps_the_largest_state_in_either_order``
+       * ``src/delay.rs::tests::folders_below_the_working_folder_are_shown_relative``
+       * ``guts check z-capacitance``
