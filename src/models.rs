@@ -2,7 +2,7 @@
 
 use crate::condition::Condition;
 use crate::fit::arc::{ArcFit, TargetReport};
-use crate::fit::{Bounds, Model, Range, RANGE_TOLERANCE};
+use crate::fit::{round, Bounds, Model, Range, RANGE_TOLERANCE};
 use crate::measure::{Capacitances, PinCapacitance};
 use crate::plan::arcs::{Arc, ArcKey, CellPlan};
 use crate::plan::load::{external_load, written_index};
@@ -364,7 +364,6 @@ pub fn read_summary(path: &Path) -> Result<CellSummary> {
     let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
     let summary: CellSummary =
         serde_json::from_str(&text).with_context(|| format!("{} does not parse", path.display()))?;
-    summary.check().with_context(|| format!("{}", path.display()))?;
     Ok(summary)
 }
 
@@ -448,7 +447,7 @@ impl CellModels {
         ];
         for (name, unit, logarithmic, fitted, sampled) in features {
             let tolerance = RANGE_TOLERANCE * (sampled.max - sampled.min);
-            let shown = |value: f64| significant(if logarithmic { value.exp() } else { value });
+            let shown = |value: f64| round(if logarithmic { value.exp() } else { value });
             ensure!(
                 (fitted.min - sampled.min).abs() <= tolerance && (fitted.max - sampled.max).abs() <= tolerance,
                 "model file {} is normalised over {name} {} {unit} to {} {unit}, but its arc was sampled over {} {unit} to {} {unit}",
@@ -511,11 +510,6 @@ impl CellModels {
         );
         Ok(z)
     }
-}
-
-/// `value` rounded to six significant digits for messages
-fn significant(value: f64) -> f64 {
-    format!("{value:.5e}").parse().unwrap_or(value)
 }
 
 /// Supply and temperature ranges of the sample points of a planned arc

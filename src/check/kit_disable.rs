@@ -2,12 +2,13 @@
 
 use super::written;
 use crate::config::Config;
-use crate::kit::Kit;
+use crate::kit::{self, Kit};
 use crate::liberty::read::read_file;
 use crate::liberty::tables::{check_table, interpolate};
 use crate::liberty::{Cell, Header, Pin, Table, TimingGroup, TimingType};
 use crate::models::CellModels;
 use crate::target::{Edge, Quantity};
+use crate::{liberty, plan};
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -373,9 +374,11 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
 
     // list the disable tables left out under the write rule, from the summaries of the cells
     // that lack one
+    let process = plan::process(&config, &kit::model_sections(&kit.model_library())?)?;
+    let expected = liberty::build::expected(&shipped_header, &process)?;
     let mut missed = Vec::new();
     for cell in written_cells.iter().filter(|cell| lacks_a_disable_table(cell)) {
-        let models = CellModels::open(build, &cell.name, &crate::delay::expected(&config)?)?;
+        let models = CellModels::open(build, &cell.name, &expected)?;
         for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
             for edge in [Edge::Rise, Edge::Fall] {
                 if let Some(ratio) = arc.edge_ratio(edge).filter(|ratio| *ratio > 1.0) {

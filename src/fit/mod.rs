@@ -22,7 +22,7 @@ use basis::Layout;
 
 pub use basis::{Basis, Transform};
 pub use figures::{Figures, HISTOGRAM_EDGES};
-pub use model::{Bounds, Model, Range, KIND, RANGE_TOLERANCE};
+pub use model::{round, Bounds, Model, Range, KIND, RANGE_TOLERANCE};
 
 pub const FOLDS: usize = 10;
 

@@ -285,6 +285,6 @@ fn shown(value: f64) -> String {
 }
 
 /// `value` rounded to six significant digits for messages
-fn round(value: f64) -> f64 {
+pub fn round(value: f64) -> f64 {
     format!("{value:.5e}").parse().unwrap_or(value)
 }
