@@ -680,6 +680,7 @@ mod tests {
     fn report(target: &str, worst_ratio: f64, use_ratio: f64) -> TargetReport {
         TargetReport {
             target: target.to_string(),
+            kind: "mlr".to_string(),
             basis: "polynomial degree 0".to_string(),
             terms: 1,
             transform: "value weighted by its bound".to_string(),
@@ -690,6 +691,7 @@ mod tests {
             admitted: worst_ratio <= 1.0,
             use_ratio: Some(use_ratio),
             families: Vec::new(),
+            tried: Vec::new(),
         }
     }
 
@@ -777,6 +779,7 @@ mod tests {
             },
             values: Range { min: 0.1, max: 0.3 },
             coefficients: vec![0.2],
+            tree: None,
             split_seed: 1,
             fold_seed: 2,
             folds: 10,
@@ -832,6 +835,75 @@ mod tests {
         let build = empty_build("committed");
         let folder = model_folder(&build, "sky130_fd_sc_hd__mux2_4").unwrap();
         assert_eq!(folder, Path::new(env!("CARGO_MANIFEST_DIR")).join("models"));
+    }
+
+    /// The fixture's model as a model tree cut at the middle slew, whose upper leaf adds a load term
+    fn tree_model(arc: &str, edge: Edge, quantity: Quantity) -> Model {
+        use crate::fit::tree::Node;
+        let leaf = |terms: Vec<usize>, coefficients: Vec<f64>| Box::new(Node::Leaf { terms, coefficients });
+        Model {
+            kind: crate::fit::TREE_KIND.to_string(),
+            basis: Basis::Polynomial { degree: 1 },
+            coefficients: Vec::new(),
+            tree: Some(crate::fit::Tree {
+                band: 0.1,
+                root: Node::Split {
+                    feature: 2,
+                    threshold: 0.5,
+                    below: leaf(vec![0], vec![0.2]),
+                    above: leaf(vec![0, 4], vec![0.2, 0.05]),
+                },
+            }),
+            ..model(arc, edge, quantity)
+        }
+    }
+
+    #[test]
+    fn a_model_tree_is_read_checked_and_answered_like_an_mlr_model() {
+        println!("models: a model tree in a model's place is answered, and refused for another place or bounds");
+        let build = fixture("tree", &summary());
+        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let enable = models.summary.arc(ENABLE_ARC).unwrap().clone();
+        let path = place(&build, ENABLE_ARC, Edge::Rise, Quantity::Delay);
+
+        // answer below the band, in it and above it
+        tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay).write(&path).unwrap();
+        let read = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap();
+        let at =
+            |slew: f64, load: f64| read.predict(&Condition { supply: 1.8, temperature: 25.0, slew, load }).unwrap();
+        let (fast, slow) = (at(0.02, 0.076), at(1.2, 0.076));
+        println!("  0.2 ns below the cut, {fast:.4} ns and {slow:.4} ns at full load");
+        assert!((at(0.02, 0.01) - 0.2).abs() < 1e-12);
+        assert!((slow - 0.25).abs() < 1e-12);
+        assert!(models.queries(&enable, 0.0015).is_ok());
+
+        // refuse it in another place or over other bounds
+        let mut other = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
+        other.cell = "sky130_fd_sc_hd__ebufn_1".to_string();
+        other.write(&path).unwrap();
+        let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
+        assert!(error.contains("records cell"), "{error}");
+        let mut wider = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
+        wider.bounds.vdd.max = 2.0;
+        wider.write(&path).unwrap();
+        let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
+        println!("  bounds: {error}");
+        assert!(error.contains("is normalised over supply"), "{error}");
+
+        // refuse an answer one span beyond the measured values
+        let mut steep = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
+        steep.values = Range { min: 0.19, max: 0.2 };
+        steep.write(&path).unwrap();
+        let read = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap();
+        let error = read.predict(&Condition { supply: 1.8, temperature: 25.0, slew: 1.2, load: 0.076 }).unwrap_err();
+        println!("  values: {error}");
+        assert!(format!("{error}").contains("more than one span beyond"));
+
+        // refuse a garbled tree
+        let text = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay).to_json().unwrap();
+        std::fs::write(&path, text.replace("\"threshold\": 0.5", "\"threshold\": \"half\"")).unwrap();
+        assert!(models.read_model(&enable, Edge::Rise, Quantity::Delay).is_err());
+        assert!(models.queries(&enable, 0.0015).is_err());
     }
 
     #[test]

@@ -129,15 +129,16 @@ pub fn cell_section(summary: &CellSummary) -> String {
     // tabulate the chosen models
     let mut text = format!("## {}\n\n", summary.cell);
     text.push_str(
-        "| target | basis | terms | transform | out-of-fold worst % | test worst % | selection worst % | \
+        "| target | kind | basis | terms | transform | out-of-fold worst % | test worst % | selection worst % | \
          test RMSE ps | test R² | worst / write bound | written |\n",
     );
-    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|---|---|---|\n");
     for arc in &summary.arcs {
         for target in &arc.targets {
             text.push_str(&format!(
-                "| {} | {} | {} | {} | {} | {} | {} | {:.3} | {:.6} | {:.2} | {} |\n",
+                "| {} | {} | {} | {} | {} | {} | {} | {} | {:.3} | {:.6} | {:.2} | {} |\n",
                 target.target,
+                target.kind,
                 target.basis,
                 target.terms,
                 target.transform,
@@ -193,6 +194,29 @@ pub fn cell_section(summary: &CellSummary) -> String {
         }
     }
     text.push('\n');
+
+    // tabulate the model trees
+    let tried: Vec<_> =
+        summary.arcs.iter().flat_map(|arc| &arc.targets).filter(|target| !target.tried.is_empty()).collect();
+    if !tried.is_empty() {
+        text.push_str("Model trees, which are not among the paper's kinds, tried where the MLR missed the write rule: worst ratio to the write bound and to 5 % or 2 ps on the out-of-fold, test and selection points:\n\n");
+        text.push_str("| target | kind | model | worst / write bound | worst / use bound | shipped |\n|---|---|---|---|---|---|\n");
+        let shown = |ratio: Option<f64>| ratio.map_or("refused".to_string(), |ratio| format!("{ratio:.2}"));
+        for target in tried {
+            for kind in &target.tried {
+                text.push_str(&format!(
+                    "| {} | {} | {} | {} | {} | {} |\n",
+                    target.target,
+                    kind.kind,
+                    kind.model,
+                    shown(kind.worst_ratio),
+                    shown(kind.use_ratio),
+                    if kind.kind == target.kind && kind.worst_ratio.is_some() { "yes" } else { "no" }
+                ));
+            }
+        }
+        text.push('\n');
+    }
     text
 }
 

@@ -1,7 +1,9 @@
 // Fit of one arc
 
+use std::time::Instant;
+
 use super::candidates::{candidates, family, log_transform, FAMILIES};
-use super::{fit_selecting, Figures, Identity, Model, Observation, Options};
+use super::{fit_selecting, fit_tree, tree_candidates, Figures, Identity, Model, Observation, Options, KIND};
 use crate::bound::Bound;
 use crate::config::Config;
 use crate::measure::{Measured, Row};
@@ -11,9 +13,28 @@ use crate::plan::Characterisation;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
+fn mlr() -> String {
+    KIND.to_string()
+}
+
+/// Worst ratios of one kind of model fitted to a target
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Tried {
+    pub kind: String,
+    /// Basis of the chosen candidate, or why every candidate was refused
+    pub model: String,
+    /// Worst ratio to the write bound on the out-of-fold, test and selection points
+    pub worst_ratio: Option<f64>,
+    /// The same against the use case 1 bound
+    pub use_ratio: Option<f64>,
+}
+
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct TargetReport {
     pub target: String,
+    /// Kind of the shipped model
+    #[serde(default = "mlr")]
+    pub kind: String,
     pub basis: String,
     pub terms: usize,
     pub transform: String,
@@ -30,6 +51,9 @@ pub struct TargetReport {
     /// Best score of each basis family, the worse of its out-of-fold and selection ratios. It is
     /// None where every candidate was refused.
     pub families: Vec<(String, Option<f64>)>,
+    /// Each kind fitted where the MLR missed the write rule, in the order tried
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub tried: Vec<Tried>,
 }
 
 /// The models of an arc, in the order of its targets, with their reports
@@ -52,6 +76,30 @@ impl ArcFit {
 /// Worst use ratio of some figures, None where one of them lacks it
 fn use_ratio(figures: &[&Figures]) -> Option<f64> {
     figures.iter().map(|figures| figures.worst_use_ratio).try_fold(0.0, |worst: f64, ratio| Some(worst.max(ratio?)))
+}
+
+/// Worst ratio of a model to the write bound and to the use bound on the out-of-fold, test and
+/// selection points
+fn worst(model: &Model) -> Result<(f64, Option<f64>)> {
+    let selection = model.selection.as_ref().context("the fit gave no selection figures")?;
+    let ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
+    Ok((ratio, use_ratio(&[&model.out_of_fold, &model.test, selection])))
+}
+
+/// Basis of a model, with the leaves of a model tree
+fn described(model: &Model) -> String {
+    match &model.tree {
+        Some(tree) => format!("model tree of {} leaves, {}", tree.leaves(), model.basis),
+        None => model.basis.to_string(),
+    }
+}
+
+/// Coefficients of a model, those of every leaf of a model tree
+fn terms(model: &Model) -> usize {
+    match &model.tree {
+        Some(tree) => tree.coefficients(),
+        None => model.basis.terms(),
+    }
 }
 
 /// Fit each target of an arc on its sample rows, rank the candidates on its
@@ -115,14 +163,52 @@ pub fn fit_arc(
             })
             .collect();
 
+        // try a model tree where the MLR misses
+        let mut tried = Vec::new();
+        let mut shipped = model;
+        if worst(&shipped)?.0 > 1.0 {
+            let started = Instant::now();
+            let grown = fit_tree(&identity, &sample, &selection, &tree_candidates(config, arc), &options);
+            eprintln!("guts: model tree of {cell} {name} took {:.1} s", started.elapsed().as_secs_f64());
+            let (mlr_worst, mlr_use) = worst(&shipped)?;
+            tried.push(Tried {
+                kind: KIND.to_string(),
+                model: described(&shipped),
+                worst_ratio: Some(mlr_worst),
+                use_ratio: mlr_use,
+            });
+            match grown {
+                Ok((tree, _)) => {
+                    let (tree_worst, tree_use) = worst(&tree)?;
+                    tried.push(Tried {
+                        kind: tree.kind.clone(),
+                        model: described(&tree),
+                        worst_ratio: Some(tree_worst),
+                        use_ratio: tree_use,
+                    });
+                    let within = |ratio: Option<f64>| ratio.is_some_and(|ratio| ratio <= 1.0);
+                    if tree_worst <= 1.0 || (!within(mlr_use) && within(tree_use)) {
+                        shipped = tree;
+                    }
+                }
+                Err(error) => tried.push(Tried {
+                    kind: super::TREE_KIND.to_string(),
+                    model: format!("{error:#}").split("; ").next().unwrap_or_default().to_string(),
+                    worst_ratio: None,
+                    use_ratio: None,
+                }),
+            }
+        }
+
         // judge against the write rule
+        let model = shipped;
         let selection = model.selection.clone().context("the fit gave no selection figures")?;
-        let worst_ratio = model.out_of_fold.worst_ratio.max(model.test.worst_ratio).max(selection.worst_ratio);
-        let served = use_ratio(&[&model.out_of_fold, &model.test, &selection]);
+        let (worst_ratio, served) = worst(&model)?;
         reports.push(TargetReport {
             target: name,
-            basis: model.basis.to_string(),
-            terms: model.basis.terms(),
+            kind: model.kind.clone(),
+            basis: described(&model),
+            terms: terms(&model),
             transform: model.transform.to_string(),
             out_of_fold: model.out_of_fold.clone(),
             test: model.test.clone(),
@@ -131,6 +217,7 @@ pub fn fit_arc(
             admitted: worst_ratio <= 1.0,
             use_ratio: served,
             families,
+            tried,
         });
         models.push(model);
     }

@@ -303,6 +303,43 @@ impl Layout {
     }
 }
 
+impl Layout {
+    /// Terms kept in a region [low, high] of the normalised features. A hat whose support misses
+    /// the region is dropped, and so is the group beyond a slew knot that does not lie inside
+    /// it, because below the knot the group is zero and above it the group repeats the slew terms.
+    pub(crate) fn kept(&self, low: &[f64; 4], high: &[f64; 4]) -> Vec<usize> {
+        // keep every term of a plain basis
+        let mut kept: Vec<usize> = (0..self.terms()).collect();
+
+        // drop the group beyond a knot outside
+        if let Some(mixed) = &self.mixed {
+            if let Some((knot, list)) = &mixed.knot {
+                let position =
+                    (knot.ln() + mixed.ln_slew_max - mixed.ln_slew_min) / (mixed.ln_slew_max - mixed.ln_slew_min);
+                if !(low[SLEW] < position && position < high[SLEW]) {
+                    kept.truncate(self.terms() - list.len());
+                }
+            }
+        }
+
+        // drop hats whose support misses
+        if let Some((slew_knots, load_knots)) = &self.knots {
+            let covers = |knots: &[f64], index: usize, low: f64, high: f64| {
+                let below = if index == 0 { f64::NEG_INFINITY } else { knots[index - 1] };
+                let above = if index + 1 == knots.len() { f64::INFINITY } else { knots[index + 1] };
+                below < high && low < above
+            };
+            let per_hat = self.monomials.len();
+            kept.retain(|term| {
+                let hat = term / per_hat;
+                let (slew, load) = (hat / load_knots.len(), hat % load_knots.len());
+                covers(slew_knots, slew, low[SLEW], high[SLEW]) && covers(load_knots, load, low[LOAD], high[LOAD])
+            });
+        }
+        kept
+    }
+}
+
 impl Mixed {
     fn row(&self, x: &[f64; 4], max_degree: usize, row: &mut [f64]) {
         // tabulate the Chebyshev values

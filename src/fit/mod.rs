@@ -5,8 +5,10 @@ mod basis;
 pub mod candidates;
 mod figures;
 mod model;
+pub mod split;
 #[cfg(test)]
 mod tests;
+pub mod tree;
 
 use std::fmt;
 
@@ -22,7 +24,8 @@ use basis::Layout;
 
 pub use basis::{Basis, Transform};
 pub use figures::{Figures, HISTOGRAM_EDGES};
-pub use model::{round, Bounds, Model, Range, KIND, RANGE_TOLERANCE};
+pub use model::{round, Bounds, Model, Range, KIND, RANGE_TOLERANCE, TREE_KIND};
+pub use tree::{fit_tree, tree_candidates, Tree, TreeTrial, BAND, LEAVES};
 
 pub const FOLDS: usize = 10;
 
@@ -106,6 +109,17 @@ pub fn choose(trials: &[Trial]) -> Option<&Trial> {
         .map(|(trial, _)| trial)
 }
 
+/// Index of the least score, then the least count, then the first listed; None where every
+/// score is missing
+fn choose_least(scores: &[Option<(f64, usize)>]) -> Option<usize> {
+    scores
+        .iter()
+        .enumerate()
+        .filter_map(|(index, score)| Some((index, (*score)?)))
+        .min_by(|left, right| left.1 .0.total_cmp(&right.1 .0).then(left.1 .1.cmp(&right.1 .1)))
+        .map(|(index, _)| index)
+}
+
 /// Pool of `threads` threads for the candidates of a fit, so that the fit keeps to the worker
 /// count of `--jobs`. Zero is refused, because rayon takes it as every core.
 pub fn pool(threads: usize) -> Result<rayon::ThreadPool> {
@@ -161,35 +175,17 @@ pub fn fit_selecting(
     options: &Options,
 ) -> Result<(Model, Vec<Trial>)> {
     check_inputs(identity, observations, candidates, options)?;
-
-    // Take the bounds from every observation, test set included, so that each
-    // test point lies inside the fitted range and can be judged. The scaling
-    // comes before the split as in "Fast and Low-Error Prediction of Logic
-    // Gate Cell Characterization", section II.
-    let points: Vec<Condition> = observations.iter().map(|observation| observation.point).collect();
-    let bounds = Bounds::from_points(&points)?;
-    let values = Range::spanning(observations.iter().map(|observation| observation.value))?;
-    let features = points.iter().map(|point| bounds.normalise(point)).collect::<Result<Vec<_>>>()?;
-
-    // split the rows into folds
-    let sets = split(observations.len(), options.split_seed);
-    let fitting: Vec<usize> = sets.training.iter().chain(&sets.validation).copied().collect();
-    let fold_of = assign_folds(fitting.len(), options.fold_seed);
-    let smallest_training = fitting.len() - fitting.len().div_ceil(FOLDS);
-    let rows = Rows {
-        points: fitting.iter().map(|&row| points[row]).collect(),
-        features: fitting.iter().map(|&row| features[row]).collect(),
-        values: fitting.iter().map(|&row| observations[row].value).collect(),
-    };
+    let prepared = Prepared::new(observations, options)?;
+    let Prepared { bounds, rows, fold_of, smallest_training, .. } = &prepared;
 
     // cross-validate every candidate
     let trials: Vec<Trial> = candidates
         .par_iter()
         .map(|candidate| {
-            let result = cross_validate(candidate, &bounds, &rows, &fold_of, smallest_training, options)
+            let result = cross_validate(candidate, bounds, rows, fold_of, *smallest_training, options)
                 .map_err(|error| format!("{error:#}"));
             let judged = match &result {
-                Ok(_) if !selection.is_empty() => judge_selection(candidate, &bounds, &rows, selection, options),
+                Ok(_) if !selection.is_empty() => judge_selection(candidate, bounds, rows, selection, options),
                 _ => Ok(None),
             };
             match judged {
@@ -219,50 +215,128 @@ pub fn fit_selecting(
     let selection_figures = chosen.0.selection.clone();
 
     // refit on training and validation
-    let layout = candidate.basis.layout(&bounds)?;
-    let (design, targets) = weighted(&layout, &candidate, &rows, options)?;
+    let layout = candidate.basis.layout(bounds)?;
+    let (design, targets) = weighted(&layout, &candidate, rows, options)?;
     let coefficients = solve(&design, &targets).with_context(|| format!("refit of {candidate}"))?;
 
     // judge on the test set
-    let test_points: Vec<Condition> = sets.test.iter().map(|&row| points[row]).collect();
-    let test_values: Vec<f64> = sets.test.iter().map(|&row| observations[row].value).collect();
-    let test_predictions: Vec<f64> = sets
-        .test
-        .iter()
-        .map(|&row| candidate.transform.inverse(layout.evaluate(&features[row], coefficients.as_slice()), &points[row]))
-        .collect();
-    let mut test =
-        Figures::new(&test_points, &test_values, &test_predictions, options.bound).context("test set figures")?;
-    if let Some(bound) = options.use_bound {
-        test = test.with_use_bound(&test_values, &test_predictions, bound);
-    }
+    let test = prepared.judge_test(options, |x, point| {
+        candidate.transform.inverse(layout.evaluate(x, coefficients.as_slice()), point)
+    })?;
 
     // assemble the model
-    let model = Model {
-        generated: identity.generated.clone(),
-        cell: identity.cell.clone(),
-        arc: identity.arc.clone(),
-        edge: identity.edge.clone(),
-        quantity: identity.quantity.clone(),
-        kind: KIND.to_string(),
-        basis: candidate.basis,
-        transform: candidate.transform,
-        bounds,
-        values,
-        coefficients: coefficients.as_slice().to_vec(),
-        split_seed: options.split_seed,
-        fold_seed: options.fold_seed,
-        folds: FOLDS,
-        training_rows: sets.training.len(),
-        validation_rows: sets.validation.len(),
-        test_rows: sets.test.len(),
-        bound_relative: options.bound.relative,
-        bound_absolute: options.bound.absolute,
-        out_of_fold,
-        test,
-        selection: selection_figures,
-    };
-    Ok((model, trials))
+    let fitted = Fitted { kind: KIND, candidate, coefficients: coefficients.as_slice().to_vec(), tree: None };
+    Ok((prepared.model(identity, options, fitted, out_of_fold, test, selection_figures), trials))
+}
+
+/// What a fit adds to the shared fields of a model
+struct Fitted {
+    kind: &'static str,
+    candidate: Candidate,
+    coefficients: Vec<f64>,
+    tree: Option<Tree>,
+}
+
+/// Bounds, sets and folds of a target, the same for every kind of model fitted to it
+struct Prepared {
+    bounds: Bounds,
+    values: Range,
+    points: Vec<Condition>,
+    features: Vec<[f64; 4]>,
+    observations: Vec<f64>,
+    sets: Split,
+    fold_of: Vec<usize>,
+    smallest_training: usize,
+    rows: Rows,
+}
+
+impl Prepared {
+    fn new(observations: &[Observation], options: &Options) -> Result<Prepared> {
+        // Take the bounds from every observation, test set included, so that each
+        // test point lies inside the fitted range and can be judged. The scaling
+        // comes before the split as in "Fast and Low-Error Prediction of Logic
+        // Gate Cell Characterization", section II.
+        let points: Vec<Condition> = observations.iter().map(|observation| observation.point).collect();
+        let bounds = Bounds::from_points(&points)?;
+        let values = Range::spanning(observations.iter().map(|observation| observation.value))?;
+        let features = points.iter().map(|point| bounds.normalise(point)).collect::<Result<Vec<_>>>()?;
+
+        // split the rows into folds
+        let sets = split(observations.len(), options.split_seed);
+        let fitting: Vec<usize> = sets.training.iter().chain(&sets.validation).copied().collect();
+        let fold_of = assign_folds(fitting.len(), options.fold_seed);
+        let smallest_training = fitting.len() - fitting.len().div_ceil(FOLDS);
+        let rows = Rows {
+            points: fitting.iter().map(|&row| points[row]).collect(),
+            features: fitting.iter().map(|&row| features[row]).collect(),
+            values: fitting.iter().map(|&row| observations[row].value).collect(),
+        };
+        Ok(Prepared {
+            bounds,
+            values,
+            points,
+            features,
+            observations: observations.iter().map(|observation| observation.value).collect(),
+            sets,
+            fold_of,
+            smallest_training,
+            rows,
+        })
+    }
+
+    /// Figures on the test set of a model that predicts from normalised features and the point
+    fn judge_test(&self, options: &Options, predict: impl Fn(&[f64; 4], &Condition) -> f64) -> Result<Figures> {
+        let points: Vec<Condition> = self.sets.test.iter().map(|&row| self.points[row]).collect();
+        let values: Vec<f64> = self.sets.test.iter().map(|&row| self.observations[row]).collect();
+        let predictions: Vec<f64> =
+            self.sets.test.iter().map(|&row| predict(&self.features[row], &self.points[row])).collect();
+        judged(&points, &values, &predictions, options).context("test set figures")
+    }
+
+    fn model(
+        &self,
+        identity: &Identity,
+        options: &Options,
+        fitted: Fitted,
+        out_of_fold: Figures,
+        test: Figures,
+        selection: Option<Figures>,
+    ) -> Model {
+        Model {
+            generated: identity.generated.clone(),
+            cell: identity.cell.clone(),
+            arc: identity.arc.clone(),
+            edge: identity.edge.clone(),
+            quantity: identity.quantity.clone(),
+            kind: fitted.kind.to_string(),
+            basis: fitted.candidate.basis,
+            transform: fitted.candidate.transform,
+            bounds: self.bounds,
+            values: self.values,
+            coefficients: fitted.coefficients,
+            tree: fitted.tree,
+            split_seed: options.split_seed,
+            fold_seed: options.fold_seed,
+            folds: FOLDS,
+            training_rows: self.sets.training.len(),
+            validation_rows: self.sets.validation.len(),
+            test_rows: self.sets.test.len(),
+            bound_relative: options.bound.relative,
+            bound_absolute: options.bound.absolute,
+            out_of_fold,
+            test,
+            selection,
+        }
+    }
+}
+
+/// Figures against the write bound, with the use bound where the options give it
+fn judged(points: &[Condition], values: &[f64], predictions: &[f64], options: &Options) -> Result<Figures> {
+    let figures = Figures::new(points, values, predictions, options.bound)?;
+    Ok(match options.use_bound {
+        Some(bound) => figures.with_use_bound(values, predictions, bound),
+        None => figures,
+    })
 }
 
 impl fmt::Display for Candidate {
@@ -349,11 +423,7 @@ fn cross_validate(
         }
     }
 
-    let figures = Figures::new(&rows.points, &rows.values, &predictions, options.bound)?;
-    Ok(match options.use_bound {
-        Some(bound) => figures.with_use_bound(&rows.values, &predictions, bound),
-        None => figures,
-    })
+    judged(&rows.points, &rows.values, &predictions, options)
 }
 
 /// Figures on the selection points of a candidate fitted on every fitting row
@@ -377,11 +447,7 @@ fn judge_selection(
     }
     let points: Vec<Condition> = selection.iter().map(|observation| observation.point).collect();
     let values: Vec<f64> = selection.iter().map(|observation| observation.value).collect();
-    let figures = Figures::new(&points, &values, &predictions, options.bound)?;
-    Ok(Some(match options.use_bound {
-        Some(bound) => figures.with_use_bound(&values, &predictions, bound),
-        None => figures,
-    }))
+    Ok(Some(judged(&points, &values, &predictions, options)?))
 }
 
 /// Design and targets with each row scaled by its weight

@@ -6,10 +6,13 @@ use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
 use super::basis::Layout;
-use super::{Basis, Figures, Transform};
+use super::{Basis, Figures, Transform, Tree};
 use crate::condition::Condition;
 
 pub const KIND: &str = "mlr";
+
+/// Kind of a model tree, whose leaves hold terms of its basis
+pub const TREE_KIND: &str = "model_tree";
 
 /// Relative tolerance, as a fraction of a feature's range, within which a
 /// query just outside the fitted range is still answered
@@ -43,7 +46,11 @@ pub struct Model {
     pub bounds: Bounds,
     /// Least and greatest measured value of the data set, in ns
     pub values: Range,
+    /// Coefficients of an MLR model, empty in a model tree
     pub coefficients: Vec<f64>,
+    /// Splits and leaves of a model tree, absent in an MLR model
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub tree: Option<Tree>,
     pub split_seed: u64,
     pub fold_seed: u64,
     pub folds: usize,
@@ -164,7 +171,15 @@ impl Predictor<'_> {
     /// Predicted value (ns) at `point`, refused outside the fitted range
     pub fn predict(&self, point: &Condition) -> Result<f64> {
         let x = self.model.bounds.normalise(point)?;
-        let value = self.model.transform.inverse(self.layout.evaluate(&x, &self.model.coefficients), point);
+        let target = match &self.model.tree {
+            None => self.layout.evaluate(&x, &self.model.coefficients),
+            Some(tree) => {
+                let mut row = vec![0.0; self.layout.terms()];
+                self.layout.row(&x, &mut row);
+                tree.evaluate(&row, &x)
+            }
+        };
+        let value = self.model.transform.inverse(target, point);
         if !value.is_finite() {
             bail!("prediction at {point} is not finite");
         }
@@ -187,6 +202,10 @@ impl Model {
     /// The model with its basis laid out and checked against its coefficients
     pub fn predictor(&self) -> Result<Predictor<'_>> {
         let layout = self.basis.layout(&self.bounds)?;
+        if let Some(tree) = &self.tree {
+            tree.check(layout.terms())?;
+            return Ok(Predictor { model: self, layout });
+        }
         if layout.terms() != self.coefficients.len() {
             bail!(
                 "{} has {} terms but the model holds {} coefficients",
@@ -229,15 +248,15 @@ impl Model {
         // Check the kind before the fields. Another kind of model then gets a clear message.
         let value: serde_json::Value = serde_json::from_str(&text)
             .with_context(|| format!("model file {} does not parse as JSON", path.display()))?;
-        match value.get("kind").and_then(|kind| kind.as_str()) {
-            Some(KIND) => {}
-            Some(other) => bail!("model file {} holds a {other} model, not {KIND}", path.display()),
+        let kind = match value.get("kind").and_then(|kind| kind.as_str()) {
+            Some(kind @ (KIND | TREE_KIND)) => kind.to_string(),
+            Some(other) => bail!("model file {} holds a {other} model, not {KIND} or {TREE_KIND}", path.display()),
             None => bail!("model file {} has no kind field", path.display()),
-        }
+        };
 
         // parse the fields
         let model: Model = serde_json::from_value(value)
-            .with_context(|| format!("model file {} is not a valid {KIND} model", path.display()))?;
+            .with_context(|| format!("model file {} is not a valid {kind} model", path.display()))?;
 
         // check the parts agree
         model.bounds.check().with_context(|| format!("model file {}", path.display()))?;
@@ -248,13 +267,25 @@ impl Model {
             }
         }
         let terms = model.basis.terms();
-        if terms != model.coefficients.len() {
-            bail!(
-                "model file {} holds {} coefficients but its basis ({}) has {terms} terms",
-                path.display(),
-                model.coefficients.len(),
-                model.basis
-            );
+        match (&model.tree, kind.as_str()) {
+            (None, KIND) => {
+                if terms != model.coefficients.len() {
+                    bail!(
+                        "model file {} holds {} coefficients but its basis ({}) has {terms} terms",
+                        path.display(),
+                        model.coefficients.len(),
+                        model.basis
+                    );
+                }
+            }
+            (Some(tree), TREE_KIND) => {
+                if !model.coefficients.is_empty() {
+                    bail!("model file {} is a model tree but holds coefficients outside its leaves", path.display());
+                }
+                tree.check(terms).with_context(|| format!("model file {}", path.display()))?;
+            }
+            (None, _) => bail!("model file {} is a model tree without a tree", path.display()),
+            (Some(_), _) => bail!("model file {} is an {KIND} model but holds a tree", path.display()),
         }
         Ok(model)
     }

@@ -349,6 +349,7 @@ mod tests {
             },
             values: range(0.1, 0.3),
             coefficients: vec![0.2],
+            tree: None,
             split_seed: 1,
             fold_seed: 2,
             folds: 10,
@@ -369,6 +370,7 @@ mod tests {
             .zip(worst)
             .map(|((edge, quantity), ratio)| TargetReport {
                 target: format!("{name}_{}_{}", edge.name(), quantity.name()),
+                kind: "mlr".to_string(),
                 basis: "polynomial degree 0".to_string(),
                 terms: 1,
                 transform: "value weighted by its bound".to_string(),
@@ -379,6 +381,7 @@ mod tests {
                 admitted: ratio <= 1.0,
                 use_ratio: Some(ratio * 0.6),
                 families: Vec::new(),
+                tried: Vec::new(),
             })
             .collect();
         ArcSummary {
