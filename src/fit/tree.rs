@@ -665,6 +665,53 @@ mod tests {
     }
 
     #[test]
+    fn the_leaf_of_greater_gain_is_cut_first_in_either_order() {
+        println!("model tree: after the first cut, the side with the larger step is cut next");
+        for (left_step, right_step, expected) in [(1.0, 3.0, 0.75), (3.0, 1.0, 0.25)] {
+            let features: Vec<[f64; FEATURES]> = (0..40).map(|row| [row as f64 / 39.0, 0.5, 0.5, 0.5]).collect();
+            let targets: Vec<f64> = features
+                .iter()
+                .map(|x| {
+                    let t = x[0];
+                    if t < 0.5 {
+                        if t < 0.25 {
+                            0.0
+                        } else {
+                            left_step
+                        }
+                    } else if t < 0.75 {
+                        10.0
+                    } else {
+                        10.0 + right_step
+                    }
+                })
+                .collect();
+            let search = Search::new(&features, &targets, 2).unwrap();
+            let rows: Vec<usize> = (0..40).collect();
+            let shapes = grow(&search, &rows, 3).unwrap();
+            assert_eq!(shapes.iter().map(|shape| shape.regions.len()).collect::<Vec<_>>(), vec![1, 2, 3]);
+            let third = &shapes[2].regions[2];
+            println!(
+                "model tree: steps {left_step} and {right_step}: third leaf from {:.3} to {:.3}",
+                third.low[0], third.high[0]
+            );
+            assert!((third.low[0] - expected).abs() < 0.02, "third leaf starts at {}", third.low[0]);
+        }
+    }
+
+    #[test]
+    fn the_least_score_wins_in_either_order() {
+        println!("model tree: the least score wins, then the fewer leaves, then the first listed");
+        let choose = crate::fit::choose_least;
+        assert_eq!(choose(&[Some((0.9, 2)), Some((0.7, 4))]), Some(1));
+        assert_eq!(choose(&[Some((0.7, 4)), Some((0.9, 2))]), Some(0));
+        assert_eq!(choose(&[Some((0.7, 4)), Some((0.7, 2))]), Some(1));
+        assert_eq!(choose(&[Some((0.7, 2)), Some((0.7, 2))]), Some(0));
+        assert_eq!(choose(&[None, Some((1.5, 3))]), Some(1));
+        assert_eq!(choose(&[None, None]), None);
+    }
+
+    #[test]
     fn a_two_piece_surface_is_followed() {
         println!("model tree: a plane that bends above the middle slew, against one MLR of the same basis");
         let data = draw(800, 5, two_piece);

@@ -23,7 +23,9 @@ The 20 added candidates make the fit about four times as costly. With every run 
 
 Each candidate is ranked by the worse of two ratios to the write bound (3 % or 1.2 ps, whichever is larger): its worst out-of-fold error, and its worst error on the selection points when fitted on the training and validation sets. The least ratio wins, then the fewer terms. The selection points are 48 points a testbench drawn by one seed over the fitted range, 16 of them on its faces. They never enter a fit. The acceptance points that `guts check unseen` simulates are drawn by another seed and are read by nothing else, so the gate judges the models on points that had no part in choosing them.
 
-The write rule is applied to each output edge. An edge is written to Liberty only if each of its models (the delay and the slew of a data or enable edge, the delay alone of a disable edge) stays within 3 % or 1.2 ps on the out-of-fold, test and selection points. An edge that misses is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its worst ratio, and an arc whose edges both miss has no timing group. Its cell is still written for the edges that pass, but carries `dont_use : true` and a comment naming each left-out edge and its worst ratio. OpenSTA drops every path through a missing edge without a word, and a synthesis tool would otherwise pick the incomplete cell.
+Each target ships one model, chosen per target in this order. The MLR ships where its worst ratio on the out-of-fold, test and selection points is within the write bound. Otherwise a model tree (below) is fitted, and it ships if it is within the write bound. Where neither is, the first of the two that is within 5 % or 2 ps ships, and where neither is that, the MLR ships.
+
+The write rule is applied to each output edge, and an edge is written when every target of the edge is within the write bound. An edge is written to Liberty only if each of its models (the delay and the slew of a data or enable edge, the delay alone of a disable edge) stays within 3 % or 1.2 ps on the out-of-fold, test and selection points. An edge that misses is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its worst ratio, and an arc whose edges both miss has no timing group. Its cell is still written for the edges that pass, but carries `dont_use : true` and a comment naming each left-out edge and its worst ratio. OpenSTA drops every path through a missing edge without a word, and a synthesis tool would otherwise pick the incomplete cell.
 
 ## Sample
 
@@ -169,3 +171,43 @@ einvp_2, einvn_4 and a2bb2o_1 were characterised whole with the candidates and s
 The mixed family wins every target, as on the first cells, and the three remedies of the section above are part of it. The A to Z arcs of both inverting drivers miss on both edges, so they are left out whole; their fall edges stay within 5 % or 2 ps and are served by `guts delay`, their rise edges are not. Every a2bb2o_1 target is within 0.64 of the bound, and every enable edge of the two drivers is written. `guts check unseen` on these models compared 2,976 values of every served edge of the six cells, the worst at 0.60 of 5 % or 2 ps (einvn_4 A to Z fall slew at 1.60 V, 13.7 C, 0.041 ns, 23.1 fF).
 
 The einvp_2 enable fall table crosses zero steeply at slow slews (-85 ps at 3.6 fF to 35 ps at 8 fF at 1.5 ns), and needs 25 load points to keep every cell centre within 1 % or 0.4 ps of the model. The table limit `liberty.max_points` was raised from 24 to 32 for it, and the centre bound is unchanged.
+
+## Model tree
+
+The model tree is fitted only to a target whose MLR misses the write bound, and it is not one of the kinds of "Fast and Low-Error Prediction of Logic Gate Cell Characterization". `build/report/fit.md` names the kind of each shipped model (`mlr` or `model_tree`) and lists the trees in a table of their own, beside the MLR of the same target.
+
+A tree is grown best-first on the fitted target, which is the value itself for the mixed bases. At each step the leaf whose best cut lowers the sum of squared errors most is cut in two. The cut is searched over the four normalised inputs, with thresholds midway between sorted distinct values, and the one with the least sum of squared errors of its two sides wins. Ties go to the lower input (supply, temperature, ln slew, ln load), then to the lower threshold. The decision tree and the random forest are to use the same search, which also takes repeated rows and a subset of the inputs. Trees of 2, 3 and 4 leaves are tried.
+
+Each leaf is fitted by weighted least squares, as an MLR candidate is, on its own rows and on the rows within 0.1 of the normalised range beyond each of its bounds. Across a cut the prediction blends the two sides linearly from the threshold less 0.1 to the threshold plus 0.1, so the model is continuous. A step would not do, because bilinear interpolation in a table stays halfway up a step however fine the grid is. Every leaf must hold at least twice its basis terms among a fold's training rows. The refit on the training and validation sets scales that count by their rows over those of the smallest fold's training part. A leaf whose widened range in slew does not contain a slew knot drops the terms beyond the knot, because they are zero there or repeat the slew terms. A hat whose support misses the leaf would be dropped likewise, though no leaf basis uses hats.
+
+| leaf basis | terms |
+|---|---|
+| mixed, degree (3, 1, 1), (3, 2, 2), (4, 2, 2), (3, 3, 3) and (4, 3, 3) | 45, 65, 100, 105 and 140 |
+| mixed split at each inner slew index value, degree (3, 2, 2, 2) and (4, 3, 3, 2) | 80 and 155 |
+
+Each basis at each leaf count is one candidate. It is judged on the same split, folds and selection points as the target's MLR candidates, with every fold growing its own tree, and ranked by the worse of its out-of-fold and selection ratios, then by fewer leaves.
+
+A model tree file has the kind `model_tree`. Its `basis` field names the basis of the leaves, its `coefficients` list is empty, and its `tree` field holds the `band` (0.1) and the nodes. A split node names the input (0 to 3, in the order above) and the normalised threshold, with the nodes `below` and `above` it. A leaf lists the basis terms it keeps, in rising order, and their coefficients. The reader refuses a model tree file for the same faults as an MLR file (cell, arc, edge, quantity, bounds, values range, a prediction more than one span beyond the measured values). It also refuses a tree without leaves or splits that it can evaluate, coefficients outside the leaves, and an `mlr` file that holds a tree.
+
+### Results
+
+The table gives, for each target of the arcs that missed, the worst ratio to the write bound of the MLR and of the model tree under the split and fold seeds 4404 and 5505, 4405 and 5506, and 4406 and 5507, and the kind that shipped. A tree is fitted only where the MLR misses, so "not tried" marks a seed under which the MLR met the bound. Every run was `guts run --cells CELL --arcs ARC --build DIR --jobs N --config FILE` at commit 204e925, where FILE is `config/default.toml` with the two seeds in [fit] edited and N is 1 or 2. The arcs were A_Z of einvp_2, einvn_4 and ebufn_8, and A0_X and A1_X of mux2_4, and every transient came from the shared cache except 6 in the first einvn_4 run.
+
+| cell | target | MLR | model tree | shipped |
+|---|---|---|---|---|
+| einvp_2 | A to Z rise delay | 1.01, 0.90, 1.26 | 0.98, not tried, 0.90 | tree, MLR, tree |
+| einvp_2 | A to Z rise slew | 1.97, 2.30, 1.95 | 3.01, 2.39, 2.17 | MLR, MLR, MLR |
+| einvp_2 | A to Z fall delay | 1.18, 1.23, 1.26 | 2.00, 1.70, 1.82 | MLR, MLR, MLR |
+| einvp_2 | A to Z fall slew | 1.05, 1.36, 1.52 | 1.29, 1.34, 1.28 | MLR, MLR, MLR |
+| einvn_4 | A to Z rise delay | 1.13, 1.28, 1.08 | 0.89, 1.06, 0.78 | tree, MLR, tree |
+| einvn_4 | A to Z rise slew | 2.46, 2.00, 1.88 | 3.09, 3.20, 2.88 | MLR, MLR, MLR |
+| einvn_4 | A to Z fall delay | 1.25, 1.19, 1.23 | 2.04, 2.15, 1.37 | MLR, MLR, MLR |
+| einvn_4 | A to Z fall slew | 1.20, 1.15, 1.11 | 1.21, 1.19, 1.40 | MLR, MLR, MLR |
+| ebufn_8 | A to Z rise slew | 1.78, 1.42, 1.64 | 1.31, 1.51, 2.28 | tree, MLR, MLR |
+| mux2_4 | A0 to X rise slew | 1.03, 1.02, 1.07 | 0.95, 1.08, 1.39 | tree, MLR, MLR |
+| mux2_4 | A0 to X fall slew | 0.95, 1.08, 1.07 | not tried, 1.29, 1.14 | MLR, MLR, MLR |
+| mux2_4 | A1 to X rise slew | 1.16, 1.40, 1.16 | 1.13, 1.01, 1.12 | MLR, MLR, MLR |
+
+The tree ships for six targets out of the 34 where it was fitted, and it brings one edge within the write rule: mux2_4's A0 to X rise edge under the first seed pair (rise slew 0.95 against 1.03 for the MLR). Under the other two seed pairs the same edge still misses (1.08 and 1.39). The tree lowers the rise delays of both inverting drivers below the bound under two of the three seed pairs, but their rise slews and fall delays stay over it, so their A to Z edges are still left out. On those targets the tree is worse than the MLR (rise slews 2.17 to 3.20 against 1.88 to 2.46, fall delays 1.37 to 2.15 against 1.18 to 1.26). The MLR bases chosen for these targets hold 165 to 245 terms, while a leaf of a two-leaf tree can take about 167 at most, because a fold's training part holds about 670 rows of the target. The cuts also follow the spread of the value rather than the corners where the MLR misses. Every shipped tree cuts first on the load, at 0.54 to 0.83 of its normalised range, where the values are largest.
+
+Fitting the trees took 2.5 s to 5.3 s of one thread a target, 139 s over the 34 targets of these twelve runs (4.1 s on average), as printed by each run. The MLR fits are unchanged, and a target whose MLR meets the write bound costs nothing more.
