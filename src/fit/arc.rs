@@ -13,6 +13,7 @@ use crate::plan::Characterisation;
 use anyhow::{Context, Result};
 use serde::{Deserialize, Serialize};
 
+/// Kind of a report written before the model tree was added
 fn mlr() -> String {
     KIND.to_string()
 }

@@ -174,7 +174,7 @@ The einvp_2 enable fall table crosses zero steeply at slow slews (-85 ps at 3.6 
 
 ## Model tree
 
-The model tree is fitted only to a target whose MLR misses the write bound, and it is not one of the kinds of "Fast and Low-Error Prediction of Logic Gate Cell Characterization". `build/report/fit.md` names the kind of each shipped model (`mlr` or `model_tree`) and lists the trees in a table of their own, beside the MLR of the same target.
+The model tree is fitted only to a target whose MLR misses the write bound, and it is not one of the kinds of "Fast and Low-Error Prediction of Logic Gate Cell Characterization". `build/report/fit.md` names the kind of each shipped model (`mlr` or `model_tree`) and lists the trees in a table of their own, beside the MLR of the same target. For a shipped tree, its terms column counts the coefficients of every leaf.
 
 A tree is grown best-first on the fitted target, which is the value itself for the mixed bases. At each step the leaf whose best cut lowers the sum of squared errors most is cut in two. The cut is searched over the four normalised inputs, with thresholds midway between sorted distinct values, and the one with the least sum of squared errors of its two sides wins. Ties go to the lower input (supply, temperature, ln slew, ln load), then to the lower threshold. The decision tree and the random forest are to use the same search, which also takes repeated rows and a subset of the inputs. Trees of 2, 3 and 4 leaves are tried.
 
@@ -191,7 +191,7 @@ A model tree file has the kind `model_tree`. Its `basis` field names the basis o
 
 ### Results
 
-The table gives, for each target of the arcs that missed, the worst ratio to the write bound of the MLR and of the model tree under the split and fold seeds 4404 and 5505, 4405 and 5506, and 4406 and 5507, and the kind that shipped. A tree is fitted only where the MLR misses, so "not tried" marks a seed under which the MLR met the bound. Every run was `guts run --cells CELL --arcs ARC --build DIR --jobs N --config FILE` at commit 204e925, where FILE is `config/default.toml` with the two seeds in [fit] edited and N is 1 or 2. The arcs were A_Z of einvp_2, einvn_4 and ebufn_8, and A0_X and A1_X of mux2_4, and every transient came from the shared cache except 6 in the first einvn_4 run.
+The table gives, for each target of the arcs that missed, the worst ratio to the write bound of the MLR and of the model tree under the split and fold seeds 4404 and 5505, 4405 and 5506, and 4406 and 5507, and the kind that shipped. A tree is fitted only where the MLR misses, so "not tried" marks a seed under which the MLR met the bound. Every run was `guts run --cells CELL --arcs ARC --build DIR --jobs 1 --config FILE` at commit 204e925, where FILE is `config/default.toml` with the two seeds in [fit] edited. The arcs were A_Z of einvp_2, einvn_4 and ebufn_8, and A0_X and A1_X of mux2_4, and every transient came from the shared cache except 6 in the first einvn_4 run.
 
 | cell | target | MLR | model tree | shipped |
 |---|---|---|---|---|
