@@ -211,7 +211,7 @@ pub fn cell_section(summary: &CellSummary) -> String {
                     kind.model,
                     shown(kind.worst_ratio),
                     shown(kind.use_ratio),
-                    if kind.kind == target.kind && kind.worst_ratio.is_some() { "yes" } else { "no" }
+                    if kind.kind == target.kind && kind.model == target.basis { "yes" } else { "no" }
                 ));
             }
         }

@@ -3,7 +3,11 @@
 use std::time::Instant;
 
 use super::candidates::{candidates, family, log_transform, FAMILIES};
-use super::{fit_selecting, fit_tree, tree_candidates, Figures, Identity, Model, Observation, Options, KIND};
+use super::tree::Cuts;
+use super::{
+    choose_least, fit_selecting, fit_tree, tree_candidates, Candidate, Figures, Identity, Model, Observation, Options,
+    KIND,
+};
 use crate::bound::Bound;
 use crate::config::Config;
 use crate::measure::{Measured, Row};
@@ -87,6 +91,11 @@ fn worst(model: &Model) -> Result<(f64, Option<f64>)> {
     Ok((ratio, use_ratio(&[&model.out_of_fold, &model.test, selection])))
 }
 
+/// Worse of the out-of-fold and selection ratios, which ranks the candidates of a fit
+fn score(model: &Model) -> Option<f64> {
+    Some(model.out_of_fold.worst_ratio.max(model.selection.as_ref()?.worst_ratio))
+}
+
 /// Basis of a model, with the leaves of a model tree
 fn described(model: &Model) -> String {
     match &model.tree {
@@ -164,51 +173,65 @@ pub fn fit_arc(
             })
             .collect();
 
-        // try a model tree where the MLR misses
+        // try model trees where the MLR misses
         let mut tried = Vec::new();
-        let mut shipped = model;
-        if worst(&shipped)?.0 > 1.0 {
-            let started = Instant::now();
-            let grown = fit_tree(&identity, &sample, &selection, &tree_candidates(config, arc), &options);
-            eprintln!("guts: model tree of {cell} {name} took {:.1} s", started.elapsed().as_secs_f64());
-            let (mlr_worst, mlr_use) = worst(&shipped)?;
+        let mut shipped = (described(&model), model);
+        if worst(&shipped.1)?.0 > 1.0 {
+            let (mlr_worst, mlr_use) = worst(&shipped.1)?;
             tried.push(Tried {
                 kind: KIND.to_string(),
-                model: described(&shipped),
+                model: shipped.0.clone(),
                 worst_ratio: Some(mlr_worst),
                 use_ratio: mlr_use,
             });
-            match grown {
-                Ok((tree, _)) => {
-                    let (tree_worst, tree_use) = worst(&tree)?;
-                    tried.push(Tried {
-                        kind: tree.kind.clone(),
-                        model: described(&tree),
-                        worst_ratio: Some(tree_worst),
-                        use_ratio: tree_use,
-                    });
-                    let within = |ratio: Option<f64>| ratio.is_some_and(|ratio| ratio <= 1.0);
-                    if tree_worst <= 1.0 || (!within(mlr_use) && within(tree_use)) {
-                        shipped = tree;
+            let mlr = Candidate { basis: shipped.1.basis.clone(), transform: shipped.1.transform };
+            let mut trees = Vec::new();
+            for cuts in [Cuts::Target, Cuts::Residual(mlr)] {
+                let started = Instant::now();
+                let grown = fit_tree(&identity, &sample, &selection, &tree_candidates(config, arc), &cuts, &options);
+                eprintln!("guts: model tree {cuts} of {cell} {name} took {:.1} s", started.elapsed().as_secs_f64());
+                match grown {
+                    Ok((tree, _)) => {
+                        let (tree_worst, tree_use) = worst(&tree)?;
+                        let model = format!("{}, {cuts}", described(&tree));
+                        tried.push(Tried {
+                            kind: tree.kind.clone(),
+                            model: model.clone(),
+                            worst_ratio: Some(tree_worst),
+                            use_ratio: tree_use,
+                        });
+                        trees.push((model, tree));
                     }
+                    Err(error) => tried.push(Tried {
+                        kind: super::TREE_KIND.to_string(),
+                        model: format!("{cuts}: {}", format!("{error:#}").split("; ").next().unwrap_or_default()),
+                        worst_ratio: None,
+                        use_ratio: None,
+                    }),
                 }
-                Err(error) => tried.push(Tried {
-                    kind: super::TREE_KIND.to_string(),
-                    model: format!("{error:#}").split("; ").next().unwrap_or_default().to_string(),
-                    worst_ratio: None,
-                    use_ratio: None,
-                }),
+            }
+
+            // rank the trees as their candidates are ranked, and ship the best where it helps
+            let scores: Vec<Option<(f64, usize)>> =
+                trees.iter().map(|(_, tree)| Some((score(tree)?, tree.tree.as_ref()?.leaves()))).collect();
+            if let Some(best) = choose_least(&scores) {
+                let tree = trees.swap_remove(best);
+                let (tree_worst, tree_use) = worst(&tree.1)?;
+                let within = |ratio: Option<f64>| ratio.is_some_and(|ratio| ratio <= 1.0);
+                if tree_worst <= 1.0 || (!within(mlr_use) && within(tree_use)) {
+                    shipped = tree;
+                }
             }
         }
 
         // judge against the write rule
-        let model = shipped;
+        let (basis, model) = shipped;
         let selection = model.selection.clone().context("the fit gave no selection figures")?;
         let (worst_ratio, served) = worst(&model)?;
         reports.push(TargetReport {
             target: name,
             kind: model.kind.clone(),
-            basis: described(&model),
+            basis,
             terms: terms(&model),
             transform: model.transform.to_string(),
             out_of_fold: model.out_of_fold.clone(),

@@ -22,6 +22,32 @@ pub const BAND: f64 = 0.1;
 /// Leaf counts tried
 pub const LEAVES: [usize; 3] = [2, 3, 4];
 
+/// Response on which the split search of a model tree cuts
+#[derive(Debug, Clone, PartialEq)]
+pub enum Cuts {
+    /// The fitted target, which is the value itself for the mixed bases
+    Target,
+    /// The size of the miss of this MLR candidate over the write bound. Its sign is dropped,
+    /// because the residual of a least-squares fit averages near zero over any broad region.
+    Residual(Candidate),
+}
+
+impl std::fmt::Display for Cuts {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Cuts::Target => write!(f, "cut on the target"),
+            Cuts::Residual(_) => write!(f, "cut on the MLR residual"),
+        }
+    }
+}
+
+/// Response of the split search on the fitting rows for each fold, and for the refit
+#[derive(Debug, Clone)]
+struct Responses {
+    folds: Vec<Vec<f64>>,
+    every: Vec<f64>,
+}
+
 /// Splits and leaves of a model tree on the normalised features. The prediction blends the two
 /// sides of a split linearly across threshold +/- band, so it is continuous.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -174,20 +200,28 @@ pub fn tree_candidates(config: &Config, arc: &Arc) -> Vec<Candidate> {
 }
 
 /// Grow a model tree of each basis and leaf count on the folds and split of the target's MLR
-/// fit, judge each by cross-validation and on the selection points, and keep the best
+/// fit, cutting on `cuts`, judge each by cross-validation and on the selection points, and keep
+/// the best
 pub fn fit_tree(
     identity: &Identity,
     observations: &[Observation],
     selection: &[Observation],
     candidates: &[Candidate],
+    cuts: &Cuts,
     options: &Options,
 ) -> Result<(Model, Vec<TreeTrial>)> {
     super::check_inputs(identity, observations, candidates, options)?;
     let prepared = Prepared::new(observations, options)?;
+    let residuals = match cuts {
+        Cuts::Target => None,
+        Cuts::Residual(mlr) => Some(residuals(mlr, &prepared, options).context("residuals of the MLR")?),
+    };
 
     // try every basis
-    let tried: Vec<(Vec<TreeTrial>, Vec<Option<Tree>>)> =
-        candidates.par_iter().map(|candidate| try_basis(candidate, &prepared, selection, options)).collect();
+    let tried: Vec<(Vec<TreeTrial>, Vec<Option<Tree>>)> = candidates
+        .par_iter()
+        .map(|candidate| try_basis(candidate, &prepared, residuals.as_ref(), selection, options))
+        .collect();
     let mut trials = Vec::new();
     let mut trees = Vec::new();
     for (basis_trials, basis_trees) in tried {
@@ -223,10 +257,12 @@ pub fn fit_tree(
     Ok((prepared.model(identity, options, fitted, out_of_fold, test, selection_figures), trials))
 }
 
-/// Trials of one basis at every leaf count, with the trees refitted on every fitting row
+/// Trials of one basis at every leaf count, with the trees refitted on every fitting row. The
+/// search cuts on `residuals` where given, else on the fitted target.
 fn try_basis(
     candidate: &Candidate,
     prepared: &Prepared,
+    residuals: Option<&Responses>,
     selection: &[Observation],
     options: &Options,
 ) -> (Vec<TreeTrial>, Vec<Option<Tree>>) {
@@ -239,8 +275,10 @@ fn try_basis(
     };
 
     // cross-validate
-    let out_of_fold = match cross_validate(candidate, prepared, options) {
-        Ok(figures) => figures,
+    let validated = responses(candidate, prepared, residuals)
+        .and_then(|responses| Ok((cross_validate(candidate, prepared, &responses, options)?, responses)));
+    let (out_of_fold, responses) = match validated {
+        Ok(validated) => validated,
         Err(error) => {
             let reason = format!("{error:#}");
             let trials = LEAVES.iter().map(|&leaves| trial(leaves, Err(reason.clone()), None)).collect();
@@ -249,7 +287,7 @@ fn try_basis(
     };
 
     // refit on every fitting row and judge the selection points
-    let refitted = refit(candidate, prepared, options);
+    let refitted = refit(candidate, prepared, &responses.every, options);
     let mut trials = Vec::new();
     let mut trees = Vec::new();
     for (index, (&leaves, result)) in LEAVES.iter().zip(out_of_fold).enumerate() {
@@ -286,22 +324,22 @@ fn try_basis(
 fn cross_validate(
     candidate: &Candidate,
     prepared: &Prepared,
+    responses: &Responses,
     options: &Options,
 ) -> Result<Vec<Result<Figures, String>>> {
     let rows = &prepared.rows;
     let layout = candidate.basis.layout(&prepared.bounds)?;
     let (design, targets) = weighted(&layout, candidate, rows, options)?;
-    let fitted_targets = fitted_targets(candidate, rows)?;
 
     // A leaf needs twice its terms in a fold's training part.
     let least_leaf = 2 * candidate.basis.terms();
-    let search = Search::new(&rows.features, &fitted_targets, least_leaf)?;
 
     // grow and fit each fold on the others
     let mut predictions = vec![vec![0.0; rows.values.len()]; LEAVES.len()];
     let mut refused: Vec<Option<String>> = vec![None; LEAVES.len()];
     for fold in 0..FOLDS {
         let kept: Vec<usize> = (0..rows.values.len()).filter(|&row| prepared.fold_of[row] != fold).collect();
+        let search = Search::new(&rows.features, &responses.folds[fold], least_leaf)?;
         let shapes = grow(&search, &kept, LEAVES[LEAVES.len() - 1]).with_context(|| format!("fold {fold}"))?;
         for (slot, &leaves) in LEAVES.iter().enumerate() {
             if refused[slot].is_some() {
@@ -339,17 +377,16 @@ fn cross_validate(
 }
 
 /// Trees of each leaf count grown and fitted on every fitting row, None where one cannot grow
-fn refit(candidate: &Candidate, prepared: &Prepared, options: &Options) -> Result<Vec<Option<Tree>>> {
+fn refit(candidate: &Candidate, prepared: &Prepared, response: &[f64], options: &Options) -> Result<Vec<Option<Tree>>> {
     let rows = &prepared.rows;
     let layout = candidate.basis.layout(&prepared.bounds)?;
     let (design, targets) = weighted(&layout, candidate, rows, options)?;
-    let fitted_targets = fitted_targets(candidate, rows)?;
 
     // Scale the least leaf up from the smallest fold's training part, so that a fold's share of
     // each leaf would still hold twice the terms.
     let everything: Vec<usize> = (0..rows.values.len()).collect();
     let least_leaf = (2 * candidate.basis.terms() * everything.len()).div_ceil(prepared.smallest_training);
-    let search = Search::new(&rows.features, &fitted_targets, least_leaf)?;
+    let search = Search::new(&rows.features, response, least_leaf)?;
     let shapes = grow(&search, &everything, LEAVES[LEAVES.len() - 1])?;
 
     // fit the leaves
@@ -381,9 +418,59 @@ fn judge_selection(
     judged(&points, &values, &predictions, options)
 }
 
-/// Target of the split search, the fitted target after its transform
-fn fitted_targets(candidate: &Candidate, rows: &Rows) -> Result<Vec<f64>> {
-    rows.values.iter().zip(&rows.points).map(|(value, point)| candidate.transform.forward(*value, point)).collect()
+/// Response of the split search for a leaf basis: `residuals` where given, else the fitted
+/// target after the basis transform, the same in every fold
+fn responses(candidate: &Candidate, prepared: &Prepared, residuals: Option<&Responses>) -> Result<Responses> {
+    if let Some(residuals) = residuals {
+        return Ok(residuals.clone());
+    }
+    let rows = &prepared.rows;
+    let every: Vec<f64> = rows
+        .values
+        .iter()
+        .zip(&rows.points)
+        .map(|(value, point)| candidate.transform.forward(*value, point))
+        .collect::<Result<_>>()?;
+    Ok(Responses { folds: vec![every.clone(); FOLDS], every })
+}
+
+/// Size of the residual of the MLR candidate `mlr` over the write bound at every fitting row,
+/// with the MLR fitted on each fold's training part for that fold and on every fitting row for
+/// the refit. A fold's held-out rows get a residual too, but its search never sees them.
+fn residuals(mlr: &Candidate, prepared: &Prepared, options: &Options) -> Result<Responses> {
+    let rows = &prepared.rows;
+    ensure!(
+        2 * mlr.basis.terms() <= prepared.smallest_training,
+        "the MLR's {} terms are more than half of the {} rows in the smallest fold training part",
+        mlr.basis.terms(),
+        prepared.smallest_training
+    );
+    let layout = mlr.basis.layout(&prepared.bounds)?;
+    let (design, targets) = weighted(&layout, mlr, rows, options)?;
+
+    // fit the MLR on some rows and measure its misses
+    let missed = |kept: &[usize]| -> Result<Vec<f64>> {
+        let coefficients = solve(&design.select_rows(kept), &targets.select_rows(kept))?;
+        (0..rows.values.len())
+            .map(|row| {
+                let target = layout.evaluate(&rows.features[row], coefficients.as_slice());
+                let predicted = mlr.transform.inverse(target, &rows.points[row]);
+                let ratio = options.bound.ratio(predicted, rows.values[row]);
+                ensure!(ratio.is_finite(), "the MLR misses row {row} by a ratio of {ratio}");
+                Ok(ratio)
+            })
+            .collect()
+    };
+
+    // take each fold and every row
+    let folds = (0..FOLDS)
+        .map(|fold| {
+            let kept: Vec<usize> = (0..rows.values.len()).filter(|&row| prepared.fold_of[row] != fold).collect();
+            missed(&kept).with_context(|| format!("fold {fold}"))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    let every: Vec<usize> = (0..rows.values.len()).collect();
+    Ok(Responses { folds, every: missed(&every)? })
 }
 
 fn evaluate(tree: &Tree, layout: &Layout, x: &[f64; FEATURES]) -> f64 {
@@ -719,7 +806,8 @@ mod tests {
         let candidate = mixed(3, 1, 1);
         let (single, _) =
             crate::fit::fit_selecting(&identity(), &data, &selection, &[candidate.clone()], &options()).unwrap();
-        let (model, trials) = fit_tree(&identity(), &data, &selection, &[candidate], &options()).unwrap();
+        let (model, trials) =
+            fit_tree(&identity(), &data, &selection, &[candidate], &Cuts::Target, &options()).unwrap();
         for trial in &trials {
             println!(
                 "model tree: {} leaves: score {:?} {:?}",
@@ -748,6 +836,110 @@ mod tests {
         assert!(*threshold > 0.5);
         assert!(worst(&model) < 0.5 * worst(&single));
         assert!(worst(&model) <= 1.0);
+        assert_eq!(model.kind, TREE_KIND);
+    }
+
+    /// Normalised ln load of a point drawn by `draw`
+    fn load_share(load: f64) -> f64 {
+        (load / 0.0005).ln() / 500.0_f64.ln()
+    }
+
+    /// A surface the MLR follows, steepest in slew, with a ripple in slew that it cannot follow
+    /// on the side of `edge` in load given by `above`
+    fn rippled(point: &Condition, edge: f64, above: bool) -> f64 {
+        let s = slew_share(point.slew);
+        let smooth = 0.10 + 0.02 * (point.supply - 1.6) + 0.0002 * point.temperature + 0.3 * s;
+        let inside = (load_share(point.load) > edge) == above;
+        smooth
+            + 0.01 * load_share(point.load)
+            + if inside { 0.02 * (12.0 * std::f64::consts::PI * s).sin() } else { 0.0 }
+    }
+
+    #[test]
+    fn the_residual_cut_follows_the_region_where_the_mlr_misses() {
+        println!("model tree: the residual search cuts the load where a planted ripple starts, in either order");
+        for (edge, above) in [(0.3, false), (0.7, true), (0.3, true)] {
+            let data = draw(800, 11, |point| rippled(point, edge, above));
+            let prepared = Prepared::new(&data, &options()).unwrap();
+            let residuals = residuals(&mixed(3, 1, 1), &prepared, &options()).unwrap();
+            let rows: Vec<usize> = (0..prepared.rows.values.len()).collect();
+
+            // cut on the residual and on the target
+            let search = Search::new(&prepared.rows.features, &residuals.every, 20).unwrap();
+            let cut = search.best(&rows, &[0, 1, 2, 3]).unwrap().unwrap();
+            let target = responses(&mixed(3, 1, 1), &prepared, None).unwrap();
+            let plain = Search::new(&prepared.rows.features, &target.every, 20).unwrap();
+            let plain = plain.best(&rows, &[0, 1, 2, 3]).unwrap().unwrap();
+            println!(
+                "model tree: ripple {} {edge}: residual cut on feature {} at {:.3}, target cut on feature {} at {:.3}",
+                if above { "above" } else { "below" },
+                cut.feature,
+                cut.threshold,
+                plain.feature,
+                plain.threshold
+            );
+            assert_eq!(cut.feature, 3);
+            assert!((cut.threshold - edge).abs() < 0.03, "cut at {}", cut.threshold);
+            assert_eq!(plain.feature, 2);
+
+            // The side that holds the ripple misses more.
+            let mean = |side: &[usize]| side.iter().map(|&row| residuals.every[row]).sum::<f64>() / side.len() as f64;
+            let (rippled_side, calm_side) = if above { (&cut.right, &cut.left) } else { (&cut.left, &cut.right) };
+            assert!(mean(rippled_side) > 3.0 * mean(calm_side));
+        }
+    }
+
+    #[test]
+    fn a_held_out_row_never_moves_its_fold_residuals() {
+        println!("model tree: changing a row held out of fold 0 leaves fold 0's residuals and moves fold 1's");
+        let data = draw(400, 12, |point| rippled(point, 0.5, true));
+        let before = Prepared::new(&data, &options()).unwrap();
+        let row = (0..before.fold_of.len()).find(|&row| before.fold_of[row] == 0).unwrap();
+        let fitting: Vec<usize> = before.sets.training.iter().chain(&before.sets.validation).copied().collect();
+        let mut changed = data.clone();
+        changed[fitting[row]].value += 0.05;
+        let after = Prepared::new(&changed, &options()).unwrap();
+        let (one, other) = (
+            residuals(&mixed(3, 1, 1), &before, &options()).unwrap(),
+            residuals(&mixed(3, 1, 1), &after, &options()).unwrap(),
+        );
+        for kept in (0..before.fold_of.len()).filter(|&kept| before.fold_of[kept] != 0) {
+            assert_eq!(one.folds[0][kept], other.folds[0][kept]);
+        }
+        assert!(one.folds[1].iter().zip(&other.folds[1]).any(|(one, other)| one != other));
+        assert_ne!(one.every[row], other.every[row]);
+    }
+
+    #[test]
+    fn garbled_input_to_the_residual_cuts_is_refused() {
+        println!("model tree: an MLR too large, a log MLR of a negative value and a NaN value are refused");
+        let data = draw(400, 13, |point| rippled(point, 0.5, true));
+        let cuts = |candidate: Candidate| Cuts::Residual(candidate);
+
+        // 2 x 140 terms is more than the 270 rows of the smallest fold's training part
+        let error =
+            fit_tree(&identity(), &data, &[], &[mixed(3, 1, 1)], &cuts(mixed(4, 3, 3)), &options()).unwrap_err();
+        println!("model tree: {error:#}");
+        assert!(format!("{error:#}").contains("more than half"));
+
+        // a value the MLR's transform cannot take
+        let mut negative = data.clone();
+        negative[5].value = -0.01;
+        let log = Candidate { transform: Transform::Log, ..mixed(3, 1, 1) };
+        let error = fit_tree(&identity(), &negative, &[], &[mixed(3, 1, 1)], &cuts(log), &options()).unwrap_err();
+        println!("model tree: {error:#}");
+        assert!(format!("{error:#}").contains("not positive"));
+
+        // a value that is not a number
+        let mut garbled = data.clone();
+        garbled[7].value = f64::NAN;
+        let error =
+            fit_tree(&identity(), &garbled, &[], &[mixed(3, 1, 1)], &cuts(mixed(3, 1, 1)), &options()).unwrap_err();
+        assert!(format!("{error:#}").contains("not finite"));
+
+        // the same data is fitted when it is whole
+        let (model, _) =
+            fit_tree(&identity(), &data, &[], &[mixed(3, 1, 1)], &cuts(mixed(3, 1, 1)), &options()).unwrap();
         assert_eq!(model.kind, TREE_KIND);
     }
 
@@ -789,7 +981,7 @@ mod tests {
 
         // a fitted tree is continuous too
         let data = draw(800, 5, two_piece);
-        let (fitted, _) = fit_tree(&identity(), &data, &[], &[mixed(3, 1, 1)], &options()).unwrap();
+        let (fitted, _) = fit_tree(&identity(), &data, &[], &[mixed(3, 1, 1)], &Cuts::Target, &options()).unwrap();
         let step = largest_step(&fitted);
         println!(
             "model tree: fitted tree of {} leaves, largest relative step {step:.2e}",
@@ -804,7 +996,7 @@ mod tests {
         let data = draw(400, 9, two_piece);
 
         // 2 x 140 terms is more than half the 270 rows of the smallest fold's training part
-        let error = fit_tree(&identity(), &data, &[], &[mixed(4, 3, 3)], &options()).unwrap_err();
+        let error = fit_tree(&identity(), &data, &[], &[mixed(4, 3, 3)], &Cuts::Target, &options()).unwrap_err();
         println!("model tree: {error:#}");
         assert!(format!("{error:#}").contains("cannot grow 2 leaves"));
 
@@ -833,7 +1025,7 @@ mod tests {
     #[test]
     fn a_model_tree_file_round_trips_and_garbled_ones_are_refused() {
         let data = draw(800, 5, two_piece);
-        let (model, _) = fit_tree(&identity(), &data, &[], &[mixed(3, 1, 1)], &options()).unwrap();
+        let (model, _) = fit_tree(&identity(), &data, &[], &[mixed(3, 1, 1)], &Cuts::Target, &options()).unwrap();
         let folder = std::env::temp_dir().join(format!("guts-tree-{}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
 
