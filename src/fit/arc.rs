@@ -91,6 +91,9 @@ fn worst(model: &Model) -> Result<(f64, Option<f64>)> {
     Ok((ratio, use_ratio(&[&model.out_of_fold, &model.test, selection])))
 }
 
+/// Normalised inputs in the order of the features
+const INPUTS: [&str; 4] = ["supply", "temperature", "ln slew", "ln load"];
+
 /// Worse of the out-of-fold and selection ratios, which ranks the candidates of a fit
 fn score(model: &Model) -> Option<f64> {
     Some(model.out_of_fold.worst_ratio.max(model.selection.as_ref()?.worst_ratio))
@@ -99,7 +102,15 @@ fn score(model: &Model) -> Option<f64> {
 /// Basis of a model, with the leaves of a model tree
 fn described(model: &Model) -> String {
     match &model.tree {
-        Some(tree) => format!("model tree of {} leaves, {}", tree.leaves(), model.basis),
+        Some(tree) => match tree.first_cut() {
+            Some((feature, threshold)) => format!(
+                "model tree of {} leaves, first cut on {} at {threshold:.2}, {}",
+                tree.leaves(),
+                INPUTS[feature],
+                model.basis
+            ),
+            None => format!("model tree of 1 leaf, {}", model.basis),
+        },
         None => model.basis.to_string(),
     }
 }

@@ -93,6 +93,14 @@ impl Tree {
         self.root.leaves()
     }
 
+    /// Input and threshold of the first cut, None for a lone leaf
+    pub fn first_cut(&self) -> Option<(usize, f64)> {
+        match &self.root {
+            Node::Split { feature, threshold, .. } => Some((*feature, *threshold)),
+            Node::Leaf { .. } => None,
+        }
+    }
+
     /// Coefficients of every leaf together
     pub fn coefficients(&self) -> usize {
         self.root.coefficients()
@@ -968,6 +976,7 @@ mod tests {
         model.basis = Basis::Polynomial { degree: 1 };
         model.coefficients = Vec::new();
         model.values = Range { min: 0.0, max: 1.0 };
+        assert_eq!(tree.first_cut(), Some((2, 0.4)));
         model.tree = Some(tree);
         let step = largest_step(&model);
         println!("model tree: largest relative step {step:.2e}");
