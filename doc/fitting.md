@@ -23,7 +23,7 @@ The 20 added candidates make the fit about four times as costly. With every run 
 
 Each candidate is ranked by the worse of two ratios to the write bound (3 % or 1.2 ps, whichever is larger): its worst out-of-fold error, and its worst error on the selection points when fitted on the training and validation sets. The least ratio wins, then the fewer terms. The selection points are 48 points a testbench drawn by one seed over the fitted range, 16 of them on its faces. They never enter a fit. The acceptance points that `guts check unseen` simulates are drawn by another seed and are read by nothing else, so the gate judges the models on points that had no part in choosing them.
 
-Each target ships one model, chosen per target in this order. The MLR ships where its worst ratio on the out-of-fold, test and selection points is within the write bound. Otherwise a model tree (below) is fitted, and it ships if it is within the write bound. Where neither is, the first of the two that is within 5 % or 2 ps ships, and where neither is that, the MLR ships.
+Each target ships one model, chosen per target in this order. The MLR ships where its worst ratio on the out-of-fold, test and selection points is within the write bound. Otherwise model trees (below) are fitted, and the best of them ships if it is within the write bound. Where neither is, the first of the two that is within 5 % or 2 ps ships, and where neither is that, the MLR ships.
 
 The write rule is applied to each output edge, and an edge is written when every target of the edge is within the write bound. An edge is written to Liberty only if each of its models (the delay and the slew of a data or enable edge, the delay alone of a disable edge) stays within 3 % or 1.2 ps on the out-of-fold, test and selection points. An edge that misses is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its worst ratio, and an arc whose edges both miss has no timing group. Its cell is still written for the edges that pass, but carries `dont_use : true` and a comment naming each left-out edge and its worst ratio. OpenSTA drops every path through a missing edge without a word, and a synthesis tool would otherwise pick the incomplete cell.
 
@@ -174,9 +174,9 @@ The einvp_2 enable fall table crosses zero steeply at slow slews (-85 ps at 3.6 
 
 ## Model tree
 
-The model tree is fitted only to a target whose MLR misses the write bound, and it is not one of the kinds of "Fast and Low-Error Prediction of Logic Gate Cell Characterization". `build/report/fit.md` names the kind of each shipped model (`mlr` or `model_tree`) and lists the trees in a table of their own, beside the MLR of the same target. For a shipped tree, its terms column counts the coefficients of every leaf.
+The model tree is fitted only to a target whose MLR misses the write bound, and it is not one of the kinds of "Fast and Low-Error Prediction of Logic Gate Cell Characterization". `build/report/fit.md` names the kind of each shipped model (`mlr` or `model_tree`) and lists the trees in a table of their own, beside the MLR of the same target. The model column there names the input and normalised threshold of each tree's first cut, and it ends with the response of the cuts ("cut on the target" or "cut on the MLR residual"). For a shipped tree, its terms column counts the coefficients of every leaf.
 
-A tree is grown best-first on the fitted target, which is the value itself for the mixed bases. At each step the leaf whose best cut lowers the sum of squared errors most is cut in two. The cut is searched over the four normalised inputs, with thresholds midway between sorted distinct values, and the one with the least sum of squared errors of its two sides wins. Ties go to the lower input (supply, temperature, ln slew, ln load), then to the lower threshold. The decision tree and the random forest are to use the same search, which also takes repeated rows and a subset of the inputs. Trees of 2, 3 and 4 leaves are tried.
+A tree is grown best-first on one of two responses, and each gives its own candidates. The first is the fitted target, which is the value itself for the mixed bases. The second is the size of the residual of the target's chosen MLR over the write bound, |value - MLR prediction| / max(3 % of value, 1.2 ps), so the cuts go where the MLR misses. Inside cross-validation that MLR is fitted on each fold's own training rows, so no held-out row moves a cut of its fold, and the refit cuts on the residuals of the MLR fitted on every fitting row. The sign of the residual is dropped, because the residual of a least-squares fit averages near zero over any broad region, and a region where it swings either way would not show. At each step the leaf whose best cut lowers the sum of squared errors most is cut in two. The cut is searched over the four normalised inputs, with thresholds midway between sorted distinct values, and the one with the least sum of squared errors of its two sides wins. Ties go to the lower input (supply, temperature, ln slew, ln load), then to the lower threshold. The decision tree and the random forest are to use the same search, which also takes repeated rows and a subset of the inputs. Trees of 2, 3 and 4 leaves are tried.
 
 Each leaf is fitted by weighted least squares, as an MLR candidate is, on its own rows and on the rows within 0.1 of the normalised range beyond each of its bounds. Across a cut the prediction blends the two sides linearly from the threshold less 0.1 to the threshold plus 0.1, so the model is continuous. A step would not do, because bilinear interpolation in a table stays halfway up a step however fine the grid is. Every leaf must hold at least twice its basis terms among a fold's training rows. The refit on the training and validation sets scales that count by their rows over those of the smallest fold's training part. A leaf whose widened range in slew does not contain a slew knot drops the terms beyond the knot, because they are zero there or repeat the slew terms. A hat whose support misses the leaf would be dropped likewise, though no leaf basis uses hats.
 
@@ -185,7 +185,7 @@ Each leaf is fitted by weighted least squares, as an MLR candidate is, on its ow
 | mixed, degree (3, 1, 1), (3, 2, 2), (4, 2, 2), (3, 3, 3) and (4, 3, 3) | 45, 65, 100, 105 and 140 |
 | mixed split at each inner slew index value, degree (3, 2, 2, 2) and (4, 3, 3, 2) | 80 and 155 |
 
-Each basis at each leaf count is one candidate. It is judged on the same split, folds and selection points as the target's MLR candidates, with every fold growing its own tree, and ranked by the worse of its out-of-fold and selection ratios, then by fewer leaves.
+Each basis at each leaf count and on each response is one candidate. It is judged on the same split, folds and selection points as the target's MLR candidates, with every fold growing its own tree, and ranked by the worse of its out-of-fold and selection ratios, then by fewer leaves. The test set judges only the tree that ranks first.
 
 A model tree file has the kind `model_tree`. Its `basis` field names the basis of the leaves, its `coefficients` list is empty, and its `tree` field holds the `band` (0.1) and the nodes. A split node names the input (0 to 3, in the order above) and the normalised threshold, with the nodes `below` and `above` it. A leaf lists the basis terms it keeps, in rising order, and their coefficients. The reader refuses a model tree file for the same faults as an MLR file (cell, arc, edge, quantity, bounds, values range, a prediction more than one span beyond the measured values). It also refuses a tree without leaves or splits that it can evaluate, coefficients outside the leaves, and an `mlr` file that holds a tree.
 
@@ -211,3 +211,26 @@ The table gives, for each target of the arcs that missed, the worst ratio to the
 The tree ships for six targets out of the 34 where it was fitted, and it brings one edge within the write rule: mux2_4's A0 to X rise edge under the first seed pair (rise slew 0.95 against 1.03 for the MLR). Under the other two seed pairs the same edge still misses (1.08 and 1.39). The tree lowers the rise delays of both inverting drivers below the bound under two of the three seed pairs, but their rise slews and fall delays stay over it, so their A to Z edges are still left out. On those targets the tree is worse than the MLR (rise slews 2.17 to 3.20 against 1.88 to 2.46, fall delays 1.37 to 2.15 against 1.18 to 1.26). The MLR bases chosen for these targets hold 165 to 245 terms, while a leaf of a two-leaf tree can take about 167 at most, because a fold's training part holds about 670 rows of the target. The cuts also follow the spread of the value rather than the corners where the MLR misses. Every shipped tree cuts first on the load, at 0.54 to 0.83 of its normalised range, where the values are largest.
 
 Fitting the trees took 2.5 s to 5.3 s of one thread a target, 139 s over the 34 targets of these twelve runs (4.1 s on average), as printed by each run. The MLR fits are unchanged, and a target whose MLR meets the write bound costs nothing more.
+
+### Cuts on the MLR residual
+
+The second table repeats the twelve runs with both responses, at commit d00552a, as `guts run --cells CELL --arcs ARC --build DIR --jobs 2 --config FILE` with the same FILEs and arcs. Every transient came from the shared cache. The MLR and the trees cut on the target came out as in the first table. A tree cut on the residual ships for none of the targets.
+
+| cell | target | MLR | tree cut on the target | tree cut on the MLR residual | shipped |
+|---|---|---|---|---|---|
+| einvp_2 | A to Z rise delay | 1.01, 0.90, 1.26 | 0.98, not tried, 0.90 | 1.26, not tried, 1.15 | target tree, MLR, target tree |
+| einvp_2 | A to Z rise slew | 1.97, 2.30, 1.95 | 3.01, 2.39, 2.17 | 3.00, 3.12, 3.25 | MLR, MLR, MLR |
+| einvp_2 | A to Z fall delay | 1.18, 1.23, 1.26 | 2.00, 1.70, 1.82 | 2.30, 1.64, 2.31 | MLR, MLR, MLR |
+| einvp_2 | A to Z fall slew | 1.05, 1.36, 1.52 | 1.29, 1.34, 1.28 | 1.34, 1.88, 2.29 | MLR, MLR, MLR |
+| einvn_4 | A to Z rise delay | 1.13, 1.28, 1.08 | 0.89, 1.06, 0.78 | 1.17, 1.23, 1.20 | target tree, MLR, target tree |
+| einvn_4 | A to Z rise slew | 2.46, 2.00, 1.88 | 3.09, 3.20, 2.88 | 3.28, 3.14, 2.81 | MLR, MLR, MLR |
+| einvn_4 | A to Z fall delay | 1.25, 1.19, 1.23 | 2.04, 2.15, 1.37 | 1.92, 7.26, 2.53 | MLR, MLR, MLR |
+| einvn_4 | A to Z fall slew | 1.20, 1.15, 1.11 | 1.21, 1.19, 1.40 | 1.31, 1.53, 1.66 | MLR, MLR, MLR |
+| ebufn_8 | A to Z rise slew | 1.78, 1.42, 1.64 | 1.31, 1.51, 2.28 | 1.23, 2.55, 2.41 | target tree, MLR, MLR |
+| mux2_4 | A0 to X rise slew | 1.03, 1.02, 1.07 | 0.95, 1.08, 1.39 | 1.35, 1.21, 1.33 | target tree, MLR, MLR |
+| mux2_4 | A0 to X fall slew | 0.95, 1.08, 1.07 | not tried, 1.29, 1.14 | not tried, 1.13, 1.00 | MLR, MLR, MLR |
+| mux2_4 | A1 to X rise slew | 1.16, 1.40, 1.16 | 1.13, 1.01, 1.12 | 1.40, 1.65, 1.43 | MLR, MLR, MLR |
+
+The residual moves the cuts. Every tree cut on the target cuts first on the load (34 of 34), while 26 of the 34 trees cut on the residual cut first on the slew (23 of them at 0.13 to 0.57 of its normalised range, 3 at 0.66 to 0.83) and the other 8 on the load at 0.27 to 0.49. The trees do not get better for it. The tree cut on the residual is below the tree cut on the target for 9 of the 34 targets and below the MLR for 4 (ebufn_8's rise slew under the first seed pair, 1.23 against 1.78 for the MLR, is the largest gain). Elsewhere it is often worse, up to 7.26 against 2.15 for einvn_4's fall delay under the second seed pair. It meets the write bound once, on mux2_4's A0 to X fall slew under the third seed pair (0.997 against 1.07 for the MLR). There the tree cut on the target ranked first on its out-of-fold and selection ratios, which were at most 0.997, and then missed on the test set (1.14), so the MLR shipped. The A0 to X edge would still miss on its rise slew (1.07 and higher). The leaves are the likely limit, which the cuts do not lift. A leaf basis holds at most 155 terms, fewer than the 165 to 245 of the MLR it replaces, so the leaf placed over the region where the MLR misses must follow the hardest part of the surface with fewer terms than the MLR had.
+
+Fitting the trees cut on the residual took 1.2 s to 2.6 s a target on two threads, 64 s over the 34 targets (1.9 s on average), against 1.7 s to 2.6 s and 73 s for the trees cut on the target in the same runs, as printed by each run. Its code is small and is kept as a candidate, so you can drop it without touching the first kind of cut.
