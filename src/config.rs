@@ -49,20 +49,27 @@ pub struct Sample {
     pub supplies: Vec<f64>,
     pub temperatures: Vec<f64>,
     pub drawn_per_condition: usize,
-    pub dense: Dense,
+    #[serde(default)]
+    pub dense: Vec<Dense>,
     pub seed: u64,
 }
 
-/// Extra drawn points at some sample conditions, their slews drawn from the slow end of the slew
-/// range only
+/// Region of extra drawn points at some sample conditions and in part of the slew and load plane
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Dense {
     pub supplies: Vec<f64>,
     pub temperatures: Vec<f64>,
     pub per_condition: usize,
-    /// Upper share of the log slew range that the slews are drawn from
-    pub slew_fraction: f64,
+    /// Shares of the log slew range, from its low end, that the slews are drawn between
+    pub slew_part: [f64; 2],
+    /// Shares of the log load range that the loads are drawn between
+    pub load_part: [f64; 2],
+    /// Cells and arcs that take the points, every one where the list is empty
+    #[serde(default)]
+    pub cells: Vec<String>,
+    #[serde(default)]
+    pub arcs: Vec<String>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -83,6 +90,12 @@ pub struct Fit {
     pub use_absolute_ns: f64,
     pub write_relative: f64,
     pub write_absolute_ns: f64,
+    /// Fit each output slew as its square, too
+    #[serde(default)]
+    pub square_slews: bool,
+    /// Shares of the input swing from whose crossing a delay that crosses zero is also fitted
+    #[serde(default)]
+    pub threshold_shares: Vec<f64>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -195,25 +208,36 @@ impl Config {
             self.sample.drawn_per_condition
         );
 
-        // check the dense points
-        let dense = &self.sample.dense;
-        for &supply in &dense.supplies {
-            ensure!(
-                self.sample.supplies.contains(&supply),
-                "sample.dense.supplies: {supply} V is not one of sample.supplies"
-            );
+        // check the dense regions
+        for (index, dense) in self.sample.dense.iter().enumerate() {
+            let key = format!("sample.dense[{index}]");
+            ensure!(!dense.supplies.is_empty(), "{key}.supplies: no supply is listed");
+            ensure!(!dense.temperatures.is_empty(), "{key}.temperatures: no temperature is listed");
+            for &supply in &dense.supplies {
+                ensure!(
+                    self.sample.supplies.contains(&supply),
+                    "{key}.supplies: {supply} V is not one of sample.supplies"
+                );
+            }
+            for &temperature in &dense.temperatures {
+                ensure!(
+                    self.sample.temperatures.contains(&temperature),
+                    "{key}.temperatures: {temperature} C is not one of sample.temperatures"
+                );
+            }
+            for (part, [low, high]) in [("slew_part", dense.slew_part), ("load_part", dense.load_part)] {
+                ensure!(
+                    low >= 0.0 && low < high && high <= 1.0,
+                    "{key}.{part}: [{low}, {high}] is not a rising pair of shares within [0, 1]"
+                );
+            }
+            for cell in &dense.cells {
+                ensure!(self.cells.contains(cell), "{key}.cells: {cell} is not one of cells");
+            }
+            for arc in &dense.arcs {
+                crate::kit::check_name(arc).with_context(|| format!("{key}.arcs"))?;
+            }
         }
-        for &temperature in &dense.temperatures {
-            ensure!(
-                self.sample.temperatures.contains(&temperature),
-                "sample.dense.temperatures: {temperature} C is not one of sample.temperatures"
-            );
-        }
-        ensure!(
-            dense.slew_fraction > 0.0 && dense.slew_fraction <= 1.0,
-            "sample.dense.slew_fraction: {} lies outside (0, 1]",
-            dense.slew_fraction
-        );
 
         // check the unseen points
         ensure!(
@@ -266,6 +290,14 @@ impl Config {
             "fit.write_absolute_ns: the write bound needs an absolute part above zero, not {}",
             self.fit.write_absolute_ns
         );
+
+        // A share of a half or more would count the delay from at or after the 50 % point.
+        for &share in &self.fit.threshold_shares {
+            ensure!(
+                (0.0..0.5).contains(&share),
+                "fit.threshold_shares: the share {share} of the input swing lies outside [0, 0.5)"
+            );
+        }
 
         // check the capacitance runs
         let slew = self.capacitance.slew;
@@ -456,23 +488,58 @@ mod tests {
             ),
             (
                 "dense supply off the sample",
-                "sample.dense.supplies",
+                "sample.dense[0].supplies",
                 good.replace("supplies = [1.90, 1.95]", "supplies = [1.90, 1.94]"),
             ),
             (
                 "dense temperature off the sample",
-                "sample.dense.temperatures",
+                "sample.dense[0].temperatures",
                 good.replace("temperatures = [75.0, 100.0]", "temperatures = [75.0, 99.0]"),
             ),
+            ("dense region without supplies", "sample.dense[0].supplies", good.replace("supplies = [1.90, 1.95]", "supplies = []")),
             (
-                "dense slew fraction of zero",
-                "sample.dense.slew_fraction",
-                good.replace("slew_fraction = 0.5", "slew_fraction = 0.0"),
+                "dense slew part that does not rise",
+                "sample.dense[0].slew_part",
+                good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.5, 0.5]"),
             ),
             (
-                "dense slew fraction above one",
-                "sample.dense.slew_fraction",
-                good.replace("slew_fraction = 0.5", "slew_fraction = 1.001"),
+                "dense slew part above one",
+                "sample.dense[0].slew_part",
+                good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.5, 1.001]"),
+            ),
+            (
+                "dense load part below zero",
+                "sample.dense[0].load_part",
+                good.replace("load_part = [0.0, 1.0]", "load_part = [-0.001, 1.0]"),
+            ),
+            (
+                "dense load part not a number",
+                "sample.dense[0].load_part",
+                good.replace("load_part = [0.0, 1.0]", "load_part = [nan, 1.0]"),
+            ),
+            (
+                "dense part of one share",
+                "slew_part",
+                good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.5]"),
+            ),
+            (
+                "dense count as text",
+                "per_condition",
+                good.replace("per_condition = 12", "per_condition = \"twelve\""),
+            ),
+            ("dense region as one table", "sample.dense", good.replace("[[sample.dense]]", "[sample.dense]")),
+            (
+                "second dense region naming an unknown cell",
+                "sample.dense[1].cells",
+                good.replace(
+                    "[unseen]",
+                    "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\nslew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__einvp_1\"]\n\n[unseen]",
+                ),
+            ),
+            (
+                "dense region naming a garbled arc",
+                "sample.dense[0].arcs",
+                good.replace("load_part = [0.0, 1.0]", "load_part = [0.0, 1.0]\narcs = [\"A Z\"]"),
             ),
             ("face points above points", "unseen.face_points", good.replace("face_points = 16", "face_points = 49")),
             (
@@ -499,6 +566,22 @@ mod tests {
                     "report_cells = [\"sky130_fd_sc_hd__einvp_1\"",
                 ),
             ),
+            (
+                "threshold share at the 50 % point",
+                "fit.threshold_shares",
+                good.replace("threshold_shares = [0.2, 0.3, 0.4]", "threshold_shares = [0.2, 0.5]"),
+            ),
+            (
+                "negative threshold share",
+                "fit.threshold_shares",
+                good.replace("threshold_shares = [0.2, 0.3, 0.4]", "threshold_shares = [-0.001]"),
+            ),
+            (
+                "threshold share not a number",
+                "fit.threshold_shares",
+                good.replace("threshold_shares = [0.2, 0.3, 0.4]", "threshold_shares = [nan]"),
+            ),
+            ("square slews as text", "square_slews", good.replace("square_slews = true", "square_slews = \"yes\"")),
             ("same fit seeds", "fit.split_seed", good.replace("fold_seed = 5505", "fold_seed = 4404")),
             ("negative use bound", "fit.use_relative", good.replace("use_relative = 0.05", "use_relative = -0.001")),
             (
@@ -590,7 +673,24 @@ mod tests {
         let cases = [
             ("eight drawn points", good.replace("drawn_per_condition = 24", "drawn_per_condition = 8")),
             ("no dense points", good.replace("per_condition = 12", "per_condition = 0")),
-            ("dense slews over the whole range", good.replace("slew_fraction = 0.5", "slew_fraction = 1.0")),
+            ("dense slews over the whole range", good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.0, 1.0]")),
+            ("dense slews in a sliver", good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.5, 0.5000001]")),
+            (
+                "no dense region",
+                good.replace(
+                    "[[sample.dense]]\nsupplies = [1.90, 1.95]\ntemperatures = [75.0, 100.0]\nper_condition = 12\nslew_part = [0.5, 1.0]\nload_part = [0.0, 1.0]\n",
+                    "",
+                ),
+            ),
+            ("threshold share at the ramp start", good.replace("threshold_shares = [0.2, 0.3, 0.4]", "threshold_shares = [0.0]")),
+            (
+                "threshold share just under the 50 % point",
+                good.replace("threshold_shares = [0.2, 0.3, 0.4]", "threshold_shares = [0.4999]"),
+            ),
+            (
+                "no target forms",
+                good.replace("square_slews = true\n", "").replace("threshold_shares = [0.2, 0.3, 0.4]\n", ""),
+            ),
             ("zero use bound part", good.replace("use_relative = 0.05", "use_relative = 0.0")),
             ("zero absolute use bound part", good.replace("use_absolute_ns = 0.002", "use_absolute_ns = 0.0")),
             ("zero relative write bound part", good.replace("write_relative = 0.03", "write_relative = 0.0")),

@@ -6,7 +6,7 @@ use guts::liberty::{read, TimingSense};
 use guts::models::model_path;
 use guts::plan::arcs::{plan_cell, CellPlan, States};
 use guts::plan::load::{external_load, written_index};
-use guts::plan::sample::{arc_seed, sample, Set};
+use guts::plan::sample::{applies, arc_seed, sample, Set};
 use guts::target::TARGETS;
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -117,12 +117,17 @@ fn testbench_load_is_the_index_less_the_z_capacitance() {
 fn shipped_samples_count_and_stay_in_range() {
     println!("sample of every shipped arc: counts by set, dense points, every point in range");
     let config = Config::embedded().unwrap();
-    let dense = &config.sample.dense;
-    let dense_conditions = dense.supplies.len() * dense.temperatures.len();
     for cell in ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"] {
         let plan = shipped(cell);
         for arc in &plan.arcs {
             let points = sample(&config, arc, arc_seed(cell, &arc.key)).unwrap();
+            let dense: usize = config
+                .sample
+                .dense
+                .iter()
+                .filter(|dense| applies(dense, arc, arc_seed(cell, &arc.key)))
+                .map(|dense| dense.supplies.len() * dense.temperatures.len() * dense.per_condition)
+                .sum();
 
             // count the grid and drawn points
             let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
@@ -132,10 +137,7 @@ fn shipped_samples_count_and_stay_in_range() {
             assert_eq!(grid, 5 * arc.slews.len() * arc.loads.len());
 
             // The plane corners repeat the grid at the five grid conditions.
-            assert_eq!(
-                drawn,
-                conditions * config.sample.drawn_per_condition - 5 * 4 + dense_conditions * dense.per_condition
-            );
+            assert_eq!(drawn, conditions * config.sample.drawn_per_condition - 5 * 4 + dense);
 
             // check the ranges
             let (slew_low, slew_high) = (arc.slews[0], arc.slews[arc.slews.len() - 1]);

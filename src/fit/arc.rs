@@ -99,7 +99,9 @@ pub fn fit_arc(
             edge: edge.name().to_string(),
             quantity: quantity.name().to_string(),
         };
-        let (model, trials) = fit_selecting(&identity, &sample, &selection, &candidates(config, arc, log), &options)
+        let mut listed = candidates(config, arc, log);
+        listed.extend(super::forms::candidates(config, arc, quantity, &sample, waveform)?);
+        let (model, trials) = fit_selecting(&identity, &sample, &selection, &listed, &options)
             .with_context(|| format!("fitting {cell} {name}"))?;
 
         // score each family

@@ -58,6 +58,11 @@ pub enum Basis {
     /// `knot_degree`. The two pieces meet at the knot, where the output edge turns from
     /// following the load to following the input ramp.
     MixedKnot { degree: u32, load_degree: u32, slew_degree: u32, knot: f64, knot_degree: u32, condition_caps: [u32; 2] },
+    /// The mixed basis plus the squared load and the squared slew (each over its largest value)
+    /// times Chebyshev polynomials of degree up to `square_degree`, for the square of an output
+    /// slew, which is the square of a part driven by the load plus that of a part driven by the
+    /// input ramp.
+    Quadrature { degree: u32, load_degree: u32, slew_degree: u32, square_degree: u32, condition_caps: [u32; 2] },
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -70,6 +75,13 @@ pub enum Transform {
     /// y = v, each row weighted by the inverse of its error bound max(relative |v|, absolute) to make
     /// the least squares follow the bound
     Weighted,
+    /// y = v², each row weighted by the inverse of the bound's share of y, 1 / (2 v bound), for an
+    /// output slew whose load part and ramp part add in their squares
+    Square,
+    /// y = ln(v + offset_per_slew * slew), the delay counted from the time the input ramp crosses
+    /// `share` of its swing rather than its 50 % point, each row weighted by the shifted delay over
+    /// the bound
+    Threshold { share: f64, offset_per_slew: f64 },
 }
 
 /// Basis made concrete for one set of bounds
@@ -91,6 +103,8 @@ struct Mixed {
     slew: Vec<[u32; 4]>,
     /// Knot as a share of the largest slew, with the terms that multiply the slew beyond it
     knot: Option<(f64, Vec<[u32; 4]>)>,
+    /// Terms that multiply the squared load and, again, the squared slew
+    squares: Vec<[u32; 4]>,
     ln_load_max: f64,
     ln_slew_max: f64,
     ln_load_min: f64,
@@ -128,6 +142,12 @@ impl Basis {
                     + capped(*load_degree, condition_caps).len()
                     + capped(*slew_degree, condition_caps).len()
                     + capped(*knot_degree, condition_caps).len()
+            }
+            Basis::Quadrature { degree, load_degree, slew_degree, square_degree, condition_caps } => {
+                capped(*degree, condition_caps).len()
+                    + capped(*load_degree, condition_caps).len()
+                    + capped(*slew_degree, condition_caps).len()
+                    + 2 * capped(*square_degree, condition_caps).len()
             }
         }
     }
@@ -173,6 +193,20 @@ impl Basis {
                     capped(*slew_degree, condition_caps),
                     Some((knot / high, capped(*knot_degree, condition_caps))),
                 )
+            }
+            Basis::Quadrature { degree, load_degree, slew_degree, square_degree, condition_caps } => {
+                let mut layout = Layout::mixed(
+                    bounds,
+                    capped(*degree, condition_caps),
+                    capped(*load_degree, condition_caps),
+                    capped(*slew_degree, condition_caps),
+                    None,
+                );
+                if let Some(mixed) = layout.mixed.as_mut() {
+                    mixed.squares = capped(*square_degree, condition_caps);
+                    layout.max_degree = layout.max_degree.max(*square_degree);
+                }
+                layout
             }
             Basis::Separable { plane_degree, condition_degree } => {
                 // multiply plane and condition monomials
@@ -233,6 +267,7 @@ impl Layout {
                 load,
                 slew,
                 knot,
+                squares: Vec::new(),
                 ln_load_max: bounds.ln_load.max,
                 ln_slew_max: bounds.ln_slew.max,
                 ln_load_min: bounds.ln_load.min,
@@ -244,7 +279,7 @@ impl Layout {
     pub(crate) fn terms(&self) -> usize {
         if let Some(mixed) = &self.mixed {
             let beyond = mixed.knot.as_ref().map_or(0, |(_, terms)| terms.len());
-            return mixed.plain.len() + mixed.load.len() + mixed.slew.len() + beyond;
+            return mixed.plain.len() + mixed.load.len() + mixed.slew.len() + beyond + 2 * mixed.squares.len();
         }
         match &self.knots {
             Some((slew, load)) => slew.len() * load.len() * self.monomials.len(),
@@ -343,6 +378,14 @@ impl Mixed {
                 slot += 1;
             }
         }
+
+        // fill the squared groups
+        for factor in [load * load, slew * slew] {
+            for exponents in &self.squares {
+                row[slot] = factor * term(exponents);
+                slot += 1;
+            }
+        }
     }
 }
 
@@ -374,14 +417,46 @@ impl Transform {
                 }
                 Ok(value)
             }
+            Transform::Square => {
+                if !(value.is_finite() && value > 0.0) {
+                    bail!("value {value} ns at {point} is not positive, so it cannot be fitted as a square");
+                }
+                Ok(value * value)
+            }
+            Transform::Threshold { share, offset_per_slew } => {
+                self.check()?;
+                let shifted = value + offset_per_slew * point.slew;
+                if shifted.is_nan() || shifted <= 0.0 {
+                    bail!(
+                        "value {value} ns at {point} is at or before the input has covered {share} of its swing, so the threshold form cannot take it"
+                    );
+                }
+                Ok(shifted.ln())
+            }
         }
     }
 
-    /// Weight of a row in the least squares
-    pub fn weight(&self, value: f64, bound: Bound) -> f64 {
-        match self {
+    /// Refuse parameters that the transform cannot take
+    pub fn check(&self) -> Result<()> {
+        if let Transform::Threshold { share, offset_per_slew } = *self {
+            if !((0.0..0.5).contains(&share) && offset_per_slew.is_finite() && offset_per_slew > 0.0) {
+                bail!(
+                    "a threshold form needs a share in [0, 0.5) and a positive offset per slew, got {share} and {offset_per_slew}"
+                );
+            }
+        }
+        Ok(())
+    }
+
+    /// Weight of a row in the least squares, where the row's value `value` is taken at `point`
+    pub fn weight(&self, value: f64, point: &Condition, bound: Bound) -> f64 {
+        match *self {
             Transform::Weighted => 1.0 / bound.allowed(value),
-            _ => 1.0,
+            Transform::Square => 1.0 / (2.0 * value.abs() * bound.allowed(value)),
+            Transform::Threshold { offset_per_slew, .. } => {
+                (value + offset_per_slew * point.slew) / bound.allowed(value)
+            }
+            Transform::Log | Transform::LogShift { .. } => 1.0,
         }
     }
 
@@ -391,6 +466,10 @@ impl Transform {
             Transform::Log => target.exp(),
             Transform::LogShift { offset_per_slew } => target.exp() - offset_per_slew * point.slew,
             Transform::Weighted => target,
+            // A fitted square below zero gives a negative slew, which the figures count as an
+            // error, rather than no answer.
+            Transform::Square => target.signum() * target.abs().sqrt(),
+            Transform::Threshold { offset_per_slew, .. } => target.exp() - offset_per_slew * point.slew,
         }
     }
 }
@@ -416,6 +495,10 @@ impl fmt::Display for Basis {
                 f,
                 "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}, slew beyond {knot} ns times degree {knot_degree}"
             ),
+            Basis::Quadrature { degree, load_degree, slew_degree, square_degree, .. } => write!(
+                f,
+                "Chebyshev degree {degree}, load times degree {load_degree}, slew times degree {slew_degree}, squared load and squared slew times degree {square_degree}"
+            ),
         }
     }
 }
@@ -428,6 +511,10 @@ impl fmt::Display for Transform {
                 write!(f, "log shift {offset_per_slew} x slew")
             }
             Transform::Weighted => write!(f, "value weighted by its bound"),
+            Transform::Square => write!(f, "square weighted by its bound"),
+            Transform::Threshold { share, .. } => {
+                write!(f, "log of the delay from {share} of the input swing, weighted by its bound")
+            }
         }
     }
 }

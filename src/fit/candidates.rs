@@ -4,7 +4,7 @@ use super::{Basis, Candidate, Observation, Transform};
 use crate::config::Config;
 use crate::plan::arcs::{Arc, BenchKind};
 use crate::plan::waveform::Waveform;
-use anyhow::{ensure, Result};
+use anyhow::{ensure, Context, Result};
 
 /// Candidates of the cross-validation. The families of the basis study are fitted to the logarithm
 /// of the target (or of the delay plus half the input ramp where delays turn negative), and the mixed
@@ -87,6 +87,7 @@ pub fn family(candidate: &Candidate) -> &'static str {
         Basis::Separable { .. } => "separable",
         Basis::Hat { .. } => "hat",
         Basis::Mixed { .. } | Basis::MixedConditioned { .. } | Basis::MixedKnot { .. } => "mixed",
+        Basis::Quadrature { .. } => "mixed",
     }
 }
 
@@ -99,7 +100,11 @@ pub fn log_transform(values: &[Observation], waveform: &Waveform, slews: &[f64])
     if values.iter().all(|observation| observation.value > 0.0) {
         return Ok(Transform::Log);
     }
+    Ok(Transform::LogShift { offset_per_slew: 0.5 * ramp_per_slew(waveform, slews)? })
+}
 
+/// Duration of the input ramp a unit of slew, refused where the ramp is not straight
+pub fn ramp_per_slew(waveform: &Waveform, slews: &[f64]) -> Result<f64> {
     // measure the ramp per slew
     let mut ratios = Vec::new();
     for &slew in slews {
@@ -107,10 +112,10 @@ pub fn log_transform(values: &[Observation], waveform: &Waveform, slews: &[f64])
     }
 
     // refuse a curved ramp
-    let first = ratios[0];
+    let first = *ratios.first().context("no slew to measure the ramp at")?;
     ensure!(
         ratios.iter().all(|ratio| (ratio / first - 1.0).abs() < 1e-6),
-        "the driver waveform is not a straight ramp, so half the ramp is not proportional to the slew"
+        "the driver waveform is not a straight ramp, so the ramp is not proportional to the slew"
     );
-    Ok(Transform::LogShift { offset_per_slew: 0.5 * first })
+    Ok(first)
 }

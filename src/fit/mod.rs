@@ -4,6 +4,7 @@ pub mod arc;
 mod basis;
 pub mod candidates;
 mod figures;
+pub mod forms;
 mod model;
 #[cfg(test)]
 mod tests;
@@ -396,7 +397,7 @@ fn weighted(
 
     // weight each row
     for (index, value) in rows.values.iter().enumerate() {
-        let weight = candidate.transform.weight(*value, options.bound);
+        let weight = candidate.transform.weight(*value, &rows.points[index], options.bound);
         design.row_mut(index).scale_mut(weight);
         targets[index] *= weight;
     }

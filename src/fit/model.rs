@@ -247,6 +247,7 @@ impl Model {
                 bail!("model file {} has a log shift offset of {offset_per_slew}, not above zero", path.display());
             }
         }
+        model.transform.check().with_context(|| format!("model file {}", path.display()))?;
         let terms = model.basis.terms();
         if terms != model.coefficients.len() {
             bail!(

@@ -741,12 +741,13 @@ fn mixed_basis_on_the_weighted_value_takes_negative_delays() {
 #[test]
 fn weight_is_the_inverse_bound_on_both_sides_of_its_knee() {
     println!("weights: 1 / max(3 %, 1.2 ps), each side of 40 ps");
-    let weight = |value: f64| Transform::Weighted.weight(value, Bound::new(0.03, 0.0012).unwrap());
+    let point = random_point(&mut Rng::new(1));
+    let weight = |value: f64| Transform::Weighted.weight(value, &point, Bound::new(0.03, 0.0012).unwrap());
     assert!((weight(1.0) - 1.0 / 0.03).abs() < 1e-9);
     assert!((weight(0.0401) - 1.0 / (0.03 * 0.0401)).abs() < 1e-6);
     assert!((weight(0.0399) - 1.0 / 0.0012).abs() < 1e-6);
     assert!((weight(-0.0401) - weight(0.0401)).abs() < 1e-9);
-    assert_eq!(Transform::Log.weight(0.0399, Bound::new(0.03, 0.0012).unwrap()), 1.0);
+    assert_eq!(Transform::Log.weight(0.0399, &point, Bound::new(0.03, 0.0012).unwrap()), 1.0);
     assert!(Transform::Weighted.forward(f64::NAN, &random_point(&mut Rng::new(1))).is_err());
 }
 

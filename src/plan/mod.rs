@@ -219,6 +219,16 @@ pub fn characterisation(
                 plan.arcs.iter().map(|arc| arc.key.name()).collect::<Vec<_>>().join(", ")
             );
         }
+        // refuse a dense region that names the cell but none of its arcs
+        for (index, dense) in config.sample.dense.iter().enumerate() {
+            if dense.cells.contains(cell) && !dense.arcs.is_empty() {
+                ensure!(
+                    plan.arcs.iter().any(|arc| dense.arcs.contains(&arc.key.name())),
+                    "sample.dense[{index}].arcs: none of {} is an arc of {cell}",
+                    dense.arcs.join(", ")
+                );
+            }
+        }
         let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
 
         // plan sample and selection points

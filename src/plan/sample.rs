@@ -2,7 +2,7 @@
 
 use super::arcs::{Arc, ArcKey};
 use crate::condition::Condition;
-use crate::config::{Config, FIXED_POINTS};
+use crate::config::{Config, Dense, FIXED_POINTS};
 use crate::rng::Rng;
 use anyhow::{bail, ensure, Result};
 
@@ -59,6 +59,26 @@ fn span(values: &[f64]) -> Result<(f64, f64)> {
     Ok((low, high))
 }
 
+/// Ends of the shares `shares` of the log range from `low` to `high`. A share of 0 or 1 gives the
+/// end itself, so that a region over a whole range draws exactly as the range does.
+fn part(shares: [f64; 2], low: f64, high: f64) -> (f64, f64) {
+    let end = |share: f64| match share {
+        0.0 => low,
+        1.0 => high,
+        _ => (high.ln() - (1.0 - share) * (high / low).ln()).exp(),
+    };
+    (end(shares[0]), end(shares[1]))
+}
+
+/// Whether a dense region takes the arc. The cell is matched by the arc's seed offset, which hashes
+/// the cell and arc names, so that every caller that draws the sample of an arc draws the same
+/// points.
+pub fn applies(dense: &Dense, arc: &Arc, seed_offset: u64) -> bool {
+    let cell = dense.cells.is_empty() || dense.cells.iter().any(|cell| arc_seed(cell, &arc.key) == seed_offset);
+    let named = dense.arcs.is_empty() || dense.arcs.contains(&arc.key.name());
+    cell && named
+}
+
 /// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
 /// the supply and temperature range, and drawn points at each sample condition.
 pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
@@ -109,16 +129,22 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
             pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_low));
             pairs.push((log_arcsine(&mut edges, slew_low, slew_high), load_high));
 
-            // draw the dense points
-            let dense = &config.sample.dense;
-            if dense.supplies.contains(&supply) && dense.temperatures.contains(&temperature) {
-                let slow_low = (slew_high.ln() - dense.slew_fraction * (slew_high / slew_low).ln()).exp();
-                let mut slow = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x94d0_49bb_1331_11eb));
+            // draw the dense points of each region here
+            for (index, dense) in config.sample.dense.iter().enumerate() {
+                let here = dense.supplies.contains(&supply) && dense.temperatures.contains(&temperature);
+                if !(here && applies(dense, arc, seed_offset)) {
+                    continue;
+                }
+
+                // The first region keeps the stream of the single region that came before the list,
+                // so that its points stay exactly where they were.
+                let region = (index as u64).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+                let mut rng =
+                    Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x94d0_49bb_1331_11eb) ^ region);
+                let (slews, loads) =
+                    (part(dense.slew_part, slew_low, slew_high), part(dense.load_part, load_low, load_high));
                 for _ in 0..dense.per_condition {
-                    pairs.push((
-                        log_uniform(&mut slow, slow_low, slew_high),
-                        log_arcsine(&mut slow, load_low, load_high),
-                    ));
+                    pairs.push((log_uniform(&mut rng, slews.0, slews.1), log_arcsine(&mut rng, loads.0, loads.1)));
                 }
             }
 
@@ -256,9 +282,9 @@ mod tests {
     fn dense_points_add_slow_slews_at_their_conditions_only() {
         println!("sample: dense points at the hot, high-supply conditions, slews in the slow part");
         let config = Config::embedded().unwrap();
-        let dense = &config.sample.dense;
+        let dense = &config.sample.dense[0];
         let points = sample(&config, &arc(), 7).unwrap();
-        let slow_low = (1.5f64.ln() - dense.slew_fraction * (1.5f64 / 0.01).ln()).exp();
+        let slow_low = (1.5f64.ln() - (1.0 - dense.slew_part[0]) * (1.5f64 / 0.01).ln()).exp();
 
         // count the drawn points at each condition
         let grid_corners = [(1.8, 25.0), (1.6, -25.0), (1.6, 100.0), (1.95, -25.0), (1.95, 100.0)];
@@ -297,10 +323,121 @@ mod tests {
 
         // drop the dense points
         let mut sparse = config.clone();
-        sparse.sample.dense.per_condition = 0;
+        sparse.sample.dense[0].per_condition = 0;
         let fewer = sample(&sparse, &arc(), 7).unwrap();
         assert_eq!(points.len() - fewer.len(), dense.supplies.len() * dense.temperatures.len() * dense.per_condition);
         assert!(fewer.iter().all(|point| points.contains(point)), "the other points stay where they were");
+    }
+
+    /// Dense points as the single [sample.dense] table drew them before regions were listed
+    fn single_table_points(config: &Config, seed_offset: u64, fraction: f64, count: usize) -> Vec<Condition> {
+        let mut points = Vec::new();
+        let mut stream = 0u64;
+        for &supply in &config.sample.supplies {
+            for &temperature in &config.sample.temperatures {
+                stream += 1;
+                if !([1.90, 1.95].contains(&supply) && [75.0, 100.0].contains(&temperature)) {
+                    continue;
+                }
+                let slow_low = (1.5f64.ln() - fraction * (1.5f64 / 0.01).ln()).exp();
+                let mut slow = Rng::new(config.sample.seed ^ seed_offset ^ stream.wrapping_mul(0x94d0_49bb_1331_11eb));
+                for _ in 0..count {
+                    let slew = log_uniform(&mut slow, slow_low, 1.5);
+                    let load = log_arcsine(&mut slow, 0.0005, 0.07);
+                    points.push(Condition { supply, temperature, slew, load });
+                }
+            }
+        }
+        points
+    }
+
+    fn with_region(config: &Config, text: &str) -> Config {
+        let mut edited = config.clone();
+        edited.sample.dense.push(toml::from_str(text).unwrap());
+        edited
+    }
+
+    const REGION: &str = "supplies = [1.95]\ntemperatures = [100.0]\nper_condition = 5\n\
+                          slew_part = [0.2, 0.6]\nload_part = [0.0, 0.25]\n\
+                          cells = [\"sky130_fd_sc_hd__einvp_2\"]\narcs = [\"A_Z_combinational_positive_unate\"]";
+
+    #[test]
+    fn first_region_keeps_the_points_of_the_single_table() {
+        println!("sample: the first dense region draws exactly the points of the single dense table");
+        let config = Config::embedded().unwrap();
+        let seed = arc_seed("sky130_fd_sc_hd__einvp_2", &arc().key);
+        let expected = single_table_points(&config, seed, 0.5, 12);
+        let drawn: Vec<Condition> = sample(&config, &arc(), seed).unwrap().into_iter().map(|(_, c)| c).collect();
+        assert_eq!(expected.len(), 48);
+        for point in &expected {
+            assert!(drawn.contains(point), "{point:?} is no longer drawn");
+        }
+
+        // add a second region
+        let more = with_region(&config, REGION);
+        let grown: Vec<Condition> = sample(&more, &arc(), seed).unwrap().into_iter().map(|(_, c)| c).collect();
+        assert_eq!(grown.len(), drawn.len() + 5);
+        assert!(drawn.iter().all(|point| grown.contains(point)), "the first region's points stay");
+    }
+
+    #[test]
+    fn region_points_lie_in_their_part_and_repeat_from_the_sample_seed() {
+        println!("sample: a second region draws in its part, for its cell and arc only, from the sample seed");
+        let config = Config::embedded().unwrap();
+        let more = with_region(&config, REGION);
+        let seed = arc_seed("sky130_fd_sc_hd__einvp_2", &arc().key);
+        let before = sample(&config, &arc(), seed).unwrap();
+        let after = sample(&more, &arc(), seed).unwrap();
+        let added: Vec<&Condition> =
+            after.iter().filter(|point| !before.contains(point)).map(|(_, condition)| condition).collect();
+
+        // check the part of the plane
+        let slews =
+            ((1.5f64.ln() - 0.8 * (1.5f64 / 0.01).ln()).exp(), (1.5f64.ln() - 0.4 * (1.5f64 / 0.01).ln()).exp());
+        let load_high = (0.07f64.ln() - 0.75 * (0.07f64 / 0.0005).ln()).exp();
+        println!("  slews {:.4} ns to {:.4} ns, loads 0.0005 pF to {load_high:.6} pF", slews.0, slews.1);
+        assert_eq!(added.len(), 5);
+        for point in &added {
+            println!("  {point}");
+            assert!(point.supply == 1.95 && point.temperature == 100.0);
+            assert!(point.slew >= slews.0 && point.slew <= slews.1, "{point:?}");
+            assert!(point.load >= 0.0005 && point.load <= load_high, "{point:?}");
+        }
+
+        // repeat from the same seeds
+        assert_eq!(after, sample(&more, &arc(), seed).unwrap());
+        let mut accepted = more.clone();
+        accepted.unseen.acceptance_seed += 1;
+        accepted.unseen.selection_seed += 1;
+        assert_eq!(after, sample(&accepted, &arc(), seed).unwrap(), "the unseen seeds move no sample point");
+        let mut reseeded = more.clone();
+        reseeded.sample.seed += 1;
+        let moved = sample(&reseeded, &arc(), seed).unwrap();
+        assert!(added.iter().all(|point| !moved.iter().any(|(_, other)| other == *point)));
+
+        // leave other cells and arcs alone
+        let other_cell = arc_seed("sky130_fd_sc_hd__einvn_4", &arc().key);
+        assert_eq!(sample(&config, &arc(), other_cell).unwrap(), sample(&more, &arc(), other_cell).unwrap());
+        let mut other_arc = arc();
+        other_arc.key.related = "TE".into();
+        let other = arc_seed("sky130_fd_sc_hd__einvp_2", &other_arc.key);
+        assert_eq!(sample(&config, &other_arc, other).unwrap(), sample(&more, &other_arc, other).unwrap());
+    }
+
+    #[test]
+    fn regions_apply_by_cell_and_arc() {
+        println!("dense regions: empty lists take every cell and arc, named lists only theirs");
+        let config = with_region(&Config::embedded().unwrap(), REGION);
+        let key = arc().key;
+        let (first, second) = (&config.sample.dense[0], &config.sample.dense[1]);
+        for cell in ["sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_4"] {
+            assert!(applies(first, &arc(), arc_seed(cell, &key)));
+        }
+        assert!(applies(second, &arc(), arc_seed("sky130_fd_sc_hd__einvp_2", &key)));
+        assert!(!applies(second, &arc(), arc_seed("sky130_fd_sc_hd__einvn_4", &key)));
+        let mut negative = arc();
+        negative.key.sense = TimingSense::NegativeUnate;
+        assert!(!applies(second, &negative, arc_seed("sky130_fd_sc_hd__einvp_2", &negative.key)));
     }
 
     #[test]
