@@ -174,19 +174,20 @@ pub fn cell_section(summary: &CellSummary) -> String {
     }
 
     // tabulate the basis study
-    text.push_str("\nBasis study: the best score of each family, the worse of its out-of-fold and selection ratios to the write bound (refused: every candidate of the family was refused):\n\n");
+    text.push_str("\nBasis study: the best score of each family, the worse of its out-of-fold and selection ratios to the write bound (refused: every candidate of the family was refused; -: the family has no candidate for the target):\n\n");
     text.push_str("| target |");
     for name in FAMILIES {
         text.push_str(&format!(" {name} |"));
     }
-    text.push_str("\n|---|---|---|---|---|\n");
+    text.push_str(&format!("\n|---|{}\n", "---|".repeat(FAMILIES.len())));
     for arc in &summary.arcs {
         for target in &arc.targets {
             text.push_str(&format!("| {} |", target.target));
-            for (_, best) in &target.families {
-                match best {
-                    Some(score) => text.push_str(&format!(" {score:.2} |")),
-                    None => text.push_str(" refused |"),
+            for name in FAMILIES {
+                match target.families.iter().find(|(family, _)| family == name) {
+                    Some((_, Some(score))) => text.push_str(&format!(" {score:.2} |")),
+                    Some((_, None)) => text.push_str(" refused |"),
+                    None => text.push_str(" - |"),
                 }
             }
             text.push('\n');

@@ -107,6 +107,7 @@ pub fn fit_arc(
         // score each family
         let families = FAMILIES
             .iter()
+            .filter(|name| trials.iter().any(|trial| family(&trial.candidate) == **name))
             .map(|name| {
                 let best = trials
                     .iter()

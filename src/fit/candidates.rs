@@ -82,16 +82,19 @@ pub fn candidates(config: &Config, arc: &Arc, log: Transform) -> Vec<Candidate> 
 
 /// Family of a basis, for the study in the report
 pub fn family(candidate: &Candidate) -> &'static str {
+    if let Transform::Threshold { .. } = candidate.transform {
+        return "threshold";
+    }
     match candidate.basis {
         Basis::Polynomial { .. } => "polynomial",
         Basis::Separable { .. } => "separable",
         Basis::Hat { .. } => "hat",
         Basis::Mixed { .. } | Basis::MixedConditioned { .. } | Basis::MixedKnot { .. } => "mixed",
-        Basis::Quadrature { .. } => "mixed",
+        Basis::Quadrature { .. } => "square",
     }
 }
 
-pub const FAMILIES: [&str; 4] = ["polynomial", "separable", "hat", "mixed"];
+pub const FAMILIES: [&str; 6] = ["polynomial", "separable", "hat", "mixed", "square", "threshold"];
 
 /// Logarithm of the target, or of the delay plus half the input ramp where some delay is not
 /// positive. The shifted delay is positive because the output cannot move before the input does.
