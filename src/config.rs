@@ -231,8 +231,10 @@ impl Config {
                     "{key}.{part}: [{low}, {high}] is not a rising pair of shares within [0, 1]"
                 );
             }
+            // A region may name a cell that a smaller configuration leaves out, where it applies to
+            // nothing.
             for cell in &dense.cells {
-                ensure!(self.cells.contains(cell), "{key}.cells: {cell} is not one of cells");
+                crate::kit::check_name(cell).with_context(|| format!("{key}.cells"))?;
             }
             for arc in &dense.arcs {
                 crate::kit::check_name(arc).with_context(|| format!("{key}.arcs"))?;
@@ -404,6 +406,7 @@ mod tests {
     fn faulty_configurations_fail() {
         println!("faulty configurations, each refused with its key named");
         let good = DEFAULT.to_string();
+        let added = format!("sample.dense[{}].cells", Config::embedded().unwrap().sample.dense.len());
         let cases = [
             ("unknown key", "colour", good.replace("[range]", "[range]\ncolour = 1")),
             ("garbled", "[fit", good.replace("[fit]", "[fit")),
@@ -529,11 +532,11 @@ mod tests {
             ),
             ("dense region as one table", "sample.dense", good.replace("[[sample.dense]]", "[sample.dense]")),
             (
-                "second dense region naming an unknown cell",
-                "sample.dense[1].cells",
+                "added dense region naming a garbled cell",
+                added.as_str(),
                 good.replace(
                     "[unseen]",
-                    "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\nslew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__einvp_1\"]\n\n[unseen]",
+                    "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\nslew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__einvp_2;shell\"]\n\n[unseen]",
                 ),
             ),
             (
@@ -676,7 +679,7 @@ mod tests {
             ("dense slews over the whole range", good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.0, 1.0]")),
             ("dense slews in a sliver", good.replace("slew_part = [0.5, 1.0]", "slew_part = [0.5, 0.5000001]")),
             (
-                "no dense region",
+                "without the first dense region",
                 good.replace(
                     "[[sample.dense]]\nsupplies = [1.90, 1.95]\ntemperatures = [75.0, 100.0]\nper_condition = 12\nslew_part = [0.5, 1.0]\nload_part = [0.0, 1.0]\n",
                     "",
@@ -699,7 +702,8 @@ mod tests {
             (
                 "sample at the range ends only",
                 good.replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.95, 1.60]")
-                    .replace("supplies = [1.90, 1.95]", "supplies = [1.95]"),
+                    .replace("supplies = [1.90, 1.95]", "supplies = [1.95]")
+                    .replace("supplies = [1.60, 1.80, 1.95]", "supplies = [1.60]"),
             ),
             (
                 "one unseen point",

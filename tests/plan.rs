@@ -171,3 +171,32 @@ fn knots_sit_at_the_inner_slew_index_values() {
     knots.dedup();
     assert_eq!(knots, arc.slews[1..arc.slews.len() - 1]);
 }
+
+#[test]
+fn a_dense_region_naming_none_of_its_cells_arcs_is_refused() {
+    println!("dense regions: one that names a cell but none of its arcs is refused when planned");
+    let region = |arcs: &str| {
+        guts::config::DEFAULT.replace(
+            "[unseen]",
+            &format!(
+                "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\n\
+                 slew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__ebufn_1\"]\n\
+                 arcs = [{arcs}]\n\n[unseen]"
+            ),
+        )
+    };
+    let cells = ["sky130_fd_sc_hd__ebufn_1".to_string()];
+
+    // name an arc of another cell
+    let config = Config::parse(&region("\"A0_X_combinational_positive_unate\"")).unwrap();
+    let shipped = guts::plan::Shipped::read(&config).unwrap();
+    let error = format!("{:#}", guts::plan::characterisation(&config, &shipped, &cells, &[]).unwrap_err());
+    println!("  {error}");
+    let key = format!("sample.dense[{}].arcs", config.sample.dense.len() - 1);
+    assert!(error.contains(&key), "{error}");
+
+    // name one of its arcs beside it
+    let config =
+        Config::parse(&region("\"A0_X_combinational_positive_unate\", \"A_Z_combinational_positive_unate\"")).unwrap();
+    assert!(guts::plan::characterisation(&config, &shipped, &cells, &[]).is_ok());
+}

@@ -176,7 +176,9 @@ fn the_fit_runs_on_a_pool_of_the_worker_count() {
         .replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.60, 1.95]")
         .replace("temperatures = [-25.0, 0.0, 25.0, 50.0, 75.0, 100.0]", "temperatures = [-25.0, 100.0]")
         .replace("supplies = [1.90, 1.95]", "supplies = [1.95]")
-        .replace("temperatures = [75.0, 100.0]", "temperatures = [100.0]");
+        .replace("temperatures = [75.0, 100.0]", "temperatures = [100.0]")
+        .replace("supplies = [1.60, 1.80, 1.95]", "supplies = [1.60, 1.95]")
+        .replace("temperatures = [-25.0, 25.0, 100.0]", "temperatures = [-25.0, 100.0]");
     let config = Config::parse(&text).unwrap();
     let shipped = Shipped::read(&config).unwrap();
     let arc = "A_Z_combinational_positive_unate";

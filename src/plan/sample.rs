@@ -429,7 +429,7 @@ mod tests {
         println!("dense regions: empty lists take every cell and arc, named lists only theirs");
         let config = with_region(&Config::embedded().unwrap(), REGION);
         let key = arc().key;
-        let (first, second) = (&config.sample.dense[0], &config.sample.dense[1]);
+        let (first, second) = (&config.sample.dense[0], config.sample.dense.last().unwrap());
         for cell in ["sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_4"] {
             assert!(applies(first, &arc(), arc_seed(cell, &key)));
         }
