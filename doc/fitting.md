@@ -14,10 +14,14 @@ As in "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (secti
 | mixed | Chebyshev polynomials of total degree 3 to 5 in the four inputs, plus the raw load and the raw slew (each over its largest value) times polynomials of degree 2 to 4 | the value itself, each row weighted by the inverse of its bound, max(3 % of the value, 1.2 ps) |
 | mixed, slew group by condition | as mixed, but the raw slew multiplies products of degree 2 or 3 in (ln slew, ln load) and degree 3 or 4 in (supply, temperature), five candidates of 165 to 255 terms | as mixed |
 | mixed, split at a slew knot | as mixed of degree (4, 3, 3) or (4, 4, 4), plus the raw slew beyond one inner value of the shipped slew index (zero below it, over the largest slew) times polynomials of degree 2 or 3, fifteen candidates of 155 to 245 terms | as mixed |
+| square (`fit.square_slews`, slews only) | as mixed of degree (4, 3, 3) or (4, 4, 4), plus the squared load and the squared slew (each over its largest value) times polynomials of degree 2 or 3, three candidates of 170 to 240 terms | the square of the slew, each row weighted by 1 / (2 x value x bound) |
+| threshold (`fit.threshold_shares`, delays of data and enable arcs that cross zero) | mixed of degree (4, 3, 3), (5, 3, 3) and (4, 4, 4) for each share | the logarithm of the delay plus (0.5 - share) times the input ramp, each row weighted by that shifted delay over its bound |
 
 The mixed family exists because delays and slews grow nearly linearly with load and, at slow inputs, with the input ramp, which polynomials in the logarithms follow poorly. Fitting the value rather than its logarithm also takes delays that cross zero at slow slews without a shift, and the weights make the least squares follow the bound that the candidates are judged by. Supply and temperature powers stop at 4 and 5, because the sample holds five supplies and six temperatures.
 
 The two variants of the mixed family follow the slow-input face of the data. The share of the input ramp in a slow output edge changes strongly with supply and temperature (at 1.5 ns and 0.5 fF the enable rise delay of ebufn_1 falls from 578 ps at 1.60 V and -25 C to -37 ps at 1.95 V and 100 C), and a total degree of 4 leaves no room for a supply or temperature power of 3 or 4 in a term that also holds the slew or the load. The output slew of mux2_4 hardly depends on the input slew up to a knee and then grows with it (on the grids of the A0 and A1 arcs it moves by at most 0.45 ps from 0.01 ns to 0.122 ns), and a single polynomial bends across the knee. The split basis has one piece below the knot and one above, and because its extra terms are zero at the knot the two pieces meet there. The knee moves with supply, temperature and load (at 0.5 fF it lies between 0.122 ns and 0.282 ns for the rise slew at 1.95 V and 100 C, and above 0.651 ns for the fall slew at 1.60 V and -25 C), so each of the five inner index values (0.023 ns to 0.651 ns) is a candidate knot. The report counts both variants in the mixed family.
+
+The last two families are target forms that follow the input ramp. An output edge is the input edge spread by the stage's own response, and in a linear stage the two spreads add in their squares, so the square form fits the squared slew as a part driven by the load plus a part that grows with the input slew, and the least squares find the coefficients that take the ramp part out. The threshold form counts a delay from the time at which the input has covered a share of its swing instead of from its 50 % point. The header's ramp is straight and takes slew / 0.6 from rail to rail, so the form adds (0.5 - share) x slew / 0.6 to the delay, and the shift by half the ramp of the families above is the share 0. The shares are a list in the configuration rather than one measured value, because the input's switching threshold moves with supply and temperature. A share that some delay of the sample reaches before the input does is refused by the logarithm. The model file records the form and the query path inverts it, so the written and served delay stays the one between the 50 % points. Both forms are on in the default configuration. Alone they lowered one figure of the misses, and beside the added dense regions six (see Target forms and dense regions below).
 
 The 20 added candidates make the fit about four times as costly. With every run read from the cache, `RAYON_NUM_THREADS=3 guts run --jobs 3` took 23 s of CPU time (10 s of wall time) at commit 0f28882 and 93 s (34 s) at commit c82c06c.
 
@@ -33,10 +37,12 @@ Every arc is simulated at the same kinds of points. The counts below are those o
 |---|---|
 | the shipped 7 x 7 grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V, 1.95 V) and temperature (-25 C, 100 C) range | 245 |
 | at each of 30 conditions (1.60, 1.70, 1.80, 1.90 and 1.95 V by -25, 0, 25, 50, 75 and 100 C): the four corners of the slew and load plane, one point on each of its edges, and 16 points drawn in log space with the arcsine density, which places more of them near the ends; points that repeat a grid point are dropped | 700 |
-| at each of the four conditions 1.90 and 1.95 V by 75 and 100 C ([sample.dense]): 12 more points, the slew drawn uniformly in log space over the upper half of the log slew range (0.122 ns to 1.5 ns) and the load with the arcsine density | 48 |
+| at each of the four conditions 1.90 and 1.95 V by 75 and 100 C (the first region of [[sample.dense]]): 12 more points, the slew drawn uniformly in log space over the upper half of the log slew range (0.122 ns to 1.5 ns) and the load with the arcsine density | 48 |
 | selection points | 48 |
 
 The external loads of a tri-state output are the shipped power-table index_2 (0.5 fF to 76.0 fF for ebufn_1), those of mux2_4 its timing index_2 (0.5 fF to 536.5 fF). The slews span the shipped index_1, 0.01 ns to 1.5 ns. The sample of both cells is 8,328 transients, and the pin capacitances take 18 more. The dense points add 384 of them (4.8 %), which CI simulates afresh. The run that first simulated them (`guts run --jobs 3` with the sample code of commit 08a87dd) took 30 s of wall time on 3 workers. Of its 82 s of worker time, 37 s went into the runs and 45 s into six testbench loads, which a full run pays anyway.
+
+The dense points are listed as regions in [[sample.dense]]. A region names its supplies and temperatures (some of the sample conditions), the shares of the log slew range and of the log load range that it draws from (`slew_part` and `load_part`, counted from the low end), its count a condition, and, where it is not meant for every arc, its `cells` and `arcs`. The slew is drawn uniformly in log space and the load with the arcsine density. Each region draws from its own stream of the sample seed, and the first one keeps the stream of the single table that came before the list, so its points are exactly those of that table and adding a region moves no other point. A region that names a cell but none of that cell's arcs is refused when the run is planned. The three regions after the first one serve the misses of the inverting drivers, ebufn_8 and mux2_4 (see Target forms and dense regions) and add 222 runs, 96 of them to mux2_4.
 
 ## Basis study
 
@@ -57,7 +63,7 @@ In the run of commit 0f28882 the mixed family wins every target, and `build/repo
 
 ## Remedies for the remaining misses
 
-Three remedies were tried on the misses of commit 0f28882, in this order: the dense points at the slow-slew, hot, high-supply face (commit 08a87dd), the slew group by condition (commit 31b13e6) and the split at a slew knot (commit bf02caa). Each commit keeps the earlier remedies, and the dense points can be switched off with `per_condition = 0` in [sample.dense], which gives exactly the sample of commit 0f28882.
+Three remedies were tried on the misses of commit 0f28882, in this order: the dense points at the slow-slew, hot, high-supply face (commit 08a87dd), the slew group by condition (commit 31b13e6) and the split at a slew knot (commit bf02caa). Each commit keeps the earlier remedies, and the dense points can be switched off with `per_condition = 0` in every region of [[sample.dense]], which gives exactly the sample of commit 0f28882.
 
 The worst ratio of a target depends on which rows the split seed puts into the test set and the folds, so each configuration was run with three pairs of split and fold seeds: 4404 and 5505 (the embedded default), 4405 and 5506, and 4406 and 5507. With the sample and the candidates of commit 0f28882, the seeds alone move the enable rise delay from 1.11 to 2.15 and the A1 to X rise slew from 1.13 to 1.70, so one seed cannot tell a remedy from a change of split. Every run was `guts run --jobs 3 --config FILE` at the commit named, where FILE is `config/default.toml` with `per_condition` in [sample.dense] and the two seeds in [fit] edited. The sample of commit 0f28882 was read from the cache of an earlier full run, and the dense points were simulated once and read from the cache afterwards.
 
@@ -169,3 +175,30 @@ einvp_2, einvn_4 and a2bb2o_1 were characterised whole with the candidates and s
 The mixed family wins every target, as on the first cells, and the three remedies of the section above are part of it. The A to Z arcs of both inverting drivers miss on both edges, so they are left out whole; their fall edges stay within 5 % or 2 ps and are served by `guts delay`, their rise edges are not. Every a2bb2o_1 target is within 0.64 of the bound, and every enable edge of the two drivers is written. `guts check unseen` on these models compared 2,976 values of every served edge of the six cells, the worst at 0.60 of 5 % or 2 ps (einvn_4 A to Z fall slew at 1.60 V, 13.7 C, 0.041 ns, 23.1 fF).
 
 The einvp_2 enable fall table crosses zero steeply at slow slews (-85 ps at 3.6 fF to 35 ps at 8 fF at 1.5 ns), and needs 25 load points to keep every cell centre within 1 % or 0.4 ps of the model. The table limit `liberty.max_points` was raised from 24 to 32 for it, and the centre bound is unchanged.
+
+## Target forms and dense regions
+
+The misses listed in `signoff/pending` for the A to Z arcs of einvp_2, einvn_4 and ebufn_8 and the A0 and A1 arcs of mux2_4 were tried against the two target forms of the candidate list and three more dense regions. The forms are `square_slews = true` and `threshold_shares = [0.2, 0.3, 0.4]` in [fit]. The regions follow the first one in [[sample.dense]]:
+
+| region | cells and arcs | conditions | slews (share of the log range) | loads (share of the log range) | points a condition | runs added |
+|---|---|---|---|---|---|---|
+| fast slews | einvp_2 and einvn_4, A to Z | 1.90 and 1.95 V by 75 and 100 C | 0.2 to 0.6 (0.027 ns to 0.20 ns) | 0 to 0.2 | 6 | 24 an arc |
+| slow slews | einvp_2 and einvn_4, A to Z | 1.60, 1.80 and 1.95 V by -25, 25 and 100 C | 0.6 to 1 (0.20 ns to 1.5 ns) | 0 to 0.25 | 3 | 27 an arc |
+| slowest slews | ebufn_8 A to Z, mux2_4 A0 and A1 to X | 1.90 and 1.95 V by 75 and 100 C | 0.75 to 1 (0.43 ns to 1.5 ns) | 0 to 0.3 | 6 | 24 an arc, 48 for each mux2_4 arc (two side states) |
+
+The regions add 222 runs to the sample of the six cells. Every figure below comes from `guts run --cells CELL --arcs ARC --config FILE --build DIR --jobs 1` at commit 10d8b47, two runs at a time, with the simulation cache of a full run. FILE is `config/default.toml` of that commit with the split and fold seeds of [fit] set to one of the three pairs, with the forms turned off (`square_slews = false`, `threshold_shares = []`) in the rows without them, and with the three regions added in the rows with them. Each cell gives the worst ratio to the write bound under the seed pairs 4404 and 5505, 4405 and 5506, and 4406 and 5507, in that order.
+
+| remedy | einvp_2 rise slew | einvp_2 fall delay | einvn_4 rise slew | einvn_4 fall delay | ebufn_8 rise slew | mux2_4 A0 rise slew | mux2_4 A1 rise slew | worst other target of these arcs |
+|---|---|---|---|---|---|---|---|---|
+| none | 1.97, 2.30, 1.95 | 1.18, 1.23, 1.26 | 2.46, 2.00, 1.88 | 1.25, 1.19, 1.23 | 1.78, 1.42, 1.64 | 1.03, 1.02, 1.07 | 1.16, 1.40, 1.16 | 1.52 (einvp_2 fall slew, pair 3) |
+| forms | 1.97, 2.30, 1.95 | 1.18, 1.23, 1.26 | 2.46, 2.00, 1.88 | 1.25, 1.19, 1.19 | 1.78, 1.42, 1.64 | 1.03, 1.02, 1.07 | 1.16, 1.40, 1.16 | 1.52 (einvp_2 fall slew, pair 3) |
+| regions | 1.81, 2.34, 2.00 | 1.12, 1.02, 1.37 | 1.90, 1.97, 1.79 | 1.31, 1.31, 1.24 | 1.07, 1.24, 1.97 | 1.05, 1.04, 1.03 | 1.17, 1.00, 1.05 | 1.42 (mux2_4 A1 fall slew, pair 2) |
+| forms and regions | 1.81, 2.34, 2.00 | 1.12, 1.02, 1.30 | 1.90, 1.97, 1.79 | 1.31, 1.24, 1.24 | 1.07, 1.05, 1.97 | 1.05, 0.89, 1.03 | 1.17, 0.99, 1.03 | 1.42 (mux2_4 A1 fall slew, pair 2) |
+
+An edge is written only when both of its targets meet the bound, so the edges tell the same story more coarsely. Of the ten edges of these five arcs under the three seed pairs (30 in all), 7 were within the write bound with neither remedy, 7 with the forms, 9 with the regions and 10 with both. The geometric mean of the 30 edge ratios was 1.27, 1.27, 1.22 and 1.20.
+
+The forms alone changed one figure, einvn_4's fall delay under the third pair (1.23 to 1.19, the threshold form at share 0.4). The square form scored worse than the mixed family on every slew target of the five arcs (on einvn_4's rise slew 4.20, 2.48 and 3.19 against 2.46, 2.00 and 1.88), and on einvp_2's rise slew every square candidate was refused under all three pairs. The report gives no reason for the refusal. The likely one is the rank rule, because the weights 1 / (2 x value x bound) spread over several decades from the smallest to the largest slews. The threshold form scored 1.51, 1.74 and 1.67 on einvp_2's fall delay against 1.02, 1.23 and 1.26 for the mixed family, and no share below 0.4 won a target.
+
+The regions moved the figures both ways. They lowered einvn_4's rise slew under every pair and ebufn_8's and mux2_4's A1 rise slews under two, and they raised einvn_4's fall delay under every pair (1.25, 1.19 and 1.23 to 1.31, 1.31 and 1.24). They also brought the other targets of the inverting drivers down (the worst other target fell from 1.52 to 1.42), but they cost mux2_4's A1 fall edge under the second pair, whose fall slew rose from 0.97 to 1.42. With the regions in, the forms won six targets and raised none. The square form won ebufn_8's rise slew (1.24 to 1.05) and mux2_4's A0 rise slew (1.04 to 0.89) under the second pair and the A1 rise slew under the second and third, and the threshold form at share 0.4 won einvp_2's fall delay under the third pair and einvn_4's under the second. Both remedies are kept in the default configuration on these counts. Note that under the default pair no edge crosses the write bound either way. The default configuration of commit 6f383a2, run the same way with `--config config/default.toml`, gave exactly the first figure of each cell of the last row, and `guts delay` on the models of that run serves ebufn_8's A to Z rise edge (1.07 times the write bound, within 5 % or 2 ps) while leaving it out of the Liberty.
+
+The points that a region draws move the figures about as much as the remedies do. A trial with the forms, the fast-slew region for the inverting drivers and the slowest-slew region for ebufn_8 alone (run the same way at the same commit) raised einvn_4's rise slew to 3.03, 1.98 and 3.15, so the slow-slew region matters to the inverting drivers. In that trial ebufn_8 drew its region from another stream of the sample seed, because the region stood second in the list, and its rise slew came out at 1.07, 1.89 and 1.86 against 1.07, 1.05 and 1.97.
