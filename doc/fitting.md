@@ -197,7 +197,7 @@ The regions add 222 runs to the sample of the six cells. Every figure below come
 
 An edge is written only when both of its targets meet the bound, so the edges tell the same story more coarsely. Of the ten edges of these five arcs under the three seed pairs (30 in all), 7 were within the write bound with neither remedy, 7 with the forms, 9 with the regions and 10 with both. The geometric mean of the 30 edge ratios was 1.27, 1.27, 1.22 and 1.20.
 
-The forms alone changed one figure, einvn_4's fall delay under the third pair (1.23 to 1.19, the threshold form at share 0.4). The square form scored worse than the mixed family on every slew target of the five arcs (on einvn_4's rise slew 4.20, 2.48 and 3.19 against 2.46, 2.00 and 1.88), and on einvp_2's rise slew every square candidate was refused under all three pairs. The report gives no reason for the refusal. The likely one is the rank rule, because the weights 1 / (2 x value x bound) spread over several decades from the smallest to the largest slews. The threshold form scored 1.51, 1.74 and 1.67 on einvp_2's fall delay against 1.02, 1.23 and 1.26 for the mixed family, and no share below 0.4 won a target.
+The forms alone changed one figure, einvn_4's fall delay under the third pair (1.23 to 1.19, the threshold form at share 0.4). The square form scored worse than the mixed family on every slew target of the five arcs (on einvn_4's rise slew 4.20, 2.48 and 3.19 against 2.46, 2.00 and 1.88), and on einvp_2's rise slew every square candidate was refused under all three pairs. The rank rule refused them: a small program outside the repository that calls `guts::fit::fit` with the three square candidates on the sample of the first-pair run without remedies (commit 0f19aba) gave least to greatest singular values of 6.9e-11, 3.9e-12 and 4.2e-12, under the limit of 1e-10. The weights 1 / (2 x value x bound) spread about as the square of the range of the slews, which makes such a design ill conditioned. The threshold form scored 1.51, 1.74 and 1.67 on einvp_2's fall delay against 1.02, 1.23 and 1.26 for the mixed family, and no share below 0.4 won a target.
 
 The regions moved the figures both ways. They lowered einvn_4's rise slew under every pair and ebufn_8's and mux2_4's A1 rise slews under two, and they raised einvn_4's fall delay under every pair (1.25, 1.19 and 1.23 to 1.31, 1.31 and 1.24). They also brought the other targets of the inverting drivers down (the worst other target fell from 1.52 to 1.42), but they cost mux2_4's A1 fall edge under the second pair, whose fall slew rose from 0.97 to 1.42. With the regions in, the forms won six targets and raised none. The square form won ebufn_8's rise slew (1.24 to 1.05) and mux2_4's A0 rise slew (1.04 to 0.89) under the second pair and the A1 rise slew under the second and third, and the threshold form at share 0.4 won einvp_2's fall delay under the third pair and einvn_4's under the second. Both remedies are kept in the default configuration on these counts. Note that under the default pair no edge crosses the write bound either way. The default configuration of commit 6f383a2, run the same way with `--config config/default.toml`, gave exactly the first figure of each cell of the last row, and `guts delay` on the models of that run serves ebufn_8's A to Z rise edge (1.07 times the write bound, within 5 % or 2 ps) while leaving it out of the Liberty.
 
