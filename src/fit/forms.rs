@@ -274,5 +274,17 @@ mod tests {
         assert!(trials[0].result.as_ref().unwrap().worst_ratio > 1e-3, "a share off the surface's own fits worse");
         let refused = trials[2].result.as_ref().unwrap_err();
         assert!(refused.contains("0.45 of its swing"), "{refused}");
+
+        // read the model file back, then garble its share
+        let path = std::env::temp_dir().join(format!("guts-threshold-{}.json", std::process::id()));
+        model.write(&path).unwrap();
+        assert_eq!(super::super::Model::read(&path).unwrap().transform, threshold(0.3));
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.contains("\"share\": 0.3,"));
+        std::fs::write(&path, text.replace("\"share\": 0.3,", "\"share\": 0.5,")).unwrap();
+        let error = format!("{:#}", super::super::Model::read(&path).unwrap_err());
+        println!("  garbled share: {error}");
+        assert!(error.contains("share in [0, 0.5)"), "{error}");
+        std::fs::remove_file(&path).unwrap();
     }
 }
