@@ -6,7 +6,7 @@ use guts::liberty::{read, TimingSense};
 use guts::models::model_path;
 use guts::plan::arcs::{plan_cell, CellPlan, States};
 use guts::plan::load::{external_load, written_index};
-use guts::plan::sample::{arc_seed, sample, Set};
+use guts::plan::sample::{applies, arc_seed, sample, Set};
 use guts::target::TARGETS;
 use std::collections::BTreeSet;
 use std::path::Path;
@@ -117,12 +117,17 @@ fn testbench_load_is_the_index_less_the_z_capacitance() {
 fn shipped_samples_count_and_stay_in_range() {
     println!("sample of every shipped arc: counts by set, dense points, every point in range");
     let config = Config::embedded().unwrap();
-    let dense = &config.sample.dense;
-    let dense_conditions = dense.supplies.len() * dense.temperatures.len();
     for cell in ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"] {
         let plan = shipped(cell);
         for arc in &plan.arcs {
             let points = sample(&config, arc, arc_seed(cell, &arc.key)).unwrap();
+            let dense: usize = config
+                .sample
+                .dense
+                .iter()
+                .filter(|dense| applies(dense, arc, arc_seed(cell, &arc.key)))
+                .map(|dense| dense.supplies.len() * dense.temperatures.len() * dense.per_condition)
+                .sum();
 
             // count the grid and drawn points
             let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
@@ -132,10 +137,7 @@ fn shipped_samples_count_and_stay_in_range() {
             assert_eq!(grid, 5 * arc.slews.len() * arc.loads.len());
 
             // The plane corners repeat the grid at the five grid conditions.
-            assert_eq!(
-                drawn,
-                conditions * config.sample.drawn_per_condition - 5 * 4 + dense_conditions * dense.per_condition
-            );
+            assert_eq!(drawn, conditions * config.sample.drawn_per_condition - 5 * 4 + dense);
 
             // check the ranges
             let (slew_low, slew_high) = (arc.slews[0], arc.slews[arc.slews.len() - 1]);
@@ -168,4 +170,33 @@ fn knots_sit_at_the_inner_slew_index_values() {
         .collect();
     knots.dedup();
     assert_eq!(knots, arc.slews[1..arc.slews.len() - 1]);
+}
+
+#[test]
+fn a_dense_region_naming_none_of_its_cells_arcs_is_refused() {
+    println!("dense regions: one that names a cell but none of its arcs is refused when planned");
+    let region = |arcs: &str| {
+        guts::config::DEFAULT.replace(
+            "[unseen]",
+            &format!(
+                "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\n\
+                 slew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__ebufn_1\"]\n\
+                 arcs = [{arcs}]\n\n[unseen]"
+            ),
+        )
+    };
+    let cells = ["sky130_fd_sc_hd__ebufn_1".to_string()];
+
+    // name an arc of another cell
+    let config = Config::parse(&region("\"A0_X_combinational_positive_unate\"")).unwrap();
+    let shipped = guts::plan::Shipped::read(&config).unwrap();
+    let error = format!("{:#}", guts::plan::characterisation(&config, &shipped, &cells, &[]).unwrap_err());
+    println!("  {error}");
+    let key = format!("sample.dense[{}].arcs", config.sample.dense.len() - 1);
+    assert!(error.contains(&key), "{error}");
+
+    // name one of its arcs beside it
+    let config =
+        Config::parse(&region("\"A0_X_combinational_positive_unate\", \"A_Z_combinational_positive_unate\"")).unwrap();
+    assert!(guts::plan::characterisation(&config, &shipped, &cells, &[]).is_ok());
 }

@@ -168,12 +168,15 @@ pub fn fit_arc(
             edge: edge.name().to_string(),
             quantity: quantity.name().to_string(),
         };
-        let (model, trials) = fit_selecting(&identity, &sample, &selection, &candidates(config, arc, log), &options)
+        let mut listed = candidates(config, arc, log);
+        listed.extend(super::forms::candidates(config, arc, quantity, &sample, waveform)?);
+        let (model, trials) = fit_selecting(&identity, &sample, &selection, &listed, &options)
             .with_context(|| format!("fitting {cell} {name}"))?;
 
         // score each family
         let families = FAMILIES
             .iter()
+            .filter(|name| trials.iter().any(|trial| family(&trial.candidate) == **name))
             .map(|name| {
                 let best = trials
                     .iter()

@@ -266,6 +266,7 @@ impl Model {
                 bail!("model file {} has a log shift offset of {offset_per_slew}, not above zero", path.display());
             }
         }
+        model.transform.check().with_context(|| format!("model file {}", path.display()))?;
         let terms = model.basis.terms();
         match (&model.tree, kind.as_str()) {
             (None, KIND) => {
