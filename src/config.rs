@@ -231,10 +231,9 @@ impl Config {
                     "{key}.{part}: [{low}, {high}] is not a rising pair of shares within [0, 1]"
                 );
             }
-            // A region may name a cell that a smaller configuration leaves out, where it applies to
-            // nothing.
             for cell in &dense.cells {
                 crate::kit::check_name(cell).with_context(|| format!("{key}.cells"))?;
+                ensure!(self.cells.contains(cell), "{key}.cells: {cell} is not one of the configured cells");
             }
             for arc in &dense.arcs {
                 crate::kit::check_name(arc).with_context(|| format!("{key}.arcs"))?;
@@ -537,6 +536,14 @@ mod tests {
                 good.replace(
                     "[unseen]",
                     "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\nslew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__einvp_2;shell\"]\n\n[unseen]",
+                ),
+            ),
+            (
+                "added dense region naming a cell that is not configured",
+                added.as_str(),
+                good.replace(
+                    "[unseen]",
+                    "[[sample.dense]]\nsupplies = [1.95]\ntemperatures = [100.0]\nper_condition = 2\nslew_part = [0.0, 0.5]\nload_part = [0.0, 0.2]\ncells = [\"sky130_fd_sc_hd__einvp_4\"]\n\n[unseen]",
                 ),
             ),
             (

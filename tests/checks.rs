@@ -26,16 +26,29 @@ fn written_build(name: &str) -> PathBuf {
     build
 }
 
-/// The cells line of the embedded default
-const CELLS: &str = "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__einvn_4\", \"sky130_fd_sc_hd__mux2_4\", \"sky130_fd_sc_hd__a2bb2o_1\"]";
-
 /// A configuration file in a folder: the embedded default with only the given cells
 fn config_with(folder: &Path, cells: &[&str]) -> PathBuf {
-    assert_eq!(guts::config::DEFAULT.matches(CELLS).count(), 1, "the default's cells line changed");
-    let listed: Vec<String> = cells.iter().map(|cell| format!("\"{cell}\"")).collect();
     let path = folder.join("cells.toml");
-    std::fs::write(&path, guts::config::DEFAULT.replace(CELLS, &format!("cells = [{}]", listed.join(", ")))).unwrap();
+    std::fs::write(&path, toml::to_string(&config_table(cells)).unwrap()).unwrap();
     path
+}
+
+/// The embedded default as a table, with only the given cells and the dense regions of those cells
+fn config_table(cells: &[&str]) -> toml::Table {
+    let mut table: toml::Table = guts::config::DEFAULT.parse().unwrap();
+    let listed = |value: &toml::Value| cells.contains(&value.as_str().unwrap());
+    table.insert("cells".into(), toml::Value::Array(cells.iter().map(|cell| toml::Value::from(*cell)).collect()));
+
+    // keep the regions of the listed cells
+    let sample = table.get_mut("sample").unwrap().as_table_mut().unwrap();
+    let regions = sample.get_mut("dense").unwrap().as_array_mut().unwrap();
+    regions.retain(|region| region.get("cells").map_or(true, |named| named.as_array().unwrap().iter().any(listed)));
+    for region in regions.iter_mut() {
+        if let Some(named) = region.get_mut("cells") {
+            named.as_array_mut().unwrap().retain(listed);
+        }
+    }
+    table
 }
 
 #[test]
@@ -76,13 +89,11 @@ fn every_own_check_reads_the_kits_netlist() {
 fn unseen_fails_for_a_cell_without_models() {
     println!("check unseen: a configured cell with no models fails and says where it looked");
     let dir = folder("no-models");
-    let text = guts::config::DEFAULT
-        .replace(
-            "cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__einvn_4\", \"sky130_fd_sc_hd__mux2_4\", \"sky130_fd_sc_hd__a2bb2o_1\"]",
-            "cells = [\"sky130_fd_sc_hd__ebufn_2\"]",
-        )
-        .replace("[settle.sky130_fd_sc_hd__mux2_4]", "[settle.sky130_fd_sc_hd__ebufn_2]");
-    assert!(text.contains("ebufn_2\"]"), "the configuration was not changed");
+    let mut table = config_table(&["sky130_fd_sc_hd__ebufn_2"]);
+    let settle = table["settle"].as_table_mut().unwrap();
+    let estimate = settle["sky130_fd_sc_hd__mux2_4"].clone();
+    settle.insert("sky130_fd_sc_hd__ebufn_2".into(), estimate);
+    let text = toml::to_string(&table).unwrap();
     let config = dir.join("ebufn_2.toml");
     std::fs::write(&config, text).unwrap();
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))

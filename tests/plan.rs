@@ -120,12 +120,12 @@ fn shipped_samples_count_and_stay_in_range() {
     for cell in ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__mux2_4"] {
         let plan = shipped(cell);
         for arc in &plan.arcs {
-            let points = sample(&config, arc, arc_seed(cell, &arc.key)).unwrap();
+            let points = sample(&config, cell, arc, arc_seed(cell, &arc.key)).unwrap();
             let dense: usize = config
                 .sample
                 .dense
                 .iter()
-                .filter(|dense| applies(dense, arc, arc_seed(cell, &arc.key)))
+                .filter(|dense| applies(dense, cell, arc))
                 .map(|dense| dense.supplies.len() * dense.temperatures.len() * dense.per_condition)
                 .sum();
 

@@ -45,7 +45,7 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
             let points = sample::unseen(config, arc, Set::Acceptance, seed)?;
 
             // keep them apart
-            let mut known = sample::sample(config, arc, seed)?;
+            let mut known = sample::sample(config, cell, arc, seed)?;
             known.extend(sample::unseen(config, arc, Set::Selection, seed)?);
             sample::check_apart(&known, &points)?;
 

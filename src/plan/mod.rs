@@ -235,7 +235,7 @@ pub fn characterisation(
         for arc in plan.arcs.iter().filter(|arc| only.is_empty() || only.contains(&arc.key.name())) {
             // draw the points apart
             let seed = sample::arc_seed(cell, &arc.key);
-            let mut points = sample::sample(config, arc, seed)?;
+            let mut points = sample::sample(config, cell, arc, seed)?;
             let selection = sample::unseen(config, arc, Set::Selection, seed)?;
             sample::check_apart(&points, &selection)?;
             points.extend(selection);

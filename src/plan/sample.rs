@@ -70,18 +70,16 @@ fn part(shares: [f64; 2], low: f64, high: f64) -> (f64, f64) {
     (end(shares[0]), end(shares[1]))
 }
 
-/// Whether a dense region takes the arc. The cell is matched by the arc's seed offset, which hashes
-/// the cell and arc names, so that every caller that draws the sample of an arc draws the same
-/// points.
-pub fn applies(dense: &Dense, arc: &Arc, seed_offset: u64) -> bool {
-    let cell = dense.cells.is_empty() || dense.cells.iter().any(|cell| arc_seed(cell, &arc.key) == seed_offset);
+/// Whether a dense region takes the arc of a cell
+pub fn applies(dense: &Dense, cell: &str, arc: &Arc) -> bool {
+    let taken = dense.cells.is_empty() || dense.cells.iter().any(|name| name == cell);
     let named = dense.arcs.is_empty() || dense.arcs.contains(&arc.key.name());
-    cell && named
+    taken && named
 }
 
 /// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
 /// the supply and temperature range, and drawn points at each sample condition.
-pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
+pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
     // list the grid corners
     let mut conditions = Vec::new();
     let mut corners: Vec<(f64, f64)> =
@@ -132,7 +130,7 @@ pub fn sample(config: &Config, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, 
             // draw the dense points of each region here
             for (index, dense) in config.sample.dense.iter().enumerate() {
                 let here = dense.supplies.contains(&supply) && dense.temperatures.contains(&temperature);
-                if !(here && applies(dense, arc, seed_offset)) {
+                if !(here && applies(dense, cell, arc)) {
                     continue;
                 }
 
@@ -245,7 +243,7 @@ mod tests {
     fn sample_holds_grids_plane_corners_and_edges() {
         println!("sample: grids, plane corners and edges at every condition");
         let config = Config::embedded().unwrap();
-        let points = sample(&config, &arc(), 7).unwrap();
+        let points = sample(&config, "sky130_fd_sc_hd__ebufn_1", &arc(), 7).unwrap();
         // count the grid points
         let grid = points.iter().filter(|(set, _)| *set == Set::Grid).count();
         assert_eq!(grid, 9 * 5, "a 3 x 3 grid at the written corner and the four range corners");
@@ -275,7 +273,7 @@ mod tests {
         }
 
         // repeat with the same seed
-        assert_eq!(points, sample(&config, &arc(), 7).unwrap());
+        assert_eq!(points, sample(&config, "sky130_fd_sc_hd__ebufn_1", &arc(), 7).unwrap());
     }
 
     #[test]
@@ -283,7 +281,7 @@ mod tests {
         println!("sample: dense points at the hot, high-supply conditions, slews in the slow part");
         let config = Config::embedded().unwrap();
         let dense = &config.sample.dense[0];
-        let points = sample(&config, &arc(), 7).unwrap();
+        let points = sample(&config, "sky130_fd_sc_hd__ebufn_1", &arc(), 7).unwrap();
         let slow_low = (1.5f64.ln() - (1.0 - dense.slew_part[0]) * (1.5f64 / 0.01).ln()).exp();
 
         // count the drawn points at each condition
@@ -324,7 +322,7 @@ mod tests {
         // drop the dense points
         let mut sparse = config.clone();
         sparse.sample.dense[0].per_condition = 0;
-        let fewer = sample(&sparse, &arc(), 7).unwrap();
+        let fewer = sample(&sparse, "sky130_fd_sc_hd__ebufn_1", &arc(), 7).unwrap();
         assert_eq!(points.len() - fewer.len(), dense.supplies.len() * dense.temperatures.len() * dense.per_condition);
         assert!(fewer.iter().all(|point| points.contains(point)), "the other points stay where they were");
     }
@@ -367,7 +365,7 @@ mod tests {
         let config = Config::embedded().unwrap();
         let seed = arc_seed("sky130_fd_sc_hd__einvp_2", &arc().key);
         let expected = single_table_points(&config, seed, 0.5, 12);
-        let drawn: Vec<Condition> = sample(&config, &arc(), seed).unwrap().into_iter().map(|(_, c)| c).collect();
+        let drawn: Vec<Condition> = sample(&config, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap().into_iter().map(|(_, c)| c).collect();
         assert_eq!(expected.len(), 48);
         for point in &expected {
             assert!(drawn.contains(point), "{point:?} is no longer drawn");
@@ -375,7 +373,7 @@ mod tests {
 
         // add a second region
         let more = with_region(&config, REGION);
-        let grown: Vec<Condition> = sample(&more, &arc(), seed).unwrap().into_iter().map(|(_, c)| c).collect();
+        let grown: Vec<Condition> = sample(&more, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap().into_iter().map(|(_, c)| c).collect();
         assert_eq!(grown.len(), drawn.len() + 5);
         assert!(drawn.iter().all(|point| grown.contains(point)), "the first region's points stay");
     }
@@ -386,8 +384,8 @@ mod tests {
         let config = Config::embedded().unwrap();
         let more = with_region(&config, REGION);
         let seed = arc_seed("sky130_fd_sc_hd__einvp_2", &arc().key);
-        let before = sample(&config, &arc(), seed).unwrap();
-        let after = sample(&more, &arc(), seed).unwrap();
+        let before = sample(&config, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap();
+        let after = sample(&more, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap();
         let added: Vec<&Condition> =
             after.iter().filter(|point| !before.contains(point)).map(|(_, condition)| condition).collect();
 
@@ -405,39 +403,38 @@ mod tests {
         }
 
         // repeat from the same seeds
-        assert_eq!(after, sample(&more, &arc(), seed).unwrap());
+        assert_eq!(after, sample(&more, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap());
         let mut accepted = more.clone();
         accepted.unseen.acceptance_seed += 1;
         accepted.unseen.selection_seed += 1;
-        assert_eq!(after, sample(&accepted, &arc(), seed).unwrap(), "the unseen seeds move no sample point");
+        assert_eq!(after, sample(&accepted, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap(), "the unseen seeds move no sample point");
         let mut reseeded = more.clone();
         reseeded.sample.seed += 1;
-        let moved = sample(&reseeded, &arc(), seed).unwrap();
+        let moved = sample(&reseeded, "sky130_fd_sc_hd__einvp_2", &arc(), seed).unwrap();
         assert!(added.iter().all(|point| !moved.iter().any(|(_, other)| other == *point)));
 
         // leave other cells and arcs alone
         let other_cell = arc_seed("sky130_fd_sc_hd__einvn_4", &arc().key);
-        assert_eq!(sample(&config, &arc(), other_cell).unwrap(), sample(&more, &arc(), other_cell).unwrap());
+        assert_eq!(sample(&config, "sky130_fd_sc_hd__einvn_4", &arc(), other_cell).unwrap(), sample(&more, "sky130_fd_sc_hd__einvn_4", &arc(), other_cell).unwrap());
         let mut other_arc = arc();
         other_arc.key.related = "TE".into();
         let other = arc_seed("sky130_fd_sc_hd__einvp_2", &other_arc.key);
-        assert_eq!(sample(&config, &other_arc, other).unwrap(), sample(&more, &other_arc, other).unwrap());
+        assert_eq!(sample(&config, "sky130_fd_sc_hd__einvp_2", &other_arc, other).unwrap(), sample(&more, "sky130_fd_sc_hd__einvp_2", &other_arc, other).unwrap());
     }
 
     #[test]
     fn regions_apply_by_cell_and_arc() {
         println!("dense regions: empty lists take every cell and arc, named lists only theirs");
         let config = with_region(&Config::embedded().unwrap(), REGION);
-        let key = arc().key;
         let (first, second) = (&config.sample.dense[0], config.sample.dense.last().unwrap());
         for cell in ["sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_4"] {
-            assert!(applies(first, &arc(), arc_seed(cell, &key)));
+            assert!(applies(first, cell, &arc()));
         }
-        assert!(applies(second, &arc(), arc_seed("sky130_fd_sc_hd__einvp_2", &key)));
-        assert!(!applies(second, &arc(), arc_seed("sky130_fd_sc_hd__einvn_4", &key)));
+        assert!(applies(second, "sky130_fd_sc_hd__einvp_2", &arc()));
+        assert!(!applies(second, "sky130_fd_sc_hd__einvn_4", &arc()));
         let mut negative = arc();
         negative.key.sense = TimingSense::NegativeUnate;
-        assert!(!applies(second, &negative, arc_seed("sky130_fd_sc_hd__einvp_2", &negative.key)));
+        assert!(!applies(second, "sky130_fd_sc_hd__einvp_2", &negative));
     }
 
     #[test]
@@ -479,7 +476,7 @@ mod tests {
     fn unseen_point_in_the_sample_is_refused() {
         println!("unseen points apart from the sample");
         let config = Config::embedded().unwrap();
-        let known = sample(&config, &arc(), 7).unwrap();
+        let known = sample(&config, "sky130_fd_sc_hd__ebufn_1", &arc(), 7).unwrap();
         let fresh = unseen(&config, &arc(), Set::Acceptance, 7).unwrap();
         assert!(check_apart(&known, &fresh).is_ok());
 
