@@ -267,3 +267,22 @@ The forms alone changed one figure, einvn_4's fall delay under the third pair (1
 The regions moved the figures both ways. They lowered einvn_4's rise slew under every pair and ebufn_8's and mux2_4's A1 rise slews under two, and they raised einvn_4's fall delay under every pair (1.25, 1.19 and 1.23 to 1.31, 1.31 and 1.24). They also brought the other targets of the inverting drivers down (the worst other target fell from 1.52 to 1.42), but they cost mux2_4's A1 fall edge under the second pair, whose fall slew rose from 0.97 to 1.42. With the regions in, the forms won six targets and raised none. The square form won ebufn_8's rise slew (1.24 to 1.05) and mux2_4's A0 rise slew (1.04 to 0.89) under the second pair and the A1 rise slew under the second and third, and the threshold form at share 0.4 won einvp_2's fall delay under the third pair and einvn_4's under the second. Both remedies are kept in the default configuration on these counts. Note that under the default pair no edge crosses the write bound either way. The default configuration of commit 6f383a2, run the same way with `--config config/default.toml`, gave exactly the first figure of each cell of the last row, and `guts delay` on the models of that run serves ebufn_8's A to Z rise edge (1.07 times the write bound, within 5 % or 2 ps) while leaving it out of the Liberty.
 
 The points that a region draws move the figures about as much as the remedies do. A trial with the forms, the fast-slew region for the inverting drivers and the slowest-slew region for ebufn_8 alone (run the same way at the same commit) raised einvn_4's rise slew to 3.03, 1.98 and 3.15, so the slow-slew region matters to the inverting drivers. In that trial ebufn_8 drew its region from another stream of the sample seed, because the region stood second in the list, and its rise slew came out at 1.07, 1.89 and 1.86 against 1.07, 1.05 and 1.97.
+
+### All remedies together
+
+With the model tree, the forms and the regions in one build, the same five arcs give the figures below. Every run was `guts run --cells CELL --arcs ARC --config FILE --build DIR --jobs 1` with the binary of commit 1092e74 (the merge of the three remedies), every transient from the cache, FILE as above with the remedies on. The kind that shipped is given where it is not the MLR.
+
+| target | 4404 and 5505 | 4405 and 5506 | 4406 and 5507 |
+|---|---|---|---|
+| einvp_2 A to Z rise slew | 1.81 | 2.34 | 2.00 |
+| einvp_2 A to Z fall delay | 1.12 | 1.02 | 1.30 |
+| einvp_2 A to Z fall slew | 0.92 | 0.92 | 1.06 |
+| einvn_4 A to Z rise slew | 1.90 | 1.97 | 1.79 |
+| einvn_4 A to Z fall delay | 1.31 | 1.24 | 1.24 |
+| einvn_4 A to Z fall slew | 1.16 | 1.07 | 1.03 |
+| ebufn_8 A to Z rise slew | 0.81 (model tree) | 0.91 (model tree) | 1.00 (model tree) |
+| mux2_4 A0 to X rise slew | 1.05 | 0.89 | 1.03 |
+| mux2_4 A1 to X rise slew | 1.17 | 0.99 | 0.77 (model tree) |
+| mux2_4 A1 to X fall slew | 0.88 | 1.42 | 0.94 |
+
+Together they bring ebufn_8's A to Z rise edge within the write rule under every seed pair, because the model tree follows the slowest-slew region that the sample now holds (the tree alone gave 1.31, 1.51 and 2.28, the region alone 1.07, 1.24 and 1.97). Under the default pair no other edge of these arcs crosses the bound. The rise slews of the inverting drivers stay at 1.8 to 2.3 times the bound under every pair and every remedy, and their fall delays at 1.0 to 1.3 times, so their A to Z edges are still left out. mux2_4's A0 and A1 rise edges pass under one and two of the three pairs, not under the default one.
