@@ -280,9 +280,9 @@ With the model tree, the forms and the regions in one build, the same five arcs 
 | einvn_4 A to Z rise slew | 1.90 | 1.97 | 1.79 |
 | einvn_4 A to Z fall delay | 1.31 | 1.24 | 1.24 |
 | einvn_4 A to Z fall slew | 1.16 | 1.07 | 1.03 |
-| ebufn_8 A to Z rise slew | 0.81 (model tree) | 0.91 (model tree) | 1.00 (model tree) |
+| ebufn_8 A to Z rise slew | 0.81 (model tree) | 0.91 (model tree) | 1.00 (model tree, just over the bound, not written) |
 | mux2_4 A0 to X rise slew | 1.05 | 0.89 | 1.03 |
 | mux2_4 A1 to X rise slew | 1.17 | 0.99 | 0.77 (model tree) |
 | mux2_4 A1 to X fall slew | 0.88 | 1.42 | 0.94 |
 
-Together they bring ebufn_8's A to Z rise edge within the write rule under every seed pair, because the model tree follows the slowest-slew region that the sample now holds (the tree alone gave 1.31, 1.51 and 2.28, the region alone 1.07, 1.24 and 1.97). Under the default pair no other edge of these arcs crosses the bound. The rise slews of the inverting drivers stay at 1.8 to 2.3 times the bound under every pair and every remedy, and their fall delays at 1.0 to 1.3 times, so their A to Z edges are still left out. mux2_4's A0 and A1 rise edges pass under one and two of the three pairs, not under the default one.
+Together they bring ebufn_8's A to Z rise edge within the write rule under the first two seed pairs and to its edge under the third (1.00, rounded up from just over the bound, so not written), because the model tree follows the slowest-slew region that the sample now holds (the tree alone gave 1.31, 1.51 and 2.28, the region alone 1.07, 1.24 and 1.97). Under the default pair no other edge of these arcs crosses the bound. The rise slews of the inverting drivers stay at 1.8 to 2.3 times the bound under every pair and every remedy, and their fall delays at 1.0 to 1.3 times, so their A to Z edges are still left out. mux2_4's A0 and A1 rise edges pass under one and two of the three pairs, not under the default one.
