@@ -83,6 +83,14 @@ fn use_ratio(figures: &[&Figures]) -> Option<f64> {
     figures.iter().map(|figures| figures.worst_use_ratio).try_fold(0.0, |worst: f64, ratio| Some(worst.max(ratio?)))
 }
 
+/// Whether a model tree ships in place of an MLR that misses the write bound, each given by its
+/// worst ratio to the write bound and to the use bound. The tree ships where it meets the write
+/// bound, or where only it meets the use bound.
+fn ships_tree(mlr: (f64, Option<f64>), tree: (f64, Option<f64>)) -> bool {
+    let within = |ratio: Option<f64>| ratio.is_some_and(|ratio| ratio <= 1.0);
+    tree.0 <= 1.0 || (!within(mlr.1) && within(tree.1))
+}
+
 /// Worst ratio of a model to the write bound and to the use bound on the out-of-fold, test and
 /// selection points
 fn worst(model: &Model) -> Result<(f64, Option<f64>)> {
@@ -230,9 +238,7 @@ pub fn fit_arc(
                 trees.iter().map(|(_, tree)| Some((score(tree)?, tree.tree.as_ref()?.leaves()))).collect();
             if let Some(best) = choose_least(&scores) {
                 let tree = trees.swap_remove(best);
-                let (tree_worst, tree_use) = worst(&tree.1)?;
-                let within = |ratio: Option<f64>| ratio.is_some_and(|ratio| ratio <= 1.0);
-                if tree_worst <= 1.0 || (!within(mlr_use) && within(tree_use)) {
+                if ships_tree((mlr_worst, mlr_use), worst(&tree.1)?) {
                     shipped = tree;
                 }
             }
@@ -299,6 +305,24 @@ mod tests {
             worst_absolute: 0.001,
             histogram: vec![0; 12],
             worst_use_ratio: use_ratio,
+        }
+    }
+
+    #[test]
+    fn a_tree_ships_only_where_it_meets_a_bound_that_the_mlr_misses() {
+        println!("shipping order: the MLR keeps its place unless the tree meets a bound that it misses");
+        let cases = [
+            ((1.20, Some(0.72)), (0.99, Some(0.59)), true),
+            ((1.20, Some(0.72)), (1.01, Some(0.61)), false),
+            ((1.80, Some(1.08)), (1.60, Some(0.96)), true),
+            ((1.80, Some(1.08)), (1.70, Some(1.02)), false),
+            ((1.60, Some(0.96)), (1.80, Some(1.08)), false),
+            ((1.80, None), (1.60, Some(0.96)), true),
+            ((1.20, Some(0.72)), (1.10, None), false),
+        ];
+        for (mlr, tree, ships) in cases {
+            println!("  MLR {mlr:?}, tree {tree:?}: ships the tree {ships}");
+            assert_eq!(ships_tree(mlr, tree), ships);
         }
     }
 
