@@ -10,9 +10,10 @@ vsupply vpwr 0 {{supply}}
 xdut {{connections}} {{cell}}
 * An ideal source holds the output, so no load is placed. Each run sets its
 * level to the header's output threshold of the table's edge. The voltage of
-* node scaled is its current divided by the disable fraction, which crosses
-* the current held before the edge when the current has fallen to that
-* fraction.
+* node scaled_rise (0 to Z) or scaled_fall (1 to Z) is its current divided by
+* the share of that edge's criterion, which crosses the current held before
+* the edge when the current has fallen to that share.
 vheld {{output}} 0 0
-hscaled scaled 0 vheld {{gain}}
+hscaled_rise scaled_rise 0 vheld {{gain_rise}}
+hscaled_fall scaled_fall 0 vheld {{gain_fall}}
 .end

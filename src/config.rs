@@ -1,5 +1,6 @@
 // Run configuration
 
+use crate::criterion::{Criteria, Criterion};
 use anyhow::{bail, ensure, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -101,19 +102,54 @@ pub struct Capacitance {
     pub ac_biases: usize,
 }
 
-/// Disable criterion: the driver current into a source that holds the output at 50 % of the
-/// supply falls to `fraction` of its value before the edge. The study compares each of
-/// `candidates` with the shipped disable tables.
+/// Disable criterion of one edge as the configuration names it
+#[derive(Debug, Clone, Copy, PartialEq, Deserialize)]
+#[serde(rename_all = "lowercase", deny_unknown_fields)]
+pub enum Named {
+    Current(f64),
+    Charge(f64),
+}
+
+/// Disable criteria: the one of each edge that `guts run` measures, and the candidates of the study
+/// that must choose them
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Disable {
-    pub fraction: f64,
-    pub candidates: Vec<f64>,
-    /// Cells whose shipped disable tables choose the fraction
+    pub zero_to_z: Named,
+    pub one_to_z: Named,
+    pub current_shares: Vec<f64>,
+    pub charge_shares: Vec<f64>,
+    pub charge_window_ns: f64,
+    /// Slews a decade of the continuity sweep
+    pub sweep_per_decade: usize,
+    /// Share of the write bound that a point of the sweep may depart from the local trend
+    pub continuity_share: f64,
+    /// Cells whose shipped disable tables choose the criteria
     pub study_cells: Vec<String>,
     /// Cells whose medians are reported beside the study, without a say in the choice
     #[serde(default)]
     pub report_cells: Vec<String>,
+}
+
+impl Disable {
+    pub fn criterion(&self, named: Named) -> Criterion {
+        match named {
+            Named::Current(share) => Criterion::Current(share),
+            Named::Charge(share) => Criterion::Charge { charge: share, window_ns: self.charge_window_ns },
+        }
+    }
+
+    /// The configured criterion of each edge
+    pub fn criteria(&self) -> Criteria {
+        Criteria { zero_to_z: vec![self.criterion(self.zero_to_z)], one_to_z: vec![self.criterion(self.one_to_z)] }
+    }
+
+    /// Every candidate, the shares of the current first
+    pub fn candidates(&self) -> Vec<Criterion> {
+        let current = self.current_shares.iter().map(|&share| Named::Current(share));
+        let charge = self.charge_shares.iter().map(|&share| Named::Charge(share));
+        current.chain(charge).map(|named| self.criterion(named)).collect()
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -278,27 +314,55 @@ impl Config {
             self.capacitance.ac_biases
         );
 
-        // check the disable criterion
-        for (key, value) in std::iter::once(("disable.fraction", self.disable.fraction))
-            .chain(self.disable.candidates.iter().map(|value| ("disable.candidates", *value)))
+        // check the disable criteria
+        let disable = &self.disable;
+        for (key, value) in disable
+            .current_shares
+            .iter()
+            .map(|value| ("disable.current_shares", *value))
+            .chain(disable.charge_shares.iter().map(|value| ("disable.charge_shares", *value)))
+            .chain([("disable.zero_to_z", disable.criterion(disable.zero_to_z).share())])
+            .chain([("disable.one_to_z", disable.criterion(disable.one_to_z).share())])
         {
-            ensure!(value > 0.0 && value < 1.0, "{key}: the fraction {value} lies outside (0, 1)");
+            ensure!(value > 0.0 && value < 1.0, "{key}: the share {value} lies outside (0, 1)");
         }
-        ensure!(!self.disable.candidates.is_empty(), "disable.candidates: no candidate fraction is listed");
-        ensure!(!self.disable.study_cells.is_empty(), "disable.study_cells: no cell is listed");
+        ensure!(
+            disable.current_shares.len() + disable.charge_shares.len() >= 2,
+            "disable.current_shares and disable.charge_shares: the study needs two or more candidates"
+        );
+        for (key, shares) in
+            [("disable.current_shares", &disable.current_shares), ("disable.charge_shares", &disable.charge_shares)]
+        {
+            for (index, share) in shares.iter().enumerate() {
+                ensure!(!shares[..index].contains(share), "{key}: {share} is listed twice");
+            }
+        }
+        let window = disable.charge_window_ns;
+        ensure!(
+            window.is_finite() && window > 0.0,
+            "disable.charge_window_ns: the window {window} ns is not above zero"
+        );
+        ensure!(
+            disable.sweep_per_decade >= 2,
+            "disable.sweep_per_decade: {} slews a decade is too few",
+            disable.sweep_per_decade
+        );
+        let share = disable.continuity_share;
+        ensure!(share.is_finite() && share > 0.0, "disable.continuity_share: {share} is not above zero");
+        ensure!(!disable.study_cells.is_empty(), "disable.study_cells: no cell is listed");
         for (key, cells) in
-            [("disable.study_cells", &self.disable.study_cells), ("disable.report_cells", &self.disable.report_cells)]
+            [("disable.study_cells", &disable.study_cells), ("disable.report_cells", &disable.report_cells)]
         {
             for cell in cells {
                 crate::kit::check_name(cell).context(key)?;
                 ensure!(self.settle.contains_key(cell), "{key}: cell {cell} has no settling estimate");
             }
         }
-        ensure!(
-            self.disable.candidates.contains(&self.disable.fraction),
-            "disable.fraction: {} is not one of disable.candidates",
-            self.disable.fraction
-        );
+        let candidates = disable.candidates();
+        for (key, named) in [("disable.zero_to_z", disable.zero_to_z), ("disable.one_to_z", disable.one_to_z)] {
+            let criterion = disable.criterion(named);
+            ensure!(candidates.contains(&criterion), "{key}: {criterion} is not one of the candidates");
+        }
 
         // check the settling estimates
         for (cell, settle) in &self.settle {
@@ -349,6 +413,12 @@ fn within(value: f64, range: [f64; 2]) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// The configuration with the line that begins with `start` replaced
+    fn with_line(text: &str, start: &str, line: &str) -> String {
+        assert!(text.lines().any(|known| known.starts_with(start)), "no line begins with {start}");
+        text.lines().map(|known| if known.starts_with(start) { line } else { known }).collect::<Vec<_>>().join("\n")
+    }
 
     #[test]
     fn embedded_default_reads() {
@@ -480,16 +550,50 @@ mod tests {
                 "unseen.selection_seed",
                 good.replace("acceptance_seed = 3303", "acceptance_seed = 2202"),
             ),
-            ("disable fraction of one", "disable.fraction", good.replace("fraction = 0.05\n", "fraction = 1.0\n")),
             (
-                "disable fraction not a candidate",
-                "disable.fraction",
-                good.replace("fraction = 0.05\n", "fraction = 0.15\n"),
+                "disable share of one",
+                "disable.zero_to_z",
+                with_line(&good, "zero_to_z = ", "zero_to_z = { current = 1.0 }"),
+            ),
+            (
+                "disable criterion not a candidate",
+                "disable.one_to_z",
+                with_line(&good, "one_to_z = ", "one_to_z = { current = 0.15 }"),
+            ),
+            (
+                "charge criterion not a candidate",
+                "disable.one_to_z",
+                with_line(&good, "one_to_z = ", "one_to_z = { charge = 0.05 }"),
+            ),
+            (
+                "disable criterion of no kind",
+                "zero_to_z = { voltage",
+                with_line(&good, "zero_to_z = ", "zero_to_z = { voltage = 0.5 }"),
             ),
             (
                 "disable candidate of zero",
-                "disable.candidates",
-                good.replace("candidates = [0.01,", "candidates = [0.0, 0.01,"),
+                "disable.current_shares",
+                good.replace("current_shares = [0.01,", "current_shares = [0.0, 0.01,"),
+            ),
+            (
+                "charge candidate twice",
+                "disable.charge_shares",
+                good.replace("charge_shares = [0.1,", "charge_shares = [0.1, 0.1,"),
+            ),
+            (
+                "charge window of zero",
+                "disable.charge_window_ns",
+                good.replace("charge_window_ns = 2.5", "charge_window_ns = 0.0"),
+            ),
+            (
+                "sweep of one slew a decade",
+                "disable.sweep_per_decade",
+                good.replace("sweep_per_decade = 20", "sweep_per_decade = 1"),
+            ),
+            (
+                "continuity share of zero",
+                "disable.continuity_share",
+                good.replace("continuity_share = 0.5", "continuity_share = 0.0"),
             ),
             (
                 "report cell without settling estimate",

@@ -4,6 +4,7 @@ pub mod bound;
 pub mod check;
 pub mod condition;
 pub mod config;
+pub mod criterion;
 pub mod delay;
 pub mod fit;
 pub mod function;

@@ -1,6 +1,7 @@
 // Waveform measurement
 
 use crate::condition::Condition;
+use crate::criterion::Criterion;
 use crate::plan::arcs::{Arc, SideState};
 use crate::plan::sample::Set;
 use crate::plan::{Characterisation, Testbench};
@@ -85,14 +86,13 @@ pub enum Measure {
     /// capacitance a window in pF.
     Charge { current: String, supply: f64, windows: Vec<(f64, f64)> },
     /// Disable delay of each release for each criterion, window by window, in ns: from the input
-    /// threshold until the current into the source that holds the output has fallen to the
-    /// criterion's share of its value before the edge
+    /// threshold until the current into the source that holds the output meets the criterion
     Release {
         input: String,
         current: String,
         supply: f64,
         levels: Levels,
-        criteria: Vec<f64>,
+        criteria: Vec<Criterion>,
         windows: Vec<ReleaseWindow>,
     },
     /// Capacitance from the imaginary part of the source current of a unit AC excitation, one value
@@ -320,15 +320,15 @@ pub fn edges(
     Ok(values)
 }
 
-/// Disable delays of each release for each criterion, in ns. The current is signed, so a criterion
-/// is met where the current's ratio to its value before the edge falls through it.
+/// Disable delays of each release for each criterion, in ns. The current is signed, so a share of
+/// the current is met where the current's ratio to its value before the edge falls through it.
 pub fn releases(
     time: &[f64],
     input: &[f64],
     current: &[f64],
     supply: f64,
     levels: &Levels,
-    criteria: &[f64],
+    criteria: &[Criterion],
     windows: &[ReleaseWindow],
 ) -> Result<Vec<f64>, Miss> {
     check_samples(time, &[input, current])?;
@@ -355,24 +355,98 @@ pub fn releases(
         let input_time = crossing(time, input, input_level, window.input_rises, window.input_start)
             .ok_or_else(|| miss(false, format!("release {release}: the input never crosses {input_level:.4} V")))?;
 
-        // find each criterion's crossing
+        // meet each criterion
         for &criterion in criteria {
-            let level = criterion * before;
-            let found = crossing(time, current, level, before < 0.0, window.input_start).filter(|&t| t <= window.end);
-            let Some(released) = found else {
-                return Err(miss(
-                    true,
-                    format!(
-                        "release {release}: the current does not fall to {:.0} % of {before:.4e} A before {:.4e} s",
-                        criterion * 100.0,
-                        window.end
-                    ),
-                ));
+            let released = match criterion {
+                Criterion::Current(share) => {
+                    let level = share * before;
+                    let found =
+                        crossing(time, current, level, before < 0.0, window.input_start).filter(|&t| t <= window.end);
+                    found.ok_or_else(|| {
+                        miss(
+                            true,
+                            format!(
+                                "release {release}: the current does not fall to {:.0} % of {before:.4e} A before {:.4e} s",
+                                share * 100.0,
+                                window.end
+                            ),
+                        )
+                    })?
+                }
+                Criterion::Charge { charge, window_ns } => {
+                    charge_time(time, current, before, input_time, charge, window_ns * 1e-9)
+                        .map_err(|error| miss(error.retry, format!("release {release}: {}", error.reason)))?
+                }
             };
             values.push((released - input_time) * 1e9);
         }
     }
     Ok(values)
+}
+
+/// Time at which the charge delivered since `start`, less the settled current times the time,
+/// reaches `share` of its total over a window of `length` s. The settled current is the current at
+/// the window's end, and over the last tenth of the window the current must stay within 1 % of
+/// its fall from `before` to that value.
+pub fn charge_time(
+    time: &[f64],
+    current: &[f64],
+    before: f64,
+    start: f64,
+    share: f64,
+    length: f64,
+) -> Result<f64, Miss> {
+    // take the settled current
+    let end = start + length;
+    let settled = value_at(time, current, end)
+        .ok_or_else(|| miss(true, format!("the charge window ends at {end:.4e} s, after the analysis")))?;
+    let fall = before - settled;
+    let tail_from = end - 0.1 * length;
+    let first_tail = time.partition_point(|&t| t < tail_from);
+    let tail = current[first_tail..].iter().zip(&time[first_tail..]).filter(|(_, &t)| t <= end);
+    for (value, &at) in tail {
+        if (value - settled).abs() > SETTLED_FRACTION * fall.abs() {
+            return Err(miss(
+                false,
+                format!(
+                    "the current is {value:.4e} A at {at:.4e} s, not within 1 % of its fall from {before:.4e} A to the {settled:.4e} A it has at the end of the charge window"
+                ),
+            ));
+        }
+    }
+
+    // integrate the current above the settled one
+    let mut times = vec![start];
+    let mut excess = vec![
+        value_at(time, current, start)
+            .ok_or_else(|| miss(false, "the charge window starts outside the analysis".into()))?
+            - settled,
+    ];
+    for (&at, &value) in time.iter().zip(current) {
+        if at > start && at < end {
+            times.push(at);
+            excess.push(value - settled);
+        }
+    }
+    times.push(end);
+    excess.push(0.0);
+    let mut charge = vec![0.0];
+    for index in 1..times.len() {
+        let step = 0.5 * (excess[index] + excess[index - 1]) * (times[index] - times[index - 1]);
+        charge.push(charge[index - 1] + step);
+    }
+
+    // find the share of the total
+    let total = charge[charge.len() - 1];
+    if total == 0.0 || total.signum() != fall.signum() {
+        return Err(miss(
+            false,
+            format!("the charge over the window is {total:.4e} C, which does not flow the way the current falls"),
+        ));
+    }
+    let ratio: Vec<f64> = charge.iter().map(|value| value / total).collect();
+    crossing(&times, &ratio, share, true, start)
+        .ok_or_else(|| miss(false, format!("the charge never reaches {:.0} % of its total", share * 100.0)))
 }
 
 /// Capacitance from the charge drawn over each window, in pF
@@ -843,39 +917,132 @@ mod tests {
         let (time, input) = ramp(&[(0.0, 0.0), (0.9e-9, 0.0), (1.1e-9, 1.0)], 1e-12, 3e-9);
         let (_, current) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
         let window = ReleaseWindow { steady_from: 0.2e-9, input_start: 0.9e-9, input_rises: true, end: 3e-9 };
-        let values = releases(&time, &input, &current, 1.0, &levels(), &[0.05, 0.5], &[window.clone()]).unwrap();
+        let values = releases(
+            &time,
+            &input,
+            &current,
+            1.0,
+            &levels(),
+            &[Criterion::Current(0.05), Criterion::Current(0.5)],
+            &[window.clone()],
+        )
+        .unwrap();
         assert!((values[0] - 0.38).abs() < 1e-6, "5 % at {} ns, not 0.38 ns", values[0]);
         assert!((values[1] - 0.20).abs() < 1e-6, "50 % at {} ns, not 0.20 ns", values[1]);
 
         println!("release: a positive current, and a current that falls before the input's 50 % point");
         // +100 uA falling to 0 over 0.9 to 1.0 ns: 50 % at 0.95 ns, 0.05 ns before the input's 50 %.
         let (_, early) = ramp(&[(0.0, 1e-4), (0.9e-9, 1e-4), (1.0e-9, 0.0)], 1e-12, 3e-9);
-        let values = releases(&time, &input, &early, 1.0, &levels(), &[0.5], &[window.clone()]).unwrap();
+        let values =
+            releases(&time, &input, &early, 1.0, &levels(), &[Criterion::Current(0.5)], &[window.clone()]).unwrap();
         assert!((values[0] + 0.05).abs() < 1e-6, "50 % at {} ns, not -0.05 ns", values[0]);
 
         println!("release: a current that moves before the edge asks for a retry");
         let (_, moving) = ramp(&[(0.0, -2e-4), (0.8e-9, -1e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
-        let miss = releases(&time, &input, &moving, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err();
+        let miss = releases(&time, &input, &moving, 1.0, &levels(), &[Criterion::Current(0.05)], &[window.clone()])
+            .unwrap_err();
         assert!(miss.retry, "{miss}");
 
         println!("release: a current 1 % of itself above the steady limit passes, 1 % past it retries");
         let (_, drift_in) = ramp(&[(0.0, -1e-4), (0.2e-9, -1e-4), (0.9e-9, -1.0099e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
-        assert!(releases(&time, &input, &drift_in, 1.0, &levels(), &[0.05], &[window.clone()]).is_ok());
+        assert!(
+            releases(&time, &input, &drift_in, 1.0, &levels(), &[Criterion::Current(0.05)], &[window.clone()]).is_ok()
+        );
         let (_, drift_out) = ramp(&[(0.0, -1e-4), (0.2e-9, -1e-4), (0.9e-9, -1.0102e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
-        assert!(releases(&time, &input, &drift_out, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err().retry);
+        assert!(
+            releases(&time, &input, &drift_out, 1.0, &levels(), &[Criterion::Current(0.05)], &[window.clone()])
+                .unwrap_err()
+                .retry
+        );
 
         println!("release: a current that never falls to the criterion before the window ends asks for a retry");
         let (_, slow) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (4.0e-9, 0.0)], 1e-12, 3e-9);
-        assert!(releases(&time, &input, &slow, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err().retry);
+        assert!(
+            releases(&time, &input, &slow, 1.0, &levels(), &[Criterion::Current(0.05)], &[window.clone()])
+                .unwrap_err()
+                .retry
+        );
 
         println!("release: a driver under 1 uA is no driver that is on, and fails");
         let (_, off) = ramp(&[(0.0, -0.9e-6), (1.0e-9, -0.9e-6), (1.4e-9, 0.0)], 1e-12, 3e-9);
-        assert!(!releases(&time, &input, &off, 1.0, &levels(), &[0.05], &[window.clone()]).unwrap_err().retry);
+        assert!(
+            !releases(&time, &input, &off, 1.0, &levels(), &[Criterion::Current(0.05)], &[window.clone()])
+                .unwrap_err()
+                .retry
+        );
 
         println!("release: a garbled current fails");
         let mut garbled = current.clone();
         garbled[10] = f64::NAN;
-        assert!(!releases(&time, &input, &garbled, 1.0, &levels(), &[0.05], &[window]).unwrap_err().retry);
+        assert!(
+            !releases(&time, &input, &garbled, 1.0, &levels(), &[Criterion::Current(0.05)], &[window])
+                .unwrap_err()
+                .retry
+        );
+    }
+
+    #[test]
+    fn charge_criterion_against_a_hand_calculation() {
+        println!("charge: current falls linearly from -100 uA to a settled -10 uA over 1.0 to 1.4 ns");
+        // The input crosses 50 % at 1.0 ns. Above the settled -10 uA the current is
+        // -90 uA (1 - s / 0.4 ns) for s = t - 1.0 ns, so the excess charge is -90 uA (s - s^2 / 0.8 ns)
+        // and its total -18 fC at 0.4 ns. Half of it is reached where s^2 - 0.8 s + 0.08 = 0, at
+        // s = 0.4 - sqrt(0.08) = 0.1171573 ns, and 90 % at s = 0.4 - sqrt(0.016) = 0.2735089 ns.
+        let (time, input) = ramp(&[(0.0, 0.0), (0.9e-9, 0.0), (1.1e-9, 1.0)], 1e-12, 3e-9);
+        let (_, current) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (1.4e-9, -1e-5)], 1e-12, 3e-9);
+        let window = ReleaseWindow { steady_from: 0.2e-9, input_start: 0.9e-9, input_rises: true, end: 3e-9 };
+        let criteria = [
+            Criterion::Charge { charge: 0.5, window_ns: 1.0 },
+            Criterion::Charge { charge: 0.9, window_ns: 1.0 },
+            Criterion::Current(0.5),
+        ];
+        let values = releases(&time, &input, &current, 1.0, &levels(), &criteria, &[window.clone()]).unwrap();
+        assert!((values[0] - 0.1171573).abs() < 1e-5, "charge 50 % at {} ns, not 0.1172 ns", values[0]);
+        assert!((values[1] - 0.2735089).abs() < 1e-5, "charge 90 % at {} ns, not 0.2735 ns", values[1]);
+        // Half the current before the edge, -50 uA, is reached at s = 0.2222 ns.
+        assert!((values[2] - 0.2222222).abs() < 1e-5, "current 50 % at {} ns", values[2]);
+
+        println!("charge: the window's length does not matter once the current has settled");
+        let short = [Criterion::Charge { charge: 0.5, window_ns: 0.6 }];
+        let values = releases(&time, &input, &current, 1.0, &levels(), &short, &[window.clone()]).unwrap();
+        assert!((values[0] - 0.1171573).abs() < 1e-5, "{}", values[0]);
+
+        println!("charge: a positive current, the mirror of the first");
+        let positive: Vec<f64> = current.iter().map(|value| -value).collect();
+        let values = releases(&time, &input, &positive, 1.0, &levels(), &criteria[..1], &[window.clone()]).unwrap();
+        assert!((values[0] - 0.1171573).abs() < 1e-5, "{}", values[0]);
+
+        println!("charge: a window whose end has not settled fails, one just settled passes");
+        // A window of 0.38 ns ends where the current is 4.5 uA above the settled value, a window of
+        // 0.44 ns ends on the flat part.
+        let unsettled = [Criterion::Charge { charge: 0.5, window_ns: 0.38 }];
+        let miss = releases(&time, &input, &current, 1.0, &levels(), &unsettled, &[window.clone()]).unwrap_err();
+        println!("  {miss}");
+        assert!(!miss.retry);
+        let settled = [Criterion::Charge { charge: 0.5, window_ns: 0.44 }];
+        let values = releases(&time, &input, &current, 1.0, &levels(), &settled, &[window.clone()]).unwrap();
+        assert!((values[0] - 0.1171573).abs() < 1e-5, "{}", values[0]);
+
+        println!("charge: a tail 1 % of the fall above the settled value at the start of the last tenth");
+        // The current creeps from -10.9 uA at 1.9 ns (1.0 % of the 90 uA fall above its end value,
+        // plus or minus a little) to -10 uA at 2.0 ns, which ends a window of 1.0 ns.
+        for (tail, passes) in [(-1.0899e-5, true), (-1.0901e-5, false)] {
+            let (_, creeping) =
+                ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (1.4e-9, tail), (1.9e-9, tail), (2.0e-9, -1e-5)], 1e-12, 3e-9);
+            let result = releases(&time, &input, &creeping, 1.0, &levels(), &criteria[..1], &[window.clone()]);
+            assert_eq!(result.is_ok(), passes, "tail {tail}: {result:?}");
+        }
+
+        println!("charge: a window that ends after the analysis asks for a retry");
+        let long = [Criterion::Charge { charge: 0.5, window_ns: 2.5 }];
+        assert!(releases(&time, &input, &current, 1.0, &levels(), &long, &[window.clone()]).unwrap_err().retry);
+
+        println!("charge: a current that swings past its settled value gives a charge of the wrong sign and fails");
+        // -100 uA to +100 uA over 1.0 to 1.2 ns adds no charge, and back to 0 by 1.4 ns adds +10 fC.
+        let (_, swinging) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (1.2e-9, 1e-4), (1.4e-9, 0.0)], 1e-12, 3e-9);
+        let miss = releases(&time, &input, &swinging, 1.0, &levels(), &criteria[..1], &[window]).unwrap_err();
+        println!("  {miss}");
+        assert!(!miss.retry);
     }
 
     #[test]

@@ -164,9 +164,16 @@ fn tristate_check_decks_read_the_kits_netlist() {
         assert!(!bench.deck.contains("netlists"), "{}", bench.deck);
     }
 
-    // scale the held current by the configured fraction
-    let gain = format!("hscaled scaled 0 vheld {:e}", 1.0 / config.disable.fraction);
-    assert!(benches[2].deck.lines().any(|line| line == gain), "{}", benches[2].deck);
+    // scale the held current by the configured share of each edge's current, by one for a charge
+    let criteria = config.disable.criteria();
+    for (name, high) in [("rise", false), ("fall", true)] {
+        let gain = match criteria.of(high)[0] {
+            guts::criterion::Criterion::Current(share) => 1.0 / share,
+            guts::criterion::Criterion::Charge { .. } => 1.0,
+        };
+        let line = format!("hscaled_{name} scaled_{name} 0 vheld {gain:e}");
+        assert!(benches[2].deck.lines().any(|text| text == line), "{}", benches[2].deck);
+    }
 
     // run each point on both edges, and a disable point without a load
     assert_eq!(benches[1].runs.len(), 2 * 16);

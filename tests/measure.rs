@@ -20,7 +20,7 @@ fn mux_arc() -> Arc {
         states: vec![States::Data(Vec::new()), States::Data(Vec::new())],
         output_follows: true,
         enabled_level: None,
-        criteria: Vec::new(),
+        criteria: Default::default(),
         slews: vec![0.01, 1.5],
         loads: vec![0.0005, 0.5],
     }

@@ -402,7 +402,7 @@ fn disable_delays_agree_with_a_hand_built_deck() {
         levels: bench.levels,
         enable: "TE_B",
         enabled_level: false,
-        criteria: &[0.05],
+        criteria: &[guts::criterion::Criterion::Current(0.05)],
         turn_off: 0.3e-9,
     };
     let low = vec![("A".to_string(), false)];
@@ -440,6 +440,58 @@ fn disable_delays_agree_with_a_hand_built_deck() {
         !close_enough(ours[0], theirs[1]) && !close_enough(ours[1], theirs[0]),
         "the two edges are too alike to catch a swap"
     );
+}
+
+#[test]
+fn charge_criterion_agrees_with_ngspice_integ() {
+    println!("disable by charge: guts's measurement against ngspice's integ and meas, at 1.80 V, 25 C, slew {SLEW} ns");
+    let bench = bench();
+    let condition = Condition { supply: 1.8, temperature: 25.0, slew: SLEW, load: LOAD };
+    let (share, window) = (0.5, 2.5);
+
+    // run guts's own testbench
+    let run = DisableRun {
+        waveform: &bench.waveform,
+        levels: bench.levels,
+        enable: "TE_B",
+        enabled_level: false,
+        criteria: &[guts::criterion::Criterion::Charge { charge: share, window_ns: window }],
+        turn_off: 0.3e-9,
+    };
+    let low = vec![("A".to_string(), false)];
+    let high = vec![("A".to_string(), true)];
+    let attempts = vec![run.attempt(&condition, &low, 1.0).unwrap(), run.attempt(&condition, &high, 1.0).unwrap()];
+    let ours: Vec<f64> = through_guts("charge", BenchKind::Disable, &bench, attempts).concat();
+
+    // Hand-built: the straight ramp crosses 50 % halfway, and ngspice integrates the current above
+    // its value at the window's end and finds where that charge reaches its share.
+    let ramp = SLEW / 0.6;
+    let middle = 1.0 + 0.5 * ramp;
+    let end = middle + window;
+    let mut theirs = Vec::new();
+    for (edge, data) in [("zero", 0.0), ("one", 1.8)] {
+        let deck = format!(
+            "{}va a 0 {data}\nvte te_b 0 pwl(0 0 1n 0 {:.6}n 1.8)\nvhold z 0 0.9\n\
+             .control\nset num_threads=1\ntran 1p {:.6}n\n\
+             meas tran input when v(te_b)=0.9 rise=1\nmeas tran settled find i(vhold) at={end:.6}n\n\
+             let excess = i(vhold) - settled\nlet charge = integ(excess)\n\
+             meas tran first find charge at={middle:.6}n\nmeas tran last find charge at={end:.6}n\n\
+             let part = (charge - first) / (last - first)\n\
+             meas tran released when part={share} rise=1 td={middle:.6}n\n\
+             let {edge}_delay = released - input\nprint {edge}_delay\n.endc\n.end\n",
+            head(&bench, &format!("disable {edge} to Z by charge")),
+            1.0 + ramp,
+            end + 0.5
+        );
+        theirs.extend(through_meas(&format!("charge_{edge}"), &deck, &[&format!("{edge}_delay")]));
+    }
+    println!("guts    0 to Z {:.2} ps, 1 to Z {:.2} ps", ours[0] * 1e3, ours[1] * 1e3);
+    println!("integ   0 to Z {:.2} ps, 1 to Z {:.2} ps", theirs[0] * 1e3, theirs[1] * 1e3);
+
+    // compare each edge, within 1 % or 0.5 ps
+    for (ours, theirs) in ours.iter().zip(&theirs) {
+        assert!(close_enough(*ours, *theirs), "{ours} ns against {theirs} ns");
+    }
 }
 
 #[test]

@@ -14,7 +14,7 @@ use std::path::Path;
 fn shipped(cell: &str) -> CellPlan {
     let kit = Kit::from_env().expect("the kit must be installed");
     let (header, cells) = read::read_file(&kit.liberty("tt_025C_1v80"), &[cell]).expect("shipped Liberty");
-    plan_cell(&cells[0], &header, guts::config::Config::embedded().unwrap().disable.fraction).expect("arc plan")
+    plan_cell(&cells[0], &header, &guts::config::Config::embedded().unwrap().disable.criteria()).expect("arc plan")
 }
 
 #[test]
@@ -76,7 +76,7 @@ fn ebufn_1_arcs_and_external_loads() {
         }
         assert_eq!(levels, [false, true]);
     }
-    assert_eq!(plan.arcs[2].criteria, [guts::config::Config::embedded().unwrap().disable.fraction]);
+    assert_eq!(plan.arcs[2].criteria, guts::config::Config::embedded().unwrap().disable.criteria());
     assert_eq!(plan.arcs[2].key.targets().len(), 2, "a disable arc has delays only");
 
     // External loads are the power-table index_2, from 0.5 fF.

@@ -1,8 +1,11 @@
 // Disable criterion study
 
-use super::kit_disable::{median, relative_error};
+use super::continuity::{departures, sweep_slews, Departure};
+use super::kit_disable::{median, relative_error, MEDIAN_BOUND};
+use crate::bound::Bound;
 use crate::condition::Condition;
 use crate::config::Config;
+use crate::criterion::{Criteria, Criterion};
 use crate::liberty::{read, Cell, TimingType};
 use crate::plan::arcs::{plan_cell, Arc, BenchKind, States};
 use crate::plan::{Netlist, Shipped, Testbench};
@@ -10,6 +13,9 @@ use crate::simulate::Simulator;
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
+
+/// The two output edges of a disable arc, by the level that the driver held before the release
+pub const EDGES: [(bool, &str); 2] = [(false, "0 to Z"), (true, "1 to Z")];
 
 /// Median of the relative errors of measured against shipped values, by the rule of the
 /// kit-disable gate. A value that is not finite is refused.
@@ -22,8 +28,32 @@ pub fn median_error(pairs: &[(f64, f64)]) -> Result<f64> {
     median(&errors).context("no value to take the median of")
 }
 
-/// Disable values of one study cell: for each shipped slew, the 0 to Z and 1 to Z delays in ns for
-/// each candidate, and the shipped tables
+/// Delays of every candidate at one supply and temperature over a slew sweep
+#[derive(Debug, Clone)]
+pub struct Sweep {
+    pub supply: f64,
+    pub temperature: f64,
+    /// Delays in ns by slew, then by candidate: (0 to Z, 1 to Z)
+    pub delays: Vec<Vec<(f64, f64)>>,
+}
+
+impl Sweep {
+    /// Delays of one candidate and edge over the sweep
+    pub fn values(&self, candidate: usize, high: bool) -> Vec<f64> {
+        self.delays.iter().map(|by_candidate| edge_value(by_candidate[candidate], high)).collect()
+    }
+}
+
+fn edge_value((zero, one): (f64, f64), high: bool) -> f64 {
+    if high {
+        one
+    } else {
+        zero
+    }
+}
+
+/// Disable values of one driver: at each shipped slew at the nominal supply and temperature, the
+/// 0 to Z and 1 to Z delays in ns of each candidate and the shipped tables, and the sweeps
 #[derive(Debug, Clone)]
 pub struct CellStudy {
     pub cell: String,
@@ -34,81 +64,109 @@ pub struct CellStudy {
     /// Shipped cell_rise (0 to Z) and cell_fall (1 to Z) in ns, by slew then load
     pub shipped_rise: Vec<Vec<f64>>,
     pub shipped_fall: Vec<Vec<f64>>,
+    pub sweeps: Vec<Sweep>,
 }
 
 impl CellStudy {
-    /// Pairs of measured and shipped values of one candidate, every shipped entry, with the edges
-    /// read as named or swapped
-    pub fn pairs(&self, candidate: usize, swapped: bool) -> Vec<(f64, f64)> {
+    /// Pairs of measured and shipped values of one candidate and edge, every shipped entry of the
+    /// edge's table (cell_rise for 0 to Z, cell_fall for 1 to Z), or of the other table if swapped
+    pub fn pairs(&self, candidate: usize, high: bool, swapped: bool) -> Vec<(f64, f64)> {
+        let rise_table = high == swapped;
+        let shipped = if rise_table { &self.shipped_rise } else { &self.shipped_fall };
         let mut pairs = Vec::new();
-        for (slew, by_candidate) in self.delays.iter().enumerate() {
-            let (zero, one) = by_candidate[candidate];
-            let (rise, fall) = if swapped { (one, zero) } else { (zero, one) };
-            for &shipped in &self.shipped_rise[slew] {
-                pairs.push((rise, shipped));
-            }
-            for &shipped in &self.shipped_fall[slew] {
-                pairs.push((fall, shipped));
-            }
+        for (by_candidate, row) in self.delays.iter().zip(shipped) {
+            let measured = edge_value(by_candidate[candidate], high);
+            pairs.extend(row.iter().map(|&value| (measured, value)));
         }
         pairs
     }
 }
 
-/// Median error of each candidate over every study cell, the edges as named and swapped
-pub fn medians(studies: &[CellStudy], candidates: &[f64], swapped: bool) -> Result<Vec<f64>> {
-    (0..candidates.len())
+/// Median error of each candidate on one edge over the given drivers
+pub fn medians(studies: &[CellStudy], count: usize, high: bool, swapped: bool) -> Result<Vec<f64>> {
+    (0..count)
         .map(|candidate| {
-            let pairs: Vec<(f64, f64)> = studies.iter().flat_map(|study| study.pairs(candidate, swapped)).collect();
+            let pairs: Vec<(f64, f64)> =
+                studies.iter().flat_map(|study| study.pairs(candidate, high, swapped)).collect();
             median_error(&pairs)
         })
         .collect()
 }
 
-/// Index of the least value, the first of equal ones
-pub fn least(values: &[f64]) -> Result<usize> {
-    ensure!(!values.is_empty(), "no candidate to choose from");
-    let mut best = 0;
-    for (index, value) in values.iter().enumerate() {
-        ensure!(value.is_finite(), "candidate {index} has no finite median");
-        if *value < values[best] {
-            best = index;
+/// A point of a sweep that leaves the local trend
+#[derive(Debug, Clone)]
+pub struct Break {
+    pub cell: String,
+    pub supply: f64,
+    pub temperature: f64,
+    pub departure: Departure,
+}
+
+/// Points of every driver's sweeps at which one candidate on one edge leaves the local trend
+pub fn breaks(studies: &[CellStudy], slews: &[f64], candidate: usize, high: bool, bound: &Bound) -> Result<Vec<Break>> {
+    let mut found = Vec::new();
+    for study in studies {
+        for sweep in &study.sweeps {
+            let values = sweep.values(candidate, high);
+            let what = || format!("{} at {} V, {} C", study.cell, sweep.supply, sweep.temperature);
+            for departure in departures(slews, &values, bound).with_context(what)? {
+                found.push(Break {
+                    cell: study.cell.clone(),
+                    supply: sweep.supply,
+                    temperature: sweep.temperature,
+                    departure,
+                });
+            }
         }
     }
-    Ok(best)
+    Ok(found)
+}
+
+/// Index of the least value among the continuous candidates, the first of equal ones
+pub fn least(values: &[f64], continuous: &[bool]) -> Result<usize> {
+    ensure!(values.len() == continuous.len(), "{} medians for {} candidates", values.len(), continuous.len());
+    let mut best: Option<usize> = None;
+    for (index, value) in values.iter().enumerate() {
+        ensure!(value.is_finite(), "candidate {index} has no finite median");
+        if continuous[index] && best.is_none_or(|best| *value < values[best]) {
+            best = Some(index);
+        }
+    }
+    best.context("no candidate is continuous")
 }
 
 /// Refuse a study that cannot choose: fewer than two candidates, a candidate twice, or a configured
-/// fraction that is not a candidate. Returns the index of the configured fraction.
-pub fn configured_candidate(candidates: &[f64], fraction: f64) -> Result<usize> {
+/// criterion that is not a candidate. Returns the index of the configured criterion.
+pub fn configured_candidate(candidates: &[Criterion], configured: Criterion) -> Result<usize> {
     ensure!(
         candidates.len() >= 2,
-        "disable.candidates lists {} fractions, and the study needs two or more to choose from",
+        "the disable candidates are {}, and the study needs two or more to choose from",
         candidates.len()
     );
     for (index, candidate) in candidates.iter().enumerate() {
-        ensure!(!candidates[..index].contains(candidate), "disable.candidates lists {candidate} twice");
+        ensure!(!candidates[..index].contains(candidate), "the disable candidates list {candidate} twice");
     }
     candidates
         .iter()
-        .position(|candidate| *candidate == fraction)
-        .with_context(|| format!("disable.fraction {fraction} is not among disable.candidates"))
+        .position(|candidate| *candidate == configured)
+        .with_context(|| format!("the configured {configured} is not among the disable candidates"))
 }
 
-/// Judge the configured fraction, which must have the least median of the candidates. Of equal
-/// medians the earlier candidate counts as the least.
-pub fn judge(candidates: &[f64], medians: &[f64], fraction: f64) -> Result<usize> {
-    let configured = configured_candidate(candidates, fraction)?;
+/// Judge the configured criterion of one edge, which must have the least median of the continuous
+/// candidates. Of equal medians the earlier candidate counts as the least.
+pub fn judge(candidates: &[Criterion], medians: &[f64], continuous: &[bool], configured: Criterion) -> Result<usize> {
+    let index = configured_candidate(candidates, configured)?;
     ensure!(medians.len() == candidates.len(), "{} medians for {} candidates", medians.len(), candidates.len());
-    let chosen = least(medians)?;
+    let chosen = least(medians, continuous)?;
     ensure!(
-        chosen == configured,
-        "the configured fraction {fraction} has a median of {:.1} %, but {} has the least, {:.1} %",
-        100.0 * medians[configured],
+        chosen == index,
+        "the configured {configured} has a median of {:.1} %{}, but {} has the least of the continuous candidates, {:.1} %",
+        100.0 * medians[index],
+        if continuous[index] { "" } else { " and is not continuous" },
         candidates[chosen],
         100.0 * medians[chosen]
     );
-    Ok(configured)
+    Ok(index)
 }
 
 /// The 0 to Z and 1 to Z delays of each candidate at one slew, each the slowest over the side
@@ -160,40 +218,51 @@ fn shipped_tables(cell: &Cell, arc: &Arc, time_unit_ns: f64) -> Result<(Vec<Vec<
     Ok((table("cell_rise")?, table("cell_fall")?))
 }
 
-/// `guts check disable-criterion`: runs the disable testbench of each study cell at the shipped
-/// slews and the nominal supply and temperature with every candidate criterion, takes the median
-/// error of each against the shipped disable tables, and fails unless the configured fraction is
-/// the candidate with the least median
+/// `guts check disable-criterion`: runs the disable testbench of every configured driver at the
+/// shipped slews and the nominal supply and temperature, and over a slew sweep at each sample
+/// condition, with every candidate criterion in the same runs. Each edge takes the candidate with
+/// the least median error against the shipped tables of the study cells among those that are
+/// continuous on every driver, and the check fails unless that is the configured criterion.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
-    // read the study cells' shipped groups
+    // read the drivers' shipped groups
     let shipped = Shipped::read(&config)?;
-    let names: Vec<&str> =
-        config.disable.study_cells.iter().chain(&config.disable.report_cells).map(String::as_str).collect();
+    let disable = &config.disable;
+    let names: Vec<&str> = disable.study_cells.iter().chain(&disable.report_cells).map(String::as_str).collect();
     let (header, cells) = read::read_file(&shipped.kit.liberty(&config.reference_corner), &names)?;
-    let candidates = config.disable.candidates.clone();
+    let candidates = disable.candidates();
+    let configured = [disable.criterion(disable.zero_to_z), disable.criterion(disable.one_to_z)];
+    let share = disable.continuity_share;
+    let bound = Bound::new(share * config.fit.write_relative, share * config.fit.write_absolute_ns)?;
 
     // refuse a study that cannot choose
-    configured_candidate(&candidates, config.disable.fraction)
-        .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
+    for criterion in configured {
+        configured_candidate(&candidates, criterion)
+            .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
+    }
 
-    // plan one testbench a cell
+    // plan one testbench a driver, the shipped slews first and then the sweeps
+    let criteria = Criteria { zero_to_z: candidates.clone(), one_to_z: candidates.clone() };
     let mut testbenches = Vec::new();
     let mut arcs = Vec::new();
+    let mut sweep: Option<Vec<f64>> = None;
     for cell in &cells {
-        let plan = plan_cell(cell, &header, config.disable.fraction)?;
-        let mut arc = disable_arc(&plan.arcs, &cell.name)?;
-        arc.criteria = candidates.clone();
+        let plan = plan_cell(cell, &header, &criteria)?;
+        let arc = disable_arc(&plan.arcs, &cell.name)?;
         let settle = config.settle.get(&cell.name).with_context(|| format!("settle.{}: no estimate", cell.name))?;
-        let conditions: Vec<Condition> = arc
-            .slews
-            .iter()
-            .map(|&slew| Condition {
-                supply: header.nom_voltage,
-                temperature: header.nom_temperature,
-                slew,
-                load: arc.loads[0],
-            })
-            .collect();
+        let slews = sweep_slews(arc.slews[0], arc.slews[arc.slews.len() - 1], disable.sweep_per_decade)?;
+        ensure!(
+            sweep.as_ref().is_none_or(|known| *known == slews),
+            "{} has other disable slews than the first driver",
+            cell.name
+        );
+        let at = |supply: f64, temperature: f64, slew: f64| Condition { supply, temperature, slew, load: arc.loads[0] };
+        let mut conditions: Vec<Condition> =
+            arc.slews.iter().map(|&slew| at(header.nom_voltage, header.nom_temperature, slew)).collect();
+        for &supply in &config.sample.supplies {
+            for &temperature in &config.sample.temperatures {
+                conditions.extend(slews.iter().map(|&slew| at(supply, temperature, slew)));
+            }
+        }
         testbenches.push(Testbench::Arc {
             cell: cell.name.clone(),
             inputs: plan.inputs.clone(),
@@ -203,33 +272,51 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             settle: settle.clone(),
         });
         arcs.push((cell, arc));
+        sweep = Some(slews);
     }
+    let sweep = sweep.context("no driver to study")?;
 
-    // simulate every slew
+    // simulate every point
     let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.run(&testbenches, "check disable-criterion")?;
 
-    // keep the slowest state of each value
+    // keep the slowest state of each point
     let mut studies = Vec::new();
+    let mut failures = Vec::new();
     for ((cell, arc), answers) in arcs.iter().zip(answers) {
+        let points = arc.slews.len() + config.sample.supplies.len() * config.sample.temperatures.len() * sweep.len();
         ensure!(
-            answers.len() == arc.slews.len() * arc.states.len(),
-            "{} gave {} disable runs for {} slews of {} states",
+            answers.len() == points * arc.states.len(),
+            "{} gave {} disable runs for {points} points of {} states",
             cell.name,
             answers.len(),
-            arc.slews.len(),
             arc.states.len()
         );
         let mut delays = Vec::new();
-        for chunk in answers.chunks(arc.states.len()) {
+        for (point, chunk) in answers.chunks(arc.states.len()).enumerate() {
             let mut runs = Vec::new();
             for (answer, states) in chunk.iter().zip(&arc.states) {
-                let values =
-                    answer.as_ref().map_err(|error| anyhow::anyhow!("{} disable run failed: {error}", cell.name))?;
                 let States::Disable { high, .. } = states else { bail!("{} disable arc with other states", cell.name) };
-                runs.push((*high, values.as_slice()));
+                match answer {
+                    Ok(values) => runs.push((*high, values.as_slice())),
+                    Err(error) => failures.push(format!("{} point {point}: {error}", cell.name)),
+                }
             }
-            delays.push(slowest_states(candidates.len(), &runs).with_context(|| cell.name.clone())?);
+            if runs.len() == chunk.len() {
+                delays.push(slowest_states(candidates.len(), &runs).with_context(|| cell.name.clone())?);
+            }
+        }
+        if delays.len() != points {
+            continue;
+        }
+        let sweeps_delays = delays.split_off(arc.slews.len());
+        let mut sweeps = Vec::new();
+        let mut chunks = sweeps_delays.chunks(sweep.len());
+        for &supply in &config.sample.supplies {
+            for &temperature in &config.sample.temperatures {
+                let delays = chunks.next().context("a sweep is missing")?.to_vec();
+                sweeps.push(Sweep { supply, temperature, delays });
+            }
         }
         let (shipped_rise, shipped_fall) = shipped_tables(cell, arc, header.time_unit_ns)?;
         studies.push(CellStudy {
@@ -238,57 +325,138 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             delays,
             shipped_rise,
             shipped_fall,
+            sweeps,
         });
     }
+    if !failures.is_empty() {
+        for failure in &failures {
+            eprintln!("guts check disable-criterion: failed run: {failure}");
+        }
+        bail!("guts check disable-criterion: {} disable runs failed, so the study cannot choose", failures.len());
+    }
 
-    // take the medians of the study cells, which alone choose
+    // take the medians and the breaks of each edge
     let chosen_by: Vec<CellStudy> =
-        studies.iter().filter(|study| config.disable.study_cells.contains(&study.cell)).cloned().collect();
+        studies.iter().filter(|study| disable.study_cells.contains(&study.cell)).cloned().collect();
     ensure!(!chosen_by.is_empty(), "disable.study_cells names no cell that was studied");
-    let named = medians(&chosen_by, &candidates, false)?;
-    let swapped = medians(&chosen_by, &candidates, true)?;
-    let mut per_cell = Vec::new();
-    for study in &studies {
-        per_cell.push(medians(std::slice::from_ref(study), &candidates, false)?);
+    let mut text = String::new();
+    let mut listed = String::from("edge,criterion,cell,supply,temperature,slew,value_ps,departure_ps,allowed_ps\n");
+    let mut verdicts = Vec::new();
+    for (edge, (high, edge_name)) in EDGES.iter().enumerate() {
+        let named = medians(&chosen_by, candidates.len(), *high, false)?;
+        let swapped = medians(&chosen_by, candidates.len(), *high, true)?;
+        let mut per_cell = Vec::new();
+        for study in &studies {
+            per_cell.push(medians(std::slice::from_ref(study), candidates.len(), *high, false)?);
+        }
+        let mut found = Vec::new();
+        for candidate in 0..candidates.len() {
+            found.push(breaks(&studies, &sweep, candidate, *high, &bound)?);
+        }
+        let continuous: Vec<bool> = found.iter().map(Vec::is_empty).collect();
+
+        // print the medians
+        let cells_header: Vec<String> = studies
+            .iter()
+            .map(|study| {
+                let reported = !disable.study_cells.contains(&study.cell);
+                format!("{}{}", study.cell, if reported { " (reported only)" } else { "" })
+            })
+            .collect();
+        writeln!(text, "{edge_name}, judged against the shipped cell_{}:\n", if *high { "fall" } else { "rise" })?;
+        writeln!(
+            text,
+            "| criterion | points past the trend | median, study cells | {} | median against the other table |",
+            cells_header.join(" | ")
+        )?;
+        writeln!(text, "|---|---|---|{}---|", "---|".repeat(studies.len()))?;
+        for (k, candidate) in candidates.iter().enumerate() {
+            let cells: Vec<String> = per_cell.iter().map(|medians| format!("{:.1} %", 100.0 * medians[k])).collect();
+            writeln!(
+                text,
+                "| {candidate} | {} | {:.1} % | {} | {:.1} % |",
+                found[k].len(),
+                100.0 * named[k],
+                cells.join(" | "),
+                100.0 * swapped[k]
+            )?;
+        }
+
+        // print where each candidate leaves the trend
+        writeln!(text, "\n{edge_name}, the worst point of each driver that leaves the trend (over {bound}):\n")?;
+        writeln!(
+            text,
+            "| criterion | driver | points | condition | slew (ns) | value (ps) | departure (ps) | allowed (ps) |"
+        )?;
+        writeln!(text, "|---|---|---|---|---|---|---|---|")?;
+        for (k, candidate) in candidates.iter().enumerate() {
+            for study in &studies {
+                let mine: Vec<&Break> = found[k].iter().filter(|point| point.cell == study.cell).collect();
+                let worst = mine.iter().max_by(|a, b| {
+                    let ratio = |point: &Break| point.departure.departure.abs() / point.departure.allowed;
+                    ratio(a).total_cmp(&ratio(b))
+                });
+                if let Some(worst) = worst {
+                    let point = &worst.departure;
+                    writeln!(
+                        text,
+                        "| {candidate} | {} | {} | {} V, {} C | {:.4} | {:.2} | {:.2} | {:.2} |",
+                        study.cell,
+                        mine.len(),
+                        worst.supply,
+                        worst.temperature,
+                        point.slew,
+                        point.value * 1e3,
+                        point.departure * 1e3,
+                        point.allowed * 1e3
+                    )?;
+                }
+            }
+            for point in &found[k] {
+                let departure = &point.departure;
+                writeln!(
+                    listed,
+                    "{edge_name},{candidate},{},{},{},{:.6},{:.4},{:.4},{:.4}",
+                    point.cell,
+                    point.supply,
+                    point.temperature,
+                    departure.slew,
+                    departure.value * 1e3,
+                    departure.departure * 1e3,
+                    departure.allowed * 1e3
+                )?;
+            }
+        }
+        writeln!(text)?;
+
+        // judge the configured criterion
+        let verdict = judge(&candidates, &named, &continuous, configured[edge]);
+        if let Ok(index) = verdict {
+            for (study, medians) in studies.iter().zip(&per_cell) {
+                if medians[index] > MEDIAN_BOUND {
+                    writeln!(
+                        text,
+                        "{edge_name}: {} has a median of {:.1} % at {}, over the {:.0} % of the kit-disable gate.\n",
+                        study.cell,
+                        100.0 * medians[index],
+                        candidates[index],
+                        100.0 * MEDIAN_BOUND
+                    )?;
+                }
+            }
+        }
+        verdicts.push((edge_name, verdict.map(|index| (candidates[index], named[index]))));
     }
 
-    // print the table
-    let mut text = String::new();
-    let cells_header: Vec<String> = studies
-        .iter()
-        .map(|study| {
-            let reported = !config.disable.study_cells.contains(&study.cell);
-            format!("{}{}", study.cell, if reported { " (reported only)" } else { "" })
-        })
-        .collect();
-    writeln!(
-        text,
-        "| criterion | median, study cells | {} | median with the edges swapped |",
-        cells_header.join(" | ")
-    )?;
-    writeln!(text, "|---|---|{}---|", "---|".repeat(studies.len()))?;
-    for (k, candidate) in candidates.iter().enumerate() {
-        let cells: Vec<String> = per_cell.iter().map(|medians| format!("{:.1} %", 100.0 * medians[k])).collect();
-        writeln!(
-            text,
-            "| {:.0} % | {:.1} % | {} | {:.1} % |",
-            100.0 * candidate,
-            100.0 * named[k],
-            cells.join(" | "),
-            100.0 * swapped[k]
-        )?;
-    }
+    // print the delays at the shipped slews
     for study in &studies {
         writeln!(
             text,
-            "\n{} at {} V and {} C, delays in ps (0 to Z, 1 to Z) by slew:\n",
+            "{} at {} V and {} C, delays in ps (0 to Z, 1 to Z) by slew:\n",
             study.cell, header.nom_voltage, header.nom_temperature
         )?;
-        writeln!(
-            text,
-            "| slew (ns) | {} | shipped |",
-            candidates.iter().map(|c| format!("{:.0} %", 100.0 * c)).collect::<Vec<_>>().join(" | ")
-        )?;
+        let names: Vec<String> = candidates.iter().map(Criterion::to_string).collect();
+        writeln!(text, "| slew (ns) | {} | shipped |", names.join(" | "))?;
         writeln!(text, "|---|{}---|", "---|".repeat(candidates.len()))?;
         for (index, by_candidate) in study.delays.iter().enumerate() {
             let values: Vec<String> =
@@ -302,27 +470,58 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                 study.shipped_fall[index][0] * 1e3
             )?;
         }
+        writeln!(text)?;
     }
     print!("{text}");
+
+    // list every sweep value
+    let names: Vec<String> = candidates.iter().map(Criterion::to_string).collect();
+    let mut sweeps = String::from("cell,supply,temperature,slew,criterion,zero_to_z_ps,one_to_z_ps\n");
+    for study in &studies {
+        for sweep_at in &study.sweeps {
+            for (slew, by_candidate) in sweep.iter().zip(&sweep_at.delays) {
+                for (name, (zero, one)) in names.iter().zip(by_candidate) {
+                    writeln!(
+                        sweeps,
+                        "{},{},{},{slew:.6},{name},{:.4},{:.4}",
+                        study.cell,
+                        sweep_at.supply,
+                        sweep_at.temperature,
+                        zero * 1e3,
+                        one * 1e3
+                    )?;
+                }
+            }
+        }
+    }
     let folder = build.join("report");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join("disable_criterion.md"), &text)?;
+    std::fs::write(folder.join("disable_continuity.csv"), &listed)?;
+    std::fs::write(folder.join("disable_sweeps.csv"), &sweeps)?;
 
-    // judge the configured fraction
-    let chosen = judge(&candidates, &named, config.disable.fraction)
-        .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
-    eprintln!(
-        "guts check disable-criterion: the configured fraction {} has the least median error of {} candidates, {:.1} %",
-        config.disable.fraction,
-        candidates.len(),
-        100.0 * named[chosen]
-    );
+    // fail unless each edge's configured criterion is chosen
+    let mut failed = Vec::new();
+    for (edge_name, verdict) in verdicts {
+        match verdict {
+            Ok((criterion, median)) => eprintln!(
+                "guts check disable-criterion: {edge_name}: the configured {criterion} has the least median of the continuous candidates, {:.1} %",
+                100.0 * median
+            ),
+            Err(error) => failed.push(format!("{edge_name}: {error}")),
+        }
+    }
+    ensure!(failed.is_empty(), "guts check disable-criterion: {}", failed.join("; "));
     Ok(())
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const CURRENT: Criterion = Criterion::Current(0.02);
+    const OTHER: Criterion = Criterion::Current(0.05);
+    const CHARGE: Criterion = Criterion::Charge { charge: 0.05, window_ns: 1.0 };
 
     #[test]
     fn median_of_relative_errors() {
@@ -346,77 +545,139 @@ mod tests {
     }
 
     #[test]
-    fn least_candidate_in_either_order() {
-        println!("least median: the first of equal ones, unequal values in both orders");
-        assert_eq!(least(&[0.3, 0.2, 0.4]).unwrap(), 1);
-        assert_eq!(least(&[0.4, 0.2, 0.3]).unwrap(), 1);
-        assert_eq!(least(&[0.2, 0.3]).unwrap(), 0);
-        assert_eq!(least(&[0.3, 0.2]).unwrap(), 1);
-        assert_eq!(least(&[0.2, 0.2]).unwrap(), 0);
-        assert!(least(&[]).is_err());
-        assert!(least(&[0.1, f64::NAN]).is_err());
+    fn least_continuous_candidate_in_either_order() {
+        println!("least median: the first of equal ones, unequal values in both orders, continuous ones only");
+        let all = [true, true, true];
+        assert_eq!(least(&[0.3, 0.2, 0.4], &all).unwrap(), 1);
+        assert_eq!(least(&[0.4, 0.2, 0.3], &all).unwrap(), 1);
+        assert_eq!(least(&[0.2, 0.3], &[true, true]).unwrap(), 0);
+        assert_eq!(least(&[0.3, 0.2], &[true, true]).unwrap(), 1);
+        assert_eq!(least(&[0.2, 0.2], &[true, true]).unwrap(), 0);
+
+        // a step in the least one passes the choice to the next
+        assert_eq!(least(&[0.3, 0.2, 0.4], &[true, false, true]).unwrap(), 0);
+        assert_eq!(least(&[0.4, 0.2, 0.3], &[true, false, true]).unwrap(), 2);
+        assert!(least(&[0.4, 0.2], &[false, false]).is_err());
+        assert!(least(&[], &[]).is_err());
+        assert!(least(&[0.1, f64::NAN], &[true, true]).is_err());
+        assert!(least(&[0.1, 0.2], &[true]).is_err());
     }
 
-    #[test]
-    fn pairs_follow_the_edge_names() {
-        println!("study pairs: 0 to Z against cell_rise, 1 to Z against cell_fall, and swapped");
-        let study = CellStudy {
+    fn study() -> CellStudy {
+        CellStudy {
             cell: "c".into(),
             slews: vec![0.01],
             delays: vec![vec![(0.030, -0.010)]],
             shipped_rise: vec![vec![0.031, 0.032]],
             shipped_fall: vec![vec![-0.011]],
-        };
-        assert_eq!(study.pairs(0, false), [(0.030, 0.031), (0.030, 0.032), (-0.010, -0.011)]);
-        assert_eq!(study.pairs(0, true), [(-0.010, 0.031), (-0.010, 0.032), (0.030, -0.011)]);
-        let named = medians(std::slice::from_ref(&study), &[0.05], false).unwrap()[0];
-        let swapped = medians(std::slice::from_ref(&study), &[0.05], true).unwrap()[0];
-        assert!(named < 0.1 && swapped > 1.0, "named {named}, swapped {swapped}");
+            sweeps: Vec::new(),
+        }
     }
 
     #[test]
-    fn the_configured_fraction_must_have_the_least_median() {
-        println!("criterion judgement: least, not least, just past a tie, both orders");
-        let candidates = [0.02, 0.05];
-        assert_eq!(judge(&candidates, &[0.30, 0.20], 0.05).unwrap(), 1);
-        assert_eq!(judge(&candidates, &[0.20, 0.30], 0.02).unwrap(), 0);
-        let result = judge(&candidates, &[0.20, 0.30], 0.05);
+    fn pairs_follow_the_edge_names() {
+        println!("study pairs: 0 to Z against cell_rise, 1 to Z against cell_fall, and each against the other");
+        let study = study();
+        assert_eq!(study.pairs(0, false, false), [(0.030, 0.031), (0.030, 0.032)]);
+        assert_eq!(study.pairs(0, true, false), [(-0.010, -0.011)]);
+        assert_eq!(study.pairs(0, false, true), [(0.030, -0.011)]);
+        assert_eq!(study.pairs(0, true, true), [(-0.010, 0.031), (-0.010, 0.032)]);
+        for high in [false, true] {
+            let named = medians(std::slice::from_ref(&study), 1, high, false).unwrap()[0];
+            let swapped = medians(std::slice::from_ref(&study), 1, high, true).unwrap()[0];
+            assert!(named < 0.1 && swapped > 1.0, "named {named}, swapped {swapped}");
+        }
+    }
+
+    #[test]
+    fn breaks_name_the_driver_condition_and_edge() {
+        println!("continuity over sweeps: a step of 5 ps on the 1 to Z edge of one condition");
+        let slews = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32];
+        let bound = Bound::new(0.015, 0.0006).unwrap();
+        let flat: Vec<Vec<(f64, f64)>> = slews.iter().map(|_| vec![(0.030, 0.040), (0.030, 0.040)]).collect();
+        let mut stepped = flat.clone();
+        for by_candidate in &mut stepped[3..] {
+            by_candidate[1].1 = 0.035;
+        }
+        let mut study = study();
+        study.sweeps = vec![
+            Sweep { supply: 1.6, temperature: -25.0, delays: flat.clone() },
+            Sweep { supply: 1.8, temperature: 25.0, delays: stepped },
+        ];
+        assert!(breaks(std::slice::from_ref(&study), &slews, 0, true, &bound).unwrap().is_empty());
+        assert!(breaks(std::slice::from_ref(&study), &slews, 1, false, &bound).unwrap().is_empty());
+        // The step departs by 5 ps and its neighbours by half of it the other way.
+        let found = breaks(std::slice::from_ref(&study), &slews, 1, true, &bound).unwrap();
+        let places: Vec<(f64, f64, f64, f64)> = found
+            .iter()
+            .map(|point| (point.supply, point.temperature, point.departure.slew, point.departure.departure))
+            .collect();
+        let expected = [(1.8, 25.0, 0.04, 0.0025), (1.8, 25.0, 0.08, -0.005), (1.8, 25.0, 0.16, 0.0025)];
+        assert_eq!(places.len(), expected.len());
+        for (place, expected) in places.iter().zip(expected) {
+            assert_eq!((place.0, place.1, place.2), (expected.0, expected.1, expected.2));
+            assert!((place.3 - expected.3).abs() < 1e-12, "{place:?}");
+        }
+
+        // refuse a sweep with a failed value
+        study.sweeps[0].delays[2][0].0 = f64::NAN;
+        assert!(breaks(std::slice::from_ref(&study), &slews, 0, false, &bound).is_err());
+    }
+
+    #[test]
+    fn the_configured_criterion_must_have_the_least_continuous_median() {
+        println!("criterion judgement: least, not least, just past a tie, both orders, a step");
+        let candidates = [CURRENT, OTHER];
+        let both = [true, true];
+        assert_eq!(judge(&candidates, &[0.30, 0.20], &both, OTHER).unwrap(), 1);
+        assert_eq!(judge(&candidates, &[0.20, 0.30], &both, CURRENT).unwrap(), 0);
+        let result = judge(&candidates, &[0.20, 0.30], &both, OTHER);
         println!("  {}", result.as_ref().unwrap_err());
         assert!(result.is_err());
-        assert!(judge(&candidates, &[0.30, 0.20], 0.02).is_err());
+        assert!(judge(&candidates, &[0.30, 0.20], &both, CURRENT).is_err());
 
         // just past the least either way
-        assert_eq!(judge(&candidates, &[0.2000001, 0.20], 0.05).unwrap(), 1);
-        assert!(judge(&candidates, &[0.1999999, 0.20], 0.05).is_err());
+        assert_eq!(judge(&candidates, &[0.2000001, 0.20], &both, OTHER).unwrap(), 1);
+        assert!(judge(&candidates, &[0.1999999, 0.20], &both, OTHER).is_err());
 
         // a tie goes to the earlier candidate
-        let result = judge(&candidates, &[0.20, 0.20], 0.05);
+        let result = judge(&candidates, &[0.20, 0.20], &both, OTHER);
         println!("  tie: {}", result.as_ref().unwrap_err());
-        assert!(result.unwrap_err().to_string().contains("but 0.02 has the least"));
-        assert_eq!(judge(&candidates, &[0.20, 0.20], 0.02).unwrap(), 0);
-        assert_eq!(judge(&[0.01, 0.02, 0.05], &[0.30, 0.20, 0.20], 0.02).unwrap(), 1);
+        assert!(result.unwrap_err().to_string().contains("but current 2 % has the least"));
+        assert_eq!(judge(&candidates, &[0.20, 0.20], &both, CURRENT).unwrap(), 0);
+
+        // the least median with a step is passed over
+        let result = judge(&candidates, &[0.30, 0.20], &[true, false], OTHER);
+        println!("  step: {}", result.as_ref().unwrap_err());
+        assert!(result.unwrap_err().to_string().contains("is not continuous"));
+        assert_eq!(judge(&candidates, &[0.30, 0.20], &[true, false], CURRENT).unwrap(), 0);
+        assert_eq!(judge(&[CURRENT, OTHER, CHARGE], &[0.30, 0.10, 0.20], &[true, false, true], CHARGE).unwrap(), 2);
     }
 
     #[test]
     fn a_study_that_cannot_choose_is_refused() {
         println!(
-            "criterion judgement: one candidate, none, a fraction not among them, a candidate twice, no finite median"
+            "criterion judgement: one candidate, none, a criterion not among them, a candidate twice, no finite median, none continuous"
         );
-        for (candidates, medians, fraction) in [
-            (vec![0.05], vec![0.20], 0.05),
-            (vec![], vec![], 0.05),
-            (vec![0.02, 0.05], vec![0.30, 0.20], 0.1),
-            (vec![0.05, 0.05], vec![0.20, 0.20], 0.05),
-            (vec![0.02, 0.05], vec![f64::NAN, 0.20], 0.05),
-            (vec![0.02, 0.05], vec![0.30, f64::NAN], 0.05),
-            (vec![0.02, 0.05], vec![0.30], 0.05),
+        for (candidates, medians, continuous, configured) in [
+            (vec![OTHER], vec![0.20], vec![true], OTHER),
+            (vec![], vec![], vec![], OTHER),
+            (vec![CURRENT, OTHER], vec![0.30, 0.20], vec![true, true], CHARGE),
+            (vec![OTHER, OTHER], vec![0.20, 0.20], vec![true, true], OTHER),
+            (vec![CURRENT, OTHER], vec![f64::NAN, 0.20], vec![true, true], OTHER),
+            (vec![CURRENT, OTHER], vec![0.30, f64::NAN], vec![true, true], OTHER),
+            (vec![CURRENT, OTHER], vec![0.30], vec![true, true], OTHER),
+            (vec![CURRENT, OTHER], vec![0.30, 0.20], vec![false, false], OTHER),
         ] {
-            let result = judge(&candidates, &medians, fraction);
-            println!("  {candidates:?} {medians:?} {fraction}: {}", result.as_ref().unwrap_err());
+            let result = judge(&candidates, &medians, &continuous, configured);
+            println!("  {candidates:?} {medians:?} {continuous:?} {configured}: {}", result.as_ref().unwrap_err());
             assert!(result.is_err());
         }
-        assert!(configured_candidate(&[0.05], 0.05).is_err());
-        assert_eq!(configured_candidate(&[0.02, 0.05], 0.05).unwrap(), 1);
+        assert!(configured_candidate(&[OTHER], OTHER).is_err());
+        assert_eq!(configured_candidate(&[CURRENT, OTHER], OTHER).unwrap(), 1);
+
+        // a charge criterion and a share of the current of the same share differ
+        assert_eq!(configured_candidate(&[OTHER, CHARGE], CHARGE).unwrap(), 1);
     }
 
     #[test]

@@ -1,6 +1,7 @@
 // Check stage
 
 pub mod compare;
+pub mod continuity;
 pub mod disable_criterion;
 pub mod kit_disable;
 pub mod pending;

@@ -3,6 +3,7 @@
 use super::compare::{verdict, write_report, Comparison};
 use super::{off_state, use_bound, written};
 use crate::config::Config;
+use crate::criterion::{Criteria, Criterion};
 use crate::function::Expr;
 use crate::kit::{self, Kit};
 use crate::liberty::tables::{cell_centre, check_table, interpolate, sharpest_bend};
@@ -373,7 +374,7 @@ pub fn deck(
     output: &Pin,
     group: &TimingGroup,
     supply: f64,
-    fraction: f64,
+    criteria: &Criteria,
 ) -> Result<String> {
     let kind = Kind::of(group.timing_type);
 
@@ -425,8 +426,19 @@ pub fn deck(
             fields.push(("{{release_end}}", format!("{RELEASE_END:e}")));
         }
         Kind::Disable => {
-            ensure!(fraction > 0.0 && fraction < 1.0, "the disable fraction {fraction} must lie between 0 and 1");
-            fields.push(("{{gain}}", format!("{:e}", 1.0 / fraction)));
+            // scale the held current by each edge's share of the current
+            for (field, high) in [("{{gain_rise}}", false), ("{{gain_fall}}", true)] {
+                let [criterion] = criteria.of(high) else {
+                    bail!("the check takes one disable criterion an edge, not {}", criteria.of(high).len());
+                };
+                let share = criterion.share();
+                ensure!(share > 0.0 && share < 1.0, "the disable share {share} must lie between 0 and 1");
+                let gain = match criterion {
+                    Criterion::Current(share) => 1.0 / share,
+                    Criterion::Charge { .. } => 1.0,
+                };
+                fields.push((field, format!("{gain:e}")));
+            }
         }
     }
     let mut text = kind.template().to_string();
@@ -472,6 +484,8 @@ pub struct EdgeRun<'a> {
     pub output_rises: bool,
     /// External load in pF, none where the output is held by a source
     pub load: Option<f64>,
+    /// Criterion of a disable run's edge
+    pub criterion: Option<Criterion>,
     /// s
     pub window: f64,
 }
@@ -480,7 +494,7 @@ pub struct EdgeRun<'a> {
 /// operating point, measured by ngspice. A combinational or enable run
 /// gives the delay and the transition, in s and the transition not yet
 /// derated. A disable run gives the held current, the time of the input
-/// threshold and the time the current has fallen to the fraction.
+/// threshold and the time the current has fallen to the share of its edge.
 pub fn edge_run(header: &Header, run: &EdgeRun) -> Result<Attempt> {
     let supply = header.nom_voltage;
     let levels = Levels::of(header);
@@ -515,16 +529,45 @@ pub fn edge_run(header: &Header, run: &EdgeRun) -> Result<Attempt> {
     commands.push(format!("alter @{}[pwl] = [ {} ]", source(run.related), values.join(" ")));
 
     // measure the delay and the transition, or the fall of the held current
-    let stop = EDGE_START + run.edge.last().context("the input edge has no points")?.0 + run.window;
+    let mut stop = EDGE_START + run.edge.last().context("the input edge has no points")?.0 + run.window;
     let (input_node, output_node) = (node(run.related), node(run.output));
-    let input_level = if run.input_rises { levels.input.0 } else { levels.input.1 } * supply;
+    let input_share = if run.input_rises { levels.input.0 } else { levels.input.1 };
+    let input_level = input_share * supply;
     let input_way = if run.input_rises { "rise" } else { "fall" };
     let statements = if run.kind == Kind::Disable {
-        vec![
+        let mut statements = vec![
             format!("meas tran check_held find i(vheld) at={EDGE_START:e}"),
             format!("meas tran check_input when v({input_node})={input_level:e} {input_way}=1"),
-            "meas tran check_off when v(scaled)=check_held cross=1".to_string(),
-        ]
+        ];
+        match run.criterion.context("a disable run has no criterion")? {
+            Criterion::Current(_) => statements.push(format!(
+                "meas tran check_off when v({})=check_held cross=1",
+                if run.output_rises { "scaled_rise" } else { "scaled_fall" }
+            )),
+            Criterion::Charge { charge, window_ns } => {
+                // Integrate the current above its value at the window's end from the input's 50 %
+                // point, which the straight edge places where its share of the swing is reached.
+                let swing = if run.input_rises { input_share } else { 1.0 - input_share };
+                let middle = EDGE_START
+                    + run
+                        .edge
+                        .windows(2)
+                        .find(|pair| pair[1].1 >= swing)
+                        .map(|pair| pair[0].0 + (swing - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
+                        .context("the input edge never reaches the input threshold")?;
+                let end = middle + window_ns * 1e-9;
+                stop = stop.max(end + WINDOW_FIXED);
+                statements.extend([
+                    format!("meas tran check_settled find i(vheld) at={end:e}"),
+                    "let check_charge = integ(i(vheld) - check_settled)".to_string(),
+                    format!("meas tran check_first find check_charge at={middle:e}"),
+                    format!("meas tran check_last find check_charge at={end:e}"),
+                    "let check_part = (check_charge - check_first) / (check_last - check_first)".to_string(),
+                    format!("meas tran check_off when check_part={charge:e} rise=1 td={middle:e}"),
+                ]);
+            }
+        }
+        statements
     } else {
         let output_level = if run.output_rises { levels.output.0 } else { levels.output.1 } * supply;
         let output_way = if run.output_rises { "rise" } else { "fall" };
@@ -555,8 +598,10 @@ pub fn run_values(kind: Kind, edge: Edge, values: &[f64], derate: f64) -> Result
         };
         return Ok(vec![(Quantity::Delay, delay * 1e9), (Quantity::Slew, slew * 1e9 / derate)]);
     }
-    let [held, input, off] = values else {
-        return Err(format!("{} values where 3 were measured", values.len()));
+    // A charge criterion measures three values more between the input and the release.
+    let (held, input, off) = match values {
+        [held, input, off] | [held, input, _, _, _, off] => (held, input, off),
+        _ => return Err(format!("{} values where 3 or 6 were measured", values.len())),
     };
     let expected = match edge {
         Edge::Rise => -1.0,
@@ -609,6 +654,7 @@ impl Group {
 /// The check's testbenches of every tri-state timing group of the written
 /// libraries, one run for each point, state and output edge
 pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, Vec<Group>)> {
+    let criteria = config.disable.criteria();
     let mut benches = Vec::new();
     let mut groups = Vec::new();
     for corner in &config.corner {
@@ -687,6 +733,9 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                                     input_rises: plan.input_rises,
                                     output_rises: plan.edge == Edge::Rise,
                                     load,
+                                    criterion: (kind == Kind::Disable)
+                                        .then(|| criteria.of(plan.edge == Edge::Fall).first().copied())
+                                        .flatten(),
                                     window,
                                 };
                                 runs.push(vec![edge_run(&header, &run)?]);
@@ -694,8 +743,7 @@ pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, 
                             }
                         }
                     }
-                    let text =
-                        deck(kit, &corner.process, cell, pin, group, header.nom_voltage, config.disable.fraction)?;
+                    let text = deck(kit, &corner.process, cell, pin, group, header.nom_voltage, &criteria)?;
                     benches.push(Bench { name: format!("{}.{name}.check", cell.name), deck: text, runs });
                     groups.push(Group {
                         cell: cell.name.clone(),
@@ -1076,6 +1124,7 @@ mod tests {
                 input_rises: true,
                 output_rises,
                 load: None,
+                criterion: Some(Criterion::Current(0.05)),
                 window: 1e-9,
             };
             let commands = edge_run(header, &run).unwrap().commands;
@@ -1112,6 +1161,7 @@ mod tests {
                     input_rises: kind == Kind::Disable,
                     output_rises,
                     load,
+                    criterion: (kind == Kind::Disable).then_some(Criterion::Current(0.05)),
                     window: 1e-9,
                 },
             )
@@ -1134,7 +1184,7 @@ mod tests {
             [
                 "meas tran check_held find i(vheld) at=2e-10",
                 "meas tran check_input when v(te_b)=9e-1 rise=1",
-                "meas tran check_off when v(scaled)=check_held cross=1",
+                "meas tran check_off when v(scaled_fall)=check_held cross=1",
             ]
         );
 

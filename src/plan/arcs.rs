@@ -1,5 +1,6 @@
 // Arcs and side states
 
+use crate::criterion::Criteria;
 use crate::function::Expr;
 use crate::liberty::{Cell, Direction, Header, TimingSense, TimingType};
 use crate::target::{targets, Edge, Quantity};
@@ -78,9 +79,8 @@ pub struct Arc {
     pub output_follows: bool,
     /// Level of the enable pin that turns the driver on (enable and disable arcs)
     pub enabled_level: Option<bool>,
-    /// Disable arcs: the shares of the driver current before the edge at which the output counts as
-    /// released. Characterisation takes one, the criterion study every candidate.
-    pub criteria: Vec<f64>,
+    /// Disable arcs: the criteria at which the output counts as released, by edge
+    pub criteria: Criteria,
     /// Shipped index_1, in ns
     pub slews: Vec<f64>,
     /// External loads of the sample grid in pF. They are the shipped index_2 of a combinational output
@@ -188,9 +188,9 @@ fn level_states(cell: &str, arc: &str, function: &Expr, others: &[String]) -> Re
     Ok(states)
 }
 
-/// Arcs of a shipped cell, with the side states that sensitise each. `criterion` is the disable
-/// criterion, the share of the driver current at which a disabled output counts as released.
-pub fn plan_cell(cell: &Cell, header: &Header, criterion: f64) -> Result<CellPlan> {
+/// Arcs of a shipped cell, with the side states that sensitise each. `criteria` are the disable
+/// criteria of the two edges.
+pub fn plan_cell(cell: &Cell, header: &Header, criteria: &Criteria) -> Result<CellPlan> {
     // list the inputs
     let inputs: Vec<String> =
         cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect();
@@ -296,7 +296,7 @@ pub fn plan_cell(cell: &Cell, header: &Header, criterion: f64) -> Result<CellPla
                         states,
                         output_follows: positive,
                         enabled_level: None,
-                        criteria: Vec::new(),
+                        criteria: Criteria::default(),
                         slews,
                         loads,
                     });
@@ -341,7 +341,7 @@ pub fn plan_cell(cell: &Cell, header: &Header, criterion: f64) -> Result<CellPla
                         states,
                         output_follows: true,
                         enabled_level: Some(enabled),
-                        criteria: if disable { vec![criterion] } else { Vec::new() },
+                        criteria: if disable { criteria.clone() } else { Criteria::default() },
                         slews,
                         loads,
                     });

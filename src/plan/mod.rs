@@ -141,7 +141,7 @@ impl Shipped {
         // plan every cell
         let mut plans = BTreeMap::new();
         for cell in &cells {
-            plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header, config.disable.fraction)?);
+            plans.insert(cell.name.clone(), arcs::plan_cell(cell, &header, &config.disable.criteria())?);
         }
         check_max_points(config, &plans)?;
         let process = process(config, &kit::model_sections(&kit.model_library())?)?;

@@ -209,7 +209,7 @@ mod tests {
             states: vec![States::Data(Vec::new())],
             output_follows: true,
             enabled_level: None,
-            criteria: Vec::new(),
+            criteria: Default::default(),
             slews: vec![0.01, 0.1, 1.5],
             loads: vec![0.0005, 0.005, 0.07],
         }

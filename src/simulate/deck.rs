@@ -1,6 +1,7 @@
 // Testbench rendering and run commands
 
 use crate::condition::Condition;
+use crate::criterion::Criterion;
 use crate::kit::{check_name, Subcircuit};
 use crate::measure::{EdgeWindow, Levels, Measure, ReleaseWindow};
 use crate::plan::arcs::{BenchKind, SideState};
@@ -356,8 +357,8 @@ pub struct DisableRun<'a> {
     pub enable: &'a str,
     /// Level of the enable pin that turns the driver on
     pub enabled_level: bool,
-    /// Shares of the driver current before the edge at which the output counts as released
-    pub criteria: &'a [f64],
+    /// Criteria at which the output counts as released
+    pub criteria: &'a [Criterion],
     /// Time for the driver to turn off after the disabling edge, in s
     pub turn_off: f64,
 }
@@ -379,9 +380,19 @@ impl DisableRun<'_> {
         let supply = condition.supply;
         let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
 
-        // place the events
+        // place the events, the charge windows inside the analysis
         let release = 50e-12;
-        let stop = release + ramp + turn_off;
+        let mut stop = release + ramp + turn_off;
+        let input_share = if self.enabled_level { 1.0 - self.levels.input_fall } else { self.levels.input_rise };
+        let half = shape
+            .windows(2)
+            .find(|pair| pair[1].1 >= input_share)
+            .map(|pair| pair[0].0 + (input_share - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
+            .context("the driver waveform never reaches the input threshold")?;
+        for window in self.criteria.iter().filter_map(|criterion| criterion.window_ns()) {
+            // Leave 1 % of the window beyond its end, because the input threshold is found on samples.
+            stop = stop.max(release + half + 1.01 * window * 1e-9);
+        }
 
         // drive the enable pin
         let mut enable = Pwl::start(on);

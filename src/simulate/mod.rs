@@ -195,12 +195,12 @@ impl Simulator {
                                         settle: estimate,
                                     }
                                     .attempt(condition, state, *high, scale),
-                                    (BenchKind::Disable, States::Disable { state, .. }) => deck::DisableRun {
+                                    (BenchKind::Disable, States::Disable { state, high }) => deck::DisableRun {
                                         waveform: &self.waveform,
                                         levels: self.levels,
                                         enable: &arc.key.related,
                                         enabled_level: arc.enabled_level.context("disable arc without its level")?,
-                                        criteria: &arc.criteria,
+                                        criteria: arc.criteria.of(*high),
                                         turn_off: settle.turn_off_ns * 1e-9,
                                     }
                                     .attempt(condition, state, scale),

@@ -148,7 +148,7 @@ fn try_attempt(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, 
     measure::apply(measure, &waves?)
 }
 
-/// Values of a run's `meas` statements after its analysis. A statement
+/// Values of a run's `meas` statements after its analysis, `let` statements run between them. A statement
 /// that ngspice cannot measure fails the run; a longer analysis is never
 /// tried, because such runs size their own window.
 fn statements(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, measure::Miss>> {
@@ -156,6 +156,13 @@ fn statements(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, m
     session.command(&attempt.analysis)?;
     let mut values = Vec::new();
     for statement in &attempt.statements {
+        // run an assignment, which prints no value
+        if statement.starts_with("let ") {
+            if let Err(error) = session.command(statement) {
+                return Ok(Err(measure::Miss { retry: false, reason: format!("{error:#}") }));
+            }
+            continue;
+        }
         let name = statement_name(statement)?;
         let output = match session.command(statement) {
             Ok(output) => output,
