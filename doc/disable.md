@@ -120,7 +120,17 @@ Some of the worst points, from the same report:
 
 The current shares step on the edge whose release runs through the node between the series devices: 1 to Z of ebufn_1, ebufn_8 and einvn_4, and 0 to Z of einvp_2, whose enable is active high. On the other edge of each driver the shares from 4 % up are continuous, but the choice is made per edge over all four drivers, so einvp_2's steps rule them out on 0 to Z. The charge shares are continuous on 1 to Z everywhere and on ebufn_8, einvp_2 and einvn_4 up to 50 % on 0 to Z. ebufn_1's 0 to Z charge delays bend sharply at slews above 1 ns.
 
-The study chooses current 50 % for 0 to Z (54.0 %) and charge 50 % for 1 to Z (76.5 %), and these are configured. No continuous candidate comes near the 25 % of the kit-disable gate on either edge. The candidates within it (current 2 % at 6.3 % on 0 to Z, current 7 % at 26.9 % on 1 to Z) step with slew. Several points past the trend are near the limit and may be simulator noise rather than steps of the circuit: the counts of the current shares moved by up to 6 points an edge and criterion between the earlier run with a 1.0 ns charge window and this one, whose runs differ only in their stop time.
+The study chooses current 50 % for 0 to Z (54.0 %) and charge 50 % for 1 to Z (76.5 %), and these are configured. No continuous candidate comes near the 25 % of the kit-disable gate on either edge. The candidates within it (current 2 % at 6.3 % on 0 to Z, current 7 % at 26.9 % on 1 to Z) step with slew. Some points past the trend come from the time step rather than from the circuit. The counts of the current shares moved by up to 6 points an edge and criterion between the earlier run with a 1.0 ns charge window and this one, whose runs differ only in their stop time. A hand-built deck of the same testbench, run by the ngspice program with a fixed 1 ps step, gave these 0 to Z delays beside the sweep's:
+
+| driver and criterion | condition | slew (ns) | sweep (ps) | 1 ps step (ps) |
+|---|---|---|---|---|
+| ebufn_1, current 2 % | 1.80 V, 100 C | 0.0618 | 56.67 | 56.67 |
+| ebufn_1, current 2 % | 1.80 V, 100 C | 0.0693 | 56.84 | 57.64 |
+| ebufn_1, current 2 % | 1.80 V, 100 C | 0.0778 | 58.53 | 58.56 |
+| einvp_2, current 5 % | 1.70 V, 75 C | 0.0312 | 26.72 | 26.72 |
+| einvp_2, current 5 % | 1.70 V, 75 C | 0.0350 | 23.89 | 23.91 |
+
+ebufn_1's point at 0.0693 ns reads 0.80 ps (1.4 %) early, and with the 1 ps values it departs by -0.37 ps, within the 0.85 ps allowed. einvp_2's step of 2.8 ps is in the circuit. The time step of the disable runs was not checked against a 1 ps step at a share of a few percent of the current, where the current falls slowly and a small error in it moves the crossing far.
 
 The check ran 10,840 runs in 4 testbenches (4 drivers by 271 points by 2 states, 56 of them at the shipped slews). The run that first made these figures, with nothing cached and the same measurement code, took 9 min 35 s of wall time at `--jobs 2` on this machine, shared with other work, which is within the 55 minutes that CI allows on 2 cores. At commit 7b74ccd the figures were printed again from the cache.
 
