@@ -108,6 +108,8 @@ pub struct Capacitance {
 pub enum Named {
     Current(f64),
     Charge(f64),
+    #[serde(rename = "start_charge")]
+    StartCharge(f64),
 }
 
 /// Disable criteria: the one of each edge that `guts run` measures, and the candidates of the study
@@ -119,6 +121,8 @@ pub struct Disable {
     pub one_to_z: Named,
     pub current_shares: Vec<f64>,
     pub charge_shares: Vec<f64>,
+    /// Shares of the charge counted from the start of the input edge
+    pub start_charge_shares: Vec<f64>,
     pub charge_window_ns: f64,
     /// Slews a decade of the continuity sweep
     pub sweep_per_decade: usize,
@@ -136,6 +140,9 @@ impl Disable {
         match named {
             Named::Current(share) => Criterion::Current(share),
             Named::Charge(share) => Criterion::Charge { charge: share, window_ns: self.charge_window_ns },
+            Named::StartCharge(share) => {
+                Criterion::StartCharge { start_charge: share, window_ns: self.charge_window_ns }
+            }
         }
     }
 
@@ -148,7 +155,8 @@ impl Disable {
     pub fn candidates(&self) -> Vec<Criterion> {
         let current = self.current_shares.iter().map(|&share| Named::Current(share));
         let charge = self.charge_shares.iter().map(|&share| Named::Charge(share));
-        current.chain(charge).map(|named| self.criterion(named)).collect()
+        let start_charge = self.start_charge_shares.iter().map(|&share| Named::StartCharge(share));
+        current.chain(charge).chain(start_charge).map(|named| self.criterion(named)).collect()
     }
 }
 
@@ -321,18 +329,21 @@ impl Config {
             .iter()
             .map(|value| ("disable.current_shares", *value))
             .chain(disable.charge_shares.iter().map(|value| ("disable.charge_shares", *value)))
+            .chain(disable.start_charge_shares.iter().map(|value| ("disable.start_charge_shares", *value)))
             .chain([("disable.zero_to_z", disable.criterion(disable.zero_to_z).share())])
             .chain([("disable.one_to_z", disable.criterion(disable.one_to_z).share())])
         {
             ensure!(value > 0.0 && value < 1.0, "{key}: the share {value} lies outside (0, 1)");
         }
         ensure!(
-            disable.current_shares.len() + disable.charge_shares.len() >= 2,
-            "disable.current_shares and disable.charge_shares: the study needs two or more candidates"
+            disable.current_shares.len() + disable.charge_shares.len() + disable.start_charge_shares.len() >= 2,
+            "disable.current_shares, charge_shares and start_charge_shares: the study needs two or more candidates"
         );
-        for (key, shares) in
-            [("disable.current_shares", &disable.current_shares), ("disable.charge_shares", &disable.charge_shares)]
-        {
+        for (key, shares) in [
+            ("disable.current_shares", &disable.current_shares),
+            ("disable.charge_shares", &disable.charge_shares),
+            ("disable.start_charge_shares", &disable.start_charge_shares),
+        ] {
             for (index, share) in shares.iter().enumerate() {
                 ensure!(!shares[..index].contains(share), "{key}: {share} is listed twice");
             }
@@ -436,6 +447,17 @@ mod tests {
             ]
         );
         assert_eq!(config.sample.supplies.len() * config.sample.temperatures.len(), 30);
+    }
+
+    #[test]
+    fn start_charge_criterion_reads() {
+        println!("a start charge criterion, counted over the configured window");
+        let text = with_line(DEFAULT, "one_to_z = ", "one_to_z = { start_charge = 0.25 }");
+        let config = Config::parse(&text).unwrap();
+        let window_ns = config.disable.charge_window_ns;
+        assert_eq!(config.disable.criteria().one_to_z, [Criterion::StartCharge { start_charge: 0.25, window_ns }]);
+        assert!(config.disable.candidates().contains(&Criterion::StartCharge { start_charge: 0.25, window_ns }));
+        assert_eq!(Criterion::StartCharge { start_charge: 0.25, window_ns }.to_string(), "start charge 25 %");
     }
 
     #[test]
@@ -578,7 +600,22 @@ mod tests {
             (
                 "charge candidate twice",
                 "disable.charge_shares",
-                good.replace("charge_shares = [0.1,", "charge_shares = [0.1, 0.1,"),
+                with_line(&good, "charge_shares = ", "charge_shares = [0.1, 0.1, 0.5]"),
+            ),
+            (
+                "start charge candidate twice",
+                "disable.start_charge_shares",
+                with_line(&good, "start_charge_shares = ", "start_charge_shares = [0.5, 0.5]"),
+            ),
+            (
+                "start charge candidate of one",
+                "disable.start_charge_shares",
+                with_line(&good, "start_charge_shares = ", "start_charge_shares = [0.5, 1.0]"),
+            ),
+            (
+                "start charge criterion not a candidate",
+                "disable.zero_to_z",
+                with_line(&good, "zero_to_z = ", "zero_to_z = { start_charge = 0.3 }"),
             ),
             (
                 "charge window of zero",

@@ -13,6 +13,10 @@ pub enum Criterion {
     /// The charge delivered since the input's 50 % point, less the settled current times the time,
     /// reaches this share of its settled total over a window of `window_ns`
     Charge { charge: f64, window_ns: f64 },
+    /// The same charge counted from the start of the input edge (its 0 % point) over a window of
+    /// `window_ns` from there. The delay still runs from the input's 50 % point, so it can be
+    /// negative.
+    StartCharge { start_charge: f64, window_ns: f64 },
 }
 
 impl Criterion {
@@ -20,14 +24,20 @@ impl Criterion {
         match self {
             Criterion::Current(share) => share,
             Criterion::Charge { charge, .. } => charge,
+            Criterion::StartCharge { start_charge, .. } => start_charge,
         }
+    }
+
+    /// Whether the charge is counted from the start of the input edge rather than its 50 % point
+    pub fn from_input_start(self) -> bool {
+        matches!(self, Criterion::StartCharge { .. })
     }
 
     /// Length of the charge window in ns, none for a share of the current
     pub fn window_ns(self) -> Option<f64> {
         match self {
             Criterion::Current(_) => None,
-            Criterion::Charge { window_ns, .. } => Some(window_ns),
+            Criterion::Charge { window_ns, .. } | Criterion::StartCharge { window_ns, .. } => Some(window_ns),
         }
     }
 }
@@ -37,6 +47,7 @@ impl std::fmt::Display for Criterion {
         let kind = match self {
             Criterion::Current(_) => "current",
             Criterion::Charge { .. } => "charge",
+            Criterion::StartCharge { .. } => "start charge",
         };
         // Round away the binary residue of shares such as 0.07.
         write!(formatter, "{kind} {} %", (self.share() * 1e6).round() / 1e4)

@@ -377,6 +377,10 @@ pub fn releases(
                     charge_time(time, current, before, input_time, charge, window_ns * 1e-9)
                         .map_err(|error| miss(error.retry, format!("release {release}: {}", error.reason)))?
                 }
+                Criterion::StartCharge { start_charge, window_ns } => {
+                    charge_time(time, current, before, window.input_start, start_charge, window_ns * 1e-9)
+                        .map_err(|error| miss(error.retry, format!("release {release}: {}", error.reason)))?
+                }
             };
             values.push((released - input_time) * 1e9);
         }
@@ -1043,6 +1047,47 @@ mod tests {
         let miss = releases(&time, &input, &swinging, 1.0, &levels(), &criteria[..1], &[window]).unwrap_err();
         println!("  {miss}");
         assert!(!miss.retry);
+    }
+
+    #[test]
+    fn start_charge_criterion_against_a_hand_calculation() {
+        println!("start charge: the current of the charge test counted from the input's 0 % point at 0.9 ns");
+        // From 0.9 to 1.0 ns the excess over the settled -10 uA is a flat -90 uA, -9 fC, and the
+        // fall after 1.0 ns adds -18 fC, so the total is -27 fC. 10 % of it, -2.7 fC, is reached
+        // on the flat part at 0.93 ns, 0.07 ns before the input's 50 % point. Half, -13.5 fC,
+        // needs -4.5 fC of the fall: s^2 - 0.8 s + 0.04 = 0 gives s = 0.4 - sqrt(0.12) = 0.0535898 ns.
+        let (time, input) = ramp(&[(0.0, 0.0), (0.9e-9, 0.0), (1.1e-9, 1.0)], 1e-12, 3e-9);
+        let (_, current) = ramp(&[(0.0, -1e-4), (1.0e-9, -1e-4), (1.4e-9, -1e-5)], 1e-12, 3e-9);
+        let window = ReleaseWindow { steady_from: 0.2e-9, input_start: 0.9e-9, input_rises: true, end: 3e-9 };
+        let criteria = [
+            Criterion::StartCharge { start_charge: 0.1, window_ns: 1.0 },
+            Criterion::StartCharge { start_charge: 0.5, window_ns: 1.0 },
+            Criterion::Charge { charge: 0.5, window_ns: 1.0 },
+        ];
+        let values = releases(&time, &input, &current, 1.0, &levels(), &criteria, &[window.clone()]).unwrap();
+        assert!((values[0] + 0.07).abs() < 1e-5, "start charge 10 % at {} ns, not -0.07 ns", values[0]);
+        assert!((values[1] - 0.0535898).abs() < 1e-5, "start charge 50 % at {} ns, not 0.0536 ns", values[1]);
+        assert!((values[2] - 0.1171573).abs() < 1e-5, "charge 50 % at {} ns, not 0.1172 ns", values[2]);
+
+        println!("start charge: a positive current, the mirror of the first");
+        let positive: Vec<f64> = current.iter().map(|value| -value).collect();
+        let values = releases(&time, &input, &positive, 1.0, &levels(), &criteria[..2], &[window.clone()]).unwrap();
+        assert!((values[0] + 0.07).abs() < 1e-5 && (values[1] - 0.0535898).abs() < 1e-5, "{values:?}");
+
+        println!("start charge: the window runs from the edge's start, so 0.44 ns ends on the fall and fails");
+        // From 0.9 ns a window of 0.44 ns ends at 1.34 ns, where the current still falls, while the
+        // same window from the 50 % point settles. One of 0.6 ns ends at 1.5 ns, and its last
+        // tenth lies on the flat part.
+        let unsettled = [Criterion::StartCharge { start_charge: 0.5, window_ns: 0.44 }];
+        assert!(!releases(&time, &input, &current, 1.0, &levels(), &unsettled, &[window.clone()]).unwrap_err().retry);
+        let settled = [Criterion::StartCharge { start_charge: 0.5, window_ns: 0.6 }];
+        let values = releases(&time, &input, &current, 1.0, &levels(), &settled, &[window.clone()]).unwrap();
+        assert!((values[0] - 0.0535898).abs() < 1e-5, "{}", values[0]);
+
+        println!("start charge: a garbled current fails");
+        let mut garbled = current.clone();
+        garbled[1000] = f64::NAN;
+        assert!(!releases(&time, &input, &garbled, 1.0, &levels(), &criteria[..1], &[window]).unwrap_err().retry);
     }
 
     #[test]

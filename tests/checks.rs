@@ -169,7 +169,7 @@ fn tristate_check_decks_read_the_kits_netlist() {
     for (name, high) in [("rise", false), ("fall", true)] {
         let gain = match criteria.of(high)[0] {
             guts::criterion::Criterion::Current(share) => 1.0 / share,
-            guts::criterion::Criterion::Charge { .. } => 1.0,
+            guts::criterion::Criterion::Charge { .. } | guts::criterion::Criterion::StartCharge { .. } => 1.0,
         };
         let line = format!("hscaled_{name} scaled_{name} 0 vheld {gain:e}");
         assert!(benches[2].deck.lines().any(|text| text == line), "{}", benches[2].deck);

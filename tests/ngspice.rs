@@ -449,13 +449,16 @@ fn charge_criterion_agrees_with_ngspice_integ() {
     let condition = Condition { supply: 1.8, temperature: 25.0, slew: SLEW, load: LOAD };
     let (share, window) = (0.5, 2.5);
 
-    // run guts's own testbench
+    // run guts's own testbench, counting the charge from the input's 50 % point and from its start
     let run = DisableRun {
         waveform: &bench.waveform,
         levels: bench.levels,
         enable: "TE_B",
         enabled_level: false,
-        criteria: &[guts::criterion::Criterion::Charge { charge: share, window_ns: window }],
+        criteria: &[
+            guts::criterion::Criterion::Charge { charge: share, window_ns: window },
+            guts::criterion::Criterion::StartCharge { start_charge: share, window_ns: window },
+        ],
         turn_off: 0.3e-9,
     };
     let low = vec![("A".to_string(), false)];
@@ -463,11 +466,12 @@ fn charge_criterion_agrees_with_ngspice_integ() {
     let attempts = vec![run.attempt(&condition, &low, 1.0).unwrap(), run.attempt(&condition, &high, 1.0).unwrap()];
     let ours: Vec<f64> = through_guts("charge", BenchKind::Disable, &bench, attempts).concat();
 
-    // Hand-built: the straight ramp crosses 50 % halfway, and ngspice integrates the current above
-    // its value at the window's end and finds where that charge reaches its share.
+    // Hand-built: the straight ramp starts at 1 ns and crosses 50 % halfway, and ngspice integrates
+    // the current above its value at each window's end and finds where that charge reaches its share.
     let ramp = SLEW / 0.6;
     let middle = 1.0 + 0.5 * ramp;
     let end = middle + window;
+    let start_end = 1.0 + window;
     let mut theirs = Vec::new();
     for (edge, data) in [("zero", 0.0), ("one", 1.8)] {
         let deck = format!(
@@ -478,17 +482,27 @@ fn charge_criterion_agrees_with_ngspice_integ() {
              meas tran first find charge at={middle:.6}n\nmeas tran last find charge at={end:.6}n\n\
              let part = (charge - first) / (last - first)\n\
              meas tran released when part={share} rise=1 td={middle:.6}n\n\
-             let {edge}_delay = released - input\nprint {edge}_delay\n.endc\n.end\n",
+             let {edge}_delay = released - input\nprint {edge}_delay\n\
+             meas tran start_settled find i(vhold) at={start_end:.6}n\n\
+             let start_charge = integ(i(vhold) - start_settled)\n\
+             meas tran start_first find start_charge at=1n\nmeas tran start_last find start_charge at={start_end:.6}n\n\
+             let start_part = (start_charge - start_first) / (start_last - start_first)\n\
+             meas tran start_released when start_part={share} rise=1 td=1n\n\
+             let {edge}_start_delay = start_released - input\nprint {edge}_start_delay\n.endc\n.end\n",
             head(&bench, &format!("disable {edge} to Z by charge")),
             1.0 + ramp,
             end + 0.5
         );
-        theirs.extend(through_meas(&format!("charge_{edge}"), &deck, &[&format!("{edge}_delay")]));
+        let names = [format!("{edge}_delay"), format!("{edge}_start_delay")];
+        theirs.extend(through_meas(&format!("charge_{edge}"), &deck, &[&names[0], &names[1]]));
     }
-    println!("guts    0 to Z {:.2} ps, 1 to Z {:.2} ps", ours[0] * 1e3, ours[1] * 1e3);
-    println!("integ   0 to Z {:.2} ps, 1 to Z {:.2} ps", theirs[0] * 1e3, theirs[1] * 1e3);
+    for (index, origin) in ["50 %", "0 %"].iter().enumerate() {
+        println!("from the input's {origin} point");
+        println!("  guts    0 to Z {:.2} ps, 1 to Z {:.2} ps", ours[index] * 1e3, ours[2 + index] * 1e3);
+        println!("  integ   0 to Z {:.2} ps, 1 to Z {:.2} ps", theirs[index] * 1e3, theirs[2 + index] * 1e3);
+    }
 
-    // compare each edge, within 1 % or 0.5 ps
+    // compare each edge and origin, within 1 % or 0.5 ps
     for (ours, theirs) in ours.iter().zip(&theirs) {
         assert!(close_enough(*ours, *theirs), "{ours} ns against {theirs} ns");
     }
@@ -542,4 +556,150 @@ fn enable_delays_agree_with_a_hand_built_deck() {
         !close_enough(ours[0], theirs[1]) && !close_enough(ours[2], theirs[0]),
         "the two edges are too alike to catch a swap"
     );
+}
+
+#[test]
+fn disable_runs_take_the_one_picosecond_step() {
+    println!("disable runs: the time step is capped at 1 ps, the data arcs at 20 ps");
+    let bench = bench();
+    let criteria = [guts::criterion::Criterion::Current(0.02)];
+    let run = DisableRun {
+        waveform: &bench.waveform,
+        levels: bench.levels,
+        enable: "TE_B",
+        enabled_level: false,
+        criteria: &criteria,
+        turn_off: 0.3e-9,
+    };
+    let condition = Condition { supply: 1.8, temperature: 100.0, slew: 0.0693, load: 0.0 };
+    let attempt = run.attempt(&condition, &vec![("A".to_string(), false)], 1.0).unwrap();
+    let words: Vec<&str> = attempt.analysis.split_whitespace().collect();
+    assert_eq!(words[0], "tran");
+    assert_eq!(words[1].parse::<f64>().unwrap(), 1e-12, "{}", attempt.analysis);
+    assert_eq!(words[4].parse::<f64>().unwrap(), 1e-12, "{}", attempt.analysis);
+    assert_eq!(deck::DISABLE_MAX_STEP, 1e-12);
+    let arc = arc_run(&bench).attempt(&condition, &side(), 1.0).unwrap();
+    assert_eq!(arc.analysis.split_whitespace().nth(4).unwrap().parse::<f64>().unwrap(), 20e-12);
+}
+
+/// Disable delays of ebufn_1, ebufn_8 and einvp_2 at caps of 20, 10, 5 and 2 ps against a 1 ps step,
+/// the worst error of each group of criteria and the worker time a run. It measures and does not
+/// judge: `cargo test --release --test ngspice disable_step_survey -- --ignored --nocapture`.
+#[test]
+#[ignore]
+fn disable_step_survey() {
+    use guts::criterion::Criterion;
+    println!("disable delays at coarser caps against a 1 ps step");
+    let bench = bench();
+
+    // take the candidates in groups
+    let groups: [(&str, Vec<Criterion>); 4] = [
+        ("current 1 % and 2 %", vec![Criterion::Current(0.01), Criterion::Current(0.02)]),
+        ("current 3 % to 50 %", [0.03, 0.05, 0.07, 0.1, 0.5].iter().map(|&share| Criterion::Current(share)).collect()),
+        ("charge", [0.1, 0.5, 0.9].iter().map(|&share| Criterion::Charge { charge: share, window_ns: 2.5 }).collect()),
+        (
+            "start charge",
+            [0.1, 0.5, 0.9]
+                .iter()
+                .map(|&share| Criterion::StartCharge { start_charge: share, window_ns: 2.5 })
+                .collect(),
+        ),
+    ];
+    let candidates: Vec<Criterion> = groups.iter().flat_map(|(_, group)| group.clone()).collect();
+
+    // pick points past the trend, slow slews and a cold, low supply
+    let point = |supply: f64, temperature: f64, slew: f64| Condition { supply, temperature, slew, load: 0.0 };
+    let points = [
+        ("sky130_fd_sc_hd__ebufn_1", "TE_B", false, 0.3e-9, point(1.8, 100.0, 0.0693)),
+        ("sky130_fd_sc_hd__ebufn_1", "TE_B", false, 0.3e-9, point(1.6, -25.0, 1.5)),
+        ("sky130_fd_sc_hd__ebufn_1", "TE_B", false, 0.3e-9, point(1.6, -25.0, 0.1093)),
+        ("sky130_fd_sc_hd__ebufn_1", "TE_B", false, 0.3e-9, point(1.95, -25.0, 1.0659)),
+        ("sky130_fd_sc_hd__ebufn_8", "TE_B", false, 0.15e-9, point(1.6, -25.0, 0.0492)),
+        ("sky130_fd_sc_hd__einvp_2", "TE", true, 0.3e-9, point(1.7, 75.0, 0.035)),
+        ("sky130_fd_sc_hd__einvp_2", "TE", true, 0.3e-9, point(1.6, -25.0, 0.6)),
+    ];
+    let caps = [20e-12, 10e-12, 5e-12, 2e-12, 1e-12];
+
+    // run every point and data state at every cap
+    let mut jobs = Vec::new();
+    let mut places = Vec::new();
+    for (number, (cell, enable, enabled_level, turn_off, condition)) in points.iter().enumerate() {
+        let subcircuit = kit::subcircuit(&bench.kit.spice(), cell).unwrap();
+        let wiring = Wiring {
+            inputs: vec!["A".into(), enable.to_string()],
+            driven: Some(enable.to_string()),
+            driven_as: "pwl",
+            output: Some("Z".into()),
+        };
+        let model_library = bench.kit.model_library();
+        let deck =
+            deck::render(BenchKind::Disable, &model_library, "tt", &subcircuit, &wiring, &[cell, enable, "Z"], 1.8)
+                .unwrap();
+        let run = DisableRun {
+            waveform: &bench.waveform,
+            levels: bench.levels,
+            enable,
+            enabled_level: *enabled_level,
+            criteria: &candidates,
+            turn_off: *turn_off,
+        };
+        let mut runs = Vec::new();
+        for data in [false, true] {
+            let attempt = run.attempt(condition, &vec![("A".to_string(), data)], 1.0).unwrap();
+            let stop = attempt.analysis.split_whitespace().nth(2).unwrap().to_string();
+            for cap in caps {
+                let analysis = format!("tran {cap:e} {stop} 0 {cap:e}");
+                runs.push(RunRequest { id: places.len(), attempts: vec![Attempt { analysis, ..attempt.clone() }] });
+                places.push((number, data, cap));
+            }
+        }
+        jobs.push(Job { name: format!("survey_{number}"), deck, runs });
+    }
+    let pool = Pool::with_program(1, &folder("survey"), Path::new(env!("CARGO_BIN_EXE_guts")));
+    let mut outcomes = pool.run(jobs, "survey", &|_| Ok(())).unwrap();
+    outcomes.sort_by_key(|outcome| outcome.id);
+
+    // compare each cap with the 1 ps step
+    println!(
+        "| cap (ps) | worker s a run | {} |",
+        groups.iter().map(|(name, _)| *name).collect::<Vec<_>>().join(" | ")
+    );
+    for cap in &caps[..caps.len() - 1] {
+        let mut worst = vec![(0.0f64, 0.0f64, String::new()); groups.len()];
+        let mut seconds = Vec::new();
+        for (index, &(number, data, at)) in places.iter().enumerate() {
+            if at != *cap {
+                continue;
+            }
+            let position = caps.iter().position(|known| known == cap).unwrap();
+            let reference = values(&outcomes[index - position + caps.len() - 1]);
+            let measured = values(&outcomes[index]);
+            seconds.push(outcomes[index].seconds);
+            let mut offset = 0;
+            for (group, (_, members)) in groups.iter().enumerate() {
+                for k in offset..offset + members.len() {
+                    let error = (measured[k] - reference[k]) * 1e3;
+                    let share = error.abs() / (reference[k] * 1e3).abs() * 100.0;
+                    if share > worst[group].0 {
+                        // An inverter drives Z high from A low.
+                        let high = data != points[number].0.contains("einv");
+                        let edge = if high { "1 to Z" } else { "0 to Z" };
+                        worst[group] = (share, error, format!("{} {edge} {}", points[number].0, candidates[k]));
+                    }
+                }
+                offset += members.len();
+            }
+        }
+        let mean = seconds.iter().sum::<f64>() / seconds.len() as f64;
+        let cells: Vec<String> =
+            worst.iter().map(|(share, error, place)| format!("{share:.2} % ({error:+.2} ps, {place})")).collect();
+        println!("| {} | {mean:.3} | {} |", cap * 1e12, cells.join(" | "));
+    }
+    let reference: Vec<f64> = places
+        .iter()
+        .enumerate()
+        .filter(|(_, place)| place.2 == 1e-12)
+        .map(|(index, _)| outcomes[index].seconds)
+        .collect();
+    println!("| 1 | {:.3} | reference |", reference.iter().sum::<f64>() / reference.len() as f64);
 }

@@ -435,7 +435,7 @@ pub fn deck(
                 ensure!(share > 0.0 && share < 1.0, "the disable share {share} must lie between 0 and 1");
                 let gain = match criterion {
                     Criterion::Current(share) => 1.0 / share,
-                    Criterion::Charge { .. } => 1.0,
+                    Criterion::Charge { .. } | Criterion::StartCharge { .. } => 1.0,
                 };
                 fields.push((field, format!("{gain:e}")));
             }
@@ -544,26 +544,34 @@ pub fn edge_run(header: &Header, run: &EdgeRun) -> Result<Attempt> {
                 "meas tran check_off when v({})=check_held cross=1",
                 if run.output_rises { "scaled_rise" } else { "scaled_fall" }
             )),
-            Criterion::Charge { charge, window_ns } => {
+            criterion @ (Criterion::Charge { .. } | Criterion::StartCharge { .. }) => {
                 // Integrate the current above its value at the window's end from the input's 50 %
-                // point, which the straight edge places where its share of the swing is reached.
+                // point, which the straight edge places where its share of the swing is reached,
+                // or from the start of the edge.
                 let swing = if run.input_rises { input_share } else { 1.0 - input_share };
-                let middle = EDGE_START
-                    + run
-                        .edge
-                        .windows(2)
-                        .find(|pair| pair[1].1 >= swing)
-                        .map(|pair| pair[0].0 + (swing - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
-                        .context("the input edge never reaches the input threshold")?;
-                let end = middle + window_ns * 1e-9;
+                let origin = if criterion.from_input_start() {
+                    EDGE_START
+                } else {
+                    EDGE_START
+                        + run
+                            .edge
+                            .windows(2)
+                            .find(|pair| pair[1].1 >= swing)
+                            .map(|pair| {
+                                pair[0].0 + (swing - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1)
+                            })
+                            .context("the input edge never reaches the input threshold")?
+                };
+                let (charge, window_ns) = (criterion.share(), criterion.window_ns().unwrap_or_default());
+                let end = origin + window_ns * 1e-9;
                 stop = stop.max(end + WINDOW_FIXED);
                 statements.extend([
                     format!("meas tran check_settled find i(vheld) at={end:e}"),
                     "let check_charge = integ(i(vheld) - check_settled)".to_string(),
-                    format!("meas tran check_first find check_charge at={middle:e}"),
+                    format!("meas tran check_first find check_charge at={origin:e}"),
                     format!("meas tran check_last find check_charge at={end:e}"),
                     "let check_part = (check_charge - check_first) / (check_last - check_first)".to_string(),
-                    format!("meas tran check_off when check_part={charge:e} rise=1 td={middle:e}"),
+                    format!("meas tran check_off when check_part={charge:e} rise=1 td={origin:e}"),
                 ]);
             }
         }
@@ -1187,6 +1195,36 @@ mod tests {
                 "meas tran check_off when v(scaled_fall)=check_held cross=1",
             ]
         );
+
+        // integrate a charge from the input's 50 % point or from the start of its edge
+        let charged = |criterion| {
+            let run = EdgeRun {
+                kind: Kind::Disable,
+                related: "TE_B",
+                output: "Z",
+                state: &state,
+                edge: &edge,
+                input_rises: true,
+                output_rises: false,
+                load: None,
+                criterion: Some(criterion),
+                window: 1e-9,
+            };
+            edge_run(&header, &run).unwrap().statements
+        };
+        let half = edge.windows(2).find(|pair| pair[1].1 >= 0.5).unwrap();
+        let middle = EDGE_START + half[0].0 + (0.5 - half[0].1) * (half[1].0 - half[0].0) / (half[1].1 - half[0].1);
+        for (criterion, origin) in [
+            (Criterion::Charge { charge: 0.5, window_ns: 2.5 }, middle),
+            (Criterion::StartCharge { start_charge: 0.5, window_ns: 2.5 }, EDGE_START),
+        ] {
+            let statements = charged(criterion);
+            println!("  {criterion}: {statements:?}");
+            assert!(statements.contains(&format!("meas tran check_first find check_charge at={origin:e}")));
+            assert!(statements.contains(&format!("meas tran check_settled find i(vheld) at={:e}", origin + 2.5e-9)));
+            assert!(statements.contains(&format!("meas tran check_off when check_part=5e-1 rise=1 td={origin:e}")));
+        }
+        assert!(middle > EDGE_START + 1e-12, "the 50 % point must lie after the edge's start");
 
         // leave a combinational run's output free
         let combinational = run(Kind::Combinational, true, Some(0.005));

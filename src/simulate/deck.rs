@@ -201,6 +201,11 @@ impl Pwl {
 /// with a 1 ps step on the same run.
 pub const MAX_STEP: f64 = 20e-12;
 
+/// Largest time step of a disable run. Shares of 1 % and 2 % of the current are met where the
+/// current falls slowly, and there a cap of 2 ps to 20 ps moved the delay by up to 1.3 % against
+/// a 1 ps step, so the disable runs take the 1 ps step itself.
+pub const DISABLE_MAX_STEP: f64 = 1e-12;
+
 fn common_commands(condition: &Condition, side: &SideState) -> Result<Vec<String>> {
     // set supply and side levels
     let mut commands = vec![format!("alter vsupply dc = {}", number(condition.supply))];
@@ -222,7 +227,11 @@ fn settle_time(estimate: (f64, f64), load_pf: f64) -> f64 {
 }
 
 fn transient(stop: f64) -> String {
-    format!("tran {} {} 0 {}", number(MAX_STEP), number(stop), number(MAX_STEP))
+    capped_transient(stop, MAX_STEP)
+}
+
+fn capped_transient(stop: f64, step: f64) -> String {
+    format!("tran {} {} 0 {}", number(step), number(stop), number(step))
 }
 
 /// Timing of a data arc run. The input rises, then falls once the output has settled.
@@ -389,9 +398,11 @@ impl DisableRun<'_> {
             .find(|pair| pair[1].1 >= input_share)
             .map(|pair| pair[0].0 + (input_share - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
             .context("the driver waveform never reaches the input threshold")?;
-        for window in self.criteria.iter().filter_map(|criterion| criterion.window_ns()) {
+        for criterion in self.criteria {
+            let Some(window) = criterion.window_ns() else { continue };
+            let origin = if criterion.from_input_start() { 0.0 } else { half };
             // Leave 1 % of the window beyond its end, because the input threshold is found on samples.
-            stop = stop.max(release + half + 1.01 * window * 1e-9);
+            stop = stop.max(release + origin + 1.01 * window * 1e-9);
         }
 
         // drive the enable pin
@@ -413,7 +424,7 @@ impl DisableRun<'_> {
         }];
         Ok(Attempt {
             commands,
-            analysis: transient(stop),
+            analysis: capped_transient(stop, DISABLE_MAX_STEP),
             measure: Some(Measure::Release {
                 input: node(self.enable),
                 current: format!("{HOLD_SOURCE}#branch"),

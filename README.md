@@ -122,7 +122,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 
 The write rule is applied to each output edge of an arc. An edge whose models miss it is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its error, and an arc whose edges both miss has no timing group. Its cell is still written, so the arcs and edges that pass can be read, but it carries `dont_use : true` and a comment in its group that names each edge left out, because OpenSTA drops the paths through a missing arc without a word.
 
-A three_state_disable group holds cell_rise (the 0 to Z delay) and cell_fall (1 to Z), and scalar zero transitions. The disable delay of each edge ends at a criterion on the driver current into a source that holds the output at 50 % of the supply: either the current has fallen to a share of its value before the edge, or the charge delivered after the input's 50 % point has reached a share of its total. Each edge's criterion is chosen against the shipped disable tables among those whose delay is continuous with slew. `doc/disable.md` gives the testbench, the choice and its figures.
+A three_state_disable group holds cell_rise (the 0 to Z delay) and cell_fall (1 to Z), and scalar zero transitions. The disable delay of each edge ends at a criterion on the driver current into a source that holds the output at 50 % of the supply: either the current has fallen to a share of its value before the edge, or the charge delivered after the input's 50 % point, or after the start of its edge, has reached a share of its total. Disable runs take a time step of 1 ps. Each edge's criterion is chosen against the shipped disable tables among those whose delay is continuous with slew. `doc/disable.md` gives the testbench, the choice and its figures.
 
 A run in which any simulation failed lists every failed run on its output and in `report/failed.txt`, writes no models and no Liberty, removes the Liberty of an earlier run, and exits with an error. Failed runs are never cached, so the same command simulates them again.
 
