@@ -164,6 +164,12 @@ impl ArcSummary {
         self.edge_reports(edge).iter().map(|(_, report)| report.worst_ratio).reduce(f64::max)
     }
 
+    /// Whether the Liberty writer writes the tables of an output edge: it has targets and none of
+    /// them is past the write bound
+    pub fn edge_written(&self, edge: Edge) -> bool {
+        self.edge_ratio(edge).is_some_and(|ratio| !(ratio > 1.0))
+    }
+
     /// Whether every target of an output edge meets the use case 1 bound, so that `guts delay`
     /// serves it
     pub fn edge_served(&self, edge: Edge) -> bool {
@@ -1118,6 +1124,21 @@ mod tests {
         let mut twice = summary();
         twice.arcs.push(twice.arcs[0].clone());
         assert!(format!("{:#}", twice.check().unwrap_err()).contains("is listed twice"));
+    }
+
+    #[test]
+    fn an_edge_is_written_up_to_the_write_bound() {
+        println!("models: an edge is written at a write ratio of 1.0 and under, left out just past it");
+        for (ratio, written) in [(0.99, true), (1.0, true), (1.01, false)] {
+            let mut arc = arc(DATA_ARC, "combinational");
+            arc.targets[3].worst_ratio = ratio;
+            println!("  fall slew write ratio {ratio}: written {}", arc.edge_written(Edge::Fall));
+            assert_eq!(arc.edge_written(Edge::Fall), written, "{ratio}");
+            assert!(arc.edge_written(Edge::Rise), "the other edge keeps its own ratio");
+        }
+        let mut bare = arc(DATA_ARC, "combinational");
+        bare.targets.clear();
+        assert!(!bare.edge_written(Edge::Rise), "an edge without targets is not written");
     }
 
     #[test]

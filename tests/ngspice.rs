@@ -559,8 +559,8 @@ fn enable_delays_agree_with_a_hand_built_deck() {
 }
 
 #[test]
-fn disable_runs_take_the_one_picosecond_step() {
-    println!("disable runs: the time step is capped at 1 ps, the data arcs at 20 ps");
+fn disable_runs_take_the_ten_picosecond_step() {
+    println!("disable runs: the time step is capped at 10 ps, the data arcs at 20 ps");
     let bench = bench();
     let criteria = [guts::criterion::Criterion::Current(0.02)];
     let run = DisableRun {
@@ -575,15 +575,16 @@ fn disable_runs_take_the_one_picosecond_step() {
     let attempt = run.attempt(&condition, &vec![("A".to_string(), false)], 1.0).unwrap();
     let words: Vec<&str> = attempt.analysis.split_whitespace().collect();
     assert_eq!(words[0], "tran");
-    assert_eq!(words[1].parse::<f64>().unwrap(), 1e-12, "{}", attempt.analysis);
-    assert_eq!(words[4].parse::<f64>().unwrap(), 1e-12, "{}", attempt.analysis);
-    assert_eq!(deck::DISABLE_MAX_STEP, 1e-12);
+    assert_eq!(words[1].parse::<f64>().unwrap(), 10e-12, "{}", attempt.analysis);
+    assert_eq!(words[4].parse::<f64>().unwrap(), 10e-12, "{}", attempt.analysis);
+    assert_eq!(deck::DISABLE_MAX_STEP, 10e-12);
     let arc = arc_run(&bench).attempt(&condition, &side(), 1.0).unwrap();
     assert_eq!(arc.analysis.split_whitespace().nth(4).unwrap().parse::<f64>().unwrap(), 20e-12);
 }
 
-/// Disable delays of ebufn_1, ebufn_8 and einvp_2 at caps of 20, 10, 5 and 2 ps against a 1 ps step,
-/// the worst error of each group of criteria and the worker time a run. It measures and does not
+/// Disable delays of ebufn_1, ebufn_8 and einvp_2 at caps of 20, 10, 5 and 2 ps against a 1 ps step:
+/// the worst relative error of each group of criteria, its worst error against the step rule
+/// (0.2 % or 0.08 ps, whichever is larger) and the worker time a run. It measures and does not
 /// judge: `cargo test --release --test ngspice disable_step_survey -- --ignored --nocapture`.
 #[test]
 #[ignore]
@@ -666,6 +667,7 @@ fn disable_step_survey() {
     );
     for cap in &caps[..caps.len() - 1] {
         let mut worst = vec![(0.0f64, 0.0f64, String::new()); groups.len()];
+        let mut rule = vec![(0.0f64, 0.0f64, String::new()); groups.len()];
         let mut seconds = Vec::new();
         for (index, &(number, data, at)) in places.iter().enumerate() {
             if at != *cap {
@@ -680,11 +682,16 @@ fn disable_step_survey() {
                 for k in offset..offset + members.len() {
                     let error = (measured[k] - reference[k]) * 1e3;
                     let share = error.abs() / (reference[k] * 1e3).abs() * 100.0;
+                    let ratio = error.abs() / (0.002 * (reference[k] * 1e3).abs()).max(0.08);
+                    // An inverter drives Z high from A low.
+                    let high = data != points[number].0.contains("einv");
+                    let edge = if high { "1 to Z" } else { "0 to Z" };
+                    let place = format!("{} {edge} {}", points[number].0, candidates[k]);
                     if share > worst[group].0 {
-                        // An inverter drives Z high from A low.
-                        let high = data != points[number].0.contains("einv");
-                        let edge = if high { "1 to Z" } else { "0 to Z" };
-                        worst[group] = (share, error, format!("{} {edge} {}", points[number].0, candidates[k]));
+                        worst[group] = (share, error, place.clone());
+                    }
+                    if ratio > rule[group].0 {
+                        rule[group] = (ratio, error, place);
                     }
                 }
                 offset += members.len();
@@ -694,6 +701,9 @@ fn disable_step_survey() {
         let cells: Vec<String> =
             worst.iter().map(|(share, error, place)| format!("{share:.2} % ({error:+.2} ps, {place})")).collect();
         println!("| {} | {mean:.3} | {} |", cap * 1e12, cells.join(" | "));
+        let cells: Vec<String> =
+            rule.iter().map(|(ratio, error, place)| format!("{ratio:.2} of the rule ({error:+.3} ps, {place})")).collect();
+        println!("| {} rule | | {} |", cap * 1e12, cells.join(" | "));
     }
     let reference: Vec<f64> = places
         .iter()

@@ -7,9 +7,11 @@ use crate::condition::Condition;
 use crate::config::Config;
 use crate::criterion::{Criteria, Criterion};
 use crate::liberty::{read, Cell, TimingType};
+use crate::models::{ArcSummary, CellModels, Expected};
 use crate::plan::arcs::{plan_cell, Arc, BenchKind, States};
 use crate::plan::{Netlist, Shipped, Testbench};
 use crate::simulate::Simulator;
+use crate::target::Edge;
 use anyhow::{bail, ensure, Context, Result};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -135,6 +137,66 @@ pub fn least(values: &[f64], continuous: &[bool]) -> Result<usize> {
     best.context("no candidate is continuous")
 }
 
+/// Whether a candidate's points past the trend spare every sweep of the given drivers
+pub fn continuous_on(found: &[Break], cells: &[String]) -> bool {
+    !found.iter().any(|point| cells.contains(&point.cell))
+}
+
+/// Table edge of a release: cell_rise holds 0 to Z and cell_fall 1 to Z
+pub fn table_edge(high: bool) -> Edge {
+    if high {
+        Edge::Fall
+    } else {
+        Edge::Rise
+    }
+}
+
+/// Whether a driver's 0 to Z and 1 to Z disable tables are written, read from the models that
+/// `guts delay` would serve (build/models, else the committed models) by the write rule of the
+/// Liberty writer. A driver without models or with other than one disable arc is refused.
+pub fn written_edges(build: &Path, cell: &str, expected: &Expected) -> Result<[bool; 2]> {
+    let models = CellModels::open(build, cell, expected)?;
+    let arcs: Vec<&ArcSummary> =
+        models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable").collect();
+    ensure!(
+        arcs.len() == 1,
+        "the models of {cell} in {} hold {} disable arcs, and the check takes one",
+        models.folder.display(),
+        arcs.len()
+    );
+    Ok(EDGES.map(|(high, _)| arcs[0].edge_written(table_edge(high))))
+}
+
+/// Written edges whose configured criterion leaves the trend on the driver's own sweeps, each named
+/// with its worst point. `written` lists each driver with its 0 to Z and 1 to Z state, and `found`
+/// holds the points past the trend of each edge's configured criterion over every driver.
+pub fn stepping_written_edges(written: &[(String, [bool; 2])], found: &[Vec<Break>; 2], configured: &[Criterion; 2]) -> Vec<String> {
+    let mut problems = Vec::new();
+    for (cell, states) in written {
+        for (edge, (_, edge_name)) in EDGES.iter().enumerate() {
+            if !states[edge] {
+                continue;
+            }
+            let mine: Vec<&Break> = found[edge].iter().filter(|point| point.cell == *cell).collect();
+            let ratio = |point: &Break| point.departure.departure.abs() / point.departure.allowed;
+            let Some(worst) = mine.iter().copied().max_by(|a, b| ratio(a).total_cmp(&ratio(b))) else { continue };
+            let point = &worst.departure;
+            problems.push(format!(
+                "{cell} {edge_name} is written, but its {} leaves the trend at {} points, the worst at {} V, {} C and {:.4} ns ({:.2} ps, departure {:.2} ps over {:.2} ps)",
+                configured[edge],
+                mine.len(),
+                worst.supply,
+                worst.temperature,
+                point.slew,
+                point.value * 1e3,
+                point.departure * 1e3,
+                point.allowed * 1e3
+            ));
+        }
+    }
+    problems
+}
+
 /// Refuse a study that cannot choose: fewer than two candidates, a candidate twice, or a configured
 /// criterion that is not a candidate. Returns the index of the configured criterion.
 pub fn configured_candidate(candidates: &[Criterion], configured: Criterion) -> Result<usize> {
@@ -222,7 +284,9 @@ fn shipped_tables(cell: &Cell, arc: &Arc, time_unit_ns: f64) -> Result<(Vec<Vec<
 /// shipped slews and the nominal supply and temperature, and over a slew sweep at each sample
 /// condition, with every candidate criterion in the same runs. Each edge takes the candidate with
 /// the least median error against the shipped tables of the study cells among those that are
-/// continuous on every driver, and the check fails unless that is the configured criterion.
+/// continuous on the study cells' sweeps, and the check fails unless that is the configured
+/// criterion. It also fails where a driver's disable table is written while the configured
+/// criterion of its edge leaves the trend on that driver's sweeps.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // read the drivers' shipped groups
     let shipped = Shipped::read(&config)?;
@@ -235,9 +299,19 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let bound = Bound::new(share * config.fit.write_relative, share * config.fit.write_absolute_ns)?;
 
     // refuse a study that cannot choose
-    for criterion in configured {
-        configured_candidate(&candidates, criterion)
+    let mut configured_index = [0; 2];
+    for (index, criterion) in configured_index.iter_mut().zip(configured) {
+        *index = configured_candidate(&candidates, criterion)
             .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
+    }
+
+    // read which disable tables each driver's models write
+    let expected = crate::liberty::build::expected(&header, &shipped.process)?;
+    let mut written = Vec::new();
+    for cell in &cells {
+        let states = written_edges(build, &cell.name, &expected)
+            .with_context(|| format!("guts check disable-criterion: the written disable tables of {}", cell.name))?;
+        written.push((cell.name.clone(), states));
     }
 
     // plan one testbench a driver, the shipped slews first and then the sweeps
@@ -342,6 +416,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     let mut text = String::new();
     let mut listed = String::from("edge,criterion,cell,supply,temperature,slew,value_ps,departure_ps,allowed_ps\n");
     let mut verdicts = Vec::new();
+    let mut configured_found: [Vec<Break>; 2] = [Vec::new(), Vec::new()];
     for (edge, (high, edge_name)) in EDGES.iter().enumerate() {
         let named = medians(&chosen_by, candidates.len(), *high, false)?;
         let swapped = medians(&chosen_by, candidates.len(), *high, true)?;
@@ -353,7 +428,8 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         for candidate in 0..candidates.len() {
             found.push(breaks(&studies, &sweep, candidate, *high, &bound)?);
         }
-        let continuous: Vec<bool> = found.iter().map(Vec::is_empty).collect();
+        let continuous: Vec<bool> = found.iter().map(|points| continuous_on(points, &disable.study_cells)).collect();
+        configured_found[edge] = found[configured_index[edge]].clone();
 
         // print the medians
         let cells_header: Vec<String> = studies
@@ -366,15 +442,16 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         writeln!(text, "{edge_name}, judged against the shipped cell_{}:\n", if *high { "fall" } else { "rise" })?;
         writeln!(
             text,
-            "| criterion | points past the trend | median, study cells | {} | median against the other table |",
+            "| criterion | points past the trend, study cells | all drivers | median, study cells | {} | median against the other table |",
             cells_header.join(" | ")
         )?;
-        writeln!(text, "|---|---|---|{}---|", "---|".repeat(studies.len()))?;
+        writeln!(text, "|---|---|---|---|{}---|", "---|".repeat(studies.len()))?;
         for (k, candidate) in candidates.iter().enumerate() {
             let cells: Vec<String> = per_cell.iter().map(|medians| format!("{:.1} %", 100.0 * medians[k])).collect();
+            let on_study = found[k].iter().filter(|point| disable.study_cells.contains(&point.cell)).count();
             writeln!(
                 text,
-                "| {candidate} | {} | {:.1} % | {} | {:.1} % |",
+                "| {candidate} | {on_study} | {} | {:.1} % | {} | {:.1} % |",
                 found[k].len(),
                 100.0 * named[k],
                 cells.join(" | "),
@@ -502,6 +579,17 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
 
     // fail unless each edge's configured criterion is chosen
     let mut failed = Vec::new();
+    for (cell, states) in &written {
+        let shown: Vec<String> = EDGES
+            .iter()
+            .zip(states)
+            .map(|((_, edge_name), written)| format!("{edge_name} {}", if *written { "written" } else { "left out" }))
+            .collect();
+        eprintln!("guts check disable-criterion: {cell}: {}", shown.join(", "));
+    }
+    for problem in stepping_written_edges(&written, &configured_found, &configured) {
+        failed.push(problem);
+    }
     for (edge_name, verdict) in verdicts {
         match verdict {
             Ok((criterion, median)) => eprintln!(
@@ -699,5 +787,101 @@ mod tests {
         }
         assert!(slowest_states(2, &[(false, low)]).is_err());
         assert!(slowest_states(2, &[(false, low), (true, &[0.05])]).is_err());
+    }
+    /// A driver whose sweep steps by 5 ps on 1 to Z at the given candidates
+    fn stepping_study(cell: &str, stepping: &[usize]) -> CellStudy {
+        let slews = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32];
+        let mut delays: Vec<Vec<(f64, f64)>> = slews.iter().map(|_| vec![(0.030, 0.040), (0.030, 0.040)]).collect();
+        for by_candidate in &mut delays[3..] {
+            for &candidate in stepping {
+                by_candidate[candidate].1 = 0.035;
+            }
+        }
+        let mut study = study();
+        study.cell = cell.into();
+        study.sweeps = vec![Sweep { supply: 1.6, temperature: -25.0, delays }];
+        study
+    }
+
+    #[test]
+    fn the_choice_ignores_the_report_cells_steps() {
+        println!("choice: a step on a report cell leaves the candidate in, a step on a study cell rules it out");
+        let slews = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32];
+        let bound = Bound::new(0.015, 0.0006).unwrap();
+        let study_cells = vec!["study".to_string()];
+        for (studies, chosen) in [
+            ([stepping_study("study", &[]), stepping_study("report", &[1])], 1),
+            ([stepping_study("report", &[1]), stepping_study("study", &[])], 1),
+            ([stepping_study("study", &[1]), stepping_study("report", &[])], 0),
+            ([stepping_study("report", &[]), stepping_study("study", &[1])], 0),
+        ] {
+            let continuous: Vec<bool> = (0..2)
+                .map(|candidate| {
+                    let found = breaks(&studies, &slews, candidate, true, &bound).unwrap();
+                    continuous_on(&found, &study_cells)
+                })
+                .collect();
+            println!("  {} first: continuous {continuous:?}", studies[0].cell);
+            assert_eq!(least(&[0.30, 0.20], &continuous).unwrap(), chosen);
+        }
+    }
+
+    #[test]
+    fn a_written_edge_must_be_continuous_on_its_driver() {
+        println!("written edges: a stepping 1 to Z fails when written and passes when left out, both orders");
+        let slews = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32];
+        let bound = Bound::new(0.015, 0.0006).unwrap();
+        let studies = [stepping_study("stepping", &[1]), stepping_study("smooth", &[])];
+        let configured = [CURRENT, OTHER];
+        let found = [
+            breaks(&studies, &slews, 1, false, &bound).unwrap(),
+            breaks(&studies, &slews, 1, true, &bound).unwrap(),
+        ];
+        assert!(found[0].is_empty() && !found[1].is_empty());
+        let stepping_written = ("stepping".to_string(), [true, true]);
+        let stepping_left_out = ("stepping".to_string(), [true, false]);
+        let smooth_written = ("smooth".to_string(), [true, true]);
+        for drivers in [
+            vec![stepping_written.clone(), smooth_written.clone()],
+            vec![smooth_written.clone(), stepping_written.clone()],
+        ] {
+            let problems = stepping_written_edges(&drivers, &found, &configured);
+            println!("  {problems:?}");
+            assert_eq!(problems.len(), 1);
+            assert!(problems[0].starts_with("stepping 1 to Z is written, but its current 5 %"), "{}", problems[0]);
+            assert!(problems[0].contains("at 3 points, the worst at 1.6 V, -25 C and 0.0800 ns"), "{}", problems[0]);
+        }
+        for drivers in [
+            vec![stepping_left_out.clone(), smooth_written.clone()],
+            vec![smooth_written.clone(), stepping_left_out.clone()],
+        ] {
+            assert!(stepping_written_edges(&drivers, &found, &configured).is_empty());
+        }
+    }
+
+    #[test]
+    fn a_driver_without_models_fails() {
+        println!("written edges: a driver without a model folder is refused");
+        let build = std::env::temp_dir().join(format!("guts-criterion-empty-{}", std::process::id()));
+        std::fs::create_dir_all(&build).unwrap();
+        let facts = crate::models::Facts {
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            time_unit_ns: 1.0,
+            capacitive_load_unit_pf: 1.0,
+            driver_ramp_factor: 0.6,
+        };
+        let expected = Expected { process: "tt".into(), facts };
+        let result = written_edges(&build, "sky130_fd_sc_hd__ebufn_2", &expected);
+        println!("  {:#}", result.as_ref().unwrap_err());
+        assert!(result.is_err());
+        let _ = std::fs::remove_dir_all(&build);
     }
 }

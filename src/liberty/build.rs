@@ -99,7 +99,7 @@ pub fn cell(
             let mut written_edges = Vec::new();
             for edge in [Edge::Rise, Edge::Fall] {
                 match arc.edge_ratio(edge) {
-                    Some(ratio) if ratio > 1.0 => {
+                    Some(ratio) if !arc.edge_written(edge) => {
                         let error = format!("worst error {ratio:.2} times the write bound");
                         misses.push(format!("{name} {}/{} {error}", arc.arc, edge.name()));
                         notes.push(format!("Left out: {} {} edge, {error}", arc.arc, edge.name()));

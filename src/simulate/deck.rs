@@ -201,10 +201,10 @@ impl Pwl {
 /// with a 1 ps step on the same run.
 pub const MAX_STEP: f64 = 20e-12;
 
-/// Largest time step of a disable run. Shares of 1 % and 2 % of the current are met where the
-/// current falls slowly, and there a cap of 2 ps to 20 ps moved the delay by up to 1.3 % against
-/// a 1 ps step, so the disable runs take the 1 ps step itself.
-pub const DISABLE_MAX_STEP: f64 = 1e-12;
+/// Largest time step of a disable run. Its delays agree with those of a 1 ps step within 0.2 % or
+/// 0.08 ps, whichever is larger, for every disable candidate. The shares of 1 % and 2 % of the
+/// current missed that at every cap above 1 ps and are no longer candidates.
+pub const DISABLE_MAX_STEP: f64 = 10e-12;
 
 fn common_commands(condition: &Condition, side: &SideState) -> Result<Vec<String>> {
     // set supply and side levels
