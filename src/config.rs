@@ -595,7 +595,7 @@ mod tests {
             (
                 "disable candidate of zero",
                 "disable.current_shares",
-                good.replace("current_shares = [0.01,", "current_shares = [0.0, 0.01,"),
+                good.replace("current_shares = [0.03,", "current_shares = [0.0, 0.03,"),
             ),
             (
                 "charge candidate twice",
