@@ -41,7 +41,7 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts run --cells NAME --arcs ARC` | characterises only those arcs of NAME (such as `A_Z_combinational_positive_unate`); its other arcs keep their models |
 | `guts check tables` | runs of its own testbenches against the written tri-state output tables (combinational, three_state_enable and three_state_disable): the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell (a disable run holds the output at the header's output threshold of the table's edge instead), and ngspice's `meas` statements. A disable group's transitions must be scalar zero |
 | `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; every configured driver must be written with its three_state, the median relative error over every written disable table must be within 25 %, and each driver's median is printed. A disable table left out under the write rule is named and not judged, and the gate is N/A only when the configuration has no driver. It simulates nothing and takes only `--config` and `--build` |
-| `guts check disable-criterion` | the disable testbench of every configured driver at the shipped slews, 1.80 V and 25 C, and over a sweep of 20 slews a decade at each of the 30 sample conditions, with every candidate criterion in the same runs. For each edge it fails unless the configured criterion has the least median error against the shipped disable tables of ebufn_1 and ebufn_8 among the candidates whose delay stays within half the write bound of the local trend on every driver (`doc/disable.md`) |
+| `guts check disable-criterion` | the disable testbench of every configured driver at the shipped slews, 1.80 V and 25 C, and over a sweep of 20 slews a decade at each of the 30 sample conditions, with every candidate criterion in the same runs. For each edge it fails unless the configured criterion has the least median error against the shipped disable tables of ebufn_1 and ebufn_8 among the candidates whose delay stays within half the write bound of the local trend on the sweeps of those two cells, and it fails where a driver's disable table is written while the configured criterion of that edge leaves the trend on the driver's own sweeps (`doc/disable.md`) |
 | `guts check unseen` | direct runs at the acceptance points against every shipped model |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
@@ -122,7 +122,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 
 The write rule is applied to each output edge of an arc. An edge whose models miss it is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its error, and an arc whose edges both miss has no timing group. Its cell is still written, so the arcs and edges that pass can be read, but it carries `dont_use : true` and a comment in its group that names each edge left out, because OpenSTA drops the paths through a missing arc without a word.
 
-A three_state_disable group holds cell_rise (the 0 to Z delay) and cell_fall (1 to Z), and scalar zero transitions. The disable delay of each edge ends at a criterion on the driver current into a source that holds the output at 50 % of the supply: either the current has fallen to a share of its value before the edge, or the charge delivered after the input's 50 % point, or after the start of its edge, has reached a share of its total. Disable runs take a time step of 1 ps. Each edge's criterion is chosen against the shipped disable tables among those whose delay is continuous with slew. `doc/disable.md` gives the testbench, the choice and its figures.
+A three_state_disable group holds cell_rise (the 0 to Z delay) and cell_fall (1 to Z), and scalar zero transitions. The disable delay of each edge ends at a criterion on the driver current into a source that holds the output at 50 % of the supply: either the current has fallen to a share of its value before the edge, or the charge delivered after the input's 50 % point, or after the start of its edge, has reached a share of its total. Disable runs take a time step of at most 10 ps. Each edge's criterion is chosen against the shipped disable tables among those whose delay is continuous with slew. `doc/disable.md` gives the testbench, the choice and its figures.
 
 A run in which any simulation failed lists every failed run on its output and in `report/failed.txt`, writes no models and no Liberty, removes the Liberty of an earlier run, and exits with an error. Failed runs are never cached, so the same command simulates them again.
 
