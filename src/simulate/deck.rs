@@ -1,6 +1,7 @@
 // Testbench rendering and run commands
 
 use crate::condition::Condition;
+use crate::criterion::Criterion;
 use crate::kit::{check_name, Subcircuit};
 use crate::measure::{EdgeWindow, Levels, Measure, ReleaseWindow};
 use crate::plan::arcs::{BenchKind, SideState};
@@ -200,6 +201,11 @@ impl Pwl {
 /// with a 1 ps step on the same run.
 pub const MAX_STEP: f64 = 20e-12;
 
+/// Largest time step of a disable run. Its delays agree with those of a 1 ps step within 0.2 % or
+/// 0.08 ps, whichever is larger, for every disable candidate. The shares of 1 % and 2 % of the
+/// current missed that at every cap above 1 ps and are no longer candidates.
+pub const DISABLE_MAX_STEP: f64 = 10e-12;
+
 fn common_commands(condition: &Condition, side: &SideState) -> Result<Vec<String>> {
     // set supply and side levels
     let mut commands = vec![format!("alter vsupply dc = {}", number(condition.supply))];
@@ -221,7 +227,11 @@ fn settle_time(estimate: (f64, f64), load_pf: f64) -> f64 {
 }
 
 fn transient(stop: f64) -> String {
-    format!("tran {} {} 0 {}", number(MAX_STEP), number(stop), number(MAX_STEP))
+    capped_transient(stop, MAX_STEP)
+}
+
+fn capped_transient(stop: f64, step: f64) -> String {
+    format!("tran {} {} 0 {}", number(step), number(stop), number(step))
 }
 
 /// Timing of a data arc run. The input rises, then falls once the output has settled.
@@ -356,8 +366,8 @@ pub struct DisableRun<'a> {
     pub enable: &'a str,
     /// Level of the enable pin that turns the driver on
     pub enabled_level: bool,
-    /// Shares of the driver current before the edge at which the output counts as released
-    pub criteria: &'a [f64],
+    /// Criteria at which the output counts as released
+    pub criteria: &'a [Criterion],
     /// Time for the driver to turn off after the disabling edge, in s
     pub turn_off: f64,
 }
@@ -379,9 +389,21 @@ impl DisableRun<'_> {
         let supply = condition.supply;
         let (on, off) = if self.enabled_level { (supply, 0.0) } else { (0.0, supply) };
 
-        // place the events
+        // place the events, the charge windows inside the analysis
         let release = 50e-12;
-        let stop = release + ramp + turn_off;
+        let mut stop = release + ramp + turn_off;
+        let input_share = if self.enabled_level { 1.0 - self.levels.input_fall } else { self.levels.input_rise };
+        let half = shape
+            .windows(2)
+            .find(|pair| pair[1].1 >= input_share)
+            .map(|pair| pair[0].0 + (input_share - pair[0].1) * (pair[1].0 - pair[0].0) / (pair[1].1 - pair[0].1))
+            .context("the driver waveform never reaches the input threshold")?;
+        for criterion in self.criteria {
+            let Some(window) = criterion.window_ns() else { continue };
+            let origin = if criterion.from_input_start() { 0.0 } else { half };
+            // Leave 1 % of the window beyond its end, because the input threshold is found on samples.
+            stop = stop.max(release + origin + 1.01 * window * 1e-9);
+        }
 
         // drive the enable pin
         let mut enable = Pwl::start(on);
@@ -402,7 +424,7 @@ impl DisableRun<'_> {
         }];
         Ok(Attempt {
             commands,
-            analysis: transient(stop),
+            analysis: capped_transient(stop, DISABLE_MAX_STEP),
             measure: Some(Measure::Release {
                 input: node(self.enable),
                 current: format!("{HOLD_SOURCE}#branch"),
