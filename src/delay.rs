@@ -272,7 +272,7 @@ pub fn expected(config: &Config) -> Result<Expected> {
     let kit = Kit::from_env()?;
     let (header, _) = liberty::read::read_file(&kit.liberty(&config.reference_corner), &[])?;
     let process = plan::process(config, &kit::model_sections(&kit.model_library())?)?;
-    liberty::build::expected(&header, &process)
+    liberty::build::expected(&header, &process, &config.disable.criteria())
 }
 
 /// `guts delay`. Every answer comes from the model files. A query outside the fitted range or with

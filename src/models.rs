@@ -1,6 +1,7 @@
 // Model files and cell summaries
 
 use crate::condition::Condition;
+use crate::criterion::{Criteria, Criterion};
 use crate::fit::arc::{ArcFit, TargetReport};
 use crate::fit::{round, Bounds, Model, Range, RANGE_TOLERANCE};
 use crate::measure::{Capacitances, PinCapacitance};
@@ -68,11 +69,34 @@ impl Facts {
     }
 }
 
-/// The process and header facts that a reader's models must have been measured under
+/// Disable criteria by which the two edges of a disable arc were measured
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Released {
+    pub zero_to_z: Criterion,
+    pub one_to_z: Criterion,
+}
+
+impl Released {
+    /// The criteria of a run, one an edge
+    pub fn of(criteria: &Criteria) -> Result<Released> {
+        match (criteria.zero_to_z.as_slice(), criteria.one_to_z.as_slice()) {
+            ([zero_to_z], [one_to_z]) => Ok(Released { zero_to_z: *zero_to_z, one_to_z: *one_to_z }),
+            _ => bail!(
+                "a disable arc is measured by one criterion an edge, not {} and {}",
+                criteria.zero_to_z.len(),
+                criteria.one_to_z.len()
+            ),
+        }
+    }
+}
+
+/// The process, header facts and disable criteria that a reader's models must have been measured
+/// under
 #[derive(Debug, Clone, PartialEq)]
 pub struct Expected {
     pub process: String,
     pub facts: Facts,
+    pub released: Released,
 }
 
 /// What `guts run` keeps of a cell besides its models
@@ -117,11 +141,22 @@ pub struct ArcSummary {
     pub loads: Vec<f64>,
     pub admitted: bool,
     pub targets: Vec<TargetReport>,
+    /// Disable criteria of a disable arc
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub released: Option<Released>,
 }
 
 impl ArcSummary {
-    fn new(arc: &Arc, supply: Range, temperature: Range, admitted: bool, targets: Vec<TargetReport>) -> ArcSummary {
-        ArcSummary {
+    fn new(
+        arc: &Arc,
+        supply: Range,
+        temperature: Range,
+        admitted: bool,
+        targets: Vec<TargetReport>,
+    ) -> Result<ArcSummary> {
+        let disable = arc.key.timing_type.liberty_name() == "three_state_disable";
+        let released = if disable { Some(Released::of(&arc.criteria)?) } else { None };
+        Ok(ArcSummary {
             arc: arc.key.name(),
             related_pin: arc.key.related.clone(),
             pin: arc.key.output.clone(),
@@ -134,7 +169,8 @@ impl ArcSummary {
             loads: arc.loads.clone(),
             admitted,
             targets,
-        }
+            released,
+        })
     }
 
     /// Its targets, by its timing type
@@ -230,6 +266,15 @@ impl ArcSummary {
         let name = format!("{}_{}_{}_{}", self.related_pin, self.pin, self.timing_type, self.timing_sense);
         ensure!(self.arc == name, "arc {} holds the timing group of {name}", self.arc);
         self.sample_bounds()?;
+        let disable = self.timing_type == "three_state_disable";
+        ensure!(
+            disable == self.released.is_some(),
+            "arc {} {} disable criteria, and a {} arc {}",
+            self.arc,
+            if self.released.is_some() { "records" } else { "records no" },
+            self.timing_type,
+            if disable { "must" } else { "has none" }
+        );
 
         // pair the targets by name
         let expected: Vec<String> =
@@ -324,6 +369,21 @@ impl CellSummary {
             self.cell,
             differences.join(", ")
         );
+
+        // compare the disable criteria
+        for arc in &self.arcs {
+            let Some(released) = arc.released else { continue };
+            ensure!(
+                released == expected.released,
+                "{} {} was measured with 0 to Z at {} and 1 to Z at {}, not the configured {} and {}",
+                self.cell,
+                arc.arc,
+                released.zero_to_z,
+                released.one_to_z,
+                expected.released.zero_to_z,
+                expected.released.one_to_z
+            );
+        }
         Ok(())
     }
 }
@@ -590,7 +650,7 @@ pub fn store(
 
         // record the arc's summary
         let (supply, temperature) = sample_ranges(work, cell, &arc.key)?;
-        arcs.push(ArcSummary::new(arc, supply, temperature, fit.admitted(), fit.reports.clone()));
+        arcs.push(ArcSummary::new(arc, supply, temperature, fit.admitted(), fit.reports.clone())?);
     }
 
     // write the cell summary
@@ -666,7 +726,7 @@ mod tests {
     }
 
     fn expected() -> Expected {
-        Expected { process: "tt".to_string(), facts: facts() }
+        Expected { process: "tt".to_string(), facts: facts(), released: released() }
     }
 
     fn figures(ratio: f64) -> Figures {
@@ -722,7 +782,12 @@ mod tests {
             loads: vec![0.0005, 0.005, 0.076],
             admitted: true,
             targets,
+            released: (timing_type == "three_state_disable").then(released),
         }
+    }
+
+    fn released() -> Released {
+        Released::of(&crate::config::Config::embedded().unwrap().disable.criteria()).unwrap()
     }
 
     fn pin(levels: &[(&str, bool)], readings: &[(f64, f64)]) -> PinCapacitance {
@@ -947,6 +1012,37 @@ mod tests {
     }
 
     #[test]
+    fn models_measured_by_other_disable_criteria_are_refused() {
+        println!("models: a disable arc must record the configured criterion of each edge");
+        let build = fixture("criteria", &summary());
+        assert_eq!(open_error(&build, &expected()), "opened");
+
+        // move each edge's criterion
+        let mut other = expected();
+        other.released.zero_to_z = Criterion::Current(0.05);
+        let error = open_error(&build, &other);
+        println!("  0 to Z: {error}");
+        assert!(error.contains("0 to Z at current 4 %") && error.contains("configured current 5 %"), "{error}");
+        let mut other = expected();
+        other.released.one_to_z = Criterion::Current(0.5);
+        let error = open_error(&build, &other);
+        println!("  1 to Z: {error}");
+        assert!(error.contains("1 to Z at charge 50 %") && error.contains("and current 50 %"), "{error}");
+
+        // drop the record from the disable arc, then give one to the data arc
+        let mut bare = summary();
+        bare.arcs.iter_mut().for_each(|arc| arc.released = None);
+        let error = open_error(&fixture("criteria-bare", &bare), &expected());
+        println!("  no record: {error}");
+        assert!(error.contains("records no disable criteria"), "{error}");
+        let mut extra = summary();
+        extra.arcs.iter_mut().for_each(|arc| arc.released = Some(released()));
+        let error = open_error(&fixture("criteria-extra", &extra), &expected());
+        println!("  a data arc with a record: {error}");
+        assert!(error.contains("records disable criteria"), "{error}");
+    }
+
+    #[test]
     fn models_measured_under_other_facts_are_refused_naming_the_fact() {
         println!("models: each header fact and the process must match the reader's, within the fact tolerance");
         let build = fixture("facts", &summary());
@@ -959,7 +1055,7 @@ mod tests {
                 let mut value = serde_json::to_value(facts()).unwrap();
                 let field = value.get_mut(*name).unwrap();
                 *field = (field.as_f64().unwrap() * factor).into();
-                Expected { process: "tt".to_string(), facts: serde_json::from_value(value).unwrap() }
+                Expected { process: "tt".to_string(), facts: serde_json::from_value(value).unwrap(), released: released() }
             };
             assert_eq!(open_error(&build, &moved(1.0 + FACT_TOLERANCE / 2.0)), "opened", "{name} within tolerance");
             let error = open_error(&build, &moved(1.0 + 2.0 * FACT_TOLERANCE));
@@ -978,7 +1074,7 @@ mod tests {
         assert!(error.contains("slew_lower_threshold_pct_rise 20 against 10"), "{error}");
 
         // take another process
-        let error = open_error(&build, &Expected { process: "ss".to_string(), facts: facts() });
+        let error = open_error(&build, &Expected { process: "ss".to_string(), facts: facts(), released: released() });
         println!("  process: {error}");
         assert!(error.contains("measured at process tt, not ss"), "{error}");
 

@@ -589,3 +589,31 @@ fn every_fault_of_an_own_check_must_fail_on_a_value() {
     }
     assert_eq!(own, 5);
 }
+
+#[test]
+fn disable_criterion_fails_for_a_configured_driver_without_a_sweep() {
+    println!("check disable-criterion: a configured driver in neither study nor report cells fails before any run");
+    let dir = folder("criterion-unswept");
+    let mut table = config_table(&[
+        "sky130_fd_sc_hd__ebufn_1",
+        "sky130_fd_sc_hd__ebufn_8",
+        "sky130_fd_sc_hd__einvp_2",
+        "sky130_fd_sc_hd__einvn_4",
+    ]);
+    let disable = table["disable"].as_table_mut().unwrap();
+    disable.insert("report_cells".into(), toml::Value::Array(vec!["sky130_fd_sc_hd__einvp_2".into()]));
+    let config = dir.join("unswept.toml");
+    std::fs::write(&config, toml::to_string(&table).unwrap()).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["check", "disable-criterion", "--jobs", "1", "--config"])
+        .arg(&config)
+        .arg("--build")
+        .arg(dir.join("build"))
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("  {}", stderr.trim());
+    assert!(!output.status.success());
+    assert!(stderr.contains("sky130_fd_sc_hd__einvn_4 has a disable arc but is in neither"), "{stderr}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}

@@ -305,8 +305,22 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
             .map_err(|error| anyhow::anyhow!("guts check disable-criterion: {error}"))?;
     }
 
+    // refuse a configured driver that the study leaves out
+    let configured_cells: Vec<&str> = config.cells.iter().map(String::as_str).collect();
+    let (_, every) = read::read_file(&shipped.kit.liberty(&config.reference_corner), &configured_cells)?;
+    for cell in &every {
+        let plan = plan_cell(cell, &header, &config.disable.criteria())?;
+        let driver = plan.arcs.iter().any(|arc| arc.bench == BenchKind::Disable);
+        ensure!(
+            !driver || names.contains(&cell.name.as_str()),
+            "guts check disable-criterion: {} has a disable arc but is in neither disable.study_cells nor \
+             disable.report_cells, so no sweep judges its criteria",
+            cell.name
+        );
+    }
+
     // read which disable tables each driver's models write
-    let expected = crate::liberty::build::expected(&header, &shipped.process)?;
+    let expected = crate::liberty::build::expected(&header, &shipped.process, &config.disable.criteria())?;
     let mut written = Vec::new();
     for cell in &cells {
         let states = written_edges(build, &cell.name, &expected)
@@ -878,7 +892,8 @@ mod tests {
             capacitive_load_unit_pf: 1.0,
             driver_ramp_factor: 0.6,
         };
-        let expected = Expected { process: "tt".into(), facts };
+        let released = crate::models::Released::of(&Config::embedded().unwrap().disable.criteria()).unwrap();
+        let expected = Expected { process: "tt".into(), facts, released };
         let result = written_edges(&build, "sky130_fd_sc_hd__ebufn_2", &expected);
         println!("  {:#}", result.as_ref().unwrap_err());
         assert!(result.is_err());

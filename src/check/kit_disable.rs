@@ -375,7 +375,7 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
     // list the disable tables left out under the write rule, from the summaries of the cells
     // that lack one
     let process = plan::process(&config, &kit::model_sections(&kit.model_library())?)?;
-    let expected = liberty::build::expected(&shipped_header, &process)?;
+    let expected = liberty::build::expected(&shipped_header, &process, &config.disable.criteria())?;
     let mut missed = Vec::new();
     for cell in written_cells.iter().filter(|cell| lacks_a_disable_table(cell)) {
         let models = CellModels::open(build, &cell.name, &expected)?;

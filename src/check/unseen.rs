@@ -26,7 +26,7 @@ pub type Checked = (String, Arc, Vec<Condition>, Vec<Model>, Vec<Edge>);
 pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(Vec<Testbench>, Vec<Checked>)> {
     let mut checked: Vec<Checked> = Vec::new();
     let mut testbenches = Vec::new();
-    let expected = liberty::build::expected(&shipped.header, &shipped.process)?;
+    let expected = liberty::build::expected(&shipped.header, &shipped.process, &config.disable.criteria())?;
     for cell in &config.cells {
         let plan = shipped.plan(cell)?;
         let models = CellModels::open(build, cell, &expected)?;

@@ -6,7 +6,8 @@ use super::{Cell, Direction, DriverWaveform, Header, Pin, Table, TimingGroup, Ti
 use crate::bound::Bound;
 use crate::config::{self, Config};
 use crate::kit::{self, Kit};
-use crate::models::{CellModels, Expected, Facts, FACT_TOLERANCE};
+use crate::criterion::Criteria;
+use crate::models::{CellModels, Expected, Facts, Released, FACT_TOLERANCE};
 use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -241,9 +242,10 @@ pub fn facts(header: &Header) -> Result<Facts> {
     })
 }
 
-/// What models must have been measured under to be read with a header at a process
-pub fn expected(header: &Header, process: &str) -> Result<Expected> {
-    Ok(Expected { process: process.to_string(), facts: facts(header)? })
+/// What models must have been measured under to be read with a header at a process and with the
+/// configured disable criteria
+pub fn expected(header: &Header, process: &str, disable: &Criteria) -> Result<Expected> {
+    Ok(Expected { process: process.to_string(), facts: facts(header)?, released: Released::of(disable)? })
 }
 
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
@@ -270,7 +272,7 @@ pub fn write_corners(
     let mut misses = Vec::new();
     for corner in &config.corner {
         // build every cell
-        let expected = expected(header, &corner.process)?;
+        let expected = expected(header, &corner.process, &config.disable.criteria())?;
         let mut cells = Vec::new();
         for source in shipped {
             let models = CellModels::open(build, &source.name, &expected)?;
@@ -397,6 +399,7 @@ mod tests {
             loads: vec![0.002, 0.02, 0.09],
             admitted: worst.iter().all(|&ratio| ratio <= 1.0),
             targets,
+            released: None,
         }
     }
 
@@ -447,7 +450,7 @@ mod tests {
             slew_lower_fall: 20.0,
             slew_upper_fall: 80.0,
         };
-        super::expected(&header, "tt").unwrap()
+        super::expected(&header, "tt", &crate::config::Config::embedded().unwrap().disable.criteria()).unwrap()
     }
 
     // The header of small.lib, its driver waveform made a straight ramp of slew over 0.6.
