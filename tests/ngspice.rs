@@ -582,15 +582,14 @@ fn disable_runs_take_the_ten_picosecond_step() {
     assert_eq!(arc.analysis.split_whitespace().nth(4).unwrap().parse::<f64>().unwrap(), 20e-12);
 }
 
-/// Disable delays of ebufn_1, ebufn_8 and einvp_2 at caps of 20, 10, 5 and 2 ps against a 1 ps step:
-/// the worst relative error of each group of criteria, its worst error against the step rule
-/// (0.2 % or 0.08 ps, whichever is larger) and the worker time a run. It measures and does not
-/// judge: `cargo test --release --test ngspice disable_step_survey -- --ignored --nocapture`.
+/// Disable delays of ebufn_1, ebufn_8 and einvp_2 at the 10 ps cap of the disable runs against a 1 ps
+/// step. Every kept candidate must agree within the step rule (0.2 % or 0.08 ps, whichever is
+/// larger), and the 1 % and 2 % shares of the current, which the candidates leave out for it, must
+/// miss it.
 #[test]
-#[ignore]
-fn disable_step_survey() {
+fn disable_runs_at_the_ten_picosecond_cap_meet_the_step_rule() {
     use guts::criterion::Criterion;
-    println!("disable delays at coarser caps against a 1 ps step");
+    println!("disable delays at the 10 ps cap against a 1 ps step, by group of criteria");
     let bench = bench();
 
     // take the candidates in groups
@@ -619,7 +618,7 @@ fn disable_step_survey() {
         ("sky130_fd_sc_hd__einvp_2", "TE", true, 0.3e-9, point(1.7, 75.0, 0.035)),
         ("sky130_fd_sc_hd__einvp_2", "TE", true, 0.3e-9, point(1.6, -25.0, 0.6)),
     ];
-    let caps = [20e-12, 10e-12, 5e-12, 2e-12, 1e-12];
+    let caps = [guts::simulate::deck::DISABLE_MAX_STEP, 1e-12];
 
     // run every point and data state at every cap
     let mut jobs = Vec::new();
@@ -704,6 +703,12 @@ fn disable_step_survey() {
         let cells: Vec<String> =
             rule.iter().map(|(ratio, error, place)| format!("{ratio:.2} of the rule ({error:+.3} ps, {place})")).collect();
         println!("| {} rule | | {} |", cap * 1e12, cells.join(" | "));
+
+        // judge the groups
+        assert!(rule[0].0 > 1.0, "the 1 % and 2 % shares meet the step rule, so leaving them out has no reason");
+        for (group, (name, _)) in groups.iter().enumerate().skip(1) {
+            assert!(rule[group].0 <= 1.0, "{name} misses the step rule at {} ps: {:?}", cap * 1e12, rule[group]);
+        }
     }
     let reference: Vec<f64> = places
         .iter()

@@ -53,9 +53,9 @@ Each cell gives the worst relative error of the group against the 1 ps step over
 | 2 | 0.363 | 1.06 % (-0.61 ps, ebufn_1 0 to Z, current 2 %) | 0.29 % (under 0.005 ps, ebufn_1 0 to Z, current 5 %) | 0.11 % (-0.02 ps, ebufn_1 0 to Z, charge 50 %) | 0.13 % (under 0.005 ps, einvp_2 0 to Z, start charge 90 %) |
 | 1 | 0.818 | reference | | | |
 
-These figures come from `cargo test --release --test ngspice disable_step_survey -- --ignored --nocapture` on the code of commit ab3047e before it was committed. The worker times were taken with one worker while the criterion study ran on five others, so they are slower than on an idle machine.
+These figures come from the survey test `disable_step_survey` in `tests/ngspice.rs` (`cargo test --release --test ngspice disable_step_survey -- --ignored --nocapture`) on the code of commit ab3047e before it was committed. The worker times were taken with one worker while the criterion study ran on five others, so they are slower than on an idle machine.
 
-The survey was run again at commit edaf865, which adds to each cap the worst error of each group against the rule, as a ratio of the allowed error, with its difference and place. The delays repeat those above to the last digit shown. The worker times were taken on a quieter machine, so they are lower than those above, but the 1 ps step again costs 6.0 times the 10 ps step.
+The survey was run again at commit edaf865 (the same command), which adds to each cap the worst error of each group against the rule, as a ratio of the allowed error, with its difference and place. The delays repeat those above to the last digit shown. The worker times were taken on a quieter machine, so they are lower than those above, but the 1 ps step again costs 6.0 times the 10 ps step.
 
 | cap (ps) | worker time a run (s) | current 1 % and 2 % | current 3 % to 50 % | charge | start charge |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The charge criteria at 10 ps come closest to the rule, at 0.96 of it (charge 90 
 
 A 10 ps cap meets the rule for every current share from 3 % up and for the charge criteria of both origins, at 0.142 s a run against 0.818 s at 1 ps. The shares of 1 % and 2 % miss it at every cap above 1 ps (1.06 % to 1.31 %, up to 1.17 ps), at ebufn_1's 0 to Z at 1.80 V, 100 C and 0.0693 ns (2 %) and at 1.60 V, -25 C and 0.1093 ns (1 %). They are therefore no longer candidates. They cannot be measured within the rule at a cap that CI can afford, because the 1 ps step costs 5.8 times the worker time of the 10 ps step. In the study at the 1 ps step (commit ab3047e) they were not continuous on ebufn_1's 0 to Z either, with 29 points past the trend at 1 % and 13 at 2 %.
 
-`disable_runs_take_the_ten_picosecond_step` in `tests/ngspice.rs` pins the cap. The testbench of `guts check tables` (`decks/check_disable.sp`) runs with a 1 ps cap (`MAX_STEP` in `src/check/tables.rs`) and is unchanged, so it measures the written tables against the reference step.
+`disable_runs_take_the_ten_picosecond_step` in `tests/ngspice.rs` pins the cap. The survey itself became the test `disable_runs_at_the_ten_picosecond_cap_meet_the_step_rule`, which runs on every `cargo test`: it runs the same 14 disable runs at the 10 ps cap and at 1 ps, fails when a kept group of candidates misses the rule, and fails when the 1 % and 2 % shares meet it, since their reason to be left out would then be gone. It takes about a minute on one worker. The testbench of `guts check tables` (`decks/check_disable.sp`) runs with a 1 ps cap (`MAX_STEP` in `src/check/tables.rs`) and is unchanged, so it measures the written tables against the reference step.
 
 ## Which edge each table holds
 
