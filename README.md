@@ -69,8 +69,8 @@ With `--all` it answers every arc of the cell, and a disable arc gives its 0 to 
 $ guts delay sky130_fd_sc_hd__ebufn_1 --all --supply 1.8 --temperature 25 --slew 0.3 --load 0.0116
 ...
 sky130_fd_sc_hd__ebufn_1 TE_B to Z three_state_disable positive_unate at 1.8 V, 25 C, slew 0.3 ns, load 0.0116 pF (0.010050 pF outside the cell):
-  0 to Z: delay 0.061745 ns (written)
-  1 to Z: refused, TE_B_Z_three_state_disable_positive_unate_fall_delay misses 5 % or 2 ps on its out-of-fold, test or selection points (2.79 times), as listed in signoff/pending
+  0 to Z: delay 0.065473 ns (written)
+  1 to Z: refused, TE_B_Z_three_state_disable_positive_unate_fall_delay misses 5 % or 2 ps on its out-of-fold, test or selection points (1.71 times), as listed in signoff/pending
 $ guts delay sky130_fd_sc_hd__ebufn_1 --all --json --supply 1.8 --temperature 25 --slew 0.3 --load 0.0116
 {"cell": "sky130_fd_sc_hd__ebufn_1", "related_pin": "A", "pin": "Z", "timing_type": "combinational", "timing_sense": "positive_unate", "edge": "rise", "supply_v": 1.8, "temperature_c": 25, "input_slew_ns": 0.3, "load_pf": 0.0116, "external_load_pf": 0.010050085155384464, "models": "models", "delay_ns": 0.2516989643327024, "output_slew_ns": 0.22745371480758947, "written": true}
 ...
@@ -97,7 +97,7 @@ The plan stage reads the shipped typical Liberty for the header (units, threshol
 
 All the testbenches of a run go to the worker processes (`guts worker`) at once. A worker loads one testbench from `decks/` with ngSpice_Circ, reads the model library once, and runs each condition with `alter` and `option temp` followed by `tran`. The largest testbenches are handed out first. When no testbench is left that nobody holds, an idle worker joins the one with the most runs left for each of its holders, so the workers finish together. The waveforms stay in memory, and only the measured values leave the worker. Each result is cached by the SHA-256 of the rendered deck, the run's commands, the model library's content, the ngspice version and the measurement code's version.
 
-The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). Each output edge of an arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. You find the fitting method and its figures in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
+The sample of each arc holds the shipped grid at 1.80 V and 25 C and at the four corners of the supply (1.60 V to 1.95 V) and temperature (-25 C to 100 C) range, and at each of 30 conditions (five supplies by six temperatures) the four corners of the slew and load plane and drawn points, with more drawn points in the regions of `[[sample.dense]]`. Each delay and slew is fitted by multiple linear regression, with the basis chosen by 10-fold cross-validation and by the selection points, after "Fast and Low-Error Prediction of Logic Gate Cell Characterization" (section II). Where that model misses the write rule, a model tree of 2 to 4 leaves with a basis in each leaf is fitted as well, and it ships if it meets a bound that the regression misses. Each output edge of an arc is written to Liberty only if its models stay within 3 % or 1.2 ps on the out-of-fold, test and selection points. In this release 30 of the 40 output edges of the six cells are written, and a2bb2o_1 is the only cell without `dont_use`; `signoff/pending` lists the other ten edges with their errors. You find the fitting method and its figures in `doc/fitting.md`, and each run's figures in `build/report/fit.md`.
 
 A tri-state output's Liberty index is the total net capacitance: each external load of the sample plus the cell's own Z capacitance, which guts measures with the driver off. A combinational output's index is the external load itself.
 
