@@ -42,9 +42,9 @@ Every arc is simulated at the same kinds of points. The counts below are those o
 | at each of the four conditions 1.90 and 1.95 V by 75 and 100 C (the first region of [[sample.dense]]): 12 more points, the slew drawn uniformly in log space over the upper half of the log slew range (0.122 ns to 1.5 ns) and the load with the arcsine density | 48 |
 | selection points | 48 |
 
-The external loads of a tri-state output are the shipped power-table index_2 (0.5 fF to 76.0 fF for ebufn_1), those of mux2_4 its timing index_2 (0.5 fF to 536.5 fF). The slews span the shipped index_1, 0.01 ns to 1.5 ns. The sample of both cells is 8,328 transients, and the pin capacitances take 18 more. The dense points add 384 of them (4.8 %), which CI simulates afresh. The run that first simulated them (`guts run --jobs 3` with the sample code of commit 08a87dd) took 30 s of wall time on 3 workers. Of its 82 s of worker time, 37 s went into the runs and 45 s into six testbench loads, which a full run pays anyway.
+The external loads of a tri-state output are the shipped power-table index_2 (0.5 fF to 76.0 fF for ebufn_1), those of mux2_4 its timing index_2 (0.5 fF to 536.5 fF). The slews span the shipped index_1, 0.01 ns to 1.5 ns. At commit 08a87dd the sample of ebufn_1 and mux2_4 was 8,328 transients, and the pin capacitances took 18 more. The first dense region added 384 of them (4.8 %), which CI simulates afresh. The run that first simulated them (`guts run --jobs 3` with the sample code of commit 08a87dd) took 30 s of wall time on 3 workers. Of its 82 s of worker time, 37 s went into the runs and 45 s into six testbench loads, which a full run pays anyway.
 
-The dense points are listed as regions in [[sample.dense]]. A region names its supplies and temperatures (some of the sample conditions), the shares of the log slew range and of the log load range that it draws from (`slew_part` and `load_part`, counted from the low end), its count a condition, and, where it is not meant for every arc, its `cells` and `arcs`. The slew is drawn uniformly in log space and the load with the arcsine density. Each region draws from its own stream of the sample seed, and the first one keeps the stream of the single table that came before the list, so its points are exactly those of that table and adding a region moves no other point. A region that names a cell but none of that cell's arcs is refused when the run is planned. The three regions after the first one serve the misses of the inverting drivers, ebufn_8 and mux2_4 (see Target forms and dense regions) and add 222 runs, 96 of them to mux2_4.
+The dense points are listed as regions in [[sample.dense]]. A region names its supplies and temperatures (some of the sample conditions), the shares of the log slew range and of the log load range that it draws from (`slew_part` and `load_part`, counted from the low end), its count a condition, and, where it is not meant for every arc, its `cells` and `arcs`. The slew is drawn uniformly in log space and the load with the arcsine density. Each region draws from its own stream of the sample seed, and the first one keeps the stream of the single table that came before the list, so its points are exactly those of that table and adding a region moves no other point. A region that names a cell the configuration does not list is refused when the configuration is read, and one that names a cell but none of that cell's arcs when the run is planned. The three regions after the first one serve the misses of the inverting drivers, ebufn_8 and mux2_4 (see Target forms and dense regions) and add 222 runs, 96 of them to mux2_4.
 
 ## Basis study
 
@@ -88,9 +88,58 @@ Two variants of the split were tried on uncommitted changes to the code that bec
 
 Note that more candidates also widen the gap between the score that ranks a candidate and its figures on the test set, which takes no part in the choice. In this release the ebufn_1 A to Z fall slew scores 0.40 and reaches 0.78 on the test set, and under the second seed pair the A1 to X rise slew scores 1.01 and reaches 1.40 on the test set.
 
-## Figures of this release
+## The written library
 
-The figures below come from `guts run --jobs 8` on the embedded default (ebufn_1, ebufn_8 and mux2_4) at commit 7698637, the run whose models are committed in `models/` at commit b1b093b and printed in its `build/report/fit.md`. The worst errors are relative to the measured value. Where the value is small, the 1.2 ps part of the bound decides, so a large percentage can still be within the bound (the enable rise delay and the disable delays cross zero at slow slews). The write rule is applied to each output edge, so an edge is written when every target of that edge meets it.
+The table gives every output edge of the six cells as the embedded default writes it: the worst ratio of its targets to the write bound on the out-of-fold, test and selection points, the kinds of model that its targets ship, whether the Liberty holds it, and the worst ratio of its targets to 5 % or 2 ps on the acceptance points of `guts check unseen`, which holds every edge that `guts delay` serves. The figures come from `guts run --jobs 8` on the embedded default at commit c30b8d7, every transient from the cache, whose models and Liberty sample are committed, and from `guts check unseen --jobs 8` on the same build (3,072 values, all within the bound). The disable edges are measured with the criteria of `doc/disable.md`: current 4 % for 0 to Z and charge 50 % for 1 to Z.
+
+| cell | arc | edge | worst / write bound | kinds | written | worst unseen / (5 % or 2 ps) |
+|---|---|---|---|---|---|---|
+| a2bb2o_1 | A1_N to X | rise | 0.19 | MLR | yes | 0.11 |
+| a2bb2o_1 | A1_N to X | fall | 0.12 | MLR | yes | 0.03 |
+| a2bb2o_1 | A2_N to X | rise | 0.15 | MLR | yes | 0.04 |
+| a2bb2o_1 | A2_N to X | fall | 0.13 | MLR | yes | 0.03 |
+| a2bb2o_1 | B1 to X | rise | 0.39 | MLR | yes | 0.06 |
+| a2bb2o_1 | B1 to X | fall | 0.60 | MLR | yes | 0.11 |
+| a2bb2o_1 | B2 to X | rise | 0.47 | MLR | yes | 0.15 |
+| a2bb2o_1 | B2 to X | fall | 0.64 | MLR | yes | 0.11 |
+| ebufn_1 | A to Z | rise | 0.61 | MLR | yes | 0.19 |
+| ebufn_1 | A to Z | fall | 0.78 | MLR | yes | 0.13 |
+| ebufn_1 | TE_B to Z enable | rise | 0.62 | MLR | yes | 0.18 |
+| ebufn_1 | TE_B to Z enable | fall | 0.33 | MLR | yes | 0.10 |
+| ebufn_1 | TE_B to Z disable | 0 to Z | 0.46 | MLR | yes | 0.17 |
+| ebufn_1 | TE_B to Z disable | 1 to Z | 2.85 | MLR | no | not served |
+| ebufn_8 | A to Z | rise | 0.81 | MLR, model tree | yes | 0.32 |
+| ebufn_8 | A to Z | fall | 0.81 | MLR | yes | 0.35 |
+| ebufn_8 | TE_B to Z enable | rise | 0.98 | MLR | yes | 0.36 |
+| ebufn_8 | TE_B to Z enable | fall | 0.32 | MLR | yes | 0.15 |
+| ebufn_8 | TE_B to Z disable | 0 to Z | 0.18 | MLR | yes | 0.09 |
+| ebufn_8 | TE_B to Z disable | 1 to Z | 3.76 | MLR | no | not served |
+| einvn_4 | A to Z | rise | 1.90 | MLR | no | not served |
+| einvn_4 | A to Z | fall | 1.31 | MLR | no | 0.61 |
+| einvn_4 | TE_B to Z enable | rise | 0.94 | MLR | yes | 0.22 |
+| einvn_4 | TE_B to Z enable | fall | 0.38 | MLR | yes | 0.09 |
+| einvn_4 | TE_B to Z disable | 0 to Z | 0.42 | MLR | yes | 0.17 |
+| einvn_4 | TE_B to Z disable | 1 to Z | 2.63 | MLR | no | not served |
+| einvp_2 | A to Z | rise | 1.81 | MLR | no | not served |
+| einvp_2 | A to Z | fall | 1.12 | MLR | no | 0.42 |
+| einvp_2 | TE to Z enable | rise | 0.25 | MLR | yes | 0.09 |
+| einvp_2 | TE to Z enable | fall | 0.58 | MLR | yes | 0.19 |
+| einvp_2 | TE to Z disable | 0 to Z | 2.39 | MLR | no | not served |
+| einvp_2 | TE to Z disable | 1 to Z | 0.15 | MLR | yes | 0.04 |
+| mux2_4 | A0 to X | rise | 1.05 | MLR | no | 0.34 |
+| mux2_4 | A0 to X | fall | 0.91 | MLR | yes | 0.42 |
+| mux2_4 | A1 to X | rise | 1.17 | MLR | no | 0.34 |
+| mux2_4 | A1 to X | fall | 0.88 | MLR | yes | 0.44 |
+| mux2_4 | S to X positive | rise | 0.74 | MLR | yes | 0.07 |
+| mux2_4 | S to X positive | fall | 0.69 | MLR | yes | 0.15 |
+| mux2_4 | S to X negative | rise | 0.08 | MLR | yes | 0.04 |
+| mux2_4 | S to X negative | fall | 0.26 | MLR | yes | 0.09 |
+
+Thirty of the forty edges are written. Against the release before it, ebufn_8's A to Z rise edge is written now, because its rise slew ships a model tree (0.81) fitted to the sample with the slowest-slew region. The disable edges changed with their criteria. The 0 to Z edges of ebufn_1, ebufn_8 and einvn_4 stay written at current 4 % (0.46, 0.18 and 0.42), and einvp_2's 1 to Z edge is written at charge 50 % (0.15). einvp_2's 0 to Z edge steps with slew at current 4 % and stays out. The 1 to Z edges of the other three drivers are continuous at charge 50 % but their models miss (2.63 to 3.76). The A to Z edges of the inverting drivers and mux2_4's A0 and A1 rise edges miss as before, after every remedy of the sections above. Each missed edge stands in `signoff/pending` with its error, and every cell but a2bb2o_1 carries `dont_use`.
+
+## Figures of the first three cells
+
+The figures of this section come from `guts run --jobs 8` on the embedded default of that time (ebufn_1, ebufn_8 and mux2_4) at commit 7698637, the run whose models are committed in `models/` at commit b1b093b and printed in its `build/report/fit.md`. The worst errors are relative to the measured value. Where the value is small, the 1.2 ps part of the bound decides, so a large percentage can still be within the bound (the enable rise delay and the disable delays cross zero at slow slews). The write rule is applied to each output edge, so an edge is written when every target of that edge meets it.
 
 | cell | target | basis | terms | out-of-fold worst % | test worst % | selection worst % | worst / bound | written |
 |---|---|---|---|---|---|---|---|---|
