@@ -697,3 +697,119 @@ the count of values over the bound and one of them.
      - * ``src/measure.rs::tests::capacitance_keeps_the_largest_state_in_either_order``
        * ``src/delay.rs::tests::folders_below_the_working_folder_are_shown_relative``
        * ``guts check z-capacitance``
+
+The library whole
+-----------------
+
+Findings 32 to 34 and 36 of the review of the plan for corners, processes and
+the bus belong to the model tree and the disable criterion, which were built
+with the library whole. The other rows came from the runs and checks of that
+work, each shown by the case named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The serve rule shipped the first kind within 5 % or 2 ps, so the
+       model tree could never rescue an edge that the MLR served but did not
+       write (mux2_4's A1 rise slew, 0.70 of the use bound and 1.16 of the
+       write bound).
+     - major
+     - Built. Each target ships the MLR where it meets the write bound,
+       otherwise the model tree where that does, and otherwise the tree only
+       where it meets the use bound that the MLR misses. ebufn_8's A to Z
+       rise edge is written by it (rise slew 0.81).
+     - * ``src/fit/arc.rs::tests::a_tree_ships_only_where_it_meets_a_bound_that_the_mlr_misses``
+       * ``src/fit/tree.rs::tests::the_least_score_wins_in_either_order``
+   * - 33
+     - A model tree whose leaves meet only roughly has a step at each split,
+       and bilinear interpolation across it stays halfway up the step.
+     - major
+     - Built. Each leaf is fitted on its rows and those within 0.1 of the
+       normalised range beyond its bounds, the two sides are blended
+       linearly across that band, each leaf keeps its basis within half the
+       rows of a fold's training part in it, and knot terms outside a leaf
+       are dropped.
+     - * ``src/fit/tree.rs::tests::the_blended_model_is_continuous_at_every_split``
+       * ``src/fit/tree.rs::tests::a_leaf_keeps_only_terms_it_can_hold``
+       * ``src/fit/split.rs::tests::the_known_best_split_is_found``
+   * - 34
+     - A continuity test against three times the neighbouring steps or 1 ps
+       finds ebufn_1's step at 0.16 ns but hides a 13.4 ps jump at 1.0 ns,
+       where ordinary steps are 7.5 ps to 8.4 ps.
+     - major
+     - Built. A point fails when its step less the mean of the two beside
+       it passes 1.5 % or 0.6 ps, half the write bound.
+     - * ``src/check/continuity.rs::tests::a_jump_just_past_the_limit_fails_and_one_just_under_passes``
+       * ``src/check/continuity.rs::tests::the_ebufn_1_step_fails``
+       * ``src/check/continuity.rs::tests::a_jump_at_slow_slews_among_large_steps_fails``
+       * ``src/check/continuity.rs::tests::smooth_curvature_passes``
+       * ``src/check/continuity.rs::tests::a_failed_run_fails_the_sweep``
+   * - 36
+     - A charge criterion without a reference charge and an end moves with
+       the window, because a driver held at mid-supply keeps a settled
+       current, and the window doubles on a retry.
+     - minor
+     - Built. The settled current is subtracted, the window has a fixed
+       length (2.5 ns) and must end where the current has settled within
+       1 %, and the criterion goes through the same sweep.
+     - * ``src/measure.rs::tests::charge_criterion_against_a_hand_calculation``
+       * ``tests/ngspice.rs::charge_criterion_agrees_with_ngspice_integ``
+   * - 56
+     - The disable runs took a step of up to 20 ps, and a share of a few
+       percent of the current moved with it: ebufn_1's 0 to Z at 2 %,
+       1.80 V, 100 C and 0.0693 ns read 56.84 ps against 57.64 ps with a
+       1 ps step (1.4 %), which put points past the trend that the circuit
+       does not have. The Measurement rule of 0.2 % against a 1 ps step was
+       broken.
+     - major
+     - Built. The rule reads 0.2 % or 0.08 ps, whichever is larger (1/25 of
+       the use bound in both parts, because delays that cross zero make a
+       relative rule alone unmeetable), and the disable runs take a 10 ps
+       cap, which meets it for every kept candidate. The 1 % and 2 % shares
+       of the current miss it at every cap above 1 ps and are no longer
+       candidates.
+     - * ``tests/ngspice.rs::disable_runs_at_the_ten_picosecond_cap_meet_the_step_rule``
+       * ``tests/ngspice.rs::disable_runs_take_the_ten_picosecond_step``
+   * - 57
+     - Judged on the sweeps of all four drivers, no share of the current
+       below 50 % is continuous on 0 to Z, because einvp_2's 0 to Z release
+       runs through the node between its series devices, as the other
+       drivers' 1 to Z releases do. The study then chose current 50 % and
+       charge 50 %, and kit-disable read 63.70 %, over its 25 % gate.
+     - serious
+     - Built. A candidate is continuous for the choice when it is
+       continuous on the study cells, whose tables its median is judged
+       against. Every driver's sweep is still run and printed, and the check
+       fails when a written disable table's criterion steps on its own
+       driver or when a configured driver is in no sweep. The study chooses
+       current 4 % and charge 50 %, and kit-disable reads 21.35 %.
+     - * ``src/check/disable_criterion.rs::tests::the_choice_ignores_the_report_cells_steps``
+       * ``src/check/disable_criterion.rs::tests::a_written_edge_must_be_continuous_on_its_driver``
+       * ``src/check/disable_criterion.rs::tests::a_driver_without_models_fails``
+       * ``tests/checks.rs::disable_criterion_fails_for_a_configured_driver_without_a_sweep``
+   * - 58
+     - A cell summary did not record the disable criteria that its disable
+       arc was measured by, so models measured at current 5 % were read and
+       written under a configuration of current 4 % without a word.
+     - major
+     - Built. Each disable arc's summary records the criterion of each
+       edge, and every reader refuses models measured by others, naming
+       both.
+     - ``src/models.rs::tests::models_measured_by_other_disable_criteria_are_refused``
+   * - 59
+     - A dense region found its cell by comparing hashes of cell and arc
+       names, and a region that named a cell the configuration does not
+       list applied to nothing without a word, so a misspelt name dropped
+       its points silently.
+     - minor
+     - Built. A region takes its cells by name, and a region that names a
+       cell the configuration does not list is refused with its key.
+     - * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``src/plan/sample.rs::tests::regions_apply_by_cell_and_arc``
