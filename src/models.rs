@@ -690,7 +690,7 @@ pub fn store_all(
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::fit::{Basis, Figures, Transform, KIND};
     use crate::measure::StateCapacitance;
@@ -708,7 +708,8 @@ mod tests {
         folder
     }
 
-    fn facts() -> Facts {
+    /// Header facts of a typical library, for the tests of the readers
+    pub(crate) fn facts() -> Facts {
         Facts {
             input_threshold_pct_rise: 50.0,
             input_threshold_pct_fall: 50.0,

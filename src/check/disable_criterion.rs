@@ -878,20 +878,7 @@ mod tests {
         println!("written edges: a driver without a model folder is refused");
         let build = std::env::temp_dir().join(format!("guts-criterion-empty-{}", std::process::id()));
         std::fs::create_dir_all(&build).unwrap();
-        let facts = crate::models::Facts {
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            time_unit_ns: 1.0,
-            capacitive_load_unit_pf: 1.0,
-            driver_ramp_factor: 0.6,
-        };
+        let facts = crate::models::tests::facts();
         let released = crate::models::Released::of(&Config::embedded().unwrap().disable.criteria()).unwrap();
         let expected = Expected { process: "tt".into(), facts, released };
         let result = written_edges(&build, "sky130_fd_sc_hd__ebufn_2", &expected);
