@@ -49,7 +49,7 @@ fn sample(count: usize, seed: u64, value: impl Fn(&Condition) -> f64) -> Vec<Obs
 }
 
 /// Condition at normalised features `x` of `bounds`
-fn point_at(bounds: &Bounds, x: [f64; 4]) -> Condition {
+pub(super) fn point_at(bounds: &Bounds, x: [f64; 4]) -> Condition {
     let raw = |range: Range, t: f64| range.min + t * (range.max - range.min);
     Condition {
         supply: raw(bounds.vdd, x[0]),
