@@ -1,18 +1,20 @@
 // Staged writes and the fit pool
 
 use guts::config::{Config, DEFAULT};
-use guts::fit::arc::characterisation;
-use guts::liberty::build::write_corners;
-use guts::measure::{Measured, Row};
+use guts::fit::arc::{characterisation, ArcFit};
+use guts::liberty::build::{expected, write_corners};
+use guts::measure::{Capacitances, Measured, Row};
 use guts::plan::waveform::Waveform;
-use guts::plan::{self, Shipped};
+use guts::plan::{self, Characterisation, Shipped};
 use guts::report::{self, Staging};
 use guts::simulate::Simulator;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
+use std::process::Command;
 use std::sync::Mutex;
 
 const EBUFN_1: &str = "sky130_fd_sc_hd__ebufn_1";
+const DATA_ARC: &str = "A_Z_combinational_positive_unate";
 const LIBRARY: &str = "liberty/guts__tt_025C_1v80.lib";
 
 fn folder(name: &str) -> PathBuf {
@@ -44,21 +46,31 @@ fn earlier_build(name: &str) -> PathBuf {
     build
 }
 
-/// Every file under a folder with its content
-fn snapshot(folder: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
+/// Every file that a reader finds under the build's models, liberty and report, with its content
+fn snapshot(build: &Path) -> BTreeMap<PathBuf, Vec<u8>> {
     let mut files = BTreeMap::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(current) = pending.pop() {
-        for entry in std::fs::read_dir(&current).unwrap() {
-            let path = entry.unwrap().path();
-            if path.is_dir() {
-                pending.push(path);
-            } else {
-                files.insert(path.strip_prefix(folder).unwrap().to_path_buf(), std::fs::read(&path).unwrap());
-            }
+    let mut pending: Vec<PathBuf> = ["models", "liberty", "report"].iter().map(|name| build.join(name)).collect();
+    while let Some(path) = pending.pop() {
+        if path.is_dir() {
+            pending.extend(std::fs::read_dir(&path).unwrap().map(|entry| entry.unwrap().path()));
+        } else if path.is_file() {
+            files.insert(path.strip_prefix(build).unwrap().to_path_buf(), std::fs::read(&path).unwrap());
         }
     }
     files
+}
+
+/// Check that a reader finds the build as it was
+fn unchanged(build: &Path, before: &BTreeMap<PathBuf, Vec<u8>>) {
+    let after = snapshot(build);
+    println!("  {} files before, {} after", before.len(), after.len());
+    assert_eq!(before.keys().collect::<Vec<_>>(), after.keys().collect::<Vec<_>>());
+    for (path, content) in before {
+        assert!(after[path] == *content, "{} changed", path.display());
+    }
+    assert!(!build.join("staging").exists(), "the staging folder is left behind");
+    let generations = std::fs::read_dir(build.join("generations")).unwrap().count();
+    assert_eq!(generations, 1, "the failed run's generation is left behind");
 }
 
 /// Longest shipped index of the configured cells
@@ -98,13 +110,7 @@ fn a_write_that_fails_leaves_the_build_as_it_was() {
     drop(staging);
 
     // check the build
-    let after = snapshot(&build);
-    println!("  {} files before, {} after", before.len(), after.len());
-    assert_eq!(before.keys().collect::<Vec<_>>(), after.keys().collect::<Vec<_>>());
-    for (path, content) in &before {
-        assert!(after[path] == *content, "{} changed", path.display());
-    }
-    assert!(!build.join("staging").exists(), "the staging folder is left behind");
+    unchanged(&build, &before);
     std::fs::remove_dir_all(&build).unwrap();
 }
 
@@ -150,6 +156,156 @@ fn a_run_replaces_models_library_and_misses_together() {
     std::fs::remove_dir_all(&build).unwrap();
 }
 
+/// The embedded default on two supplies and two temperatures
+fn small_text() -> String {
+    DEFAULT
+        .replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.60, 1.95]")
+        .replace("temperatures = [-25.0, 0.0, 25.0, 50.0, 75.0, 100.0]", "temperatures = [-25.0, 100.0]")
+        .replace("supplies = [1.90, 1.95]", "supplies = [1.95]")
+        .replace("temperatures = [75.0, 100.0]", "temperatures = [100.0]")
+        .replace("supplies = [1.60, 1.80, 1.95]", "supplies = [1.60, 1.95]")
+        .replace("temperatures = [-25.0, 25.0, 100.0]", "temperatures = [-25.0, 100.0]")
+}
+
+fn small_config() -> Config {
+    Config::parse(&small_text()).unwrap()
+}
+
+/// Plan ebufn_1's data arc alone and fit it to a smooth surface in place of measurements
+fn smooth_fit(config: &Config, shipped: &Shipped, threads: usize) -> (Characterisation, Vec<ArcFit>) {
+    // plan the arc
+    let work = plan::characterisation(config, shipped, &[EBUFN_1.to_string()], &[DATA_ARC.to_string()]).unwrap();
+
+    // measure a smooth surface
+    let item = &work.arcs[0];
+    let rows: Vec<Row> = item
+        .sets
+        .iter()
+        .zip(&item.conditions)
+        .map(|(set, condition)| {
+            let scale = (1.8 / condition.supply) * (1.0 + 0.002 * (condition.temperature - 25.0));
+            let delay = scale * (0.05 + 0.2 * condition.slew + 4.0 * condition.load);
+            let slew = scale * (0.02 + 0.1 * condition.slew + 8.0 * condition.load);
+            let values = item.arc.key.targets().iter().map(|&(edge, quantity)| {
+                let value = if quantity == guts::target::Quantity::Delay { delay } else { slew };
+                ((edge, quantity), value)
+            });
+            Row { set: *set, condition: *condition, values: Ok(values.collect()) }
+        })
+        .collect();
+    let measured = Measured { rows: vec![rows], capacitances: BTreeMap::new() };
+
+    // fit it
+    let waveform =
+        Waveform::from_header(shipped.header.driver_waveform.as_ref().unwrap(), shipped.header.time_unit_ns).unwrap();
+    let fits = characterisation(config, &waveform, "test", &work, &measured, threads).unwrap();
+    (work, fits)
+}
+
+/// ebufn_1's capacitances as its committed summary gives them
+fn committed_capacitances() -> Capacitances {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("models").join(EBUFN_1).join("cell.json");
+    let summary = guts::models::read_summary(&path).unwrap();
+    BTreeMap::from([(EBUFN_1.to_string(), summary.capacitance)])
+}
+
+#[test]
+fn a_whole_run_replaces_models_library_and_report_together() {
+    println!("guts run's write stage on ebufn_1's data arc: a Liberty write that fails changes nothing, one that passes replaces all");
+    let config = small_config();
+    let shipped = Shipped::read(&config).unwrap();
+    let expected = expected(&shipped.header, &shipped.process, &config.disable.criteria()).unwrap();
+    let (work, fits) = smooth_fit(&config, &shipped, 2);
+    let build = earlier_build("whole-run");
+    let program = Path::new(env!("CARGO_BIN_EXE_guts"));
+    let simulator =
+        Simulator::open_with_program(&shipped.kit, &shipped.header, &shipped.process, &build, 1, program).unwrap();
+
+    // fail the Liberty write after the fit
+    let before = snapshot(&build);
+    let longest = longest_index(&shipped);
+    let tight = Config::parse(&DEFAULT.replace("max_points = 32", &format!("max_points = {longest}"))).unwrap();
+    let staging = Staging::start(&build).unwrap();
+    let error =
+        guts::run::write(&tight, &expected, &shipped, &work, &fits, committed_capacitances(), &simulator, staging)
+            .expect_err("tables that need more than the shipped grid must fail");
+    println!("  write with liberty.max_points = {longest}: {error:#}");
+    assert!(format!("{error:#}").contains(&format!("above the limit of {longest}")), "{error:#}");
+    unchanged(&build, &before);
+
+    // write the run
+    let staging = Staging::start(&build).unwrap();
+    guts::run::write(&config, &expected, &shipped, &work, &fits, committed_capacitances(), &simulator, staging)
+        .unwrap();
+    let after = snapshot(&build);
+
+    // check the models: the data arc new, the others kept
+    let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("models").join(EBUFN_1);
+    let mut new = Vec::new();
+    for entry in std::fs::read_dir(&committed).unwrap() {
+        let name = entry.unwrap().file_name().into_string().unwrap();
+        let path = PathBuf::from("models").join(EBUFN_1).join(&name);
+        if after[&path] != before[&path] {
+            new.push(name);
+        }
+    }
+    new.sort();
+    println!("  new model files: {new:?}");
+    let mut data = vec!["cell.json".to_string()];
+    data.extend(
+        ["fall_delay", "fall_slew", "rise_delay", "rise_slew"].map(|target| format!("{DATA_ARC}_{target}.json")),
+    );
+    data.sort();
+    assert_eq!(new, data, "the build's models are not the run's");
+
+    // check the library and report
+    let library = String::from_utf8(after[Path::new(LIBRARY)].clone()).unwrap();
+    assert!(library.contains("library (") && library.contains(EBUFN_1), "the library is not the run's");
+    let report = String::from_utf8(after[Path::new("report/fit.md")].clone()).unwrap();
+    assert!(report.contains(&format!("## {EBUFN_1}")) && report.contains(DATA_ARC), "the report is not the run's");
+    let misses = String::from_utf8(after[Path::new("report/misses.txt")].clone()).unwrap();
+    println!("  {} edges left out", misses.lines().count());
+    assert!(
+        misses != "earlier misses\n" && misses.lines().all(|line| line.starts_with("sky130_fd_sc_hd__")),
+        "{misses}"
+    );
+    assert_eq!(after[Path::new("report/check_unseen.md")], b"earlier check\n");
+    assert!(!build.join("staging").exists(), "the staging folder is left behind");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn a_build_that_blocks_the_staging_is_refused_before_any_simulation() {
+    println!("guts run on a build whose report is a file: refused by name before a run is simulated or cached");
+    // block the build's report
+    let folder = folder("blocked");
+    let config = folder.join("small.toml");
+    std::fs::write(&config, small_text()).unwrap();
+    let build = folder.join("build");
+    std::fs::create_dir_all(&build).unwrap();
+    std::fs::write(build.join("report"), "left behind\n").unwrap();
+
+    // run ebufn_1's data arc
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["run", "--cells", EBUFN_1, "--arcs", DATA_ARC, "--jobs", "1", "--config"])
+        .arg(&config)
+        .arg("--build")
+        .arg(&build)
+        .output()
+        .unwrap();
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("  {}", stderr.lines().last().unwrap_or(""));
+
+    // check the refusal
+    assert!(!output.status.success(), "a blocked build was taken");
+    assert!(stderr.contains(&build.join("report").display().to_string()), "{stderr}");
+    let cached = std::fs::read_dir(build.join("cache")).map_or(0, |entries| entries.count());
+    assert_eq!(cached, 0, "the refused run simulated first");
+    assert!(!build.join("data").exists(), "the refused run measured first");
+    assert_eq!(std::fs::read_to_string(build.join("report")).unwrap(), "left behind\n");
+    std::fs::remove_dir_all(&folder).unwrap();
+}
+
 #[test]
 fn the_fit_runs_on_a_pool_of_the_worker_count() {
     println!("fit pool: zero refused, work on at most its own threads, and the fit stage on as many as asked");
@@ -171,44 +327,12 @@ fn the_fit_runs_on_a_pool_of_the_worker_count() {
     assert_eq!(names.len(), 3, "{names:?}");
     assert!(names.iter().all(|name| name.starts_with("guts-fit-")), "{names:?}");
 
-    // plan ebufn_1's data arc on a small sample
-    let text = DEFAULT
-        .replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.60, 1.95]")
-        .replace("temperatures = [-25.0, 0.0, 25.0, 50.0, 75.0, 100.0]", "temperatures = [-25.0, 100.0]")
-        .replace("supplies = [1.90, 1.95]", "supplies = [1.95]")
-        .replace("temperatures = [75.0, 100.0]", "temperatures = [100.0]")
-        .replace("supplies = [1.60, 1.80, 1.95]", "supplies = [1.60, 1.95]")
-        .replace("temperatures = [-25.0, 25.0, 100.0]", "temperatures = [-25.0, 100.0]");
-    let config = Config::parse(&text).unwrap();
+    // fit ebufn_1's data arc on two threads while the global pool has more
+    let config = small_config();
     let shipped = Shipped::read(&config).unwrap();
-    let arc = "A_Z_combinational_positive_unate";
-    let work = plan::characterisation(&config, &shipped, &[EBUFN_1.to_string()], &[arc.to_string()]).unwrap();
-
-    // measure a smooth surface
-    let item = &work.arcs[0];
-    let rows: Vec<Row> = item
-        .sets
-        .iter()
-        .zip(&item.conditions)
-        .map(|(set, condition)| {
-            let scale = (1.8 / condition.supply) * (1.0 + 0.002 * (condition.temperature - 25.0));
-            let delay = scale * (0.05 + 0.2 * condition.slew + 4.0 * condition.load);
-            let slew = scale * (0.02 + 0.1 * condition.slew + 8.0 * condition.load);
-            let values = item.arc.key.targets().iter().map(|&(edge, quantity)| {
-                let value = if quantity == guts::target::Quantity::Delay { delay } else { slew };
-                ((edge, quantity), value)
-            });
-            Row { set: *set, condition: *condition, values: Ok(values.collect()) }
-        })
-        .collect();
-    let measured = Measured { rows: vec![rows], capacitances: BTreeMap::new() };
-    let waveform =
-        Waveform::from_header(shipped.header.driver_waveform.as_ref().unwrap(), shipped.header.time_unit_ns).unwrap();
-
-    // fit on two threads while the global pool has more
     println!("  global pool: {} threads", rayon::current_num_threads());
     for threads in [2, 1] {
-        let fits = characterisation(&config, &waveform, "test", &work, &measured, threads).unwrap();
+        let (_, fits) = smooth_fit(&config, &shipped, threads);
         println!("  fit stage asked for {threads} threads: {} threads", fits[0].threads);
         assert_eq!(fits[0].threads, threads);
         assert_eq!(fits[0].models.len(), 4);

@@ -107,7 +107,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 
 ## What a run leaves
 
-`guts run` prints its progress as it simulates, then each arc it fits, the arcs it left out with their errors, the run figures of the workers, and each Liberty file it wrote. Its outputs go under the build folder. The models, the Liberty files and `report/fit.md` and `report/misses.txt` are written into `staging/` first and moved into place together once all of them are written, so a run that fails leaves those of the last run as they were.
+`guts run` prints its progress as it simulates, then each arc it fits, the arcs it left out with their errors, the run figures of the workers, and each Liberty file it wrote. Its outputs go under the build folder. The models, the Liberty files, `report/fit.md` and `report/misses.txt` are written into a new folder `generations/N` first, and then the link `current` is turned to it with one rename. `models`, `liberty`, `report/fit.md` and `report/misses.txt` are links through `current`, so every command reads them at those paths, and a run that fails or is stopped leaves all four of the last run as they were, except that a run whose simulations failed removes the link `liberty` (below). Copy them with `cp -rL` to get the files rather than the links. A build folder written before the generations is moved under `generations/1` at the start of the next run, and anything else where one of these links or folders must go (a file named `report`, for example) stops `guts run` with its path before it simulates.
 
 | path under the build folder | contents |
 |---|---|
@@ -118,13 +118,14 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included |
 | `report/failed.txt` | the failed runs, when there are any |
 | `report/check_*.md` | every value that an own check compared |
+| `generations/N/`, `current` | the models, Liberty files, `fit.md` and `misses.txt` of the last run, and the link to them |
 | `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |
 
 The write rule is applied to each output edge of an arc. An edge whose models miss it is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its error, and an arc whose edges both miss has no timing group. Its cell is still written, so the arcs and edges that pass can be read, but it carries `dont_use : true` and a comment in its group that names each edge left out, because OpenSTA drops the paths through a missing arc without a word.
 
 A three_state_disable group holds cell_rise (the 0 to Z delay) and cell_fall (1 to Z), and scalar zero transitions. The disable delay of each edge ends at a criterion on the driver current into a source that holds the output at 50 % of the supply: either the current has fallen to a share of its value before the edge, or the charge delivered after the input's 50 % point, or after the start of its edge, has reached a share of its total. Disable runs take a time step of at most 10 ps. Each edge's criterion is chosen against the shipped disable tables among those whose delay is continuous with slew. `doc/disable.md` gives the testbench, the choice and its figures.
 
-A run in which any simulation failed lists every failed run on its output and in `report/failed.txt`, writes no models and no Liberty, removes the Liberty of an earlier run, and exits with an error. Failed runs are never cached, so the same command simulates them again.
+A run in which any simulation failed lists every failed run on its output and in `report/failed.txt`, writes no models and no Liberty, removes the link `liberty` to the Liberty of an earlier run, and exits with an error. The next run that succeeds links it again. Failed runs are never cached, so the same command simulates them again.
 
 ## Limits
 
