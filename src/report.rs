@@ -480,7 +480,9 @@ pub fn write(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::cell::Cell;
     use std::collections::BTreeMap;
+    use std::rc::Rc;
 
     const CELL: &str = "tbuf_demo";
 
@@ -539,10 +541,8 @@ mod tests {
     }
 
     /// Rename that fails at one call and renames at every other, with the count of calls
-    fn failing_at(
-        failing: usize,
-    ) -> (impl FnMut(&Path, &Path) -> std::io::Result<()>, std::rc::Rc<std::cell::Cell<usize>>) {
-        let calls = std::rc::Rc::new(std::cell::Cell::new(0));
+    fn failing_at(failing: usize) -> (impl FnMut(&Path, &Path) -> std::io::Result<()>, Rc<Cell<usize>>) {
+        let calls = Rc::new(Cell::new(0));
         let counted = calls.clone();
         let rename = move |from: &Path, to: &Path| {
             let call = counted.get();
@@ -726,11 +726,12 @@ mod tests {
     #[test]
     fn a_build_that_blocks_the_staging_is_refused_at_the_start() {
         println!("staging: anything where a folder, a link or nothing must be is refused by name, and stays");
-        let cases: [(&str, fn(&Path)); 8] = [
+        let cases: [(&str, fn(&Path)); 9] = [
             ("generations", |build| std::fs::write(build.join("generations"), "").unwrap()),
             ("report", |build| std::fs::write(build.join("report"), "").unwrap()),
             ("current", |build| std::fs::create_dir_all(build.join("current/models")).unwrap()),
             ("current", |build| symlink("/tmp", &build.join("current")).unwrap()),
+            ("current", |build| symlink("generations/01", &build.join("current")).unwrap()),
             ("current.next", |build| std::fs::create_dir_all(build.join("current.next")).unwrap()),
             ("models", |build| std::fs::write(build.join("models"), "").unwrap()),
             ("liberty", |build| symlink("elsewhere", &build.join("liberty")).unwrap()),
@@ -744,10 +745,9 @@ mod tests {
             println!("  {name}: {error}");
             assert!(error.contains(&build.join(name).display().to_string()), "{error}");
             assert_eq!(build.join(name).symlink_metadata().unwrap().file_type(), kind, "{name} was changed");
-            assert!(build
-                .join(GENERATIONS)
-                .symlink_metadata()
-                .map_or(true, |metadata| !metadata.is_dir() || generations(&build).is_empty()));
+            if build.join(GENERATIONS).is_dir() {
+                assert!(generations(&build).is_empty(), "a refused start made a generation");
+            }
             std::fs::remove_dir_all(&build).unwrap();
         }
     }
@@ -771,14 +771,28 @@ mod tests {
     }
 
     #[test]
-    fn a_removed_liberty_link_is_made_again() {
-        println!("staging: a run after one that removed build/liberty links it again");
+    fn a_removed_link_is_made_again() {
+        println!(
+            "staging: a run after one that removed build/liberty, or stopped before linking build/models, links them"
+        );
+        // remove the links
         let build = older_build("relink");
         replace_by(&build, "earlier");
         std::fs::remove_dir_all(build.join("liberty")).unwrap();
+        std::fs::remove_file(build.join("models")).unwrap();
         assert!(build.join("current/liberty").is_dir(), "removing the link removed the library");
-        replace_by(&build, "new");
+
+        // start from the current models
+        let staging = Staging::start(&build).unwrap();
+        let summary = staging.folder().join("models").join(CELL).join("cell.json");
+        assert_eq!(std::fs::read_to_string(summary).unwrap(), "{\"generated\": \"earlier\"}\n");
+        write_run(staging.folder(), "new");
+        staging.replace().unwrap();
         assert_eq!(std::fs::read_to_string(build.join("liberty/guts__tt_025C_1v80.lib")).unwrap(), "/* new */\n");
+        assert_eq!(
+            std::fs::read_to_string(build.join("models").join(CELL).join("A_Y_rise_delay.json")).unwrap(),
+            "new model\n"
+        );
         std::fs::remove_dir_all(&build).unwrap();
     }
 }
