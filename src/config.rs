@@ -111,7 +111,8 @@ pub struct Liberty {
 #[serde(deny_unknown_fields)]
 pub struct Capacitance {
     pub slew: f64,
-    pub settle_ns: f64,
+    /// Charge window lengths from the ramp's start, in ns
+    pub windows_ns: Vec<f64>,
     pub ac_biases: usize,
 }
 
@@ -348,7 +349,7 @@ impl Config {
         let slew = self.capacitance.slew;
         ensure!(slew > 0.0, "capacitance.slew: the slew {slew} ns is not above zero");
         ensure!(slew.is_finite(), "capacitance.slew: the slew {slew} ns is not finite");
-        settling_time("capacitance.settle_ns", self.capacitance.settle_ns)?;
+        windows("capacitance.windows_ns", &self.capacitance.windows_ns)?;
         ensure!(
             self.capacitance.ac_biases >= 2,
             "capacitance.ac_biases: the AC capacitance needs at least two biases, not {}",
@@ -434,6 +435,28 @@ fn settling_time(key: &str, value: f64) -> Result<()> {
         bail!("{key}: the settling time {value} ns is negative");
     }
     ensure!(value.is_finite(), "{key}: the settling time {value} ns is not finite");
+    Ok(())
+}
+
+/// Most charge window lengths of a capacitance run
+pub const MOST_WINDOWS: usize = 16;
+
+/// Refuse charge windows that do not grow from above zero, or more of them than `MOST_WINDOWS`
+fn windows(key: &str, lengths: &[f64]) -> Result<()> {
+    ensure!(
+        (2..=MOST_WINDOWS).contains(&lengths.len()),
+        "{key}: {} window lengths are listed, not 2 to {MOST_WINDOWS}",
+        lengths.len()
+    );
+    for length in lengths {
+        ensure!(
+            length.is_finite() && *length > 0.0,
+            "{key}: the window length {length} ns is not above zero and finite"
+        );
+    }
+    for pair in lengths.windows(2) {
+        ensure!(pair[1] > pair[0], "{key}: the window length {} ns does not follow {} ns upwards", pair[1], pair[0]);
+    }
     Ok(())
 }
 
@@ -785,9 +808,29 @@ mod tests {
             ),
             ("zero capacitance slew", "capacitance.slew", good.replace("slew = 0.1224745", "slew = 0.0")),
             (
-                "negative capacitance settle",
-                "capacitance.settle_ns",
-                good.replace("settle_ns = 1.0", "settle_ns = -0.001"),
+                "one charge window",
+                "capacitance.windows_ns",
+                good.replace("windows_ns = [1.0, 10.0, 100.0, 1.0e3, 1.0e4, 1.0e5, 1.0e6, 1.0e7, 1.0e8]", "windows_ns = [1.0]"),
+            ),
+            (
+                "charge windows out of order",
+                "capacitance.windows_ns",
+                good.replace("windows_ns = [1.0, 10.0,", "windows_ns = [10.0, 10.0,"),
+            ),
+            (
+                "a charge window of zero",
+                "capacitance.windows_ns",
+                good.replace("windows_ns = [1.0, 10.0,", "windows_ns = [0.0, 10.0,"),
+            ),
+            (
+                "an infinite charge window",
+                "capacitance.windows_ns",
+                good.replace("1.0e7, 1.0e8]", "1.0e7, inf]"),
+            ),
+            (
+                "seventeen charge windows",
+                "capacitance.windows_ns",
+                good.replace("1.0e7, 1.0e8]", "1.0e7, 1.0e8, 2e8, 3e8, 4e8, 5e8, 6e8, 7e8, 8e8, 9e8]"),
             ),
             ("one AC bias", "capacitance.ac_biases", good.replace("ac_biases = 7", "ac_biases = 1")),
             (
@@ -857,7 +900,14 @@ mod tests {
                 "one unseen point",
                 good.replace("points = 48", "points = 1").replace("face_points = 16", "face_points = 1"),
             ),
-            ("zero capacitance settle", good.replace("settle_ns = 1.0", "settle_ns = 0.0")),
+            (
+                "two charge windows",
+                good.replace("windows_ns = [1.0, 10.0, 100.0, 1.0e3, 1.0e4, 1.0e5, 1.0e6, 1.0e7, 1.0e8]", "windows_ns = [1.0, 1.0e8]"),
+            ),
+            (
+                "sixteen charge windows",
+                good.replace("1.0e7, 1.0e8]", "1.0e7, 1.0e8, 2e8, 3e8, 4e8, 5e8, 6e8, 7e8]"),
+            ),
             ("zero turn-off settle", good.replacen("turn_off_ns = 0.3", "turn_off_ns = 0.0", 1)),
             ("corner at the supply maximum", good.replace("voltage = 1.80", "voltage = 1.95")),
         ];

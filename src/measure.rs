@@ -82,9 +82,10 @@ impl Waves {
 pub enum Measure {
     /// Delay and slew of each edge, two values an edge in ns
     Edges { input: String, output: String, supply: f64, levels: Levels, edges: Vec<EdgeWindow> },
-    /// Charge drawn from the source on a pin over each window, divided by the swing. It gives one
-    /// capacitance a window in pF.
-    Charge { current: String, supply: f64, windows: Vec<(f64, f64)> },
+    /// Charge drawn from the source on a pin over one ramp, less the settled current of the final
+    /// state, divided by the swing. Windows of growing length (s) start at the ramp, and the
+    /// values are the settled capacitance in pF and the window length in ns at which it settled.
+    Charge { current: String, swing: f64, start: f64, rises: bool, windows: Vec<f64> },
     /// Disable delay of each release for each criterion, window by window, in ns: from the input
     /// threshold until the current into the source that holds the output meets the criterion
     Release {
@@ -108,6 +109,15 @@ impl Measure {
             Measure::Charge { current, .. } => vec!["time".into(), current.clone()],
             Measure::Release { input, current, .. } => vec!["time".into(), input.clone(), current.clone()],
             Measure::Admittance { current, .. } => vec!["frequency".into(), current.clone()],
+        }
+    }
+
+    /// Vector read from a DC operating point of the final state before the analysis, if the
+    /// measurement needs one
+    pub fn operating_point(&self) -> Option<&str> {
+        match self {
+            Measure::Charge { current, .. } => Some(current),
+            _ => None,
         }
     }
 }
@@ -453,16 +463,92 @@ pub fn charge_time(
         .ok_or_else(|| miss(false, format!("the charge never reaches {:.0} % of its total", share * 100.0)))
 }
 
-/// Capacitance from the charge drawn over each window, in pF
-pub fn charge(time: &[f64], current: &[f64], supply: f64, windows: &[(f64, f64)]) -> Result<Vec<f64>, Miss> {
-    check_samples(time, &[current])?;
-    let mut values = Vec::new();
-    for (number, &(from, to)) in windows.iter().enumerate() {
-        let charge = integral(time, current, from, to)
-            .ok_or_else(|| miss(false, format!("window {} lies outside the analysis", number + 1)))?;
-        values.push(charge.abs() / supply * 1e12);
+/// Share of the charge by which two window lengths may differ for the charge to count as settled
+pub const SETTLED_SHARE: f64 = 0.001;
+
+/// Share of their mean by which the settled rising and falling ramps of a state may differ
+pub const RAMP_AGREEMENT: f64 = 0.01;
+
+/// Integral of a sampled current over a span, each sample standing for the step that ends at it.
+/// It is the charge that backward Euler steps deliver, which a trapezoid would misstate at every
+/// corner of the ramp.
+pub fn step_integral(time: &[f64], value: &[f64], from: f64, to: f64) -> Option<f64> {
+    // refuse a span outside
+    if time.is_empty() || from < time[0] || to > time[time.len() - 1] || to < from {
+        return None;
     }
-    Ok(values)
+
+    // sum the overlap of every step
+    let mut total = 0.0;
+    for index in 1..time.len() {
+        let (low, high) = (time[index - 1].max(from), time[index].min(to));
+        if high > low {
+            total += value[index] * (high - low);
+        }
+    }
+    Some(total)
+}
+
+/// A window length in ns, rounded to a millionth of a ns so that lengths read as configured
+fn nanoseconds(length: f64) -> f64 {
+    (length * 1e15).round() / 1e6
+}
+
+/// Settled capacitance of one ramp in pF, and the window length in ns at which it settled. Each
+/// window starts at the ramp, and the current of the final state's operating point is subtracted
+/// over it. The run must take backward Euler steps, whose charge `step_integral` sums exactly. A length counts as settled where the charge of the length before it and of every
+/// longer length lies within `SETTLED_SHARE` of its own, because a charge can stay flat over a
+/// decade and still move later.
+pub fn charge(
+    time: &[f64],
+    current: &[f64],
+    settled: f64,
+    swing: f64,
+    start: f64,
+    rises: bool,
+    windows: &[f64],
+) -> Result<Vec<f64>, Miss> {
+    // check the samples and settings
+    check_samples(time, &[current])?;
+    if !settled.is_finite() {
+        return Err(miss(false, format!("the operating point current {settled} A is not finite")));
+    }
+    if windows.len() < 2 || windows.windows(2).any(|pair| pair[1] <= pair[0]) || windows[0] <= 0.0 {
+        return Err(miss(false, format!("the window lengths {windows:?} s do not grow from above zero")));
+    }
+
+    // integrate the current above the settled one
+    let excess: Vec<f64> = current.iter().map(|value| value - settled).collect();
+    let sign = if rises { -1.0 } else { 1.0 };
+    let mut readings = Vec::new();
+    for &length in windows {
+        let charge = step_integral(time, &excess, start, start + length)
+            .ok_or_else(|| miss(false, format!("the window of {:.4e} s lies outside the analysis", length)))?;
+        readings.push(sign * charge / swing);
+    }
+    let figures = || {
+        windows
+            .iter()
+            .zip(&readings)
+            .map(|(length, reading)| format!("{:.6} fF at {} ns", reading * 1e15, nanoseconds(*length)))
+            .collect::<Vec<_>>()
+            .join(", ")
+    };
+    if readings.iter().any(|&reading| reading <= 0.0) {
+        return Err(miss(false, format!("the charge flows the wrong way for the ramp: {}", figures())));
+    }
+
+    // take the first settled length
+    for index in 1..readings.len() {
+        let reading = readings[index];
+        if readings[index - 1..].iter().all(|other| (other - reading).abs() < SETTLED_SHARE * reading) {
+            return Ok(vec![reading * 1e12, nanoseconds(windows[index])]);
+        }
+    }
+    Err(miss(
+        false,
+        format!("the charge does not settle within {} % by the last window: {}", SETTLED_SHARE * 100.0, figures()),
+    ))
 }
 
 /// Capacitance from one AC point, in pF
@@ -475,7 +561,13 @@ pub fn admittance(frequency: &[f64], imaginary: &[f64], at: f64) -> Result<Vec<f
     Ok(vec![capacitance * 1e12])
 }
 
-pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec<f64>, Miss>> {
+/// Values of a measurement from the analysis's vectors, and from the operating point's where the
+/// measurement needs one
+pub fn apply(
+    measure: &Measure,
+    waves: &Waves,
+    operating_point: Option<&Waves>,
+) -> Result<std::result::Result<Vec<f64>, Miss>> {
     Ok(match measure {
         Measure::Edges { input, output, supply, levels, edges: windows } => edges(
             waves.real("time")?,
@@ -494,8 +586,15 @@ pub fn apply(measure: &Measure, waves: &Waves) -> Result<std::result::Result<Vec
             criteria,
             windows,
         ),
-        Measure::Charge { current, supply, windows } => {
-            charge(waves.real("time")?, waves.real(&current.to_lowercase())?, *supply, windows)
+        Measure::Charge { current, swing, start, rises, windows } => {
+            // read the final state's current
+            let name = current.to_lowercase();
+            let point = operating_point.context("the charge needs the final state's operating point")?;
+            let settled = match point.real(&name)? {
+                [value] => *value,
+                values => bail!("the operating point gave {} values of {name}", values.len()),
+            };
+            charge(waves.real("time")?, waves.real(&name)?, settled, *swing, *start, *rises, windows)
         }
         Measure::Admittance { current, frequency } => {
             admittance(waves.real("frequency")?, waves.imaginary(&current.to_lowercase())?, *frequency)
@@ -650,11 +749,25 @@ pub fn characterisation(
     }
 
     // measure the pin capacitances
+    let mut ramps = format!("# {generated}\ncell,corner,pin,state,ramp,capacitance_pf,settled_ns,status\n");
     for (item, answers) in work.capacitances.iter().zip(capacitance_answers) {
         let what = format!("{} pin {} at {}", item.cell, item.pin, item.corner);
         let Testbench::Charge { states, .. } = &item.testbench else {
             bail!("{what} is not measured by a charge testbench");
         };
+
+        // list every ramp
+        let runs = states.iter().flat_map(|state| [(state, "rising"), (state, "falling")]);
+        for ((state, ramp), answer) in runs.zip(answers) {
+            let start = format!("{},{},{},{},{ramp}", item.cell, item.corner, item.pin, state_text(state));
+            match answer {
+                Ok(values) if values.len() == 2 => {
+                    ramps.push_str(&format!("{start},{:.9e},{},ok\n", values[0], values[1]))
+                }
+                Ok(values) => ramps.push_str(&format!("{start},,,failed: {} values\n", values.len())),
+                Err(error) => ramps.push_str(&format!("{start},,,failed: {}\n", error.replace([',', '\n'], ";"))),
+            }
+        }
         match pin_capacitance(&what, states, answers) {
             Ok(value) => {
                 let cell = measured.capacitances.entry(item.cell.clone()).or_default();
@@ -663,6 +776,11 @@ pub fn characterisation(
             Err(error) => failures.push(format!("{error:#}")),
         }
     }
+
+    // write the ramps
+    let folder = build.join("data");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("capacitance.csv"), ramps)?;
 
     // Stop on a failed run, and remove the libraries of an earlier run so
     // that none is taken for this one. The failed runs are not cached, so
@@ -733,24 +851,61 @@ impl PinCapacitance {
     }
 }
 
-/// Capacitances of a pin over its states, each run giving the charge capacitance of the rising
-/// and of the falling ramp
+/// Capacitances of a pin over its states from two runs a state, the rising ramp and then the
+/// falling ramp, each giving its settled capacitance and settling length. A state whose ramps
+/// differ by more than `RAMP_AGREEMENT` of their mean is refused, because a settled state stores
+/// the same charge both ways.
 pub fn pin_capacitance(what: &str, states: &[SideState], answers: &[Answer]) -> Result<PinCapacitance> {
-    ensure!(states.len() == answers.len(), "{what}: {} answers for {} states", answers.len(), states.len());
+    ensure!(
+        answers.len() == 2 * states.len(),
+        "{what}: {} answers for the two ramps of {} states",
+        answers.len(),
+        states.len()
+    );
     ensure!(!answers.is_empty(), "{what} has no capacitance run");
 
     // keep each state's two ramps
     let mut kept = PinCapacitance::default();
-    for (state, answer) in states.iter().zip(answers) {
-        let values = answer.as_ref().map_err(|error| anyhow::anyhow!("{what} capacitance run failed: {error}"))?;
-        ensure!(values.len() == 2, "{what} capacitance run gave {} values", values.len());
-        kept.states.push(StateCapacitance {
-            inputs: state.iter().cloned().collect(),
-            rising_ramp: values[0],
-            falling_ramp: values[1],
-        });
+    for (state, pair) in states.iter().zip(answers.chunks(2)) {
+        let mut ramps = Vec::new();
+        for (ramp, answer) in ["rising", "falling"].iter().zip(pair) {
+            let levels = state_text(state);
+            let values = answer
+                .as_ref()
+                .map_err(|error| anyhow::anyhow!("{what} with {levels}: {ramp} ramp run failed: {error}"))?;
+            ensure!(values.len() == 2, "{what} with {levels}: {ramp} ramp run gave {} values", values.len());
+            ensure!(
+                values[0].is_finite() && values[0] > 0.0,
+                "{what} with {levels}: {ramp} ramp gave a capacitance of {} pF",
+                values[0]
+            );
+            ramps.push(values[0]);
+        }
+        let reading =
+            StateCapacitance { inputs: state.iter().cloned().collect(), rising_ramp: ramps[0], falling_ramp: ramps[1] };
+
+        // refuse ramps that disagree
+        let difference = (reading.rising_ramp - reading.falling_ramp).abs() / reading.mean();
+        ensure!(
+            difference <= RAMP_AGREEMENT,
+            "{what} with {}: the settled rising ramp gives {:.6} fF and the falling ramp {:.6} fF, {:.3} % apart, more than {} %",
+            state_text(state),
+            reading.rising_ramp * 1e3,
+            reading.falling_ramp * 1e3,
+            difference * 100.0,
+            RAMP_AGREEMENT * 100.0
+        );
+        kept.states.push(reading);
     }
     Ok(kept)
+}
+
+/// Levels of a state as `A=1 TE_B=0`, or `no other input`
+pub fn state_text(state: &SideState) -> String {
+    if state.is_empty() {
+        return "no other input".to_string();
+    }
+    state.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ")
 }
 
 /// AC capacitance in pF averaged over the biases of each state, the largest state kept. The
@@ -1100,22 +1255,134 @@ mod tests {
         assert!(edges(&[0.0], &[0.0], &[0.0], 1.0, &levels(), &[window]).is_err());
     }
 
+    /// Current of pulses that each carry a charge (C) over 99 ps from their start (s), on a constant
+    /// current, given at its knots so that the trapezoids integrate it exactly
+    fn pulses(charges: &[(f64, f64)], constant: f64, stop: f64) -> (Vec<f64>, Vec<f64>) {
+        let mut time = vec![0.0];
+        let mut current = vec![constant];
+        for &(at, charge) in charges {
+            let height = charge / 99e-12;
+            for (offset, value) in [(0.0, 0.0), (1e-12, height), (99e-12, height), (100e-12, 0.0)] {
+                time.push(at + offset);
+                current.push(constant + value);
+            }
+        }
+        time.push(stop);
+        current.push(constant);
+        (time, current)
+    }
+
+    const WINDOWS: [f64; 5] = [1e-9, 10e-9, 100e-9, 1e-6, 10e-6];
+
     #[test]
-    fn charge_of_a_ramp_into_a_capacitor() {
-        println!("charge against C dV");
-        // Charge 2 fF over 1.8 V in 100 ps, which draws i = C dV/dt = 36 uA.
-        let capacitance = 2e-15;
-        let supply = 1.8;
-        let slope = supply / 100e-12;
-        let (time, voltage) = ramp(&[(0.0, 0.0), (1e-10, 0.0), (2e-10, supply)], 1e-13, 5e-10);
-        let current: Vec<f64> = time
-            .iter()
-            .zip(&voltage)
-            .map(|(&t, _)| if t > 1e-10 && t < 2e-10 { -capacitance * slope } else { 0.0 })
-            .collect();
-        let values = charge(&time, &current, supply, &[(0.5e-10, 4e-10)]).unwrap();
-        assert!((values[0] - 0.002).abs() < 0.002 * 0.002, "{}", values[0]);
-        assert!(charge(&time, &current, supply, &[(0.5e-10, 9e-10)]).is_err());
+    fn charge_of_a_ramp_into_a_capacitor_with_leakage() {
+        println!("charge: 2 fF charged to 1.8 V over a leakage of 1 nA, the leakage subtracted");
+        // The rising ramp delivers -3.6 fC from the source (current into its positive node is
+        // negative) on a constant -1 nA. Less the -1 nA of the final state, the charge is -3.6 fC
+        // at every window, so the reading is 2 fF, settled at the second window of 10 ns.
+        let stop = 50e-12 + 10e-6;
+        let (time, current) = pulses(&[(50e-12, -3.6e-15)], -1e-9, stop);
+        let values = charge(&time, &current, -1e-9, 1.8, 50e-12, true, &WINDOWS).unwrap();
+        println!("  {:.9} pF settled at {} ns", values[0], values[1]);
+        assert!((values[0] - 0.002).abs() < 1e-12, "{}", values[0]);
+        assert_eq!(values[1], 10.0);
+
+        println!("charge: the falling ramp gives the charge back");
+        let (time, back) = pulses(&[(50e-12, 3.6e-15)], 1e-9, stop);
+        let values = charge(&time, &back, 1e-9, 1.8, 50e-12, false, &WINDOWS).unwrap();
+        assert!((values[0] - 0.002).abs() < 1e-12, "{}", values[0]);
+
+        println!("charge: without the leakage subtracted the charge grows at every window and fails");
+        let miss = charge(&time, &current, 0.0, 1.8, 50e-12, true, &WINDOWS).unwrap_err();
+        println!("  {miss}");
+        assert!(miss.reason.contains("does not settle") && miss.reason.contains("at 10000 ns"), "{miss}");
+
+        println!("charge: a ramp read the wrong way round fails");
+        let miss = charge(&time, &current, -1e-9, 1.8, 50e-12, false, &WINDOWS).unwrap_err();
+        assert!(miss.reason.contains("wrong way"), "{miss}");
+    }
+
+    #[test]
+    fn step_integral_takes_each_sample_for_the_step_that_ends_at_it() {
+        println!("step integral: 0, 5, 5, 0 at 0 to 3 s gives 10 over all, 7.5 from 0.5 to 2.5 s");
+        // The trapezoids of the same samples give 10 and 8.75.
+        let time = [0.0, 1.0, 2.0, 3.0];
+        let value = [0.0, 5.0, 5.0, 0.0];
+        assert_eq!(step_integral(&time, &value, 0.0, 3.0), Some(10.0));
+        assert_eq!(step_integral(&time, &value, 0.5, 2.5), Some(7.5));
+        assert_eq!(step_integral(&time, &value, 1.0, 1.0), Some(0.0));
+        assert_eq!(step_integral(&time, &value, -0.1, 2.0), None);
+        assert_eq!(step_integral(&time, &value, 0.0, 3.1), None);
+        assert_eq!(step_integral(&time, &value, 2.0, 1.0), None);
+        assert_eq!(step_integral(&[], &[], 0.0, 0.0), None);
+    }
+
+    #[test]
+    fn charge_settles_within_a_tenth_of_a_percent() {
+        println!("charge: a late 0.099 % step settles at 10 ns, a late 0.101 % step moves the length to 10 us");
+        // The ramp carries 3.6 fC and a second pulse at 500 ns a share of it. The first charge
+        // stays flat from 1 ns to 100 ns, so a length settles there only if the later step is
+        // within 0.1 % of it. Otherwise the charge settles at 10 us, where the 1 us charge lies
+        // within 0.1 % of it.
+        let stop = 50e-12 + 10e-6;
+        for (share, length) in [(0.00099, 10.0), (0.00101, 10000.0)] {
+            let (time, current) = pulses(&[(50e-12, -3.6e-15), (500e-9, -3.6e-15 * share)], 0.0, stop);
+            let values = charge(&time, &current, 0.0, 1.8, 50e-12, true, &WINDOWS).unwrap();
+            println!("  step {:.3} %: {:.9} pF at {} ns", share * 100.0, values[0], values[1]);
+            assert_eq!(values[1], length, "step of {share}");
+            let expected = if length == 10.0 { 0.002 } else { 0.002 * (1.0 + share) };
+            assert!((values[0] - expected).abs() < 1e-12, "{}", values[0]);
+        }
+
+        println!("charge: a step of 0.11 % between the last two windows never settles and fails with its figures");
+        let (time, current) = pulses(&[(50e-12, -3.6e-15), (5e-6, -3.6e-15 * 0.0011)], 0.0, stop);
+        let miss = charge(&time, &current, 0.0, 1.8, 50e-12, true, &WINDOWS).unwrap_err();
+        println!("  {miss}");
+        assert!(!miss.retry);
+        assert!(
+            miss.reason.contains("2.000000 fF at 1000 ns") && miss.reason.contains("2.002200 fF at 10000 ns"),
+            "{miss}"
+        );
+    }
+
+    #[test]
+    fn charge_refuses_a_missing_or_garbled_input() {
+        println!("charge: garbled current, garbled operating point, windows beyond the analysis or out of order");
+        let stop = 50e-12 + 10e-6;
+        let (time, current) = pulses(&[(50e-12, -3.6e-15)], 0.0, stop);
+        let mut garbled = current.clone();
+        garbled[2] = f64::NAN;
+        assert!(charge(&time, &garbled, 0.0, 1.8, 50e-12, true, &WINDOWS).is_err());
+        assert!(charge(&time, &current, f64::NAN, 1.8, 50e-12, true, &WINDOWS).is_err());
+        assert!(charge(&time, &current[1..], 0.0, 1.8, 50e-12, true, &WINDOWS).is_err());
+        assert!(charge(&time, &current, 0.0, 1.8, 50e-12, true, &[1e-9, 20e-6]).is_err());
+        assert!(charge(&time, &current, 0.0, 1.8, 50e-12, true, &[10e-9, 1e-9]).is_err());
+        assert!(charge(&time, &current, 0.0, 1.8, 50e-12, true, &[1e-9]).is_err());
+
+        println!("charge: the measurement needs an operating point of exactly one value");
+        let measure = Measure::Charge {
+            current: "v_a#branch".into(),
+            swing: 1.8,
+            start: 50e-12,
+            rises: true,
+            windows: WINDOWS.to_vec(),
+        };
+        assert_eq!(measure.operating_point(), Some("v_a#branch"));
+        let waves = Waves {
+            names: vec!["time".into(), "v_a#branch".into()],
+            real: vec![time.clone(), current.clone()],
+            imaginary: vec![vec![0.0; time.len()]; 2],
+        };
+        let point = |values: Vec<f64>| Waves {
+            names: vec!["v_a#branch".into()],
+            imaginary: vec![vec![0.0; values.len()]],
+            real: vec![values],
+        };
+        let values = apply(&measure, &waves, Some(&point(vec![0.0]))).unwrap().unwrap();
+        assert!((values[0] - 0.002).abs() < 1e-12, "{values:?}");
+        assert!(apply(&measure, &waves, None).is_err());
+        assert!(apply(&measure, &waves, Some(&point(vec![0.0, 0.0]))).is_err());
+        assert!(apply(&measure, &waves, Some(&point(Vec::new()))).is_err());
     }
 
     #[test]
@@ -1123,31 +1390,30 @@ mod tests {
         println!("pin capacitance: every state kept, the largest state and ramps read in either order");
         let low = vec![("A".to_string(), false)];
         let high = vec![("A".to_string(), true)];
-        let small: Answer = Ok(vec![0.0010, 0.0012]);
-        let large: Answer = Ok(vec![0.0015, 0.0013]);
+        let ramp = |value: f64| -> Answer { Ok(vec![value, 100.0]) };
+        let small = [ramp(0.0010), ramp(0.00101)];
+        let large = [ramp(0.0015), ramp(0.00149)];
         for (states, answers) in [
-            (vec![low.clone(), high.clone()], vec![small.clone(), large.clone()]),
-            (vec![high.clone(), low.clone()], vec![large.clone(), small.clone()]),
+            (vec![low.clone(), high.clone()], [small.clone(), large.clone()].concat()),
+            (vec![high.clone(), low.clone()], [large.clone(), small.clone()].concat()),
         ] {
             let kept = pin_capacitance("Z", &states, &answers).unwrap();
             assert_eq!(kept.states.len(), 2);
             let first = &kept.states[0];
             assert_eq!(first.inputs[&"A".to_string()], states[0][0].1);
-            assert!((kept.largest_state() - 0.0014).abs() < 1e-15, "{}", kept.largest_state());
-            assert_eq!((kept.rising_ramp(), kept.falling_ramp()), (0.0015, 0.0013));
+            assert!((kept.largest_state() - 0.001495).abs() < 1e-15, "{}", kept.largest_state());
+            assert_eq!((kept.rising_ramp(), kept.falling_ramp()), (0.0015, 0.00149));
         }
 
-        // The largest state is the one with the larger mean, not the larger single ramp.
-        let skewed: Answer = Ok(vec![0.0016, 0.0008]);
-        let kept = pin_capacitance("Z", &[low.clone(), high.clone()], &[skewed, small.clone()]).unwrap();
-        assert!((kept.largest_state() - 0.0012).abs() < 1e-15, "{}", kept.largest_state());
-        assert_eq!((kept.rising_ramp(), kept.falling_ramp()), (0.0016, 0.0012));
-
         // refuse failed, short, missing and unmatched runs
-        assert!(pin_capacitance("A", &[low.clone(), high.clone()], &[small.clone(), Err("failed".into())]).is_err());
-        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[Ok(vec![0.001])]).is_err());
+        let failed: Answer = Err("failed".into());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small[0].clone(), failed]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small[0].clone(), Ok(vec![0.001])]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small[0].clone(), Ok(vec![f64::NAN, 1.0])]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small[0].clone(), Ok(vec![0.0, 1.0])]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), std::slice::from_ref(&small[0])).is_err());
         assert!(pin_capacitance("A", &[], &[]).is_err());
-        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small.clone(), large.clone()]).is_err());
+        assert!(pin_capacitance("A", std::slice::from_ref(&low), &[small.clone(), large.clone()].concat()).is_err());
 
         // Two states of two biases each have means 0.0015 and 0.0025.
         let ac = |value: f64| -> Answer { Ok(vec![value]) };
@@ -1158,6 +1424,28 @@ mod tests {
         }
         assert!(ac_capacitance("Z", &[ac(0.001), ac(0.002), ac(0.003)], 2).is_err());
         assert!(ac_capacitance("Z", &[ac(0.001), Err("failed".into())], 2).is_err());
+    }
+
+    #[test]
+    fn ramps_that_differ_by_more_than_one_percent_are_refused() {
+        println!("pin capacitance: rise and fall 0.99 % apart pass, 1.01 % apart are refused, either one larger");
+        // A pair of 1.0099 fF and 0.9999 fF has a mean of 1.0049 fF and lies 0.995 % apart; a pair of
+        // 1.0102 fF and 1.0000 fF lies 1.015 % apart.
+        let state = vec![vec![("A".to_string(), true)]];
+        let ramp = |value: f64| -> Answer { Ok(vec![value, 1000.0]) };
+        for (rising, falling, passes) in [
+            (0.0010099, 0.0009999, true),
+            (0.0009999, 0.0010099, true),
+            (0.0010102, 0.001, false),
+            (0.001, 0.0010102, false),
+        ] {
+            let result = pin_capacitance("A", &state, &[ramp(rising), ramp(falling)]);
+            if let Err(error) = &result {
+                println!("  {error:#}");
+                assert!(format!("{error:#}").contains("A=1"), "{error:#}");
+            }
+            assert_eq!(result.is_ok(), passes, "rising {rising} falling {falling}");
+        }
     }
 
     #[test]

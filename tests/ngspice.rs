@@ -700,8 +700,10 @@ fn disable_runs_at_the_ten_picosecond_cap_meet_the_step_rule() {
         let cells: Vec<String> =
             worst.iter().map(|(share, error, place)| format!("{share:.2} % ({error:+.2} ps, {place})")).collect();
         println!("| {} | {mean:.3} | {} |", cap * 1e12, cells.join(" | "));
-        let cells: Vec<String> =
-            rule.iter().map(|(ratio, error, place)| format!("{ratio:.2} of the rule ({error:+.3} ps, {place})")).collect();
+        let cells: Vec<String> = rule
+            .iter()
+            .map(|(ratio, error, place)| format!("{ratio:.2} of the rule ({error:+.3} ps, {place})"))
+            .collect();
         println!("| {} rule | | {} |", cap * 1e12, cells.join(" | "));
 
         // judge the groups
@@ -717,4 +719,60 @@ fn disable_runs_at_the_ten_picosecond_cap_meet_the_step_rule() {
         .map(|(index, _)| outcomes[index].seconds)
         .collect();
     println!("| 1 | {:.3} | reference |", reference.iter().sum::<f64>() / reference.len() as f64);
+}
+
+#[test]
+fn charge_of_a_capacitor_with_a_leaking_resistor_matches_the_hand_value() {
+    println!("capacitance: 2 fF with 1 Gohm to ground through the capacitance testbench, each ramp its own run");
+    let bench = bench();
+
+    // render a plain capacitor and resistor
+    let subcircuit = kit::Subcircuit {
+        name: "plain_rc".into(),
+        ports: vec!["A".into(), "VGND".into(), "VPWR".into()],
+        text: ".subckt plain_rc A VGND VPWR\nc1 A VGND 2f\nr1 A VGND 1g\n.ends".into(),
+    };
+    let wiring = Wiring { inputs: vec!["A".into()], driven: Some("A".into()), driven_as: "pwl", output: None };
+    let deck = deck::render(
+        BenchKind::Capacitance,
+        &bench.kit.model_library(),
+        "tt",
+        &subcircuit,
+        &wiring,
+        &["plain_rc", "A"],
+        1.8,
+    )
+    .unwrap();
+
+    // run both ramps over windows of 1 ns to 10 ms
+    let windows: Vec<f64> = (0..8).map(|power| 1e-9 * 10f64.powi(power)).collect();
+    let slew = 0.1224745;
+    let run = deck::ChargeRun { waveform: &bench.waveform, pin: "A", slew, windows: &windows };
+    let attempts = [true, false].iter().map(|&rises| run.attempt(1.8, 25.0, &Vec::new(), rises).unwrap());
+    let runs = attempts.enumerate().map(|(id, attempt)| RunRequest { id, attempts: vec![attempt] }).collect();
+    let mut outcomes =
+        pool("charge").run(vec![Job { name: "charge".into(), deck, runs }], "charge", &|_| Ok(())).unwrap();
+    outcomes.sort_by_key(|outcome| outcome.id);
+
+    // The resistor's 1.8 nA at the end level, 18 pC over 10 ms, is subtracted. On the rising ramp
+    // the resistor draws less than that until the ramp ends, and on the falling ramp it takes part
+    // of the capacitor's charge before the source does. Either way the reading is C less the
+    // integral of the ramp's unswung share over the time, over R, which is 0.005 % of C here.
+    // Backward Euler steps read the resistor's current at each step's end, which a larger
+    // current would misstate by half a step of its change.
+    let shape = bench.waveform.edge(slew).unwrap();
+    let unswung: f64 = shape.windows(2).map(|pair| 0.5 * (2.0 - pair[0].1 - pair[1].1) * (pair[1].0 - pair[0].0)).sum();
+    let expected = [2e-15 - unswung / 1e9; 2];
+    for ((outcome, expected), ramp) in outcomes.iter().zip(expected).zip(["rising", "falling"]) {
+        let values = values(outcome);
+        let reading = values[0] * 1e-12;
+        println!(
+            "  {ramp}: {:.6} fF settled at {} ns, hand value {:.6} fF",
+            reading * 1e15,
+            values[1],
+            expected * 1e15
+        );
+        assert!(close(reading, expected, 1e-4), "{ramp}: {reading} F against {expected} F");
+        assert_eq!(values[1], 10.0, "{ramp}: a plain capacitor settles at the second window");
+    }
 }

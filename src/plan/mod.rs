@@ -28,7 +28,8 @@ pub enum Netlist {
 pub enum Testbench {
     /// Each condition with every side state of the arc
     Arc { cell: String, inputs: Vec<String>, arc: Arc, netlist: Netlist, conditions: Vec<Condition>, settle: Settle },
-    /// One charge run of a pin for each state of the other inputs
+    /// Two charge runs of a pin, its rising and its falling ramp, for each state of the other
+    /// inputs
     Charge {
         cell: String,
         inputs: Vec<String>,
@@ -38,8 +39,8 @@ pub enum Testbench {
         temperature: f64,
         /// ns
         slew: f64,
-        /// ns
-        settle: f64,
+        /// Window lengths from the ramp's start, in ns
+        windows_ns: Vec<f64>,
     },
     /// AC runs of a pin with its driver off, every bias of every state
     Ac {
@@ -302,7 +303,7 @@ pub fn capacitance_testbenches(
             supply,
             temperature,
             slew: config.capacitance.slew,
-            settle: config.capacitance.settle_ns,
+            windows_ns: config.capacitance.windows_ns.clone(),
         });
     }
     Ok(testbenches)

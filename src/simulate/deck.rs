@@ -186,6 +186,14 @@ impl Pwl {
         self.edge(at, &[(0.0, 0.0), (SWITCH_RAMP, 1.0)], to)
     }
 
+    /// Hold the present value through a time, which also makes that time a breakpoint
+    pub fn hold(&mut self, at: f64) -> Result<()> {
+        let (time, value) = self.last();
+        ensure!(at > time, "hold to {at} s does not follow the previous point at {time} s");
+        self.points.push((at, value));
+        Ok(())
+    }
+
     pub fn end(&self) -> f64 {
         self.last().0
     }
@@ -438,43 +446,66 @@ impl DisableRun<'_> {
     }
 }
 
-/// Timing of a capacitance run. The pin's source ramps up, waits and ramps down.
+/// Start of the ramp of a capacitance run
+pub const CHARGE_START: f64 = 50e-12;
+
+/// Largest time step of a capacitance run. The step control sets the step on the ramp, and the
+/// window ends are breakpoints. ngspice's least step is 1e-11 of the cap, and a cap of 10 ms left
+/// it too coarse for the ramp's start ("timestep too small"), while caps of 10 us to 1 ms gave
+/// the same charges within 0.1 %.
+pub const CHARGE_MAX_STEP: f64 = 100e-6;
+
+/// Timing of a capacitance run. The pin's source holds one rail, ramps to the other and holds it
+/// to the end of the longest window, so that the run starts from the operating point of the start
+/// level. The source's DC value is the end level, which `op` takes for the final state while the
+/// transient follows the ramp.
 pub struct ChargeRun<'a> {
     pub waveform: &'a Waveform,
     pub pin: &'a str,
-    /// Slew of the ramps, in ns
+    /// Slew of the ramp, in ns
     pub slew: f64,
-    pub settle: f64,
+    /// Window lengths from the ramp's start, in s
+    pub windows: &'a [f64],
 }
 
 impl ChargeRun<'_> {
-    pub fn attempt(&self, supply: f64, temperature: f64, side: &SideState) -> Result<Attempt> {
-        // place the two ramps
+    pub fn attempt(&self, supply: f64, temperature: f64, side: &SideState, rises: bool) -> Result<Attempt> {
+        // check the windows
         let shape = self.waveform.edge(self.slew)?;
         let ramp = shape.last().unwrap().0;
-        let first = 50e-12;
-        let second = first + ramp + self.settle;
-        let stop = second + ramp + self.settle;
+        let (Some(&first), Some(&last)) = (self.windows.first(), self.windows.last()) else {
+            bail!("a capacitance run needs window lengths");
+        };
+        ensure!(first > ramp, "the first window of {first:.4e} s ends inside the ramp of {ramp:.4e} s");
 
-        // drive the pin
-        let mut drive = Pwl::start(0.0);
-        drive.edge(first, &shape, supply)?;
-        drive.edge(second, &shape, 0.0)?;
+        // place the ramp and the window ends
+        let (from, to) = if rises { (0.0, supply) } else { (supply, 0.0) };
+        let mut drive = Pwl::start(from);
+        drive.edge(CHARGE_START, &shape, to)?;
+        for &length in self.windows {
+            drive.hold(CHARGE_START + length)?;
+        }
+        // End the analysis one ramp start past the last window, because the printed stop time
+        // can round below the window's end.
+        let stop = 2.0 * CHARGE_START + last;
 
-        // set up the run
+        // set up the run and the final state
         let condition = Condition { supply, temperature, slew: self.slew, load: 0.0 };
         let mut commands = common_commands(&condition, side)?;
         commands.push(drive.alter(&source(self.pin)));
+        commands.push(format!("alter {} dc = {}", source(self.pin), number(to)));
         commands.push(temperature_command(temperature));
 
-        // measure each ramp's charge
+        // measure the ramp's charge
         Ok(Attempt {
             commands,
-            analysis: transient(stop),
+            analysis: format!("tran 1e-12 {} 0 {}", number(stop), number(CHARGE_MAX_STEP)),
             measure: Some(Measure::Charge {
                 current: source_current(self.pin),
-                supply,
-                windows: vec![(first / 2.0, second), (second, stop)],
+                swing: supply,
+                start: CHARGE_START,
+                rises,
+                windows: self.windows.to_vec(),
             }),
             statements: Vec::new(),
         })

@@ -213,16 +213,19 @@ impl Simulator {
                 }
                 Ok(Bench { name: testbench.name(), deck, runs })
             }
-            Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, settle } => {
+            Testbench::Charge { cell, inputs, pin, states, supply, temperature, slew, windows_ns } => {
                 // render the deck
                 let deck = self.pin_deck(testbench, BenchKind::Capacitance, "pwl", cell, inputs, pin, *supply)?;
 
-                // make one attempt a state
-                let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, settle: settle * 1e-9 };
-                let runs = states
-                    .iter()
-                    .map(|state| Ok(vec![charge.attempt(*supply, *temperature, state)?]))
-                    .collect::<Result<Vec<_>>>()?;
+                // run each state's rising, then falling ramp
+                let windows: Vec<f64> = windows_ns.iter().map(|length| length * 1e-9).collect();
+                let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, windows: &windows };
+                let mut runs = Vec::new();
+                for state in states {
+                    for rises in [true, false] {
+                        runs.push(vec![charge.attempt(*supply, *temperature, state, rises)?]);
+                    }
+                }
                 Ok(Bench { name: testbench.name(), deck, runs })
             }
             Testbench::Ac { cell, inputs, pin, states, supply, temperature, biases } => {

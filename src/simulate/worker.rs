@@ -142,10 +142,20 @@ fn try_attempt(session: &Session, attempt: &Attempt) -> Result<Result<Vec<f64>, 
         return values;
     };
 
+    // read the final state's operating point
+    let point = match measure.operating_point() {
+        Some(vector) => {
+            let point = session.analyse("op", &[vector.to_string()]);
+            session.command("destroy all")?;
+            Some(point?)
+        }
+        None => None,
+    };
+
     // analyse, then free the plots
     let waves = session.analyse(&attempt.analysis, &measure.vectors());
     session.command("destroy all")?;
-    measure::apply(measure, &waves?)
+    measure::apply(measure, &waves?, point.as_ref())
 }
 
 /// Values of a run's `meas` statements after its analysis, `let` statements run between them. A statement
