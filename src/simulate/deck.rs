@@ -452,7 +452,7 @@ pub const CHARGE_START: f64 = 50e-12;
 /// Largest time step of a capacitance run. The step control sets the step on the ramp, and the
 /// window ends are breakpoints. ngspice's least step is 1e-11 of the cap, and a cap of 10 ms left
 /// it too coarse for the ramp's start ("timestep too small"), while caps of 10 us to 1 ms gave
-/// the same charges within 0.1 %.
+/// charges within 0.11 % of each other.
 pub const CHARGE_MAX_STEP: f64 = 100e-6;
 
 /// Timing of a capacitance run. The pin's source holds one rail, ramps to the other and holds it
@@ -544,6 +544,43 @@ mod tests {
         pwl.step(1e-9, 1.0).unwrap();
         assert!(pwl.step(0.5e-9, 0.0).is_err());
         assert!(pwl.alter("v_a").starts_with("alter @v_a[pwl] = [ "));
+    }
+
+    #[test]
+    fn each_charge_ramp_starts_from_its_own_level() {
+        println!("charge runs: each ramp from its start rail, the operating point at its end rail, window ends as breakpoints");
+        // A straight ramp of slew 0.12 ns spans 0.2 ns.
+        let slews = vec![0.01, 1.5];
+        let times = slews.iter().map(|s| vec![0.0, 0.5 * s / 0.6, s / 0.6]).collect();
+        let shape = crate::liberty::DriverWaveform { name: None, slews, voltages: vec![0.0, 0.5, 1.0], times };
+        let waveform = Waveform::from_header(&shape, 1.0).unwrap();
+        let windows = [1e-9, 1e-6, 1e-3];
+        let run = ChargeRun { waveform: &waveform, pin: "A", slew: 0.12, windows: &windows };
+        let side = vec![("B".to_string(), true)];
+        for (rises, from, to) in [(true, "0.000000000e0", "1.800000000e0"), (false, "1.800000000e0", "0.000000000e0")] {
+            let attempt = run.attempt(1.8, 25.0, &side, rises).unwrap();
+            let pwl = attempt.commands.iter().find(|command| command.starts_with("alter @v_a[pwl]")).unwrap();
+            assert!(
+                pwl.starts_with(&format!("alter @v_a[pwl] = [ 0.000000000e0 {from} 5.000000000e-11 {from} ")),
+                "{pwl}"
+            );
+            assert!(pwl.ends_with(&format!("1.000000050e-3 {to} ]")), "{pwl}");
+            assert!(pwl.contains(&format!("1.050000000e-9 {to} 1.000050000e-6 {to}")), "{pwl}");
+            assert!(attempt.commands.contains(&format!("alter v_a dc = {to}")), "{:?}", attempt.commands);
+            assert!(attempt.commands.contains(&"alter v_b dc = 1.800000000e0".to_string()));
+            assert_eq!(attempt.analysis, "tran 1e-12 1.000000100e-3 0 1.000000000e-4");
+            let Some(Measure::Charge { rises: measured, windows: lengths, .. }) = &attempt.measure else {
+                panic!("a charge measurement")
+            };
+            assert_eq!((*measured, lengths.as_slice()), (rises, windows.as_slice()));
+            assert_eq!(attempt.measure.as_ref().unwrap().operating_point(), Some("v_a#branch"));
+        }
+
+        println!("charge runs: a first window inside the ramp, or no window, is refused");
+        let inside = ChargeRun { waveform: &waveform, pin: "A", slew: 0.12, windows: &[0.1e-9, 1e-9] };
+        assert!(inside.attempt(1.8, 25.0, &side, true).is_err());
+        let none = ChargeRun { waveform: &waveform, pin: "A", slew: 0.12, windows: &[] };
+        assert!(none.attempt(1.8, 25.0, &side, true).is_err());
     }
 
     #[test]
