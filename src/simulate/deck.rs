@@ -186,6 +186,14 @@ impl Pwl {
         self.edge(at, &[(0.0, 0.0), (SWITCH_RAMP, 1.0)], to)
     }
 
+    /// Hold the present value through a time, which also makes that time a breakpoint
+    pub fn hold(&mut self, at: f64) -> Result<()> {
+        let (time, value) = self.last();
+        ensure!(at > time, "hold to {at} s does not follow the previous point at {time} s");
+        self.points.push((at, value));
+        Ok(())
+    }
+
     pub fn end(&self) -> f64 {
         self.last().0
     }
@@ -438,43 +446,66 @@ impl DisableRun<'_> {
     }
 }
 
-/// Timing of a capacitance run. The pin's source ramps up, waits and ramps down.
+/// Start of the ramp of a capacitance run
+pub const CHARGE_START: f64 = 50e-12;
+
+/// Largest time step of a capacitance run. The step control sets the step on the ramp, and the
+/// window ends are breakpoints. ngspice's least step is 1e-11 of the cap, and a cap of 10 ms left
+/// it too coarse for the ramp's start ("timestep too small"), while caps of 10 us to 1 ms gave
+/// charges within 0.11 % of each other.
+pub const CHARGE_MAX_STEP: f64 = 100e-6;
+
+/// Timing of a capacitance run. The pin's source holds one rail, ramps to the other and holds it
+/// to the end of the longest window, so that the run starts from the operating point of the start
+/// level. The source's DC value is the end level, which `op` takes for the final state while the
+/// transient follows the ramp.
 pub struct ChargeRun<'a> {
     pub waveform: &'a Waveform,
     pub pin: &'a str,
-    /// Slew of the ramps, in ns
+    /// Slew of the ramp, in ns
     pub slew: f64,
-    pub settle: f64,
+    /// Window lengths from the ramp's start, in s
+    pub windows: &'a [f64],
 }
 
 impl ChargeRun<'_> {
-    pub fn attempt(&self, supply: f64, temperature: f64, side: &SideState) -> Result<Attempt> {
-        // place the two ramps
+    pub fn attempt(&self, supply: f64, temperature: f64, side: &SideState, rises: bool) -> Result<Attempt> {
+        // check the windows
         let shape = self.waveform.edge(self.slew)?;
         let ramp = shape.last().unwrap().0;
-        let first = 50e-12;
-        let second = first + ramp + self.settle;
-        let stop = second + ramp + self.settle;
+        let (Some(&first), Some(&last)) = (self.windows.first(), self.windows.last()) else {
+            bail!("a capacitance run needs window lengths");
+        };
+        ensure!(first > ramp, "the first window of {first:.4e} s ends inside the ramp of {ramp:.4e} s");
 
-        // drive the pin
-        let mut drive = Pwl::start(0.0);
-        drive.edge(first, &shape, supply)?;
-        drive.edge(second, &shape, 0.0)?;
+        // place the ramp and the window ends
+        let (from, to) = if rises { (0.0, supply) } else { (supply, 0.0) };
+        let mut drive = Pwl::start(from);
+        drive.edge(CHARGE_START, &shape, to)?;
+        for &length in self.windows {
+            drive.hold(CHARGE_START + length)?;
+        }
+        // End the analysis one ramp start past the last window, because the printed stop time
+        // can round below the window's end.
+        let stop = 2.0 * CHARGE_START + last;
 
-        // set up the run
+        // set up the run and the final state
         let condition = Condition { supply, temperature, slew: self.slew, load: 0.0 };
         let mut commands = common_commands(&condition, side)?;
         commands.push(drive.alter(&source(self.pin)));
+        commands.push(format!("alter {} dc = {}", source(self.pin), number(to)));
         commands.push(temperature_command(temperature));
 
-        // measure each ramp's charge
+        // measure the ramp's charge
         Ok(Attempt {
             commands,
-            analysis: transient(stop),
+            analysis: format!("tran 1e-12 {} 0 {}", number(stop), number(CHARGE_MAX_STEP)),
             measure: Some(Measure::Charge {
                 current: source_current(self.pin),
-                supply,
-                windows: vec![(first / 2.0, second), (second, stop)],
+                swing: supply,
+                start: CHARGE_START,
+                rises,
+                windows: self.windows.to_vec(),
             }),
             statements: Vec::new(),
         })
@@ -513,6 +544,43 @@ mod tests {
         pwl.step(1e-9, 1.0).unwrap();
         assert!(pwl.step(0.5e-9, 0.0).is_err());
         assert!(pwl.alter("v_a").starts_with("alter @v_a[pwl] = [ "));
+    }
+
+    #[test]
+    fn each_charge_ramp_starts_from_its_own_level() {
+        println!("charge runs: each ramp from its start rail, the operating point at its end rail, window ends as breakpoints");
+        // A straight ramp of slew 0.12 ns spans 0.2 ns.
+        let slews = vec![0.01, 1.5];
+        let times = slews.iter().map(|s| vec![0.0, 0.5 * s / 0.6, s / 0.6]).collect();
+        let shape = crate::liberty::DriverWaveform { name: None, slews, voltages: vec![0.0, 0.5, 1.0], times };
+        let waveform = Waveform::from_header(&shape, 1.0).unwrap();
+        let windows = [1e-9, 1e-6, 1e-3];
+        let run = ChargeRun { waveform: &waveform, pin: "A", slew: 0.12, windows: &windows };
+        let side = vec![("B".to_string(), true)];
+        for (rises, from, to) in [(true, "0.000000000e0", "1.800000000e0"), (false, "1.800000000e0", "0.000000000e0")] {
+            let attempt = run.attempt(1.8, 25.0, &side, rises).unwrap();
+            let pwl = attempt.commands.iter().find(|command| command.starts_with("alter @v_a[pwl]")).unwrap();
+            assert!(
+                pwl.starts_with(&format!("alter @v_a[pwl] = [ 0.000000000e0 {from} 5.000000000e-11 {from} ")),
+                "{pwl}"
+            );
+            assert!(pwl.ends_with(&format!("1.000000050e-3 {to} ]")), "{pwl}");
+            assert!(pwl.contains(&format!("1.050000000e-9 {to} 1.000050000e-6 {to}")), "{pwl}");
+            assert!(attempt.commands.contains(&format!("alter v_a dc = {to}")), "{:?}", attempt.commands);
+            assert!(attempt.commands.contains(&"alter v_b dc = 1.800000000e0".to_string()));
+            assert_eq!(attempt.analysis, "tran 1e-12 1.000000100e-3 0 1.000000000e-4");
+            let Some(Measure::Charge { rises: measured, windows: lengths, .. }) = &attempt.measure else {
+                panic!("a charge measurement")
+            };
+            assert_eq!((*measured, lengths.as_slice()), (rises, windows.as_slice()));
+            assert_eq!(attempt.measure.as_ref().unwrap().operating_point(), Some("v_a#branch"));
+        }
+
+        println!("charge runs: a first window inside the ramp, or no window, is refused");
+        let inside = ChargeRun { waveform: &waveform, pin: "A", slew: 0.12, windows: &[0.1e-9, 1e-9] };
+        assert!(inside.attempt(1.8, 25.0, &side, true).is_err());
+        let none = ChargeRun { waveform: &waveform, pin: "A", slew: 0.12, windows: &[] };
+        assert!(none.attempt(1.8, 25.0, &side, true).is_err());
     }
 
     #[test]
