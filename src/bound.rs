@@ -1,9 +1,10 @@
 // Error bound
 
 use anyhow::{ensure, Result};
+use serde::{Deserialize, Serialize};
 
 /// Bound on a difference, max(relative x |reference|, absolute)
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Bound {
     pub relative: f64,
     pub absolute: f64,
@@ -57,7 +58,9 @@ impl Bound {
 
 impl std::fmt::Display for Bound {
     fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        write!(formatter, "{} % or {} ps", 100.0 * self.relative, 1000.0 * self.absolute)
+        // Round to six digits, so that 7 % is not shown as 7.000000000000001 %.
+        let shown = |value: f64| format!("{value:.5e}").parse().unwrap_or(value);
+        write!(formatter, "{} % or {} ps", shown(100.0 * self.relative), shown(1000.0 * self.absolute))
     }
 }
 
@@ -105,6 +108,14 @@ mod tests {
         let relative = Bound::new(0.10, 0.0).unwrap();
         assert!(relative.passes(0.0, 0.0));
         assert!(!relative.passes(1e-18, 0.0));
+    }
+
+    #[test]
+    fn a_bound_is_named_in_percent_and_ps() {
+        println!("bounds named in percent and ps, six digits at most");
+        assert_eq!(Bound::new(0.05, 0.002).unwrap().to_string(), "5 % or 2 ps");
+        assert_eq!(Bound::new(0.07, 0.0012).unwrap().to_string(), "7 % or 1.2 ps");
+        assert_eq!(Bound::new(0.04, 0.0015).unwrap().to_string(), "4 % or 1.5 ps");
     }
 
     #[test]

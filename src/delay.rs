@@ -151,8 +151,8 @@ pub fn answer(models: &CellModels, arc: &ArcSummary, query: &Query, z: f64) -> R
             edges.push(EdgeAnswer {
                 edge,
                 values: Err(format!(
-                    "{} misses 5 % or 2 ps on its out-of-fold, test or selection points ({ratio} times), as listed in signoff/pending",
-                    report.target
+                    "{} misses {} on its out-of-fold, test or selection points ({ratio} times), as listed in signoff/pending",
+                    report.target, report.use_bound
                 )),
                 written: false,
                 write_ratio,

@@ -11,6 +11,7 @@ use crate::plan::{Characterisation, Shipped};
 use crate::target::{targets, Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
@@ -113,6 +114,8 @@ pub struct CellSummary {
     /// Arcs of the shipped cell that guts does not build yet, with the reason
     #[serde(default)]
     pub not_built: Vec<NotBuilt>,
+    /// SHA-256 of each model file of its arcs, by file name, taken when the models were stored
+    pub sha256: BTreeMap<String, String>,
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -293,6 +296,7 @@ impl ArcSummary {
                 self.arc,
                 report.target
             );
+            report.use_bound.check().with_context(|| format!("the use bound of target {}", report.target))?;
         }
         for name in &expected {
             ensure!(self.targets.iter().any(|report| &report.target == name), "arc {} lacks target {name}", self.arc);
@@ -352,6 +356,54 @@ impl CellSummary {
         Ok(())
     }
 
+    /// File names of the model files of its arcs
+    fn model_files(&self) -> Vec<String> {
+        let mut names = Vec::new();
+        for arc in &self.arcs {
+            for &(edge, quantity) in arc.target_list() {
+                names.push(file_name(&arc.arc, edge, quantity));
+            }
+        }
+        names
+    }
+
+    /// Refuse a model file of its arcs without a recorded SHA-256, a record that is not one, and a
+    /// record of a file that none of its arcs has
+    pub fn check_digests(&self) -> Result<()> {
+        let files = self.model_files();
+        for name in &files {
+            let recorded = self
+                .sha256
+                .get(name)
+                .with_context(|| format!("{} records no SHA-256 of model file {name}", self.cell))?;
+            ensure!(
+                recorded.len() == 64 && recorded.chars().all(|digit| matches!(digit, '0'..='9' | 'a'..='f')),
+                "{} records {recorded:?} as the SHA-256 of model file {name}, not 64 lower-case hex digits",
+                self.cell
+            );
+        }
+        for name in self.sha256.keys() {
+            ensure!(
+                files.contains(name),
+                "{} records a SHA-256 of {name}, which is no model file of its arcs",
+                self.cell
+            );
+        }
+        Ok(())
+    }
+
+    /// Record the SHA-256 of every model file of its arcs as it lies in `folder`
+    pub fn record_digests(&mut self, folder: &Path) -> Result<()> {
+        let mut recorded = BTreeMap::new();
+        for name in self.model_files() {
+            let path = folder.join(&self.cell).join(&name);
+            let bytes = std::fs::read(&path).with_context(|| format!("cannot read model file {}", path.display()))?;
+            recorded.insert(name, sha256(&bytes));
+        }
+        self.sha256 = recorded;
+        Ok(())
+    }
+
     /// Refuse a summary measured under another process or other header facts, naming each
     /// difference
     pub fn check_expected(&self, expected: &Expected) -> Result<()> {
@@ -393,7 +445,16 @@ pub fn model_path(folder: &Path, cell: &str, arc: &ArcKey, edge: Edge, quantity:
 }
 
 fn target_path(folder: &Path, cell: &str, arc: &str, edge: Edge, quantity: Quantity) -> PathBuf {
-    folder.join(cell).join(format!("{arc}_{}_{}.json", edge.name(), quantity.name()))
+    folder.join(cell).join(file_name(arc, edge, quantity))
+}
+
+fn file_name(arc: &str, edge: Edge, quantity: Quantity) -> String {
+    format!("{arc}_{}_{}.json", edge.name(), quantity.name())
+}
+
+/// SHA-256 of a file's bytes in lower-case hex
+fn sha256(bytes: &[u8]) -> String {
+    Sha256::digest(bytes).iter().map(|byte| format!("{byte:02x}")).collect()
 }
 
 /// Model of one target, queried with the total net capacitance, from which
@@ -468,14 +529,36 @@ impl CellModels {
     /// Models in `folder` described by `summary`, checked as `open` checks them
     pub fn from_summary(folder: PathBuf, summary: CellSummary, expected: &Expected) -> Result<CellModels> {
         summary.check()?;
+        summary.check_digests()?;
         summary.check_expected(expected)?;
         Ok(CellModels { folder, summary })
     }
 
+    /// Bytes of the model file of one target of an arc, refused where their SHA-256 differs from
+    /// the summary's record
+    fn model_bytes(&self, arc: &str, edge: Edge, quantity: Quantity) -> Result<(PathBuf, Vec<u8>)> {
+        let path = target_path(&self.folder, &self.summary.cell, arc, edge, quantity);
+        let name = file_name(arc, edge, quantity);
+        let recorded = self
+            .summary
+            .sha256
+            .get(&name)
+            .with_context(|| format!("{} records no SHA-256 of model file {name}", self.summary.cell))?;
+        let bytes = std::fs::read(&path).with_context(|| format!("cannot read model file {}", path.display()))?;
+        let found = sha256(&bytes);
+        ensure!(
+            &found == recorded,
+            "model file {} has SHA-256 {found}, but the cell's summary records {recorded}, so it was changed or \
+             moved after the models were stored",
+            path.display()
+        );
+        Ok((path, bytes))
+    }
+
     /// Model of one target of a summarised arc. Every model file is read here, and refused where
-    /// it records another cell, arc, edge or quantity than its place, or where its normalisation
-    /// bounds differ from the range of the arc's sample, because a model normalised with other
-    /// bounds moves every query.
+    /// its SHA-256 differs from the summary's record, where it records another cell, arc, edge or
+    /// quantity than its place, or where its normalisation bounds differ from the range of the
+    /// arc's sample, because a model normalised with other bounds moves every query.
     pub fn read_model(&self, arc: &ArcSummary, edge: Edge, quantity: Quantity) -> Result<Model> {
         // read the file in its place
         let cell = &self.summary.cell;
@@ -486,8 +569,9 @@ impl CellModels {
             edge.name(),
             quantity.name()
         );
-        let path = target_path(&self.folder, cell, &arc.arc, edge, quantity);
-        let model = Model::read(&path)?;
+        let (path, bytes) = self.model_bytes(&arc.arc, edge, quantity)?;
+        let text = String::from_utf8(bytes).with_context(|| format!("model file {} is not UTF-8", path.display()))?;
+        let model = Model::parse(&text, &path)?;
 
         // check what it records
         for (field, recorded, place) in [
@@ -622,15 +706,13 @@ pub fn store(
             if !only.contains(&arc.key.name()) {
                 arcs.push(earlier.summary.arc(&arc.key.name()).context("the last run's summary")?.clone());
 
-                // copy their model files
+                // copy their model files, each checked against its record
                 for &(edge, quantity) in arc.key.targets() {
-                    let (from, to) = (
-                        model_path(&earlier.folder, cell, &arc.key, edge, quantity),
-                        model_path(&models, cell, &arc.key, edge, quantity),
-                    );
+                    let (from, bytes) = earlier.model_bytes(&arc.key.name(), edge, quantity)?;
+                    let to = model_path(&models, cell, &arc.key, edge, quantity);
                     if from != to {
                         std::fs::create_dir_all(to.parent().unwrap())?;
-                        std::fs::copy(&from, &to).with_context(|| format!("copying {}", from.display()))?;
+                        std::fs::write(&to, bytes).with_context(|| format!("copying {}", from.display()))?;
                     }
                 }
                 continue;
@@ -656,7 +738,7 @@ pub fn store(
     // write the cell summary
     let not_built =
         plan.left_out.iter().map(|(key, reason)| NotBuilt { arc: key.name(), reason: reason.clone() }).collect();
-    let summary = CellSummary {
+    let mut summary = CellSummary {
         generated: generated.to_string(),
         cell: cell.clone(),
         process: expected.process.clone(),
@@ -664,7 +746,9 @@ pub fn store(
         capacitance,
         arcs,
         not_built,
+        sha256: BTreeMap::new(),
     };
+    summary.record_digests(&models)?;
     summary.check().with_context(|| format!("the summary of {cell}"))?;
     let path = summary_path(&models, cell);
     std::fs::create_dir_all(path.parent().unwrap())?;
@@ -692,6 +776,7 @@ pub fn store_all(
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
+    use crate::bound::Bound;
     use crate::fit::{Basis, Figures, Transform, KIND};
     use crate::measure::StateCapacitance;
 
@@ -757,6 +842,7 @@ pub(crate) mod tests {
             worst_ratio,
             admitted: worst_ratio <= 1.0,
             use_ratio: Some(use_ratio),
+            use_bound: Bound::new(0.05, 0.002).unwrap(),
             families: Vec::new(),
             tried: Vec::new(),
         }
@@ -828,11 +914,12 @@ pub(crate) mod tests {
                 arc(DISABLE_ARC, "three_state_disable"),
             ],
             not_built: Vec::new(),
+            sha256: BTreeMap::new(),
         }
     }
 
     // Constant model of 0.2 ns over the sample range of the fixture's arcs.
-    fn model(arc: &str, edge: Edge, quantity: Quantity) -> Model {
+    pub(crate) fn model(arc: &str, edge: Edge, quantity: Quantity) -> Model {
         let figures = figures(0.5);
         Model {
             generated: "fixture".to_string(),
@@ -876,8 +963,17 @@ pub(crate) mod tests {
                 model(&arc.arc, edge, quantity).write(target_path(&folder, CELL, &arc.arc, edge, quantity)).unwrap();
             }
         }
-        std::fs::write(summary_path(&folder, CELL), first_line_json(summary).unwrap()).unwrap();
+        let mut summary = summary.clone();
+        summary.record_digests(&folder).unwrap();
+        std::fs::write(summary_path(&folder, CELL), first_line_json(&summary).unwrap()).unwrap();
         build
+    }
+
+    /// Write a model file into the fixture and record its SHA-256, as a run that stored it would
+    fn put(models: &mut CellModels, path: &Path, model: &Model) {
+        model.write(path).unwrap();
+        let folder = models.folder.clone();
+        models.summary.record_digests(&folder).unwrap();
     }
 
     fn place(build: &Path, arc: &str, edge: Edge, quantity: Quantity) -> PathBuf {
@@ -934,12 +1030,12 @@ pub(crate) mod tests {
     fn a_model_tree_is_read_checked_and_answered_like_an_mlr_model() {
         println!("models: a model tree in a model's place is answered, and refused for another place or bounds");
         let build = fixture("tree", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let mut models = CellModels::open(&build, CELL, &expected()).unwrap();
         let enable = models.summary.arc(ENABLE_ARC).unwrap().clone();
         let path = place(&build, ENABLE_ARC, Edge::Rise, Quantity::Delay);
 
         // answer below the band, in it and above it
-        tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay).write(&path).unwrap();
+        put(&mut models, &path, &tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay));
         let read = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap();
         let at =
             |slew: f64, load: f64| read.predict(&Condition { supply: 1.8, temperature: 25.0, slew, load }).unwrap();
@@ -952,12 +1048,12 @@ pub(crate) mod tests {
         // refuse it in another place or over other bounds
         let mut other = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
         other.cell = "sky130_fd_sc_hd__ebufn_1".to_string();
-        other.write(&path).unwrap();
+        put(&mut models, &path, &other);
         let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
         assert!(error.contains("records cell"), "{error}");
         let mut wider = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
         wider.bounds.vdd.max = 2.0;
-        wider.write(&path).unwrap();
+        put(&mut models, &path, &wider);
         let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
         println!("  bounds: {error}");
         assert!(error.contains("is normalised over supply"), "{error}");
@@ -965,7 +1061,7 @@ pub(crate) mod tests {
         // refuse an answer one span beyond the measured values
         let mut steep = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay);
         steep.values = Range { min: 0.19, max: 0.2 };
-        steep.write(&path).unwrap();
+        put(&mut models, &path, &steep);
         let read = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap();
         let error = read.predict(&Condition { supply: 1.8, temperature: 25.0, slew: 1.2, load: 0.076 }).unwrap_err();
         println!("  values: {error}");
@@ -974,6 +1070,9 @@ pub(crate) mod tests {
         // refuse a garbled tree
         let text = tree_model(ENABLE_ARC, Edge::Rise, Quantity::Delay).to_json().unwrap();
         std::fs::write(&path, text.replace("\"threshold\": 0.5", "\"threshold\": \"half\"")).unwrap();
+        models.summary.record_digests(&build.join("models")).unwrap();
+        let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
+        assert!(error.contains("is not a valid model_tree model"), "{error}");
         assert!(models.read_model(&enable, Edge::Rise, Quantity::Delay).is_err());
         assert!(models.queries(&enable, 0.0015).is_err());
     }
@@ -982,7 +1081,7 @@ pub(crate) mod tests {
     fn a_model_file_in_another_place_is_refused_for_each_field() {
         println!("models: a file that records another cell, arc, edge or quantity than its place is refused");
         let build = fixture("place", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let mut models = CellModels::open(&build, CELL, &expected()).unwrap();
         let enable = models.summary.arc(ENABLE_ARC).unwrap().clone();
         let middle = Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 };
         let value = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap().predict(&middle).unwrap();
@@ -999,7 +1098,7 @@ pub(crate) mod tests {
         ];
         let path = place(&build, ENABLE_ARC, Edge::Rise, Quantity::Delay);
         for (field, stranger) in cases {
-            stranger.write(&path).unwrap();
+            put(&mut models, &path, &stranger);
             let error = format!("{:#}", models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap_err());
             println!("  {field}: {error}");
             assert!(error.contains(&format!("records {field}")), "{error}");
@@ -1010,6 +1109,129 @@ pub(crate) mod tests {
         let disable = models.summary.arc(DISABLE_ARC).unwrap().clone();
         assert!(models.read_model(&disable, Edge::Rise, Quantity::Slew).is_err());
         std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn a_model_file_changed_after_the_store_is_refused_naming_it() {
+        println!("models: a disable fall delay copied over the rise delay with its edge edited is refused");
+        // store a fall delay that differs from the rise delay
+        let build = fixture("digest", &summary());
+        let mut models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let disable = models.summary.arc(DISABLE_ARC).unwrap().clone();
+        let rise = place(&build, DISABLE_ARC, Edge::Rise, Quantity::Delay);
+        let fall = place(&build, DISABLE_ARC, Edge::Fall, Quantity::Delay);
+        let mut faster = model(DISABLE_ARC, Edge::Fall, Quantity::Delay);
+        faster.coefficients = vec![0.12];
+        put(&mut models, &fall, &faster);
+        std::fs::write(summary_path(&build.join("models"), CELL), first_line_json(&models.summary).unwrap()).unwrap();
+        let middle = Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 };
+        let value = |models: &CellModels, edge: Edge| {
+            models.read_model(&disable, edge, Quantity::Delay).unwrap().predict(&middle).unwrap()
+        };
+        let stored = CellModels::open(&build, CELL, &expected()).unwrap();
+        assert!((value(&stored, Edge::Rise) - 0.2).abs() < 1e-12);
+        assert!((value(&stored, Edge::Fall) - 0.12).abs() < 1e-12);
+
+        // copy the fall delay over the rise delay
+        let text = std::fs::read_to_string(&fall).unwrap().replace("\"edge\": \"fall\"", "\"edge\": \"rise\"");
+        assert!(text.contains("\"edge\": \"rise\""), "the edge is edited");
+        std::fs::write(&rise, text).unwrap();
+        let reopened = CellModels::open(&build, CELL, &expected()).unwrap();
+        let error = format!("{:#}", reopened.read_model(&disable, Edge::Rise, Quantity::Delay).unwrap_err());
+        println!("  {error}");
+        assert!(error.contains(&format!("model file {} has SHA-256", rise.display())), "{error}");
+        assert!(error.contains("changed or moved after the models were stored"), "{error}");
+
+        // refuse it to the Liberty build too
+        assert!(reopened.queries(&disable, 0.0015).is_err(), "the Liberty build's queries read it");
+        assert!((value(&reopened, Edge::Fall) - 0.12).abs() < 1e-12, "the untouched file still reads");
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn a_summary_must_record_the_digest_of_each_model_file_once() {
+        println!("models: a missing, garbled or stray SHA-256 record in cell.json is refused when it is read");
+        let file = file_name(DATA_ARC, Edge::Rise, Quantity::Slew);
+        let stray = file_name(DISABLE_ARC, Edge::Rise, Quantity::Slew);
+        let valid = "0123456789abcdef".repeat(4);
+        let garbled = "not 64 lower-case hex digits".to_string();
+        let cases: Vec<(&str, &str, Option<serde_json::Value>, String)> = vec![
+            ("missing", &file, None, format!("records no SHA-256 of model file {file}")),
+            ("short", &file, Some("0123abc".into()), garbled.clone()),
+            ("upper case", &file, Some(valid.to_uppercase().into()), garbled.clone()),
+            ("not hex", &file, Some(valid.replacen('0', "g", 1).into()), garbled.clone()),
+            ("a number", &file, Some(12.into()), "does not parse".to_string()),
+            (
+                "stray",
+                &stray,
+                Some(valid.clone().into()),
+                format!("records a SHA-256 of {stray}, which is no model file"),
+            ),
+        ];
+        for (what, name, record, message) in cases {
+            // spoil the record in cell.json
+            let build = fixture("digest-record", &summary());
+            let path = summary_path(&build.join("models"), CELL);
+            let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+            let records = value["sha256"].as_object_mut().unwrap();
+            match record {
+                Some(record) => records.insert(name.to_string(), record),
+                None => records.remove(name),
+            };
+            std::fs::write(&path, serde_json::to_string(&value).unwrap()).unwrap();
+            let error = open_error(&build, &expected());
+            println!("  {what}: {error}");
+            assert!(error.contains(&message), "{what}: {error}");
+            std::fs::remove_dir_all(&build).unwrap();
+        }
+
+        // drop the records
+        let build = fixture("digest-none", &summary());
+        let path = summary_path(&build.join("models"), CELL);
+        let mut value: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        value.as_object_mut().unwrap().remove("sha256");
+        std::fs::write(&path, serde_json::to_string(&value).unwrap()).unwrap();
+        let error = open_error(&build, &expected());
+        println!("  no records: {error}");
+        assert!(error.contains("missing field `sha256`"), "{error}");
+
+        // read past an unchecked summary without the record
+        let mut unchecked = CellModels { folder: build.join("models"), summary: summary() };
+        unchecked.summary.record_digests(&build.join("models")).unwrap();
+        unchecked.summary.sha256.remove(&file);
+        let data = unchecked.summary.arc(DATA_ARC).unwrap().clone();
+        let error = format!("{:#}", unchecked.read_model(&data, Edge::Rise, Quantity::Slew).unwrap_err());
+        assert!(error.contains(&format!("records no SHA-256 of model file {file}")), "{error}");
+        assert!(unchecked.read_model(&data, Edge::Fall, Quantity::Slew).is_ok());
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    #[test]
+    fn committed_models_match_their_records() {
+        println!("models: every committed model file reads against the SHA-256 that its cell.json records");
+        let released = released();
+        let mut cells = Vec::new();
+        for entry in std::fs::read_dir(COMMITTED).unwrap() {
+            cells.push(entry.unwrap().file_name().to_string_lossy().to_string());
+        }
+        cells.sort();
+        assert!(!cells.is_empty(), "no committed models");
+        let empty = empty_build("committed-records");
+        for cell in &cells {
+            let summary = read_summary(&summary_path(Path::new(COMMITTED), cell)).unwrap();
+            let expected = Expected { process: summary.process.clone(), facts: summary.facts, released };
+            let models = CellModels::open(&empty, cell, &expected).unwrap();
+            let mut read = 0;
+            for arc in &models.summary.arcs {
+                for &(edge, quantity) in arc.target_list() {
+                    models.read_model(arc, edge, quantity).unwrap();
+                    read += 1;
+                }
+            }
+            println!("  {cell}: {read} model files");
+            assert_eq!(read, models.summary.sha256.len());
+        }
+        std::fs::remove_dir_all(&empty).unwrap();
     }
 
     #[test]
@@ -1094,7 +1316,7 @@ pub(crate) mod tests {
     fn normalisation_bounds_must_be_the_range_of_the_sample() {
         println!("models: each bound just inside the tolerance of the sample range is read, just past it refused");
         let build = fixture("bounds", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let mut models = CellModels::open(&build, CELL, &expected()).unwrap();
         let data = models.summary.arc(DATA_ARC).unwrap().clone();
         let path = place(&build, DATA_ARC, Edge::Fall, Quantity::Slew);
         let names = ["supply", "temperature", "slew", "load"];
@@ -1114,7 +1336,7 @@ pub(crate) mod tests {
                     } else {
                         range.min -= step;
                     }
-                    moved.write(&path).unwrap();
+                    put(&mut models, &path, &moved);
 
                     // read it
                     let read = models.read_model(&data, Edge::Fall, Quantity::Slew);
@@ -1133,7 +1355,7 @@ pub(crate) mod tests {
         for ln_load_max in [2.0, 0.01_f64.ln()] {
             let mut moved = model(DATA_ARC, Edge::Fall, Quantity::Slew);
             moved.bounds.ln_load.max = ln_load_max;
-            moved.write(&path).unwrap();
+            put(&mut models, &path, &moved);
             let error = format!("{:#}", models.read_model(&data, Edge::Fall, Quantity::Slew).unwrap_err());
             println!("  ln_load.max {ln_load_max:.3}: {error}");
             assert!(error.contains("sampled over 0.0005 pF to 0.076"), "{error}");

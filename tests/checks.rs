@@ -7,6 +7,7 @@ use guts::liberty::{read, write, TimingType};
 use guts::plan::{Netlist, Shipped};
 use guts::simulate::subcircuit;
 use guts::target::Edge;
+use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -498,6 +499,17 @@ fn models_build(name: &str, cell: &str) -> PathBuf {
     build
 }
 
+/// Record the SHA-256 of a changed model file in its summary, as a run that stored it would
+fn reseal(build: &Path, cell: &str, file: &str) {
+    let folder = build.join("models").join(cell);
+    let path = folder.join("cell.json");
+    let mut summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+    let bytes = std::fs::read(folder.join(file)).unwrap();
+    summary["sha256"][file] =
+        Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect::<String>().into();
+    std::fs::write(&path, serde_json::to_string_pretty(&summary).unwrap()).unwrap();
+}
+
 #[test]
 fn unseen_fails_on_a_garbled_model() {
     println!("check unseen: a model file or summary that does not parse fails the check before any run");
@@ -509,6 +521,9 @@ fn unseen_fails_on_a_garbled_model() {
             let text = std::fs::read_to_string(&path).unwrap();
             let garbled = if cut { text[..text.len() / 2].to_string() } else { format!("{text}}}") };
             std::fs::write(&path, garbled).unwrap();
+            if *file != "cell.json" {
+                reseal(&build, cell, file);
+            }
             let config = config_with(&build, &[cell]);
             let (passed, printed) =
                 guts(&["check", "unseen", "--jobs", "1", "--config", config.to_str().unwrap()], &build);

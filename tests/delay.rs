@@ -10,6 +10,7 @@ use guts::models::CellModels;
 use guts::plan::{Netlist, Shipped, Testbench};
 use guts::simulate::Simulator;
 use guts::target::{Edge, Quantity};
+use sha2::{Digest, Sha256};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -25,12 +26,16 @@ fn folder(name: &str) -> PathBuf {
 
 /// Run guts delay on the committed models; its success and what it printed
 fn guts(arguments: &[&str]) -> (bool, String) {
-    let build = folder("empty-build");
+    guts_in(&folder("empty-build"), arguments)
+}
+
+/// Run guts delay on the models of a build folder
+fn guts_in(build: &Path, arguments: &[&str]) -> (bool, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))
         .arg("delay")
         .args(arguments)
         .arg("--build")
-        .arg(&build)
+        .arg(build)
         .output()
         .expect("guts runs");
     let printed = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
@@ -323,6 +328,7 @@ fn bad_queries_are_refused_with_their_reason() {
     let garbled = copy.join("A_Z_combinational_positive_unate_rise_delay.json");
     let text = std::fs::read_to_string(&garbled).unwrap().replacen("\"coefficients\"", "\"coefficients\" oops", 1);
     std::fs::write(&garbled, text).unwrap();
+    reseal(&build, EBUFN_1);
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))
         .args([&["delay", EBUFN_1, "--related", "A", "--type", "combinational"][..], &condition].concat())
         .arg("--build")
@@ -333,6 +339,7 @@ fn bad_queries_are_refused_with_their_reason() {
     println!("  garbled model: {}", printed.lines().last().unwrap_or(""));
     assert!(!output.status.success());
     assert!(printed.contains("A_Z_combinational_positive_unate_rise_delay.json"), "{printed}");
+    assert!(printed.contains("does not parse as JSON"), "{printed}");
     std::fs::remove_dir_all(&build).unwrap();
 }
 
@@ -357,6 +364,17 @@ fn edit_summary(build: &Path, cell: &str, change: impl Fn(&mut serde_json::Value
     let mut summary: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
     change(&mut summary);
     std::fs::write(&path, serde_json::to_string_pretty(&summary).unwrap()).unwrap();
+}
+
+/// Record the SHA-256 of every model file of a copy in its summary, as a run that stored them would
+fn reseal(build: &Path, cell: &str) {
+    let folder = build.join("models").join(cell);
+    edit_summary(build, cell, |summary| {
+        for (name, digest) in summary["sha256"].as_object_mut().unwrap() {
+            let bytes = std::fs::read(folder.join(name)).unwrap();
+            *digest = Sha256::digest(&bytes).iter().map(|byte| format!("{byte:02x}")).collect::<String>().into();
+        }
+    });
 }
 
 /// What `guts delay`, the Liberty build and `guts check unseen` say of the models of a cell in a
@@ -408,7 +426,71 @@ fn every_reader_refuses_a_model_file_copied_from_another_cell() {
     let name = "TE_B_Z_three_state_enable_negative_unate_rise_delay.json";
     let committed = Path::new(env!("CARGO_MANIFEST_DIR")).join("models");
     std::fs::copy(committed.join(EBUFN_1).join(name), build.join("models").join(EBUFN_8).join(name)).unwrap();
+    reseal(&build, EBUFN_8);
     all_refuse(&readers(&build, EBUFN_8, "TE_B", "three_state_enable"), "records cell sky130_fd_sc_hd__ebufn_1");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_a_model_file_moved_into_another_edge() {
+    println!("readers: ebufn_1's disable fall delay copied over its rise delay, the edge edited, is refused by each");
+    let build = copy_of("moved-edge", &[EBUFN_1]);
+    let query = ["--related", "TE_B", "--type", "three_state_disable", "--supply", "1.8", "--temperature", "25"];
+    let point = ["--slew", "0.1", "--load", "0.01"];
+    let (_, before) = guts_in(&build, &[&[EBUFN_1][..], &query, &point].concat());
+    println!("  before: {}", before.lines().find(|line| line.contains("0 to Z")).unwrap_or(""));
+    assert!(before.contains("0 to Z: delay"), "{before}");
+
+    // move the fall delay into the rise delay's place
+    let folder = build.join("models").join(EBUFN_1);
+    let rise = folder.join("TE_B_Z_three_state_disable_positive_unate_rise_delay.json");
+    let fall = folder.join("TE_B_Z_three_state_disable_positive_unate_fall_delay.json");
+    let text = std::fs::read_to_string(fall).unwrap().replacen("\"edge\": \"fall\"", "\"edge\": \"rise\"", 1);
+    assert!(text.contains("\"edge\": \"rise\""), "the edge is edited");
+    std::fs::write(&rise, text).unwrap();
+    let (passed, after) = guts_in(&build, &[&[EBUFN_1][..], &query, &point].concat());
+    assert!(!passed && !after.contains("0 to Z: delay"), "the moved file is served: {after}");
+    all_refuse(
+        &readers(&build, EBUFN_1, "TE_B", "three_state_disable"),
+        &format!("model file {} has SHA-256", rise.display()),
+    );
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn a_refused_edge_names_the_use_bound_of_its_fit() {
+    println!("guts delay: ebufn_1's refused 1 to Z edge names the use bound recorded in its summary");
+    let query = [EBUFN_1, "--related", "TE_B", "--type", "three_state_disable", "--supply", "1.8"];
+    let point = ["--temperature", "25", "--slew", "0.1", "--load", "0.01"];
+    let (_, printed) = guts(&[&query[..], &point].concat());
+    let refusal =
+        |printed: &str| printed.lines().find(|line| line.contains("1 to Z: refused")).unwrap_or("").to_string();
+    println!("  committed: {}", refusal(&printed));
+    assert!(refusal(&printed).contains("misses 5 % or 2 ps"), "{printed}");
+
+    // record a use bound of 4 % or 1.5 ps
+    let build = copy_of("use-bound", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        for arc in summary["arcs"].as_array_mut().unwrap() {
+            for target in arc["targets"].as_array_mut().unwrap() {
+                target["use_bound"] = serde_json::json!({"relative": 0.04, "absolute": 0.0015});
+            }
+        }
+    });
+    let (passed, printed) = guts_in(&build, &[&query[..], &point].concat());
+    println!("  4 % or 1.5 ps: {}", refusal(&printed));
+    assert!(!passed, "{printed}");
+    assert!(refusal(&printed).contains("misses 4 % or 1.5 ps on its out-of-fold"), "{printed}");
+    assert!(!printed.contains("5 % or 2 ps"), "{printed}");
+
+    // refuse a garbled bound
+    edit_summary(&build, EBUFN_1, |summary| summary["arcs"][0]["targets"][0]["use_bound"]["relative"] = (-0.04).into());
+    let (passed, printed) = guts_in(&build, &[&query[..], &point].concat());
+    println!("  -4 %: {}", printed.lines().last().unwrap_or(""));
+    assert!(
+        !passed && printed.contains("the use bound of target A_Z_combinational_positive_unate_rise_delay"),
+        "{printed}"
+    );
     std::fs::remove_dir_all(&build).unwrap();
 }
 
@@ -492,12 +574,14 @@ fn every_reader_refuses_bounds_outside_the_sample_and_wild_answers() {
     };
     let build = copy_of("wide-load", &[EBUFN_1]);
     edit(&build, &|model| model["bounds"]["ln_load"]["max"] = 2.0.into());
+    reseal(&build, EBUFN_1);
     all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "is normalised over load");
     std::fs::remove_dir_all(&build).unwrap();
 
     // The Liberty build and guts delay evaluate the model, guts check unseen only plans its runs.
     let build = copy_of("huge-coefficient", &[EBUFN_1]);
     edit(&build, &|model| model["coefficients"][0] = 1e308.into());
+    reseal(&build, EBUFN_1);
     let said = readers(&build, EBUFN_1, "A", "combinational");
     all_refuse(&said[..2], "e308 ns at");
     all_refuse(&said[..2], "more than one span beyond the measured values");

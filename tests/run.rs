@@ -4,10 +4,12 @@ use guts::config::{Config, DEFAULT};
 use guts::fit::arc::characterisation;
 use guts::liberty::build::write_corners;
 use guts::measure::{Measured, Row};
+use guts::models::{self, CellModels};
 use guts::plan::waveform::Waveform;
-use guts::plan::{self, Shipped};
+use guts::plan::{self, Characterisation, Shipped};
 use guts::report::{self, Staging};
 use guts::simulate::Simulator;
+use sha2::{Digest, Sha256};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
@@ -150,27 +152,8 @@ fn a_run_replaces_models_library_and_misses_together() {
     std::fs::remove_dir_all(&build).unwrap();
 }
 
-#[test]
-fn the_fit_runs_on_a_pool_of_the_worker_count() {
-    println!("fit pool: zero refused, work on at most its own threads, and the fit stage on as many as asked");
-    // refuse zero, which rayon takes as every core
-    assert!(guts::fit::pool(0).is_err());
-
-    // Run 256 items of 2 ms on a pool of three, long enough for every thread to take some.
-    let names = Mutex::new(BTreeSet::new());
-    guts::fit::pool(3).unwrap().install(|| {
-        use rayon::prelude::*;
-        (0..256).into_par_iter().for_each(|_| {
-            std::thread::sleep(std::time::Duration::from_millis(2));
-            let name = std::thread::current().name().unwrap_or("").to_string();
-            names.lock().unwrap().insert(name);
-        })
-    });
-    let names = names.into_inner().unwrap();
-    println!("  threads of a pool of 3: {names:?}");
-    assert_eq!(names.len(), 3, "{names:?}");
-    assert!(names.iter().all(|name| name.starts_with("guts-fit-")), "{names:?}");
-
+/// ebufn_1's A to Z arc planned on a small sample, with a smooth surface as its measured values
+fn small_sample() -> (Config, Shipped, Characterisation, Measured, Waveform) {
     // plan ebufn_1's data arc on a small sample
     let text = DEFAULT
         .replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.60, 1.95]")
@@ -204,8 +187,32 @@ fn the_fit_runs_on_a_pool_of_the_worker_count() {
     let measured = Measured { rows: vec![rows], capacitances: BTreeMap::new() };
     let waveform =
         Waveform::from_header(shipped.header.driver_waveform.as_ref().unwrap(), shipped.header.time_unit_ns).unwrap();
+    (config, shipped, work, measured, waveform)
+}
 
-    // fit on two threads while the global pool has more
+#[test]
+fn the_fit_runs_on_a_pool_of_the_worker_count() {
+    println!("fit pool: zero refused, work on at most its own threads, and the fit stage on as many as asked");
+    // refuse zero, which rayon takes as every core
+    assert!(guts::fit::pool(0).is_err());
+
+    // Run 256 items of 2 ms on a pool of three, long enough for every thread to take some.
+    let names = Mutex::new(BTreeSet::new());
+    guts::fit::pool(3).unwrap().install(|| {
+        use rayon::prelude::*;
+        (0..256).into_par_iter().for_each(|_| {
+            std::thread::sleep(std::time::Duration::from_millis(2));
+            let name = std::thread::current().name().unwrap_or("").to_string();
+            names.lock().unwrap().insert(name);
+        })
+    });
+    let names = names.into_inner().unwrap();
+    println!("  threads of a pool of 3: {names:?}");
+    assert_eq!(names.len(), 3, "{names:?}");
+    assert!(names.iter().all(|name| name.starts_with("guts-fit-")), "{names:?}");
+
+    // fit ebufn_1's data arc on two threads while the global pool has more
+    let (config, _, work, measured, waveform) = small_sample();
     println!("  global pool: {} threads", rayon::current_num_threads());
     for threads in [2, 1] {
         let fits = characterisation(&config, &waveform, "test", &work, &measured, threads).unwrap();
@@ -213,4 +220,54 @@ fn the_fit_runs_on_a_pool_of_the_worker_count() {
         assert_eq!(fits[0].threads, threads);
         assert_eq!(fits[0].models.len(), 4);
     }
+}
+
+#[test]
+fn a_store_records_the_digest_of_every_model_file() {
+    println!("store: each model file written or kept is recorded by its SHA-256; a kept file changed since stops it");
+    let (config, shipped, work, measured, waveform) = small_sample();
+    let fits = characterisation(&config, &waveform, "test", &work, &measured, 1).unwrap();
+    let expected =
+        guts::liberty::build::expected(&shipped.header, &shipped.process, &config.disable.criteria()).unwrap();
+    let committed = CellModels::open(Path::new("/nonexistent/guts-build"), EBUFN_1, &expected).unwrap();
+    let capacitance = committed.summary.capacitance.clone();
+
+    // store the fitted arc beside the committed others
+    let build = folder("store");
+    let plan = shipped.plan(EBUFN_1).unwrap();
+    let store = || models::store(&build, "test", &expected, plan, &work, &fits, capacitance.clone());
+    let summary = store().unwrap();
+    let folder = build.join("models").join(EBUFN_1);
+    for (name, recorded) in &summary.sha256 {
+        let found: String = Sha256::digest(std::fs::read(folder.join(name)).unwrap())
+            .iter()
+            .map(|byte| format!("{byte:02x}"))
+            .collect();
+        assert_eq!(&found, recorded, "{name}");
+        if !name.starts_with("A_Z_combinational") {
+            assert_eq!(recorded, &committed.summary.sha256[name], "{name} is kept as committed");
+        }
+    }
+    println!("  {} files recorded", summary.sha256.len());
+    assert_eq!(summary.sha256.len(), committed.summary.sha256.len());
+    assert_ne!(summary.sha256, committed.summary.sha256, "the fitted arc's files are new");
+
+    // read every stored file
+    let stored = CellModels::open(&build, EBUFN_1, &expected).unwrap();
+    assert_eq!(stored.folder, build.join("models"));
+    for arc in &stored.summary.arcs {
+        for &(edge, quantity) in arc.target_list() {
+            stored.read_model(arc, edge, quantity).unwrap();
+        }
+    }
+
+    // store again over a kept file changed since
+    assert!(store().is_ok(), "a second store keeps its own files");
+    let kept = folder.join("TE_B_Z_three_state_enable_negative_unate_rise_delay.json");
+    let text = std::fs::read_to_string(&kept).unwrap();
+    std::fs::write(&kept, format!("{text} ")).unwrap();
+    let error = format!("{:#}", store().unwrap_err());
+    println!("  {error}");
+    assert!(error.contains(&format!("model file {} has SHA-256", kept.display())), "{error}");
+    std::fs::remove_dir_all(&build).unwrap();
 }

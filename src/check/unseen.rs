@@ -2,9 +2,10 @@
 
 use super::compare::{verdict, write_report, Comparison};
 use super::use_bound;
+use crate::bound::Bound;
 use crate::condition::Condition;
 use crate::config::Config;
-use crate::fit::Model;
+use crate::fit::{round, Beyond, Model};
 use crate::liberty;
 use crate::measure;
 use crate::models::CellModels;
@@ -66,6 +67,27 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
     Ok((testbenches, checked))
 }
 
+/// Comparison of a model's prediction with a direct run. A prediction that the model refuses
+/// because it lies more than one span beyond its measured values is a value over the bound,
+/// since `guts delay` gives no answer there. Any other refusal stops the check.
+pub fn compare(what: String, model: &Model, condition: &Condition, measured: f64, bound: Bound) -> Result<Comparison> {
+    let error = match model.predict(condition) {
+        Ok(predicted) => return Ok(Comparison::new(what, predicted, measured, bound)),
+        Err(error) => error,
+    };
+    let Some(beyond) = error.downcast_ref::<Beyond>() else { return Err(error) };
+    Ok(Comparison {
+        what: format!(
+            "{what}, refused by the model as more than one span beyond its values {} ns to {} ns,",
+            round(beyond.values.min),
+            round(beyond.values.max)
+        ),
+        expected: beyond.value,
+        measured,
+        ratio: f64::INFINITY,
+    })
+}
+
 /// `guts check unseen`. Every shipped model is compared with direct runs at the acceptance
 /// points, which no basis study, choice or write rule reads.
 pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
@@ -100,12 +122,13 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
                 if !edges.contains(edge) {
                     continue;
                 }
-                comparisons.push(Comparison::new(
+                comparisons.push(compare(
                     format!("{cell} {} at {at}", arc.key.target_name(*edge, *quantity)),
-                    model.predict(condition)?,
+                    model,
+                    condition,
                     values[&(*edge, *quantity)],
                     bound,
-                ));
+                )?);
             }
         }
     }
@@ -119,4 +142,66 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
         &failures,
     )?;
     verdict("guts check unseen", &comparisons, &failures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::check::compare::{judge, MISS_TEXT};
+    use crate::fit::Range;
+    use crate::target::Quantity;
+
+    const ARC: &str = "A_Y_combinational_positive_unate";
+
+    fn bound() -> Bound {
+        Bound::new(0.05, 0.002).unwrap()
+    }
+
+    /// The fixture's constant model of 0.2 ns, fitted to values from `least` ns to 0.3 ns
+    fn constant(least: f64) -> Model {
+        let mut model = crate::models::tests::model(ARC, Edge::Rise, Quantity::Delay);
+        model.values = Range { min: least, max: 0.3 };
+        model
+    }
+
+    fn middle() -> Condition {
+        Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 }
+    }
+
+    #[test]
+    fn a_refused_prediction_is_a_value_over_the_bound() {
+        println!("check unseen: a prediction past one span of the values is a miss with the usual text");
+        // The span rule refuses 0.2 ns once the least value passes 0.25 ns, the greatest being 0.3 ns.
+        for (least, refused) in [(0.25 - 1e-9, false), (0.25 + 1e-9, true)] {
+            let comparison = compare("c rise delay".into(), &constant(least), &middle(), 0.2, bound()).unwrap();
+            let verdict = judge("guts check unseen", std::slice::from_ref(&comparison), &[]);
+            println!("  values from {least} ns: {}", verdict.lines[0]);
+            assert_eq!(!verdict.passed, refused, "{}", verdict.text());
+            if refused {
+                assert_eq!(comparison.expected, 0.2, "the refused value is shown");
+                assert!(verdict.lines[0].contains(MISS_TEXT), "{}", verdict.text());
+                assert!(verdict.lines[0].contains("refused by the model"), "{}", verdict.text());
+                assert_eq!(verdict.summary(), "guts check unseen: FAIL, 1 value over the bound");
+            }
+        }
+
+        // judge a served value either side of the bound
+        let model = constant(0.1);
+        assert!(compare("c".into(), &model, &middle(), 0.2 / 1.05 + 1e-6, bound()).unwrap().passes());
+        assert!(!compare("c".into(), &model, &middle(), 0.2 / 1.05 - 1e-6, bound()).unwrap().passes());
+    }
+
+    #[test]
+    fn any_other_refusal_stops_the_check() {
+        println!("check unseen: a point outside the fitted range or a garbled model stops the check");
+        let outside = Condition { supply: 2.5, ..middle() };
+        let error = format!("{:#}", compare("c".into(), &constant(0.1), &outside, 0.2, bound()).unwrap_err());
+        println!("  outside: {error}");
+        assert!(error.contains("vdd"), "{error}");
+        let mut garbled = constant(0.1);
+        garbled.coefficients = vec![0.2, 0.1];
+        let error = format!("{:#}", compare("c".into(), &garbled, &middle(), 0.2, bound()).unwrap_err());
+        println!("  garbled: {error}");
+        assert!(error.contains("coefficients"), "{error}");
+    }
 }

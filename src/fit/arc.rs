@@ -53,6 +53,8 @@ pub struct TargetReport {
     /// model within it is served by `guts delay`, written to Liberty or not.
     #[serde(default)]
     pub use_ratio: Option<f64>,
+    /// The use case 1 bound of the fit, relative and in ns, which `use_ratio` is measured against
+    pub use_bound: Bound,
     /// Best score of each basis family, the worse of its out-of-fold and selection ratios. It is
     /// None where every candidate was refused.
     pub families: Vec<(String, Option<f64>)>,
@@ -141,12 +143,13 @@ pub fn fit_arc(
     arc: &Arc,
     rows: &[Row],
 ) -> Result<ArcFit> {
-    // take seeds and write bound
+    // take seeds and bounds
+    let use_bound = Bound::new(config.fit.use_relative, config.fit.use_absolute_ns)?;
     let options = Options {
         split_seed: config.fit.split_seed,
         fold_seed: config.fit.fold_seed,
         bound: Bound::new(config.fit.write_relative, config.fit.write_absolute_ns)?,
-        use_bound: Some(Bound::new(config.fit.use_relative, config.fit.use_absolute_ns)?),
+        use_bound: Some(use_bound),
     };
 
     // fit each target
@@ -260,6 +263,7 @@ pub fn fit_arc(
             worst_ratio,
             admitted: worst_ratio <= 1.0,
             use_ratio: served,
+            use_bound,
             families,
             tried,
         });

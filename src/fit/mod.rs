@@ -25,7 +25,7 @@ use basis::Layout;
 
 pub use basis::{Basis, Transform};
 pub use figures::{Figures, HISTOGRAM_EDGES};
-pub use model::{round, Bounds, Model, Range, KIND, RANGE_TOLERANCE, TREE_KIND};
+pub use model::{round, Beyond, Bounds, Model, Range, KIND, RANGE_TOLERANCE, TREE_KIND};
 pub use tree::{fit_tree, tree_candidates, Tree, TreeTrial, BAND, LEAVES};
 
 pub const FOLDS: usize = 10;

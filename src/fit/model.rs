@@ -187,16 +187,35 @@ impl Predictor<'_> {
         // refuse an answer a span beyond the data
         let (low, high) = self.model.values.widened();
         if !(low..=high).contains(&value) {
-            bail!(
-                "prediction {} ns at {point} lies more than one span beyond the measured values {} ns to {} ns",
-                shown(value),
-                round(self.model.values.min),
-                round(self.model.values.max)
-            );
+            return Err(Beyond { value, point: *point, values: self.model.values }.into());
         }
         Ok(value)
     }
 }
+
+/// A prediction that the model refuses because it lies more than one span beyond the values it
+/// was fitted to. A check that compares predictions finds the refused value here.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Beyond {
+    pub value: f64,
+    pub point: Condition,
+    pub values: Range,
+}
+
+impl std::fmt::Display for Beyond {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(
+            formatter,
+            "prediction {} ns at {} lies more than one span beyond the measured values {} ns to {} ns",
+            shown(self.value),
+            self.point,
+            round(self.values.min),
+            round(self.values.max)
+        )
+    }
+}
+
+impl std::error::Error for Beyond {}
 
 impl Model {
     /// The model with its basis laid out and checked against its coefficients
@@ -241,12 +260,15 @@ impl Model {
 
     pub fn read(path: impl AsRef<Path>) -> Result<Model> {
         let path = path.as_ref();
-        // read the file
         let text =
             std::fs::read_to_string(path).with_context(|| format!("cannot read model file {}", path.display()))?;
+        Model::parse(&text, path)
+    }
 
+    /// The model held in `text`, read from the model file at `path`
+    pub fn parse(text: &str, path: &Path) -> Result<Model> {
         // Check the kind before the fields. Another kind of model then gets a clear message.
-        let value: serde_json::Value = serde_json::from_str(&text)
+        let value: serde_json::Value = serde_json::from_str(text)
             .with_context(|| format!("model file {} does not parse as JSON", path.display()))?;
         let kind = match value.get("kind").and_then(|kind| kind.as_str()) {
             Some(kind @ (KIND | TREE_KIND)) => kind.to_string(),

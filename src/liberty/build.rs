@@ -382,6 +382,7 @@ mod tests {
                 worst_ratio: ratio,
                 admitted: ratio <= 1.0,
                 use_ratio: Some(ratio * 0.6),
+                use_bound: Bound::new(0.05, 0.002).unwrap(),
                 families: Vec::new(),
                 tried: Vec::new(),
             })
@@ -422,7 +423,7 @@ mod tests {
             .into_iter()
             .map(|(name, value)| (name.to_string(), value))
             .collect();
-        let summary = CellSummary {
+        let mut summary = CellSummary {
             generated: "fixture".to_string(),
             cell: "tbuf_demo".to_string(),
             process: expected().process,
@@ -433,7 +434,9 @@ mod tests {
                 arc(ENABLE_ARC, "EN_B", "three_state_enable", "negative_unate", enable),
             ],
             not_built: Vec::new(),
+            sha256: BTreeMap::new(),
         };
+        summary.record_digests(folder).unwrap();
         CellModels::from_summary(folder.to_path_buf(), summary, &expected()).unwrap()
     }
 
@@ -493,6 +496,7 @@ mod tests {
             constant_model(DISABLE_ARC, edge.name(), quantity.name()).write(&path).unwrap();
         }
         released.summary.arcs.push(arc(DISABLE_ARC, "EN_B", "three_state_disable", "positive_unate", [0.5; 4]));
+        released.summary.record_digests(&folder).unwrap();
         let with_disable = cell(&header, &corner, &shipped[0], &released, 4.25, refinement);
         std::fs::remove_dir_all(&folder).unwrap();
 
