@@ -78,7 +78,7 @@ pub fn compare(what: String, model: &Model, condition: &Condition, measured: f64
     let Some(beyond) = error.downcast_ref::<Beyond>() else { return Err(error) };
     Ok(Comparison {
         what: format!(
-            "{what}, refused by the model as more than one span beyond its values {} ns to {} ns,",
+            "{what} (refused by the model, more than one span beyond its values {} ns to {} ns)",
             round(beyond.values.min),
             round(beyond.values.max)
         ),

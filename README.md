@@ -42,7 +42,7 @@ guts reads Liberty with its own small reader in `src/liberty/` rather than with 
 | `guts check tables` | runs of its own testbenches against the written tri-state output tables (combinational, three_state_enable and three_state_disable): the cell included from the kit's SPICE file, the input edge from the written header, the index less the written Z capacitance outside the cell (a disable run holds the output at the header's output threshold of the table's edge instead), and ngspice's `meas` statements. A disable group's transitions must be scalar zero |
 | `guts check kit-disable` | the written disable tables of the reference corner against the kit's at every shipped grid point; every configured driver must be written with its three_state, the median relative error over every written disable table must be within 25 %, and each driver's median is printed. A disable table left out under the write rule is named and not judged, and the gate is N/A only when the configuration has no driver. It simulates nothing and takes only `--config` and `--build` |
 | `guts check disable-criterion` | the disable testbench of every configured driver at the shipped slews, 1.80 V and 25 C, and over a sweep of 20 slews a decade at each of the 30 sample conditions, with every candidate criterion in the same runs. For each edge it fails unless the configured criterion has the least median error against the shipped disable tables of ebufn_1 and ebufn_8 among the candidates whose delay stays within half the write bound of the local trend on the sweeps of those two cells, and it fails where a driver's disable table is written while the configured criterion of that edge leaves the trend on the driver's own sweeps (`doc/disable.md`) |
-| `guts check unseen` | direct runs at the acceptance points against every shipped model |
+| `guts check unseen` | direct runs at the acceptance points against every shipped model; a prediction that the model refuses, more than one span beyond the values it was fitted to, counts as a value over the bound |
 | `guts check z-capacitance` | the written Z capacitance against the AC capacitance at 1 MHz with the driver off |
 | `guts check pending` | the open list against the arcs that the last run left out |
 | `guts delay CELL ...` | the delays and output slews of an arc at one condition, from the models (see below) |
@@ -76,7 +76,7 @@ $ guts delay sky130_fd_sc_hd__ebufn_1 --all --json --supply 1.8 --temperature 25
 ...
 ```
 
-An edge is served when each of its models stays within 5 % or 2 ps on its out-of-fold, test and selection points, which is stricter than the out-of-fold figure alone. A served edge that the Liberty write rule (3 % or 1.2 ps) left out is still answered, and the answer says so. An edge with no served model is refused with its error, as `signoff/pending` lists it. A query outside the fitted range (supply, temperature, slew, or load less the Z capacitance), an unknown cell, pin, type or sense, a load not above the Z capacitance, or a model file that does not parse is refused with a message that names the range or the file, and the command exits with 1. A refused edge also fails a query of one arc, while `--all` prints its refusals and passes.
+An edge is served when each of its models stays within 5 % or 2 ps on its out-of-fold, test and selection points, which is stricter than the out-of-fold figure alone. A served edge that the Liberty write rule (3 % or 1.2 ps) left out is still answered, and the answer says so. An edge with no served model is refused with its error and the use bound that its fit recorded, as `signoff/pending` lists it. A query outside the fitted range (supply, temperature, slew, or load less the Z capacitance), an unknown cell, pin, type or sense, a load not above the Z capacitance, a model file that does not parse, or a model file whose SHA-256 differs from the one that `cell.json` recorded when the models were stored is refused with a message that names the range or the file, and the command exits with 1. The Liberty build and `guts check unseen` refuse such a file too. A refused edge also fails a query of one arc, while `--all` prints its refusals and passes.
 
 `guts delay ... --benchmark N` times N answers (1 to 1,000,000) of the queried arcs from models read once, runs the same point once in a fresh libngspice worker, and prints the ratio (`doc/performance.md`). With `--json` it prints its figures as one object.
 
@@ -112,7 +112,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | path under the build folder | contents |
 |---|---|
 | `liberty/guts__CORNER.lib` | the Liberty file of each corner |
-| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the process and the header facts that the models were measured under, the pin capacitances of each state, the sample range of each arc and the figures of every fit |
+| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the process and the header facts that the models were measured under, the pin capacitances of each state, the sample range of each arc, the figures and use bound of every fit, and the SHA-256 of each model file, taken when the models are stored |
 | `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
 | `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
 | `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included |

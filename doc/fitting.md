@@ -242,7 +242,7 @@ Each leaf is fitted by weighted least squares, as an MLR candidate is, on its ow
 
 Each basis at each leaf count and on each response is one candidate. It is judged on the same split, folds and selection points as the target's MLR candidates, with every fold growing its own tree, and ranked by the worse of its out-of-fold and selection ratios, then by fewer leaves. The test set judges only the tree that ranks first.
 
-A model tree file has the kind `model_tree`. Its `basis` field names the basis of the leaves, its `coefficients` list is empty, and its `tree` field holds the `band` (0.1) and the nodes. A split node names the input (0 to 3, in the order above) and the normalised threshold, with the nodes `below` and `above` it. A leaf lists the basis terms it keeps, in rising order, and their coefficients. The reader refuses a model tree file for the same faults as an MLR file (cell, arc, edge, quantity, bounds, values range, a prediction more than one span beyond the measured values). It also refuses a tree without leaves or splits that it can evaluate, coefficients outside the leaves, and an `mlr` file that holds a tree.
+A model tree file has the kind `model_tree`. Its `basis` field names the basis of the leaves, its `coefficients` list is empty, and its `tree` field holds the `band` (0.1) and the nodes. A split node names the input (0 to 3, in the order above) and the normalised threshold, with the nodes `below` and `above` it. A leaf lists the basis terms it keeps, in rising order, and their coefficients. The reader refuses a model tree file for the same faults as an MLR file (a SHA-256 other than the one in `cell.json`, cell, arc, edge, quantity, bounds, values range, a prediction more than one span beyond the measured values). It also refuses a tree without leaves or splits that it can evaluate, coefficients outside the leaves, and an `mlr` file that holds a tree.
 
 ### Results
 
