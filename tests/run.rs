@@ -4,10 +4,12 @@ use guts::config::{Config, DEFAULT};
 use guts::fit::arc::{characterisation, ArcFit};
 use guts::liberty::build::{expected, write_corners};
 use guts::measure::{Capacitances, Measured, Row};
+use guts::models::{self, CellModels};
 use guts::plan::waveform::Waveform;
 use guts::plan::{self, Characterisation, Shipped};
 use guts::report::{self, Staging};
 use guts::simulate::Simulator;
+use sha2::{Digest, Sha256};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -337,4 +339,54 @@ fn the_fit_runs_on_a_pool_of_the_worker_count() {
         assert_eq!(fits[0].threads, threads);
         assert_eq!(fits[0].models.len(), 4);
     }
+}
+
+#[test]
+fn a_store_records_the_digest_of_every_model_file() {
+    println!("store: each model file written or kept is recorded by its SHA-256; a kept file changed since stops it");
+    let config = small_config();
+    let shipped = Shipped::read(&config).unwrap();
+    let (work, fits) = smooth_fit(&config, &shipped, 1);
+    let expected = expected(&shipped.header, &shipped.process, &config.disable.criteria()).unwrap();
+    let committed = CellModels::open(Path::new("/nonexistent/guts-build"), EBUFN_1, &expected).unwrap();
+    let capacitance = committed.summary.capacitance.clone();
+
+    // store the fitted arc beside the committed others
+    let build = folder("store");
+    let plan = shipped.plan(EBUFN_1).unwrap();
+    let store = || models::store(&build, "test", &expected, plan, &work, &fits, capacitance.clone());
+    let summary = store().unwrap();
+    let folder = build.join("models").join(EBUFN_1);
+    for (name, recorded) in &summary.sha256 {
+        let found: String = Sha256::digest(std::fs::read(folder.join(name)).unwrap())
+            .iter()
+            .map(|byte| format!("{byte:02x}"))
+            .collect();
+        assert_eq!(&found, recorded, "{name}");
+        if !name.starts_with("A_Z_combinational") {
+            assert_eq!(recorded, &committed.summary.sha256[name], "{name} is kept as committed");
+        }
+    }
+    println!("  {} files recorded", summary.sha256.len());
+    assert_eq!(summary.sha256.len(), committed.summary.sha256.len());
+    assert_ne!(summary.sha256, committed.summary.sha256, "the fitted arc's files are new");
+
+    // read every stored file
+    let stored = CellModels::open(&build, EBUFN_1, &expected).unwrap();
+    assert_eq!(stored.folder, build.join("models"));
+    for arc in &stored.summary.arcs {
+        for &(edge, quantity) in arc.target_list() {
+            stored.read_model(arc, edge, quantity).unwrap();
+        }
+    }
+
+    // store again over a kept file changed since
+    assert!(store().is_ok(), "a second store keeps its own files");
+    let kept = folder.join("TE_B_Z_three_state_enable_negative_unate_rise_delay.json");
+    let text = std::fs::read_to_string(&kept).unwrap();
+    std::fs::write(&kept, format!("{text} ")).unwrap();
+    let error = format!("{:#}", store().unwrap_err());
+    println!("  {error}");
+    assert!(error.contains(&format!("model file {} has SHA-256", kept.display())), "{error}");
+    std::fs::remove_dir_all(&build).unwrap();
 }
