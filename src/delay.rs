@@ -4,7 +4,7 @@ use crate::condition::Condition;
 use crate::config::Config;
 use crate::fit::{Model, Range, RANGE_TOLERANCE};
 use crate::kit::{self, Kit};
-use crate::models::{ArcSummary, CellModels, Expected};
+use crate::models::{ArcSummary, CellModels, Expected, KitCell};
 use crate::target::{Edge, Quantity};
 use crate::{liberty, plan};
 use anyhow::{bail, ensure, Context, Result};
@@ -266,13 +266,15 @@ pub fn z_capacitance(config: &Config, models: &CellModels, pin: &str) -> Result<
     models.z_capacitance(&config.reference_corner, pin)
 }
 
-/// Process and header facts that the models must have been measured under: the configured
-/// process and the header of the kit's Liberty at the reference corner
-pub fn expected(config: &Config) -> Result<Expected> {
+/// What the models of a cell must have been measured under, the configured process and corners
+/// and the header of the kit's Liberty at the reference corner, and the cell as that Liberty ships
+/// it
+pub fn expected(config: &Config, cell: &str) -> Result<(Expected, KitCell)> {
     let kit = Kit::from_env()?;
-    let (header, _) = liberty::read::read_file(&kit.liberty(&config.reference_corner), &[])?;
+    let (header, cells) = liberty::read::read_file(&kit.liberty(&config.reference_corner), &[cell])?;
     let process = plan::process(config, &kit::model_sections(&kit.model_library())?)?;
-    liberty::build::expected(&header, &process, &config.disable.criteria())
+    let shipped = cells.into_iter().next().with_context(|| format!("the kit ships no cell {cell}"))?;
+    Ok((liberty::build::expected(&header, &process, config)?, liberty::build::kit_cell(&shipped)))
 }
 
 /// `guts delay`. Every answer comes from the model files. A query outside the fitted range or with
@@ -291,7 +293,8 @@ pub fn run(config: &Config, build: &Path, query: &Query, as_json: bool) -> Resul
         query.cell,
         config.cells.join(", ")
     );
-    let models = CellModels::open(build, &query.cell, &expected(config)?)?;
+    let (expected, shipped) = expected(config, &query.cell)?;
+    let models = CellModels::open(build, &shipped, &expected)?;
     let folder = shown(&models.folder);
     eprintln!("guts delay: models of {} from {folder}", query.cell);
 
@@ -337,7 +340,8 @@ pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize, as_
     ensure!(count > 0 && count <= MOST_QUERIES, "--benchmark takes 1 to {MOST_QUERIES} queries, not {count}");
 
     // read the models once
-    let models = CellModels::open(build, &query.cell, &expected(config)?)?;
+    let (expected, shipped) = expected(config, &query.cell)?;
+    let models = CellModels::open(build, &shipped, &expected)?;
     let arcs = select(&models, query)?;
     let mut served = Vec::new();
     for arc in &arcs {

@@ -1,13 +1,15 @@
 // Model files and cell summaries
 
 use crate::condition::Condition;
+use crate::config;
 use crate::criterion::{Criteria, Criterion};
 use crate::fit::arc::{ArcFit, TargetReport};
 use crate::fit::{round, Bounds, Model, Range, RANGE_TOLERANCE};
-use crate::measure::{Capacitances, PinCapacitance};
+use crate::function::Expr;
+use crate::measure::{Capacitances, PinCapacitance, StateCapacitance};
 use crate::plan::arcs::{Arc, ArcKey, CellPlan};
 use crate::plan::load::{external_load, written_index};
-use crate::plan::{Characterisation, Shipped};
+use crate::plan::{Characterisation, Shipped, Testbench};
 use crate::target::{targets, Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -17,6 +19,48 @@ use std::path::{Path, PathBuf};
 /// Relative difference within which a recorded header fact matches the header in use. The ramp
 /// factor is read from a table printed to ten digits.
 pub const FACT_TOLERANCE: f64 = 1e-6;
+
+/// Whether a recorded supply, temperature or process figure matches the one in use, within the
+/// fact tolerance of the larger value or of 1 where both are smaller
+pub fn same_figure(recorded: f64, current: f64) -> bool {
+    (recorded - current).abs() <= FACT_TOLERANCE * recorded.abs().max(current.abs()).max(1.0)
+}
+
+/// Process, supply in V and temperature in C of a corner
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CornerConditions {
+    pub process: String,
+    pub supply: f64,
+    pub temperature: f64,
+}
+
+impl CornerConditions {
+    pub fn of(corner: &config::Corner) -> CornerConditions {
+        CornerConditions { process: corner.process.clone(), supply: corner.voltage, temperature: corner.temperature }
+    }
+
+    /// Each quantity that differs from `configured`, with both values
+    pub fn differences(&self, configured: &CornerConditions) -> Vec<String> {
+        let mut differences = Vec::new();
+        if self.process != configured.process {
+            differences.push(format!("process {} against {}", self.process, configured.process));
+        }
+        for (name, recorded, current) in
+            [("supply", self.supply, configured.supply), ("temperature", self.temperature, configured.temperature)]
+        {
+            if !same_figure(recorded, current) {
+                differences.push(format!("{name} {recorded} against {current}"));
+            }
+        }
+        differences
+    }
+}
+
+impl std::fmt::Display for CornerConditions {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        write!(formatter, "process {}, {} V, {} C", self.process, self.supply, self.temperature)
+    }
+}
 
 /// Facts of the Liberty header that the models were measured under, thresholds in percent
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
@@ -90,13 +134,22 @@ impl Released {
     }
 }
 
-/// The process, header facts and disable criteria that a reader's models must have been measured
-/// under
+/// The process, header facts, disable criteria and corners that a reader's models must have been
+/// measured under
 #[derive(Debug, Clone, PartialEq)]
 pub struct Expected {
     pub process: String,
     pub facts: Facts,
     pub released: Released,
+    /// Configured corners by name
+    pub corners: BTreeMap<String, CornerConditions>,
+}
+
+impl Expected {
+    /// The configured corners by name
+    pub fn corners_of(config: &config::Config) -> BTreeMap<String, CornerConditions> {
+        config.corner.iter().map(|corner| (corner.name.clone(), CornerConditions::of(corner))).collect()
+    }
 }
 
 /// What `guts run` keeps of a cell besides its models
@@ -107,6 +160,8 @@ pub struct CellSummary {
     /// Section of the kit's model library that every run loaded
     pub process: String,
     pub facts: Facts,
+    /// Process, supply and temperature at which the capacitances of each corner were measured
+    pub conditions: BTreeMap<String, CornerConditions>,
     /// Charge capacitances in pF of each pin at each written corner
     pub capacitance: BTreeMap<String, BTreeMap<String, PinCapacitance>>,
     pub arcs: Vec<ArcSummary>,
@@ -309,13 +364,8 @@ impl CellSummary {
             .with_context(|| format!("{} has no summary of arc {name}", self.cell))
     }
 
-    /// Whether an output has an enable or disable arc
-    pub fn is_tristate(&self, pin: &str) -> bool {
-        self.arcs.iter().any(|arc| arc.pin == pin && arc.is_tristate())
-    }
-
-    /// Refuse arcs that do not pair up, and capacitances that are missing, not finite or not
-    /// above zero
+    /// Refuse arcs that do not pair up, capacitances that are missing, not finite or not above
+    /// zero, and capacitances without the conditions they were measured at
     pub fn check(&self) -> Result<()> {
         // check each arc once
         for (index, arc) in self.arcs.iter().enumerate() {
@@ -341,19 +391,89 @@ impl CellSummary {
                     }
                 }
             }
+            ensure!(
+                self.conditions.contains_key(corner),
+                "{} records no conditions of the capacitances at {corner}",
+                self.cell
+            );
+        }
+
+        // check the conditions of each corner
+        for (corner, conditions) in &self.conditions {
+            ensure!(
+                self.capacitance.contains_key(corner),
+                "{} records the conditions of corner {corner}, but no capacitance there",
+                self.cell
+            );
+            ensure!(
+                conditions.supply.is_finite() && conditions.temperature.is_finite(),
+                "{} capacitances at {corner} record {conditions}",
+                self.cell
+            );
+        }
+        Ok(())
+    }
+
+    /// Refuse a summary that does not fit the kit's cell: an arc or capacitance of a pin that the
+    /// cell lacks, a Z capacitance or an enable or disable arc of an output that the kit does not
+    /// tri-state, a Z state in which the kit's three_state function leaves the driver on, and a
+    /// tri-state output without a Z capacitance at a corner
+    pub fn check_kit(&self, kit: &KitCell) -> Result<()> {
+        // read the kit's tri-state outputs
+        let cell = &self.cell;
+        ensure!(kit.name == *cell, "the summary of {cell} was offered for the kit's {}", kit.name);
+        let tristate = kit.three_state_functions()?;
+
+        // match the arcs to the kit's pins
+        for arc in &self.arcs {
+            let output = kit.outputs.iter().any(|(output, _)| *output == arc.pin);
+            ensure!(output, "{cell} arc {} drives {}, which is no output of the kit's cell", arc.arc, arc.pin);
+            ensure!(
+                kit.has_pin(&arc.related_pin),
+                "{cell} arc {} starts at {}, which the kit's cell lacks",
+                arc.arc,
+                arc.related_pin
+            );
+            ensure!(
+                !arc.is_tristate() || tristate.contains_key(&arc.pin),
+                "{cell} arc {} enables or releases output {}, which the kit's cell does not tri-state",
+                arc.arc,
+                arc.pin
+            );
+        }
+
+        // check every Z state against three_state
+        for (corner, pins) in &self.capacitance {
+            for (name, measured) in pins {
+                ensure!(kit.has_pin(name), "{cell} records a capacitance of pin {name}, which the kit's cell lacks");
+                if kit.inputs.contains(name) {
+                    continue;
+                }
+                let Some((text, function)) = tristate.get(name) else {
+                    bail!("{cell} records a Z capacitance of output {name} at {corner}, but the kit's cell does not tri-state it")
+                };
+                for state in &measured.states {
+                    let shown = state_text(state);
+                    let off = function
+                        .eval(&|input| state.inputs.get(input).copied())
+                        .with_context(|| format!("{cell} Z state {shown} of output {name} at {corner}"))?;
+                    ensure!(
+                        off,
+                        "{cell} Z state {shown} of output {name} at {corner} leaves the driver on: the kit's three_state {text} is 0 there"
+                    );
+                }
+            }
 
             // require each Z capacitance
-            let outputs: BTreeSet<&str> =
-                self.arcs.iter().filter(|arc| arc.is_tristate()).map(|arc| arc.pin.as_str()).collect();
-            for pin in outputs {
-                ensure!(pins.contains_key(pin), "tri-state output {pin} has no Z capacitance at {corner}");
+            for output in tristate.keys() {
+                ensure!(pins.contains_key(output), "tri-state output {output} has no Z capacitance at {corner}");
             }
         }
         Ok(())
     }
 
-    /// Refuse a summary measured under another process or other header facts, naming each
-    /// difference
+    /// Refuse a summary measured under another process, other header facts, other disable criteria
+    /// or at other conditions than a configured corner of the same name, naming each difference
     pub fn check_expected(&self, expected: &Expected) -> Result<()> {
         ensure!(
             self.process == expected.process,
@@ -369,6 +489,25 @@ impl CellSummary {
             self.cell,
             differences.join(", ")
         );
+
+        // compare the conditions of each configured corner
+        for (corner, recorded) in &self.conditions {
+            ensure!(
+                recorded.process == self.process,
+                "{} capacitances at {corner} were measured at process {}, but its models at {}",
+                self.cell,
+                recorded.process,
+                self.process
+            );
+            let Some(configured) = expected.corners.get(corner) else { continue };
+            let differences = recorded.differences(configured);
+            ensure!(
+                differences.is_empty(),
+                "{} capacitances at {corner} were measured at {recorded}, but the configured corner {corner} is at {configured} ({})",
+                self.cell,
+                differences.join(", ")
+            );
+        }
 
         // compare the disable criteria
         for arc in &self.arcs {
@@ -386,6 +525,44 @@ impl CellSummary {
         }
         Ok(())
     }
+}
+
+/// Pins of a cell as the kit's Liberty ships it: its inputs, and its outputs with the three_state
+/// function of each tri-state one
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitCell {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<(String, Option<String>)>,
+}
+
+impl KitCell {
+    pub fn of(plan: &CellPlan) -> KitCell {
+        KitCell { name: plan.cell.name.clone(), inputs: plan.inputs.clone(), outputs: plan.outputs.clone() }
+    }
+
+    fn has_pin(&self, name: &str) -> bool {
+        self.inputs.iter().any(|input| input == name) || self.outputs.iter().any(|(output, _)| output == name)
+    }
+
+    /// The three_state function of each tri-state output, as written and parsed
+    fn three_state_functions(&self) -> Result<BTreeMap<String, (String, Expr)>> {
+        let mut functions = BTreeMap::new();
+        for (output, three_state) in &self.outputs {
+            if let Some(text) = three_state {
+                let function = Expr::parse(text).with_context(|| format!("{} pin {output} three_state", self.name))?;
+                functions.insert(output.clone(), (text.clone(), function));
+            }
+        }
+        Ok(functions)
+    }
+}
+
+/// Input levels of a capacitance state as {A: 1, TE_B: 0}
+fn state_text(state: &StateCapacitance) -> String {
+    let levels: Vec<String> =
+        state.inputs.iter().map(|(name, level)| format!("{name}: {}", u8::from(*level))).collect();
+    format!("{{{}}}", levels.join(", "))
 }
 
 pub fn model_path(folder: &Path, cell: &str, arc: &ArcKey, edge: Edge, quantity: Quantity) -> PathBuf {
@@ -453,23 +630,38 @@ pub fn model_folder(build: &Path, cell: &str) -> Result<PathBuf> {
 pub struct CellModels {
     pub folder: PathBuf,
     pub summary: CellSummary,
+    /// Outputs that the kit's cell tri-states
+    tristate: BTreeSet<String>,
+    /// Configured corners, the only ones whose capacitances are read
+    corners: BTreeSet<String>,
 }
 
 impl CellModels {
-    /// The cell's summary, refused unless it was measured under `expected`
-    pub fn open(build: &Path, cell: &str, expected: &Expected) -> Result<CellModels> {
+    /// The summary of the kit's cell, refused unless it was measured under `expected` and fits the
+    /// cell
+    pub fn open(build: &Path, kit: &KitCell, expected: &Expected) -> Result<CellModels> {
+        let cell = &kit.name;
         let folder = model_folder(build, cell)?;
         let path = summary_path(&folder, cell);
         let summary = read_summary(&path)?;
-        ensure!(summary.cell == cell, "{} holds the summary of {}", path.display(), summary.cell);
-        CellModels::from_summary(folder, summary, expected).with_context(|| format!("{}", path.display()))
+        ensure!(summary.cell == *cell, "{} holds the summary of {}", path.display(), summary.cell);
+        CellModels::from_summary(folder, summary, kit, expected).with_context(|| format!("{}", path.display()))
     }
 
     /// Models in `folder` described by `summary`, checked as `open` checks them
-    pub fn from_summary(folder: PathBuf, summary: CellSummary, expected: &Expected) -> Result<CellModels> {
+    pub fn from_summary(
+        folder: PathBuf,
+        summary: CellSummary,
+        kit: &KitCell,
+        expected: &Expected,
+    ) -> Result<CellModels> {
         summary.check()?;
         summary.check_expected(expected)?;
-        Ok(CellModels { folder, summary })
+        summary.check_kit(kit)?;
+        let tristate =
+            kit.outputs.iter().filter(|(_, three_state)| three_state.is_some()).map(|(name, _)| name.clone()).collect();
+        let corners = expected.corners.keys().cloned().collect();
+        Ok(CellModels { folder, summary, tristate, corners })
     }
 
     /// Model of one target of a summarised arc. Every model file is read here, and refused where
@@ -550,18 +742,20 @@ impl CellModels {
             .collect()
     }
 
-    /// Capacitances of the pins at a written corner
+    /// Capacitances of the pins at a configured corner
     pub fn capacitance(&self, corner: &str) -> Result<&BTreeMap<String, PinCapacitance>> {
-        self.summary
-            .capacitance
-            .get(corner)
-            .with_context(|| format!("{} has no capacitances at {corner}", self.summary.cell))
+        let cell = &self.summary.cell;
+        ensure!(
+            self.corners.contains(corner),
+            "corner {corner} is not configured, so the capacitances of {cell} there cannot be held against it"
+        );
+        self.summary.capacitance.get(corner).with_context(|| format!("{cell} has no capacitances at {corner}"))
     }
 
-    /// Own Z capacitance of an output at a written corner in pF: the largest state of a tri-state
-    /// output, zero for a combinational one
+    /// Own Z capacitance of an output at a configured corner in pF: the largest state of an
+    /// output that the kit's cell tri-states, zero for any other pin
     pub fn z_capacitance(&self, corner: &str, pin: &str) -> Result<f64> {
-        if !self.summary.is_tristate(pin) {
+        if !self.tristate.contains(pin) {
             return Ok(0.0);
         }
         let z = self
@@ -596,6 +790,21 @@ fn sample_ranges(work: &Characterisation, cell: &str, arc: &ArcKey) -> Result<(R
     Ok((supply, temperature))
 }
 
+/// Process, supply and temperature of the charge runs of a cell at each corner
+fn measured_at(work: &Characterisation, cell: &str, process: &str) -> Result<BTreeMap<String, CornerConditions>> {
+    let mut conditions = BTreeMap::new();
+    for item in work.capacitances.iter().filter(|item| item.cell == cell) {
+        let Testbench::Charge { supply, temperature, .. } = &item.testbench else {
+            bail!("{cell} pin {} at {} is not measured by a charge testbench", item.pin, item.corner)
+        };
+        let at = CornerConditions { process: process.to_string(), supply: *supply, temperature: *temperature };
+        if let Some(known) = conditions.insert(item.corner.clone(), at.clone()) {
+            ensure!(known == at, "{cell} pins at {} were measured at {known} and at {at}", item.corner);
+        }
+    }
+    Ok(conditions)
+}
+
 /// Write the model files and the summary of a cell into build/models. With
 /// `work.only` naming some arcs, the cell's other arcs keep the models and
 /// figures of its last run.
@@ -612,7 +821,8 @@ pub fn store(
     let cell = &plan.cell.name;
     let models = build.join("models");
     let only = &work.only;
-    let earlier = if only.is_empty() { None } else { Some(CellModels::open(build, cell, expected)?) };
+    let kit = KitCell::of(plan);
+    let earlier = if only.is_empty() { None } else { Some(CellModels::open(build, &kit, expected)?) };
 
     // summarise each arc
     let mut arcs = Vec::new();
@@ -661,11 +871,13 @@ pub fn store(
         cell: cell.clone(),
         process: expected.process.clone(),
         facts: expected.facts,
+        conditions: measured_at(work, cell, &expected.process)?,
         capacitance,
         arcs,
         not_built,
     };
     summary.check().with_context(|| format!("the summary of {cell}"))?;
+    summary.check_kit(&kit).with_context(|| format!("the summary of {cell}"))?;
     let path = summary_path(&models, cell);
     std::fs::create_dir_all(path.parent().unwrap())?;
     std::fs::write(&path, first_line_json(&summary)?)?;
@@ -727,7 +939,12 @@ pub(crate) mod tests {
     }
 
     fn expected() -> Expected {
-        Expected { process: "tt".to_string(), facts: facts(), released: released() }
+        Expected {
+            process: "tt".to_string(),
+            facts: facts(),
+            released: released(),
+            corners: [(CORNER.to_string(), typical())].into_iter().collect(),
+        }
     }
 
     fn figures(ratio: f64) -> Figures {
@@ -791,31 +1008,44 @@ pub(crate) mod tests {
         Released::of(&crate::config::Config::embedded().unwrap().disable.criteria()).unwrap()
     }
 
-    fn pin(levels: &[(&str, bool)], readings: &[(f64, f64)]) -> PinCapacitance {
-        PinCapacitance {
-            states: readings
-                .iter()
-                .enumerate()
-                .map(|(index, &(rising_ramp, falling_ramp))| StateCapacitance {
-                    inputs: levels.iter().map(|(name, level)| (name.to_string(), *level != (index == 1))).collect(),
-                    rising_ramp,
-                    falling_ramp,
-                })
-                .collect(),
+    fn state(levels: &[(&str, bool)], rising_ramp: f64, falling_ramp: f64) -> StateCapacitance {
+        let inputs = levels.iter().map(|(name, level)| (name.to_string(), *level)).collect();
+        StateCapacitance { inputs, rising_ramp, falling_ramp }
+    }
+
+    /// The conditions of the fixture's corner
+    fn typical() -> CornerConditions {
+        CornerConditions { process: "tt".to_string(), supply: 1.8, temperature: 25.0 }
+    }
+
+    /// tbuf_demo as the small kit Liberty ships it, Y tri-stated by EN_B
+    fn kit_cell() -> KitCell {
+        KitCell {
+            name: CELL.to_string(),
+            inputs: vec!["A".to_string(), "EN_B".to_string()],
+            outputs: vec![("Y".to_string(), Some("(EN_B)".to_string()))],
         }
     }
 
     fn summary() -> CellSummary {
+        let pin = |states: Vec<StateCapacitance>| PinCapacitance { states };
         let pins = [
-            ("A", pin(&[("EN_B", false)], &[(0.0013, 0.0013), (0.0013, 0.0013)])),
-            ("EN_B", pin(&[("A", false)], &[(0.0023, 0.0023), (0.0024, 0.0024)])),
-            ("Y", pin(&[("A", false), ("EN_B", true)], &[(0.0013, 0.0013), (0.0016, 0.0015)])),
+            ("A", pin(vec![state(&[("EN_B", false)], 0.0013, 0.0013), state(&[("EN_B", true)], 0.0013, 0.0013)])),
+            ("EN_B", pin(vec![state(&[("A", false)], 0.0023, 0.0023), state(&[("A", true)], 0.0024, 0.0024)])),
+            (
+                "Y",
+                pin(vec![
+                    state(&[("A", false), ("EN_B", true)], 0.0013, 0.0013),
+                    state(&[("A", true), ("EN_B", true)], 0.0016, 0.0015),
+                ]),
+            ),
         ];
         CellSummary {
             generated: "fixture".to_string(),
             cell: CELL.to_string(),
             process: "tt".to_string(),
             facts: facts(),
+            conditions: [(CORNER.to_string(), typical())].into_iter().collect(),
             capacitance: [(
                 CORNER.to_string(),
                 pins.into_iter().map(|(name, value)| (name.to_string(), value)).collect(),
@@ -885,7 +1115,7 @@ pub(crate) mod tests {
     }
 
     fn open_error(build: &Path, expected: &Expected) -> String {
-        match CellModels::open(build, CELL, expected) {
+        match CellModels::open(build, &kit_cell(), expected) {
             Ok(_) => "opened".to_string(),
             Err(error) => format!("{error:#}"),
         }
@@ -934,7 +1164,7 @@ pub(crate) mod tests {
     fn a_model_tree_is_read_checked_and_answered_like_an_mlr_model() {
         println!("models: a model tree in a model's place is answered, and refused for another place or bounds");
         let build = fixture("tree", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let models = CellModels::open(&build, &kit_cell(), &expected()).unwrap();
         let enable = models.summary.arc(ENABLE_ARC).unwrap().clone();
         let path = place(&build, ENABLE_ARC, Edge::Rise, Quantity::Delay);
 
@@ -982,7 +1212,7 @@ pub(crate) mod tests {
     fn a_model_file_in_another_place_is_refused_for_each_field() {
         println!("models: a file that records another cell, arc, edge or quantity than its place is refused");
         let build = fixture("place", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let models = CellModels::open(&build, &kit_cell(), &expected()).unwrap();
         let enable = models.summary.arc(ENABLE_ARC).unwrap().clone();
         let middle = Condition { supply: 1.8, temperature: 25.0, slew: 0.1, load: 0.01 };
         let value = models.read_model(&enable, Edge::Rise, Quantity::Delay).unwrap().predict(&middle).unwrap();
@@ -1056,7 +1286,7 @@ pub(crate) mod tests {
                 let mut value = serde_json::to_value(facts()).unwrap();
                 let field = value.get_mut(*name).unwrap();
                 *field = (field.as_f64().unwrap() * factor).into();
-                Expected { process: "tt".to_string(), facts: serde_json::from_value(value).unwrap(), released: released() }
+                Expected { facts: serde_json::from_value(value).unwrap(), ..expected() }
             };
             assert_eq!(open_error(&build, &moved(1.0 + FACT_TOLERANCE / 2.0)), "opened", "{name} within tolerance");
             let error = open_error(&build, &moved(1.0 + 2.0 * FACT_TOLERANCE));
@@ -1075,7 +1305,7 @@ pub(crate) mod tests {
         assert!(error.contains("slew_lower_threshold_pct_rise 20 against 10"), "{error}");
 
         // take another process
-        let error = open_error(&build, &Expected { process: "ss".to_string(), facts: facts(), released: released() });
+        let error = open_error(&build, &Expected { process: "ss".to_string(), ..expected() });
         println!("  process: {error}");
         assert!(error.contains("measured at process tt, not ss"), "{error}");
 
@@ -1094,7 +1324,7 @@ pub(crate) mod tests {
     fn normalisation_bounds_must_be_the_range_of_the_sample() {
         println!("models: each bound just inside the tolerance of the sample range is read, just past it refused");
         let build = fixture("bounds", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let models = CellModels::open(&build, &kit_cell(), &expected()).unwrap();
         let data = models.summary.arc(DATA_ARC).unwrap().clone();
         let path = place(&build, DATA_ARC, Edge::Fall, Quantity::Slew);
         let names = ["supply", "temperature", "slew", "load"];
@@ -1146,7 +1376,7 @@ pub(crate) mod tests {
         println!("models: a tri-state output without a finite Z capacitance above zero is refused when read");
         // read the largest state
         let build = fixture("z-good", &summary());
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let models = CellModels::open(&build, &kit_cell(), &expected()).unwrap();
         assert!((models.z_capacitance(CORNER, "Y").unwrap() - 0.00155).abs() < 1e-15);
         assert!(models.z_capacitance("tt_100C_1v80", "Y").is_err(), "a corner without capacitances");
         std::fs::remove_dir_all(&build).unwrap();
@@ -1198,7 +1428,12 @@ pub(crate) mod tests {
         corner(&mut endless).get_mut("Y").unwrap().states[1].rising_ramp = f64::INFINITY;
         let error = format!("{:#}", endless.check().unwrap_err());
         assert!(error.contains("capacitance of inf pF"), "{error}");
-        let mut built = CellModels { folder: PathBuf::new(), summary: summary() };
+        let mut built = CellModels {
+            folder: PathBuf::new(),
+            summary: summary(),
+            tristate: ["Y".to_string()].into(),
+            corners: [CORNER.to_string()].into(),
+        };
         corner(&mut built.summary).get_mut("Y").unwrap().states = Vec::new();
         assert!(built.z_capacitance(CORNER, "Y").is_err(), "an unchecked empty record gives no Z capacitance");
         let build = fixture("z-text", &summary());
@@ -1215,9 +1450,236 @@ pub(crate) mod tests {
         data_only.arcs.retain(|arc| !arc.is_tristate());
         corner(&mut data_only).remove("Y");
         let build = fixture("z-data", &data_only);
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let models = CellModels::open(&build, &combinational_kit_cell(), &expected()).unwrap();
         assert_eq!(models.z_capacitance(CORNER, "Y").unwrap(), 0.0);
         std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    /// tbuf_demo with Y made a plain output
+    fn combinational_kit_cell() -> KitCell {
+        let mut cell = kit_cell();
+        cell.outputs.iter_mut().for_each(|(_, three_state)| *three_state = None);
+        cell
+    }
+
+    #[test]
+    fn the_kits_three_state_decides_which_outputs_need_a_z() {
+        println!("models: an output that the kit tri-states needs its Z whatever arcs the summary holds");
+        // drop the tri-state arcs and the Z
+        let mut bare = summary();
+        bare.arcs.retain(|arc| !arc.is_tristate());
+        bare.capacitance.get_mut(CORNER).unwrap().remove("Y");
+        let build = fixture("z-kit", &bare);
+        let error = open_error(&build, &expected());
+        println!("  no enable arc, no Z: {error}");
+        assert!(error.contains("tri-state output Y has no Z capacitance at tt_025C_1v80"), "{error}");
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // keep the Z without the arcs
+        let mut no_arcs = summary();
+        no_arcs.arcs.retain(|arc| !arc.is_tristate());
+        let build = fixture("z-kit-arcs", &no_arcs);
+        let models = CellModels::open(&build, &kit_cell(), &expected()).unwrap();
+        assert!((models.z_capacitance(CORNER, "Y").unwrap() - 0.00155).abs() < 1e-15, "Z without tri-state arcs");
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // offer a Z or a tri-state arc of an output that the kit does not tri-state
+        let build = fixture("z-kit-plain", &summary());
+        let error = format!("{:#}", CellModels::open(&build, &combinational_kit_cell(), &expected()).err().unwrap());
+        println!("  Z of a plain output: {error}");
+        assert!(error.contains("which the kit's cell does not tri-state"), "{error}");
+        let mut arcs_only = summary();
+        arcs_only.capacitance.get_mut(CORNER).unwrap().remove("Y");
+        let error = format!("{:#}", arcs_only.check_kit(&combinational_kit_cell()).unwrap_err());
+        println!("  enable arc of a plain output: {error}");
+        assert!(error.contains(&format!("{ENABLE_ARC} enables or releases output Y")), "{error}");
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // ask for a cell's summary under another cell's name
+        let mut other = kit_cell();
+        other.name = "sky130_fd_sc_hd__ebufn_1".to_string();
+        let error = format!("{:#}", summary().check_kit(&other).unwrap_err());
+        assert!(error.contains("was offered for the kit's sky130_fd_sc_hd__ebufn_1"), "{error}");
+    }
+
+    #[test]
+    fn a_z_state_must_turn_the_driver_off() {
+        println!("models: every Z state must make the kit's three_state true, or the summary is refused");
+        // add a state with the driver on
+        let mut on = summary();
+        let z = on.capacitance.get_mut(CORNER).unwrap().get_mut("Y").unwrap();
+        z.states.push(state(&[("A", true), ("EN_B", false)], 0.006, 0.006));
+        let build = fixture("z-on", &on);
+        let error = open_error(&build, &expected());
+        println!("  driver on: {error}");
+        assert!(
+            error.contains("Z state {A: 1, EN_B: 0} of output Y at tt_025C_1v80 leaves the driver on")
+                && error.contains("three_state (EN_B) is 0"),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // put the driver-on state first
+        let mut first = on.clone();
+        first.capacitance.get_mut(CORNER).unwrap().get_mut("Y").unwrap().states.reverse();
+        assert!(format!("{:#}", first.check_kit(&kit_cell()).unwrap_err()).contains("{A: 1, EN_B: 0}"));
+
+        // leave out the enable level or name an unknown input
+        for (what, levels) in [("no enable", vec![("A", true)]), ("unknown", vec![("A", true), ("EN", true)])] {
+            let mut garbled = summary();
+            garbled.capacitance.get_mut(CORNER).unwrap().get_mut("Y").unwrap().states[0] =
+                state(&levels, 0.0013, 0.0013);
+            let error = format!("{:#}", garbled.check_kit(&kit_cell()).unwrap_err());
+            println!("  {what}: {error}");
+            assert!(error.contains("function variable EN_B has no value"), "{what}: {error}");
+        }
+
+        // name a pin that the kit's cell lacks
+        let mut stranger = summary();
+        let a = stranger.capacitance[CORNER]["A"].clone();
+        stranger.capacitance.get_mut(CORNER).unwrap().insert("B".to_string(), a);
+        let error = format!("{:#}", stranger.check_kit(&kit_cell()).unwrap_err());
+        assert!(error.contains("capacitance of pin B, which the kit's cell lacks"), "{error}");
+    }
+
+    #[test]
+    fn capacitances_measured_at_other_conditions_than_the_configured_corner_are_refused() {
+        println!("models: a corner's capacitances must have been measured at the configured corner of that name");
+        // measure tt_025C_1v80 at 1.60 V and 100 C
+        let mut hot = summary();
+        hot.conditions.insert(CORNER.to_string(), CornerConditions { supply: 1.6, temperature: 100.0, ..typical() });
+        let build = fixture("conditions-hot", &hot);
+        let error = open_error(&build, &expected());
+        println!("  1.60 V, 100 C: {error}");
+        assert!(
+            error.contains("capacitances at tt_025C_1v80 were measured at process tt, 1.6 V, 100 C")
+                && error.contains("the configured corner tt_025C_1v80 is at process tt, 1.8 V, 25 C")
+                && error.contains("supply 1.6 against 1.8, temperature 100 against 25"),
+            "{error}"
+        );
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // move the supply up or the temperature down, just inside and just past the tolerance
+        for (name, recorded) in [("supply", 1.8), ("temperature", 25.0), ("temperature", 0.0)] {
+            for (share, opened) in [(0.5, true), (2.0, false)] {
+                let step = share * FACT_TOLERANCE * f64::max(recorded, 1.0);
+                let (mut at, mut other) = (summary(), expected());
+                let conditions = at.conditions.get_mut(CORNER).unwrap();
+                let corner = other.corners.get_mut(CORNER).unwrap();
+                if name == "supply" {
+                    corner.supply = recorded + step;
+                } else {
+                    conditions.temperature = recorded;
+                    corner.temperature = recorded - step;
+                }
+                let result = at.check_expected(&other);
+                println!("  {name} {recorded} moved by {share} tolerances: {:?}", result.as_ref().err());
+                assert_eq!(result.is_ok(), opened, "{name} {recorded} moved by {share}");
+                if !opened {
+                    assert!(format!("{:#}", result.unwrap_err()).contains(&format!("({name} ")));
+                }
+            }
+        }
+
+        // configure the corner at another process
+        let mut slow = expected();
+        slow.corners.get_mut(CORNER).unwrap().process = "ss".to_string();
+        let error = format!("{:#}", summary().check_expected(&slow).unwrap_err());
+        println!("  process: {error}");
+        assert!(error.contains("(process tt against ss)"), "{error}");
+        let mut mixed = summary();
+        mixed.conditions.get_mut(CORNER).unwrap().process = "ss".to_string();
+        let error = format!("{:#}", mixed.check_expected(&expected()).unwrap_err());
+        assert!(error.contains("measured at process ss, but its models at tt"), "{error}");
+    }
+
+    #[test]
+    fn the_conditions_of_every_corner_are_recorded_and_read_only_where_configured() {
+        println!("models: each corner's capacitances carry their conditions, read at configured corners only");
+        // drop or add one side
+        let mut missing = summary();
+        missing.conditions.clear();
+        let error = format!("{:#}", missing.check().unwrap_err());
+        println!("  no conditions: {error}");
+        assert!(error.contains("records no conditions of the capacitances at tt_025C_1v80"), "{error}");
+        let mut extra = summary();
+        extra.conditions.insert("tt_100C_1v80".to_string(), CornerConditions { temperature: 100.0, ..typical() });
+        let error = format!("{:#}", extra.check().unwrap_err());
+        assert!(error.contains("conditions of corner tt_100C_1v80, but no capacitance there"), "{error}");
+        let mut endless = summary();
+        endless.conditions.get_mut(CORNER).unwrap().supply = f64::NAN;
+        assert!(format!("{:#}", endless.check().unwrap_err()).contains("record process tt, NaN V"));
+
+        // remove or garble the field in the file
+        let build = fixture("conditions-file", &summary());
+        let path = summary_path(&build.join("models"), CELL);
+        let text = std::fs::read_to_string(&path).unwrap();
+        let mut value: serde_json::Value = serde_json::from_str(&text).unwrap();
+        value.as_object_mut().unwrap().remove("conditions");
+        std::fs::write(&path, serde_json::to_string(&value).unwrap()).unwrap();
+        let error = open_error(&build, &expected());
+        println!("  no field: {error}");
+        assert!(error.contains("missing field `conditions`"), "{error}");
+        std::fs::write(&path, text.replacen("\"supply\": 1.8", "\"supply\": \"1v80\"", 1)).unwrap();
+        assert!(open_error(&build, &expected()).contains("does not parse"));
+        std::fs::remove_dir_all(&build).unwrap();
+
+        // configure another corner only
+        let build = fixture("conditions-other", &summary());
+        let mut hot = expected();
+        hot.corners = [("tt_100C_1v80".to_string(), CornerConditions { temperature: 100.0, ..typical() })].into();
+        let models = CellModels::open(&build, &kit_cell(), &hot).unwrap();
+        let error = format!("{:#}", models.z_capacitance(CORNER, "Y").unwrap_err());
+        println!("  unconfigured corner: {error}");
+        assert!(error.contains("corner tt_025C_1v80 is not configured"), "{error}");
+        assert!(models.capacitance(CORNER).is_err());
+        std::fs::remove_dir_all(&build).unwrap();
+    }
+
+    /// Charge work of the fixture's cell at the given corners, supplies and temperatures
+    fn charge_work(runs: &[(&str, f64, f64)]) -> Characterisation {
+        let capacitances: Vec<crate::plan::CapacitanceWork> = runs
+            .iter()
+            .map(|&(corner, supply, temperature)| crate::plan::CapacitanceWork {
+                cell: CELL.to_string(),
+                corner: corner.to_string(),
+                pin: "A".to_string(),
+                testbench: Testbench::Charge {
+                    cell: CELL.to_string(),
+                    inputs: vec!["A".to_string(), "EN_B".to_string()],
+                    pin: "A".to_string(),
+                    states: Vec::new(),
+                    supply,
+                    temperature,
+                    slew: 0.1,
+                    settle: 1.0,
+                },
+            })
+            .collect();
+        Characterisation {
+            cells: vec![CELL.to_string()],
+            only: Vec::new(),
+            arcs: Vec::new(),
+            testbenches: capacitances.iter().map(|item| item.testbench.clone()).collect(),
+            capacitances,
+        }
+    }
+
+    #[test]
+    fn the_recorded_conditions_are_those_of_the_charge_runs() {
+        println!("store: each corner records the supply and temperature of its charge runs, which must agree");
+        let work = charge_work(&[(CORNER, 1.8, 25.0), (CORNER, 1.8, 25.0), ("ss_100C_1v60", 1.6, 100.0)]);
+        let recorded = measured_at(&work, CELL, "tt").unwrap();
+        assert_eq!(recorded[CORNER], typical());
+        assert_eq!(recorded["ss_100C_1v60"], CornerConditions { supply: 1.6, temperature: 100.0, ..typical() });
+
+        // let two runs of a corner disagree, in either order
+        for runs in [[(CORNER, 1.8, 25.0), (CORNER, 1.6, 25.0)], [(CORNER, 1.8, 100.0), (CORNER, 1.8, 25.0)]] {
+            let error = format!("{:#}", measured_at(&charge_work(&runs), CELL, "tt").unwrap_err());
+            println!("  {error}");
+            assert!(error.contains("pins at tt_025C_1v80 were measured at"), "{error}");
+        }
+        assert!(measured_at(&charge_work(&[]), CELL, "tt").unwrap().is_empty());
     }
 
     #[test]
@@ -1228,7 +1690,7 @@ pub(crate) mod tests {
         reversed.arcs[1].targets.reverse();
         reversed.arcs[1].targets[0].worst_ratio = 0.9;
         let build = fixture("pairs", &reversed);
-        let models = CellModels::open(&build, CELL, &expected()).unwrap();
+        let models = CellModels::open(&build, &kit_cell(), &expected()).unwrap();
         let enable = models.summary.arc(ENABLE_ARC).unwrap();
         let names = |edge: Edge| -> Vec<String> {
             enable

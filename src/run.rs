@@ -9,7 +9,7 @@ use std::path::Path;
 /// The stages of `guts run` in order
 pub fn run(config: Config, cells: &[String], arcs: &[String], jobs: usize, build: &Path) -> Result<()> {
     let shipped = plan::Shipped::read(&config)?;
-    let expected = liberty::build::expected(&shipped.header, &shipped.process, &config.disable.criteria())?;
+    let expected = liberty::build::expected(&shipped.header, &shipped.process, &config)?;
     let work = plan::characterisation(&config, &shipped, cells, arcs)?;
     let simulator = Simulator::open(&shipped.kit, &shipped.header, &shipped.process, build, jobs)?;
     let answers = simulator.run(&work.testbenches, "guts run")?;

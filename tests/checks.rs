@@ -67,7 +67,7 @@ fn every_own_check_reads_the_kits_netlist() {
     assert!(benches.iter().all(|bench| bench.netlist() == Netlist::Kit), "check z-capacitance");
 
     // the table check includes the kit's file itself and holds no subcircuit of its own
-    let (decks, _) = tables::benches(&config, &shipped.kit, &build).unwrap();
+    let (decks, _) = tables::benches(&config, &shipped, &build).unwrap();
     assert!(!decks.is_empty());
     let include = format!(".include {}", shipped.kit.spice().display());
     for bench in &decks {
@@ -82,6 +82,37 @@ fn every_own_check_reads_the_kits_netlist() {
     assert!(!build.join("netlists").exists(), "the kit's netlist made a working copy");
     subcircuit(&shipped.kit, &build, cell, Netlist::Working).unwrap();
     assert!(build.join("netlists").join(format!("{cell}.spice")).is_file());
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_liberty_check_refuses_a_library_written_at_other_conditions() {
+    println!("checks: guts__tt_025C_1v80.lib written at 1.60 V and 100 C is refused by every check that reads it");
+    let typical = "    nom_voltage : 1.8000000000;\n    nom_temperature : 25.0000000000;\n    \
+                   operating_conditions (\"tt_025C_1v80\") {\n        process : 1.0000000000;\n        \
+                   voltage : 1.8000000000;\n        temperature : 25.0000000000;\n";
+    let hot = typical.replace("1.8000000000", "1.6000000000").replace("25.0000000000", "100.0000000000");
+    let build = written_build("hot-library");
+    let path = build.join("liberty/guts__tt_025C_1v80.lib");
+    let text = std::fs::read_to_string(&path).unwrap();
+    assert_eq!(text.matches(typical).count(), 1, "the sample's header has moved");
+    std::fs::write(&path, text.replace(typical, &hot)).unwrap();
+
+    // run each check on it
+    for check in
+        [&["check", "kit-disable"][..], &["check", "z-capacitance", "--jobs", "1"], &["check", "tables", "--jobs", "1"]]
+    {
+        let (passed, printed) = guts(check, &build);
+        println!("  {}: {}", check[1], printed.lines().last().unwrap_or(""));
+        assert!(!passed, "{}: {printed}", check[1]);
+        assert!(
+            printed.contains("written for other conditions than corner tt_025C_1v80 (process tt, 1.8 V, 25 C)")
+                && printed.contains("nom_voltage 1.6 against 1.8"),
+            "{}: {printed}",
+            check[1]
+        );
+        assert!(!build.join("runs").exists() && !build.join("cache").exists(), "{} simulated", check[1]);
+    }
     std::fs::remove_dir_all(&build).unwrap();
 }
 
@@ -151,9 +182,10 @@ fn without(text: &str, timing_type: &str) -> String {
 fn tristate_check_decks_read_the_kits_netlist() {
     println!("check tables: the combinational, enable and disable decks include the kit's SPICE file");
     let config = Config::embedded().unwrap();
-    let kit = Kit::from_env().unwrap();
+    let shipped = Shipped::read(&config).unwrap();
+    let kit = &shipped.kit;
     let build = case_build("tristate-decks", &case());
-    let (benches, _) = tables::benches(&config, &kit, &build).unwrap();
+    let (benches, _) = tables::benches(&config, &shipped, &build).unwrap();
 
     // one deck a group, each with its own title
     let titles: Vec<&str> = benches.iter().map(|bench| bench.deck.lines().next().unwrap()).collect();
@@ -202,7 +234,7 @@ fn tristate_check_decks_read_the_kits_netlist() {
 fn disable_transitions_that_are_not_scalar_zero_fail_the_table_check() {
     println!("check tables: a disable transition that is not scalar zero fails, and its cell tables are still run");
     let config = Config::embedded().unwrap();
-    let kit = Kit::from_env().unwrap();
+    let shipped = Shipped::read(&config).unwrap();
     let scalar = "rise_transition (\"scalar\") {\n                    values (\"0.0000000000\");";
     let grid = "rise_transition (\"guts_3x3\") {\n                    index_1 (\"0.0100000000, 0.1200000000, 1.5000000000\");\n                    \
                 index_2 (\"0.0020000000, 0.0100000000, 0.0800000000\");\n                    \
@@ -218,7 +250,7 @@ fn disable_transitions_that_are_not_scalar_zero_fail_the_table_check() {
         ),
     ] {
         let build = case_build(&format!("transition-{what}"), &text);
-        let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
+        let (benches, groups) = tables::benches(&config, &shipped, &build).unwrap();
         println!("  {what}: {:?}", groups[2].problems());
         assert!(groups[..2].iter().all(|group| group.problems().is_empty()));
         assert_eq!(groups[2].problems().len(), 1);
@@ -244,7 +276,7 @@ fn disable_transitions_that_are_not_scalar_zero_fail_the_table_check() {
 fn swapped_or_missing_tables_are_failures_and_the_rest_still_runs() {
     println!("check tables: enable and disable types swapped, and a missing enable table");
     let config = Config::embedded().unwrap();
-    let kit = Kit::from_env().unwrap();
+    let shipped = Shipped::read(&config).unwrap();
 
     // swap the two timing types
     let swapped = case()
@@ -252,7 +284,7 @@ fn swapped_or_missing_tables_are_failures_and_the_rest_still_runs() {
         .replace("\"three_state_disable\"", "\"three_state_enable\"")
         .replace("\"swap\"", "\"three_state_disable\"");
     let build = case_build("swapped", &swapped);
-    let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
+    let (benches, groups) = tables::benches(&config, &shipped, &build).unwrap();
     for (group, bench) in groups.iter().zip(&benches).skip(1) {
         println!("  {}: {} runs, {:?}", bench.name, bench.runs.len(), group.problems());
         assert!(group.problems().iter().any(|problem| problem.contains("but the three_state function")));
@@ -268,7 +300,7 @@ fn swapped_or_missing_tables_are_failures_and_the_rest_still_runs() {
                  values (\"0.0410000000, ";
     let text = replaced(table, &table.replace("cell_fall", "cell_fall_gone"));
     let build = case_build("missing-enable-table", &text);
-    let (benches, groups) = tables::benches(&config, &kit, &build).unwrap();
+    let (benches, groups) = tables::benches(&config, &shipped, &build).unwrap();
     println!("  {}: {} runs, {:?}", benches[1].name, benches[1].runs.len(), groups[1].problems());
     // A fall transition without its delay table is a failure, and the rise edge still runs.
     assert_eq!(

@@ -98,7 +98,7 @@ fn benchmark_counts_past_the_limit_are_refused() {
         assert!(stderr.contains("--benchmark") && stderr.contains(&most), "the message must name the limit: {stderr}");
     }
 
-    // The limit itself passes the parser and fails on the cell, which has no models.
+    // The limit itself passes the parser and fails on the cell, which the kit does not ship.
     let build = folder("benchmark-most");
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))
         .args(["delay", "sky130_fd_sc_hd__ebufn_0", "--related", "A", "--type", "combinational"])
@@ -110,7 +110,7 @@ fn benchmark_counts_past_the_limit_are_refused() {
     let stderr = String::from_utf8_lossy(&output.stderr);
     println!("  --benchmark {most}: {}", stderr.lines().last().unwrap_or(""));
     assert_eq!(output.status.code(), Some(1), "{stderr}");
-    assert!(stderr.contains("no models of sky130_fd_sc_hd__ebufn_0"), "{stderr}");
+    assert!(stderr.contains("cell sky130_fd_sc_hd__ebufn_0 is not in library"), "{stderr}");
 
     // refuse past the limit in the library too
     let config = guts::config::Config::embedded().unwrap();

@@ -52,8 +52,8 @@ fn query(cell: &str, related: &str, timing_type: &str, condition: [f64; 4]) -> Q
 }
 
 fn committed(cell: &str) -> CellModels {
-    let expected = delay::expected(&Config::embedded().unwrap()).unwrap();
-    CellModels::open(Path::new("/nonexistent/guts-build"), cell, &expected).expect("committed models")
+    let (expected, shipped) = delay::expected(&Config::embedded().unwrap(), cell).unwrap();
+    CellModels::open(Path::new("/nonexistent/guts-build"), &shipped, &expected).expect("committed models")
 }
 
 fn z_of(cell: &str) -> f64 {
@@ -434,6 +434,59 @@ fn every_reader_refuses_a_tristate_output_without_a_z_capacitance_above_zero() {
         }
     });
     all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "pin Z at tt_025C_1v80 has a capacitance of 0 pF");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_capacitances_measured_at_other_conditions_than_the_corner() {
+    println!("readers: ebufn_1's capacitances recorded at tt_025C_1v80 but at 1.60 V and 100 C are refused");
+    let build = copy_of("hot-corner", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        summary["conditions"]["tt_025C_1v80"]["supply"] = 1.6.into();
+        summary["conditions"]["tt_025C_1v80"]["temperature"] = 100.0.into();
+    });
+    let said = readers(&build, EBUFN_1, "A", "combinational");
+    all_refuse(&said, "capacitances at tt_025C_1v80 were measured at process tt, 1.6 V, 100 C");
+    all_refuse(&said, "but the configured corner tt_025C_1v80 is at process tt, 1.8 V, 25 C");
+    std::fs::remove_dir_all(&build).unwrap();
+
+    let build = copy_of("no-conditions", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        summary.as_object_mut().unwrap().remove("conditions");
+    });
+    all_refuse(&readers(&build, EBUFN_1, "A", "combinational"), "missing field `conditions`");
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_a_z_state_with_the_driver_on() {
+    println!("readers: a Z state {{A: 1, TE_B: 0}} of 6 fF added to ebufn_1's summary is refused by every reader");
+    let build = copy_of("driver-on", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        let states = summary["capacitance"]["tt_025C_1v80"]["Z"]["states"].as_array_mut().unwrap();
+        states.push(
+            serde_json::json!({"inputs": {"A": true, "TE_B": false}, "rising_ramp": 0.006, "falling_ramp": 0.006}),
+        );
+    });
+    all_refuse(
+        &readers(&build, EBUFN_1, "A", "combinational"),
+        "Z state {A: 1, TE_B: 0} of output Z at tt_025C_1v80 leaves the driver on",
+    );
+    std::fs::remove_dir_all(&build).unwrap();
+}
+
+#[test]
+fn every_reader_refuses_a_tristate_output_stripped_of_its_arcs_and_z() {
+    println!("readers: ebufn_1's summary without the TE_B arcs and Z is refused, because the kit tri-states Z");
+    let build = copy_of("no-enable", &[EBUFN_1]);
+    edit_summary(&build, EBUFN_1, |summary| {
+        summary["arcs"].as_array_mut().unwrap().retain(|arc| arc["related_pin"] != "TE_B");
+        summary["capacitance"]["tt_025C_1v80"].as_object_mut().unwrap().remove("Z");
+    });
+    all_refuse(
+        &readers(&build, EBUFN_1, "A", "combinational"),
+        "tri-state output Z has no Z capacitance at tt_025C_1v80",
+    );
     std::fs::remove_dir_all(&build).unwrap();
 }
 

@@ -154,13 +154,14 @@ pub fn table_edge(high: bool) -> Edge {
 /// Whether a driver's 0 to Z and 1 to Z disable tables are written, read from the models that
 /// `guts delay` would serve (build/models, else the committed models) by the write rule of the
 /// Liberty writer. A driver without models or with other than one disable arc is refused.
-pub fn written_edges(build: &Path, cell: &str, expected: &Expected) -> Result<[bool; 2]> {
-    let models = CellModels::open(build, cell, expected)?;
+pub fn written_edges(build: &Path, cell: &Cell, expected: &Expected) -> Result<[bool; 2]> {
+    let models = CellModels::open(build, &crate::liberty::build::kit_cell(cell), expected)?;
     let arcs: Vec<&ArcSummary> =
         models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable").collect();
     ensure!(
         arcs.len() == 1,
-        "the models of {cell} in {} hold {} disable arcs, and the check takes one",
+        "the models of {} in {} hold {} disable arcs, and the check takes one",
+        cell.name,
         models.folder.display(),
         arcs.len()
     );
@@ -320,10 +321,10 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     }
 
     // read which disable tables each driver's models write
-    let expected = crate::liberty::build::expected(&header, &shipped.process, &config.disable.criteria())?;
+    let expected = crate::liberty::build::expected(&header, &shipped.process, &config)?;
     let mut written = Vec::new();
     for cell in &cells {
-        let states = written_edges(build, &cell.name, &expected)
+        let states = written_edges(build, cell, &expected)
             .with_context(|| format!("guts check disable-criterion: the written disable tables of {}", cell.name))?;
         written.push((cell.name.clone(), states));
     }
@@ -880,8 +881,17 @@ mod tests {
         std::fs::create_dir_all(&build).unwrap();
         let facts = crate::models::tests::facts();
         let released = crate::models::Released::of(&Config::embedded().unwrap().disable.criteria()).unwrap();
-        let expected = Expected { process: "tt".into(), facts, released };
-        let result = written_edges(&build, "sky130_fd_sc_hd__ebufn_2", &expected);
+        let corners = Expected::corners_of(&Config::embedded().unwrap());
+        let expected = Expected { process: "tt".into(), facts, released, corners };
+        let driver = Cell {
+            name: "sky130_fd_sc_hd__ebufn_2".into(),
+            area: 0.0,
+            dont_use: false,
+            notes: Vec::new(),
+            pg_pins: Vec::new(),
+            pins: Vec::new(),
+        };
+        let result = written_edges(&build, &driver, &expected);
         println!("  {:#}", result.as_ref().unwrap_err());
         assert!(result.is_err());
         let _ = std::fs::remove_dir_all(&build);

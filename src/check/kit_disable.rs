@@ -347,18 +347,19 @@ fn report(build: &Path, corner: &str, drivers: &[Driver]) -> Result<()> {
 pub fn run(config: Config, build: &Path) -> Result<()> {
     let name = "guts check kit-disable";
     let corner = &config.reference_corner;
-    ensure!(
-        config.corner.iter().any(|written| &written.name == corner),
-        "{name}: the reference corner {corner} is not a written corner"
-    );
+    let configured = config
+        .corner
+        .iter()
+        .find(|written| &written.name == corner)
+        .with_context(|| format!("{name}: the reference corner {corner} is not a written corner"))?;
 
-    // read the written library and the configured cells as shipped
-    let (written_header, written_cells) = written(build, corner)?;
+    // read the configured cells as shipped and the written library
     let kit = Kit::from_env()?;
     let path = kit.liberty(corner);
     eprintln!("{name}: reading {}", path.display());
     let names: Vec<&str> = config.cells.iter().map(String::as_str).collect();
     let (shipped_header, shipped_cells) = read_file(&path, &names)?;
+    let (written_header, written_cells) = written(build, configured, shipped_header.nom_process)?;
 
     // refuse a configured driver that cannot be judged
     let absent = absent_drivers(&shipped_cells, &written_cells);
@@ -375,10 +376,14 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
     // list the disable tables left out under the write rule, from the summaries of the cells
     // that lack one
     let process = plan::process(&config, &kit::model_sections(&kit.model_library())?)?;
-    let expected = liberty::build::expected(&shipped_header, &process, &config.disable.criteria())?;
+    let expected = liberty::build::expected(&shipped_header, &process, &config)?;
     let mut missed = Vec::new();
     for cell in written_cells.iter().filter(|cell| lacks_a_disable_table(cell)) {
-        let models = CellModels::open(build, &cell.name, &expected)?;
+        let kit_cell = shipped_cells
+            .iter()
+            .find(|shipped| shipped.name == cell.name)
+            .with_context(|| format!("{name}: {} is written but not shipped", cell.name))?;
+        let models = CellModels::open(build, &liberty::build::kit_cell(kit_cell), &expected)?;
         for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
             for edge in [Edge::Rise, Edge::Fall] {
                 if let Some(ratio) = arc.edge_ratio(edge).filter(|ratio| *ratio > 1.0) {

@@ -661,12 +661,13 @@ impl Group {
 
 /// The check's testbenches of every tri-state timing group of the written
 /// libraries, one run for each point, state and output edge
-pub fn benches(config: &Config, kit: &Kit, build: &Path) -> Result<(Vec<Bench>, Vec<Group>)> {
+pub fn benches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(Vec<Bench>, Vec<Group>)> {
+    let kit = &shipped.kit;
     let criteria = config.disable.criteria();
     let mut benches = Vec::new();
     let mut groups = Vec::new();
     for corner in &config.corner {
-        let (header, cells) = written(build, &corner.name)?;
+        let (header, cells) = written(build, corner, shipped.header.nom_process)?;
         for cell in &cells {
             for pin in cell.pins.iter().filter(|pin| pin.three_state.is_some()) {
                 let z =
@@ -779,7 +780,7 @@ pub fn run(config: Config, jobs: usize, build: &Path) -> Result<()> {
     // plan the check's own runs
     let bound = use_bound(&config)?;
     let shipped = Shipped::read(&config)?;
-    let (benches, groups) = benches(&config, &shipped.kit, build)?;
+    let (benches, groups) = benches(&config, &shipped, build)?;
     ensure!(!benches.is_empty(), "guts check tables: the written libraries hold no tri-state table");
 
     // simulate and compare

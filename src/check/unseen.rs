@@ -7,7 +7,7 @@ use crate::config::Config;
 use crate::fit::Model;
 use crate::liberty;
 use crate::measure;
-use crate::models::CellModels;
+use crate::models::{CellModels, KitCell};
 use crate::plan::arcs::Arc;
 use crate::plan::sample::{self, Set};
 use crate::plan::{Netlist, Shipped, Testbench};
@@ -26,10 +26,10 @@ pub type Checked = (String, Arc, Vec<Condition>, Vec<Model>, Vec<Edge>);
 pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(Vec<Testbench>, Vec<Checked>)> {
     let mut checked: Vec<Checked> = Vec::new();
     let mut testbenches = Vec::new();
-    let expected = liberty::build::expected(&shipped.header, &shipped.process, &config.disable.criteria())?;
+    let expected = liberty::build::expected(&shipped.header, &shipped.process, config)?;
     for cell in &config.cells {
         let plan = shipped.plan(cell)?;
-        let models = CellModels::open(build, cell, &expected)?;
+        let models = CellModels::open(build, &KitCell::of(plan), &expected)?;
         let settle = config.settle.get(cell).with_context(|| format!("no settle estimate for {cell}"))?;
         for arc in &plan.arcs {
             // take the edges that guts delay serves, every written edge among them

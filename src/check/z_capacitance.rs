@@ -26,7 +26,7 @@ pub fn testbenches(config: &Config, shipped: &Shipped, build: &Path) -> Result<(
     let mut pins = Vec::new();
     let mut testbenches = Vec::new();
     for corner in &config.corner {
-        let (header, cells) = written(build, &corner.name)?;
+        let (header, cells) = written(build, corner, shipped.header.nom_process)?;
         for cell in &cells {
             let Ok(plan) = shipped.plan(&cell.name) else {
                 bail!("{} in the written Liberty is not in the configuration", cell.name)

@@ -6,8 +6,7 @@ use super::{Cell, Direction, DriverWaveform, Header, Pin, Table, TimingGroup, Ti
 use crate::bound::Bound;
 use crate::config::{self, Config};
 use crate::kit::{self, Kit};
-use crate::criterion::Criteria;
-use crate::models::{CellModels, Expected, Facts, Released, FACT_TOLERANCE};
+use crate::models::{CellModels, Expected, Facts, KitCell, Released, FACT_TOLERANCE};
 use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -78,7 +77,7 @@ pub fn cell(
         let z = models.z_capacitance(&corner.name, &source.name)?;
         ensure!(
             source.three_state.is_none() || z > 0.0,
-            "{name} pin {} is a tri-state output, but its models hold no enable or disable arc to give its Z capacitance",
+            "{name} pin {} is a tri-state output, but its models give it no Z capacitance",
             source.name
         );
 
@@ -242,10 +241,26 @@ pub fn facts(header: &Header) -> Result<Facts> {
     })
 }
 
-/// What models must have been measured under to be read with a header at a process and with the
-/// configured disable criteria
-pub fn expected(header: &Header, process: &str, disable: &Criteria) -> Result<Expected> {
-    Ok(Expected { process: process.to_string(), facts: facts(header)?, released: Released::of(disable)? })
+/// What models must have been measured under to be read with a header at a process, with the
+/// configured disable criteria and at the configured corners
+pub fn expected(header: &Header, process: &str, config: &Config) -> Result<Expected> {
+    Ok(Expected {
+        process: process.to_string(),
+        facts: facts(header)?,
+        released: Released::of(&config.disable.criteria())?,
+        corners: Expected::corners_of(config),
+    })
+}
+
+/// Pins of a shipped cell that its models are held against
+pub fn kit_cell(shipped: &Cell) -> KitCell {
+    let inputs = shipped.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone());
+    let outputs = shipped
+        .pins
+        .iter()
+        .filter(|pin| matches!(pin.direction, Direction::Output | Direction::Inout))
+        .map(|pin| (pin.name.clone(), pin.three_state.clone()));
+    KitCell { name: shipped.name.clone(), inputs: inputs.collect(), outputs: outputs.collect() }
 }
 
 pub fn library_path(build: &Path, corner: &str) -> PathBuf {
@@ -272,10 +287,10 @@ pub fn write_corners(
     let mut misses = Vec::new();
     for corner in &config.corner {
         // build every cell
-        let expected = expected(header, &corner.process, &config.disable.criteria())?;
+        let expected = expected(header, &corner.process, config)?;
         let mut cells = Vec::new();
         for source in shipped {
-            let models = CellModels::open(build, &source.name, &expected)?;
+            let models = CellModels::open(build, &kit_cell(source), &expected)?;
             let area = kit::lef_area(&kit.lef(), &source.name)?;
             let (written, mut missed) = cell(header, corner, source, &models, area, refinement)?;
             cells.extend(written);
@@ -310,7 +325,7 @@ mod tests {
     use crate::fit::{Basis, Bounds, Figures, Model, Range, Transform, KIND};
     use crate::liberty::read::read_file;
     use crate::measure::{PinCapacitance, StateCapacitance};
-    use crate::models::{ArcSummary, CellSummary, NotBuilt};
+    use crate::models::{ArcSummary, CellSummary, CornerConditions, NotBuilt};
     use crate::target::TARGETS;
 
     const DATA_ARC: &str = "A_Y_combinational_positive_unate";
@@ -415,18 +430,28 @@ mod tests {
         }
 
         // summarise the two arcs
-        let pin = |mean: f64| PinCapacitance {
-            states: vec![StateCapacitance { inputs: BTreeMap::new(), rising_ramp: mean, falling_ramp: mean }],
+        let pin = |mean: f64, inputs: &[(&str, bool)]| PinCapacitance {
+            states: vec![StateCapacitance {
+                inputs: inputs.iter().map(|(name, level)| (name.to_string(), *level)).collect(),
+                rising_ramp: mean,
+                falling_ramp: mean,
+            }],
         };
-        let capacitance = [("A", pin(0.002)), ("EN_B", pin(0.003)), ("Y", pin(0.001))]
-            .into_iter()
-            .map(|(name, value)| (name.to_string(), value))
-            .collect();
+        let capacitance = [
+            ("A", pin(0.002, &[("EN_B", false)])),
+            ("EN_B", pin(0.003, &[("A", false)])),
+            ("Y", pin(0.001, &[("A", false), ("EN_B", true)])),
+        ]
+        .into_iter()
+        .map(|(name, value)| (name.to_string(), value))
+        .collect();
+        let typical = CornerConditions { process: "tt".to_string(), supply: 1.8, temperature: 25.0 };
         let summary = CellSummary {
             generated: "fixture".to_string(),
             cell: "tbuf_demo".to_string(),
             process: expected().process,
             facts: expected().facts,
+            conditions: [("tt_025C_1v80".to_string(), typical)].into_iter().collect(),
             capacitance: [("tt_025C_1v80".to_string(), capacitance)].into_iter().collect(),
             arcs: vec![
                 arc(DATA_ARC, "A", "combinational", "positive_unate", [0.4, 0.5, 0.6, 0.7]),
@@ -434,7 +459,13 @@ mod tests {
             ],
             not_built: Vec::new(),
         };
-        CellModels::from_summary(folder.to_path_buf(), summary, &expected()).unwrap()
+        CellModels::from_summary(folder.to_path_buf(), summary, &kit_cell(&tbuf_demo()), &expected()).unwrap()
+    }
+
+    // tbuf_demo as small.lib ships it.
+    fn tbuf_demo() -> Cell {
+        let small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/small.lib");
+        read_file(&small, &["tbuf_demo"]).unwrap().1.remove(0)
     }
 
     // Facts of a header with the thresholds of the kit and a straight ramp.
@@ -450,7 +481,7 @@ mod tests {
             slew_lower_fall: 20.0,
             slew_upper_fall: 80.0,
         };
-        super::expected(&header, "tt", &crate::config::Config::embedded().unwrap().disable.criteria()).unwrap()
+        super::expected(&header, "tt", &crate::config::Config::embedded().unwrap()).unwrap()
     }
 
     // The header of small.lib, its driver waveform made a straight ramp of slew over 0.6.
@@ -568,6 +599,36 @@ mod tests {
         let marked = marked.expect("the cell is written");
         assert!(misses.is_empty() && marked.dont_use);
         assert_eq!(marked.notes, ["Left out: EN_B_Y_three_state_disable, not built yet"]);
+    }
+
+    #[test]
+    fn a_tristate_output_whose_models_give_no_z_is_refused() {
+        println!("build: a shipped tri-state output is refused where its models give it no Z capacitance");
+        let small = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/small.lib");
+        let (header, shipped) = read_file(&small, &["tbuf_demo"]).unwrap();
+        let corner =
+            config::Corner { name: "tt_025C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 25.0 };
+        let refinement = Refinement { centre: Bound::new(0.01, 0.0005).unwrap(), max_points: 20 };
+        let folder = std::env::temp_dir().join(format!("guts-build-z-{}", std::process::id()));
+
+        // read the data arc against a kit cell that does not tri-state Y
+        let mut summary = models(&folder, [0.5, 0.6, 0.7, 0.8]).summary;
+        summary.arcs.retain(|arc| arc.timing_type == "combinational");
+        summary.capacitance.values_mut().for_each(|pins| {
+            pins.remove("Y");
+        });
+        let mut plain = tbuf_demo();
+        plain.pins.iter_mut().for_each(|pin| pin.three_state = None);
+        let models = CellModels::from_summary(folder.clone(), summary.clone(), &kit_cell(&plain), &expected()).unwrap();
+        assert_eq!(models.z_capacitance("tt_025C_1v80", "Y").unwrap(), 0.0);
+
+        // build the shipped tri-state cell from them
+        let result = cell(&header, &corner, &shipped[0], &models, 4.25, refinement);
+        let error = format!("{:#}", result.err().expect("a cell without its Z capacitance was built"));
+        println!("  {error}");
+        assert!(error.contains("pin Y is a tri-state output, but its models give it no Z capacitance"), "{error}");
+        assert!(CellModels::from_summary(folder.clone(), summary, &kit_cell(&tbuf_demo()), &expected()).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
