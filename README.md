@@ -112,13 +112,15 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | path under the build folder | contents |
 |---|---|
 | `liberty/guts__CORNER.lib` | the Liberty file of each corner |
-| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the process and the header facts that the models were measured under, the pin capacitances of each state, the sample range of each arc and the figures of every fit |
+| `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the process and the header facts that the models were measured under, the pin capacitances of each state with the process, supply and temperature of each corner at which they were measured, the sample range of each arc and the figures of every fit |
 | `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
 | `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
 | `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included |
 | `report/failed.txt` | the failed runs, when there are any |
 | `report/check_*.md` | every value that an own check compared |
 | `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |
+
+Every command that reads `cell.json` refuses a summary whose capacitances at a corner were measured at another process, supply or temperature than the configured corner of that name, and names both. It also holds the summary against the cell in the kit's Liberty: each Z state must turn the driver off by the output's `three_state` function, and each output that the kit tri-states must have its Z capacitance, whatever arcs the summary holds. The checks that read `liberty/guts__CORNER.lib` (tables, kit-disable and z-capacitance) refuse a library whose name, `nom_voltage`, `nom_temperature` or default operating conditions differ from the configured corner, or whose process figures differ from the kit's `nom_process`.
 
 The write rule is applied to each output edge of an arc. An edge whose models miss it is left out of the Liberty with its tables and listed in `signoff/pending` by arc and edge with its error, and an arc whose edges both miss has no timing group. Its cell is still written, so the arcs and edges that pass can be read, but it carries `dont_use : true` and a comment in its group that names each edge left out, because OpenSTA drops the paths through a missing arc without a word.
 
