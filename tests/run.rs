@@ -4,7 +4,7 @@ use guts::config::{Config, DEFAULT};
 use guts::fit::arc::{characterisation, ArcFit};
 use guts::liberty::build::{expected, write_corners};
 use guts::measure::{Capacitances, Measured, Row};
-use guts::models::{self, CellModels};
+use guts::models::{self, CellModels, KitCell};
 use guts::plan::waveform::Waveform;
 use guts::plan::{self, Characterisation, Shipped};
 use guts::report::{self, Staging};
@@ -216,7 +216,7 @@ fn a_whole_run_replaces_models_library_and_report_together() {
     println!("guts run's write stage on ebufn_1's data arc: a Liberty write that fails changes nothing, one that passes replaces all");
     let config = small_config();
     let shipped = Shipped::read(&config).unwrap();
-    let expected = expected(&shipped.header, &shipped.process, &config.disable.criteria()).unwrap();
+    let expected = expected(&shipped.header, &shipped.process, &config).unwrap();
     let (work, fits) = smooth_fit(&config, &shipped, 2);
     let build = earlier_build("whole-run");
     let program = Path::new(env!("CARGO_BIN_EXE_guts"));
@@ -347,8 +347,9 @@ fn a_store_records_the_digest_of_every_model_file() {
     let config = small_config();
     let shipped = Shipped::read(&config).unwrap();
     let (work, fits) = smooth_fit(&config, &shipped, 1);
-    let expected = expected(&shipped.header, &shipped.process, &config.disable.criteria()).unwrap();
-    let committed = CellModels::open(Path::new("/nonexistent/guts-build"), EBUFN_1, &expected).unwrap();
+    let expected = expected(&shipped.header, &shipped.process, &config).unwrap();
+    let kit = KitCell::of(shipped.plan(EBUFN_1).unwrap());
+    let committed = CellModels::open(Path::new("/nonexistent/guts-build"), &kit, &expected).unwrap();
     let capacitance = committed.summary.capacitance.clone();
 
     // store the fitted arc beside the committed others
@@ -372,7 +373,7 @@ fn a_store_records_the_digest_of_every_model_file() {
     assert_ne!(summary.sha256, committed.summary.sha256, "the fitted arc's files are new");
 
     // read every stored file
-    let stored = CellModels::open(&build, EBUFN_1, &expected).unwrap();
+    let stored = CellModels::open(&build, &kit, &expected).unwrap();
     assert_eq!(stored.folder, build.join("models"));
     for arc in &stored.summary.arcs {
         for &(edge, quantity) in arc.target_list() {
