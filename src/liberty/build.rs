@@ -618,6 +618,7 @@ mod tests {
         // read the data arc against a kit cell that does not tri-state Y
         let mut summary = models(&folder, [0.5, 0.6, 0.7, 0.8]).summary;
         summary.arcs.retain(|arc| arc.timing_type == "combinational");
+        summary.record_digests(&folder).unwrap();
         summary.capacitance.values_mut().for_each(|pins| {
             pins.remove("Y");
         });
