@@ -12,6 +12,21 @@ pub const DEFAULT: &str = include_str!("../config/default.toml");
 /// corners of the slew and load plane and one point on each edge
 pub const FIXED_POINTS: usize = 8;
 
+/// Most runs that one `guts run` may plan
+pub const MOST_RUNS: usize = 1_000_000;
+
+/// Most drawn points of one condition, of one dense region at one condition, and unseen points of
+/// one arc. Sampling checks every new point against those before it, so each is kept well under
+/// the run limit.
+pub const MOST_POINTS: usize = 10_000;
+
+/// Most points on a written table axis
+pub const MOST_TABLE_POINTS: usize = 256;
+
+/// Most biases of the AC capacitance and slews a decade of the disable sweep
+pub const MOST_BIASES: usize = 100;
+pub const MOST_SWEEP_PER_DECADE: usize = 100;
+
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -35,6 +50,89 @@ pub struct Corner {
     pub process: String,
     pub voltage: f64,
     pub temperature: f64,
+}
+
+/// Process, temperature and supply that a corner's name states, as in tt_025C_1v80 or ss_n40C_1v60
+#[derive(Debug, Clone, PartialEq)]
+pub struct CornerName {
+    pub process: String,
+    /// C
+    pub temperature: i64,
+    /// Hundredths of a volt
+    pub supply: u64,
+}
+
+impl CornerName {
+    pub fn parse(name: &str) -> Result<CornerName> {
+        let garbled = || format!("{name} is not a corner name of the form tt_025C_1v80 or ss_n40C_1v60");
+        let fields: Vec<&str> = name.split('_').collect();
+        let [process, temperature, supply] = fields[..] else { bail!(garbled()) };
+
+        // read the process
+        ensure!(!process.is_empty() && process.bytes().all(|byte| byte.is_ascii_lowercase()), garbled());
+
+        // read the temperature, n for a minus sign
+        let degrees = temperature.strip_suffix('C').with_context(garbled)?;
+        let (sign, digits) = match degrees.strip_prefix('n') {
+            Some(digits) => (-1, digits),
+            None => (1, degrees),
+        };
+        ensure!(!digits.is_empty() && digits.bytes().all(|byte| byte.is_ascii_digit()), garbled());
+        let temperature = sign * digits.parse::<i64>().with_context(garbled)?;
+
+        // read the supply, v for the decimal point
+        let (volts, hundredths) = supply.split_once('v').with_context(garbled)?;
+        let digits = |text: &str| !text.is_empty() && text.bytes().all(|byte| byte.is_ascii_digit());
+        ensure!(digits(volts) && digits(hundredths) && hundredths.len() == 2, garbled());
+        let supply = volts
+            .parse::<u64>()
+            .ok()
+            .and_then(|volts| volts.checked_mul(100)?.checked_add(hundredths.parse().ok()?))
+            .with_context(garbled)?;
+
+        // Refuse another spelling of the same figures (25C, n040C, 01v80), so that one corner has
+        // one name.
+        let parsed = CornerName { process: process.to_string(), temperature, supply };
+        ensure!(parsed.to_string() == name, "{}, which is spelled {parsed}", garbled());
+        Ok(parsed)
+    }
+}
+
+impl std::fmt::Display for CornerName {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        let temperature = match self.temperature {
+            degrees if degrees < 0 => format!("n{:02}", -degrees),
+            degrees => format!("{degrees:03}"),
+        };
+        write!(formatter, "{}_{temperature}C_{}v{:02}", self.process, self.supply / 100, self.supply % 100)
+    }
+}
+
+impl Corner {
+    /// Refuse a name that states another process, temperature or supply than the corner's
+    fn check_name(&self, index: usize) -> Result<()> {
+        let named = CornerName::parse(&self.name).with_context(|| format!("corner[{index}].name"))?;
+        let name = &self.name;
+        ensure!(
+            named.process == self.process,
+            "corner[{index}].process: {name} names process {}, but the corner has process {}",
+            named.process,
+            self.process
+        );
+        ensure!(
+            named.temperature as f64 == self.temperature,
+            "corner[{index}].temperature: {name} names {} C, but the corner has temperature {} C",
+            named.temperature,
+            self.temperature
+        );
+        ensure!(
+            named.supply as f64 / 100.0 == self.voltage,
+            "corner[{index}].voltage: {name} names {} V, but the corner has voltage {} V",
+            named.supply as f64 / 100.0,
+            self.voltage
+        );
+        Ok(())
+    }
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -204,6 +302,7 @@ impl Config {
             crate::kit::check_name(cell).context("cells")?;
             ensure!(self.settle.contains_key(cell), "settle.{cell}: cell {cell} has no settling estimate");
         }
+        once("cells", &self.cells)?;
 
         // check the ranges
         for (key, [low, high]) in [("range.supply", self.range.supply), ("range.temperature", self.range.temperature)] {
@@ -215,8 +314,8 @@ impl Config {
         }
 
         // check the corners
-        for corner in &self.corner {
-            crate::kit::check_name(&corner.name).context("corner.name")?;
+        for (index, corner) in self.corner.iter().enumerate() {
+            crate::kit::check_name(&corner.name).with_context(|| format!("corner[{index}].name"))?;
             ensure!(
                 within(corner.voltage, self.range.supply),
                 "corner {}: voltage {} V lies outside range.supply",
@@ -229,7 +328,16 @@ impl Config {
                 corner.name,
                 corner.temperature
             );
+            corner.check_name(index)?;
         }
+        let names: Vec<String> = self.corner.iter().map(|corner| corner.name.clone()).collect();
+        once("corner.name", &names)?;
+        ensure!(
+            names.contains(&self.reference_corner),
+            "reference_corner: {} is not a configured corner, which are {}",
+            self.reference_corner,
+            if names.is_empty() { "none".to_string() } else { names.join(", ") }
+        );
 
         // check the sample
         for &supply in &self.sample.supplies {
@@ -408,12 +516,75 @@ impl Config {
             ensure!(candidates.contains(&criterion), "{key}: {criterion} is not one of the candidates");
         }
 
+        once("disable.study_cells", &disable.study_cells)?;
+        once("disable.report_cells", &disable.report_cells)?;
+        for cell in &disable.report_cells {
+            ensure!(
+                !disable.study_cells.contains(cell),
+                "disable.report_cells: {cell} is also one of disable.study_cells"
+            );
+        }
+
         // check the settling estimates
         for (cell, settle) in &self.settle {
+            ensure!(
+                self.cells.contains(cell) || disable.study_cells.contains(cell) || disable.report_cells.contains(cell),
+                "settle.{cell}: {cell} is neither a configured cell nor a study or report cell of the disable study"
+            );
             settling_time(&format!("settle.{cell}.fixed_ns"), settle.fixed_ns)?;
             settling_time(&format!("settle.{cell}.per_pf_ns"), settle.per_pf_ns)?;
             settling_time(&format!("settle.{cell}.turn_off_ns"), settle.turn_off_ns)?;
         }
+
+        // check the counts
+        let mut counts = vec![
+            ("sample.drawn_per_condition".to_string(), self.sample.drawn_per_condition, MOST_POINTS),
+            ("unseen.points".to_string(), self.unseen.points, MOST_POINTS),
+            ("liberty.max_points".to_string(), self.liberty.max_points, MOST_TABLE_POINTS),
+            ("capacitance.ac_biases".to_string(), self.capacitance.ac_biases, MOST_BIASES),
+            ("disable.sweep_per_decade".to_string(), disable.sweep_per_decade, MOST_SWEEP_PER_DECADE),
+        ];
+        for (index, dense) in self.sample.dense.iter().enumerate() {
+            counts.push((format!("sample.dense[{index}].per_condition"), dense.per_condition, MOST_POINTS));
+        }
+        for (key, count, most) in counts {
+            ensure!(count <= most, "{key}: {count} is above the limit of {most}");
+        }
+        self.check_runs()
+    }
+
+    /// Refuse a configuration whose `guts run` of every cell would plan more than MOST_RUNS runs.
+    /// The figure counts the points of one arc of each cell with one side state, without the
+    /// shipped grid and the dense regions that name arcs, because those need the kit. The plan
+    /// counts the rest before it draws a point.
+    fn check_runs(&self) -> Result<()> {
+        // count the points of one arc of each cell
+        let mut parts = [("sample.drawn_per_condition", 0u64), ("sample.dense", 0u64), ("unseen.points", 0u64)];
+        for cell in &self.cells {
+            for &supply in &self.sample.supplies {
+                for &temperature in &self.sample.temperatures {
+                    parts[0].1 += self.sample.drawn_per_condition as u64;
+                    for dense in &self.sample.dense {
+                        let here = dense.supplies.contains(&supply) && dense.temperatures.contains(&temperature);
+                        let every_arc = dense.arcs.is_empty() && (dense.cells.is_empty() || dense.cells.contains(cell));
+                        if here && every_arc {
+                            parts[1].1 += dense.per_condition as u64;
+                        }
+                    }
+                }
+            }
+            parts[2].1 += self.unseen.points as u64;
+        }
+
+        // name the largest part
+        let total: u64 = parts.iter().map(|(_, count)| count).sum();
+        let key = largest(&parts);
+        ensure!(
+            total <= MOST_RUNS as u64,
+            "{key}: a guts run of the {} configured cells at {} sample conditions plans at least {total} runs, above the limit of {MOST_RUNS}",
+            self.cells.len(),
+            self.sample.supplies.len() * self.sample.temperatures.len()
+        );
         Ok(())
     }
 
@@ -427,6 +598,25 @@ impl Config {
         }
         Ok(self.cells.iter().filter(|cell| cells.contains(cell)).cloned().collect())
     }
+}
+
+/// Key of the largest count, the first of equal ones
+fn largest<'a>(parts: &[(&'a str, u64)]) -> &'a str {
+    let mut best = parts[0];
+    for &part in &parts[1..] {
+        if part.1 > best.1 {
+            best = part;
+        }
+    }
+    best.0
+}
+
+/// Refuse a list that names an entry twice
+fn once(key: &str, names: &[String]) -> Result<()> {
+    for (index, name) in names.iter().enumerate() {
+        ensure!(!names[..index].contains(name), "{key}: {name} is listed twice");
+    }
+    Ok(())
 }
 
 fn settling_time(key: &str, value: f64) -> Result<()> {
@@ -464,6 +654,19 @@ mod tests {
         text.lines().map(|known| if known.starts_with(start) { line } else { known }).collect::<Vec<_>>().join("\n")
     }
 
+    /// The configuration of the four drivers alone, with the given drawn and unseen points. Its
+    /// least run count is 4 cells of 30 sample conditions by the drawn points, the first dense
+    /// region's 12 points at 4 conditions and the unseen points.
+    fn drivers(drawn: usize, unseen: usize) -> String {
+        let text = DEFAULT
+            .replace(", \"sky130_fd_sc_hd__mux2_4\", \"sky130_fd_sc_hd__a2bb2o_1\"]", "]")
+            .replace(", \"sky130_fd_sc_hd__mux2_4\"]", "]")
+            .replace("drawn_per_condition = 24", &format!("drawn_per_condition = {drawn}"))
+            .replace("points = 48", &format!("points = {unseen}"));
+        let (kept, _) = text.split_once("[settle.sky130_fd_sc_hd__a2bb2o_1]").unwrap();
+        kept.to_string()
+    }
+
     #[test]
     fn embedded_default_reads() {
         println!("embedded default");
@@ -491,6 +694,65 @@ mod tests {
         assert_eq!(config.disable.criteria().one_to_z, [Criterion::StartCharge { start_charge: 0.25, window_ns }]);
         assert!(config.disable.candidates().contains(&Criterion::StartCharge { start_charge: 0.25, window_ns }));
         assert_eq!(Criterion::StartCharge { start_charge: 0.25, window_ns }.to_string(), "start charge 25 %");
+    }
+
+    #[test]
+    fn corner_names_are_read_strictly() {
+        println!("corner names: process, temperature with n for a minus sign, supply with v for the point");
+        for (name, process, temperature, supply) in [
+            ("tt_025C_1v80", "tt", 25, 180),
+            ("ss_n40C_1v60", "ss", -40, 160),
+            ("ff_100C_1v95", "ff", 100, 195),
+            ("ss_100C_1v40", "ss", 100, 140),
+            ("tt_000C_0v05", "tt", 0, 5),
+            ("ff_n05C_12v00", "ff", -5, 1200),
+        ] {
+            let parsed = CornerName::parse(name).unwrap();
+            assert_eq!(parsed, CornerName { process: process.into(), temperature, supply }, "{name}");
+            assert_eq!(parsed.to_string(), name);
+        }
+        for name in [
+            "",
+            "tt",
+            "tt_025C",
+            "tt_025C_1v80_x",
+            "TT_025C_1v80",
+            "t1_025C_1v80",
+            "_025C_1v80",
+            "tt_025F_1v80",
+            "tt_025_1v80",
+            "tt_25C_1v80",
+            "tt_0025C_1v80",
+            "tt_n040C_1v80",
+            "tt_n00C_1v80",
+            "tt_nC_1v80",
+            "tt_m40C_1v80",
+            "tt_025C_1v8",
+            "tt_025C_1v800",
+            "tt_025C_01v80",
+            "tt_025C_1.80",
+            "tt_025C_1p80",
+            "tt_025C_v80",
+            "tt_025C_1v",
+            "tt_025C_184467440737095517v00",
+            "tt_n9223372036854775808C_1v80",
+        ] {
+            let result = CornerName::parse(name);
+            println!(
+                "  {name:?}: {}",
+                result.as_ref().map(ToString::to_string).unwrap_or_else(|error| error.to_string())
+            );
+            assert!(result.is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn the_largest_count_is_named() {
+        println!("run count: the largest part is named, unequal parts in both orders, the first of equal ones");
+        assert_eq!(largest(&[("drawn", 2), ("unseen", 3)]), "unseen");
+        assert_eq!(largest(&[("unseen", 3), ("drawn", 2)]), "unseen");
+        assert_eq!(largest(&[("drawn", 3), ("dense", 1), ("unseen", 2)]), "drawn");
+        assert_eq!(largest(&[("drawn", 2), ("unseen", 2)]), "drawn");
     }
 
     #[test]
@@ -525,11 +787,20 @@ mod tests {
                 good.replace("temperature = 25.0", "temperature = 100.1"),
             ),
             ("supply outside", "sample.supplies", good.replace("supplies = [1.60,", "supplies = [1.599,")),
-            ("infinite supply range", "range.supply", good.replace("supply = [1.60, 1.95]", "supply = [1.60, inf]")),
+            (
+                "infinite supply range",
+                "range.supply: the range from 1.6 to inf is not finite",
+                good.replace("supply = [1.60, 1.95]", "supply = [1.60, inf]"),
+            ),
             (
                 "infinite temperature range",
-                "range.temperature",
+                "range.temperature: the range from -inf to 100 is not finite",
                 good.replace("temperature = [-25.0, 100.0]", "temperature = [-inf, 100.0]"),
+            ),
+            (
+                "undefined supply range",
+                "range.supply: the range from NaN to 1.95 is not finite",
+                good.replace("supply = [1.60, 1.95]", "supply = [nan, 1.95]"),
             ),
             ("undefined supply", "sample.supplies", good.replace("supplies = [1.60,", "supplies = [nan, 1.60,")),
             ("undefined corner voltage", "range.supply", good.replace("voltage = 1.80", "voltage = nan")),
@@ -783,6 +1054,149 @@ mod tests {
                 "liberty.centre_absolute_ns",
                 good.replace("centre_absolute_ns = 0.0004", "centre_absolute_ns = -inf"),
             ),
+            (
+                "corner process other than its name",
+                "corner[0].process: tt_025C_1v80 names process tt, but the corner has process ss",
+                good.replace("process = \"tt\"", "process = \"ss\""),
+            ),
+            (
+                "corner temperature other than its name",
+                "corner[0].temperature: tt_025C_1v80 names 25 C, but the corner has temperature 100 C",
+                good.replace("temperature = 25.0", "temperature = 100.0"),
+            ),
+            (
+                "corner voltage other than its name",
+                "corner[0].voltage: tt_025C_1v80 names 1.8 V, but the corner has voltage 1.6 V",
+                good.replace("voltage = 1.80", "voltage = 1.60"),
+            ),
+            (
+                "corner voltage just off its name",
+                "corner[0].voltage",
+                good.replace("voltage = 1.80", "voltage = 1.8000001"),
+            ),
+            (
+                "corner named for another supply and temperature",
+                "corner[0].temperature",
+                good.replace("voltage = 1.80", "voltage = 1.60").replace("temperature = 25.0", "temperature = 100.0"),
+            ),
+            (
+                "corner above zero named under it",
+                "corner[0].temperature: tt_n25C_1v80 names -25 C, but the corner has temperature 25 C",
+                good.replace("tt_025C_1v80", "tt_n25C_1v80"),
+            ),
+            (
+                "corner under zero named above it",
+                "corner[0].temperature: tt_025C_1v80 names 25 C, but the corner has temperature -25 C",
+                good.replace("temperature = 25.0", "temperature = -25.0"),
+            ),
+            (
+                "corner name without its supply",
+                "corner[0].name: tt_025C is not a corner name",
+                good.replace("tt_025C_1v80", "tt_025C"),
+            ),
+            (
+                "corner name with an unpadded temperature",
+                "corner[0].name: tt_25C_1v80 is not a corner name of the form tt_025C_1v80 or ss_n40C_1v60, which is spelled tt_025C_1v80",
+                good.replace("tt_025C_1v80", "tt_25C_1v80"),
+            ),
+            ("corner name with a garbled character", "corner[0].name", good.replace("\"tt_025C_1v80\"\nprocess", "\"tt_025C_1v80;x\"\nprocess")),
+            (
+                "corner listed twice",
+                "corner.name: tt_025C_1v80 is listed twice",
+                good.replace(
+                    "\n[range]",
+                    "\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvoltage = 1.80\ntemperature = 25.0\n\n[range]",
+                ),
+            ),
+            (
+                "reference corner that is not configured",
+                "reference_corner: tt_100C_1v80 is not a configured corner, which are tt_025C_1v80",
+                good.replace("reference_corner = \"tt_025C_1v80\"", "reference_corner = \"tt_100C_1v80\""),
+            ),
+            (
+                "no corner",
+                "reference_corner: tt_025C_1v80 is not a configured corner, which are none",
+                good.replace("[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvoltage = 1.80\ntemperature = 25.0\n", "corner = []\n")
+                    .replace("corner = []\n", "")
+                    .replace("reference_corner = \"tt_025C_1v80\"", "reference_corner = \"tt_025C_1v80\"\ncorner = []"),
+            ),
+            (
+                "cell listed twice",
+                "cells: sky130_fd_sc_hd__ebufn_8 is listed twice",
+                good.replace("\"sky130_fd_sc_hd__a2bb2o_1\"]", "\"sky130_fd_sc_hd__a2bb2o_1\", \"sky130_fd_sc_hd__ebufn_8\"]"),
+            ),
+            (
+                "settling estimate of a cell that is not configured",
+                "settle.sky130_fd_sc_hd__ebufn_2: sky130_fd_sc_hd__ebufn_2 is neither a configured cell",
+                format!("{good}\n[settle.sky130_fd_sc_hd__ebufn_2]\nfixed_ns = 0.5\nper_pf_ns = 80.0\nturn_off_ns = 0.3\n"),
+            ),
+            (
+                "study cell listed twice",
+                "disable.study_cells: sky130_fd_sc_hd__ebufn_1 is listed twice",
+                with_line(
+                    &good,
+                    "study_cells = ",
+                    "study_cells = [\"sky130_fd_sc_hd__ebufn_1\", \"sky130_fd_sc_hd__ebufn_8\", \"sky130_fd_sc_hd__ebufn_1\"]",
+                ),
+            ),
+            (
+                "report cell listed twice",
+                "disable.report_cells: sky130_fd_sc_hd__einvn_4 is listed twice",
+                with_line(
+                    &good,
+                    "report_cells = ",
+                    "report_cells = [\"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__einvn_4\", \"sky130_fd_sc_hd__einvn_4\"]",
+                ),
+            ),
+            (
+                "report cell that is a study cell",
+                "disable.report_cells: sky130_fd_sc_hd__ebufn_8 is also one of disable.study_cells",
+                with_line(&good, "report_cells = ", "report_cells = [\"sky130_fd_sc_hd__einvp_2\", \"sky130_fd_sc_hd__ebufn_8\"]"),
+            ),
+            (
+                "a single disable candidate",
+                "disable.current_shares, charge_shares and start_charge_shares: the study needs two or more candidates",
+                with_line(&good, "current_shares = ", "current_shares = [0.04]")
+                    .replace("one_to_z = { charge = 0.5 }", "one_to_z = { current = 0.04 }")
+                    .replace("charge_shares = [0.1, 0.25, 0.5, 0.75, 0.9]", "charge_shares = []"),
+            ),
+            (
+                "drawn points of the probe",
+                "sample.drawn_per_condition: 100000000000 is above the limit of 10000",
+                good.replace("drawn_per_condition = 24", "drawn_per_condition = 100000000000"),
+            ),
+            (
+                "drawn points past the limit",
+                "sample.drawn_per_condition: 10001 is above the limit of 10000",
+                drivers(8330, 48).replace("drawn_per_condition = 8330", "drawn_per_condition = 10001"),
+            ),
+            ("unseen points past the limit", "unseen.points: 10001 is above the limit of 10000", good.replace("points = 48", "points = 10001")),
+            (
+                "dense points past the limit",
+                "sample.dense[0].per_condition: 10001 is above the limit of 10000",
+                good.replace("per_condition = 12", "per_condition = 10001"),
+            ),
+            (
+                "table points past the limit",
+                "liberty.max_points: 257 is above the limit of 256",
+                good.replace("max_points = 32", "max_points = 257"),
+            ),
+            ("AC biases past the limit", "capacitance.ac_biases: 101 is above the limit of 100", good.replace("ac_biases = 7", "ac_biases = 101")),
+            (
+                "sweep slews past the limit",
+                "disable.sweep_per_decade: 101 is above the limit of 100",
+                good.replace("sweep_per_decade = 20", "sweep_per_decade = 101"),
+            ),
+            (
+                "runs just past the limit",
+                "sample.drawn_per_condition: a guts run of the 4 configured cells at 30 sample conditions plans at least 1000004 runs, above the limit of 1000000",
+                drivers(8330, 53),
+            ),
+            (
+                "runs of the default sample past the limit",
+                "sample.drawn_per_condition: a guts run of the 6 configured cells at 30 sample conditions plans at least",
+                good.replace("drawn_per_condition = 24", "drawn_per_condition = 6000"),
+            ),
             ("zero capacitance slew", "capacitance.slew", good.replace("slew = 0.1224745", "slew = 0.0")),
             (
                 "negative capacitance settle",
@@ -859,7 +1273,38 @@ mod tests {
             ),
             ("zero capacitance settle", good.replace("settle_ns = 1.0", "settle_ns = 0.0")),
             ("zero turn-off settle", good.replacen("turn_off_ns = 0.3", "turn_off_ns = 0.0", 1)),
-            ("corner at the supply maximum", good.replace("voltage = 1.80", "voltage = 1.95")),
+            (
+                "corner at the supply maximum",
+                good.replace("tt_025C_1v80", "tt_025C_1v95").replace("voltage = 1.80", "voltage = 1.95"),
+            ),
+            (
+                "corner at a temperature under zero",
+                good.replace("tt_025C_1v80", "tt_n25C_1v80").replace("temperature = 25.0", "temperature = -25.0"),
+            ),
+            (
+                "second corner",
+                good.replace(
+                    "\n[range]",
+                    "\n[[corner]]\nname = \"tt_100C_1v95\"\nprocess = \"tt\"\nvoltage = 1.95\ntemperature = 100.0\n\n[range]",
+                ),
+            ),
+            ("most unseen points", good.replace("points = 48", "points = 10000")),
+            ("most dense points", good.replace("per_condition = 12", "per_condition = 10000")),
+            ("most table points", good.replace("max_points = 32", "max_points = 256")),
+            ("most AC biases", good.replace("ac_biases = 7", "ac_biases = 100")),
+            ("most sweep slews", good.replace("sweep_per_decade = 20", "sweep_per_decade = 100")),
+            (
+                "most drawn points at the four range corners",
+                {
+                    let (start, _) = good.split_once("[[sample.dense]]").unwrap();
+                    let (_, end) = good.split_once("[unseen]").unwrap();
+                    format!("{start}[unseen]{end}")
+                        .replace("supplies = [1.60, 1.70, 1.80, 1.90, 1.95]", "supplies = [1.60, 1.95]")
+                        .replace("temperatures = [-25.0, 0.0, 25.0, 50.0, 75.0, 100.0]", "temperatures = [-25.0, 100.0]")
+                        .replace("drawn_per_condition = 24", "drawn_per_condition = 10000")
+                },
+            ),
+            ("exactly the most runs", drivers(8330, 52)),
         ];
         for (what, text) in cases {
             println!("  {what}");

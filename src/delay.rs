@@ -283,7 +283,20 @@ pub fn shown(folder: &Path) -> String {
     relative.unwrap_or_else(|| folder.to_path_buf()).display().to_string()
 }
 
+/// Refuse a build path that exists but is no folder. Its models would otherwise give way to the
+/// committed ones without a word.
+pub fn check_build(build: &Path) -> Result<()> {
+    ensure!(
+        !build.exists() || build.is_dir(),
+        "--build {} is not a folder, so guts delay cannot read the models of a build from it",
+        build.display()
+    );
+    Ok(())
+}
+
 pub fn run(config: &Config, build: &Path, query: &Query, as_json: bool) -> Result<()> {
+    check_build(build)?;
+
     // open the cell's models
     ensure!(
         config.cells.contains(&query.cell),
@@ -335,6 +348,7 @@ pub const MOST_QUERIES: usize = 1_000_000;
 /// are already read, against one libngspice run of the same point in a fresh worker, in one run
 pub fn benchmark(config: &Config, build: &Path, query: &Query, count: usize, as_json: bool) -> Result<()> {
     ensure!(count > 0 && count <= MOST_QUERIES, "--benchmark takes 1 to {MOST_QUERIES} queries, not {count}");
+    check_build(build)?;
 
     // read the models once
     let models = CellModels::open(build, &query.cell, &expected(config)?)?;

@@ -39,6 +39,15 @@ fn config_table(cells: &[&str]) -> toml::Table {
     let listed = |value: &toml::Value| cells.contains(&value.as_str().unwrap());
     table.insert("cells".into(), toml::Value::Array(cells.iter().map(|cell| toml::Value::from(*cell)).collect()));
 
+    // keep the settling estimates of the listed cells and the disable study
+    let disable = table["disable"].as_table().unwrap();
+    let studied: Vec<String> = ["study_cells", "report_cells"]
+        .iter()
+        .flat_map(|key| disable[*key].as_array().unwrap().iter().map(|cell| cell.as_str().unwrap().to_string()))
+        .collect();
+    let settle = table.get_mut("settle").unwrap().as_table_mut().unwrap();
+    settle.retain(|cell, _| cells.contains(&cell) || studied.iter().any(|name| name == cell));
+
     // keep the regions of the listed cells
     let sample = table.get_mut("sample").unwrap().as_table_mut().unwrap();
     let regions = sample.get_mut("dense").unwrap().as_array_mut().unwrap();
@@ -91,7 +100,7 @@ fn unseen_fails_for_a_cell_without_models() {
     let dir = folder("no-models");
     let mut table = config_table(&["sky130_fd_sc_hd__ebufn_2"]);
     let settle = table["settle"].as_table_mut().unwrap();
-    let estimate = settle["sky130_fd_sc_hd__mux2_4"].clone();
+    let estimate = settle["sky130_fd_sc_hd__ebufn_1"].clone();
     settle.insert("sky130_fd_sc_hd__ebufn_2".into(), estimate);
     let text = toml::to_string(&table).unwrap();
     let config = dir.join("ebufn_2.toml");
@@ -590,6 +599,74 @@ fn every_fault_of_an_own_check_must_fail_on_a_value() {
     assert_eq!(own, 5);
 }
 
+const DRIVERS: [&str; 4] =
+    ["sky130_fd_sc_hd__ebufn_1", "sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__einvp_2", "sky130_fd_sc_hd__einvn_4"];
+
+/// A build folder whose lock this test process holds, so that a command which reaches the
+/// simulator fails there at once
+fn held_build(dir: &Path) -> PathBuf {
+    let build = dir.join("build");
+    std::fs::create_dir_all(&build).unwrap();
+    std::fs::write(build.join("guts.lock"), format!("{}\nguts test holding the lock\n", std::process::id())).unwrap();
+    build
+}
+
+/// Refuse a command that left anything but the held lock in the build folder
+fn assert_no_run(build: &Path, said: &str) {
+    assert!(!said.contains("is in use by guts process"), "the command reached the simulator: {said}");
+    let left: Vec<String> =
+        std::fs::read_dir(build).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into()).collect();
+    assert_eq!(left, ["guts.lock"], "the command left {left:?} in {}", build.display());
+}
+
+#[test]
+fn disable_criterion_refuses_before_any_run() {
+    println!(
+        "check disable-criterion: a study of one candidate and a study driver without models, refused before any run"
+    );
+    let dir = folder("criterion-before");
+
+    // a study of one candidate, which only a configuration built in code can hold
+    let build = held_build(&dir);
+    let mut config = Config::embedded().unwrap();
+    config.cells = DRIVERS.iter().map(|cell| cell.to_string()).collect();
+    config.disable.current_shares = vec![0.04];
+    config.disable.charge_shares.clear();
+    config.disable.start_charge_shares.clear();
+    config.disable.one_to_z = guts::config::Named::Current(0.04);
+    let said = format!("{:#}", guts::check::disable_criterion::run(config, 1, &build).unwrap_err());
+    println!("  one candidate: {said}");
+    assert!(said.contains("the disable candidates are 1, and the study needs two or more"), "{said}");
+    assert_no_run(&build, &said);
+    std::fs::remove_dir_all(&build).unwrap();
+
+    // a study driver without models
+    let build = held_build(&dir);
+    let mut table = config_table(&DRIVERS);
+    let disable = table["disable"].as_table_mut().unwrap();
+    let study = disable["study_cells"].as_array_mut().unwrap();
+    study.push("sky130_fd_sc_hd__ebufn_2".into());
+    let settle = table["settle"].as_table_mut().unwrap();
+    let estimate = settle["sky130_fd_sc_hd__ebufn_1"].clone();
+    settle.insert("sky130_fd_sc_hd__ebufn_2".into(), estimate);
+    let path = dir.join("unmodelled.toml");
+    std::fs::write(&path, toml::to_string(&table).unwrap()).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+        .args(["check", "disable-criterion", "--jobs", "1", "--config"])
+        .arg(&path)
+        .arg("--build")
+        .arg(&build)
+        .output()
+        .unwrap();
+    let said = String::from_utf8_lossy(&output.stderr).to_string();
+    println!("  no models: {}", said.trim().lines().last().unwrap_or(""));
+    assert!(!output.status.success());
+    assert!(said.contains("the written disable tables of sky130_fd_sc_hd__ebufn_2"), "{said}");
+    assert!(said.contains("no models of sky130_fd_sc_hd__ebufn_2"), "{said}");
+    assert_no_run(&build, &said);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
 #[test]
 fn disable_criterion_fails_for_a_configured_driver_without_a_sweep() {
     println!("check disable-criterion: a configured driver in neither study nor report cells fails before any run");
@@ -604,16 +681,18 @@ fn disable_criterion_fails_for_a_configured_driver_without_a_sweep() {
     disable.insert("report_cells".into(), toml::Value::Array(vec!["sky130_fd_sc_hd__einvp_2".into()]));
     let config = dir.join("unswept.toml");
     std::fs::write(&config, toml::to_string(&table).unwrap()).unwrap();
+    let build = held_build(&dir);
     let output = Command::new(env!("CARGO_BIN_EXE_guts"))
         .args(["check", "disable-criterion", "--jobs", "1", "--config"])
         .arg(&config)
         .arg("--build")
-        .arg(dir.join("build"))
+        .arg(&build)
         .output()
         .unwrap();
     let stderr = String::from_utf8_lossy(&output.stderr);
     println!("  {}", stderr.trim());
     assert!(!output.status.success());
     assert!(stderr.contains("sky130_fd_sc_hd__einvn_4 has a disable arc but is in neither"), "{stderr}");
+    assert_no_run(&build, &stderr);
     std::fs::remove_dir_all(&dir).unwrap();
 }

@@ -336,6 +336,28 @@ fn bad_queries_are_refused_with_their_reason() {
     std::fs::remove_dir_all(&build).unwrap();
 }
 
+#[test]
+fn a_build_that_is_a_file_is_refused() {
+    println!("guts delay: --build naming a regular file is refused, with and without --benchmark");
+    let dir = folder("build-file");
+    let file = dir.join("build");
+    std::fs::write(&file, "not a folder\n").unwrap();
+    let condition = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", "0.01"];
+    for extra in [&[][..], &["--benchmark", "1"][..]] {
+        let output = Command::new(env!("CARGO_BIN_EXE_guts"))
+            .args([&["delay", EBUFN_1, "--related", "A", "--type", "combinational"][..], &condition, extra].concat())
+            .arg("--build")
+            .arg(&file)
+            .output()
+            .unwrap();
+        let said = String::from_utf8_lossy(&output.stderr).to_string();
+        println!("  {extra:?}: {}", said.trim());
+        assert!(!output.status.success(), "{said}");
+        assert!(said.contains(&format!("--build {} is not a folder", file.display())), "{said}");
+    }
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
 /// A build folder holding a copy of the committed models of some cells
 fn copy_of(name: &str, cells: &[&str]) -> PathBuf {
     let build = folder(name);

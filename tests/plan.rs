@@ -200,3 +200,35 @@ fn a_dense_region_naming_none_of_its_cells_arcs_is_refused() {
         Config::parse(&region("\"A0_X_combinational_positive_unate\", \"A_Z_combinational_positive_unate\"")).unwrap();
     assert!(guts::plan::characterisation(&config, &shipped, &cells, &[]).is_ok());
 }
+
+#[test]
+fn runs_are_counted_before_any_point_is_drawn() {
+    println!("planned runs: the count against the plan of ebufn_1, the limit just past and at it");
+    let config = Config::embedded().unwrap();
+    let shipped = guts::plan::Shipped::read(&config).unwrap();
+    let cells = vec!["sky130_fd_sc_hd__ebufn_1".to_string()];
+
+    // The count exceeds the plan by the four corners of the slew and load plane at each sample
+    // condition that also holds the shipped grid (the corner and the four range corners).
+    let planned = guts::plan::planned_runs(&config, &shipped, &cells, &[]).unwrap();
+    let work = guts::plan::characterisation(&config, &shipped, &cells, &[]).unwrap();
+    let runs: usize = work.testbenches.iter().map(|testbench| testbench.runs()).sum();
+    let states: usize = work.arcs.iter().map(|arc| arc.arc.states.len()).sum();
+    println!("  {planned} counted, {runs} planned, {states} arc states");
+    assert_eq!(planned - runs, 4 * 5 * states);
+
+    // refuse the limit just past
+    assert!(guts::plan::check_runs(guts::config::MOST_RUNS).is_ok());
+    let error = guts::plan::check_runs(guts::config::MOST_RUNS + 1).unwrap_err().to_string();
+    println!("  {error}");
+    assert!(error.contains("plans 1000001 runs, above the limit of 1000000"), "{error}");
+
+    // Ten thousand drawn points a condition give ebufn_1's three arcs and five side states 1.5
+    // million runs, refused before the 300,000 points of an arc are drawn.
+    let mut large = config.clone();
+    large.sample.drawn_per_condition = 10_000;
+    let started = std::time::Instant::now();
+    let error = format!("{:#}", guts::plan::characterisation(&large, &shipped, &cells, &[]).unwrap_err());
+    println!("  {error} ({:.2} s)", started.elapsed().as_secs_f64());
+    assert!(error.contains("runs, above the limit of 1000000"), "{error}");
+}

@@ -778,6 +778,16 @@ mod tests {
         assert!(configured_candidate(&[OTHER], OTHER).is_err());
         assert_eq!(configured_candidate(&[CURRENT, OTHER], OTHER).unwrap(), 1);
 
+        // A NaN on the configured candidate, where it would be the least if passed over, first
+        // as the only continuous candidate and then as the first
+        for (medians, continuous, configured) in
+            [([0.30, f64::NAN], [false, true], OTHER), ([f64::NAN, 0.20], [true, true], CURRENT)]
+        {
+            let result = judge(&[CURRENT, OTHER], &medians, &continuous, configured);
+            println!("  NaN on the configured {configured}: {}", result.as_ref().unwrap_err());
+            assert!(result.unwrap_err().to_string().contains("has no finite median"));
+        }
+
         // a charge criterion and a share of the current of the same share differ
         assert_eq!(configured_candidate(&[OTHER, CHARGE], CHARGE).unwrap(), 1);
     }

@@ -69,7 +69,8 @@ pub fn gate(key: &str) -> Option<String> {
 #[derive(Debug, Clone, PartialEq)]
 pub enum Miss {
     /// An output edge whose models miss the write rule, with the worst error over the write bound
-    Edge { key: String, ratio: f64 },
+    /// and that figure as the line gives it
+    Edge { key: String, ratio: f64, figure: String },
     /// A cell with no arc within the write bound
     Cell { key: String },
 }
@@ -106,9 +107,18 @@ pub fn parse_miss(line: &str) -> Result<Miss> {
     let (target, rest) = rest.split_once(' ').with_context(refuse)?;
     let (arc, edge) = target.split_once('/').with_context(refuse)?;
     ensure!(!arc.is_empty() && (edge == "rise" || edge == "fall"), refuse());
-    let figure = rest.strip_prefix("worst error ").and_then(|rest| rest.strip_suffix(" times the write bound"));
-    let ratio: f64 = figure.and_then(|figure| figure.parse().ok()).with_context(refuse)?;
-    Ok(Miss::Edge { key: format!("arc:{cell}/{arc}/{edge}"), ratio })
+    let figure = rest
+        .strip_prefix("worst error ")
+        .and_then(|rest| rest.strip_suffix(" times the write bound"))
+        .with_context(refuse)?;
+    let ratio: f64 = figure.parse().ok().with_context(refuse)?;
+
+    // The build prints the ratio to two places, so an edge left out just above the bound reads 1.00.
+    ensure!(
+        ratio.is_finite() && ratio >= 1.0,
+        "the misses line {line:?} gives {figure} times the write bound, but a left-out edge is finite and past the bound"
+    );
+    Ok(Miss::Edge { key: format!("arc:{cell}/{arc}/{edge}"), ratio, figure: figure.to_string() })
 }
 
 /// Every miss of the run by its key. A blank line, an unparsed line or a key twice fails.
@@ -146,14 +156,14 @@ pub fn problems(rows: &[Row], misses: &str) -> Result<Vec<String>> {
             found.push(format!("{key} was left out of the Liberty but is not listed"));
             continue;
         };
-        let Miss::Edge { ratio, .. } = miss else { continue };
+        let Miss::Edge { ratio, figure: left_out, .. } = miss else { continue };
         match worst_error(&row.reason) {
             Some((listed, _)) if listed == *ratio => {}
             Some((_, figure)) => found.push(format!(
-                "{key} says worst error {figure} times the write bound, but the run left it out at {ratio:.2} times"
+                "{key} says worst error {figure} times the write bound, but the run left it out at {left_out} times"
             )),
             None => found.push(format!(
-                "{key} gives no \"worst error X times the write bound\", and the run left it out at {ratio:.2} times"
+                "{key} gives no \"worst error X times the write bound\", and the run left it out at {left_out} times"
             )),
         }
     }
@@ -250,7 +260,11 @@ mod tests {
         println!("misses: the two forms of the Liberty build, and every other line refused");
         assert_eq!(
             parse_miss("sky130_fd_sc_hd__ebufn_1 TE_B_Z_three_state_disable_positive_unate/fall worst error 4.65 times the write bound").unwrap(),
-            Miss::Edge { key: "arc:sky130_fd_sc_hd__ebufn_1/TE_B_Z_three_state_disable_positive_unate/fall".into(), ratio: 4.65 }
+            Miss::Edge {
+                key: "arc:sky130_fd_sc_hd__ebufn_1/TE_B_Z_three_state_disable_positive_unate/fall".into(),
+                ratio: 4.65,
+                figure: "4.65".into()
+            }
         );
         assert_eq!(
             parse_miss("sky130_fd_sc_hd__ebufn_1 has no arc within the write bound and is left out").unwrap(),
@@ -266,6 +280,14 @@ mod tests {
             "c A_Z/rise worst error x times the write bound",
             "c A_Z/rise worst error 1.50 times the write bound and more",
             "c A_Z/rise worst error 1.50",
+            "c A_Z/rise worst error -4.65 times the write bound",
+            "c A_Z/rise worst error 0.5 times the write bound",
+            "c A_Z/rise worst error 0.99 times the write bound",
+            "c A_Z/rise worst error 0.9999999 times the write bound",
+            "c A_Z/rise worst error 0 times the write bound",
+            "c A_Z/rise worst error NaN times the write bound",
+            "c A_Z/rise worst error inf times the write bound",
+            "c A_Z/rise worst error 1e400 times the write bound",
             "c/d A_Z/rise worst error 1.50 times the write bound",
             "c has no arc within the write bound",
             " c A_Z/rise worst error 1.50 times the write bound",
@@ -280,6 +302,34 @@ mod tests {
         assert!(parse_misses(&format!("{MISSES}{MISSES}")).is_err());
         assert!(problems(&[], "c has no arc\n").is_err());
         assert!(parse_misses("").unwrap().is_empty());
+    }
+
+    #[test]
+    fn a_miss_must_be_past_the_bound() {
+        println!("misses: figures at and just past the bound, as the build prints them");
+        for (figure, ratio) in [("1.00", 1.0), ("1.01", 1.01), ("4.65", 4.65), ("1e3", 1000.0)] {
+            let line = format!("c A_Z/rise worst error {figure} times the write bound");
+            let miss = parse_miss(&line).unwrap();
+            assert_eq!(miss, Miss::Edge { key: "arc:c/A_Z/rise".into(), ratio, figure: figure.into() }, "{figure}");
+        }
+        let result = parse_miss("c A_Z/rise worst error -4.65 times the write bound");
+        println!("  {}", result.as_ref().unwrap_err());
+        assert!(result.unwrap_err().to_string().contains("gives -4.65 times the write bound, but a left-out edge"));
+    }
+
+    #[test]
+    fn the_runs_figure_is_shown_as_written() {
+        println!("arc rows: the run's figure is shown as the misses line gives it");
+        let rows = parse("arc:c/A_Z/rise worst error 4.65 times the write bound\n").unwrap();
+        let found = problems(&rows, "c A_Z/rise worst error 4.650000001 times the write bound\n").unwrap();
+        println!("  {found:?}");
+        assert_eq!(
+            found,
+            ["arc:c/A_Z/rise says worst error 4.65 times the write bound, but the run left it out at 4.650000001 times"]
+        );
+        let rows = parse("arc:c/A_Z/rise left out\n").unwrap();
+        let found = problems(&rows, "c A_Z/rise worst error 4.650000001 times the write bound\n").unwrap();
+        assert!(found[0].ends_with("and the run left it out at 4.650000001 times"), "{found:?}");
     }
 
     #[test]

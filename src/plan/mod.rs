@@ -6,7 +6,7 @@ pub mod sample;
 pub mod waveform;
 
 use crate::condition::Condition;
-use crate::config::{Config, Settle};
+use crate::config::{Config, Settle, MOST_RUNS};
 use crate::kit::{self, Kit};
 use crate::liberty::{self, Direction, Header};
 use anyhow::{ensure, Context, Result};
@@ -62,6 +62,15 @@ impl Testbench {
             Testbench::Arc { netlist, .. } => *netlist,
             Testbench::Charge { .. } => Netlist::Working,
             Testbench::Ac { .. } => Netlist::Kit,
+        }
+    }
+
+    /// Runs of the testbench, one a condition or bias and side state
+    pub fn runs(&self) -> usize {
+        match self {
+            Testbench::Arc { arc, conditions, .. } => conditions.len() * arc.states.len(),
+            Testbench::Charge { states, .. } => states.len(),
+            Testbench::Ac { states, biases, .. } => states.len() * biases,
         }
     }
 
@@ -189,6 +198,32 @@ pub struct Characterisation {
     pub testbenches: Vec<Testbench>,
 }
 
+/// Runs that `characterisation` plans for the cells and arcs, counted before any point is drawn.
+/// Points that fall together count once each, so the figure can only exceed the planned runs.
+pub fn planned_runs(config: &Config, shipped: &Shipped, cells: &[String], only: &[String]) -> Result<usize> {
+    let mut planned = 0;
+    for cell in cells {
+        let plan = shipped.plan(cell)?;
+        for arc in plan.arcs.iter().filter(|arc| only.is_empty() || only.contains(&arc.key.name())) {
+            planned += sample::planned_points(config, cell, arc) * arc.states.len();
+        }
+        for corner in &config.corner {
+            let testbenches = capacitance_testbenches(config, plan, corner.voltage, corner.temperature)?;
+            planned += testbenches.iter().map(Testbench::runs).sum::<usize>();
+        }
+    }
+    Ok(planned)
+}
+
+/// Refuse a run of more than MOST_RUNS runs
+pub fn check_runs(planned: usize) -> Result<()> {
+    ensure!(
+        planned <= MOST_RUNS,
+        "sample.drawn_per_condition, sample.dense and unseen.points: the guts run plans {planned} runs, above the limit of {MOST_RUNS}"
+    );
+    Ok(())
+}
+
 /// Plan `guts run` on some cells, and on some arcs of one cell
 pub fn characterisation(
     config: &Config,
@@ -199,6 +234,9 @@ pub fn characterisation(
     // check the cells and arcs
     let selected = config.select(cells)?;
     ensure!(only.is_empty() || selected.len() == 1, "--arcs needs exactly one cell in --cells");
+
+    // count the runs before any point is drawn
+    check_runs(planned_runs(config, shipped, &selected, only)?)?;
 
     // start an empty plan
     let mut work = Characterisation {

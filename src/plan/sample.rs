@@ -77,11 +77,9 @@ pub fn applies(dense: &Dense, cell: &str, arc: &Arc) -> bool {
     taken && named
 }
 
-/// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
-/// the supply and temperature range, and drawn points at each sample condition.
-pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
-    // list the grid corners
-    let mut conditions = Vec::new();
+/// Supplies and temperatures of the shipped grid: every written corner and the four corners of the
+/// supply and temperature range
+fn grid_corners(config: &Config) -> Vec<(f64, f64)> {
     let mut corners: Vec<(f64, f64)> =
         config.corner.iter().map(|corner| (corner.voltage, corner.temperature)).collect();
     for supply in config.range.supply {
@@ -91,8 +89,35 @@ pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Resul
             }
         }
     }
+    corners
+}
 
+/// Points that `sample` and the selection points of `unseen` draw for an arc, counted before any
+/// is drawn. Points that fall together are counted once each, so the count can only exceed the
+/// points drawn.
+pub fn planned_points(config: &Config, cell: &str, arc: &Arc) -> usize {
+    let grid = grid_corners(config).len() * arc.slews.len() * arc.loads.len();
+    let mut drawn = 0;
+    for supply in &config.sample.supplies {
+        for temperature in &config.sample.temperatures {
+            drawn += config.sample.drawn_per_condition.max(FIXED_POINTS);
+            for dense in &config.sample.dense {
+                let here = dense.supplies.contains(supply) && dense.temperatures.contains(temperature);
+                if here && applies(dense, cell, arc) {
+                    drawn += dense.per_condition;
+                }
+            }
+        }
+    }
+    grid + drawn + config.unseen.points
+}
+
+/// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
+/// the supply and temperature range, and drawn points at each sample condition.
+pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
     // place the grid at corners
+    let mut conditions = Vec::new();
+    let corners = grid_corners(config);
     for &(supply, temperature) in &corners {
         for &slew in &arc.slews {
             for &load in &arc.loads {
