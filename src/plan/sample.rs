@@ -5,6 +5,7 @@ use crate::condition::Condition;
 use crate::config::{Config, Dense, FIXED_POINTS};
 use crate::rng::Rng;
 use anyhow::{bail, ensure, Result};
+use std::collections::HashSet;
 
 /// Seed offset of an arc, so that arcs draw their own points
 pub fn arc_seed(cell: &str, arc: &ArcKey) -> u64 {
@@ -112,6 +113,11 @@ pub fn planned_points(config: &Config, cell: &str, arc: &Arc) -> usize {
     grid + drawn + config.unseen.points
 }
 
+/// A condition as a key that is equal where the condition is. Adding zero turns -0 into 0.
+fn bits(condition: &Condition) -> [u64; 4] {
+    [condition.supply, condition.temperature, condition.slew, condition.load].map(|value| (value + 0.0).to_bits())
+}
+
 /// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
 /// the supply and temperature range, and drawn points at each sample condition.
 pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
@@ -131,6 +137,7 @@ pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Resul
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
     let corners = [(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
+    let mut seen: HashSet<[u64; 4]> = conditions.iter().map(|(_, condition)| bits(condition)).collect();
     let mut stream = 0u64;
     for &supply in &config.sample.supplies {
         for &temperature in &config.sample.temperatures {
@@ -174,7 +181,7 @@ pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Resul
             // add each new point once
             for (slew, load) in pairs {
                 let condition = Condition { supply, temperature, slew, load };
-                if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {
+                if seen.insert(bits(&condition)) {
                     conditions.push((Set::Drawn, condition));
                 }
             }

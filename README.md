@@ -51,9 +51,25 @@ Every command that simulates takes `--jobs N` (worker processes, one ngspice run
 
 A command that simulates holds `guts.lock` in its build folder while it runs, and a second command on that folder stops with the holder's process id and command. A lock left by a process that no longer runs is taken over with a note.
 
+## Configuration
+
+guts checks the configuration when it reads it, and refuses a fault with the key that holds it. A corner's name states its process, temperature and supply (tt_025C_1v80, and ss_n40C_1v60 with n for a minus sign), and it must agree with the corner's `process`, `voltage` and `temperature`. A cell, corner, study cell or report cell listed twice is refused, as are a `[settle.CELL]` table of a cell that is neither configured nor studied and a `reference_corner` that is not one of the corners. Every count has an upper limit:
+
+| key | limit |
+|---|---|
+| `sample.drawn_per_condition` | 10,000 |
+| `sample.dense[N].per_condition` | 10,000 |
+| `unseen.points` | 10,000 |
+| `liberty.max_points` | 256 |
+| `capacitance.ac_biases` | 100 |
+| `disable.sweep_per_decade` | 100 |
+| runs planned by one `guts run` | 1,000,000 |
+
+The configuration read counts the drawn, dense and unseen points of one arc of each cell, which is the least that a `guts run` of every cell can plan, and refuses a count over the run limit with the largest of those keys. `guts run` counts its own plan from the kit's arcs, grids and side states before it draws a point, and refuses it when it passes the limit.
+
 ## Asking for one arc
 
-`guts delay` answers from the model files, so it needs no simulation. It reads the models of the cell from `build/models`, or from the repository's committed `models/` where the build has none, and says which on its error output. Cells, pins, timing types and senses are Liberty's own names. The load is the total net capacitance, as OpenSTA reports it for the net, and for a tri-state output guts subtracts the output's own written Z capacitance before it queries the models, which take the load outside the cell.
+`guts delay` answers from the model files, so it needs no simulation. It reads the models of the cell from `build/models`, or from the repository's committed `models/` where the build has none, and says which on its error output. A `--build` that names a file is refused. Cells, pins, timing types and senses are Liberty's own names. The load is the total net capacitance, as OpenSTA reports it for the net, and for a tri-state output guts subtracts the output's own written Z capacitance before it queries the models, which take the load outside the cell.
 
 ```
 $ guts delay sky130_fd_sc_hd__ebufn_8 --related TE_B --type three_state_enable --supply 1.73 --temperature 61 --slew 0.3 --load 0.05
@@ -115,7 +131,7 @@ Each worker times its testbench loads and its runs. `guts run` prints, and write
 | `models/CELL/` | one model file a target (`ARC_EDGE_QUANTITY.json`) and the cell summary `cell.json` with the process and the header facts that the models were measured under, the pin capacitances of each state, the sample range of each arc and the figures of every fit |
 | `data/CELL/ARC.csv` | the measured data set of each arc, a failed condition with its reason |
 | `report/fit.md` | the run figures, and RMSE, R², error histograms and the basis study of every target |
-| `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included |
+| `report/misses.txt` | the output edges left out of the Liberty, by arc and edge with their errors, and any cell left out whole, which `guts check pending` holds against the `arc:CELL/ARC/EDGE` and `cell:CELL` rows of `signoff/pending`, figures included. It refuses a figure that is not finite or is under 1, because the build prints the worst error to two places and leaves an edge out only past the bound |
 | `report/failed.txt` | the failed runs, when there are any |
 | `report/check_*.md` | every value that an own check compared |
 | `cache/`, `runs/worker-N/`, `netlists/` | the result cache, the worker folders with their logs, and the working copies of the cells' netlists |
