@@ -5,6 +5,7 @@ use crate::condition::Condition;
 use crate::config::{Config, Dense, FIXED_POINTS};
 use crate::rng::Rng;
 use anyhow::{bail, ensure, Result};
+use std::collections::HashSet;
 
 /// Seed offset of an arc, so that arcs draw their own points
 pub fn arc_seed(cell: &str, arc: &ArcKey) -> u64 {
@@ -77,11 +78,9 @@ pub fn applies(dense: &Dense, cell: &str, arc: &Arc) -> bool {
     taken && named
 }
 
-/// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
-/// the supply and temperature range, and drawn points at each sample condition.
-pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
-    // list the grid corners
-    let mut conditions = Vec::new();
+/// Supplies and temperatures of the shipped grid: every written corner and the four corners of the
+/// supply and temperature range
+fn grid_corners(config: &Config) -> Vec<(f64, f64)> {
     let mut corners: Vec<(f64, f64)> =
         config.corner.iter().map(|corner| (corner.voltage, corner.temperature)).collect();
     for supply in config.range.supply {
@@ -91,8 +90,40 @@ pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Resul
             }
         }
     }
+    corners
+}
 
+/// Points that `sample` and the selection points of `unseen` draw for an arc, counted before any
+/// is drawn. Points that fall together are counted once each, so the count can only exceed the
+/// points drawn.
+pub fn planned_points(config: &Config, cell: &str, arc: &Arc) -> usize {
+    let grid = grid_corners(config).len() * arc.slews.len() * arc.loads.len();
+    let mut drawn = 0;
+    for supply in &config.sample.supplies {
+        for temperature in &config.sample.temperatures {
+            drawn += config.sample.drawn_per_condition.max(FIXED_POINTS);
+            for dense in &config.sample.dense {
+                let here = dense.supplies.contains(supply) && dense.temperatures.contains(temperature);
+                if here && applies(dense, cell, arc) {
+                    drawn += dense.per_condition;
+                }
+            }
+        }
+    }
+    grid + drawn + config.unseen.points
+}
+
+/// A condition as a key that is equal where the condition is. Adding zero turns -0 into 0.
+fn bits(condition: &Condition) -> [u64; 4] {
+    [condition.supply, condition.temperature, condition.slew, condition.load].map(|value| (value + 0.0).to_bits())
+}
+
+/// Sample of one arc. It holds the shipped grid at every written corner and at the four corners of
+/// the supply and temperature range, and drawn points at each sample condition.
+pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Result<Vec<(Set, Condition)>> {
     // place the grid at corners
+    let mut conditions = Vec::new();
+    let corners = grid_corners(config);
     for &(supply, temperature) in &corners {
         for &slew in &arc.slews {
             for &load in &arc.loads {
@@ -106,6 +137,7 @@ pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Resul
     let (slew_low, slew_high) = span(&arc.slews)?;
     let (load_low, load_high) = span(&arc.loads)?;
     let corners = [(slew_low, load_low), (slew_low, load_high), (slew_high, load_low), (slew_high, load_high)];
+    let mut seen: HashSet<[u64; 4]> = conditions.iter().map(|(_, condition)| bits(condition)).collect();
     let mut stream = 0u64;
     for &supply in &config.sample.supplies {
         for &temperature in &config.sample.temperatures {
@@ -149,7 +181,7 @@ pub fn sample(config: &Config, cell: &str, arc: &Arc, seed_offset: u64) -> Resul
             // add each new point once
             for (slew, load) in pairs {
                 let condition = Condition { supply, temperature, slew, load };
-                if !conditions.iter().any(|(_, other): &(Set, Condition)| other == &condition) {
+                if seen.insert(bits(&condition)) {
                     conditions.push((Set::Drawn, condition));
                 }
             }
