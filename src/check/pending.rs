@@ -113,9 +113,9 @@ pub fn parse_miss(line: &str) -> Result<Miss> {
         .with_context(refuse)?;
     let ratio: f64 = figure.parse().ok().with_context(refuse)?;
 
-    // The build prints the ratio to two places, so an edge left out just above the bound reads 1.00.
+    // The build rounds the ratio up to two places, so an edge left out just past the bound reads 1.01.
     ensure!(
-        ratio.is_finite() && ratio >= 1.0,
+        ratio.is_finite() && ratio > 1.0,
         "the misses line {line:?} gives {figure} times the write bound, but a left-out edge is finite and past the bound"
     );
     Ok(Miss::Edge { key: format!("arc:{cell}/{arc}/{edge}"), ratio, figure: figure.to_string() })
@@ -307,10 +307,14 @@ mod tests {
     #[test]
     fn a_miss_must_be_past_the_bound() {
         println!("misses: figures at and just past the bound, as the build prints them");
-        for (figure, ratio) in [("1.00", 1.0), ("1.01", 1.01), ("4.65", 4.65), ("1e3", 1000.0)] {
+        for (figure, ratio) in [("1.01", 1.01), ("4.65", 4.65), ("1e3", 1000.0)] {
             let line = format!("c A_Z/rise worst error {figure} times the write bound");
             let miss = parse_miss(&line).unwrap();
             assert_eq!(miss, Miss::Edge { key: "arc:c/A_Z/rise".into(), ratio, figure: figure.into() }, "{figure}");
+        }
+        for figure in ["1.00", "1", "0.5", "inf", "NaN"] {
+            let result = parse_miss(&format!("c A_Z/rise worst error {figure} times the write bound"));
+            assert!(result.is_err(), "{figure} is taken as a miss");
         }
         let result = parse_miss("c A_Z/rise worst error -4.65 times the write bound");
         println!("  {}", result.as_ref().unwrap_err());

@@ -100,7 +100,7 @@ pub fn cell(
             for edge in [Edge::Rise, Edge::Fall] {
                 match arc.edge_ratio(edge) {
                     Some(ratio) if !arc.edge_written(edge) => {
-                        let error = format!("worst error {ratio:.2} times the write bound");
+                        let error = format!("worst error {} times the write bound", miss_figure(ratio));
                         misses.push(format!("{name} {}/{} {error}", arc.arc, edge.name()));
                         notes.push(format!("Left out: {} {} edge, {error}", arc.arc, edge.name()));
                     }
@@ -315,6 +315,12 @@ pub fn write_corners(
     misses.sort();
     misses.dedup();
     Ok(misses)
+}
+
+/// A miss ratio to two places, rounded up, so that an edge left out just past the bound never
+/// reads 1.00
+pub fn miss_figure(ratio: f64) -> String {
+    format!("{:.2}", (ratio * 100.0 - 1e-9).ceil() / 100.0)
 }
 
 #[cfg(test)]
@@ -603,6 +609,15 @@ mod tests {
         let marked = marked.expect("the cell is written");
         assert!(misses.is_empty() && marked.dont_use);
         assert_eq!(marked.notes, ["Left out: EN_B_Y_three_state_disable, not built yet"]);
+    }
+
+    #[test]
+    fn a_miss_figure_is_rounded_up() {
+        println!("misses: a ratio just past the bound reads 1.01, and a two-place ratio reads as itself");
+        for (ratio, figure) in [(1.004, "1.01"), (1.0000001, "1.01"), (2.85, "2.85"), (1.1, "1.10"), (2.851, "2.86")] {
+            println!("  {ratio} -> {}", miss_figure(ratio));
+            assert_eq!(miss_figure(ratio), figure, "{ratio}");
+        }
     }
 
     #[test]
