@@ -645,7 +645,8 @@ the count of values over the bound and one of them.
      - serious
      - Built. A run writes its models, Liberty, fitting report and misses
        list into ``build/staging``, which starts from the build's models,
-       and moves them into place only once all are written.
+       and moves them into place only once all are written. Finding 68
+       replaced the staging folder by generations and one link.
      - * ``tests/run.rs::a_write_that_fails_leaves_the_build_as_it_was``
        * ``tests/run.rs::a_run_replaces_models_library_and_misses_together``
    * - 52
@@ -813,3 +814,255 @@ work, each shown by the case named.
        cell the configuration does not list is refused with its key.
      - * ``src/config.rs::tests::faulty_configurations_fail``
        * ``src/plan/sample.rs::tests::regions_apply_by_cell_and_arc``
+
+Repairs after the probe of 7ad6acc
+----------------------------------
+
+A clone at commit 7ad6acc was given 91 bad inputs (71 handled, 1 crash, 4
+silent wrong numbers, 10 accepted wrongly, 3 unclear errors), the last repairs
+were read for mutants that no test kills (4 of 6 survived), and the pin and Z
+capacitances were measured again with plain batch ngspice. Each row below has
+a test that fails on its fault: the guard was taken out, the named tests were
+run and failed, and the guard was put back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 60
+     - A ``[[corner]]`` named tt_025C_1v80 with ``voltage = 1.60`` and
+       ``temperature = 100.0`` was accepted. ``guts run --cells
+       sky130_fd_sc_hd__ebufn_1 --arcs A_Z_combinational_positive_unate``
+       then wrote guts__tt_025C_1v80.lib with nom_voltage 1.6 and ebufn_1's
+       Z measured at 1.6 V and 100 C (1.6368 fF) beside five cells read at
+       1.80 V and 25 C. ``guts check kit-disable`` passed that Liberty at
+       3.16 % (19.79 % for the true build), and ``guts delay`` subtracted
+       the wrong Z (0.249714 ns for 0.251699 ns).
+     - serious
+     - Built. The configuration read parses each corner's name (process,
+       temperature as 025C or n40C, supply as 1v80), refuses another
+       spelling, and refuses a name that disagrees with the corner's
+       process, voltage or temperature, naming corner[N].KEY. ``cell.json``
+       records the process, supply and temperature of the charge runs of
+       each corner, and every reader of a summary (the Liberty build,
+       ``guts delay``, ``guts check unseen``, kit-disable,
+       disable-criterion and a ``--arcs`` run) refuses one whose recorded
+       conditions differ from the configured corner of that name, naming
+       both. The checks that read a written Liberty (tables, kit-disable,
+       z-capacitance) refuse one whose name, nom_voltage, nom_temperature
+       or default operating conditions differ from the corner they judge,
+       or whose process figures differ from the kit's nom_process. Every
+       sky130 corner has nom_process 1.0, so that figure cannot tell tt
+       from ss; the library and operating-conditions names carry the
+       process.
+     - * ``src/config.rs::tests::corner_names_are_read_strictly``
+       * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``src/models.rs::tests::capacitances_measured_at_other_conditions_than_the_configured_corner_are_refused``
+       * ``src/models.rs::tests::the_conditions_of_every_corner_are_recorded_and_read_only_where_configured``
+       * ``src/models.rs::tests::the_recorded_conditions_are_those_of_the_charge_runs``
+       * ``src/check/mod.rs::tests::a_library_written_at_other_conditions_than_its_corner_is_refused``
+       * ``src/check/mod.rs::tests::each_nominal_and_default_figure_must_be_the_corners``
+       * ``tests/delay.rs::every_reader_refuses_capacitances_measured_at_other_conditions_than_the_corner``
+       * ``tests/checks.rs::every_liberty_check_refuses_a_library_written_at_other_conditions``
+   * - 61
+     - ebufn_1's disable fall_delay model file copied over its rise_delay
+       file, with only ``"edge"`` edited, was served: 0 to Z read
+       0.034801 ns against 0.061745 ns, and 0.033637 ns against 0.051372 ns
+       at 1.80 V, 25 C, 0.1 ns and 0.01 pF.
+     - serious
+     - Built. ``cell.json`` records the SHA-256 of each model file of its
+       arcs, taken when the models are stored, and a store that keeps arcs
+       of an earlier run checks each kept file against its record before it
+       copies it. Every reader reads model files through one function,
+       which refuses a file whose digest differs and names the file. A
+       summary with a missing, garbled or stray record is refused when it
+       is opened. ``cell.json`` itself carries no digest.
+     - * ``src/models.rs::tests::a_model_file_changed_after_the_store_is_refused_naming_it``
+       * ``src/models.rs::tests::a_summary_must_record_the_digest_of_each_model_file_once``
+       * ``src/models.rs::tests::committed_models_match_their_records``
+       * ``tests/delay.rs::every_reader_refuses_a_model_file_moved_into_another_edge``
+       * ``tests/run.rs::a_store_records_the_digest_of_every_model_file``
+   * - 62
+     - A Z state {A: 1, TE_B: 0} of 6 fF added to ebufn_1's cell.json was
+       used as its Z capacitance (0.182395 ns for 0.251699 ns).
+     - serious
+     - Built. A summary is read against the cell in the kit's Liberty, and
+       every Z state must make the output's three_state function true, or
+       every reader refuses the summary, naming the state and the function.
+       A state that leaves out the enable level is refused too.
+     - * ``src/models.rs::tests::a_z_state_must_turn_the_driver_off``
+       * ``tests/delay.rs::every_reader_refuses_a_z_state_with_the_driver_on``
+   * - 63
+     - ``CellModels::z_capacitance`` decided from the summary's own arcs
+       whether an output is tri-state. With the TE_B arcs and Z removed from
+       cell.json, ``guts delay`` answered with 0.011600 pF outside the cell
+       (0.275631 ns for 0.251699 ns). No test held the Liberty build's guard
+       against a zero Z.
+     - serious
+     - Built. Whether an output is tri-state is read from the kit's
+       three_state attribute. Every output that the kit tri-states must have
+       its Z capacitance at every recorded corner whatever arcs the summary
+       holds, and a Z capacitance or an enable or disable arc of an output
+       that the kit does not tri-state is refused. The build's guard has a
+       test that fails without it.
+     - * ``src/models.rs::tests::the_kits_three_state_decides_which_outputs_need_a_z``
+       * ``src/liberty/build.rs::tests::a_tristate_output_whose_models_give_no_z_is_refused``
+       * ``tests/delay.rs::every_reader_refuses_a_tristate_output_stripped_of_its_arcs_and_z``
+   * - 64
+     - ``drawn_per_condition = 100000000000`` passed the configuration read,
+       and ``guts run`` aborted on a 4 GB allocation.
+     - major
+     - Built. Every count has an upper limit (10,000 drawn, dense and
+       unseen points, 256 table points, 100 AC biases and sweep slews a
+       decade, 16 capacitance window lengths), refused with its key. The
+       read refuses a configuration whose drawn, dense and unseen points of
+       one arc a cell pass 10^6 runs, naming the largest key, and ``guts
+       run`` refuses a plan counted from the kit above 10^6 before any
+       point is drawn.
+     - * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``src/config.rs::tests::values_at_the_limits_are_accepted``
+       * ``src/config.rs::tests::the_largest_count_is_named``
+       * ``tests/plan.rs::runs_are_counted_before_any_point_is_drawn``
+   * - 65
+     - A cell listed twice was blamed on the kit's Liberty, and a duplicated
+       corner, a ``[settle.X]`` of no configured cell, a reference_corner
+       that is no corner and a single disable candidate had no test at the
+       read. ``guts delay --build`` on a regular file read the committed
+       models without a word. A ``build/staging`` left behind as a file
+       stopped ``guts run`` only after the simulation and the fit.
+     - minor
+     - Built. The read refuses each with its key, and a study or report
+       cell listed twice or in both lists. ``guts delay`` and its benchmark
+       refuse a ``--build`` that is not a folder. The staging starts right
+       after the build folder is locked, before any simulation; a
+       ``build/staging`` of an older guts is removed whatever it is, and
+       anything where a folder, a link or nothing must be is refused with
+       its path and left as it was.
+     - * ``src/config.rs::tests::faulty_configurations_fail``
+       * ``tests/delay.rs::a_build_that_is_a_file_is_refused``
+       * ``tests/run.rs::a_build_that_blocks_the_staging_is_refused_before_any_simulation``
+       * ``src/report.rs::tests::a_build_that_blocks_the_staging_is_refused_at_the_start``
+       * ``src/report.rs::tests::leftovers_are_cleared_at_the_start``
+   * - 66
+     - ``guts check pending`` accepted a left-out edge at -4.65 or 0.5 times
+       the write bound, and showed 4.650000001 as 4.65.
+     - minor
+     - Built. The Liberty build rounds a miss ratio up to two places, so an
+       edge left out just past the bound reads 1.01 and never 1.00, and a
+       misses figure must be finite and above 1. The run's figure is shown
+       as the line gives it.
+     - * ``src/check/pending.rs::tests::a_miss_must_be_past_the_bound``
+       * ``src/check/pending.rs::tests::the_runs_figure_is_shown_as_written``
+       * ``src/liberty/build.rs::tests::a_miss_figure_is_rounded_up``
+   * - 67
+     - No test ran the write stage of ``guts run`` through the staging, so
+       ``models::store_all(build, …)`` in place of the staging folder passed
+       every test.
+     - major
+     - Built. ``run::run`` hands the fitted arcs and the staging to
+       ``run::write``. A test runs it on ebufn_1's data arc, fitted on a
+       small sample. A Liberty write that fails after the fit leaves the
+       build unchanged, and a whole write replaces the data arc's models, the
+       Liberty, fit.md and misses.txt together while it keeps the other arcs
+       and the checks' reports. Writing the models, the Liberty or the
+       report into the build, or leaving out the replacement, fails the
+       test.
+     - * ``tests/run.rs::a_whole_run_replaces_models_library_and_report_together``
+       * ``src/report.rs::tests::a_generation_that_misses_a_part_is_not_placed``
+   * - 68
+     - ``Staging::replace`` renamed folder by folder and ``Drop`` removed
+       ``staging/retired``, so a rename that failed part way lost the old
+       models.
+     - serious
+     - Built. A run writes into a new ``build/generations/N``. The build's
+       models, liberty, report/fit.md and report/misses.txt are links
+       through the link ``build/current``, which one rename turns to the new
+       generation, and the old generation is removed only after it. A build
+       written before the generations is moved into one at the start. The
+       paths that the readers use are unchanged. Readers take no lock, so a
+       reader part way through when a run removes the old generation can
+       find a file missing.
+     - * ``src/report.rs::tests::a_failed_rename_of_the_replacement_leaves_the_old_build_whole``
+       * ``src/report.rs::tests::a_failed_rename_of_the_start_leaves_the_old_build_whole``
+       * ``src/report.rs::tests::a_run_replaces_the_build_through_one_link``
+       * ``src/report.rs::tests::a_real_folder_made_after_the_start_is_not_replaced_around``
+       * ``src/report.rs::tests::a_removed_link_is_made_again``
+   * - 69
+     - The finite-range test in config.rs passed with the finite check
+       removed, because the span message names the same key.
+     - minor
+     - Built. The infinite and NaN range cases assert the finite message
+       itself.
+     - ``src/config.rs::tests::faulty_configurations_fail``
+   * - 70
+     - ``guts check disable-criterion`` had no test that it refuses before
+       any run, and no NaN case sat on the configured candidate itself.
+     - minor
+     - Built. A test holds the build folder's lock, so a command that
+       reaches the simulator fails at once, and asserts each refusal (one
+       candidate, a study driver without models, a driver without a sweep)
+       and an untouched folder. Two NaN medians sit on the configured
+       candidate where it would otherwise be chosen.
+     - * ``tests/checks.rs::disable_criterion_refuses_before_any_run``
+       * ``tests/checks.rs::disable_criterion_fails_for_a_configured_driver_without_a_sweep``
+       * ``src/check/disable_criterion.rs::tests::a_study_that_cannot_choose_is_refused``
+   * - 71
+     - ``guts check unseen`` stopped with an error that named no value when
+       the one-span rule refused a prediction. With the normalisation fault
+       written as (value - min) / (min - max) it stopped at a slew without
+       the miss text that the fault's entry looks for.
+     - major
+     - Built. A prediction that the model refuses as more than one span
+       beyond its values is a value over the bound, with the refused value,
+       the model's value range and the usual miss text. Any other refusal
+       still stops the check. Both forms of the swap fail on arc values
+       (2995 and 2997 of 3072 values over the bound, 708 of them refused
+       predictions in the second, ``guts check unseen --jobs 2`` at commit
+       308565c on the committed models).
+     - * ``src/check/unseen.rs::tests::a_refused_prediction_is_a_value_over_the_bound``
+       * ``src/check/unseen.rs::tests::any_other_refusal_stops_the_check``
+   * - 72
+     - The refusal of ``guts delay`` named 5 % or 2 ps whatever use bound
+       the fit had.
+     - minor
+     - Built. Each target report in ``cell.json`` records the use bound of
+       its fit, and the refusal names that bound. A recorded bound that is
+       not finite, negative, or zero in both parts is refused when the
+       summary is read.
+     - * ``tests/delay.rs::a_refused_edge_names_the_use_bound_of_its_fit``
+       * ``src/bound.rs::tests::a_bound_is_named_in_percent_and_ps``
+   * - 73
+     - Pin and Z capacitances were read from two ramps 1 ns apart in one
+       run, so the second ramp started before the first had settled, and
+       every written Z capacitance was 3.2 % to 3.3 % below its settled
+       value (ebufn_1 1.5499 fF against 1.6006 fF).
+     - major
+     - Built. Each ramp is its own run from the operating point of its
+       start level, with backward Euler steps to 100 ms. The charge, less
+       the current of an ``op`` analysis of the final state, is read at
+       window lengths of 1 ns to 100 ms, and a ramp settles at the first
+       length from which the length before and every longer one lie
+       within 0.1 %. The lengths reach 100 ms rather than the 10 ms that
+       the repair asked for, because six ramps that end with a driver off
+       still moved by more than 0.1 % between 1 ms and 10 ms (einvn_4's A
+       with TE_B at 1 from 5.7709 fF to 5.9275 fF); and a single pair of
+       lengths within 0.1 % is not taken as settled, because mux2_4's A0
+       with A1 at 0 and S at 1 read 1.38106 fF at 1 us and 1.38060 fF at
+       10 us, then 1.38661 fF from 1 ms on. A ramp that never settles fails
+       with its figures, and a state whose ramps differ by more than 1 % is
+       refused. In the run of commit cc27816 all 136 ramps settled, the
+       ramps of a state agreed within 0.195 %, and ``guts check
+       z-capacitance`` passed at 0.45 of its bound at most.
+     - * ``src/measure.rs::tests::charge_of_a_ramp_into_a_capacitor_with_leakage``
+       * ``src/measure.rs::tests::charge_settles_within_a_tenth_of_a_percent``
+       * ``src/measure.rs::tests::charge_refuses_a_missing_or_garbled_input``
+       * ``src/measure.rs::tests::step_integral_takes_each_sample_for_the_step_that_ends_at_it``
+       * ``src/measure.rs::tests::ramps_that_differ_by_more_than_one_percent_are_refused``
+       * ``src/measure.rs::tests::capacitance_keeps_the_largest_state_in_either_order``
+       * ``src/simulate/deck.rs::tests::each_charge_ramp_starts_from_its_own_level``
+       * ``tests/ngspice.rs::charge_of_a_capacitor_with_a_leaking_resistor_matches_the_hand_value``

@@ -585,6 +585,7 @@ fn every_reader_refuses_a_tristate_output_stripped_of_its_arcs_and_z() {
     let build = copy_of("no-enable", &[EBUFN_1]);
     edit_summary(&build, EBUFN_1, |summary| {
         summary["arcs"].as_array_mut().unwrap().retain(|arc| arc["related_pin"] != "TE_B");
+        summary["sha256"].as_object_mut().unwrap().retain(|name, _| !name.starts_with("TE_B_"));
         summary["capacitance"]["tt_025C_1v80"].as_object_mut().unwrap().remove("Z");
     });
     all_refuse(
