@@ -42,7 +42,7 @@ The disable arcs, one edge a run for the enable and disable testbenches, and the
 
 The run share is bounded by the library loads. A testbench load took 7.2 s to 10.4 s on this machine in the runs of commit 400b9a6 (8.8 s at 2 workers) and 5.8 s to 6.5 s in those of commit becd420, where the targets were set from a load of 2 s. The CI sample has 12 testbenches (six arcs and six capacitance testbenches of a few runs each), so even with no join the loads cost 106 s against 1,212 s of runs at 2 workers, a share of 92 %. At 8 workers every worker loads at least once and the loads slow down to 10.4 s each, and the runs themselves took 18 % longer than at 2 workers (1,425 s against 1,212 s for the same runs), so the efficiency falls with them. Two runs at 6 workers differed by 2.3 points of efficiency, so a single figure is good to about that.
 
-Both targets stand in `signoff/pending` with these figures. Folding the five input-capacitance testbenches into the arc testbenches of the same cells would save five loads, about 45 s of worker time at 8.8 s a load. By that count the share at 2 workers would rise by about 3 points, still short of 95 % at 6 and 8 workers.
+Both targets stand in `signoff/pending` with these figures. Since finding 73 of the design review each capacitance ramp is its own run to 100 ms, so the capacitance testbenches weigh more than in the runs above: in `guts run --jobs 3` at commit cc27816 the 136 capacitance runs of the six cells took 180.7 s of worker time (1.33 s a run) and their 19 testbench loads 390.4 s. Folding the five input-capacitance testbenches into the arc testbenches of the same cells would save five loads, about 45 s of worker time at 8.8 s a load. By that count the share at 2 workers would rise by about 3 points, still short of 95 % at 6 and 8 workers.
 
 ## Queries
 
