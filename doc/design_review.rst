@@ -1066,3 +1066,31 @@ run and failed, and the guard was put back.
        * ``src/measure.rs::tests::capacitance_keeps_the_largest_state_in_either_order``
        * ``src/simulate/deck.rs::tests::each_charge_ramp_starts_from_its_own_level``
        * ``tests/ngspice.rs::charge_of_a_capacitor_with_a_leaking_resistor_matches_the_hand_value``
+   * - 74
+     - With the settled charge of finding 73, the fault that takes the Z
+       capacitance with the driver on no longer reaches ``guts check
+       z-capacitance``: in ``guts run --cells sky130_fd_sc_hd__ebufn_1
+       --jobs 2`` on a copy of commit ea8e5ba with
+       ``tests/faults/z_capacitance_driver_on.patch`` applied, the rising
+       ramp of Z with A at 0 and TE_B at 0 read -3.244547 fF at every
+       length from 1 ns to 10 us, and the run failed. The fault's entry ran
+       the check after that run in its build, so a catch would have rested
+       on a failed build.
+     - minor
+     - Built. A ramp whose charge runs against it is refused with its
+       figures at every length, and the fault's entry builds guts only and
+       runs ``guts run`` and then ``guts check z-capacitance`` as its
+       command, looking for that refusal. A test holds every fault entry
+       with a command to a value's miss line of an own check, or, where the
+       command runs ``guts run``, to this refusal of the measurement.
+     - * ``tests/checks.rs::every_fault_of_an_own_check_must_fail_on_a_value``
+       * ``signoff run`` (faults)
+   * - 75
+     - ``ArcSummary::edge_written`` took an edge as written unless its
+       ratio was above 1, and the edge ratio was a maximum that drops a
+       NaN, so a target whose fit gave a NaN ratio would have been written.
+     - minor
+     - Built. The edge ratio keeps a NaN, an edge is written only at a
+       ratio of 1 or less, and a summary whose target holds a ratio that is
+       not finite or is negative is refused.
+     - ``src/models.rs::tests::an_edge_is_written_up_to_the_write_bound``

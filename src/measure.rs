@@ -469,6 +469,9 @@ pub const SETTLED_SHARE: f64 = 0.001;
 /// Share of their mean by which the settled rising and falling ramps of a state may differ
 pub const RAMP_AGREEMENT: f64 = 0.01;
 
+/// Refusal of a ramp whose charge runs against it, as a conducting driver's does
+pub const WRONG_WAY_TEXT: &str = "the charge flows the wrong way for the ramp";
+
 /// Integral of a sampled current over a span, each sample standing for the step that ends at it.
 /// It is the charge that backward Euler steps deliver, which a trapezoid would misstate at every
 /// corner of the ramp.
@@ -535,7 +538,7 @@ pub fn charge(
             .join(", ")
     };
     if readings.iter().any(|&reading| reading <= 0.0) {
-        return Err(miss(false, format!("the charge flows the wrong way for the ramp: {}", figures())));
+        return Err(miss(false, format!("{WRONG_WAY_TEXT}: {}", figures())));
     }
 
     // take the first settled length

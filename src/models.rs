@@ -255,13 +255,17 @@ impl ArcSummary {
     /// Worst ratio to the write bound of the targets of one output edge, None for an edge without
     /// targets
     pub fn edge_ratio(&self, edge: Edge) -> Option<f64> {
-        self.edge_reports(edge).iter().map(|(_, report)| report.worst_ratio).reduce(f64::max)
+        // keep a NaN, which f64::max would drop
+        self.edge_reports(edge)
+            .iter()
+            .map(|(_, report)| report.worst_ratio)
+            .reduce(|worst, ratio| if worst.is_nan() || ratio.is_nan() { f64::NAN } else { worst.max(ratio) })
     }
 
     /// Whether the Liberty writer writes the tables of an output edge: it has targets and none of
     /// them is past the write bound
     pub fn edge_written(&self, edge: Edge) -> bool {
-        self.edge_ratio(edge).is_some_and(|ratio| !(ratio > 1.0))
+        self.edge_ratio(edge).is_some_and(|ratio| ratio <= 1.0)
     }
 
     /// Whether every target of an output edge meets the use case 1 bound, so that `guts delay`
@@ -352,6 +356,13 @@ impl ArcSummary {
                 report.target
             );
             report.use_bound.check().with_context(|| format!("the use bound of target {}", report.target))?;
+            ensure!(
+                report.worst_ratio.is_finite() && report.worst_ratio >= 0.0,
+                "arc {} target {} has a worst ratio of {}, not a finite figure of zero or more",
+                self.arc,
+                report.target,
+                report.worst_ratio
+            );
         }
         for name in &expected {
             ensure!(self.targets.iter().any(|report| &report.target == name), "arc {} lacks target {name}", self.arc);
@@ -1999,6 +2010,20 @@ pub(crate) mod tests {
         let mut bare = arc(DATA_ARC, "combinational");
         bare.targets.clear();
         assert!(!bare.edge_written(Edge::Rise), "an edge without targets is not written");
+
+        // a NaN ratio in either order leaves the edge out and fails the summary check
+        for (delay, slew) in [(f64::NAN, 0.5), (0.5, f64::NAN)] {
+            let mut arc = arc(DATA_ARC, "combinational");
+            arc.targets[2].worst_ratio = delay;
+            arc.targets[3].worst_ratio = slew;
+            assert!(arc.edge_ratio(Edge::Fall).unwrap().is_nan(), "{delay} {slew}");
+            assert!(!arc.edge_written(Edge::Fall), "a NaN ratio is written ({delay}, {slew})");
+            let error = format!("{:#}", arc.check().unwrap_err());
+            assert!(error.contains("not a finite figure of zero or more"), "{error}");
+        }
+        let mut negative = arc(DATA_ARC, "combinational");
+        negative.targets[0].worst_ratio = -0.5;
+        assert!(negative.check().is_err(), "a negative ratio is taken");
     }
 
     #[test]

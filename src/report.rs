@@ -385,17 +385,18 @@ pub fn cell_section(summary: &CellSummary) -> String {
     let tried: Vec<_> =
         summary.arcs.iter().flat_map(|arc| &arc.targets).filter(|target| !target.tried.is_empty()).collect();
     if !tried.is_empty() {
-        text.push_str("Model trees, which are not among the paper's kinds, tried where the MLR missed the write rule: worst ratio to the write bound and to 5 % or 2 ps on the out-of-fold, test and selection points:\n\n");
-        text.push_str("| target | kind | model | worst / write bound | worst / use bound | shipped |\n|---|---|---|---|---|---|\n");
+        text.push_str("Model trees, which are not among the paper's kinds, tried where the MLR missed the write rule: worst ratio to the write bound and to the use bound of the fit on the out-of-fold, test and selection points:\n\n");
+        text.push_str("| target | kind | model | worst / write bound | use bound | worst / use bound | shipped |\n|---|---|---|---|---|---|---|\n");
         let shown = |ratio: Option<f64>| ratio.map_or("refused".to_string(), |ratio| format!("{ratio:.2}"));
         for target in tried {
             for kind in &target.tried {
                 text.push_str(&format!(
-                    "| {} | {} | {} | {} | {} | {} |\n",
+                    "| {} | {} | {} | {} | {} | {} | {} |\n",
                     target.target,
                     kind.kind,
                     kind.model,
                     shown(kind.worst_ratio),
+                    target.use_bound,
                     shown(kind.use_ratio),
                     if kind.kind == target.kind && kind.model == target.basis { "yes" } else { "no" }
                 ));

@@ -635,15 +635,23 @@ fn every_fault_of_an_own_check_must_fail_on_a_value() {
     let text = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/guts.toml")).unwrap();
     let table: toml::Table = text.parse().unwrap();
     let faults = table["fault"].as_array().unwrap();
-    let mut own = 0;
+    let (mut own, mut measured) = (0, 0);
     for fault in faults {
         let Some(command) = fault.get("command") else { continue };
+        let command = command.as_str().unwrap();
         println!("  {}: {}", fault["name"], command);
-        assert!(command.as_str().unwrap().contains("guts check"), "{fault}");
-        assert_eq!(fault["says"].as_str(), Some(compare::MISS_TEXT), "{fault}");
-        own += 1;
+        assert!(command.contains("guts check"), "{fault}");
+
+        // A run in the command must be refused by a measurement, never by any other error.
+        if command.contains("guts run") {
+            assert_eq!(fault["says"].as_str(), Some(guts::measure::WRONG_WAY_TEXT), "{fault}");
+            measured += 1;
+        } else {
+            assert_eq!(fault["says"].as_str(), Some(compare::MISS_TEXT), "{fault}");
+            own += 1;
+        }
     }
-    assert_eq!(own, 5);
+    assert_eq!((own, measured), (4, 1));
 }
 
 const DRIVERS: [&str; 4] =
