@@ -1073,7 +1073,7 @@ run and failed, and the guard was put back.
        --jobs 2`` on a copy of commit ea8e5ba with
        ``tests/faults/z_capacitance_driver_on.patch`` applied, the rising
        ramp of Z with A at 0 and TE_B at 0 read -3.244547 fF at every
-       length from 1 ns to 10 us, and the run failed. The fault's entry ran
+       length from 1 ns to 100 us, and the run failed. The fault's entry ran
        the check after that run in its build, so a catch would have rested
        on a failed build.
      - minor
