@@ -984,14 +984,19 @@ run and failed, and the guard was put back.
        through the link ``build/current``, which one rename turns to the new
        generation, and the old generation is removed only after it. A build
        written before the generations is moved into one at the start. The
-       paths that the readers use are unchanged. Readers take no lock, so a
-       reader part way through when a run removes the old generation can
-       find a file missing.
+       paths that the readers use are unchanged. A copy of the build whose
+       links name the same places by absolute paths, as ``signoff run``
+       makes for its faults, is taken, and its links are written again
+       through ``build/current`` before the turn (the first CI run of this
+       change failed every fault's build on such a copy). Readers take no
+       lock, so a reader part way through when a run removes the old
+       generation can find a file missing.
      - * ``src/report.rs::tests::a_failed_rename_of_the_replacement_leaves_the_old_build_whole``
        * ``src/report.rs::tests::a_failed_rename_of_the_start_leaves_the_old_build_whole``
        * ``src/report.rs::tests::a_run_replaces_the_build_through_one_link``
        * ``src/report.rs::tests::a_real_folder_made_after_the_start_is_not_replaced_around``
        * ``src/report.rs::tests::a_removed_link_is_made_again``
+       * ``src/report.rs::tests::a_copy_with_absolute_links_into_itself_is_replaced``
    * - 69
      - The finite-range test in config.rs passed with the finite check
        removed, because the span message names the same key.

@@ -499,9 +499,10 @@ fn nanoseconds(length: f64) -> f64 {
 
 /// Settled capacitance of one ramp in pF, and the window length in ns at which it settled. Each
 /// window starts at the ramp, and the current of the final state's operating point is subtracted
-/// over it. The run must take backward Euler steps, whose charge `step_integral` sums exactly. A length counts as settled where the charge of the length before it and of every
-/// longer length lies within `SETTLED_SHARE` of its own, because a charge can stay flat over a
-/// decade and still move later.
+/// over it. The run must take backward Euler steps, whose charge `step_integral` sums exactly. A
+/// length counts as settled where the charge of the length before it and of every longer length
+/// lies within `SETTLED_SHARE` of its own, because a charge can stay flat over a decade and still
+/// move later.
 pub fn charge(
     time: &[f64],
     current: &[f64],

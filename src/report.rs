@@ -109,13 +109,26 @@ impl Staging {
             ensure!(path.exists(), "the run wrote no {}, so the build was not replaced", path.display());
         }
 
-        // link what the build lacks
+        // Link what the build lacks, and write each link that names its place another way (as a
+        // copy of the build may, even past build/current) as the relative link through
+        // build/current, one rename each, so that the turn below moves every one of them.
         check_layout(&self.build, false)?;
         for (name, target) in LINKED {
             let path = self.build.join(name);
-            if path.symlink_metadata().is_err() {
-                std::fs::create_dir_all(path.parent().unwrap())?;
-                symlink(target, &path)?;
+            match std::fs::read_link(&path) {
+                Err(_) => {
+                    std::fs::create_dir_all(path.parent().unwrap())?;
+                    symlink(target, &path)?;
+                }
+                Ok(found) if found != Path::new(target) => {
+                    let relink = path.with_extension("relink");
+                    if relink.symlink_metadata().is_ok() {
+                        std::fs::remove_file(&relink).with_context(|| format!("removing {}", relink.display()))?;
+                    }
+                    symlink(target, &relink)?;
+                    rename(&relink, &path).with_context(|| format!("renaming {} to {}", relink.display(), name))?;
+                }
+                Ok(_) => {}
             }
         }
 
@@ -181,9 +194,11 @@ fn check_layout(build: &Path, older: bool) -> Result<()> {
         let into = format!("a link into {}", generations.display());
         ensure!(metadata.is_symlink(), "{}", refuse(&current, &into));
         let target = std::fs::read_link(&current)?;
-        let name = target.strip_prefix(GENERATIONS).ok().and_then(|name| name.to_str());
+        let resolved = build.join(&target);
+        let name = resolved.file_name().and_then(|name| name.to_str());
+        let inside = resolved.parent().is_some_and(|parent| same_place(parent, &generations));
         ensure!(
-            name.is_some_and(|name| number(name).is_ok()),
+            inside && name.is_some_and(|name| number(name).is_ok()),
             "{}",
             refuse(&current, &format!("{into}, not to {}", target.display()))
         );
@@ -200,7 +215,12 @@ fn check_layout(build: &Path, older: bool) -> Result<()> {
         let link = format!("a link to {target}");
         if metadata.is_symlink() {
             let found = std::fs::read_link(&path)?;
-            ensure!(found == Path::new(target), "{}", refuse(&path, &format!("{link}, not to {}", found.display())));
+            let base = path.parent().context("a linked path without a folder")?;
+            ensure!(
+                same_place(&base.join(&found), &base.join(target)),
+                "{}",
+                refuse(&path, &format!("{link}, not to {}", found.display()))
+            );
         } else if !older {
             bail!("{}", refuse(&path, &link));
         } else if name.starts_with("report/") {
@@ -210,6 +230,12 @@ fn check_layout(build: &Path, older: bool) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// Whether two paths name one place: the same words, or the same real path once links are
+/// followed. A copy of the build may hold its relative links as absolute ones into itself.
+fn same_place(one: &Path, other: &Path) -> bool {
+    one == other || matches!((one.canonicalize(), other.canonicalize()), (Ok(one), Ok(other)) if one == other)
 }
 
 /// Number of a generation
@@ -751,6 +777,58 @@ mod tests {
             }
             std::fs::remove_dir_all(&build).unwrap();
         }
+    }
+
+    #[test]
+    fn a_copy_with_absolute_links_into_itself_is_replaced() {
+        println!("staging: a copied build whose links name their places by absolute paths is taken and replaced");
+        let build = older_build("absolute");
+        replace_by(&build, "earlier");
+
+        // Write every link as an absolute path to the same place, spelt through another name of
+        // the build as a copy in another folder spells it.
+        let alias = build.with_extension("alias");
+        let _ = std::fs::remove_file(&alias);
+        symlink(&build, &alias).unwrap();
+        let generation = alias.join(GENERATIONS).join(generations(&build)[0].clone());
+        std::fs::remove_file(build.join(CURRENT)).unwrap();
+        symlink(&generation, &build.join(CURRENT)).unwrap();
+        for (index, (name, target)) in LINKED.iter().enumerate() {
+            // Write half through build/current and half past it, straight into the generation.
+            let path = build.join(name);
+            let absolute =
+                if index % 2 == 0 { generation.join(name) } else { alias.join(name).parent().unwrap().join(target) };
+            std::fs::remove_file(&path).unwrap();
+            symlink(&absolute, &path).unwrap();
+        }
+        let before = view(&build);
+        assert_eq!(before[Path::new("report/misses.txt")], b"earlier misses\n");
+
+        // replace it
+        replace_by(&build, "new");
+        let after = view(&build);
+        println!("  replaced: generations {:?}, {} files", generations(&build), after.len());
+        assert_eq!(after[Path::new("report/misses.txt")], b"new misses\n");
+        assert_eq!(after[Path::new("liberty/guts__tt_025C_1v80.lib")], b"/* new */\n");
+        assert_eq!(after[Path::new("report/fit.md")], b"# new\n");
+        assert_eq!(after[Path::new(&format!("models/{CELL}/cell.json"))], b"{\"generated\": \"new\"}\n");
+        assert_eq!(std::fs::read_link(build.join(CURRENT)).unwrap(), Path::new("generations/3"));
+        for (name, target) in LINKED {
+            assert_eq!(std::fs::read_link(build.join(name)).unwrap(), Path::new(target), "{name}");
+        }
+
+        // refuse an absolute link to another build's generation
+        let other = older_build("absolute-other");
+        replace_by(&other, "other");
+        let elsewhere = other.join(GENERATIONS).join(generations(&other)[0].clone());
+        std::fs::remove_file(build.join(CURRENT)).unwrap();
+        symlink(&elsewhere, &build.join(CURRENT)).unwrap();
+        let error = format!("{:#}", Staging::start(&build).err().expect("a link to another build was taken"));
+        println!("  {error}");
+        assert!(error.contains("must be a link into"), "{error}");
+        std::fs::remove_dir_all(&build).unwrap();
+        std::fs::remove_dir_all(&other).unwrap();
+        std::fs::remove_file(&alias).unwrap();
     }
 
     #[test]
