@@ -954,9 +954,11 @@ run and failed, and the guard was put back.
      - minor
      - Built. The Liberty build rounds a miss ratio up to two places, so an
        edge left out just past the bound reads 1.01 and never 1.00, and a
-       misses figure must be finite and above 1. The run's figure is shown
-       as the line gives it.
+       misses figure must be finite and above 1. ``guts delay`` and ``guts
+       check kit-disable`` name a left-out edge by the same figure. The
+       run's figure is shown as the line gives it.
      - * ``src/check/pending.rs::tests::a_miss_must_be_past_the_bound``
+       * ``tests/delay.rs::a_served_edge_left_out_shows_the_figure_of_the_open_list``
        * ``src/check/pending.rs::tests::the_runs_figure_is_shown_as_written``
        * ``src/liberty/build.rs::tests::a_miss_figure_is_rounded_up``
    * - 67

@@ -207,7 +207,8 @@ pub fn text(cell: &str, query: &Query, answers: &[ArcAnswer]) -> Result<String> 
                     let status = if edge.written {
                         "written".to_string()
                     } else {
-                        format!("served, left out of the Liberty at {:.2} times the write bound", edge.write_ratio)
+                        let figure = liberty::build::miss_figure(edge.write_ratio);
+                        format!("served, left out of the Liberty at {figure} times the write bound")
                     };
                     writeln!(text, "  {name}: {} ({status})", parts.join(", "))?;
                 }

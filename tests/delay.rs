@@ -240,6 +240,28 @@ fn each_form_of_the_command_answers() {
 }
 
 #[test]
+fn a_served_edge_left_out_shows_the_figure_of_the_open_list() {
+    println!("guts delay: mux2_4's A0 rise edge is served and named left out at the figure that signoff/pending holds");
+    // read the figure of the open list
+    let pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+    let key = "arc:sky130_fd_sc_hd__mux2_4/A0_X_combinational_positive_unate/rise worst error ";
+    let row = pending.lines().find_map(|line| line.strip_prefix(key)).expect("the open list holds the A0 rise edge");
+    let figure = row.split(' ').next().unwrap();
+
+    // ask for the edge
+    let condition = ["--supply", "1.8", "--temperature", "25", "--slew", "0.3", "--load", "0.01"];
+    let arc = ["sky130_fd_sc_hd__mux2_4", "--related", "A0", "--type", "combinational"];
+    let (passed, printed) = guts(&[&arc[..], &condition].concat());
+    println!("{printed}");
+    assert!(passed, "{printed}");
+    assert!(printed.contains("rise: delay"), "{printed}");
+    assert!(
+        printed.contains(&format!("(served, left out of the Liberty at {figure} times the write bound)")),
+        "{printed}"
+    );
+}
+
+#[test]
 fn queries_at_each_end_are_answered_and_just_past_refused() {
     println!("guts delay: every range end answered, a point just past it refused with the range named");
     let z = z_of(EBUFN_1);

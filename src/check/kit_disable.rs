@@ -387,7 +387,8 @@ pub fn run(config: Config, build: &Path) -> Result<()> {
         for arc in models.summary.arcs.iter().filter(|arc| arc.timing_type == "three_state_disable") {
             for edge in [Edge::Rise, Edge::Fall] {
                 if let Some(ratio) = arc.edge_ratio(edge).filter(|ratio| *ratio > 1.0) {
-                    let error = format!("{} left out, worst error {ratio:.2} times the write bound", arc.arc);
+                    let figure = liberty::build::miss_figure(ratio);
+                    let error = format!("{} left out, worst error {figure} times the write bound", arc.arc);
                     missed.push((cell.name.clone(), arc.pin.clone(), Quantity::Delay.table(edge), error));
                 }
             }
