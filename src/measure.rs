@@ -4,7 +4,7 @@ use crate::condition::Condition;
 use crate::criterion::Criterion;
 use crate::plan::arcs::{Arc, SideState};
 use crate::plan::sample::Set;
-use crate::plan::{Characterisation, Testbench};
+use crate::plan::{Characterisation, Testbench, CHARGE_RAMPS};
 use crate::target::{Edge, Quantity};
 use anyhow::{bail, ensure, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -861,7 +861,7 @@ impl PinCapacitance {
 /// the same charge both ways.
 pub fn pin_capacitance(what: &str, states: &[SideState], answers: &[Answer]) -> Result<PinCapacitance> {
     ensure!(
-        answers.len() == 2 * states.len(),
+        answers.len() == CHARGE_RAMPS.len() * states.len(),
         "{what}: {} answers for the two ramps of {} states",
         answers.len(),
         states.len()
@@ -870,7 +870,7 @@ pub fn pin_capacitance(what: &str, states: &[SideState], answers: &[Answer]) -> 
 
     // keep each state's two ramps
     let mut kept = PinCapacitance::default();
-    for (state, pair) in states.iter().zip(answers.chunks(2)) {
+    for (state, pair) in states.iter().zip(answers.chunks(CHARGE_RAMPS.len())) {
         let mut ramps = Vec::new();
         for (ramp, answer) in ["rising", "falling"].iter().zip(pair) {
             let levels = state_text(state);

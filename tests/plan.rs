@@ -213,6 +213,17 @@ fn runs_are_counted_before_any_point_is_drawn() {
     let planned = guts::plan::planned_runs(&config, &shipped, &cells, &[]).unwrap();
     let work = guts::plan::characterisation(&config, &shipped, &cells, &[]).unwrap();
     let runs: usize = work.testbenches.iter().map(|testbench| testbench.runs()).sum();
+    let charges: usize = work
+        .testbenches
+        .iter()
+        .filter_map(|testbench| match testbench {
+            guts::plan::Testbench::Charge { states, .. } => Some(states.len()),
+            _ => None,
+        })
+        .sum();
+    let charge_runs: usize = work.capacitances.iter().map(|item| item.testbench.runs()).sum();
+    println!("  {charges} charge states, {charge_runs} charge runs");
+    assert_eq!(charge_runs, 2 * charges, "each charge state runs a rising and a falling ramp");
     let states: usize = work.arcs.iter().map(|arc| arc.arc.states.len()).sum();
     println!("  {planned} counted, {runs} planned, {states} arc states");
     assert_eq!(planned - runs, 4 * 5 * states);

@@ -23,6 +23,9 @@ pub enum Netlist {
     Kit,
 }
 
+/// Ramps of a charge run for each state, in the order they run: rising (true), then falling
+pub const CHARGE_RAMPS: [bool; 2] = [true, false];
+
 /// One testbench and its runs, before any deck is rendered
 #[derive(Debug, Clone)]
 pub enum Testbench {
@@ -70,7 +73,7 @@ impl Testbench {
     pub fn runs(&self) -> usize {
         match self {
             Testbench::Arc { arc, conditions, .. } => conditions.len() * arc.states.len(),
-            Testbench::Charge { states, .. } => states.len(),
+            Testbench::Charge { states, .. } => states.len() * CHARGE_RAMPS.len(),
             Testbench::Ac { states, biases, .. } => states.len() * biases,
         }
     }

@@ -222,7 +222,7 @@ impl Simulator {
                 let charge = ChargeRun { waveform: &self.waveform, pin, slew: *slew, windows: &windows };
                 let mut runs = Vec::new();
                 for state in states {
-                    for rises in [true, false] {
+                    for rises in crate::plan::CHARGE_RAMPS {
                         runs.push(vec![charge.attempt(*supply, *temperature, state, rises)?]);
                     }
                 }
