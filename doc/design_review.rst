@@ -1101,3 +1101,23 @@ run and failed, and the guard was put back.
        ratio of 1 or less, and a summary whose target holds a ratio that is
        not finite or is negative is refused.
      - ``src/models.rs::tests::an_edge_is_written_up_to_the_write_bound``
+
+A bus of four drivers
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 76
+     - An off driver's full-swing Z capacitance far exceeds its charge to a
+       rising bus edge's 50 % point, so OpenSTA is late on the rising paths
+       of a four-driver bus.
+     - major
+     - Not built; the README's Limits state it.
+     - ``part:sdf-bus``
