@@ -149,7 +149,7 @@ A run in which any simulation failed lists every failed run on its output and in
 
 The kit's SPICE netlists carry no diffusion areas or wiring parasitics, so guts's delays at small loads are lower than the shipped tables, which were made from extracted layouts. In the CI run of commit 1030c1e the median error of the written tables against the kit's was 14.7 % over the six cells, within the plain bound of 25 %, which `signoff` holds for the corner as a whole. Taken cell by cell from its reference data, the median is 5.9 % for ebufn_1, 11.7 % for mux2_4, 15.4 % to 15.8 % for einvn_4, einvp_2 and a2bb2o_1, and 30.9 % for ebufn_8, the largest cell, whose missing parasitics weigh most. The extracted bound of 10 % waits for extracted netlists.
 
-A pin capacitance is the charge that a ramp source on the pin delivers until the cell has settled, less the leakage current of the final state, divided by the swing. It is measured in each state of the other inputs (for the Z pin, each level of the data input with the driver off). Each ramp is its own run from the DC operating point of its start level, and the final state's leakage comes from an `op` analysis at the end level. The charge is read at window lengths of 1 ns to 100 ms from one transient, and a ramp settles at the first length from which the charge stays within 0.1 % at the length before and at every longer one. A ramp that has not settled by 100 ms fails the run with its charge at every length, and a state whose settled rising and falling ramps differ by more than 1 % is refused with both. A state's capacitance is the mean of its two ramps, and the written `capacitance` of a pin is that of its largest state, so the Z capacitance, which a tri-state index adds to the external load, is the largest data state as well. On a bus with several drivers, OpenSTA on this Liberty is therefore late on a rising edge through a weak driver: each off driver loads the net with its full-swing Z capacitance, far above the charge that it takes up to the 50 % point of a rising edge, so a path through ebufn_1 to a rising bus that ebufn_8, einvp_2 and einvn_4 share while off fails the 10 % path bound on its enable and its data input, while falling edges of the same bus agree (`signoff/pending`, part:sdf-bus). An input's `rise_capacitance` and `fall_capacitance` are its largest rising-ramp and falling-ramp readings. In the run of commit cc27816 at tt, 25 C and 1.80 V (`guts run --jobs 3`) all 136 ramps settled, between 10 ns and 100 ms, and the two ramps of a state agreed within 0.195 %. The written Z capacitances were 1.6006 fF for ebufn_1, 12.7105 fF for ebufn_8, 3.1776 fF for einvp_2 and 6.3584 fF for einvn_4, 3.2 % to 3.3 % above those of the models committed before, which read two ramps 1 ns apart in one run. An enable pin's settled charge includes the open output of the driver drifting to its leakage level over milliseconds, which a bus would hold, and the enable pins' written capacitances are 1.1 % to 2.0 % above those written before. `guts check z-capacitance` holds the written Z capacitance within 10 % of the AC capacitance at 1 MHz with the driver off, averaged over seven biases. On that run the AC mean was 0.982 of the written value for ebufn_1, 0.983 for ebufn_8 and einvp_2 and 0.957 for einvn_4, while ebufn_1's AC capacitance at mid-swing alone lies 6.3 % above it. `doc/capacitance.md` gives the testbench, the rule and the figures.
+A pin capacitance is the charge that a ramp source on the pin delivers until the cell has settled, less the leakage current of the final state, divided by the swing. It is measured in each state of the other inputs (for the Z pin, each level of the data input with the driver off). Each ramp is its own run from the DC operating point of its start level, and the final state's leakage comes from an `op` analysis at the end level. The charge is read at window lengths of 1 ns to 100 ms from one transient, and a ramp settles at the first length from which the charge stays within 0.1 % at the length before and at every longer one. A ramp that has not settled by 100 ms fails the run with its charge at every length, and a state whose settled rising and falling ramps differ by more than 1 % is refused with both. A state's capacitance is the mean of its two ramps, and the written `capacitance` of a pin is that of its largest state, so the Z capacitance, which a tri-state index adds to the external load, is the largest data state as well. On a bus with several drivers, OpenSTA on this Liberty is therefore late on a rising edge through a weak driver: each off driver loads the net with its full-swing Z capacitance, far above the charge that it takes up to the 50 % point of a rising edge, so a path through ebufn_1 to a rising bus that ebufn_8, einvp_2 and einvn_4 share while off fails the 10 % path bound on its enable and its data input; falling edges of the same bus agree (`signoff/pending`, part:sdf-bus). An input's `rise_capacitance` and `fall_capacitance` are its largest rising-ramp and falling-ramp readings. In the run of commit cc27816 at tt, 25 C and 1.80 V (`guts run --jobs 3`) all 136 ramps settled, between 10 ns and 100 ms, and the two ramps of a state agreed within 0.195 %. The written Z capacitances were 1.6006 fF for ebufn_1, 12.7105 fF for ebufn_8, 3.1776 fF for einvp_2 and 6.3584 fF for einvn_4, 3.2 % to 3.3 % above those of the models committed before, which read two ramps 1 ns apart in one run. An enable pin's settled charge includes the open output of the driver drifting to its leakage level over milliseconds, which a bus would hold, and the enable pins' written capacitances are 1.1 % to 2.0 % above those written before. `guts check z-capacitance` holds the written Z capacitance within 10 % of the AC capacitance at 1 MHz with the driver off, averaged over seven biases. On that run the AC mean was 0.982 of the written value for ebufn_1, 0.983 for ebufn_8 and einvp_2 and 0.957 for einvn_4, while ebufn_1's AC capacitance at mid-swing alone lies 6.3 % above it. `doc/capacitance.md` gives the testbench, the rule and the figures.
 
 ## Files
 
